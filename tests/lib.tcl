@@ -46,3 +46,33 @@ proc diff_trees {a b} {
     return $msgs
 }
 
+
+# Everything under DIR, hidden entries and empty folders included, as a dict
+# relative path -> "dir", "link TARGET" or "file BYTES" (a snapshot to compare before/after).
+proc snapshot {dir} {
+    set out {}
+    set all [concat [glob -nocomplain -directory $dir *] [glob -nocomplain -directory $dir -types hidden *]]
+    foreach f [lsort -unique $all] {
+        set t [string range $f [string last / $f]+1 end]
+        if {$t in {. ..}} { continue }
+        file lstat $f st
+        switch -- $st(type) {
+            link      { dict set out $t "link [file readlink $f]" }
+            directory {
+                dict set out $t dir
+                dict for {k v} [snapshot $f] { dict set out $t/$k $v }
+            }
+            default   { dict set out $t "file [slurpb $f]" }
+        }
+    }
+    return $out
+}
+
+# differences between two snapshots: list of messages (empty = identical)
+proc snapshot_diff {a b} {
+    set msgs {}
+    foreach k [lsort -unique [concat [dict keys $a] [dict keys $b]]] {
+        if {![dict exists $b $k]} { lappend msgs "gone: $k" } elseif {![dict exists $a $k]} { lappend msgs "new: $k" } elseif {[dict get $a $k] ne [dict get $b $k]} { lappend msgs "changed: $k" }
+    }
+    return $msgs
+}

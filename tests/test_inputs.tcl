@@ -1,6 +1,7 @@
 # Bad input to the generator: one sentence naming the parameter and the allowed
 # range, a non-zero exit, and nothing written. Good input: the same call twice
-# gives byte-identical files.
+# gives byte-identical files. The output folder (issue 8): an existing design is
+# replaced only whole, and every refusal or failure leaves every file as it was.
 
 proc test_bad_inputs {} {
     set cases [file join $::root tests cases bad_inputs.tsv]
@@ -13,8 +14,8 @@ proc test_bad_inputs {} {
         lassign [run tclsh [file join $::root bin tubias] {*}$argl --out $out] rc msg
         if {$rc == 0} { fail "$what: accepted ($msg)" }
         if {[string first $name $msg] < 0} { fail "$what: message does not name '$name': $msg" }
-        if {![regexp {allowed range|known parameters|usage} $msg]} { fail "$what: message gives no allowed range: $msg" }
-        if {[file exists $out] || [llength [glob -nocomplain $out.tmp*]]} { fail "$what: something was written" }
+        if {![regexp {allowed range|known parameters|usage|accepted} $msg]} { fail "$what: message gives no allowed range: $msg" }
+        if {[file exists $out] || [llength [glob -nocomplain -directory $::tbuild -types hidden .tubias-*]]} { fail "$what: something was written" }
         incr n
     }
     note "$n bad inputs refused with a sentence, nothing written"
@@ -48,4 +49,308 @@ proc test_deterministic {} {
     spit $f "[slurp $f] "
     if {![llength [diff_trees $a $b]]} { fail "diff_trees missed a planted change" }
     note "[llength [tree $a]] files identical over two calls; a planted byte is seen"
+}
+
+#---- The output folder: replace only whole, refuse with a sentence, leave nothing ----
+# Each case below runs in a sandbox folder holding a copy of the committed design
+# designs/tubias_n4 (and, where needed, things in the way); the sandbox is compared byte
+# for byte, hidden entries included, before and after.
+
+set ::n4 {--iref 1n --nload 4 --wpass 2u --cmiller 2.5p}
+set ::n4api {iref 1n nload 4 wpass 2u cmiller 2.5p}
+
+proc sandbox {name} {
+    set s [file join $::tbuild out_cases $name]
+    file delete -force $s
+    file mkdir $s
+    file copy [file join $::root designs tubias_n4] [file join $s tubias_n4]
+    return $s
+}
+
+# bin/tubias ARGS run with DIR as working folder
+proc cli_in {dir args} {
+    set here [pwd]
+    cd $dir
+    try { return [run tclsh [file join $::root bin tubias] {*}$args] } finally { cd $here }
+}
+
+# a tclsh child in DIR that loads tubias, runs SCRIPT (which may plant faults) and prints
+# the message of an error, as a program calling the API would
+proc api_in {dir script} {
+    set here [pwd]
+    cd $dir
+    set prog "lappend auto_path [list [file join $::root lib]]\npackage require tubias\n"
+    append prog "if {\[catch {\n$script\n} m\]} { puts \$m; exit 1 }\n"
+    try { return [run tclsh << $prog] } finally { cd $here }
+}
+
+# a refusal: non-zero exit, one line, one sentence, no Tcl trace
+proc refused {what rc msg {pattern ""}} {
+    if {$rc == 0} { fail "$what: accepted ($msg)" }
+    if {[string first \n $msg] >= 0 || [regexp {while executing|invoked from} $msg]} { fail "$what: not one line: $msg" }
+    if {![regexp {^tubias: .*\.$} $msg]} { fail "$what: not a tubias sentence: $msg" }
+    if {$pattern ne "" && ![regexp -- $pattern $msg]} { fail "$what: message does not match '$pattern': $msg" }
+}
+
+proc unchanged {what before dir} {
+    set d [snapshot_diff $before [snapshot $dir]]
+    if {[llength $d]} { fail "$what: the sandbox changed: [join [lrange $d 0 5] {; }]" }
+}
+
+proc same_as_n4 {what dir} {
+    if {![file isdirectory $dir]} { fail "$what: '$dir' was not written" }
+    set d [diff_trees [file join $::root designs tubias_n4] $dir]
+    if {[llength $d]} { fail "$what: not the design tubias_n4 byte for byte: $d" }
+}
+
+proc no_temporaries {what dir} {
+    foreach k [dict keys [snapshot $dir]] {
+        if {[regexp {(^|/)\.tubias-|\.tmp[0-9]} $k]} { fail "$what: temporary left behind: $k" }
+    }
+}
+
+# The issue's first case: a trailing slash (and other spellings of the same folder)
+# replaces the existing design instead of deleting it.
+proc test_out_same_folder_spellings {} {
+    set s [sandbox spellings]
+    foreach form {d/ d// ./d/. x/../d d/./ } {
+        # a different design first, so that the replacement shows
+        file delete -force [file join $s d]
+        lassign [cli_in $s --iref 1n --nload 5 --wpass 2u --cmiller 2.5p --out d] rc msg
+        if {$rc} { fail "setup: $msg" }
+        lassign [cli_in $s {*}$::n4 --out $form] rc msg
+        if {$rc} { fail "'$form': $msg" }
+        same_as_n4 "'$form'" [file join $s d]
+        set top [lsort [lmap k [dict keys [snapshot $s]] {expr {[string first / $k] < 0 ? $k : [continue]}}]]
+        if {$top ne {d tubias_n4}} { fail "'$form': the sandbox holds $top" }
+    }
+    # the design that was there is replaced in place, through its own name with a slash
+    set before [snapshot $s]
+    lassign [cli_in $s {*}$::n4 --out tubias_n4/] rc msg
+    if {$rc} { fail "tubias_n4/: $msg" }
+    unchanged "tubias_n4/ rewritten with its own parameters" $before $s
+    note "d/ d// ./d/. x/../d d/./ replace the design d; tubias_n4/ rewrites itself byte for byte"
+}
+
+# Output folders that are refused: one sentence naming 'out' and the value, nothing changed.
+proc test_out_refused {} {
+    set s [sandbox refused]
+    spit [file join $s afile] "a user's file\n"
+    spit [file join $s notes keep.txt] "user data\n"
+    spit [file join $s fake tubias.design] ""
+    spit [file join $s fake data.txt] "user data in a folder with an empty tubias.design\n"
+    spit [file join $s foreign tubias.design] "cmiller 1\n"
+    file link -symbolic [file join $s link] tubias_n4
+    file mkdir [file join $s emptydir]
+    set before [snapshot $s]
+    set parent_before [lsort [concat [glob -nocomplain -directory [file dirname $s] *] [glob -nocomplain -directory [file dirname $s] -types hidden *]]]
+    set cases {
+        {}                     {is empty}
+        {   }                  {is empty}
+        /                      {is the root folder}
+        //                     {is the root folder}
+        /..                    {is the root folder}
+        .                      {exists and is not a tubias design}
+        ..                     {exists and is not a tubias design}
+        afile                  {exists and is not a tubias design}
+        afile/                 {exists and is not a tubias design}
+        afile/x                {has a parent .* that is not a folder}
+        afile/x/y              {has a parent .* that is not a folder}
+        tubias_n4/tubias.design/x {has a parent .* that is not a folder}
+        notes                  {exists and is not a tubias design}
+        fake                   {exists and is not a tubias design}
+        foreign                {exists and is not a tubias design}
+        emptydir               {exists and is not a tubias design}
+        link                   {is a symbolic link}
+        link/                  {is a symbolic link}
+        tubias_n4/xschem       {lies inside the tubias design}
+        tubias_n4/new          {lies inside the tubias design}
+        tubias_n4/new/deeper   {lies inside the tubias design}
+        link/new               {lies inside the tubias design}
+        "a\nb"                 {contains a control character}
+        "tab\there"            {contains a control character}
+    }
+    set n 0
+    foreach {out pattern} $cases {
+        set shown [string map {\n \\x0a \t \\x09} $out]
+        foreach via {cli api} {
+            if {$via eq "cli"} {
+                lassign [cli_in $s {*}$::n4 --out $out] rc msg
+            } else {
+                lassign [api_in $s "tubias::generate $::n4api out [list $out]"] rc msg
+            }
+            set head "tubias: parameter 'out' = '$shown' "
+            if {[string first $head $msg] != 0} { fail "$via '$shown': does not start with \"$head\": $msg" }
+            refused "$via '$shown'" $rc $msg "^tubias: parameter 'out' = '.*' $pattern"
+            unchanged "$via '$shown'" $before $s
+            incr n
+        }
+    }
+    set parent_after [lsort [concat [glob -nocomplain -directory [file dirname $s] *] [glob -nocomplain -directory [file dirname $s] -types hidden *]]]
+    if {$parent_before ne $parent_after} { fail "something appeared beside the sandbox" }
+    same_as_n4 "after the refusals" [file join $s tubias_n4]
+    note "[expr {$n / 2}] output folders refused by bin/tubias and by tubias::generate, nothing changed"
+}
+
+# The working folder itself (or a folder holding it) is never replaced.
+proc test_out_working_folder {} {
+    set s [sandbox workdir]
+    set before [snapshot $s]
+    foreach {dir out} [list [file join $s tubias_n4] . [file join $s tubias_n4] ../tubias_n4 [file join $s tubias_n4 xschem] ..] {
+        lassign [cli_in $dir {*}$::n4 --out $out] rc msg
+        refused "'$out' from [file tail $dir]" $rc $msg {is the working folder or holds it|lies inside the tubias design}
+        unchanged "'$out' from [file tail $dir]" $before $s
+    }
+    note "'.' and '..' from inside a design refused"
+}
+
+# Unusual but legal folder names are written where the user said, and only there.
+proc test_out_unusual_legal {} {
+    set s [sandbox legal]
+    set long [string repeat a 200]
+    set cases [list \
+        {with space}     {with space} \
+        -dash            -dash \
+        ~tilde           ~tilde \
+        ~                ~ \
+        ünïcødé          ünïcødé \
+        {semi;[br]$d\q}  {semi;[br]$d\q} \
+        .hidden          .hidden \
+        new/deep/folder  new/deep/folder \
+        x/./y/../z       x/z \
+        $long            $long \
+        tubias_n4/.      tubias_n4 \
+        [file join $s abs] abs \
+    ]
+    set expect {}
+    foreach {out where} $cases {
+        lassign [cli_in $s {*}$::n4 --out $out] rc msg
+        if {$rc} { fail "'$out': $msg" }
+        same_as_n4 "'$out'" $s/$where
+        lappend expect [lindex [split $where /] 0]
+    }
+    set top [lsort -unique [lmap k [dict keys [snapshot $s]] {lindex [split $k /] 0}]]
+    if {$top ne [lsort -unique $expect]} { fail "the sandbox holds [llength $top] entries, expected [llength [lsort -unique $expect]]: $top" }
+    no_temporaries "legal names" $s
+    note "[expr {[llength $cases] / 2}] unusual names written where given, nothing else"
+}
+
+proc test_repeated_via_api {} {
+    set s [sandbox repeated]
+    set before [snapshot $s]
+    foreach {what script pattern} {
+        "iref twice"   {tubias::generate iref 1n nload 4 wpass 2u cmiller 2.5p iref 3n out d}  {parameter 'iref' is given twice \('1n' and '3n'\)}
+        "out twice"    {tubias::generate iref 1n nload 4 wpass 2u cmiller 2.5p out d out tubias_n4} {parameter 'out' is given twice}
+        "odd words"    {tubias::generate iref 1n nload 4 wpass 2u cmiller 2.5p out}  {name value pairs}
+        "no out"       {tubias::generate iref 1n nload 4 wpass 2u cmiller 2.5p}  {parameter 'out' .* is missing}
+        "bad name"     {tubias::generate iref 1n nload 4 wpass 2u cmiller 2.5p name "a\nb" out d} {parameter 'name' = 'a\\nb' is not a safe cell name}
+    } {
+        lassign [api_in $s $script] rc msg
+        refused $what $rc $msg $pattern
+        unchanged $what $before $s
+    }
+    lassign [cli_in $s {*}$::n4 --out d --out tubias_n4] rc msg
+    refused "--out twice" $rc [lindex [split $msg \n] 0] {option '--out' is given twice}
+    unchanged "--out twice" $before $s
+    note "repeated parameters refused by tubias::generate and bin/tubias"
+}
+
+proc test_name {} {
+    set s [sandbox name]
+    set long a[string repeat 9 63]
+    foreach name [list my_reg_2 _x $long] {
+        lassign [cli_in $s {*}$::n4 --name $name --out $name] rc msg
+        if {$rc} { fail "name '$name' refused: $msg" }
+        set deck [slurp [file join $s $name bench op.spice]]
+        if {[string first "* $name: " $deck] < 0} { fail "name '$name' not in the op bench" }
+        if {[string first "name           $name\n" [slurp [file join $s $name tubias.design]]] < 0} { fail "name '$name' not in tubias.design" }
+    }
+    note "names my_reg_2, _x and one of 64 characters accepted; refused ones are in cases/bad_inputs.tsv"
+}
+
+# An interrupted write (the K-th file fails) leaves the old design, or nothing, in place.
+proc test_interrupted_write {} {
+    set s [sandbox interrupted]
+    set nfiles [llength [tree [file join $::root designs tubias_n4]]]
+    set before [snapshot $s]
+    foreach k [list 0 1 5 [expr {$nfiles - 1}]] {
+        foreach out {tubias_n4 new/deeper/d} {
+            lassign [api_in $s "
+                rename tubias::spit tubias::spit_real
+                set ::n 0
+                proc tubias::spit {path text} {
+                    if {\[incr ::n\] > $k} { error {disk full (planted)} }
+                    tubias::spit_real \$path \$text
+                }
+                tubias::generate iref 1n nload 5 wpass 2u cmiller 2.5p out $out
+            "] rc msg
+            refused "fail after $k files into $out" $rc $msg "^tubias: parameter 'out' = '$out': writing the design failed \\(disk full \\(planted\\)\\); nothing was changed\\.$"
+            unchanged "fail after $k files into $out" $before $s
+        }
+    }
+    # the override is seen: without a planted failure the same child writes the design
+    lassign [api_in $s "rename tubias::spit tubias::spit_real; proc tubias::spit {p t} { tubias::spit_real \$p \$t }; tubias::generate $::n4api out ok"] rc msg
+    if {$rc} { fail "override without a fault: $msg" }
+    same_as_n4 "override without a fault" [file join $s ok]
+    file delete -force [file join $s ok]
+    # a hard stop mid-write (as a kill would) leaves the old design and one recognisable folder
+    lassign [api_in $s {
+        rename tubias::spit tubias::spit_real
+        set ::n 0
+        proc tubias::spit {path text} { if {[incr ::n] > 3} { exit 3 }; tubias::spit_real $path $text }
+        tubias::generate iref 1n nload 5 wpass 2u cmiller 2.5p out tubias_n4
+    }] rc msg
+    if {$rc != 3} { fail "hard stop: exit $rc ($msg)" }
+    set left [glob -nocomplain -directory $s -types {d hidden} .tubias-new.*]
+    if {[llength $left] != 1} { fail "hard stop: expected one .tubias-new.* folder, found: $left" }
+    file delete -force {*}$left
+    unchanged "hard stop" $before $s
+    note "writes failing after 0, 1, 5, [expr {$nfiles - 1}] of $nfiles files: old design intact, nothing left; a hard stop leaves only [file tail [lindex $left 0]]"
+}
+
+# The moves: failing to move the old design aside, or the new one in, puts the old one back.
+proc test_failed_move {} {
+    set s [sandbox move]
+    set before [snapshot $s]
+    foreach fails {1 2} {
+        lassign [api_in $s "
+            rename tubias::move tubias::move_real
+            set ::n 0
+            proc tubias::move {from to} {
+                if {\[incr ::n\] == $fails} { error {device busy (planted)} }
+                tubias::move_real \$from \$to
+            }
+            tubias::generate iref 1n nload 5 wpass 2u cmiller 2.5p out tubias_n4
+        "] rc msg
+        refused "move $fails fails" $rc $msg {^tubias: parameter 'out' = 'tubias_n4': moving the design into place failed \(device busy \(planted\)\); nothing was changed\.$}
+        unchanged "move $fails fails" $before $s
+    }
+    # the new one cannot move in and the old one cannot move back: the message says where it is
+    lassign [api_in $s {
+        rename tubias::move tubias::move_real
+        set ::n 0
+        proc tubias::move {from to} {
+            if {[incr ::n] >= 2} { error {device busy (planted)} }
+            tubias::move_real $from $to
+        }
+        tubias::generate iref 1n nload 5 wpass 2u cmiller 2.5p out tubias_n4
+    }] rc msg
+    refused "no move back" $rc $msg {the existing design is in '.*/\.tubias-old\.[0-9]+'\.$}
+    regexp {the existing design is in '([^']*)'} $msg -> old
+    same_as_n4 "no move back" $old
+    no_temporaries "no move back (only the old design kept)" [file join $s tubias_n4]
+    if {[llength [glob -nocomplain -directory $s -types {d hidden} .tubias-new.*]]} { fail "no move back: the unfinished copy stayed" }
+    file rename $old [file join $s tubias_n4]
+    unchanged "no move back, moved by hand" $before $s
+    note "old design restored when either move fails; kept and named when it cannot be"
+}
+
+# A bug inside the generator still reaches the user as one sentence, with nothing written.
+proc test_internal_error {} {
+    set s [sandbox internal]
+    set before [snapshot $s]
+    lassign [api_in $s "proc tubias::views {p} { error {boom (planted)} }; tubias::generate $::n4api out d"] rc msg
+    refused "internal error" $rc $msg {^tubias: internal error \(boom \(planted\)\)}
+    unchanged "internal error" $before $s
+    note $msg
 }

@@ -109,6 +109,10 @@ proc tubias::check_user {args_dict} {
     if {$c < $lo * (1 - 1e-9) || $c > $hi * (1 + 1e-9)} {
         error "tubias: parameter 'cmiller' = '[dict get $args_dict cmiller]' does not suit iref = '[dict get $args_dict iref]' ([dict get $ratio why]); allowed range for this iref [fmt_eng [expr {max($lo, [dict get $user cmiller min])}] F] to [fmt_eng [expr {min($hi, [dict get $user cmiller max])}] F]."
     }
+    # name: safe as a SPICE/Magic cell name and as a file name
+    if {[dict exists $args_dict name] && ![regexp {^[A-Za-z_][A-Za-z0-9_]{0,63}$} [dict get $args_dict name]]} {
+        error "tubias: parameter 'name' = '[string map {\n \\n \r \\r \t \\t} [dict get $args_dict name]]' is not a safe cell name; accepted: a letter or underscore, then up to 63 letters, digits or underscores."
+    }
     foreach name [dict keys $args_dict] {
         if {![dict exists $user $name] && $name ne "out" && $name ne "name"} {
             error "tubias: unknown parameter '$name'; known parameters are [join [dict keys $user] {, }]."

@@ -22,8 +22,17 @@ proc tubias::design_text {p} {
     return $out
 }
 
+# A folder is a tubias design when it holds a regular file tubias.design that starts with
+# the header design_text writes; only such a folder is ever replaced.
 proc tubias::is_design {dir} {
-    return [file exists [file join $dir tubias.design]]
+    set f [file join $dir tubias.design]
+    if {![file isdirectory $dir] || ![file isfile $f]} { return 0 }
+    if {[catch {
+        set ch [open $f]
+        set line [gets $ch]
+        close $ch
+    }]} { return 0 }
+    return [string match "# tubias design parameters*" $line]
 }
 
 # Every file of a design, as a dict path -> text. Pure: no file is touched.
@@ -48,27 +57,200 @@ proc tubias::views {p} {
     return $v
 }
 
-# tubias::generate iref 1n nload 16 wpass 4u cmiller 5p out designs/tubias_n16
+#---- Writing a design: refusals, the output path, the safe replacement ----
+# Every refusal is one sentence starting "tubias: " (error code TUBIAS); tubias::generate
+# turns any other error into such a sentence, so no Tcl trace reaches the user.
+
+proc tubias::refuse {msg} {
+    return -code error -errorcode {TUBIAS REFUSED} "tubias: $msg"
+}
+
+# A value as it may appear inside a one-line message: control characters made visible.
+proc tubias::show {value} {
+    set out ""
+    foreach c [split $value ""] {
+        scan $c %c code
+        if {$code < 32 || $code == 127} {
+            append out [format "\\x%02x" $code]
+        } else {
+            append out $c
+        }
+    }
+    return $out
+}
+
+# The output folder as the user gave it -> dict abs (normalised absolute path), parent,
+# missing (ancestors to create, nearest first), exists, raw (as given). Refuses what cannot be written safely.
+proc tubias::out_path {raw} {
+    set what "parameter 'out' = '[show $raw]'"
+    set ok "give a folder path such as designs/tubias_n16"
+    if {[string trim $raw] eq ""} {
+        refuse "$what is empty; $ok."
+    }
+    if {[regexp {[\x00-\x1f\x7f]} $raw]} {
+        refuse "$what contains a control character; $ok, without control characters."
+    }
+    # Tcl 8.6 reads a leading ~ as a home folder; the user means a folder of that name
+    set p $raw
+    if {[string index $p 0] eq "~"} { set p ./$p }
+    if {[catch {file normalize $p} abs] || [string index $abs 0] ne "/"} {
+        refuse "$what is not a usable path; $ok."
+    }
+    set abs [string trimright $abs /]
+    if {$abs eq ""} {
+        refuse "$what is the root folder; $ok."
+    }
+    # plain string surgery from here on: Tcl's file dirname/tail treat ~ specially
+    set parent [string range $abs 0 [string last / $abs]-1]
+    if {$parent eq ""} { set parent / }
+    # the nearest existing ancestor must be a folder; the ancestors missing are made later
+    set missing {}
+    set d $parent
+    while {![file exists $d] && [catch {file lstat $d st}]} {
+        lappend missing $d
+        set d [string range $d 0 [string last / $d]-1]
+        if {$d eq ""} { set d / }
+    }
+    if {![file isdirectory $d]} {
+        refuse "$what has a parent '[show $d]' that is not a folder; $ok whose parent is a folder or does not exist yet."
+    }
+    # a design is replaced whole, so no design may hold another folder
+    for {set a $d} {1} {set a [string range $a 0 [string last / $a]-1]} {
+        if {$a eq ""} { set a / }
+        if {[is_design $a]} {
+            refuse "$what lies inside the tubias design '[show $a]'; $ok outside any design."
+        }
+        if {$a eq "/"} { break }
+    }
+    set exists [expr {![catch {file lstat $abs st}]}]
+    if {$exists} {
+        if {$st(type) eq "link"} {
+            refuse "$what is a symbolic link; give the folder it points to, or a new folder."
+        }
+        if {!([file isdirectory $abs] && [is_design $abs])} {
+            refuse "$what exists and is not a tubias design; give a new folder or an existing tubias design (it is replaced), or remove it first."
+        }
+        set here [file normalize [pwd]]
+        if {$here eq $abs || [string match "$abs/*" $here]} {
+            refuse "$what is the working folder or holds it; run tubias from outside the design it replaces."
+        }
+    }
+    return [dict create raw $raw abs $abs parent $parent missing $missing exists $exists]
+}
+
+# A name beside TARGET that nothing uses: .tubias-KIND.<pid>[.<n>] in PARENT.
+proc tubias::fresh {parent kind} {
+    set base [string trimright $parent /]/.tubias-$kind.[pid]
+    set name $base
+    for {set n 1} {[file exists $name] || ![catch {file lstat $name st}]} {incr n} {
+        set name $base.$n
+    }
+    return $name
+}
+
+# Moves a folder to a name that must not exist (file rename would move it *into* a folder).
+# A separate proc so that tests can plant a failure.
+proc tubias::move {from to} {
+    if {[file exists $to] || ![catch {file lstat $to st}]} {
+        error "'$to' exists"
+    }
+    file rename -- $from $to
+}
+
+# Writes the files of a views dict (relative path -> text) into DIR.
+proc tubias::write_views {v dir} {
+    dict for {path text} $v {
+        if {[file pathtype $path] ne "relative" || ".." in [file split $path] || [string match ~* $path]} {
+            error "view path '$path' is not a plain relative path"
+        }
+        spit $dir/$path $text
+    }
+}
+
+# Puts a new design at OUT (dict from out_path). FILL is a command prefix called with a
+# fresh empty folder beside OUT (same filesystem) that it fills with the whole design;
+# whatever FILL writes is installed, whatever it is. The existing design is moved aside,
+# the new one moved in, and only then the old one removed; on any failure the old design
+# is back in place and no temporary folder or created parent is left.
+proc tubias::install {out fill} {
+    set abs [dict get $out abs]
+    set parent [dict get $out parent]
+    set created {}
+    set tmp ""
+    set old ""
+    set stage "creating the parent folder"
+    try {
+        foreach d [lreverse [dict get $out missing]] {
+            file mkdir $d
+            lappend created $d
+        }
+        set stage "writing the design"
+        set tmp [fresh $parent new]
+        file mkdir $tmp
+        {*}$fill $tmp
+        set stage "moving the design into place"
+        if {[dict get $out exists]} {
+            set old [fresh $parent old]
+            move $abs $old
+            move $tmp $abs
+        } else {
+            move $tmp $abs
+        }
+        set tmp ""
+    } on error {err} {
+        set fate "nothing was changed"
+        if {$old ne "" && ![file exists $abs] && [file isdirectory $old]} {
+            if {[catch {move $old $abs}]} {
+                set fate "the existing design is in '[show $old]'"
+            } else {
+                set old ""
+            }
+        } elseif {$old ne ""} {
+            set old ""
+        }
+        if {$tmp ne "" && [catch {file delete -force -- $tmp}]} {
+            set fate "$fate, but the unfinished copy '[show $tmp]' could not be removed"
+        }
+        foreach d [lreverse $created] { catch {file delete -- $d} }
+        refuse "parameter 'out' = '[show [dict get $out raw]]': $stage failed ([show [string trimright $err .]]); $fate."
+    }
+    if {$old ne "" && [catch {file delete -force -- $old} err]} {
+        refuse "parameter 'out' = '[show [dict get $out raw]]': the new design is in place but the previous one, moved to '[show $old]', could not be removed ([show [string trimright $err .]]); remove it by hand."
+    }
+    return $abs
+}
+
+# tubias::generate iref 1n nload 16 wpass 4u cmiller 5p out designs/tubias_n16 ?name NAME?
 proc tubias::generate {args} {
-    if {[llength $args] % 2} { error "tubias: arguments come in name value pairs" }
-    if {![dict exists $args out]} { error "tubias: parameter 'out' (output folder) is missing." }
-    set out [dict get $args out]
-    if {[file exists $out] && !([file isdirectory $out] && [is_design $out])} {
-        error "tubias: output folder '$out' exists and is not a tubias design; choose another folder or remove it."
+    if {[catch {generate_checked {*}$args} r opts]} {
+        if {[string match "tubias: *" $r] && ![string match "*\n*" $r]} {
+            return -code error -errorcode {TUBIAS REFUSED} $r
+        }
+        return -code error -errorcode {TUBIAS INTERNAL} "tubias: internal error ([show $r]); report it with the call that caused it."
+    }
+    return $r
+}
+
+proc tubias::generate_checked {args} {
+    set example "iref 1n nload 16 wpass 4u cmiller 2.5p out designs/tubias_n16"
+    if {[llength $args] % 2} {
+        refuse "arguments come in name value pairs, got [llength $args] words; give for example $example."
+    }
+    set seen {}
+    foreach {k val} $args {
+        if {[dict exists $seen $k]} {
+            refuse "parameter '[show $k]' is given twice ('[show [dict get $seen $k]]' and '[show $val]'); give each parameter once."
+        }
+        dict set seen $k $val
+    }
+    if {![dict exists $args out]} {
+        refuse "parameter 'out' (output folder) is missing; give a folder path such as designs/tubias_n16."
     }
     # everything is checked and built in memory before the first file is written
     set p [params $args]
     set v [views $p]
-    set tmp "$out.tmp[pid]"
-    file delete -force $tmp
-    if {[catch {
-        dict for {path text} $v { spit [file join $tmp $path] $text }
-    } err]} {
-        file delete -force $tmp
-        error "tubias: writing '$out' failed: $err"
-    }
-    file delete -force $out
-    file rename $tmp $out
+    set out [out_path [dict get $args out]]
+    install $out [list [namespace current]::write_views $v]
     return $p
 }
 

@@ -50,12 +50,26 @@ wpass 4u cmiller 2.5p out designs/tubias_n16`.
 | `--nload` | number of unit inverters served (the OTA's five come on top) | 1 to 128 |
 | `--wpass` | pass-device width, both rails | 1 µm to 50 µm |
 | `--cmiller` | Miller capacitor of each loop (MIM, drawn as equal squares ≤ 25 µm) | 1 pF to 10 pF, and 0.5 to 4 pF per nA of `--iref` |
-| `--out` | output folder (replaced only if it is a tubias design) | |
+| `--out` | output folder: new, or an existing tubias design (which is replaced) | any path but the root, the working folder, a folder inside a design, or a path through a file |
+| `--name` | optional design name, written into the schematics' titles, the benches and `tubias.design` (default `tubias_n<nload>`) | a letter or `_`, then up to 63 letters, digits or `_` (safe as a SPICE/Magic cell name and a file name) |
 
-Engineering notation is accepted (`1n`, `2.5p`, `4u`). Bad input gets one sentence naming the
-parameter, its value and the allowed range, a non-zero exit, and nothing written; output is built
-in memory, written to a temporary folder and renamed. The same call twice gives identical files.
-The ranges come from `doc/hand-analysis.md` §10.
+Engineering notation is accepted (`1n`, `2.5p`, `4u`). Each option is given once. Bad input gets
+one sentence naming the parameter, its value and what is accepted, a non-zero exit, and nothing
+written; `tubias::generate` refuses the same way (an error whose message is that sentence). The
+same call twice gives identical files. The ranges come from `doc/hand-analysis.md` §10.
+
+The output folder is normalised first (`designs/tubias_n4/`, `./designs/x/../tubias_n4` and
+`designs/tubias_n4` are one folder; a name starting with `~` is a folder of that name, not a home
+folder); missing parent folders are made. A folder is a tubias design when its `tubias.design`
+starts with the generator's header line; anything else that exists at `--out` (a file, a folder,
+a symbolic link) is refused, never touched. The design is built in memory, written into a hidden
+folder `.tubias-new.<pid>` beside the target, and moved in; an existing design is first moved
+aside to `.tubias-old.<pid>` and removed only after the new one is in place. If any step fails,
+the existing design is back in place byte for byte and no temporary folder or made parent is
+left; the sentence says which step failed and why. Only a process killed mid-write (Ctrl-C,
+`kill`) can leave a `.tubias-new.<pid>` folder beside the target, with the existing design intact,
+or, killed in the instant between the two moves, the existing design in `.tubias-old.<pid>`;
+remove the first, rename the second back.
 
 A design folder holds `tubias.design` (the parameter dict every view derives from), `xschem/`
 (schematics and symbols of the pair `tubias_pair` and the OTA demonstrator `tubias_ota`), `ref/`
