@@ -6,6 +6,7 @@ set files {test_spec test_inputs test_regen test_schematic test_devdata test_sho
 set files [lmap f $files {expr {[file exists [file join $::root tests $f.tcl]] ? $f : [error "tests/$f.tcl is missing"]}}]
 set only $argv
 set failed {}
+set passed 0
 set t0 [clock seconds]
 # arguments name test files (test_faults) or single tests (test_fault_no_miller)
 foreach f $files {
@@ -20,10 +21,12 @@ foreach f $files {
             lappend failed $t
         } else {
             puts "   pass ([expr {[clock seconds] - $s}] s)"
+            incr passed
         }
         rename $t {}
     }
 }
 puts "tests: [expr {[clock seconds] - $t0}] s"
-if {[llength $failed]} { puts "tests FAILED: $failed"; exit 1 }
-puts "tests: all pass"
+if {[llength $failed]} { puts "tests FAILED: $failed" }
+puts "$passed passed, [llength $failed] failed"
+exit [expr {[llength $failed] ? 1 : 0}]
