@@ -5,7 +5,7 @@ BUILD    := build
 JOBS     ?= $(shell nproc)
 TCLSH    := tclsh
 
-.PHONY: help all designs netlist sim-short sim-full check-short check-full test devdata doc clean
+.PHONY: help all designs netlist sim-short sim-full check-short check-full test devdata ota-size doc clean
 .DEFAULT_GOAL := all
 
 help:            ## this list
@@ -30,6 +30,9 @@ check-short check-full: check-%:   ## check-short | check-full: hold the results
 
 devdata:         ## device data of the kit's models for the hand analysis (doc/devdata/*.tsv)
 	@$(TCLSH) analysis/devdata.tcl $(BUILD)/devdata doc/devdata
+
+ota-size:        ## the OTA demonstrator against its cell size (doc/devdata/ota_size.tsv; 200-run Monte Carlo each)
+	@$(TCLSH) analysis/ota_size.tcl $(BUILD)/ota_size doc/devdata $(JOBS)
 
 doc: devdata     ## refresh the generated tables in doc/hand-analysis.md
 	@$(TCLSH) analysis/report.tcl doc/hand-analysis.md doc/devdata

@@ -8,7 +8,9 @@
 #  - gm/Id, gds, gmb of each, and the body factor dVs/dVb that the loop passes to the rail;
 #  - the current of a self-biased inv_1 whose rails are set by each PMOS replica type;
 #  - the new user's check: inv_1, input tied to output, VNB 0, VPB 0.9, VGND 0.1.
-# Writes OUT_DIR/replica.tsv and OUT_DIR/newuser.tsv.
+#  - mismatch: sigma of Vgs of each device kind tubias matches (fixed-seed Monte Carlo);
+#  - the thin-oxide decoupling capacitor: capacitance per gate area against the rail voltage.
+# Writes OUT_DIR/replica.tsv, newuser.tsv, mismatch.tsv and decap.tsv.
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. sim corners.tcl]
 
@@ -90,6 +92,67 @@ quit
 "
 }
 
+#---- mismatch: sigma of Vgs of each device kind tubias matches, at its own current ----
+# diode-connected devices fed their working current; tt_mm, 27 C, fixed seed, 200 draws
+# sizes from the generator's design dict; the amplifiers' devices at half the tail current
+lappend auto_path [file join $here .. lib]
+package require tubias
+set D $tubias::design
+set itail [expr {1e-9 * (double([dict get $D tail_w]) / [dict get $D tail_l]) / (double([dict get $D mir_wn]) / [dict get $D mir_ln]) / 2}]
+set mm_devices [list \
+    rep_n   [list nfet_01v8     [dict get $D inv_wn] [dict get $D inv_l] 1e-9] \
+    rep_p   [list pfet_01v8_hvt [dict get $D inv_wp] [dict get $D inv_l] 1e-9] \
+    mir_n   [list nfet_01v8     [dict get $D mir_wn] [dict get $D mir_ln] 1e-9] \
+    mir_p   [list pfet_01v8     [dict get $D mir_wp] [dict get $D mir_lp] 1e-9] \
+    ea_in_n [list nfet_01v8     [dict get $D ea_in_w] [dict get $D ea_in_l] $itail] \
+    ea_in_p [list pfet_01v8     [dict get $D ea_in_w] [dict get $D ea_in_l] $itail] \
+    ea_ld_n [list nfet_01v8     [dict get $D ea_load_w] [dict get $D ea_load_l] $itail] \
+    ea_ld_p [list pfet_01v8     [dict get $D ea_load_w] [dict get $D ea_load_l] $itail]]
+proc mismatch_deck {} {
+    global pdk mm_devices
+    set s "* mismatch of Vgs per device kind, tt_mm, 27 C, seed 7
+.lib $pdk/sky130A/libs.tech/combined/sky130.lib.spice tt_mm
+.temp 27
+Vdd vdd 0 1.8
+"
+    dict for {tag d} $mm_devices {
+        lassign $d dev w l i
+        if {[string match nfet* $dev]} {
+            append s "I$tag 0 g$tag $i\nX$tag g$tag g$tag 0 0 sky130_fd_pr__$dev w=$w l=$l\n"
+        } else {
+            append s "I$tag g$tag 0 $i\nX$tag g$tag g$tag vdd vdd sky130_fd_pr__$dev w=$w l=$l\n"
+        }
+    }
+    append s ".control\nsetseed 7\nlet runs = 200\n"
+    foreach tag [dict keys $mm_devices] { append s "let a$tag = vector(runs)\n" }
+    append s "let k = 0\ndowhile k < runs\n  reset\n  op\n"
+    foreach tag [dict keys $mm_devices] { append s "  let a$tag\[k\] = v(g$tag)\n" }
+    append s "  let k = k + 1\nend\n"
+    foreach tag [dict keys $mm_devices] {
+        append s "let s$tag = sqrt(mean((a$tag - mean(a$tag))*(a$tag - mean(a$tag))))\n"
+        append s "echo $tag [dict get $mm_devices $tag] \$&s$tag >> @OUT@\n"
+    }
+    append s "quit\n.endc\n.end\n"
+    return $s
+}
+
+#---- thin-oxide decoupling: capacitance per gate area against the rail voltage ----
+proc decap_deck {corner temp} {
+    global pdk
+    set s "* nfet_01v8 8 x 8 um as a capacitor, gate on the rail, D=S=B=0, $corner, $temp C
+.lib $pdk/sky130A/libs.tech/combined/sky130.lib.spice $corner
+.temp $temp
+Vg g 0 dc 1.2 ac 1
+X1 0 g 0 0 sky130_fd_pr__nfet_01v8 w=8 l=8
+.control
+"
+    foreach v {1.0 1.2 1.4 1.6} {
+        append s "alter vg dc = $v\nac lin 1 100k 100k\nlet c = abs(imag(i(vg)))/(2*pi*100e3)/64*1e15\necho $corner $temp $v \$&c >> @OUT@\n"
+    }
+    append s "quit\n.endc\n.end\n"
+    return $s
+}
+
 #---- run every deck in parallel, nproc at a time ----
 set jobs {}
 foreach c $processes {
@@ -106,6 +169,24 @@ foreach c $processes {
         }
     }
 }
+foreach kind {mismatch} {
+    set dir [file join $build mismatch]
+    file mkdir $dir
+    spit [file join $dir .spiceinit] "[slurp $pdk/sky130A/libs.tech/ngspice/spinit]\nset num_threads=1\n"
+    set out [file normalize [file join $dir $kind.out]]
+    file delete -force $out
+    spit [file join $dir $kind.spice] [string map [list @OUT@ $out] [mismatch_deck]]
+    lappend jobs [list $dir $kind $out]
+}
+foreach c {tt ss ff} {
+    foreach t {0 80} {
+        set dir [file join $build ${c}_$t]
+        set out [file normalize [file join $dir decap.out]]
+        file delete -force $out
+        spit [file join $dir decap.spice] [string map [list @OUT@ $out] [decap_deck $c $t]]
+        lappend jobs [list $dir decap $out]
+    }
+}
 set ncpu [string trim [exec nproc]]
 set list [join [lmap j $jobs {list [lindex $j 0] [lindex $j 1]}] \n]
 exec xargs -P $ncpu -n 2 sh -c {cd "$0" && ngspice -b "$1.spice" > "$1.log" 2>&1} << $list
@@ -113,6 +194,8 @@ exec xargs -P $ncpu -n 2 sh -c {cd "$0" && ngspice -b "$1.spice" > "$1.log" 2>&1
 #---- collect ----
 set rep "corner\ttemp\tiref\tvgs_n\tvgs_p_hvt\tvgs_p_reg\tgm_n\tgds_n\tgmb_n\tgm_p_hvt\tgds_p_hvt\tgmb_p_hvt\tgm_p_reg\tgds_p_reg\tgmb_p_reg\tiinv_hvt_rails\tiinv_reg_rails\n"
 set nu "corner\ttemp\ti_at_0v9\tspan_for_30pA\n"
+set mm "tag\tdevice\tw\tl\tcurrent\tsigma_vgs\n"
+set dc "corner\ttemp\tvgate\tc_per_um2_fF\n"
 foreach j $jobs {
     lassign $j dir kind out
     if {![file exists $out]} { puts stderr "devdata: $dir/$kind gave no output (see $kind.log)"; exit 1 }
@@ -121,9 +204,16 @@ foreach j $jobs {
         foreach v $line {
             if {[string is double -strict $v]} { lappend cells [format %.4g $v] } else { lappend cells $v }
         }
-        if {$kind eq "replica"} { append rep [join $cells \t]\n } else { append nu [join $cells \t]\n }
+        switch $kind {
+            replica  { append rep [join $cells \t]\n }
+            newuser  { append nu [join $cells \t]\n }
+            mismatch { append mm [join $cells \t]\n }
+            decap    { append dc [join $cells \t]\n }
+        }
     }
 }
 spit [file join $outdir replica.tsv] $rep
 spit [file join $outdir newuser.tsv] $nu
-puts "devdata: wrote $outdir/replica.tsv and $outdir/newuser.tsv"
+spit [file join $outdir mismatch.tsv] $mm
+spit [file join $outdir decap.tsv] $dc
+puts "devdata: wrote $outdir/replica.tsv, newuser.tsv, mismatch.tsv and decap.tsv"

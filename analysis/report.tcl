@@ -29,20 +29,29 @@ proc row_at {corner temp iref} {
 
 #---- design constants, from the generator's own dict ----
 set D $tubias::design
-set M      [dict get $D replica_m]
+set Mn     [dict get $D replica_mn]
+set Mp     [dict get $D replica_mp]
+set kn     [dict get $D mirror_k]
+set kp     [dict get $D mirror_kp]
 set h      0.1    ;# pass-device headroom per rail, V (about 4 kT/q plus margin: out of deep triode)
 set vlow   1.62   ;# global supply at -10 %
 set vref   [dict get $D vref]
-set tailr  [expr {([dict get $D tail_w] / [dict get $D tail_l]) / (1.0 / [dict get $D unit_mirror_l])}]
+set tailr  [expr {(double([dict get $D tail_w]) / [dict get $D tail_l]) / (double([dict get $D mir_wn]) / [dict get $D mir_ln])}]
 set iu     1e-9
-set cc     2.5e-12  ;# the configurations' Miller capacitor
+# the configurations of the first release, as configs/*.args give them
+set configs {}
+foreach f [lsort -dictionary [glob [file join $here .. configs *.args]]] {
+    set a {}
+    foreach {k v} [string trim [slurp $f]] { dict set a [string range $k 2 end] $v }
+    lappend configs $a
+}
+set configs [lsort -command {apply {{a b} {expr {[dict get $a nload] - [dict get $b nload]}}}} $configs]
 # capacitances the estimates assume (fF): replica drain node, per inverter on a rail,
 # per replica source, per micrometre of pass-device drain
 set cx_f   15
 set cinv_f 2
 set crep_f 0.5
 set cpd_f  0.5
-set wpass  {4 2 16 4 64 8}
 
 #---- helpers ----
 proc f {fmt v} { return [format $fmt $v] }
@@ -123,119 +132,178 @@ dict set T newuser [table {corner "T (°C)" "current at VPWR 0.9 V (pA)" "VPWR �
 
 #---- current budget of the pair, in units of Iref ----
 set branches [list \
-    "reference diode (Iref itself)" 1 \
-    "PMOS mirror diode" 1 \
-    "VDDctrl replica ($M fingers)" $M \
-    "VSSctrl replica ($M fingers)" $M \
+    "IREF pin: cascode diode over $kn unit diodes" $kn \
+    "PMOS diode, $kp units (fed by $kp NMOS units)" $kp \
+    "VDDctrl replica ($Mp fingers)" $Mp \
+    "VSSctrl replica ($Mn fingers)" $Mn \
     "VDDctrl error-amplifier tail" $tailr \
-    "VSSctrl error-amplifier tail" $tailr]
+    "VSSctrl error-amplifier tail" $tailr \
+    "start-up assist devices (off in regulation)" 0]
 set rows {}
 set tot 0
 foreach {what k} $branches {
-    lappend rows [list $what [f %.2f $k] [f %.2f [expr {$k * 1.0}]]]
+    lappend rows [list $what [f %.3g $k] [f %.3g [expr {$k * 1.0}]]]
     set tot [expr {$tot + $k}]
 }
-lappend rows [list "**total**" "**[f %.2f $tot]**" "**[f %.1f $tot]**"]
+lappend rows [list "**total**" "**[f %.1f $tot]**" "**[f %.1f $tot]**"]
 dict set T budget [table {branch "× Iref" "nA at Iref = 1 nA"} $rows]
 dict set V budget_k [f %.1f $tot]
-dict set V iref_max_budget [f %.1f [expr {300.0 / $tot}]]
-dict set V budget_4n [f %.0f [expr {4 * $tot}]]
-dict set V tailr [f %.2f $tailr]
+dict set V iref_max_budget [f %.2f [expr {300.0 / $tot}]]
+dict set V tailr [f %.4g $tailr]
+dict set V mn $Mn
+dict set V mp $Mp
+dict set V kn $kn
+dict set V kp $kp
 
-#---- loops: estimates for 4, 16 and 64 loads at tt, 27 °C, Iref = 1 nA, Cmiller = 2.5 pF ----
+#---- matching: what moves every load together ----
+# A self-biased inverter in weak inversion carries I ~ exp((VDDC - VSSC)/((n_n + n_p) UT)):
+# its current moves with either rail by S = 1/(1/(gm/Id)_n + 1/(gm/Id)_p), whatever its own
+# mismatch. The regulator's share is S times the rails' random error; each error source
+# below is a rail error (V), from the kit's mismatch data at tt, 27 C.
+set mm {}
+foreach r [read_tsv [file join $devdir mismatch.tsv]] { dict set mm [dict get $r tag] [dict get $r sigma_vgs] }
+set r27 [row_at tt 27 $iu]
+set gin [expr {[dict get $r27 gm_n] / $iu}]
+set gip [expr {[dict get $r27 gm_p_hvt] / $iu}]
+set S [expr {1.0 / (1.0 / $gin + 1.0 / $gip)}]
+set adxp [expr {([dict get $r27 gm_p_hvt] + [dict get $r27 gmb_p_hvt] + [dict get $r27 gds_p_hvt]) / [dict get $r27 gds_p_hvt]}]
+set adxn [expr {([dict get $r27 gm_n] + [dict get $r27 gmb_n] + [dict get $r27 gds_n]) / [dict get $r27 gds_n]}]
+set rows {}
+set vdd2 0
+set vss2 0
+proc mrow {what rail sv} {
+    global rows vdd2 vss2 S
+    if {$rail eq "VDDctrl"} { set ::vdd2 [expr {$::vdd2 + $sv * $sv}] } else { set ::vss2 [expr {$::vss2 + $sv * $sv}] }
+    lappend rows [list $what $rail [f %.2f [expr {$sv * 1e3}]] [f %.2f [expr {100 * $S * $sv}]]]
+}
+mrow "VDDctrl replica: $Mp fingers of pfet_01v8_hvt [dict get $D inv_wp]/[dict get $D inv_l]" VDDctrl [expr {[dict get $mm rep_p] / sqrt($Mp)}]
+mrow "VSSctrl replica: $Mn fingers of nfet_01v8 [dict get $D inv_wn]/[dict get $D inv_l]" VSSctrl [expr {[dict get $mm rep_n] / sqrt($Mn)}]
+set en [expr {$gin * [dict get $mm mir_n]}]
+set ep [expr {$gip * [dict get $mm mir_p]}]
+mrow "NMOS mirror to the VDDctrl replica ($kn : $Mp units)" VDDctrl [expr {$en * sqrt(1.0 / $kn + 1.0 / $Mp) / $gip}]
+mrow "NMOS and PMOS mirrors to the VSSctrl replica ($kn : $kp, $kp : $Mn units)" VSSctrl [expr {sqrt($en * $en * (1.0 / $kn + 1.0 / $kp) + $ep * $ep * (1.0 / $kp + 1.0 / $Mn)) / $gin}]
+mrow "VDDctrl amplifier offset (input pair and load) ÷ replica gain [f %.0f $adxp]" VDDctrl [expr {sqrt(2 * pow([dict get $mm ea_in_n], 2) + 2 * pow([dict get $mm ea_ld_p], 2)) / $adxp}]
+mrow "VSSctrl amplifier offset (input pair and load) ÷ replica gain [f %.0f $adxn]" VSSctrl [expr {sqrt(2 * pow([dict get $mm ea_in_p], 2) + 2 * pow([dict get $mm ea_ld_n], 2)) / $adxn}]
+set share [expr {100 * $S * sqrt($vdd2 + $vss2)}]
+lappend rows [list "**both rails**" "" "VDDctrl [f %.2f [expr {sqrt($vdd2) * 1e3}]], VSSctrl [f %.2f [expr {sqrt($vss2) * 1e3}]]" "**[f %.1f $share]**"]
+dict set T match [table {"error source" rail "σ of the rail (mV)" "share of the load current σ/µ (%)"} $rows]
+set rows {}
+dict for {tag sv} $mm {
+    foreach r [read_tsv [file join $devdir mismatch.tsv]] {
+        if {[dict get $r tag] eq $tag} {
+            lappend rows [list $tag [dict get $r device] "[dict get $r w]/[dict get $r l]" [f %.3g [expr {[dict get $r current] * 1e9}]] [f %.2f [expr {$sv * 1e3}]] [f %.1f [expr {100 * ([string match *pfet* [dict get $r device]] ? $gip : $gin) * $sv}]]]
+        }
+    }
+}
+dict set T mismatch [table {device kind "W/L (µm)" "current (nA)" "σ(Vgs) (mV)" "σ(I)/I at that Vgs (%)"} $rows]
+dict set V sens [f %.1f $S]
+dict set V share_est [f %.1f $share]
+
+#---- the decoupling of VDDctrl ----
+set dc [read_tsv [file join $devdir decap.tsv]]
+set cmin [tcl::mathfunc::min {*}[lmap r $dc {dict get $r c_per_um2_fF}]]
+set cmax [tcl::mathfunc::max {*}[lmap r $dc {dict get $r c_per_um2_fF}]]
+set rows {}
+foreach r $dc { if {[dict get $r vgate] == 1.2 || [dict get $r vgate] == 1.4} { lappend rows [list [dict get $r corner] [dict get $r temp] [dict get $r vgate] [f %.2f [dict get $r c_per_um2_fF]]] } }
+dict set T decap_density [table {corner "T (°C)" "gate voltage (V)" "C per gate area (fF/µm²)"} $rows]
+dict set V decap_cmin [f %.2f $cmin]
+dict set V decap_cmax [f %.2f $cmax]
+dict set V decap_ca [f %.1f [expr {[dict get $D decap_ca] * 1e15}]]
+dict set V decap_side [dict get $D decap_side]
+set gmid_max [tcl::mathfunc::max {*}[lmap r [rows_at $iu] {expr {[dict get $r gm_p_hvt] / $iu}}]]
+dict set V gmid_pmax [f %.1f $gmid_max]
+set w100 [expr {2 * acos(-1) * 1e5}]
+set x [expr {$w100 * [dict get $D decap_per_a] / $gmid_max}]
+dict set V decap_x [f %.1f $x]
+dict set V decap_per_a [f %.2f [expr {[dict get $D decap_per_a] * 1e3}]]
+dict set V rej100_est [f %.1f [expr {20 * log10(hypot(1, $x))}]]
+
+#---- loops: estimates for the three configurations at tt, 27 C, Iref = 1 nA ----
 set r [row_at tt 27 $iu]
 set gmid_n [expr {[dict get $r gm_n] / $iu}]
 set gmid_p [expr {[dict get $r gm_p_hvt] / $iu}]
-set adx [expr {([dict get $r gm_p_hvt] + [dict get $r gmb_p_hvt] + [dict get $r gds_p_hvt]) / [dict get $r gds_p_hvt]}]
+set adx $adxp
 set gm1 [expr {$gmid_n * $tailr / 2 * $iu}]
-set wc [expr {$gm1 * $adx / $cc}]
-set gx [expr {$M * [dict get $r gds_p_hvt]}]
+set gx [expr {$Mp * [dict get $r gds_p_hvt]}]
 set px [expr {$gx / ($cx_f * 1e-15)}]
-set va 4.0   ;# Early voltage assumed for the amplifier's 0.5 to 1 um devices in weak inversion, V
+set va 4.0   ;# Early voltage assumed for the amplifier's 1 to 2 um devices in weak inversion, V
 set a1 [expr {$gmid_n * $va / 2}]
-proc loop_est {n wp c} {
-    global gmid_p M iu cinv_f crep_f cpd_f wc0 cc px a1 adx
-    set wcx [expr {$wc0 * $cc / $c}]
-    set ipass [expr {($n + 5 + $M) * $iu}]
+proc loop_est {cfg {c ""}} {
+    global gmid_p Mp iu cinv_f px a1 adx gm1 D
+    set p [tubias::params $cfg]
+    set n [dict get $p nload]
+    if {$c eq ""} { set c [dict get $p cmiller] }
+    set wc [expr {$gm1 * $adx / $c}]
+    set ipass [expr {[dict get $p pass_units] * $iu}]
     set gmpass [expr {$gmid_p * $ipass}]
     set z [expr {$gmpass / $c}]
-    set cd [expr {(($n + 5) * $cinv_f + $M * $crep_f + $wp * $cpd_f) * 1e-15}]
-    set p2 [expr {$gmpass / $cd}]
-    set pm [expr {90 - (atan($wcx / $z) + atan($wcx / $px) + atan($wcx / $p2)) * 180 / acos(-1)}]
-    # DC loop gain: replica stage, first stage, pass stage into loads whose conductance
-    # is half their gm (a self-biased inverter moves its output by half the rail step)
-    set abd [expr {2.0 * ($n + 5 + $M) / ($n + 5)}]
+    set nu [expr {$n + 5 * [dict get $p ota_k]}]
+    set cd [expr {[dict get $p decap_c] + $nu * $cinv_f * 1e-15}]
+    # the rail: pass gm and the loads' conductance (a self-biased inverter draws its
+    # current's sensitivity to the rail) against the decoupling
+    set gl [expr {$nu * $iu * $gmid_p / 2}]
+    set p2 [expr {($gmpass + $gl) / $cd}]
+    set pm [expr {90 - (atan($wc / $z) + atan($wc / $px) + atan($wc / $p2)) * 180 / acos(-1)}]
+    set abd [expr {2.0 * ($nu + $Mp) / $nu}]
     set a0 [expr {20 * log10($adx * $a1 * $abd)}]
-    return [dict create wc $wcx ipass $ipass gmpass $gmpass z $z cd $cd p2 $p2 pm $pm a0 $a0]
+    return [dict create wc $wc ipass $ipass gmpass $gmpass z $z cd $cd p2 $p2 pm $pm a0 $a0 decap_m [dict get $p decap_m]]
 }
-set wc0 $wc
 set rows {}
 set pms {}
-set rejs {}
-set cds {}
-foreach {n wp} $wpass {
-    set e [loop_est $n $wp $cc]
+set tp [expr {2 * acos(-1)}]
+foreach cfg $configs {
+    set e [loop_est $cfg]
     dict with e {}
-    set w100 [expr {2 * acos(-1) * 1e5}]
-    set rej [expr {20 * log10(hypot(1, $w100 * $cd / $gmpass))}]
-    set cd20 [expr {sqrt(pow(10, 2) - 1) * $gmpass / $w100}]
     lappend pms $pm
-    lappend rejs $rej
-    lappend cds $cd20
-    set tp [expr {2 * acos(-1)}]
-    lappend rows [list $n [f %.1f [expr {$ipass * 1e9}]] [f %.0f $a0] [f %.2f [expr {$wc / $tp / 1e3}]] [f %.1f [expr {$z / $tp / 1e3}]] \
-        [f %.0f [expr {$px / $tp / 1e3}]] [f %.0f [expr {$p2 / $tp / 1e3}]] [f %.0f $pm] [f %.0f [expr {$cd * 1e15}]] [f %.1f $rej] [f %.1f [expr {$cd20 * 1e12}]]]
+    set n [dict get $cfg nload]
+    lappend rows [list "$n[expr {[dict exists $cfg ota] ? " ([dict get $cfg ota] OTA)" : ""}]" [f %.1f [expr {[tubias::parse_eng [dict get $cfg cmiller]] * 1e12}]] [f %.1f [expr {$ipass * 1e9}]] [f %.0f $a0] [f %.2f [expr {$wc / $tp / 1e3}]] [f %.1f [expr {$z / $tp / 1e3}]] \
+        [f %.0f [expr {$px / $tp / 1e3}]] [f %.1f [expr {$p2 / $tp / 1e3}]] [f %.0f $pm] [f %.1f [expr {$cd * 1e12}]] $decap_m]
 }
-dict set T loop [table {"loads N" "pass current (nA)" "DC loop gain (dB)" "crossover f_c (kHz)" "RHP zero (kHz)" "replica-drain pole (kHz)" "rail pole (kHz)" "PM estimate (°)" "rail C_D (fF)" "rejection at 100 kHz (dB)" "C_D for 20 dB (pF)"} $rows]
+dict set T loop [table {"loads N" "Cmiller (pF)" "pass current (nA)" "DC loop gain (dB)" "crossover f_c (kHz)" "RHP zero (kHz)" "replica-drain pole (kHz)" "rail pole (kHz)" "PM estimate (°)" "rail C_D (pF)" "decoupling cells"} $rows]
 set rows {}
-foreach c {1e-12 2.5e-12 5e-12 10e-12} {
-    set e [loop_est 16 4 $c]
-    set tsl [expr {0.5 * $c / ($tailr * $iu) * 1e3}]
-    lappend rows [list [f %.1f [expr {$c * 1e12}]] [f %.2f [expr {[dict get $e wc] / 2 / acos(-1) / 1e3}]] [f %.1f [expr {[dict get $e z] / 2 / acos(-1) / 1e3}]] [f %.0f [dict get $e pm]] [f %.1f $tsl]]
+foreach c {1e-12 2e-12 3e-12 4e-12 10e-12} {
+    set e [loop_est [lindex $configs 0] $c]
+    lappend rows [list [f %.1f [expr {$c * 1e12}]] [f %.2f [expr {[dict get $e wc] / $tp / 1e3}]] [f %.1f [expr {[dict get $e z] / $tp / 1e3}]] [f %.0f [dict get $e pm]]]
 }
-dict set T loop_cc [table {"Cmiller (pF)" "f_c (kHz)" "RHP zero (kHz)" "PM estimate (°)" "slew time for 0.5 V (ms)"} $rows]
-set rows {}
-foreach wp {1 4 16 50} {
-    set e [loop_est 16 $wp $cc]
-    lappend rows [list $wp [f %.0f [expr {[dict get $e cd] * 1e15}]] [f %.0f [expr {[dict get $e p2] / 2 / acos(-1) / 1e3}]] [f %.0f [dict get $e pm]]]
-}
-dict set T loop_wp [table {"pass width (µm)" "rail C_D (fF)" "rail pole (kHz)" "PM estimate (°)"} $rows]
+dict set T loop_cc [table {"Cmiller (pF)" "f_c (kHz)" "RHP zero (kHz)" "PM estimate (°)"} $rows]
 dict set V va [f %g $va]
 dict set V a1 [f %.0f $a1]
-dict set V gm1 [f %.1f [expr {$gm1 * 1e9}]]
+dict set V gm1 [f %.2f [expr {$gm1 * 1e9}]]
 dict set V adx [f %.0f $adx]
-dict set V fc [f %.1f [expr {$wc / 2 / acos(-1) / 1e3}]]
-dict set V x100 [f %.0f [expr {1e5 / ($wc / 2 / acos(-1))}]]
+dict set V fc [f %.2f [expr {$gm1 * $adx / 3e-12 / $tp / 1e3}]]
 dict set V pm_est_min [f %.0f [tcl::mathfunc::min {*}$pms]]
-dict set V rej100_max [f %.1f [tcl::mathfunc::max {*}$rejs]]
-dict set V cd20_min [f %.0f [expr {[tcl::mathfunc::min {*}$cds] * 1e12}]]
-dict set V cd20_max [f %.0f [expr {[tcl::mathfunc::max {*}$cds] * 1e12}]]
-dict set V mim20_max [f %.3f [expr {2 * [tcl::mathfunc::max {*}$cds] / 2e-15 * 1e-6}]]
 dict set V gmid_n [f %.1f $gmid_n]
 dict set V gmid_p [f %.1f $gmid_p]
 
 #---- area estimate of the pair ----
-set p [tubias::params [list iref 1n nload 16 wpass 4u cmiller 2.5p]]
-set c [tubias::pair_circuit $p]
-set gate 0
-set mim 0
-foreach dev [dict get $c devices] {
-    lassign $dev name kind nets prm
-    if {$kind eq "mim"} {
-        set mim [expr {$mim + [dict get $prm MF] * pow([dict get $prm W] + 2.0, 2)}]
-    } else {
-        # drawn device with diffusion and contacts: (W + 1.5 um) x (L + 1.5 um) per finger
-        set gate [expr {$gate + [dict get $prm m] * ([dict get $prm W] + 1.5) * ([dict get $prm L] + 1.5)}]
+set rows {}
+set amax 0
+foreach cfg $configs {
+    set n [dict get $cfg nload]
+    set p [tubias::params $cfg]
+    set circ [tubias::pair_circuit $p]
+    set gate 0
+    set mim 0
+    set dec 0
+    foreach dev [dict get $circ devices] {
+        lassign $dev name kind nets prm
+        if {$kind eq "mim"} {
+            set mim [expr {$mim + [dict get $prm MF] * pow([dict get $prm W] + 2.0, 2)}]
+        } elseif {[string match CD* $name]} {
+            set dec [expr {$dec + [dict get $prm m] * ([dict get $prm W] + 1.5) * ([dict get $prm L] + 1.5)}]
+        } else {
+            # drawn device with diffusion and contacts: (W + 1.5 um) x (L + 1.5 um) per finger
+            set gate [expr {$gate + [dict get $prm m] * ([dict get $prm W] + 1.5) * ([dict get $prm L] + 1.5)}]
+        }
     }
+    set route 2.0   ;# devices and wiring: twice the device boxes
+    # the MIM capacitors sit over the decoupling array where it is large enough
+    set tot_um [expr {max($mim, $dec) + $route * $gate}]
+    set amax [expr {max($amax, $tot_um)}]
+    lappend rows [list $n [f %.0f $mim] [f %.0f $dec] [f %.0f [expr {$route * $gate}]] "**[f %.0f $tot_um]** ([f %.4f [expr {$tot_um * 1e-6}]] mm²)"]
 }
-set route 2.0   ;# devices and wiring: twice the device boxes
-set tot_um [expr {$mim + $route * $gate}]
-dict set T area [table {part "µm²"} [list \
-    [list "MIM Miller capacitors, 2 × 2.5 pF with 1 µm enclosure" [f %.0f $mim]] \
-    [list "transistors, drawn boxes" [f %.0f $gate]] \
-    [list "transistors with wiring (× $route)" [f %.0f [expr {$route * $gate}]]] \
-    [list "**pair estimate**" "**[f %.0f $tot_um]** ([f %.4f [expr {$tot_um * 1e-6}]] mm²)"]]]
-dict set V area_mm2 [f %.4f [expr {$tot_um * 1e-6}]]
+dict set T area [table {"loads N" "MIM capacitors (µm²)" "decoupling array (µm²)" "other devices with wiring (µm²)" "pair estimate"} $rows]
+dict set V area_mm2 [f %.4f [expr {$amax * 1e-6}]]
 
 #---- OTA demonstrator (paper eq. 8-10 with the kit's inverter) ----
 set gmi [expr {[dict get $r gm_n] + [dict get $r gm_p_hvt]}]
@@ -256,6 +324,18 @@ dict set T ota [table {quantity estimate} [list \
 dict set V ota_gain [f %.0f [expr {20 * log10($a1 * $a2)}]]
 dict set V ota_gbw [f %.0f [expr {$gbw / 1e3}]]
 
+#---- the OTA demonstrator against its cell size (analysis/ota_size.tcl) ----
+set rows {}
+set best ""
+foreach r [read_tsv [file join $devdir ota_size.tsv]] {
+    set k [dict get $r k]
+    lappend rows [list inv_$k $k [dict get $r vos_sigma_mV] [dict get $r vos_sigma_fixed_mV] [f %.1f [expr {[dict get $r vos_sigma_mV] * sqrt($k)}]] [dict get $r load_pF] [dict get $r gbw_kHz] [dict get $r pm_deg] [dict get $r iota_nA] [dict get $r cell_area_um2]]
+    if {$best eq "" && [dict get $r vos_sigma_mV] <= 15.8} { set best $k }
+}
+dict set T ota_size [table {cell "unit loads k" "offset σ, regulated (mV)" "offset σ, fixed rails (mV)" "σ·√k (mV)" "load (pF)" "GBW (kHz)" "phase margin (°)" "OTA current (nA)" "five cells (µm²)"} $rows]
+dict set V ota_best [expr {$best eq "" ? "none" : "inv_$best"}]
+dict set V ota_runs [dict get [lindex [read_tsv [file join $devdir ota_size.tsv]] 0] mc_runs]
+
 #---- ranges the generator accepts ----
 set rows {}
 dict for {name spec} $tubias::user {
@@ -264,6 +344,8 @@ dict for {name spec} $tubias::user {
 }
 lappend rows [list "cmiller / iref" "Miller capacitor per unit of reference current" \
     "[f %g [expr {[dict get $tubias::ratio min] * 1e3}]] pF/nA" "[f %g [expr {[dict get $tubias::ratio max] * 1e3}]] pF/nA"]
+lappend rows [list "(nload + 5·k + [dict get $D replica_mp])·iref" "current of the VDDctrl pass device (k: the OTA's cell inv_k)" "" [tubias::fmt_eng $tubias::pass_max A]]
+lappend rows [list "ota" "the OTA demonstrator's cell" "inv_[lindex $tubias::ota_sizes 0]" "inv_[lindex $tubias::ota_sizes end] (stock sizes [join $tubias::ota_sizes {, }])"]
 dict set T ranges [table {parameter meaning min max} $rows]
 
 #---- rewrite the markers ----

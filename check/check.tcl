@@ -102,7 +102,7 @@ foreach r $rows {
         set vals [lrepeat [llength $corners] —]
         set verdict "n/a (no layout yet)"
     } else {
-        regexp {^(\w+):(\w+)(%typ|@spread)?$} $bench -> b key mode
+        regexp {^(\w+):(\w+)(%typ|@spread|@tt)?$} $bench -> b key mode
         if {$mode eq "@spread"} {
             set xs {}
             foreach c $corners {
@@ -130,6 +130,8 @@ foreach r $rows {
                 set v [expr {($typ eq "" || $typ eq "nan") ? "nan" : 100.0 * ($v / $typ - 1)}]
             }
             if {$v eq "" && $b eq "mc"} { lappend vals —; continue }
+            # a row held at the typical corner only
+            if {$mode eq "@tt" && $c ne $typical} { lappend vals —; continue }
             if {$v eq ""} { set verdict FAIL; lappend vals "missing"; continue }
             set any 1
             lappend vals [fmt $v]

@@ -10,3 +10,5 @@ set typical      tt_27_nom
 set short        {tt_27_nom ss_0_low ff_80_high sf_0_low fs_0_low}
 # Benches that run only at the typical corner of a form
 set typical_only {mc}
+# Runs of the fixed-seed mismatch Monte Carlo in each form
+set mc_runs      {short 30 full 200}

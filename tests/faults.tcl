@@ -3,6 +3,8 @@
 #   faults.tcl FAULT CONFIG_ARGS_FILE OUT
 # FAULT: wp4       replica PFET width multiplied by four
 #        nomiller  Miller capacitors removed from both loops
+#        nodecap   VDDctrl decoupling removed
+#        rep16     both replicas cut to 16 fingers (and their mirror outputs with them)
 set root [file normalize [file join [file dirname [info script]] ..]]
 lappend auto_path [file join $root lib]
 package require tubias
@@ -19,6 +21,8 @@ proc tubias::pair_circuit {p} {
         switch -- $fault {
             wp4      { if {$name eq "MRP"} { dict set prm W [expr {4 * [dict get $prm W]}]; incr hit } }
             nomiller { if {$name in {CP CN}} { incr hit; continue } }
+            nodecap  { if {$name eq "CDP"} { incr hit; continue } }
+            rep16    { if {$name in {MRP MRN MNRP MCRP MPRN}} { dict set prm m 16; incr hit } }
             default  { error "unknown fault '$fault'" }
         }
         lappend devs [list $name $kind $nets $prm]

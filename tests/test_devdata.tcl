@@ -7,14 +7,14 @@ proc test_devdata_reproduces {} {
     file delete -force $out
     lassign [run tclsh [file join $::root analysis devdata.tcl] [file join $::tbuild devdata] $out] rc msg
     if {$rc} { fail $msg }
-    foreach f {replica.tsv newuser.tsv} {
+    foreach f {replica.tsv newuser.tsv mismatch.tsv decap.tsv} {
         set a [slurp [file join $::root doc devdata $f]]
         set b [slurp [file join $out $f]]
         if {$a ne $b} { fail "doc/devdata/$f differs from a fresh extraction (run make devdata)" }
     }
     set n [llength [split [string trim [slurp [file join $out replica.tsv]]] \n]]
     if {$n < 1 + 5 * 3 * 5} { fail "replica.tsv has only $n lines" }
-    note "device data reproduced: [expr {$n - 1}] replica rows, 15 new-user rows"
+    note "device data reproduced: [expr {$n - 1}] replica rows, 15 new-user rows, mismatch and decoupling data"
 }
 
 proc test_doc_tables_current {} {

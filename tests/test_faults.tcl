@@ -1,8 +1,8 @@
 # Planted faults must fail the check on the row the brief names, while the
 # unfaulted design passes it (test_short). The other rows that moved are printed.
-# Faults are planted in the 16-load configuration and only the operating-point,
-# loop-gain and rejection benches run: an unstable loop makes the transient benches
-# crawl, and their rows do not bear on these two faults. Rows of benches not run
+# Faults are planted in the 16-load configuration and only the benches that bear on
+# them run (an unstable loop makes the transient benches crawl). Rows of benches
+# not run
 # show as missing in the faulted table and are not counted as moved.
 
 proc check_rows {tsv} {
@@ -14,7 +14,7 @@ proc check_rows {tsv} {
     return $rows
 }
 
-proc run_fault {fault target} {
+proc run_fault {fault target {benches {op lg psrr}}} {
     set cfg [file join $::root configs tubias_n16.args]
     set d [file join $::tbuild faults design_$fault]
     set b [file join $::tbuild faults build_$fault]
@@ -22,7 +22,7 @@ proc run_fault {fault target} {
     lassign [run tclsh [file join $::root tests faults.tcl] $fault $cfg $d] rc msg
     if {$rc} { fail $msg }
     foreach f [glob -directory [file join $d bench] *.spice] {
-        if {[file rootname [file tail $f]] ni {op lg psrr}} { file delete $f }
+        if {[file rootname [file tail $f]] ni $benches} { file delete $f }
     }
     foreach step [list [list netlist $d $b] [list plan $d $b short]] {
         lassign [run tclsh [file join $::root sim run.tcl] {*}$step] rc msg
@@ -46,7 +46,7 @@ proc run_fault {fault target} {
         if {$row in $target} { continue }
         set after [dict get $bad $row]
         # a row whose bench did not run has no figure in the faulted table
-        set figures [lmap x [lrange $after 3 end-1] {expr {[string is double -strict $x] ? $x : [continue]}}]
+        set figures [lmap x [lrange $after 3 end-1] {if {[string is double -strict $x] && $x ne "nan"} { set x } else { continue }}]
         if {![llength $figures]} { continue }
         if {[lindex [dict get $ok $row] end] ne [lindex $after end]} {
             lappend moved "$row: [lindex [dict get $ok $row] end] -> [lindex [dict get $bad $row] end]"
@@ -57,3 +57,7 @@ proc run_fault {fault target} {
 
 proc test_fault_replica_pfet_x4 {} { run_fault wp4 {iload} }
 proc test_fault_no_miller {} { run_fault nomiller {pm_vdd pm_vss} }
+# the 100 kHz rejection, by the AC bench and by the aggressor, rests on the decoupling
+proc test_fault_no_decap {} { run_fault nodecap {rej_100k rej_100k_aggr} {op lg psrr aggr} }
+# the regulator's share of the loads' spread rests on the replicas' size
+proc test_fault_small_replicas {} { run_fault rep16 {mc_reg} {op mc} }

@@ -26,7 +26,7 @@ proc test_existing_folder {} {
     file delete -force $out
     file mkdir $out
     spit [file join $out keep.txt] "user data\n"
-    lassign [run tclsh [file join $::root bin tubias] --iref 1n --nload 4 --wpass 2u --cmiller 2.5p --out $out] rc msg
+    lassign [run tclsh [file join $::root bin tubias] --iref 1n --nload 4 --wpass 2u --cmiller 6p --out $out] rc msg
     if {$rc == 0} { fail "overwrote a folder that is not a tubias design" }
     if {[string first "not a tubias design" $msg] < 0} { fail "unclear message: $msg" }
     if {[tree $out] ne "keep.txt"} { fail "the folder was touched: [tree $out]" }
@@ -38,7 +38,7 @@ proc test_deterministic {} {
     set b [file join $::tbuild det_b]
     foreach d [list $a $b $a] {
         file delete -force $d
-        lassign [run tclsh [file join $::root bin tubias] --iref 1.5n --nload 7 --wpass 3u --cmiller 3.3p --out $d] rc msg
+        lassign [run tclsh [file join $::root bin tubias] --iref 1.2n --nload 7 --wpass 3u --cmiller 8p --out $d] rc msg
         if {$rc} { fail $msg }
     }
     # $a written twice (second time over an existing design), $b once
@@ -56,8 +56,8 @@ proc test_deterministic {} {
 # designs/tubias_n4 (and, where needed, things in the way); the sandbox is compared byte
 # for byte, hidden entries included, before and after.
 
-set ::n4 {--iref 1n --nload 4 --wpass 2u --cmiller 2.5p}
-set ::n4api {iref 1n nload 4 wpass 2u cmiller 2.5p}
+set ::n4 {--iref 1n --nload 4 --wpass 2u --cmiller 6p}
+set ::n4api {iref 1n nload 4 wpass 2u cmiller 6p}
 
 proc sandbox {name} {
     set s [file join $::tbuild out_cases $name]
@@ -116,7 +116,7 @@ proc test_out_same_folder_spellings {} {
     foreach form {d/ d// ./d/. x/../d d/./ } {
         # a different design first, so that the replacement shows
         file delete -force [file join $s d]
-        lassign [cli_in $s --iref 1n --nload 5 --wpass 2u --cmiller 2.5p --out d] rc msg
+        lassign [cli_in $s --iref 1n --nload 5 --wpass 2u --cmiller 6p --out d] rc msg
         if {$rc} { fail "setup: $msg" }
         lassign [cli_in $s {*}$::n4 --out $form] rc msg
         if {$rc} { fail "'$form': $msg" }
@@ -239,11 +239,11 @@ proc test_repeated_via_api {} {
     set s [sandbox repeated]
     set before [snapshot $s]
     foreach {what script pattern} {
-        "iref twice"   {tubias::generate iref 1n nload 4 wpass 2u cmiller 2.5p iref 3n out d}  {parameter 'iref' is given twice \('1n' and '3n'\)}
-        "out twice"    {tubias::generate iref 1n nload 4 wpass 2u cmiller 2.5p out d out tubias_n4} {parameter 'out' is given twice}
-        "odd words"    {tubias::generate iref 1n nload 4 wpass 2u cmiller 2.5p out}  {name value pairs}
-        "no out"       {tubias::generate iref 1n nload 4 wpass 2u cmiller 2.5p}  {parameter 'out' .* is missing}
-        "bad name"     {tubias::generate iref 1n nload 4 wpass 2u cmiller 2.5p name "a\nb" out d} {parameter 'name' = 'a\\nb' is not a safe cell name}
+        "iref twice"   {tubias::generate iref 1n nload 4 wpass 2u cmiller 6p iref 3n out d}  {parameter 'iref' is given twice \('1n' and '3n'\)}
+        "out twice"    {tubias::generate iref 1n nload 4 wpass 2u cmiller 6p out d out tubias_n4} {parameter 'out' is given twice}
+        "odd words"    {tubias::generate iref 1n nload 4 wpass 2u cmiller 6p out}  {name value pairs}
+        "no out"       {tubias::generate iref 1n nload 4 wpass 2u cmiller 6p}  {parameter 'out' .* is missing}
+        "bad name"     {tubias::generate iref 1n nload 4 wpass 2u cmiller 6p name "a\nb" out d} {parameter 'name' = 'a\\nb' is not a safe cell name}
     } {
         lassign [api_in $s $script] rc msg
         refused $what $rc $msg $pattern
@@ -282,7 +282,7 @@ proc test_interrupted_write {} {
                     if {\[incr ::n\] > $k} { error {disk full (planted)} }
                     tubias::spit_real \$path \$text
                 }
-                tubias::generate iref 1n nload 5 wpass 2u cmiller 2.5p out $out
+                tubias::generate iref 1n nload 5 wpass 2u cmiller 6p out $out
             "] rc msg
             refused "fail after $k files into $out" $rc $msg "^tubias: parameter 'out' = '$out': writing the design failed \\(disk full \\(planted\\)\\); nothing was changed\\.$"
             unchanged "fail after $k files into $out" $before $s
@@ -298,7 +298,7 @@ proc test_interrupted_write {} {
         rename tubias::spit tubias::spit_real
         set ::n 0
         proc tubias::spit {path text} { if {[incr ::n] > 3} { exit 3 }; tubias::spit_real $path $text }
-        tubias::generate iref 1n nload 5 wpass 2u cmiller 2.5p out tubias_n4
+        tubias::generate iref 1n nload 5 wpass 2u cmiller 6p out tubias_n4
     }] rc msg
     if {$rc != 3} { fail "hard stop: exit $rc ($msg)" }
     set left [glob -nocomplain -directory $s -types {d hidden} .tubias-new.*]
@@ -320,7 +320,7 @@ proc test_failed_move {} {
                 if {\[incr ::n\] == $fails} { error {device busy (planted)} }
                 tubias::move_real \$from \$to
             }
-            tubias::generate iref 1n nload 5 wpass 2u cmiller 2.5p out tubias_n4
+            tubias::generate iref 1n nload 5 wpass 2u cmiller 6p out tubias_n4
         "] rc msg
         refused "move $fails fails" $rc $msg {^tubias: parameter 'out' = 'tubias_n4': moving the design into place failed \(device busy \(planted\)\); nothing was changed\.$}
         unchanged "move $fails fails" $before $s
@@ -333,7 +333,7 @@ proc test_failed_move {} {
             if {[incr ::n] >= 2} { error {device busy (planted)} }
             tubias::move_real $from $to
         }
-        tubias::generate iref 1n nload 5 wpass 2u cmiller 2.5p out tubias_n4
+        tubias::generate iref 1n nload 5 wpass 2u cmiller 6p out tubias_n4
     }] rc msg
     refused "no move back" $rc $msg {the existing design is in '.*/\.tubias-old\.[0-9]+'\.$}
     regexp {the existing design is in '([^']*)'} $msg -> old

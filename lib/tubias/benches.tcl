@@ -16,7 +16,6 @@ namespace eval tubias {
         ota_fixed "the same OTA on fixed rails (typical VDDctrl/VSSctrl), no regulation"
         mc      "fixed-seed mismatch Monte Carlo: load current and OTA offset"
     }
-    variable mc_runs 20
     variable mc_seed 12
 }
 
@@ -30,7 +29,7 @@ proc tubias::bench_header {p what {section @CORNER@}} {
         ".include @NETLIST@/tubias_ota.spice" \
         ".temp @TEMP@" \
         ".option savecurrents=0" \
-        ".param vdd=@VDD@ vref=[dict get $p vref] iref=[dict get $p iref]" \
+        ".param vdd=@VDD@ vref=[dict get $p vref] iref=[dict get $p iref] irefpin=[expr {[dict get $p mirror_k] * [dict get $p iref]}]" \
         ""] \n]
 }
 
@@ -41,7 +40,7 @@ proc tubias::dut {p {rail vdd} {sense tie}} {
     set n [dict get $p nload]
     set l {}
     lappend l "Vref vref 0 {vref}"
-    lappend l "Iref $rail iref {iref}"
+    lappend l "Iref $rail iref {irefpin}"
     lappend l "X0 $rail 0 iref vref vddc vssc vdds vsss tubias_pair"
     if {$sense eq "tie"} {
         lappend l "Vsp vdds vddc 0" "Vsn vsss vssc 0"
@@ -54,7 +53,7 @@ proc tubias::dut {p {rail vdd} {sense tie}} {
     lappend l "* OTA demonstrator on the regulated rails, unity gain, 1 pF load"
     lappend l "Vota vddc vota 0"
     lappend l "Xota vref out out vota vssc $rail 0 tubias_ota"
-    lappend l "Cl out 0 [dict get $p ota_cl]"
+    lappend l "Cl out 0 [dict get $p ota_load]"
     return [join $l \n]\n
 }
 
@@ -135,6 +134,7 @@ proc tubias::bench_lg {p} {
             "meas ac gm_@L@ find mag when ph=-180 fall=1"
             "meas ac a0_@L@ find mag at=0.1"
             "let pm_@L@ = 180 + phc_@L@"
+            "let pm_@L@ = pm_@L@ - 360*floor((pm_@L@ + 180)/360)"
             "let gm_@L@ = -gm_@L@"
             "let fc_@L@ = fc_@L@/1e3"
             "alter ipr@L@ acmag=0"
@@ -184,21 +184,38 @@ proc tubias::bench_aggr {p} {
         append s "Xag$i clkb 0 0 vdd vdd ag$i sky130_fd_sc_hd__inv_4\nCag$i ag$i 0 200f\n"
     }
     append s [dut $p]
-    append s ".control\ntran 5n 40u 0 50n\n"
+    # settle for 20 us, then keep four clock periods; the 100 kHz component of each rail
+    # is the first Fourier coefficient over whole periods (uniform time grid), after the
+    # rail's slow drift (the loops answer the aggressor's mean current in milliseconds)
+    # is taken out as a straight line
+    append s ".control\ntran 5n 60u 20u 20n\nlinearize\n"
     append s [join {
-        "meas tran vdd_max max v(vdd) from=20u to=40u"
-        "meas tran vdd_min min v(vdd) from=20u to=40u"
-        "meas tran vddc_max max v(vddc) from=20u to=40u"
-        "meas tran vddc_min min v(vddc) from=20u to=40u"
-        "meas tran vssc_max max v(vssc) from=20u to=40u"
-        "meas tran vssc_min min v(vssc) from=20u to=40u"
+        "let ph = 2*pi*100e3*time"
+        "let c1 = cos(ph)"
+        "let s1 = sin(ph)"
+        "let tc = time - mean(time)"
+        "let dv = v(vdd) - mean(v(vdd))"
+        "let dv = dv - tc*mean(dv*tc)/mean(tc*tc)"
+        "let f_vdd = 2*sqrt(mean(dv*c1)^2 + mean(dv*s1)^2)*1e3"
+        "let dv = v(vddc) - mean(v(vddc))"
+        "let dv = dv - tc*mean(dv*tc)/mean(tc*tc)"
+        "let f_vddc = 2*sqrt(mean(dv*c1)^2 + mean(dv*s1)^2)*1e3"
+        "let dv = v(vssc) - mean(v(vssc))"
+        "let dv = dv - tc*mean(dv*tc)/mean(tc*tc)"
+        "let f_vssc = 2*sqrt(mean(dv*c1)^2 + mean(dv*s1)^2)*1e3"
+        "let rej_aggr_vddc = 20*log10(f_vdd/f_vddc)"
+        "let rej_aggr_vssc = 20*log10(f_vdd/f_vssc)"
+        "meas tran vdd_max max v(vdd)"
+        "meas tran vdd_min min v(vdd)"
+        "meas tran vddc_max max v(vddc)"
+        "meas tran vddc_min min v(vddc)"
+        "meas tran vssc_max max v(vssc)"
+        "meas tran vssc_min min v(vssc)"
         "let ripple_vdd = (vdd_max - vdd_min)*1e3"
         "let ripple_vddc = (vddc_max - vddc_min)*1e3"
         "let ripple_vssc = (vssc_max - vssc_min)*1e3"
-        "let rej_aggr_vddc = 20*log10(ripple_vdd/ripple_vddc)"
-        "let rej_aggr_vssc = 20*log10(ripple_vdd/ripple_vssc)"
     } \n] \n
-    append s [emit {ripple_vdd ripple_vddc ripple_vssc rej_aggr_vddc rej_aggr_vssc}] \n
+    append s [emit {ripple_vdd ripple_vddc ripple_vssc f_vdd f_vddc f_vssc rej_aggr_vddc rej_aggr_vssc}] \n
     append s "quit\n.endc\n.end\n"
     return $s
 }
@@ -235,10 +252,10 @@ proc tubias::ota_lines {p vpwr vgnd} {
         "Xo inp inn o $vpwr $vgnd vdd 0 tubias_ota" \
         "Lfb o inn 1G" \
         "Cfb inn 0 1" \
-        "Clo o 0 [dict get $p ota_cl]" \
+        "Clo o 0 [dict get $p ota_load]" \
         "Vst st 0 pwl(0 {vref-0.05} 20u {vref-0.05} 20.01u {vref+0.05})" \
         "Xs st sn sn $vpwr $vgnd vdd 0 tubias_ota" \
-        "Cls sn 0 [dict get $p ota_cl]" \
+        "Cls sn 0 [dict get $p ota_load]" \
         ""] \n]
 }
 
@@ -275,7 +292,7 @@ proc tubias::bench_ota {p} {
 proc tubias::bench_ota_fixed {p} {
     set s [bench_header $p "OTA on fixed rails (no regulation)"]
     append s "Vdd vdd 0 {vdd}\nVfp fp 0 @VDDC_TT@\nVfn fn 0 @VSSC_TT@\n"
-    append s "Vref vref 0 {vref}\nVfo fp fo 0\nXf vref fout fout fo fn vdd 0 tubias_ota\nClf fout 0 [dict get $p ota_cl]\n"
+    append s "Vref vref 0 {vref}\nVfo fp fo 0\nXf vref fout fout fo fn vdd 0 tubias_ota\nClf fout 0 [dict get $p ota_load]\n"
     append s [ota_lines $p fp fn]
     append s ".control\nop\nlet iota = i(vfo)*1e9\nlet ota_vos = (v(fout) - v(vref))*1e3\n" [emit {iota ota_vos}] \n [ota_control] \n
     append s "quit\n.endc\n.end\n"
@@ -283,43 +300,77 @@ proc tubias::bench_ota_fixed {p} {
 }
 
 #---- Monte Carlo, mismatch only (section <corner>_mm), fixed seed ----
+# @MC_RUNS@ is filled by the runner from the form (short: a few tens, full: 200).
+# Per run: the mean and the spread of the N load currents. The spread of the mean over
+# runs holds the regulator's share (every load moved together) plus the loads' own
+# mismatch divided by N; the second is estimated from the spread within each run and
+# taken out, which leaves the regulator's share.
 proc tubias::bench_mc {p} {
-    variable mc_runs
     variable mc_seed
     set n [dict get $p nload]
-    set s [bench_header $p "mismatch Monte Carlo, $mc_runs runs, seed $mc_seed" @CORNER@_mm]
+    set s [bench_header $p "mismatch Monte Carlo, seed $mc_seed" @CORNER@_mm]
     append s "Vdd vdd 0 {vdd}\n" [dut $p]
-    append s "Vfp fp 0 @VDDC_TT@\nVfn fn 0 @VSSC_TT@\nVfo fp fo 0\nXf vref fout fout fo fn vdd 0 tubias_ota\nClf fout 0 [dict get $p ota_cl]\n"
+    append s "Vfp fp 0 @VDDC_TT@\nVfn fn 0 @VSSC_TT@\nVfo fp fo 0\nXf vref fout fout fo fn vdd 0 tubias_ota\nClf fout 0 [dict get $p ota_load]\n"
+    append s "* sense inverter on ideal rails at the typical VDDctrl/VSSctrl: the load current's\n"
+    append s "* sensitivity to each rail (it does not depend on the cell's own mismatch in weak inversion)\n"
+    append s "Vsep vsep 0 @VDDC_TT@\nVsen vsen 0 @VSSC_TT@\nXsen ysen vsen 0 vdd vsep ysen sky130_fd_sc_hd__inv_1\n"
     append s ".control\n"
     append s "setseed $mc_seed\n"
-    # per run: mean, mean square, min and max of the N load currents, OTA offsets
-    append s "let runs = $mc_runs\nlet s1 = 0\nlet s2 = 0\nlet imin = 1\nlet imax = 0\n"
-    append s "let vos = vector(runs)\nlet vosf = vector(runs)\nlet iof = vector(runs)\nlet ioc = vector(runs)\n"
+    append s [join {
+        "op"
+        "let i0 = -i(vsep)"
+        "let x = @VDDC_TT@ + 0.002"
+        "alter vsep dc = $&x"
+        "op"
+        "let sens_p = ln(-i(vsep)/op1.i0)/0.002"
+        "alter vsep dc = @VDDC_TT@"
+        "let x = @VSSC_TT@ + 0.002"
+        "alter vsen dc = $&x"
+        "op"
+        "let sens_n = ln(-i(vsep)/op1.i0)/0.002"
+        "alter vsen dc = @VSSC_TT@"
+        "let sn_last = sens_n"
+        "setplot const"
+        "let sp = op2.sens_p"
+        "let sn = op3.sn_last"
+    } \n] \n
+    append s "let runs = @MC_RUNS@\n"
+    append s "let mr = vector(runs)\nlet vr = vector(runs)\nlet vos = vector(runs)\nlet vosf = vector(runs)\nlet iof = vector(runs)\nlet ioc = vector(runs)\nlet vdc = vector(runs)\nlet vsc = vector(runs)\n"
     append s "let k = 0\n"
     append s "dowhile k < runs\n  reset\n  op\n"
     append s [collect_loads $p] \n
-    append s [join {
-        "  let s1 = s1 + mean(il)"
-        "  let s2 = s2 + mean(il*il)"
-        "  let imin = min(imin, vecmin(il))"
-        "  let imax = max(imax, vecmax(il))"
-        "  let vos[k] = (v(out) - v(vref))*1e3"
-        "  let vosf[k] = (v(fout) - v(vref))*1e3"
-        "  let ioc[k] = i(vota)*1e9"
-        "  let iof[k] = i(vfo)*1e9"
-        "  let k = k + 1"
-        "end"
-        "let iload_mean = s1/runs*1e9"
-        "let iload_sigma_pct = sqrt(s2/runs - (s1/runs)^2)/(s1/runs)*100"
-        "let iload_min = imin*1e9"
-        "let iload_max = imax*1e9"
-        "let ota_vos_mean = mean(vos)"
-        "let ota_vos_sigma = sqrt(mean((vos - mean(vos))^2))"
-        "let fixed_vos_sigma = sqrt(mean((vosf - mean(vosf))^2))"
-        "let iota_sigma_pct = sqrt(mean((ioc - mean(ioc))^2))/mean(ioc)*100"
-        "let fixed_iota_sigma_pct = sqrt(mean((iof - mean(iof))^2))/mean(iof)*100"
-    } \n] \n
-    append s [emit {iload_mean iload_sigma_pct iload_min iload_max ota_vos_mean ota_vos_sigma fixed_vos_sigma iota_sigma_pct fixed_iota_sigma_pct}] \n
+    append s [join [list \
+        "  let mr\[k\] = mean(il)" \
+        "  let vr\[k\] = mean((il - mean(il))*(il - mean(il)))*$n/[expr {max($n - 1, 1)}]" \
+        "  let vos\[k\] = (v(out) - v(vref))*1e3" \
+        "  let vosf\[k\] = (v(fout) - v(vref))*1e3" \
+        "  let ioc\[k\] = i(vota)*1e9" \
+        "  let iof\[k\] = i(vfo)*1e9" \
+        "  let vdc\[k\] = v(vddc)*1e3" \
+        "  let vsc\[k\] = v(vssc)*1e3" \
+        "  let k = k + 1" \
+        "end" \
+        "let mu = mean(mr)" \
+        "let var_mean = mean((mr - mu)*(mr - mu))" \
+        "let var_own = mean(vr)/$n" \
+        "let iload_mean = mu*1e9" \
+        "let iload_mean_sigma_pct = sqrt(var_mean)/mu*100" \
+        "let rl = sp*vdc/1e3 + sn*vsc/1e3" \
+        "let reg_sigma_pct = sqrt(mean((rl - mean(rl))*(rl - mean(rl))))*100" \
+        "let own_sigma_pct = sqrt(var_own)/mu*100" \
+        "let inv_sigma_pct = sqrt(mean(vr))/mu*100" \
+        "let mc_mean_dev_pct = (mu/[dict get $p iref] - 1)*100" \
+        "let vddc_sigma = sqrt(mean((vdc - mean(vdc))*(vdc - mean(vdc))))" \
+        "let vssc_sigma = sqrt(mean((vsc - mean(vsc))*(vsc - mean(vsc))))" \
+        "let ota_vos_mean = mean(vos)" \
+        "let ota_vos_sigma = sqrt(mean((vos - mean(vos))*(vos - mean(vos))))" \
+        "let fixed_vos_sigma = sqrt(mean((vosf - mean(vosf))*(vosf - mean(vosf))))" \
+        "let iota_sigma_pct = sqrt(mean((ioc - mean(ioc))*(ioc - mean(ioc))))/mean(ioc)*100" \
+        "let fixed_iota_sigma_pct = sqrt(mean((iof - mean(iof))*(iof - mean(iof))))/mean(iof)*100" \
+        "let ota_vos_sigma_unit = ota_vos_sigma*sqrt([dict get $p ota_k])" \
+        "let mc_runs = runs" \
+    ] \n] \n
+    append s [emit {mc_runs sp sn iload_mean iload_mean_sigma_pct reg_sigma_pct own_sigma_pct inv_sigma_pct mc_mean_dev_pct vddc_sigma vssc_sigma ota_vos_mean ota_vos_sigma ota_vos_sigma_unit fixed_vos_sigma iota_sigma_pct fixed_iota_sigma_pct}] \n
     append s "quit\n.endc\n.end\n"
     return $s
 }

@@ -13,43 +13,60 @@ proc tubias::mos {name kind d g s b w l {m 1}} {
 #---- Regulator pair ----
 # VDDS/VSSS are the Kelvin sense inputs (replica sources); the user ties them to
 # VDDC/VSSC at the loads. The loop-gain bench breaks the loop there.
+# Mirrors are built of one unit device per polarity, each unit carrying Iref, so that
+# every ratio is a count of identical units (hand analysis section 5). The IREF pin
+# takes mirror_k units' worth, mirror_k x Iref.
 proc tubias::pair_circuit {p} {
-    set M   [dict get $p replica_m]
-    set Lu  [dict get $p unit_mirror_l]
-    set wt  [dict get $p tail_w]
-    set lt  [dict get $p tail_l]
-    set wi  [dict get $p ea_in_w]
-    set li  [dict get $p ea_in_l]
-    set wl  [dict get $p ea_load_w]
-    set ll  [dict get $p ea_load_l]
-    set wp  [dict get $p wpass_um]
-    set lp  [dict get $p pass_l]
+    foreach k {replica_mn replica_mp mirror_k mirror_kp mir_wn mir_ln mir_wp mir_lp
+               casc_w casc_l tail_w tail_l ea_in_w ea_in_l ea_load_w ea_load_l pass_l
+               wpass_um decap_side decap_m inv_wn inv_wp inv_l boost_w boost_l} {
+        set $k [dict get $p $k]
+    }
     set d {}
-    #---- Bias: IREF into an NMOS diode, mirrored (unit W=1 carries one Iref) ----
-    lappend d [mos MDN  nfet IREF IREF VSS VSS 1 $Lu]
-    lappend d [mos MNRP nfet xp   IREF VSS VSS 1 $Lu $M]
-    lappend d [mos MNTP nfet tp   IREF VSS VSS $wt $lt]
-    lappend d [mos MNDP nfet pb   IREF VSS VSS 1 $Lu]
-    lappend d [mos MDP  pfet pb   pb   VDD VDD 1 $Lu]
-    lappend d [mos MPRN pfet xn   pb   VDD VDD 1 $Lu $M]
-    lappend d [mos MPTN pfet tn   pb   VDD VDD $wt $lt]
+    #---- NMOS bias: IREF into a cascode diode over mirror_k unit diodes ----
+    # The cascode devices of every NMOS output carry the same current per unit as MCN,
+    # so each output's unit sits at the diode's drain voltage bn (no systematic error
+    # from the replica drain at Vref).
+    lappend d [mos MCN  nfet IREF IREF bn VSS $casc_w $casc_l $mirror_k]
+    lappend d [mos MDN  nfet bn   bn   VSS VSS $mir_wn $mir_ln $mirror_k]
+    lappend d [mos MNRP nfet rp   bn   VSS VSS $mir_wn $mir_ln $replica_mp]
+    lappend d [mos MCRP nfet xp   IREF rp  VSS $casc_w $casc_l $replica_mp]
+    lappend d [mos MNDP nfet rd   bn   VSS VSS $mir_wn $mir_ln $mirror_kp]
+    lappend d [mos MCDP nfet pb   IREF rd  VSS $casc_w $casc_l $mirror_kp]
+    lappend d [mos MNTP nfet tp   bn   VSS VSS $tail_w $tail_l]
+    #---- PMOS bias: mirror_kp unit diodes, outputs to the VSSctrl replica and tail ----
+    lappend d [mos MDP  pfet pb   pb   VDD VDD $mir_wp $mir_lp $mirror_kp]
+    lappend d [mos MPRN pfet xn   pb   VDD VDD $mir_wp $mir_lp $replica_mn]
+    lappend d [mos MPTN pfet tn   pb   VDD VDD $tail_w $tail_l]
     #---- Replicas: typed and sized like the inv_1 transistors, bodies on the global rails ----
-    lappend d [mos MRP pfet_hvt xp VREF VDDS VDD [dict get $p inv_wp] [dict get $p inv_l] $M]
-    lappend d [mos MRN nfet     xn VREF VSSS VSS [dict get $p inv_wn] [dict get $p inv_l] $M]
+    lappend d [mos MRP pfet_hvt xp VREF VDDS VDD $inv_wp $inv_l $replica_mp]
+    lappend d [mos MRN nfet     xn VREF VSSS VSS $inv_wn $inv_l $replica_mn]
     #---- EA for VDDctrl: NMOS pair (replica drain on the diode side), PMOS mirror, PMOS pass ----
-    lappend d [mos MP1 nfet d1p xp   tp  VSS $wi $li]
-    lappend d [mos MP2 nfet gp  VREF tp  VSS $wi $li]
-    lappend d [mos MP3 pfet d1p d1p  VDD VDD $wl $ll]
-    lappend d [mos MP4 pfet gp  d1p  VDD VDD $wl $ll]
-    lappend d [mos MPP pfet VDDC gp  VDD VDD $wp $lp]
+    lappend d [mos MP1 nfet d1p xp   tp  VSS $ea_in_w $ea_in_l]
+    lappend d [mos MP2 nfet gp  VREF tp  VSS $ea_in_w $ea_in_l]
+    lappend d [mos MP3 pfet d1p d1p  VDD VDD $ea_load_w $ea_load_l]
+    lappend d [mos MP4 pfet gp  d1p  VDD VDD $ea_load_w $ea_load_l]
+    lappend d [mos MPP pfet VDDC gp  VDD VDD $wpass_um $pass_l]
+    # Start-up assist: off (Vgs = 0) once the replica drain sits at Vref; while the replica
+    # is starved (xp far below Vref) it lets the mirror pull the pass gate down with up
+    # to the replica current instead of the tail current alone (hand analysis section 6).
+    lappend d [mos MSP nfet gp  VREF xp  VSS $boost_w $boost_l]
+    # and the converse: while the rail overshoots the replica drain rises towards VDDctrl,
+    # this device pulls the amplifier's mirror gate down and the mirror lifts the pass gate
+    # with many times the tail current; off (Vgs = 0) in regulation
+    lappend d [mos MSQ nfet d1p xp  VREF VSS $boost_w $boost_l]
     lappend d [list CP mim [dict create c0 gp c1 VDDC] [dict create W [dict get $p mim_side] L [dict get $p mim_side] MF [dict get $p mim_mf]]]
     #---- EA for VSSctrl: PMOS pair, NMOS mirror, NMOS pass ----
-    lappend d [mos MN1 pfet d1n xn   tn  VDD $wi $li]
-    lappend d [mos MN2 pfet gn  VREF tn  VDD $wi $li]
-    lappend d [mos MN3 nfet d1n d1n  VSS VSS $wl $ll]
-    lappend d [mos MN4 nfet gn  d1n  VSS VSS $wl $ll]
-    lappend d [mos MNP nfet VSSC gn  VSS VSS $wp $lp]
+    lappend d [mos MN1 pfet d1n xn   tn  VDD $ea_in_w $ea_in_l]
+    lappend d [mos MN2 pfet gn VREF tn  VDD $ea_in_w $ea_in_l]
+    lappend d [mos MN3 nfet d1n d1n  VSS VSS $ea_load_w $ea_load_l]
+    lappend d [mos MN4 nfet gn d1n  VSS VSS $ea_load_w $ea_load_l]
+    lappend d [mos MNP nfet VSSC gn VSS VSS $wpass_um $pass_l]
+    lappend d [mos MSN pfet gn  VREF xn  VDD $boost_w $boost_l]
     lappend d [list CN mim [dict create c0 gn c1 VSSC] [dict create W [dict get $p mim_side] L [dict get $p mim_side] MF [dict get $p mim_mf]]]
+    #---- Decoupling of VDDctrl: thin-oxide NMOS capacitors, gate on the rail ----
+    # Sized by the generator from the PMOS pass current (hand analysis section 7).
+    lappend d [mos CDP nfet VSS VDDC VSS VSS $decap_side $decap_side $decap_m]
     return [dict create pins {VDD VSS IREF VREF VDDC VSSC VDDS VSSS} devices $d]
 }
 
@@ -58,13 +75,16 @@ proc tubias::pair_circuit {p} {
 proc tubias::ota_circuit {p} {
     set d {}
     foreach {name a y} {I1 INP o1  I2 INN n2  I3 n2 n2  I4 n2 o1  I5 o1 OUT} {
-        lappend d [list $name inv [dict create A $a Y $y VPWR VPWR VGND VGND VPB VPB VNB VNB] {}]
+        lappend d [list $name inv [dict create A $a Y $y VPWR VPWR VGND VGND VPB VPB VNB VNB] [dict create k [dict get $p ota_k]]]
     }
     return [dict create pins {INP INN OUT VPWR VGND VPB VNB} devices $d]
 }
 
 #---- Kit names of the device kinds ----
-proc tubias::kit_model {kind} {
+proc tubias::kit_model {kind {prm {}}} {
+    if {$kind eq "inv"} {
+        return sky130_fd_sc_hd__inv_[expr {[dict exists $prm k] ? [dict get $prm k] : 1}]
+    }
     return [dict get {
         nfet sky130_fd_pr__nfet_01v8 pfet sky130_fd_pr__pfet_01v8
         pfet_hvt sky130_fd_pr__pfet_01v8_hvt mim sky130_fd_pr__cap_mim_m3_1
@@ -83,7 +103,7 @@ proc tubias::reference_spice {cell circ} {
                 lappend lines "X$name [dict get $nets c0] [dict get $nets c1] [kit_model mim] W=[dict get $prm W] L=[dict get $prm L] m=[dict get $prm MF]"
             }
             inv {
-                lappend lines "x$name [dict get $nets A] [dict get $nets VGND] [dict get $nets VNB] [dict get $nets VPB] [dict get $nets VPWR] [dict get $nets Y] [kit_model inv]"
+                lappend lines "x$name [dict get $nets A] [dict get $nets VGND] [dict get $nets VNB] [dict get $nets VPB] [dict get $nets VPWR] [dict get $nets Y] [kit_model inv $prm]"
             }
             sub {
                 lappend lines "x$name [join [dict values $nets]] [dict get $prm cell]"
@@ -104,7 +124,7 @@ proc tubias::top_circuit {p} {
     set d {}
     lappend d [list X0 sub [dict create VDD VDD VSS VSS IREF IREF VREF VREF VDDC VDDC VSSC VSSC VDDS VDDC VSSS VSSC] {cell tubias_pair}]
     for {set i 1} {$i <= [dict get $p nload]} {incr i} {
-        lappend d [list L$i inv [dict create A y$i Y y$i VPWR VDDC VGND VSSC VPB VDD VNB VSS] {}]
+        lappend d [list L$i inv [dict create A y$i Y y$i VPWR VDDC VGND VSSC VPB VDD VNB VSS] {k 1}]
     }
     lappend d [list XOTA sub [dict create INP INP INN INN OUT OUT VPWR VDDC VGND VSSC VPB VDD VNB VSS] {cell tubias_ota}]
     return [dict create pins {VDD VSS IREF VREF VDDC VSSC INP INN OUT} devices $d]

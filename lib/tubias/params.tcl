@@ -5,29 +5,44 @@ namespace eval tubias {
     #---- The four user parameters: name, unit, allowed range, why ----
     # Ranges come from doc/hand-analysis.md (section "Ranges the generator accepts").
     variable user {
-        iref    {unit A  min 0.25e-9 max 4e-9  what "reference current per unit inverter"}
-        nload   {unit {} min 1       max 128   what "number of unit inverters served" integer 1}
-        wpass   {unit m  min 1e-6    max 50e-6 what "pass-device width"}
-        cmiller {unit F  min 1e-12   max 10e-12 what "Miller capacitor"}
+        iref    {unit A  min 0.75e-9 max 1.3e-9 what "reference current per unit inverter"}
+        nload   {unit {} min 4       max 128   what "number of unit inverters served" integer 1}
+        wpass   {unit m  min 1e-6    max 20e-6 what "pass-device width"}
+        cmiller {unit F  min 4.5e-12 max 13e-12 what "Miller capacitor"}
     }
 
-    # Cmiller per Iref, in F/A: above the maximum the start-up exceeds 10 ms at ss, 0 C;
-    # below the minimum the crossover nears the replica-drain pole.
-    variable ratio {min 0.5e-3 max 4e-3 why "start-up slew and loop crossover scale with iref/cmiller; cmiller/iref must lie between 0.5 and 4 pF per nA"}
+    # Cmiller per Iref, in F/A: the loop crosses over at a frequency proportional to
+    # iref/cmiller; below the minimum it nears the rail pole that the decoupling sets and,
+    # with few loads, the rail's rejection dips below 0 dB just above the crossover; above
+    # the maximum the Miller array outgrows the area row (hand analysis sections 6 and 10).
+    variable ratio {min 6e-3 max 10e-3 why "the loop's crossover scales with iref/cmiller; cmiller/iref must lie between 6 and 10 pF per nA"}
+    # The PMOS pass current, (nload + 5 k + replica fingers) x iref, sets the decoupling
+    # the 100 kHz rejection needs, and with it the pair's area (hand analysis section 8).
+    variable pass_max 150e-9
 
     #---- Fixed design decisions (hand analysis, milestone one) ----
     # Global supply and reference voltage the benches use, in volts.
     variable design {
         vdd_nom      1.8
         vref         0.75
-        replica_m    16
-        unit_mirror_l 4
+        replica_mn   160
+        replica_mp   48
+        mirror_k     8
+        mirror_kp    8
+        mir_wn       2
+        mir_ln       4
+        mir_wp       2
+        mir_lp       4
+        casc_w       1
+        casc_l       1
         tail_w       0.5
-        tail_l       8
-        ea_in_w      0.5
-        ea_in_l      0.5
-        ea_load_w    1
-        ea_load_l    1
+        tail_l       16
+        boost_w      0.42
+        boost_l      2
+        ea_in_w      1
+        ea_in_l      1
+        ea_load_w    2
+        ea_load_l    2
         pass_l       0.5
         mim_ca       2e-15
         mim_dw       0.15
@@ -36,7 +51,13 @@ namespace eval tubias {
         inv_wp       1.0
         inv_l        0.15
         ota_cl       1e-12
+        ota_k        1
+        decap_side   8
+        decap_ca     7.4e-15
+        decap_per_a  4.5e-4
     }
+    # Stock inverter sizes the OTA demonstrator may use (an inv_k counts as k unit loads)
+    variable ota_sizes {1 2 4 6 8 12 16}
 }
 
 #---- Engineering notation ----
@@ -113,8 +134,26 @@ proc tubias::check_user {args_dict} {
     if {[dict exists $args_dict name] && ![regexp {^[A-Za-z_][A-Za-z0-9_]{0,63}$} [dict get $args_dict name]]} {
         error "tubias: parameter 'name' = '[string map {\n \\n \r \\r \t \\t} [dict get $args_dict name]]' is not a safe cell name; accepted: a letter or underscore, then up to 63 letters, digits or underscores."
     }
+    # ota: the OTA demonstrator's cell, one of the stock inverter sizes
+    variable ota_sizes
+    if {[dict exists $args_dict ota]} {
+        set o [dict get $args_dict ota]
+        if {![regexp {^inv_([0-9]+)$} $o -> k] || $k ni $ota_sizes} {
+            error "tubias: parameter 'ota' = '[string map {\n \\n \r \\r \t \\t} $o]' is not a stock inverter of the OTA demonstrator; accepted: [join [lmap k $ota_sizes {expr {"inv_$k"}}] {, }]."
+        }
+        dict set out ota_k $k
+    }
+    # the decoupling, and so the area, grows with the pass current
+    variable pass_max
+    variable design
+    set k [expr {[dict exists $out ota_k] ? [dict get $out ota_k] : [dict get $design ota_k]}]
+    set ip [expr {([dict get $out nload] + 5 * $k + [dict get $design replica_mp]) * [dict get $out iref]}]
+    if {$ip > $pass_max * (1 + 1e-9)} {
+        set nmax [expr {int(floor($pass_max / [dict get $out iref] + 1e-9)) - 5 * $k - [dict get $design replica_mp]}]
+        error "tubias: parameter 'nload' = '[dict get $args_dict nload]' with iref = '[dict get $args_dict iref]' puts [fmt_eng $ip A] through the VDDctrl pass device (nload + 5 x [expr {$k}] OTA units + [dict get $design replica_mp] replica fingers, times iref); the decoupling this needs must fit the 0.015 mm² area row, so at most [fmt_eng $pass_max A] is accepted: [expr {$nmax >= 1 ? "allowed range for this iref and OTA cell 1 to $nmax" : "no nload fits this iref and OTA cell; lower iref or choose a smaller OTA cell"}]."
+    }
     foreach name [dict keys $args_dict] {
-        if {![dict exists $user $name] && $name ne "out" && $name ne "name"} {
+        if {![dict exists $user $name] && $name ni {out name ota}} {
             error "tubias: unknown parameter '$name'; known parameters are [join [dict keys $user] {, }]."
         }
     }
@@ -138,6 +177,18 @@ proc tubias::params {args_dict} {
     dict set p mim_side [format %.2f $side]
     dict set p cmiller_drawn [expr {$nu * $ca * pow($side + $dw, 2)}]
     dict set p wpass_um [format %.2f [expr {round([dict get $p wpass] * 1e6 / 0.01) * 0.01}]]
+    # The OTA demonstrator's load: 1 pF per unit of cell size, so that an inv_k OTA has the
+    # bandwidth and phase margin of an inv_1 one and only its matching changes
+    dict set p ota_load [expr {[dict get $p ota_cl] * [dict get $p ota_k]}]
+    # Current of the PMOS pass device: N loads, the OTA's five cells (inv_k = k units),
+    # the VDDctrl replica. Its transconductance sets the decoupling VDDctrl needs to
+    # reject global ripple at 100 kHz (hand analysis section 7).
+    set units [expr {[dict get $p nload] + 5 * [dict get $p ota_k] + [dict get $p replica_mp]}]
+    dict set p pass_units $units
+    set cdec [expr {[dict get $p decap_per_a] * $units * [dict get $p iref]}]
+    set cu [expr {[dict get $p decap_ca] * pow([dict get $p decap_side], 2)}]
+    dict set p decap_m [expr {int(ceil($cdec / $cu - 1e-9))}]
+    dict set p decap_c [expr {[dict get $p decap_m] * $cu}]
     if {[dict exists $args_dict name]} {
         dict set p name [dict get $args_dict name]
     } else {

@@ -83,6 +83,7 @@ proc tubias::xschem_sch {cell circ title} {
             set pins [sub_pins [dict keys $nets]]
         } else {
             set sym [dict get $xsym $kind]
+            if {$kind eq "inv" && [dict exists $prm k]} { set sym sky130_stdcells/inv_[dict get $prm k].sym }
             set pins [sym_pins $sym]
         }
         set x [expr {[dict get $xgrid x0] + ($i % [dict get $xgrid cols]) * [dict get $xgrid dx]}]

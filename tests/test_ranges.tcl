@@ -1,0 +1,74 @@
+# The generator's accepted ranges, simulated at their extremes: each corner call of the
+# ranges (lowest and highest Iref with the fewest and the most loads the pass-current bound
+# allows, narrowest and widest pass device, Miller capacitor at both ends of its ratio)
+# must hold the rows that bound the ranges at the extreme corners.
+
+set ::range_calls {
+    lo_few  {iref 0.75n nload 4   wpass 1u  cmiller 4.5p}
+    lo_many {iref 0.75n nload 128 wpass 20u cmiller 7.5p}
+    hi_few  {iref 1.3n  nload 4   wpass 1u  cmiller 7.8p}
+    hi_many {iref 1.3n  nload 62  wpass 20u cmiller 13p}
+}
+# rows held here: bench key limit-kind limit
+set ::range_rows {
+    iload    op:iload_dev    abs 15
+    headroom op:headroom     ge  100
+    ipair    op:ipair        le  300
+    pm_vdd   lg:pm_p         ge  45
+    pm_vss   lg:pm_n         ge  45
+    rej_100k psrr:rej_vddc_100k ge 20
+    rej_min  psrr:rej_vddc_min  ge 0
+    startup  startup:t_settle le 10
+}
+set ::range_corners {ss_0_low ff_80_high sf_0_low fs_0_low}
+
+proc range_value {res key} {
+    foreach line [split [string trim [slurp $res]] \n] {
+        if {[lindex $line 0] eq $key} { return [lindex $line 1] }
+    }
+    return nan
+}
+
+proc test_ranges_extremes {} {
+    set jobs [string trim [exec nproc]]
+    set base [file join $::tbuild ranges]
+    file delete -force $base
+    set all {}
+    set rules ""
+    foreach {name call} $::range_calls {
+        set d [file join $base design_$name]
+        set b [file join $base build_$name]
+        lassign [run tclsh [file join $::root bin tubias] {*}[concat {*}[lmap {k v} $call {list --$k $v}]] --out $d] rc msg
+        if {$rc} { fail "$name: the generator refused an accepted call: $msg" }
+        lassign [run tclsh [file join $::root sim run.tcl] netlist $d $b] rc msg
+        if {$rc} { fail "$name: $msg" }
+        foreach c $::range_corners {
+            foreach bench {op lg psrr startup} {
+                set r [file join $b $c $bench.res]
+                lappend all $r
+                append rules "$r:\n\t@tclsh [file join $::root sim run.tcl] bench $d $b $c $bench\n"
+            }
+        }
+    }
+    spit [file join $base ranges.mk] "all: [join $all]\n$rules"
+    lassign [run make -s -j$jobs -f [file join $base ranges.mk] all] rc msg
+    if {$rc} { fail "benches of the range extremes did not run: $msg" }
+    set bad {}
+    foreach {name call} $::range_calls {
+        set line "$name:"
+        foreach {row bk kind lim} $::range_rows {
+            lassign [split $bk :] bench key
+            set vals {}
+            foreach c $::range_corners {
+                set v [range_value [file join $base build_$name $c $bench.res] $key]
+                lappend vals [format %.3g $v]
+                set ok [expr {$v ne "nan" && [string is double -strict $v] && (
+                    ($kind eq "abs" && abs($v) <= $lim) || ($kind eq "ge" && $v >= $lim) || ($kind eq "le" && $v <= $lim))}]
+                if {!$ok} { lappend bad "$name $row $c = $v" }
+            }
+            append line " $row [join $vals /]"
+        }
+        note $line
+    }
+    if {[llength $bad]} { fail "rows fail at the range extremes: [join $bad {; }]" }
+}

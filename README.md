@@ -27,7 +27,8 @@ make test     # the tests (what CI runs): spec table, device data, generator, sh
 `make help` lists the other targets. `make` runs the full form (5 process corners × 0/27/80 °C ×
 1.62/1.80/1.98 V, every bench, in parallel on `nproc` jobs) and prints the check table of each
 configuration; `make test` runs the short form (typical, ss/0 °C/1.62 V, ff/80 °C/1.98 V,
-sf/0 °C/1.62 V, fs/0 °C/1.62 V and a 20-run fixed-seed mismatch Monte Carlo at typical).
+sf/0 °C/1.62 V, fs/0 °C/1.62 V and a 30-run fixed-seed mismatch Monte Carlo at typical; the full
+form runs 200).
 Neither needs anything beyond the tools below; nothing is downloaded.
 
 Not there yet, and said so by the check table: the layout (Magic, DRC, LVS, extraction: its
@@ -38,22 +39,25 @@ area row reads "n/a (no layout yet)") and the CACE datasheet. Those are the next
 One Tcl call, four parameters, one design folder:
 
 ```
-bin/tubias --iref 1n --nload 16 --wpass 4u --cmiller 2.5p --out designs/tubias_n16
+bin/tubias --iref 1n --nload 64 --wpass 8u --cmiller 6p --out designs/tubias_n64
 ```
 
-or from Tcl: `lappend auto_path lib; package require tubias; tubias::generate iref 1n nload 16
-wpass 4u cmiller 2.5p out designs/tubias_n16`.
+or from Tcl: `lappend auto_path lib; package require tubias; tubias::generate iref 1n nload 64
+wpass 8u cmiller 6p out designs/tubias_n64`.
 
 | parameter | meaning | accepted |
 |---|---|---|
-| `--iref` | reference current per unit inverter | 250 pA to 4 nA |
-| `--nload` | number of unit inverters served (the OTA's five come on top) | 1 to 128 |
-| `--wpass` | pass-device width, both rails | 1 µm to 50 µm |
-| `--cmiller` | Miller capacitor of each loop (MIM, drawn as equal squares ≤ 25 µm) | 1 pF to 10 pF, and 0.5 to 4 pF per nA of `--iref` |
+| `--iref` | reference current per unit inverter (the IREF pin takes 8 × iref) | 0.75 nA to 1.3 nA (the pair draws 224 × iref; 300 nA row) |
+| `--nload` | number of unit inverters served (the OTA's cells come on top) | 4 to 128, and the VDDctrl pass current (nload + 5·k + 48) × iref at most 150 nA |
+| `--wpass` | pass-device width, both rails | 1 µm to 20 µm |
+| `--cmiller` | Miller capacitor of each loop (MIM, drawn as equal squares ≤ 25 µm) | 4.5 pF to 13 pF, and 6 to 10 pF per nA of `--iref` |
+| `--ota` | optional: the OTA demonstrator's stock cell `inv_k` (default `inv_1`); an `inv_k` counts as k unit loads and drives a k pF load | `inv_1`, `inv_2`, `inv_4`, `inv_6`, `inv_8`, `inv_12`, `inv_16` |
 | `--out` | output folder: new, or an existing tubias design (which is replaced) | any path but the root, the working folder, a folder inside a design, or a path through a file |
 | `--name` | optional design name, written into the schematics' titles, the benches and `tubias.design` (default `tubias_n<nload>`) | a letter or `_`, then up to 63 letters, digits or `_` (safe as a SPICE/Magic cell name and a file name) |
 
-Engineering notation is accepted (`1n`, `2.5p`, `4u`). Each option is given once. Bad input gets
+The four parameters set everything else: the VDDctrl decoupling is derived from the pass current
+(0.45 pF per nA, thin-oxide `nfet_01v8` capacitors in 8 µm cells), the Miller arrays from
+`--cmiller`. Engineering notation is accepted (`1n`, `2.5p`, `4u`). Each option is given once. Bad input gets
 one sentence naming the parameter, its value and what is accepted, a non-zero exit, and nothing
 written; `tubias::generate` refuses the same way (an error whose message is that sentence). The
 same call twice gives identical files. The ranges come from `doc/hand-analysis.md` §10.
@@ -79,6 +83,25 @@ Tian's double injection, `psrr`, `aggr` clocked aggressor, `startup`, `ota`, `ot
 fixed rails, `mc` mismatch Monte Carlo). Pins of the pair: `VDD VSS IREF VREF VDDC VSSC VDDS VSSS`;
 `VDDS`/`VSSS` are the Kelvin sense inputs (replica sources), tied to `VDDC`/`VSSC` at the loads.
 
+## What mismatch does to the loads
+
+The regulator holds the *design point*; it cannot hold each cell. Figures from the 200-run fixed-seed
+Monte Carlo at tt, 27 °C, 1.8 V (64 loads, Iref 1 nA; `make` prints them per configuration, rows
+`mc_*`):
+
+- **One inverter**: a self-biased `inv_1` at 1 nA spreads by σ/µ ≈ 48 % around its design current.
+  That is the stock cell's own mismatch in weak inversion (its nfet alone has σ(Vgs) ≈ 30 mV) and no
+  regulator changes it. The distribution is log-normal: the *mean* current of many cells sits about
+  11 % above Iref, while the median sits at Iref.
+- **The mean of N loads**: the loads' own part averages to 48 %/√N; the regulator adds what moves
+  every load together, σ ≈ 4.6 % (spec row `mc_reg`, limit 5 %), from the replicas' and mirrors'
+  mismatch. For 64 loads the mean spreads σ ≈ 7.6 %; for 4 loads, ≈ 24 %.
+- **Systematic**: at typical, with no mismatch, the loads carry Iref within 0.2 % (row `sys_err`),
+  and within 0.5 % over the short-form corners.
+- **The OTA**: its offset is set by its own five cells' mismatch, σ ≈ 45 mV for `inv_1` cells on
+  regulated and on fixed rails alike (the regulator adds none), falling as 1/√k with `inv_k` cells:
+  `inv_12` gives ≈ 13 mV, below the paper's 15.8 mV. The table is in `doc/hand-analysis.md` §9.
+
 ## Where things live
 
 | folder | what |
@@ -90,7 +113,7 @@ fixed rails, `mc` mismatch Monte Carlo). Pins of the pair: `VDD VSS IREF VREF VD
 | `sim/` | `corners.tcl` (corners as data), `run.tcl` (netlist, plan, run one bench) |
 | `check/check.tcl` | holds every figure against `spec/spec.tsv` and prints the table |
 | `spec/spec.tsv` | the specification: brief's figure, tubias's limit, reason where revised |
-| `analysis/` | `devdata.tcl` (device data from the kit's models), `report.tcl` (fills the tables of the hand analysis) |
+| `analysis/` | `devdata.tcl` (device data from the kit's models: replicas, mismatch, decoupling), `ota_size.tcl` (the OTA against its cell size), `report.tcl` (fills the tables of the hand analysis) |
 | `doc/` | `hand-analysis.md`, `devdata/` |
 | `tests/` | `run.tcl` and the tests; `cases/` inputs the project wrote, `fixtures/` files from elsewhere (none yet) |
 
@@ -122,14 +145,20 @@ two cores took eight times as long). `sim/run.tcl` writes `set num_threads=1` in
   (`doc/hand-analysis.md` §3, `spec/spec.tsv` row `supply`).
 - **PMOS replica `pfet_01v8_hvt`, not `pfet_01v8`.** `inv_1`'s PMOS is hvt; a regular-Vt replica
   sets the loads to 5–10 % of the intended current (§2).
-- **VDDctrl rejection limits revised to ≥ 15 dB at DC and ≥ 0 dB at 100 kHz** (brief: 30 dB and
-  20 dB). The replica's body sits on the global rail, so VDDctrl must follow it by the body factor
-  (15.8–18.5 dB) to keep the load current; above the loop's few-kHz crossover a capless rail
-  follows the global ripple (§7). The brief's figures stay printed beside the limits.
+- **VDDctrl rejection at DC revised to ≥ 15 dB** (brief: 30 dB). The replica's body sits on the
+  global rail, so VDDctrl must follow it by the body factor (15.8–18.5 dB) to keep the load current
+  (§7). The brief's figure stays printed beside the limit. The 100 kHz row, revised to 0 dB at
+  milestone one, is back at the brief's 20 dB: the pair now carries on-chip decoupling (thin-oxide
+  MOS capacitors) sized from its pass current, and the row is measured twice, by the AC bench and from
+  the clocked aggressor's transient (Fourier at 100 kHz); both count.
+- **The IREF pin takes 8 × the per-unit current** (8 nA for the 1 nA configurations): the bias
+  mirrors are built of identical units each carrying Iref (§5).
 - **Sense pins VDDS/VSSS** added to the pair so that the loop gain is measured by a probe that
   breaks nothing, before and after layout.
 - **The OTA demonstrator's five inverters are served in addition to the N loads** (a 4-load
-  configuration could not hold a five-inverter OTA otherwise, §9).
+  configuration could not hold a five-inverter OTA otherwise, §9). The 16-load configuration's OTA
+  is built of `inv_12` cells (so that one demonstrator meets the paper's 15.8 mV offset σ); the others
+  use `inv_1`.
 - **"Typical" in the inverter-current row is the design value Iref**, which the loop is built to
   hold; the table shows the deviation from it at every corner.
 - **Benches are ngspice decks with placeholders** filled per corner, not xschem bench schematics;
