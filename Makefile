@@ -5,19 +5,26 @@ BUILD    := build
 JOBS     ?= $(shell nproc)
 TCLSH    := tclsh
 
-.PHONY: help all designs netlist sim-short sim-full check-short check-full test devdata ota-size doc clean
+.PHONY: help all designs netlist layout drc lvs pex sim-short sim-full check-short check-full sim-cx-short sim-cx-full check-cx-short check-cx-full test devdata ota-size doc clean
 .DEFAULT_GOAL := all
 
 help:            ## this list
-	@grep -E '^[a-z-]+:.*##' $(MAKEFILE_LIST) | sed 's/:.*##/\t/' | expand -t 18
+	@grep -E '^[a-z -]+:.*##' $(MAKEFILE_LIST) | sed 's/:.*##/\t/' | expand -t 32
 
-all: designs sim-full check-full  ## main job: generate the three configurations and characterise them over every corner
+all: designs layout sim-full check-full sim-cx-full check-cx-full  ## main job: generate the three configurations (with their layouts), check the layouts, characterise them over every corner before and after extraction
 
 designs:         ## regenerate designs/<name> from configs/<name>.args
 	@for d in $(DESIGNS); do bin/tubias $$(cat configs/$$d.args) --out designs/$$d || exit 1; done
 
 netlist:         ## xschem netlists of every design into build/<name>/netlist/schematic
 	@for d in $(DESIGNS); do $(TCLSH) sim/run.tcl netlist designs/$$d $(BUILD)/$$d || exit 1; done
+
+layout:          ## DRC (Magic and KLayout), LVS, extraction and picture of every design's layout -> build/<name>/layout, doc/layout/<name>.png
+	@for d in $(DESIGNS); do $(TCLSH) layout/run.tcl all designs/$$d $(BUILD)/$$d/layout || exit 1; \
+	  mkdir -p doc/layout; cp $(BUILD)/$$d/layout/tubias_top.png doc/layout/$$d.png; done
+
+drc lvs pex: %:  ## drc | lvs | pex: one stage of the layout flow (after make layout has drawn the cells)
+	@for d in $(DESIGNS); do $(TCLSH) layout/run.tcl $* designs/$$d $(BUILD)/$$d/layout || exit 1; done
 
 sim-short sim-full: sim-%: netlist   ## sim-short | sim-full: every bench at every corner of the form, in parallel
 	@for d in $(DESIGNS); do $(TCLSH) sim/run.tcl plan designs/$$d $(BUILD)/$$d $* || exit 1; done
@@ -27,6 +34,15 @@ sim-short sim-full: sim-%: netlist   ## sim-short | sim-full: every bench at eve
 
 check-short check-full: check-%:   ## check-short | check-full: hold the results against spec/spec.tsv
 	@rc=0; for d in $(DESIGNS); do echo "== $$d"; $(TCLSH) check/check.tcl spec/spec.tsv $(BUILD)/$$d $* || rc=1; done; exit $$rc
+
+sim-cx-short sim-cx-full: sim-cx-%:   ## sim-cx-short | sim-cx-full: every bench on the extracted netlists (after make layout)
+	@for d in $(DESIGNS); do $(TCLSH) sim/run.tcl plan designs/$$d $(BUILD)/$$d $* cx || exit 1; done
+	@start=$$(date +%s); \
+	$(MAKE) --no-print-directory -j$(JOBS) $(foreach d,$(DESIGNS),-f $(BUILD)/$(d)/cx_$*.mk) all; rc=$$?; \
+	echo "sim-cx-$*: $(words $(DESIGNS)) designs in $$(( $$(date +%s) - start )) s on $(JOBS) jobs"; exit $$rc
+
+check-cx-short check-cx-full: check-cx-%:   ## check-cx-short | check-cx-full: the extracted figures against the spec, beside the schematic's
+	@rc=0; for d in $(DESIGNS); do echo "== $$d (extracted)"; $(TCLSH) check/check.tcl spec/spec.tsv $(BUILD)/$$d $* --source cx || rc=1; done; exit $$rc
 
 devdata:         ## device data of the kit's models for the hand analysis (doc/devdata/*.tsv)
 	@$(TCLSH) analysis/devdata.tcl $(BUILD)/devdata doc/devdata

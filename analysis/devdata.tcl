@@ -98,7 +98,7 @@ quit
 lappend auto_path [file join $here .. lib]
 package require tubias
 set D $tubias::design
-set itail [expr {1e-9 * (double([dict get $D tail_w]) / [dict get $D tail_l]) / (double([dict get $D mir_wn]) / [dict get $D mir_ln]) / 2}]
+set itail [expr {1e-9 * (double([dict get $D tail_w]) / (2 * [dict get $D tail_l])) / (double([dict get $D mir_wn]) / [dict get $D mir_ln]) / 2}]
 set mm_devices [list \
     rep_n   [list nfet_01v8     [dict get $D inv_wn] [dict get $D inv_l] 1e-9] \
     rep_p   [list pfet_01v8_hvt [dict get $D inv_wp] [dict get $D inv_l] 1e-9] \

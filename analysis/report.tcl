@@ -36,7 +36,8 @@ set kp     [dict get $D mirror_kp]
 set h      0.1    ;# pass-device headroom per rail, V (about 4 kT/q plus margin: out of deep triode)
 set vlow   1.62   ;# global supply at -10 %
 set vref   [dict get $D vref]
-set tailr  [expr {(double([dict get $D tail_w]) / [dict get $D tail_l]) / (double([dict get $D mir_wn]) / [dict get $D mir_ln])}]
+# each tail is two devices in series (twice the length)
+set tailr  [expr {(double([dict get $D tail_w]) / (2 * [dict get $D tail_l])) / (double([dict get $D mir_wn]) / [dict get $D mir_ln])}]
 set iu     1e-9
 # the configurations of the first release, as configs/*.args give them
 set configs {}
@@ -138,7 +139,8 @@ set branches [list \
     "VSSctrl replica ($Mn fingers)" $Mn \
     "VDDctrl error-amplifier tail" $tailr \
     "VSSctrl error-amplifier tail" $tailr \
-    "start-up assist devices (off in regulation)" 0]
+    "start-up assist devices (off in regulation)" 0 \
+    "the pair's own unit loads, with the fewest loads (4 and an inv_1 OTA)" [expr {max(0, [dict get $D bleed_units] - 4 - 5)}]]
 set rows {}
 set tot 0
 foreach {what k} $branches {
@@ -149,6 +151,7 @@ lappend rows [list "**total**" "**[f %.1f $tot]**" "**[f %.1f $tot]**"]
 dict set T budget [table {branch "× Iref" "nA at Iref = 1 nA"} $rows]
 dict set V budget_k [f %.1f $tot]
 dict set V iref_max_budget [f %.2f [expr {300.0 / $tot}]]
+dict set V bleed_units [dict get $D bleed_units]
 dict set V tailr [f %.4g $tailr]
 dict set V mn $Mn
 dict set V mp $Mp
@@ -270,7 +273,7 @@ dict set V va [f %g $va]
 dict set V a1 [f %.0f $a1]
 dict set V gm1 [f %.2f [expr {$gm1 * 1e9}]]
 dict set V adx [f %.0f $adx]
-dict set V fc [f %.2f [expr {$gm1 * $adx / 3e-12 / $tp / 1e3}]]
+dict set V fc [f %.2f [expr {$gm1 * $adx / 6e-12 / $tp / 1e3}]]
 dict set V pm_est_min [f %.0f [tcl::mathfunc::min {*}$pms]]
 dict set V gmid_n [f %.1f $gmid_n]
 dict set V gmid_p [f %.1f $gmid_p]

@@ -1,16 +1,20 @@
 #!/usr/bin/env tclsh
 # Hold every measured figure of a design against spec/spec.tsv.
-#   check.tcl SPEC BUILD_DIR FORM [--quiet]
+#   check.tcl SPEC BUILD_DIR FORM [--source schematic|cx|rcx] [--quiet]
 # Prints one table (row, brief, limit, value at each corner, verdict), writes
-# BUILD_DIR/check_FORM.tsv, and exits 1 if any row fails or a figure is missing.
+# BUILD_DIR/check_FORM.tsv (check_SOURCE_FORM.tsv), and exits 1 if any row fails or a figure
+# is missing. With --source cx or rcx the figures come from the benches run on the extracted
+# netlists (BUILD_DIR/SOURCE/<corner>) and each cell also shows the schematic's figure.
+# Rows whose bench is layout:KEY read KEY from BUILD_DIR/layout/*.res (area, DRC, LVS).
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. sim corners.tcl]
 source [file join $here .. lib tubias files.tcl]
 namespace import tubias::slurp tubias::read_tsv
 
 proc corners_of {form} {
-    global processes temperatures supplies short
+    global processes temperatures supplies short fault
     if {$form eq "short"} { return $short }
+    if {$form eq "fault"} { return $fault }
     set out {}
     foreach p $processes { foreach t $temperatures { foreach s [dict keys $supplies] { lappend out ${p}_${t}_$s } } }
     return $out
@@ -67,8 +71,31 @@ proc fmt {v} {
 
 set argv [lassign $argv spec build form]
 set quiet [expr {"--quiet" in $argv}]
+set source schematic
+if {[set i [lsearch $argv --source]] >= 0} { set source [lindex $argv $i+1] }
+if {$source ni {schematic cx rcx}} { puts stderr "check: --source is schematic, cx or rcx, not '$source'"; exit 2 }
 set corners [corners_of $form]
-load_results $build $corners
+if {$source ne "schematic"} {
+    # the schematic's figures, for the side-by-side cells
+    load_results $build $corners
+    array set sch [array get results]
+    array unset results
+    load_results [file join $build $source] $corners
+} else {
+    load_results $build $corners
+}
+# layout figures: every KEY VALUE line of BUILD_DIR/layout/*.res
+set layout {}
+foreach f [glob -nocomplain -directory [file join $build layout] *.res] {
+    foreach line [split [string trim [slurp $f]] \n] {
+        if {[llength $line] == 2} { dict set layout [lindex $line 0] [lindex $line 1] }
+    }
+}
+proc sch_value {c bench key} {
+    global sch
+    if {![info exists sch($c,$bench)] || ![dict exists $sch($c,$bench) $key]} { return "" }
+    return [dict get $sch($c,$bench) $key]
+}
 set rows [read_tsv $spec]
 
 set out {}
@@ -98,9 +125,17 @@ foreach r $rows {
             foreach x $have { if {abs($x - $s) < 1e-6} { set found 1 } }
             if {!$found} { set verdict FAIL }
         }
-    } elseif {$bench eq "layout:area"} {
-        set vals [lrepeat [llength $corners] —]
-        set verdict "n/a (no layout yet)"
+    } elseif {[regexp {^layout:(\w+)$} $bench -> key]} {
+        # one figure for the block, shown in the typical column
+        set v [expr {[dict exists $layout $key] ? [dict get $layout $key] : ""}]
+        foreach c $corners { lappend vals [expr {$c eq $typical ? ($v eq "" ? "missing" : $v) : "—"}] }
+        if {$v eq "" || ![string is double -strict $v]} {
+            set verdict "FAIL (no layout figure; run make layout)"
+        } elseif {[lindex $lim 0] ne "info" && ![holds $lim $v]} {
+            set verdict FAIL
+        } elseif {[lindex $lim 0] eq "info"} {
+            set verdict info
+        }
     } else {
         regexp {^(\w+):(\w+)(%typ|@spread|@tt)?$} $bench -> b key mode
         if {$mode eq "@spread"} {
@@ -134,14 +169,19 @@ foreach r $rows {
             if {$mode eq "@tt" && $c ne $typical} { lappend vals —; continue }
             if {$v eq ""} { set verdict FAIL; lappend vals "missing"; continue }
             set any 1
-            lappend vals [fmt $v]
+            if {$source ne "schematic" && $mode eq ""} {
+                set sv [sch_value $c $b $key]
+                lappend vals "[fmt $v] ([expr {$sv eq "" ? "—" : [fmt $sv]}])"
+            } else {
+                lappend vals [fmt $v]
+            }
             if {[lindex $lim 0] eq "info"} { continue }
             if {![holds $lim $v]} { set verdict FAIL }
         }
         if {!$any} { set verdict FAIL }
         if {[lindex $lim 0] eq "info" && $verdict ne "FAIL"} { set verdict info }
     }
-    if {$verdict eq "FAIL"} { incr nfail }
+    if {[string match FAIL* $verdict]} { incr nfail }
     lappend table [list $id [dict get $r brief] [dict get $r limit] {*}$vals $verdict]
     lappend out [list $id $vals $verdict]
 }
@@ -156,7 +196,9 @@ if {[llength $corners] > 8} {
         set idx {}
         set i 0
         foreach v $vals {
-            if {[string is double -strict $v]} { lappend nums $v; lappend idx $i }
+            # an rcx cell reads "extracted (schematic)": the first figure counts
+            set v [lindex [split $v " "] 0]
+            if {[string is double -strict $v] && $v ne "nan"} { lappend nums $v; lappend idx $i }
             incr i
         }
         if {[llength $nums]} {
@@ -195,7 +237,7 @@ foreach row $printed {
         incr i
     }
 }
-set f [open [file join $build check_$form.tsv] w]
+set f [open [file join $build [expr {$source ne "schematic" ? "check_${source}_$form.tsv" : "check_$form.tsv"}]] w]
 foreach row $table { puts $f [join $row \t] }
 close $f
 foreach row $printed {
@@ -210,8 +252,8 @@ foreach row $printed {
     puts [string trimright $line]
 }
 if {$nfail} {
-    puts "check: $nfail row(s) FAIL for [file tail $build] ($form form)"
+    puts "check: $nfail row(s) FAIL for [file tail $build] ($form form, $source)"
     exit 1
 }
-puts "check: every row holds for [file tail $build] ($form form)"
+puts "check: every row holds for [file tail $build] ($form form, $source)"
 exit 0

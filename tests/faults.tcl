@@ -36,5 +36,6 @@ set args {}
 foreach {k v} $argl { dict set args [string range $k 2 end] $v }
 dict set args out $out
 dict set args name "[file tail $out]"
+dict set args layout no
 tubias::generate {*}$args
 puts "faults: wrote $out with fault $fault"

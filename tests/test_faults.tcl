@@ -24,19 +24,19 @@ proc run_fault {fault target {benches {op lg psrr}}} {
     foreach f [glob -directory [file join $d bench] *.spice] {
         if {[file rootname [file tail $f]] ni $benches} { file delete $f }
     }
-    foreach step [list [list netlist $d $b] [list plan $d $b short]] {
+    foreach step [list [list netlist $d $b] [list plan $d $b fault]] {
         lassign [run tclsh [file join $::root sim run.tcl] {*}$step] rc msg
         if {$rc} { fail $msg }
     }
-    lassign [run make -s -j[string trim [exec nproc]] -f [file join $b short.mk] all] rc msg
+    lassign [run make -s -j[string trim [exec nproc]] -f [file join $b fault.mk] all] rc msg
     if {$rc} { fail "benches of the faulted design did not run: $msg" }
-    lassign [run tclsh [file join $::root check check.tcl] [file join $::root spec spec.tsv] $b short] rc out
+    lassign [run tclsh [file join $::root check check.tcl] [file join $::root spec spec.tsv] $b fault] rc out
     puts $out
     if {$rc == 0} { fail "the check passed a design with fault '$fault'" }
     set clean [file join $::root build tubias_n16 check_short.tsv]
     if {![file exists $clean]} { fail "no unfaulted check table; run test_short first" }
     set ok [check_rows $clean]
-    set bad [check_rows [file join $b check_short.tsv]]
+    set bad [check_rows [file join $b check_fault.tsv]]
     foreach row $target {
         if {[lindex [dict get $ok $row] end] ne "pass"} { fail "row $row does not pass on the unfaulted design" }
         if {[lindex [dict get $bad $row] end] ne "FAIL"} { fail "fault '$fault' did not fail row $row: [dict get $bad $row]" }

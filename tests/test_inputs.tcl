@@ -38,7 +38,7 @@ proc test_deterministic {} {
     set b [file join $::tbuild det_b]
     foreach d [list $a $b $a] {
         file delete -force $d
-        lassign [run tclsh [file join $::root bin tubias] --iref 1.2n --nload 7 --wpass 3u --cmiller 8p --out $d] rc msg
+        lassign [run tclsh [file join $::root bin tubias] --iref 0.9n --nload 7 --wpass 3u --cmiller 5p --out $d] rc msg
         if {$rc} { fail $msg }
     }
     # $a written twice (second time over an existing design), $b once
@@ -56,14 +56,29 @@ proc test_deterministic {} {
 # designs/tubias_n4 (and, where needed, things in the way); the sandbox is compared byte
 # for byte, hidden entries included, before and after.
 
-set ::n4 {--iref 1n --nload 4 --wpass 2u --cmiller 6p}
-set ::n4api {iref 1n nload 4 wpass 2u cmiller 6p}
+# The file-handling cases leave the Magic layout out (--layout no): what they test is how
+# the design folder is written and replaced, whatever it holds; test_deterministic and
+# test_regen write the layout too.
+set ::n4 {--iref 1n --nload 4 --wpass 2u --cmiller 6p --layout no}
+set ::n4api {iref 1n nload 4 wpass 2u cmiller 6p layout no}
+
+# the reference design the sandboxes start from: the 4-load configuration written
+# without its layout (made once per run)
+proc n4ref {} {
+    set r [file join $::tbuild out_cases n4ref]
+    if {![file exists [file join $r tubias.design]]} {
+        file delete -force $r
+        lassign [run tclsh [file join $::root bin tubias] {*}$::n4 --name tubias_n4 --out $r] rc msg
+        if {$rc} { fail "the reference design could not be written: $msg" }
+    }
+    return $r
+}
 
 proc sandbox {name} {
     set s [file join $::tbuild out_cases $name]
     file delete -force $s
     file mkdir $s
-    file copy [file join $::root designs tubias_n4] [file join $s tubias_n4]
+    file copy [n4ref] [file join $s tubias_n4]
     return $s
 }
 
@@ -99,7 +114,7 @@ proc unchanged {what before dir} {
 
 proc same_as_n4 {what dir} {
     if {![file isdirectory $dir]} { fail "$what: '$dir' was not written" }
-    set d [diff_trees [file join $::root designs tubias_n4] $dir]
+    set d [diff_trees [n4ref] $dir]
     if {[llength $d]} { fail "$what: not the design tubias_n4 byte for byte: $d" }
 }
 
@@ -271,7 +286,7 @@ proc test_name {} {
 # An interrupted write (the K-th file fails) leaves the old design, or nothing, in place.
 proc test_interrupted_write {} {
     set s [sandbox interrupted]
-    set nfiles [llength [tree [file join $::root designs tubias_n4]]]
+    set nfiles [llength [tree [n4ref]]]
     set before [snapshot $s]
     foreach k [list 0 1 5 [expr {$nfiles - 1}]] {
         foreach out {tubias_n4 new/deeper/d} {
@@ -282,7 +297,7 @@ proc test_interrupted_write {} {
                     if {\[incr ::n\] > $k} { error {disk full (planted)} }
                     tubias::spit_real \$path \$text
                 }
-                tubias::generate iref 1n nload 5 wpass 2u cmiller 6p out $out
+                tubias::generate iref 1n nload 5 wpass 2u cmiller 6p layout no out $out
             "] rc msg
             refused "fail after $k files into $out" $rc $msg "^tubias: parameter 'out' = '$out': writing the design failed \\(disk full \\(planted\\)\\); nothing was changed\\.$"
             unchanged "fail after $k files into $out" $before $s
@@ -298,7 +313,7 @@ proc test_interrupted_write {} {
         rename tubias::spit tubias::spit_real
         set ::n 0
         proc tubias::spit {path text} { if {[incr ::n] > 3} { exit 3 }; tubias::spit_real $path $text }
-        tubias::generate iref 1n nload 5 wpass 2u cmiller 6p out tubias_n4
+        tubias::generate iref 1n nload 5 wpass 2u cmiller 6p layout no out tubias_n4
     }] rc msg
     if {$rc != 3} { fail "hard stop: exit $rc ($msg)" }
     set left [glob -nocomplain -directory $s -types {d hidden} .tubias-new.*]
@@ -320,7 +335,7 @@ proc test_failed_move {} {
                 if {\[incr ::n\] == $fails} { error {device busy (planted)} }
                 tubias::move_real \$from \$to
             }
-            tubias::generate iref 1n nload 5 wpass 2u cmiller 6p out tubias_n4
+            tubias::generate iref 1n nload 5 wpass 2u cmiller 6p layout no out tubias_n4
         "] rc msg
         refused "move $fails fails" $rc $msg {^tubias: parameter 'out' = 'tubias_n4': moving the design into place failed \(device busy \(planted\)\); nothing was changed\.$}
         unchanged "move $fails fails" $before $s
@@ -333,7 +348,7 @@ proc test_failed_move {} {
             if {[incr ::n] >= 2} { error {device busy (planted)} }
             tubias::move_real $from $to
         }
-        tubias::generate iref 1n nload 5 wpass 2u cmiller 6p out tubias_n4
+        tubias::generate iref 1n nload 5 wpass 2u cmiller 6p layout no out tubias_n4
     }] rc msg
     refused "no move back" $rc $msg {the existing design is in '.*/\.tubias-old\.[0-9]+'\.$}
     regexp {the existing design is in '([^']*)'} $msg -> old
@@ -352,5 +367,18 @@ proc test_internal_error {} {
     lassign [api_in $s "proc tubias::views {p} { error {boom (planted)} }; tubias::generate $::n4api out d"] rc msg
     refused "internal error" $rc $msg {^tubias: internal error \(boom \(planted\)\)}
     unchanged "internal error" $before $s
+    note $msg
+}
+
+# a call whose drawn pair would exceed the area row is refused, and nothing is written
+# (planted: the row's figure lowered in the child, so that the 4-load pair exceeds it)
+proc test_area_refused {} {
+    set s [file join $::tbuild out_cases area]
+    file delete -force $s
+    file mkdir $s
+    lassign [api_in $s "set tubias::area_max 0.001; tubias::generate iref 1n nload 4 wpass 2u cmiller 4p out d"] rc msg
+    refused "area over the row" $rc $msg {is [0-9.]+ mm², over the 0.001 mm² area row; lower nload, iref or cmiller\.$}
+    set left [lsearch -all -inline -not -regexp [glob -nocomplain -directory $s -types {d f hidden} *] {/\.\.?$}]
+    if {[llength $left]} { fail "something was left: $left" }
     note $msg
 }

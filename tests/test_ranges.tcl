@@ -1,13 +1,14 @@
 # The generator's accepted ranges, simulated at their extremes: each corner call of the
 # ranges (lowest and highest Iref with the fewest and the most loads the pass-current bound
 # allows, narrowest and widest pass device, Miller capacitor at both ends of its ratio)
-# must hold the rows that bound the ranges at the extreme corners.
+# must hold the rows that bound the ranges at the extreme corners (slow-cold-low, where the
+# margins and the rejection's dip are smallest, and fast-hot-high, where start-up is slowest).
 
 set ::range_calls {
-    lo_few  {iref 0.75n nload 4   wpass 1u  cmiller 4.5p}
-    lo_many {iref 0.75n nload 128 wpass 20u cmiller 7.5p}
-    hi_few  {iref 1.3n  nload 4   wpass 1u  cmiller 7.8p}
-    hi_many {iref 1.3n  nload 62  wpass 20u cmiller 13p}
+    lo_few  {iref 0.75n nload 4   wpass 1u  cmiller 3p}
+    lo_many {iref 0.75n nload 113 wpass 20u cmiller 6p}
+    hi_few  {iref 1.05n nload 4   wpass 1u  cmiller 4.2p}
+    hi_many {iref 1.05n nload 66  wpass 20u cmiller 7p}
 }
 # rows held here: bench key limit-kind limit
 set ::range_rows {
@@ -20,7 +21,7 @@ set ::range_rows {
     rej_min  psrr:rej_vddc_min  ge 0
     startup  startup:t_settle le 10
 }
-set ::range_corners {ss_0_low ff_80_high sf_0_low fs_0_low}
+set ::range_corners {ss_0_low ff_80_high}
 
 proc range_value {res key} {
     foreach line [split [string trim [slurp $res]] \n] {

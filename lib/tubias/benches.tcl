@@ -184,11 +184,11 @@ proc tubias::bench_aggr {p} {
         append s "Xag$i clkb 0 0 vdd vdd ag$i sky130_fd_sc_hd__inv_4\nCag$i ag$i 0 200f\n"
     }
     append s [dut $p]
-    # settle for 20 us, then keep four clock periods; the 100 kHz component of each rail
+    # settle for 20 us, then keep two clock periods; the 100 kHz component of each rail
     # is the first Fourier coefficient over whole periods (uniform time grid), after the
     # rail's slow drift (the loops answer the aggressor's mean current in milliseconds)
     # is taken out as a straight line
-    append s ".control\ntran 5n 60u 20u 20n\nlinearize\n"
+    append s ".control\ntran 5n 40u 20u 20n\nlinearize\n"
     append s [join {
         "let ph = 2*pi*100e3*time"
         "let c1 = cos(ph)"

@@ -33,11 +33,15 @@ proc tubias::pair_circuit {p} {
     lappend d [mos MCRP nfet xp   IREF rp  VSS $casc_w $casc_l $replica_mp]
     lappend d [mos MNDP nfet rd   bn   VSS VSS $mir_wn $mir_ln $mirror_kp]
     lappend d [mos MCDP nfet pb   IREF rd  VSS $casc_w $casc_l $mirror_kp]
-    lappend d [mos MNTP nfet tp   bn   VSS VSS $tail_w $tail_l]
+    # tails: two long devices in series (the kit's models end at L = 20 um), so that the
+    # amplifier's tail and with it the loop's crossover stay low (hand analysis section 6)
+    lappend d [mos MNTP nfet tp   bn   tq  VSS $tail_w $tail_l]
+    lappend d [mos MNTQ nfet tq   bn   VSS VSS $tail_w $tail_l]
     #---- PMOS bias: mirror_kp unit diodes, outputs to the VSSctrl replica and tail ----
     lappend d [mos MDP  pfet pb   pb   VDD VDD $mir_wp $mir_lp $mirror_kp]
     lappend d [mos MPRN pfet xn   pb   VDD VDD $mir_wp $mir_lp $replica_mn]
-    lappend d [mos MPTN pfet tn   pb   VDD VDD $tail_w $tail_l]
+    lappend d [mos MPTN pfet tn   pb   tr  VDD $tail_w $tail_l]
+    lappend d [mos MPTR pfet tr   pb   VDD VDD $tail_w $tail_l]
     #---- Replicas: typed and sized like the inv_1 transistors, bodies on the global rails ----
     lappend d [mos MRP pfet_hvt xp VREF VDDS VDD $inv_wp $inv_l $replica_mp]
     lappend d [mos MRN nfet     xn VREF VSSS VSS $inv_wn $inv_l $replica_mn]
@@ -64,6 +68,13 @@ proc tubias::pair_circuit {p} {
     lappend d [mos MNP nfet VSSC gn VSS VSS $wpass_um $pass_l]
     lappend d [mos MSN pfet gn  VREF xn  VDD $boost_w $boost_l]
     lappend d [list CN mim [dict create c0 gn c1 VSSC] [dict create W [dict get $p mim_side] L [dict get $p mim_side] MF [dict get $p mim_mf]]]
+    #---- Minimum load: self-biased unit inverters drawn from the replica devices ----
+    # With few loads the rail lacks the conductance that damps the loop (hand analysis
+    # section 6); the pair brings its own up to bleed_units unit loads in all.
+    if {[dict get $p bleed_m] > 0} {
+        lappend d [mos MBN nfet     yb yb VSSC VSS $inv_wn $inv_l [dict get $p bleed_m]]
+        lappend d [mos MBP pfet_hvt yb yb VDDC VDD $inv_wp $inv_l [dict get $p bleed_m]]
+    }
     #---- Decoupling of VDDctrl: thin-oxide NMOS capacitors, gate on the rail ----
     # Sized by the generator from the PMOS pass current (hand analysis section 7).
     lappend d [mos CDP nfet VSS VDDC VSS VSS $decap_side $decap_side $decap_m]

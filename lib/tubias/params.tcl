@@ -5,27 +5,27 @@ namespace eval tubias {
     #---- The four user parameters: name, unit, allowed range, why ----
     # Ranges come from doc/hand-analysis.md (section "Ranges the generator accepts").
     variable user {
-        iref    {unit A  min 0.75e-9 max 1.3e-9 what "reference current per unit inverter"}
+        iref    {unit A  min 0.75e-9 max 1.05e-9 what "reference current per unit inverter"}
         nload   {unit {} min 4       max 128   what "number of unit inverters served" integer 1}
         wpass   {unit m  min 1e-6    max 20e-6 what "pass-device width"}
-        cmiller {unit F  min 4.5e-12 max 13e-12 what "Miller capacitor"}
+        cmiller {unit F  min 3e-12 max 7e-12 what "Miller capacitor"}
     }
 
     # Cmiller per Iref, in F/A: the loop crosses over at a frequency proportional to
     # iref/cmiller; below the minimum it nears the rail pole that the decoupling sets and,
     # with few loads, the rail's rejection dips below 0 dB just above the crossover; above
     # the maximum the Miller array outgrows the area row (hand analysis sections 6 and 10).
-    variable ratio {min 6e-3 max 10e-3 why "the loop's crossover scales with iref/cmiller; cmiller/iref must lie between 6 and 10 pF per nA"}
+    variable ratio {min 4e-3 max 8e-3 why "the loop's crossover scales with iref/cmiller; cmiller/iref must lie between 4 and 8 pF per nA"}
     # The PMOS pass current, (nload + 5 k + replica fingers) x iref, sets the decoupling
     # the 100 kHz rejection needs, and with it the pair's area (hand analysis section 8).
-    variable pass_max 150e-9
+    variable pass_max 125e-9
 
     #---- Fixed design decisions (hand analysis, milestone one) ----
     # Global supply and reference voltage the benches use, in volts.
     variable design {
         vdd_nom      1.8
         vref         0.75
-        replica_mn   160
+        replica_mn   192
         replica_mp   48
         mirror_k     8
         mirror_kp    8
@@ -53,8 +53,9 @@ namespace eval tubias {
         ota_cl       1e-12
         ota_k        1
         decap_side   8
+        bleed_units  24
         decap_ca     7.4e-15
-        decap_per_a  4.5e-4
+        decap_per_a  4.0e-4
     }
     # Stock inverter sizes the OTA demonstrator may use (an inv_k counts as k unit loads)
     variable ota_sizes {1 2 4 6 8 12 16}
@@ -134,6 +135,10 @@ proc tubias::check_user {args_dict} {
     if {[dict exists $args_dict name] && ![regexp {^[A-Za-z_][A-Za-z0-9_]{0,63}$} [dict get $args_dict name]]} {
         error "tubias: parameter 'name' = '[string map {\n \\n \r \\r \t \\t} [dict get $args_dict name]]' is not a safe cell name; accepted: a letter or underscore, then up to 63 letters, digits or underscores."
     }
+    # layout: yes (default) draws the Magic layout with the views; no leaves it out
+    if {[dict exists $args_dict layout] && [dict get $args_dict layout] ni {yes no}} {
+        error "tubias: parameter 'layout' = '[string map {\n \\n} [dict get $args_dict layout]]' is neither yes nor no; accepted: yes (draw the Magic layout, the default) or no."
+    }
     # ota: the OTA demonstrator's cell, one of the stock inverter sizes
     variable ota_sizes
     if {[dict exists $args_dict ota]} {
@@ -147,13 +152,14 @@ proc tubias::check_user {args_dict} {
     variable pass_max
     variable design
     set k [expr {[dict exists $out ota_k] ? [dict get $out ota_k] : [dict get $design ota_k]}]
-    set ip [expr {([dict get $out nload] + 5 * $k + [dict get $design replica_mp]) * [dict get $out iref]}]
+    set ip [expr {(max([dict get $out nload] + 5 * $k, [dict get $design bleed_units]) + [dict get $design replica_mp]) * [dict get $out iref]}]
     if {$ip > $pass_max * (1 + 1e-9)} {
         set nmax [expr {int(floor($pass_max / [dict get $out iref] + 1e-9)) - 5 * $k - [dict get $design replica_mp]}]
-        error "tubias: parameter 'nload' = '[dict get $args_dict nload]' with iref = '[dict get $args_dict iref]' puts [fmt_eng $ip A] through the VDDctrl pass device (nload + 5 x [expr {$k}] OTA units + [dict get $design replica_mp] replica fingers, times iref); the decoupling this needs must fit the 0.015 mm² area row, so at most [fmt_eng $pass_max A] is accepted: [expr {$nmax >= 1 ? "allowed range for this iref and OTA cell 1 to $nmax" : "no nload fits this iref and OTA cell; lower iref or choose a smaller OTA cell"}]."
+        if {$nmax < [dict get $user nload min]} { set nmax 0 }
+        error "tubias: parameter 'nload' = '[dict get $args_dict nload]' with iref = '[dict get $args_dict iref]' puts [fmt_eng $ip A] through the VDDctrl pass device (nload + 5 x [expr {$k}] OTA units + [dict get $design replica_mp] replica fingers, times iref); the decoupling this needs must fit the 0.015 mm² area row, so at most [fmt_eng $pass_max A] is accepted: [expr {$nmax >= 1 ? "allowed range for this iref and OTA cell [dict get $user nload min] to $nmax" : "no nload fits this iref and OTA cell; lower iref or choose a smaller OTA cell"}]."
     }
     foreach name [dict keys $args_dict] {
-        if {![dict exists $user $name] && $name ni {out name ota}} {
+        if {![dict exists $user $name] && $name ni {out name ota layout}} {
             error "tubias: unknown parameter '$name'; known parameters are [join [dict keys $user] {, }]."
         }
     }
@@ -183,7 +189,9 @@ proc tubias::params {args_dict} {
     # Current of the PMOS pass device: N loads, the OTA's five cells (inv_k = k units),
     # the VDDctrl replica. Its transconductance sets the decoupling VDDctrl needs to
     # reject global ripple at 100 kHz (hand analysis section 7).
-    set units [expr {[dict get $p nload] + 5 * [dict get $p ota_k] + [dict get $p replica_mp]}]
+    # the pair's own unit loads: up to bleed_units with the user's loads and the OTA's
+    dict set p bleed_m [expr {max(0, [dict get $p bleed_units] - [dict get $p nload] - 5 * [dict get $p ota_k])}]
+    set units [expr {[dict get $p nload] + 5 * [dict get $p ota_k] + [dict get $p bleed_m] + [dict get $p replica_mp]}]
     dict set p pass_units $units
     set cdec [expr {[dict get $p decap_per_a] * $units * [dict get $p iref]}]
     set cu [expr {[dict get $p decap_ca] * pow([dict get $p decap_side], 2)}]

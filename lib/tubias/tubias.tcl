@@ -8,9 +8,11 @@
 package require Tcl 8.6
 namespace eval tubias {
     variable version 0.1
+    # the spec's area row for the pair, mm²
+    variable area_max 0.015
     variable libdir [file dirname [file normalize [info script]]]
 }
-foreach f {files params circuit xschem benches} {
+foreach f {files params circuit xschem benches layout} {
     source [file join $tubias::libdir $f.tcl]
 }
 
@@ -158,6 +160,20 @@ proc tubias::move {from to} {
 }
 
 # Writes the files of a views dict (relative path -> text) into DIR.
+# The whole design into DIR: the text views, then (unless LAYOUT is no) the Magic layout
+# drawn from the same device lists into DIR/mag.
+proc tubias::write_design {v p layout dir} {
+    write_views $v $dir
+    if {$layout eq "yes"} {
+        set m [draw_layout $p $dir]
+        # the area row holds for every accepted call: a layout over it is refused
+        variable area_max
+        if {[dict get $m pair_area_mm2] > $area_max} {
+            refuse "the pair drawn for iref = [fmt_eng [dict get $p iref] A], nload = [dict get $p nload], cmiller = [fmt_eng [dict get $p cmiller] F] is [dict get $m pair_area_mm2] mm², over the $area_max mm² area row; lower nload, iref or cmiller."
+        }
+    }
+}
+
 proc tubias::write_views {v dir} {
     dict for {path text} $v {
         if {[file pathtype $path] ne "relative" || ".." in [file split $path] || [string match ~* $path]} {
@@ -197,7 +213,8 @@ proc tubias::install {out fill} {
             move $tmp $abs
         }
         set tmp ""
-    } on error {err} {
+    } on error {err opts} {
+        set refusal [expr {[lrange [dict get $opts -errorcode] 0 1] eq {TUBIAS REFUSED}}]
         set fate "nothing was changed"
         if {$old ne "" && ![file exists $abs] && [file isdirectory $old]} {
             if {[catch {move $old $abs}]} {
@@ -212,6 +229,8 @@ proc tubias::install {out fill} {
             set fate "$fate, but the unfinished copy '[show $tmp]' could not be removed"
         }
         foreach d [lreverse $created] { catch {file delete -- $d} }
+        # a refusal of the design itself (found while it was written) keeps its own sentence
+        if {$refusal && $fate eq "nothing was changed"} { return -code error -errorcode {TUBIAS REFUSED} $err }
         refuse "parameter 'out' = '[show [dict get $out raw]]': $stage failed ([show [string trimright $err .]]); $fate."
     }
     if {$old ne "" && [catch {file delete -force -- $old} err]} {
@@ -250,7 +269,8 @@ proc tubias::generate_checked {args} {
     set p [params $args]
     set v [views $p]
     set out [out_path [dict get $args out]]
-    install $out [list [namespace current]::write_views $v]
+    set layout [expr {[dict exists $args layout] ? [dict get $args layout] : "yes"}]
+    install $out [list [namespace current]::write_design $v $p $layout]
     return $p
 }
 

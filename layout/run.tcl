@@ -1,0 +1,340 @@
+#!/usr/bin/env tclsh
+# tubias layout runner.
+#   run.tcl build DESIGN_DIR OUT   Magic builds tubias_pair/_ota/_top into OUT/mag (and OUT/layout.manifest)
+#   run.tcl drc   DESIGN_DIR OUT   Magic drc(full) over the hierarchy and KLayout's sky130A_mr.drc -> OUT/drc.res
+#   run.tcl lvs   DESIGN_DIR OUT   extraction (unique) + netgen against xschem's LVS netlists -> OUT/lvs.res
+#   run.tcl pex   DESIGN_DIR OUT   flat extraction of each cell: R+C -> OUT/pex/<cell>.spice, C only ->
+#                                  OUT/pexc/<cell>.spice; counts in OUT/pex.res
+#   run.tcl png   DESIGN_DIR OUT   picture of tubias_top -> OUT/tubias_top.png
+#   run.tcl all   DESIGN_DIR OUT   all of the above, with stage times in OUT/times.res
+# OUT is normally build/<name>/layout. Every stage starts from OUT/mag, so a stage can be
+# rerun on a planted copy: run.tcl drc|lvs DESIGN_DIR OUT with OUT/mag edited.
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+lappend auto_path [file join $root lib]
+package require tubias
+source [file join $root lib tubias layout.tcl]
+namespace import tubias::slurp tubias::spit
+
+proc die {msg} { puts stderr "layout/run.tcl: $msg"; exit 1 }
+
+set cells {tubias_pair tubias_ota tubias_top}
+set rcfile $env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+proc design_dict {design} {
+    set f [file join $design tubias.design]
+    if {![file exists $f]} { die "$design is not a tubias design (no tubias.design)" }
+    set p {}
+    foreach line [split [slurp $f] \n] {
+        if {[string match #* $line] || [string trim $line] eq ""} { continue }
+        dict set p [lindex $line 0] [lindex $line 1]
+    }
+    # the design's own numbers win; keys the library added since come from tubias::params
+    set user {}
+    foreach k {iref nload wpass cmiller name} { if {[dict exists $p $k]} { dict set user $k [dict get $p $k] } }
+    if {[dict exists $p ota_k] && [dict get $p ota_k] != 1} { dict set user ota inv_[dict get $p ota_k] }
+    return [dict merge [tubias::params $user] $p]
+}
+
+# run Magic on a script in a folder; returns the log text
+proc magic_run {dir script log} {
+    global rcfile
+    catch {exec sh -c "cd [list $dir] && magic -dnull -noconsole -rcfile [list $rcfile] $script.tcl > [list $log] 2>&1 < /dev/null"}
+    return [slurp [file join $dir $log]]
+}
+
+proc res_write {path dict} {
+    set out ""
+    dict for {k v} $dict { append out "$k $v\n" }
+    spit $path $out
+}
+
+# Magic timestamps are the only non-deterministic bytes of a .mag
+proc normalise_mag {path} {
+    set t [slurp $path]
+    regsub -all -line {^timestamp \d+$} $t {timestamp 0} t
+    spit $path $t
+}
+
+#---- build ----
+# The design folder's own layout (DESIGN_DIR/mag, drawn by the generator) is taken as it
+# is; a design without one (or with its own device lists in layout.circuits, as the
+# synthetic test designs have) is drawn here with the same engine (tubias::draw_layout).
+proc do_build {design out} {
+    file delete -force [file join $out mag] [file join $out scratch]
+    file mkdir $out
+    set circuits {}
+    if {[file exists [file join $design layout.circuits]]} { set circuits [slurp [file join $design layout.circuits]] }
+    if {$circuits eq "" && [file exists [file join $design mag layout.manifest]]} {
+        file copy [file join $design mag] [file join $out mag]
+        set how "taken from [file join $design mag]"
+    } else {
+        set p [design_dict $design]
+        if {[catch {tubias::draw_layout $p $out $circuits} err]} { die $err }
+        set how "drawn"
+    }
+    set m [slurp [file join $out mag layout.manifest]]
+    file copy -force [file join $out mag layout.manifest] [file join $out layout.manifest]
+    file delete [file join $out mag layout.manifest]
+    set keep [concat $::cells [dict get $m device_cells]]
+    foreach c $keep {
+        if {![file exists [file join $out mag $c.mag]]} { die "the layout has no $c.mag" }
+    }
+    res_write [file join $out build.res] [dict create pair_area_mm2 [dict get $m pair_area_mm2] \
+        pair_bbox_um [list [dict get $m pair_bbox_um]] cells [llength $keep]]
+    puts "build: [file tail $design]: pair [dict get $m pair_area_mm2] mm² ([join [dict get $m pair_bbox_um]] um), [llength $keep] cells, $how"
+}
+
+# a work folder holding copies of the built cells (Magic reads .mag from its folder)
+proc workdir {out name} {
+    set w [file join $out $name]
+    file delete -force $w
+    file mkdir $w
+    set mags [glob -nocomplain -directory [file join $out mag] *.mag]
+    if {![llength $mags]} { die "no cells in [file join $out mag]: run build first" }
+    foreach f $mags { file copy $f $w }
+    return $w
+}
+
+#---- drc: Magic drc(full) over the whole hierarchy, KLayout's full deck ----
+proc do_drc {design out} {
+    global env
+    set w [workdir $out drc]
+    spit [file join $w drc.tcl] {
+load tubias_top
+select top cell
+expand
+drc style drc(full)
+drc check
+drc catchup
+set n 0
+set f [open magic_drc.txt w]
+foreach {why boxes} [drc listall why] {
+    incr n [llength $boxes]
+    puts $f "[llength $boxes]\t$why\t[lmap b [lrange $boxes 0 4] {lmap v $b {expr {$v * 0.005}}}]"
+}
+close $f
+set f [open magic_drc.count w]; puts $f $n; close $f
+gds write tubias_top.gds
+quit -noprompt
+}
+    magic_run $w drc drc.log
+    if {![file exists [file join $w magic_drc.count]]} { die "Magic DRC did not finish (see $w/drc.log)" }
+    set nmag [string trim [slurp [file join $w magic_drc.count]]]
+    set t1 [clock milliseconds]
+    set deck $env(PDK_ROOT)/sky130A/libs.tech/klayout/drc/sky130A_mr.drc
+    catch {exec klayout -b -r $deck -rd input=[file join $w tubias_top.gds] -rd report=[file join $w klayout.lyrdb] \
+               -rd feol=1 -rd beol=1 -rd offgrid=1 -rd thr=2 > [file join $w klayout.log] 2>@1}
+    set kt [expr {([clock milliseconds] - $t1) / 1000.0}]
+    if {![file exists [file join $w klayout.lyrdb]]} { die "KLayout wrote no report (see $w/klayout.log)" }
+    lassign [lyrdb_count [file join $w klayout.lyrdb]] ncat nitems bycat
+    set lines {}
+    dict for {c k} $bycat { lappend lines "$k\t$c" }
+    spit [file join $w klayout_drc.txt] [join $lines \n]\n
+    res_write [file join $out drc.res] [dict create magic_drc $nmag klayout_drc $nitems klayout_categories $ncat klayout_seconds $kt]
+    puts "drc: Magic $nmag, KLayout $nitems ($ncat rule categories checked)"
+    if {$nmag} { puts [slurp [file join $w magic_drc.txt]] }
+    if {$nitems} { puts [slurp [file join $w klayout_drc.txt]] }
+}
+
+# categories and items of a KLayout report database: {ncategories nitems {category count}}
+proc lyrdb_count {path} {
+    set t [slurp $path]
+    set ncat 0
+    if {[regexp {<categories>(.*)</categories>} $t -> cats]} {
+        set ncat [regexp -all {<category>} $cats]
+    }
+    set by {}
+    set n 0
+    if {[regexp {<items>(.*)</items>} $t -> items]} {
+        foreach {- c} [regexp -all -inline {<item>\s*(?:<tags>[^<]*</tags>\s*)?<category>([^<]*)</category>} $items] {
+            dict incr by [string trim $c ']
+            incr n
+        }
+        set n [regexp -all {<item>} $items]
+    }
+    return [list $ncat $n $by]
+}
+
+#---- lvs: extraction of each cell, netgen against xschem's LVS netlists ----
+proc xschem_lvs {design dir cell} {
+    global env
+    set sch [file normalize [file join $design xschem $cell.sch]]
+    set net [file join $dir $cell.spice]
+    file delete -force $net
+    # run in the schematic's folder: xschem finds tubias's own symbols there
+    set here [pwd]
+    cd [file dirname $sch]
+    catch {exec xschem -n -s -q -x -r --rcfile $env(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc \
+               --tcl "set lvs_netlist 1" -o [file normalize $dir] $sch < /dev/null > [file join $dir $cell.xschem.log] 2>@1}
+    cd $here
+    if {![file exists $net] || [file size $net] == 0} { die "xschem wrote no LVS netlist for $sch" }
+    set std $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+    set t ".include $std\n[slurp $net]"
+    spit [file join $dir $cell.sch.spice] $t
+    return [file join $dir $cell.sch.spice]
+}
+
+proc do_lvs {design out} {
+    global env cells
+    set w [workdir $out lvs]
+    file mkdir [file join $w ext]
+    # Labels repeated on separate pieces of one cell are renamed apart first (extract
+    # unique): an open with the same label on both pieces then fails LVS instead of
+    # passing. One extraction of the top writes the .ext of every cell; each cell's
+    # netlist is then written from its own .ext. Nothing is saved.
+    set s "extract path ext\n"
+    foreach c $cells { append s "load $c\nselect top cell\nextract unique\n" }
+    append s "load tubias_top\nselect top cell\nextract all\next2spice lvs\n"
+    foreach c $cells { append s "load $c\next2spice -p ext -o $c.lay.spice\nputs \"EXTRACTED $c\"\n" }
+    append s "quit -noprompt\n"
+    spit [file join $w lvs.tcl] $s
+    set log [magic_run $w lvs lvs.log]
+    set shorted [regexp -all -line {^.*electrically shorted.*$} $log]
+    set shortlines [regexp -all -inline -line {^.*electrically shorted.*$} $log]
+    set res {}
+    set all 1
+    foreach c $cells {
+        if {![file exists [file join $w $c.lay.spice]]} { die "Magic extracted no $c (see $w/lvs.log)" }
+        set sch [xschem_lvs $design $w $c]
+        set rep [file join $w $c.netgen.txt]
+        file delete -force $rep
+        catch {exec netgen -batch lvs "[file join $w $c.lay.spice] $c" "$sch $c" $env(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl $rep > [file join $w $c.netgen.log] 2>@1}
+        if {![file exists $rep]} { die "netgen wrote no report for $c" }
+        set r [slurp $rep]
+        set final ""
+        regexp -line {^Final result: (.*)$} $r -> final
+        set prop [regexp {Property errors were found} $r]
+        # a tubias cell or a stock cell left as a black box would not be compared
+        set bb [regexp -all -inline -line {^.*(tubias_\w+|sky130_fd_sc_hd__\w+).*black box.*$} $r]
+        set ok [expr {$final eq "Circuits match uniquely." && !$prop && !$shorted && ![llength $bb]}]
+        if {!$ok} { set all 0 }
+        dict set res lvs_$c $ok
+        puts "lvs: $c: $final[expr {$prop ? " Property errors were found." : ""}][expr {[llength $bb] ? " black box: [join $bb {; }]" : ""}]"
+    }
+    if {$shorted} { puts "lvs: Magic: [join $shortlines {; }]" }
+    dict set res lvs_shorted_ports $shorted
+    dict set res lvs_match $all
+    res_write [file join $out lvs.res] $res
+}
+
+#---- pex: flat R+C extraction, renamed to the cell's own name, pins in port order ----
+proc do_pex {design out} {
+    global cells
+    set w [workdir $out pexwork]
+    set s ""
+    foreach c $cells {
+        # C only (every coupling and ground capacitance, wires ideal) and R+C
+        append s "load $c\nflatten ${c}_cflat\nload ${c}_cflat\nselect top cell\nextract no resistance\nextract all\next2spice lvs\next2spice cthresh 0\next2spice -o ${c}_c.spice\n"
+        append s "load $c\nflatten ${c}_flat\nload ${c}_flat\nselect top cell\nextract do resistance\nextract all\next2sim labels on\next2sim\nextresist tolerance 10\nextresist all\next2spice lvs\next2spice cthresh 0\next2spice extresist on\next2spice -o ${c}_rc.spice\nputs \"PEX $c\"\n"
+    }
+    append s "quit -noprompt\n"
+    spit [file join $w pex.tcl] $s
+    magic_run $w pex pex.log
+    file mkdir [file join $out pex] [file join $out pexc]
+    set res {}
+    foreach c $cells {
+        set f [file join $w ${c}_rc.spice]
+        if {![file exists $f]} { die "Magic wrote no RC netlist of $c (see $w/pex.log)" }
+        set t [slurp $f]
+        regsub -all -line "^(\\.subckt|\\.ends) ${c}_flat\\y" $t "\\1 $c" t
+        spit [file join $out pex $c.spice] $t
+        dict set res ${c}_R [regexp -all -line {^R} $t]
+        dict set res ${c}_C [regexp -all -line {^C} $t]
+        set f [file join $w ${c}_c.spice]
+        if {![file exists $f]} { die "Magic wrote no C netlist of $c (see $w/pex.log)" }
+        set t [slurp $f]
+        regsub -all -line "^(\\.subckt|\\.ends) ${c}_cflat\\y" $t "\\1 $c" t
+        lassign [merge_parallel $t] t nb na
+        spit [file join $out pexc $c.spice] $t
+        dict set res ${c}_Conly [regexp -all -line {^C} $t]
+        dict set res ${c}_devices $nb
+        dict set res ${c}_merged $na
+    }
+    res_write [file join $out pex.res] $res
+    puts "pex: [join [lmap {k v} $res {list $k $v}] {, }]"
+}
+
+# Devices of a flat netlist that sit in parallel (same model, terminals and sizes, junction
+# areas included) become one instance with m = their count, and for transistors mult = the
+# count as well (the kit's mismatch model divides its spread by sqrt(mult); m alone would
+# draw one device's mismatch for all): the same circuit, simulated several times faster,
+# as xschem's netlists write a multiplied device. Returns {text devices_before devices_after}.
+proc merge_parallel {text} {
+    set out {}
+    set order {}
+    set count {}
+    set first {}
+    set before 0
+    foreach line [split $text \n] {
+        if {[regexp {^X(\S+)\s+(.*\ysky130_fd_pr__\S+.*)$} $line -> name rest] && ![regexp {\ym=} $rest]} {
+            incr before
+            set key [string trim $rest]
+            if {![dict exists $count $key]} { lappend order $key; dict set first $key $name; lappend out "@DEV@$key" }
+            dict incr count $key
+            continue
+        }
+        lappend out $line
+    }
+    set lines {}
+    foreach line $out {
+        if {[string match @DEV@* $line]} {
+            set key [string range $line 5 end]
+            set n [dict get $count $key]
+            # the kit's transistors take the count as mult too: their mismatch scales with it
+            set mult [expr {[regexp {sky130_fd_pr__[np]fet} $key] ? " mult=$n" : ""}]
+            lappend lines "X[dict get $first $key] $key[expr {$n > 1 ? "$mult m=$n" : ""}]"
+        } else {
+            lappend lines $line
+        }
+    }
+    return [list [join $lines \n] $before [llength $order]]
+}
+
+#---- png: a picture of the top through KLayout ----
+proc do_png {design out} {
+    global env
+    set gds [file join $out drc tubias_top.gds]
+    if {![file exists $gds]} { die "no GDS: run drc first" }
+    set py [file join $out shot.py]
+    spit $py {import os
+try:
+    import klayout.lay as lay
+except ImportError:
+    import pya as lay
+v = lay.LayoutView(); v.set_config("background-color", "#ffffff"); v.set_config("grid-visible", "false")
+v.load_layout(os.environ["GDS"], 0)
+v.load_layer_props(os.environ["PDK_ROOT"] + "/sky130A/libs.tech/klayout/tech/sky130A.lyp")
+v.max_hier(); v.zoom_fit(); v.save_image(os.environ["PNG"], 1200, 1600)
+}
+    set png [file join $out tubias_top.png]
+    file delete -force $png
+    catch {exec env QT_QPA_PLATFORM=offscreen GDS=$gds PNG=$png klayout -z -r $py > [file join $out png.log] 2>@1}
+    if {![file exists $png]} { die "KLayout wrote no picture (see $out/png.log)" }
+    puts "png: $png"
+}
+
+proc timed {what script} {
+    set t0 [clock milliseconds]
+    uplevel 1 $script
+    return [expr {([clock milliseconds] - $t0) / 1000.0}]
+}
+
+set argv [lassign $argv cmd]
+if {[llength $argv] != 2} { die "usage: run.tcl build|drc|lvs|pex|png|all DESIGN_DIR OUT" }
+set argv [lmap a $argv {file normalize $a}]
+switch $cmd {
+    build { do_build {*}$argv }
+    drc   { do_drc {*}$argv }
+    lvs   { do_lvs {*}$argv }
+    pex   { do_pex {*}$argv }
+    png   { do_png {*}$argv }
+    all {
+        lassign $argv design out
+        set t {}
+        foreach st {build drc lvs pex png} { dict set t ${st}_seconds [timed $st [list do_$st $design $out]] }
+        res_write [file join $out times.res] $t
+        puts "times: $t"
+    }
+    default { die "unknown command '$cmd'" }
+}

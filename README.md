@@ -20,37 +20,66 @@ want the bias of those cells to hold over corners. The source paper and the user
 ## On a fresh machine
 
 ```
-make          # main job: generate the three configurations and characterise them over every corner
-make test     # the tests (what CI runs): spec table, device data, generator, short form, planted faults
+make          # main job: generate the three configurations with their layouts, check the layouts,
+              # and characterise them over every corner before and after extraction
+make test     # the tests (what CI runs): spec table, generator, layout (DRC, LVS, extraction),
+              # short form before and after extraction, planted faults, range extremes
 ```
 
 `make help` lists the other targets. `make` runs the full form (5 process corners × 0/27/80 °C ×
-1.62/1.80/1.98 V, every bench, in parallel on `nproc` jobs) and prints the check table of each
-configuration; `make test` runs the short form (typical, ss/0 °C/1.62 V, ff/80 °C/1.98 V,
+1.62/1.80/1.98 V, every bench, in parallel on `nproc` jobs) on the schematics and again on the
+extracted layouts, and prints the check table of each configuration (extracted figures beside the
+schematic's); `make test` runs the short form (typical, ss/0 °C/1.62 V, ff/80 °C/1.98 V,
 sf/0 °C/1.62 V, fs/0 °C/1.62 V and a 30-run fixed-seed mismatch Monte Carlo at typical; the full
-form runs 200).
-Neither needs anything beyond the tools below; nothing is downloaded.
+form runs 200) before and after extraction. Neither needs anything beyond the tools below.
 
-Not there yet, and said so by the check table: the layout (Magic, DRC, LVS, extraction: its
-area row reads "n/a (no layout yet)") and the CACE datasheet. Those are the next issues.
+## The layout
+
+Every call draws its block in Magic from the same device lists that write the schematic
+(`lib/tubias/layout.tcl`, one engine for every call, design rules in one dict): `tubias_pair`
+(the regulator pair: replicas and mirrors interleaved in unit arrays with their own guard rings,
+both amplifiers, pass devices, the decoupling array with the Miller MIM capacitors over the
+devices), `tubias_ota` and `tubias_top` (the pair over abutted rows of stock `inv_1` loads and the
+OTA, instanced by reference, with `tap_1` cells whose wells go to the global rails while the
+cells' VPWR/VGND rails are strapped to VDDctrl/VSSctrl). The design folder holds the `.mag` files
+(`mag/`); `make layout` checks them:
+
+- DRC: Magic `drc(full)` counted over the whole hierarchy and the kit's KLayout deck
+  `sky130A_mr.drc` with feol, beol and offgrid on (the run must list its rule categories); both 0.
+- LVS: `extract unique`, netgen with the kit's setup against xschem's LVS netlists of the pair, the
+  OTA and the top: "match uniquely", no property errors, no shorted port.
+- Extraction: flat, with every capacitance (the post-layout benches run on it, parallel identical
+  devices merged as the schematic writes them) and flat R+C.
+- The spec rows `area` (the pair's bounding box), `drc_magic`, `drc_klayout`, `drc_rules`, `lvs`
+  read these results; the generator also refuses a call whose drawn pair exceeds 0.015 mm².
+
+| configuration | pair | picture |
+|---|---|---|
+| 4 loads | 0.0115 mm² | `doc/layout/tubias_n4.png` |
+| 16 loads, `inv_12` OTA | 0.0146 mm² | `doc/layout/tubias_n16.png` |
+| 64 loads | 0.0142 mm² | `doc/layout/tubias_n64.png` |
+
+![64 loads](doc/layout/tubias_n64.png)
+
+Not there yet: the CACE datasheet (next issue).
 
 ## The generator
 
 One Tcl call, four parameters, one design folder:
 
 ```
-bin/tubias --iref 1n --nload 64 --wpass 8u --cmiller 6p --out designs/tubias_n64
+bin/tubias --iref 1n --nload 64 --wpass 8u --cmiller 4p --out designs/tubias_n64
 ```
 
 or from Tcl: `lappend auto_path lib; package require tubias; tubias::generate iref 1n nload 64
-wpass 8u cmiller 6p out designs/tubias_n64`.
+wpass 8u cmiller 4p out designs/tubias_n64`.
 
 | parameter | meaning | accepted |
 |---|---|---|
-| `--iref` | reference current per unit inverter (the IREF pin takes 8 × iref) | 0.75 nA to 1.3 nA (the pair draws 224 × iref; 300 nA row) |
-| `--nload` | number of unit inverters served (the OTA's cells come on top) | 4 to 128, and the VDDctrl pass current (nload + 5·k + 48) × iref at most 150 nA |
+| `--iref` | reference current per unit inverter (the IREF pin takes 8 × iref) | 0.75 nA to 1.05 nA (the pair draws 256 to 271 × iref; 300 nA row) |
+| `--nload` | number of unit inverters served (the OTA's cells come on top; the pair adds its own unit loads up to 24 in all) | 4 to 128, and the VDDctrl pass current (nload + 5·k + 48) × iref at most 125 nA |
 | `--wpass` | pass-device width, both rails | 1 µm to 20 µm |
-| `--cmiller` | Miller capacitor of each loop (MIM, drawn as equal squares ≤ 25 µm) | 4.5 pF to 13 pF, and 6 to 10 pF per nA of `--iref` |
+| `--cmiller` | Miller capacitor of each loop (MIM, drawn as equal squares ≤ 25 µm) | 3 pF to 7 pF, and 4 to 8 pF per nA of `--iref` |
 | `--ota` | optional: the OTA demonstrator's stock cell `inv_k` (default `inv_1`); an `inv_k` counts as k unit loads and drives a k pF load | `inv_1`, `inv_2`, `inv_4`, `inv_6`, `inv_8`, `inv_12`, `inv_16` |
 | `--out` | output folder: new, or an existing tubias design (which is replaced) | any path but the root, the working folder, a folder inside a design, or a path through a file |
 | `--name` | optional design name, written into the schematics' titles, the benches and `tubias.design` (default `tubias_n<nload>`) | a letter or `_`, then up to 63 letters, digits or `_` (safe as a SPICE/Magic cell name and a file name) |
@@ -106,15 +135,16 @@ Monte Carlo at tt, 27 °C, 1.8 V (64 loads, Iref 1 nA; `make` prints them per co
 
 | folder | what |
 |---|---|
-| `lib/tubias/` | the generator: `params.tcl` (parameters, ranges, derived dict), `circuit.tcl` (device lists), `xschem.tcl`, `benches.tcl`, `tubias.tcl` (the call) |
+| `lib/tubias/` | the generator: `params.tcl` (parameters, ranges, derived dict), `circuit.tcl` (device lists), `xschem.tcl`, `benches.tcl`, `layout.tcl` (the Magic layout engine), `tubias.tcl` (the call) |
 | `bin/tubias` | command-line front end |
 | `configs/` | the three calls of the first release (4, 16, 64 loads) |
-| `designs/` | their generated schematics and benches (committed; a test checks they regenerate unchanged) |
+| `designs/` | their generated schematics, benches and layouts (`mag/`; committed; a test checks they regenerate unchanged) |
+| `layout/` | `run.tcl`: build, DRC, LVS, extraction and picture of a design's layout |
 | `sim/` | `corners.tcl` (corners as data), `run.tcl` (netlist, plan, run one bench) |
 | `check/check.tcl` | holds every figure against `spec/spec.tsv` and prints the table |
 | `spec/spec.tsv` | the specification: brief's figure, tubias's limit, reason where revised |
 | `analysis/` | `devdata.tcl` (device data from the kit's models: replicas, mismatch, decoupling), `ota_size.tcl` (the OTA against its cell size), `report.tcl` (fills the tables of the hand analysis) |
-| `doc/` | `hand-analysis.md`, `devdata/` |
+| `doc/` | `hand-analysis.md`, `devdata/`, `layout/` (pictures) |
 | `tests/` | `run.tcl` and the tests; `cases/` inputs the project wrote, `fixtures/` files from elsewhere (none yet) |
 
 Build output goes to `build/` (netlists, filled decks, logs, `.res` results, `check_*.tsv`).
@@ -128,8 +158,8 @@ All are on the machine and used where they lie; the kit is never written to.
 | Tcl 8.6 (`tclsh`) | generator, runner, check, tests | Debian package |
 | ngspice 45 | every bench | on PATH |
 | xschem 3.4 | schematics, netlisting (`-n -s -q -x` with the kit's xschemrc) | on PATH |
-| netgen 1.5 | schematic against device list (and layout LVS, next issue) | on PATH |
-| Magic 8.3, KLayout 0.30 | layout, DRC, extraction (next issue) | on PATH |
+| netgen 1.5 | schematic against device list, layout LVS | on PATH |
+| Magic 8.3, KLayout 0.30 | layout, DRC, extraction, pictures | on PATH |
 | CACE | datasheet (next issue; the command will install it in a virtualenv) | PyPI |
 | sky130A | models (`libs.tech/combined/sky130.lib.spice`), `sky130_fd_sc_hd` | `$PDK_ROOT` |
 
@@ -161,5 +191,10 @@ two cores took eight times as long). `sim/run.tcl` writes `set num_threads=1` in
   use `inv_1`.
 - **"Typical" in the inverter-current row is the design value Iref**, which the loop is built to
   hold; the table shows the deviation from it at every corner.
+- **The post-layout benches run on the flat extraction with every capacitance, not on the flat R+C
+  one.** At these currents (nA) the wiring resistance moves no figure: CI runs the R+C netlist of the
+  4-load design at typical beside it and shows the same operating point and rejection to the digits
+  printed; the R+C netlists (thousands of resistors between every finger) make each bench tens of
+  times slower, which the 60-minute CI cannot carry for every corner.
 - **Benches are ngspice decks with placeholders** filled per corner, not xschem bench schematics;
   CACE's xschem templates come with the datasheet issue.

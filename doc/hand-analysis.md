@@ -19,9 +19,9 @@ tubias's configurations use **Iref = 1 nA per inverter**. The choice sits betwee
 - The rail span the loads need grows by about 2·n·kT/q·ln 2 ≈ 40 mV per doubling of current
   (table in section 3); at 4 nA the lowest workable supply is <!--v:vmin_4n-->1.51<!--/v--> V,
   still inside 1.62 V.
-- The pair's own current is <!--v:budget_k-->224.1<!--/v--> × Iref (section 5): the replicas
+- The pair's own current is <!--v:budget_k-->271.1<!--/v--> × Iref (section 5): the replicas
   are large so that their mismatch averages out (section 5b). The 300 nA row then allows Iref up to
-  <!--v:iref_max_budget-->1.34<!--/v--> nA, and the generator accepts up to 1.3 nA.
+  <!--v:iref_max_budget-->1.11<!--/v--> nA, and the generator accepts up to 1.3 nA.
 
 The paper biased its inverters at about 0.5 nA; 1 nA doubles the GBW for the same capacitor and
 stays in weak inversion (gm/Id ≈ <!--v:gmid_n-->27.3<!--/v--> /V for the nfet at 27 °C).
@@ -59,7 +59,7 @@ per nA, because the regular-Vt device sits some 150 mV lower and its threshold m
 over the corners. **Decision: the PMOS replica is `pfet_01v8_hvt`, sized 1.0/0.15 like the cell.**
 The NMOS replica is `nfet_01v8` 0.65/0.15. This departs from the brief's wording and is listed in
 the README's deviations. The VDDctrl replica is <!--v:mp-->48<!--/v--> and the VSSctrl replica
-<!--v:mn-->160<!--/v--> parallel fingers, each carrying Iref, so that their own mismatch averages
+<!--v:mn-->192<!--/v--> parallel fingers, each carrying Iref, so that their own mismatch averages
 out (section 5b sizes them); bodies stay on the global rails (VPB at VDD, VNB at 0), exactly as
 the loads'.
 
@@ -159,7 +159,8 @@ pass device itself:
   ratio is a count of identical units and holds over corners: the IREF pin feeds
   <!--v:kn-->8<!--/v--> NMOS unit diodes (it takes 8·Iref), which mirror into the VDDctrl replica
   (one unit per finger) and into <!--v:kp-->8<!--/v--> units that feed the PMOS unit diodes; those
-  mirror into the VSSctrl replica. The tails are 0.5/16 devices: <!--v:tailr-->0.0625<!--/v-->·Iref.
+  mirror into the VSSctrl replica. Each tail is two 0.5/16 devices in series (the kit's models stop
+  at L = 20 µm): <!--v:tailr-->0.03125<!--/v-->·Iref.
 - **No systematic error from the drain voltages.** A mirror output whose drain sits at Vref while its
   diode sits at its own Vgs carries several per cent more than its diode (the first design: +4.8 %
   and +9.7 % on the two replicas, +6.7 % on every load). The NMOS mirror is therefore cascoded: the
@@ -188,11 +189,12 @@ pass device itself:
 | IREF pin: cascode diode over 8 unit diodes | 8 | 8 |
 | PMOS diode, 8 units (fed by 8 NMOS units) | 8 | 8 |
 | VDDctrl replica (48 fingers) | 48 | 48 |
-| VSSctrl replica (160 fingers) | 160 | 160 |
-| VDDctrl error-amplifier tail | 0.0625 | 0.0625 |
-| VSSctrl error-amplifier tail | 0.0625 | 0.0625 |
+| VSSctrl replica (192 fingers) | 192 | 192 |
+| VDDctrl error-amplifier tail | 0.0312 | 0.0312 |
+| VSSctrl error-amplifier tail | 0.0312 | 0.0312 |
 | start-up assist devices (off in regulation) | 0 | 0 |
-| **total** | **224.1** | **224.1** |
+| the pair's own unit loads, with the fewest loads (4 and an inv_1 OTA) | 15 | 15 |
+| **total** | **271.1** | **271.1** |
 <!--/t-->
 
 The loads' current passes through the pass devices and is not the pair's.
@@ -213,10 +215,10 @@ device at its working current (fixed-seed Monte Carlo, 200 draws, tt, 27 °C):
 | rep_p | pfet_01v8_hvt | 1/0.15 | 1 | 13.26 | 33.3 |
 | mir_n | nfet_01v8 | 2/4 | 1 | 1.35 | 3.7 |
 | mir_p | pfet_01v8 | 2/4 | 1 | 2.09 | 5.2 |
-| ea_in_n | nfet_01v8 | 1/1 | 0.0312 | 4.75 | 13.0 |
-| ea_in_p | pfet_01v8 | 1/1 | 0.0312 | 5.58 | 14.0 |
-| ea_ld_n | nfet_01v8 | 2/2 | 0.0312 | 1.79 | 4.9 |
-| ea_ld_p | pfet_01v8 | 2/2 | 0.0312 | 2.95 | 7.4 |
+| ea_in_n | nfet_01v8 | 1/1 | 0.0156 | 4.75 | 13.0 |
+| ea_in_p | pfet_01v8 | 1/1 | 0.0156 | 5.57 | 14.0 |
+| ea_ld_n | nfet_01v8 | 2/2 | 0.0156 | 1.79 | 4.9 |
+| ea_ld_p | pfet_01v8 | 2/2 | 0.0156 | 2.95 | 7.4 |
 <!--/t-->
 
 The rails' random error, source by source (a replica of M fingers: σ(Vgs)/√M; a mirror of k diode
@@ -227,12 +229,12 @@ to give a rail voltage; an amplifier offset divided by the replica stage's gain)
 | error source | rail | σ of the rail (mV) | share of the load current σ/µ (%) |
 |---|---|---|---|
 | VDDctrl replica: 48 fingers of pfet_01v8_hvt 1.0/0.15 | VDDctrl | 1.91 | 2.50 |
-| VSSctrl replica: 160 fingers of nfet_01v8 0.65/0.15 | VSSctrl | 2.32 | 3.03 |
+| VSSctrl replica: 192 fingers of nfet_01v8 0.65/0.15 | VSSctrl | 2.12 | 2.77 |
 | NMOS mirror to the VDDctrl replica (8 : 48 units) | VDDctrl | 0.56 | 0.74 |
-| NMOS and PMOS mirrors to the VSSctrl replica (8 : 8, 8 : 160 units) | VSSctrl | 0.97 | 1.27 |
+| NMOS and PMOS mirrors to the VSSctrl replica (8 : 8, 8 : 192 units) | VSSctrl | 0.97 | 1.27 |
 | VDDctrl amplifier offset (input pair and load) ÷ replica gain 22 | VDDctrl | 0.36 | 0.47 |
-| VSSctrl amplifier offset (input pair and load) ÷ replica gain 20 | VSSctrl | 0.41 | 0.54 |
-| **both rails** |  | VDDctrl 2.03, VSSctrl 2.55 | **4.3** |
+| VSSctrl amplifier offset (input pair and load) ÷ replica gain 20 | VSSctrl | 0.41 | 0.53 |
+| **both rails** |  | VDDctrl 2.03, VSSctrl 2.36 | **4.1** |
 <!--/t-->
 
 The short-channel NMOS replica (σ(Vgs) ≈ 30 mV per finger) is the largest source, and what sets its
@@ -249,7 +251,7 @@ replica still gave 5.1 %, which is why it has 48.
 
 How it scales: mismatch in weak inversion does not depend on the current, so the share is the same
 at every Iref, and it does not depend on N (the regulator moves all loads alike). What scales is the
-cost: the pair draws <!--v:budget_k-->224.1<!--/v-->·Iref, and the area of the replicas and mirrors
+cost: the pair draws <!--v:budget_k-->271.1<!--/v-->·Iref, and the area of the replicas and mirrors
 is fixed. The loads' own share of the mean is σ_inv/√N (about 50 % per `inv_1`), so below some 100
 loads the loads' own mismatch dominates the mean; a single inverter is not held closer than its own
 ≈ 50 % by any regulator.
@@ -258,10 +260,10 @@ loads the loads' own mismatch dominates the mean; a single inverter is not held 
 
 Loop of the VDDctrl rail, in order: VDDctrl → replica source (gm+gmb) → replica drain X, a
 high-impedance node (gain A_DX = (gm+gmb+gds)/gds ≈ <!--v:adx-->22<!--/v--> at 27 °C; the cascoded
-mirror adds almost no conductance there) → input pair (gm1 ≈ <!--v:gm1-->0.85<!--/v--> nS per side) →
+mirror adds almost no conductance there) → input pair (gm1 ≈ <!--v:gm1-->0.43<!--/v--> nS per side) →
 pass gate → VDDctrl. The Miller capacitor Cc around the pass stage makes the first-stage output the
 dominant pole; above it the loop gain is gm1·A_DX/(s·Cc), independent of the pass device and of the
-load count, so the crossover is f_c = gm1·A_DX/(2π·Cc) ≈ <!--v:fc-->1.01<!--/v--> kHz at Cc = 3 pF.
+load count, so the crossover is f_c = gm1·A_DX/(2π·Cc) ≈ <!--v:fc-->0.25<!--/v--> kHz at Cc = 4 pF.
 What costs phase:
 
 - the rail pole (gm_pass + G_L)/C_D, C_D being the decoupling of section 7 and G_L the loads'
@@ -269,24 +271,36 @@ What costs phase:
   this pole near 10 kHz **for every N** (C_D scales with gm_pass), and the loads' conductance lifts it
   more for many loads than for few: the 4-load configuration has the least margin;
 - the Miller right-half-plane zero gm_pass/Cc;
+- how little the rail is damped: with few loads the conductance G_L is small. The pair therefore
+  brings its own self-biased unit loads (pairs of the replica devices, gate tied to drain) up to
+  <!--v:bleed_units-->24<!--/v--> units in all with the user's loads and the OTA's cells; with 4 loads
+  and an `inv_1` OTA that is 15 units, 15·Iref of the budget, and it lifted the minimum rejection of
+  the 4-load design from 0.4 to 1.4 dB at ss, 0 °C;
 - the replica-drain pole M·gds/C_x (C_x ≈ 15 fF).
 
-The crossover is therefore kept low: the amplifier's tail is 1/16 of Iref, and Cc is at least
-6 pF per nA of Iref (6 pF in the three configurations). The bound comes from the rejection rather
+The crossover is therefore kept low: the amplifier's tail is 1/32 of Iref, and Cc is at least
+4 pF per nA of Iref (4 pF in the three configurations). The bound comes from the rejection rather
 than the phase margin: between the loop's crossover and the rail pole neither the loop nor the
 decoupling acts, and a few degrees of phase beyond 90° there make |1 + T| slightly less than one, so
 the rail passes the global ripple slightly amplified (a dip of the rejection below 0 dB, row
-`rej_min`). With 4 loads and 4 pF per nA the dip reached −0.1 dB at ss, 0 °C; with one load and
-7 pF per nA still −0.07 dB; with 4 or more loads and 6 pF per nA it stays above 0 dB at every
-short-form corner from 0.75 nA up (at 0.5 nA the fixed parasitics of the amplifier weigh more and it
-dips again). Estimates, tt, 27 °C, Iref = 1 nA:
+`rej_min`). With a tail of 1/16 of Iref, 4 loads and 4 pF per nA the dip reached −0.1 dB at ss,
+0 °C; with one load and 7 pF per nA still −0.07 dB. The layout then costs the VDDctrl loop some
+7° more (the replica drains couple to their sources and to the other loop's nodes: tens of fF), and
+with it the dip fell to −0.4 dB in the first extracted 4-load design. Halving the tail (two tail
+devices in series) halves the crossover, and the pair's own unit loads (below) damp the rail: with
+4 pF per nA the rejection then stays above 1 dB at every short-form corner from 0.75 nA up before
+extraction, and above 0 dB after (at 0.5 nA the fixed parasitics of the amplifier weigh more).
+To first order the minimum of this kind of regulator is exactly 0 dB (between the crossover f_c and
+the rail pole p_2 the feedthrough 1/|1 + jf/p_2| and 1/|1 + T| multiply to 1 at f = √(f_c·p_2));
+the sign of the dip is set by the higher-order terms, which is why the margin comes from damping
+and a low crossover rather than from the capacitor alone. Estimates, tt, 27 °C, Iref = 1 nA:
 
 <!--t:loop-->
 | loads N | Cmiller (pF) | pass current (nA) | DC loop gain (dB) | crossover f_c (kHz) | RHP zero (kHz) | replica-drain pole (kHz) | rail pole (kHz) | PM estimate (°) | rail C_D (pF) | decoupling cells |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 4 | 6.0 | 57.0 | 84 | 0.50 | 38.0 | 706 | 9.4 | 86 | 26.1 | 55 |
-| 16 (inv_12 OTA) | 6.0 | 124.0 | 72 | 0.50 | 82.6 | 706 | 11.6 | 87 | 56.0 | 118 |
-| 64 | 6.0 | 117.0 | 72 | 0.50 | 77.9 | 706 | 11.4 | 87 | 53.2 | 112 |
+| 4 | 4.0 | 72.0 | 84 | 0.38 | 71.9 | 706 | 10.6 | 88 | 28.9 | 61 |
+| 16 (inv_12 OTA) | 4.0 | 124.0 | 72 | 0.38 | 123.9 | 706 | 13.0 | 88 | 49.9 | 105 |
+| 64 | 4.0 | 117.0 | 72 | 0.38 | 116.9 | 706 | 12.9 | 88 | 47.0 | 99 |
 <!--/t-->
 
 DC loop gain: A_DX times the first stage's gain (gm/Id · V_A/2 ≈ <!--v:a1-->55<!--/v-->, with an Early
@@ -298,14 +312,14 @@ Against the Miller capacitor (4 loads, 2 µm pass device, Iref 1 nA):
 <!--t:loop_cc-->
 | Cmiller (pF) | f_c (kHz) | RHP zero (kHz) | PM estimate (°) |
 |---|---|---|---|
-| 1.0 | 3.02 | 227.8 | 71 |
-| 2.0 | 1.51 | 113.9 | 80 |
-| 3.0 | 1.01 | 75.9 | 83 |
-| 4.0 | 0.75 | 56.9 | 85 |
-| 10.0 | 0.30 | 22.8 | 87 |
+| 1.0 | 1.51 | 287.7 | 81 |
+| 2.0 | 0.75 | 143.9 | 86 |
+| 3.0 | 0.50 | 95.9 | 87 |
+| 4.0 | 0.38 | 71.9 | 88 |
+| 10.0 | 0.15 | 28.8 | 89 |
 <!--/t-->
 
-The estimate gives at least <!--v:pm_est_min-->86<!--/v-->° for the three configurations; the
+The estimate gives at least <!--v:pm_est_min-->88<!--/v-->° for the three configurations; the
 simulated margins are lower (the estimate ignores the pass gate's capacitance and the coupling of the
 two loops), which is why the limit of 45° is met with the extra margin the lower crossover gives. The
 start-up no longer scales with Cc/tail: the assist devices of section 5 move the pass gate with the
@@ -352,14 +366,14 @@ per gate area over the corners, 0 and 80 °C, and the rail's voltage range:
 It varies only from <!--v:decap_cmin-->7.53<!--/v--> to <!--v:decap_cmax-->7.87<!--/v--> fF/µm²
 (four times MIM's 2 fF/µm²); the generator counts <!--v:decap_ca-->7.4<!--/v--> fF/µm², the minimum
 rounded down, in <!--v:decap_side-->8<!--/v--> µm square cells. The decoupling is sized from the
-pass current, the only thing it depends on: **C_D = <!--v:decap_per_a-->0.45<!--/v--> pF per nA of PMOS
+pass current, the only thing it depends on: **C_D = <!--v:decap_per_a-->0.4<!--/v--> pF per nA of PMOS
 pass current**, the pass current being (N + 5·k + replica fingers)·Iref. At the highest gm/Id of
 the pass device over the corners (<!--v:gmid_pmax-->26.2<!--/v--> /V, cold) this gives ωC_D/gm_pass =
-<!--v:decap_x-->10.8<!--/v--> and a rejection of <!--v:rej100_est-->20.7<!--/v--> dB: 2 dB above the
+<!--v:decap_x-->9.6<!--/v--> and a rejection of <!--v:rej100_est-->19.7<!--/v--> dB: 2 dB above the
 brief's 20 dB, kept for the layout's parasitics. The brief's limit is restored. The aggressor bench
 measures the same quantity a second way: the global-rail ripple at the 100 kHz fundamental against
 VDDctrl's, from the transient with 16 `inv_4` switching at 100 kHz on a 10 Ω, 1 nH, 100 pF global rail
-(a Fourier coefficient over four clock periods, the rails' slow drift removed), and that row counts too.
+(a Fourier coefficient over two clock periods, the rails' slow drift removed), and that row counts too.
 
 How the aggressor reaches the rail: its switching current flows through the rail impedance and
 moves the global VDD node the block sits on; the pair's bias (mirrors referenced to VDD), the pass
@@ -370,12 +384,12 @@ source and the loads' n-wells (VPB) all see that node.
 <!--t:area-->
 | loads N | MIM capacitors (µm²) | decoupling array (µm²) | other devices with wiring (µm²) | pair estimate |
 |---|---|---|---|---|
-| 4 | 6938 | 4964 | 11620 | **18557** (0.0186 mm²) |
-| 16 | 6938 | 10650 | 11636 | **22285** (0.0223 mm²) |
-| 64 | 6938 | 10108 | 11668 | **21776** (0.0218 mm²) |
+| 4 | 4689 | 5505 | 13449 | **18954** (0.0190 mm²) |
+| 16 | 4689 | 9476 | 13235 | **22711** (0.0227 mm²) |
+| 64 | 4689 | 8935 | 13267 | **22201** (0.0222 mm²) |
 <!--/t-->
 
-The estimate of the largest, <!--v:area_mm2-->0.0223<!--/v--> mm², sits inside the 0.015 mm² row; the
+The estimate of the largest, <!--v:area_mm2-->0.0227<!--/v--> mm², sits inside the 0.015 mm² row; the
 layout measures it (row `area`). The decoupling is the largest part and grows with the pass current:
 the generator refuses calls whose pass current exceeds 150 nA (section 10).
 
@@ -437,25 +451,28 @@ It costs k times the OTA's current, area and load, and k times the decoupling sh
 <!--t:ranges-->
 | parameter | meaning | min | max |
 |---|---|---|---|
-| iref | reference current per unit inverter | 750pA | 1.3nA |
+| iref | reference current per unit inverter | 750pA | 1.05nA |
 | nload | number of unit inverters served | 4 | 128 |
 | wpass | pass-device width | 1um | 20um |
-| cmiller | Miller capacitor | 4.5pF | 13pF |
-| cmiller / iref | Miller capacitor per unit of reference current | 6 pF/nA | 10 pF/nA |
-| (nload + 5·k + 48)·iref | current of the VDDctrl pass device (k: the OTA's cell inv_k) |  | 150nA |
+| cmiller | Miller capacitor | 3pF | 7pF |
+| cmiller / iref | Miller capacitor per unit of reference current | 4 pF/nA | 8 pF/nA |
+| (nload + 5·k + 48)·iref | current of the VDDctrl pass device (k: the OTA's cell inv_k) |  | 125nA |
 | ota | the OTA demonstrator's cell | inv_1 | inv_16 (stock sizes 1, 2, 4, 6, 8, 12, 16) |
 <!--/t-->
 
-Iref: the upper end is the 300 nA budget of section 5 (<!--v:budget_k-->224.1<!--/v-->·Iref); the
-lower end, 0.75 nA, is where the rejection's dip (section 6) stays above 0 dB with the Miller bound
-below (the amplifier's fixed parasitic capacitances weigh more at lower currents). Loads: at least 4
-(with fewer the rail has too little load conductance to damp the dip), and the loop's crossover does
-not depend on N, but the decoupling does (section 7): the PMOS pass current, (N + 5·k + 48)·Iref, may
-not exceed 150 nA, the most whose decoupling fits the area row with the rest of the pair. Pass width:
+Iref: the upper end is the 300 nA budget of section 5 (<!--v:budget_k-->271.1<!--/v-->·Iref, 1 %
+more at 80 °C); the lower end, 0.75 nA, is where the rejection's dip (section 6) stays above 0 dB
+(the amplifier's fixed parasitic capacitances weigh more at lower currents). Loads: at least 4, and
+the loop's crossover does not depend on N, but the decoupling does (section 7): the PMOS pass
+current, (N + 5·k + 48)·Iref (at least 24 + 48 units with the pair's own loads), may not exceed
+125 nA, the most whose decoupling fits the area row with the rest of the pair at every accepted
+Miller capacitor. As a last guard the generator measures the pair it draws and refuses a call
+whose bounding box exceeds 0.015 mm². Pass width:
 below 1 µm the pass device leaves weak inversion at the highest current and eats headroom; above
 20 µm its gate-drain capacitance couples enough global ripple into the rail to take the 100 kHz
-rejection within 1 dB of its limit (20.8 dB seen at 50 µm). Miller capacitor: section 6, 6 to 10 pF
-per nA; the absolute bounds follow from the ratio and the Iref range. The extremes of every range are
+rejection within 1 dB of its limit (20.8 dB seen at 50 µm). Miller capacitor: section 6, 4 to 8 pF
+per nA, and at most 7 pF: the Miller arrays (two of them) then still sit over the devices without
+widening the pair (8 pF took the 66-load, 1.05 nA call to 0.01500 mm²). The extremes of every range are
 simulated at four extreme corners by the tests (`tests/test_ranges.tcl`).
 
 ## 11. The limits, kept or revised
