@@ -21,7 +21,13 @@ set currents {0.25e-9 0.5e-9 1e-9 2e-9 4e-9}
 source [file join $here .. lib tubias files.tcl]
 namespace import tubias::slurp tubias::spit
 
-lassign $argv build outdir
+lassign $argv build outdir only
+# ONLY (optional): a list of <process>_<temperature> corners to run, e.g. "tt_27 ss_0 ff_80";
+# the tables then hold those corners only (the test checks a sample this way)
+proc wanted {c t} {
+    global only
+    return [expr {$only eq "" || "${c}_$t" in $only}]
+}
 file mkdir $build
 set pdk $env(PDK_ROOT)
 
@@ -157,6 +163,7 @@ X1 0 g 0 0 sky130_fd_pr__nfet_01v8 w=8 l=8
 set jobs {}
 foreach c $processes {
     foreach t $temperatures {
+        if {![wanted $c $t]} { continue }
         foreach kind {replica newuser} {
             set dir [file join $build ${c}_$t]
             file mkdir $dir
@@ -180,6 +187,7 @@ foreach kind {mismatch} {
 }
 foreach c {tt ss ff} {
     foreach t {0 80} {
+        if {![wanted $c $t] && $only ne ""} { continue }
         set dir [file join $build ${c}_$t]
         set out [file normalize [file join $dir decap.out]]
         file delete -force $out

@@ -81,6 +81,13 @@ if {$source ne "schematic"} {
     array set sch [array get results]
     array unset results
     load_results [file join $build $source] $corners
+    # benches that run on the schematic only (the OTA on fixed rails has no regulator):
+    # their figures are the schematic's
+    foreach c $corners {
+        foreach b $schematic_only {
+            if {[info exists sch($c,$b)] && ![info exists results($c,$b)]} { set results($c,$b) $sch($c,$b) }
+        }
+    }
 } else {
     load_results $build $corners
 }

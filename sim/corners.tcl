@@ -10,8 +10,10 @@ set typical      tt_27_nom
 set short        {tt_27_nom ss_0_low ff_80_high sf_0_low fs_0_low}
 # Benches that run only at the typical corner of a form
 set typical_only {mc}
+# Benches that run on the schematic only: the OTA on fixed rails has no regulator
+set schematic_only {ota_fixed}
 # Runs of the fixed-seed mismatch Monte Carlo in each form
 # Fault form (planted faults in CI): typical and the two extremes; a planted fault must fail
 # its row at one of them at least
 set fault        {tt_27_nom ss_0_low ff_80_high}
-set mc_runs      {short 30 fault 30 full 200}
+set mc_runs      {short 100 fault 30 full 200}

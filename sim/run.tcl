@@ -81,13 +81,16 @@ proc source_dirs {build source} {
 }
 
 proc do_plan {design build form {source schematic}} {
-    global typical typical_only
+    global typical typical_only schematic_only
     lassign [source_dirs $build $source] src out
     set res {}
     set rules {}
     foreach c [corners_of $form] {
         foreach b [benches_of $design] {
             if {$b in $typical_only && $c ne $typical} { continue }
+            # the OTA on fixed rails has no regulator: its figures do not change with the
+            # pair's layout, and the check takes them from the schematic's run
+            if {$b in $schematic_only && $source ne "schematic"} { continue }
             set r [file join $out $c $b.res]
             set deps [list [file join $design bench $b.spice]]
             if {$b in {ota_fixed mc}} { lappend deps [file join $out $typical op.res] }

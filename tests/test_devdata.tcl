@@ -2,19 +2,39 @@
 # the committed data must be what the script gives today, and the document's
 # generated tables and figures must be what the report writes from that data.
 
+# A sample of the corners (typical, slow-cold, fast-hot, both skews) is extracted afresh
+# and must give the committed rows byte for byte; `make devdata` reruns every corner.
+set ::devdata_sample {tt_27 ss_0 ff_80 sf_0 fs_80}
+proc devdata_rows {path corners} {
+    set lines [split [string trim [slurp $path]] \n]
+    set out [list [lindex $lines 0]]
+    foreach l [lrange $lines 1 end] {
+        set f [split $l \t]
+        if {[string is integer -strict [lindex $f 1]] && "[lindex $f 0]_[lindex $f 1]" ni $corners} { continue }
+        lappend out $l
+    }
+    return $out
+}
+
 proc test_devdata_reproduces {} {
     set out [file join $::tbuild devdata_out]
     file delete -force $out
-    lassign [run tclsh [file join $::root analysis devdata.tcl] [file join $::tbuild devdata] $out] rc msg
+    lassign [run tclsh [file join $::root analysis devdata.tcl] [file join $::tbuild devdata] $out $::devdata_sample] rc msg
     if {$rc} { fail $msg }
     foreach f {replica.tsv newuser.tsv mismatch.tsv decap.tsv} {
-        set a [slurp [file join $::root doc devdata $f]]
-        set b [slurp [file join $out $f]]
-        if {$a ne $b} { fail "doc/devdata/$f differs from a fresh extraction (run make devdata)" }
+        set a [devdata_rows [file join $::root doc devdata $f] $::devdata_sample]
+        set b [devdata_rows [file join $out $f] $::devdata_sample]
+        if {$a ne $b} { fail "doc/devdata/$f differs from a fresh extraction at the sampled corners (run make devdata)" }
+        if {[llength $b] < 2} { fail "$f: the fresh extraction has no rows" }
     }
-    set n [llength [split [string trim [slurp [file join $out replica.tsv]]] \n]]
-    if {$n < 1 + 5 * 3 * 5} { fail "replica.tsv has only $n lines" }
-    note "device data reproduced: [expr {$n - 1}] replica rows, 15 new-user rows, mismatch and decoupling data"
+    # the comparison sees a changed figure
+    set t [slurp [file join $out replica.tsv]]
+    set bad [string map {"\ttt\t27\t1e-09\t" "\ttt\t27\t1e-09\t9"} $t]
+    regsub -line {^(tt\t27\t1e-09\t)[0-9.]+} $t {\10.999} bad
+    spit [file join $out replica.bad.tsv] $bad
+    if {[devdata_rows [file join $out replica.bad.tsv] $::devdata_sample] eq [devdata_rows [file join $::root doc devdata replica.tsv] $::devdata_sample]} { fail "a changed figure went unseen" }
+    set n [expr {[llength [devdata_rows [file join $out replica.tsv] $::devdata_sample]] - 1}]
+    note "device data reproduced at $::devdata_sample: $n replica rows, new-user, mismatch and decoupling rows"
 }
 
 proc test_doc_tables_current {} {

@@ -66,7 +66,8 @@ set ::n4api {iref 1n nload 4 wpass 2u cmiller 6p layout no}
 # without its layout (made once per run)
 proc n4ref {} {
     set r [file join $::tbuild out_cases n4ref]
-    if {![file exists [file join $r tubias.design]]} {
+    if {![info exists ::n4ref_made]} {
+        set ::n4ref_made 1
         file delete -force $r
         lassign [run tclsh [file join $::root bin tubias] {*}$::n4 --name tubias_n4 --out $r] rc msg
         if {$rc} { fail "the reference design could not be written: $msg" }
@@ -131,7 +132,7 @@ proc test_out_same_folder_spellings {} {
     foreach form {d/ d// ./d/. x/../d d/./ } {
         # a different design first, so that the replacement shows
         file delete -force [file join $s d]
-        lassign [cli_in $s --iref 1n --nload 5 --wpass 2u --cmiller 6p --out d] rc msg
+        lassign [cli_in $s --iref 1n --nload 5 --wpass 2u --cmiller 6p --layout no --out d] rc msg
         if {$rc} { fail "setup: $msg" }
         lassign [cli_in $s {*}$::n4 --out $form] rc msg
         if {$rc} { fail "'$form': $msg" }

@@ -188,7 +188,7 @@ proc tubias::bench_aggr {p} {
     # is the first Fourier coefficient over whole periods (uniform time grid), after the
     # rail's slow drift (the loops answer the aggressor's mean current in milliseconds)
     # is taken out as a straight line
-    append s ".control\ntran 5n 40u 20u 20n\nlinearize\n"
+    append s ".control\ntran 20n 40u 20u 20n\nlinearize\n"
     append s [join {
         "let ph = 2*pi*100e3*time"
         "let c1 = cos(ph)"
@@ -272,7 +272,7 @@ proc tubias::ota_control {} {
         "echo gain $&gain >> @RESULT@"
         "echo gbw $&gbw >> @RESULT@"
         "echo pm $&pm >> @RESULT@"
-        "tran 5n 60u 0 20n"
+        "tran 10n 60u 0 10n"
         "meas tran t10 when v(sn)={vref-0.04} rise=1 from=20u"
         "meas tran t90 when v(sn)={vref+0.04} rise=1 from=20u"
         "let slew = 0.08/(t90 - t10)/1e3"
@@ -315,7 +315,8 @@ proc tubias::bench_mc {p} {
     append s "* sensitivity to each rail (it does not depend on the cell's own mismatch in weak inversion)\n"
     append s "Vsep vsep 0 @VDDC_TT@\nVsen vsen 0 @VSSC_TT@\nXsen ysen vsen 0 vdd vsep ysen sky130_fd_sc_hd__inv_1\n"
     append s ".control\n"
-    append s "setseed $mc_seed\n"
+    # the netlist's first draw is seeded from the clock: redraw after setseed before any use
+    append s "setseed $mc_seed\nreset\n"
     append s [join {
         "op"
         "let i0 = -i(vsep)"

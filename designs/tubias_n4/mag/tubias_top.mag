@@ -3,205 +3,205 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << checkpaint >>
-rect -1260 -1340 9960 53977
-rect -1256 -2290 6164 -1340
-rect -1250 -2452 6164 -2290
-rect -1250 -2484 2234 -2452
+rect -1260 -1340 10290 55184
+rect -1128 -2020 7572 -1340
+rect -1122 -2452 7572 -2020
+rect -1122 -2484 4538 -2452
 << locali >>
-rect 3558 -855 3592 -821
-rect 3834 -855 3868 -821
-rect 4754 -923 4788 -889
+rect 4966 -855 5000 -821
+rect 5242 -855 5276 -821
+rect 6162 -923 6196 -889
 << viali >>
-rect 2227 -744 2261 -710
-rect 2362 -855 2396 -821
-rect 2454 -855 2488 -821
-rect 2638 -855 2672 -821
-rect 2730 -855 2764 -821
-rect 2914 -855 2948 -821
-rect 3006 -855 3040 -821
-rect 3190 -855 3224 -821
-rect 3282 -855 3316 -821
-rect 2227 -1014 2261 -980
+rect 3635 -744 3669 -710
+rect 3770 -855 3804 -821
+rect 3862 -855 3896 -821
+rect 4046 -855 4080 -821
+rect 4138 -855 4172 -821
+rect 4322 -855 4356 -821
+rect 4414 -855 4448 -821
+rect 4598 -855 4632 -821
+rect 4690 -855 4724 -821
+rect 3635 -1014 3669 -980
 << metal1 >>
-rect 650 -574 2198 -552
-rect 650 -626 722 -574
-rect 774 -626 978 -574
-rect 1030 -626 2198 -574
-rect 650 -648 2198 -626
-rect 2215 -704 2273 -680
-rect 2215 -756 2218 -704
-rect 2270 -756 2273 -704
-rect 2215 -790 2273 -756
-rect 2350 -821 2500 -815
-rect 2350 -855 2362 -821
-rect 2396 -855 2454 -821
-rect 2488 -855 2500 -821
-rect 2350 -861 2500 -855
-rect 2626 -821 2776 -815
-rect 2626 -855 2638 -821
-rect 2672 -855 2730 -821
-rect 2764 -855 2776 -821
-rect 2626 -861 2776 -855
-rect 2902 -821 3052 -815
-rect 2902 -855 2914 -821
-rect 2948 -855 3006 -821
-rect 3040 -855 3052 -821
-rect 2902 -861 3052 -855
-rect 3178 -821 3328 -815
-rect 3178 -855 3190 -821
-rect 3224 -855 3282 -821
-rect 3316 -855 3328 -821
-rect 3178 -861 3328 -855
-rect 2215 -974 2273 -940
-rect 2215 -1026 2218 -974
-rect 2270 -1026 2273 -974
-rect 2215 -1060 2273 -1026
-rect 522 -1118 2198 -1096
-rect 522 -1170 594 -1118
-rect 646 -1170 850 -1118
-rect 902 -1170 2198 -1118
-rect 522 -1192 2198 -1170
+rect 394 -574 3606 -552
+rect 394 -626 466 -574
+rect 518 -626 3026 -574
+rect 3078 -626 3606 -574
+rect 394 -648 3606 -626
+rect 3623 -704 3681 -680
+rect 3623 -756 3626 -704
+rect 3678 -756 3681 -704
+rect 3623 -790 3681 -756
+rect 3758 -821 3908 -815
+rect 3758 -855 3770 -821
+rect 3804 -855 3862 -821
+rect 3896 -855 3908 -821
+rect 3758 -861 3908 -855
+rect 4034 -821 4184 -815
+rect 4034 -855 4046 -821
+rect 4080 -855 4138 -821
+rect 4172 -855 4184 -821
+rect 4034 -861 4184 -855
+rect 4310 -821 4460 -815
+rect 4310 -855 4322 -821
+rect 4356 -855 4414 -821
+rect 4448 -855 4460 -821
+rect 4310 -861 4460 -855
+rect 4586 -821 4736 -815
+rect 4586 -855 4598 -821
+rect 4632 -855 4690 -821
+rect 4724 -855 4736 -821
+rect 4586 -861 4736 -855
+rect 3623 -974 3681 -940
+rect 3623 -1026 3626 -974
+rect 3678 -1026 3681 -974
+rect 3623 -1060 3681 -1026
+rect 2314 -1118 3606 -1096
+rect 2314 -1170 2386 -1118
+rect 2438 -1170 2642 -1118
+rect 2694 -1170 3606 -1118
+rect 2314 -1192 3606 -1170
 << via1 >>
-rect 722 -626 774 -574
-rect 978 -626 1030 -574
-rect 2218 -710 2270 -704
-rect 2218 -744 2227 -710
-rect 2227 -744 2261 -710
-rect 2261 -744 2270 -710
-rect 2218 -756 2270 -744
-rect 2218 -980 2270 -974
-rect 2218 -1014 2227 -980
-rect 2227 -1014 2261 -980
-rect 2261 -1014 2270 -980
-rect 2218 -1026 2270 -1014
-rect 594 -1170 646 -1118
-rect 850 -1170 902 -1118
+rect 466 -626 518 -574
+rect 3026 -626 3078 -574
+rect 3626 -710 3678 -704
+rect 3626 -744 3635 -710
+rect 3635 -744 3669 -710
+rect 3669 -744 3678 -710
+rect 3626 -756 3678 -744
+rect 3626 -980 3678 -974
+rect 3626 -1014 3635 -980
+rect 3635 -1014 3669 -980
+rect 3669 -1014 3678 -980
+rect 3626 -1026 3678 -1014
+rect 2386 -1170 2438 -1118
+rect 2642 -1170 2694 -1118
 << metal2 >>
-rect 644 -572 786 -570
-rect 644 -628 656 -572
-rect 712 -574 786 -572
-rect 712 -626 722 -574
-rect 774 -626 786 -574
-rect 712 -628 786 -626
-rect 644 -630 786 -628
-rect 900 -572 1042 -570
-rect 900 -628 912 -572
-rect 968 -574 1042 -572
-rect 968 -626 978 -574
-rect 1030 -626 1042 -574
-rect 968 -628 1042 -626
-rect 900 -630 1042 -628
-rect 132 -702 3478 -700
+rect 388 -572 530 -570
+rect 388 -628 400 -572
+rect 456 -574 530 -572
+rect 456 -626 466 -574
+rect 518 -626 530 -574
+rect 456 -628 530 -626
+rect 388 -630 530 -628
+rect 2948 -572 3090 -570
+rect 2948 -628 2960 -572
+rect 3016 -574 3090 -572
+rect 3016 -626 3026 -574
+rect 3078 -626 3090 -574
+rect 3016 -628 3090 -626
+rect 2948 -630 3090 -628
+rect 132 -702 4886 -700
 rect 132 -758 144 -702
-rect 200 -704 3478 -702
-rect 200 -756 2218 -704
-rect 2270 -756 3478 -704
-rect 200 -758 3478 -756
-rect 132 -760 3478 -758
-rect 4 -972 3478 -970
-rect 4 -1028 16 -972
-rect 72 -974 3478 -972
-rect 72 -1026 2218 -974
-rect 2270 -1026 3478 -974
-rect 72 -1028 3478 -1026
-rect 4 -1030 3478 -1028
-rect 516 -1116 658 -1114
-rect 516 -1172 528 -1116
-rect 584 -1118 658 -1116
-rect 584 -1170 594 -1118
-rect 646 -1170 658 -1118
-rect 584 -1172 658 -1170
-rect 516 -1174 658 -1172
-rect 772 -1116 914 -1114
-rect 772 -1172 784 -1116
-rect 840 -1118 914 -1116
-rect 840 -1170 850 -1118
-rect 902 -1170 914 -1118
-rect 840 -1172 914 -1170
-rect 772 -1174 914 -1172
+rect 200 -704 4886 -702
+rect 200 -756 3626 -704
+rect 3678 -756 4886 -704
+rect 200 -758 4886 -756
+rect 132 -760 4886 -758
+rect 3204 -972 4886 -970
+rect 3204 -1028 3216 -972
+rect 3272 -974 4886 -972
+rect 3272 -1026 3626 -974
+rect 3678 -1026 4886 -974
+rect 3272 -1028 4886 -1026
+rect 3204 -1030 4886 -1028
+rect 2308 -1116 2450 -1114
+rect 2308 -1172 2320 -1116
+rect 2376 -1118 2450 -1116
+rect 2376 -1170 2386 -1118
+rect 2438 -1170 2450 -1118
+rect 2376 -1172 2450 -1170
+rect 2308 -1174 2450 -1172
+rect 2564 -1116 2706 -1114
+rect 2564 -1172 2576 -1116
+rect 2632 -1118 2706 -1116
+rect 2632 -1170 2642 -1118
+rect 2694 -1170 2706 -1118
+rect 2632 -1172 2706 -1170
+rect 2564 -1174 2706 -1172
 << via2 >>
-rect 656 -628 712 -572
-rect 912 -628 968 -572
+rect 400 -628 456 -572
+rect 2960 -628 3016 -572
 rect 144 -758 200 -702
-rect 16 -1028 72 -972
-rect 528 -1172 584 -1116
-rect 784 -1172 840 -1116
+rect 3216 -1028 3272 -972
+rect 2320 -1172 2376 -1116
+rect 2576 -1172 2632 -1116
 << metal3 >>
-rect 10 68 78 136
 rect 138 68 206 136
 rect 266 68 334 136
 rect 394 68 462 136
-rect 522 68 590 136
 rect 650 68 718 136
-rect 10 -972 78 0
-rect 10 -1028 16 -972
-rect 72 -1028 78 -972
-rect 10 -1224 78 -1028
+rect 2314 68 2382 136
+rect 3210 68 3278 136
 rect 138 -702 206 0
 rect 138 -758 144 -702
 rect 200 -758 206 -702
 rect 138 -1224 206 -758
-rect 522 -1116 590 0
-rect 522 -1172 528 -1116
-rect 584 -1172 590 -1116
-rect 522 -1224 590 -1172
-rect 650 -572 718 0
-rect 650 -628 656 -572
-rect 712 -628 718 -572
-rect 650 -1224 718 -628
-rect 778 -1116 846 0
-rect 778 -1172 784 -1116
-rect 840 -1172 846 -1116
-rect 778 -1224 846 -1172
-rect 906 -572 974 0
-rect 906 -628 912 -572
-rect 968 -628 974 -572
-rect 906 -1224 974 -628
+rect 394 -572 462 0
+rect 394 -628 400 -572
+rect 456 -628 462 -572
+rect 394 -1224 462 -628
+rect 2314 -1116 2382 0
+rect 2314 -1172 2320 -1116
+rect 2376 -1172 2382 -1116
+rect 2314 -1224 2382 -1172
+rect 2570 -1116 2638 0
+rect 2570 -1172 2576 -1116
+rect 2632 -1172 2638 -1116
+rect 2570 -1224 2638 -1172
+rect 2954 -572 3022 0
+rect 2954 -628 2960 -572
+rect 3016 -628 3022 -572
+rect 2954 -1224 3022 -628
+rect 3210 -972 3278 0
+rect 3210 -1028 3216 -972
+rect 3272 -1028 3278 -972
+rect 3210 -1224 3278 -1028
 use sky130_fd_sc_hd__inv_1  sky130_fd_sc_hd__inv_1_0 $PDKPATH/libs.ref/sky130_fd_sc_hd/mag
 timestamp 0
-transform 1 0 2290 0 -1 -600
+transform 1 0 3698 0 -1 -600
 box -38 -48 314 592
 use sky130_fd_sc_hd__inv_1  sky130_fd_sc_hd__inv_1_1
 timestamp 0
-transform 1 0 2566 0 -1 -600
+transform 1 0 3974 0 -1 -600
 box -38 -48 314 592
 use sky130_fd_sc_hd__inv_1  sky130_fd_sc_hd__inv_1_2
 timestamp 0
-transform 1 0 2842 0 -1 -600
+transform 1 0 4250 0 -1 -600
 box -38 -48 314 592
 use sky130_fd_sc_hd__inv_1  sky130_fd_sc_hd__inv_1_3
 timestamp 0
-transform 1 0 3118 0 -1 -600
+transform 1 0 4526 0 -1 -600
 box -38 -48 314 592
 use sky130_fd_sc_hd__tap_1  sky130_fd_sc_hd__tap_1_0 $PDKPATH/libs.ref/sky130_fd_sc_hd/mag
 timestamp 0
-transform 1 0 2198 0 -1 -600
+transform 1 0 3606 0 -1 -600
 box -38 -48 130 592
 use tubias_ota  tubias_ota_0
 timestamp 0
-transform 1 0 3394 0 -1 -600
+transform 1 0 4802 0 -1 -600
 box -38 -48 1510 592
 use tubias_pair  tubias_pair_0
 timestamp 0
 transform 1 0 0 0 1 0
-box 0 -80 8700 52717
+box 0 -80 9030 53924
 << labels >>
-rlabel metal3 10 68 78 136 0 VDD
+rlabel metal3 3210 68 3278 136 0 VDD
 port 1 nsew
 rlabel metal3 138 68 206 136 0 VSS
 port 2 nsew
 rlabel metal3 266 68 334 136 0 IREF
 port 3 nsew
-rlabel metal3 394 68 462 136 0 VREF
+rlabel metal3 650 68 718 136 0 VREF
 port 4 nsew
-rlabel metal3 522 68 590 136 0 VDDC
+rlabel metal3 2314 68 2382 136 0 VDDC
 port 5 nsew
-rlabel metal3 650 68 718 136 0 VSSC
+rlabel metal3 394 68 462 136 0 VSSC
 port 6 nsew
-rlabel locali 3558 -855 3592 -821 0 INP
+rlabel locali 4966 -855 5000 -821 0 INP
 port 7 nsew
-rlabel locali 3834 -855 3868 -821 0 INN
+rlabel locali 5242 -855 5276 -821 0 INN
 port 8 nsew
-rlabel locali 4754 -923 4788 -889 0 OUT
+rlabel locali 6162 -923 6196 -889 0 OUT
 port 9 nsew
 << end >>

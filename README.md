@@ -30,7 +30,7 @@ make test     # the tests (what CI runs): spec table, generator, layout (DRC, LV
 1.62/1.80/1.98 V, every bench, in parallel on `nproc` jobs) on the schematics and again on the
 extracted layouts, and prints the check table of each configuration (extracted figures beside the
 schematic's); `make test` runs the short form (typical, ss/0 °C/1.62 V, ff/80 °C/1.98 V,
-sf/0 °C/1.62 V, fs/0 °C/1.62 V and a 30-run fixed-seed mismatch Monte Carlo at typical; the full
+sf/0 °C/1.62 V, fs/0 °C/1.62 V and a 100-run fixed-seed mismatch Monte Carlo at typical; the full
 form runs 200) before and after extraction. Neither needs anything beyond the tools below.
 
 ## The layout
