@@ -92,6 +92,12 @@ namespace eval tubias::lay {
         tap_pitch   {12.0  "largest distance between two taps of a row (LU: 15 to any device)"}
         bus_ext     {0.40  "bus column beyond its last connection"}
         pin_pad     {0.17  "side of a label pad painted over a standard-cell pin"}
+        w_sens      {1.0   "weight of two sensitive nets running side by side (net_roles); a ratio, not a length"}
+        w_loops     {4.0   "weight of two sensitive nets of different loops side by side; a ratio"}
+        w_calm      {0.25  "weight of a sensitive net beside a calm one (a reference or sense pin); beside a rail: 0; a ratio"}
+        area_max    {0.0148 "largest pair (bounding box, mm²) drawn with every sensitive net kept off the gates of others; a larger one is drawn lean (best_cell); an area, not a length"}
+        order_tries {2000  "most stacking orders of the blocks tried (stack_order); a count"}
+        shield_min  {5.0   "least weighted run of two sensitive bus columns side by side that gets a rail column between them"}
     }
     # The tap_1 pad recipe (tap-local, from ../shared/LAYOUT.md §2): li-mcon-met1-via1
     # on the n-tap (VPB) and on the p-tap (VNB); x from the tap's left edge.
@@ -269,6 +275,261 @@ proc tubias::lay::fingers {w_um {wmax_rule fin_wmax}} {
 }
 
 #======================================================================
+# Shielding: which nets may run beside which
+#======================================================================
+# Roles of the nets of a cell, from its device list: dict net -> {role side}.
+#  quiet: a rail (a device's body, a MIM's bottom plate c1, a MOS capacitor's gate):
+#         held by a supply or a regulation loop, a shield for its neighbours;
+#  calm:  another pin that is no device's drain (driven from outside: a reference, a
+#         sense input), a weaker shield;
+#  sensitive: the rest (replica drains, amplifier nodes, mirror gates, tails, cascodes).
+# A sensitive net takes the side of the loop whose Miller top plate (a MIM's c0) is
+# fewest devices away through sensitive nets (sides numbered in device-list order); one
+# as near to two loops, or to none, has no side ("").
+proc tubias::lay::net_roles {groups caps pins} {
+    set bodies {}; set quiet {}; set drains {}; set adj {}; set nets {}
+    foreach g $groups {
+        set body [dict get $g body]
+        if {$body ni $bodies} { lappend bodies $body }
+        dict for {dn sdg} [dict get $g nets] {
+            lassign $sdg s d gg
+            if {$s eq $body && $d eq $body} { if {$gg ni $quiet} { lappend quiet $gg }; continue }
+            lappend drains $d
+            foreach a [list $s $d $gg] {
+                if {$a ni $nets} { lappend nets $a }
+                foreach b [list $s $d $gg] { if {$a ne $b} { dict lappend adj $a $b } }
+            }
+        }
+    }
+    foreach c $caps {
+        lassign $c - c0 c1
+        if {$c1 ni $quiet} { lappend quiet $c1 }
+        foreach a [list $c0 $c1] { if {$a ni $nets} { lappend nets $a } }
+    }
+    set roles {}
+    foreach n [concat $pins $nets] {
+        if {[dict exists $roles $n]} { continue }
+        if {$n in $bodies} { dict set roles $n {quiet body} } elseif {$n in $quiet} { dict set roles $n {quiet ""} } elseif {$n in $pins && $n ni $drains} { dict set roles $n {calm ""} } else { dict set roles $n {sensitive ""} }
+    }
+    # sides: breadth-first from every loop's top plate at once, through sensitive nets
+    set seeds {}
+    foreach c $caps { set c0 [lindex $c 1]; if {[lindex [dict get $roles $c0] 0] eq "sensitive" && $c0 ni $seeds} { lappend seeds $c0 } }
+    set dist {}
+    set front {}
+    set i 0
+    foreach s $seeds { dict set dist $s [list 0 $i]; lappend front $s; incr i }
+    set d 0
+    while {[llength $front]} {
+        incr d
+        set next {}
+        foreach a $front {
+            set sa [lindex [dict get $dist $a] 1]
+            if {![dict exists $adj $a]} { continue }
+            foreach b [dict get $adj $a] {
+                if {[lindex [dict get $roles $b] 0] ne "sensitive"} { continue }
+                if {![dict exists $dist $b]} {
+                    dict set dist $b [list $d $sa]; lappend next $b
+                } else {
+                    lassign [dict get $dist $b] db sb
+                    if {$db == $d && $sb ne $sa} { dict set dist $b [list $d ""] }
+                }
+            }
+        }
+        set front $next
+    }
+    dict for {n ds} $dist { dict set roles $n [list sensitive [lindex $ds 1]] }
+    return $roles
+}
+
+# how much coupling between two nets side by side matters (per unit length of run):
+# rules w_sens (two sensitive nets), w_loops (two sensitive nets of different loops),
+# w_calm (a sensitive net beside a calm one); nothing beside a quiet rail. A net the
+# roles do not know counts as sensitive with no side.
+proc tubias::lay::wpair {roles a b} {
+    if {$a eq $b} { return 0 }
+    lassign [expr {[dict exists $roles $a] ? [dict get $roles $a] : {sensitive ""}}] ra sa
+    lassign [expr {[dict exists $roles $b] ? [dict get $roles $b] : {sensitive ""}}] rb sb
+    if {$ra eq "sensitive" && $rb eq "sensitive"} {
+        return [expr {$sa ne "" && $sb ne "" && $sa ne $sb ? [rv w_loops] : [rv w_sens]}]
+    }
+    if {($ra eq "sensitive" && $rb eq "calm") || ($ra eq "calm" && $rb eq "sensitive")} { return [rv w_calm] }
+    return 0
+}
+proc tubias::lay::is_sens {roles n} {
+    return [expr {![dict exists $roles $n] || [lindex [dict get $roles $n] 0] eq "sensitive"}]
+}
+# sort key of a sensitive net's side: the first loop's nets first, nets of no side
+# between the first loop and the others
+proc tubias::lay::sidekey {roles n} {
+    set s [expr {[dict exists $roles $n] ? [lindex [dict get $roles $n] 1] : ""}]
+    return [expr {$s eq "" ? 1 : ($s == 0 ? 0 : $s + 1)}]
+}
+
+# may a track of net run over gates of these nets? (not when it and one of them are
+# sensitive nets: wpair of w_sens or more)
+proc tubias::lay::over_gates {net gates} {
+    variable roles
+    if {![info exists roles]} { return 1 }
+    foreach g $gates { if {[wpair $roles $net $g] >= [rv w_sens]} { return 0 } }
+    return 1
+}
+
+# Order a stack of parallel tracks of equal run (over-cell slots, a channel's tracks):
+# the sensitive nets by side, and the other nets put between the two sensitive
+# neighbours whose coupling matters most, one at a time; those left over go first.
+proc tubias::lay::shield_order {nets} {
+    variable roles
+    if {![info exists roles] || [llength $nets] < 3} { return $nets }
+    set sens {}; set sh {}; set calm {}
+    foreach n $nets {
+        if {[is_sens $roles $n]} { lappend sens $n } elseif {[lindex [dict get $roles $n] 0] eq "quiet"} { lappend sh $n } else { lappend calm $n }
+    }
+    set sh [concat $sh $calm]
+    if {![llength $sh] || [llength $sens] < 2} { return $nets }
+    set sens [lmap x [lsort -integer -index 0 [lmap n $sens {list [sidekey $roles $n] $n}]] {lindex $x 1}]
+    # gaps[i]: shield between sens i and i+1
+    set gaps [lrepeat [expr {[llength $sens] - 1}] ""]
+    set left {}
+    foreach q $sh {
+        set best -1; set bg 0
+        for {set i 0} {$i < [llength $gaps]} {incr i} {
+            if {[lindex $gaps $i] ne ""} { continue }
+            set a [lindex $sens $i]; set b [lindex $sens $i+1]
+            set gain [expr {[wpair $roles $a $b] - [wpair $roles $a $q] - [wpair $roles $q $b]}]
+            if {$gain > $bg} { set bg $gain; set best $i }
+        }
+        if {$best < 0} { lappend left $q } else { lset gaps $best $q }
+    }
+    set out $left
+    set i 0
+    foreach s $sens { lappend out $s; if {$i < [llength $gaps] && [lindex $gaps $i] ne ""} { lappend out [lindex $gaps $i] }; incr i }
+    return $out
+}
+
+# The bus's columns, left to right: a list of columns, each a list of {net lo hi dup}.
+# Sensitive nets are packed into columns of one side each (first fit by lower end:
+# nets whose spans are apart share one), the first loop's columns left, the other
+# loop's right, nets of no side between. Every other net (rails, calm pins) has a
+# column of its own and is a shield: the greedy pass puts the shield that takes away
+# the most weighted run of side-by-side sensitive columns (their overlap, weighed by
+# wpair, less the shield's own coupling to the two) between them, one to a gap, until
+# none gains. Where two sensitive columns still run side by side over shield_min or
+# more, an extra column of a body rail (dup 1) goes between them, spanning their
+# overlap and reaching down or up to a met2 track of that rail it connects to; these
+# extra columns take only the room the bus has (maxcols columns in all), the gaps with
+# the longest weighted run first. Shields placed in no gap stand at the left edge.
+proc tubias::lay::bus_plan {span pins tracks {maxcols 0}} {
+    variable roles
+    if {![info exists roles]} { set roles {} }
+    set sn {}; set shn {}
+    dict for {net sp} $span {
+        if {[is_sens $roles $net]} { lappend sn [list [sidekey $roles $net] {*}$sp $net] } else { lappend shn $net }
+    }
+    set sn [lsort -integer -index 0 [lsort -integer -index 1 [lsort -dictionary -index 3 $sn]]]
+    set scols {}; set skeys {}; set ends {}
+    foreach x $sn {
+        lassign $x key lo hi net
+        set k 0
+        while {$k < [llength $scols] && ([lindex $skeys $k] != $key || [lindex $ends $k] + [r bus_s] > $lo)} { incr k }
+        if {$k == [llength $scols]} { lappend scols {}; lappend skeys $key; lappend ends $hi }
+        lset scols $k [concat [lindex $scols $k] [list [list $net $lo $hi ""]]]
+        lset ends $k $hi
+    }
+    # shields: rails first, then calm nets; pins in pin order, then the rest by name
+    set shl {}
+    foreach net $shn {
+        set role [lindex [dict get $roles $net] 0]
+        set pi [lsearch -exact $pins $net]
+        lappend shl [list [expr {$role eq "quiet" ? 0 : 1}] [expr {$pi < 0 ? [llength $pins] : $pi}] $net]
+    }
+    set shl [lmap x [lsort -integer -index 0 [lsort -integer -index 1 [lsort -dictionary -index 2 $shl]]] {lindex $x 2}]
+    # the side-by-side runs of each gap: {lo hi weight a b}
+    set ng [expr {max(0, [llength $scols] - 1)}]
+    set runs {}
+    for {set i 0} {$i < $ng} {incr i} {
+        set rl {}
+        foreach ea [lindex $scols $i] {
+            lassign $ea a alo ahi
+            foreach eb [lindex $scols $i+1] {
+                lassign $eb b blo bhi
+                set lo [expr {max($alo, $blo)}]; set hi [expr {min($ahi, $bhi)}]
+                if {$hi > $lo} { lappend rl [list $lo $hi [wpair $roles $a $b] $a $b] }
+            }
+        }
+        lappend runs $rl
+    }
+    set gapsh [lrepeat $ng ""]
+    set free $shl
+    while {[llength $free]} {
+        set best ""; set bg 0
+        for {set i 0} {$i < $ng} {incr i} {
+            if {[lindex $gapsh $i] ne ""} { continue }
+            foreach q $free {
+                lassign [dict get $span $q] qlo qhi
+                set gain 0.0
+                foreach run [lindex $runs $i] {
+                    lassign $run lo hi w a b
+                    set len [expr {min($hi, $qhi) - max($lo, $qlo)}]
+                    if {$len > 0} { set gain [expr {$gain + $len * ($w - [wpair $roles $a $q] - [wpair $roles $q $b])}] }
+                }
+                if {$gain > $bg} { set bg $gain; set best [list $i $q] }
+            }
+        }
+        if {$best eq ""} { break }
+        lassign $best i q
+        lset gapsh $i [list [list $q {*}[dict get $span $q] ""]]
+        set free [lsearch -all -inline -not -exact $free $q]
+    }
+    # extra rail columns where sensitive columns still run side by side
+    set rails {}
+    foreach net $shl { if {[dict get $roles $net] eq {quiet body}} { lappend rails $net } }
+    set ry {}
+    foreach t $tracks { lassign $t net lay yy; if {$lay eq "m2" && $net in $rails} { dict lappend ry $net $yy } }
+    set rails [lmap n $rails {expr {[dict exists $ry $n] ? $n : [continue]}}]
+    set reach [expr {[r via2_pad] / 2 + [r bus_ext]}]
+    set want {}
+    for {set i 0} {$i < $ng && [llength $rails]} {incr i} {
+        set cov {}
+        if {[lindex $gapsh $i] ne ""} { set cov [lrange [lindex $gapsh $i 0] 1 2] }
+        set left 0.0; set glo ""; set ghi ""
+        foreach run [lindex $runs $i] {
+            lassign $run lo hi w
+            if {$w <= 0} { continue }
+            set len [expr {$hi - $lo}]
+            if {[llength $cov]} { set len [expr {$len - max(0, min($hi, [lindex $cov 1]) - max($lo, [lindex $cov 0]))}] }
+            if {$len <= 0} { continue }
+            set left [expr {$left + $len * $w}]
+            set glo [expr {$glo eq "" ? $lo : min($glo, $lo)}]; set ghi [expr {$ghi eq "" ? $hi : max($ghi, $hi)}]
+        }
+        if {$left < [r shield_min]} { continue }
+        lappend want [list $i $left $glo $ghi]
+    }
+    set room [expr {$maxcols - [llength $scols] - [llength $shl]}]
+    foreach w [lrange [lsort -real -decreasing -index 1 $want] 0 [expr {$room - 1}]] {
+        lassign $w i - glo ghi
+        # the rail with a track nearest the middle of the run (inside it if any)
+        set mid [expr {($glo + $ghi) / 2}]
+        set pick ""
+        foreach net $rails {
+            foreach yy [dict get $ry $net] {
+                set out [expr {$yy - $reach < $glo ? $glo - $yy + $reach : ($yy + $reach > $ghi ? $yy + $reach - $ghi : 0)}]
+                set key [list $out [expr {abs($yy - $mid)}]]
+                if {$pick eq "" || [lindex $key 0] < [lindex $pick 0 0] || ([lindex $key 0] == [lindex $pick 0 0] && [lindex $key 1] < [lindex $pick 0 1])} { set pick [list $key $net $yy] }
+            }
+        }
+        lassign $pick - net yy
+        set e [list $net [expr {min($glo, $yy - $reach)}] [expr {max($ghi, $yy + $reach)}] 1]
+        lset gapsh $i [concat [lindex $gapsh $i] [list $e]]
+    }
+    set cols [lmap q $free {list [list $q {*}[dict get $span $q] ""]}]
+    for {set i 0} {$i < [llength $scols]} {incr i} {
+        lappend cols [lindex $scols $i]
+        if {$i < $ng} { foreach e [lindex $gapsh $i] { lappend cols [list $e] } }
+    }
+    return $cols
+}
+
+#======================================================================
 # Device list -> groups of unit fingers and MIM cells
 #======================================================================
 # groups: list of dicts {key kind w l body devs {{name count} ...} units {{dev S D G} ...}}
@@ -309,8 +570,43 @@ proc tubias::lay::expand {circ} {
     # match) are interleaved, each device's units spread evenly over the array so
     # that the centroids coincide. Other groups (cascodes, pairs of unrelated
     # devices) keep each device's units together: fewer nets per row, fewer tracks.
-    set out {}
+    # A group holds the devices that have to match: those sharing a gate, or a source
+    # other than the body (a mirror, a pair, the cascodes of one bias). Devices of the
+    # same kind and size that share neither form groups of their own (id: the key and
+    # a count), which the stacking then places where their nets lead (stack_order).
+    set split {}
     dict for {key g} $groups {
+        set devs [dict get $g devs]
+        set n [llength $devs]
+        set root {}
+        for {set i 0} {$i < $n} {incr i} { lappend root $i }
+        for {set i 0} {$i < $n} {incr i} {
+            lassign [dict get $g nets [lindex $devs $i 0]] si - gi
+            for {set j 0} {$j < $i} {incr j} {
+                lassign [dict get $g nets [lindex $devs $j 0]] sj - gj
+                if {$gi eq $gj || ($si eq $sj && $si ne [dict get $g body])} {
+                    set a [lindex $root $i]; set b [lindex $root $j]
+                    set lo [expr {min($a, $b)}]; set hi [expr {max($a, $b)}]
+                    set root [lmap x $root {expr {$x == $hi ? $lo : $x}}]
+                }
+            }
+        }
+        set ci 0
+        foreach r [lsort -integer -unique $root] {
+            set sub [dict replace $g devs {} nets {} id [concat $key $ci]]
+            for {set i 0} {$i < $n} {incr i} {
+                if {[lindex $root $i] != $r} { continue }
+                set dn [lindex $devs $i 0]
+                dict lappend sub devs [lindex $devs $i]
+                dict set sub nets $dn [dict get $g nets $dn]
+            }
+            lappend split [list $key $sub]
+            incr ci
+        }
+    }
+    set out {}
+    foreach kg $split {
+        lassign $kg key g
         set counts [lmap d [dict get $g devs] {lindex $d 1}]
         set gs {}
         foreach d [dict get $g devs] {
@@ -356,7 +652,7 @@ proc tubias::lay::expand {circ} {
 #   paints {{layer rect} ...}
 #   tracks {{net cy x1} ...}      met2 tracks, to be run left to the bus
 #======================================================================
-proc tubias::lay::plan_block {g infos cols wt} {
+proc tubias::lay::plan_block {g infos cols wt {avoid 1}} {
     set units [dict get $g units]
     set rc [r ring_clear]
     set tw [r trk_w]; set ts [r trk_s]
@@ -449,14 +745,25 @@ proc tubias::lay::plan_block {g infos cols wt} {
                 if {$gg ni $gn} { lappend gn $gg }
             }
             # slots: source/drain nets first, then gates if they can come down the middle;
-            # the rest go to the channel the terminals face
+            # the rest go to the channel the terminals face. A slot runs over the gates of
+            # the row: a sensitive net whose track would cross the gate of another sensitive
+            # net (a mirror's output over the mirror's gate) takes the channel instead.
             set sdc {}; set gc {}
             set si 0
+            set slotted {}
             foreach net $sdn {
-                if {$si < [llength $slots]} { dict set over sd/$net [lindex $slots $si]; incr si } else { lappend sdc $net }
+                if {$si < [llength $slots] && ($avoid == 0 || [over_gates $net [concat $sdn $gn]])} { lappend slotted sd/$net; incr si } else { lappend sdc $net }
             }
             foreach net $gn {
-                if {$gate_inside && $si < [llength $slots]} { dict set over g/$net [lindex $slots $si]; incr si } else { lappend gc $net }
+                if {$gate_inside && $si < [llength $slots] && ($avoid == 0 || [over_gates $net [concat $sdn $gn]])} { lappend slotted g/$net; incr si } else { lappend gc $net }
+            }
+            # the nets that have slots take them in shielding order (see shield_order)
+            set si 0
+            foreach net [shield_order [lmap k $slotted {lindex [split $k /] 1}]] {
+                set i [lsearch -glob $slotted */$net]
+                dict set over [lindex $slotted $i] [lindex $slots $si]
+                set slotted [lreplace $slotted $i $i]
+                incr si
             }
             if {$flip} { set dn $gc; set un_ $sdc } else { set dn $sdc; set un_ $gc }
         }
@@ -491,8 +798,8 @@ proc tubias::lay::plan_block {g infos cols wt} {
             foreach a $xs0 { foreach b $xs1 { if {$a != $b && abs($a - $b) < $near} { set ok 0 } } }
             if {$ok} { set shared $net; break }
         }
-        set lo_only [lsearch -all -inline -not -exact $lower $shared]
-        set up_only [lsearch -all -inline -not -exact $dn $shared]
+        set lo_only [shield_order [lsearch -all -inline -not -exact $lower $shared]]
+        set up_only [shield_order [lsearch -all -inline -not -exact $dn $shared]]
         # tracks {net side}: side lo takes the drops from below, up those from above
         set order {}
         set gaps {}
@@ -642,11 +949,11 @@ proc tubias::lay::trk_span {var key cx} {
 
 # Split a group into blocks of at most `cols` columns; if a block is wider than
 # two LU distances its height is held under two LU distances (more blocks).
-proc tubias::lay::plan_group {g infos cols} {
+proc tubias::lay::plan_group {g infos cols {avoid 1}} {
     set units [dict get $g units]
     set n [llength $units]
     set cols [expr {max(1, min($cols, $n))}]
-    set b [plan_block $g $infos $cols 0]
+    set b [plan_block $g $infos $cols 0 $avoid]
     set lu2 [expr {2 * [r lu_max]}]
     if {[dict get $b bw] <= $lu2 + 2 * [r ring_clear] || [dict get $b bh] <= $lu2 + 2 * [r ring_clear]} {
         return [list $b]
@@ -656,7 +963,7 @@ proc tubias::lay::plan_group {g infos cols} {
     set per [expr {max(1, int(floor(double($lu2) / ([dict get $b bh] / double($rows)))))}]
     while {$per > 1} {
         set t [dict replace $g units [lrange $units 0 [expr {$per * $cols - 1}]]]
-        if {[dict get [plan_block $t $infos $cols 0] bh] <= $lu2 + 2 * [r ring_clear]} { break }
+        if {[dict get [plan_block $t $infos $cols 0 $avoid] bh] <= $lu2 + 2 * [r ring_clear]} { break }
         incr per -1
     }
     # as many blocks as needed, the units shared evenly between them
@@ -665,7 +972,7 @@ proc tubias::lay::plan_group {g infos cols} {
     set out {}
     for {set i 0} {$i < $n} {incr i $each} {
         set t [dict replace $g units [lrange $units $i [expr {$i + $each - 1}]]]
-        set bb [plan_block $t $infos $cols 0]
+        set bb [plan_block $t $infos $cols 0 $avoid]
         if {[dict get $bb bw] > $lu2 + 2 * [r ring_clear] && [dict get $bb bh] > $lu2 + 2 * [r ring_clear]} {
             error "tubias layout: a unit of [dict get $g kind] W=[dict get $g w]nm L=[dict get $g l]nm is larger than the latch-up distance in both directions"
         }
@@ -752,9 +1059,9 @@ proc tubias::lay::plan_cell {groups caps infos capinfo pins wt {dry 0}} {
         if {[dict get $g quiet]} {
             # MOS capacitors: rows of multi-finger cells
             variable memo
-            set mk [list cap [dict get $g key] [capnf_row $g $infos $wt]]
+            set mk [list cap [dict get $g id] [capnf_row $g $infos $wt]]
             if {![info exists memo] || ![dict exists $memo $mk]} { dict set memo $mk [plan_capgroup $g $infos [lindex $mk 2]] }
-            foreach b [dict get $memo $mk] { dict set b wb $wb; dict lappend byw $wb $b }
+            dict lappend byw $wb [lmap b [dict get $memo $mk] {dict set b wb $wb}]
             continue
         }
         if {[llength [dict get $g units]] * $px - [r unit_gap] <= $wt - 2 * [r ring_clear]} {
@@ -764,35 +1071,46 @@ proc tubias::lay::plan_cell {groups caps infos capinfo pins wt {dry 0}} {
         }
         # a group's blocks depend only on its column count: plan each once
         variable memo
-        set mk [list [dict get $g key] $cols]
-        if {![info exists memo] || ![dict exists $memo $mk]} { dict set memo $mk [plan_group $g $infos $cols] }
-        foreach b [dict get $memo $mk] { dict set b wb $wb; dict lappend byw $wb $b }
+        # Sensitive nets are kept off the gates of other sensitive nets (plan_block,
+        # over_gates); in the lean form (spare 0, see best_cell) only where that takes no
+        # more blocks: a block more costs a ring and the room between blocks.
+        variable spare
+        set mk [list [dict get $g id] $cols $spare]
+        if {![info exists memo] || ![dict exists $memo $mk]} {
+            set a [plan_group $g $infos $cols 1]
+            if {!$spare} {
+                set b [plan_group $g $infos $cols 0]
+                if {[llength $b] < [llength $a]} { set a $b }
+            }
+            dict set memo $mk $a
+        }
+        dict lappend byw $wb [lmap b [dict get $memo $mk] {dict set b wb $wb}]
     }
     dict for {wb g} $small {
         set b [plan_block $g $infos 0 $wt]
         dict set b wb $wb
-        dict lappend byw $wb $b
+        dict lappend byw $wb [list $b]
     }
-    foreach wb $wbs { if {[dict exists $byw $wb]} { lappend blocks {*}[dict get $byw $wb] } }
+    # byw: per well and body, its chunks (a group's blocks, or a mixed block), which
+    # stay together; the order of the chunks (and of the wells) is the one that keeps
+    # the sensitive nets' runs shortest (see stack_order); the planning runs (dry) that
+    # only size the cell keep the device-list order (the order changes no block size)
+    set sections {}
+    foreach wb $wbs { if {[dict exists $byw $wb]} { lappend sections [dict get $byw $wb] } }
+    if {$dry} {
+        foreach sec $sections { foreach ch $sec { lappend blocks {*}$ch } }
+    } else {
+        set blocks [stack_order $sections $caps $capinfo $pins]
+    }
     # Everything is first placed with the device column at x = 0; the bus (whose
     # width depends on how its columns pack) goes left of it at the end.
     set paints {}; set insts {}; set tracks {}
-    set y 0
     set colw 0
     set placed {}
-    set prev ""
-    foreach b $blocks {
+    lassign [stack $blocks] offs y
+    foreach b $blocks off $offs {
         lassign [dict get $b outline] ox0 oy0 ox1 oy1
-        if {$prev ne ""} {
-            if {[dict get $b wb] eq [dict get $prev wb]} {
-                # the ring line of this block's bottom side on the last one's top side
-                set y [expr {$y + 2 * $oy0}]
-            } else {
-                set y [expr {$y + ([dict get $prev well] eq "n" && [dict get $b well] eq "n" ? [r block_gap_nn] : [r block_gap])}]
-            }
-        }
-        set dx [gup [expr {-$ox0}]]
-        set dy [gup [expr {$y - $oy0}]]
+        lassign $off dx dy
         if {!$dry} {
             foreach p [dict get $b paints] { lappend paints [list [lindex $p 0] [rmove [lindex $p 1] $dx $dy]] }
             foreach i [dict get $b insts] { lassign $i c x yy dn flip; lappend insts [list $c [expr {$x + $dx}] [expr {$yy + $dy}] $dn $flip] }
@@ -800,8 +1118,6 @@ proc tubias::lay::plan_cell {groups caps infos capinfo pins wt {dry 0}} {
         foreach t [dict get $b tracks] { lassign $t net cy x1 x0; lappend tracks [list $net m2 [expr {$cy + $dy}] [expr {$x1 + $dx}] [expr {$x0 + $dx}]] }
         set colw [expr {max($colw, $ox1 + $dx)}]
         lappend placed [list [rmove [dict get $b outline] $dx $dy] [dict get $b rows] [dict get $b cols]]
-        set y [expr {$oy1 + $dy}]
-        set prev $b
     }
     set devtop $y
     # The bus: vertical met3 columns at the left edge, drawn over the device column
@@ -844,27 +1160,25 @@ proc tubias::lay::plan_cell {groups caps infos capinfo pins wt {dry 0}} {
             if {![dict exists $span $p]} { error "tubias layout: pin $p of the cell touches no device" }
             dict set span $p [list 0 [lindex [dict get $span $p] 1]]
         }
-        set order {}
-        foreach p $pins { lappend order [list $p 0 [lindex [dict get $span $p] 1]] }
-        set rest {}
-        dict for {net sp} $span { if {$net ni $pins} { lappend rest [list $net {*}$sp] } }
-        foreach x [lsort -integer -index 1 $rest] { lappend order $x }
-        set colend {}
-        set colof {}
-        foreach x $order {
-            lassign $x net lo hi
-            set k 0
-            while {$k < [llength $colend] && ([lindex $x 0] in $pins || [lindex $colend $k] + [r bus_s] > $lo)} { incr k }
-            if {$k == [llength $colend]} { lappend colend $hi } else { lset colend $k $hi }
-            dict set colof $net $k
-        }
-        set nb [llength $colend]
+        # room for extra rail columns: as many as keep the MIMs within the device column
+        set slack [expr {max(0, $colw - [dict get $mp right])}]
+        set cols [bus_plan $span $pins $tracks [expr {($busw + $slack + [r bus_s]) / $bp}]]
+        set nb [llength $cols]
         set need [expr {$nb * $bp - [r bus_s]}]
         if {$need <= $busw} { break }
         set busw $need
     }
-    set busx {}
-    dict for {net k} $colof { dict set busx $net [expr {$busx0 + $k * $bp}] }
+    # a net's own column (busx) and the extra rail columns of a shield net (xcols {x lo hi})
+    set busx {}; set xcols {}
+    set k 0
+    foreach col $cols {
+        foreach e $col {
+            lassign $e net lo hi dup
+            set x [expr {$busx0 + $k * $bp}]
+            if {$dup eq ""} { dict set busx $net $x } else { dict lappend xcols $net [list $x $lo $hi] }
+        }
+        incr k
+    }
     # where rows of the top cell may start: right of the bus
     set xcol [gup [expr {$busx0 + $busw + [r bus_gap]}]]
     if {$dry} { return [dict create bbox [list 0 0 $right $top]] }
@@ -875,17 +1189,32 @@ proc tubias::lay::plan_cell {groups caps infos capinfo pins wt {dry 0}} {
         lappend paints [list metal3 $rect]
         dict set bus $net $rect
     }
+    dict for {net xs} $xcols {
+        foreach xc $xs { lassign $xc x0 lo hi; lappend paints [list metal3 [list $x0 $lo [expr {$x0 + [r bus_w]}] $hi]] }
+    }
     set pads {}
     foreach t $tracks {
         lassign $t net lay yy x1 tx0
         set bx [expr {[dict get $busx $net] + [r bus_w] / 2}]
         if {$lay eq "m2"} {
-            # the track runs from its column or its leftmost via, whichever is further left
-            set px0 [expr {$bx - [r via2] / 2 - [r via2_ext]}]
-            set px1 [expr {$bx + [r via2] / 2 + [r via2_ext]}]
+            # the track runs from its leftmost column or its leftmost via, whichever is
+            # further left, with a via2 at its own column and at every extra column of
+            # its net that spans it
+            set bxs [list $bx]
+            set reach [expr {[r via2_pad] / 2 + [r bus_ext]}]
+            if {[dict exists $xcols $net]} {
+                foreach xc [dict get $xcols $net] {
+                    lassign $xc x0 lo hi
+                    if {$lo <= $yy - $reach && $yy + $reach <= $hi} { lappend bxs [expr {$x0 + [r bus_w] / 2}] }
+                }
+            }
+            set px0 [expr {[tcl::mathfunc::min {*}$bxs] - [r via2] / 2 - [r via2_ext]}]
+            set px1 [expr {[tcl::mathfunc::max {*}$bxs] + [r via2] / 2 + [r via2_ext]}]
             lappend paints [list metal2 [list [expr {min($px0, $tx0)}] [expr {$yy - [r trk_w] / 2}] [expr {max($px1, $x1)}] [expr {$yy + [r trk_w] / 2}]]]
-            dict lappend pads $net [list $px0 [expr {$yy - [r via2_pad] / 2}] [expr {$bx + [r via2] / 2 + [r via2_ext]}] [expr {$yy + [r via2_pad] / 2}]]
-            lappend paints [list via2 [rcentre [list $bx $yy] [r via2] [r via2]]]
+            foreach c $bxs {
+                dict lappend pads $net/$c [list [expr {$c - [r via2] / 2 - [r via2_ext]}] [expr {$yy - [r via2_pad] / 2}] [expr {$c + [r via2] / 2 + [r via2_ext]}] [expr {$yy + [r via2_pad] / 2}]]
+                lappend paints [list via2 [rcentre [list $c $yy] [r via2] [r via2]]]
+            }
         } else {
             # met5 track; at the bus: via4 on a met4 pad, via3 down to the column
             set pw [r m4_pad]
@@ -921,8 +1250,124 @@ proc tubias::lay::plan_cell {groups caps infos capinfo pins wt {dry 0}} {
         lappend labels [list $net metal3 [list $x0 $ym $x1 [expr {$ym + [r bus_w]}]] ""]
     }
     set bbox [list 0 0 $right $top]
-    return [dict create bbox $bbox paints $paints insts $insts labels $labels bus $bus busx $busx \
+    return [dict create bbox $bbox paints $paints insts $insts labels $labels bus $bus busx $busx xcols $xcols \
                 tracks $tracks blocks $placed caps $capplaced xcol $xcol devtop $devtop captop $captop]
+}
+
+# Blocks stacked in one column in this order: their offsets {dx dy} and the top. Blocks
+# of one well and body share the ring side between them; others stand block_gap apart
+# (block_gap_nn between two p-tap rings).
+proc tubias::lay::stack {blocks} {
+    set y 0
+    set prev ""
+    set offs {}
+    foreach b $blocks {
+        lassign [dict get $b outline] ox0 oy0 ox1 oy1
+        if {$prev ne ""} {
+            if {[dict get $b wb] eq [dict get $prev wb]} {
+                # the ring line of this block's bottom side on the last one's top side
+                set y [expr {$y + 2 * $oy0}]
+            } else {
+                set y [expr {$y + ([dict get $prev well] eq "n" && [dict get $b well] eq "n" ? [r block_gap_nn] : [r block_gap])}]
+            }
+        }
+        set dx [gup [expr {-$ox0}]]
+        set dy [gup [expr {$y - $oy0}]]
+        lappend offs [list $dx $dy]
+        set y [expr {$oy1 + $dy}]
+        set prev $b
+    }
+    return [list $offs $y]
+}
+
+# all orders of a list
+proc tubias::lay::perms {l} {
+    if {[llength $l] <= 1} { return [list $l] }
+    set out {}
+    for {set i 0} {$i < [llength $l]} {incr i} {
+        foreach p [perms [lreplace $l $i $i]] { lappend out [concat [list [lindex $l $i]] $p] }
+    }
+    return $out
+}
+
+# The stacking order of the blocks: sections (one per well and body) of chunks (a group's
+# blocks, or a mixed block). Every order of the sections and of the chunks in each is
+# tried (when there are no more than order_tries) and the one whose sensitive nets
+# (net_roles) have the shortest bus runs is kept: the sum over those nets of the height
+# between their lowest and highest track, a sensitive pin counted from y = 0 and the
+# MIMs' met5 tracks (placed as plan_mims will) counted in. First best in a fixed
+# enumeration: the same device list gives the same order.
+proc tubias::lay::stack_order {sections caps capinfo pins} {
+    variable roles
+    set dflt {}
+    foreach sec $sections { foreach ch $sec { lappend dflt {*}$ch } }
+    if {![info exists roles]} { return $dflt }
+    set n 1
+    for {set i 1} {$i <= [llength $sections]} {incr i} { set n [expr {$n * $i}] }
+    foreach sec $sections { for {set i 1} {$i <= [llength $sec]} {incr i} { set n [expr {$n * $i}] } }
+    if {$n > [rv order_tries]} { return $dflt }
+    # fixed points: sensitive pins at 0, the MIMs' met5 tracks
+    lassign [stack $dflt] offs
+    set colw 0
+    foreach b $dflt off $offs { set colw [expr {max($colw, [lindex [dict get $b outline] 2] + [lindex $off 0])}] }
+    set fixed {}
+    foreach p $pins { if {[is_sens $roles $p]} { dict set fixed $p [list 0 0] } }
+    foreach t [dict get [plan_mims $caps $capinfo 0 $colw] tracks] {
+        lassign $t net - yy
+        if {[is_sens $roles $net]} {
+            if {[dict exists $fixed $net]} { lassign [dict get $fixed $net] lo hi; dict set fixed $net [list [expr {min($lo, $yy)}] [expr {max($hi, $yy)}]] } else { dict set fixed $net [list $yy $yy] }
+        }
+    }
+    # each block's sensitive nets: {net lo hi} in its own frame
+    set ranges {}
+    foreach sec $sections {
+        foreach ch $sec {
+            foreach b $ch {
+                set r {}
+                foreach t [dict get $b tracks] {
+                    lassign $t net cy
+                    if {![is_sens $roles $net]} { continue }
+                    if {[dict exists $r $net]} { lassign [dict get $r $net] lo hi; dict set r $net [list [expr {min($lo, $cy)}] [expr {max($hi, $cy)}]] } else { dict set r $net [list $cy $cy] }
+                }
+                lappend ranges $r
+            }
+        }
+    }
+    # chunks as lists of block indices
+    set k 0
+    set secs {}
+    foreach sec $sections {
+        set s {}
+        foreach ch $sec { set c {}; foreach b $ch { lappend c $k; incr k }; lappend s $c }
+        lappend secs $s
+    }
+    set all [concat {*}[lmap sec $sections {concat {*}$sec}]]
+    set best ""; set bcost 0
+    foreach sorder [perms $secs] {
+        set orders {{}}
+        foreach s $sorder {
+            set next {}
+            foreach o $orders { foreach p [perms $s] { lappend next [concat $o {*}$p] } }
+            set orders $next
+        }
+        foreach o $orders {
+            set bl [lmap i $o {lindex $all $i}]
+            lassign [stack $bl] offs
+            set sp $fixed
+            foreach i $o off $offs {
+                set dy [lindex $off 1]
+                dict for {net lh} [lindex $ranges $i] {
+                    lassign $lh lo hi
+                    set lo [expr {$lo + $dy}]; set hi [expr {$hi + $dy}]
+                    if {[dict exists $sp $net]} { lassign [dict get $sp $net] a b; dict set sp $net [list [expr {min($a, $lo)}] [expr {max($b, $hi)}]] } else { dict set sp $net [list $lo $hi] }
+                }
+            }
+            set cost 0
+            dict for {net lh} $sp { set cost [expr {$cost + [lindex $lh 1] - [lindex $lh 0]}] }
+            if {$best eq "" || $cost < $bcost} { set best $bl; set bcost $cost }
+        }
+    }
+    return $best
 }
 
 # MIM capacitors, right of the bus (x >= mx0) over the device column. A capacitor
@@ -1038,16 +1483,24 @@ proc tubias::lay::best_cell {groups caps infos capinfo pins} {
         lassign [dict get [dict get $infos [dict get $g key]] bbox] ux0 uy0 ux1 uy1
         set wmin [expr {max($wmin, $ux1 - $ux0 + 2 * [r ring_clear])}]
     }
-    set best ""
-    set barea 0
-    for {set wt $wmin} {$wt <= $wmin + [r wt_span]} {incr wt [r wt_step]} {
-        set plan [plan_cell $groups $caps $infos $capinfo $pins $wt 1]
+    variable roles [net_roles $groups $caps $pins]
+    # first with every sensitive net off the gates of others; if that pair is larger
+    # than area_max, again in the lean form (see plan_cell)
+    variable spare
+    foreach spare {1 0} {
+        set best ""
+        set barea 0
+        for {set wt $wmin} {$wt <= $wmin + [r wt_span]} {incr wt [r wt_step]} {
+            set plan [plan_cell $groups $caps $infos $capinfo $pins $wt 1]
+            lassign [dict get $plan bbox] x0 y0 x1 y1
+            set a [expr {double($x1 - $x0) * ($y1 - $y0)}]
+            if {$best eq "" || $a < $barea - 1e-6} { set best $wt; set barea $a }
+        }
+        set plan [plan_cell $groups $caps $infos $capinfo $pins $best]
         lassign [dict get $plan bbox] x0 y0 x1 y1
-        set a [expr {double($x1 - $x0) * ($y1 - $y0)}]
-        if {$best eq "" || $a < $barea - 1e-6} { set best $wt; set barea $a }
+        if {($x1 - $x0) * ($y1 - $y0) / 1e12 <= [rv area_max]} { break }
     }
-    set plan [plan_cell $groups $caps $infos $capinfo $pins $best]
-    dict set plan choice [list wt [expr {$best / 1000.0}]]
+    dict set plan choice [list wt [expr {$best / 1000.0}] spare $spare]
     return $plan
 }
 

@@ -3,11 +3,11 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << checkpaint >>
-rect -1260 164 9972 68501
+rect -1260 164 9972 68951
 rect -1260 -1340 10996 164
 rect -1256 -2434 10996 -1340
 rect -1250 -2996 10996 -2434
-rect -1250 -3028 4154 -2996
+rect -1250 -3028 3898 -2996
 << locali >>
 rect 3747 -1467 3781 -1433
 rect 4943 -1467 4977 -1433
@@ -154,8 +154,8 @@ rect 5722 -1026 5725 -974
 rect 5667 -1060 5725 -1026
 rect 10 -1118 3350 -1096
 rect 10 -1170 82 -1118
-rect 134 -1170 2386 -1118
-rect 2438 -1170 3350 -1118
+rect 134 -1170 2130 -1118
+rect 2182 -1170 3350 -1118
 rect 10 -1192 3350 -1170
 rect 3367 -1262 3425 -1228
 rect 3367 -1314 3370 -1262
@@ -167,8 +167,8 @@ rect 3422 -1584 3425 -1532
 rect 3367 -1608 3425 -1584
 rect 522 -1662 3350 -1640
 rect 522 -1714 594 -1662
-rect 646 -1714 1874 -1662
-rect 1926 -1714 3350 -1662
+rect 646 -1714 1618 -1662
+rect 1670 -1714 3350 -1662
 rect 522 -1736 3350 -1714
 << via1 >>
 rect 594 -626 646 -574
@@ -193,7 +193,7 @@ rect 5679 -1014 5713 -980
 rect 5713 -1014 5722 -980
 rect 5670 -1026 5722 -1014
 rect 82 -1170 134 -1118
-rect 2386 -1170 2438 -1118
+rect 2130 -1170 2182 -1118
 rect 3370 -1274 3422 -1262
 rect 3370 -1308 3379 -1274
 rect 3379 -1308 3413 -1274
@@ -205,7 +205,7 @@ rect 3379 -1578 3413 -1544
 rect 3413 -1578 3422 -1544
 rect 3370 -1584 3422 -1578
 rect 594 -1714 646 -1662
-rect 1874 -1714 1926 -1662
+rect 1618 -1714 1670 -1662
 << metal2 >>
 rect 516 -572 658 -570
 rect 516 -628 528 -572
@@ -222,14 +222,14 @@ rect 3422 -756 5670 -704
 rect 5722 -756 5734 -704
 rect 328 -758 5734 -756
 rect 260 -760 5734 -758
-rect 2820 -972 5734 -970
-rect 2820 -1028 2832 -972
-rect 2888 -974 5734 -972
-rect 2888 -1026 3370 -974
+rect 2564 -972 5734 -970
+rect 2564 -1028 2576 -972
+rect 2632 -974 5734 -972
+rect 2632 -1026 3370 -974
 rect 3422 -1026 5670 -974
 rect 5722 -1026 5734 -974
-rect 2888 -1028 5734 -1026
-rect 2820 -1030 5734 -1028
+rect 2632 -1028 5734 -1026
+rect 2564 -1030 5734 -1028
 rect 4 -1116 146 -1114
 rect 4 -1172 16 -1116
 rect 72 -1118 146 -1116
@@ -237,20 +237,20 @@ rect 72 -1170 82 -1118
 rect 134 -1170 146 -1118
 rect 72 -1172 146 -1170
 rect 4 -1174 146 -1172
-rect 2308 -1116 2450 -1114
-rect 2308 -1172 2320 -1116
-rect 2376 -1118 2450 -1116
-rect 2376 -1170 2386 -1118
-rect 2438 -1170 2450 -1118
-rect 2376 -1172 2450 -1170
-rect 2308 -1174 2450 -1172
-rect 2820 -1260 3526 -1258
-rect 2820 -1316 2832 -1260
-rect 2888 -1262 3526 -1260
-rect 2888 -1314 3370 -1262
+rect 2052 -1116 2194 -1114
+rect 2052 -1172 2064 -1116
+rect 2120 -1118 2194 -1116
+rect 2120 -1170 2130 -1118
+rect 2182 -1170 2194 -1118
+rect 2120 -1172 2194 -1170
+rect 2052 -1174 2194 -1172
+rect 2564 -1260 3526 -1258
+rect 2564 -1316 2576 -1260
+rect 2632 -1262 3526 -1260
+rect 2632 -1314 3370 -1262
 rect 3422 -1314 3526 -1262
-rect 2888 -1316 3526 -1314
-rect 2820 -1318 3526 -1316
+rect 2632 -1316 3526 -1314
+rect 2564 -1318 3526 -1316
 rect 260 -1530 3526 -1528
 rect 260 -1586 272 -1530
 rect 328 -1532 3526 -1530
@@ -265,30 +265,30 @@ rect 584 -1714 594 -1662
 rect 646 -1714 658 -1662
 rect 584 -1716 658 -1714
 rect 516 -1718 658 -1716
-rect 1796 -1660 1938 -1658
-rect 1796 -1716 1808 -1660
-rect 1864 -1662 1938 -1660
-rect 1864 -1714 1874 -1662
-rect 1926 -1714 1938 -1662
-rect 1864 -1716 1938 -1714
-rect 1796 -1718 1938 -1716
+rect 1540 -1660 1682 -1658
+rect 1540 -1716 1552 -1660
+rect 1608 -1662 1682 -1660
+rect 1608 -1714 1618 -1662
+rect 1670 -1714 1682 -1662
+rect 1608 -1716 1682 -1714
+rect 1540 -1718 1682 -1716
 << via2 >>
 rect 528 -628 584 -572
 rect 272 -758 328 -702
-rect 2832 -1028 2888 -972
+rect 2576 -1028 2632 -972
 rect 16 -1172 72 -1116
-rect 2320 -1172 2376 -1116
-rect 2832 -1316 2888 -1260
+rect 2064 -1172 2120 -1116
+rect 2576 -1316 2632 -1260
 rect 272 -1586 328 -1530
 rect 528 -1716 584 -1660
-rect 1808 -1716 1864 -1660
+rect 1552 -1716 1608 -1660
 << metal3 >>
 rect 266 68 334 136
 rect 394 68 462 136
 rect 522 68 590 136
 rect 906 68 974 136
-rect 2314 68 2382 136
-rect 2826 68 2894 136
+rect 2058 68 2126 136
+rect 2570 68 2638 136
 rect 10 -1116 78 0
 rect 10 -1172 16 -1116
 rect 72 -1172 78 -1116
@@ -307,21 +307,21 @@ rect 522 -1660 590 -628
 rect 522 -1716 528 -1660
 rect 584 -1716 590 -1660
 rect 522 -1768 590 -1716
-rect 1802 -1660 1870 0
-rect 1802 -1716 1808 -1660
-rect 1864 -1716 1870 -1660
-rect 1802 -1768 1870 -1716
-rect 2314 -1116 2382 0
-rect 2314 -1172 2320 -1116
-rect 2376 -1172 2382 -1116
-rect 2314 -1768 2382 -1172
-rect 2826 -972 2894 0
-rect 2826 -1028 2832 -972
-rect 2888 -1028 2894 -972
-rect 2826 -1260 2894 -1028
-rect 2826 -1316 2832 -1260
-rect 2888 -1316 2894 -1260
-rect 2826 -1768 2894 -1316
+rect 1546 -1660 1614 0
+rect 1546 -1716 1552 -1660
+rect 1608 -1716 1614 -1660
+rect 1546 -1768 1614 -1716
+rect 2058 -1116 2126 0
+rect 2058 -1172 2064 -1116
+rect 2120 -1172 2126 -1116
+rect 2058 -1768 2126 -1172
+rect 2570 -972 2638 0
+rect 2570 -1028 2576 -972
+rect 2632 -1028 2638 -972
+rect 2570 -1260 2638 -1028
+rect 2570 -1316 2576 -1260
+rect 2632 -1316 2638 -1260
+rect 2570 -1768 2638 -1316
 use sky130_fd_sc_hd__inv_1  sky130_fd_sc_hd__inv_1_0 $PDKPATH/libs.ref/sky130_fd_sc_hd/mag
 timestamp 0
 transform 1 0 3442 0 -1 -600
@@ -405,9 +405,9 @@ box -38 -48 6294 592
 use tubias_pair  tubias_pair_0
 timestamp 0
 transform 1 0 0 0 1 0
-box 0 -80 8712 67241
+box 0 -80 8712 67691
 << labels >>
-rlabel metal3 2826 68 2894 136 0 VDD
+rlabel metal3 2570 68 2638 136 0 VDD
 port 1 nsew
 rlabel metal3 266 68 334 136 0 VSS
 port 2 nsew
@@ -415,7 +415,7 @@ rlabel metal3 394 68 462 136 0 IREF
 port 3 nsew
 rlabel metal3 906 68 974 136 0 VREF
 port 4 nsew
-rlabel metal3 2314 68 2382 136 0 VDDC
+rlabel metal3 2058 68 2126 136 0 VDDC
 port 5 nsew
 rlabel metal3 522 68 590 136 0 VSSC
 port 6 nsew

@@ -3,11 +3,11 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << checkpaint >>
-rect -1260 -1340 14800 44914
+rect -1260 -1340 14800 44374
 rect -1256 -2434 14788 -1340
 rect -1250 -2452 14788 -2434
 rect -1250 -2996 13960 -2452
-rect -1250 -3028 3770 -2996
+rect -1250 -3028 3642 -2996
 << locali >>
 rect 12550 -1399 12584 -1365
 rect 11354 -1467 11388 -1433
@@ -160,10 +160,10 @@ rect 5423 -1578 5457 -1544
 rect 7723 -1578 7757 -1544
 rect 10023 -1578 10057 -1544
 << metal1 >>
-rect 2186 -574 3094 -552
-rect 2186 -626 2258 -574
-rect 2310 -626 3094 -574
-rect 2186 -648 3094 -626
+rect 1930 -574 3094 -552
+rect 1930 -626 2002 -574
+rect 2054 -626 3094 -574
+rect 1930 -648 3094 -626
 rect 3111 -704 3169 -680
 rect 3111 -756 3114 -704
 rect 3166 -756 3169 -704
@@ -386,8 +386,8 @@ rect 12366 -1026 12369 -974
 rect 12311 -1060 12369 -1026
 rect 10 -1118 3094 -1096
 rect 10 -1170 82 -1118
-rect 134 -1170 338 -1118
-rect 390 -1170 3094 -1118
+rect 134 -1170 1746 -1118
+rect 1798 -1170 3094 -1118
 rect 10 -1192 3094 -1170
 rect 3111 -1262 3169 -1228
 rect 3111 -1314 3114 -1262
@@ -561,13 +561,13 @@ rect 10011 -1532 10069 -1498
 rect 10011 -1584 10014 -1532
 rect 10066 -1584 10069 -1532
 rect 10011 -1608 10069 -1584
-rect 522 -1662 3094 -1640
-rect 522 -1714 594 -1662
-rect 646 -1714 2258 -1662
-rect 2310 -1714 3094 -1662
-rect 522 -1736 3094 -1714
+rect 1930 -1662 3094 -1640
+rect 1930 -1714 2002 -1662
+rect 2054 -1714 2386 -1662
+rect 2438 -1714 3094 -1662
+rect 1930 -1736 3094 -1714
 << via1 >>
-rect 2258 -626 2310 -574
+rect 2002 -626 2054 -574
 rect 3114 -710 3166 -704
 rect 3114 -744 3123 -710
 rect 3123 -744 3157 -710
@@ -619,7 +619,7 @@ rect 12323 -1014 12357 -980
 rect 12357 -1014 12366 -980
 rect 12314 -1026 12366 -1014
 rect 82 -1170 134 -1118
-rect 338 -1170 390 -1118
+rect 1746 -1170 1798 -1118
 rect 3114 -1274 3166 -1262
 rect 3114 -1308 3123 -1274
 rect 3123 -1308 3157 -1274
@@ -660,38 +660,38 @@ rect 10014 -1578 10023 -1544
 rect 10023 -1578 10057 -1544
 rect 10057 -1578 10066 -1544
 rect 10014 -1584 10066 -1578
-rect 594 -1714 646 -1662
-rect 2258 -1714 2310 -1662
+rect 2002 -1714 2054 -1662
+rect 2386 -1714 2438 -1662
 << metal2 >>
-rect 2180 -572 2322 -570
-rect 2180 -628 2192 -572
-rect 2248 -574 2322 -572
-rect 2248 -626 2258 -574
-rect 2310 -626 2322 -574
-rect 2248 -628 2322 -626
-rect 2180 -630 2322 -628
-rect 1924 -702 12378 -700
-rect 1924 -758 1936 -702
-rect 1992 -704 12378 -702
-rect 1992 -756 3114 -704
+rect 1924 -572 2066 -570
+rect 1924 -628 1936 -572
+rect 1992 -574 2066 -572
+rect 1992 -626 2002 -574
+rect 2054 -626 2066 -574
+rect 1992 -628 2066 -626
+rect 1924 -630 2066 -628
+rect 260 -702 12378 -700
+rect 260 -758 272 -702
+rect 328 -704 12378 -702
+rect 328 -756 3114 -704
 rect 3166 -756 5414 -704
 rect 5466 -756 7714 -704
 rect 7766 -756 10014 -704
 rect 10066 -756 12314 -704
 rect 12366 -756 12378 -704
-rect 1992 -758 12378 -756
-rect 1924 -760 12378 -758
-rect 2436 -972 12378 -970
-rect 2436 -1028 2448 -972
-rect 2504 -974 12378 -972
-rect 2504 -1026 3114 -974
+rect 328 -758 12378 -756
+rect 260 -760 12378 -758
+rect 516 -972 12378 -970
+rect 516 -1028 528 -972
+rect 584 -974 12378 -972
+rect 584 -1026 3114 -974
 rect 3166 -1026 5414 -974
 rect 5466 -1026 7714 -974
 rect 7766 -1026 10014 -974
 rect 10066 -1026 12314 -974
 rect 12366 -1026 12378 -974
-rect 2504 -1028 12378 -1026
-rect 2436 -1030 12378 -1028
+rect 584 -1028 12378 -1026
+rect 516 -1030 12378 -1028
 rect 4 -1116 146 -1114
 rect 4 -1172 16 -1116
 rect 72 -1118 146 -1116
@@ -699,97 +699,97 @@ rect 72 -1170 82 -1118
 rect 134 -1170 146 -1118
 rect 72 -1172 146 -1170
 rect 4 -1174 146 -1172
-rect 260 -1116 402 -1114
-rect 260 -1172 272 -1116
-rect 328 -1118 402 -1116
-rect 328 -1170 338 -1118
-rect 390 -1170 402 -1118
-rect 328 -1172 402 -1170
-rect 260 -1174 402 -1172
-rect 2436 -1260 11274 -1258
-rect 2436 -1316 2448 -1260
-rect 2504 -1262 11274 -1260
-rect 2504 -1314 3114 -1262
+rect 1668 -1116 1810 -1114
+rect 1668 -1172 1680 -1116
+rect 1736 -1118 1810 -1116
+rect 1736 -1170 1746 -1118
+rect 1798 -1170 1810 -1118
+rect 1736 -1172 1810 -1170
+rect 1668 -1174 1810 -1172
+rect 516 -1260 11274 -1258
+rect 516 -1316 528 -1260
+rect 584 -1262 11274 -1260
+rect 584 -1314 3114 -1262
 rect 3166 -1314 5414 -1262
 rect 5466 -1314 7714 -1262
 rect 7766 -1314 10014 -1262
 rect 10066 -1314 11274 -1262
-rect 2504 -1316 11274 -1314
-rect 2436 -1318 11274 -1316
-rect 1924 -1530 11274 -1528
-rect 1924 -1586 1936 -1530
-rect 1992 -1532 11274 -1530
-rect 1992 -1584 3114 -1532
+rect 584 -1316 11274 -1314
+rect 516 -1318 11274 -1316
+rect 260 -1530 11274 -1528
+rect 260 -1586 272 -1530
+rect 328 -1532 11274 -1530
+rect 328 -1584 3114 -1532
 rect 3166 -1584 5414 -1532
 rect 5466 -1584 7714 -1532
 rect 7766 -1584 10014 -1532
 rect 10066 -1584 11274 -1532
-rect 1992 -1586 11274 -1584
-rect 1924 -1588 11274 -1586
-rect 516 -1660 658 -1658
-rect 516 -1716 528 -1660
-rect 584 -1662 658 -1660
-rect 584 -1714 594 -1662
-rect 646 -1714 658 -1662
-rect 584 -1716 658 -1714
-rect 516 -1718 658 -1716
-rect 2180 -1660 2322 -1658
-rect 2180 -1716 2192 -1660
-rect 2248 -1662 2322 -1660
-rect 2248 -1714 2258 -1662
-rect 2310 -1714 2322 -1662
-rect 2248 -1716 2322 -1714
-rect 2180 -1718 2322 -1716
+rect 328 -1586 11274 -1584
+rect 260 -1588 11274 -1586
+rect 1924 -1660 2066 -1658
+rect 1924 -1716 1936 -1660
+rect 1992 -1662 2066 -1660
+rect 1992 -1714 2002 -1662
+rect 2054 -1714 2066 -1662
+rect 1992 -1716 2066 -1714
+rect 1924 -1718 2066 -1716
+rect 2308 -1660 2450 -1658
+rect 2308 -1716 2320 -1660
+rect 2376 -1662 2450 -1660
+rect 2376 -1714 2386 -1662
+rect 2438 -1714 2450 -1662
+rect 2376 -1716 2450 -1714
+rect 2308 -1718 2450 -1716
 << via2 >>
-rect 2192 -628 2248 -572
-rect 1936 -758 1992 -702
-rect 2448 -1028 2504 -972
+rect 1936 -628 1992 -572
+rect 272 -758 328 -702
+rect 528 -1028 584 -972
 rect 16 -1172 72 -1116
-rect 272 -1172 328 -1116
-rect 2448 -1316 2504 -1260
-rect 1936 -1586 1992 -1530
-rect 528 -1716 584 -1660
-rect 2192 -1716 2248 -1660
+rect 1680 -1172 1736 -1116
+rect 528 -1316 584 -1260
+rect 272 -1586 328 -1530
+rect 1936 -1716 1992 -1660
+rect 2320 -1716 2376 -1660
 << metal3 >>
 rect 266 68 334 136
 rect 394 68 462 136
-rect 778 68 846 136
+rect 522 68 590 136
+rect 906 68 974 136
+rect 1674 68 1742 136
 rect 1930 68 1998 136
-rect 2186 68 2254 136
-rect 2442 68 2510 136
 rect 10 -1116 78 0
 rect 10 -1172 16 -1116
 rect 72 -1172 78 -1116
 rect 10 -1768 78 -1172
-rect 266 -1116 334 0
-rect 266 -1172 272 -1116
-rect 328 -1172 334 -1116
-rect 266 -1768 334 -1172
-rect 522 -1660 590 0
-rect 522 -1716 528 -1660
-rect 584 -1716 590 -1660
-rect 522 -1768 590 -1716
-rect 1930 -702 1998 0
-rect 1930 -758 1936 -702
-rect 1992 -758 1998 -702
-rect 1930 -1530 1998 -758
-rect 1930 -1586 1936 -1530
-rect 1992 -1586 1998 -1530
-rect 1930 -1768 1998 -1586
-rect 2186 -572 2254 0
-rect 2186 -628 2192 -572
-rect 2248 -628 2254 -572
-rect 2186 -1660 2254 -628
-rect 2186 -1716 2192 -1660
-rect 2248 -1716 2254 -1660
-rect 2186 -1768 2254 -1716
-rect 2442 -972 2510 0
-rect 2442 -1028 2448 -972
-rect 2504 -1028 2510 -972
-rect 2442 -1260 2510 -1028
-rect 2442 -1316 2448 -1260
-rect 2504 -1316 2510 -1260
-rect 2442 -1768 2510 -1316
+rect 266 -702 334 0
+rect 266 -758 272 -702
+rect 328 -758 334 -702
+rect 266 -1530 334 -758
+rect 266 -1586 272 -1530
+rect 328 -1586 334 -1530
+rect 266 -1768 334 -1586
+rect 522 -972 590 0
+rect 522 -1028 528 -972
+rect 584 -1028 590 -972
+rect 522 -1260 590 -1028
+rect 522 -1316 528 -1260
+rect 584 -1316 590 -1260
+rect 522 -1768 590 -1316
+rect 1674 -1116 1742 0
+rect 1674 -1172 1680 -1116
+rect 1736 -1172 1742 -1116
+rect 1674 -1768 1742 -1172
+rect 1930 -572 1998 0
+rect 1930 -628 1936 -572
+rect 1992 -628 1998 -572
+rect 1930 -1660 1998 -628
+rect 1930 -1716 1936 -1660
+rect 1992 -1716 1998 -1660
+rect 1930 -1768 1998 -1716
+rect 2314 -1660 2382 0
+rect 2314 -1716 2320 -1660
+rect 2376 -1716 2382 -1660
+rect 2314 -1768 2382 -1716
 use sky130_fd_sc_hd__inv_1  sky130_fd_sc_hd__inv_1_0 $PDKPATH/libs.ref/sky130_fd_sc_hd/mag
 timestamp 0
 transform 1 0 3186 0 -1 -600
@@ -1089,19 +1089,19 @@ box -38 -48 1510 592
 use tubias_pair  tubias_pair_0
 timestamp 0
 transform 1 0 0 0 1 0
-box 0 -80 13540 43654
+box 0 -80 13540 43114
 << labels >>
-rlabel metal3 2442 68 2510 136 0 VDD
+rlabel metal3 522 68 590 136 0 VDD
 port 1 nsew
-rlabel metal3 1930 68 1998 136 0 VSS
+rlabel metal3 266 68 334 136 0 VSS
 port 2 nsew
 rlabel metal3 394 68 462 136 0 IREF
 port 3 nsew
-rlabel metal3 778 68 846 136 0 VREF
+rlabel metal3 906 68 974 136 0 VREF
 port 4 nsew
-rlabel metal3 266 68 334 136 0 VDDC
+rlabel metal3 1674 68 1742 136 0 VDDC
 port 5 nsew
-rlabel metal3 2186 68 2254 136 0 VSSC
+rlabel metal3 1930 68 1998 136 0 VSSC
 port 6 nsew
 rlabel locali 11354 -1467 11388 -1433 0 INP
 port 7 nsew

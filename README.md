@@ -39,7 +39,8 @@ Every call draws its block in Magic from the same device lists that write the sc
 (`lib/tubias/layout.tcl`, one engine for every call, design rules in one dict): `tubias_pair`
 (the regulator pair: replicas and mirrors interleaved in unit arrays with their own guard rings,
 both amplifiers, pass devices, the decoupling array with the Miller MIM capacitors over the
-devices), `tubias_ota` and `tubias_top` (the pair over abutted rows of stock `inv_1` loads and the
+devices; the bus columns and channel tracks are ordered so that a rail runs between two
+high-impedance nets of different loops wherever the area row allows), `tubias_ota` and `tubias_top` (the pair over abutted rows of stock `inv_1` loads and the
 OTA, instanced by reference, with `tap_1` cells whose wells go to the global rails while the
 cells' VPWR/VGND rails are strapped to VDDctrl/VSSctrl). The design folder holds the `.mag` files
 (`mag/`); `make layout` checks them:
@@ -55,9 +56,9 @@ cells' VPWR/VGND rails are strapped to VDDctrl/VSSctrl). The design folder holds
 
 | configuration | pair | picture |
 |---|---|---|
-| 4 loads | 0.0115 mm² | `doc/layout/tubias_n4.png` |
-| 16 loads, `inv_12` OTA | 0.0146 mm² | `doc/layout/tubias_n16.png` |
-| 64 loads | 0.0142 mm² | `doc/layout/tubias_n64.png` |
+| 4 loads | 0.0129 mm² | `doc/layout/tubias_n4.png` |
+| 16 loads, `inv_12` OTA | 0.0147 mm² | `doc/layout/tubias_n16.png` |
+| 64 loads | 0.0146 mm² | `doc/layout/tubias_n64.png` |
 
 ![64 loads](doc/layout/tubias_n64.png)
 
