@@ -5,13 +5,13 @@ BUILD    := build
 JOBS     ?= $(shell nproc)
 TCLSH    := tclsh
 
-.PHONY: help all designs netlist layout drc lvs pex sim-short sim-full check-short check-full sim-cx-short sim-cx-full check-cx-short check-cx-full test devdata ota-size doc clean
+.PHONY: help all designs netlist layout drc lvs pex sim-short sim-full check-short check-full sim-cx-short sim-cx-full check-cx-short check-cx-full datasheet characterise venv test devdata ota-size doc clean
 .DEFAULT_GOAL := all
 
 help:            ## this list
-	@grep -E '^[a-z -]+:.*##' $(MAKEFILE_LIST) | sed 's/:.*##/\t/' | expand -t 32
+	@grep -hE '^[a-z -]+:.*##' $(MAKEFILE_LIST) | sed 's/:.*##/\t/' | expand -t 32
 
-all: designs layout sim-full check-full sim-cx-full check-cx-full  ## main job: generate the three configurations (with their layouts), check the layouts, characterise them over every corner before and after extraction
+all: designs layout sim-full sim-cx-full datasheet characterise check-full check-cx-full  ## main job: generate the three configurations (with their layouts), check the layouts, simulate every corner before and after extraction, CACE datasheets, Monte Carlo and plots, then the verdicts
 
 designs:         ## regenerate designs/<name> from configs/<name>.args
 	@for d in $(DESIGNS); do bin/tubias $$(cat configs/$$d.args) --out designs/$$d || exit 1; done
@@ -55,6 +55,8 @@ doc: devdata     ## refresh the generated tables in doc/hand-analysis.md
 
 test:            ## the tests: spec table, device data, generator, regeneration, short form, planted faults
 	@$(TCLSH) tests/run.tcl
+
+include mk/cace.mk
 
 clean:           ## remove the build tree
 	rm -rf $(BUILD)

@@ -2,7 +2,7 @@
 # tubias tests: `make test` runs them all; `tclsh tests/run.tcl NAME...` runs some.
 # Order matters: the cheap checks first, then the short form, then the planted faults.
 source [file join [file dirname [info script]] lib.tcl]
-set files {test_spec test_inputs test_regen test_schematic test_devdata test_layout test_short test_post_layout test_faults test_ranges}
+set files {test_spec test_inputs test_regen test_schematic test_devdata test_layout test_short test_post_layout test_faults test_ranges test_cace}
 set files [lmap f $files {expr {[file exists [file join $::root tests $f.tcl]] ? $f : [error "tests/$f.tcl is missing"]}}]
 set only $argv
 set failed {}

@@ -6,7 +6,8 @@ proc test_regen {} {
         file delete -force $out
         lassign [run tclsh [file join $::root bin tubias] {*}[string trim [slurp $cfg]] --out $out] rc msg
         if {$rc} { fail "$name: $msg" }
-        set d [diff_trees [file join $::root designs $name] $out]
+        # docs/ is make datasheet's, not the generator's
+        set d [lsearch -all -inline -not -regexp [diff_trees [file join $::root designs $name] $out] {: docs(/|$)}]
         if {[llength $d]} { fail "$name: regeneration changes the committed design: $d (run make designs)" }
         note "$name: regenerated, identical"
     }

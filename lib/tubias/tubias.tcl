@@ -4,6 +4,10 @@
 #   xschem/                schematics and symbols of the pair and the OTA demonstrator
 #   ref/                   reference SPICE written straight from the device lists
 #   bench/                 ngspice bench templates, one per measured quantity
+#   cace/                  the CACE datasheet, its bench templates and postprocessing script
+#   mag/                   the Magic layout (unless --layout no)
+#   docs/                  the rendered datasheet (written by make datasheet, not by the
+#                          generator; kept across a regeneration with the same parameters)
 
 package require Tcl 8.6
 namespace eval tubias {
@@ -12,7 +16,7 @@ namespace eval tubias {
     variable area_max 0.015
     variable libdir [file dirname [file normalize [info script]]]
 }
-foreach f {files params circuit xschem benches layout} {
+foreach f {files params circuit xschem benches layout cace} {
     source [file join $tubias::libdir $f.tcl]
 }
 
@@ -56,6 +60,8 @@ proc tubias::views {p} {
     foreach b [dict keys $benches] {
         dict set v bench/$b.spice [bench_$b $p]
     }
+    # the CACE datasheet, from the same benches (cace.tcl)
+    set v [dict merge $v [cace_views $p]]
     return $v
 }
 
@@ -209,6 +215,14 @@ proc tubias::install {out fill} {
             set old [fresh $parent old]
             move $abs $old
             move $tmp $abs
+            # the rendered datasheet (make datasheet) stays when the parameters are the same
+            set od [file join $old docs]
+            catch {
+                if {[file isdirectory $od] && ![file exists [file join $abs docs]]
+                    && [slurp [file join $old tubias.design]] eq [slurp [file join $abs tubias.design]]} {
+                    file rename -- $od [file join $abs docs]
+                }
+            }
         } else {
             move $tmp $abs
         }

@@ -1,0 +1,123 @@
+# CACE's verdicts against tubias's check, row by row.
+#   source it: tubias::agree::summary_rows, tubias::agree::compare
+#   or run it: tclsh agree.tcl VERDICTS_TSV CHECK_TSV OUT_TSV   (exit 1 on a disagreement)
+# A row's CACE verdict is FAIL when any CACE parameter holding it fails (or errs), pass when
+# every one passes; tubias's is its check table's verdict (pass, info and spread rows pass).
+namespace eval tubias::agree {}
+
+# CACE's summary.md -> list of {parameter row min typ max status}, in datasheet order.
+# ORDER: {parameter row result} in the order the datasheet lists its named results (result:
+# the named result CACE prints; row: the spec row it stands for).
+proc tubias::agree::summary_rows {text order} {
+    set out {}
+    set i 0
+    foreach line [split $text \n] {
+        set cells [lmap x [split [string trim $line |] |] {string trim [string map [list \u200b ""] $x]}]
+        if {[llength $cells] != 10 || [lindex $cells 0] eq "Parameter" || [string match :-* [lindex $cells 0]]} { continue }
+        lassign [lindex $order $i] pname row result
+        if {[lindex $cells 2] ne $result} { error "CACE summary row [expr {$i + 1}] is '[lindex $cells 2]', expected $result of $pname" }
+        lappend out [list $pname $row [lindex $cells 4] [lindex $cells 6] [lindex $cells 8] [lindex $cells 9]]
+        incr i
+    }
+    if {$i != [llength $order]} { error "CACE summary has $i rows, the datasheet [llength $order]" }
+    return $out
+}
+
+proc tubias::agree::tsv {path} {
+    set f [open $path]
+    fconfigure $f -encoding utf-8
+    set lines [split [string trimright [read $f] \n] \n]
+    close $f
+    set head [split [lindex $lines 0] \t]
+    set rows {}
+    foreach l [lrange $lines 1 end] {
+        set r {}
+        foreach k $head v [split $l \t] { dict set r $k $v }
+        lappend rows $r
+    }
+    return $rows
+}
+
+# number at the start of a CACE value cell ("294.915 mV", "-inf %")
+proc tubias::agree::num {cell} {
+    if {[regexp {^\s*(-?inf|nan|-?[0-9.]+(?:[eE][-+]?[0-9]+)?)} $cell -> x]} { return $x }
+    return ""
+}
+
+# VERDICTS (rows of verdicts.tsv), CHECK (rows of check_FORM.tsv) -> {table disagreements}
+# table: dicts row brief limit cace_min cace_max cace tubias agree
+proc tubias::agree::compare {verdicts check} {
+    set by {}
+    foreach v $verdicts {
+        set row [dict get $v row]
+        dict lappend by $row $v
+    }
+    set chk {}
+    foreach c $check { dict set chk [dict get $c row] $c }
+    set table {}
+    set bad {}
+    dict for {row vs} $by {
+        set statuses [lmap v $vs {lindex [dict get $v status] 0}]
+        if {"Fail" in $statuses} {
+            set cace FAIL
+        } elseif {[llength [lsearch -all -inline -not -exact $statuses Pass]] == 0} {
+            set cace pass
+        } elseif {[llength [lsearch -all -inline -not -glob $statuses Skip*]] == 0} {
+            set cace skipped
+        } else {
+            set cace "error ([join [lsort -unique $statuses] /])"
+        }
+        set lo {}; set hi {}
+        set unit ""
+        foreach v $vs {
+            foreach {k var} {min lo max hi} {
+                set x [num [dict get $v $k]]
+                if {$x ne ""} { lappend $var $x }
+                regexp {^\s*\S+\s+(\S+)} [dict get $v $k] -> unit
+            }
+        }
+        set cmin [expr {[llength $lo] ? "[format %.4g [tcl::mathfunc::min {*}$lo]] $unit" : "—"}]
+        set cmax [expr {[llength $hi] ? "[format %.4g [tcl::mathfunc::max {*}$hi]] $unit" : "—"}]
+        if {[dict exists $chk $row]} {
+            set c [dict get $chk $row]
+            set tv [dict get $c verdict]
+            set tub [expr {$tv eq "FAIL" ? "FAIL" : ($tv in {pass info} || [string match spread* $tv] ? "pass" : $tv)}]
+            # a row one side did not run (the layout rows before the layout) is not shared
+            set agree [expr {$cace eq "skipped" || [string match n/a* $tv] || [string match "FAIL (no layout figure*" $tv] ? "n/a" : ($cace eq $tub ? "yes" : "NO")}]
+            if {$agree eq "NO"} { lappend bad $row }
+            set brief [dict get $c brief]
+            set limit [dict get $c limit]
+        } else {
+            set tv —; set brief —; set limit —; set agree "n/a"
+        }
+        lappend table [dict create row $row brief $brief limit $limit cace_min $cmin cace_max $cmax cace $cace tubias $tv agree $agree]
+    }
+    # rows of the check that CACE does not hold (layout rows before the layout lands)
+    foreach c $check {
+        if {![dict exists $by [dict get $c row]]} {
+            lappend table [dict create row [dict get $c row] brief [dict get $c brief] limit [dict get $c limit] cace_min — cace_max — cace "not in CACE run" tubias [dict get $c verdict] agree n/a]
+        }
+    }
+    return [list $table $bad]
+}
+
+proc tubias::agree::write {table path} {
+    set keys {row brief limit cace_min cace_max cace tubias agree}
+    set lines [list [join $keys \t]]
+    foreach r $table { lappend lines [join [lmap k $keys {dict get $r $k}] \t] }
+    set f [open $path w]
+    fconfigure $f -encoding utf-8 -translation lf
+    puts -nonewline $f [join $lines \n]\n
+    close $f
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    lassign $argv verdicts check out
+    lassign [tubias::agree::compare [tubias::agree::tsv $verdicts] [tubias::agree::tsv $check]] table bad
+    tubias::agree::write $table $out
+    if {[llength $bad]} {
+        puts "agree: CACE and tubias's check disagree on: [join $bad {, }]"
+        exit 1
+    }
+    puts "agree: CACE and tubias's check agree on every row they share ([llength $table] rows; $out)"
+}

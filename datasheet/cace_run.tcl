@@ -1,0 +1,150 @@
+#!/usr/bin/env tclsh
+# Run CACE on a design's datasheet.
+#   cace_run.tcl DESIGN_DIR BUILD_DIR FORM JOBS ?SOURCE? ?PARAMETER...?
+# FORM: short (the corners of make test) or full (every corner, the datasheet as committed
+# in DESIGN_DIR/cace). SOURCE: schematic (default) or layout, pex, rcx once the layout exists.
+# PARAMETER: CACE parameters to run (patterns, as cace -p), e.g. the physical ones only.
+# CACE runs in BUILD_DIR/cace_FORM, a root laid out as CACE expects (cace/, xschem/, ref/
+# linked from the design), so that its netlist/, runs/ and docs/ stay in the build tree.
+# Writes BUILD_DIR/cace_FORM/verdicts.tsv: parameter, row, CACE's min/typ/max, status.
+set here [file dirname [file normalize [info script]]]
+set root [file normalize [file join $here ..]]
+lappend auto_path [file join $root lib]
+package require tubias
+source [file join $here agree.tcl]
+namespace import tubias::slurp tubias::spit
+
+proc die {msg} { puts stderr "cace_run.tcl: $msg"; exit 1 }
+
+set only [lassign $argv design build form jobs source]
+if {$source eq ""} { set source schematic }
+if {$form ni {short full} || ![string is integer -strict $jobs]} {
+    die "usage: cace_run.tcl DESIGN_DIR BUILD_DIR short|full JOBS ?SOURCE?"
+}
+set design [file normalize $design]
+set build [file normalize $build]
+set cace [file join $root .venv bin cace]
+if {![file executable $cace]} { die "CACE is not installed; run make venv" }
+set p [tubias::read_design $design]
+
+#---- the fixed rails of the uncontrolled OTA: the typical operating point ----
+set c [tubias::cace_corners]
+set typ [dict get $c typical]
+set opres [file join $build $typ op.res]
+if {![file exists $opres] || [file mtime $opres] < [file mtime [file join $design bench op.spice]]} {
+    puts "cace_run: typical operating point for the fixed rails ($typ/op)"
+    if {[catch {exec tclsh [file join $root sim run.tcl] netlist $design $build 2>@1} msg]} { die $msg }
+    if {[catch {exec tclsh [file join $root sim run.tcl] bench $design $build $typ op 2>@1} msg]} { die $msg }
+}
+set op [slurp $opres]
+if {![regexp -line {^vddc (\S+)} $op -> vddc] || ![regexp -line {^vssc (\S+)} $op -> vssc]} { die "$opres has no vddc/vssc" }
+
+#---- the CACE root ----
+set croot [file join $build [expr {$source eq "schematic" ? "cace_$form" : "cace_${form}_$source"}]]
+file delete -force $croot
+file mkdir [file join $croot cace]
+if {[file isdirectory [file join $design cace templates]]} {
+    foreach sub {templates scripts} {
+        file copy [file join $design cace $sub] [file join $croot cace $sub]
+    }
+} else {
+    # a design written before the generator emitted cace/: the same views, made here
+    puts "cace_run: [file tail $design] has no cace/ (regenerate it); using tubias::cace_views"
+    dict for {path text} [tubias::cace_views $p] { spit [file join $croot $path] $text }
+}
+set block $tubias::cace_block
+spit [file join $croot cace $block.yaml] [tubias::cace_yaml $p $form [dict create vddc_tt $vddc vssc_tt $vssc]]
+foreach sub {xschem ref mag} {
+    if {[file exists [file join $design $sub]]} { file link -symbolic [file join $croot $sub] [file join $design $sub] }
+}
+
+# physical parameters: CACE measures them on the design's Magic layout (mag/, linked above)
+# when there is one, and only on a layout source (it skips them on the schematic); it
+# writes the GDS for KLayout from the Magic layout itself
+set physical {}
+set skip {}
+foreach ph [tubias::cace_physical] {
+    lassign $ph id tool
+    lappend physical $id
+    if {![file exists [file join $design mag $block.mag]] || $source eq "schematic"} {
+        lappend skip $id
+    }
+}
+
+#---- run ----
+set args [list [file join $croot cace $block.yaml] --source $source --jobs $jobs --no-progress-bar --nofail --max-runs 1]
+if {[llength $only]} {
+    lappend args --parameter {*}$only
+} elseif {[llength $skip]} {
+    lappend args --skip-parameter {*}$skip
+}
+puts "cace_run: [file tail $design] $form form on $source, $jobs jobs"
+set t0 [clock seconds]
+set log [file join $croot cace.log]
+# a wide console: CACE's log lines stay whole for the progress lines below
+set env(COLUMNS) 200
+set ch [open |[list $cace {*}$args 2>@1] r]
+set lf [open $log w]
+set done 0
+set nparams [llength [tubias::cace_params $form]]
+while {[gets $ch line] >= 0} {
+    puts $lf $line
+    # progress: one line per parameter finished
+    if {[regexp {^─+ Completed (.*): (\S+)} $line -> what how]} {
+        incr done
+        set el [expr {[clock seconds] - $t0}]
+        set left [expr {$done ? int(double($el) / $done * ($nparams - $done)) : 0}]
+        puts [format "  \[%d/%d\] %s: %s (elapsed %d s, about %d s left)" $done $nparams [string trim $what] $how $el $left]
+    }
+}
+close $lf
+catch {close $ch}
+set dt [expr {[clock seconds] - $t0}]
+
+#---- CACE's verdicts, row by row, from its summary (the table it prints and publishes) ----
+set runs [lsort [glob -nocomplain -directory [file join $croot runs] -type d RUN_*]]
+if {![llength $runs]} { die "CACE made no run folder (see $log)" }
+set summary [file join [lindex $runs end] summary.md]
+if {![file exists $summary]} { die "CACE wrote no summary (see $log)" }
+set order [tubias::cace_order $form]
+if {[catch {tubias::agree::summary_rows [slurp $summary] $order} rows]} { die "$rows (see $summary)" }
+set out [list [join {parameter row min typ max status} \t]]
+foreach r $rows { lappend out [join $r \t] }
+spit [file join $croot verdicts.tsv] [join $out \n]\n
+set bad [llength [lsearch -all -regexp $out {\t(Fail|Error|Unknown|Canceled)[^\t]*$}]]
+puts "cace_run: [file tail $design] $form form: CACE done in $dt s ([llength $order] rows, $bad not passing); verdicts in [file join $croot verdicts.tsv]"
+spit [file join $croot seconds] $dt\n
+
+#---- beside tubias's check of the same form, when it has run ----
+# the schematic's verdicts against the check on the schematic, the R+C extraction's against
+# the check on sim/'s R+C extraction (make check-rcx-FORM); other sources have no counterpart
+set chk [file join $build [dict get {schematic check_ rcx check_rcx_ layout none pex none} $source]$form.tsv]
+set disagree {}
+if {[file exists $chk]} {
+    lassign [tubias::agree::compare [tubias::agree::tsv [file join $croot verdicts.tsv]] [tubias::agree::tsv $chk]] table disagree
+    tubias::agree::write $table [file join $croot agree.tsv]
+    if {[llength $disagree]} {
+        puts "cace_run: CACE and tubias's check DISAGREE on: [join $disagree {, }]"
+    } else {
+        puts "cace_run: CACE and tubias's check agree on every row they share"
+    }
+}
+
+#---- CACE's rendered pages into the design's docs/ ----
+set docs [file join $croot docs]
+if {[file isdirectory $docs]} {
+    file mkdir [file join $design docs]
+    foreach f [glob -nocomplain -directory $docs *] {
+        # CACE's full-size layout pictures (1.6 MB each) stay in the build tree; the layout
+        # flow keeps its own picture of the block
+        if {[string match *_?.png $f]} { continue }
+        file delete -force [file join $design docs [file tail $f]]
+        file copy $f [file join $design docs [file tail $f]]
+    }
+    set md [file join $design docs $block.md]
+    if {[file exists $md]} {
+        spit $md [regsub -all -line {^!\[Layout of [^\n]*\n?} [slurp $md] ""]
+    }
+    puts "cace_run: CACE's pages in [file join $design docs]"
+}
+if {[llength $disagree]} { exit 1 }

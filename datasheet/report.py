@@ -1,0 +1,491 @@
+#!/usr/bin/env python3
+"""The rendered datasheet of one tubias design: tables and plots, from the build tree.
+
+    report.py DESIGN_DIR BUILD_DIR [PAPER_TEXT]
+
+Reads CACE's verdicts (BUILD_DIR/cace_<form>/verdicts.tsv), tubias's check table
+(BUILD_DIR/check_<form>.tsv), the layout's results (BUILD_DIR/layout/*.res, when the
+layout has run), and the characterisation (BUILD_DIR/char: Monte Carlo runs, loop-gain and
+rejection curves; BUILD_DIR/<corner>/*.res over temperature). Writes DESIGN_DIR/docs/
+datasheet.md and its PNG plots. The paper's figures (Tables 2, 3, 6, 7) are read from the
+paper's text in shared/refs, not typed in here.
+"""
+import math
+import os
+import re
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+CORNERS_PROCESS = ["tt", "ss", "ff", "sf", "fs"]
+TEMPS = [0, 27, 80]
+EXTREMES = ["ss_0_low", "tt_27_nom", "ff_80_high"]
+MC_COLS = ["iload_c", "iload_u", "iota_c", "iota_u", "vos_c", "vos_u", "gain_c", "gain_u",
+           "gbw_c", "gbw_u", "pm_c", "pm_u", "slew_c", "slew_u"]
+# quantity of the Monte Carlo table: (our column stem, paper row label, display, unit)
+MC_ROWS = [
+    ("iload", None, "load current per unit inverter", "nA"),
+    ("iota", "Itot [nA]", "OTA supply current (paper: Itot)", "nA"),
+    ("vos", "Vo f f [mV]", "output offset, unity gain (paper: Voff)", "mV"),
+    ("gain", "Avd [dB]", "DC gain", "dB"),
+    ("gbw", "GBW [kHz]", "GBW", "kHz"),
+    ("pm", "mφ [deg]", "phase margin", "deg"),
+    ("slew", "SRavg [V/ms]", "slew rate, 100 mV step, 10 to 90 %", "V/ms"),
+]
+
+
+def read_res(path):
+    out = {}
+    if os.path.isfile(path):
+        for line in open(path):
+            w = line.split()
+            if len(w) >= 2:
+                try:
+                    out[w[0]] = float(w[1])
+                except ValueError:
+                    out[w[0]] = math.nan
+    return out
+
+
+def read_tsv(path):
+    if not os.path.isfile(path):
+        return None
+    lines = [line.rstrip("\n").split("\t") for line in open(path, encoding="utf-8") if line.strip()]
+    head = lines[0]
+    return [dict(zip(head, cells)) for cells in lines[1:]]
+
+
+def fmt(v, digits=3):
+    if v is None or (isinstance(v, float) and math.isnan(v)):
+        return "—"
+    if v == 0:
+        return "0"
+    a = abs(v)
+    if a >= 100:
+        return f"{v:.0f}"
+    if a >= 10:
+        return f"{v:.1f}"
+    return f"{v:.{digits}g}"
+
+
+#---- the paper's tables, from its text ----
+def paper_tables(path):
+    """Table number -> {row label: (mean, std)} for Tables 2, 3, 6, 7."""
+    out = {}
+    if not path or not os.path.isfile(path):
+        return out
+    text = open(path, encoding="utf-8").read()
+    for n in (2, 3, 6, 7):
+        m = re.search(rf"\nTable {n}\. .*?\nMean Std Dev\n(.*?)(?=\nTable |\n\d\. |\Z)", text, re.S)
+        if not m:
+            continue
+        rows = {}
+        for line in m.group(1).splitlines():
+            mm = re.match(r"^(.*\])\s+(\S+)\s+(\S+)\s*$", line.strip())
+            if mm:
+                num = lambda s: float(s.replace("−", "-"))
+                rows[mm.group(1)] = (num(mm.group(2)), num(mm.group(3)))
+        out[n] = rows
+    return out
+
+
+#---- Monte Carlo ----
+def mc_runs(char, kind):
+    rows = []
+    d = os.path.join(char, "tt_27_nom")
+    if not os.path.isdir(d):
+        return None
+    for f in sorted(os.listdir(d)):
+        if re.match(rf"mc_{kind}_\d+\.res\.runs$", f):
+            for line in open(os.path.join(d, f)):
+                w = line.split()
+                if len(w) == len(MC_COLS) + 1:
+                    rows.append([float(x) for x in w[1:]])
+    if not rows:
+        return None
+    a = np.array(rows)
+    a[a >= 1e98] = np.nan
+    return {c: a[:, i] for i, c in enumerate(MC_COLS)}
+
+
+def stats(x):
+    x = x[~np.isnan(x)]
+    if len(x) < 2:
+        return (math.nan, math.nan, math.nan, len(x))
+    mu, sd = float(np.mean(x)), float(np.std(x, ddof=1))
+    return (mu, sd, sd / abs(mu) if mu != 0 else math.nan, len(x))
+
+
+def mc_table(data, paper_unc, paper_ctl, title):
+    out = [f"### {title}", ""]
+    n = len(data["iload_c"])
+    out.append(f"{n} runs. µ mean, σ standard deviation, σ/µ relative spread. "
+               "Ratio: σ/µ uncontrolled over σ/µ controlled (for the offset, whose mean is ~0: σ over σ).")
+    out.append("")
+    out.append("| quantity | unit | paper unc. µ | paper unc. σ | tubias unc. µ | tubias unc. σ | tubias unc. σ/µ "
+               "| paper ctl. µ | paper ctl. σ | tubias ctl. µ | tubias ctl. σ | tubias ctl. σ/µ "
+               "| ratio paper | ratio tubias |")
+    out.append("|---|---|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|")
+    for stem, label, disp, unit in MC_ROWS:
+        u = stats(data[stem + "_u"])
+        c = stats(data[stem + "_c"])
+        pu = paper_unc.get(label) if label else None
+        pc = paper_ctl.get(label) if label else None
+        if stem == "vos":
+            rt = u[1] / c[1] if c[1] else math.nan
+            rp = pu[1] / pc[1] if pu and pc and pc[1] else None
+        else:
+            rt = u[2] / c[2] if c[2] else math.nan
+            rp = (pu[1] / abs(pu[0])) / (pc[1] / abs(pc[0])) if pu and pc and pu[0] and pc[0] and pc[1] else None
+        miss = ""
+        if stem == "slew" and u[3] < n:
+            miss = f" (measured in the first {u[3]} unc. and {c[3]} ctl. runs)"
+        elif u[3] < n or c[3] < n:
+            miss = f" ({n - u[3]} unc., {n - c[3]} ctl. runs without a value)"
+        out.append("| " + " | ".join([
+            disp + miss, unit,
+            fmt(pu[0]) if pu else "—", fmt(pu[1]) if pu else "—",
+            fmt(u[0]), fmt(u[1]), f"{100 * u[2]:.2g} %" if not math.isnan(u[2]) and stem != "vos" else "—",
+            fmt(pc[0]) if pc else "—", fmt(pc[1]) if pc else "—",
+            fmt(c[0]), fmt(c[1]), f"{100 * c[2]:.2g} %" if not math.isnan(c[2]) and stem != "vos" else "—",
+            fmt(rp) if rp is not None else "—", fmt(rt)]) + " |")
+    out.append("")
+    return out
+
+
+def histograms(mc, name, out):
+    made = []
+    for stem, label, unit in (("iload", "load current per unit inverter", "nA"), ("gbw", "OTA GBW", "kHz")):
+        fig, axes = plt.subplots(1, 2, figsize=(10, 3.6))
+        for ax, kind in zip(axes, ("process", "mismatch")):
+            d = mc.get(kind)
+            if d is None:
+                ax.set_visible(False)
+                continue
+            both = np.concatenate([d[stem + "_u"], d[stem + "_c"]])
+            both = both[~np.isnan(both)]
+            bins = np.linspace(both.min(), both.max(), 41) if len(both) else 10
+            for suf, lab, col in (("_u", "uncontrolled (fixed rails)", "tab:red"), ("_c", "controlled (tubias)", "tab:blue")):
+                x = d[stem + suf]
+                x = x[~np.isnan(x)]
+                ax.hist(x, bins=bins, alpha=0.6, color=col, label=f"{lab}: σ/µ {100 * np.std(x, ddof=1) / np.mean(x):.2g} %")
+            ax.set_title(f"{kind}-only Monte Carlo, {len(d[stem + '_c'])} runs")
+            ax.set_xlabel(f"{label} [{unit}]")
+            ax.set_ylabel("runs")
+            ax.legend(fontsize=8)
+        fig.suptitle(f"{name}: {label}")
+        fig.tight_layout()
+        f = f"hist_{stem}.png"
+        fig.savefig(os.path.join(out, f), dpi=90)
+        plt.close(fig)
+        made.append(f)
+    return made
+
+
+#---- curves ----
+def read_wave(path, ncols):
+    if not os.path.isfile(path):
+        return None
+    a = np.loadtxt(path)
+    return [a[:, 0]] + [a[:, 2 * i + 1] for i in range(ncols)]
+
+
+def bode(char, name, out):
+    fig, axes = plt.subplots(2, 2, figsize=(11, 6), sharex=True)
+    any_ = False
+    for j, (loop, title) in enumerate((("p", "VDDctrl loop"), ("n", "VSSctrl loop"))):
+        for corner in EXTREMES:
+            w = read_wave(os.path.join(char, corner, f"lg_wave.res_{loop}.wave"), 2)
+            if w is None:
+                continue
+            any_ = True
+            f, mag, ph = w
+            res = read_res(os.path.join(char, corner, "lg_wave.res"))
+            lab = f"{corner}: PM {fmt(res.get('pm_' + loop))}°, fc {fmt(res.get('fc_' + loop))} kHz"
+            axes[0, j].semilogx(f, mag, label=lab)
+            axes[1, j].semilogx(f, ph, label=corner)
+        axes[0, j].axhline(0, color="grey", lw=0.5)
+        axes[1, j].axhline(-180, color="grey", lw=0.5)
+        axes[0, j].set_title(title)
+        axes[0, j].set_ylabel("|T| [dB]")
+        axes[1, j].set_ylabel("phase of T [deg]")
+        axes[1, j].set_xlabel("frequency [Hz]")
+        axes[0, j].legend(fontsize=7)
+    fig.suptitle(f"{name}: loop gain by Tian's double injection, at the extreme corners")
+    fig.tight_layout()
+    if not any_:
+        plt.close(fig)
+        return None
+    fig.savefig(os.path.join(out, "bode.png"), dpi=90)
+    plt.close(fig)
+    return "bode.png"
+
+
+def rejection(char, name, out):
+    fig, ax = plt.subplots(figsize=(8, 4.2))
+    any_ = False
+    for corner in EXTREMES:
+        w = read_wave(os.path.join(char, corner, "psrr_wave.res.wave"), 3)
+        if w is None:
+            continue
+        any_ = True
+        f, rd, rs, ro = w
+        line, = ax.semilogx(f, rd, label=f"VDDctrl, {corner}")
+        ax.semilogx(f, rs, ls="--", color=line.get_color(), label=f"VSSctrl, {corner}")
+    ax.axhline(0, color="grey", lw=0.5)
+    ax.axvline(1e5, color="grey", lw=0.5, ls=":")
+    ax.set_xlabel("frequency [Hz]")
+    ax.set_ylabel("rejection of the global rail [dB]")
+    ax.set_title(f"{name}: rejection of the global rail against frequency")
+    ax.legend(fontsize=7, ncol=2)
+    fig.tight_layout()
+    if not any_:
+        plt.close(fig)
+        return None
+    fig.savefig(os.path.join(out, "rejection.png"), dpi=90)
+    plt.close(fig)
+    return "rejection.png"
+
+
+def over_temperature(build, p, name, out):
+    made = []
+    k = int(float(p.get("ota_k", 1)))
+    specs = (("iload", "load current per unit inverter [nA]",
+              [("op", "iload_mean", 1.0, "controlled: mean of the loads", "-")],
+              [("ota_fixed", "iota", 1.0 / (5 * k), "uncontrolled: OTA current per unit cell", "--")]),
+             ("gbw", "OTA GBW [kHz]",
+              [("ota", "gbw", 1.0, "controlled", "-")],
+              [("ota_fixed", "gbw", 1.0, "uncontrolled (fixed rails)", "--")]))
+    for stem, ylabel, ctl, unc in specs:
+        fig, ax = plt.subplots(figsize=(8, 4.2))
+        any_ = False
+        for pr in CORNERS_PROCESS:
+            color = None
+            for bench, key, scale, lab, ls in ctl + unc:
+                ys = [read_res(os.path.join(build, "char", f"{pr}_{t}_nom", f"{bench}.res")).get(key, math.nan) * scale for t in TEMPS]
+                if all(math.isnan(y) for y in ys):
+                    continue
+                any_ = True
+                line, = ax.plot(TEMPS, ys, ls=ls, marker="o", color=color, label=f"{pr}, {lab}")
+                color = line.get_color()
+        if not any_:
+            plt.close(fig)
+            continue
+        ax.set_yscale("log")
+        ax.set_xlabel("temperature [°C]")
+        ax.set_ylabel(ylabel)
+        ax.set_title(f"{name}: {ylabel.split(' [')[0]} against temperature, each process corner, 1.80 V")
+        ax.legend(fontsize=6, ncol=2)
+        fig.tight_layout()
+        f = f"temp_{stem}.png"
+        fig.savefig(os.path.join(out, f), dpi=90)
+        plt.close(fig)
+        made.append(f)
+    return made
+
+
+#---- the spec table: CACE beside tubias (datasheet/agree.tcl wrote it) ----
+def spec_table(build, form):
+    rows = read_tsv(os.path.join(build, f"cace_{form}", "agree.tsv"))
+    if not rows:
+        return [f"CACE has not run the {form} form beside tubias's check for this design (make datasheet).", ""], []
+    out = ["| row | brief | tubias limit | CACE min | CACE max | CACE | tubias check | agree |",
+           "|---|---|---|--:|--:|---|---|---|"]
+    disagree = []
+    for r in rows:
+        agree = r["agree"]
+        if agree == "NO":
+            disagree.append(r["row"])
+            agree = "**NO**"
+        cace = r["cace"] if r["cace"] != "FAIL" else "**FAIL**"
+        tub = r["tubias"] if r["tubias"] != "FAIL" else "**FAIL**"
+        out.append(f"| {r['row']} | {r['brief']} | {r['limit']} | {r['cace_min']} | {r['cace_max']} | {cace} | {tub} | {agree} |")
+    out.append("")
+    return out, disagree
+
+
+#---- every corner: tubias's check of the full form (make check-full) ----
+def full_table(build, source=""):
+    name = f"check_{source + '_' if source else ''}full.tsv"
+    rows = read_tsv(os.path.join(build, name))
+    if not rows:
+        return None
+    corners = [k for k in rows[0] if k not in ("row", "brief", "limit", "verdict")]
+    out = [f"| row | brief | tubias limit | least | at | most | at | verdict ({len(corners)} corners) |",
+           "|---|---|---|--:|---|--:|---|---|"]
+    for r in rows:
+        vals = []
+        for c in corners:
+            m = re.match(r"\s*(-?[0-9.]+(?:[eE][-+]?[0-9]+)?)", r.get(c, "") or "")
+            if m:
+                vals.append((float(m.group(1)), c))
+        if vals:
+            lo, hi = min(vals), max(vals)
+            cells = f"{fmt(lo[0])} | {lo[1]} | {fmt(hi[0])} | {hi[1]}"
+        else:
+            first = next((r[c] for c in corners if r.get(c) not in (None, "", "—")), "—")
+            cells = f"{first} | | | "
+        v = r["verdict"]
+        out.append(f"| {r['row']} | {r['brief']} | {r['limit']} | {cells} | {'**' + v + '**' if v.startswith('FAIL') else v} |")
+    out.append("")
+    return out
+
+
+def physical(build):
+    found = {}
+    for f in ("build", "drc", "lvs"):
+        found.update(read_res(os.path.join(build, "layout", f + ".res")))
+    rows = [("area", "pair_area_mm2", "mm²", "≤ 0.015", lambda v: v <= 0.015),
+            ("Magic DRC", "magic_drc", "errors", "0", lambda v: v == 0),
+            ("KLayout DRC", "klayout_drc", "errors", "0", lambda v: v == 0),
+            ("KLayout rule categories run", "klayout_categories", "", "≥ 100", lambda v: v >= 100),
+            ("netgen LVS", "lvs_match", "match", "1 (match)", lambda v: v == 1)]
+    out = ["| parameter | value | limit | verdict |", "|---|--:|---|---|"]
+    for disp, key, unit, lim, ok in rows:
+        if key in found and not math.isnan(found[key]):
+            v = found[key]
+            out.append(f"| {disp} | {fmt(v, 4)} {unit} | {lim} | {'pass' if ok(v) else 'FAIL'} |")
+        else:
+            out.append(f"| {disp} | not run | {lim} | not run (no layout results in the build tree) |")
+    out.append("")
+    return out
+
+
+def read_design(d):
+    p = {}
+    for line in open(os.path.join(d, "tubias.design"), encoding="utf-8"):
+        if line.startswith("#") or not line.strip():
+            continue
+        k, v = line.split(None, 1)
+        p[k] = v.strip().strip("{}")
+    return p
+
+
+def main():
+    design, build = sys.argv[1], sys.argv[2]
+    paper = sys.argv[3] if len(sys.argv) > 3 else os.path.join(
+        os.path.dirname(os.path.abspath(__file__)), "..", "..", "shared", "refs", "000_874bb8f78493f1a6.txt")
+    p = read_design(design)
+    name = p.get("name", os.path.basename(design))
+    out = os.path.join(design, "docs")
+    os.makedirs(out, exist_ok=True)
+    char = os.path.join(build, "char")
+    tables = paper_tables(paper)
+
+    md = [f"# {name}: datasheet", ""]
+    md.append(f"Regulator pair `tubias_pair` for {p.get('nload')} unit inverters: Iref {float(p['iref']) * 1e9:g} nA, "
+              f"pass width {p.get('wpass_um')} µm, Miller {float(p['cmiller']) * 1e12:g} pF, "
+              f"OTA demonstrator of five `inv_{p.get('ota_k')}`. Generated by `make datasheet` and `make characterise` "
+              "from the build tree; CACE's own pages: [tubias_pair.md](tubias_pair.md) (pins, conditions, "
+              "symbol, schematic) and [tubias_pair_schematic.md](tubias_pair_schematic.md) (its summary table).")
+    md.append("")
+    forms = [f for f in ("full", "short") if os.path.isfile(os.path.join(build, f"cace_{f}", "agree.tsv"))]
+    form = forms[0] if forms else "short"
+    md.append(f"## Specification: CACE beside tubias's check ({form} form)")
+    md.append("")
+    md.append("Every row of `spec/spec.tsv`: the brief's figure, tubias's limit, CACE's extreme values over the "
+              "corners of the form, CACE's verdict and tubias's (`check/check.tcl`). A failing row is shown with "
+              "its figures. Spread rows (`@spread`) are info rows in CACE: the max/min ratio is tubias's.")
+    md.append("")
+    tab, disagree = spec_table(build, form)
+    md += tab
+    if disagree:
+        md.append(f"**CACE and tubias disagree on: {', '.join(disagree)}.**")
+        md.append("")
+    for src, what in (("", "schematic"), ("cx", "extracted layout, every capacitance")):
+        ft = full_table(build, src)
+        if ft:
+            md.append(f"## Every corner: tubias's check of the full form ({what})")
+            md.append("")
+            md.append("Each row's least and most value over the corners of `make check-full` "
+                      + ("(`make check-cx-full`) " if src else "") + "and the corner where it occurs.")
+            md.append("")
+            md += ft
+    md.append("## Physical parameters")
+    md.append("")
+    md.append("From the layout flow (`make layout`: `build/<name>/layout/*.res`, DRC counted over the "
+              "whole hierarchy of `tubias_top`), which tubias's check holds:")
+    md.append("")
+    md += physical(build)
+    lay = [d for d in ("layout", "rcx", "pex") if os.path.isfile(os.path.join(build, f"cace_{form}_{d}", "verdicts.tsv"))]
+    if lay:
+        ver = read_tsv(os.path.join(build, f"cace_{form}_{lay[0]}", "verdicts.tsv"))
+        md.append(f"CACE on the layout (netlist source `{lay[0]}`; its tools run on the DUT cell "
+                  "`tubias_pair` alone, Magic DRC and the kit's KLayout deck with feol, beol and offgrid):")
+        md.append("")
+        md.append("| parameter | CACE value | CACE |")
+        md.append("|---|--:|---|")
+        for v in ver:
+            if v["parameter"] == v["row"]:
+                st = v["status"].split()[0] if v["status"] else "?"
+                md.append(f"| {v['row']} | {v['max'] or v['typ'] or v['min'] or '—'} | {'**FAIL**' if st == 'Fail' else st} |")
+        md.append("")
+
+    mc = {k: mc_runs(char, k) for k in ("process", "mismatch")}
+    md.append("## Monte Carlo: the uncontrolled OTA beside the controlled one and beside the paper")
+    md.append("")
+    md.append("Typical corner (tt, 27 °C, 1.80 V). Controlled: the OTA and the N loads on the regulated rails. "
+              "Uncontrolled: the same five cells and N loads on fixed rails at the typical VDDctrl/VSSctrl. "
+              "Process-only: the kit's process knobs drawn once per run for the whole die (fixed seeds 101...): "
+              "the knobs of section mc, which ngspice would otherwise draw afresh for every device, and the "
+              "threshold and oxide `*_mc` parameters that the kit's ngspice files hold at 0 and whose deviations "
+              "only its comments give (nfet 6 mV, pfet_hvt 9 mV); "
+              "mismatch-only: section tt_mm (fixed seeds 201...). The paper (180 nm, 0.35 V local supply) "
+              "is the conventional OTA (Tables 2, 3) and the controlled one (Tables 6, 7); its Pd row is "
+              "Itot times the supply and is left out. Each OTA instance draws its own mismatch: offset and "
+              "current come from the unity-gain OTA, gain, GBW and phase margin from an open-loop copy, slew "
+              "from a unity-gain step copy.")
+    md.append("")
+    for kind, tu, tc in (("process", 2, 6), ("mismatch", 3, 7)):
+        if mc[kind] is None:
+            md.append(f"{kind}-only Monte Carlo: not run (make characterise).")
+            md.append("")
+            continue
+        md += mc_table(mc[kind], tables.get(tu, {}), tables.get(tc, {}),
+                       f"{kind.capitalize()}-only (paper Tables {tu} and {tc})")
+    plots = []
+    if any(v is not None for v in mc.values()):
+        plots += histograms({k: v for k, v in mc.items() if v is not None}, name, out)
+    for f in (bode(char, name, out), rejection(char, name, out)):
+        if f:
+            plots.append(f)
+    plots += over_temperature(build, p, name, out)
+    md.append("## Plots")
+    md.append("")
+    for f in plots:
+        md.append(f"![{f}]({f})")
+        md.append("")
+    timing = read_tsv(os.path.join(char, "timing.tsv"))
+    cace_s = os.path.join(build, f"cace_{form}", "seconds")
+    if timing or os.path.isfile(cace_s):
+        md.append("## Run time")
+        md.append("")
+    if os.path.isfile(cace_s):
+        md.append(f"CACE, {form} form on the schematic: {float(open(cace_s).read()):.0f} s wall.")
+        md.append("")
+    if timing:
+        wall = [t for t in timing if t["job"] == "wall"]
+        jobs = [t for t in timing if t["job"] == "jobs"]
+        mcj = [t for t in timing if t["runs"] not in ("-", "0")]
+        n = sum(int(t["runs"]) for t in mcj)
+        s = sum(float(t["seconds"]) for t in mcj)
+        if wall:
+            md.append(f"Characterisation (Monte Carlo, curves, temperature points not already in the build tree): "
+                      f"{float(wall[0]['seconds']):.0f} s wall on {jobs[0]['seconds'] if jobs else '?'} jobs.")
+        if n:
+            md.append(f"Monte Carlo: {n} runs in {len(mcj)} ngspice processes, {s / n:.2f} s per run "
+                      "(models loaded once per process).")
+        md.append("")
+    with open(os.path.join(out, "datasheet.md"), "w", encoding="utf-8") as f:
+        f.write("\n".join(md))
+    print(f"report: wrote {os.path.join(out, 'datasheet.md')} and {len(plots)} plots"
+          + (f"; CACE and tubias disagree on {', '.join(disagree)}" if disagree else ""))
+    return 1 if disagree else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,693 @@
+# tubias: the CACE datasheet of a design, from the same device lists and benches as sim/.
+#
+#   tubias::cace_views P          -> dict path -> text for cace/ (pure: reads spec/spec.tsv
+#                                    and sim/corners.tcl, writes nothing)
+#   tubias::cace_yaml P FORM      -> the datasheet, full form (every corner: what cace/ holds)
+#                                    or short form (the corners of `make test`)
+#   tubias::cace_bench P BENCH    -> the bench text of sim/ with CACE's placeholders
+#   tubias::bench_mcchar, bench_lg_wave, bench_psrr_wave
+#                                 -> characterisation benches (datasheet/characterise.tcl),
+#                                    made from the benches of sim/
+#
+# A CACE bench is an xschem schematic: the DUT symbol (tubias_pair) wired to the bench's
+# own nets, and code blocks holding the rest of the bench that benches.tcl writes for sim/
+# (the lines before the DUT in a block netlisted first, the others after it), its
+# @PLACEHOLDERS@ mapped to CACE{...}. Nothing of a bench is retyped here.
+# Every bench writes "name value" lines; a postprocessing script (cace/scripts/) turns the
+# lines into one named result per spec row, in SI units, so CACE holds each row against
+# the limit of spec/spec.tsv with the brief's figure printed beside it.
+
+namespace eval tubias {
+    # the block CACE characterises: the regulator pair (the OTA is the demonstrator that
+    # the benches load it with, included from ref/ as written from its device list)
+    variable cace_block tubias_pair
+    variable cace_script tubias_results.py
+    # layout rows of spec/spec.tsv (bench layout:KEY) that a CACE tool measures:
+    # KEY -> {tool named_result unit}; the others (the KLayout deck's rule count) stay
+    # with tubias's check, which reads every layout figure from build/<name>/layout/*.res
+    variable cace_layout_tools {
+        pair_area_mm2 {magic_area  area       mm²}
+        area          {magic_area  area       mm²}
+        magic_drc     {magic_drc   drc_errors {}}
+        klayout_drc   {klayout_drc drc_errors {}}
+        lvs_match     {netgen_lvs  lvs_errors {}}
+    }
+    # pins of the pair: name display type direction description
+    variable cace_pins {
+        VDD  "global supply"     power  inout "global supply, 1.80 V ±10 %; the loads' VPB"
+        VSS  "global ground"     ground inout "global ground; the loads' VNB"
+        IREF "reference current" signal input "takes @IREFPIN@ (mirror_k × Iref) from VDD"
+        VREF "reference voltage" signal input "trip point the replicas' drains are held at (@VREF@ V)"
+        VDDC "VDDctrl"           power  output "regulated upper rail of the loads (their VPWR)"
+        VSSC "VSSctrl"           power  output "regulated lower rail of the loads (their VGND)"
+        VDDS "VDDctrl sense"     signal input "Kelvin sense of VDDctrl, tied to VDDC at the loads"
+        VSSS "VSSctrl sense"     signal input "Kelvin sense of VSSctrl, tied to VSSC at the loads"
+    }
+}
+
+#---- What the datasheet reads from the project: spec rows, corners ----
+
+proc tubias::cace_root {} {
+    variable libdir
+    return [file normalize [file join $libdir .. ..]]
+}
+
+# sim/corners.tcl, read in a child interpreter (it sets plain variables)
+proc tubias::cace_corners {} {
+    variable cace_corners_read
+    if {[info exists cace_corners_read]} { return $cace_corners_read }
+    set i [interp create]
+    $i eval [list source [file join [cace_root] sim corners.tcl]]
+    set out {}
+    foreach v {processes temperatures supplies typical short typical_only mc_runs} {
+        dict set out $v [$i eval [list set $v]]
+    }
+    interp delete $i
+    set cace_corners_read $out
+    return $out
+}
+
+# Limit text of spec.tsv -> {ge x} {le x} {abs x} {info} {supply nom pct} (as check/check.tcl)
+proc tubias::cace_limit {text} {
+    set t [string map {" " ""} $text]
+    if {$t eq "info"} { return {info} }
+    if {[regexp {^≥(.+)$} $t -> x]} { return [list ge $x] }
+    if {[regexp {^≤(.+)$} $t -> x]} { return [list le $x] }
+    if {[regexp {^±(.+)$} $t -> x]} { return [list abs $x] }
+    if {[regexp {^([0-9.]+)±([0-9.]+)%$} $t -> n pc]} { return [list supply $n $pc] }
+    error "tubias: cannot read the limit '$text' of spec/spec.tsv"
+}
+
+# Rows of spec/spec.tsv as dicts, each with bench, key, mode (""|spread|tt), lim
+proc tubias::cace_rows {} {
+    set out {}
+    foreach r [read_tsv [file join [cace_root] spec spec.tsv]] {
+        set b [dict get $r bench]
+        set lim [cace_limit [dict get $r limit]]
+        if {$b eq "corners"} {
+            # the supply row: the pass devices keep their headroom at every supply
+            dict set r cbench op
+            dict set r key headroom
+            dict set r mode ""
+            dict set r unit mV
+            set lim {ge 100}
+        } elseif {[regexp {^(\w+):(\w+)(?:@(spread|tt))?$} $b -> bench key mode]} {
+            dict set r cbench $bench
+            dict set r key $key
+            dict set r mode $mode
+        } else {
+            error "tubias: cannot read the bench '$b' of spec/spec.tsv"
+        }
+        dict set r lim $lim
+        lappend out $r
+    }
+    return $out
+}
+
+#---- The bench text with CACE's placeholders ----
+
+# The bench of benches.tcl for CACE: returns {dut_nets head text}; the X0 line of the DUT is
+# taken out (the schematic's DUT symbol stands for it; the pair's netlist is CACE's), HEAD
+# is the text before it, TEXT the text after it. The template keeps that order (HEAD in a
+# code block netlisted first): ngspice draws mismatch in the order of the devices, so the
+# same order gives CACE's Monte Carlo the very draws of sim/'s.
+# dut_nets is empty for a bench without the pair (ota_fixed: the OTA on fixed rails).
+proc tubias::cace_bench {p bench} {
+    set s [bench_$bench $p]
+    set dut ""
+    set head {}
+    set lines {}
+    foreach line [split [string trimright $s \n] \n] {
+        if {[regexp {^X0 (.*) tubias_pair$} $line -> nets]} {
+            set dut $nets
+            set head $lines
+            set lines {}
+            continue
+        }
+        if {$line eq ".end"} { continue }
+        lappend lines $line
+        # one thread per ngspice, as sim/run.tcl's .spiceinit does (CACE copies the kit's)
+        if {$line eq ".control"} { lappend lines "set num_threads=1" }
+    }
+    set out [list $dut]
+    foreach part [list [join $head \n] [join $lines \n]\n] {
+        set part [string map [list \
+            "@PDK_ROOT@" "CACE{PDK_ROOT}" \
+            "@CORNER@" "CACE{corner}" \
+            "@TEMP@" "CACE{temperature}" \
+            "@VDD@" "CACE{vdd}" \
+            "@NETLIST@/tubias_pair.spice" "CACE{DUT_path}" \
+            "@NETLIST@/tubias_ota.spice" "CACE{root}/ref/tubias_ota.spice" \
+            "@RESULT@" "CACE{simpath}/CACE{filename}_CACE{N}.data" \
+            "@MC_RUNS@" "CACE{mc_runs}" \
+            "@VDDC_TT@" "CACE{vddc_tt}" \
+            "@VSSC_TT@" "CACE{vssc_tt}" \
+            "placeholders are filled per corner by sim/run.tcl" "placeholders are filled per condition by CACE" \
+        ] $part]
+        if {[regexp {@[A-Z_]+@} $part ph]} { error "tubias: bench '$bench' keeps placeholder $ph for CACE" }
+        lappend out $part
+    }
+    return $out
+}
+
+# Text of an xschem attribute value in double quotes
+proc tubias::xquote {text} {
+    return [string map [list \\ \\\\ \" \\\" \{ \\\{ \} \\\}] $text]
+}
+
+# The CACE template of a bench: DUT symbol on the bench's nets, and the bench as code.
+proc tubias::cace_template {p bench} {
+    variable benches
+    variable cace_block
+    lassign [cace_bench $p $bench] nets head text
+    set pins [dict get [pair_circuit $p] pins]
+    if {$nets ne "" && [llength $nets] != [llength $pins]} { error "tubias: bench '$bench' connects [llength $nets] nets to [llength $pins] pins" }
+    set out [list "v {xschem version=3.4.5 file_version=1.2}" "G {}" "K {}" "V {}" "S {}" "E {}"]
+    lappend out "T {[dict get $p name]: [dict get $benches $bench] (CACE template, generated by tubias)} -400 -200 0 0 0.4 0.4 {}"
+    if {$nets ne ""} {
+        lappend out "C {$cace_block.sym} 0 0 0 0 {name=X0}"
+        set li 0
+        foreach pin $pins net $nets {
+            lassign [dict get [sub_pins $pins] $pin] ox oy
+            lappend out [xlabel $ox $oy $net $li]
+            incr li
+        }
+    }
+    if {$head ne ""} {
+        lappend out "C {devices/code_shown.sym} -800 -100 0 0 {name=HEAD only_toplevel=false place=header value=\"[xquote $head]\"}"
+    }
+    lappend out "C {devices/code_shown.sym} -400 260 0 0 {name=BENCH only_toplevel=false value=\"[xquote $text]\"}"
+    return [join $out \n]\n
+}
+
+#---- The datasheet ----
+
+proc tubias::yq {text} {
+    # a YAML double-quoted scalar
+    return "\"[string map [list \\ \\\\ \" \\\"] $text]\""
+}
+
+# Blocks of conditions a form runs: {suffix procs temps supplies}; a CACE parameter
+# crosses its conditions, so the short form (points, not a cross) is one block per corner.
+proc tubias::cace_blocks {form} {
+    set c [cace_corners]
+    set sup [dict get $c supplies]
+    switch $form {
+        full {
+            return [list [list "" [dict get $c processes] [dict get $c temperatures] [dict values $sup]]]
+        }
+        short {
+            set out {}
+            foreach name [dict get $c short] {
+                lassign [split $name _] pr t s
+                lappend out [list _$name [list $pr] [list $t] [list [dict get $sup $s]]]
+            }
+            return $out
+        }
+    }
+    error "tubias: form '$form' is neither full nor short"
+}
+
+proc tubias::cace_is_typical {block} {
+    set c [cace_corners]
+    lassign [split [dict get $c typical] _] pr t s
+    lassign $block - procs temps sups
+    return [expr {$procs eq [list $pr] && $temps eq [list $t] && [llength $sups] == 1 && abs([lindex $sups 0] - [dict get $c supplies $s]) < 1e-9}]
+}
+
+# Parameters of a form: list of {name bench block rows}
+proc tubias::cace_params {form} {
+    variable benches
+    set c [cace_corners]
+    lassign [split [dict get $c typical] _] tpr tt ts
+    set typblock [list _typical [list $tpr] [list $tt] [list [dict get $c supplies $ts]]]
+    set rows [cace_rows]
+    set out {}
+    foreach bench [dict keys $benches] {
+        set mine [lmap r $rows {expr {[dict get $r cbench] eq $bench ? $r : [continue]}}]
+        if {![llength $mine]} { continue }
+        set blocks [cace_blocks $form]
+        if {$bench in [dict get $c typical_only]} {
+            set blocks [lmap b $blocks {expr {[cace_is_typical $b] ? $b : [continue]}}]
+            if {![llength $blocks]} { set blocks [list [lreplace $typblock 0 0 ""]] }
+        }
+        set has_typ 0
+        foreach b $blocks {
+            set typ [cace_is_typical $b]
+            if {$typ} { set has_typ 1 }
+            set rs [lmap r $mine {expr {[dict get $r mode] ne "tt" || $typ ? $r : [continue]}}]
+            lappend out [list $bench[lindex $b 0] $bench $b $rs]
+        }
+        # rows held at typical only, when no block of the form is the typical corner
+        set ttrows [lmap r $mine {expr {[dict get $r mode] eq "tt" ? $r : [continue]}}]
+        if {!$has_typ && [llength $ttrows]} {
+            lappend out [list ${bench}_typical $bench $typblock $ttrows]
+        }
+    }
+    return $out
+}
+
+# Limit of a row as CACE spec entries (YAML lines, indented by IND)
+proc tubias::cace_spec_entries {lim ind} {
+    switch [lindex $lim 0] {
+        ge  { return "${ind}minimum:\n${ind}  value: [lindex $lim 1]\n" }
+        le  { return "${ind}maximum:\n${ind}  value: [lindex $lim 1]\n" }
+        abs { return "${ind}minimum:\n${ind}  value: -[lindex $lim 1]\n${ind}maximum:\n${ind}  value: [lindex $lim 1]\n" }
+        default {
+            return "${ind}minimum:\n${ind}  value: any\n${ind}typical:\n${ind}  value: any\n${ind}maximum:\n${ind}  value: any\n"
+        }
+    }
+}
+
+proc tubias::cace_row_display {r} {
+    set lim [dict get $r lim]
+    set brief [dict get $r brief]
+    set d "[dict get $r id]: [dict get $r quantity]"
+    if {[dict get $r bench] eq "corners"} {
+        append d " ([dict get $r limit] V; held as headroom ≥ 100 mV at each supply)"
+    }
+    if {[dict get $r mode] eq "spread"} { append d " (the max/min ratio is in tubias's check table)" }
+    # no "|": CACE prints the display into a Markdown table
+    append d "; brief: $brief; tubias: [dict get $r limit]"
+    return [string map {| /} $d]
+}
+
+# RAILS (dict vddc_tt, vssc_tt in volts), when given, fills the fixed rails of the
+# uncontrolled OTA; make datasheet takes them from the typical operating point.
+proc tubias::cace_yaml {p form {rails {}}} {
+    variable benches
+    variable cace_block
+    variable cace_script
+    variable cace_pins
+    set c [cace_corners]
+    set y ""
+    append y "# CACE datasheet of [dict get $p name] ([string map {full "full form: every corner" short "short form: the corners of make test"} $form])\n"
+    append y "# generated by tubias from spec/spec.tsv, sim/corners.tcl and the benches; do not edit\n"
+    append y "name: $cace_block\n"
+    append y "description: [yq "[dict get $p name]: replica-bias local-supply regulator pair for [dict get $p nload] stock inverters (Iref [fmt_eng [dict get $p iref] A], pass width [fmt_eng [dict get $p wpass] m], Miller [fmt_eng [dict get $p cmiller] F], OTA demonstrator of inv_[dict get $p ota_k])"]\n"
+    append y "commit: \"\"\n"
+    append y "PDK: sky130A\n"
+    append y "cace_format: 5.2\n"
+    append y "authorship:\n  designer: \"tubias generator\"\n  license: \"Apache-2.0\"\n"
+    append y "paths:\n"
+    foreach {k v} {root .. schematic xschem netlist netlist runs runs documentation docs templates cace/templates scripts cace/scripts magic mag layout gds} {
+        append y "  $k: $v\n"
+    }
+    append y "pins:\n"
+    set pmap [list @IREFPIN@ [fmt_eng [expr {[dict get $p mirror_k] * [dict get $p iref]}] A] @VREF@ [dict get $p vref]]
+    foreach {pin disp type dir desc} [string map $pmap $cace_pins] {
+        append y "  $pin:\n    display: [yq $disp]\n    description: [yq $desc]\n    type: $type\n    direction: $dir\n"
+        if {$type eq "power" && $pin eq "VDD"} {
+            append y "    Vmin: [dict get $c supplies low]\n    Vmax: [dict get $c supplies high]\n"
+        }
+    }
+    lassign [split [dict get $c typical] _] tpr tt ts
+    append y "default_conditions:\n"
+    append y "  corner:\n    display: Corner\n    description: \"process corner: section of the kit's sky130.lib.spice (_mm adds mismatch)\"\n    typical: $tpr\n"
+    append y "  temperature:\n    display: Temperature\n    unit: °C\n    typical: $tt\n"
+    append y "  vdd:\n    display: VDD\n    description: \"global supply\"\n    unit: V\n    typical: [dict get $c supplies $ts]\n"
+    append y "  mc_runs:\n    display: \"Monte Carlo runs\"\n    description: \"runs of the fixed-seed mismatch Monte Carlo ($form form)\"\n    typical: [dict get $c mc_runs $form]\n"
+    foreach r {vddc_tt vssc_tt} {
+        append y "  $r:\n    display: \"[string toupper [string range $r 0 3]] at typical\"\n"
+        append y "    description: \"[expr {$r eq "vddc_tt" ? "VDDctrl" : "VSSctrl"}] at tt, 27 °C, nominal supply: the fixed rails of the uncontrolled OTA (filled in by make datasheet from the typical operating point)\"\n    unit: V\n"
+        if {[dict exists $rails $r]} { append y "    typical: [dict get $rails $r]\n" }
+    }
+    append y "parameters:\n"
+    foreach prm [cace_params $form] {
+        lassign $prm name bench block rows
+        lassign $block suffix procs temps sups
+        append y "  $name:\n"
+        append y "    display: [yq "[dict get $benches $bench][expr {$suffix eq "" ? "" : " ([string trimleft $suffix _])"}]"]\n"
+        append y "    description: [yq "bench $bench of sim/ (lib/tubias/benches.tcl), run by CACE"]\n"
+        append y "    spec:\n"
+        foreach r $rows {
+            append y "      [dict get $r id]:\n"
+            append y "        display: [yq [cace_row_display $r]]\n"
+            if {[dict get $r reason] ne ""} {
+                append y "        description: [yq "limit revised from the brief: [dict get $r reason]"]\n"
+            }
+            if {[dict get $r unit] ne ""} { append y "        unit: [yq [dict get $r unit]]\n" }
+            append y [cace_spec_entries [dict get $r lim] "        "]
+        }
+        append y "    tool:\n      ngspice:\n        template: $bench.sch\n        format: ascii\n        suffix: .data\n"
+        append y "        variables: \[null, null, null, null\]\n"
+        append y "        script: $cace_script\n"
+        append y "        script_variables: \[[join [lmap r $rows {dict get $r id}] {, }]\]\n"
+        append y "    conditions:\n"
+        foreach {cond vals} [list corner $procs temperature $temps vdd $sups] {
+            if {[llength $vals] == 1} {
+                append y "      $cond:\n        typical: [lindex $vals 0]\n"
+            } else {
+                append y "      $cond:\n        enumerate: \[[join $vals {, }]\]\n"
+            }
+        }
+    }
+    set only [cace_layout_only]
+    if {[llength $only]} {
+        append y "# rows of spec/spec.tsv that no CACE tool measures, held by tubias's check only\n"
+        append y "# (check/check.tcl reads them from build/<name>/layout/*.res):\n"
+        foreach r [cace_rows] {
+            if {[dict get $r id] in $only} { append y "#   [dict get $r id]: [cace_row_display $r]\n" }
+        }
+    }
+    foreach ph [cace_physical] {
+        lassign $ph id tool res unit max disp r
+        append y "  $id:\n    display: [yq $disp]\n    spec:\n      $res:\n"
+        append y "        display: [yq [cace_row_display $r]]\n"
+        if {[dict get $r lim] eq {ge 1}} {
+            append y "        description: \"tubias holds lvs_match ≥ 1 (every cell matches); CACE counts LVS errors\"\n"
+        }
+        if {$unit ne ""} { append y "        unit: [yq $unit]\n" }
+        append y "        maximum:\n          value: $max\n"
+        if {$tool eq "klayout_drc"} {
+            # without feol and beol the kit's deck runs no rule and reports clean
+            append y "    tool:\n      klayout_drc:\n        args: \[-rd, feol=1, -rd, beol=1, -rd, offgrid=1\]\n"
+        } else {
+            append y "    tool: $tool\n"
+        }
+    }
+    return $y
+}
+
+#---- Postprocessing: "name value" lines -> one named result per row, SI units ----
+proc tubias::cace_script_text {} {
+    variable benches
+    set map {}
+    foreach r [cace_rows] {
+        set lim [dict get $r lim]
+        # a missing or failed measurement fails the row, as in tubias's check:
+        # it stands in as -inf where a minimum holds, +inf where only a maximum does
+        set fill [dict get {ge -inf abs -inf le inf info nan} [lindex $lim 0]]
+        lappend map "    [yq [dict get $r id]]: ([yq [dict get $r cbench]], [yq [dict get $r key]], [yq [dict get $r unit]], float([yq $fill])),"
+    }
+    return [string map [list @MAP@ [join $map \n]] {# CACE postprocessing of tubias benches (generated by tubias; do not edit).
+# Each bench writes "name value" lines to CACE{simpath}/CACE{filename}_CACE{N}.data;
+# this turns them into one result per row of spec/spec.tsv, in SI units.
+import math
+import os
+
+from cace.common.spiceunits import spice_unit_convert
+
+# row id: (bench, result name, unit of the bench's figure, value if missing)
+ROWS = {
+@MAP@
+}
+
+
+def read(path):
+    values = {}
+    if os.path.isfile(path):
+        with open(path) as f:
+            for line in f:
+                words = line.split()
+                if len(words) == 2:
+                    try:
+                        values[words[0]] = float(words[1])
+                    except ValueError:
+                        values[words[0]] = math.nan
+    return values
+
+
+def postprocess(results, conditions):
+    bench = conditions["filename"]
+    values = read(os.path.join(conditions["simpath"], f"{bench}_{conditions['N']}.data"))
+    out = {}
+    for row, (b, key, unit, missing) in ROWS.items():
+        if b != bench:
+            continue
+        v = values.get(key, math.nan)
+        if math.isnan(v):
+            v = missing
+        elif unit:
+            v = float(spice_unit_convert((unit, str(v))))
+        out[row] = [v]
+    return out
+}]
+}
+
+# Every file of cace/ for a design, as a dict path -> text (views of tubias.tcl add it).
+proc tubias::cace_views {p} {
+    variable benches
+    variable cace_block
+    variable cace_script
+    set v {}
+    dict set v cace/$cace_block.yaml [cace_yaml $p full]
+    foreach bench [lsort -unique [lmap prm [cace_params full] {lindex $prm 1}]] {
+        dict set v cace/templates/$bench.sch [cace_template $p $bench]
+    }
+    dict set v cace/scripts/$cace_script [cace_script_text]
+    return $v
+}
+
+# The parameter dict of a design folder (its tubias.design)
+proc tubias::read_design {dir} {
+    set p {}
+    foreach line [split [slurp [file join $dir tubias.design]] \n] {
+        if {[string match #* $line] || [string trim $line] eq ""} { continue }
+        dict set p {*}$line
+    }
+    return $p
+}
+
+#---- Characterisation benches (make characterise): built from the benches of sim/ ----
+# Templates with the placeholders of sim/run.tcl; datasheet/characterise.tcl runs them
+# through sim/run.tcl bench. Extra output goes to files named after @RESULT@.
+
+# Rename the devices and nodes of a netlist fragment, token by token (MAP: old -> new)
+proc tubias::rename_tokens {text map} {
+    set out {}
+    foreach line [split [string trimright $text \n] \n] {
+        if {[string match {\**} $line]} { lappend out $line; continue }
+        set toks {}
+        foreach t [split $line " "] {
+            lappend toks [expr {[dict exists $map $t] ? [dict get $map $t] : $t}]
+        }
+        lappend out [join $toks " "]
+    }
+    return [join $out \n]\n
+}
+
+# Waveforms: the loop-gain and rejection benches, writing their curves beside the result
+# (@RESULT@_p.wave, @RESULT@_n.wave: frequency, |T| in dB, phase; @RESULT@.wave: rejections)
+proc tubias::bench_lg_wave {p} {
+    set s [bench_lg $p]
+    set n [regsub -all -line {^meas ac fc_(\w+) when} $s "wrdata @RESULT@_\\1.wave mag ph\n&" s]
+    if {$n != 2} { error "tubias: lg bench changed shape (found $n loops)" }
+    return $s
+}
+proc tubias::bench_psrr_wave {p} {
+    set s [bench_psrr $p]
+    if {![regsub -line {^let ro = .*$} $s "&\nwrdata @RESULT@.wave rd rs ro" s]} { error "tubias: psrr bench changed shape" }
+    return $s
+}
+
+# The kit's process Monte Carlo as global draws. Section mc of sky130.lib.spice gives each
+# process knob as ".param NAME = BASE + MC_PR_SWITCH*AGAUSS(0,S,1)"; ngspice draws such a
+# param afresh wherever a device subcircuit uses it, so "process" variation comes out per
+# device (two identical devices side by side differ), which is mismatch. Here the section
+# is rebuilt from the kit's own files with every knob a constant, and the bench redraws
+# the knobs once per run (alterparam, then reset): one draw for the whole die.
+# Returns {deck knobs}: the section's text (@PDK_ROOT@ for the kit), knobs {name base kind s}.
+proc tubias::process_knobs {} {
+    global env
+    set lib [file join $env(PDK_ROOT) sky130A libs.tech combined]
+    if {![regexp {\n\.lib mc\n(.*?)\n\.endl mc} [slurp [file join $lib sky130.lib.spice]] -> sec]} {
+        error "tubias: the kit's sky130.lib.spice has no section mc"
+    }
+    set deck "* section mc of the kit, its process knobs as constants redrawn per run\n"
+    set knobs {}
+    foreach line [split $sec \n] {
+        if {![regexp {^\.include (\S+)} $line -> inc]} { append deck $line\n; continue }
+        set text [slurp [file join $lib $inc]]
+        # the *_mc parameters (threshold, oxide) that the kit's ngspice files set to 0,
+        # with their deviations only in the comments ("vary NAME dist=gauss std=S*process_mc_factor",
+        # the process statistics of the original deck): drawn here as those comments say
+        set vary {}
+        foreach {- n dist sd pc} [regexp -all -inline -line {^\*\s+vary\s+(\w+_mc)\s+dist=(gauss)\s+std=([0-9.eE+-]+)\*process_mc_factor(\s+percent=yes)?} $text] {
+            if {[regexp -line "^\\+\\s*$n\\s*=\\s*(\\S+)\\s*\$" $text -> base]} {
+                lappend vary [list $n $base [expr {$pc ne "" ? "PERCENT" : "VARY"}] $sd]
+            }
+        }
+        if {[llength $vary]} {
+            append deck "* from $inc (its *_mc process parameters are redrawn per run)\n"
+            foreach l [split $text \n] {
+                if {![string match {\**} $l] && [string trim $l] ne ""} { append deck [regsub {\s*;.*$} $l ""]\n }
+            }
+            lappend knobs {*}$vary
+            continue
+        }
+        if {![string match -nocase *MC_PR_SWITCH* $text]} {
+            append deck ".include @PDK_ROOT@/sky130A/libs.tech/combined/$inc\n"
+            continue
+        }
+        append deck "* from $inc\n"
+        foreach l [split $text \n] {
+            if {[regexp -nocase {^\.param\s+(\w+)\s*=\s*\{?([-+0-9.eE]+)(?:\+corner_factor\*([-+0-9.eE]+))?\}?\s*\+\s*(?:process_mc_factor\*)?MC_PR_SWITCH\*(AGAUSS|GAUSS|EXP\(AGAUSS)\(0,([0-9.eE+-]+),1\)\)?\s*$} $l -> n a b kind sd]} {
+                # corner_factor and process_mc_factor are 1 in section mc
+                set base [expr {$a + ($b eq "" ? 0 : $b)}]
+                append deck ".param $n = $base\n"
+                lappend knobs [list $n $base $kind $sd]
+            } elseif {[string match -nocase *MC_PR_SWITCH* $l]} {
+                error "tubias: cannot read the process knob '$l' of $inc"
+            } elseif {![string match {\**} $l]} {
+                append deck $l\n
+            }
+        }
+    }
+    return [list $deck $knobs]
+}
+
+# ngspice lines that redraw the process knobs (AGAUSS(0,s,1): normal with deviation s;
+# GAUSS(0,r,1): relative to a nominal of 0, so 0, as the kit's expression gives)
+proc tubias::process_draw {knobs} {
+    set l {}
+    foreach k $knobs {
+        lassign $k n base kind sd
+        switch $kind {
+            AGAUSS  { lappend l "  let pv = $base + $sd*sgauss(0)" "  alterparam $n = \$&pv" }
+            GAUSS   { }
+            VARY    { lappend l "  let pv = $base + $sd*sgauss(0)" "  alterparam $n = \$&pv" }
+            PERCENT { lappend l "  let pv = $base*(1 + $sd/100*sgauss(0))" "  alterparam $n = \$&pv" }
+            default { lappend l "  let pv = $base + exp($sd*sgauss(0))" "  alterparam $n = \$&pv" }
+        }
+    }
+    return [join $l \n]
+}
+
+# Process-only (KIND process: section mc, drawn once per run) or mismatch-only (KIND mismatch: section
+# @CORNER@_mm) Monte Carlo of the controlled OTA and the uncontrolled one, RUNS runs from
+# SEED. The controlled block is the DUT of sim/ (pair, N loads, OTA in unity gain) with
+# the open-loop and slew copies of the ota bench on the regulated rails; the uncontrolled
+# one is the same: the same OTA and N loads on fixed rails at the typical VDDctrl/VSSctrl,
+# with the copies of the ota_fixed bench. One line per run to @RESULT@.runs:
+#   run iload_c iload_u iota_c iota_u vos_c vos_u gain_c gain_u gbw_c gbw_u pm_c pm_u slew_c slew_u
+# (nA per load, nA, mV, dB, kHz, deg, V/ms; 1e99 where a measurement found nothing).
+# Slew: 10 to 90 % of the step the output makes (the ota bench takes vref ± 40 mV).
+# Each OTA instance draws its own mismatch: offset and current come from the unity-gain
+# OTA, gain, GBW and phase margin from the open-loop copy, slew from the slew copy.
+# SLEW_RUNS: the first runs that also run the slew transient (the rest skip it: the
+# transient of one run costs ten times its operating point and AC analysis).
+proc tubias::bench_mcchar {p kind seed runs {slew_runs ""}} {
+    if {$slew_runs eq ""} { set slew_runs $runs }
+    set n [dict get $p nload]
+    set section [dict get {process mc mismatch @CORNER@_mm} $kind]
+    set s [bench_header $p "$kind-only Monte Carlo of the controlled and the uncontrolled OTA, seed $seed, $runs runs" $section]
+    set draw ""
+    if {$kind eq "process"} {
+        lassign [process_knobs] deck knobs
+        set libline ".lib @PDK_ROOT@/sky130A/libs.tech/combined/sky130.lib.spice mc"
+        if {[string first $libline $s] < 0} { error "tubias: bench header changed shape" }
+        set s [string map [list $libline [string trimright $deck \n]] $s]
+        set draw [process_draw $knobs]\n
+    }
+    set dut [dut $p]
+    append s "Vdd vdd 0 {vdd}\n" $dut
+    # controlled: open-loop and slew copies on the regulated rails, as in the ota bench
+    append s [ota_lines $p vddc vssc]
+    # uncontrolled: fixed rails, the unity-gain OTA of the ota_fixed bench, the same N loads
+    foreach line [split [bench_ota_fixed $p] \n] {
+        if {[regexp {^(Vfp|Vfn|Vfo|Xf|Clf) } $line]} { append s $line\n }
+    }
+    set map {}
+    foreach line [split $dut \n] {
+        if {[regexp {^(Vl|Xl)(\d+) } $line -> k i]} {
+            dict set map Vl$i Vu$i; dict set map Xl$i Xu$i; dict set map vl$i vu$i; dict set map y$i yu$i
+        }
+    }
+    dict set map vddc fp; dict set map vssc fn
+    append s [rename_tokens [join [lsearch -all -inline -regexp [split $dut \n] {^(Vl|Xl)\d+ }] \n] $map]
+    set omap {}
+    foreach t {Vinp inp Xo inn o Lfb Cfb Clo Vst st Xs sn Cls vddc vssc} { dict set omap $t ${t}f }
+    dict set omap vddc fp; dict set omap vssc fn
+    append s [rename_tokens [ota_lines $p vddc vssc] $omap]
+    set cols {iload_c iload_u iota_c iota_u vos_c vos_u gain_c gain_u gbw_c gbw_u pm_c pm_u slew_c slew_u}
+    set save {v(out) v(fout) v(vref) v(o) v(of) v(sn) v(snf) i(vota) i(vfo)}
+    for {set i 1} {$i <= $n} {incr i} { lappend save i(vl$i) i(vu$i) }
+    append s ".control\nset num_threads=1\nsave [join $save]\nsetseed $seed\nsetplot const\nlet runs = $runs\n"
+    foreach c $cols { append s "let $c = vector(runs)*0 + 1e99\n" }
+    append s "let k = 0\ndowhile k < runs\n" $draw "  reset\n  op\n"
+    append s [collect_loads $p] \n
+    append s "let iload_c\[k\] = mean(il)*1e9\n"
+    append s [string map {"let il = " "let iu = " "let il\[" "let iu\[" "i(vl" "i(vu"} [collect_loads $p]] \n
+    append s [join {
+        "let iload_u[k] = mean(iu)*1e9"
+        "let iota_c[k] = i(vota)*1e9"
+        "let iota_u[k] = i(vfo)*1e9"
+        "let vos_c[k] = (v(out) - v(vref))*1e3"
+        "let vos_u[k] = (v(fout) - v(vref))*1e3"
+        "ac dec 20 1 100meg"
+    } \n] \n
+    # the measurements of ota_control, on each copy
+    foreach {sfx o} {c o u of} {
+        append s [join [list \
+            "let a = db(v($o))" \
+            "let ph = 180/pi*cph(v($o))" \
+            "meas ac g_$sfx find a at=1" \
+            "meas ac f_$sfx when a=0 fall=1" \
+            "meas ac p_$sfx find ph when a=0 fall=1" \
+            "let gain_$sfx\[k\] = g_$sfx" \
+            "let gbw_$sfx\[k\] = f_$sfx/1e3" \
+            "let pm_$sfx\[k\] = 180 + p_$sfx" \
+        ] \n] \n
+    }
+    # the transient of the ota bench (ota_control), the step it applies at 20 us
+    if {![regexp -line {^tran \S+ (\S+).*$} [ota_control] tranline tstop]} { error "tubias: ota_control has no tran line" }
+    append s "if k < $slew_runs\n" $tranline\n
+    # 10 and 90 % of the step the output really makes: with mismatch the output sits at
+    # the offset, not at vref, so the fixed levels of the ota bench may never be crossed
+    foreach {sfx o} {c sn u snf} {
+        append s [join [list \
+            "meas tran v0_$sfx find v($o) at=19.9u" \
+            "meas tran v1_$sfx find v($o) at=$tstop" \
+            "let lo_$sfx = v0_$sfx + 0.1*(v1_$sfx - v0_$sfx)" \
+            "let hi_$sfx = v0_$sfx + 0.9*(v1_$sfx - v0_$sfx)" \
+            "meas tran t10_$sfx when v($o)=\$&lo_$sfx rise=1 from=20u" \
+            "meas tran t90_$sfx when v($o)=\$&hi_$sfx rise=1 from=20u" \
+            "let slew_$sfx\[k\] = 0.8*(v1_$sfx - v0_$sfx)/(t90_$sfx - t10_$sfx)/1e3" \
+        ] \n] \n
+    }
+    append s "end\n" "  echo tubias-mc-run \$&k of \$&runs\n  destroy all\n  let k = k + 1\nend\n"
+    append s "let j = 0\ndowhile j < runs\n"
+    set vars {}
+    foreach c $cols { append s "  let x_$c = $c\[j\]\n"; lappend vars "\$&x_$c" }
+    append s "  echo \$&j [join $vars] >> @RESULT@.runs\n  let j = j + 1\nend\n"
+    append s "let mc_runs = runs\n" [emit {mc_runs}] \n
+    append s "quit\n.endc\n.end\n"
+    return $s
+}
+
+# The named results of a form's datasheet in the order CACE prints them:
+# {parameter row result} (row: the spec row; result: CACE's named result)
+proc tubias::cace_order {form} {
+    set order {}
+    foreach prm [cace_params $form] {
+        foreach r [lindex $prm 3] { lappend order [list [lindex $prm 0] [dict get $r id] [dict get $r id]] }
+    }
+    foreach ph [cace_physical] { lappend order [list [lindex $ph 0] [lindex $ph 0] [lindex $ph 2]] }
+    return $order
+}
+
+# The physical parameters: {row_id tool result unit maximum display row} for every layout
+# row of spec/spec.tsv a CACE tool measures (cace_layout_tools)
+proc tubias::cace_physical {} {
+    variable cace_layout_tools
+    set out {}
+    foreach r [cace_rows] {
+        if {[dict get $r cbench] ne "layout" || ![dict exists $cace_layout_tools [dict get $r key]]} { continue }
+        lassign [dict get $cace_layout_tools [dict get $r key]] tool res unit
+        set lim [dict get $r lim]
+        set max [expr {[lindex $lim 0] eq "le" ? [lindex $lim 1] : 0}]
+        lappend out [list [dict get $r id] $tool $res $unit $max [dict get $r quantity] $r]
+    }
+    return $out
+}
+
+# Layout rows of spec/spec.tsv that no CACE tool measures (tubias's check holds them)
+proc tubias::cace_layout_only {} {
+    variable cace_layout_tools
+    set out {}
+    foreach r [cace_rows] {
+        if {[dict get $r cbench] eq "layout" && ![dict exists $cace_layout_tools [dict get $r key]]} { lappend out [dict get $r id] }
+    }
+    return $out
+}

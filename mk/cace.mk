@@ -1,0 +1,43 @@
+# tubias: CACE datasheet and full characterisation (included by the Makefile).
+# Uses DESIGNS, BUILD, JOBS, TCLSH of the Makefile.
+VENV          := .venv
+CACE          := $(VENV)/bin/cace
+PYTHON        := $(VENV)/bin/python
+# versions the registry served when this was written (README, Tools)
+CACE_PKGS     := cace==2.13.0 matplotlib==3.11.2 numpy==2.4.6
+# datasheet: short (the corners of make test) or full (every corner, as cace/ holds it)
+DATASHEET_FORM ?= short
+# CACE's netlist source once the layout exists: rcx (R and C, as make sim-rcx-*), pex or
+# layout; empty: the schematic only
+DATASHEET_LAYOUT_SOURCE ?= rcx
+# CACE's own job count: 2.13 was seen to stall with 5 jobs on 8 cores, not with 2
+CACE_JOBS     := $(shell n=$(JOBS); [ $$n -gt 2 ] && n=2; echo $$n)
+# Monte Carlo runs of each kind (process-only, mismatch-only) in make characterise
+MC_RUNS       ?= 200
+# the paper's text, for its Tables 2, 3, 6 and 7 beside tubias's figures
+PAPER         ?= ../shared/refs/000_874bb8f78493f1a6.txt
+
+.PHONY: venv datasheet characterise
+
+venv: $(CACE)    ## CACE (and matplotlib, numpy for the plots) in .venv, from the package registry
+
+$(CACE):
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet $(CACE_PKGS)
+	@test -x $(CACE)
+
+datasheet: venv netlist  ## CACE on every design (DATASHEET_FORM=short|full) beside tubias's check; docs into designs/<name>/docs
+	@$(MAKE) --no-print-directory sim-$(DATASHEET_FORM)
+	@rc=0; for d in $(DESIGNS); do \
+	  $(TCLSH) check/check.tcl spec/spec.tsv $(BUILD)/$$d $(DATASHEET_FORM) --quiet; \
+	  $(TCLSH) datasheet/cace_run.tcl designs/$$d $(BUILD)/$$d $(DATASHEET_FORM) $(CACE_JOBS) schematic || rc=1; \
+	  if [ -n "$(DATASHEET_LAYOUT_SOURCE)" ] && [ -f designs/$$d/mag/tubias_pair.mag ]; then \
+	    $(TCLSH) datasheet/cace_run.tcl designs/$$d $(BUILD)/$$d $(DATASHEET_FORM) $(CACE_JOBS) $(DATASHEET_LAYOUT_SOURCE) || rc=1; fi; \
+	  $(PYTHON) datasheet/report.py designs/$$d $(BUILD)/$$d $(PAPER) || rc=1; \
+	done; exit $$rc
+
+characterise: venv netlist  ## Monte Carlo (process and mismatch, MC_RUNS each), Bode and rejection curves, temperature plots; docs
+	@rc=0; for d in $(DESIGNS); do \
+	  $(TCLSH) datasheet/characterise.tcl designs/$$d $(BUILD)/$$d $(JOBS) $(MC_RUNS) || rc=1; \
+	  $(PYTHON) datasheet/report.py designs/$$d $(BUILD)/$$d $(PAPER) || rc=1; \
+	done; exit $$rc

@@ -1,0 +1,221 @@
+# The CACE datasheet: made from the benches of sim/, held by CACE against the same limits
+# as tubias's check, and the two agree on every row they share (short form, one design).
+# The agreement check must catch a planted disagreement, both ways. A short fixed-seed
+# Monte Carlo of the controlled and the uncontrolled OTA runs too.
+# Needs the short form of tubias_n4 (test_short) and installs CACE (make -f mk/cace.mk venv).
+
+lappend auto_path [file join $::root lib]
+package require tubias
+source [file join $::root datasheet agree.tcl]
+
+# the configuration CI characterises: the smallest, whose benches run fastest
+set ::cace_design tubias_n4
+# its build tree: the one test_short fills (TUBIAS_CACE_BUILD: another, for a private run)
+set ::cace_build [expr {[info exists ::env(TUBIAS_CACE_BUILD)] ? [file normalize $::env(TUBIAS_CACE_BUILD)] : [file join $::root build $::cace_design]}]
+
+# CACE 2.13 was seen to stall (its own process spinning, no simulator running) with 5 jobs
+# on 8 cores; with 2 it finishes. mk/cace.mk caps it the same way.
+proc cace_jobs {} { return [expr {min([string trim [exec nproc]], 2)}] }
+
+proc cace_venv {} {
+    lassign [run make -C $::root -s -f mk/cace.mk venv] rc out
+    if {$rc} { fail "make venv: $out" }
+}
+
+# The code blocks of a CACE template, as SPICE text, in the order of the file (the block
+# before the DUT symbol, when there is one, then the rest of the bench)
+proc template_code {sch} {
+    set parts {}
+    foreach {- v} [regexp -all -inline {value="((?:[^"\\]|\\.)*)"\}\n} $sch] {
+        lappend parts [string map [list \\\\ \\ \\\" \" \\\{ \{ \\\} \}] $v]
+    }
+    if {![llength $parts]} { fail "template has no code block" }
+    return [join $parts \n]
+}
+
+# Every row of spec/spec.tsv is in the datasheet, and each CACE bench is the bench of sim/:
+# its code block, placeholders mapped back, is the committed designs/<name>/bench/ text
+# without the DUT line (the template's symbol) and the end card.
+proc test_cace_views_from_benches {} {
+    set rows [read_tsv [file join $::root spec spec.tsv]]
+    foreach d [lsort [glob -directory [file join $::root designs] -type d *]] {
+        set p [tubias::read_design $d]
+        set v [tubias::cace_views $p]
+        foreach form {full short} {
+            set y [expr {$form eq "full" ? [dict get $v cace/tubias_pair.yaml] : [tubias::cace_yaml $p short]}]
+            foreach r $rows {
+                if {![regexp -line "^      [dict get $r id]:\$" $y] && ![regexp -line "^  [dict get $r id]:\$" $y] && ![regexp -line "^#   [dict get $r id]: " $y]} {
+                    fail "[file tail $d]: row [dict get $r id] is not in the $form-form datasheet"
+                }
+            }
+        }
+        foreach f [dict keys $v cace/templates/*.sch] {
+            set bench [file rootname [file tail $f]]
+            set code [template_code [dict get $v $f]]
+            if {[regexp {@[A-Z_]+@} $code ph]} { fail "[file tail $d]/$bench: template keeps $ph" }
+            set back [string map [list \
+                "CACE{PDK_ROOT}" @PDK_ROOT@ "CACE{corner}" @CORNER@ "CACE{temperature}" @TEMP@ "CACE{vdd}" @VDD@ \
+                "CACE{DUT_path}" @NETLIST@/tubias_pair.spice "CACE{root}/ref/tubias_ota.spice" @NETLIST@/tubias_ota.spice \
+                "CACE{simpath}/CACE{filename}_CACE{N}.data" @RESULT@ "CACE{mc_runs}" @MC_RUNS@ \
+                "CACE{vddc_tt}" @VDDC_TT@ "CACE{vssc_tt}" @VSSC_TT@ \
+                "placeholders are filled per condition by CACE" "placeholders are filled per corner by sim/run.tcl" \
+                "set num_threads=1\n" ""] $code]
+            set sim [slurp [file join $d bench $bench.spice]]
+            set sim [regsub -line {^X0 .* tubias_pair\n} $sim ""]
+            set sim [regsub {\.end\n$} $sim ""]
+            if {$back ne $sim} { fail "[file tail $d]/$bench: the CACE template is not the bench of sim/" }
+            if {[regexp {^X0 (.*) tubias_pair$} [join [lsearch -all -inline -regexp [split [slurp [file join $d bench $bench.spice]] \n] {^X0 }] \n]] && ![string match "*C {tubias_pair.sym}*" [dict get $v $f]]} {
+                fail "[file tail $d]/$bench: the template has no DUT symbol"
+            }
+        }
+        if {[file isdirectory [file join $d cace]]} {
+            dict for {path text} $v {
+                if {![file exists [file join $d $path]] || [slurp [file join $d $path]] ne $text} { fail "[file tail $d]: $path differs from the generator (make designs)" }
+            }
+        }
+        note "[file tail $d]: [llength [dict keys $v cace/templates/*]] CACE templates are the benches of sim/; every spec row is in the datasheet"
+    }
+}
+
+# CACE reads the datasheet (its own validator), full and short form
+proc test_cace_datasheet_valid {} {
+    cace_venv
+    set p [tubias::read_design [file join $::root designs $::cace_design]]
+    foreach form {full short} {
+        set f [file join $::tbuild cace_valid $form.yaml]
+        spit $f [tubias::cace_yaml $p $form]
+        lassign [run [file join $::root .venv bin python] -c "import sys; from cace.parameter import ParameterManager; m = ParameterManager(); sys.exit(1 if m.load_datasheet(sys.argv\[1\], False) or not m.get_datasheet()\['parameters'\] else 0)" $f] rc out
+        if {$rc} { fail "CACE does not read the $form-form datasheet: $out" }
+    }
+    note "CACE reads the full- and short-form datasheets"
+}
+
+# CACE on the schematic, short form, beside tubias's check of the same form: every shared
+# row gives the same verdict, and every figure CACE's benches wrote is sim/'s figure.
+proc test_cace_agrees_with_check {} {
+    cace_venv
+    set d [file join $::root designs $::cace_design]
+    set b $::cace_build
+    set chk [file join $b check_short.tsv]
+    if {![file exists $chk]} { fail "no check table $chk: run test_short first" }
+    set jobs [cace_jobs]
+    set t0 [clock seconds]
+    lassign [run tclsh [file join $::root datasheet cace_run.tcl] $d $b short $jobs] rc out
+    set dt [expr {[clock seconds] - $t0}]
+    puts $out
+    if {$rc} { fail "cace_run failed or CACE and the check disagree" }
+    set table [tubias::agree::tsv [file join $b cace_short agree.tsv]]
+    set shared [llength [lsearch -all -exact [lmap r $table {dict get $r agree}] yes]]
+    if {$shared < 30} { fail "only $shared rows compared" }
+    # the numbers: each CACE run's result lines against sim/run.tcl's result of that corner
+    set run [lindex [lsort [glob -directory [file join $b cace_short runs] -type d RUN_*]] end]
+    set n 0
+    foreach pdir [glob -directory [file join $run parameters] -type d *] {
+        set pname [file tail $pdir]
+        if {![regexp {^(\w+?)_((?:tt|ss|ff|sf|fs)_-?\d+_(?:low|nom|high))$} $pname -> bench corner]} { continue }
+        set cres [file join $pdir run_0 ${bench}_0.data]
+        set sres [file join $b $corner $bench.res]
+        if {![file exists $cres] || ![file exists $sres]} { fail "$pname: missing $cres or $sres" }
+        set sv {}
+        foreach line [split [string trim [slurp $sres]] \n] { dict set sv [lindex $line 0] [lindex $line 1] }
+        foreach line [split [string trim [slurp $cres]] \n] {
+            lassign $line k x
+            if {![dict exists $sv $k]} { fail "$pname: $k is not in sim/'s result" }
+            set y [dict get $sv $k]
+            if {[string is double -strict $x] && [string is double -strict $y]} {
+                if {abs($x - $y) > 1e-6 * max(abs($x), abs($y), 1e-12)} { fail "$pname: $k is $x in CACE, $y in sim/" }
+            } elseif {$y ne "nan"} { fail "$pname: $k is '$x' in CACE, $y in sim/" }
+            incr n
+        }
+    }
+    note "CACE and tubias's check agree on $shared rows; $n figures identical to sim/'s; CACE short form in $dt s on $jobs jobs"
+}
+
+# The agreement check must see a disagreement: (1) CACE given a tighter limit than the
+# check's (ipair ≤ 200 nA, the pair draws ~225 nA) fails the row; (2) a check table with a
+# flipped verdict (iload FAIL) against CACE's real verdicts.
+proc test_cace_agreement_catches_planted {} {
+    cace_venv
+    set b $::cace_build
+    set croot [file join $b cace_short]
+    set chk [tubias::agree::tsv [file join $b check_short.tsv]]
+    set good [tubias::agree::tsv [file join $croot verdicts.tsv]]
+    if {![llength $good]} { fail "no CACE verdicts: run test_cace_agrees_with_check first" }
+    # (2) flipped check verdict
+    set flipped [lmap r $chk {expr {[dict get $r row] eq "iload" ? [dict set r verdict FAIL] : $r}}]
+    lassign [tubias::agree::compare $good $flipped] - bad
+    if {$bad ne "iload"} { fail "a check table with iload flipped to FAIL gave disagreements '$bad', expected iload" }
+    # (1) CACE with a planted limit, on the op benches only
+    set y [slurp [file join $croot cace tubias_pair.yaml]]
+    set n [regsub -all {(\n      ipair:\n(?:        [^\n]*\n)*?        maximum:\n          value: )300} $y {\1200} planted]
+    if {$n == 0} { fail "could not plant the ipair limit" }
+    set yp [file join $croot cace tubias_pair_planted.yaml]
+    spit $yp $planted
+    set rdir [file join $::tbuild cace_planted_runs]
+    file delete -force $rdir
+    lassign [run [file join $::root .venv bin cace] $yp --source schematic --jobs [cace_jobs] --no-progress-bar --nofail --run-path $rdir -p op_* --no-plot] rc out
+    set sum [glob -nocomplain [file join $rdir RUN_* summary.md]]
+    if {![llength $sum]} { fail "CACE made no summary for the planted datasheet: $out" }
+    set p [tubias::read_design [file join $::root designs $::cace_design]]
+    set order [tubias::cace_order short]
+    set verdicts [lmap r [tubias::agree::summary_rows [slurp [lindex $sum 0]] $order] {
+        dict create parameter [lindex $r 0] row [lindex $r 1] min [lindex $r 2] typ [lindex $r 3] max [lindex $r 4] status [lindex $r 5]
+    }]
+    lassign [tubias::agree::compare $verdicts $chk] - bad
+    if {$bad ne "ipair"} { fail "CACE with ipair ≤ 200 nA gave disagreements '$bad', expected ipair" }
+    note "caught: CACE failing ipair under a planted 200 nA limit; a check table with iload flipped"
+}
+
+# A short fixed-seed Monte Carlo of the controlled and the uncontrolled OTA: the regulator
+# holds the load current against process (global draws: the controlled OTA's offset stays
+# far below its mismatch value), every run gives every figure.
+proc test_cace_short_monte_carlo {} {
+    set d [file join $::root designs $::cace_design]
+    set b [file join $::tbuild char_short $::cace_design]
+    file delete -force $b
+    set jobs [string trim [exec nproc]]
+    set t0 [clock seconds]
+    lassign [run tclsh [file join $::root datasheet characterise.tcl] $d $b $jobs 20 2 mc] rc out
+    set dt [expr {[clock seconds] - $t0}]
+    puts $out
+    if {$rc} { fail "characterise failed" }
+    foreach kind {process mismatch} {
+        set rows {}
+        foreach f [glob -directory [file join $b char tt_27_nom] mc_${kind}_*.res.runs] {
+            foreach line [split [string trim [slurp $f]] \n] { lappend rows [lrange $line 1 end] }
+        }
+        if {[llength $rows] != 20} { fail "$kind: [llength $rows] runs, expected 20" }
+        foreach r $rows { foreach x $r { if {$x >= 1e98} { fail "$kind: a run without a figure: $r" } } }
+        foreach i {0 1 4} name {iload_c iload_u vos_c} {
+            set xs [lmap r $rows {lindex $r $i}]
+            set mu [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]
+            set var 0.0
+            foreach x $xs { set var [expr {$var + ($x - $mu) ** 2}] }
+            set s($kind,$name) [expr {sqrt($var / ([llength $xs] - 1))}]
+            set m($kind,$name) $mu
+        }
+    }
+    set rc [expr {$s(process,iload_c) / $m(process,iload_c)}]
+    set ru [expr {$s(process,iload_u) / $m(process,iload_u)}]
+    if {$rc * 5 > $ru} { fail "process: load current σ/µ controlled [format %.3g $rc], uncontrolled [format %.3g $ru]: the regulator does not hold it" }
+    if {$s(process,vos_c) > 0.2 * $s(mismatch,vos_c)} { fail "process-only offset σ [format %.3g $s(process,vos_c)] mV against mismatch [format %.3g $s(mismatch,vos_c)] mV: the process draw is per device" }
+    note "20 + 20 runs in $dt s on $jobs jobs; process-only load current σ/µ [format %.2g [expr {100 * $rc}]] % controlled, [format %.2g [expr {100 * $ru}]] % uncontrolled"
+}
+
+# The rendered datasheet (docs/, written by make datasheet) survives a regeneration with the
+# same parameters and goes with a changed design, whose datasheet it no longer describes.
+proc test_cace_docs_follow_parameters {} {
+    set d [file join $::tbuild cace_docs d]
+    file delete -force [file dirname $d]
+    set gen [list tclsh [file join $::root bin tubias] --iref 1n --nload 4 --wpass 2u --cmiller 4p --layout no --out $d]
+    lassign [run {*}$gen] rc out
+    if {$rc} { fail "generate: $out" }
+    spit [file join $d docs datasheet.md] "planted\n"
+    lassign [run {*}$gen] rc out
+    if {$rc} { fail "regenerate: $out" }
+    if {![file exists [file join $d docs datasheet.md]] || [slurp [file join $d docs datasheet.md]] ne "planted\n"} { fail "docs/ lost on a regeneration with the same parameters" }
+    lassign [run {*}[lreplace $gen 5 5 5]] rc out
+    if {$rc} { fail "regenerate with nload 5: $out" }
+    if {[file exists [file join $d docs]]} { fail "docs/ of the 4-load design kept in the 5-load one" }
+    note "docs/ kept with the same parameters, dropped when nload changes"
+}

@@ -21,9 +21,10 @@ want the bias of those cells to hold over corners. The source paper and the user
 
 ```
 make          # main job: generate the three configurations with their layouts, check the layouts,
-              # and characterise them over every corner before and after extraction
+              # simulate them over every corner before and after extraction, CACE datasheets,
+              # Monte Carlo (process-only and mismatch-only, 200 runs each) and plots
 make test     # the tests (what CI runs): spec table, generator, layout (DRC, LVS, extraction),
-              # short form before and after extraction, planted faults, range extremes
+              # short form before and after extraction, planted faults, range extremes, CACE
 ```
 
 `make help` lists the other targets. `make` runs the full form (5 process corners × 0/27/80 °C ×
@@ -31,7 +32,8 @@ make test     # the tests (what CI runs): spec table, generator, layout (DRC, LV
 extracted layouts, and prints the check table of each configuration (extracted figures beside the
 schematic's); `make test` runs the short form (typical, ss/0 °C/1.62 V, ff/80 °C/1.98 V,
 sf/0 °C/1.62 V, fs/0 °C/1.62 V and a 100-run fixed-seed mismatch Monte Carlo at typical; the full
-form runs 200) before and after extraction. Neither needs anything beyond the tools below.
+form runs 200) before and after extraction, and CACE's short form on `tubias_n4`. Both install
+CACE themselves (into `.venv`, see Tools); nothing else is needed beyond the tools below.
 
 ## The layout
 
@@ -62,7 +64,24 @@ cells' VPWR/VGND rails are strapped to VDDctrl/VSSctrl). The design folder holds
 
 ![64 loads](doc/layout/tubias_n64.png)
 
-Not there yet: the CACE datasheet (next issue).
+## The datasheet
+
+Every call writes `cace/tubias_pair.yaml` (CACE format 5.2: pins, default conditions, one CACE
+parameter per bench and corner holding every row of `spec/spec.tsv` with the brief's figure beside
+tubias's limit, and the physical parameters area, Magic DRC, KLayout DRC and LVS), the xschem bench
+templates CACE runs (`cace/templates/`: the pair's symbol wired to the very text of `bench/`, so a
+bench has one source) and the postprocessing script (`cace/scripts/`). Then:
+
+- `make datasheet` runs CACE on the schematic and on its own R+C extraction of the layout
+  (`DATASHEET_FORM=short`, the corners of `make test`, by default; `full` for every corner) and
+  holds CACE's verdict against tubias's check row by row; `make characterise` runs the process-only
+  and mismatch-only Monte Carlo (fixed seeds, 200 runs each) of the controlled OTA and of the same
+  cells on fixed rails, the loop-gain and rejection curves and the figures against temperature.
+- Both write `designs/<name>/docs/datasheet.md` with its plots: the CACE table beside the check,
+  the check of every corner (schematic and extracted), the physical rows, the Monte Carlo table laid
+  out as the paper's Tables 2/3 and 6/7 with the paper's column and the uncontrolled/controlled ratio.
+  A failing row is printed with its number. The generator keeps `docs/` when it regenerates a design
+  with the same parameters and drops it when they change.
 
 ## The generator
 
@@ -136,7 +155,7 @@ Monte Carlo at tt, 27 °C, 1.8 V (64 loads, Iref 1 nA; `make` prints them per co
 
 | folder | what |
 |---|---|
-| `lib/tubias/` | the generator: `params.tcl` (parameters, ranges, derived dict), `circuit.tcl` (device lists), `xschem.tcl`, `benches.tcl`, `layout.tcl` (the Magic layout engine), `tubias.tcl` (the call) |
+| `lib/tubias/` | the generator: `params.tcl` (parameters, ranges, derived dict), `circuit.tcl` (device lists), `xschem.tcl`, `benches.tcl`, `layout.tcl` (the Magic layout engine), `cace.tcl` (the CACE datasheet and characterisation benches), `tubias.tcl` (the call) |
 | `bin/tubias` | command-line front end |
 | `configs/` | the three calls of the first release (4, 16, 64 loads) |
 | `designs/` | their generated schematics, benches and layouts (`mag/`; committed; a test checks they regenerate unchanged) |
@@ -144,6 +163,7 @@ Monte Carlo at tt, 27 °C, 1.8 V (64 loads, Iref 1 nA; `make` prints them per co
 | `sim/` | `corners.tcl` (corners as data), `run.tcl` (netlist, plan, run one bench) |
 | `check/check.tcl` | holds every figure against `spec/spec.tsv` and prints the table |
 | `spec/spec.tsv` | the specification: brief's figure, tubias's limit, reason where revised |
+| `datasheet/` | `cace_run.tcl` (CACE on a design, verdicts beside the check), `agree.tcl`, `characterise.tcl` (Monte Carlo, curves), `report.py` (the datasheet page and plots); `mk/cace.mk` holds their targets |
 | `analysis/` | `devdata.tcl` (device data from the kit's models: replicas, mismatch, decoupling), `ota_size.tcl` (the OTA against its cell size), `report.tcl` (fills the tables of the hand analysis) |
 | `doc/` | `hand-analysis.md`, `devdata/`, `layout/` (pictures) |
 | `tests/` | `run.tcl` and the tests; `cases/` inputs the project wrote, `fixtures/` files from elsewhere (none yet) |
@@ -161,7 +181,7 @@ All are on the machine and used where they lie; the kit is never written to.
 | xschem 3.4 | schematics, netlisting (`-n -s -q -x` with the kit's xschemrc) | on PATH |
 | netgen 1.5 | schematic against device list, layout LVS | on PATH |
 | Magic 8.3, KLayout 0.30 | layout, DRC, extraction, pictures | on PATH |
-| CACE | datasheet (next issue; the command will install it in a virtualenv) | PyPI |
+| CACE 2.13.0 (with matplotlib, numpy) | datasheet; installed by `make venv` (which `make`, `make datasheet` and `make test` call) into `.venv` | package registry |
 | sky130A | models (`libs.tech/combined/sky130.lib.spice`), `sky130_fd_sc_hd` | `$PDK_ROOT` |
 
 One trap of the tools met here: ngspice is built with OpenMP and starts as many threads as the
@@ -197,5 +217,8 @@ two cores took eight times as long). `sim/run.tcl` writes `set num_threads=1` in
   4-load design at typical beside it and shows the same operating point and rejection to the digits
   printed; the R+C netlists (thousands of resistors between every finger) make each bench tens of
   times slower, which the 60-minute CI cannot carry for every corner.
-- **Benches are ngspice decks with placeholders** filled per corner, not xschem bench schematics;
-  CACE's xschem templates come with the datasheet issue.
+- **Benches are ngspice decks with placeholders** filled per corner; CACE's xschem templates wrap
+  the same text in code blocks around the pair's symbol.
+- **CACE runs with at most 2 jobs.** CACE 2.13 was seen to stall here with 5 jobs on 8 cores (its
+  own process spinning with no simulator running); with 2 it finishes (the short form of `tubias_n4`
+  in about 250 s).
