@@ -175,7 +175,8 @@ proc test_cace_short_monte_carlo {} {
     file delete -force $b
     set jobs [string trim [exec nproc]]
     set t0 [clock seconds]
-    lassign [run tclsh [file join $::root datasheet characterise.tcl] $d $b $jobs 20 2 mc] rc out
+    # 4 of the 20 runs of each kind (2 per batch) run the slew transient, ten times a run's cost
+    lassign [run tclsh [file join $::root datasheet characterise.tcl] $d $b $jobs 20 2 mc 4] rc out
     set dt [expr {[clock seconds] - $t0}]
     puts $out
     if {$rc} { fail "characterise failed" }
@@ -185,7 +186,13 @@ proc test_cace_short_monte_carlo {} {
             foreach line [split [string trim [slurp $f]] \n] { lappend rows [lrange $line 1 end] }
         }
         if {[llength $rows] != 20} { fail "$kind: [llength $rows] runs, expected 20" }
-        foreach r $rows { foreach x $r { if {$x >= 1e98} { fail "$kind: a run without a figure: $r" } } }
+        set nslew 0
+        foreach r $rows {
+            foreach x [lrange $r 0 11] { if {$x >= 1e98} { fail "$kind: a run without a figure: $r" } }
+            set sl [lrange $r 12 13]
+            if {[lindex $sl 0] < 1e98 && [lindex $sl 1] < 1e98} { incr nslew } elseif {[lindex $sl 0] < 1e98 || [lindex $sl 1] < 1e98} { fail "$kind: a run with one slew only: $r" }
+        }
+        if {$nslew != 4} { fail "$kind: $nslew runs measured the slew, expected 4" }
         foreach i {0 1 4} name {iload_c iload_u vos_c} {
             set xs [lmap r $rows {lindex $r $i}]
             set mu [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]
