@@ -389,9 +389,13 @@ source and the loads' n-wells (VPB) all see that node.
 | 64 | 4689 | 8935 | 13267 | **22201** (0.0222 mm²) |
 <!--/t-->
 
-The estimate of the largest, <!--v:area_mm2-->0.0227<!--/v--> mm², sits inside the 0.015 mm² row; the
-layout measures it (row `area`). The decoupling is the largest part and grows with the pass current:
-the generator refuses calls whose pass current exceeds 150 nA (section 10).
+This estimate places every part side by side, and its largest, <!--v:area_mm2-->0.0227<!--/v--> mm², is over
+the 0.015 mm² row. The layout does not place them so: the Miller MIM capacitors (met3/met4) are drawn
+over the devices and their wiring, which rule capm.10 allows wherever no MIM edge straddles diff,
+poly, li or met1, so their 4689 µm² add no area of their own; the drawn pairs measure 0.0129, 0.0147
+and 0.0146 mm² for 4, 16 and 64 loads (row `area`, `make layout`). The decoupling is the largest part
+and grows with the pass current: the generator refuses calls whose pass current exceeds 125 nA
+(section 10), and any call whose drawn pair exceeds 0.015 mm².
 
 ## 9. The OTA demonstrator
 
