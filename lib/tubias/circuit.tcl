@@ -19,7 +19,7 @@ proc tubias::mos {name kind d g s b w l {m 1}} {
 proc tubias::pair_circuit {p} {
     foreach k {replica_mn replica_mp mirror_k mirror_kp mir_wn mir_ln mir_wp mir_lp
                casc_w casc_l tail_w tail_l ea_in_w ea_in_l ea_load_w ea_load_l pass_l
-               wpass_um decap_side decap_m inv_wn inv_wp inv_l boost_w boost_l} {
+               wpass_um decap_side decap_m inv_wn inv_wp inv_l boost_w boost_l boostq_m} {
         set $k [dict get $p $k]
     }
     set d {}
@@ -57,8 +57,10 @@ proc tubias::pair_circuit {p} {
     lappend d [mos MSP nfet gp  VREF xp  VSS $boost_w $boost_l]
     # and the converse: while the rail overshoots the replica drain rises towards VDDctrl,
     # this device pulls the amplifier's mirror gate down and the mirror lifts the pass gate
-    # with many times the tail current; off (Vgs = 0) in regulation
-    lappend d [mos MSQ nfet d1p xp  VREF VSS $boost_w $boost_l]
+    # with many times the tail current; off (Vgs = 0) in regulation. Its source sits at
+    # Vref, so body effect keeps it in weak inversion even at full overshoot: boostq_m
+    # units in parallel (hand analysis section 6: recovery from the overshoot at fs, 80 °C)
+    lappend d [mos MSQ nfet d1p xp  VREF VSS $boost_w $boost_l $boostq_m]
     lappend d [list CP mim [dict create c0 gp c1 VDDC] [dict create W [dict get $p mim_side] L [dict get $p mim_side] MF [dict get $p mim_mf]]]
     #---- EA for VSSctrl: PMOS pair, NMOS mirror, NMOS pass ----
     lappend d [mos MN1 pfet d1n xn   tn  VDD $ea_in_w $ea_in_l]

@@ -39,6 +39,7 @@ namespace eval tubias {
         tail_l       16
         boost_w      0.42
         boost_l      2
+        boostq_m     8
         ea_in_w      1
         ea_in_l      1
         ea_load_w    2

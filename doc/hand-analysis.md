@@ -324,7 +324,14 @@ simulated margins are lower (the estimate ignores the pass gate's capacitance an
 two loops), which is why the limit of 45° is met with the extra margin the lower crossover gives. The
 start-up no longer scales with Cc/tail: the assist devices of section 5 move the pass gate with the
 replica current in either direction, so neither the rise of the rail nor the recovery from its
-overshoot waits on the tail. The VSSctrl loop is the mirror image, without decoupling, and has more margin. The Kelvin sense pins
+overshoot waits on the tail. The overshoot device MSQ needs more than one unit: its source sits at
+Vref, so even at full overshoot (replica drain near VDDctrl, Vgs ≈ 0.4 V) the body effect keeps it
+in weak inversion. With one 0.42/2 µm unit the 16-load pair overshot by 90 mV at fs, 80 °C, 1.62 V
+and took 9.9 ms to come back within 5 mV (11.0 ms after extraction, over the 10 ms row: `make`,
+row `startup`); the pass gate was moving on about 60 pA. Four units gave 6.1 ms, eight 4.4 ms,
+sixteen 3.0 ms (schematic, same corner). The generator draws eight (`boostq_m`): sixteen pushed
+the largest accepted calls 4 µm² over the area row. In regulation its Vgs is 0, about four decades
+below that drive (≈ 90 mV per decade at 80 °C), so its leakage stays far below the tail current. The VSSctrl loop is the mirror image, without decoupling, and has more margin. The Kelvin sense pins
 VDDS/VSSS (replica sources) let the loop-gain bench break each loop there with Tian's double injection
 without disturbing the operating point.
 
