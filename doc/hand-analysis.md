@@ -391,12 +391,12 @@ source and the loads' n-wells (VPB) all see that node.
 <!--t:area-->
 | loads N | MIM capacitors (µm²) | decoupling array (µm²) | other devices with wiring (µm²) | pair estimate |
 |---|---|---|---|---|
-| 4 | 4689 | 5505 | 13449 | **18954** (0.0190 mm²) |
-| 16 | 4689 | 9476 | 13235 | **22711** (0.0227 mm²) |
-| 64 | 4689 | 8935 | 13267 | **22201** (0.0222 mm²) |
+| 4 | 4689 | 5505 | 13543 | **19048** (0.0190 mm²) |
+| 16 | 4689 | 9476 | 13329 | **22805** (0.0228 mm²) |
+| 64 | 4689 | 8935 | 13361 | **22295** (0.0223 mm²) |
 <!--/t-->
 
-This estimate places every part side by side, and its largest, <!--v:area_mm2-->0.0227<!--/v--> mm², is over
+This estimate places every part side by side, and its largest, <!--v:area_mm2-->0.0228<!--/v--> mm², is over
 the 0.015 mm² row. The layout does not place them so: the Miller MIM capacitors (met3/met4) are drawn
 over the devices and their wiring, which rule capm.10 allows wherever no MIM edge straddles diff,
 poly, li or met1, so their 4689 µm² add no area of their own; the drawn pairs measure 0.0129, 0.0147
