@@ -178,7 +178,8 @@ pass device itself:
   mirror gate to Vref, gate on the replica drain: while the rail overshoots the replica drain rises
   towards VDDctrl, the device pulls the mirror gate down, and the mirror lifts the pass gate with many
   times the tail current. A pfet does the first job on the VSSctrl side. Each sits at Vgs = 0 in
-  regulation; its leakage at 80 °C moves the load current by about 0.2 %. (A capacitor from the pass
+  regulation; their leakage moves the load current by about 1 % at typical and 2 % at ff, 80 °C
+  (the overshoot device is eight units, section 6). (A capacitor from the pass
   gate to VDD, tried to hold the pass device off during the supply ramp, was removed: in series with
   the Miller capacitor it couples the global rail straight into VDDctrl and cost up to 4 dB of
   rejection at 100 kHz.)
@@ -331,7 +332,11 @@ and took 9.9 ms to come back within 5 mV (11.0 ms after extraction, over the 10 
 row `startup`); the pass gate was moving on about 60 pA. Four units gave 6.1 ms, eight 4.4 ms,
 sixteen 3.0 ms (schematic, same corner). The generator draws eight (`boostq_m`): sixteen pushed
 the largest accepted calls 4 µm² over the area row. In regulation its Vgs is 0, about four decades
-below that drive (≈ 90 mV per decade at 80 °C), so its leakage stays far below the tail current. The VSSctrl loop is the mirror image, without decoupling, and has more margin. The Kelvin sense pins
+below that drive (≈ 90 mV per decade at 80 °C). That leakage is a fraction of a picoampere, far
+below the tail, but the first stage turns it into offset with a transconductance of only about
+0.4 nS: eight units moved the systematic error at typical from −0.26 % to −0.96 % and the worst
+corner's load current from −0.6 % to −2.2 % (ff, 80 °C, 1.98 V; `make`, rows `sys_err` and `iload`),
+inside the ±2 % and ±15 % rows. That is the price of the faster recovery. The VSSctrl loop is the mirror image, without decoupling, and has more margin. The Kelvin sense pins
 VDDS/VSSS (replica sources) let the loop-gain bench break each loop there with Tian's double injection
 without disturbing the operating point.
 
