@@ -60,7 +60,7 @@ cells' VPWR/VGND rails are strapped to VDDctrl/VSSctrl). The design folder holds
 |---|---|---|
 | 4 loads | 0.0129 mm² | `doc/layout/tubias_n4.png` |
 | 16 loads, `inv_12` OTA | 0.0147 mm² | `doc/layout/tubias_n16.png` |
-| 64 loads | 0.0146 mm² | `doc/layout/tubias_n64.png` |
+| 64 loads | 0.0147 mm² | `doc/layout/tubias_n64.png` |
 
 ![64 loads](doc/layout/tubias_n64.png)
 

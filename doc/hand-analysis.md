@@ -405,7 +405,7 @@ This estimate places every part side by side, and its largest, <!--v:area_mm2-->
 the 0.015 mm² row. The layout does not place them so: the Miller MIM capacitors (met3/met4) are drawn
 over the devices and their wiring, which rule capm.10 allows wherever no MIM edge straddles diff,
 poly, li or met1, so their 4689 µm² add no area of their own; the drawn pairs measure 0.0129, 0.0147
-and 0.0146 mm² for 4, 16 and 64 loads (row `area`, `make layout`). The decoupling is the largest part
+and 0.0147 mm² for 4, 16 and 64 loads (row `area`, `make layout`). The decoupling is the largest part
 and grows with the pass current: the generator refuses calls whose pass current exceeds 125 nA
 (section 10), and any call whose drawn pair exceeds 0.015 mm².
 
