@@ -82,6 +82,11 @@ bench has one source) and the postprocessing script (`cace/scripts/`). Then:
   out as the paper's Tables 2/3 and 6/7 with the paper's column and the uncontrolled/controlled ratio.
   A failing row is printed with its number. The generator keeps `docs/` when it regenerates a design
   with the same parameters and drops it when they change.
+- Committed: `designs/tubias_n4/docs/datasheet.md`, `tubias_n16`, `tubias_n64`: CACE's short form
+  on the schematic for all three (CACE and the check agree on every shared row), CACE on its own R+C
+  extraction of the layout for `tubias_n4` only (the R+C benches take tens of minutes per
+  configuration), the 45-corner check of the schematic, and 200 + 200 Monte Carlo runs (slew measured
+  in the first 50 runs of each kind for 4 and 64 loads, 9 for 16 loads).
 
 ## The generator
 

@@ -1,0 +1,172 @@
+
+# CACE Summary for tubias_pair
+
+**netlist source**: schematic
+
+|      Parameter       |         Tool         |     Result      | Min Limit  |  Min Value   | Typ Target |  Typ Value   | Max Limit  |  Max Value   |  Status  |
+| :------------------- | :------------------- | :-------------- | ---------: | -----------: | ---------: | -----------: | ---------: | -----------: | :------: |
+| supply: global supply (1.80 ±10% V; held as headroom ≥ 100 mV at each supply); brief: 0.9 V ±10%; tubias: 1.80 ±10% | ngspice              | supply               |          100 mV | 294.901 mV |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| iload: load-inverter current, mean of the N loads, deviation from the design value Iref; brief: within ±15% of typical over tt/ff/ss/sf/fs and 0 to 80 °C; tubias: ±15 | ngspice              | iload                |           -15 % |   -0.899 % |            ​ |          ​ |         15 % |   -0.899 % |   Pass ✅    |
+| ota_vos: OTA output DC minus Vref, unity gain; brief: within 10 mV of Vref; tubias: ±10 | ngspice              | ota_vos              |          -10 mV |   0.040 mV |            ​ |          ​ |        10 mV |   0.040 mV |   Pass ✅    |
+| ipair: regulator-pair current; brief: no more than 300 nA; tubias: ≤300 | ngspice              | ipair                |               ​ |          ​ |            ​ |          ​ |       300 nA | 257.565 nA |   Pass ✅    |
+| headroom: pass-device headroom, min(VDD − VDDctrl, VSSctrl); brief: —; tubias: ≥100 | ngspice              | headroom             |          100 mV | 294.901 mV |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| iota_ctl: OTA supply current, controlled (spread max/min over corners) (the max/min ratio is in tubias's check table); brief: —; tubias: info | ngspice              | iota_ctl             |             any |   4.955 nA |          any |   4.955 nA |          any |   4.955 nA |   Pass ✅    |
+| sys_err: load-inverter current at typical, no mismatch: the regulator's systematic error against Iref; brief: —; tubias: ±2 | ngspice              | sys_err              |            -2 % |   -0.899 % |            ​ |          ​ |          2 % |   -0.899 % |   Pass ✅    |
+| supply: global supply (1.80 ±10% V; held as headroom ≥ 100 mV at each supply); brief: 0.9 V ±10%; tubias: 1.80 ±10% | ngspice              | supply               |          100 mV | 211.113 mV |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| iload: load-inverter current, mean of the N loads, deviation from the design value Iref; brief: within ±15% of typical over tt/ff/ss/sf/fs and 0 to 80 °C; tubias: ±15 | ngspice              | iload                |           -15 % |   -0.746 % |            ​ |          ​ |         15 % |   -0.746 % |   Pass ✅    |
+| ota_vos: OTA output DC minus Vref, unity gain; brief: within 10 mV of Vref; tubias: ±10 | ngspice              | ota_vos              |          -10 mV |   0.011 mV |            ​ |          ​ |        10 mV |   0.011 mV |   Pass ✅    |
+| ipair: regulator-pair current; brief: no more than 300 nA; tubias: ≤300 | ngspice              | ipair                |               ​ |          ​ |            ​ |          ​ |       300 nA | 256.399 nA |   Pass ✅    |
+| headroom: pass-device headroom, min(VDD − VDDctrl, VSSctrl); brief: —; tubias: ≥100 | ngspice              | headroom             |          100 mV | 211.113 mV |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| iota_ctl: OTA supply current, controlled (spread max/min over corners) (the max/min ratio is in tubias's check table); brief: —; tubias: info | ngspice              | iota_ctl             |             any |   4.963 nA |          any |   4.963 nA |          any |   4.963 nA |   Pass ✅    |
+| supply: global supply (1.80 ±10% V; held as headroom ≥ 100 mV at each supply); brief: 0.9 V ±10%; tubias: 1.80 ±10% | ngspice              | supply               |          100 mV | 395.656 mV |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| iload: load-inverter current, mean of the N loads, deviation from the design value Iref; brief: within ±15% of typical over tt/ff/ss/sf/fs and 0 to 80 °C; tubias: ±15 | ngspice              | iload                |           -15 % |   -2.102 % |            ​ |          ​ |         15 % |   -2.102 % |   Pass ✅    |
+| ota_vos: OTA output DC minus Vref, unity gain; brief: within 10 mV of Vref; tubias: ±10 | ngspice              | ota_vos              |          -10 mV |   0.175 mV |            ​ |          ​ |        10 mV |   0.175 mV |   Pass ✅    |
+| ipair: regulator-pair current; brief: no more than 300 nA; tubias: ≤300 | ngspice              | ipair                |               ​ |          ​ |            ​ |          ​ |       300 nA | 258.784 nA |   Pass ✅    |
+| headroom: pass-device headroom, min(VDD − VDDctrl, VSSctrl); brief: —; tubias: ≥100 | ngspice              | headroom             |          100 mV | 395.656 mV |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| iota_ctl: OTA supply current, controlled (spread max/min over corners) (the max/min ratio is in tubias's check table); brief: —; tubias: info | ngspice              | iota_ctl             |             any |   4.896 nA |          any |   4.896 nA |          any |   4.896 nA |   Pass ✅    |
+| supply: global supply (1.80 ±10% V; held as headroom ≥ 100 mV at each supply); brief: 0.9 V ±10%; tubias: 1.80 ±10% | ngspice              | supply               |          100 mV | 197.733 mV |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| iload: load-inverter current, mean of the N loads, deviation from the design value Iref; brief: within ±15% of typical over tt/ff/ss/sf/fs and 0 to 80 °C; tubias: ±15 | ngspice              | iload                |           -15 % |   -0.790 % |            ​ |          ​ |         15 % |   -0.790 % |   Pass ✅    |
+| ota_vos: OTA output DC minus Vref, unity gain; brief: within 10 mV of Vref; tubias: ±10 | ngspice              | ota_vos              |          -10 mV |   0.012 mV |            ​ |          ​ |        10 mV |   0.012 mV |   Pass ✅    |
+| ipair: regulator-pair current; brief: no more than 300 nA; tubias: ≤300 | ngspice              | ipair                |               ​ |          ​ |            ​ |          ​ |       300 nA | 256.283 nA |   Pass ✅    |
+| headroom: pass-device headroom, min(VDD − VDDctrl, VSSctrl); brief: —; tubias: ≥100 | ngspice              | headroom             |          100 mV | 197.733 mV |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| iota_ctl: OTA supply current, controlled (spread max/min over corners) (the max/min ratio is in tubias's check table); brief: —; tubias: info | ngspice              | iota_ctl             |             any |   4.960 nA |          any |   4.960 nA |          any |   4.960 nA |   Pass ✅    |
+| supply: global supply (1.80 ±10% V; held as headroom ≥ 100 mV at each supply); brief: 0.9 V ±10%; tubias: 1.80 ±10% | ngspice              | supply               |          100 mV | 197.335 mV |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| iload: load-inverter current, mean of the N loads, deviation from the design value Iref; brief: within ±15% of typical over tt/ff/ss/sf/fs and 0 to 80 °C; tubias: ±15 | ngspice              | iload                |           -15 % |   -1.133 % |            ​ |          ​ |         15 % |   -1.133 % |   Pass ✅    |
+| ota_vos: OTA output DC minus Vref, unity gain; brief: within 10 mV of Vref; tubias: ±10 | ngspice              | ota_vos              |          -10 mV |   0.030 mV |            ​ |          ​ |        10 mV |   0.030 mV |   Pass ✅    |
+| ipair: regulator-pair current; brief: no more than 300 nA; tubias: ≤300 | ngspice              | ipair                |               ​ |          ​ |            ​ |          ​ |       300 nA | 256.633 nA |   Pass ✅    |
+| headroom: pass-device headroom, min(VDD − VDDctrl, VSSctrl); brief: —; tubias: ≥100 | ngspice              | headroom             |          100 mV | 197.335 mV |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| iota_ctl: OTA supply current, controlled (spread max/min over corners) (the max/min ratio is in tubias's check table); brief: —; tubias: info | ngspice              | iota_ctl             |             any |   4.944 nA |          any |   4.944 nA |          any |   4.944 nA |   Pass ✅    |
+| pm_vdd: phase margin, VDDctrl loop; brief: at least 45° by a loop-gain probe; tubias: ≥45 | ngspice              | pm_vdd               |          45 deg | 85.138 deg |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| pm_vss: phase margin, VSSctrl loop; brief: at least 45° by a loop-gain probe; tubias: ≥45 | ngspice              | pm_vss               |          45 deg | 84.447 deg |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| gm_vdd: gain margin, VDDctrl loop; brief: —; tubias: ≥10 | ngspice              | gm_vdd               |           10 dB |  29.707 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| gm_vss: gain margin, VSSctrl loop; brief: —; tubias: ≥10 | ngspice              | gm_vss               |           10 dB |  46.356 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| pm_vdd: phase margin, VDDctrl loop; brief: at least 45° by a loop-gain probe; tubias: ≥45 | ngspice              | pm_vdd               |          45 deg | 81.646 deg |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| pm_vss: phase margin, VSSctrl loop; brief: at least 45° by a loop-gain probe; tubias: ≥45 | ngspice              | pm_vss               |          45 deg | 82.795 deg |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| gm_vdd: gain margin, VDDctrl loop; brief: —; tubias: ≥10 | ngspice              | gm_vdd               |           10 dB |  25.999 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| gm_vss: gain margin, VSSctrl loop; brief: —; tubias: ≥10 | ngspice              | gm_vss               |           10 dB |  42.228 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| pm_vdd: phase margin, VDDctrl loop; brief: at least 45° by a loop-gain probe; tubias: ≥45 | ngspice              | pm_vdd               |          45 deg | 87.801 deg |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| pm_vss: phase margin, VSSctrl loop; brief: at least 45° by a loop-gain probe; tubias: ≥45 | ngspice              | pm_vss               |          45 deg | 86.052 deg |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| gm_vdd: gain margin, VDDctrl loop; brief: —; tubias: ≥10 | ngspice              | gm_vdd               |           10 dB |  35.420 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| gm_vss: gain margin, VSSctrl loop; brief: —; tubias: ≥10 | ngspice              | gm_vss               |           10 dB |  48.993 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| pm_vdd: phase margin, VDDctrl loop; brief: at least 45° by a loop-gain probe; tubias: ≥45 | ngspice              | pm_vdd               |          45 deg | 82.862 deg |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| pm_vss: phase margin, VSSctrl loop; brief: at least 45° by a loop-gain probe; tubias: ≥45 | ngspice              | pm_vss               |          45 deg | 85.715 deg |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| gm_vdd: gain margin, VDDctrl loop; brief: —; tubias: ≥10 | ngspice              | gm_vdd               |           10 dB |  26.851 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| gm_vss: gain margin, VSSctrl loop; brief: —; tubias: ≥10 | ngspice              | gm_vss               |           10 dB |  46.641 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| pm_vdd: phase margin, VDDctrl loop; brief: at least 45° by a loop-gain probe; tubias: ≥45 | ngspice              | pm_vdd               |          45 deg | 85.537 deg |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| pm_vss: phase margin, VSSctrl loop; brief: at least 45° by a loop-gain probe; tubias: ≥45 | ngspice              | pm_vss               |          45 deg | 81.941 deg |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| gm_vdd: gain margin, VDDctrl loop; brief: —; tubias: ≥10 | ngspice              | gm_vdd               |           10 dB |  31.432 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| gm_vss: gain margin, VSSctrl loop; brief: —; tubias: ≥10 | ngspice              | gm_vss               |           10 dB |  43.351 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| rej_dc: VDDctrl rejection of the global rail at DC; brief: at least 30 dB; tubias: ≥15 | ngspice              | rej_dc               |           15 dB |  17.748 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| rej_100k: VDDctrl rejection of the global rail at 100 kHz; brief: at least 20 dB, with a clocked digital aggressor beside the block; tubias: ≥20 | ngspice              | rej_100k             |           20 dB |  22.715 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| rej_vss_dc: VSSctrl rejection of the global rail at DC; brief: —; tubias: ≥30 | ngspice              | rej_vss_dc           |           30 dB |  63.368 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| rej_vss_100k: VSSctrl rejection of the global rail at 100 kHz; brief: —; tubias: ≥10 | ngspice              | rej_vss_100k         |           10 dB |  43.691 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| rej_min: VDDctrl rejection, minimum from 1 Hz to 10 MHz (no peaking); brief: —; tubias: ≥0 | ngspice              | rej_min              |            0 dB |   2.485 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| rej_dc: VDDctrl rejection of the global rail at DC; brief: at least 30 dB; tubias: ≥15 | ngspice              | rej_dc               |           15 dB |  15.829 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| rej_100k: VDDctrl rejection of the global rail at 100 kHz; brief: at least 20 dB, with a clocked digital aggressor beside the block; tubias: ≥20 | ngspice              | rej_100k             |           20 dB |  22.100 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| rej_vss_dc: VSSctrl rejection of the global rail at DC; brief: —; tubias: ≥30 | ngspice              | rej_vss_dc           |           30 dB |  63.207 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| rej_vss_100k: VSSctrl rejection of the global rail at 100 kHz; brief: —; tubias: ≥10 | ngspice              | rej_vss_100k         |           10 dB |  40.846 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| rej_min: VDDctrl rejection, minimum from 1 Hz to 10 MHz (no peaking); brief: —; tubias: ≥0 | ngspice              | rej_min              |            0 dB |   2.268 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| rej_dc: VDDctrl rejection of the global rail at DC; brief: at least 30 dB; tubias: ≥15 | ngspice              | rej_dc               |           15 dB |  19.185 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| rej_100k: VDDctrl rejection of the global rail at 100 kHz; brief: at least 20 dB, with a clocked digital aggressor beside the block; tubias: ≥20 | ngspice              | rej_100k             |           20 dB |  23.080 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| rej_vss_dc: VSSctrl rejection of the global rail at DC; brief: —; tubias: ≥30 | ngspice              | rej_vss_dc           |           30 dB |  63.171 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| rej_vss_100k: VSSctrl rejection of the global rail at 100 kHz; brief: —; tubias: ≥10 | ngspice              | rej_vss_100k         |           10 dB |  44.895 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| rej_min: VDDctrl rejection, minimum from 1 Hz to 10 MHz (no peaking); brief: —; tubias: ≥0 | ngspice              | rej_min              |            0 dB |   2.511 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| rej_dc: VDDctrl rejection of the global rail at DC; brief: at least 30 dB; tubias: ≥15 | ngspice              | rej_dc               |           15 dB |  16.480 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| rej_100k: VDDctrl rejection of the global rail at 100 kHz; brief: at least 20 dB, with a clocked digital aggressor beside the block; tubias: ≥20 | ngspice              | rej_100k             |           20 dB |  22.305 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| rej_vss_dc: VSSctrl rejection of the global rail at DC; brief: —; tubias: ≥30 | ngspice              | rej_vss_dc           |           30 dB |  63.142 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| rej_vss_100k: VSSctrl rejection of the global rail at 100 kHz; brief: —; tubias: ≥10 | ngspice              | rej_vss_100k         |           10 dB |  40.934 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| rej_min: VDDctrl rejection, minimum from 1 Hz to 10 MHz (no peaking); brief: —; tubias: ≥0 | ngspice              | rej_min              |            0 dB |   2.323 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| rej_dc: VDDctrl rejection of the global rail at DC; brief: at least 30 dB; tubias: ≥15 | ngspice              | rej_dc               |           15 dB |  17.586 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| rej_100k: VDDctrl rejection of the global rail at 100 kHz; brief: at least 20 dB, with a clocked digital aggressor beside the block; tubias: ≥20 | ngspice              | rej_100k             |           20 dB |  22.413 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| rej_vss_dc: VSSctrl rejection of the global rail at DC; brief: —; tubias: ≥30 | ngspice              | rej_vss_dc           |           30 dB |  63.216 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| rej_vss_100k: VSSctrl rejection of the global rail at 100 kHz; brief: —; tubias: ≥10 | ngspice              | rej_vss_100k         |           10 dB |  43.678 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| rej_min: VDDctrl rejection, minimum from 1 Hz to 10 MHz (no peaking); brief: —; tubias: ≥0 | ngspice              | rej_min              |            0 dB |   2.589 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| aggr_ripple: global-rail ripple the clocked aggressor causes, peak to peak; brief: —; tubias: info | ngspice              | aggr_ripple          |             any |   1.703 mV |          any |   1.703 mV |          any |   1.703 mV |   Pass ✅    |
+| aggr_vddc_pp: VDDctrl ripple with the aggressor, peak to peak; brief: —; tubias: info | ngspice              | aggr_vddc_pp         |             any |   0.284 mV |          any |   0.284 mV |          any |   0.284 mV |   Pass ✅    |
+| rej_100k_aggr: VDDctrl rejection at 100 kHz with the clocked aggressor running: global-rail ripple against VDDctrl ripple at the 100 kHz fundamental (Fourier over two clock periods, drift removed); brief: at least 20 dB, with a clocked digital aggressor beside the block; tubias: ≥20 | ngspice              | rej_100k_aggr        |           20 dB |  21.974 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| aggr_vssc: VSSctrl rejection at 100 kHz with the aggressor (Fourier, as above); brief: —; tubias: ≥10 | ngspice              | aggr_vssc            |           10 dB |  43.024 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| aggr_ripple: global-rail ripple the clocked aggressor causes, peak to peak; brief: —; tubias: info | ngspice              | aggr_ripple          |             any |   0.392 mV |          any |   0.392 mV |          any |   0.392 mV |   Pass ✅    |
+| aggr_vddc_pp: VDDctrl ripple with the aggressor, peak to peak; brief: —; tubias: info | ngspice              | aggr_vddc_pp         |             any |   0.068 mV |          any |   0.068 mV |          any |   0.068 mV |   Pass ✅    |
+| rej_100k_aggr: VDDctrl rejection at 100 kHz with the clocked aggressor running: global-rail ripple against VDDctrl ripple at the 100 kHz fundamental (Fourier over two clock periods, drift removed); brief: at least 20 dB, with a clocked digital aggressor beside the block; tubias: ≥20 | ngspice              | rej_100k_aggr        |           20 dB |  21.244 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| aggr_vssc: VSSctrl rejection at 100 kHz with the aggressor (Fourier, as above); brief: —; tubias: ≥10 | ngspice              | aggr_vssc            |           10 dB |  40.105 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| aggr_ripple: global-rail ripple the clocked aggressor causes, peak to peak; brief: —; tubias: info | ngspice              | aggr_ripple          |             any |   1.739 mV |          any |   1.739 mV |          any |   1.739 mV |   Pass ✅    |
+| aggr_vddc_pp: VDDctrl ripple with the aggressor, peak to peak; brief: —; tubias: info | ngspice              | aggr_vddc_pp         |             any |   0.290 mV |          any |   0.290 mV |          any |   0.290 mV |   Pass ✅    |
+| rej_100k_aggr: VDDctrl rejection at 100 kHz with the clocked aggressor running: global-rail ripple against VDDctrl ripple at the 100 kHz fundamental (Fourier over two clock periods, drift removed); brief: at least 20 dB, with a clocked digital aggressor beside the block; tubias: ≥20 | ngspice              | rej_100k_aggr        |           20 dB |  22.376 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| aggr_vssc: VSSctrl rejection at 100 kHz with the aggressor (Fourier, as above); brief: —; tubias: ≥10 | ngspice              | aggr_vssc            |           10 dB |  44.273 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| aggr_ripple: global-rail ripple the clocked aggressor causes, peak to peak; brief: —; tubias: info | ngspice              | aggr_ripple          |             any |   0.792 mV |          any |   0.792 mV |          any |   0.792 mV |   Pass ✅    |
+| aggr_vddc_pp: VDDctrl ripple with the aggressor, peak to peak; brief: —; tubias: info | ngspice              | aggr_vddc_pp         |             any |   0.135 mV |          any |   0.135 mV |          any |   0.135 mV |   Pass ✅    |
+| rej_100k_aggr: VDDctrl rejection at 100 kHz with the clocked aggressor running: global-rail ripple against VDDctrl ripple at the 100 kHz fundamental (Fourier over two clock periods, drift removed); brief: at least 20 dB, with a clocked digital aggressor beside the block; tubias: ≥20 | ngspice              | rej_100k_aggr        |           20 dB |  21.395 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| aggr_vssc: VSSctrl rejection at 100 kHz with the aggressor (Fourier, as above); brief: —; tubias: ≥10 | ngspice              | aggr_vssc            |           10 dB |  40.185 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| aggr_ripple: global-rail ripple the clocked aggressor causes, peak to peak; brief: —; tubias: info | ngspice              | aggr_ripple          |             any |   0.268 mV |          any |   0.268 mV |          any |   0.268 mV |   Pass ✅    |
+| aggr_vddc_pp: VDDctrl ripple with the aggressor, peak to peak; brief: —; tubias: info | ngspice              | aggr_vddc_pp         |             any |   0.045 mV |          any |   0.045 mV |          any |   0.045 mV |   Pass ✅    |
+| rej_100k_aggr: VDDctrl rejection at 100 kHz with the clocked aggressor running: global-rail ripple against VDDctrl ripple at the 100 kHz fundamental (Fourier over two clock periods, drift removed); brief: at least 20 dB, with a clocked digital aggressor beside the block; tubias: ≥20 | ngspice              | rej_100k_aggr        |           20 dB |  21.628 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| aggr_vssc: VSSctrl rejection at 100 kHz with the aggressor (Fourier, as above); brief: —; tubias: ≥10 | ngspice              | aggr_vssc            |           10 dB |  43.171 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| startup: start-up: both rails within 5 mV of their final value; brief: —; tubias: ≤10 | ngspice              | startup              |               ​ |          ​ |            ​ |          ​ |        10 ms |   1.011 ms |   Pass ✅    |
+| stuck: start-up end state minus operating point (no stuck state); brief: —; tubias: ±5 | ngspice              | stuck                |           -5 mV |   0.002 mV |            ​ |          ​ |         5 mV |   0.002 mV |   Pass ✅    |
+| startup: start-up: both rails within 5 mV of their final value; brief: —; tubias: ≤10 | ngspice              | startup              |               ​ |          ​ |            ​ |          ​ |        10 ms |   1.647 ms |   Pass ✅    |
+| stuck: start-up end state minus operating point (no stuck state); brief: —; tubias: ±5 | ngspice              | stuck                |           -5 mV |   0.000 mV |            ​ |          ​ |         5 mV |   0.000 mV |   Pass ✅    |
+| startup: start-up: both rails within 5 mV of their final value; brief: —; tubias: ≤10 | ngspice              | startup              |               ​ |          ​ |            ​ |          ​ |        10 ms |   1.560 ms |   Pass ✅    |
+| stuck: start-up end state minus operating point (no stuck state); brief: —; tubias: ±5 | ngspice              | stuck                |           -5 mV |   0.053 mV |            ​ |          ​ |         5 mV |   0.053 mV |   Pass ✅    |
+| startup: start-up: both rails within 5 mV of their final value; brief: —; tubias: ≤10 | ngspice              | startup              |               ​ |          ​ |            ​ |          ​ |        10 ms |   1.405 ms |   Pass ✅    |
+| stuck: start-up end state minus operating point (no stuck state); brief: —; tubias: ±5 | ngspice              | stuck                |           -5 mV |   0.007 mV |            ​ |          ​ |         5 mV |   0.007 mV |   Pass ✅    |
+| startup: start-up: both rails within 5 mV of their final value; brief: —; tubias: ≤10 | ngspice              | startup              |               ​ |          ​ |            ​ |          ​ |        10 ms |   0.667 ms |   Pass ✅    |
+| stuck: start-up end state minus operating point (no stuck state); brief: —; tubias: ±5 | ngspice              | stuck                |           -5 mV |   0.002 mV |            ​ |          ​ |         5 mV |   0.002 mV |   Pass ✅    |
+| gbw_ctl: OTA GBW, controlled (spread max/min over corners) (the max/min ratio is in tubias's check table); brief: —; tubias: info | ngspice              | gbw_ctl              |             any | 70.792 kHz |          any | 70.792 kHz |          any | 70.792 kHz |   Pass ✅    |
+| gain_ctl: OTA DC gain, controlled; brief: —; tubias: info | ngspice              | gain_ctl             |             any |  43.479 dB |          any |  43.479 dB |          any |  43.479 dB |   Pass ✅    |
+| pm_ota: OTA phase margin, controlled; brief: —; tubias: info | ngspice              | pm_ota               |             any | 80.430 deg |          any | 80.430 deg |          any | 80.430 deg |   Pass ✅    |
+| slew_ctl: OTA slew rate, controlled, 100 mV step in unity gain; brief: —; tubias: info | ngspice              | slew_ctl             |             any | 636.791 V/ms |          any | 636.791 V/ms |          any | 636.791 V/ms |   Pass ✅    |
+| gbw_ctl: OTA GBW, controlled (spread max/min over corners) (the max/min ratio is in tubias's check table); brief: —; tubias: info | ngspice              | gbw_ctl              |             any | 92.298 kHz |          any | 92.298 kHz |          any | 92.298 kHz |   Pass ✅    |
+| gain_ctl: OTA DC gain, controlled; brief: —; tubias: info | ngspice              | gain_ctl             |             any |  47.758 dB |          any |  47.758 dB |          any |  47.758 dB |   Pass ✅    |
+| pm_ota: OTA phase margin, controlled; brief: —; tubias: info | ngspice              | pm_ota               |             any | 74.232 deg |          any | 74.232 deg |          any | 74.232 deg |   Pass ✅    |
+| slew_ctl: OTA slew rate, controlled, 100 mV step in unity gain; brief: —; tubias: info | ngspice              | slew_ctl             |             any | 830.910 V/ms |          any | 830.910 V/ms |          any | 830.910 V/ms |   Pass ✅    |
+| gbw_ctl: OTA GBW, controlled (spread max/min over corners) (the max/min ratio is in tubias's check table); brief: —; tubias: info | ngspice              | gbw_ctl              |             any | 37.614 kHz |          any | 37.614 kHz |          any | 37.614 kHz |   Pass ✅    |
+| gain_ctl: OTA DC gain, controlled; brief: —; tubias: info | ngspice              | gain_ctl             |             any |  34.540 dB |          any |  34.540 dB |          any |  34.540 dB |   Pass ✅    |
+| pm_ota: OTA phase margin, controlled; brief: —; tubias: info | ngspice              | pm_ota               |             any | 87.430 deg |          any | 87.430 deg |          any | 87.430 deg |   Pass ✅    |
+| slew_ctl: OTA slew rate, controlled, 100 mV step in unity gain; brief: —; tubias: info | ngspice              | slew_ctl             |             any | 137.172 V/ms |          any | 137.172 V/ms |          any | 137.172 V/ms |   Pass ✅    |
+| gbw_ctl: OTA GBW, controlled (spread max/min over corners) (the max/min ratio is in tubias's check table); brief: —; tubias: info | ngspice              | gbw_ctl              |             any | 78.317 kHz |          any | 78.317 kHz |          any | 78.317 kHz |   Pass ✅    |
+| gain_ctl: OTA DC gain, controlled; brief: —; tubias: info | ngspice              | gain_ctl             |             any |  44.182 dB |          any |  44.182 dB |          any |  44.182 dB |   Pass ✅    |
+| pm_ota: OTA phase margin, controlled; brief: —; tubias: info | ngspice              | pm_ota               |             any | 79.495 deg |          any | 79.495 deg |          any | 79.495 deg |   Pass ✅    |
+| slew_ctl: OTA slew rate, controlled, 100 mV step in unity gain; brief: —; tubias: info | ngspice              | slew_ctl             |             any | 690.369 V/ms |          any | 690.369 V/ms |          any | 690.369 V/ms |   Pass ✅    |
+| gbw_ctl: OTA GBW, controlled (spread max/min over corners) (the max/min ratio is in tubias's check table); brief: —; tubias: info | ngspice              | gbw_ctl              |             any | 77.437 kHz |          any | 77.437 kHz |          any | 77.437 kHz |   Pass ✅    |
+| gain_ctl: OTA DC gain, controlled; brief: —; tubias: info | ngspice              | gain_ctl             |             any |  44.535 dB |          any |  44.535 dB |          any |  44.535 dB |   Pass ✅    |
+| pm_ota: OTA phase margin, controlled; brief: —; tubias: info | ngspice              | pm_ota               |             any | 78.996 deg |          any | 78.996 deg |          any | 78.996 deg |   Pass ✅    |
+| slew_ctl: OTA slew rate, controlled, 100 mV step in unity gain; brief: —; tubias: info | ngspice              | slew_ctl             |             any | 779.120 V/ms |          any | 779.120 V/ms |          any | 779.120 V/ms |   Pass ✅    |
+| iota_fix: OTA supply current, fixed rails (spread max/min over corners) (the max/min ratio is in tubias's check table); brief: —; tubias: info | ngspice              | iota_fix             |             any |   4.955 nA |          any |   4.955 nA |          any |   4.955 nA |   Pass ✅    |
+| gbw_fix: OTA GBW, fixed rails (spread max/min over corners) (the max/min ratio is in tubias's check table); brief: —; tubias: info | ngspice              | gbw_fix              |             any | 70.693 kHz |          any | 70.693 kHz |          any | 70.693 kHz |   Pass ✅    |
+| gain_fix: OTA DC gain, fixed rails; brief: —; tubias: info | ngspice              | gain_fix             |             any |  43.479 dB |          any |  43.479 dB |          any |  43.479 dB |   Pass ✅    |
+| pm_ota_fix: OTA phase margin, fixed rails; brief: —; tubias: info | ngspice              | pm_ota_fix           |             any | 80.500 deg |          any | 80.500 deg |          any | 80.500 deg |   Pass ✅    |
+| slew_fix: OTA slew rate, fixed rails; brief: —; tubias: info | ngspice              | slew_fix             |             any | 638.723 V/ms |          any | 638.723 V/ms |          any | 638.723 V/ms |   Pass ✅    |
+| iota_fix: OTA supply current, fixed rails (spread max/min over corners) (the max/min ratio is in tubias's check table); brief: —; tubias: info | ngspice              | iota_fix             |             any |   0.269 nA |          any |   0.269 nA |          any |   0.269 nA |   Pass ✅    |
+| gbw_fix: OTA GBW, fixed rails (spread max/min over corners) (the max/min ratio is in tubias's check table); brief: —; tubias: info | ngspice              | gbw_fix              |             any |  5.037 kHz |          any |  5.037 kHz |          any |  5.037 kHz |   Pass ✅    |
+| gain_fix: OTA DC gain, fixed rails; brief: —; tubias: info | ngspice              | gain_fix             |             any |  44.015 dB |          any |  44.015 dB |          any |  44.015 dB |   Pass ✅    |
+| pm_ota_fix: OTA phase margin, fixed rails; brief: —; tubias: info | ngspice              | pm_ota_fix           |             any | 76.921 deg |          any | 76.921 deg |          any | 76.921 deg |   Pass ✅    |
+| slew_fix: OTA slew rate, fixed rails; brief: —; tubias: info | ngspice              | slew_fix             |             any | 71.011 V/ms |          any | 71.011 V/ms |          any | 71.011 V/ms |   Pass ✅    |
+| iota_fix: OTA supply current, fixed rails (spread max/min over corners) (the max/min ratio is in tubias's check table); brief: —; tubias: info | ngspice              | iota_fix             |             any | 221.846 nA |          any | 221.846 nA |          any | 221.846 nA |   Pass ✅    |
+| gbw_fix: OTA GBW, fixed rails (spread max/min over corners) (the max/min ratio is in tubias's check table); brief: —; tubias: info | ngspice              | gbw_fix              |             any | 1136.740 kHz |          any | 1136.740 kHz |          any | 1136.740 kHz |   Pass ✅    |
+| gain_fix: OTA DC gain, fixed rails; brief: —; tubias: info | ngspice              | gain_fix             |             any |  34.578 dB |          any |  34.578 dB |          any |  34.578 dB |   Pass ✅    |
+| pm_ota_fix: OTA phase margin, fixed rails; brief: —; tubias: info | ngspice              | pm_ota_fix           |             any | 87.631 deg |          any | 87.631 deg |          any | 87.631 deg |   Pass ✅    |
+| slew_fix: OTA slew rate, fixed rails; brief: —; tubias: info | ngspice              | slew_fix             |             any | 720.916 V/ms |          any | 720.916 V/ms |          any | 720.916 V/ms |   Pass ✅    |
+| iota_fix: OTA supply current, fixed rails (spread max/min over corners) (the max/min ratio is in tubias's check table); brief: —; tubias: info | ngspice              | iota_fix             |             any |   6.728 nA |          any |   6.728 nA |          any |   6.728 nA |   Pass ✅    |
+| gbw_fix: OTA GBW, fixed rails (spread max/min over corners) (the max/min ratio is in tubias's check table); brief: —; tubias: info | ngspice              | gbw_fix              |             any | 20.850 kHz |          any | 20.850 kHz |          any | 20.850 kHz |   Pass ✅    |
+| gain_fix: OTA DC gain, fixed rails; brief: —; tubias: info | ngspice              | gain_fix             |             any |  44.444 dB |          any |  44.444 dB |          any |  44.444 dB |   Pass ✅    |
+| pm_ota_fix: OTA phase margin, fixed rails; brief: —; tubias: info | ngspice              | pm_ota_fix           |             any | 88.423 deg |          any | 88.423 deg |          any | 88.423 deg |   Pass ✅    |
+| slew_fix: OTA slew rate, fixed rails; brief: —; tubias: info | ngspice              | slew_fix             |             any | 265.322 V/ms |          any | 265.322 V/ms |          any | 265.322 V/ms |   Pass ✅    |
+| iota_fix: OTA supply current, fixed rails (spread max/min over corners) (the max/min ratio is in tubias's check table); brief: —; tubias: info | ngspice              | iota_fix             |             any |  10.086 nA |          any |  10.086 nA |          any |  10.086 nA |   Pass ✅    |
+| gbw_fix: OTA GBW, fixed rails (spread max/min over corners) (the max/min ratio is in tubias's check table); brief: —; tubias: info | ngspice              | gbw_fix              |             any | 32.533 kHz |          any | 32.533 kHz |          any | 32.533 kHz |   Pass ✅    |
+| gain_fix: OTA DC gain, fixed rails; brief: —; tubias: info | ngspice              | gain_fix             |             any |  41.931 dB |          any |  41.931 dB |          any |  41.931 dB |   Pass ✅    |
+| pm_ota_fix: OTA phase margin, fixed rails; brief: —; tubias: info | ngspice              | pm_ota_fix           |             any | 88.285 deg |          any | 88.285 deg |          any | 88.285 deg |   Pass ✅    |
+| slew_fix: OTA slew rate, fixed rails; brief: —; tubias: info | ngspice              | slew_fix             |             any | 649.298 V/ms |          any | 649.298 V/ms |          any | 649.298 V/ms |   Pass ✅    |
+| mc_reg: regulator's share of the spread of the loads' mean current (σ/µ): what moves every load together; brief: —; tubias: ≤5 | ngspice              | mc_reg               |               ​ |          ​ |            ​ |          ​ |          5 % |    4.494 % |   Pass ✅    |
+| mc_mean: spread of the mean current of the N loads (σ/µ): the regulator's share and the loads' own mismatch over N; brief: —; tubias: info | ngspice              | mc_mean              |             any |    7.658 % |          any |    7.658 % |          any |    7.658 % |   Pass ✅    |
+| mc_inv: one inverter's current, mismatch σ/µ (a property of the stock cell); brief: —; tubias: info | ngspice              | mc_inv               |             any |   47.820 % |          any |   47.820 % |          any |   47.820 % |   Pass ✅    |
+| mc_shift: mean load current under mismatch against Iref (log-normal spread raises the mean); brief: —; tubias: info | ngspice              | mc_shift             |             any |    9.983 % |          any |    9.983 % |          any |    9.983 % |   Pass ✅    |
+| mc_vos: OTA offset σ, controlled; brief: —; tubias: info | ngspice              | mc_vos               |             any |  42.316 mV |          any |  42.316 mV |          any |  42.316 mV |   Pass ✅    |
+| mc_vos_unit: OTA offset σ on the regulated rails, scaled to unit cells (σ·√k for inv_k): the regulator adds no offset of its own; brief: —; tubias: ≤65 | ngspice              | mc_vos_unit          |               ​ |          ​ |            ​ |          ​ |        65 mV |  42.316 mV |   Pass ✅    |
+| mc_vos_fix: OTA offset σ, fixed rails; brief: —; tubias: info | ngspice              | mc_vos_fix           |             any |  43.756 mV |          any |  43.756 mV |          any |  43.756 mV |   Pass ✅    |
+| area: regulator-pair area; brief: no more than 0.015 mm²; tubias: ≤0.015 | magic_area           | area                 |               ​ |          ​ |            ​ |          ​ |    0.015 mm² |          ​ |   Skip 🟧    |
+| drc_magic: Magic DRC errors, drc(full), counted over the whole hierarchy of tubias_top; brief: —; tubias: ≤0 | magic_drc            | drc_errors           |               ​ |          ​ |            ​ |          ​ |            0 |          ​ |   Skip 🟧    |
+| drc_klayout: KLayout DRC errors, the kit's sky130A_mr.drc with feol, beol and offgrid on; brief: —; tubias: ≤0 | klayout_drc          | drc_errors           |               ​ |          ​ |            ​ |          ​ |            0 |          ​ |   Skip 🟧    |
+| lvs: LVS of tubias_pair, tubias_ota and tubias_top against xschem's netlists: 1 when every cell matches uniquely with no property error and no shorted port; brief: —; tubias: ≥1 | netgen_lvs           | lvs_errors           |               ​ |          ​ |            ​ |          ​ |            0 |          ​ |   Skip 🟧    |
+
+
+## Plots
