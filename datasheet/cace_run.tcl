@@ -86,7 +86,8 @@ set env(COLUMNS) 200
 set ch [open |[list $cace {*}$args 2>@1] r]
 set lf [open $log w]
 set done 0
-set nparams [llength [tubias::cace_params $form]]
+# parameters CACE runs: the ones named, or every one of the form less the skipped ones
+set nparams [expr {[llength $only] ? [llength $only] : [llength [tubias::cace_params $form]] + [llength $physical] - [llength $skip]}]
 while {[gets $ch line] >= 0} {
     puts $lf $line
     # progress: one line per parameter finished

@@ -424,6 +424,34 @@ def main():
                 st = v["status"].split()[0] if v["status"] else "?"
                 md.append(f"| {v['row']} | {v['max'] or v['typ'] or v['min'] or '—'} | {'**FAIL**' if st == 'Fail' else st} |")
         md.append("")
+        # the electrical rows on CACE's extraction, each over the corners of the form
+        rows = {}
+        for v in ver:
+            if v["parameter"] == v["row"]:
+                continue
+            r = rows.setdefault(v["row"], {"lo": None, "hi": None, "lot": "", "hit": "", "st": "Pass"})
+            for key, pick in (("min", "lo"), ("max", "hi"), ("typ", None)):
+                m = re.match(r"\s*(-?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*(.*)", v.get(key) or "")
+                if not m:
+                    continue
+                x = float(m.group(1))
+                if r["lo"] is None or x < r["lo"]:
+                    r["lo"], r["lot"] = x, f"{m.group(1)} {m.group(2)}".strip()
+                if r["hi"] is None or x > r["hi"]:
+                    r["hi"], r["hit"] = x, f"{m.group(1)} {m.group(2)}".strip()
+            st = (v["status"].split() or ["?"])[0]
+            if st != "Pass":
+                r["st"] = st
+        if rows:
+            bad = [k for k, r in rows.items() if r["st"] != "Pass"]
+            md.append(f"Every electrical row on CACE's own R+C extraction, over the corners of the {form} form "
+                      f"({len(rows)} rows, {len(bad)} not passing{': ' + ', '.join(bad) if bad else ''}):")
+            md.append("")
+            md.append("| row | least | most | CACE |")
+            md.append("|---|--:|--:|---|")
+            for k, r in rows.items():
+                md.append(f"| {k} | {r['lot'] or '—'} | {r['hit'] or '—'} | {'**' + r['st'] + '**' if r['st'] != 'Pass' else 'Pass'} |")
+            md.append("")
 
     mc = {k: mc_runs(char, k) for k in ("process", "mismatch")}
     md.append("## Monte Carlo: the uncontrolled OTA beside the controlled one and beside the paper")
