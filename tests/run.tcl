@@ -10,8 +10,12 @@ set passed 0
 set t0 [clock seconds]
 # arguments name test files (test_faults) or single tests (test_fault_no_miller)
 foreach f $files {
-    source [file join $::root tests $f.tcl]
-    foreach t [lsort [info procs test_*]] {
+    set path [file join $::root tests $f.tcl]
+    source $path
+    # in the order the file defines them: a later test may use what an earlier one built
+    set order [lmap {- t} [regexp -all -inline -line {^proc (test_\w+) } [slurp $path]] {set t}]
+    if {[lsort $order] ne [lsort [info procs test_*]]} { error "tests/$f.tcl: test procs not at the start of a line: [info procs test_*]" }
+    foreach t $order {
         if {[llength $only] && $f ni $only && $t ni $only} { rename $t {}; continue }
         set s [clock seconds]
         puts "-- $f: $t"
