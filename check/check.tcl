@@ -11,15 +11,6 @@ source [file join $here .. sim corners.tcl]
 source [file join $here .. lib tubias files.tcl]
 namespace import tubias::slurp tubias::read_tsv
 
-proc corners_of {form} {
-    global processes temperatures supplies short fault
-    if {$form eq "short"} { return $short }
-    if {$form eq "fault"} { return $fault }
-    set out {}
-    foreach p $processes { foreach t $temperatures { foreach s [dict keys $supplies] { lappend out ${p}_${t}_$s } } }
-    return $out
-}
-
 # results(corner,bench) -> dict name value
 proc load_results {build corners} {
     global results
@@ -148,9 +139,10 @@ foreach r $rows {
         if {$mode eq "@spread"} {
             set xs {}
             foreach c $corners {
+                if {![bench_runs $form $c $b]} { lappend vals —; continue }
                 set v [value $c $b $key]
-                if {$v ne ""} { lappend xs $v }
-                lappend vals [fmt $v]
+                if {$v eq ""} { set v nan; lappend vals missing } else { lappend vals [fmt $v] }
+                lappend xs $v
             }
             if {[llength $xs] && [lsearch $xs nan] < 0} {
                 set lo [tcl::mathfunc::min {*}$xs]
@@ -171,7 +163,8 @@ foreach r $rows {
             if {$mode eq "%typ" && $v ne "" && $v ne "nan"} {
                 set v [expr {($typ eq "" || $typ eq "nan") ? "nan" : 100.0 * ($v / $typ - 1)}]
             }
-            if {$v eq "" && $b eq "mc"} { lappend vals —; continue }
+            # a bench that does not run at this corner in this form
+            if {![bench_runs $form $c $b]} { lappend vals —; continue }
             # a row held at the typical corner only
             if {$mode eq "@tt" && $c ne $typical} { lappend vals —; continue }
             if {$v eq ""} { set verdict FAIL; lappend vals "missing"; continue }

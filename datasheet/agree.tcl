@@ -3,6 +3,7 @@
 #   or run it: tclsh agree.tcl VERDICTS_TSV CHECK_TSV OUT_TSV   (exit 1 on a disagreement)
 # A row's CACE verdict is FAIL when any CACE parameter holding it fails (or errs), pass when
 # every one passes; tubias's is its check table's verdict (pass, info and spread rows pass).
+if {![llength [info commands tubias::read_tsv]]} { source [file join [file dirname [file normalize [info script]]] .. lib tubias files.tcl] }
 namespace eval tubias::agree {}
 
 # CACE's summary.md -> list of {parameter row min typ max status}, in datasheet order.
@@ -21,21 +22,6 @@ proc tubias::agree::summary_rows {text order} {
     }
     if {$i != [llength $order]} { error "CACE summary has $i rows, the datasheet [llength $order]" }
     return $out
-}
-
-proc tubias::agree::tsv {path} {
-    set f [open $path]
-    fconfigure $f -encoding utf-8
-    set lines [split [string trimright [read $f] \n] \n]
-    close $f
-    set head [split [lindex $lines 0] \t]
-    set rows {}
-    foreach l [lrange $lines 1 end] {
-        set r {}
-        foreach k $head v [split $l \t] { dict set r $k $v }
-        lappend rows $r
-    }
-    return $rows
 }
 
 # number at the start of a CACE value cell ("294.915 mV", "-inf %")
@@ -105,15 +91,12 @@ proc tubias::agree::write {table path} {
     set keys {row brief limit cace_min cace_max cace tubias agree}
     set lines [list [join $keys \t]]
     foreach r $table { lappend lines [join [lmap k $keys {dict get $r $k}] \t] }
-    set f [open $path w]
-    fconfigure $f -encoding utf-8 -translation lf
-    puts -nonewline $f [join $lines \n]\n
-    close $f
+    tubias::spit $path [join $lines \n]\n
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     lassign $argv verdicts check out
-    lassign [tubias::agree::compare [tubias::agree::tsv $verdicts] [tubias::agree::tsv $check]] table bad
+    lassign [tubias::agree::compare [tubias::read_tsv $verdicts] [tubias::read_tsv $check]] table bad
     tubias::agree::write $table $out
     if {[llength $bad]} {
         puts "agree: CACE and tubias's check disagree on: [join $bad {, }]"

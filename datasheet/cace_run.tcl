@@ -58,6 +58,20 @@ foreach sub {xschem ref mag} {
     if {[file exists [file join $design $sub]]} { file link -symbolic [file join $croot $sub] [file join $design $sub] }
 }
 
+# CACE on the layout (source pex) runs on tubias's own flat extraction with every
+# capacitance, layout/pexc, the netlist of the post-layout benches (make sim-cx-*): CACE's own
+# pex extraction is hierarchical (negative coupling capacitances, the standard cells'
+# parasitics lost; ../shared/LAYOUT.md) and its rcx keeps every finger a device of its own
+# (tens of minutes a configuration). CACE takes a netlist newer than the layout as it is.
+if {$source eq "pex"} {
+    set pexc [file join $build layout pexc $block.spice]
+    if {![file exists $pexc]} { die "no extracted netlist $pexc: run make layout first" }
+    set dst [file join $croot netlist pex $block.spice]
+    file mkdir [file dirname $dst]
+    file copy $pexc $dst
+    file mtime $dst [clock seconds]
+}
+
 # physical parameters: CACE measures them on the design's Magic layout (mag/, linked above)
 # when there is one, and only on a layout source (it skips them on the schematic); it
 # writes the GDS for KLayout from the Magic layout itself
@@ -117,12 +131,12 @@ puts "cace_run: [file tail $design] $form form: CACE done in $dt s ([llength $or
 spit [file join $croot seconds] $dt\n
 
 #---- beside tubias's check of the same form, when it has run ----
-# the schematic's verdicts against the check on the schematic, the R+C extraction's against
-# the check on sim/'s R+C extraction (make check-rcx-FORM); other sources have no counterpart
-set chk [file join $build [dict get {schematic check_ rcx check_rcx_ layout none pex none} $source]$form.tsv]
+# the schematic's verdicts against the check on the schematic, the flat extraction's (pex)
+# against the check on the same netlist (make check-cx-FORM); other sources have no counterpart
+set chk [file join $build [dict get {schematic check_ pex check_cx_ layout none rcx none} $source]$form.tsv]
 set disagree {}
 if {[file exists $chk]} {
-    lassign [tubias::agree::compare [tubias::agree::tsv [file join $croot verdicts.tsv]] [tubias::agree::tsv $chk]] table disagree
+    lassign [tubias::agree::compare [tubias::read_tsv [file join $croot verdicts.tsv]] [tubias::read_tsv $chk]] table disagree
     tubias::agree::write $table [file join $croot agree.tsv]
     if {[llength $disagree]} {
         puts "cace_run: CACE and tubias's check DISAGREE on: [join $disagree {, }]"

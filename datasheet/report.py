@@ -444,7 +444,11 @@ def main():
                 r["st"] = st
         if rows:
             bad = [k for k, r in rows.items() if r["st"] != "Pass"]
-            md.append(f"Every electrical row on CACE's own R+C extraction, over the corners of the {form} form "
+            what = {"pex": "tubias's flat extraction of the layout with every capacitance (`layout/pexc`, the "
+                           "netlist of the post-layout benches; CACE's verdicts are held against `make check-cx-"
+                           f"{form}`)",
+                    "rcx": "CACE's own R+C extraction", "layout": "CACE's extraction without parasitics"}[lay[0]]
+            md.append(f"Every electrical row on {what}, over the corners of the {form} form "
                       f"({len(rows)} rows, {len(bad)} not passing{': ' + ', '.join(bad) if bad else ''}):")
             md.append("")
             md.append("| row | least | most | CACE |")
@@ -452,6 +456,14 @@ def main():
             for k, r in rows.items():
                 md.append(f"| {k} | {r['lot'] or '—'} | {r['hit'] or '—'} | {'**' + r['st'] + '**' if r['st'] != 'Pass' else 'Pass'} |")
             md.append("")
+            agree = os.path.join(build, f"cace_{form}_{lay[0]}", "agree.tsv")
+            if os.path.isfile(agree):
+                ag = read_tsv(agree)
+                no = [r["row"] for r in ag if r["agree"] == "NO"]
+                shared = sum(1 for r in ag if r["agree"] in ("yes", "NO"))
+                md.append(f"CACE and tubias's check of the same extracted netlist: "
+                          + (f"**disagree on {', '.join(no)}**." if no else f"agree on every one of the {shared} rows they share."))
+                md.append("")
 
     mc = {k: mc_runs(char, k) for k in ("process", "mismatch")}
     md.append("## Monte Carlo: the uncontrolled OTA beside the controlled one and beside the paper")

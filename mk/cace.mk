@@ -7,9 +7,10 @@ PYTHON        := $(VENV)/bin/python
 CACE_PKGS     := cace==2.13.0 matplotlib==3.11.2 numpy==2.4.6
 # datasheet: short (the corners of make test) or full (every corner, as cace/ holds it)
 DATASHEET_FORM ?= short
-# CACE's netlist source once the layout exists: rcx (R and C, as make sim-rcx-*), pex or
-# layout; empty: the schematic only
-DATASHEET_LAYOUT_SOURCE ?= rcx
+# CACE's netlist source once the layout exists: pex (tubias's flat extraction with every
+# capacitance, the netlist of make sim-cx-*; datasheet/cace_run.tcl says why), rcx (CACE's own
+# R+C extraction) or layout; empty: the schematic only
+DATASHEET_LAYOUT_SOURCE ?= pex
 # CACE's own job count: 2.13 was seen to stall with 5 jobs on 8 cores, not with 2
 CACE_JOBS     := $(shell n=$(JOBS); [ $$n -gt 2 ] && n=2; echo $$n)
 # Monte Carlo runs of each kind (process-only, mismatch-only) in make characterise
@@ -28,10 +29,12 @@ $(CACE):
 
 datasheet: venv netlist  ## CACE on every design (DATASHEET_FORM=short|full) beside tubias's check; docs into designs/<name>/docs
 	@$(MAKE) --no-print-directory sim-$(DATASHEET_FORM)
+	@if [ "$(DATASHEET_LAYOUT_SOURCE)" = pex ]; then $(MAKE) --no-print-directory sim-cx-$(DATASHEET_FORM); fi
 	@rc=0; for d in $(DESIGNS); do \
 	  $(TCLSH) check/check.tcl spec/spec.tsv $(BUILD)/$$d $(DATASHEET_FORM) --quiet; \
 	  $(TCLSH) datasheet/cace_run.tcl designs/$$d $(BUILD)/$$d $(DATASHEET_FORM) $(CACE_JOBS) schematic || rc=1; \
 	  if [ -n "$(DATASHEET_LAYOUT_SOURCE)" ] && [ -f designs/$$d/mag/tubias_pair.mag ]; then \
+	    [ "$(DATASHEET_LAYOUT_SOURCE)" = pex ] && $(TCLSH) check/check.tcl spec/spec.tsv $(BUILD)/$$d $(DATASHEET_FORM) --source cx --quiet; \
 	    $(TCLSH) datasheet/cace_run.tcl designs/$$d $(BUILD)/$$d $(DATASHEET_FORM) $(CACE_JOBS) $(DATASHEET_LAYOUT_SOURCE) || rc=1; fi; \
 	  $(PYTHON) datasheet/report.py designs/$$d $(BUILD)/$$d $(PAPER) || rc=1; \
 	done; exit $$rc

@@ -21,20 +21,6 @@ proc corner_parts {name} {
     return [list $proc $temp [dict get $supplies $sup]]
 }
 
-proc corners_of {form} {
-    global processes temperatures supplies short fault
-    switch $form {
-        short { return $short }
-        fault { return $fault }
-        full {
-            set out {}
-            foreach p $processes { foreach t $temperatures { foreach s [dict keys $supplies] { lappend out ${p}_${t}_$s } } }
-            return $out
-        }
-        default { die "form '$form' is neither short, fault nor full" }
-    }
-}
-
 proc benches_of {design} {
     return [lsort [lmap f [glob -directory [file join $design bench] *.spice] {file rootname [file tail $f]}]]
 }
@@ -81,13 +67,14 @@ proc source_dirs {build source} {
 }
 
 proc do_plan {design build form {source schematic}} {
-    global typical typical_only schematic_only
+    global typical schematic_only
     lassign [source_dirs $build $source] src out
     set res {}
     set rules {}
-    foreach c [corners_of $form] {
+    if {[catch {corners_of $form} corners]} { die $corners }
+    foreach c $corners {
         foreach b [benches_of $design] {
-            if {$b in $typical_only && $c ne $typical} { continue }
+            if {![bench_runs $form $c $b]} { continue }
             # the OTA on fixed rails has no regulator: its figures do not change with the
             # pair's layout, and the check takes them from the schematic's run
             if {$b in $schematic_only && $source ne "schematic"} { continue }

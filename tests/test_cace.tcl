@@ -104,7 +104,7 @@ proc test_cace_agrees_with_check {} {
     set dt [expr {[clock seconds] - $t0}]
     puts $out
     if {$rc} { fail "cace_run failed or CACE and the check disagree" }
-    set table [tubias::agree::tsv [file join $b cace_short agree.tsv]]
+    set table [tubias::read_tsv [file join $b cace_short agree.tsv]]
     set shared [llength [lsearch -all -exact [lmap r $table {dict get $r agree}] yes]]
     if {$shared < 30} { fail "only $shared rows compared" }
     # the numbers: each CACE run's result lines against sim/run.tcl's result of that corner
@@ -138,8 +138,8 @@ proc test_cace_agreement_catches_planted {} {
     cace_venv
     set b $::cace_build
     set croot [file join $b cace_short]
-    set chk [tubias::agree::tsv [file join $b check_short.tsv]]
-    set good [tubias::agree::tsv [file join $croot verdicts.tsv]]
+    set chk [tubias::read_tsv [file join $b check_short.tsv]]
+    set good [tubias::read_tsv [file join $croot verdicts.tsv]]
     if {![llength $good]} { fail "no CACE verdicts: run test_cace_agrees_with_check first" }
     # (2) flipped check verdict
     set flipped [lmap r $chk {expr {[dict get $r row] eq "iload" ? [dict set r verdict FAIL] : $r}}]

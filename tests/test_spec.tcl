@@ -25,7 +25,23 @@ proc spec_problems {spec_path brief_path} {
         if {[dict get $r limit] eq ""} { lappend p "row '[dict get $r id]' has no limit" }
         if {[dict get $r bench] eq ""} { lappend p "row '[dict get $r id]' names no bench" }
     }
+    # the short form runs the info benches at fewer corners: they must feed info rows only
+    foreach r $rows {
+        set b [lindex [split [dict get $r bench] :] 0]
+        if {$b in [info_benches] && [string trim [dict get $r limit]] ne "info"} {
+            lappend p "row '[dict get $r id]' has the limit '[dict get $r limit]' but its bench '$b' is an info bench (sim/corners.tcl), run at fewer corners in the short form"
+        }
+    }
     return $p
+}
+
+# sim/corners.tcl's info benches
+proc info_benches {} {
+    set i [interp create]
+    $i eval [list source [file join $::root sim corners.tcl]]
+    set b [$i eval set info_benches]
+    interp delete $i
+    return $b
 }
 
 proc test_spec_table {} {
@@ -48,6 +64,7 @@ proc test_spec_table_catches_faults {} {
     lappend planted "brief retyped" [regsub {at least 30 dB} $text {at least 25 dB}]
     lappend planted "limit changed without reason" [regsub -line {^(ota_vos\t[^\t]*\t[^\t]*\t)±10} $text {\1±20}]
     lappend planted "reason removed" [regsub -line {^(rej_dc(\t[^\t]*){6}\t).*$} $text {\1}]
+    lappend planted "checked row on an info bench" [regsub -line {^(gbw_ctl\t[^\t]*\t[^\t]*\t)info} $text {\1≥30}]
     foreach {what t} $planted {
         set f [file join $::tbuild spec_$what.tsv]
         spit $f $t

@@ -59,7 +59,7 @@ proc tubias::cace_corners {} {
     set i [interp create]
     $i eval [list source [file join [cace_root] sim corners.tcl]]
     set out {}
-    foreach v {processes temperatures supplies typical short typical_only mc_runs} {
+    foreach v {processes temperatures supplies typical extremes short typical_only info_benches mc_runs} {
         dict set out $v [$i eval [list set $v]]
     }
     interp delete $i
@@ -227,6 +227,10 @@ proc tubias::cace_params {form} {
         set mine [lmap r $rows {expr {[dict get $r cbench] eq $bench ? $r : [continue]}}]
         if {![llength $mine]} { continue }
         set blocks [cace_blocks $form]
+        # the short form runs the benches of info rows at the extremes only (sim/corners.tcl)
+        if {$form eq "short" && $bench in [dict get $c info_benches]} {
+            set blocks [lmap b $blocks {expr {[string range [lindex $b 0] 1 end] in [dict get $c extremes] ? $b : [continue]}}]
+        }
         if {$bench in [dict get $c typical_only]} {
             set blocks [lmap b $blocks {expr {[cace_is_typical $b] ? $b : [continue]}}]
             if {![llength $blocks]} { set blocks [list [lreplace $typblock 0 0 ""]] }

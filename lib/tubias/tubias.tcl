@@ -16,8 +16,9 @@ namespace eval tubias {
     variable area_max 0.015
     variable libdir [file dirname [file normalize [info script]]]
 }
-foreach f {files params circuit xschem benches layout cace} {
-    source [file join $tubias::libdir $f.tcl]
+# the loop variable lives in tubias's namespace, not in the caller's global one
+foreach tubias::libfile {files params circuit xschem benches layout cace} {
+    source [file join $tubias::libdir $tubias::libfile.tcl]
 }
 
 proc tubias::design_text {p} {
