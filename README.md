@@ -32,7 +32,10 @@ make test     # the tests (what CI runs): spec table, generator, layout (DRC, LV
 extracted layouts, and prints the check table of each configuration (extracted figures beside the
 schematic's); `make test` runs the short form (typical, ss/0 °C/1.62 V, ff/80 °C/1.98 V,
 sf/0 °C/1.62 V, fs/0 °C/1.62 V and a 100-run fixed-seed mismatch Monte Carlo at typical; the full
-form runs 200) before and after extraction, and CACE's short form on `tubias_n4`. Both install
+form runs 200) before and after extraction, and CACE's short form on `tubias_n4`. The benches of
+the OTA demonstrator's own figures (`ota`, `ota_fixed`), whose rows are all info, run in the short
+form at the first three corners only (`sim/corners.tcl`: `info_benches`; a test holds that they
+feed no checked row); the full form runs them everywhere. Both install
 CACE themselves (into `.venv`, see Tools); nothing else is needed beyond the tools below.
 
 ## The layout
@@ -72,9 +75,14 @@ tubias's limit, and the physical parameters area, Magic DRC, KLayout DRC and LVS
 templates CACE runs (`cace/templates/`: the pair's symbol wired to the very text of `bench/`, so a
 bench has one source) and the postprocessing script (`cace/scripts/`). Then:
 
-- `make datasheet` runs CACE on the schematic and on its own R+C extraction of the layout
+- `make datasheet` runs CACE on the schematic and on the extracted layout
   (`DATASHEET_FORM=short`, the corners of `make test`, by default; `full` for every corner) and
-  holds CACE's verdict against tubias's check row by row; `make characterise` runs the process-only
+  holds CACE's verdict against tubias's check of the same netlist row by row. On the layout CACE
+  runs on tubias's flat extraction with every capacitance, the netlist of the post-layout benches
+  (`DATASHEET_LAYOUT_SOURCE=pex`, the default): CACE's own `pex` extraction is hierarchical
+  (negative coupling capacitances, the standard cells' parasitics dropped) and its `rcx` keeps every
+  finger a device of its own, which took 37 minutes for the 4-load short form
+  (`DATASHEET_LAYOUT_SOURCE=rcx` still runs it); `make characterise` runs the process-only
   and mismatch-only Monte Carlo (fixed seeds, 200 runs each) of the controlled OTA and of the same
   cells on fixed rails, the loop-gain and rejection curves and the figures against temperature.
 - Both write `designs/<name>/docs/datasheet.md` with its plots: the CACE table beside the check,
@@ -170,8 +178,8 @@ Monte Carlo at tt, 27 °C, 1.8 V (64 loads, Iref 1 nA; `make` prints them per co
 | `check/check.tcl` | holds every figure against `spec/spec.tsv` and prints the table |
 | `spec/spec.tsv` | the specification: brief's figure, tubias's limit, reason where revised |
 | `datasheet/` | `cace_run.tcl` (CACE on a design, verdicts beside the check), `agree.tcl`, `characterise.tcl` (Monte Carlo, curves), `report.py` (the datasheet page and plots); `mk/cace.mk` holds their targets |
-| `analysis/` | `devdata.tcl` (device data from the kit's models: replicas, mismatch, decoupling), `ota_size.tcl` (the OTA against its cell size), `report.tcl` (fills the tables of the hand analysis) |
-| `doc/` | `hand-analysis.md`, `devdata/`, `layout/` (pictures) |
+| `analysis/` | `devdata.tcl` (device data from the kit's models: replicas, mismatch, decoupling), `ota_size.tcl` (the OTA against its cell size), `report.tcl` (fills the tables of the hand analysis), `ptat.tcl` (next phase: the PTAT reference's device data and transistor-level checks, `tclsh analysis/ptat.tcl build/ptat doc/devdata`) |
+| `doc/` | `hand-analysis.md`, `ptat-analysis.md` (next phase, not yet in the generator), `devdata/`, `layout/` (pictures) |
 | `tests/` | `run.tcl` and the tests; `cases/` inputs the project wrote, `fixtures/` files from elsewhere (none yet) |
 
 Build output goes to `build/` (netlists, filled decks, logs, `.res` results, `check_*.tsv`).
