@@ -20,8 +20,10 @@ set info_benches {ota ota_fixed}
 # Fault form (planted faults in CI): the extremes; a planted fault must fail its row at one
 # of them at least
 set fault        $extremes
-# Runs of the fixed-seed mismatch Monte Carlo in each form
-set mc_runs      {short 100 fault 30 full 200}
+# Runs of the fixed-seed mismatch Monte Carlo in each form: the short form runs as many as
+# the full one, so that the regulator's share (row mc_reg, near 4.5 % against 5 %) is one
+# estimate in CI, in make and in CACE; the planted fault needs only to fail it
+set mc_runs      {short 200 fault 30 full 200}
 
 # The corners of a form: short, fault or full (every process x temperature x supply)
 proc corners_of {form} {

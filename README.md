@@ -31,8 +31,8 @@ make test     # the tests (what CI runs): spec table, generator, layout (DRC, LV
 1.62/1.80/1.98 V, every bench, in parallel on `nproc` jobs) on the schematics and again on the
 extracted layouts, and prints the check table of each configuration (extracted figures beside the
 schematic's); `make test` runs the short form (typical, ss/0 °C/1.62 V, ff/80 °C/1.98 V,
-sf/0 °C/1.62 V, fs/0 °C/1.62 V and a 100-run fixed-seed mismatch Monte Carlo at typical; the full
-form runs 200) before and after extraction, and CACE's short form on `tubias_n4`. The benches of
+sf/0 °C/1.62 V, fs/0 °C/1.62 V and a 200-run fixed-seed mismatch Monte Carlo at typical, as many
+as the full form) before and after extraction, and CACE's short form on `tubias_n4`. The benches of
 the OTA demonstrator's own figures (`ota`, `ota_fixed`), whose rows are all info, run in the short
 form at the first three corners only (`sim/corners.tcl`: `info_benches`; a test holds that they
 feed no checked row); the full form runs them everywhere. Both install
