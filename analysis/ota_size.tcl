@@ -1,15 +1,20 @@
 #!/usr/bin/env tclsh
-# The OTA demonstrator against its cell size: for each stock inverter inv_k, a 16-load
-# design with that OTA is generated and its op, ota and (full-form, 200-run) mismatch
-# Monte Carlo benches are run at typical. Writes OUT/ota_size.tsv:
+# The OTA demonstrator against its cell size: for each stock inverter inv_k, a design with
+# that OTA is generated and its op, ota and (full-form, 200-run) mismatch Monte Carlo benches
+# are run at typical. The design is the first call the generator accepts of: 16 loads at
+# 1 nA, 4 loads at 1 nA, then 4 loads at Iref lowered in 0.05 nA steps (the pass-current
+# bound of the area row refuses the larger cells at 1 nA; the offset is the five cells' own
+# mismatch, which neither N nor Iref sets). Writes OUT/ota_size.tsv:
 #   k, offset sigma controlled and fixed (mV), load (pF, k x 1 pF), GBW (kHz), phase margin,
-#   OTA current (nA), area of the five cells (um^2)
-#   tclsh analysis/ota_size.tcl BUILD_DIR OUT_DIR [JOBS]
+#   OTA current (nA), area of the five cells (um^2), runs, loads N and Iref (nA) of the design
+#   tclsh analysis/ota_size.tcl BUILD_DIR OUT_DIR [JOBS] [plan]
+# plan: generate the designs and print the call each size takes, simulate nothing (the test
+# that the generator still accepts a call for every size)
 set root [file normalize [file join [file dirname [info script]] ..]]
 lappend auto_path [file join $root lib]
 package require tubias
 namespace import tubias::slurp tubias::spit
-lassign $argv build outdir jobs
+lassign $argv build outdir jobs mode
 if {$jobs eq ""} { set jobs [exec nproc] }
 set build [file normalize $build]
 file mkdir $build
@@ -22,13 +27,27 @@ proc cell_area {k} {
     return [expr {$w * $h}]
 }
 
+# the calls tried for each size, in order (nload iref)
+set calls {{16 1n} {4 1n} {4 0.95n} {4 0.9n} {4 0.85n} {4 0.8n} {4 0.75n}}
 set rules ""
 set all {}
 foreach k $tubias::ota_sizes {
     set d $build/design_inv_$k
     set b $build/build_inv_$k
     file delete -force $d $b
-    tubias::generate iref 1n nload 16 wpass 4u cmiller 6p ota inv_$k out $d name ota_inv_$k
+    set done 0
+    foreach c $calls {
+        lassign $c nload iref
+        # the Miller capacitor at 6 pF per nA, inside its accepted 4 to 8 pF per nA
+        set cm [format %.2fp [expr {6 * [tubias::parse_eng $iref] * 1e9}]]
+        if {![catch {tubias::generate iref $iref nload $nload wpass 4u cmiller $cm ota inv_$k out $d name ota_inv_$k layout no} msg]} {
+            set used($k) [list $nload [format %g [expr {[tubias::parse_eng $iref] * 1e9}]]]
+            set done 1
+            break
+        }
+    }
+    if {!$done} { error "inv_$k: no call accepted; the last refusal: $msg" }
+    if {$mode eq "plan"} { puts "inv_$k: nload [lindex $used($k) 0], iref [lindex $used($k) 1] nA"; continue }
     exec tclsh $root/sim/run.tcl netlist $d $b
     foreach bench {op ota mc} {
         set r $b/tt_27_nom/$bench.res
@@ -37,6 +56,7 @@ foreach k $tubias::ota_sizes {
         append rules "$r: $dep\n\t@tclsh $root/sim/run.tcl bench $d $b tt_27_nom $bench full\n"
     }
 }
+if {$mode eq "plan"} { exit 0 }
 spit $build/ota_size.mk "all: [join $all]\n$rules"
 exec make -s -j$jobs -f $build/ota_size.mk all >@ stdout 2>@ stderr
 
@@ -46,12 +66,12 @@ proc res {file key} {
     }
     error "$file has no $key"
 }
-set out "k\tvos_sigma_mV\tvos_sigma_fixed_mV\tload_pF\tgbw_kHz\tpm_deg\tiota_nA\tcell_area_um2\tmc_runs\n"
+set out "k\tvos_sigma_mV\tvos_sigma_fixed_mV\tload_pF\tgbw_kHz\tpm_deg\tiota_nA\tcell_area_um2\tmc_runs\tnload\tiref_nA\n"
 foreach k $tubias::ota_sizes {
     set b $build/build_inv_$k/tt_27_nom
     append out [join [list $k [format %.1f [res $b/mc.res ota_vos_sigma]] [format %.1f [res $b/mc.res fixed_vos_sigma]] \
         [format %g [expr {$k * 1.0}]] [format %.1f [res $b/ota.res gbw]] [format %.1f [res $b/ota.res pm]] [format %.2f [res $b/op.res iota]] [format %.1f [expr {5 * [cell_area $k]}]] \
-        [format %.0f [res $b/mc.res mc_runs]]] \t]\n
+        [format %.0f [res $b/mc.res mc_runs]] [lindex $used($k) 0] [format %g [lindex $used($k) 1]]] \t]\n
 }
 spit [file join $outdir ota_size.tsv] $out
 puts -nonewline $out

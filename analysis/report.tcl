@@ -332,10 +332,10 @@ set rows {}
 set best ""
 foreach r [read_tsv [file join $devdir ota_size.tsv]] {
     set k [dict get $r k]
-    lappend rows [list inv_$k $k [dict get $r vos_sigma_mV] [dict get $r vos_sigma_fixed_mV] [f %.1f [expr {[dict get $r vos_sigma_mV] * sqrt($k)}]] [dict get $r load_pF] [dict get $r gbw_kHz] [dict get $r pm_deg] [dict get $r iota_nA] [dict get $r cell_area_um2]]
+    lappend rows [list inv_$k $k [dict get $r vos_sigma_mV] [dict get $r vos_sigma_fixed_mV] [f %.1f [expr {[dict get $r vos_sigma_mV] * sqrt($k)}]] [dict get $r load_pF] [dict get $r gbw_kHz] [dict get $r pm_deg] [dict get $r iota_nA] [dict get $r cell_area_um2] [dict get $r nload] [dict get $r iref_nA]]
     if {$best eq "" && [dict get $r vos_sigma_mV] <= 15.8} { set best $k }
 }
-dict set T ota_size [table {cell "unit loads k" "offset σ, regulated (mV)" "offset σ, fixed rails (mV)" "σ·√k (mV)" "load (pF)" "GBW (kHz)" "phase margin (°)" "OTA current (nA)" "five cells (µm²)"} $rows]
+dict set T ota_size [table {cell "unit loads k" "offset σ, regulated (mV)" "offset σ, fixed rails (mV)" "σ·√k (mV)" "load (pF)" "GBW (kHz)" "phase margin (°)" "OTA current (nA)" "five cells (µm²)" "design: loads N" "design: Iref (nA)"} $rows]
 dict set V ota_best [expr {$best eq "" ? "none" : "inv_$best"}]
 dict set V ota_runs [dict get [lindex [read_tsv [file join $devdir ota_size.tsv]] 0] mc_runs]
 

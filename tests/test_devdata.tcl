@@ -52,3 +52,26 @@ proc test_doc_tables_current {} {
     set nv [regexp -all {<!--v:} [slurp $doc]]
     note "hand analysis current: $nt generated tables, $nv generated figures"
 }
+
+# The offset table against the OTA's cell size (doc/devdata/ota_size.tsv, make ota-size) can
+# be made again: the generator accepts a call for every stock size, and it is the call the
+# committed table names (a tighter range once refused the largest cells and nobody saw it)
+proc test_ota_size_calls {} {
+    set b [file join $::tbuild ota_size_plan]
+    file delete -force $b
+    lassign [run tclsh [file join $::root analysis ota_size.tcl] $b "" 1 plan] rc out
+    if {$rc} { fail "analysis/ota_size.tcl: $out" }
+    set planned {}
+    foreach {- k n i} [regexp -all -inline -line {^inv_(\d+): nload (\d+), iref (\S+) nA$} $out] { dict set planned $k [list $n $i] }
+    set rows [read_tsv [file join $::root doc devdata ota_size.tsv]]
+    if {[llength $rows] != [dict size $planned] || ![llength $rows]} { fail "[dict size $planned] sizes planned, [llength $rows] in doc/devdata/ota_size.tsv" }
+    foreach r $rows {
+        set k [dict get $r k]
+        if {![dict exists $planned $k]} { fail "inv_$k is in the table but not planned" }
+        lassign [dict get $planned $k] n i
+        if {$n != [dict get $r nload] || abs($i - [dict get $r iref_nA]) > 1e-9} {
+            fail "inv_$k: the table was made with nload [dict get $r nload], iref [dict get $r iref_nA] nA; the generator now takes nload $n, iref $i nA (run make ota-size)"
+        }
+    }
+    note "every OTA size has an accepted call, the one the committed table names: [join [lmap {k c} $planned {format "inv_%s %s/%s nA" $k {*}$c}] {, }]"
+}

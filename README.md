@@ -163,7 +163,7 @@ Monte Carlo at tt, 27 °C, 1.8 V (64 loads, Iref 1 nA; `make` prints them per co
   it is the leakage of the start-up assist devices (hand analysis §6).
 - **The OTA**: its offset is set by its own five cells' mismatch, σ ≈ 45 mV for `inv_1` cells on
   regulated and on fixed rails alike (the regulator adds none), falling as 1/√k with `inv_k` cells:
-  `inv_12` gives ≈ 13 mV, below the paper's 15.8 mV. The table is in `doc/hand-analysis.md` §9.
+  `inv_12` gives ≈ 14 mV, below the paper's 15.8 mV. The table is in `doc/hand-analysis.md` §9.
 
 ## Where things live
 

@@ -443,19 +443,23 @@ its own). The generator's `ota` option builds the OTA from any stock `sky130_fd_
 loads of the regulator and its offset falls as 1/√k. Its load is scaled with it (k × 1 pF), so that
 every size has the bandwidth and phase margin of the `inv_1` OTA and only the matching changes (with a
 fixed 1 pF an `inv_12` OTA has some 30° of phase margin left: its internal node grows with k while
-its output pole does not). Measured on a 16-load design, tt, 27 °C,
-Monte Carlo of <!--v:ota_runs-->200<!--/v--> runs (`analysis/ota_size.tcl`):
+its output pole does not). Measured at tt, 27 °C, Monte Carlo of <!--v:ota_runs-->200<!--/v--> runs
+(`analysis/ota_size.tcl`), on a 16-load design at 1 nA where the generator accepts one; the largest
+cells put more current through the VDDctrl pass device than the area row's decoupling covers
+(section 10), so they are measured on the call the generator does accept (4 loads, and a lower Iref
+if needed; the last two columns say which). The offset is the five cells' own mismatch, which
+neither N nor Iref sets; GBW and current follow Iref.
 
 <!--t:ota_size-->
-| cell | unit loads k | offset σ, regulated (mV) | offset σ, fixed rails (mV) | σ·√k (mV) | load (pF) | GBW (kHz) | phase margin (°) | OTA current (nA) | five cells (µm²) |
-|---|---|---|---|---|---|---|---|---|---|
-| inv_1 | 1 | 49.3 | 50.9 | 49.3 | 1 | 71.4 | 80.4 | 4.99 | 13.8 |
-| inv_2 | 2 | 33.2 | 32.6 | 47.0 | 2 | 71.5 | 80.3 | 9.99 | 13.8 |
-| inv_4 | 4 | 19.9 | 22.2 | 39.8 | 4 | 71.7 | 80.1 | 19.98 | 23.0 |
-| inv_6 | 6 | 19.1 | 18.8 | 46.8 | 6 | 71.9 | 80.0 | 29.96 | 32.2 |
-| inv_8 | 8 | 18.3 | 15.0 | 51.8 | 8 | 72.1 | 79.8 | 39.95 | 41.4 |
-| inv_12 | 12 | 13.3 | 13.2 | 46.1 | 12 | 72.3 | 79.7 | 59.91 | 59.8 |
-| inv_16 | 16 | 11.1 | 12.6 | 44.4 | 16 | 72.5 | 79.5 | 79.87 | 73.6 |
+| cell | unit loads k | offset σ, regulated (mV) | offset σ, fixed rails (mV) | σ·√k (mV) | load (pF) | GBW (kHz) | phase margin (°) | OTA current (nA) | five cells (µm²) | design: loads N | design: Iref (nA) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| inv_1 | 1 | 49.6 | 48.9 | 49.6 | 1 | 70.8 | 80.4 | 4.95 | 13.8 | 16 | 1 |
+| inv_2 | 2 | 30.9 | 35.3 | 43.7 | 2 | 70.9 | 80.3 | 9.91 | 13.8 | 16 | 1 |
+| inv_4 | 4 | 24.3 | 23.5 | 48.6 | 4 | 71.1 | 80.2 | 19.82 | 23.0 | 16 | 1 |
+| inv_6 | 6 | 18.6 | 17.7 | 45.6 | 6 | 71.3 | 80.0 | 29.72 | 32.2 | 16 | 1 |
+| inv_8 | 8 | 16.3 | 16.6 | 46.1 | 8 | 71.5 | 79.9 | 39.62 | 41.4 | 16 | 1 |
+| inv_12 | 12 | 13.9 | 15.9 | 48.2 | 12 | 71.7 | 79.8 | 59.43 | 59.8 | 16 | 1 |
+| inv_16 | 16 | 11.1 | 12.2 | 44.4 | 16 | 65.1 | 79.6 | 71.25 | 73.6 | 4 | 0.9 |
 <!--/t-->
 
 The smallest cell that meets the paper's 15.8 mV (its Table 7) is <!--v:ota_best-->inv_12<!--/v-->.
