@@ -11,7 +11,12 @@ TCLSH    := tclsh
 help:            ## this list
 	@grep -hE '^[a-z -]+:.*##' $(MAKEFILE_LIST) | sed 's/:.*##/\t/' | expand -t 32
 
-all: designs layout sim-full sim-cx-full datasheet characterise check-full check-cx-full  ## main job: generate the three configurations (with their layouts), check the layouts, simulate every corner before and after extraction, CACE datasheets, Monte Carlo and plots, then the verdicts
+all:             ## main job: generate the three configurations (with their layouts), check the layouts, simulate every corner before and after extraction, the verdicts, CACE datasheets, Monte Carlo and plots
+	@$(MAKE) --no-print-directory designs layout sim-full sim-cx-full
+	@# the verdicts first (the datasheets print their tables), then the datasheets, which
+	@# publish a failing row with its figures; make fails at the end if any row failed
+	@rc=0; $(MAKE) --no-print-directory -k check-full check-cx-full || rc=1; \
+	$(MAKE) --no-print-directory datasheet characterise || rc=1; exit $$rc
 
 designs:         ## regenerate designs/<name> from configs/<name>.args
 	@for d in $(DESIGNS); do bin/tubias $$(cat configs/$$d.args) --out designs/$$d || exit 1; done
