@@ -10,13 +10,19 @@
 #  - sky130_fd_pr__res_xhigh_po, widths 0.35 and 0.69 um: resistance per um and per square and
 #    the end resistance at the resistor corners (parameters_res_{low,nom,high}) crossed with the
 #    transistor corners and temperatures; the same resistor in the kit's discrete library
-#    (libs.tech/ngspice) and the temperature coefficient its combined model card states;
+#    (libs.tech/ngspice) and the temperature coefficient its combined model card states; a minimal
+#    deck on whether ngspice applies a model card's tc1/tc2 to a resistor whose value is an
+#    expression; res_high_po and res_generic_po over temperature, and the res_high_po share in
+#    series that would bring the slope back to 353.15/273.15 under the card's or discrete TC;
 #  - the chosen topology at transistor level: output current into a voltage held at 0.3 to 1.0 V,
 #    core current and own supply current over 5 process x 3 resistor corners x 0/27/80 C x
-#    1.62/1.80/1.98 V; once with the resistor as ngspice evaluates it and once with the model
-#    card's temperature coefficient applied (by its length); a DC sweep of VDD from 0 V;
-#    start-up transients of VDD ramps; fixed-seed Monte Carlo (mismatch, process);
-#  - the layout size of the resistor array and of the devices, from the kit's Magic generators.
+#    1.62/1.80/1.98 V; once with the resistor as ngspice evaluates it, once with the model card's
+#    temperature coefficient applied (by its length), once without the start-up; a DC sweep of
+#    VDD from 0 V; start-up transients of VDD ramps (start-up variants none, leaker, kick; the
+#    resistor corners at the cold corners); the core's slow escape without start-up (gate
+#    charging currents and slopes) and its open-loop return ratio against current; start-up
+#    under mismatch; fixed-seed Monte Carlo (mismatch, process);
+#  - the layout size of the resistor arrays and of the devices, from the kit's Magic generators.
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. sim corners.tcl]
 lappend auto_path [file join $here .. lib]
@@ -55,13 +61,18 @@ dict set D pdevc    pfet_01v8_lvt
 dict set D wpc 16 ; dict set D lpc 2
 dict set D ndevc    nfet_01v8_lvt
 dict set D wnc 4 ; dict set D lnc 2
-# start-up: MST pulls the PMOS gate while S is high; MSK (a mirror of M1) holds S low once the
-# core runs; ML leaks S up while the core is dead (section 6)
-dict set D wst 0.42 ; dict set D lst 1
-dict set D wsk 0.42 ; dict set D lsk 0.5
-dict set D wsl 4    ; dict set D lsl 0.5
-# start-up variants run by the start-up transients: none, a leaker ten times weaker, the design
-set su_variants [list none {} weak {wsl 0.42 lsl 0.5} design {}]
+# start-up (section 7): a power-on kick. CS (MIM, VDD to S) lifts S with the supply; MST (gate S)
+# pulls the PMOS gate P to VSS while S is high; MSK, a thick-oxide nfet with its gate on the forcing
+# pair's gate G, discharges S once G is up (core running, G = 0.96 to 1.30 V against 0.3 V or less
+# in the slow low-current state). No static path: S sits at 0 V once the core runs.
+dict set D wst 0.42 ; dict set D lst 4      ;# MST nfet_01v8, P to VSS
+dict set D sk_dev nfet_g5v0d10v5             ;# MSK, thick oxide (threshold above the low-state G)
+dict set D wsk 0.42 ; dict set D lsk 1
+dict set D cs_w 5 ; dict set D cs_l 5        ;# CS cap_mim_m3_1, um
+# start-up variants of the transients: none; the first analysis' leaker (MST P to e1, MSK
+# nfet_01v8 0.42/0.5 on G, ML pfet_01v8_lvt 4/0.5 leaking S up); the kick above (the design)
+set su_variants {none leaker kick}
+set su_design kick
 set mc_runs 200
 set mc_seed 11
 
@@ -82,22 +93,29 @@ proc spiceinit {dir} {
 
 #---- the reference as a subcircuit: pins vdd out (VSS is node 0) ----
 # LF: finger length of the resistor (NF fingers in series); sense sources in both emitters.
-proc ptat_sub {name lf nf {su design}} {
-    # a local copy of the design with the start-up variant's sizes
-    set D [dict merge $::D [dict get $::su_variants $su]]
+proc ptat_sub {name lf nf {su kick} {probe 0}} {
+    set D $::D
     set q sky130_fd_pr__[dict get $D qdev]
     set p "sky130_fd_pr__[dict get $D pdev] w=[dict get $D wp] l=[dict get $D lp]"
     set n "sky130_fd_pr__[dict get $D ndev] w=[dict get $D wn] l=[dict get $D ln]"
     set pc "sky130_fd_pr__[dict get $D pdevc] w=[dict get $D wpc] l=[dict get $D lpc]"
     set nc "sky130_fd_pr__[dict get $D ndevc] w=[dict get $D wnc] l=[dict get $D lnc]"
     set s ".subckt $name vdd out\n"
+    # PROBE: the gates of the PMOS (node P) and of the NMOS pair (node G) hang on 0 V sources,
+    # whose currents are the gates' charging currents (section 7)
+    if {$probe} {
+        set gp pp; set gn gg
+        append s "Vpp p pp 0\nVgg g gg 0\n"
+    } else {
+        set gp p; set gn g
+    }
     # PMOS mirror M3 (diode), M4, M5 (output), each over its cascode
-    append s "XM3 p3 p vdd vdd $p\nXM3c p p p3 vdd $pc\n"
-    append s "XM4 p4 p vdd vdd $p\nXM4c g p p4 vdd $pc\n"
-    append s "XM5 p5 p vdd vdd $p\nXM5c out p p5 vdd $pc\n"
+    append s "XM3 p3 $gp vdd vdd $p\nXM3c p $gp p3 vdd $pc\n"
+    append s "XM4 p4 $gp vdd vdd $p\nXM4c g $gp p4 vdd $pc\n"
+    append s "XM5 p5 $gp vdd vdd $p\nXM5c out $gp p5 vdd $pc\n"
     # NMOS pair: M1 (diode) on Q1's emitter, M2 on the resistor
-    append s "XM1 n1 g e1 0 $n\nXM1c g g n1 0 $nc\n"
-    append s "XM2 n2 g a 0 $n\nXM2c p g n2 0 $nc\n"
+    append s "XM1 n1 $gn e1 0 $n\nXM1c g $gn n1 0 $nc\n"
+    append s "XM2 n2 $gn a 0 $n\nXM2c p $gn n2 0 $nc\n"
     set prev a
     for {set i 1} {$i <= $nf} {incr i} {
         set nxt [expr {$i == $nf ? "e2" : "r$i"}]
@@ -106,10 +124,19 @@ proc ptat_sub {name lf nf {su design}} {
     }
     append s "Vse1 e1 e1q 0\nXQ1 0 0 e1q $q\nVse2 e2 e2q 0\n"
     for {set i 1} {$i <= [dict get $D N]} {incr i} { append s "XQ2_$i 0 0 e2q $q\n" }
-    if {$su ne "none"} {
-        append s "XMST p s e1 0 sky130_fd_pr__nfet_01v8 w=[dict get $D wst] l=[dict get $D lst]\n"
-        append s "XMSK s g 0 0 sky130_fd_pr__nfet_01v8 w=[dict get $D wsk] l=[dict get $D lsk]\n"
-        append s "XML s vdd vdd vdd sky130_fd_pr__[dict get $D pdev] w=[dict get $D wsl] l=[dict get $D lsl]\n"
+    switch $su {
+        none {}
+        leaker {
+            append s "XMST p s e1 0 sky130_fd_pr__nfet_01v8 w=0.42 l=1\n"
+            append s "XMSK s g 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5\n"
+            append s "XML s vdd vdd vdd sky130_fd_pr__[dict get $D pdev] w=4 l=0.5\n"
+        }
+        kick {
+            append s "XCS vdd s sky130_fd_pr__cap_mim_m3_1 W=[dict get $D cs_w] L=[dict get $D cs_l] MF=1\n"
+            append s "XMST p s 0 0 sky130_fd_pr__nfet_01v8 w=[dict get $D wst] l=[dict get $D lst]\n"
+            append s "XMSK s g 0 0 sky130_fd_pr__[dict get $D sk_dev] w=[dict get $D wsk] l=[dict get $D lsk]\n"
+        }
+        default { error "ptat: no start-up variant $su" }
     }
     append s ".ends $name\n"
     return $s
@@ -175,6 +202,35 @@ proc discrete_text {} {
     return $s
 }
 
+# the temperature-coefficient question (section 2b), a minimal deck: the same .model card with
+# tc1/tc2 on a resistor whose value is an expression of a node voltage (as the kit's body
+# resistor), on a constant resistor, and the same tc1/tc2 on the expression resistor's instance;
+# then the kit's res_xhigh_po, res_high_po (two lengths) and res_generic_po, at 10 nA, 0/27/80 C,
+# in the combined (tt, res nom) and the discrete library (tt)
+set rtc_elems {behav_model_tc const_model_tc behav_instance_tc xhigh_po_0p35_l100 high_po_0p35_l20 high_po_0p35_l100 generic_po_0p35_l100}
+proc rtc_text {lib} {
+    global pdk comb
+    if {$lib eq "combined"} {
+        set s "* minimal deck: model tc1/tc2 on a behavioural resistor, combined library\n[models tt nom]"
+        append s ".model rt r tc1=-2.47e-3 tc2=2.7e-6 tnom=25\n"
+        append s "I1 0 n1 1u\nR1 n1 0 rt r=\{1e6*(1+0*v(n1))\}\nI2 0 n2 1u\nR2 n2 0 rt r=1e6\n"
+        append s "I3 0 n3 1u\nR3 n3 0 r=\{1e6*(1+0*v(n3))\} tc1=-2.47e-3 tc2=2.7e-6\n"
+        set nodes {n1 n2 n3 n4 n5 n6 n7}
+    } else {
+        set s "* the kit's resistors in the discrete library\n.lib $pdk/sky130A/libs.tech/ngspice/sky130.lib.spice tt\n"
+        set nodes {n4 n5 n6 n7}
+    }
+    append s "I4 0 n4 10n\nX4 n4 0 0 sky130_fd_pr__res_xhigh_po w=0.35 l=100\n"
+    append s "I5 0 n5 10n\nX5 n5 0 0 sky130_fd_pr__res_high_po w=0.35 l=20\n"
+    append s "I6 0 n6 10n\nX6 n6 0 0 sky130_fd_pr__res_high_po w=0.35 l=100\n"
+    append s "I7 0 n7 10n\nX7 n7 0 sky130_fd_pr__res_generic_po w=0.35 l=100\n.control\n"
+    foreach t {0 27 80} {
+        append s "set temp = $t\nop\necho RTC $lib $t [join [lmap n $nodes {string cat "\$&v($n)"}]] >> @OUT@\n"
+    }
+    append s "quit\n.endc\n.end\n"
+    return $s
+}
+
 puts "ptat: device data ..."
 set t0 [clock seconds]
 set jobs {}
@@ -186,10 +242,11 @@ foreach c $processes {
     }
 }
 lappend jobs [deck [file join $build dev discrete] dev [discrete_text]]
+foreach lib {combined discrete} { lappend jobs [deck [file join $build dev rtc_$lib] dev [rtc_text $lib]] }
 run_decks $jobs
 
 # collect: VBE -> vbe(corner,temp,dev,i), ib; RES -> R per finger
-set vbe {}; set res {}; set resd {}
+set vbe {}; set res {}; set resd {}; set rtc {}
 foreach j $jobs {
     foreach l [lines [lindex $j 2]] {
         switch [lindex $l 0] {
@@ -201,6 +258,7 @@ foreach j $jobs {
             }
             RES  { lassign $l - c r t a b cc d; dict set res $c $r $t [list $a $b $cc $d] }
             RESD { lassign $l - c r t a b cc d; dict set resd $t [list $a $b $cc $d] }
+            RTC  { dict set rtc [lindex $l 1] [lindex $l 2] [lrange $l 3 end] }
         }
     }
 }
@@ -301,6 +359,20 @@ foreach r $rescorners {
     }
 }
 spit [file join $outdir ptat_res.tsv] $tr
+# table: the minimal deck. R = V / I (1 uA for the 1 MOhm test resistors, 10 nA for the kit's)
+set trtc "library\telement\ttemp\tr_ohm\tr_over_r27\n"
+dict for {lib byt} $rtc {
+    set els [expr {$lib eq "combined" ? $rtc_elems : [lrange $rtc_elems 3 end]}]
+    foreach t {0 27 80} {
+        foreach el $els v [dict get $byt $t] v27 [dict get $byt 27] {
+            set i [expr {[string match *model_tc $el] || [string match *instance_tc $el] ? 1e-6 : 1e-8}]
+            dict set rtcr $lib $el $t [expr {$v / $v27}]
+            dict set rtco $lib $el $t [expr {$v / $i}]
+            append trtc [join [list $lib $el $t [format %.1f [expr {$v / $i}]] [format %.4f [expr {$v / $v27}]]] \t]\n
+        }
+    }
+}
+spit [file join $outdir ptat_rtc.tsv] $trtc
 puts "ptat: device data done ([expr {[clock seconds] - $t0}] s)"
 
 #---- sizing the resistor from the measured Delta-Vbe (tt, 27 C) ----
@@ -327,52 +399,175 @@ set rfinal [expr {$rdesign * $i0 / [dict get $D iout]}]
 lassign [fingers $rfinal] nf lf
 puts "ptat: R from dVbe = [format %.3f [expr {$rdesign / 1e6}]] MOhm, trimmed [format %.3f [expr {$rfinal / 1e6}]] MOhm: $nf fingers of $lf um"
 
+#---- the slope with a temperature coefficient (section 2b): a res_high_po share in series ----
+# I = dVbe/R: for I(80)/I(0) = 353.15/273.15 the total R must go as dVbe(80)/dVbe(0) divided by
+# that ratio. R = Rx fx(T) + Rh fh(T) (fx: res_xhigh_po by the card's or the discrete library's
+# TC; fh: res_high_po as ngspice evaluates it, a constant-valued model card whose tc it applies)
+set dvr [expr {[dvbe tt 80 W0p68L0p68 $ic [dict get $D N]] / [dvbe tt 0 W0p68L0p68 $ic [dict get $D N]]}]
+set qr [expr {$dvr / (353.15 / 273.15)}]
+set rh20 [dict get $rtco combined high_po_0p35_l20 27]
+set rh100 [dict get $rtco combined high_po_0p35_l100 27]
+set rlh [expr {($rh100 - $rh20) / 80.0}]
+set reh [expr {$rh20 - 20 * $rlh}]
+set comp {}
+foreach {tag lib fx0 fx80} [list card combined [expr {[card_factor nom 0] / [card_factor nom 27]}] [expr {[card_factor nom 80] / [card_factor nom 27]}] \
+                               discrete discrete [dict get $rtcr discrete xhigh_po_0p35_l100 0] [dict get $rtcr discrete xhigh_po_0p35_l100 80]] {
+    set fh0 [dict get $rtcr $lib high_po_0p35_l100 0]
+    set fh80 [dict get $rtcr $lib high_po_0p35_l100 80]
+    set x [expr {($fx80 - $qr * $fx0) / ($qr * $fh0 - $fh80)}]
+    set rx [expr {$rfinal / (1 + $x)}]
+    set rh [expr {$rfinal - $rx}]
+    set nfh [expr {int(ceil($rh / $rlh / [dict get $D lfmax]))}]
+    set lfh [format %.3f [expr {($rh / $nfh - $reh) / $rlh}]]
+    lassign [fingers $rx] nfx lfx
+    dict set comp $tag [list [expr {$dvr * $fx0 / $fx80}] $x $rx $rh $nfx $lfx $nfh $lfh]
+}
+
 #---- transistor-level check of the chosen topology ----
 # copy A: the resistor as ngspice evaluates it; copy B: finger length scaled by the model card's
-# R(T)/R(tnom) (ngspice drops a model's tc1/tc2 where the instance value is an expression)
+# R(T)/R(tnom) (ngspice drops a model's tc1/tc2 where the instance value is an expression);
+# copy C: copy A without its start-up (what the start-up costs and moves)
 proc check_text {fet res temp} {
     global D nf lf vdds vouts
     set f [card_factor $res $temp]
     set lfb [format %.4f [expr {($lf - 0.0592) * $f + 0.0592}]]
     set s "* PTAT reference check, $fet, res $res, $temp C\n[models $fet $res].temp $temp\n"
-    append s [ptat_sub ptatA $lf $nf] [ptat_sub ptatB $lfb $nf]
-    append s "VA va 0 1.8\nVOA oa 0 0.9\nXA va oa ptatA\nVB vb 0 1.8\nVOB ob 0 0.9\nXB vb ob ptatB\n.control\n"
-    foreach v $vdds {
-        foreach o $vouts {
-            append s "alter va dc = $v\nalter vb dc = $v\nalter voa dc = $o\nalter vob dc = $o\nop\n"
-            append s "echo CHK $fet $res $temp $v $o \$&i(voa) \$&i(v.xa.vse2) \$&i(va) \$&i(vob) \$&i(v.xb.vse2) \$&i(vb) \$&v(xa.e1) \$&v(xa.a) \$&v(xa.e2) \$&v(xa.g) \$&v(xa.p) \$&v(xa.s) >> @OUT@\n"
-        }
-    }
-    # from 0 V up: a DC sweep follows the solution it starts on (the dead one, if it held)
+    append s [ptat_sub ptatA $lf $nf] [ptat_sub ptatB $lfb $nf] [ptat_sub ptatC $lf $nf none]
+    append s "VA va 0 1.8\nVOA oa 0 0.9\nXA va oa ptatA\nVB vb 0 1.8\nVOB ob 0 0.9\nXB vb ob ptatB\n"
+    append s "VC vc 0 1.8\nVOC oc 0 0.9\nXC vc oc ptatC\n.control\n"
+    # from 0 V up, first in the deck: a DC sweep follows the solution it starts on (the dead one, if
+    # it held). Run after the operating points of the deck, 3 of 45 sweeps ended on a non-physical
+    # point (P below VSS, tens of uA); from the deck's own first solution they end on the op.
     append s "alter voa dc = 0.9\ndc va 0 1.98 0.01\n"
     foreach v $vdds {
         set tag [string map {. p} $v]
         append s "meas dc s$tag find i(voa) at=$v\n"
     }
-    append s "echo DCS $fet $res $temp \$&s1p62 \$&s1p80 \$&s1p98 >> @OUT@\nquit\n.endc\n.end\n"
+    append s "echo DCS $fet $res $temp \$&s1p62 \$&s1p80 \$&s1p98 >> @OUT@\n"
+    foreach v $vdds {
+        foreach o $vouts {
+            append s "alter va dc = $v\nalter vb dc = $v\nalter vc dc = $v\nalter voa dc = $o\nalter vob dc = $o\nalter voc dc = $o\nop\n"
+            append s "echo CHK $fet $res $temp $v $o \$&i(voa) \$&i(v.xa.vse2) \$&i(va) \$&i(vob) \$&i(v.xb.vse2) \$&i(vb) \$&v(xa.e1) \$&v(xa.a) \$&v(xa.e2) \$&v(xa.g) \$&v(xa.p) \$&v(xa.s) \$&i(voc) \$&i(vc) >> @OUT@\n"
+        }
+    }
+    append s "quit\n.endc\n.end\n"
     return $s
 }
 
-# start-up: VDD ramps from 0 V (PWL), 10 us and 1 ms to 1.62 V, 10 us to 1.98 V
-proc startup_text {fet temp} {
-    global nf lf su_variants
-    set s "* PTAT reference start-up, $fet, $temp C\n[models $fet nom].temp $temp\n"
-    foreach su [dict keys $su_variants] { append s [ptat_sub ptat_$su $lf $nf $su] }
+# start-up: VDD ramps from 0 V (PWL), 10 us and 1 ms to 1.62 V, 10 us to 1.98 V, for each
+# start-up variant in SUS; 6 ms simulated
+set ramps {10u 1.62 1m 1.62 10u 1.98}
+proc startup_text {fet res temp sus} {
+    global nf lf ramps
+    # Gear integration: with the trapezoidal rule one deck (tt, res high, 0 C) aborted, timestep
+    # too small on a PNP 108 us into the kick of the 10 us ramp to 1.98 V
+    set s "* PTAT reference start-up, $fet, res $res, $temp C\n[models $fet $res].temp $temp\n.option method=gear\n"
+    foreach su $sus { append s [ptat_sub ptat_$su $lf $nf $su] }
     set k 0
-    foreach su [dict keys $su_variants] {
-        foreach {ramp v} {10u 1.62 1m 1.62 10u 1.98} {
+    set ctl ".control\ntran 2u 6m\n"
+    foreach su $sus {
+        foreach {ramp v} $ramps {
             incr k
             append s "V$k v$k 0 pwl(0 0 $ramp $v)\nVO$k o$k 0 0.9\nX$k v$k o$k ptat_$su\n"
+            foreach tm {0.5m 1m 2m 4m 6m} { append ctl "meas tran i${k}_[string map {. p} $tm] find i(vo$k) at=$tm\n" }
+            # first time within 2 % of the final value; the largest supply current after the ramp
+            append ctl "let fin$k = i${k}_6m\nlet lo$k = 0.98*fin$k\nmeas tran t$k when i(vo$k)=\$&lo$k rise=1\n"
+            append ctl "meas tran pk$k min i(v$k) from=$ramp to=6m\n"
+            append ctl "echo ST $fet $res $temp $su $ramp $v \$&i${k}_0p5m \$&i${k}_1m \$&i${k}_2m \$&i${k}_4m \$&i${k}_6m \$&pk$k \$&t$k >> @OUT@\n"
         }
     }
-    append s ".control\ntran 2u 6m\n"
-    for {set k 1} {$k <= 9} {incr k} {
-        foreach tm {0.5m 1m 2m 4m 6m} { append s "meas tran i${k}_[string map {. p} $tm] find i(vo$k) at=$tm\n" }
-        # first time within 2 % of the final value
-        append s "let fin$k = i${k}_6m\nlet lo$k = 0.98*fin$k\nmeas tran t$k when i(vo$k)=\$&lo$k rise=1\n"
-        append s "echo ST $fet $temp $k \$&i${k}_0p5m \$&i${k}_1m \$&i${k}_2m \$&i${k}_4m \$&i${k}_6m \$&t$k >> @OUT@\n"
+    append s $ctl "quit\n.endc\n.end\n"
+    return $s
+}
+
+# the slow escape of the core without start-up (section 7): 10 us ramp to 1.62 V, 200 ms; at
+# 2 and 5 ms the gate nodes G (NMOS pair) and P (PMOS mirror), their gates' charging currents
+# (0 V sources in the gate wiring) and slopes, the PNP emitter currents
+proc escape_text {fet temp} {
+    global nf lf
+    # Gear integration: the trapezoidal rule left capacitor currents ringing in the settled state
+    # (gate currents of up to 0.2 nA at a constant node)
+    set s "* PTAT core without start-up, slow escape, $fet, $temp C\n[models $fet nom].temp $temp\n.option method=gear\n[ptat_sub ptat_probe $lf $nf none 1]"
+    append s "V1 v1 0 pwl(0 0 10u 1.62)\nVO1 o1 0 0.9\nX1 v1 o1 ptat_probe\n.control\ntran 10u 200m\n"
+    append s "meas tran fin find i(vo1) at=200m\nlet lo = 0.98*fin\nmeas tran tw when i(vo1)=\$&lo rise=1\n"
+    append s "meas tran imin min i(vo1) from=0.5m to=200m\nmeas tran tmin when i(vo1)=imin\n"
+    set e "echo ESC $fet $temp \$&fin \$&tw \$&imin"
+    foreach tm {2m 5m} {
+        set g [string map {m ms} $tm]
+        foreach {n x} {io i(vo1) vg v(x1.g) vp v(x1.p) igg i(v.x1.vgg) ipp i(v.x1.vpp) iq1 i(v.x1.vse1) iq2 i(v.x1.vse2)} {
+            append s "meas tran ${n}_$g find $x at=$tm\n"
+            append e " \$&${n}_$g"
+        }
+        # slopes: the node 0.1 ms either side (ngspice's meas has no deriv)
+        set ms [string trimright $tm m]
+        foreach {n x} {dg v(x1.g) dp v(x1.p)} {
+            append s "meas tran ${n}a_$g find $x at=[expr {$ms - 0.1}]m\nmeas tran ${n}b_$g find $x at=[expr {$ms + 0.1}]m\n"
+            append e " \$&${n}a_$g \$&${n}b_$g"
+        }
     }
-    append s "quit\n.endc\n.end\n"
+    append s "$e >> @OUT@\nquit\n.endc\n.end\n"
+    return $s
+}
+
+# open-loop return ratio of the core without start-up at 1.62 V: the PMOS gates driven at Vp,
+# the diode M3/M3c and the pair's M2c drain each held at Vp by its own source; I(M2) / I(M3)
+# against I(M3) (above 1: the current grows; 1 at the operating point)
+proc loop_text {fet temp} {
+    global nf lf
+    set sub [ptat_sub ptat_ol $lf $nf none]
+    set sub [string map {"XM3c p p p3" "XM3c rr3 p p3" "XM2c p g n2" "XM2c rr2 g n2" ".subckt ptat_ol vdd out" ".subckt ptat_ol vdd out p rr2 rr3"} $sub]
+    set s "* PTAT core, open loop at P, $fet, $temp C\n[models $fet nom].temp $temp\n$sub"
+    append s "Vdd vdd 0 1.62\nVo o 0 0.9\nVp p 0 1.2\nEr2 r2x 0 p 0 1\nVr2 rr2 r2x 0\nEr3 r3x 0 p 0 1\nVr3 rr3 r3x 0\nX1 vdd o p rr2 rr3 ptat_ol\n"
+    append s ".control\nset wr_singlescale\noption numdgt=7\ndc vp 0.8 1.61 0.002\nlet ip3 = i(vr3)\nlet in2 = -i(vr2)\nwrdata @OUT@ ip3 in2\nquit\n.endc\n.end\n"
+    return $s
+}
+# the loop table from the sweep: ratio at given currents (log interpolation), the smallest ratio
+# from the sweep's lowest current up to 4 nA, the current where the ratio crosses 1
+proc loop_row {out} {
+    set pts {}
+    foreach l [lines $out] {
+        lassign $l vp ip3 in2
+        if {![string is double -strict $ip3] || $ip3 <= 0} { continue }
+        lappend pts [list $ip3 [expr {$in2 / $ip3}]]
+    }
+    set pts [lsort -real -index 0 $pts]
+    set row [list [format %.4f [expr {[lindex $pts 0 0] * 1e12}]] [format %.3f [lindex $pts 0 1]]]
+    foreach i {1e-11 1e-10 1e-9 4e-9} {
+        set r -
+        foreach a [lrange $pts 0 end-1] b [lrange $pts 1 end] {
+            if {[lindex $a 0] <= $i && $i <= [lindex $b 0]} {
+                set f [expr {log($i / [lindex $a 0]) / log([lindex $b 0] / [lindex $a 0])}]
+                set r [format %.3f [expr {[lindex $a 1] + $f * ([lindex $b 1] - [lindex $a 1])}]]
+                break
+            }
+        }
+        lappend row $r
+    }
+    set rmin [tcl::mathfunc::min {*}[lmap p $pts {expr {[lindex $p 0] <= 4e-9 ? [lindex $p 1] : 1e9}}]]
+    set i1 -
+    foreach a [lrange $pts 0 end-1] b [lrange $pts 1 end] {
+        if {[lindex $a 1] >= 1 && [lindex $b 1] < 1} {
+            set f [expr {([lindex $a 1] - 1) / ([lindex $a 1] - [lindex $b 1])}]
+            set i1 [format %.4f [expr {1e9 * [lindex $a 0] * ([lindex $b 0] / [lindex $a 0]) ** $f}]]
+            break
+        }
+    }
+    return [concat $row [list [format %.3f $rmin] $i1]]
+}
+
+# start-up under mismatch (section <corner>_mm), fixed seed, at the cold corners: two copies (each
+# its own draw), 10 us and 1 ms ramps to 1.62 V; each copy's DC value from an op on the same draw
+# (the sources' dc value) before the transient
+set su_mc_corners {ss 0 sf 0 sf 27 tt 0}
+set su_mc_runs 20
+set su_mc_seed 5
+proc sumc_text {fet temp} {
+    global comb nf lf su_mc_runs su_mc_seed
+    set s "* PTAT reference start-up under mismatch, $fet, $temp C, seed $su_mc_seed\n.lib $comb/sky130.lib.spice ${fet}_mm\n.temp $temp\n[ptat_sub ptat $lf $nf]"
+    append s "V1 v1 0 dc 1.62 pwl(0 0 10u 1.62)\nVO1 o1 0 0.9\nX1 v1 o1 ptat\nV2 v2 0 dc 1.62 pwl(0 0 1m 1.62)\nVO2 o2 0 0.9\nX2 v2 o2 ptat\n"
+    append s ".control\nsetseed $su_mc_seed\nlet k = 0\ndowhile k < $su_mc_runs\n  reset\n  op\n  set d1 = \$&i(vo1)\n  set d2 = \$&i(vo2)\n  tran 5u 6m\n"
+    append s "  meas tran f1 find i(vo1) at=6m\n  meas tran f2 find i(vo2) at=6m\n"
+    append s "  echo SMC $fet $temp \$&k \$d1 \$&f1 \$d2 \$&f2 >> @OUT@\n  let k = k + 1\nend\nquit\n.endc\n.end\n"
     return $s
 }
 
@@ -407,8 +602,19 @@ foreach c $chk_processes {
         }
     }
     foreach t $temperatures {
-        lappend jobs [deck [file join $build st ${c}_$t] st [startup_text $c $t]]
+        lappend jobs [deck [file join $build st ${c}_nom_$t] st [startup_text $c nom $t $su_variants]]
+        lappend jobs [deck [file join $build esc ${c}_$t] esc [escape_text $c $t]]
+        lappend jobs [deck [file join $build loop ${c}_$t] loop [loop_text $c $t]]
     }
+}
+# the resistor corners at the cold corners (where the core alone is slowest), with and without
+# the start-up; and the start-up under mismatch there
+foreach {c t} $su_mc_corners {
+    if {$c ni $chk_processes} { continue }
+    foreach r {low high} {
+        lappend jobs [deck [file join $build st ${c}_${r}_$t] st [startup_text $c $r $t [list none $su_design]]]
+    }
+    lappend jobs [deck [file join $build sumc ${c}_$t] sumc [sumc_text $c $t]]
 }
 foreach kind {mismatch process} {
     lappend jobs [deck [file join $build mc $kind] mc [mc_text $kind]]
@@ -417,29 +623,40 @@ run_decks $jobs
 puts "ptat: checks done ([expr {[clock seconds] - $t1}] s)"
 
 #---- collect the checks ----
-set tc "fet\tres\ttemp\tvdd\tvout\tiout_nA\ticore_nA\town_nA\tiout_cardtc_nA\ticore_cardtc_nA\town_cardtc_nA\tve1\tva\tve2\tvg\tvp\tvs\n"
+set tc "fet\tres\ttemp\tvdd\tvout\tiout_nA\ticore_nA\town_nA\tiout_cardtc_nA\ticore_cardtc_nA\town_cardtc_nA\tve1\tva\tve2\tvg\tvp\tvs\tiout_nosu_nA\town_nosu_nA\n"
 set tdc "fet\tres\ttemp\tsweep_iout_1p62_nA\tsweep_iout_1p80_nA\tsweep_iout_1p98_nA\top_iout_1p62_nA\top_iout_1p80_nA\top_iout_1p98_nA\n"
-set tst "fet\ttemp\tstartup\tramp\tvdd_final\tiout_0p5ms_nA\tiout_1ms_nA\tiout_2ms_nA\tiout_4ms_nA\tiout_6ms_nA\tdc_iout_nA\tt_within_2pct_ms\n"
+set tst "fet\tres\ttemp\tstartup\tramp\tvdd_final\tiout_0p5ms_nA\tiout_1ms_nA\tiout_2ms_nA\tiout_4ms_nA\tiout_6ms_nA\tdc_iout_nA\tt_within_2pct_ms\tipeak_after_ramp_uA\n"
+set tesc "fet\ttemp\tiout_200ms_nA\tt_within_2pct_ms\tiout_min_pA"
+foreach g {2ms 5ms} {
+    foreach x {iout_pA vg_V vp_V igate_g_pA igate_p_pA iq1_pA iq2_pA dvg_dt_mV_per_ms dvp_dt_mV_per_ms cg_pF cp_pF} { append tesc "\t${x}_$g" }
+}
+append tesc \n
+set tlg "fet\ttemp\ti_lowest_pA\tratio_lowest\tratio_10pA\tratio_100pA\tratio_1nA\tratio_4nA\tratio_min_to_4nA\ti_ratio1_nA\n"
+set tsmc "fet\ttemp\trun\tdc_10us_copy_nA\tiout_6ms_10us_nA\tstarted_10us\tdc_1ms_copy_nA\tiout_6ms_1ms_nA\tstarted_1ms\n"
 set tmc "kind\trun\tiout_nA\ticore_nA\town_nA\tr_test_Mohm\tve1_minus_va_mV\n"
-set chk {}; set dcs {}
-set n9 {x 1e9}
+set chk {}; set dcs {}; set st {}; set esc {}; set lg {}; set smc {}
+proc nA {x} { return [format %.4f [expr {$x * 1e9}]] }
 foreach j $jobs {
     foreach l [lines [lindex $j 2]] {
         switch [lindex $l 0] {
             CHK {
-                lassign $l - c r t v o ioa ica ia iob icb ib e1 a e2 g p s
+                lassign $l - c r t v o ioa ica ia iob icb ib e1 a e2 g p s ioc ivc
                 set own_a [expr {-$ia - $ioa}]
                 set own_b [expr {-$ib - $iob}]
-                dict set chk $c $r $t $v $o [list $ioa $ica $own_a $iob $icb $own_b]
-                append tc [join [list $c $r $t $v $o [format %.4f [expr {$ioa * 1e9}]] [format %.4f [expr {$ica * 1e9}]] [format %.4f [expr {$own_a * 1e9}]] \
-                    [format %.4f [expr {$iob * 1e9}]] [format %.4f [expr {$icb * 1e9}]] [format %.4f [expr {$own_b * 1e9}]] \
-                    [format %.4f $e1] [format %.4f $a] [format %.4f $e2] [format %.4f $g] [format %.4f $p] [format %.4f $s]] \t]\n
+                set own_c [expr {-$ivc - $ioc}]
+                dict set chk $c $r $t $v $o [list $ioa $ica $own_a $iob $icb $own_b $ioc $own_c]
+                append tc [join [list $c $r $t $v $o [nA $ioa] [nA $ica] [nA $own_a] [nA $iob] [nA $icb] [nA $own_b] \
+                    [format %.4f $e1] [format %.4f $a] [format %.4f $e2] [format %.4f $g] [format %.4f $p] [format %.4f $s] [nA $ioc] [nA $own_c]] \t]\n
             }
             DCS { lassign $l - c r t a b cc; dict set dcs $c $r $t [list $a $b $cc] }
-            ST {
-                lassign $l - c t k a b cc d e tt2
-                dict set st $c $t $k [list $a $b $cc $d $e $tt2]
+            ST  {
+                # a transient that aborted leaves its measures empty: the run counts as not started
+                if {[llength $l] < 13} { error "ptat: start-up transient without its measures: $l" }
+                lassign $l - c r t su ramp vf a b cc d e pk tt2
+                lappend st [list $c $r $t $su $ramp $vf $a $b $cc $d $e $tt2 $pk]
             }
+            ESC { dict set esc [lindex $l 1] [lindex $l 2] [lrange $l 3 end] }
+            SMC { lappend smc [lrange $l 1 end] }
             MC {
                 lassign $l - kind k io icr idd vr e1 a
                 append tmc [join [list $kind [expr {int($k)}] [format %.4f [expr {$io * 1e9}]] [format %.4f [expr {$icr * 1e9}]] \
@@ -459,22 +676,50 @@ dict for {c byr} $dcs {
     }
 }
 spit [file join $outdir ptat_dcsweep.tsv] $tdc
-dict for {c byt} $st {
-    dict for {t byk} $byt {
-        dict for {k v} $byk {
-            set k [expr {int($k)}]
-            lassign [lindex {{10us 1.62} {1ms 1.62} {10us 1.98}} [expr {($k - 1) % 3}]] ramp vf
-            set su [lindex [dict keys $su_variants] [expr {($k - 1) / 3}]]
-            set dc [expr {[lindex [dict get $chk $c nom $t [format %.2f $vf] 0.9] 0] * 1e9}]
-            lassign $v a b cc d e tt2
-            # the time within 2 % counts only if the run ends there (a stuck run can cross early)
-            set ok [expr {abs($e * 1e9 / $dc - 1) < 0.02 && [string is double -strict $tt2]}]
-            set tw [expr {$ok ? [format %.4f [expr {$tt2 * 1e3}]] : "never"}]
-            append tst [join [list $c $t $su $ramp $vf {*}[lmap x [list $a $b $cc $d $e] {format %.4f [expr {$x * 1e9}]}] [format %.4f $dc] $tw] \t]\n
-        }
-    }
+set stuck {}
+foreach row $st {
+    lassign $row c r t su ramp vf a b cc d e tt2 pk
+    set dc [expr {[lindex [dict get $chk $c $r $t [format %.2f $vf] 0.9] 0] * 1e9}]
+    # the time within 2 % counts only if the run ends there (a stuck run can cross early)
+    set ok [expr {abs($e * 1e9 / $dc - 1) < 0.02 && [string is double -strict $tt2]}]
+    set tw [expr {$ok ? [format %.4f [expr {$tt2 * 1e3}]] : "never"}]
+    dict lappend stuck $su $ok
+    append tst [join [list $c $r $t $su [string map {u us m ms} $ramp] $vf {*}[lmap x [list $a $b $cc $d $e] {nA $x}] [format %.4f $dc] $tw [format %.3f [expr {-$pk * 1e6}]]] \t]\n
 }
 spit [file join $outdir ptat_startup.tsv] $tst
+dict for {c byt} $esc {
+    dict for {t v} $byt {
+        lassign $v fin tw imin
+        set row [list $c $t [nA $fin] [expr {[string is double -strict $tw] ? [format %.3f [expr {$tw * 1e3}]] : "never"}] [format %.3f [expr {$imin * 1e12}]]]
+        foreach {io vg vp igg ipp iq1 iq2 dga dgb dpa dpb} [lrange $v 3 end] {
+            # V/s (= mV/ms) over the 0.2 ms around the time
+            set dg [expr {($dgb - $dga) / 0.2e-3}]
+            set dp [expr {($dpb - $dpa) / 0.2e-3}]
+            # charging current of the gates over the node's slope: the gate capacitance
+            lappend row [format %.3f [expr {$io * 1e12}]] [format %.4f $vg] [format %.4f $vp] [format %.3f [expr {$igg * 1e12}]] [format %.3f [expr {$ipp * 1e12}]] \
+                [format %.4f [expr {$iq1 * 1e12}]] [format %.4f [expr {$iq2 * 1e12}]] [format %.3f [expr {$dg}]] [format %.3f [expr {$dp}]] \
+                [format %.3f [expr {$dg != 0 ? $igg / $dg * 1e12 : 0}]] [format %.3f [expr {$dp != 0 ? $ipp / $dp * 1e12 : 0}]]
+        }
+        append tesc [join $row \t]\n
+    }
+}
+spit [file join $outdir ptat_escape.tsv] $tesc
+foreach j $jobs {
+    lassign $j dir kind out
+    if {$kind ne "loop"} { continue }
+    lassign [split [file tail $dir] _] c t
+    append tlg [join [concat [list $c $t] [loop_row $out]] \t]\n
+}
+spit [file join $outdir ptat_loop.tsv] $tlg
+set smc_fail 0
+foreach row $smc {
+    lassign $row c t k d1 f1 d2 f2
+    set ok1 [expr {abs($f1 / $d1 - 1) < 0.02}]
+    set ok2 [expr {abs($f2 / $d2 - 1) < 0.02}]
+    incr smc_fail [expr {!$ok1 + !$ok2}]
+    append tsmc [join [list $c $t [expr {int($k)}] [nA $d1] [nA $f1] $ok1 [nA $d2] [nA $f2] $ok2] \t]\n
+}
+spit [file join $outdir ptat_startup_mc.tsv] $tsmc
 spit [file join $outdir ptat_mc.tsv] $tmc
 
 #---- layout size from the kit's Magic generators (nothing is saved) ----
@@ -494,8 +739,15 @@ append ms "box 0um 0um 0um 0um\nmagic::gencell sky130::sky130_fd_pr__pnp_05v5_W0
 append ms "box 0um 0um 0um 0um\nmagic::gencell sky130::sky130_fd_pr__pnp_05v5_W3p40L3p40 Q3\nputs \"AREA pnp340 1 \[dict get \[sky130::sky130_fd_pr__pnp_05v5_W3p40L3p40_defaults\] xstep\] \[bb Q3\]\"\n"
 foreach {tag dev w l} [list pmos [dict get $D pdev] [dict get $D wp] [dict get $D lp] nmos [dict get $D ndev] [dict get $D wn] [dict get $D ln] \
                            pmosc [dict get $D pdevc] [dict get $D wpc] [dict get $D lpc] nmosc [dict get $D ndevc] [dict get $D wnc] [dict get $D lnc] \
-                           mst nfet_01v8 [dict get $D wst] [dict get $D lst] msk nfet_01v8 [dict get $D wsk] [dict get $D lsk] ml [dict get $D pdev] [dict get $D wsl] [dict get $D lsl]] {
+                           mst nfet_01v8 [dict get $D wst] [dict get $D lst] msk [dict get $D sk_dev] [dict get $D wsk] [dict get $D lsk]] {
     append ms "box 0um 0um 0um 0um\nmagic::gencell sky130::sky130_fd_pr__$dev M$tag w $w l $l nf 1\nputs \"AREA $tag 1 $w $l \[bb M$tag\]\"\n"
+}
+append ms "box 0um 0um 0um 0um\nmagic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 Ccs w [dict get $D cs_w] l [dict get $D cs_l]\nputs \"AREA cs 1 [dict get $D cs_w] [dict get $D cs_l] \[bb Ccs\]\"\n"
+# the TC-compensated resistor of section 2b: its res_xhigh_po and res_high_po arrays
+dict for {tag v} $comp {
+    lassign $v - - - - nfx lfx nfh lfh
+    append ms "box 0um 0um 0um 0um\nmagic::gencell sky130::sky130_fd_pr__res_xhigh_po_0p35 RX$tag l $lfx nx $nfx\nputs \"AREA res035_$tag $nfx $lfx \[bb RX$tag\]\"\n"
+    append ms "box 0um 0um 0um 0um\nmagic::gencell sky130::sky130_fd_pr__res_high_po_0p35 RH$tag l $lfh nx $nfh\nputs \"AREA high035_$tag $nfh $lfh \[bb RH$tag\]\"\n"
 }
 append ms "quit -noprompt\n"
 spit [file join $mdir area.tcl] $ms
@@ -577,5 +829,50 @@ dict for {kind l} $mc {
     sum mc_${kind}_mean [format %.4f [expr {$m * 1e9}]] nA "$n runs, seed $mc_seed"
     sum mc_${kind}_sigma_pct [format %.2f [expr {100 * sqrt($v / ($n - 1)) / $m}]] % "sigma/mean of iout"
 }
+# the start-up: what it costs and moves (copy A against copy C, every corner, supply and output)
+set suown {}; set sudout {}
+dict for {c byr} $chk {
+    dict for {r byt} $byr {
+        dict for {t byv} $byt {
+            dict for {v byo} $byv {
+                dict for {o x} $byo {
+                    lassign $x ioa - own_a - - - ioc own_c
+                    # own current of the start-up: the VDD current it adds beyond the core's and output's change
+                    lappend suown [expr {(($own_a + $ioa) - ($own_c + $ioc)) * 1e12}]
+                    lappend sudout [expr {100 * ($ioa / $ioc - 1)}]
+                }
+            }
+        }
+    }
+}
+sum su_supply_delta_max [format %.3f [tcl::mathfunc::max {*}$suown]] pA "largest VDD-current change from the start-up (design less none, output included), every check point"
+sum su_supply_delta_min [format %.3f [tcl::mathfunc::min {*}$suown]] pA "as above, smallest"
+sum su_dout_max [format %.4f [tcl::mathfunc::max {*}$sudout]] % "largest output change from the start-up, every check point"
+sum su_dout_min [format %.4f [tcl::mathfunc::min {*}$sudout]] % "as above, smallest"
+dict for {su oks} $stuck {
+    sum startup_runs_$su [llength $oks] - "start-up transients of variant $su (table ptat_startup.tsv)"
+    sum startup_stuck_$su [expr {[llength $oks] - [tcl::mathop::+ {*}$oks]}] - "of them not within 2 % of the DC value at 6 ms"
+}
+sum startup_mc_runs [expr {2 * [llength $smc]}] - "start-up transients under mismatch (ptat_startup_mc.tsv), seed $su_mc_seed"
+sum startup_mc_stuck $smc_fail - "of them not within 2 % of their DC value at 6 ms"
+# the kit's MOS cards: gate tunnelling switches (igcmod, igbmod) that are not 0
+set mf [slurp $comb/continuous/models_fet.spice]
+set ncards [regexp -all -nocase {igcmod\s*=\s*\d} $mf]
+set non0 [regexp -all -nocase {ig[cb]mod\s*=\s*[1-9]} $mf]
+sum model_igmod_cards $ncards - "model cards of models_fet.spice with an igcmod switch"
+sum model_igmod_nonzero $non0 - "igcmod or igbmod switches not 0 (gate tunnelling modelled)"
+# the resistor's temperature coefficient (section 2b)
+sum dvbe_ratio_80_0 [format %.4f $dvr] - "dVbe(80 C)/dVbe(0 C), N = 8, icore, tt"
+sum high_po_ohm_per_um_035 [format %.1f $rlh] Ohm/um "res_high_po w=0.35, combined, tt nom 27 C"
+sum high_po_r_end_035 [format %.1f $reh] Ohm "its two ends"
+dict for {tag v} $comp {
+    lassign $v slope x rx rh nfx lfx nfh lfh
+    sum slope_est_$tag [format %.4f $slope] - "dVbe ratio over the xhigh_po R(80)/R(0) with the $tag TC"
+    sum comp_x_$tag [format %.3f $x] - "res_high_po / res_xhigh_po (27 C) for a slope of 353.15/273.15 with the $tag TC"
+    sum comp_rx_$tag [format %.4f [expr {$rx / 1e6}]] MOhm "res_xhigh_po share"
+    sum comp_rh_$tag [format %.4f [expr {$rh / 1e6}]] MOhm "res_high_po share"
+    sum comp_high_fingers_$tag "$nfh x $lfh" um "res_high_po_0p35 fingers"
+    sum comp_xhigh_fingers_$tag "$nfx x $lfx" um "res_xhigh_po_0p35 fingers"
+}
 spit [file join $outdir ptat_summary.tsv] $tsum
-puts "ptat: wrote $outdir/ptat_{vbe,dvbe,res,check,dcsweep,startup,mc,area,summary}.tsv ([expr {[clock seconds] - $t0}] s)"
+puts "ptat: wrote $outdir/ptat_{vbe,dvbe,res,rtc,check,dcsweep,startup,startup_mc,escape,loop,mc,area,summary}.tsv ([expr {[clock seconds] - $t0}] s)"
