@@ -90,11 +90,11 @@ bench has one source) and the postprocessing script (`cace/scripts/`). Then:
   out as the paper's Tables 2/3 and 6/7 with the paper's column and the uncontrolled/controlled ratio.
   A failing row is printed with its number. The generator keeps `docs/` when it regenerates a design
   with the same parameters and drops it when they change.
-- Committed: `designs/tubias_n4/docs/datasheet.md`, `tubias_n16`, `tubias_n64`: CACE's short form
-  on the schematic for all three (CACE and the check agree on every shared row), CACE on its own R+C
-  extraction of the layout for `tubias_n4` only (the R+C benches take tens of minutes per
-  configuration), the 45-corner check of the schematic, and 200 + 200 Monte Carlo runs (slew measured
-  in the first 50 runs of each kind for 4 and 64 loads, 9 for 16 loads).
+- Committed: `designs/tubias_n4/docs/datasheet.md`, `tubias_n16`, `tubias_n64`, with their plots:
+  CACE's short form on the schematic and on the flat extraction of the layout for all three (CACE
+  and tubias's check of the same netlist agree on every shared row), the 45-corner check of the
+  schematic and of the extraction, and 200 + 200 Monte Carlo runs (the slew transient, which costs
+  ten times a run, in the first 50 runs of each kind for 4 loads and the first 9 for 16 and 64 loads).
 
 ## The generator
 
@@ -164,6 +164,18 @@ Monte Carlo at tt, 27 °C, 1.8 V (64 loads, Iref 1 nA; `make` prints them per co
 - **The OTA**: its offset is set by its own five cells' mismatch, σ ≈ 45 mV for `inv_1` cells on
   regulated and on fixed rails alike (the regulator adds none), falling as 1/√k with `inv_k` cells:
   `inv_12` gives ≈ 14 mV, below the paper's 15.8 mV. The table is in `doc/hand-analysis.md` §9.
+
+## Next phase: the PTAT reference (hand analysis only)
+
+Every bench still feeds IREF from an ideal source. `doc/ptat-analysis.md` (tables by
+`analysis/ptat.tcl`) designs the reference the brief's next phase asks for: a self-biased ΔVbe cell
+of `pnp_05v5_W0p68L0p68` (1 : 8, common-centroid with dummies) and 7.09 MΩ of
+`res_xhigh_po_0p35`, 8.0 nA at typical, 1.29× from 0 to 80 °C, started by a supply-edge kick on a
+MIM capacitor (no run of 69 stuck). It is not in the generator yet, and it says what stands in the
+way: with a PTAT Iref the pair alone passes 300 nA at 80 °C, the reference does not fit beside the
+16- and 64-load pairs in 0.015 mm², the loads' current then moves +17.5 % from 27 to 80 °C against
+the ±15 % row, and the kit's combined `res_xhigh_po` loses its temperature coefficient in ngspice
+(upstream skywater-pdk issue 169), so the simulated slope may not be silicon's.
 
 ## Where things live
 
