@@ -36,16 +36,16 @@ Every row of `spec/spec.tsv`: the brief's figure, tubias's limit, CACE's extreme
 | slew_ctl | — | info | 136.1 V/ms | 826.5 V/ms | pass | info | yes |
 | iota_fix | — | info | 0.268 nA | 221.8 nA | pass | spread 826.50× | yes |
 | gbw_fix | — | info | 5.033 kHz | 1136 kHz | pass | spread 225.76× | yes |
-| gain_fix | — | info | 34.58 dB | 44.44 dB | pass | info | yes |
-| pm_ota_fix | — | info | 76.92 deg | 88.42 deg | pass | info | yes |
+| gain_fix | — | info | 34.58 dB | 44.01 dB | pass | info | yes |
+| pm_ota_fix | — | info | 76.92 deg | 87.63 deg | pass | info | yes |
 | slew_fix | — | info | 70.95 V/ms | 720.5 V/ms | pass | info | yes |
-| mc_reg | — | ≤5 | — | 4.617 % | pass | pass | yes |
-| mc_mean | — | info | 21.87 % | 21.87 % | pass | info | yes |
-| mc_inv | — | info | 49.03 % | 49.03 % | pass | info | yes |
-| mc_shift | — | info | 9.231 % | 9.231 % | pass | info | yes |
-| mc_vos | — | info | 43.28 mV | 43.28 mV | pass | info | yes |
-| mc_vos_unit | — | ≤65 | — | 43.28 mV | pass | pass | yes |
-| mc_vos_fix | — | info | 47.38 mV | 47.38 mV | pass | info | yes |
+| mc_reg | — | ≤5 | — | 4.454 % | pass | pass | yes |
+| mc_mean | — | info | 24.08 % | 24.08 % | pass | info | yes |
+| mc_inv | — | info | 48.3 % | 48.3 % | pass | info | yes |
+| mc_shift | — | info | 8.128 % | 8.128 % | pass | info | yes |
+| mc_vos | — | info | 46.24 mV | 46.24 mV | pass | info | yes |
+| mc_vos_unit | — | ≤65 | — | 46.24 mV | pass | pass | yes |
+| mc_vos_fix | — | info | 47.23 mV | 47.23 mV | pass | info | yes |
 | area | no more than 0.015 mm² | ≤0.015 | — | — | skipped | pass | n/a |
 | drc_magic | — | ≤0 | — | — | skipped | pass | n/a |
 | drc_klayout | — | ≤0 | — | — | skipped | pass | n/a |
@@ -102,6 +102,56 @@ Each row's least and most value over the corners of `make check-full` and the co
 | drc_rules | — | ≥100 | 236 | tt_27_nom | 236 | tt_27_nom | pass |
 | lvs | — | ≥1 | 1 | tt_27_nom | 1 | tt_27_nom | pass |
 
+## Every corner: tubias's check of the full form (extracted layout, every capacitance)
+
+Each row's least and most value over the corners of `make check-full` (`make check-cx-full`) and the corner where it occurs.
+
+| row | brief | tubias limit | least | at | most | at | verdict (45 corners) |
+|---|---|---|--:|---|--:|---|---|
+| supply | 0.9 V ±10% | 1.80 ±10% | 1.62 | ff_0_low | 1.98 | tt_80_high | pass |
+| iload | within ±15% of typical over tt/ff/ss/sf/fs and 0 to 80 °C | ±15 | -2.19 | ff_80_high | -0.576 | ss_0_high | pass |
+| ota_vos | within 10 mV of Vref | ±10 | 0.0102 | ss_0_low | 0.172 | ff_80_high | pass |
+| pm_vdd | at least 45° by a loop-gain probe | ≥45 | 72.4 | ss_0_low | 85.0 | ff_80_high | pass |
+| pm_vss | at least 45° by a loop-gain probe | ≥45 | 71.7 | fs_0_low | 80.4 | sf_80_low | pass |
+| rej_dc | at least 30 dB | ≥15 | 15.8 | ss_0_low | 19.8 | ff_0_high | pass |
+| rej_100k | at least 20 dB, with a clocked digital aggressor beside the block | ≥20 | 22.0 | ss_0_low | 24.0 | ff_80_high | pass |
+| ipair | no more than 300 nA | ≤300 | 271 | ff_0_low | 274 | fs_80_high | pass |
+| area | no more than 0.015 mm² | ≤0.015 | 0.0129 | tt_27_nom | 0.0129 | tt_27_nom | pass |
+| headroom | — | ≥100 | 197 | fs_0_high | 421 | sf_80_nom | pass |
+| gm_vdd | — | ≥10 | 23.2 | ss_0_high | 33.9 | ff_80_low | pass |
+| gm_vss | — | ≥10 | 40.8 | ff_0_high | 41.5 | ss_80_low | pass |
+| rej_vss_dc | — | ≥30 | 62.4 | ff_80_low | 63.8 | tt_0_high | pass |
+| rej_vss_100k | — | ≥10 | 33.4 | ff_80_high | 40.9 | ss_0_low | pass |
+| rej_min | — | ≥0 | 0.78 | ss_0_low | 1.58 | ff_80_high | pass |
+| startup | — | ≤10 | 0.81 | tt_0_high | 3.63 | fs_80_low | pass |
+| stuck | — | ±5 | 7.67e-07 | ss_0_low | 0.00281 | sf_80_high | pass |
+| aggr_ripple | — | info | 0.004 | fs_27_low | 8.36 | ff_0_high | info |
+| aggr_vddc_pp | — | info | 0 | fs_27_low | 1.49 | ff_0_high | info |
+| rej_100k_aggr | at least 20 dB, with a clocked digital aggressor beside the block | ≥20 | 21.1 | ss_0_low | 23.1 | ff_80_high | pass |
+| aggr_vssc | — | ≥10 | 33.6 | ff_80_high | 41.1 | ss_0_low | pass |
+| iota_ctl | — | info | 4.89 | ff_80_high | 4.97 | ss_27_high | spread 1.02× |
+| iota_fix | — | info | 0.182 | ss_0_high | 418 | ff_80_low | spread 2293.77× |
+| gbw_ctl | — | info | 36.3 | ff_80_low | 82.8 | ss_0_high | spread 2.28× |
+| gbw_fix | — | info | 1.95 | ss_0_high | 1680 | ff_80_low | spread 860.98× |
+| gain_ctl | — | info | 34.3 | ff_80_low | 47.9 | ss_0_high | info |
+| pm_ota | — | info | 58.4 | ss_0_high | 82.6 | ff_80_nom | info |
+| gain_fix | — | info | 34.0 | ff_80_low | 46.8 | ss_27_low | info |
+| pm_ota_fix | — | info | 75.9 | ss_27_low | 89.5 | sf_0_high | info |
+| slew_ctl | — | info | 152 | ff_80_low | 440 | ss_0_high | info |
+| slew_fix | — | info | 49.8 | ss_0_high | 2515 | tt_80_low | info |
+| sys_err | — | ±2 | -0.965 | tt_27_nom | -0.965 | tt_27_nom | pass |
+| mc_reg | — | ≤5 | 4.43 | tt_27_nom | 4.43 | tt_27_nom | pass |
+| mc_mean | — | info | 23.5 | tt_27_nom | 23.5 | tt_27_nom | info |
+| mc_inv | — | info | 46.9 | tt_27_nom | 46.9 | tt_27_nom | info |
+| mc_shift | — | info | 11.6 | tt_27_nom | 11.6 | tt_27_nom | info |
+| mc_vos | — | info | 41.5 | tt_27_nom | 41.5 | tt_27_nom | info |
+| mc_vos_unit | — | ≤65 | 41.5 | tt_27_nom | 41.5 | tt_27_nom | pass |
+| mc_vos_fix | — | info | 45.2 | tt_27_nom | 45.2 | tt_27_nom | info |
+| drc_magic | — | ≤0 | 0 | tt_27_nom | 0 | tt_27_nom | pass |
+| drc_klayout | — | ≤0 | 0 | tt_27_nom | 0 | tt_27_nom | pass |
+| drc_rules | — | ≥100 | 236 | tt_27_nom | 236 | tt_27_nom | pass |
+| lvs | — | ≥1 | 1 | tt_27_nom | 1 | tt_27_nom | pass |
+
 ## Physical parameters
 
 From the layout flow (`make layout`: `build/<name>/layout/*.res`, DRC counted over the whole hierarchy of `tubias_top`), which tubias's check holds:
@@ -114,7 +164,7 @@ From the layout flow (`make layout`: `build/<name>/layout/*.res`, DRC counted ov
 | KLayout rule categories run | 236  | ≥ 100 | pass |
 | netgen LVS | 1 match | 1 (match) | pass |
 
-CACE on the layout (netlist source `rcx`; its tools run on the DUT cell `tubias_pair` alone, Magic DRC and the kit's KLayout deck with feol, beol and offgrid):
+CACE on the layout (netlist source `pex`; its tools run on the DUT cell `tubias_pair` alone, Magic DRC and the kit's KLayout deck with feol, beol and offgrid):
 
 | parameter | CACE value | CACE |
 |---|--:|---|
@@ -123,48 +173,50 @@ CACE on the layout (netlist source `rcx`; its tools run on the DUT cell `tubias_
 | drc_klayout | 0 | Pass |
 | lvs | 0 | Pass |
 
-Every electrical row on CACE's own R+C extraction, over the corners of the short form (38 rows, 0 not passing):
+Every electrical row on tubias's flat extraction of the layout with every capacitance (`layout/pexc`, the netlist of the post-layout benches; CACE's verdicts are held against `make check-cx-short`), over the corners of the short form (38 rows, 0 not passing):
 
 | row | least | most | CACE |
 |---|--:|--:|---|
-| supply | 197.357 mV | 395.700 mV | Pass |
-| iload | -2.187 % | -0.793 % | Pass |
-| ota_vos | 0.010 mV | 0.172 mV | Pass |
-| ipair | 271.105 nA | 273.364 nA | Pass |
-| headroom | 197.357 mV | 395.700 mV | Pass |
+| supply | 197.359 mV | 395.702 mV | Pass |
+| iload | -2.195 % | -0.801 % | Pass |
+| ota_vos | 0.010 mV | 0.173 mV | Pass |
+| ipair | 271.103 nA | 273.362 nA | Pass |
+| headroom | 197.359 mV | 395.702 mV | Pass |
 | iota_ctl | 4.892 nA | 4.960 nA | Pass |
-| sys_err | -0.951 % | -0.951 % | Pass |
-| pm_vdd | 72.252 deg | 84.912 deg | Pass |
-| pm_vss | 71.643 deg | 80.202 deg | Pass |
-| gm_vdd | 23.192 dB | 33.648 dB | Pass |
-| gm_vss | 41.213 dB | 41.565 dB | Pass |
+| sys_err | -0.965 % | -0.965 % | Pass |
+| pm_vdd | 72.420 deg | 84.980 deg | Pass |
+| pm_vss | 71.727 deg | 80.260 deg | Pass |
+| gm_vdd | 23.355 dB | 33.669 dB | Pass |
+| gm_vss | 40.982 dB | 41.217 dB | Pass |
 | rej_dc | 15.829 dB | 19.184 dB | Pass |
-| rej_100k | 22.132 dB | 24.102 dB | Pass |
-| rej_vss_dc | 63.131 dB | 63.356 dB | Pass |
-| rej_vss_100k | 33.499 dB | 40.860 dB | Pass |
-| rej_min | 0.775 dB | 1.573 dB | Pass |
-| aggr_ripple | 0.267 mV | 1.740 mV | Pass |
-| aggr_vddc_pp | 0.051 mV | 0.303 mV | Pass |
-| rej_100k_aggr | 21.190 dB | 23.236 dB | Pass |
-| aggr_vssc | 33.656 dB | 41.119 dB | Pass |
-| startup | 1.066 ms | 1.821 ms | Pass |
-| stuck | 0.000 mV | 0.015 mV | Pass |
-| gbw_ctl | 37.588 kHz | 92.277 kHz | Pass |
+| rej_100k | 21.995 dB | 23.962 dB | Pass |
+| rej_vss_dc | 63.127 dB | 63.356 dB | Pass |
+| rej_vss_100k | 33.385 dB | 40.754 dB | Pass |
+| rej_min | 0.780 dB | 1.575 dB | Pass |
+| aggr_ripple | 0.267 mV | 1.739 mV | Pass |
+| aggr_vddc_pp | 0.050 mV | 0.305 mV | Pass |
+| rej_100k_aggr | 21.055 dB | 23.099 dB | Pass |
+| aggr_vssc | 33.592 dB | 40.990 dB | Pass |
+| startup | 1.067 ms | 1.855 ms | Pass |
+| stuck | 0.000 mV | 0.002 mV | Pass |
+| gbw_ctl | 37.586 kHz | 92.257 kHz | Pass |
 | gain_ctl | 34.539 dB | 47.758 dB | Pass |
-| pm_ota | 74.215 deg | 87.397 deg | Pass |
-| slew_ctl | 136.087 V/ms | 825.679 V/ms | Pass |
+| pm_ota | 74.216 deg | 87.397 deg | Pass |
+| slew_ctl | 136.122 V/ms | 826.190 V/ms | Pass |
 | iota_fix | 0.268 nA | 221.769 nA | Pass |
 | gbw_fix | 5.033 kHz | 1136.190 kHz | Pass |
-| gain_fix | 34.577 dB | 44.444 dB | Pass |
-| pm_ota_fix | 76.920 deg | 88.423 deg | Pass |
+| gain_fix | 34.577 dB | 44.011 dB | Pass |
+| pm_ota_fix | 76.920 deg | 87.632 deg | Pass |
 | slew_fix | 70.953 V/ms | 720.461 V/ms | Pass |
-| mc_reg | 4.984 % | 4.984 % | Pass |
-| mc_mean | 21.180 % | 21.180 % | Pass |
-| mc_inv | 48.298 % | 48.298 % | Pass |
-| mc_shift | -11.861 % | -11.861 % | Pass |
-| mc_vos | 42.504 mV | 42.504 mV | Pass |
-| mc_vos_unit | 42.504 mV | 42.504 mV | Pass |
-| mc_vos_fix | 51.296 mV | 51.296 mV | Pass |
+| mc_reg | 4.434 % | 4.434 % | Pass |
+| mc_mean | 23.453 % | 23.453 % | Pass |
+| mc_inv | 46.876 % | 46.876 % | Pass |
+| mc_shift | 11.582 % | 11.582 % | Pass |
+| mc_vos | 45.713 mV | 45.713 mV | Pass |
+| mc_vos_unit | 45.713 mV | 45.713 mV | Pass |
+| mc_vos_fix | 45.258 mV | 45.258 mV | Pass |
+
+CACE and tubias's check of the same extracted netlist: agree on every one of the 42 rows they share.
 
 ## Monte Carlo: the uncontrolled OTA beside the controlled one and beside the paper
 
@@ -214,7 +266,7 @@ Typical corner (tt, 27 °C, 1.80 V). Controlled: the OTA and the N loads on the 
 
 ## Run time
 
-CACE, short form on the schematic: 189 s wall.
+CACE, short form on the schematic: 175 s wall.
 
-Characterisation (Monte Carlo, curves, temperature points not already in the build tree): 419 s wall on 3 jobs.
-Monte Carlo: 400 runs in 6 ngspice processes, 2.11 s per run (models loaded once per process).
+Characterisation (Monte Carlo, curves, temperature points not already in the build tree): 466 s wall on 2 jobs.
+Monte Carlo: 133 runs in 2 ngspice processes, 3.35 s per run (models loaded once per process).

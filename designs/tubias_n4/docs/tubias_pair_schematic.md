@@ -123,14 +123,6 @@
 | gain_ctl: OTA DC gain, controlled; brief: —; tubias: info | ngspice              | gain_ctl             |             any |  34.539 dB |          any |  34.539 dB |          any |  34.539 dB |   Pass ✅    |
 | pm_ota: OTA phase margin, controlled; brief: —; tubias: info | ngspice              | pm_ota               |             any | 87.395 deg |          any | 87.395 deg |          any | 87.395 deg |   Pass ✅    |
 | slew_ctl: OTA slew rate, controlled, 100 mV step in unity gain; brief: —; tubias: info | ngspice              | slew_ctl             |             any | 136.094 V/ms |          any | 136.094 V/ms |          any | 136.094 V/ms |   Pass ✅    |
-| gbw_ctl: OTA GBW, controlled (spread max/min over corners) (the max/min ratio is in tubias's check table); brief: —; tubias: info | ngspice              | gbw_ctl              |             any | 78.296 kHz |          any | 78.296 kHz |          any | 78.296 kHz |   Pass ✅    |
-| gain_ctl: OTA DC gain, controlled; brief: —; tubias: info | ngspice              | gain_ctl             |             any |  44.181 dB |          any |  44.181 dB |          any |  44.181 dB |   Pass ✅    |
-| pm_ota: OTA phase margin, controlled; brief: —; tubias: info | ngspice              | pm_ota               |             any | 79.463 deg |          any | 79.463 deg |          any | 79.463 deg |   Pass ✅    |
-| slew_ctl: OTA slew rate, controlled, 100 mV step in unity gain; brief: —; tubias: info | ngspice              | slew_ctl             |             any | 686.577 V/ms |          any | 686.577 V/ms |          any | 686.577 V/ms |   Pass ✅    |
-| gbw_ctl: OTA GBW, controlled (spread max/min over corners) (the max/min ratio is in tubias's check table); brief: —; tubias: info | ngspice              | gbw_ctl              |             any | 77.423 kHz |          any | 77.423 kHz |          any | 77.423 kHz |   Pass ✅    |
-| gain_ctl: OTA DC gain, controlled; brief: —; tubias: info | ngspice              | gain_ctl             |             any |  44.535 dB |          any |  44.535 dB |          any |  44.535 dB |   Pass ✅    |
-| pm_ota: OTA phase margin, controlled; brief: —; tubias: info | ngspice              | pm_ota               |             any | 78.965 deg |          any | 78.965 deg |          any | 78.965 deg |   Pass ✅    |
-| slew_ctl: OTA slew rate, controlled, 100 mV step in unity gain; brief: —; tubias: info | ngspice              | slew_ctl             |             any | 775.269 V/ms |          any | 775.269 V/ms |          any | 775.269 V/ms |   Pass ✅    |
 | iota_fix: OTA supply current, fixed rails (spread max/min over corners) (the max/min ratio is in tubias's check table); brief: —; tubias: info | ngspice              | iota_fix             |             any |   4.952 nA |          any |   4.952 nA |          any |   4.952 nA |   Pass ✅    |
 | gbw_fix: OTA GBW, fixed rails (spread max/min over corners) (the max/min ratio is in tubias's check table); brief: —; tubias: info | ngspice              | gbw_fix              |             any | 70.650 kHz |          any | 70.650 kHz |          any | 70.650 kHz |   Pass ✅    |
 | gain_fix: OTA DC gain, fixed rails; brief: —; tubias: info | ngspice              | gain_fix             |             any |  43.479 dB |          any |  43.479 dB |          any |  43.479 dB |   Pass ✅    |
@@ -146,23 +138,13 @@
 | gain_fix: OTA DC gain, fixed rails; brief: —; tubias: info | ngspice              | gain_fix             |             any |  34.577 dB |          any |  34.577 dB |          any |  34.577 dB |   Pass ✅    |
 | pm_ota_fix: OTA phase margin, fixed rails; brief: —; tubias: info | ngspice              | pm_ota_fix           |             any | 87.632 deg |          any | 87.632 deg |          any | 87.632 deg |   Pass ✅    |
 | slew_fix: OTA slew rate, fixed rails; brief: —; tubias: info | ngspice              | slew_fix             |             any | 720.461 V/ms |          any | 720.461 V/ms |          any | 720.461 V/ms |   Pass ✅    |
-| iota_fix: OTA supply current, fixed rails (spread max/min over corners) (the max/min ratio is in tubias's check table); brief: —; tubias: info | ngspice              | iota_fix             |             any |   6.721 nA |          any |   6.721 nA |          any |   6.721 nA |   Pass ✅    |
-| gbw_fix: OTA GBW, fixed rails (spread max/min over corners) (the max/min ratio is in tubias's check table); brief: —; tubias: info | ngspice              | gbw_fix              |             any | 20.835 kHz |          any | 20.835 kHz |          any | 20.835 kHz |   Pass ✅    |
-| gain_fix: OTA DC gain, fixed rails; brief: —; tubias: info | ngspice              | gain_fix             |             any |  44.444 dB |          any |  44.444 dB |          any |  44.444 dB |   Pass ✅    |
-| pm_ota_fix: OTA phase margin, fixed rails; brief: —; tubias: info | ngspice              | pm_ota_fix           |             any | 88.423 deg |          any | 88.423 deg |          any | 88.423 deg |   Pass ✅    |
-| slew_fix: OTA slew rate, fixed rails; brief: —; tubias: info | ngspice              | slew_fix             |             any | 265.182 V/ms |          any | 265.182 V/ms |          any | 265.182 V/ms |   Pass ✅    |
-| iota_fix: OTA supply current, fixed rails (spread max/min over corners) (the max/min ratio is in tubias's check table); brief: —; tubias: info | ngspice              | iota_fix             |             any |  10.083 nA |          any |  10.083 nA |          any |  10.083 nA |   Pass ✅    |
-| gbw_fix: OTA GBW, fixed rails (spread max/min over corners) (the max/min ratio is in tubias's check table); brief: —; tubias: info | ngspice              | gbw_fix              |             any | 32.511 kHz |          any | 32.511 kHz |          any | 32.511 kHz |   Pass ✅    |
-| gain_fix: OTA DC gain, fixed rails; brief: —; tubias: info | ngspice              | gain_fix             |             any |  41.931 dB |          any |  41.931 dB |          any |  41.931 dB |   Pass ✅    |
-| pm_ota_fix: OTA phase margin, fixed rails; brief: —; tubias: info | ngspice              | pm_ota_fix           |             any | 88.286 deg |          any | 88.286 deg |          any | 88.286 deg |   Pass ✅    |
-| slew_fix: OTA slew rate, fixed rails; brief: —; tubias: info | ngspice              | slew_fix             |             any | 649.140 V/ms |          any | 649.140 V/ms |          any | 649.140 V/ms |   Pass ✅    |
-| mc_reg: regulator's share of the spread of the loads' mean current (σ/µ): what moves every load together; brief: —; tubias: ≤5 | ngspice              | mc_reg               |               ​ |          ​ |            ​ |          ​ |          5 % |    4.617 % |   Pass ✅    |
-| mc_mean: spread of the mean current of the N loads (σ/µ): the regulator's share and the loads' own mismatch over N; brief: —; tubias: info | ngspice              | mc_mean              |             any |   21.872 % |          any |   21.872 % |          any |   21.872 % |   Pass ✅    |
-| mc_inv: one inverter's current, mismatch σ/µ (a property of the stock cell); brief: —; tubias: info | ngspice              | mc_inv               |             any |   49.030 % |          any |   49.030 % |          any |   49.030 % |   Pass ✅    |
-| mc_shift: mean load current under mismatch against Iref (log-normal spread raises the mean); brief: —; tubias: info | ngspice              | mc_shift             |             any |    9.231 % |          any |    9.231 % |          any |    9.231 % |   Pass ✅    |
-| mc_vos: OTA offset σ, controlled; brief: —; tubias: info | ngspice              | mc_vos               |             any |  43.281 mV |          any |  43.281 mV |          any |  43.281 mV |   Pass ✅    |
-| mc_vos_unit: OTA offset σ on the regulated rails, scaled to unit cells (σ·√k for inv_k): the regulator adds no offset of its own; brief: —; tubias: ≤65 | ngspice              | mc_vos_unit          |               ​ |          ​ |            ​ |          ​ |        65 mV |  43.281 mV |   Pass ✅    |
-| mc_vos_fix: OTA offset σ, fixed rails; brief: —; tubias: info | ngspice              | mc_vos_fix           |             any |  47.379 mV |          any |  47.379 mV |          any |  47.379 mV |   Pass ✅    |
+| mc_reg: regulator's share of the spread of the loads' mean current (σ/µ): what moves every load together; brief: —; tubias: ≤5 | ngspice              | mc_reg               |               ​ |          ​ |            ​ |          ​ |          5 % |    4.454 % |   Pass ✅    |
+| mc_mean: spread of the mean current of the N loads (σ/µ): the regulator's share and the loads' own mismatch over N; brief: —; tubias: info | ngspice              | mc_mean              |             any |   24.084 % |          any |   24.084 % |          any |   24.084 % |   Pass ✅    |
+| mc_inv: one inverter's current, mismatch σ/µ (a property of the stock cell); brief: —; tubias: info | ngspice              | mc_inv               |             any |   48.303 % |          any |   48.303 % |          any |   48.303 % |   Pass ✅    |
+| mc_shift: mean load current under mismatch against Iref (log-normal spread raises the mean); brief: —; tubias: info | ngspice              | mc_shift             |             any |    8.128 % |          any |    8.128 % |          any |    8.128 % |   Pass ✅    |
+| mc_vos: OTA offset σ, controlled; brief: —; tubias: info | ngspice              | mc_vos               |             any |  46.242 mV |          any |  46.242 mV |          any |  46.242 mV |   Pass ✅    |
+| mc_vos_unit: OTA offset σ on the regulated rails, scaled to unit cells (σ·√k for inv_k): the regulator adds no offset of its own; brief: —; tubias: ≤65 | ngspice              | mc_vos_unit          |               ​ |          ​ |            ​ |          ​ |        65 mV |  46.242 mV |   Pass ✅    |
+| mc_vos_fix: OTA offset σ, fixed rails; brief: —; tubias: info | ngspice              | mc_vos_fix           |             any |  47.229 mV |          any |  47.229 mV |          any |  47.229 mV |   Pass ✅    |
 | area: regulator-pair area; brief: no more than 0.015 mm²; tubias: ≤0.015 | magic_area           | area                 |               ​ |          ​ |            ​ |          ​ |    0.015 mm² |          ​ |   Skip 🟧    |
 | drc_magic: Magic DRC errors, drc(full), counted over the whole hierarchy of tubias_top; brief: —; tubias: ≤0 | magic_drc            | drc_errors           |               ​ |          ​ |            ​ |          ​ |            0 |          ​ |   Skip 🟧    |
 | drc_klayout: KLayout DRC errors, the kit's sky130A_mr.drc with feol, beol and offgrid on; brief: —; tubias: ≤0 | klayout_drc          | drc_errors           |               ​ |          ​ |            ​ |          ​ |            0 |          ​ |   Skip 🟧    |

@@ -36,16 +36,16 @@ Every row of `spec/spec.tsv`: the brief's figure, tubias's limit, CACE's extreme
 | slew_ctl | — | info | 137.2 V/ms | 830.9 V/ms | pass | info | yes |
 | iota_fix | — | info | 0.269 nA | 221.8 nA | pass | spread 826.04× | yes |
 | gbw_fix | — | info | 5.037 kHz | 1137 kHz | pass | spread 225.69× | yes |
-| gain_fix | — | info | 34.58 dB | 44.44 dB | pass | info | yes |
-| pm_ota_fix | — | info | 76.92 deg | 88.42 deg | pass | info | yes |
+| gain_fix | — | info | 34.58 dB | 44.02 dB | pass | info | yes |
+| pm_ota_fix | — | info | 76.92 deg | 87.63 deg | pass | info | yes |
 | slew_fix | — | info | 71.01 V/ms | 720.9 V/ms | pass | info | yes |
-| mc_reg | — | ≤5 | — | 4.494 % | pass | pass | yes |
-| mc_mean | — | info | 7.658 % | 7.658 % | pass | info | yes |
-| mc_inv | — | info | 47.82 % | 47.82 % | pass | info | yes |
-| mc_shift | — | info | 9.983 % | 9.983 % | pass | info | yes |
-| mc_vos | — | info | 42.32 mV | 42.32 mV | pass | info | yes |
-| mc_vos_unit | — | ≤65 | — | 42.32 mV | pass | pass | yes |
-| mc_vos_fix | — | info | 43.76 mV | 43.76 mV | pass | info | yes |
+| mc_reg | — | ≤5 | — | 4.182 % | pass | pass | yes |
+| mc_mean | — | info | 7.814 % | 7.814 % | pass | info | yes |
+| mc_inv | — | info | 48.43 % | 48.43 % | pass | info | yes |
+| mc_shift | — | info | 9.855 % | 9.855 % | pass | info | yes |
+| mc_vos | — | info | 42.49 mV | 42.49 mV | pass | info | yes |
+| mc_vos_unit | — | ≤65 | — | 42.49 mV | pass | pass | yes |
+| mc_vos_fix | — | info | 50.41 mV | 50.41 mV | pass | info | yes |
 | area | no more than 0.015 mm² | ≤0.015 | — | — | skipped | pass | n/a |
 | drc_magic | — | ≤0 | — | — | skipped | pass | n/a |
 | drc_klayout | — | ≤0 | — | — | skipped | pass | n/a |
@@ -102,6 +102,56 @@ Each row's least and most value over the corners of `make check-full` and the co
 | drc_rules | — | ≥100 | 236 | tt_27_nom | 236 | tt_27_nom | pass |
 | lvs | — | ≥1 | 1 | tt_27_nom | 1 | tt_27_nom | pass |
 
+## Every corner: tubias's check of the full form (extracted layout, every capacitance)
+
+Each row's least and most value over the corners of `make check-full` (`make check-cx-full`) and the corner where it occurs.
+
+| row | brief | tubias limit | least | at | most | at | verdict (45 corners) |
+|---|---|---|--:|---|--:|---|---|
+| supply | 0.9 V ±10% | 1.80 ±10% | 1.62 | ff_0_low | 1.98 | tt_80_high | pass |
+| iload | within ±15% of typical over tt/ff/ss/sf/fs and 0 to 80 °C | ±15 | -2.05 | ff_80_high | -0.515 | ss_0_high | pass |
+| ota_vos | within 10 mV of Vref | ±10 | 0.0104 | ss_0_low | 0.17 | ff_80_high | pass |
+| pm_vdd | at least 45° by a loop-gain probe | ≥45 | 76.6 | ss_0_low | 86.4 | ff_80_high | pass |
+| pm_vss | at least 45° by a loop-gain probe | ≥45 | 71.4 | fs_0_high | 80.6 | sf_80_nom | pass |
+| rej_dc | at least 30 dB | ≥15 | 15.8 | ss_0_low | 19.8 | ff_0_high | pass |
+| rej_100k | at least 20 dB, with a clocked digital aggressor beside the block | ≥20 | 22.2 | ss_0_low | 23.4 | ff_80_nom | pass |
+| ipair | no more than 300 nA | ≤300 | 256 | sf_0_low | 259 | tt_80_high | pass |
+| area | no more than 0.015 mm² | ≤0.015 | 0.0147 | tt_27_nom | 0.0147 | tt_27_nom | pass |
+| headroom | — | ≥100 | 197 | fs_0_high | 421 | sf_80_nom | pass |
+| gm_vdd | — | ≥10 | 27.9 | ss_0_high | 40.2 | ff_80_low | pass |
+| gm_vss | — | ≥10 | 32.5 | fs_0_high | 33.1 | ss_80_low | pass |
+| rej_vss_dc | — | ≥30 | 62.4 | ff_80_low | 63.8 | tt_0_high | pass |
+| rej_vss_100k | — | ≥10 | 39.1 | ff_80_high | 54.2 | fs_0_nom | pass |
+| rej_min | — | ≥0 | 2.05 | sf_0_low | 2.64 | ff_27_high | pass |
+| startup | — | ≤10 | 0.762 | fs_0_low | 3.9 | fs_80_low | pass |
+| stuck | — | ±5 | 2.6e-06 | sf_0_nom | 0.00237 | sf_80_high | pass |
+| aggr_ripple | — | info | 0.005 | fs_27_low | 8.36 | ff_0_high | info |
+| aggr_vddc_pp | — | info | 0.001 | fs_27_low | 1.37 | ff_0_high | info |
+| rej_100k_aggr | at least 20 dB, with a clocked digital aggressor beside the block | ≥20 | 21.4 | sf_0_low | 22.7 | ff_80_high | pass |
+| aggr_vssc | — | ≥10 | 32.3 | fs_27_low | 86.4 | fs_0_nom | pass |
+| iota_ctl | — | info | 4.9 | ff_80_high | 4.97 | ss_27_nom | spread 1.02× |
+| iota_fix | — | info | 0.183 | ss_0_high | 419 | ff_80_low | spread 2292.00× |
+| gbw_ctl | — | info | 36.3 | ff_80_low | 82.8 | ss_0_high | spread 2.28× |
+| gbw_fix | — | info | 1.95 | ss_0_high | 1681 | ff_80_low | spread 860.69× |
+| gain_ctl | — | info | 34.3 | ff_80_low | 47.9 | ss_0_high | info |
+| pm_ota | — | info | 58.4 | ss_0_high | 82.7 | ff_80_low | info |
+| gain_fix | — | info | 34.0 | ff_80_low | 46.8 | ss_27_low | info |
+| pm_ota_fix | — | info | 75.9 | ss_27_low | 89.5 | sf_0_high | info |
+| slew_ctl | — | info | 153 | ff_80_low | 442 | ss_0_high | info |
+| slew_fix | — | info | 49.8 | ss_0_high | 2515 | tt_80_low | info |
+| sys_err | — | ±2 | -0.878 | tt_27_nom | -0.878 | tt_27_nom | pass |
+| mc_reg | — | ≤5 | 4.35 | tt_27_nom | 4.35 | tt_27_nom | pass |
+| mc_mean | — | info | 7.3 | tt_27_nom | 7.3 | tt_27_nom | info |
+| mc_inv | — | info | 47.4 | tt_27_nom | 47.4 | tt_27_nom | info |
+| mc_shift | — | info | 9.23 | tt_27_nom | 9.23 | tt_27_nom | info |
+| mc_vos | — | info | 41.4 | tt_27_nom | 41.4 | tt_27_nom | info |
+| mc_vos_unit | — | ≤65 | 41.4 | tt_27_nom | 41.4 | tt_27_nom | pass |
+| mc_vos_fix | — | info | 46.4 | tt_27_nom | 46.4 | tt_27_nom | info |
+| drc_magic | — | ≤0 | 0 | tt_27_nom | 0 | tt_27_nom | pass |
+| drc_klayout | — | ≤0 | 0 | tt_27_nom | 0 | tt_27_nom | pass |
+| drc_rules | — | ≥100 | 236 | tt_27_nom | 236 | tt_27_nom | pass |
+| lvs | — | ≥1 | 1 | tt_27_nom | 1 | tt_27_nom | pass |
+
 ## Physical parameters
 
 From the layout flow (`make layout`: `build/<name>/layout/*.res`, DRC counted over the whole hierarchy of `tubias_top`), which tubias's check holds:
@@ -113,6 +163,60 @@ From the layout flow (`make layout`: `build/<name>/layout/*.res`, DRC counted ov
 | KLayout DRC | 0 errors | 0 | pass |
 | KLayout rule categories run | 236  | ≥ 100 | pass |
 | netgen LVS | 1 match | 1 (match) | pass |
+
+CACE on the layout (netlist source `pex`; its tools run on the DUT cell `tubias_pair` alone, Magic DRC and the kit's KLayout deck with feol, beol and offgrid):
+
+| parameter | CACE value | CACE |
+|---|--:|---|
+| area | 0.015 mm² | Pass |
+| drc_magic | 0 | Pass |
+| drc_klayout | 0 | Pass |
+| lvs | 0 | Pass |
+
+Every electrical row on tubias's flat extraction of the layout with every capacitance (`layout/pexc`, the netlist of the post-layout benches; CACE's verdicts are held against `make check-cx-short`), over the corners of the short form (38 rows, 0 not passing):
+
+| row | least | most | CACE |
+|---|--:|--:|---|
+| supply | 197.340 mV | 395.660 mV | Pass |
+| iload | -2.049 % | -0.735 % | Pass |
+| ota_vos | 0.010 mV | 0.171 mV | Pass |
+| ipair | 256.283 nA | 258.784 nA | Pass |
+| headroom | 197.340 mV | 395.660 mV | Pass |
+| iota_ctl | 4.899 nA | 4.963 nA | Pass |
+| sys_err | -0.877 % | -0.877 % | Pass |
+| pm_vdd | 76.629 deg | 86.373 deg | Pass |
+| pm_vss | 71.436 deg | 80.011 deg | Pass |
+| gm_vdd | 28.304 dB | 39.831 dB | Pass |
+| gm_vss | 32.690 dB | 32.855 dB | Pass |
+| rej_dc | 15.829 dB | 19.185 dB | Pass |
+| rej_100k | 22.200 dB | 23.442 dB | Pass |
+| rej_vss_dc | 63.140 dB | 63.366 dB | Pass |
+| rej_vss_100k | 39.087 dB | 54.293 dB | Pass |
+| rej_min | 2.054 dB | 2.548 dB | Pass |
+| aggr_ripple | 0.268 mV | 1.739 mV | Pass |
+| aggr_vddc_pp | 0.046 mV | 0.287 mV | Pass |
+| rej_100k_aggr | 21.348 dB | 22.684 dB | Pass |
+| aggr_vssc | 40.387 dB | 60.006 dB | Pass |
+| startup | 0.762 ms | 2.177 ms | Pass |
+| stuck | 0.001 mV | 0.002 mV | Pass |
+| gbw_ctl | 37.629 kHz | 92.286 kHz | Pass |
+| gain_ctl | 34.540 dB | 47.758 dB | Pass |
+| pm_ota | 74.243 deg | 87.431 deg | Pass |
+| slew_ctl | 137.278 V/ms | 830.392 V/ms | Pass |
+| iota_fix | 0.269 nA | 221.846 nA | Pass |
+| gbw_fix | 5.037 kHz | 1136.740 kHz | Pass |
+| gain_fix | 34.578 dB | 44.015 dB | Pass |
+| pm_ota_fix | 76.921 deg | 87.631 deg | Pass |
+| slew_fix | 71.011 V/ms | 720.916 V/ms | Pass |
+| mc_reg | 4.349 % | 4.349 % | Pass |
+| mc_mean | 7.304 % | 7.304 % | Pass |
+| mc_inv | 47.405 % | 47.405 % | Pass |
+| mc_shift | 9.225 % | 9.225 % | Pass |
+| mc_vos | 46.608 mV | 46.608 mV | Pass |
+| mc_vos_unit | 46.608 mV | 46.608 mV | Pass |
+| mc_vos_fix | 43.921 mV | 43.921 mV | Pass |
+
+CACE and tubias's check of the same extracted netlist: agree on every one of the 42 rows they share.
 
 ## Monte Carlo: the uncontrolled OTA beside the controlled one and beside the paper
 
@@ -130,7 +234,7 @@ Typical corner (tt, 27 °C, 1.80 V). Controlled: the OTA and the N loads on the 
 | DC gain | dB | 51.1 | 0.9 | 43.4 | 1.29 | 3 % | 51.2 | 1.9 | 43.4 | 1.13 | 2.6 % | 0.475 | 1.14 |
 | GBW | kHz | 58.5 | 26.8 | 74.9 | 28.5 | 38 % | 33.4 | 2.03 | 70.7 | 4.36 | 6.2 % | 7.53 | 6.18 |
 | phase margin | deg | 61.0 | 4.34 | 81.1 | 1.42 | 1.7 % | 58.2 | 4.31 | 80.4 | 1.24 | 1.5 % | 0.961 | 1.13 |
-| slew rate, 100 mV step, 10 to 90 % (measured in the first 51 unc. and 51 ctl. runs) | V/ms | 148 | 80.4 | 654 | 191 | 29 % | 31.5 | 10.5 | 605 | 31.2 | 5.2 % | 1.64 | 5.66 |
+| slew rate, 100 mV step, 10 to 90 % (measured in the first 9 unc. and 9 ctl. runs) | V/ms | 148 | 80.4 | 683 | 172 | 25 % | 31.5 | 10.5 | 604 | 26.0 | 4.3 % | 1.64 | 5.82 |
 
 ### Mismatch-only (paper Tables 3 and 7)
 
@@ -144,7 +248,7 @@ Typical corner (tt, 27 °C, 1.80 V). Controlled: the OTA and the N loads on the 
 | DC gain | dB | 49.1 | 10.1 | 42.7 | 2.49 | 5.8 % | 51.3 | 2.54 | 43.0 | 2.32 | 5.4 % | 4.16 | 1.08 |
 | GBW | kHz | 56.2 | 12.6 | 74.3 | 36.5 | 49 % | 34.7 | 9.83 | 71.9 | 35.7 | 50 % | 0.792 | 0.99 |
 | phase margin | deg | 62.9 | 10.0 | 81.0 | 5.15 | 6.4 % | 58.3 | 7.3 | 81.6 | 5.4 | 6.6 % | 1.27 | 0.96 |
-| slew rate, 100 mV step, 10 to 90 % (measured in the first 51 unc. and 51 ctl. runs) | V/ms | 146 | 30.5 | 658 | 424 | 64 % | 31.9 | 10.5 | 726 | 498 | 69 % | 0.636 | 0.939 |
+| slew rate, 100 mV step, 10 to 90 % (measured in the first 9 unc. and 9 ctl. runs) | V/ms | 146 | 30.5 | 561 | 369 | 66 % | 31.9 | 10.5 | 537 | 580 | 1.1e+02 % | 0.636 | 0.61 |
 
 ## Plots
 
@@ -162,7 +266,7 @@ Typical corner (tt, 27 °C, 1.80 V). Controlled: the OTA and the N loads on the 
 
 ## Run time
 
-CACE, short form on the schematic: 386 s wall.
+CACE, short form on the schematic: 564 s wall.
 
-Characterisation (Monte Carlo, curves, temperature points not already in the build tree): 1679 s wall on 3 jobs.
-Monte Carlo: 400 runs in 6 ngspice processes, 10.82 s per run (models loaded once per process).
+Characterisation (Monte Carlo, curves, temperature points not already in the build tree): 856 s wall on 3 jobs.
+Monte Carlo: 400 runs in 6 ngspice processes, 4.84 s per run (models loaded once per process).

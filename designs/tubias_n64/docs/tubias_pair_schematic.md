@@ -123,14 +123,6 @@
 | gain_ctl: OTA DC gain, controlled; brief: —; tubias: info | ngspice              | gain_ctl             |             any |  34.540 dB |          any |  34.540 dB |          any |  34.540 dB |   Pass ✅    |
 | pm_ota: OTA phase margin, controlled; brief: —; tubias: info | ngspice              | pm_ota               |             any | 87.430 deg |          any | 87.430 deg |          any | 87.430 deg |   Pass ✅    |
 | slew_ctl: OTA slew rate, controlled, 100 mV step in unity gain; brief: —; tubias: info | ngspice              | slew_ctl             |             any | 137.172 V/ms |          any | 137.172 V/ms |          any | 137.172 V/ms |   Pass ✅    |
-| gbw_ctl: OTA GBW, controlled (spread max/min over corners) (the max/min ratio is in tubias's check table); brief: —; tubias: info | ngspice              | gbw_ctl              |             any | 78.317 kHz |          any | 78.317 kHz |          any | 78.317 kHz |   Pass ✅    |
-| gain_ctl: OTA DC gain, controlled; brief: —; tubias: info | ngspice              | gain_ctl             |             any |  44.182 dB |          any |  44.182 dB |          any |  44.182 dB |   Pass ✅    |
-| pm_ota: OTA phase margin, controlled; brief: —; tubias: info | ngspice              | pm_ota               |             any | 79.495 deg |          any | 79.495 deg |          any | 79.495 deg |   Pass ✅    |
-| slew_ctl: OTA slew rate, controlled, 100 mV step in unity gain; brief: —; tubias: info | ngspice              | slew_ctl             |             any | 690.369 V/ms |          any | 690.369 V/ms |          any | 690.369 V/ms |   Pass ✅    |
-| gbw_ctl: OTA GBW, controlled (spread max/min over corners) (the max/min ratio is in tubias's check table); brief: —; tubias: info | ngspice              | gbw_ctl              |             any | 77.437 kHz |          any | 77.437 kHz |          any | 77.437 kHz |   Pass ✅    |
-| gain_ctl: OTA DC gain, controlled; brief: —; tubias: info | ngspice              | gain_ctl             |             any |  44.535 dB |          any |  44.535 dB |          any |  44.535 dB |   Pass ✅    |
-| pm_ota: OTA phase margin, controlled; brief: —; tubias: info | ngspice              | pm_ota               |             any | 78.996 deg |          any | 78.996 deg |          any | 78.996 deg |   Pass ✅    |
-| slew_ctl: OTA slew rate, controlled, 100 mV step in unity gain; brief: —; tubias: info | ngspice              | slew_ctl             |             any | 779.120 V/ms |          any | 779.120 V/ms |          any | 779.120 V/ms |   Pass ✅    |
 | iota_fix: OTA supply current, fixed rails (spread max/min over corners) (the max/min ratio is in tubias's check table); brief: —; tubias: info | ngspice              | iota_fix             |             any |   4.955 nA |          any |   4.955 nA |          any |   4.955 nA |   Pass ✅    |
 | gbw_fix: OTA GBW, fixed rails (spread max/min over corners) (the max/min ratio is in tubias's check table); brief: —; tubias: info | ngspice              | gbw_fix              |             any | 70.693 kHz |          any | 70.693 kHz |          any | 70.693 kHz |   Pass ✅    |
 | gain_fix: OTA DC gain, fixed rails; brief: —; tubias: info | ngspice              | gain_fix             |             any |  43.479 dB |          any |  43.479 dB |          any |  43.479 dB |   Pass ✅    |
@@ -146,23 +138,13 @@
 | gain_fix: OTA DC gain, fixed rails; brief: —; tubias: info | ngspice              | gain_fix             |             any |  34.578 dB |          any |  34.578 dB |          any |  34.578 dB |   Pass ✅    |
 | pm_ota_fix: OTA phase margin, fixed rails; brief: —; tubias: info | ngspice              | pm_ota_fix           |             any | 87.631 deg |          any | 87.631 deg |          any | 87.631 deg |   Pass ✅    |
 | slew_fix: OTA slew rate, fixed rails; brief: —; tubias: info | ngspice              | slew_fix             |             any | 720.916 V/ms |          any | 720.916 V/ms |          any | 720.916 V/ms |   Pass ✅    |
-| iota_fix: OTA supply current, fixed rails (spread max/min over corners) (the max/min ratio is in tubias's check table); brief: —; tubias: info | ngspice              | iota_fix             |             any |   6.728 nA |          any |   6.728 nA |          any |   6.728 nA |   Pass ✅    |
-| gbw_fix: OTA GBW, fixed rails (spread max/min over corners) (the max/min ratio is in tubias's check table); brief: —; tubias: info | ngspice              | gbw_fix              |             any | 20.850 kHz |          any | 20.850 kHz |          any | 20.850 kHz |   Pass ✅    |
-| gain_fix: OTA DC gain, fixed rails; brief: —; tubias: info | ngspice              | gain_fix             |             any |  44.444 dB |          any |  44.444 dB |          any |  44.444 dB |   Pass ✅    |
-| pm_ota_fix: OTA phase margin, fixed rails; brief: —; tubias: info | ngspice              | pm_ota_fix           |             any | 88.423 deg |          any | 88.423 deg |          any | 88.423 deg |   Pass ✅    |
-| slew_fix: OTA slew rate, fixed rails; brief: —; tubias: info | ngspice              | slew_fix             |             any | 265.322 V/ms |          any | 265.322 V/ms |          any | 265.322 V/ms |   Pass ✅    |
-| iota_fix: OTA supply current, fixed rails (spread max/min over corners) (the max/min ratio is in tubias's check table); brief: —; tubias: info | ngspice              | iota_fix             |             any |  10.086 nA |          any |  10.086 nA |          any |  10.086 nA |   Pass ✅    |
-| gbw_fix: OTA GBW, fixed rails (spread max/min over corners) (the max/min ratio is in tubias's check table); brief: —; tubias: info | ngspice              | gbw_fix              |             any | 32.533 kHz |          any | 32.533 kHz |          any | 32.533 kHz |   Pass ✅    |
-| gain_fix: OTA DC gain, fixed rails; brief: —; tubias: info | ngspice              | gain_fix             |             any |  41.931 dB |          any |  41.931 dB |          any |  41.931 dB |   Pass ✅    |
-| pm_ota_fix: OTA phase margin, fixed rails; brief: —; tubias: info | ngspice              | pm_ota_fix           |             any | 88.285 deg |          any | 88.285 deg |          any | 88.285 deg |   Pass ✅    |
-| slew_fix: OTA slew rate, fixed rails; brief: —; tubias: info | ngspice              | slew_fix             |             any | 649.298 V/ms |          any | 649.298 V/ms |          any | 649.298 V/ms |   Pass ✅    |
-| mc_reg: regulator's share of the spread of the loads' mean current (σ/µ): what moves every load together; brief: —; tubias: ≤5 | ngspice              | mc_reg               |               ​ |          ​ |            ​ |          ​ |          5 % |    4.494 % |   Pass ✅    |
-| mc_mean: spread of the mean current of the N loads (σ/µ): the regulator's share and the loads' own mismatch over N; brief: —; tubias: info | ngspice              | mc_mean              |             any |    7.658 % |          any |    7.658 % |          any |    7.658 % |   Pass ✅    |
-| mc_inv: one inverter's current, mismatch σ/µ (a property of the stock cell); brief: —; tubias: info | ngspice              | mc_inv               |             any |   47.820 % |          any |   47.820 % |          any |   47.820 % |   Pass ✅    |
-| mc_shift: mean load current under mismatch against Iref (log-normal spread raises the mean); brief: —; tubias: info | ngspice              | mc_shift             |             any |    9.983 % |          any |    9.983 % |          any |    9.983 % |   Pass ✅    |
-| mc_vos: OTA offset σ, controlled; brief: —; tubias: info | ngspice              | mc_vos               |             any |  42.316 mV |          any |  42.316 mV |          any |  42.316 mV |   Pass ✅    |
-| mc_vos_unit: OTA offset σ on the regulated rails, scaled to unit cells (σ·√k for inv_k): the regulator adds no offset of its own; brief: —; tubias: ≤65 | ngspice              | mc_vos_unit          |               ​ |          ​ |            ​ |          ​ |        65 mV |  42.316 mV |   Pass ✅    |
-| mc_vos_fix: OTA offset σ, fixed rails; brief: —; tubias: info | ngspice              | mc_vos_fix           |             any |  43.756 mV |          any |  43.756 mV |          any |  43.756 mV |   Pass ✅    |
+| mc_reg: regulator's share of the spread of the loads' mean current (σ/µ): what moves every load together; brief: —; tubias: ≤5 | ngspice              | mc_reg               |               ​ |          ​ |            ​ |          ​ |          5 % |    4.182 % |   Pass ✅    |
+| mc_mean: spread of the mean current of the N loads (σ/µ): the regulator's share and the loads' own mismatch over N; brief: —; tubias: info | ngspice              | mc_mean              |             any |    7.814 % |          any |    7.814 % |          any |    7.814 % |   Pass ✅    |
+| mc_inv: one inverter's current, mismatch σ/µ (a property of the stock cell); brief: —; tubias: info | ngspice              | mc_inv               |             any |   48.432 % |          any |   48.432 % |          any |   48.432 % |   Pass ✅    |
+| mc_shift: mean load current under mismatch against Iref (log-normal spread raises the mean); brief: —; tubias: info | ngspice              | mc_shift             |             any |    9.855 % |          any |    9.855 % |          any |    9.855 % |   Pass ✅    |
+| mc_vos: OTA offset σ, controlled; brief: —; tubias: info | ngspice              | mc_vos               |             any |  42.492 mV |          any |  42.492 mV |          any |  42.492 mV |   Pass ✅    |
+| mc_vos_unit: OTA offset σ on the regulated rails, scaled to unit cells (σ·√k for inv_k): the regulator adds no offset of its own; brief: —; tubias: ≤65 | ngspice              | mc_vos_unit          |               ​ |          ​ |            ​ |          ​ |        65 mV |  42.492 mV |   Pass ✅    |
+| mc_vos_fix: OTA offset σ, fixed rails; brief: —; tubias: info | ngspice              | mc_vos_fix           |             any |  50.407 mV |          any |  50.407 mV |          any |  50.407 mV |   Pass ✅    |
 | area: regulator-pair area; brief: no more than 0.015 mm²; tubias: ≤0.015 | magic_area           | area                 |               ​ |          ​ |            ​ |          ​ |    0.015 mm² |          ​ |   Skip 🟧    |
 | drc_magic: Magic DRC errors, drc(full), counted over the whole hierarchy of tubias_top; brief: —; tubias: ≤0 | magic_drc            | drc_errors           |               ​ |          ​ |            ​ |          ​ |            0 |          ​ |   Skip 🟧    |
 | drc_klayout: KLayout DRC errors, the kit's sky130A_mr.drc with feol, beol and offgrid on; brief: —; tubias: ≤0 | klayout_drc          | drc_errors           |               ​ |          ​ |            ​ |          ​ |            0 |          ​ |   Skip 🟧    |
