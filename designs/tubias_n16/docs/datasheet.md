@@ -37,15 +37,15 @@ Every row of `spec/spec.tsv`: the brief's figure, tubias's limit, CACE's extreme
 | iota_fix | — | info | 3.221 nA | 2661 nA | pass | spread 826.25× | yes |
 | gbw_fix | — | info | 5.033 kHz | 1136 kHz | pass | spread 225.76× | yes |
 | gain_fix | — | info | 34.58 dB | 47.52 dB | pass | info | yes |
-| pm_ota_fix | — | info | 76.92 deg | 88.42 deg | pass | info | yes |
+| pm_ota_fix | — | info | 76.92 deg | 87.63 deg | pass | info | yes |
 | slew_fix | — | info | 70.97 V/ms | 720.7 V/ms | pass | info | yes |
-| mc_reg | — | ≤5 | — | 4.581 % | pass | pass | yes |
-| mc_mean | — | info | 13.7 % | 13.7 % | pass | info | yes |
-| mc_inv | — | info | 46.51 % | 46.51 % | pass | info | yes |
-| mc_shift | — | info | 9.547 % | 9.547 % | pass | info | yes |
-| mc_vos | — | info | 13.05 mV | 13.05 mV | pass | info | yes |
-| mc_vos_unit | — | ≤65 | — | 45.2 mV | pass | pass | yes |
-| mc_vos_fix | — | info | 13.19 mV | 13.19 mV | pass | info | yes |
+| mc_reg | — | ≤5 | — | 4.571 % | pass | pass | yes |
+| mc_mean | — | info | 13.57 % | 13.57 % | pass | info | yes |
+| mc_inv | — | info | 47.66 % | 47.66 % | pass | info | yes |
+| mc_shift | — | info | 9.178 % | 9.178 % | pass | info | yes |
+| mc_vos | — | info | 13.85 mV | 13.85 mV | pass | info | yes |
+| mc_vos_unit | — | ≤65 | — | 47.98 mV | pass | pass | yes |
+| mc_vos_fix | — | info | 15.87 mV | 15.87 mV | pass | info | yes |
 | area | no more than 0.015 mm² | ≤0.015 | — | — | skipped | pass | n/a |
 | drc_magic | — | ≤0 | — | — | skipped | pass | n/a |
 | drc_klayout | — | ≤0 | — | — | skipped | pass | n/a |
@@ -102,6 +102,56 @@ Each row's least and most value over the corners of `make check-full` and the co
 | drc_rules | — | ≥100 | 236 | tt_27_nom | 236 | tt_27_nom | pass |
 | lvs | — | ≥1 | 1 | tt_27_nom | 1 | tt_27_nom | pass |
 
+## Every corner: tubias's check of the full form (extracted layout, every capacitance)
+
+Each row's least and most value over the corners of `make check-full` (`make check-cx-full`) and the corner where it occurs.
+
+| row | brief | tubias limit | least | at | most | at | verdict (45 corners) |
+|---|---|---|--:|---|--:|---|---|
+| supply | 0.9 V ±10% | 1.80 ±10% | 1.62 | ff_0_low | 1.98 | tt_80_high | pass |
+| iload | within ±15% of typical over tt/ff/ss/sf/fs and 0 to 80 °C | ±15 | -2.16 | ff_80_high | -0.558 | ss_0_high | pass |
+| ota_vos | within 10 mV of Vref | ±10 | 0.0105 | ss_0_low | 0.173 | ff_80_high | pass |
+| pm_vdd | at least 45° by a loop-gain probe | ≥45 | 77.6 | ss_0_low | 86.7 | ff_80_nom | pass |
+| pm_vss | at least 45° by a loop-gain probe | ≥45 | 73.7 | fs_0_high | 82.6 | sf_80_nom | pass |
+| rej_dc | at least 30 dB | ≥15 | 15.8 | ss_0_low | 19.8 | ff_0_high | pass |
+| rej_100k | at least 20 dB, with a clocked digital aggressor beside the block | ≥20 | 22.2 | ss_0_low | 24.0 | ff_80_high | pass |
+| ipair | no more than 300 nA | ≤300 | 256 | sf_0_low | 259 | tt_80_high | pass |
+| area | no more than 0.015 mm² | ≤0.015 | 0.0147 | tt_27_nom | 0.0147 | tt_27_nom | pass |
+| headroom | — | ≥100 | 197 | fs_0_high | 421 | sf_80_nom | pass |
+| gm_vdd | — | ≥10 | 25.8 | ss_0_high | 36.3 | ff_80_low | pass |
+| gm_vss | — | ≥10 | 44.2 | ff_0_high | 44.9 | ss_80_low | pass |
+| rej_vss_dc | — | ≥30 | 62.4 | ff_80_low | 63.8 | tt_0_high | pass |
+| rej_vss_100k | — | ≥10 | 42.5 | ff_80_high | 55.3 | sf_80_low | pass |
+| rej_min | — | ≥0 | 2.1 | sf_0_low | 2.71 | ff_27_high | pass |
+| startup | — | ≤10 | 0.822 | ss_27_high | 4.72 | fs_80_low | pass |
+| stuck | — | ±5 | 0.000109 | sf_0_low | 0.00307 | sf_80_nom | pass |
+| aggr_ripple | — | info | 0.005 | fs_27_low | 8.36 | ff_0_high | info |
+| aggr_vddc_pp | — | info | 0.001 | fs_27_low | 1.37 | ff_0_high | info |
+| rej_100k_aggr | at least 20 dB, with a clocked digital aggressor beside the block | ≥20 | 21.3 | ss_0_low | 23.2 | ff_80_high | pass |
+| aggr_vssc | — | ≥10 | 41.7 | ss_0_low | 52.1 | fs_80_low | pass |
+| iota_ctl | — | info | 58.7 | ff_80_high | 59.7 | ss_0_high | spread 1.02× |
+| iota_fix | — | info | 2.19 | ss_0_high | 5021 | ff_80_low | spread 2292.61× |
+| gbw_ctl | — | info | 37.0 | ff_80_low | 89.6 | ss_0_high | spread 2.42× |
+| gbw_fix | — | info | 1.95 | ss_0_high | 1680 | ff_80_low | spread 860.96× |
+| gain_ctl | — | info | 34.3 | ff_80_low | 47.9 | ss_0_nom | info |
+| pm_ota | — | info | 65.0 | ss_0_high | 84.4 | ff_80_low | info |
+| gain_fix | — | info | 34.0 | ff_80_low | 47.5 | ss_0_low | info |
+| pm_ota_fix | — | info | 75.9 | ss_27_low | 89.5 | sf_0_high | info |
+| slew_ctl | — | info | 153 | ff_80_low | 562 | ss_0_high | info |
+| slew_fix | — | info | 49.8 | ss_0_high | 2515 | tt_80_low | info |
+| sys_err | — | ±2 | -0.94 | tt_27_nom | -0.94 | tt_27_nom | pass |
+| mc_reg | — | ≤5 | 4.82 | tt_27_nom | 4.82 | tt_27_nom | pass |
+| mc_mean | — | info | 13.1 | tt_27_nom | 13.1 | tt_27_nom | info |
+| mc_inv | — | info | 48.0 | tt_27_nom | 48.0 | tt_27_nom | info |
+| mc_shift | — | info | 10.8 | tt_27_nom | 10.8 | tt_27_nom | info |
+| mc_vos | — | info | 12.6 | tt_27_nom | 12.6 | tt_27_nom | info |
+| mc_vos_unit | — | ≤65 | 43.8 | tt_27_nom | 43.8 | tt_27_nom | pass |
+| mc_vos_fix | — | info | 11.6 | tt_27_nom | 11.6 | tt_27_nom | info |
+| drc_magic | — | ≤0 | 0 | tt_27_nom | 0 | tt_27_nom | pass |
+| drc_klayout | — | ≤0 | 0 | tt_27_nom | 0 | tt_27_nom | pass |
+| drc_rules | — | ≥100 | 236 | tt_27_nom | 236 | tt_27_nom | pass |
+| lvs | — | ≥1 | 1 | tt_27_nom | 1 | tt_27_nom | pass |
+
 ## Physical parameters
 
 From the layout flow (`make layout`: `build/<name>/layout/*.res`, DRC counted over the whole hierarchy of `tubias_top`), which tubias's check holds:
@@ -113,6 +163,60 @@ From the layout flow (`make layout`: `build/<name>/layout/*.res`, DRC counted ov
 | KLayout DRC | 0 errors | 0 | pass |
 | KLayout rule categories run | 236  | ≥ 100 | pass |
 | netgen LVS | 1 match | 1 (match) | pass |
+
+CACE on the layout (netlist source `pex`; its tools run on the DUT cell `tubias_pair` alone, Magic DRC and the kit's KLayout deck with feol, beol and offgrid):
+
+| parameter | CACE value | CACE |
+|---|--:|---|
+| area | 0.015 mm² | Pass |
+| drc_magic | 0 | Pass |
+| drc_klayout | 0 | Pass |
+| lvs | 0 | Pass |
+
+Every electrical row on tubias's flat extraction of the layout with every capacitance (`layout/pexc`, the netlist of the post-layout benches; CACE's verdicts are held against `make check-cx-short`), over the corners of the short form (38 rows, 0 not passing):
+
+| row | least | most | CACE |
+|---|--:|--:|---|
+| supply | 197.351 mV | 395.685 mV | Pass |
+| iload | -2.155 % | -0.782 % | Pass |
+| ota_vos | 0.011 mV | 0.173 mV | Pass |
+| ipair | 256.289 nA | 258.797 nA | Pass |
+| headroom | 197.351 mV | 395.685 mV | Pass |
+| iota_ctl | 58.722 nA | 59.531 nA | Pass |
+| sys_err | -0.940 % | -0.940 % | Pass |
+| pm_vdd | 77.643 deg | 86.743 deg | Pass |
+| pm_vss | 73.719 deg | 81.780 deg | Pass |
+| gm_vdd | 26.024 dB | 35.923 dB | Pass |
+| gm_vss | 44.385 dB | 44.589 dB | Pass |
+| rej_dc | 15.829 dB | 19.184 dB | Pass |
+| rej_100k | 22.140 dB | 23.953 dB | Pass |
+| rej_vss_dc | 63.130 dB | 63.359 dB | Pass |
+| rej_vss_100k | 42.358 dB | 47.654 dB | Pass |
+| rej_min | 2.096 dB | 2.701 dB | Pass |
+| aggr_ripple | 0.268 mV | 1.739 mV | Pass |
+| aggr_vddc_pp | 0.046 mV | 0.280 mV | Pass |
+| rej_100k_aggr | 21.284 dB | 23.183 dB | Pass |
+| aggr_vssc | 42.216 dB | 46.532 dB | Pass |
+| startup | 1.299 ms | 3.317 ms | Pass |
+| stuck | 0.000 mV | 0.002 mV | Pass |
+| gbw_ctl | 38.092 kHz | 93.374 kHz | Pass |
+| gain_ctl | 34.544 dB | 47.775 dB | Pass |
+| pm_ota | 73.629 deg | 86.714 deg | Pass |
+| slew_ctl | 119.248 V/ms | 792.707 V/ms | Pass |
+| iota_fix | 3.221 nA | 2661.060 nA | Pass |
+| gbw_fix | 5.033 kHz | 1136.270 kHz | Pass |
+| gain_fix | 34.578 dB | 47.517 dB | Pass |
+| pm_ota_fix | 76.923 deg | 87.631 deg | Pass |
+| slew_fix | 70.970 V/ms | 720.721 V/ms | Pass |
+| mc_reg | 4.697 % | 4.697 % | Pass |
+| mc_mean | 12.673 % | 12.673 % | Pass |
+| mc_inv | 48.457 % | 48.457 % | Pass |
+| mc_shift | 12.299 % | 12.299 % | Pass |
+| mc_vos | 13.717 mV | 13.717 mV | Pass |
+| mc_vos_unit | 47.518 mV | 47.518 mV | Pass |
+| mc_vos_fix | 13.495 mV | 13.495 mV | Pass |
+
+CACE and tubias's check of the same extracted netlist: agree on every one of the 42 rows they share.
 
 ## Monte Carlo: the uncontrolled OTA beside the controlled one and beside the paper
 
@@ -162,7 +266,7 @@ Typical corner (tt, 27 °C, 1.80 V). Controlled: the OTA and the N loads on the 
 
 ## Run time
 
-CACE, short form on the schematic: 686 s wall.
+CACE, short form on the schematic: 602 s wall.
 
-Characterisation (Monte Carlo, curves, temperature points not already in the build tree): 2227 s wall on 3 jobs.
-Monte Carlo: 400 runs in 6 ngspice processes, 12.86 s per run (models loaded once per process).
+Characterisation (Monte Carlo, curves, temperature points not already in the build tree): 2079 s wall on 3 jobs.
+Monte Carlo: 400 runs in 6 ngspice processes, 12.69 s per run (models loaded once per process).

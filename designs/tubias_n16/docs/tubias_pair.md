@@ -75,7 +75,7 @@
 - mc_runs
   + Display: Monte Carlo runs
   + Description: runs of the fixed-seed mismatch Monte Carlo (short form)
-  + Typical: 100
+  + Typical: 200
 - vddc_tt
   + Display: VDDC at typical
   + Description: VDDctrl at tt, 27 °C, nominal supply: the fixed rails of the uncontrolled OTA (filled in by make datasheet from the typical operating point)

@@ -123,14 +123,6 @@
 | gain_ctl: OTA DC gain, controlled; brief: —; tubias: info | ngspice              | gain_ctl             |             any |  34.544 dB |          any |  34.544 dB |          any |  34.544 dB |   Pass ✅    |
 | pm_ota: OTA phase margin, controlled; brief: —; tubias: info | ngspice              | pm_ota               |             any | 86.699 deg |          any | 86.699 deg |          any | 86.699 deg |   Pass ✅    |
 | slew_ctl: OTA slew rate, controlled, 100 mV step in unity gain; brief: —; tubias: info | ngspice              | slew_ctl             |             any | 119.007 V/ms |          any | 119.007 V/ms |          any | 119.007 V/ms |   Pass ✅    |
-| gbw_ctl: OTA GBW, controlled (spread max/min over corners) (the max/min ratio is in tubias's check table); brief: —; tubias: info | ngspice              | gbw_ctl              |             any | 79.276 kHz |          any | 79.276 kHz |          any | 79.276 kHz |   Pass ✅    |
-| gain_ctl: OTA DC gain, controlled; brief: —; tubias: info | ngspice              | gain_ctl             |             any |  44.193 dB |          any |  44.193 dB |          any |  44.193 dB |   Pass ✅    |
-| pm_ota: OTA phase margin, controlled; brief: —; tubias: info | ngspice              | pm_ota               |             any | 78.841 deg |          any | 78.841 deg |          any | 78.841 deg |   Pass ✅    |
-| slew_ctl: OTA slew rate, controlled, 100 mV step in unity gain; brief: —; tubias: info | ngspice              | slew_ctl             |             any | 660.775 V/ms |          any | 660.775 V/ms |          any | 660.775 V/ms |   Pass ✅    |
-| gbw_ctl: OTA GBW, controlled (spread max/min over corners) (the max/min ratio is in tubias's check table); brief: —; tubias: info | ngspice              | gbw_ctl              |             any | 78.367 kHz |          any | 78.367 kHz |          any | 78.367 kHz |   Pass ✅    |
-| gain_ctl: OTA DC gain, controlled; brief: —; tubias: info | ngspice              | gain_ctl             |             any |  44.547 dB |          any |  44.547 dB |          any |  44.547 dB |   Pass ✅    |
-| pm_ota: OTA phase margin, controlled; brief: —; tubias: info | ngspice              | pm_ota               |             any | 78.349 deg |          any | 78.349 deg |          any | 78.349 deg |   Pass ✅    |
-| slew_ctl: OTA slew rate, controlled, 100 mV step in unity gain; brief: —; tubias: info | ngspice              | slew_ctl             |             any | 747.524 V/ms |          any | 747.524 V/ms |          any | 747.524 V/ms |   Pass ✅    |
 | iota_fix: OTA supply current, fixed rails (spread max/min over corners) (the max/min ratio is in tubias's check table); brief: —; tubias: info | ngspice              | iota_fix             |             any |  59.429 nA |          any |  59.429 nA |          any |  59.429 nA |   Pass ✅    |
 | gbw_fix: OTA GBW, fixed rails (spread max/min over corners) (the max/min ratio is in tubias's check table); brief: —; tubias: info | ngspice              | gbw_fix              |             any | 70.656 kHz |          any | 70.656 kHz |          any | 70.656 kHz |   Pass ✅    |
 | gain_fix: OTA DC gain, fixed rails; brief: —; tubias: info | ngspice              | gain_fix             |             any |  43.490 dB |          any |  43.490 dB |          any |  43.490 dB |   Pass ✅    |
@@ -146,23 +138,13 @@
 | gain_fix: OTA DC gain, fixed rails; brief: —; tubias: info | ngspice              | gain_fix             |             any |  34.578 dB |          any |  34.578 dB |          any |  34.578 dB |   Pass ✅    |
 | pm_ota_fix: OTA phase margin, fixed rails; brief: —; tubias: info | ngspice              | pm_ota_fix           |             any | 87.631 deg |          any | 87.631 deg |          any | 87.631 deg |   Pass ✅    |
 | slew_fix: OTA slew rate, fixed rails; brief: —; tubias: info | ngspice              | slew_fix             |             any | 720.721 V/ms |          any | 720.721 V/ms |          any | 720.721 V/ms |   Pass ✅    |
-| iota_fix: OTA supply current, fixed rails (spread max/min over corners) (the max/min ratio is in tubias's check table); brief: —; tubias: info | ngspice              | iota_fix             |             any |  80.691 nA |          any |  80.691 nA |          any |  80.691 nA |   Pass ✅    |
-| gbw_fix: OTA GBW, fixed rails (spread max/min over corners) (the max/min ratio is in tubias's check table); brief: —; tubias: info | ngspice              | gbw_fix              |             any | 20.837 kHz |          any | 20.837 kHz |          any | 20.837 kHz |   Pass ✅    |
-| gain_fix: OTA DC gain, fixed rails; brief: —; tubias: info | ngspice              | gain_fix             |             any |  44.611 dB |          any |  44.611 dB |          any |  44.611 dB |   Pass ✅    |
-| pm_ota_fix: OTA phase margin, fixed rails; brief: —; tubias: info | ngspice              | pm_ota_fix           |             any | 88.424 deg |          any | 88.424 deg |          any | 88.424 deg |   Pass ✅    |
-| slew_fix: OTA slew rate, fixed rails; brief: —; tubias: info | ngspice              | slew_fix             |             any | 265.067 V/ms |          any | 265.067 V/ms |          any | 265.067 V/ms |   Pass ✅    |
-| iota_fix: OTA supply current, fixed rails (spread max/min over corners) (the max/min ratio is in tubias's check table); brief: —; tubias: info | ngspice              | iota_fix             |             any | 120.973 nA |          any | 120.973 nA |          any | 120.973 nA |   Pass ✅    |
-| gbw_fix: OTA GBW, fixed rails (spread max/min over corners) (the max/min ratio is in tubias's check table); brief: —; tubias: info | ngspice              | gbw_fix              |             any | 32.514 kHz |          any | 32.514 kHz |          any | 32.514 kHz |   Pass ✅    |
-| gain_fix: OTA DC gain, fixed rails; brief: —; tubias: info | ngspice              | gain_fix             |             any |  41.969 dB |          any |  41.969 dB |          any |  41.969 dB |   Pass ✅    |
-| pm_ota_fix: OTA phase margin, fixed rails; brief: —; tubias: info | ngspice              | pm_ota_fix           |             any | 88.285 deg |          any | 88.285 deg |          any | 88.285 deg |   Pass ✅    |
-| slew_fix: OTA slew rate, fixed rails; brief: —; tubias: info | ngspice              | slew_fix             |             any | 649.140 V/ms |          any | 649.140 V/ms |          any | 649.140 V/ms |   Pass ✅    |
-| mc_reg: regulator's share of the spread of the loads' mean current (σ/µ): what moves every load together; brief: —; tubias: ≤5 | ngspice              | mc_reg               |               ​ |          ​ |            ​ |          ​ |          5 % |    4.581 % |   Pass ✅    |
-| mc_mean: spread of the mean current of the N loads (σ/µ): the regulator's share and the loads' own mismatch over N; brief: —; tubias: info | ngspice              | mc_mean              |             any |   13.700 % |          any |   13.700 % |          any |   13.700 % |   Pass ✅    |
-| mc_inv: one inverter's current, mismatch σ/µ (a property of the stock cell); brief: —; tubias: info | ngspice              | mc_inv               |             any |   46.505 % |          any |   46.505 % |          any |   46.505 % |   Pass ✅    |
-| mc_shift: mean load current under mismatch against Iref (log-normal spread raises the mean); brief: —; tubias: info | ngspice              | mc_shift             |             any |    9.547 % |          any |    9.547 % |          any |    9.547 % |   Pass ✅    |
-| mc_vos: OTA offset σ, controlled; brief: —; tubias: info | ngspice              | mc_vos               |             any |  13.047 mV |          any |  13.047 mV |          any |  13.047 mV |   Pass ✅    |
-| mc_vos_unit: OTA offset σ on the regulated rails, scaled to unit cells (σ·√k for inv_k): the regulator adds no offset of its own; brief: —; tubias: ≤65 | ngspice              | mc_vos_unit          |               ​ |          ​ |            ​ |          ​ |        65 mV |  45.198 mV |   Pass ✅    |
-| mc_vos_fix: OTA offset σ, fixed rails; brief: —; tubias: info | ngspice              | mc_vos_fix           |             any |  13.193 mV |          any |  13.193 mV |          any |  13.193 mV |   Pass ✅    |
+| mc_reg: regulator's share of the spread of the loads' mean current (σ/µ): what moves every load together; brief: —; tubias: ≤5 | ngspice              | mc_reg               |               ​ |          ​ |            ​ |          ​ |          5 % |    4.571 % |   Pass ✅    |
+| mc_mean: spread of the mean current of the N loads (σ/µ): the regulator's share and the loads' own mismatch over N; brief: —; tubias: info | ngspice              | mc_mean              |             any |   13.568 % |          any |   13.568 % |          any |   13.568 % |   Pass ✅    |
+| mc_inv: one inverter's current, mismatch σ/µ (a property of the stock cell); brief: —; tubias: info | ngspice              | mc_inv               |             any |   47.665 % |          any |   47.665 % |          any |   47.665 % |   Pass ✅    |
+| mc_shift: mean load current under mismatch against Iref (log-normal spread raises the mean); brief: —; tubias: info | ngspice              | mc_shift             |             any |    9.178 % |          any |    9.178 % |          any |    9.178 % |   Pass ✅    |
+| mc_vos: OTA offset σ, controlled; brief: —; tubias: info | ngspice              | mc_vos               |             any |  13.851 mV |          any |  13.851 mV |          any |  13.851 mV |   Pass ✅    |
+| mc_vos_unit: OTA offset σ on the regulated rails, scaled to unit cells (σ·√k for inv_k): the regulator adds no offset of its own; brief: —; tubias: ≤65 | ngspice              | mc_vos_unit          |               ​ |          ​ |            ​ |          ​ |        65 mV |  47.981 mV |   Pass ✅    |
+| mc_vos_fix: OTA offset σ, fixed rails; brief: —; tubias: info | ngspice              | mc_vos_fix           |             any |  15.873 mV |          any |  15.873 mV |          any |  15.873 mV |   Pass ✅    |
 | area: regulator-pair area; brief: no more than 0.015 mm²; tubias: ≤0.015 | magic_area           | area                 |               ​ |          ​ |            ​ |          ​ |    0.015 mm² |          ​ |   Skip 🟧    |
 | drc_magic: Magic DRC errors, drc(full), counted over the whole hierarchy of tubias_top; brief: —; tubias: ≤0 | magic_drc            | drc_errors           |               ​ |          ​ |            ​ |          ​ |            0 |          ​ |   Skip 🟧    |
 | drc_klayout: KLayout DRC errors, the kit's sky130A_mr.drc with feol, beol and offgrid on; brief: —; tubias: ≤0 | klayout_drc          | drc_errors           |               ​ |          ​ |            ​ |          ​ |            0 |          ​ |   Skip 🟧    |
