@@ -156,7 +156,7 @@ Monte Carlo at tt, 27 °C, 1.8 V (64 loads, Iref 1 nA; `make` prints them per co
   regulator changes it. The distribution is log-normal: the *mean* current of many cells sits about
   11 % above Iref, while the median sits at Iref.
 - **The mean of N loads**: the loads' own part averages to 48 %/√N; the regulator adds what moves
-  every load together, σ ≈ 4.2 to 4.6 % (spec row `mc_reg`, limit 5 %; 200 runs in `make`), from the replicas' and mirrors'
+  every load together, σ ≈ 4.2 to 4.6 % on the schematics and up to 4.8 % on the 16-load extraction (spec row `mc_reg`, limit 5 %; 200 runs in every form: the margin is thin), from the replicas' and mirrors'
   mismatch. For 64 loads the mean spreads σ ≈ 7.6 %; for 4 loads, ≈ 24 %.
 - **Systematic**: at typical, with no mismatch, the loads carry Iref within 1 % (row `sys_err`:
   −0.96 % for 4 loads, −0.90 % for 64), and within 2.2 % over the 45 corners (row `iload`); most of
