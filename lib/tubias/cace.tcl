@@ -59,12 +59,21 @@ proc tubias::cace_corners {} {
     set i [interp create]
     $i eval [list source [file join [cace_root] sim corners.tcl]]
     set out {}
-    foreach v {processes temperatures supplies typical extremes short typical_only info_benches mc_runs} {
+    foreach v {processes temperatures supplies typical short typical_only mc_runs} {
         dict set out $v [$i eval [list set $v]]
     }
-    interp delete $i
+    # which bench runs at which corner of a form: corners.tcl's own rule, asked of the same
+    # interpreter, which stays for that
+    variable cace_corners_interp $i
     set cace_corners_read $out
     return $out
+}
+
+# Does BENCH run at CORNER in FORM? (sim/corners.tcl's bench_runs)
+proc tubias::cace_bench_runs {form corner bench} {
+    variable cace_corners_interp
+    cace_corners
+    return [$cace_corners_interp eval [list bench_runs $form $corner $bench]]
 }
 
 # Limit text of spec.tsv -> {ge x} {le x} {abs x} {info} {supply nom pct} (as check/check.tcl)
@@ -227,9 +236,10 @@ proc tubias::cace_params {form} {
         set mine [lmap r $rows {expr {[dict get $r cbench] eq $bench ? $r : [continue]}}]
         if {![llength $mine]} { continue }
         set blocks [cace_blocks $form]
-        # the short form runs the benches of info rows at the extremes only (sim/corners.tcl)
-        if {$form eq "short" && $bench in [dict get $c info_benches]} {
-            set blocks [lmap b $blocks {expr {[string range [lindex $b 0] 1 end] in [dict get $c extremes] ? $b : [continue]}}]
+        # the short form's blocks are single corners: keep those where the bench runs
+        # (the short form runs the benches of info rows at the extremes only)
+        if {$form eq "short" && $bench ni [dict get $c typical_only]} {
+            set blocks [lmap b $blocks {expr {[cace_bench_runs short [string range [lindex $b 0] 1 end] $bench] ? $b : [continue]}}]
         }
         if {$bench in [dict get $c typical_only]} {
             set blocks [lmap b $blocks {expr {[cace_is_typical $b] ? $b : [continue]}}]
