@@ -24,9 +24,10 @@ designs:         ## regenerate designs/<name> from configs/<name>.args
 netlist:         ## xschem netlists of every design into build/<name>/netlist/schematic
 	@for d in $(DESIGNS); do $(TCLSH) sim/run.tcl netlist designs/$$d $(BUILD)/$$d || exit 1; done
 
-layout:          ## DRC (Magic and KLayout), LVS, extraction and picture of every design's layout -> build/<name>/layout, doc/layout/<name>.png
+layout:          ## DRC (Magic and KLayout), LVS, extraction and pictures of every design's layout -> build/<name>/layout, doc/layout/<name>.png and <name>_ptat.png
 	@for d in $(DESIGNS); do $(TCLSH) layout/run.tcl all designs/$$d $(BUILD)/$$d/layout || exit 1; \
-	  mkdir -p doc/layout; cp $(BUILD)/$$d/layout/tubias_top.png doc/layout/$$d.png; done
+	  mkdir -p doc/layout; cp $(BUILD)/$$d/layout/tubias_top.png doc/layout/$$d.png; \
+	  cp $(BUILD)/$$d/layout/tubias_top_ptat.png doc/layout/$${d}_ptat.png; done
 
 drc lvs pex: %:  ## drc | lvs | pex: one stage of the layout flow (after make layout has drawn the cells)
 	@for d in $(DESIGNS); do $(TCLSH) layout/run.tcl $* designs/$$d $(BUILD)/$$d/layout || exit 1; done
@@ -37,8 +38,10 @@ sim-short sim-full: sim-%: netlist   ## sim-short | sim-full: every bench at eve
 	$(MAKE) --no-print-directory -j$(JOBS) $(foreach d,$(DESIGNS),-f $(BUILD)/$(d)/$*.mk) all; rc=$$?; \
 	echo "sim-$*: $(words $(DESIGNS)) designs in $$(( $$(date +%s) - start )) s on $(JOBS) jobs"; exit $$rc
 
-check-short check-full: check-%:   ## check-short | check-full: hold the results against spec/spec.tsv
-	@rc=0; for d in $(DESIGNS); do echo "== $$d"; $(TCLSH) check/check.tcl spec/spec.tsv $(BUILD)/$$d $* || rc=1; done; exit $$rc
+SPECS    := spec/spec.tsv spec/ptat.tsv
+
+check-short check-full: check-%:   ## check-short | check-full: hold the results against spec/spec.tsv (the pair) and spec/ptat.tsv (the PTAT reference, and the block fed by it)
+	@rc=0; for d in $(DESIGNS); do for s in $(SPECS); do echo "== $$d: $$s"; $(TCLSH) check/check.tcl $$s $(BUILD)/$$d $* || rc=1; done; done; exit $$rc
 
 sim-cx-short sim-cx-full: sim-cx-%:   ## sim-cx-short | sim-cx-full: every bench on the extracted netlists (after make layout)
 	@for d in $(DESIGNS); do $(TCLSH) sim/run.tcl plan designs/$$d $(BUILD)/$$d $* cx || exit 1; done
@@ -47,7 +50,7 @@ sim-cx-short sim-cx-full: sim-cx-%:   ## sim-cx-short | sim-cx-full: every bench
 	echo "sim-cx-$*: $(words $(DESIGNS)) designs in $$(( $$(date +%s) - start )) s on $(JOBS) jobs"; exit $$rc
 
 check-cx-short check-cx-full: check-cx-%:   ## check-cx-short | check-cx-full: the extracted figures against the spec, beside the schematic's
-	@rc=0; for d in $(DESIGNS); do echo "== $$d (extracted)"; $(TCLSH) check/check.tcl spec/spec.tsv $(BUILD)/$$d $* --source cx || rc=1; done; exit $$rc
+	@rc=0; for d in $(DESIGNS); do for s in $(SPECS); do echo "== $$d (extracted): $$s"; $(TCLSH) check/check.tcl $$s $(BUILD)/$$d $* --source cx || rc=1; done; done; exit $$rc
 
 devdata:         ## device data of the kit's models for the hand analysis (doc/devdata/*.tsv)
 	@$(TCLSH) analysis/devdata.tcl $(BUILD)/devdata doc/devdata

@@ -112,6 +112,8 @@ foreach r $rows {
         set need [list [expr {$nom * (1 - $pc / 100.0)}] $nom [expr {$nom * (1 + $pc / 100.0)}]]
         set have {}
         foreach c $corners {
+            # the resistor corners run only the benches that hold a resistor
+            if {![bench_runs $form $c op]} { lappend vals —; continue }
             set s [dict get $supplies [lindex [split $c _] 2]]
             lappend have $s
             set h [value $c op headroom]
@@ -136,6 +138,13 @@ foreach r $rows {
         }
     } else {
         regexp {^(\w+):(\w+)(%typ|@spread|@tt)?$} $bench -> b key mode
+        # a bench that this form does not run at any corner (the full form's only): no verdict
+        if {![llength [lmap c $corners {expr {[bench_runs $form $c $b] ? $c : [continue]}}]]} {
+            set vals [lmap c $corners {list —}]
+            lappend table [list $id [dict get $r brief] [dict get $r limit] {*}$vals "not in the $form form"]
+            lappend out [list $id $vals "not in the $form form"]
+            continue
+        }
         if {$mode eq "@spread"} {
             set xs {}
             foreach c $corners {
@@ -237,7 +246,9 @@ foreach row $printed {
         incr i
     }
 }
-set f [open [file join $build [expr {$source ne "schematic" ? "check_${source}_$form.tsv" : "check_$form.tsv"}]] w]
+# the pair's table spec/spec.tsv writes check_FORM.tsv; another table (spec/ptat.tsv) its own
+set tag [expr {[file tail $spec] eq "spec.tsv" ? "" : "[file rootname [file tail $spec]]_"}]
+set f [open [file join $build [expr {$source ne "schematic" ? "check_${source}_$tag$form.tsv" : "check_$tag$form.tsv"}]] w]
 foreach row $table { puts $f [join $row \t] }
 close $f
 foreach row $printed {

@@ -1,12 +1,18 @@
 #!/usr/bin/env tclsh
-# Run CACE on a design's datasheet.
-#   cace_run.tcl DESIGN_DIR BUILD_DIR FORM JOBS ?SOURCE? ?PARAMETER...?
+# Run CACE on a design's datasheet of one block.
+#   cace_run.tcl ?--block BLOCK? DESIGN_DIR BUILD_DIR FORM JOBS ?SOURCE? ?PARAMETER...?
+# BLOCK: a block of tubias::cace_duts, tubias_pair (default: the regulator pair, rows of
+# spec/spec.tsv) or tubias_ptat (the PTAT reference, the ptat_* rows of spec/ptat.tsv).
 # FORM: short (the corners of make test) or full (every corner, the datasheet as committed
 # in DESIGN_DIR/cace). SOURCE: schematic (default) or layout, pex, rcx once the layout exists.
 # PARAMETER: CACE parameters to run (patterns, as cace -p), e.g. the physical ones only.
-# CACE runs in BUILD_DIR/cace_FORM, a root laid out as CACE expects (cace/, xschem/, ref/
-# linked from the design), so that its netlist/, runs/ and docs/ stay in the build tree.
-# Writes BUILD_DIR/cace_FORM/verdicts.tsv: parameter, row, CACE's min/typ/max, status.
+# CACE runs in BUILD_DIR/cace_FORM (the pair) or BUILD_DIR/cace_TAG_FORM (another block; TAG
+# as its check table's, e.g. cace_ptat_short), _SOURCE appended off the schematic: a root
+# laid out as CACE expects (cace/, xschem/, ref/ linked from the design), so that its
+# netlist/, runs/ and docs/ stay in the build tree.
+# Writes ROOT/verdicts.tsv: parameter, row, CACE's min/typ/max, status; beside tubias's
+# check of the same netlist (BUILD_DIR/check_[cx_][TAG_]FORM.tsv) ROOT/agree.tsv, and exits 1
+# when the two disagree on a row.
 set here [file dirname [file normalize [info script]]]
 set root [file normalize [file join $here ..]]
 lappend auto_path [file join $root lib]
@@ -16,31 +22,42 @@ namespace import tubias::slurp tubias::spit
 
 proc die {msg} { puts stderr "cace_run.tcl: $msg"; exit 1 }
 
+set block tubias_pair
+if {[set i [lsearch -exact $argv --block]] >= 0} {
+    set block [lindex $argv $i+1]
+    set argv [lreplace $argv $i $i+1]
+}
 set only [lassign $argv design build form jobs source]
 if {$source eq ""} { set source schematic }
-if {$form ni {short full} || ![string is integer -strict $jobs]} {
-    die "usage: cace_run.tcl DESIGN_DIR BUILD_DIR short|full JOBS ?SOURCE?"
+if {$form ni {short full} || ![string is integer -strict $jobs] || $block ni [tubias::cace_dut_names]} {
+    die "usage: cace_run.tcl ?--block [join [tubias::cace_dut_names] |]? DESIGN_DIR BUILD_DIR short|full JOBS ?SOURCE? ?PARAMETER...?"
 }
+set tag [tubias::cace_dut $block tag]
 set design [file normalize $design]
 set build [file normalize $build]
-set cace [file join $root .venv bin cace]
-if {![file executable $cace]} { die "CACE is not installed; run make venv" }
+if {![file executable [file join $root .venv bin cace]]} { die "CACE is not installed; run make venv" }
+# CACE's cli(), with its console pinned to the real stdout (tubias::cace_command says why)
+set cace [tubias::cace_command $root]
 set p [tubias::read_design $design]
 
-#---- the fixed rails of the uncontrolled OTA: the typical operating point ----
-set c [tubias::cace_corners]
-set typ [dict get $c typical]
-set opres [file join $build $typ op.res]
-if {![file exists $opres] || [file mtime $opres] < [file mtime [file join $design bench op.spice]]} {
-    puts "cace_run: typical operating point for the fixed rails ($typ/op)"
-    if {[catch {exec tclsh [file join $root sim run.tcl] netlist $design $build 2>@1} msg]} { die $msg }
-    if {[catch {exec tclsh [file join $root sim run.tcl] bench $design $build $typ op 2>@1} msg]} { die $msg }
+#---- the fixed rails of the uncontrolled OTA (the pair's): the typical operating point ----
+set rails {}
+if {"vddc_tt" in [tubias::cace_dut $block conditions]} {
+    set c [tubias::cace_corners]
+    set typ [dict get $c typical]
+    set opres [file join $build $typ op.res]
+    if {![file exists $opres] || [file mtime $opres] < [file mtime [file join $design bench op.spice]]} {
+        puts "cace_run: typical operating point for the fixed rails ($typ/op)"
+        if {[catch {exec tclsh [file join $root sim run.tcl] netlist $design $build 2>@1} msg]} { die $msg }
+        if {[catch {exec tclsh [file join $root sim run.tcl] bench $design $build $typ op 2>@1} msg]} { die $msg }
+    }
+    set op [slurp $opres]
+    if {![regexp -line {^vddc (\S+)} $op -> vddc] || ![regexp -line {^vssc (\S+)} $op -> vssc]} { die "$opres has no vddc/vssc" }
+    set rails [dict create vddc_tt $vddc vssc_tt $vssc]
 }
-set op [slurp $opres]
-if {![regexp -line {^vddc (\S+)} $op -> vddc] || ![regexp -line {^vssc (\S+)} $op -> vssc]} { die "$opres has no vddc/vssc" }
 
 #---- the CACE root ----
-set croot [file join $build [expr {$source eq "schematic" ? "cace_$form" : "cace_${form}_$source"}]]
+set croot [file join $build cace_[expr {$tag eq "" ? "" : "${tag}_"}]$form[expr {$source eq "schematic" ? "" : "_$source"}]]
 file delete -force $croot
 file mkdir [file join $croot cace]
 if {[file isdirectory [file join $design cace templates]]} {
@@ -52,8 +69,11 @@ if {[file isdirectory [file join $design cace templates]]} {
     puts "cace_run: [file tail $design] has no cace/ (regenerate it); using tubias::cace_views"
     dict for {path text} [tubias::cace_views $p] { spit [file join $croot $path] $text }
 }
-set block $tubias::cace_block
-spit [file join $croot cace $block.yaml] [tubias::cace_yaml $p $form [dict create vddc_tt $vddc vssc_tt $vssc]]
+if {[catch {tubias::cace_yaml $p $form $rails $block} yaml]} { die "[file tail $design]: no $block datasheet ($yaml): regenerate the design" }
+spit [file join $croot cace $block.yaml] $yaml
+foreach bench [lsort -unique [lmap prm [tubias::cace_params $form $block] {lindex $prm 1}]] {
+    if {![file exists [file join $croot cace templates $bench.sch]]} { die "[file tail $design] has no CACE template of $bench ($block): regenerate it" }
+}
 foreach sub {xschem ref mag} {
     if {[file exists [file join $design $sub]]} { file link -symbolic [file join $croot $sub] [file join $design $sub] }
 }
@@ -66,6 +86,9 @@ foreach sub {xschem ref mag} {
 if {$source eq "pex"} {
     set pexc [file join $build layout pexc $block.spice]
     if {![file exists $pexc]} { die "no extracted netlist $pexc: run make layout first" }
+    # CACE holds the netlist against the Magic layout it was extracted from (and writes
+    # the GDS from it): the block's layout must be in the design
+    if {![file exists [file join $design mag $block.mag]]} { die "$pexc but no layout [file join $design mag $block.mag]: regenerate the design with its layout" }
     set dst [file join $croot netlist pex $block.spice]
     file mkdir [file dirname $dst]
     file copy $pexc $dst
@@ -77,7 +100,7 @@ if {$source eq "pex"} {
 # writes the GDS for KLayout from the Magic layout itself
 set physical {}
 set skip {}
-foreach ph [tubias::cace_physical] {
+foreach ph [tubias::cace_physical $block] {
     lassign $ph id tool
     lappend physical $id
     if {![file exists [file join $design mag $block.mag]] || $source eq "schematic"} {
@@ -92,16 +115,16 @@ if {[llength $only]} {
 } elseif {[llength $skip]} {
     lappend args --skip-parameter {*}$skip
 }
-puts "cace_run: [file tail $design] $form form on $source, $jobs jobs"
+puts "cace_run: [file tail $design] $block, $form form on $source, $jobs jobs"
 set t0 [clock seconds]
 set log [file join $croot cace.log]
 # a wide console: CACE's log lines stay whole for the progress lines below
 set env(COLUMNS) 200
-set ch [open |[list $cace {*}$args 2>@1] r]
+set ch [open |[list {*}$cace {*}$args 2>@1] r]
 set lf [open $log w]
 set done 0
 # parameters CACE runs: the ones named, or every one of the form less the skipped ones
-set nparams [expr {[llength $only] ? [llength $only] : [llength [tubias::cace_params $form]] + [llength $physical] - [llength $skip]}]
+set nparams [expr {[llength $only] ? [llength $only] : [llength [tubias::cace_params $form $block]] + [llength $physical] - [llength $skip]}]
 while {[gets $ch line] >= 0} {
     puts $lf $line
     # progress: one line per parameter finished
@@ -121,19 +144,19 @@ set runs [lsort [glob -nocomplain -directory [file join $croot runs] -type d RUN
 if {![llength $runs]} { die "CACE made no run folder (see $log)" }
 set summary [file join [lindex $runs end] summary.md]
 if {![file exists $summary]} { die "CACE wrote no summary (see $log)" }
-set order [tubias::cace_order $form]
+set order [tubias::cace_order $form $block]
 if {[catch {tubias::agree::summary_rows [slurp $summary] $order} rows]} { die "$rows (see $summary)" }
 set out [list [join {parameter row min typ max status} \t]]
 foreach r $rows { lappend out [join $r \t] }
 spit [file join $croot verdicts.tsv] [join $out \n]\n
 set bad [llength [lsearch -all -regexp $out {\t(Fail|Error|Unknown|Canceled)[^\t]*$}]]
-puts "cace_run: [file tail $design] $form form: CACE done in $dt s ([llength $order] rows, $bad not passing); verdicts in [file join $croot verdicts.tsv]"
+puts "cace_run: [file tail $design] $block, $form form: CACE done in $dt s ([llength $order] rows, $bad not passing); verdicts in [file join $croot verdicts.tsv]"
 spit [file join $croot seconds] $dt\n
 
 #---- beside tubias's check of the same form, when it has run ----
 # the schematic's verdicts against the check on the schematic, the flat extraction's (pex)
 # against the check on the same netlist (make check-cx-FORM); other sources have no counterpart
-set chk [file join $build [dict get {schematic check_ pex check_cx_ layout none rcx none} $source]$form.tsv]
+set chk [file join $build [dict get {schematic check_ pex check_cx_ layout none rcx none} $source][expr {$tag eq "" ? "" : "${tag}_"}]$form.tsv]
 set disagree {}
 if {[file exists $chk]} {
     lassign [tubias::agree::compare [tubias::read_tsv [file join $croot verdicts.tsv]] [tubias::read_tsv $chk]] table disagree

@@ -309,8 +309,8 @@ def spec_table(build, form):
 
 
 #---- every corner: tubias's check of the full form (make check-full) ----
-def full_table(build, source=""):
-    name = f"check_{source + '_' if source else ''}full.tsv"
+def full_table(build, source="", tag="", form="full"):
+    name = f"check_{source + '_' if source else ''}{tag + '_' if tag else ''}{form}.tsv"
     rows = read_tsv(os.path.join(build, name))
     if not rows:
         return None
@@ -353,6 +353,70 @@ def physical(build):
             out.append(f"| {disp} | not run | {lim} | not run (no layout results in the build tree) |")
     out.append("")
     return out
+
+
+#---- the PTAT reference and the block fed by it: a page of its own (docs/ptat.md) ----
+def ptat_page(design, build, p, name, out):
+    md = [f"# {name}: the PTAT reference `tubias_ptat`, and the block fed by it", ""]
+    md.append(f"A self-biased ΔVbe reference (doc/ptat-analysis.md) that sources {8 * float(p['iref']) * 1e9:g} nA "
+              f"(mirror_k × iref) at 27 °C into the pair's IREF pin, proportional to absolute temperature: "
+              f"{p.get('ptat_nf')} fingers of `res_xhigh_po_0p35`, {p.get('ptat_lf')} µm each "
+              f"({float(p.get('ptat_r', 'nan')) / 1e6:.4f} MΩ at tt, 27 °C), Q2 : Q1 = {p.get('ptat_n')} : 1 "
+              f"`pnp_05v5_W0p68L0p68`, PMOS mirror `pfet_01v8_lvt` {p.get('ptat_wp')}/{p.get('ptat_lp')} µm, NMOS pair "
+              f"`nfet_01v8` {p.get('ptat_wn')}/{p.get('ptat_ln')} µm, each with its self-cascode; start-up by a "
+              "supply-edge kick. `tubias_top_ptat` is the served block with IREF from it: no ideal source on the "
+              "block's inputs but Vref and the supplies.")
+    md.append("")
+    md.append("Rows of `spec/ptat.tsv`, held by `check/check.tcl` (`make check-short`, `check-full`). The corners "
+              "cross the five transistor corners, 0/27/80 °C and 1.62/1.80/1.98 V with the resistor corners "
+              "(names ending in `_rlow`, `_rhigh`: the kit's `parameters_res_low|high`, crossed by "
+              "`sim/run.tcl`). An info row is printed, not held; its reason in `spec/ptat.tsv` says why.")
+    md.append("")
+    done = False
+    for src, what in (("", "schematic"), ("cx", "extracted layout, every capacitance")):
+        for form in ("full", "short"):
+            t = full_table(build, src, "ptat", form)
+            if t:
+                md.append(f"## {form.capitalize()} form ({what})")
+                md.append("")
+                md += t
+                done = True
+                break
+    if not done:
+        md.append("No results in the build tree (make sim-short check-short).")
+        md.append("")
+    # the OTA's GBW, phase margin and current against temperature at each process corner, with
+    # and without the reference, at 1.80 V and the nominal resistor (the full form's runs)
+    rows = []
+    for pr in CORNERS_PROCESS:
+        for t in TEMPS:
+            c = os.path.join(build, f"{pr}_{t}_nom")
+            fix, ptat = read_res(os.path.join(c, "ota.res")), read_res(os.path.join(c, "ota_ptat.res"))
+            opf, opp = read_res(os.path.join(c, "op.res")), read_res(os.path.join(c, "op_ptat.res"))
+            if not fix and not ptat:
+                continue
+            rows.append((pr, t, fix.get("gbw", math.nan), ptat.get("gbw", math.nan), fix.get("pm", math.nan),
+                         ptat.get("pm", math.nan), opf.get("iota", math.nan), opp.get("iota", math.nan)))
+    if rows:
+        md.append("## The OTA against temperature: fixed Iref beside the PTAT reference")
+        md.append("")
+        md.append("Controlled OTA (on the regulated rails), 1.80 V, nominal resistor; `ota`/`op` with the ideal "
+                  "Iref, `ota_ptat`/`op_ptat` with IREF from the reference.")
+        md.append("")
+        md.append("| process | T (°C) | GBW, fixed Iref (kHz) | GBW, PTAT (kHz) | PM, fixed (°) | PM, PTAT (°) | OTA current, fixed (nA) | OTA current, PTAT (nA) |")
+        md.append("|---|--:|--:|--:|--:|--:|--:|--:|")
+        for r in rows:
+            md.append("| " + " | ".join([r[0], str(r[1])] + [fmt(x) for x in r[2:]]) + " |")
+        md.append("")
+        for col, lab in ((2, "fixed Iref"), (3, "PTAT reference")):
+            xs = [r[col] for r in rows if not math.isnan(r[col])]
+            if xs:
+                md.append(f"GBW spread over these {len(xs)} points, {lab}: {max(xs) / min(xs):.2f}× "
+                          f"({fmt(min(xs))} to {fmt(max(xs))} kHz).")
+        md.append("")
+    with open(os.path.join(out, "ptat.md"), "w", encoding="utf-8") as f:
+        f.write("\n".join(md))
+    return "ptat.md"
 
 
 def read_design(d):
@@ -520,6 +584,11 @@ def main():
             md.append(f"Monte Carlo: {n} runs in {len(mcj)} ngspice processes, {s / n:.2f} s per run "
                       "(models loaded once per process).")
         md.append("")
+    md.append("## The PTAT reference")
+    md.append("")
+    md.append(f"The reference that feeds IREF and the block fed by it have a page of their own: "
+              f"[{ptat_page(design, build, p, name, out)}](ptat.md).")
+    md.append("")
     with open(os.path.join(out, "datasheet.md"), "w", encoding="utf-8") as f:
         f.write("\n".join(md))
     print(f"report: wrote {os.path.join(out, 'datasheet.md')} and {len(plots)} plots"

@@ -1,11 +1,13 @@
 #!/usr/bin/env tclsh
 # tubias layout runner.
-#   run.tcl build DESIGN_DIR OUT   Magic builds tubias_pair/_ota/_top into OUT/mag (and OUT/layout.manifest)
-#   run.tcl drc   DESIGN_DIR OUT   Magic drc(full) over the hierarchy and KLayout's sky130A_mr.drc -> OUT/drc.res
+#   run.tcl build DESIGN_DIR OUT   Magic builds tubias_pair/_ota/_top/_ptat/_top_ptat into OUT/mag (and
+#                                  OUT/layout.manifest)
+#   run.tcl drc   DESIGN_DIR OUT   Magic drc(full) and KLayout's sky130A_mr.drc over tubias_top_ptat, which
+#                                  holds every cell -> OUT/drc.res
 #   run.tcl lvs   DESIGN_DIR OUT   extraction (unique) + netgen against xschem's LVS netlists -> OUT/lvs.res
-#   run.tcl pex   DESIGN_DIR OUT   flat extraction of each cell: R+C -> OUT/pex/<cell>.spice, C only ->
-#                                  OUT/pexc/<cell>.spice; counts in OUT/pex.res
-#   run.tcl png   DESIGN_DIR OUT   picture of tubias_top -> OUT/tubias_top.png
+#   run.tcl pex   DESIGN_DIR OUT   flat extraction of each cell but tubias_top_ptat: R+C -> OUT/pex/<cell>.spice,
+#                                  C only -> OUT/pexc/<cell>.spice; counts in OUT/pex.res
+#   run.tcl png   DESIGN_DIR OUT   pictures of tubias_top and tubias_top_ptat -> OUT/<cell>.png
 #   run.tcl all   DESIGN_DIR OUT   all of the above, with stage times in OUT/times.res
 # OUT is normally build/<name>/layout. Every stage starts from OUT/mag, so a stage can be
 # rerun on a planted copy: run.tcl drc|lvs DESIGN_DIR OUT with OUT/mag edited.
@@ -18,7 +20,10 @@ namespace import tubias::slurp tubias::spit
 
 proc die {msg} { puts stderr "layout/run.tcl: $msg"; exit 1 }
 
-set cells {tubias_pair tubias_ota tubias_top}
+set cells {tubias_pair tubias_ota tubias_top tubias_ptat tubias_top_ptat}
+# the cell that holds all others (DRC and extraction run on it), and the cells extracted flat
+set topcell tubias_top_ptat
+set pexcells {tubias_pair tubias_ota tubias_top tubias_ptat}
 set rcfile $env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 proc design_dict {design} {
@@ -78,11 +83,12 @@ proc do_build {design out} {
     file delete [file join $out mag layout.manifest]
     set keep [concat $::cells [dict get $m device_cells]]
     foreach c $keep {
-        if {![file exists [file join $out mag $c.mag]]} { die "the layout has no $c.mag" }
+        if {![file exists [file join $out mag $c.mag]]} { die "the layout has no $c.mag[expr {$how eq "drawn" ? "" : " (an old layout: regenerate the design)"}]" }
     }
     res_write [file join $out build.res] [dict create pair_area_mm2 [dict get $m pair_area_mm2] \
-        pair_bbox_um [list [dict get $m pair_bbox_um]] cells [llength $keep]]
-    puts "build: [file tail $design]: pair [dict get $m pair_area_mm2] mm² ([join [dict get $m pair_bbox_um]] um), [llength $keep] cells, $how"
+        pair_bbox_um [list [dict get $m pair_bbox_um]] ptat_area_mm2 [dict get $m ptat_area_mm2] \
+        ptat_bbox_um [list [dict get $m ptat_bbox_um]] cells [llength $keep]]
+    puts "build: [file tail $design]: pair [dict get $m pair_area_mm2] mm² ([join [dict get $m pair_bbox_um]] um), ptat [dict get $m ptat_area_mm2] mm² ([join [dict get $m ptat_bbox_um]] um), [llength $keep] cells, $how"
 }
 
 # a work folder holding copies of the built cells (Magic reads .mag from its folder)
@@ -98,10 +104,10 @@ proc workdir {out name} {
 
 #---- drc: Magic drc(full) over the whole hierarchy, KLayout's full deck ----
 proc do_drc {design out} {
-    global env
+    global env topcell
     set w [workdir $out drc]
-    spit [file join $w drc.tcl] {
-load tubias_top
+    spit [file join $w drc.tcl] [string map [list @TOP@ $topcell] {
+load @TOP@
 select top cell
 expand
 drc style drc(full)
@@ -115,15 +121,17 @@ foreach {why boxes} [drc listall why] {
 }
 close $f
 set f [open magic_drc.count w]; puts $f $n; close $f
+gds write @TOP@.gds
+load tubias_top
 gds write tubias_top.gds
 quit -noprompt
-}
+}]
     magic_run $w drc drc.log
     if {![file exists [file join $w magic_drc.count]]} { die "Magic DRC did not finish (see $w/drc.log)" }
     set nmag [string trim [slurp [file join $w magic_drc.count]]]
     set t1 [clock milliseconds]
     set deck $env(PDK_ROOT)/sky130A/libs.tech/klayout/drc/sky130A_mr.drc
-    catch {exec klayout -b -r $deck -rd input=[file join $w tubias_top.gds] -rd report=[file join $w klayout.lyrdb] \
+    catch {exec klayout -b -r $deck -rd input=[file join $w $topcell.gds] -rd report=[file join $w klayout.lyrdb] \
                -rd feol=1 -rd beol=1 -rd offgrid=1 -rd thr=2 > [file join $w klayout.log] 2>@1}
     set kt [expr {([clock milliseconds] - $t1) / 1000.0}]
     if {![file exists [file join $w klayout.lyrdb]]} { die "KLayout wrote no report (see $w/klayout.log)" }
@@ -147,7 +155,7 @@ proc lyrdb_count {path} {
     set by {}
     set n 0
     if {[regexp {<items>(.*)</items>} $t -> items]} {
-        foreach {- c} [regexp -all -inline {<item>\s*(?:<tags>[^<]*</tags>\s*)?<category>([^<]*)</category>} $items] {
+        foreach {- c} [regexp -all -inline {<item>\s*(?:<tags>[^<]*</tags>\s*|<tags/>\s*)?<category>([^<]*)</category>} $items] {
             dict incr by [string trim $c ']
             incr n
         }
@@ -176,7 +184,7 @@ proc xschem_lvs {design dir cell} {
 }
 
 proc do_lvs {design out} {
-    global env cells
+    global env cells topcell
     set w [workdir $out lvs]
     file mkdir [file join $w ext]
     # Labels repeated on separate pieces of one cell are renamed apart first (extract
@@ -185,7 +193,7 @@ proc do_lvs {design out} {
     # netlist is then written from its own .ext. Nothing is saved.
     set s "extract path ext\n"
     foreach c $cells { append s "load $c\nselect top cell\nextract unique\n" }
-    append s "load tubias_top\nselect top cell\nextract all\next2spice lvs\n"
+    append s "load $topcell\nselect top cell\nextract all\next2spice lvs\n"
     foreach c $cells { append s "load $c\next2spice -p ext -o $c.lay.spice\nputs \"EXTRACTED $c\"\n" }
     append s "quit -noprompt\n"
     spit [file join $w lvs.tcl] $s
@@ -220,10 +228,10 @@ proc do_lvs {design out} {
 
 #---- pex: flat R+C extraction, renamed to the cell's own name, pins in port order ----
 proc do_pex {design out} {
-    global cells
+    global pexcells
     set w [workdir $out pexwork]
     set s ""
-    foreach c $cells {
+    foreach c $pexcells {
         # C only (every coupling and ground capacitance, wires ideal) and R+C
         append s "load $c\nflatten ${c}_cflat\nload ${c}_cflat\nselect top cell\nextract no resistance\nextract all\next2spice lvs\next2spice cthresh 0\next2spice -o ${c}_c.spice\n"
         append s "load $c\nflatten ${c}_flat\nload ${c}_flat\nselect top cell\nextract do resistance\nextract all\next2sim labels on\next2sim\nextresist tolerance 10\nextresist all\next2spice lvs\next2spice cthresh 0\next2spice extresist on\next2spice -o ${c}_rc.spice\nputs \"PEX $c\"\n"
@@ -233,7 +241,7 @@ proc do_pex {design out} {
     magic_run $w pex pex.log
     file mkdir [file join $out pex] [file join $out pexc]
     set res {}
-    foreach c $cells {
+    foreach c $pexcells {
         set f [file join $w ${c}_rc.spice]
         if {![file exists $f]} { die "Magic wrote no RC netlist of $c (see $w/pex.log)" }
         set t [slurp $f]
@@ -256,9 +264,9 @@ proc do_pex {design out} {
 }
 
 # Devices of a flat netlist that sit in parallel (same model, terminals and sizes, junction
-# areas included) become one instance with m = their count, and for transistors mult = the
-# count as well (the kit's mismatch model divides its spread by sqrt(mult); m alone would
-# draw one device's mismatch for all): the same circuit, simulated several times faster,
+# areas included) become one instance with m = their count, and for transistors and PNPs
+# mult = the count as well (the kit's mismatch model divides its spread by sqrt(mult); m
+# alone would draw one device's mismatch for all): the same circuit, simulated several times faster,
 # as xschem's netlists write a multiplied device. Returns {text devices_before devices_after}.
 proc merge_parallel {text} {
     set out {}
@@ -281,8 +289,9 @@ proc merge_parallel {text} {
         if {[string match @DEV@* $line]} {
             set key [string range $line 5 end]
             set n [dict get $count $key]
-            # the kit's transistors take the count as mult too: their mismatch scales with it
-            set mult [expr {[regexp {sky130_fd_pr__[np]fet} $key] ? " mult=$n" : ""}]
+            # the kit's transistors and PNPs take the count as mult too: their mismatch
+            # scales with it (1/sqrt(mult) in the model cards)
+            set mult [expr {[regexp {sky130_fd_pr__([np]fet|pnp)} $key] ? " mult=$n" : ""}]
             lappend lines "X[dict get $first $key] $key[expr {$n > 1 ? "$mult m=$n" : ""}]"
         } else {
             lappend lines $line
@@ -291,11 +300,9 @@ proc merge_parallel {text} {
     return [list [join $lines \n] $before [llength $order]]
 }
 
-#---- png: a picture of the top through KLayout ----
+#---- png: pictures of tubias_top and of the cell of all through KLayout ----
 proc do_png {design out} {
-    global env
-    set gds [file join $out drc tubias_top.gds]
-    if {![file exists $gds]} { die "no GDS: run drc first" }
+    global env topcell
     set py [file join $out shot.py]
     spit $py {import os
 try:
@@ -307,11 +314,15 @@ v.load_layout(os.environ["GDS"], 0)
 v.load_layer_props(os.environ["PDK_ROOT"] + "/sky130A/libs.tech/klayout/tech/sky130A.lyp")
 v.max_hier(); v.zoom_fit(); v.save_image(os.environ["PNG"], 1200, 1600)
 }
-    set png [file join $out tubias_top.png]
-    file delete -force $png
-    catch {exec env QT_QPA_PLATFORM=offscreen GDS=$gds PNG=$png klayout -z -r $py > [file join $out png.log] 2>@1}
-    if {![file exists $png]} { die "KLayout wrote no picture (see $out/png.log)" }
-    puts "png: $png"
+    foreach c [list tubias_top $topcell] {
+        set gds [file join $out drc $c.gds]
+        if {![file exists $gds]} { die "no GDS of $c: run drc first" }
+        set png [file join $out $c.png]
+        file delete -force $png
+        catch {exec env QT_QPA_PLATFORM=offscreen GDS=$gds PNG=$png klayout -z -r $py > [file join $out png.log] 2>@1}
+        if {![file exists $png]} { die "KLayout wrote no picture of $c (see $out/png.log)" }
+        puts "png: $png"
+    }
 }
 
 proc timed {what script} {

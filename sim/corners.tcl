@@ -1,5 +1,5 @@
 # Corners are data: the runner crosses these axes; no bench is copied per corner.
-# Corner name: <process>_<temperature>_<supply>, e.g. ss_0_low.
+# Corner name: <process>_<temperature>_<supply>[_r<resistor>], e.g. ss_0_low or ss_0_low_rhigh.
 set processes    {tt ss ff sf fs}
 set temperatures {0 27 80}
 set supplies     {low 1.62 nom 1.80 high 1.98}
@@ -10,39 +10,87 @@ set extremes     {tt_27_nom ss_0_low ff_80_high}
 # where headroom and phase margin are worst (hand analysis, doc/hand-analysis.md).
 set short        [concat $extremes {sf_0_low fs_0_low}]
 # Benches that run only at the typical corner of a form
-set typical_only {mc}
+set typical_only {mc ptat_mc mc_ptat}
 # Benches that run on the schematic only: the OTA on fixed rails has no regulator
 set schematic_only {ota_fixed}
 # Benches whose rows are all info (the OTA demonstrator's own figures, printed beside the
 # uncontrolled OTA's): the short form runs them at the extremes only, the full form at
 # every corner (tests/test_spec.tcl holds that these benches feed no checked row)
-set info_benches {ota ota_fixed}
+set info_benches {ota ota_fixed ota_ptat}
 # Fault form (planted faults in CI): the extremes; a planted fault must fail its row at one
 # of them at least
 set fault        $extremes
+# Corners a bench runs at in the short and fault forms beyond their own, where nothing else
+# runs: the start-up at slow, cold and high supply, where the VDDctrl loop's assist devices
+# were seen to lock the rail into a relaxation cycle (doc/hand-analysis.md section 6)
+set bench_extra  {startup ss_0_high startup_ptat ss_0_high}
 # Runs of the fixed-seed mismatch Monte Carlo in each form: the short form runs as many as
 # the full one, so that the regulator's share (row mc_reg, near 4.5 % against 5 %) is one
 # estimate in CI, in make and in CACE; the planted fault needs only to fail it
 set mc_runs      {short 200 fault 30 full 200}
+# Resistor corners: the sheet resistance of the poly resistors low or high (the kit's
+# continuous/parameters_res_low|high, about -15 % / +15 %), crossed with the transistor
+# corners for the benches where a resistor sets a figure: the PTAT reference's and the served
+# block's fed by it (doc/ptat-analysis.md section 2b). The other benches hold no resistor and
+# run at the nominal resistor only (a corner name without _r...).
+set resistors    {low high}
+# The PTAT reference's own benches, and the served block's fed by it (<bench>_ptat): the
+# latter run in the short form at the extremes and the resistor corners of res_short only;
+# the costly aggressor, Monte Carlo and OTA benches of the fed block (the OTA's rows are all
+# info) in the full form only, to keep CI within its hour on two cores
+set ptat_benches {ptat ptat_su ptat_mc}
+set feed_benches {op_ptat lg_ptat psrr_ptat aggr_ptat startup_ptat ota_ptat mc_ptat}
+set full_only    {aggr_ptat mc_ptat ota_ptat}
+set res_benches  {ptat ptat_su op_ptat lg_ptat psrr_ptat aggr_ptat startup_ptat ota_ptat}
+# the short form adds the resistor corners where the reference's current is lowest (slow,
+# cold, R high) and highest (hot, R low, at fs: the outlier of the transistor corners at 80 C)
+set res_short    {ss_0_low_rhigh fs_80_high_rlow}
 
 # The corners of a form: short, fault or full (every process x temperature x supply)
 proc corners_of {form} {
-    global processes temperatures supplies short fault
+    global processes temperatures supplies short fault resistors res_short
     switch $form {
-        short { return $short }
-        fault { return $fault }
+        short { return [lsort -unique -command corner_order [concat $short $res_short [extra_corners]]] }
+        fault { return [lsort -unique -command corner_order [concat $fault [extra_corners]]] }
         full {
             set out {}
-            foreach p $processes { foreach t $temperatures { foreach s [dict keys $supplies] { lappend out ${p}_${t}_$s } } }
+            foreach r [concat {{}} $resistors] {
+                foreach p $processes { foreach t $temperatures { foreach s [dict keys $supplies] {
+                    lappend out ${p}_${t}_$s[expr {$r eq "" ? "" : "_r$r"}]
+                } } }
+            }
             return $out
         }
     }
     error "form '$form' is neither short, fault nor full"
 }
 
+# the corners of bench_extra, and a stable order for a form's corners: the list's own, the
+# extra corners after the others
+proc extra_corners {} {
+    global bench_extra
+    return [lsort -unique [concat {*}[dict values $bench_extra]]]
+}
+proc corner_order {a b} {
+    global short res_short fault
+    set base [concat $short $res_short $fault]
+    set ia [lsearch $base $a]; set ib [lsearch $base $b]
+    if {$ia < 0} { set ia 1000 }
+    if {$ib < 0} { set ib 1000 }
+    if {$ia != $ib} { return [expr {$ia - $ib}] }
+    return [string compare $a $b]
+}
+
 # Does BENCH run at CORNER in FORM (on the schematic)?
 proc bench_runs {form corner bench} {
-    global typical typical_only info_benches extremes
+    global typical typical_only info_benches extremes res_benches feed_benches full_only res_short short fault bench_extra
+    if {$form ne "full" && $corner ni [concat [expr {$form eq "fault" ? $fault : [concat $short $res_short]}]]} {
+        # an extra corner of the short or fault form: only the benches that name it
+        return [expr {[dict exists $bench_extra $bench] && $corner in [dict get $bench_extra $bench]}]
+    }
+    if {[regexp {_r[a-z]+$} $corner] && $bench ni $res_benches} { return 0 }
+    if {$form eq "short" && $bench in $full_only} { return 0 }
+    if {$form eq "short" && $bench in $feed_benches && $corner ni [concat $extremes $res_short]} { return 0 }
     if {$bench in $typical_only} { return [expr {$corner eq $typical}] }
     if {$form eq "short" && $bench in $info_benches} { return [expr {$corner in $extremes}] }
     return 1

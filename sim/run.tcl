@@ -14,11 +14,29 @@ namespace import tubias::slurp tubias::spit
 proc die {msg} { puts stderr "run.tcl: $msg"; exit 1 }
 
 proc corner_parts {name} {
-    global supplies
-    if {![regexp {^(tt|ss|ff|sf|fs)_(-?\d+)_(low|nom|high)$} $name -> proc temp sup]} {
-        die "corner '$name' is not <process>_<temp>_<low|nom|high>"
+    global supplies resistors
+    if {![regexp {^(tt|ss|ff|sf|fs)_(-?\d+)_(low|nom|high)(?:_r([a-z]+))?$} $name -> proc temp sup res]} {
+        die "corner '$name' is not <process>_<temp>_<low|nom|high>\[_r<resistor>\]"
     }
-    return [list $proc $temp [dict get $supplies $sup]]
+    if {$res eq ""} { set res nom } elseif {$res ni $resistors} { die "corner '$name': resistor corner '$res' is none of $resistors" }
+    return [list $proc $temp [dict get $supplies $sup] $res]
+}
+
+# The kit's model section SECTION with the resistor corner RES in place of the nominal one:
+# the text of the .lib section of the combined library, its parameters_res_nom include swapped
+# for parameters_res_RES and its relative includes made absolute. The fet, cap and every
+# other file are the section's own.
+proc res_section {section res} {
+    global env
+    set lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
+    if {![regexp "\n\\.lib $section\n(.*?)\n\\.endl $section" [slurp $lib] -> body]} {
+        die "no section $section in $lib"
+    }
+    if {[regsub -all {parameters_res_nom\.spice} $body parameters_res_$res.spice body] != 1} {
+        die "section $section of $lib does not include parameters_res_nom exactly once"
+    }
+    regsub -all -line {^\.include (\S+)$} $body ".include [file dirname $lib]/\\1" body
+    return "* kit section $section with parameters_res_$res (sim/run.tcl res_section)\n$body\n"
 }
 
 proc benches_of {design} {
@@ -30,7 +48,7 @@ proc do_netlist {design build} {
     global env
     set out [file join $build netlist schematic]
     file mkdir $out
-    foreach cell {tubias_pair tubias_ota tubias_top} {
+    foreach cell {tubias_pair tubias_ota tubias_top tubias_ptat tubias_top_ptat} {
         set net [file join $out $cell.spice]
         file delete -force $net
         set sch [file normalize [file join $design xschem $cell.sch]]
@@ -92,9 +110,11 @@ proc do_plan {design build form {source schematic}} {
 #---- bench: fill the template and run ngspice in the corner folder ----
 proc do_bench {design build corner bench {form short} {source schematic}} {
     global env typical mc_runs
-    lassign [corner_parts $corner] proc temp vdd
+    lassign [corner_parts $corner] proc temp vdd rcorner
     lassign [source_dirs $build $source] src out
-    foreach cell {tubias_pair tubias_ota} {
+    set tpl [slurp [file join $design bench $bench.spice]]
+    # every netlist the bench includes must exist for this source
+    foreach {- cell} [regexp -all -inline {@NETLIST@/(\w+)\.spice} $tpl] {
         if {![file exists [file join $src $cell.spice]]} { die "no $source netlist of $cell in $src" }
     }
     set dir [file join $out $corner]
@@ -104,7 +124,6 @@ proc do_bench {design build corner bench {form short} {source schematic}} {
     set map [list @PDK_ROOT@ $env(PDK_ROOT) @CORNER@ $proc @TEMP@ $temp @VDD@ $vdd \
                  @NETLIST@ [file normalize $src] @RESULT@ $res \
                  @MC_RUNS@ [dict get $mc_runs $form]]
-    set tpl [slurp [file join $design bench $bench.spice]]
     if {[string first @VDDC_TT@ $tpl] >= 0} {
         set op [slurp [file join $out $typical op.res]]
         if {![regexp -line {^vddc (\S+)} $op -> vddc] || ![regexp -line {^vssc (\S+)} $op -> vssc]} {
@@ -112,8 +131,22 @@ proc do_bench {design build corner bench {form short} {source schematic}} {
         }
         lappend map @VDDC_TT@ $vddc @VSSC_TT@ $vssc
     }
+    set text [string map $map $tpl]
+    if {$rcorner ne "nom"} {
+        # a resistor corner: the model section's own text, with the resistor file swapped
+        set n 0
+        while {[regexp -line {^\.lib (\S+/sky130\.lib\.spice) (\S+)$} $text line lib section]} {
+            set mf [file join $dir models_${section}_r$rcorner.spice]
+            set tmp $mf.[pid]
+            spit $tmp [res_section $section $rcorner]
+            file rename -force $tmp $mf
+            set text [string map [list $line ".include [file normalize $mf]"] $text]
+            incr n
+        }
+        if {!$n} { die "$corner/$bench: a resistor corner, but the bench loads no section of the kit's library" }
+    }
     set deck [file join $dir $bench.spice]
-    spit $deck [string map $map $tpl]
+    spit $deck $text
     # benches of one corner run in parallel: replace .spiceinit atomically
     # one thread per ngspice: parallelism comes from make -j, and OpenMP threads of
     # several ngspice spinning on the same cores slowed each run eightfold here

@@ -5,15 +5,21 @@
 #        nomiller  Miller capacitors removed from both loops
 #        nodecap   VDDctrl decoupling removed
 #        rep16     both replicas cut to 16 fingers (and their mirror outputs with them)
+#        assist8   eight overshoot-assist units (MSQ) instead of the generator's two
+#        nokick    PTAT reference: the start-up kick's capacitor removed
+#        q2half    PTAT reference: half of Q2's emitters tied off (emitter ratio 4 instead of 8)
+#        smallmirror PTAT reference: mirror and pair at a quarter of their gate area (W/2, L/2)
 set root [file normalize [file join [file dirname [info script]] ..]]
 lappend auto_path [file join $root lib]
 package require tubias
 lassign $argv fault cfg out
 
-rename tubias::pair_circuit tubias::pair_circuit_clean
-proc tubias::pair_circuit {p} {
+# the block each fault is planted in
+set block [expr {$fault in {nokick q2half smallmirror} ? "ptat" : "pair"}]
+rename tubias::${block}_circuit tubias::${block}_circuit_clean
+proc tubias::${block}_circuit {p} [string map [list @BLOCK@ $block] {
     global fault
-    set c [tubias::pair_circuit_clean $p]
+    set c [tubias::@BLOCK@_circuit_clean $p]
     set devs {}
     set hit 0
     foreach dev [dict get $c devices] {
@@ -23,6 +29,10 @@ proc tubias::pair_circuit {p} {
             nomiller { if {$name in {CP CN}} { incr hit; continue } }
             nodecap  { if {$name eq "CDP"} { incr hit; continue } }
             rep16    { if {$name in {MRP MRN MNRP MCRP MPRN}} { dict set prm m 16; incr hit } }
+            assist8  { if {$name eq "MSQ"} { dict set prm m 8; incr hit } }
+            nokick   { if {$name eq "CS"} { incr hit; continue } }
+            q2half   { if {[regexp {^Q2_(\d+)$} $name -> i] && $i > [dict get $p ptat_n] / 2} { dict set nets E VSS; incr hit } }
+            smallmirror { if {$name in {MP3 MP4 MP5 MN1 MN2}} { dict set prm W [expr {[dict get $prm W] / 2.0}]; dict set prm L [expr {[dict get $prm L] / 2.0}]; incr hit } }
             default  { error "unknown fault '$fault'" }
         }
         lappend devs [list $name $kind $nets $prm]
@@ -30,7 +40,7 @@ proc tubias::pair_circuit {p} {
     if {!$hit} { error "fault '$fault' planted nothing" }
     dict set c devices $devs
     return $c
-}
+}]
 set f [open $cfg]; set argl [string trim [read $f]]; close $f
 set args {}
 foreach {k v} $argl { dict set args [string range $k 2 end] $v }

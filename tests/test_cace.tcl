@@ -1,8 +1,11 @@
-# The CACE datasheet: made from the benches of sim/, held by CACE against the same limits
-# as tubias's check, and the two agree on every row they share (short form, one design).
-# The agreement check must catch a planted disagreement, both ways. A short fixed-seed
-# Monte Carlo of the controlled and the uncontrolled OTA runs too.
-# Needs the short form of tubias_n4 (test_short) and installs CACE (make -f mk/cace.mk venv).
+# The CACE datasheets, one per block (the regulator pair, rows of spec/spec.tsv; the PTAT
+# reference, the ptat_* rows of spec/ptat.tsv): made from the benches of sim/, held by CACE
+# against the same limits as tubias's check, and the two agree on every row they share
+# (short form, one design). The agreement check must catch a planted disagreement, both
+# ways, for each block. A short fixed-seed Monte Carlo of the controlled and the
+# uncontrolled OTA runs too.
+# Needs the short form of tubias_n4 (test_short: its check tables check_short.tsv and
+# check_ptat_short.tsv) and installs CACE (make -f mk/cace.mk venv).
 
 lappend auto_path [file join $::root lib]
 package require tubias
@@ -14,7 +17,8 @@ set ::cace_design tubias_n4
 set ::cace_build [expr {[info exists ::env(TUBIAS_CACE_BUILD)] ? [file normalize $::env(TUBIAS_CACE_BUILD)] : [file join $::root build $::cace_design]}]
 
 # CACE 2.13 was seen to stall (its own process spinning, no simulator running) with 5 jobs
-# on 8 cores; with 2 it finishes. mk/cace.mk caps it the same way.
+# on 8 cores, and once with 2; the cause (sys.stdout swapped by parameter threads) is worked
+# around by tubias::cace_command (test_cace_console_pinned). mk/cace.mk caps it the same way.
 proc cace_jobs {} { return [expr {min([string trim [exec nproc]], 2)}] }
 
 proc cace_venv {} {
@@ -33,61 +37,147 @@ proc template_code {sch} {
     return [join $parts \n]
 }
 
-# Every row of spec/spec.tsv is in the datasheet, and each CACE bench is the bench of sim/:
-# its code block, placeholders mapped back, is the committed designs/<name>/bench/ text
-# without the DUT line (the template's symbol) and the end card.
+# Every row of a block (spec/spec.tsv's, spec/ptat.tsv's ptat_*) is in its datasheet, and each
+# CACE bench is the bench of sim/: its code blocks, placeholders mapped back, are the
+# committed designs/<name>/bench/ text without the DUT line (the template's symbol) and the
+# end card, and, for a bench with resistor corners, without the line that selects the
+# resistor's parameter file (tubias::cace_rcorner_line).
 proc test_cace_views_from_benches {} {
-    set rows [read_tsv [file join $::root spec spec.tsv]]
     foreach d [lsort [glob -directory [file join $::root designs] -type d *]] {
         set p [tubias::read_design $d]
         set v [tubias::cace_views $p]
-        foreach form {full short} {
-            set y [expr {$form eq "full" ? [dict get $v cace/tubias_pair.yaml] : [tubias::cace_yaml $p short]}]
-            foreach r $rows {
-                if {![regexp -line "^      [dict get $r id]:\$" $y] && ![regexp -line "^  [dict get $r id]:\$" $y] && ![regexp -line "^#   [dict get $r id]: " $y]} {
-                    fail "[file tail $d]: row [dict get $r id] is not in the $form-form datasheet"
+        set ntpl 0
+        foreach block [tubias::cace_dut_names] {
+            set rows [lsearch -all -inline -glob -index 0 [lmap r [read_tsv [file join $::root spec [tubias::cace_dut $block spec]]] {list [dict get $r id] $r}] [tubias::cace_dut $block rows]]
+            if {![llength $rows]} { fail "$block: no row of spec/[tubias::cace_dut $block spec]" }
+            foreach form {full short} {
+                set y [expr {$form eq "full" ? [dict get $v cace/$block.yaml] : [tubias::cace_yaml $p short {} $block]}]
+                foreach r [lmap x $rows {lindex $x 1}] {
+                    if {![regexp -line "^      [dict get $r id]:\$" $y] && ![regexp -line "^  [dict get $r id]:\$" $y] && ![regexp -line "^#   [dict get $r id]: " $y]} {
+                        fail "[file tail $d]: row [dict get $r id] is not in the $form-form datasheet of $block"
+                    }
                 }
             }
-        }
-        foreach f [dict keys $v cace/templates/*.sch] {
-            set bench [file rootname [file tail $f]]
-            set code [template_code [dict get $v $f]]
-            if {[regexp {@[A-Z_]+@} $code ph]} { fail "[file tail $d]/$bench: template keeps $ph" }
-            set back [string map [list \
-                "CACE{PDK_ROOT}" @PDK_ROOT@ "CACE{corner}" @CORNER@ "CACE{temperature}" @TEMP@ "CACE{vdd}" @VDD@ \
-                "CACE{DUT_path}" @NETLIST@/tubias_pair.spice "CACE{root}/ref/tubias_ota.spice" @NETLIST@/tubias_ota.spice \
-                "CACE{simpath}/CACE{filename}_CACE{N}.data" @RESULT@ "CACE{mc_runs}" @MC_RUNS@ \
-                "CACE{vddc_tt}" @VDDC_TT@ "CACE{vssc_tt}" @VSSC_TT@ \
-                "placeholders are filled per condition by CACE" "placeholders are filled per corner by sim/run.tcl" \
-                "set num_threads=1\n" ""] $code]
-            set sim [slurp [file join $d bench $bench.spice]]
-            set sim [regsub -line {^X0 .* tubias_pair\n} $sim ""]
-            set sim [regsub {\.end\n$} $sim ""]
-            if {$back ne $sim} { fail "[file tail $d]/$bench: the CACE template is not the bench of sim/" }
-            if {[regexp {^X0 (.*) tubias_pair$} [join [lsearch -all -inline -regexp [split [slurp [file join $d bench $bench.spice]] \n] {^X0 }] \n]] && ![string match "*C {tubias_pair.sym}*" [dict get $v $f]]} {
-                fail "[file tail $d]/$bench: the template has no DUT symbol"
+            foreach bench [lsort -unique [lmap prm [tubias::cace_params full $block] {lindex $prm 1}]] {
+                set f cace/templates/$bench.sch
+                if {![dict exists $v $f]} { fail "[file tail $d]/$bench: no template $f" }
+                set code [template_code [dict get $v $f]]
+                if {[regexp {@[A-Z_]+@} $code ph]} { fail "[file tail $d]/$bench: template keeps $ph" }
+                set map [list \
+                    "CACE{PDK_ROOT}" @PDK_ROOT@ "CACE{corner}" @CORNER@ "CACE{temperature}" @TEMP@ "CACE{vdd}" @VDD@ \
+                    "CACE{DUT_path}" @NETLIST@/$block.spice]
+                dict for {cell path} [tubias::cace_dut $block netlists] { lappend map $path @NETLIST@/$cell.spice }
+                lappend map \
+                    "CACE{simpath}/CACE{filename}_CACE{N}.data" @RESULT@ "CACE{mc_runs}" @MC_RUNS@ \
+                    "CACE{vddc_tt}" @VDDC_TT@ "CACE{vssc_tt}" @VSSC_TT@ \
+                    "placeholders are filled per condition by CACE" "placeholders are filled per corner by sim/run.tcl" \
+                    "set num_threads=1\n" ""
+                if {[tubias::cace_bench_has_rcorners $bench]} {
+                    if {[string first [tubias::cace_rcorner_line]\n $code] < 0} { fail "[file tail $d]/$bench: runs at resistor corners, but its template does not select the resistor's file" }
+                    lappend map [tubias::cace_rcorner_line]\n ""
+                } elseif {[string match *CACE{rcorner}* $code]} {
+                    fail "[file tail $d]/$bench: no resistor corner, but the template reads rcorner"
+                }
+                set back [string map $map $code]
+                set sim [slurp [file join $d bench $bench.spice]]
+                set sim [regsub -line "^X\\w+ .* $block\n" $sim ""]
+                set sim [regsub {\.end\n$} $sim ""]
+                if {$back ne $sim} { fail "[file tail $d]/$bench: the CACE template is not the bench of sim/" }
+                if {[regexp -line "^X\\w+ .* $block\$" [slurp [file join $d bench $bench.spice]]] && ![string match "*C {$block.sym}*" [dict get $v $f]]} {
+                    fail "[file tail $d]/$bench: the template has no DUT symbol"
+                }
+                incr ntpl
             }
         }
+        if {$ntpl != [llength [dict keys $v cace/templates/*]]} { fail "[file tail $d]: [llength [dict keys $v cace/templates/*]] templates, $ntpl of the datasheets' benches" }
         if {[file isdirectory [file join $d cace]]} {
             dict for {path text} $v {
                 if {![file exists [file join $d $path]] || [slurp [file join $d $path]] ne $text} { fail "[file tail $d]: $path differs from the generator (make designs)" }
             }
         }
-        note "[file tail $d]: [llength [dict keys $v cace/templates/*]] CACE templates are the benches of sim/; every spec row is in the datasheet"
+        note "[file tail $d]: [llength [dict keys $v cace/templates/*]] CACE templates are the benches of sim/; every row of [join [tubias::cace_dut_names] { and }] is in its datasheet"
     }
 }
 
-# CACE reads the datasheet (its own validator), full and short form
+# CACE reads the datasheets (its own validator), full and short form, of every block
 proc test_cace_datasheet_valid {} {
     cace_venv
     set p [tubias::read_design [file join $::root designs $::cace_design]]
-    foreach form {full short} {
-        set f [file join $::tbuild cace_valid $form.yaml]
-        spit $f [tubias::cace_yaml $p $form]
-        lassign [run [file join $::root .venv bin python] -c "import sys; from cace.parameter import ParameterManager; m = ParameterManager(); sys.exit(1 if m.load_datasheet(sys.argv\[1\], False) or not m.get_datasheet()\['parameters'\] else 0)" $f] rc out
-        if {$rc} { fail "CACE does not read the $form-form datasheet: $out" }
+    foreach block [tubias::cace_dut_names] {
+        foreach form {full short} {
+            set f [file join $::tbuild cace_valid ${block}_$form.yaml]
+            spit $f [tubias::cace_yaml $p $form {} $block]
+            lassign [run [file join $::root .venv bin python] -c "import sys; from cace.parameter import ParameterManager; m = ParameterManager(); sys.exit(1 if m.load_datasheet(sys.argv\[1\], False) or not m.get_datasheet()\['parameters'\] else 0)" $f] rc out
+            if {$rc} { fail "CACE does not read the $form-form datasheet of $block: $out" }
+        }
     }
-    note "CACE reads the full- and short-form datasheets"
+    note "CACE reads the full- and short-form datasheets of [join [tubias::cace_dut_names] { and }]"
+}
+
+# Every figure CACE's benches wrote in CROOT's last run is sim/'s figure of that corner in
+# BUILD (resistor corners included): returns {figures parameters}
+proc cace_figures_match {croot b} {
+    set run [lindex [lsort [glob -directory [file join $croot runs] -type d RUN_*]] end]
+    set n 0
+    set np 0
+    foreach pdir [glob -directory [file join $run parameters] -type d *] {
+        set pname [file tail $pdir]
+        if {![regexp {^(\w+?)_((?:tt|ss|ff|sf|fs)_-?\d+_(?:low|nom|high)(?:_r[a-z]+)?)$} $pname -> bench corner]} { continue }
+        set cres [file join $pdir run_0 ${bench}_0.data]
+        set sres [file join $b $corner $bench.res]
+        if {![file exists $cres] || ![file exists $sres]} { fail "$pname: missing $cres or $sres" }
+        set sv {}
+        foreach line [split [string trim [slurp $sres]] \n] { dict set sv [lindex $line 0] [lindex $line 1] }
+        foreach line [split [string trim [slurp $cres]] \n] {
+            lassign $line k x
+            if {![dict exists $sv $k]} { fail "$pname: $k is not in sim/'s result" }
+            set y [dict get $sv $k]
+            if {[string is double -strict $x] && [string is double -strict $y]} {
+                if {abs($x - $y) > 1e-6 * max(abs($x), abs($y), 1e-12)} { fail "$pname: $k is $x in CACE, $y in sim/" }
+            } elseif {$y ne "nan"} { fail "$pname: $k is '$x' in CACE, $y in sim/" }
+            incr n
+        }
+        incr np
+    }
+    return [list $n $np]
+}
+
+# CACE runs with its console pinned to the real stdout (tubias::cace_command): CACE's
+# CustomPrint, put back out of order by two parameter threads, stays as sys.stdout; a log line
+# then hangs CACE when its console follows sys.stdout, and passes with the console pinned.
+# The race is played here in one thread, in the order the threads can take.
+proc test_cace_console_pinned {} {
+    cace_venv
+    set cmd [tubias::cace_command $::root]
+    set race [join {
+        "from cace.logging import info"
+        "class CustomPrint:"
+        "    def __enter__(self):"
+        "        self._stdout = sys.stdout"
+        "        sys.stdout = self"
+        "    def __exit__(self, *a):"
+        "        sys.stdout = self._stdout"
+        "    def write(self, text):"
+        "        if text.rstrip():"
+        "            info(text.rstrip())"
+        "    def flush(self):"
+        "        self._stdout.flush()"
+        "    def __getattr__(self, attr):"
+        "        return getattr(self._stdout, attr)"
+        "a, b = CustomPrint(), CustomPrint()"
+        "a.__enter__(); b.__enter__(); a.__exit__(); b.__exit__()"
+        "assert isinstance(sys.stdout, CustomPrint)"
+        "info('a log line after the race')"
+        "sys.__stderr__.write('tubias-race-done\\n')"
+    } \n]
+    set code [lindex $cmd 2]
+    set n [regsub {from cace\.cace_cli import cli\n.*$} $code $race pinned]
+    if {!$n} { fail "tubias::cace_command changed shape" }
+    set unpinned [regsub -line {^cace_logger\.console\.file = .*$} $pinned "pass"]
+    lassign [run timeout 30 [lindex $cmd 0] -c $pinned] rc out
+    if {$rc || ![string match *tubias-race-done* $out]} { fail "with the console pinned, a log line after the race did not pass (exit $rc): $out" }
+    lassign [run timeout 5 [lindex $cmd 0] -c $unpinned] rc out
+    note "after the race a log line passes with CACE's console pinned; unpinned it [expr {$rc == 124 ? "hangs (killed after 5 s)" : "gave exit $rc: CACE may have fixed it"}]"
 }
 
 # CACE on the schematic, short form, beside tubias's check of the same form: every shared
@@ -108,26 +198,7 @@ proc test_cace_agrees_with_check {} {
     set shared [llength [lsearch -all -exact [lmap r $table {dict get $r agree}] yes]]
     if {$shared < 30} { fail "only $shared rows compared" }
     # the numbers: each CACE run's result lines against sim/run.tcl's result of that corner
-    set run [lindex [lsort [glob -directory [file join $b cace_short runs] -type d RUN_*]] end]
-    set n 0
-    foreach pdir [glob -directory [file join $run parameters] -type d *] {
-        set pname [file tail $pdir]
-        if {![regexp {^(\w+?)_((?:tt|ss|ff|sf|fs)_-?\d+_(?:low|nom|high))$} $pname -> bench corner]} { continue }
-        set cres [file join $pdir run_0 ${bench}_0.data]
-        set sres [file join $b $corner $bench.res]
-        if {![file exists $cres] || ![file exists $sres]} { fail "$pname: missing $cres or $sres" }
-        set sv {}
-        foreach line [split [string trim [slurp $sres]] \n] { dict set sv [lindex $line 0] [lindex $line 1] }
-        foreach line [split [string trim [slurp $cres]] \n] {
-            lassign $line k x
-            if {![dict exists $sv $k]} { fail "$pname: $k is not in sim/'s result" }
-            set y [dict get $sv $k]
-            if {[string is double -strict $x] && [string is double -strict $y]} {
-                if {abs($x - $y) > 1e-6 * max(abs($x), abs($y), 1e-12)} { fail "$pname: $k is $x in CACE, $y in sim/" }
-            } elseif {$y ne "nan"} { fail "$pname: $k is '$x' in CACE, $y in sim/" }
-            incr n
-        }
-    }
+    lassign [cace_figures_match [file join $b cace_short] $b] n -
     note "CACE and tubias's check agree on $shared rows; $n figures identical to sim/'s; CACE short form in $dt s on $jobs jobs"
 }
 
@@ -153,7 +224,7 @@ proc test_cace_agreement_catches_planted {} {
     spit $yp $planted
     set rdir [file join $::tbuild cace_planted_runs]
     file delete -force $rdir
-    lassign [run [file join $::root .venv bin cace] $yp --source schematic --jobs [cace_jobs] --no-progress-bar --nofail --run-path $rdir -p op_* --no-plot] rc out
+    lassign [run {*}[tubias::cace_command $::root] $yp --source schematic --jobs [cace_jobs] --no-progress-bar --nofail --run-path $rdir -p op_* --no-plot] rc out
     set sum [glob -nocomplain [file join $rdir RUN_* summary.md]]
     if {![llength $sum]} { fail "CACE made no summary for the planted datasheet: $out" }
     set p [tubias::read_design [file join $::root designs $::cace_design]]
@@ -164,6 +235,81 @@ proc test_cace_agreement_catches_planted {} {
     lassign [tubias::agree::compare $verdicts $chk] - bad
     if {$bad ne "ipair"} { fail "CACE with ipair ≤ 200 nA gave disagreements '$bad', expected ipair" }
     note "caught: CACE failing ipair under a planted 200 nA limit; a check table with iload flipped"
+}
+
+# The PTAT reference's datasheet on the schematic, short form, beside tubias's check of the
+# same netlist (check/check.tcl spec/ptat.tsv: check_ptat_short.tsv): every ptat_* row gives
+# the same verdict, and every figure CACE's benches wrote is sim/'s, at the resistor corners
+# too (CACE selects the resistor's parameter file by the condition rcorner).
+proc test_cace_ptat_agrees_with_check {} {
+    cace_venv
+    set d [file join $::root designs $::cace_design]
+    set b $::cace_build
+    set chk [file join $b check_ptat_short.tsv]
+    if {![file exists $chk]} { fail "no check table $chk: run test_short first" }
+    set jobs [cace_jobs]
+    set t0 [clock seconds]
+    lassign [run tclsh [file join $::root datasheet cace_run.tcl] --block tubias_ptat $d $b short $jobs] rc out
+    set dt [expr {[clock seconds] - $t0}]
+    puts $out
+    if {$rc} { fail "cace_run failed or CACE and the check disagree" }
+    set croot [file join $b cace_ptat_short]
+    set table [tubias::read_tsv [file join $croot agree.tsv]]
+    set mine [lmap r [tubias::cace_rows tubias_ptat] {dict get $r id}]
+    set shared [lmap r $table {expr {[dict get $r agree] eq "yes" ? [dict get $r row] : [continue]}}]
+    if {[lsort $shared] ne [lsort $mine]} { fail "CACE and the check share rows '$shared', expected every ptat_* row: $mine" }
+    # the resistor corners of the short form ran, and gave sim/'s figures
+    set rc_params [lmap prm [tubias::cace_params short tubias_ptat] {expr {[llength [lindex $prm 2]] > 4 && [lindex $prm 2 4] ne "nom" ? [lindex $prm 0] : [continue]}}]
+    if {![llength $rc_params]} { fail "the short form of tubias_ptat has no resistor corner" }
+    set run [lindex [lsort [glob -directory [file join $croot runs] -type d RUN_*]] end]
+    foreach prm $rc_params {
+        if {![file isdirectory [file join $run parameters $prm]]} { fail "CACE did not run $prm" }
+    }
+    lassign [cace_figures_match $croot $b] n np
+    if {$np != [llength [tubias::cace_params short tubias_ptat]]} { fail "$np CACE parameters compared with sim/, the datasheet has [llength [tubias::cace_params short tubias_ptat]]" }
+    note "tubias_ptat: CACE and tubias's check agree on [llength $shared] rows; $n figures of $np parameters identical to sim/'s (resistor corners: [join $rc_params {, }]); CACE short form in $dt s on $jobs jobs"
+}
+
+# The PTAT reference's agreement check must see a disagreement: (1) CACE given a tighter
+# limit than the check's, ptat_own ≤ 21 nA (the check holds ≤ 26), run on one parameter,
+# fs_80_high_rlow, where the reference draws 22.3 nA of its own: CACE fails the row, the
+# check passes it. At fs_80_high with the nominal resistor it draws 19.0 nA, so this is
+# caught only if CACE really runs the low resistor corner. (2) a check table with a flipped
+# verdict (ptat_target FAIL) against CACE's real verdicts.
+proc test_cace_ptat_agreement_catches_planted {} {
+    cace_venv
+    set b $::cace_build
+    set croot [file join $b cace_ptat_short]
+    set chk [tubias::read_tsv [file join $b check_ptat_short.tsv]]
+    set good [tubias::read_tsv [file join $croot verdicts.tsv]]
+    if {![llength $good]} { fail "no CACE verdicts: run test_cace_ptat_agrees_with_check first" }
+    # (2) flipped check verdict
+    set flipped [lmap r $chk {expr {[dict get $r row] eq "ptat_target" ? [dict set r verdict FAIL] : $r}}]
+    lassign [tubias::agree::compare $good $flipped] - bad
+    if {$bad ne "ptat_target"} { fail "a check table with ptat_target flipped to FAIL gave disagreements '$bad', expected ptat_target" }
+    # (1) CACE with a planted limit, on the low-resistor corner of the ptat bench only
+    set pname ptat_fs_80_high_rlow
+    if {$pname ni [lmap prm [tubias::cace_params short tubias_ptat] {lindex $prm 0}]} { fail "the short form has no parameter $pname (sim/corners.tcl res_short changed: choose another)" }
+    set y [slurp [file join $croot cace tubias_ptat.yaml]]
+    set n [regsub -all {(\n      ptat_own:\n(?:        [^\n]*\n)*?        maximum:\n          value: )26} $y {\121} planted]
+    if {$n == 0} { fail "could not plant the ptat_own limit" }
+    set yp [file join $croot cace tubias_ptat_planted.yaml]
+    spit $yp $planted
+    set rdir [file join $::tbuild cace_ptat_planted_runs]
+    file delete -force $rdir
+    lassign [run {*}[tubias::cace_command $::root] $yp --source schematic --jobs [cace_jobs] --no-progress-bar --nofail --run-path $rdir -p $pname --no-plot] rc out
+    set sum [glob -nocomplain [file join $rdir RUN_* summary.md]]
+    if {![llength $sum]} { fail "CACE made no summary for the planted datasheet: $out" }
+    set verdicts [lmap r [tubias::agree::summary_rows [slurp [lindex $sum 0]] [tubias::cace_order short tubias_ptat]] {
+        dict create parameter [lindex $r 0] row [lindex $r 1] min [lindex $r 2] typ [lindex $r 3] max [lindex $r 4] status [lindex $r 5]
+    }]
+    # the one parameter that ran: the others CACE skipped (a row's verdict mixing Pass and
+    # Skip is an error to agree.tcl, rightly: CACE held it at some corners only)
+    set verdicts [lmap v $verdicts {expr {[dict get $v parameter] eq $pname ? $v : [continue]}}]
+    if {[lsort -unique [lmap v $verdicts {lindex [dict get $v status] 0}]] ni {Pass Fail {Fail Pass}}} { fail "the planted run of $pname gave statuses [lsort -unique [lmap v $verdicts {dict get $v status}]]" }
+    lassign [tubias::agree::compare $verdicts $chk] - bad
+    if {$bad ne "ptat_own"} { fail "CACE with ptat_own ≤ 21 nA at $pname gave disagreements '$bad', expected ptat_own" }
+    note "caught: CACE failing ptat_own under a planted 21 nA limit at $pname; a check table with ptat_target flipped"
 }
 
 # A short fixed-seed Monte Carlo of the controlled and the uncontrolled OTA: the regulator

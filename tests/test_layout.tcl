@@ -1,7 +1,9 @@
 # The layout (issue 9): every configuration builds in Magic from the device lists,
 # is clean in Magic's drc(full) and in KLayout's sky130A_mr.drc, and matches its
 # xschem schematics in LVS; a rebuild gives identical cells; and each check is seen
-# to fail on a fault planted into a copy of a generated layout.
+# to fail on a fault planted into a copy of a generated layout. The cells: the pair,
+# the OTA, the served block, the PTAT reference (tubias_ptat) and the served block fed
+# by it (tubias_top_ptat, which holds all the others: both DRC decks run on it).
 #
 # The committed designs are checked (test_regen holds them, layout included, to what the
 # generator writes today); their layout flow runs in build/<name>/layout, where the
@@ -39,8 +41,8 @@ proc lay_area_limit {} {
     fail "spec/spec.tsv has no area row with a number in its limit"
 }
 
-# build, both DRC decks zero, LVS match, the pair within the area row, extraction,
-# picture; stage times noted
+# build, both DRC decks zero, LVS match (every cell), the pair within the area row,
+# extraction, pictures; stage times noted
 proc test_layout_1_configs {} {
     foreach cfg [lsort [glob -directory [file join $::root configs] *.args]] {
         set name [file rootname [file tail $cfg]]
@@ -55,12 +57,20 @@ proc test_layout_1_configs {} {
         if {[dict get $drc magic_drc] != 0} { fail "$name: Magic drc(full): [dict get $drc magic_drc] errors (see $out/drc/magic_drc.txt)" }
         if {[dict get $drc klayout_drc] != 0} { fail "$name: KLayout: [dict get $drc klayout_drc] errors (see $out/drc/klayout_drc.txt)" }
         if {[dict get $lvs lvs_match] != 1} { fail "$name: LVS does not match ([dict get $lvs]; see $out/lvs/*.netgen.txt)" }
-        foreach c {tubias_pair tubias_ota tubias_top} {
+        foreach c {tubias_pair tubias_ota tubias_top tubias_ptat} {
             if {[dict get $pex ${c}_R] == 0 || [dict get $pex ${c}_C] == 0} { fail "$name: extraction of $c has no R or no C" }
+        }
+        foreach c {tubias_ptat tubias_top_ptat} {
+            if {[dict get $lvs lvs_$c] != 1} { fail "$name: LVS of $c does not match" }
+        }
+        # the reference's extracted netlists keep the schematic's pin order
+        foreach d {pex pexc} {
+            set net [slurp [file join $out $d tubias_ptat.spice]]
+            if {![regexp -line {^\.subckt tubias_ptat VDD VSS IOUT$} $net]} { fail "$name: $d/tubias_ptat.spice does not start .subckt tubias_ptat VDD VSS IOUT" }
         }
         set area [lindex [dict get $bld pair_area_mm2] 0]
         if {$area > [lay_area_limit]} { fail "$name: the pair's bounding box is $area mm², over the spec's area row ([lay_area_limit] mm²)" }
-        note "$name: DRC Magic 0, KLayout 0 ([dict get $drc klayout_categories] categories); LVS match (pair, ota, top); pair $area mm² (area row [lay_area_limit])"
+        note "$name: DRC Magic 0, KLayout 0 ([dict get $drc klayout_categories] categories); LVS match (pair, ota, top, ptat, top_ptat); pair $area mm² (area row [lay_area_limit]); ptat [lindex [dict get $bld ptat_area_mm2] 0] mm² ([join [dict get $bld ptat_bbox_um]] um)"
         note "$name: seconds: [join [lmap {k v} $t {format "%s %.1f" $k $v}] {, }]"
     }
 }
@@ -248,6 +258,11 @@ proc test_layout_8_synthetic_device_list {} {
     spit [file join $design xschem tubias_ota.sch] [tubias::xschem_sch tubias_ota $ota "OTA"]
     spit [file join $design xschem tubias_ota.sym] [tubias::xschem_sym tubias_ota $ota]
     spit [file join $design xschem tubias_top.sch] [tubias::xschem_sch tubias_top $top "synthetic top"]
+    spit [file join $design xschem tubias_top.sym] [tubias::xschem_sym tubias_top $top]
+    set ptat [tubias::ptat_circuit $p]
+    spit [file join $design xschem tubias_ptat.sch] [tubias::xschem_sch tubias_ptat $ptat "PTAT reference"]
+    spit [file join $design xschem tubias_ptat.sym] [tubias::xschem_sym tubias_ptat $ptat]
+    spit [file join $design xschem tubias_top_ptat.sch] [tubias::xschem_sch tubias_top_ptat [tubias::top_ptat_circuit $p] "synthetic top fed by the PTAT reference"]
     set out [file join $b layout]
     foreach st {build drc lvs} { lay_stage $st $design $out }
     set drc [lay_res [file join $out drc.res]]
@@ -255,4 +270,54 @@ proc test_layout_8_synthetic_device_list {} {
     if {[dict get $drc magic_drc] != 0 || [dict get $drc klayout_drc] != 0} { fail "synthetic: DRC Magic [dict get $drc magic_drc], KLayout [dict get $drc klayout_drc] (see $out/drc)" }
     if {[dict get $lvs lvs_match] != 1} { fail "synthetic: LVS does not match ([dict get $lvs])" }
     note "synthetic device list: DRC 0/0, LVS match, pair [dict get [lay_res [file join $out build.res]] pair_area_mm2] mm²"
+}
+
+#---- planted faults in the PTAT reference (tubias_ptat, inside tubias_top_ptat) ----
+# a named rectangle of the reference (a PNP's emitter pad, a resistor finger's end pad), um
+proc lay_mark {m key} {
+    if {![dict exists $m ptat_marks $key]} { fail "the manifest has no mark $key of tubias_ptat" }
+    return [dict get $m ptat_marks $key]
+}
+
+# (e) a Q2 emitter cut off its net: the via1 from its pad to the e2 track erased
+proc test_layout_9_fault_ptat_emitter {} {
+    lassign [lay_fault_copy pnp] design f m
+    lassign [lay_mark $m Q2_1.E] x0 y0 x1 y1
+    lay_magic $f "load tubias_ptat\nbox values [um $x0] [um $y0] [um $x1] [um $y1]\nerase via1\nsave tubias_ptat"
+    lay_stage lvs $design $f
+    set lvs [lay_res [file join $f lvs.res]]
+    if {[dict get $lvs lvs_tubias_ptat] != 0} { fail "LVS did not catch Q2_1's emitter cut off e2" }
+    if {[dict get $lvs lvs_tubias_top_ptat] != 0} { fail "LVS of tubias_top_ptat did not fail with Q2_1's emitter cut off" }
+    set rep [slurp [file join $f lvs tubias_ptat.netgen.txt]]
+    regexp -line {^Final result: (.*)$} $rep -> final
+    note "caught: Q2_1's emitter off e2 (tubias_ptat: $final)"
+}
+
+# (f) two resistor fingers shorted: met1 from R2's top pad to R3's (nets r1 and r3: R2 and
+# R3 drop out of the series chain)
+proc test_layout_10_fault_ptat_res_short {} {
+    lassign [lay_fault_copy res] design f m
+    lassign [lay_mark $m R2.top] ax0 ay0 ax1 ay1
+    lassign [lay_mark $m R3.top] bx0 by0 bx1 by1
+    lay_magic $f "load tubias_ptat\nbox values [um [expr {min($ax0, $bx0)}]] [um $ay0] [um [expr {max($ax1, $bx1)}]] [um [expr {$ay0 + 0.5}]]\npaint metal1\nsave tubias_ptat"
+    lay_stage lvs $design $f
+    set lvs [lay_res [file join $f lvs.res]]
+    if {[dict get $lvs lvs_tubias_ptat] != 0} { fail "LVS did not catch resistor fingers R2 and R3 shorted" }
+    set rep [slurp [file join $f lvs tubias_ptat.netgen.txt]]
+    regexp -line {^Final result: (.*)$} $rep -> final
+    note "caught: R2-R3 shorted (tubias_ptat: $final[expr {[regexp {Property errors were found} $rep] ? " Property errors were found." : ""}])"
+}
+
+# (g) a spacing cut in the reference: R2's top pad widened to 0.1 um from R3's (met1 0.14)
+proc test_layout_11_fault_ptat_spacing {} {
+    lassign [lay_fault_copy ptatdrc] design f m
+    lassign [lay_mark $m R2.top] ax0 ay0 ax1 ay1
+    lassign [lay_mark $m R3.top] bx0 by0 bx1 by1
+    if {$bx0 <= $ax1} { fail "R3 is not right of R2" }
+    lay_magic $f "load tubias_ptat\nbox values [um $ax0] [um $ay0] [um [expr {$bx0 - 0.1}]] [um [expr {$ay0 + 0.5}]]\npaint metal1\nsave tubias_ptat"
+    lay_stage drc $design $f
+    set drc [lay_res [file join $f drc.res]]
+    if {[dict get $drc magic_drc] == 0} { fail "Magic DRC did not catch met1 0.1 um apart in tubias_ptat" }
+    if {[dict get $drc klayout_drc] == 0} { fail "KLayout DRC did not catch met1 0.1 um apart in tubias_ptat" }
+    note "caught: met1 0.1 um from a resistor pad in tubias_ptat: Magic [dict get $drc magic_drc] error boxes, KLayout [dict get $drc klayout_drc] items ([string trim [slurp [file join $f drc klayout_drc.txt]]])"
 }

@@ -3,6 +3,8 @@
 # allows, narrowest and widest pass device, Miller capacitor at both ends of its ratio)
 # must hold the rows that bound the ranges at the extreme corners (slow-cold-low, where the
 # margins and the rejection's dip are smallest, and fast-hot-high, where start-up is slowest).
+# The PTAT reference of each call (its resistor scales as 1/iref) is held there too, and at
+# typical against its design value.
 
 set ::range_calls {
     lo_few  {iref 0.75n nload 4   wpass 1u  cmiller 3p}
@@ -20,6 +22,8 @@ set ::range_rows {
     rej_100k psrr:rej_vddc_100k ge 20
     rej_min  psrr:rej_vddc_min  ge 0
     startup  startup:t_settle le 10
+    ptat_target ptat:iout_ptat_dev abs 22
+    ptat_su  ptat_su:t_su    le  1
 }
 set ::range_corners {ss_0_low ff_80_high}
 
@@ -44,12 +48,16 @@ proc test_ranges_extremes {} {
         lassign [run tclsh [file join $::root sim run.tcl] netlist $d $b] rc msg
         if {$rc} { fail "$name: $msg" }
         foreach c $::range_corners {
-            foreach bench {op lg psrr startup} {
+            foreach bench {op lg psrr startup ptat ptat_su} {
                 set r [file join $b $c $bench.res]
                 lappend all $r
                 append rules "$r:\n\t@tclsh [file join $::root sim run.tcl] bench $d $b $c $bench\n"
             }
         }
+        # the reference's resistor scales as 1/iref: its output at typical
+        set r [file join $b tt_27_nom ptat.res]
+        lappend all $r
+        append rules "$r:\n\t@tclsh [file join $::root sim run.tcl] bench $d $b tt_27_nom ptat\n"
     }
     spit [file join $base ranges.mk] "all: [join $all]\n$rules"
     lassign [run make -s -j$jobs -f [file join $base ranges.mk] all] rc msg
@@ -70,6 +78,11 @@ proc test_ranges_extremes {} {
             append line " $row [join $vals /]"
         }
         note $line
+    }
+    foreach {name call} $::range_calls {
+        set v [range_value [file join $base build_$name tt_27_nom ptat.res] iout_dev]
+        if {$v eq "nan" || ![string is double -strict $v] || abs($v) > 2} { lappend bad "$name ptat_iout tt_27_nom = $v" }
+        note "$name: PTAT reference at typical [format %.3g $v] % from mirror_k x iref"
     }
     if {[llength $bad]} { fail "rows fail at the range extremes: [join $bad {; }]" }
 }

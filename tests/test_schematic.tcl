@@ -17,12 +17,14 @@ proc test_schematic_is_device_list {} {
         set b [file join $::tbuild schem $name]
         lassign [run tclsh [file join $::root sim run.tcl] netlist $d $b] rc msg
         if {$rc} { fail "$name: $msg" }
-        foreach cell {tubias_pair tubias_ota tubias_top} {
+        foreach cell {tubias_pair tubias_ota tubias_top tubias_ptat tubias_top_ptat} {
             set x [file join $b netlist schematic $cell.spice]
             set ref [file join $b lvs $cell.reference.spice]
-            # the top's reference holds its subcircuits too
+            # the tops' references hold their subcircuits too
             set text ""
-            foreach sub [expr {$cell eq "tubias_top" ? {tubias_pair tubias_ota tubias_top} : [list $cell]}] {
+            set subs {tubias_top {tubias_pair tubias_ota tubias_top}
+                tubias_top_ptat {tubias_pair tubias_ota tubias_top tubias_ptat tubias_top_ptat}}
+            foreach sub [expr {[dict exists $subs $cell] ? [dict get $subs $cell] : [list $cell]}] {
                 append text [slurp [file join $d ref $sub.spice]]
             }
             spit $ref $text
@@ -34,7 +36,7 @@ proc test_schematic_is_device_list {} {
                 fail "$name/$cell: xschem netlist and device list differ (see [file join $b lvs $cell.txt])"
             }
         }
-        note "$name: schematics match the device lists (netgen, sizes included)"
+        note "$name: schematics of the pair, the OTA, the top, the PTAT reference and the top fed by it match the device lists (netgen, sizes included)"
     }
 }
 

@@ -1,4 +1,5 @@
-# The short form of every bench for every configuration, held against the spec.
+# The short form of every bench for every configuration, held against the spec: the pair's
+# table and the PTAT reference's (with the block fed by it).
 proc test_short_form {} {
     set jobs [string trim [exec nproc]]
     set t0 [clock seconds]
@@ -9,9 +10,11 @@ proc test_short_form {} {
     set bad {}
     foreach d [lsort [glob -directory [file join $::root designs] -type d *]] {
         set name [file tail $d]
-        lassign [run tclsh [file join $::root check check.tcl] [file join $::root spec spec.tsv] [file join $::root build $name] short] rc out
-        puts "== $name\n$out"
-        if {$rc} { lappend bad $name }
+        foreach spec {spec.tsv ptat.tsv} {
+            lassign [run tclsh [file join $::root check check.tcl] [file join $::root spec $spec] [file join $::root build $name] short] rc out
+            puts "== $name: spec/$spec\n$out"
+            if {$rc} { lappend bad "$name ($spec)" }
+        }
     }
     if {[llength $bad]} { fail "rows fail for: $bad" }
 }

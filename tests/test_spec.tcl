@@ -72,3 +72,37 @@ proc test_spec_table_catches_faults {} {
     }
     note "caught: [dict keys $planted]"
 }
+
+# The PTAT reference's table (spec/ptat.tsv): its limits are tubias's own, set by the hand
+# analysis, so every checked row carries its reason; a row that prints a brief figure beside
+# its own quotes one of the brief's verbatim.
+proc ptat_spec_problems {spec_path brief_path} {
+    set p [spec_problems $spec_path [file join $::tbuild no_brief_rows.tsv]]
+    set briefs [lmap b [read_tsv $brief_path] {dict get $b brief}]
+    foreach r [read_tsv $spec_path] {
+        set id [dict get $r id]
+        if {[dict get $r brief] ni [concat — $briefs]} { lappend p "row '$id': brief column '[dict get $r brief]' is none of the brief's figures" }
+        if {[string trim [dict get $r limit]] ne "info" && [string trim [dict get $r reason]] eq ""} { lappend p "row '$id': limit '[dict get $r limit]' has no reason" }
+    }
+    return $p
+}
+
+proc test_ptat_spec_table {} {
+    spit [file join $::tbuild no_brief_rows.tsv] "id\tbrief\tbrief_limit\n"
+    set spec [file join $::root spec ptat.tsv]
+    set brief [file join $::root tests cases brief_rows.tsv]
+    set p [ptat_spec_problems $spec $brief]
+    if {[llength $p]} { fail [join $p "; "] }
+    set text [slurp $spec]
+    set planted {}
+    lappend planted "reason removed" [regsub -line {^(ptat_mc(\t[^\t]*){6}\t).*$} $text {\1}]
+    lappend planted "brief retyped" [regsub {at least 45° by a loop-gain probe} $text {at least 40° by a loop-gain probe}]
+    lappend planted "checked row on an info bench" [regsub -line {^(sys_gbw\t[^\t]*\t[^\t]*\t)info} $text {\1≥30}]
+    foreach {what t} $planted {
+        if {$t eq $text} { fail "could not plant '$what'" }
+        set f [file join $::tbuild ptat_spec_$what.tsv]
+        spit $f $t
+        if {![llength [ptat_spec_problems $f $brief]]} { fail "the check of spec/ptat.tsv did not catch: $what" }
+    }
+    note "[llength [read_tsv $spec]] rows; caught: [dict keys $planted]"
+}

@@ -1,48 +1,135 @@
-# tubias: the CACE datasheet of a design, from the same device lists and benches as sim/.
+# tubias: the CACE datasheets of a design, from the same device lists and benches as sim/.
 #
-#   tubias::cace_views P          -> dict path -> text for cace/ (pure: reads spec/spec.tsv
-#                                    and sim/corners.tcl, writes nothing)
-#   tubias::cace_yaml P FORM      -> the datasheet, full form (every corner: what cace/ holds)
-#                                    or short form (the corners of `make test`)
-#   tubias::cace_bench P BENCH    -> the bench text of sim/ with CACE's placeholders
+# A design has one CACE datasheet per block CACE characterises (cace_duts below: the
+# regulator pair tubias_pair, rows of spec/spec.tsv; the PTAT reference tubias_ptat, the
+# ptat_* rows of spec/ptat.tsv). Every proc takes the block (default: the pair) and reads
+# its name, pins, spec table and rows from cace_duts (its benches: those its rows name);
+# nothing is written per block.
+#
+#   tubias::cace_views P          -> dict path -> text for cace/, every block (pure: reads
+#                                    spec/ and sim/corners.tcl, writes nothing)
+#   tubias::cace_yaml P FORM ?RAILS? ?BLOCK?
+#                                 -> a block's datasheet, full form (every corner: what cace/
+#                                    holds) or short form (the corners of `make test`)
+#   tubias::cace_bench P BENCH ?BLOCK?  -> the bench text of sim/ with CACE's placeholders
 #   tubias::bench_mcchar, bench_lg_wave, bench_psrr_wave
 #                                 -> characterisation benches (datasheet/characterise.tcl),
 #                                    made from the benches of sim/
 #
-# A CACE bench is an xschem schematic: the DUT symbol (tubias_pair) wired to the bench's
+# A CACE bench is an xschem schematic: the DUT symbol (the block) wired to the bench's
 # own nets, and code blocks holding the rest of the bench that benches.tcl writes for sim/
 # (the lines before the DUT in a block netlisted first, the others after it), its
 # @PLACEHOLDERS@ mapped to CACE{...}. Nothing of a bench is retyped here.
 # Every bench writes "name value" lines; a postprocessing script (cace/scripts/) turns the
 # lines into one named result per spec row, in SI units, so CACE holds each row against
-# the limit of spec/spec.tsv with the brief's figure printed beside it.
+# the limit of the spec table with the brief's figure printed beside it.
 
 namespace eval tubias {
-    # the block CACE characterises: the regulator pair (the OTA is the demonstrator that
-    # the benches load it with, included from ref/ as written from its device list)
+    # the block CACE characterises by default: the regulator pair (the OTA is the
+    # demonstrator that the benches load it with, included from ref/ as written from its
+    # device list)
     variable cace_block tubias_pair
-    variable cace_script tubias_results.py
-    # layout rows of spec/spec.tsv (bench layout:KEY) that a CACE tool measures:
-    # KEY -> {tool named_result unit}; the others (the KLayout deck's rule count) stay
-    # with tubias's check, which reads every layout figure from build/<name>/layout/*.res
-    variable cace_layout_tools {
-        pair_area_mm2 {magic_area  area       mm²}
-        area          {magic_area  area       mm²}
-        magic_drc     {magic_drc   drc_errors {}}
-        klayout_drc   {klayout_drc drc_errors {}}
-        lvs_match     {netgen_lvs  lvs_errors {}}
+    # The blocks CACE characterises: block -> dict of
+    #   circuit     its device list (circuit.tcl), for its pins
+    #   spec        the spec table (spec/<spec>); its rows whose id matches rows are the block's
+    #   tag         the check table's tag (check/check.tcl SPEC writes check_<tag>_FORM.tsv, the
+    #               pair's table check_FORM.tsv) and the CACE root's (cace_<tag>_FORM)
+    #   script      the postprocessing script in cace/scripts/
+    #   netlists    other netlists of tubias the benches include: cell -> CACE's path
+    #   conditions  default conditions beside corner, temperature and supply
+    #   layout_tools  layout rows (bench layout:KEY) a CACE tool measures:
+    #               KEY -> {tool named_result unit}; the others stay with tubias's check,
+    #               which reads every layout figure from build/<name>/layout/*.res
+    #   pins        name display type direction description (@IREFPIN@, @VREF@ filled in)
+    #   what        what the datasheet's header calls the block ("" for the pair)
+    #   description a lambda of the design's parameter dict: the datasheet's description
+    variable cace_duts {
+        tubias_pair {
+            circuit pair_circuit
+            spec spec.tsv
+            rows *
+            tag ""
+            script tubias_results.py
+            netlists {tubias_ota {CACE{root}/ref/tubias_ota.spice}}
+            conditions {mc_runs vddc_tt vssc_tt}
+            layout_tools {
+                pair_area_mm2 {magic_area  area       mm²}
+                area          {magic_area  area       mm²}
+                magic_drc     {magic_drc   drc_errors {}}
+                klayout_drc   {klayout_drc drc_errors {}}
+                lvs_match     {netgen_lvs  lvs_errors {}}
+            }
+            pins {
+                VDD  "global supply"     power  inout "global supply, 1.80 V ±10 %; the loads' VPB"
+                VSS  "global ground"     ground inout "global ground; the loads' VNB"
+                IREF "reference current" signal input "takes @IREFPIN@ (mirror_k × Iref) from VDD"
+                VREF "reference voltage" signal input "trip point the replicas' drains are held at (@VREF@ V)"
+                VDDC "VDDctrl"           power  output "regulated upper rail of the loads (their VPWR)"
+                VSSC "VSSctrl"           power  output "regulated lower rail of the loads (their VGND)"
+                VDDS "VDDctrl sense"     signal input "Kelvin sense of VDDctrl, tied to VDDC at the loads"
+                VSSS "VSSctrl sense"     signal input "Kelvin sense of VSSctrl, tied to VSSC at the loads"
+            }
+            what ""
+            description {p {
+                return "[dict get $p name]: replica-bias local-supply regulator pair for [dict get $p nload] stock inverters (Iref [fmt_eng [dict get $p iref] A], pass width [fmt_eng [dict get $p wpass] m], Miller [fmt_eng [dict get $p cmiller] F], OTA demonstrator of inv_[dict get $p ota_k])"
+            }}
+        }
+        tubias_ptat {
+            circuit ptat_circuit
+            spec ptat.tsv
+            rows ptat_*
+            tag ptat
+            script tubias_ptat_results.py
+            netlists {}
+            conditions {rcorner mc_runs}
+            layout_tools {}
+            pins {
+                VDD  "global supply"     power  inout "global supply, 1.80 V ±10 %"
+                VSS  "global ground"     ground inout "global ground; the PNPs' collectors and bases"
+                IOUT "output current"    signal output "sources @IREFPIN@ (mirror_k × Iref) at 27 °C, proportional to absolute temperature, into the pair's IREF pin"
+            }
+            what "the PTAT reference tubias_ptat"
+            description {p {
+                return "[dict get $p name]: PTAT current reference for the pair's IREF pin, [fmt_eng [expr {[dict get $p mirror_k] * [dict get $p iref]}] A] at 27 °C (self-biased ΔVbe cell, pnp_05v5 [dict get $p ptat_n] : 1, [dict get $p ptat_nf] fingers of res_xhigh_po_0p35 of [dict get $p ptat_lf] µm, start-up by a supply-edge kick)"
+            }}
+        }
     }
-    # pins of the pair: name display type direction description
-    variable cace_pins {
-        VDD  "global supply"     power  inout "global supply, 1.80 V ±10 %; the loads' VPB"
-        VSS  "global ground"     ground inout "global ground; the loads' VNB"
-        IREF "reference current" signal input "takes @IREFPIN@ (mirror_k × Iref) from VDD"
-        VREF "reference voltage" signal input "trip point the replicas' drains are held at (@VREF@ V)"
-        VDDC "VDDctrl"           power  output "regulated upper rail of the loads (their VPWR)"
-        VSSC "VSSctrl"           power  output "regulated lower rail of the loads (their VGND)"
-        VDDS "VDDctrl sense"     signal input "Kelvin sense of VDDctrl, tied to VDDC at the loads"
-        VSSS "VSSctrl sense"     signal input "Kelvin sense of VSSctrl, tied to VSSC at the loads"
-    }
+}
+
+# A field of a block's entry in cace_duts
+proc tubias::cace_dut {block key} {
+    variable cace_duts
+    if {![dict exists $cace_duts $block]} { error "tubias: CACE characterises no block '$block' (cace_duts: [dict keys $cace_duts])" }
+    return [dict get $cace_duts $block $key]
+}
+
+# The blocks with a CACE datasheet
+proc tubias::cace_dut_names {} {
+    variable cace_duts
+    return [dict keys $cace_duts]
+}
+
+#---- CACE's command ----
+
+# CACE's command line, from its venv under ROOT (make venv), to which its own arguments are
+# appended. CACE 2.13 swaps the process-wide sys.stdout for a CustomPrint while a parameter's
+# postprocessing script runs (parameter_ngspice.py), from each parameter's own thread: with
+# parameters running side by side one thread can put back another's CustomPrint, which then
+# stays; its write() logs through rich, whose console writes to whatever sys.stdout is, so
+# every log line recurses into itself under the logging lock and CACE spins with no simulator
+# running (seen on the PTAT reference's short form with 2 jobs: its stack under gdb py-bt
+# was rich -> CustomPrint.write -> info -> rich; likely also the stall once seen with 5 jobs).
+# Here CACE's console is pinned to the real stdout before CACE starts, so a CustomPrint left
+# behind only logs. Everything else is CACE's cli() as the cace command runs it.
+proc tubias::cace_command {root} {
+    return [list [file join $root .venv bin python] -c [join {
+        "import sys"
+        "import cace.logging.logger as cace_logger"
+        "cace_logger.console.file = sys.__stdout__"
+        "from cace.cace_cli import cli"
+        "sys.argv[0] = 'cace'"
+        "cli()"
+    } \n]]
 }
 
 #---- What the datasheet reads from the project: spec rows, corners ----
@@ -76,23 +163,58 @@ proc tubias::cace_bench_runs {form corner bench} {
     return [$cace_corners_interp eval [list bench_runs $form $corner $bench]]
 }
 
+# The corners of a form (sim/corners.tcl's corners_of), resistor corners included
+proc tubias::cace_corners_of {form} {
+    variable cace_corners_interp
+    cace_corners
+    return [$cace_corners_interp eval [list corners_of $form]]
+}
+
+# A corner name -> {process temperature supply-name resistor} (resistor: nom without _r...)
+proc tubias::cace_corner_parts {name} {
+    if {![regexp {^(tt|ss|ff|sf|fs)_(-?\d+)_(low|nom|high)(?:_r([a-z]+))?$} $name -> pr t s r]} {
+        error "tubias: corner '$name' of sim/corners.tcl is not <process>_<temp>_<supply>\[_r<resistor>\]"
+    }
+    return [list $pr $t $s [expr {$r eq "" ? "nom" : $r}]]
+}
+
+# Resistor corners (beside nom) at which BENCH runs in FORM: the corners of a form with a
+# resistor other than nominal, where sim/corners.tcl's bench_runs says the bench runs.
+# A bench with resistor corners carries CACE's condition rcorner (cace_bench says how).
+proc tubias::cace_bench_rcorners {form bench} {
+    set out {}
+    foreach name [cace_corners_of $form] {
+        set r [lindex [cace_corner_parts $name] 3]
+        if {$r ne "nom" && $r ni $out && [cace_bench_runs $form $name $bench]} { lappend out $r }
+    }
+    return $out
+}
+
+# Does BENCH run at a resistor corner in either form? Then its template selects the
+# resistor's parameter file by the condition rcorner.
+proc tubias::cace_bench_has_rcorners {bench} {
+    return [expr {[llength [cace_bench_rcorners full $bench]] || [llength [cace_bench_rcorners short $bench]]}]
+}
+
 # Limit text of spec.tsv -> {ge x} {le x} {abs x} {info} {supply nom pct} (as check/check.tcl)
-proc tubias::cace_limit {text} {
+proc tubias::cace_limit {text {spec spec.tsv}} {
     set t [string map {" " ""} $text]
     if {$t eq "info"} { return {info} }
     if {[regexp {^≥(.+)$} $t -> x]} { return [list ge $x] }
     if {[regexp {^≤(.+)$} $t -> x]} { return [list le $x] }
     if {[regexp {^±(.+)$} $t -> x]} { return [list abs $x] }
     if {[regexp {^([0-9.]+)±([0-9.]+)%$} $t -> n pc]} { return [list supply $n $pc] }
-    error "tubias: cannot read the limit '$text' of spec/spec.tsv"
+    error "tubias: cannot read the limit '$text' of spec/$spec"
 }
 
-# Rows of spec/spec.tsv as dicts, each with bench, key, mode (""|spread|tt), lim
-proc tubias::cace_rows {} {
+# Rows of BLOCK's spec table that are the block's (cace_duts: spec, rows) as dicts, each with
+# bench, key, mode (""|spread|tt), lim
+proc tubias::cace_rows {{block tubias_pair}} {
     set out {}
-    foreach r [read_tsv [file join [cace_root] spec spec.tsv]] {
+    foreach r [read_tsv [file join [cace_root] spec [cace_dut $block spec]]] {
+        if {![string match [cace_dut $block rows] [dict get $r id]]} { continue }
         set b [dict get $r bench]
-        set lim [cace_limit [dict get $r limit]]
+        set lim [cace_limit [dict get $r limit] [cace_dut $block spec]]
         if {$b eq "corners"} {
             # the supply row: the pass devices keep their headroom at every supply
             dict set r cbench op
@@ -105,7 +227,7 @@ proc tubias::cace_rows {} {
             dict set r key $key
             dict set r mode $mode
         } else {
-            error "tubias: cannot read the bench '$b' of spec/spec.tsv"
+            error "tubias: cannot read the bench '$b' of spec/[cace_dut $block spec]"
         }
         dict set r lim $lim
         lappend out $r
@@ -115,20 +237,35 @@ proc tubias::cace_rows {} {
 
 #---- The bench text with CACE's placeholders ----
 
-# The bench of benches.tcl for CACE: returns {dut_nets head text}; the X0 line of the DUT is
-# taken out (the schematic's DUT symbol stands for it; the pair's netlist is CACE's), HEAD
-# is the text before it, TEXT the text after it. The template keeps that order (HEAD in a
-# code block netlisted first): ngspice draws mismatch in the order of the devices, so the
-# same order gives CACE's Monte Carlo the very draws of sim/'s.
-# dut_nets is empty for a bench without the pair (ota_fixed: the OTA on fixed rails).
-proc tubias::cace_bench {p bench} {
+# The bench of benches.tcl for CACE: returns {dut head text}; the DUT line (X<n> ... BLOCK) is
+# taken out (the schematic's DUT symbol stands for it; the block's netlist is CACE's), HEAD
+# is the text before it, TEXT the text after it; DUT is {instance nets}. The template keeps
+# that order (HEAD in a code block netlisted first): ngspice draws mismatch in the order of
+# the devices, so the same order gives CACE's Monte Carlo the very draws of sim/'s.
+# A bench with two copies of the block (ptat_su: one per supply ramp) keeps the second in
+# TEXT, where sim/ has it: xschem writes every symbol before the code blocks, so a second
+# symbol would move the copy ahead of its supply and change the devices' order; the line
+# names the same subcircuit, which CACE{DUT_path} defines.
+# DUT is empty for a bench without the block (ota_fixed: the OTA on fixed rails).
+# A bench that runs at resistor corners (cace_bench_has_rcorners) gets, after the kit's
+# section, the resistor parameter file of the condition rcorner (nom, low, high):
+#   .include CACE{PDK_ROOT}/sky130A/libs.tech/combined/continuous/parameters_res_CACE{rcorner}.spice
+# Why this and not the kit's sections: the kit has no section for a transistor corner with a
+# resistor corner (its ll/hh/hl/lh are typical transistors with the capacitors moved too),
+# and sim/run.tcl's res_section writes a file per run outside the template. The parameter
+# file is the one sim/run.tcl swaps in; it sets the same 27 names as parameters_res_nom, and
+# ngspice takes the last .param of a name, so the section's nominal values are replaced by
+# the corner's, the fet, capacitor and every other file staying the section's own: the same
+# models as sim/'s (tests/test_cace.tcl holds CACE's figures to sim/'s at every corner).
+# At rcorner nom the line repeats the section's own file.
+proc tubias::cace_bench {p bench {block tubias_pair}} {
     set s [bench_$bench $p]
     set dut ""
     set head {}
     set lines {}
     foreach line [split [string trimright $s \n] \n] {
-        if {[regexp {^X0 (.*) tubias_pair$} $line -> nets]} {
-            set dut $nets
+        if {$dut eq "" && [regexp "^(X\\w+) (.*) $block\$" $line -> inst nets]} {
+            set dut [list $inst $nets]
             set head $lines
             set lines {}
             continue
@@ -139,24 +276,38 @@ proc tubias::cace_bench {p bench} {
         if {$line eq ".control"} { lappend lines "set num_threads=1" }
     }
     set out [list $dut]
+    set map [list \
+        "@PDK_ROOT@" "CACE{PDK_ROOT}" \
+        "@CORNER@" "CACE{corner}" \
+        "@TEMP@" "CACE{temperature}" \
+        "@VDD@" "CACE{vdd}" \
+        "@NETLIST@/$block.spice" "CACE{DUT_path}" \
+    ]
+    dict for {cell path} [cace_dut $block netlists] { lappend map "@NETLIST@/$cell.spice" $path }
+    lappend map \
+        "@RESULT@" "CACE{simpath}/CACE{filename}_CACE{N}.data" \
+        "@MC_RUNS@" "CACE{mc_runs}" \
+        "@VDDC_TT@" "CACE{vddc_tt}" \
+        "@VSSC_TT@" "CACE{vssc_tt}" \
+        "placeholders are filled per corner by sim/run.tcl" "placeholders are filled per condition by CACE"
+    set rlib [expr {[cace_bench_has_rcorners $bench] ? [cace_rcorner_line] : ""}]
     foreach part [list [join $head \n] [join $lines \n]\n] {
-        set part [string map [list \
-            "@PDK_ROOT@" "CACE{PDK_ROOT}" \
-            "@CORNER@" "CACE{corner}" \
-            "@TEMP@" "CACE{temperature}" \
-            "@VDD@" "CACE{vdd}" \
-            "@NETLIST@/tubias_pair.spice" "CACE{DUT_path}" \
-            "@NETLIST@/tubias_ota.spice" "CACE{root}/ref/tubias_ota.spice" \
-            "@RESULT@" "CACE{simpath}/CACE{filename}_CACE{N}.data" \
-            "@MC_RUNS@" "CACE{mc_runs}" \
-            "@VDDC_TT@" "CACE{vddc_tt}" \
-            "@VSSC_TT@" "CACE{vssc_tt}" \
-            "placeholders are filled per corner by sim/run.tcl" "placeholders are filled per condition by CACE" \
-        ] $part]
+        set part [string map $map $part]
+        if {$rlib ne ""} {
+            set n [regsub -all -line {^\.lib CACE\{PDK_ROOT\}/sky130A/libs\.tech/combined/sky130\.lib\.spice \S+$} $part "&\n$rlib" part]
+            if {$n > 1} { error "tubias: bench '$bench' loads the kit's library $n times" }
+            if {$n} { set rlib "" }
+        }
         if {[regexp {@[A-Z_]+@} $part ph]} { error "tubias: bench '$bench' keeps placeholder $ph for CACE" }
         lappend out $part
     }
+    if {$rlib ne ""} { error "tubias: bench '$bench' runs at resistor corners but loads no section of the kit's library" }
     return $out
+}
+
+# The line a bench with resistor corners carries after the kit's section (cace_bench says why)
+proc tubias::cace_rcorner_line {} {
+    return ".include CACE{PDK_ROOT}/sky130A/libs.tech/combined/continuous/parameters_res_CACE{rcorner}.spice"
 }
 
 # Text of an xschem attribute value in double quotes
@@ -165,16 +316,16 @@ proc tubias::xquote {text} {
 }
 
 # The CACE template of a bench: DUT symbol on the bench's nets, and the bench as code.
-proc tubias::cace_template {p bench} {
+proc tubias::cace_template {p bench {block tubias_pair}} {
     variable benches
-    variable cace_block
-    lassign [cace_bench $p $bench] nets head text
-    set pins [dict get [pair_circuit $p] pins]
+    lassign [cace_bench $p $bench $block] dut head text
+    lassign $dut inst nets
+    set pins [dict get [[cace_dut $block circuit] $p] pins]
     if {$nets ne "" && [llength $nets] != [llength $pins]} { error "tubias: bench '$bench' connects [llength $nets] nets to [llength $pins] pins" }
     set out [list "v {xschem version=3.4.5 file_version=1.2}" "G {}" "K {}" "V {}" "S {}" "E {}"]
     lappend out "T {[dict get $p name]: [dict get $benches $bench] (CACE template, generated by tubias)} -400 -200 0 0 0.4 0.4 {}"
     if {$nets ne ""} {
-        lappend out "C {$cace_block.sym} 0 0 0 0 {name=X0}"
+        lappend out "C {$block.sym} 0 0 0 0 {name=$inst}"
         set li 0
         foreach pin $pins net $nets {
             lassign [dict get [sub_pins $pins] $pin] ox oy
@@ -196,20 +347,29 @@ proc tubias::yq {text} {
     return "\"[string map [list \\ \\\\ \" \\\"] $text]\""
 }
 
-# Blocks of conditions a form runs: {suffix procs temps supplies}; a CACE parameter
-# crosses its conditions, so the short form (points, not a cross) is one block per corner.
-proc tubias::cace_blocks {form} {
+# Blocks of conditions a form runs: {suffix procs temps supplies ?resistors?}; a CACE
+# parameter crosses its conditions, so the short form (points, not a cross) is one block per
+# corner. A block of a bench with resistor corners (BENCH given) has a fifth element, the
+# values of the condition rcorner (nom, low, high): the full form crosses them with the
+# rest, as sim/corners.tcl's corners_of does; a block of any other bench has none, and its
+# template no rcorner.
+proc tubias::cace_blocks {form {bench ""}} {
     set c [cace_corners]
     set sup [dict get $c supplies]
+    set rcs [expr {$bench eq "" ? {} : [cace_bench_rcorners $form $bench]}]
     switch $form {
         full {
-            return [list [list "" [dict get $c processes] [dict get $c temperatures] [dict values $sup]]]
+            set b [list "" [dict get $c processes] [dict get $c temperatures] [dict values $sup]]
+            if {[llength $rcs]} { lappend b [concat nom $rcs] }
+            return [list $b]
         }
         short {
             set out {}
-            foreach name [dict get $c short] {
-                lassign [split $name _] pr t s
-                lappend out [list _$name [list $pr] [list $t] [list [dict get $sup $s]]]
+            foreach name [cace_corners_of short] {
+                lassign [cace_corner_parts $name] pr t s r
+                set b [list _$name [list $pr] [list $t] [list [dict get $sup $s]]]
+                if {[llength $rcs] || $r ne "nom"} { lappend b [list $r] }
+                lappend out $b
             }
             return $out
         }
@@ -220,22 +380,23 @@ proc tubias::cace_blocks {form} {
 proc tubias::cace_is_typical {block} {
     set c [cace_corners]
     lassign [split [dict get $c typical] _] pr t s
-    lassign $block - procs temps sups
-    return [expr {$procs eq [list $pr] && $temps eq [list $t] && [llength $sups] == 1 && abs([lindex $sups 0] - [dict get $c supplies $s]) < 1e-9}]
+    lassign $block - procs temps sups rcs
+    return [expr {$procs eq [list $pr] && $temps eq [list $t] && [llength $sups] == 1 && abs([lindex $sups 0] - [dict get $c supplies $s]) < 1e-9 && $rcs in {{} nom}}]
 }
 
 # Parameters of a form: list of {name bench block rows}
-proc tubias::cace_params {form} {
+proc tubias::cace_params {form {block tubias_pair}} {
     variable benches
     set c [cace_corners]
     lassign [split [dict get $c typical] _] tpr tt ts
-    set typblock [list _typical [list $tpr] [list $tt] [list [dict get $c supplies $ts]]]
-    set rows [cace_rows]
+    set rows [cace_rows $block]
     set out {}
     foreach bench [dict keys $benches] {
         set mine [lmap r $rows {expr {[dict get $r cbench] eq $bench ? $r : [continue]}}]
         if {![llength $mine]} { continue }
-        set blocks [cace_blocks $form]
+        set typblock [list _typical [list $tpr] [list $tt] [list [dict get $c supplies $ts]]]
+        if {[llength [cace_bench_rcorners $form $bench]]} { lappend typblock nom }
+        set blocks [cace_blocks $form $bench]
         # the short form's blocks are single corners: keep those where the bench runs
         # (the short form runs the benches of info rows at the extremes only)
         if {$form eq "short" && $bench ni [dict get $c typical_only]} {
@@ -288,17 +449,16 @@ proc tubias::cace_row_display {r} {
 
 # RAILS (dict vddc_tt, vssc_tt in volts), when given, fills the fixed rails of the
 # uncontrolled OTA; make datasheet takes them from the typical operating point.
-proc tubias::cace_yaml {p form {rails {}}} {
+proc tubias::cace_yaml {p form {rails {}} {block tubias_pair}} {
     variable benches
-    variable cace_block
-    variable cace_script
-    variable cace_pins
+    set script [cace_dut $block script]
     set c [cace_corners]
     set y ""
-    append y "# CACE datasheet of [dict get $p name] ([string map {full "full form: every corner" short "short form: the corners of make test"} $form])\n"
-    append y "# generated by tubias from spec/spec.tsv, sim/corners.tcl and the benches; do not edit\n"
-    append y "name: $cace_block\n"
-    append y "description: [yq "[dict get $p name]: replica-bias local-supply regulator pair for [dict get $p nload] stock inverters (Iref [fmt_eng [dict get $p iref] A], pass width [fmt_eng [dict get $p wpass] m], Miller [fmt_eng [dict get $p cmiller] F], OTA demonstrator of inv_[dict get $p ota_k])"]\n"
+    set what [cace_dut $block what]
+    append y "# CACE datasheet of [dict get $p name][expr {$what eq "" ? "" : ": $what"}] ([string map {full "full form: every corner" short "short form: the corners of make test"} $form])\n"
+    append y "# generated by tubias from spec/[cace_dut $block spec], sim/corners.tcl and the benches; do not edit\n"
+    append y "name: $block\n"
+    append y "description: [yq [apply [list {*}[cace_dut $block description] ::tubias] $p]]\n"
     append y "commit: \"\"\n"
     append y "PDK: sky130A\n"
     append y "cace_format: 5.2\n"
@@ -309,7 +469,7 @@ proc tubias::cace_yaml {p form {rails {}}} {
     }
     append y "pins:\n"
     set pmap [list @IREFPIN@ [fmt_eng [expr {[dict get $p mirror_k] * [dict get $p iref]}] A] @VREF@ [dict get $p vref]]
-    foreach {pin disp type dir desc} [string map $pmap $cace_pins] {
+    foreach {pin disp type dir desc} [string map $pmap [cace_dut $block pins]] {
         append y "  $pin:\n    display: [yq $disp]\n    description: [yq $desc]\n    type: $type\n    direction: $dir\n"
         if {$type eq "power" && $pin eq "VDD"} {
             append y "    Vmin: [dict get $c supplies low]\n    Vmax: [dict get $c supplies high]\n"
@@ -320,16 +480,28 @@ proc tubias::cace_yaml {p form {rails {}}} {
     append y "  corner:\n    display: Corner\n    description: \"process corner: section of the kit's sky130.lib.spice (_mm adds mismatch)\"\n    typical: $tpr\n"
     append y "  temperature:\n    display: Temperature\n    unit: °C\n    typical: $tt\n"
     append y "  vdd:\n    display: VDD\n    description: \"global supply\"\n    unit: V\n    typical: [dict get $c supplies $ts]\n"
-    append y "  mc_runs:\n    display: \"Monte Carlo runs\"\n    description: \"runs of the fixed-seed mismatch Monte Carlo ($form form)\"\n    typical: [dict get $c mc_runs $form]\n"
-    foreach r {vddc_tt vssc_tt} {
-        append y "  $r:\n    display: \"[string toupper [string range $r 0 3]] at typical\"\n"
-        append y "    description: \"[expr {$r eq "vddc_tt" ? "VDDctrl" : "VSSctrl"}] at tt, 27 °C, nominal supply: the fixed rails of the uncontrolled OTA (filled in by make datasheet from the typical operating point)\"\n    unit: V\n"
-        if {[dict exists $rails $r]} { append y "    typical: [dict get $rails $r]\n" }
+    foreach r [cace_dut $block conditions] {
+        switch $r {
+            mc_runs {
+                append y "  mc_runs:\n    display: \"Monte Carlo runs\"\n    description: \"runs of the fixed-seed mismatch Monte Carlo ($form form)\"\n    typical: [dict get $c mc_runs $form]\n"
+            }
+            vddc_tt - vssc_tt {
+                append y "  $r:\n    display: \"[string toupper [string range $r 0 3]] at typical\"\n"
+                append y "    description: \"[expr {$r eq "vddc_tt" ? "VDDctrl" : "VSSctrl"}] at tt, 27 °C, nominal supply: the fixed rails of the uncontrolled OTA (filled in by make datasheet from the typical operating point)\"\n    unit: V\n"
+                if {[dict exists $rails $r]} { append y "    typical: [dict get $rails $r]\n" }
+            }
+            rcorner {
+                append y "  rcorner:\n    display: \"Resistor corner\"\n"
+                append y "    description: \"sheet resistance of the kit's poly resistors: the kit's continuous/parameters_res_<rcorner>.spice after the corner's section (nom, low, high; sim/corners.tcl: resistors)\"\n"
+                append y "    typical: nom\n"
+            }
+            default { error "tubias: no default condition '$r' (cace_duts of $block)" }
+        }
     }
     append y "parameters:\n"
-    foreach prm [cace_params $form] {
-        lassign $prm name bench block rows
-        lassign $block suffix procs temps sups
+    foreach prm [cace_params $form $block] {
+        lassign $prm name bench cblock rows
+        lassign $cblock suffix procs temps sups rcs
         append y "  $name:\n"
         append y "    display: [yq "[dict get $benches $bench][expr {$suffix eq "" ? "" : " ([string trimleft $suffix _])"}]"]\n"
         append y "    description: [yq "bench $bench of sim/ (lib/tubias/benches.tcl), run by CACE"]\n"
@@ -338,17 +510,21 @@ proc tubias::cace_yaml {p form {rails {}}} {
             append y "      [dict get $r id]:\n"
             append y "        display: [yq [cace_row_display $r]]\n"
             if {[dict get $r reason] ne ""} {
-                append y "        description: [yq "limit revised from the brief: [dict get $r reason]"]\n"
+                # a row with no figure of the brief was not revised: its reason is its basis
+                set why [expr {[dict get $r brief] eq "—" ? "basis of the limit" : "limit revised from the brief"}]
+                append y "        description: [yq "$why: [dict get $r reason]"]\n"
             }
             if {[dict get $r unit] ne ""} { append y "        unit: [yq [dict get $r unit]]\n" }
             append y [cace_spec_entries [dict get $r lim] "        "]
         }
         append y "    tool:\n      ngspice:\n        template: $bench.sch\n        format: ascii\n        suffix: .data\n"
         append y "        variables: \[null, null, null, null\]\n"
-        append y "        script: $cace_script\n"
+        append y "        script: $script\n"
         append y "        script_variables: \[[join [lmap r $rows {dict get $r id}] {, }]\]\n"
         append y "    conditions:\n"
-        foreach {cond vals} [list corner $procs temperature $temps vdd $sups] {
+        set conds [list corner $procs temperature $temps vdd $sups]
+        if {[llength $cblock] > 4} { lappend conds rcorner $rcs }
+        foreach {cond vals} $conds {
             if {[llength $vals] == 1} {
                 append y "      $cond:\n        typical: [lindex $vals 0]\n"
             } else {
@@ -356,15 +532,20 @@ proc tubias::cace_yaml {p form {rails {}}} {
             }
         }
     }
-    set only [cace_layout_only]
+    set only [cace_layout_only $block]
     if {[llength $only]} {
-        append y "# rows of spec/spec.tsv that no CACE tool measures, held by tubias's check only\n"
+        append y "# rows of spec/[cace_dut $block spec] that no CACE tool measures, held by tubias's check only\n"
         append y "# (check/check.tcl reads them from build/<name>/layout/*.res):\n"
-        foreach r [cace_rows] {
+        foreach r [cace_rows $block] {
             if {[dict get $r id] in $only} { append y "#   [dict get $r id]: [cace_row_display $r]\n" }
         }
     }
-    foreach ph [cace_physical] {
+    set others [cace_other_rows $block]
+    if {[llength $others]} {
+        append y "# rows of spec/[cace_dut $block spec] that are not [expr {$what eq "" ? $block : $what}]'s, held by tubias's check only:\n"
+        append y "#   [join $others {, }]\n"
+    }
+    foreach ph [cace_physical $block] {
         lassign $ph id tool res unit max disp r
         append y "  $id:\n    display: [yq $disp]\n    spec:\n      $res:\n"
         append y "        display: [yq [cace_row_display $r]]\n"
@@ -384,19 +565,18 @@ proc tubias::cace_yaml {p form {rails {}}} {
 }
 
 #---- Postprocessing: "name value" lines -> one named result per row, SI units ----
-proc tubias::cace_script_text {} {
-    variable benches
+proc tubias::cace_script_text {{block tubias_pair}} {
     set map {}
-    foreach r [cace_rows] {
+    foreach r [cace_rows $block] {
         set lim [dict get $r lim]
         # a missing or failed measurement fails the row, as in tubias's check:
         # it stands in as -inf where a minimum holds, +inf where only a maximum does
         set fill [dict get {ge -inf abs -inf le inf info nan} [lindex $lim 0]]
         lappend map "    [yq [dict get $r id]]: ([yq [dict get $r cbench]], [yq [dict get $r key]], [yq [dict get $r unit]], float([yq $fill])),"
     }
-    return [string map [list @MAP@ [join $map \n]] {# CACE postprocessing of tubias benches (generated by tubias; do not edit).
+    return [string map [list @MAP@ [join $map \n] @SPEC@ [cace_dut $block spec]] {# CACE postprocessing of tubias benches (generated by tubias; do not edit).
 # Each bench writes "name value" lines to CACE{simpath}/CACE{filename}_CACE{N}.data;
-# this turns them into one result per row of spec/spec.tsv, in SI units.
+# this turns them into one result per row of spec/@SPEC@, in SI units.
 import math
 import os
 
@@ -439,17 +619,19 @@ def postprocess(results, conditions):
 }]
 }
 
-# Every file of cace/ for a design, as a dict path -> text (views of tubias.tcl add it).
+# Every file of cace/ for a design, as a dict path -> text (views of tubias.tcl add it):
+# the datasheet of each block, its templates and its script (cace/templates/ is shared: a
+# bench is one block's)
 proc tubias::cace_views {p} {
-    variable benches
-    variable cace_block
-    variable cace_script
     set v {}
-    dict set v cace/$cace_block.yaml [cace_yaml $p full]
-    foreach bench [lsort -unique [lmap prm [cace_params full] {lindex $prm 1}]] {
-        dict set v cace/templates/$bench.sch [cace_template $p $bench]
+    foreach block [cace_dut_names] {
+        dict set v cace/$block.yaml [cace_yaml $p full {} $block]
+        foreach bench [lsort -unique [lmap prm [cace_params full $block] {lindex $prm 1}]] {
+            if {[dict exists $v cace/templates/$bench.sch]} { error "tubias: bench '$bench' is in the datasheets of two blocks" }
+            dict set v cace/templates/$bench.sch [cace_template $p $bench $block]
+        }
+        dict set v cace/scripts/[cace_dut $block script] [cace_script_text $block]
     }
-    dict set v cace/scripts/$cace_script [cace_script_text]
     return $v
 }
 
@@ -672,21 +854,21 @@ proc tubias::bench_mcchar {p kind seed runs {slew_runs ""}} {
 
 # The named results of a form's datasheet in the order CACE prints them:
 # {parameter row result} (row: the spec row; result: CACE's named result)
-proc tubias::cace_order {form} {
+proc tubias::cace_order {form {block tubias_pair}} {
     set order {}
-    foreach prm [cace_params $form] {
+    foreach prm [cace_params $form $block] {
         foreach r [lindex $prm 3] { lappend order [list [lindex $prm 0] [dict get $r id] [dict get $r id]] }
     }
-    foreach ph [cace_physical] { lappend order [list [lindex $ph 0] [lindex $ph 0] [lindex $ph 2]] }
+    foreach ph [cace_physical $block] { lappend order [list [lindex $ph 0] [lindex $ph 0] [lindex $ph 2]] }
     return $order
 }
 
 # The physical parameters: {row_id tool result unit maximum display row} for every layout
-# row of spec/spec.tsv a CACE tool measures (cace_layout_tools)
-proc tubias::cace_physical {} {
-    variable cace_layout_tools
+# row of the block's spec table a CACE tool measures (cace_duts: layout_tools)
+proc tubias::cace_physical {{block tubias_pair}} {
+    set cace_layout_tools [cace_dut $block layout_tools]
     set out {}
-    foreach r [cace_rows] {
+    foreach r [cace_rows $block] {
         if {[dict get $r cbench] ne "layout" || ![dict exists $cace_layout_tools [dict get $r key]]} { continue }
         lassign [dict get $cace_layout_tools [dict get $r key]] tool res unit
         set lim [dict get $r lim]
@@ -696,12 +878,22 @@ proc tubias::cace_physical {} {
     return $out
 }
 
-# Layout rows of spec/spec.tsv that no CACE tool measures (tubias's check holds them)
-proc tubias::cace_layout_only {} {
-    variable cace_layout_tools
+# Layout rows of the block's spec table that no CACE tool measures (tubias's check holds them)
+proc tubias::cace_layout_only {{block tubias_pair}} {
+    set cace_layout_tools [cace_dut $block layout_tools]
     set out {}
-    foreach r [cace_rows] {
+    foreach r [cace_rows $block] {
         if {[dict get $r cbench] eq "layout" && ![dict exists $cace_layout_tools [dict get $r key]]} { lappend out [dict get $r id] }
+    }
+    return $out
+}
+
+# Ids of the rows of the block's spec table that are not the block's (spec/ptat.tsv's sys_*
+# rows: the served block fed by the reference, held by tubias's check only)
+proc tubias::cace_other_rows {{block tubias_pair}} {
+    set out {}
+    foreach r [read_tsv [file join [cace_root] spec [cace_dut $block spec]]] {
+        if {![string match [cace_dut $block rows] [dict get $r id]]} { lappend out [dict get $r id] }
     }
     return $out
 }

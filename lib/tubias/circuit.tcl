@@ -1,6 +1,7 @@
 # tubias: the circuits as device lists. One proc per block; each returns
 #   {pins {...} devices {{name kind nets params} ...}}
-# where kind is a kit device (nfet, pfet, pfet_hvt, mim) or a stock cell (inv),
+# where kind is a kit device (nfet, pfet, pfet_hvt, nfet_lvt, pfet_lvt, nfet_g5, mim, pnp,
+# res) or a stock cell (inv),
 # nets is a dict terminal -> net, params a dict of sizes in micrometres.
 # The xschem writer and the reference netlist both read these lists.
 
@@ -59,7 +60,8 @@ proc tubias::pair_circuit {p} {
     # this device pulls the amplifier's mirror gate down and the mirror lifts the pass gate
     # with many times the tail current; off (Vgs = 0) in regulation. Its source sits at
     # Vref, so body effect keeps it in weak inversion even at full overshoot: boostq_m
-    # units in parallel (hand analysis section 6: recovery from the overshoot at fs, 80 °C)
+    # units in parallel (hand analysis section 6: recovery from the overshoot at fs, 80 °C;
+    # more units lock the 4-load pair's rail into a relaxation cycle with MSP when cold)
     lappend d [mos MSQ nfet d1p xp  VREF VSS $boost_w $boost_l $boostq_m]
     lappend d [list CP mim [dict create c0 gp c1 VDDC] [dict create W [dict get $p mim_side] L [dict get $p mim_side] MF [dict get $p mim_mf]]]
     #---- EA for VSSctrl: PMOS pair, NMOS mirror, NMOS pass ----
@@ -93,6 +95,55 @@ proc tubias::ota_circuit {p} {
     return [dict create pins {INP INN OUT VPWR VGND VPB VNB} devices $d]
 }
 
+#---- PTAT reference: IOUT sources 8 x iref (PTAT) into the pair's IREF pin ----
+# A self-biased Delta-Vbe cell (doc/ptat-analysis.md sections 3 and 4): the NMOS forcing pair
+# MN1/MN2 holds Q1's emitter e1 and the top a of R at one voltage, so Delta-Vbe of Q1 (one
+# unit) against Q2 (ptat_n units) sits across R; the PMOS mirror copies the core current
+# to IOUT. Every mirror and pair device has a self-cascode (shorter, wider, lower threshold,
+# same gate) so the matched devices see equal drain voltages. Start-up: a power-on kick,
+# CS lifts S with the supply edge, MST pulls the PMOS gate p down until MSK (thick oxide,
+# gate on g) discharges S once the core runs; no static path.
+proc tubias::ptat_circuit {p} {
+    foreach k {ptat_n ptat_dummies ptat_nf ptat_lf ptat_rdummy ptat_wp ptat_lp ptat_wpc ptat_lpc
+               ptat_wn ptat_ln ptat_wnc ptat_lnc ptat_wst ptat_lst ptat_wsk ptat_lsk ptat_cs} {
+        set $k [dict get $p $k]
+    }
+    set d {}
+    #---- PMOS mirror: MP3 (diode through its cascode), MP4 to the pair, MP5 the output ----
+    foreach {m dn} {3 p 4 g 5 IOUT} {
+        lappend d [mos MP$m  pfet_lvt p$m p VDD VDD $ptat_wp $ptat_lp]
+        lappend d [mos MP${m}C pfet_lvt $dn p p$m VDD $ptat_wpc $ptat_lpc]
+    }
+    #---- NMOS forcing pair: MN1 (diode through its cascode) on Q1, MN2 on the resistor ----
+    lappend d [mos MN1  nfet     n1 g e1 VSS $ptat_wn $ptat_ln]
+    lappend d [mos MN1C nfet_lvt g  g n1 VSS $ptat_wnc $ptat_lnc]
+    lappend d [mos MN2  nfet     n2 g a  VSS $ptat_wn $ptat_ln]
+    lappend d [mos MN2C nfet_lvt p  g n2 VSS $ptat_wnc $ptat_lnc]
+    #---- R: ptat_nf fingers in series from a to e2, and dummy fingers on VSS ----
+    set prev a
+    for {set i 1} {$i <= $ptat_nf} {incr i} {
+        set nxt [expr {$i == $ptat_nf ? "e2" : "r$i"}]
+        lappend d [list R$i res [dict create P $prev M $nxt B VSS] [dict create L $ptat_lf]]
+        set prev $nxt
+    }
+    for {set i 1} {$i <= $ptat_rdummy} {incr i} {
+        lappend d [list RD$i res [dict create P VSS M VSS B VSS] [dict create L $ptat_lf]]
+    }
+    #---- Vertical PNPs (collector = substrate): Q1 one unit, Q2 ptat_n units, dummies ----
+    lappend d [list Q1 pnp [dict create C VSS B VSS E e1] {}]
+    for {set i 1} {$i <= $ptat_n} {incr i} {
+        lappend d [list Q2_$i pnp [dict create C VSS B VSS E e2] {}]
+    }
+    for {set i 1} {$i <= $ptat_dummies} {incr i} {
+        lappend d [list QD$i pnp [dict create C VSS B VSS E VSS] {}]
+    }
+    #---- Start-up kick: CS's bottom plate on VDD, S carries its top plate and MST's gate ----
+    lappend d [list CS mim [dict create c0 s c1 VDD] [dict create W $ptat_cs L $ptat_cs MF 1]]
+    lappend d [mos MST nfet    p s VSS VSS $ptat_wst $ptat_lst]
+    lappend d [mos MSK nfet_g5 s g VSS VSS $ptat_wsk $ptat_lsk]
+    return [dict create pins {VDD VSS IOUT} devices $d]
+}
+
 #---- Kit names of the device kinds ----
 proc tubias::kit_model {kind {prm {}}} {
     if {$kind eq "inv"} {
@@ -101,6 +152,9 @@ proc tubias::kit_model {kind {prm {}}} {
     return [dict get {
         nfet sky130_fd_pr__nfet_01v8 pfet sky130_fd_pr__pfet_01v8
         pfet_hvt sky130_fd_pr__pfet_01v8_hvt mim sky130_fd_pr__cap_mim_m3_1
+        nfet_lvt sky130_fd_pr__nfet_01v8_lvt pfet_lvt sky130_fd_pr__pfet_01v8_lvt
+        nfet_g5 sky130_fd_pr__nfet_g5v0d10v5 pnp sky130_fd_pr__pnp_05v5_W0p68L0p68
+        res sky130_fd_pr__res_xhigh_po_0p35
         inv sky130_fd_sc_hd__inv_1
     } $kind]
 }
@@ -120,6 +174,12 @@ proc tubias::reference_spice {cell circ} {
             }
             sub {
                 lappend lines "x$name [join [dict values $nets]] [dict get $prm cell]"
+            }
+            pnp {
+                lappend lines "X$name [dict get $nets C] [dict get $nets B] [dict get $nets E] [kit_model pnp] m=1"
+            }
+            res {
+                lappend lines "X$name [dict get $nets P] [dict get $nets M] [dict get $nets B] [kit_model res] L=[dict get $prm L] mult=1 m=1"
             }
             default {
                 lappend lines "X$name [dict get $nets D] [dict get $nets G] [dict get $nets S] [dict get $nets B] [kit_model $kind] L=[dict get $prm L] W=[dict get $prm W] nf=1 m=[dict get $prm m]"
@@ -141,4 +201,12 @@ proc tubias::top_circuit {p} {
     }
     lappend d [list XOTA sub [dict create INP INP INN INN OUT OUT VPWR VDDC VGND VSSC VPB VDD VNB VSS] {cell tubias_ota}]
     return [dict create pins {VDD VSS IREF VREF VDDC VSSC INP INN OUT} devices $d]
+}
+
+#---- The served block fed by the PTAT reference: no current input, only Vref and supplies ----
+proc tubias::top_ptat_circuit {p} {
+    set d {}
+    lappend d [list XREF sub [dict create VDD VDD VSS VSS IOUT IREF] {cell tubias_ptat}]
+    lappend d [list XTOP sub [dict create VDD VDD VSS VSS IREF IREF VREF VREF VDDC VDDC VSSC VSSC INP INP INN INN OUT OUT] {cell tubias_top}]
+    return [dict create pins {VDD VSS VREF VDDC VSSC INP INN OUT} devices $d]
 }

@@ -1,5 +1,6 @@
 # tubias: layout. One engine draws every block from the same device lists that
-# write the schematics (tubias::pair_circuit, ota_circuit, top_circuit).
+# write the schematics (tubias::pair_circuit, ota_circuit, top_circuit, ptat_circuit,
+# top_ptat_circuit).
 #
 #   tubias::layout_script P    -> text of a Magic Tcl script (pure; no file I/O here)
 #
@@ -8,8 +9,9 @@
 # sky130::...), reads the terminals of each from its saved .mag, and then places
 # and routes with the procs of namespace tubias::lay, which this file defines and
 # the script carries verbatim. It writes tubias_pair.mag, tubias_ota.mag,
-# tubias_top.mag, the generated device cells, and layout.manifest (geometry
-# facts for the runner and the tests). Stock cells are used by reference.
+# tubias_top.mag, tubias_ptat.mag, tubias_top_ptat.mag, the generated device cells,
+# and layout.manifest (geometry facts for the runner and the tests). Stock cells
+# (standard cells, the kit's fixed PNP cell) are used by reference.
 #
 # The scheme (simple, and the same for any device list):
 #  * a transistor of m parallel devices of width W is m*nf unit fingers (nf > 1
@@ -38,6 +40,11 @@
 #    tiers; under each tier one met5 track per net runs to the bus (via4 + via3).
 #  * standard cells (inv_1) sit in abutted rows with tap_1 taps; the taps' wells
 #    go to the global rails on met2 straps, the met1 rails to the regulated ones.
+#  * devices of a kind drawn as an array of its own (a resistor of series fingers,
+#    a common-centroid PNP array: plan_res, plan_pnp) are blocks of their own size in
+#    the same column, with their own met2 tracks to the bus.
+#  * cells of sub-cells (tubias_top_ptat) place them side by side and join the nets
+#    that reach pins of two of them on met4 wires below them (plan_side).
 
 namespace eval tubias {}
 namespace eval tubias::lay {
@@ -98,6 +105,16 @@ namespace eval tubias::lay {
         area_max    {0.0148 "largest pair (bounding box, mm²) drawn with every sensitive net kept off the gates of others; a larger one is drawn lean (best_cell); an area, not a length"}
         order_tries {2000  "most stacking orders of the blocks tried (stack_order); a count"}
         shield_min  {5.0   "least weighted run of two sensitive bus columns side by side that gets a rail column between them"}
+        ring_clear_thick {0.50 "thick-oxide units and channels to their ring's centre line (MV diffusion to MV tap 0.37 + tap 0.085)"}
+        unit_gap_thick   {0.30 "clear space between two thick-oxide unit cells (MV diffusion spacing 0.30)"}
+        ring_w_thick     {0.24 "thick-oxide guard ring line: the HVI grown around it (0.185 a side) is then 0.6 wide (hvi.1)"}
+        pnp_mcon_p  {0.50  "pitch of the mcons along a PNP array's collector strips (mcon spacing 0.19)"}
+        pnp_li_w    {0.17  "li painted under the mcons of a PNP array (li.6 counts the parent's own li, not the kit cell's; 0.17 from a neighbour's collector li)"}
+        pnp_li_l    {0.40  "length of the li under a PNP base mcon, along the base ring's side (li.6 area 0.0561 at 0.17 wide)"}
+        cell_gap    {2.00  "between two cells placed side by side in a parent (tubias_top_ptat)"}
+        wire_y0     {1.00  "first met4 wire joining the children's bus columns: this far below their bottom edge"}
+        wire_w      {0.50  "met4 wire joining the children's bus columns (via3 0.32 + enclosure)"}
+        wire_s      {0.40  "met4 wire spacing (met4.2 0.30)"}
     }
     # The tap_1 pad recipe (tap-local, from ../shared/LAYOUT.md §2): li-mcon-met1-via1
     # on the n-tap (VPB) and on the p-tap (VNB); x from the tap's left edge.
@@ -111,10 +128,20 @@ namespace eval tubias::lay {
     # the well tap of the standard-cell rows (not tapvpwrvgnd_1: it ties the wells to the rails)
     variable tapcell sky130_fd_sc_hd__tap_1
     # Kit names and device classes
+    # (ox thick: thick-oxide devices take the *_thick rules, MV taps in their ring, and a
+    # ring of their own)
     variable kinds {
         nfet     {gen sky130_fd_pr__nfet_01v8     well n}
         pfet     {gen sky130_fd_pr__pfet_01v8     well p}
         pfet_hvt {gen sky130_fd_pr__pfet_01v8_hvt well p}
+        nfet_lvt {gen sky130_fd_pr__nfet_01v8_lvt well n}
+        pfet_lvt {gen sky130_fd_pr__pfet_01v8_lvt well p}
+        nfet_g5  {gen sky130_fd_pr__nfet_g5v0d10v5 well n ox thick}
+    }
+    # Devices drawn as arrays of their own (plan_res, plan_pnp), not as MOS unit fingers
+    variable arrays {
+        res {gen sky130_fd_pr__res_xhigh_po_0p35}
+        pnp {gen sky130_fd_pr__pnp_05v5_W0p68L0p68}
     }
 }
 
@@ -131,6 +158,22 @@ proc tubias::lay::r {name} {
 proc tubias::lay::rv {name} {
     variable rules
     return [lindex [dict get $rules $name] 0]
+}
+# a rule for a device kind: thick-oxide kinds take NAME_thick where it exists
+proc tubias::lay::kr {kind name} {
+    variable kinds
+    variable rules
+    set k [dict get $kinds $kind]
+    if {[dict exists $k ox] && [dict exists $rules ${name}_[dict get $k ox]]} { return [r ${name}_[dict get $k ox]] }
+    return [r $name]
+}
+# the well-and-body key of a group: blocks of one key may share a ring side; thick oxide apart
+proc tubias::lay::wbkey {kind body} {
+    variable kinds
+    set k [dict get $kinds $kind]
+    set wb [list [dict get $k well] $body]
+    if {[dict exists $k ox]} { lappend wb [dict get $k ox] }
+    return $wb
 }
 proc tubias::lay::nm {um} { return [expr {int(round($um * 1000))}] }
 # snap nanometres to the grid (down, up, nearest)
@@ -654,7 +697,8 @@ proc tubias::lay::expand {circ} {
 #======================================================================
 proc tubias::lay::plan_block {g infos cols wt {avoid 1}} {
     set units [dict get $g units]
-    set rc [r ring_clear]
+    set gk [dict get $g kind]
+    set rc [kr $gk ring_clear]
     set tw [r trk_w]; set ts [r trk_s]
     set pitch [expr {$tw + $ts}]
     set cm [r chan_margin]
@@ -664,7 +708,7 @@ proc tubias::lay::plan_block {g infos cols wt {avoid 1}} {
     set rowsl {}
     if {[llength $keys] == 1} {
         lassign [dict get [dict get $infos [lindex $keys 0]] bbox] ux0 uy0 ux1 uy1
-        set px [expr {$ux1 - $ux0 + [r unit_gap]}]
+        set px [expr {$ux1 - $ux0 + [kr $gk unit_gap]}]
         set n [llength $units]
         set cols [expr {max(1, min($cols, $n))}]
         for {set row 0} {$row * $cols < $n} {incr row} {
@@ -676,7 +720,7 @@ proc tubias::lay::plan_block {g infos cols wt {avoid 1}} {
             }
             lappend rowsl [lsort -integer -index 0 $r]
         }
-        set width [expr {$cols * $px - [r unit_gap]}]
+        set width [expr {$cols * $px - [kr $gk unit_gap]}]
     } else {
         # a mixed block: units of several small groups, tallest first, packed left to right
         set hu {}
@@ -691,7 +735,7 @@ proc tubias::lay::plan_block {g infos cols wt {avoid 1}} {
             if {[llength $r] && $x + $ux1 - $ux0 > $wt - 2 * $rc} { lappend rowsl $r; set r {}; set x 0 }
             lappend r [list $x $un]
             set width [expr {max($width, $x + $ux1 - $ux0)}]
-            set x [expr {$x + $ux1 - $ux0 + [r unit_gap]}]
+            set x [expr {$x + $ux1 - $ux0 + [kr $gk unit_gap]}]
         }
         lappend rowsl $r
     }
@@ -822,9 +866,9 @@ proc tubias::lay::plan_block {g infos cols wt {avoid 1}} {
             }
             set chh [expr {2 * $cm + $nch * $pitch - $ts + $extra}]
         } else {
-            set chh [expr {$row > 0 && !$last ? [r unit_gap] : 0}]
+            set chh [expr {$row > 0 && !$last ? [kr $gk unit_gap] : 0}]
         }
-        if {$row > 0 && !$last} { set chh [expr {max($chh, [r unit_gap])}] }
+        if {$row > 0 && !$last} { set chh [expr {max($chh, [kr $gk unit_gap])}] }
         set y [expr {$y + $chh}]
         # the drops of the row below up to this channel
         foreach pd $pend {
@@ -891,7 +935,9 @@ proc tubias::lay::plan_block {g infos cols wt {avoid 1}} {
     set well [dict get [dict get $kinds [dict get $g kind]] well]
     set ctype [expr {$well eq "n" ? "psc" : "nsc"}]
     set dtype [expr {$well eq "n" ? "psd" : "nsd"}]
-    set hw [expr {[r ring_w] / 2}]
+    # thick oxide: MV taps
+    if {[dict exists [dict get $kinds $gk] ox]} { set ctype mv$ctype; set dtype mv$dtype }
+    set hw [expr {[kr $gk ring_w] / 2}]
     set cut [r ring_cut]
     foreach side [list [list 0 0 $bw 0] [list 0 $bh $bw $bh] [list 0 0 0 $bh] [list $bw 0 $bw $bh]] {
         lassign $side x0 y0 x1 y1
@@ -955,7 +1001,7 @@ proc tubias::lay::plan_group {g infos cols {avoid 1}} {
     set cols [expr {max(1, min($cols, $n))}]
     set b [plan_block $g $infos $cols 0 $avoid]
     set lu2 [expr {2 * [r lu_max]}]
-    if {[dict get $b bw] <= $lu2 + 2 * [r ring_clear] || [dict get $b bh] <= $lu2 + 2 * [r ring_clear]} {
+    if {[dict get $b bw] <= $lu2 + 2 * [kr [dict get $g kind] ring_clear] || [dict get $b bh] <= $lu2 + 2 * [kr [dict get $g kind] ring_clear]} {
         return [list $b]
     }
     # rows that fit under the LU height
@@ -963,7 +1009,7 @@ proc tubias::lay::plan_group {g infos cols {avoid 1}} {
     set per [expr {max(1, int(floor(double($lu2) / ([dict get $b bh] / double($rows)))))}]
     while {$per > 1} {
         set t [dict replace $g units [lrange $units 0 [expr {$per * $cols - 1}]]]
-        if {[dict get [plan_block $t $infos $cols 0 $avoid] bh] <= $lu2 + 2 * [r ring_clear]} { break }
+        if {[dict get [plan_block $t $infos $cols 0 $avoid] bh] <= $lu2 + 2 * [kr [dict get $g kind] ring_clear]} { break }
         incr per -1
     }
     # as many blocks as needed, the units shared evenly between them
@@ -973,7 +1019,7 @@ proc tubias::lay::plan_group {g infos cols {avoid 1}} {
     for {set i 0} {$i < $n} {incr i $each} {
         set t [dict replace $g units [lrange $units $i [expr {$i + $each - 1}]]]
         set bb [plan_block $t $infos $cols 0 $avoid]
-        if {[dict get $bb bw] > $lu2 + 2 * [r ring_clear] && [dict get $bb bh] > $lu2 + 2 * [r ring_clear]} {
+        if {[dict get $bb bw] > $lu2 + 2 * [kr [dict get $g kind] ring_clear] && [dict get $bb bh] > $lu2 + 2 * [kr [dict get $g kind] ring_clear]} {
             error "tubias layout: a unit of [dict get $g kind] W=[dict get $g w]nm L=[dict get $g l]nm is larger than the latch-up distance in both directions"
         }
         lappend out $bb
@@ -989,7 +1035,7 @@ proc tubias::lay::capnf_row {g infos wt} {
     set best 1
     for {set k 2} {$k <= $n && [dict exists $infos [concat $key $k]]} {incr k} {
         lassign [dict get [dict get $infos [concat $key $k]] bbox] x0 y0 x1 y1
-        if {$x1 - $x0 + 2 * [r ring_clear] <= $wt} { set best $k }
+        if {$x1 - $x0 + 2 * [kr [dict get $g kind] ring_clear] <= $wt} { set best $k }
     }
     return $best
 }
@@ -1016,8 +1062,8 @@ proc tubias::lay::plan_capgroup {g infos nf} {
         lassign [dict get [dict get $infos [lindex $c 4]] bbox] x0 y0 x1 y1
         set wmax [expr {max($wmax, $x1 - $x0)}]
     }
-    set wt [expr {$wmax + 2 * [r ring_clear]}]
-    set lim [expr {2 * [r lu_max] + 2 * [r ring_clear]}]
+    set wt [expr {$wmax + 2 * [kr [dict get $g kind] ring_clear]}]
+    set lim [expr {2 * [r lu_max] + 2 * [kr [dict get $g kind] ring_clear]}]
     set per $nrows
     while {$per > 1 && [dict get [plan_block [dict replace $g units [lrange $cells 0 $per-1]] $infos 0 $wt] bh] > $lim} { incr per -1 }
     set nb [expr {($nrows + $per - 1) / $per}]
@@ -1034,12 +1080,301 @@ proc tubias::lay::plan_capgroup {g infos nf} {
 }
 
 #======================================================================
+# Arrays of their own size: a resistor of series fingers, a PNP array.
+# Each returns a block like plan_block's (local frame: the block's outline from
+# (0,0) for the PNP array, the ring's centre line for the resistor), which
+# plan_cell stacks in the device column as a section of its own; its met2 tracks
+# run to the bus like any block's. marks: named rectangles (terminals).
+#======================================================================
+# Device list -> the MOS/MIM part (for expand) and the devices of each array kind
+proc tubias::lay::split_arrays {circ} {
+    variable arrays
+    set rest {}
+    set arr {}
+    foreach dev [dict get $circ devices] {
+        if {[dict exists $arrays [lindex $dev 1]]} { dict lappend arr [lindex $dev 1] $dev } else { lappend rest $dev }
+    }
+    return [list [dict replace $circ devices $rest] $arr]
+}
+
+# union-find on a dict node -> parent, in the caller's variable
+proc tubias::lay::uf_find {pv x} {
+    upvar 1 $pv p
+    while {[dict get $p $x] ne $x} { set x [dict get $p $x] }
+    return $x
+}
+proc tubias::lay::uf_join {pv a b} {
+    upvar 1 $pv p
+    set ra [uf_find p $a]; set rb [uf_find p $b]
+    if {$ra ne $rb} { dict set p $ra $rb }
+}
+
+# The ends of the resistor fingers of one generated cell (nx fingers side by side):
+# which net sits at each end. Dummy fingers (P = M = body) are split between the two
+# sides, the others stand in device-list order between them. Each finger is turned
+# so that the net it shares with its left neighbour sits at the end where that
+# neighbour has it free: the fingers then form a serpentine, joined by met1 jumpers
+# between neighbouring ends of one net. Returns {body seq ends}: seq the device
+# names left to right, ends {{bottom_net top_net} ...}.
+proc tubias::lay::res_order {devs} {
+    set body ""
+    foreach d $devs {
+        lassign $d name kind nets
+        if {$body eq ""} { set body [dict get $nets B] }
+        if {[dict get $nets B] ne $body} { error "tubias layout: resistor $name has its body on [dict get $nets B], the others on $body" }
+    }
+    set dum {}; set act {}
+    foreach d $devs {
+        lassign $d name kind nets
+        if {[dict get $nets P] eq $body && [dict get $nets M] eq $body} { lappend dum $d } else { lappend act $d }
+    }
+    set nl [expr {[llength $dum] / 2}]
+    set seq [concat [lrange $dum 0 $nl-1] $act [lrange $dum $nl end]]
+    set ends {}
+    set used {}
+    foreach d $seq {
+        lassign $d name kind nets
+        set pn [dict get $nets P]; set mn [dict get $nets M]
+        set e [list $pn $mn]
+        if {[llength $ends]} {
+            lassign [lindex $ends end] pb pt
+            if {"top" ni $used && $pt in [list $pn $mn]} {
+                set e [list [expr {$pt eq $pn ? $mn : $pn}] $pt]
+            } elseif {"bot" ni $used && $pb in [list $pn $mn]} {
+                set e [list $pb [expr {$pb eq $pn ? $mn : $pn}]]
+            }
+            set used {}
+            lassign $e b t
+            if {$b eq $pb} { lappend used bot }
+            if {$t eq $pt} { lappend used top }
+        }
+        lappend ends $e
+    }
+    return [list $body [lmap d $seq {lindex $d 0}] $ends]
+}
+
+# The resistor block. info: the generated cell (res_info): cell, fixed (ring centre
+# line), outline, fingers {{bottom_pad top_pad} ...} left to right. outside: nets that
+# the rest of the cell uses (they need a track). Jumpers join neighbouring ends of a
+# net; the outermost fingers' ends on the body go to the ring (met1); every other group
+# of joined ends whose net is used elsewhere, or that its net reaches in no other way,
+# gets a via1 and a met2 track. Tracks sit in slots over the row of pads at their end.
+proc tubias::lay::plan_res {devs info outside} {
+    lassign [res_order $devs] body seq ends
+    set fingers [dict get $info fingers]
+    if {[llength $fingers] != [llength $seq]} { error "tubias layout: resistor cell has [llength $fingers] fingers for [llength $seq] devices" }
+    lassign [dict get $info fixed] fx0 fy0 fx1 fy1
+    set ox [expr {-$fx0}]; set oy [expr {-$fy0}]
+    set bw [expr {$fx1 - $fx0}]; set bh [expr {$fy1 - $fy0}]
+    set paints {}; set tracks {}; set marks {}
+    set n [llength $seq]
+    # pads in block coordinates
+    set pads {}
+    foreach f $fingers name $seq {
+        lassign $f pb pt
+        set pb [rmove $pb $ox $oy]; set pt [rmove $pt $ox $oy]
+        lappend pads [list $pb $pt]
+        dict set marks $name.bot $pb
+        dict set marks $name.top $pt
+    }
+    # union-find over the ends {i e} and the ring
+    set parent {ring ring}
+    foreach i [lsearch -all $seq *] { foreach e {0 1} { dict set parent $i.$e $i.$e } }
+    for {set i 0} {$i < $n - 1} {incr i} {
+        foreach e {0 1} {
+            if {[lindex $ends $i $e] eq [lindex $ends $i+1 $e]} {
+                uf_join parent $i.$e [expr {$i + 1}].$e
+                lassign [lindex $pads $i $e] ax0 ay0 ax1 ay1
+                lassign [lindex $pads $i+1 $e] bx0 by0 bx1 by1
+                lappend paints [list metal1 [list $ax0 [expr {min($ay0, $by0)}] $bx1 [expr {max($ay1, $by1)}]]]
+            }
+        }
+    }
+    # the outermost fingers' ends on the body: met1 to the ring's side
+    foreach i [list 0 [expr {$n - 1}]] xr [list 0 $bw] {
+        foreach e {0 1} {
+            if {[lindex $ends $i $e] ne $body} { continue }
+            uf_join parent $i.$e ring
+            lassign [lindex $pads $i $e] px0 py0 px1 py1
+            lappend paints [list metal1 [list [expr {min($xr, $px0)}] $py0 [expr {max($xr, $px1)}] $py1]]
+        }
+    }
+    # groups of joined ends: {net ring? ends}
+    set comps {}
+    dict for {node -} $parent {
+        if {$node eq "ring"} { continue }
+        lassign [split $node .] i e
+        dict lappend comps [uf_find parent $node] [list $i $e]
+    }
+    set bynet {}
+    dict for {root nodes} $comps {
+        set net [lindex $ends {*}[lindex $nodes 0]]
+        dict lappend bynet $net [list $root $nodes]
+    }
+    set tw [r trk_w]; set pitch [expr {$tw + [r trk_s]}]
+    set v1 [r via1]; set ve [r via1_ext]
+    set slot {0 0 1 0}
+    set xmax {}
+    dict for {net cs} $bynet {
+        foreach c $cs {
+            lassign $c root nodes
+            if {$root eq [uf_find parent ring]} { continue }
+            if {$net ni $outside && [llength $cs] == 1} { continue }
+            # the leftmost end of the group takes the via
+            set nd [lindex [lsort -integer -index 0 $nodes] 0]
+            lassign $nd i e
+            lassign [lindex $pads $i $e] px0 py0 px1 py1
+            set k [dict get $slot $e]
+            dict incr slot $e
+            set cy [expr {$e == 0 ? $py0 + $v1 / 2 + $ve + $k * $pitch : $py1 - $v1 / 2 - $ve - $k * $pitch}]
+            if {$cy - $v1 / 2 - $ve < $py0 || $cy + $v1 / 2 + $ve > $py1} { error "tubias layout: too many tracks at one end of the resistor array" }
+            set cx [gnr [expr {($px0 + $px1) / 2.0}]]
+            lappend paints [list metal1 [rcentre [list $cx $cy] [expr {max($v1, $px1 - $px0)}] [expr {$v1 + 2 * $ve}]]]
+            lappend paints [list via1 [rcentre [list $cx $cy] $v1 $v1]]
+            lappend tracks [list $net $cy [expr {$cx + $v1 / 2 + [r trk_end]}] [expr {$cx - $v1 / 2 - [r trk_end]}]]
+        }
+    }
+    # the ring (the body; met1 on its left and right sides): a via1 at each bottom corner
+    # to the body track along the bottom side
+    foreach vx [list 0 $bw] {
+        lappend paints [list metal1 [rcentre [list $vx 0] [expr {$v1 + 2 * $ve}] [expr {$v1 + 2 * $ve}]]]
+        lappend paints [list via1 [rcentre [list $vx 0] $v1 $v1]]
+    }
+    lappend tracks [list $body 0 [expr {$bw + $v1 / 2 + [r trk_end]}] [expr {-$v1 / 2 - [r trk_end]}]]
+    lassign [dict get $info outline] o0 o1 o2 o3
+    return [dict create bw $bw bh $bh well res outline [rmove [list $o0 $o1 $o2 $o3] $ox $oy] \
+                insts [list [list [dict get $info cell] $ox $oy "" 0]] paints $paints tracks $tracks \
+                rows 1 cols $n body $body wb [list res $body] marks $marks]
+}
+
+# The PNP array: one kit cell per device at the generator's pitch, rows x cols about
+# square. The devices are grouped by emitter net; the groups take the positions in order
+# of their distance from the centre (a position then its mirror through the centre), the
+# smallest group first and the dummies (emitter on the collector's net, the body) last:
+# Q1 in the middle, Q2 around it, the dummies as the outer ring, each group's centroid in
+# the middle. Collector and base go to the body: a met1 strip over every column's
+# collector side (mcons on its li), a met1 bar from the strip to the base ring's mcon
+# (and on to the emitter for a dummy); the strips take via1s to the body track over the
+# bottom row. The other emitters take a via1 on their pad and a met2 track per row and
+# net, in slots over the pads (at most as many as the pad holds).
+# info (pnp_info): cell pitch size {w h} emitter (pad rect) base_x coll_x {left right} coll_y {bottom top}
+proc tubias::lay::plan_pnp {devs info} {
+    set body ""
+    foreach d $devs {
+        lassign $d name kind nets
+        if {$body eq ""} { set body [dict get $nets C] }
+        if {[dict get $nets C] ne $body || [dict get $nets B] ne $body} { error "tubias layout: PNP $name: the array ties every base and collector to one net ($body)" }
+    }
+    set groups {}
+    foreach d $devs { dict lappend groups [dict get [lindex $d 2] E] [lindex $d 0] }
+    set gl {}
+    set i 0
+    dict for {net names} $groups {
+        lappend gl [list [expr {$net eq $body ? 1 : 0}] [llength $names] $i $net $names]
+        incr i
+    }
+    set gl [lsort -integer -index 0 [lsort -integer -index 1 [lsort -integer -index 2 $gl]]]
+    set n [llength $devs]
+    set cols [expr {int(ceil(sqrt($n) - 1e-9))}]
+    set rows [expr {($n + $cols - 1) / $cols}]
+    set pos {}
+    for {set r 0} {$r < $rows} {incr r} {
+        for {set c 0} {$c < $cols} {incr c} {
+            set dr [expr {2 * $r - ($rows - 1)}]; set dc [expr {2 * $c - ($cols - 1)}]
+            lappend pos [list [expr {max(abs($dr), abs($dc))}] [expr {atan2($dr, $dc)}] $r $c]
+        }
+    }
+    set pos [lsort -integer -index 0 [lsort -real -index 1 $pos]]
+    set order {}
+    set taken {}
+    foreach p $pos {
+        lassign $p - - r c
+        if {[dict exists $taken $r.$c]} { continue }
+        lappend order [list $r $c]; dict set taken $r.$c 1
+        set mr [expr {$rows - 1 - $r}]; set mc [expr {$cols - 1 - $c}]
+        if {![dict exists $taken $mr.$mc]} { lappend order [list $mr $mc]; dict set taken $mr.$mc 1 }
+    }
+    set at {}
+    set k 0
+    foreach g $gl {
+        lassign $g - - - net names
+        foreach name $names { dict set at [join [lindex $order $k] .] [list $name $net]; incr k }
+    }
+    set P [dict get $info pitch]
+    lassign [dict get $info size] cw ch
+    lassign [dict get $info emitter] ex0 ey0 ex1 ey1
+    set ecx [expr {($ex0 + $ex1) / 2}]; set ecy [expr {($ey0 + $ey1) / 2}]
+    set bx [dict get $info base_x]
+    lassign [dict get $info coll_x] clx crx
+    lassign [dict get $info coll_y] cby cty
+    set W [expr {($cols - 1) * $P + $cw}]
+    set H [expr {($rows - 1) * $P + $ch}]
+    set mc [r mcon]; set me [r mcon_encl]; set mx [r mcon_ext]
+    set v1 [r via1]; set ve [r via1_ext]
+    set paints {}; set insts {}; set tracks {}; set marks {}
+    # collector strips
+    set sx {}
+    for {set c 0} {$c < $cols} {incr c} { lappend sx [expr {$c * $P + $clx}] }
+    lappend sx [expr {($cols - 1) * $P + $crx}]
+    set sy0 $cby; set sy1 [expr {($rows - 1) * $P + $cty}]
+    set np [expr {max(1, int(floor(double($sy1 - $sy0) / [r pnp_mcon_p])))}]
+    set lw [expr {[r pnp_li_w] / 2}]
+    set si 0
+    foreach x $sx {
+        lappend paints [list metal1 [list [expr {$x - $mc / 2 - $me}] [expr {$sy0 - $mc / 2 - $mx}] [expr {$x + $mc / 2 + $me}] [expr {$sy1 + $mc / 2 + $mx}]]]
+        # li of the cell's own along the strip (li.6 counts a cell's own li), and mcons where
+        # a unit's collector is under it (a position of the array may stay empty)
+        lappend paints [list locali [list [expr {$x - $lw}] [expr {$sy0 - $mc / 2}] [expr {$x + $lw}] [expr {$sy1 + $mc / 2}]]]
+        set c [expr {min($si, $cols - 1)}]
+        for {set i 0} {$i <= $np} {incr i} {
+            set yy [gnr [expr {$sy0 + double($sy1 - $sy0) * $i / $np}]]
+            if {![dict exists $at [expr {min($rows - 1, $yy / $P)}].$c]} { continue }
+            lappend paints [list viali [rcentre [list $x $yy] $mc $mc]]
+        }
+        incr si
+        lappend paints [list metal1 [rcentre [list $x $cby] [expr {$v1 + 2 * $ve}] [expr {$v1 + 2 * $ve}]]]
+        lappend paints [list via1 [rcentre [list $x $cby] $v1 $v1]]
+    }
+    lappend tracks [list $body $cby [expr {[lindex $sx end] + $v1 / 2 + [r trk_end]}] [expr {[lindex $sx 0] - $v1 / 2 - [r trk_end]}]]
+    set pitch [expr {[r trk_w] + [r trk_s]}]
+    for {set r 0} {$r < $rows} {incr r} {
+        set rownets {}
+        for {set c 0} {$c < $cols} {incr c} {
+            if {![dict exists $at $r.$c]} { continue }
+            lassign [dict get $at $r.$c] name net
+            set ox [expr {$c * $P}]; set oy [expr {$r * $P}]
+            lappend insts [list [dict get $info cell] $ox $oy $name 0]
+            dict set marks $name.E [rmove [dict get $info emitter] $ox $oy]
+            set y [expr {$oy + $ecy}]
+            set bh [r drop_w]
+            set xe [expr {$net eq $body ? $ox + $ecx : $ox + $bx + $mc / 2 + $mx}]
+            lappend paints [list metal1 [list [expr {$ox + $clx - $mc / 2 - $me}] [expr {$y - $bh / 2}] $xe [expr {$y + $bh / 2}]]]
+            lappend paints [list locali [rcentre [list [expr {$ox + $bx}] $y] [r pnp_li_w] [r pnp_li_l]]]
+            lappend paints [list viali [rcentre [list [expr {$ox + $bx}] $y] $mc $mc]]
+            if {$net ne $body} { dict lappend rownets $net [expr {$ox + $ecx}] }
+        }
+        set k [dict size $rownets]
+        set i 0
+        dict for {net xs} $rownets {
+            set off [gnr [expr {($i - ($k - 1) / 2.0) * $pitch}]]
+            if {abs($off) + $v1 / 2 > ($ey1 - $ey0) / 2} { error "tubias layout: more emitter nets in a row of the PNP array than its pads hold" }
+            set y [expr {$r * $P + $ecy + $off}]
+            foreach x $xs { lappend paints [list via1 [rcentre [list $x $y] $v1 $v1]] }
+            lappend tracks [list $net $y [expr {[tcl::mathfunc::max {*}$xs] + $v1 / 2 + [r trk_end]}] [expr {[tcl::mathfunc::min {*}$xs] - $v1 / 2 - [r trk_end]}]]
+            incr i
+        }
+    }
+    return [dict create bw $W bh $H well pnp outline [list 0 0 $W $H] insts $insts paints $paints tracks $tracks \
+                rows $rows cols $cols body $body wb [list pnp $body] marks $marks]
+}
+
+#======================================================================
 # The regulator pair (or any cell of transistors and MIM caps)
 #   infos: dict key -> unit geometry (with cell); capinfo: dict {w l} -> MIM geometry
 #   pins: the port order; wt: target width of the device column
 # Returns dict: bbox paints insts labels bus tracks blocks caps
 #======================================================================
-proc tubias::lay::plan_cell {groups caps infos capinfo pins wt {dry 0}} {
+proc tubias::lay::plan_cell {groups caps infos capinfo pins wt {dry 0} {fixed {}}} {
     # Blocks. A group whose units fit in one row shares a ring with the other such groups
     # of its well and body (a mixed block) instead of taking a slice of the column on its
     # own. Blocks of one well and body are stacked next to each other and share the ring
@@ -1052,9 +1387,9 @@ proc tubias::lay::plan_cell {groups caps infos capinfo pins wt {dry 0}} {
     foreach g $groups {
         set u [dict get $infos [dict get $g key]]
         lassign [dict get $u bbox] ux0 uy0 ux1 uy1
-        set px [expr {$ux1 - $ux0 + [r unit_gap]}]
-        set cols [expr {max(1, int(floor(double($wt - 2 * [r ring_clear] + [r unit_gap]) / $px)))}]
-        set wb [list [dict get [dict get $kinds [dict get $g kind]] well] [dict get $g body]]
+        set px [expr {$ux1 - $ux0 + [kr [dict get $g kind] unit_gap]}]
+        set cols [expr {max(1, int(floor(double($wt - 2 * [kr [dict get $g kind] ring_clear] + [kr [dict get $g kind] unit_gap]) / $px)))}]
+        set wb [wbkey [dict get $g kind] [dict get $g body]]
         if {$wb ni $wbs} { lappend wbs $wb }
         if {[dict get $g quiet]} {
             # MOS capacitors: rows of multi-finger cells
@@ -1064,7 +1399,7 @@ proc tubias::lay::plan_cell {groups caps infos capinfo pins wt {dry 0}} {
             dict lappend byw $wb [lmap b [dict get $memo $mk] {dict set b wb $wb}]
             continue
         }
-        if {[llength [dict get $g units]] * $px - [r unit_gap] <= $wt - 2 * [r ring_clear]} {
+        if {[llength [dict get $g units]] * $px - [kr [dict get $g kind] unit_gap] <= $wt - 2 * [kr [dict get $g kind] ring_clear]} {
             if {![dict exists $small $wb]} { dict set small $wb [dict create kind [dict get $g kind] body [dict get $g body] units {}] }
             dict set small $wb units [concat [dict get $small $wb units] [dict get $g units]]
             continue
@@ -1091,6 +1426,12 @@ proc tubias::lay::plan_cell {groups caps infos capinfo pins wt {dry 0}} {
         dict set b wb $wb
         dict lappend byw $wb [list $b]
     }
+    # arrays of their own size (resistor, PNP: plan_res, plan_pnp), each a section of its own
+    foreach b $fixed {
+        set wb [dict get $b wb]
+        if {$wb ni $wbs} { lappend wbs $wb }
+        dict lappend byw $wb [list $b]
+    }
     # byw: per well and body, its chunks (a group's blocks, or a mixed block), which
     # stay together; the order of the chunks (and of the wells) is the one that keeps
     # the sensitive nets' runs shortest (see stack_order); the planning runs (dry) that
@@ -1107,6 +1448,7 @@ proc tubias::lay::plan_cell {groups caps infos capinfo pins wt {dry 0}} {
     set paints {}; set insts {}; set tracks {}
     set colw 0
     set placed {}
+    set marks {}
     lassign [stack $blocks] offs y
     foreach b $blocks off $offs {
         lassign [dict get $b outline] ox0 oy0 ox1 oy1
@@ -1114,6 +1456,8 @@ proc tubias::lay::plan_cell {groups caps infos capinfo pins wt {dry 0}} {
         if {!$dry} {
             foreach p [dict get $b paints] { lappend paints [list [lindex $p 0] [rmove [lindex $p 1] $dx $dy]] }
             foreach i [dict get $b insts] { lassign $i c x yy dn flip; lappend insts [list $c [expr {$x + $dx}] [expr {$yy + $dy}] $dn $flip] }
+            # named rectangles of a block (terminals the tests plant faults on)
+            if {[dict exists $b marks]} { dict for {k rect} [dict get $b marks] { dict set marks $k [rmove $rect $dx $dy] } }
         }
         foreach t [dict get $b tracks] { lassign $t net cy x1 x0; lappend tracks [list $net m2 [expr {$cy + $dy}] [expr {$x1 + $dx}] [expr {$x0 + $dx}]] }
         set colw [expr {max($colw, $ox1 + $dx)}]
@@ -1251,7 +1595,7 @@ proc tubias::lay::plan_cell {groups caps infos capinfo pins wt {dry 0}} {
     }
     set bbox [list 0 0 $right $top]
     return [dict create bbox $bbox paints $paints insts $insts labels $labels bus $bus busx $busx xcols $xcols \
-                tracks $tracks blocks $placed caps $capplaced xcol $xcol devtop $devtop captop $captop]
+                tracks $tracks blocks $placed caps $capplaced xcol $xcol devtop $devtop captop $captop marks $marks]
 }
 
 # Blocks stacked in one column in this order: their offsets {dx dy} and the top. Blocks
@@ -1477,11 +1821,19 @@ proc tubias::lay::plan_mims {caps capinfo mx0 wmax} {
 }
 
 # Choose the device-column width and the MIM grid columns with the smallest bounding box
-proc tubias::lay::best_cell {groups caps infos capinfo pins} {
+# (fixed: blocks of their own size, plan_res and plan_pnp; no column narrower than they are)
+proc tubias::lay::best_cell {groups caps infos capinfo pins {fixed {}}} {
+    # block plans are remembered per cell (the group ids of two cells may coincide)
+    variable memo
+    unset -nocomplain memo
     set wmin 0
     foreach g $groups {
         lassign [dict get [dict get $infos [dict get $g key]] bbox] ux0 uy0 ux1 uy1
-        set wmin [expr {max($wmin, $ux1 - $ux0 + 2 * [r ring_clear])}]
+        set wmin [expr {max($wmin, $ux1 - $ux0 + 2 * [kr [dict get $g kind] ring_clear])}]
+    }
+    foreach b $fixed {
+        lassign [dict get $b outline] ox0 oy0 ox1 oy1
+        set wmin [expr {max($wmin, [gup [expr {$ox1 - $ox0}]])}]
     }
     variable roles [net_roles $groups $caps $pins]
     # first with every sensitive net off the gates of others; if that pair is larger
@@ -1491,12 +1843,12 @@ proc tubias::lay::best_cell {groups caps infos capinfo pins} {
         set best ""
         set barea 0
         for {set wt $wmin} {$wt <= $wmin + [r wt_span]} {incr wt [r wt_step]} {
-            set plan [plan_cell $groups $caps $infos $capinfo $pins $wt 1]
+            set plan [plan_cell $groups $caps $infos $capinfo $pins $wt 1 $fixed]
             lassign [dict get $plan bbox] x0 y0 x1 y1
             set a [expr {double($x1 - $x0) * ($y1 - $y0)}]
             if {$best eq "" || $a < $barea - 1e-6} { set best $wt; set barea $a }
         }
-        set plan [plan_cell $groups $caps $infos $capinfo $pins $best]
+        set plan [plan_cell $groups $caps $infos $capinfo $pins $best 0 $fixed]
         lassign [dict get $plan bbox] x0 y0 x1 y1
         if {($x1 - $x0) * ($y1 - $y0) / 1e12 <= [rv area_max]} { break }
     }
@@ -1840,6 +2192,86 @@ proc tubias::lay::plan_top {circ pairplan otaplan stock} {
     return [dict create paints $paints insts $insts labels $labels bbox $bbox rows $n]
 }
 
+# A cell of sub-cells side by side (tubias_top_ptat: the PTAT reference and the served
+# block), left to right in device-list order, cell_gap apart, bottoms at y = 0.
+#   subs: dict cell -> {bbox labels} of each child's plan (labels {text layer rect port})
+# A net that reaches pins of two or more children (IREF from the reference's IOUT, the
+# supplies) gets a met4 wire below the cells (wire_y0 down, one per net); each such pin
+# must be a bus column (a met3 label), which is continued down in met3 to its wire with
+# a via3. Ports in the device list's pin order: on the net's wire, or on a parent shape
+# over the child's own pin label.
+proc tubias::lay::plan_side {circ subs} {
+    set insts {}; set paints {}; set labels {}
+    set x 0
+    set conns {}
+    set bbox ""
+    foreach dev [dict get $circ devices] {
+        lassign $dev name kind nets prm
+        if {$kind ne "sub"} { error "tubias layout: $name: a cell of sub-cells holds sub-cells only, not $kind" }
+        set cell [dict get $prm cell]
+        if {![dict exists $subs $cell]} { error "tubias layout: $name: no plan of $cell" }
+        lassign [dict get $subs $cell bbox] x0 y0 x1 y1
+        set ox [expr {$x - $x0}]
+        lappend insts [list $cell $ox 0 $name 0]
+        set bbox [runion $bbox [list [expr {$x0 + $ox}] $y0 [expr {$x1 + $ox}] $y1]]
+        set x [expr {$x1 + $ox + [r cell_gap]}]
+        # the child's pins: net of the parent -> {layer rect}
+        dict for {pin net} $nets {
+            set found ""
+            foreach l [dict get $subs $cell labels] {
+                lassign $l text ly rect idx
+                if {$text eq $pin && $idx ne ""} { set found [list $ly [rmove $rect $ox 0]]; break }
+            }
+            if {$found eq ""} { error "tubias layout: $name: $cell has no pin $pin" }
+            dict lappend conns $net $found
+        }
+    }
+    set wires {}
+    set k 0
+    set hw [expr {[r wire_w] / 2}]
+    dict for {net cs} $conns {
+        if {[llength $cs] < 2} { continue }
+        set yw [expr {-[r wire_y0] - $k * ([r wire_w] + [r wire_s])}]
+        set xs {}
+        foreach c $cs {
+            lassign $c ly rect
+            if {$ly ne "metal3"} { error "tubias layout: net $net joins a pin that is not a bus column ($ly)" }
+            lassign $rect cx0 cy0 cx1 cy1
+            set xc [expr {($cx0 + $cx1) / 2}]
+            lappend xs $xc
+            lappend paints [list metal3 [list $cx0 [expr {$yw - [r via3] / 2 - [r bus_ext]}] $cx1 $cy1]]
+            lappend paints [list via3 [rcentre [list $xc $yw] [r via3] [r via3]]]
+        }
+        set ext [expr {[r via3] / 2 + [r via1_ext]}]
+        set w [list [expr {[tcl::mathfunc::min {*}$xs] - $ext}] [expr {$yw - $hw}] [expr {[tcl::mathfunc::max {*}$xs] + $ext}] [expr {$yw + $hw}]]
+        lappend paints [list metal4 $w]
+        dict set wires $net $w
+        set bbox [runion $bbox [list [lindex $w 0] [expr {$yw - [r via3] / 2 - [r bus_ext]}] [lindex $w 2] [lindex $w 3]]]
+        incr k
+    }
+    set i 1
+    foreach p [dict get $circ pins] {
+        if {[dict exists $wires $p]} {
+            lassign [dict get $wires $p] wx0 wy0 wx1 wy1
+            lappend labels [list $p metal4 [list $wx0 $wy0 [expr {$wx0 + $wy1 - $wy0}] $wy1] $i]
+        } elseif {[dict exists $conns $p]} {
+            lassign [lindex [dict get $conns $p] 0] ly rect
+            lappend paints [list $ly $rect]
+            lappend labels [list $p $ly $rect $i]
+        } else {
+            error "tubias layout: pin $p reaches no sub-cell"
+        }
+        incr i
+    }
+    # internal nets on wires are named too
+    dict for {net w} $wires {
+        if {$net in [dict get $circ pins]} { continue }
+        lassign $w wx0 wy0 wx1 wy1
+        lappend labels [list $net metal4 [list $wx0 $wy0 [expr {$wx0 + $wy1 - $wy0}] $wy1] ""]
+    }
+    return [dict create insts $insts paints $paints labels $labels bbox $bbox wires $wires]
+}
+
 # row-local rectangle -> top coordinates (row base y; flipped rows mirror about the row)
 proc tubias::lay::ymap {rect base flip} {
     variable rowh
@@ -1906,6 +2338,85 @@ proc tubias::lay::cap_infos {caps} {
     return $out
 }
 
+# the resistor array: one generated cell of all fingers (nx), its guard ring with met1 on
+# every side; the fingers' end pads (met1) left to right
+proc tubias::lay::res_info {devs} {
+    variable arrays
+    set l ""
+    foreach d $devs {
+        set dl [dict get [lindex $d 3] L]
+        if {$l eq ""} { set l $dl }
+        if {$dl != $l} { error "tubias layout: resistor fingers of different lengths ($l, $dl um) in one array" }
+    }
+    # (met1 on the left and right sides of the ring only: with a third side the
+    # generator's corner contacts break mcon.1/mcon.2)
+    lassign [gen [dict get $arrays res gen] [list l $l nx [llength $devs] viagl 100 viagr 100]] cell mag
+    set layers [dict get $mag layers]
+    set outline ""
+    dict for {ly rs} $layers {
+        if {$ly in {checkpaint properties labels end}} { continue }
+        foreach r $rs { set outline [runion $outline $r] }
+    }
+    set m1 {}
+    foreach ly {metal1 viali} { if {[dict exists $layers $ly]} { lappend m1 {*}[dict get $layers $ly] } }
+    set byx {}
+    foreach c [dict get $layers xpolycontact] {
+        lassign $c cx0 cy0 cx1 cy1
+        set pad ""
+        foreach r $m1 {
+            lassign $r x0 y0 x1 y1
+            if {$x0 >= $cx0 && $x1 <= $cx1 && $y0 >= $cy0 && $y1 <= $cy1} { set pad [runion $pad $r] }
+        }
+        if {$pad eq ""} { error "tubias layout: resistor contact without a met1 pad" }
+        dict lappend byx $cx0 $pad
+    }
+    set fingers {}
+    foreach x [lsort -integer [dict keys $byx]] {
+        set ps [lsort -integer -index 1 [dict get $byx $x]]
+        if {[llength $ps] != 2} { error "tubias layout: resistor finger with [llength $ps] end pads" }
+        lappend fingers $ps
+    }
+    return [dict create cell $cell fixed [dict get $mag fixed] outline $outline fingers $fingers]
+}
+
+# the PNP unit: the kit's fixed cell that the generator places (used by reference, never
+# saved), read from the kit; its pitch is the generator's step
+proc tubias::lay::pnp_info {} {
+    variable arrays
+    set dev [dict get $arrays pnp gen]
+    load tubias_scratch
+    box 0um 0um 0um 0um
+    magic::gencell sky130::$dev GEN
+    set cell [instance list celldef GEN]
+    if {$cell eq ""} { error "tubias layout: gencell $dev made no cell" }
+    select cell GEN
+    delete
+    set pitch [nm [dict get [sky130::${dev}_defaults] xstep]]
+    set mag [mag_parse [slurp $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_pr/mag/$cell.mag]]
+    set layers [dict get $mag layers]
+    set size ""
+    dict for {ly rs} $layers {
+        if {$ly in {comment checkpaint properties labels end}} { continue }
+        foreach r $rs { set size [runion $size $r] }
+    }
+    lassign $size sx0 sy0 sx1 sy1
+    if {$sx0 != 0 || $sy0 != 0} { error "tubias layout: the PNP cell does not start at its origin" }
+    set em ""
+    foreach r [dict get $layers metal1] { set em [runion $em $r] }
+    set bc [dict get $layers nsubdiffcont]
+    set bx0 [tcl::mathfunc::min {*}[lmap r $bc {lindex $r 0}]]
+    set base_x [expr {$bx0 + [r mcon] / 2}]
+    set cc [dict get $layers psubdiffcont]
+    set cx0 [tcl::mathfunc::min {*}[lmap r $cc {lindex $r 0}]]
+    set cx1 [tcl::mathfunc::max {*}[lmap r $cc {lindex $r 2}]]
+    set cy0 [tcl::mathfunc::min {*}[lmap r $cc {lindex $r 1}]]
+    set cy1 [tcl::mathfunc::max {*}[lmap r $cc {lindex $r 3}]]
+    set h [expr {[r mcon] / 2}]
+    load tubias_scratch
+    return [dict create cell $cell pitch $pitch size [list $sx1 $sy1] emitter $em base_x $base_x \
+                coll_x [list [expr {$cx0 + $h}] [expr {$cx1 - $h}]] coll_y [list [expr {$cy0 + $h}] [expr {$cy1 - $h}]]]
+}
+
 proc tubias::lay::stock_cells {circ} {
     set out {}
     foreach dev [dict get $circ devices] {
@@ -1947,7 +2458,7 @@ proc tubias::lay::emit {cell plan} {
 }
 
 # the whole build: circuits in, cells and a manifest out
-proc tubias::lay::build {pair ota top} {
+proc tubias::lay::build {pair ota top ptat topptat} {
     load tubias_scratch
     lassign [expand $pair] groups caps
     set infos [unit_infos $groups]
@@ -1968,8 +2479,31 @@ proc tubias::lay::build {pair ota top} {
     emit tubias_ota $oplan
     set tplan [plan_top $top $plan $oplan $stock]
     emit tubias_top $tplan
-    # the generated device cells, saved by name (never writeall)
-    set gcells [lsort -unique [lmap i [dict get $plan insts] {lindex $i 0}]]
+    # the PTAT reference: its transistors and MIM as the pair's, the resistor and the PNPs
+    # as arrays of their own in the same column
+    lassign [split_arrays $ptat] pmos arr
+    lassign [expand $pmos] pgroups pcaps
+    set pinfos [unit_infos $pgroups]
+    set pcapinfo [cap_infos $pcaps]
+    set fixed {}
+    if {[dict exists $arr res]} {
+        # nets the rest of the cell uses (they need a track from the resistor)
+        set outside [dict get $ptat pins]
+        foreach dev [dict get $ptat devices] {
+            if {[lindex $dev 1] ne "res"} { lappend outside {*}[dict values [lindex $dev 2]] }
+        }
+        set rdevs [dict get $arr res]
+        lappend fixed [plan_res $rdevs [res_info $rdevs] [lsort -unique $outside]]
+    }
+    if {[dict exists $arr pnp]} { lappend fixed [plan_pnp [dict get $arr pnp] [pnp_info]] }
+    set pplan [best_cell $pgroups $pcaps $pinfos $pcapinfo [dict get $ptat pins] $fixed]
+    emit tubias_ptat $pplan
+    # the served block fed by the reference: the two side by side
+    set splan [plan_side $topptat [dict create tubias_ptat [dict filter $pplan key bbox labels] tubias_top [dict filter $tplan key bbox labels]]]
+    emit tubias_top_ptat $splan
+    # the generated device cells, saved by name (never writeall); the kit's fixed cells
+    # (the PNP) are used by reference
+    set gcells [lsort -unique [lmap i [concat [dict get $plan insts] [dict get $pplan insts]] {expr {[file exists [lindex $i 0].mag] ? [lindex $i 0] : [continue]}}]]
     # manifest
     lassign [dict get $plan bbox] x0 y0 x1 y1
     set m {}
@@ -1987,6 +2521,24 @@ proc tubias::lay::build {pair ota top} {
     dict for {net rect} [dict get $plan bus] { dict set bus $net [lmap v $rect {expr {$v / 1000.0}}] }
     dict set m bus $bus
     dict set m blocks [lmap b [dict get $plan blocks] {list [lmap v [lindex $b 0] {expr {$v / 1000.0}}] [lindex $b 1] [lindex $b 2]}]
+    # the PTAT reference and the cell of both
+    lassign [dict get $pplan bbox] x0 y0 x1 y1
+    dict set m ptat_bbox_um [lmap v [dict get $pplan bbox] {expr {$v / 1000.0}}]
+    dict set m ptat_area_mm2 [format %.6f [expr {($x1 - $x0) * ($y1 - $y0) / 1e12}]]
+    dict set m ptat_choice [dict get $pplan choice]
+    dict set m ptat_units [lmap i [dict get $pplan insts] {list [lindex $i 3] [lindex $i 0] [expr {[lindex $i 1] / 1000.0}] [expr {[lindex $i 2] / 1000.0}]}]
+    set bus {}
+    dict for {net rect} [dict get $pplan bus] { dict set bus $net [lmap v $rect {expr {$v / 1000.0}}] }
+    dict set m ptat_bus $bus
+    set tr {}
+    foreach t [dict get $pplan tracks] { lassign $t net lay yy x1; lappend tr [list $net $lay [expr {$yy / 1000.0}] [expr {$x1 / 1000.0}]] }
+    dict set m ptat_tracks $tr
+    dict set m ptat_blocks [lmap b [dict get $pplan blocks] {list [lmap v [lindex $b 0] {expr {$v / 1000.0}}] [lindex $b 1] [lindex $b 2]}]
+    set mk {}
+    dict for {k rect} [dict get $pplan marks] { dict set mk $k [lmap v $rect {expr {$v / 1000.0}}] }
+    dict set m ptat_marks $mk
+    dict set m top_ptat_bbox_um [lmap v [dict get $splan bbox] {expr {$v / 1000.0}}]
+    dict set m top_ptat_insts [lmap i [dict get $splan insts] {list [lindex $i 3] [lindex $i 0] [expr {[lindex $i 1] / 1000.0}] [expr {[lindex $i 2] / 1000.0}]}]
     set f [open layout.manifest w]
     dict for {k v} $m { puts $f [list $k $v] }
     close $f
@@ -2001,6 +2553,8 @@ proc tubias::layout_script {p {circuits {}}} {
     set pair [expr {[dict exists $circuits pair] ? [dict get $circuits pair] : [pair_circuit $p]}]
     set ota [expr {[dict exists $circuits ota] ? [dict get $circuits ota] : [ota_circuit $p]}]
     set top [expr {[dict exists $circuits top] ? [dict get $circuits top] : [top_circuit $p]}]
+    set ptat [expr {[dict exists $circuits ptat] ? [dict get $circuits ptat] : [ptat_circuit $p]}]
+    set topptat [expr {[dict exists $circuits top_ptat] ? [dict get $circuits top_ptat] : [top_ptat_circuit $p]}]
     set s "# tubias layout of [dict get $p name]: generated by tubias::layout_script; run by Magic in an empty folder\n"
     append s "namespace eval ::tubias::lay {}\n"
     # every stock inverter carries its kit cell name
@@ -2013,7 +2567,7 @@ proc tubias::layout_script {p {circuits {}}} {
         }
         dict set $c devices $devs
     }
-    foreach v {rules tap_pads row_levels kinds tapcell} {
+    foreach v {rules tap_pads row_levels kinds arrays tapcell} {
         append s [list set ::tubias::lay::$v [set ::tubias::lay::$v]]\n
     }
     foreach pr [lsort [info procs ::tubias::lay::*]] {
@@ -2023,7 +2577,7 @@ proc tubias::layout_script {p {circuits {}}} {
         }
         append s [list proc $pr $args [info body $pr]]\n
     }
-    append s "tubias::lay::build [list $pair] [list $ota] [list $top]\n"
+    append s "tubias::lay::build [list $pair] [list $ota] [list $top] [list $ptat] [list $topptat]\n"
     append s "quit -noprompt\n"
     return $s
 }
@@ -2055,7 +2609,7 @@ proc tubias::draw_layout {p dir {circuits {}}} {
         error "Magic did not finish the layout ($tail)"
     }
     set m [slurp [file join $scratch layout.manifest]]
-    foreach c [concat {tubias_pair tubias_ota tubias_top} [dict get $m device_cells]] {
+    foreach c [concat {tubias_pair tubias_ota tubias_top tubias_ptat tubias_top_ptat} [dict get $m device_cells]] {
         set f [file join $scratch $c.mag]
         if {![file exists $f]} { file delete -force $scratch; error "Magic wrote no $c.mag" }
         set t [slurp $f]

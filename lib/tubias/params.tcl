@@ -39,7 +39,7 @@ namespace eval tubias {
         tail_l       16
         boost_w      0.42
         boost_l      2
-        boostq_m     8
+        boostq_m     2
         ea_in_w      1
         ea_in_l      1
         ea_load_w    2
@@ -57,7 +57,40 @@ namespace eval tubias {
         bleed_units  24
         decap_ca     7.4e-15
         decap_per_a  4.0e-4
+        ptat_n       8
+        ptat_dummies 16
+        ptat_r_1n    7.0620e6
+        ptat_rho     7375.9
+        ptat_rend    -212.8
+        ptat_lfmax   40
+        ptat_rdummy  2
+        ptat_wp      8
+        ptat_lp      16
+        ptat_wpc     16
+        ptat_lpc     2
+        ptat_wn      8
+        ptat_ln      16
+        ptat_wnc     4
+        ptat_lnc     2
+        ptat_wst     0.42
+        ptat_lst     4
+        ptat_wsk     0.42
+        ptat_lsk     1
+        ptat_cs      5
+        ptat_vout    0.9
+        ptat_vout_min 0.3
+        ptat_vout_max 1.0
     }
+    # PTAT reference (doc/ptat-analysis.md): ptat_n emitter ratio of Q2 to Q1 in a 5 x 5
+    # common-centroid array with ptat_dummies dummies; ptat_r_1n the resistor at iref = 1 nA
+    # (Delta-Vbe over the core current, trimmed once at tt, 27 C), scaled as 1/iref;
+    # ptat_rho and ptat_rend the res_xhigh_po_0p35 sheet per um and end resistance at tt,
+    # 27 C (doc/devdata/ptat_res.tsv); fingers of at most ptat_lfmax um, ptat_rdummy dummy
+    # fingers; wp/lp the PMOS mirror (pfet_01v8_lvt), wpc/lpc their self-cascodes, wn/ln the
+    # NMOS forcing pair (nfet_01v8), wnc/lnc its self-cascodes (nfet_01v8_lvt); wst/lst the
+    # start-up pull-down, wsk/lsk its thick-oxide reset; ptat_cs the kick MIM's side, um;
+    # ptat_vout the output's voltage in the benches of the reference alone (the IREF pin's
+    # cascode diode), ptat_vout_min/max the range its output-voltage sweep covers, V.
     # Stock inverter sizes the OTA demonstrator may use (an inv_k counts as k unit loads)
     variable ota_sizes {1 2 4 6 8 12 16}
 }
@@ -198,6 +231,13 @@ proc tubias::params {args_dict} {
     set cu [expr {[dict get $p decap_ca] * pow([dict get $p decap_side], 2)}]
     dict set p decap_m [expr {int(ceil($cdec / $cu - 1e-9))}]
     dict set p decap_c [expr {[dict get $p decap_m] * $cu}]
+    # PTAT reference: the resistor for 8 x iref at 27 C, in equal fingers of the 5 nm grid
+    set r [expr {[dict get $p ptat_r_1n] * 1e-9 / [dict get $p iref]}]
+    set nf [expr {int(ceil(($r / [dict get $p ptat_rho]) / [dict get $p ptat_lfmax]))}]
+    set lf [expr {($r / $nf - [dict get $p ptat_rend]) / [dict get $p ptat_rho]}]
+    dict set p ptat_nf $nf
+    dict set p ptat_lf [format %.2f [expr {round($lf / 0.01) * 0.01}]]
+    dict set p ptat_r [expr {$nf * ([dict get $p ptat_rho] * [dict get $p ptat_lf] + [dict get $p ptat_rend])}]
     if {[dict exists $args_dict name]} {
         dict set p name [dict get $args_dict name]
     } else {

@@ -58,6 +58,15 @@ proc tubias::views {p} {
     dict set v ref/tubias_pair.spice  [reference_spice tubias_pair $pair]
     dict set v ref/tubias_top.spice   [reference_spice tubias_top $top]
     dict set v ref/tubias_ota.spice   [reference_spice tubias_ota $ota]
+    # the PTAT reference, and the served block fed by it (no ideal source on IREF)
+    set ptat [ptat_circuit $p]
+    dict set v xschem/tubias_ptat.sch [xschem_sch tubias_ptat $ptat "tubias PTAT reference: [fmt_eng [expr {[dict get $p mirror_k] * [dict get $p iref]}] A] at 27 C"]
+    dict set v xschem/tubias_ptat.sym [xschem_sym tubias_ptat $ptat]
+    dict set v xschem/tubias_top.sym  [xschem_sym tubias_top $top]
+    set topp [top_ptat_circuit $p]
+    dict set v xschem/tubias_top_ptat.sch [xschem_sch tubias_top_ptat $topp "[dict get $p name]: the served block with IREF from the PTAT reference"]
+    dict set v ref/tubias_ptat.spice     [reference_spice tubias_ptat $ptat]
+    dict set v ref/tubias_top_ptat.spice [reference_spice tubias_top_ptat $topp]
     foreach b [dict keys $benches] {
         dict set v bench/$b.spice [bench_$b $p]
     }

@@ -9,9 +9,16 @@ namespace eval tubias {
         pfet     sky130_fd_pr/pfet_01v8.sym
         pfet_hvt sky130_fd_pr/pfet_01v8_hvt.sym
         mim      sky130_fd_pr/cap_mim_m3_1.sym
+        nfet_lvt sky130_fd_pr/nfet_01v8_lvt.sym
+        pfet_lvt sky130_fd_pr/pfet_01v8_lvt.sym
+        nfet_g5  sky130_fd_pr/nfet_g5v0d10v5.sym
+        pnp      sky130_fd_pr/pnp_05v5.sym
+        res      sky130_fd_pr/res_xhigh_po_0p35.sym
         inv      sky130_stdcells/inv_1.sym
     }
     variable xgrid {dx 280 dy 220 cols 6 x0 300 y0 0}
+    # kit symbol pin names that differ from the device list's terminal names
+    variable xpinmap {collector C base B emitter E}
 }
 
 # Pin offsets of a kit symbol, read from the symbol file itself (B 5 boxes).
@@ -49,13 +56,20 @@ proc tubias::xattrs {dev} {
         sub {
             return "name=x$name"
         }
+        pnp {
+            return "name=$name\nmodel=pnp_05v5_W0p68L0p68\nm=1\nspiceprefix=X\n"
+        }
+        res {
+            return "name=$name\nL=[dict get $prm L]\nmodel=res_xhigh_po_0p35\nmult=1\nspiceprefix=X\n"
+        }
         inv {
             set a "name=x$name"
             foreach pin {VGND VNB VPB VPWR} { append a " $pin=[dict get $nets $pin]" }
             return "$a prefix=sky130_fd_sc_hd__ "
         }
         default {
-            set model [string map {pfet_hvt pfet_01v8_hvt nfet nfet_01v8 pfet pfet_01v8} $kind]
+            set model [dict get {nfet nfet_01v8 pfet pfet_01v8 pfet_hvt pfet_01v8_hvt nfet_lvt nfet_01v8_lvt
+                pfet_lvt pfet_01v8_lvt nfet_g5 nfet_g5v0d10v5} $kind]
             return "name=$name\nL=[dict get $prm L]\nW=[dict get $prm W]\nnf=1\nmult=[dict get $prm m]\nmodel=$model\nspiceprefix=X\n"
         }
     }
@@ -89,7 +103,9 @@ proc tubias::xschem_sch {cell circ title} {
         set x [expr {[dict get $xgrid x0] + ($i % [dict get $xgrid cols]) * [dict get $xgrid dx]}]
         set y [expr {[dict get $xgrid y0] + ($i / [dict get $xgrid cols]) * [dict get $xgrid dy]}]
         lappend out "C {$sym} $x $y 0 0 {[xattrs $dev]}"
+        variable xpinmap
         dict for {pin off} $pins {
+            if {[dict exists $xpinmap $pin]} { set pin [dict get $xpinmap $pin] }
             if {![dict exists $nets $pin]} { continue }
             lassign $off ox oy
             lappend out [xlabel [expr {$x + $ox}] [expr {$y + $oy}] [dict get $nets $pin] $li]

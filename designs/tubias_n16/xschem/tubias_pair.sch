@@ -257,7 +257,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 860 660 0 0 {name=MSQ
 L=2
 W=0.42
 nf=1
-mult=8
+mult=2
 model=nfet_01v8
 spiceprefix=X
 }

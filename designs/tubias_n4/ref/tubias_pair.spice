@@ -19,7 +19,7 @@ XMP3 d1p d1p VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 m=1
 XMP4 gp d1p VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 m=1
 XMPP VDDC gp VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=2.00 nf=1 m=1
 XMSP gp VREF xp VSS sky130_fd_pr__nfet_01v8 L=2 W=0.42 nf=1 m=1
-XMSQ d1p xp VREF VSS sky130_fd_pr__nfet_01v8 L=2 W=0.42 nf=1 m=8
+XMSQ d1p xp VREF VSS sky130_fd_pr__nfet_01v8 L=2 W=0.42 nf=1 m=2
 XCP gp VDDC sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 m=4
 XMN1 d1n xn tn VDD sky130_fd_pr__pfet_01v8 L=1 W=1 nf=1 m=1
 XMN2 gn VREF tn VDD sky130_fd_pr__pfet_01v8 L=1 W=1 nf=1 m=1

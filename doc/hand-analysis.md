@@ -179,7 +179,7 @@ pass device itself:
   towards VDDctrl, the device pulls the mirror gate down, and the mirror lifts the pass gate with many
   times the tail current. A pfet does the first job on the VSSctrl side. Each sits at Vgs = 0 in
   regulation; their leakage moves the load current by about 1 % at typical and 2 % at ff, 80 °C
-  (the overshoot device is eight units, section 6). (A capacitor from the pass
+  (the overshoot device is two units, section 6). (A capacitor from the pass
   gate to VDD, tried to hold the pass device off during the supply ramp, was removed: in series with
   the Miller capacitor it couples the global rail straight into VDDctrl and cost up to 4 dB of
   rejection at 100 kHz.)
@@ -330,13 +330,27 @@ Vref, so even at full overshoot (replica drain near VDDctrl, Vgs ≈ 0.4 V) the 
 in weak inversion. With one 0.42/2 µm unit the 16-load pair overshot by 90 mV at fs, 80 °C, 1.62 V
 and took 9.9 ms to come back within 5 mV (11.0 ms after extraction, over the 10 ms row: `make`,
 row `startup`); the pass gate was moving on about 60 pA. Four units gave 6.1 ms, eight 4.4 ms,
-sixteen 3.0 ms (schematic, same corner). The generator draws eight (`boostq_m`): sixteen pushed
-the largest accepted calls 4 µm² over the area row. In regulation its Vgs is 0, about four decades
+sixteen 3.0 ms (schematic, same corner). Eight units were drawn until 2026-12-16, when they were
+found to lock the 4-load pair into a **relaxation cycle**: at ss, 0 °C, 1.98 V VDDctrl swings from
+1.31 to 1.57 V for as long as simulated (80 ms), the pass gate between 0.99 V and the supply, the
+replica drain between 0.14 and 1.56 V, a period of about 0.25 ms; the overshoot device slams the
+pass device off, the rail sags under its few loads until the start-up device MSP slams it on again.
+The equilibrium itself is stable (a 50 mV supply step from the operating point dies away, and the
+loop-gain probe gives 77° and more): the cycle is a second, large-signal attractor, reached from the
+supply ramp. The start-up bench had integrated with a 20 µs time step, with which the ramp happened
+to land on the equilibrium; with 5, 2 and 1 µs, trapezoidal or Gear, every run ends in the cycle
+(ss_0_high, sf_0_high, sf_27_high with 5 µs). Four units still cycled at sf, 27 °C, 1.98 V with a
+2 µs step; **two units** settle at all 45 corners of all three configurations with a 2 µs step as
+with 5 µs (worst 7.9 ms, 16 loads, fs, 80 °C, 1.62 V; 6.4 ms for 4 and 64 loads), so the generator
+draws two (`boostq_m`), the start-up bench integrates with at most 5 µs, the short and fault forms
+run it at ss, 0 °C, 1.98 V too, and a planted fault (eight units, 4 loads) must fail it there. The
+recovery at fs, 80 °C, 1.62 V is slower than with eight (7.9 against 4.4 ms for 16 loads), inside
+the 10 ms row. In regulation its Vgs is 0, about four decades
 below that drive (≈ 90 mV per decade at 80 °C). That leakage is a fraction of a picoampere, far
 below the tail, but the first stage turns it into offset with a transconductance of only about
-0.4 nS: eight units moved the systematic error at typical from −0.26 % to −0.96 % and the worst
+0.4 nS: eight units had moved the systematic error at typical from −0.26 % to −0.96 % and the worst
 corner's load current from −0.6 % to −2.2 % (ff, 80 °C, 1.98 V; `make`, rows `sys_err` and `iload`),
-inside the ±2 % and ±15 % rows. That is the price of the faster recovery. The VSSctrl loop is the mirror image, without decoupling, and has more margin. The Kelvin sense pins
+inside the ±2 % and ±15 % rows; two units move it by a quarter of that. The VSSctrl loop is the mirror image, without decoupling, and has more margin. The Kelvin sense pins
 VDDS/VSSS (replica sources) let the loop-gain bench break each loop there with Tian's double injection
 without disturbing the operating point.
 
