@@ -139,7 +139,7 @@ foreach r $rows {
     } else {
         regexp {^(\w+):(\w+)(%typ|@spread|@tt)?$} $bench -> b key mode
         # a bench that this form does not run at any corner (the full form's only): no verdict
-        if {![llength [lmap c $corners {expr {[bench_runs $form $c $b] ? $c : [continue]}}]]} {
+        if {![llength [lmap c $corners {expr {[bench_runs $form $c $b $source] ? $c : [continue]}}]]} {
             set vals [lmap c $corners {list —}]
             lappend table [list $id [dict get $r brief] [dict get $r limit] {*}$vals "not in the $form form"]
             lappend out [list $id $vals "not in the $form form"]
@@ -148,7 +148,7 @@ foreach r $rows {
         if {$mode eq "@spread"} {
             set xs {}
             foreach c $corners {
-                if {![bench_runs $form $c $b]} { lappend vals —; continue }
+                if {![bench_runs $form $c $b $source]} { lappend vals —; continue }
                 set v [value $c $b $key]
                 if {$v eq ""} { set v nan; lappend vals missing } else { lappend vals [fmt $v] }
                 lappend xs $v
@@ -173,7 +173,7 @@ foreach r $rows {
                 set v [expr {($typ eq "" || $typ eq "nan") ? "nan" : 100.0 * ($v / $typ - 1)}]
             }
             # a bench that does not run at this corner in this form
-            if {![bench_runs $form $c $b]} { lappend vals —; continue }
+            if {![bench_runs $form $c $b $source]} { lappend vals —; continue }
             # a row held at the typical corner only
             if {$mode eq "@tt" && $c ne $typical} { lappend vals —; continue }
             if {$v eq ""} { set verdict FAIL; lappend vals "missing"; continue }

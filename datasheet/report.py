@@ -372,6 +372,25 @@ def ptat_page(design, build, p, name, out):
               "(names ending in `_rlow`, `_rhigh`: the kit's `parameters_res_low|high`, crossed by "
               "`sim/run.tcl`). An info row is printed, not held; its reason in `spec/ptat.tsv` says why.")
     md.append("")
+    for form in ("full", "short"):
+        for src, what in (("", "schematic"), ("_pex", "flat extraction of the layout")):
+            ag = read_tsv(os.path.join(build, f"cace_ptat_{form}{src}", "agree.tsv"))
+            if not ag:
+                continue
+            no = [r["row"] for r in ag if r["agree"] == "NO"]
+            md.append(f"## CACE beside tubias's check ({form} form, {what})")
+            md.append("")
+            md.append("CACE's own pages: [tubias_ptat.md](tubias_ptat.md). Rows of the reference (`ptat_*`):")
+            md.append("")
+            md.append("| row | brief | tubias limit | CACE min | CACE max | CACE | tubias check | agree |")
+            md.append("|---|---|---|--:|--:|---|---|---|")
+            for r in ag:
+                md.append(f"| {r['row']} | {r['brief']} | {r['limit']} | {r['cace_min']} | {r['cace_max']} | "
+                          f"{r['cace']} | {r['tubias']} | {'**NO**' if r['agree'] == 'NO' else r['agree']} |")
+            md.append("")
+            if no:
+                md.append(f"**CACE and tubias disagree on: {', '.join(no)}.**")
+                md.append("")
     done = False
     for src, what in (("", "schematic"), ("cx", "extracted layout, every capacitance")):
         for form in ("full", "short"):

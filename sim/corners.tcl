@@ -10,7 +10,7 @@ set extremes     {tt_27_nom ss_0_low ff_80_high}
 # where headroom and phase margin are worst (hand analysis, doc/hand-analysis.md).
 set short        [concat $extremes {sf_0_low fs_0_low}]
 # Benches that run only at the typical corner of a form
-set typical_only {mc ptat_mc mc_ptat}
+set typical_only {mc ptat_mc ptat_pmc mc_ptat}
 # Benches that run on the schematic only: the OTA on fixed rails has no regulator
 set schematic_only {ota_fixed}
 # Benches whose rows are all info (the OTA demonstrator's own figures, printed beside the
@@ -28,19 +28,24 @@ set bench_extra  {startup ss_0_high startup_ptat ss_0_high}
 # the full one, so that the regulator's share (row mc_reg, near 4.5 % against 5 %) is one
 # estimate in CI, in make and in CACE; the planted fault needs only to fail it
 set mc_runs      {short 200 fault 30 full 200}
+# Runs of the PTAT reference's Monte Carlo (each a start-up transient): its figure (near 4 %
+# against 5 %) needs fewer than the pair's mc_reg; a 100-run estimate of a 4 % spread has a
+# standard error of 0.3 %
+set ptat_mc_runs {short 100 fault 30 full 200}
 # Resistor corners: the sheet resistance of the poly resistors low or high (the kit's
 # continuous/parameters_res_low|high, about -15 % / +15 %), crossed with the transistor
 # corners for the benches where a resistor sets a figure: the PTAT reference's and the served
 # block's fed by it (doc/ptat-analysis.md section 2b). The other benches hold no resistor and
 # run at the nominal resistor only (a corner name without _r...).
 set resistors    {low high}
-# The PTAT reference's own benches, and the served block's fed by it (<bench>_ptat): the
-# latter run in the short form at the extremes and the resistor corners of res_short only;
-# the costly aggressor, Monte Carlo and OTA benches of the fed block (the OTA's rows are all
-# info) in the full form only, to keep CI within its hour on two cores
-set ptat_benches {ptat ptat_su ptat_mc}
+# The served block fed by the PTAT reference (<bench>_ptat) runs in the short form at typical
+# and the resistor corners of res_short only (on the extraction at typical only); its costly
+# aggressor, Monte Carlo and
+# OTA benches (the OTA's rows are all info) in the full form only, to keep CI within its hour
+# on two cores, and so does the reference's process Monte Carlo (an info row: the kit's process
+# statistics vary no resistor). The reference's own ptat and ptat_su run at every corner of a form.
 set feed_benches {op_ptat lg_ptat psrr_ptat aggr_ptat startup_ptat ota_ptat mc_ptat}
-set full_only    {aggr_ptat mc_ptat ota_ptat}
+set full_only    {aggr_ptat mc_ptat ota_ptat ptat_pmc}
 set res_benches  {ptat ptat_su op_ptat lg_ptat psrr_ptat aggr_ptat startup_ptat ota_ptat}
 # the short form adds the resistor corners where the reference's current is lowest (slow,
 # cold, R high) and highest (hot, R low, at fs: the outlier of the transistor corners at 80 C)
@@ -81,16 +86,17 @@ proc corner_order {a b} {
     return [string compare $a $b]
 }
 
-# Does BENCH run at CORNER in FORM (on the schematic)?
-proc bench_runs {form corner bench} {
+# Does BENCH run at CORNER in FORM, on SOURCE (schematic, or cx/rcx: an extraction)?
+proc bench_runs {form corner bench {source schematic}} {
     global typical typical_only info_benches extremes res_benches feed_benches full_only res_short short fault bench_extra
-    if {$form ne "full" && $corner ni [concat [expr {$form eq "fault" ? $fault : [concat $short $res_short]}]]} {
+    if {$form eq "short" && $source ne "schematic" && $bench in $feed_benches} { return [expr {$corner eq $typical}] }
+    if {$form ne "full" && $corner ni [expr {$form eq "fault" ? $fault : [concat $short $res_short]}]} {
         # an extra corner of the short or fault form: only the benches that name it
         return [expr {[dict exists $bench_extra $bench] && $corner in [dict get $bench_extra $bench]}]
     }
     if {[regexp {_r[a-z]+$} $corner] && $bench ni $res_benches} { return 0 }
     if {$form eq "short" && $bench in $full_only} { return 0 }
-    if {$form eq "short" && $bench in $feed_benches && $corner ni [concat $extremes $res_short]} { return 0 }
+    if {$form eq "short" && $bench in $feed_benches && $corner ni [concat $typical $res_short]} { return 0 }
     if {$bench in $typical_only} { return [expr {$corner eq $typical}] }
     if {$form eq "short" && $bench in $info_benches} { return [expr {$corner in $extremes}] }
     return 1

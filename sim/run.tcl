@@ -92,7 +92,7 @@ proc do_plan {design build form {source schematic}} {
     if {[catch {corners_of $form} corners]} { die $corners }
     foreach c $corners {
         foreach b [benches_of $design] {
-            if {![bench_runs $form $c $b]} { continue }
+            if {![bench_runs $form $c $b $source]} { continue }
             # the OTA on fixed rails has no regulator: its figures do not change with the
             # pair's layout, and the check takes them from the schematic's run
             if {$b in $schematic_only && $source ne "schematic"} { continue }
@@ -109,7 +109,7 @@ proc do_plan {design build form {source schematic}} {
 
 #---- bench: fill the template and run ngspice in the corner folder ----
 proc do_bench {design build corner bench {form short} {source schematic}} {
-    global env typical mc_runs
+    global env typical mc_runs ptat_mc_runs
     lassign [corner_parts $corner] proc temp vdd rcorner
     lassign [source_dirs $build $source] src out
     set tpl [slurp [file join $design bench $bench.spice]]
@@ -123,7 +123,7 @@ proc do_bench {design build corner bench {form short} {source schematic}} {
     file delete -force $res
     set map [list @PDK_ROOT@ $env(PDK_ROOT) @CORNER@ $proc @TEMP@ $temp @VDD@ $vdd \
                  @NETLIST@ [file normalize $src] @RESULT@ $res \
-                 @MC_RUNS@ [dict get $mc_runs $form]]
+                 @MC_RUNS@ [dict get $mc_runs $form] @PTAT_MC_RUNS@ [dict get $ptat_mc_runs $form]]
     if {[string first @VDDC_TT@ $tpl] >= 0} {
         set op [slurp [file join $out $typical op.res]]
         if {![regexp -line {^vddc (\S+)} $op -> vddc] || ![regexp -line {^vssc (\S+)} $op -> vssc]} {

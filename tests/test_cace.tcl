@@ -53,6 +53,9 @@ proc test_cace_views_from_benches {} {
             foreach form {full short} {
                 set y [expr {$form eq "full" ? [dict get $v cace/$block.yaml] : [tubias::cace_yaml $p short {} $block]}]
                 foreach r [lmap x $rows {lindex $x 1}] {
+                    # a row whose bench the short form does not run (sim/corners.tcl: full_only)
+                    set rb [lindex [split [dict get $r bench] :] 0]
+                    if {$form eq "short" && $rb ne "layout" && ![llength [lmap c [dict get [tubias::cace_corners] short] {expr {[tubias::cace_bench_runs short $c $rb] ? $c : [continue]}}]]} { continue }
                     if {![regexp -line "^      [dict get $r id]:\$" $y] && ![regexp -line "^  [dict get $r id]:\$" $y] && ![regexp -line "^#   [dict get $r id]: " $y]} {
                         fail "[file tail $d]: row [dict get $r id] is not in the $form-form datasheet of $block"
                     }
@@ -68,7 +71,7 @@ proc test_cace_views_from_benches {} {
                     "CACE{DUT_path}" @NETLIST@/$block.spice]
                 dict for {cell path} [tubias::cace_dut $block netlists] { lappend map $path @NETLIST@/$cell.spice }
                 lappend map \
-                    "CACE{simpath}/CACE{filename}_CACE{N}.data" @RESULT@ "CACE{mc_runs}" @MC_RUNS@ \
+                    "CACE{simpath}/CACE{filename}_CACE{N}.data" @RESULT@ "CACE{mc_runs}" @MC_RUNS@ "CACE{ptat_mc_runs}" @PTAT_MC_RUNS@ \
                     "CACE{vddc_tt}" @VDDC_TT@ "CACE{vssc_tt}" @VSSC_TT@ \
                     "placeholders are filled per condition by CACE" "placeholders are filled per corner by sim/run.tcl" \
                     "set num_threads=1\n" ""

@@ -1,6 +1,7 @@
 # After extraction (issue 9): the short form of every bench runs again on the netlists
 # extracted from each configuration's layout (build/<name>/layout, drawn and extracted by
-# test_layout), and every row is held against the spec beside the schematic's figure.
+# test_layout), and every row is held against the spec beside the schematic's figure: the
+# pair's rows, and the PTAT reference's and those of the block fed by it (its extraction too).
 # The benches run on the flat extraction with every capacitance (parallel identical
 # devices merged, as the schematic writes them); the flat R+C extraction of the 4-load
 # design runs the operating-point and rejection benches at typical too, to show what the
@@ -34,9 +35,11 @@ proc test_post_layout_1_short_form {} {
     set bad {}
     foreach cfg [lsort [glob -directory [file join $::root configs] *.args]] {
         set name [file rootname [file tail $cfg]]
-        lassign [run tclsh [file join $::root check check.tcl] [file join $::root spec spec.tsv] [file join $::root build $name] short --source cx] rc out
-        puts "== $name (extracted; schematic in brackets)\n$out"
-        if {$rc} { lappend bad $name }
+        foreach spec {spec.tsv ptat.tsv} {
+            lassign [run tclsh [file join $::root check check.tcl] [file join $::root spec $spec] [file join $::root build $name] short --source cx] rc out
+            puts "== $name, spec/$spec (extracted; schematic in brackets)\n$out"
+            if {$rc} { lappend bad "$name ($spec)" }
+        }
     }
     if {[llength $bad]} { fail "rows fail after extraction for: $bad" }
 }

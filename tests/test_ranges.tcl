@@ -26,6 +26,9 @@ set ::range_rows {
     ptat_su  ptat_su:t_su    le  1
 }
 set ::range_corners {ss_0_low ff_80_high}
+# the calls whose PTAT reference is held: one per iref extreme (the reference depends on iref
+# alone, so the other two calls have the same one)
+set ::ptat_calls {lo_few hi_few}
 
 proc range_value {res key} {
     foreach line [split [string trim [slurp $res]] \n] {
@@ -48,16 +51,18 @@ proc test_ranges_extremes {} {
         lassign [run tclsh [file join $::root sim run.tcl] netlist $d $b] rc msg
         if {$rc} { fail "$name: $msg" }
         foreach c $::range_corners {
-            foreach bench {op lg psrr startup ptat ptat_su} {
+            foreach bench [concat {op lg psrr startup} [expr {$name in $::ptat_calls ? {ptat ptat_su} : {}}]] {
                 set r [file join $b $c $bench.res]
                 lappend all $r
                 append rules "$r:\n\t@tclsh [file join $::root sim run.tcl] bench $d $b $c $bench\n"
             }
         }
         # the reference's resistor scales as 1/iref: its output at typical
-        set r [file join $b tt_27_nom ptat.res]
-        lappend all $r
-        append rules "$r:\n\t@tclsh [file join $::root sim run.tcl] bench $d $b tt_27_nom ptat\n"
+        if {$name in $::ptat_calls} {
+            set r [file join $b tt_27_nom ptat.res]
+            lappend all $r
+            append rules "$r:\n\t@tclsh [file join $::root sim run.tcl] bench $d $b tt_27_nom ptat\n"
+        }
     }
     spit [file join $base ranges.mk] "all: [join $all]\n$rules"
     lassign [run make -s -j$jobs -f [file join $base ranges.mk] all] rc msg
@@ -67,6 +72,7 @@ proc test_ranges_extremes {} {
         set line "$name:"
         foreach {row bk kind lim} $::range_rows {
             lassign [split $bk :] bench key
+            if {[string match ptat* $bench] && $name ni $::ptat_calls} { continue }
             set vals {}
             foreach c $::range_corners {
                 set v [range_value [file join $base build_$name $c $bench.res] $key]
@@ -79,7 +85,7 @@ proc test_ranges_extremes {} {
         }
         note $line
     }
-    foreach {name call} $::range_calls {
+    foreach name $::ptat_calls {
         set v [range_value [file join $base build_$name tt_27_nom ptat.res] iout_dev]
         if {$v eq "nan" || ![string is double -strict $v] || abs($v) > 2} { lappend bad "$name ptat_iout tt_27_nom = $v" }
         note "$name: PTAT reference at typical [format %.3g $v] % from mirror_k x iref"

@@ -18,6 +18,7 @@ namespace eval tubias {
         ptat    "PTAT reference alone: output and own current, its slope over 0 to 80 C, supply and output-voltage sensitivity"
         ptat_su "PTAT reference: start-up from supply ramps of 10 us and 1 ms"
         ptat_mc "PTAT reference: fixed-seed mismatch Monte Carlo of the output current"
+        ptat_pmc "PTAT reference: fixed-seed process Monte Carlo of the output current"
         op_ptat      "op, with IREF from the PTAT reference (the served block with no ideal source on IREF)"
         lg_ptat      "lg, with IREF from the PTAT reference"
         psrr_ptat    "psrr, with IREF from the PTAT reference"
@@ -61,7 +62,11 @@ proc tubias::dut {p {rail vdd} {sense tie} {feed ideal}} {
     set l {}
     lappend l "Vref vref 0 {vref}"
     if {$feed eq "ptat"} {
-        lappend l "Vir irp iref 0" "Xref $rail 0 irp tubias_ptat"
+        # the nodeset is Newton's first guess only: without it the operating point was seen to
+        # land on a non-physical solution of the kit's resistor model (the reference's resistor
+        # string at kilovolts, tens of uA into IREF; ota_ptat at fs, 27 C, 1.62 V), which the
+        # pin's own voltage steers away from
+        lappend l "Vir irp iref 0" "Xref $rail 0 irp tubias_ptat" ".nodeset v(iref)=[dict get $p ptat_vout]"
     } else {
         lappend l "Iref $rail iref {irefpin}"
     }
@@ -509,14 +514,28 @@ proc tubias::bench_ptat_su {p} {
 # its voltage coefficient makes the body resistance negative; seed 12, run 64). A run whose
 # output still moves by more than 0.2 % over its last 100 us is counted (unsettled) and fails
 # the row through the count.
-proc tubias::bench_ptat_mc {p} {
+# KIND process: the kit's section mc with its process knobs drawn once per run for the whole
+# die (tubias::process_knobs, as the characterisation's process-only Monte Carlo); the kit's
+# process statistics vary no resistor (doc/ptat-analysis.md section 2b), whose spread the
+# resistor corners stand for.
+proc tubias::bench_ptat_mc {p {kind mismatch}} {
     variable mc_seed
-    set s [bench_header $p "PTAT reference: mismatch Monte Carlo, seed $mc_seed" @CORNER@_mm {tubias_ptat}]
+    set section [dict get {process mc mismatch @CORNER@_mm} $kind]
+    set s [bench_header $p "PTAT reference: $kind-only Monte Carlo, seed $mc_seed" $section {tubias_ptat}]
+    set draw ""
+    if {$kind eq "process"} {
+        lassign [process_knobs] deck knobs
+        set libline ".lib @PDK_ROOT@/sky130A/libs.tech/combined/sky130.lib.spice mc"
+        if {[string first $libline $s] < 0} { error "tubias: bench header changed shape" }
+        set s [string map [list $libline [string trimright $deck \n]] $s]
+        set draw [process_draw $knobs]
+    }
     append s ".option method=gear\n"
     append s "Vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})\nVo o 0 [dict get $p ptat_vout]\nX1 vdd 0 o tubias_ptat\n"
-    append s ".control\nsetseed $mc_seed\nreset\nlet runs = @MC_RUNS@\nlet io = vector(runs)\nlet bad = 0\nlet k = 0\n"
+    append s ".control\nsetseed $mc_seed\nreset\nlet runs = @PTAT_MC_RUNS@\nlet io = vector(runs)\nlet bad = 0\nlet k = 0\n"
     append s [join {
         "dowhile k < runs"
+        "@DRAW@"
         "  reset"
         "  tran 5u 300u 0 5u"
         "  meas tran i200 find i(vo) at=200u"
@@ -537,7 +556,9 @@ proc tubias::bench_ptat_mc {p} {
         "let mc_runs = runs"
         "let mc_unsettled = bad"
     } \n] \n
+    set s [string map [list "@DRAW@\n" [expr {$draw eq "" ? "" : "$draw\n"}]] $s]
     append s [emit {mc_runs mc_unsettled iout_mc_mean iout_mc_sigma_pct iout_mc_min iout_mc_max}] \n
     append s "quit\n.endc\n.end\n"
     return $s
 }
+proc tubias::bench_ptat_pmc {p} { return [bench_ptat_mc $p process] }

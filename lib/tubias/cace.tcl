@@ -81,7 +81,7 @@ namespace eval tubias {
             tag ptat
             script tubias_ptat_results.py
             netlists {}
-            conditions {rcorner mc_runs}
+            conditions {rcorner ptat_mc_runs}
             layout_tools {}
             pins {
                 VDD  "global supply"     power  inout "global supply, 1.80 V ±10 %"
@@ -146,7 +146,7 @@ proc tubias::cace_corners {} {
     set i [interp create]
     $i eval [list source [file join [cace_root] sim corners.tcl]]
     set out {}
-    foreach v {processes temperatures supplies typical short typical_only mc_runs} {
+    foreach v {processes temperatures supplies typical short typical_only mc_runs ptat_mc_runs} {
         dict set out $v [$i eval [list set $v]]
     }
     # which bench runs at which corner of a form: corners.tcl's own rule, asked of the same
@@ -287,6 +287,7 @@ proc tubias::cace_bench {p bench {block tubias_pair}} {
     lappend map \
         "@RESULT@" "CACE{simpath}/CACE{filename}_CACE{N}.data" \
         "@MC_RUNS@" "CACE{mc_runs}" \
+        "@PTAT_MC_RUNS@" "CACE{ptat_mc_runs}" \
         "@VDDC_TT@" "CACE{vddc_tt}" \
         "@VSSC_TT@" "CACE{vssc_tt}" \
         "placeholders are filled per corner by sim/run.tcl" "placeholders are filled per condition by CACE"
@@ -394,6 +395,8 @@ proc tubias::cace_params {form {block tubias_pair}} {
     foreach bench [dict keys $benches] {
         set mine [lmap r $rows {expr {[dict get $r cbench] eq $bench ? $r : [continue]}}]
         if {![llength $mine]} { continue }
+        # a typical-only bench that the short form does not run (sim/corners.tcl: full_only)
+        if {$form eq "short" && $bench in [dict get $c typical_only] && ![cace_bench_runs short [dict get $c typical] $bench]} { continue }
         set typblock [list _typical [list $tpr] [list $tt] [list [dict get $c supplies $ts]]]
         if {[llength [cace_bench_rcorners $form $bench]]} { lappend typblock nom }
         set blocks [cace_blocks $form $bench]
@@ -482,8 +485,8 @@ proc tubias::cace_yaml {p form {rails {}} {block tubias_pair}} {
     append y "  vdd:\n    display: VDD\n    description: \"global supply\"\n    unit: V\n    typical: [dict get $c supplies $ts]\n"
     foreach r [cace_dut $block conditions] {
         switch $r {
-            mc_runs {
-                append y "  mc_runs:\n    display: \"Monte Carlo runs\"\n    description: \"runs of the fixed-seed mismatch Monte Carlo ($form form)\"\n    typical: [dict get $c mc_runs $form]\n"
+            mc_runs - ptat_mc_runs {
+                append y "  $r:\n    display: \"Monte Carlo runs\"\n    description: \"runs of the fixed-seed mismatch Monte Carlo ($form form)\"\n    typical: [dict get $c $r $form]\n"
             }
             vddc_tt - vssc_tt {
                 append y "  $r:\n    display: \"[string toupper [string range $r 0 3]] at typical\"\n"

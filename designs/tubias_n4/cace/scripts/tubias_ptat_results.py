@@ -18,7 +18,9 @@ ROWS = {
     "ptat_stuck": ("ptat_su", "end_err", "%", float("inf")),
     "ptat_mc": ("ptat_mc", "iout_mc_sigma_pct", "%", float("inf")),
     "ptat_mc_settled": ("ptat_mc", "mc_unsettled", "runs", float("inf")),
+    "ptat_pmc": ("ptat_pmc", "iout_mc_sigma_pct", "%", float("nan")),
     "ptat_mc_mean": ("ptat_mc", "iout_mc_mean", "nA", float("nan")),
+    "ptat_area": ("layout", "ptat_area_mm2", "mm²", float("nan")),
 }
 
 

@@ -10,12 +10,15 @@ and sits at its trip point Vref. Replica transistors, typed and sized like the c
 mirrored reference current with their gates at Vref; a Miller two-stage error amplifier (its
 second stage is the pass device, compensated with `cap_mim_m3_1`) servos each replica's source
 rail until its drain sits at Vref. The loads take VPWR/VGND from the regulated rails; VPB/VNB stay
-on the global rails.
+on the global rails. Every call also emits the pair's reference: `tubias_ptat`, a PTAT current
+source of `pnp_05v5` and `res_xhigh_po` that feeds the IREF pin, and `tubias_top_ptat`, the served
+block with no ideal source on its inputs but Vref and the supplies (see "The PTAT reference").
 
 It is for designers who build OTAs, comparators and filters from standard cells on sky130 and
 want the bias of those cells to hold over corners. The source paper and the user's brief are in
-`../shared/refs/`; the specification is `spec/spec.tsv`; the design reasoning is
-`doc/hand-analysis.md`.
+`../shared/refs/`; the specification is `spec/spec.tsv` (the pair) and `spec/ptat.tsv` (the
+reference, and the block fed by it); the design reasoning is `doc/hand-analysis.md` and
+`doc/ptat-analysis.md`.
 
 ## On a fresh machine
 
@@ -32,7 +35,11 @@ make test     # the tests (what CI runs): spec table, generator, layout (DRC, LV
 extracted layouts, and prints the check table of each configuration (extracted figures beside the
 schematic's); `make test` runs the short form (typical, ss/0 °C/1.62 V, ff/80 °C/1.98 V,
 sf/0 °C/1.62 V, fs/0 °C/1.62 V and a 200-run fixed-seed mismatch Monte Carlo at typical, as many
-as the full form) before and after extraction, and CACE's short form on `tubias_n4`. The benches of
+as the full form) before and after extraction, and CACE's short form on `tubias_n4` (the pair and
+the reference). The start-up bench runs at ss/0 °C/1.98 V too (`bench_extra`), the reference's
+benches and the fed block's also at two resistor corners (ss/0 °C/1.62 V with R high, fs/80 °C/1.98 V
+with R low; `res_short`), the full form at every transistor corner crossed with R low, nominal and
+high for them (135 corners). The benches of
 the OTA demonstrator's own figures (`ota`, `ota_fixed`), whose rows are all info, run in the short
 form at the first three corners only (`sim/corners.tcl`: `info_benches`; a test holds that they
 feed no checked row); the full form runs them everywhere. Both install
@@ -47,27 +54,40 @@ both amplifiers, pass devices, the decoupling array with the Miller MIM capacito
 devices; the bus columns and channel tracks are ordered so that a rail runs between two
 high-impedance nets of different loops wherever the area row allows), `tubias_ota` and `tubias_top` (the pair over abutted rows of stock `inv_1` loads and the
 OTA, instanced by reference, with `tap_1` cells whose wells go to the global rails while the
-cells' VPWR/VGND rails are strapped to VDDctrl/VSSctrl). The design folder holds the `.mag` files
+cells' VPWR/VGND rails are strapped to VDDctrl/VSSctrl), `tubias_ptat` (the PTAT reference: the
+resistor fingers in one array with a dummy finger at each side, joined in a serpentine in the order
+of the device list; the 25 PNPs as a 5 × 5 common-centroid array, Q1 in the centre, the eight Q2
+around it, 16 dummies outside; the MOS devices in the engine's unit arrays, the thick-oxide reset
+device in a ring of its own; the kick capacitor over the devices) and `tubias_top_ptat` (the top
+and the reference side by side, IOUT wired to IREF). The design folder holds the `.mag` files
 (`mag/`); `make layout` checks them:
 
-- DRC: Magic `drc(full)` counted over the whole hierarchy and the kit's KLayout deck
+- DRC: Magic `drc(full)` counted over the whole hierarchy of `tubias_top_ptat` (every cell) and the kit's KLayout deck
   `sky130A_mr.drc` with feol, beol and offgrid on (the run must list its rule categories); both 0.
 - LVS: `extract unique`, netgen with the kit's setup against xschem's LVS netlists of the pair, the
-  OTA and the top: "match uniquely", no property errors, no shorted port.
+  OTA, the top, the reference and the top fed by it: "match uniquely", no property errors, no
+  shorted port.
 - Extraction: flat, with every capacitance (the post-layout benches run on it, parallel identical
   devices merged as the schematic writes them) and flat R+C.
 - The spec rows `area` (the pair's bounding box), `drc_magic`, `drc_klayout`, `drc_rules`, `lvs`
   read these results; the generator also refuses a call whose drawn pair exceeds 0.015 mm².
 
-| configuration | pair | picture |
-|---|---|---|
-| 4 loads | 0.0129 mm² | `doc/layout/tubias_n4.png` |
-| 16 loads, `inv_12` OTA | 0.0147 mm² | `doc/layout/tubias_n16.png` |
-| 64 loads | 0.0147 mm² | `doc/layout/tubias_n64.png` |
+| configuration | pair | PTAT reference | picture |
+|---|---|---|---|
+| 4 loads | 0.0129 mm² | 0.0040 mm² | `doc/layout/tubias_n4.png`, `tubias_n4_ptat.png` |
+| 16 loads, `inv_12` OTA | 0.0147 mm² | 0.0040 mm² | `doc/layout/tubias_n16.png`, `tubias_n16_ptat.png` |
+| 64 loads | 0.0147 mm² | 0.0040 mm² | `doc/layout/tubias_n64.png`, `tubias_n64_ptat.png` |
 
 ![64 loads](doc/layout/tubias_n64.png)
 
 ## The datasheet
+
+Every call writes `cace/tubias_ptat.yaml` too: the reference's CACE datasheet, from the same machinery
+(`lib/tubias/cace.tcl`, `cace_duts`), holding the `ptat_*` rows of `spec/ptat.tsv`, with the resistor
+corners as a condition `rcorner` (the kit's `continuous/parameters_res_<rcorner>.spice` included after
+the section); `make datasheet` runs it on the schematic and on the flat extraction against
+`check/check.tcl spec/ptat.tsv`, and `report.py` writes `docs/ptat.md` (the reference's and the fed
+block's rows at every corner, the OTA against temperature with and without the reference).
 
 Every call writes `cace/tubias_pair.yaml` (CACE format 5.2: pins, default conditions, one CACE
 parameter per bench and corner holding every row of `spec/spec.tsv` with the brief's figure beside
@@ -138,11 +158,15 @@ or, killed in the instant between the two moves, the existing design in `.tubias
 remove the first, rename the second back.
 
 A design folder holds `tubias.design` (the parameter dict every view derives from), `xschem/`
-(schematics and symbols of the pair `tubias_pair` and the OTA demonstrator `tubias_ota`), `ref/`
+(schematics and symbols of the pair `tubias_pair`, the OTA demonstrator `tubias_ota`, the top, the
+reference and the top fed by it), `ref/`
 (reference SPICE written straight from the device lists; netgen checks the schematics against
 it) and `bench/` (ngspice bench templates, one per measured quantity: `op`, `lg` loop gain by
 Tian's double injection, `psrr`, `aggr` clocked aggressor, `startup`, `ota`, `ota_fixed` the OTA on
-fixed rails, `mc` mismatch Monte Carlo). Pins of the pair: `VDD VSS IREF VREF VDDC VSSC VDDS VSSS`;
+fixed rails, `mc` mismatch Monte Carlo; `ptat`, `ptat_su`, `ptat_mc` the reference alone; `op_ptat`,
+`lg_ptat`, `psrr_ptat`, `aggr_ptat`, `startup_ptat`, `ota_ptat`, `mc_ptat` the same benches with
+IREF from the reference, written by the same procs). The reference is `tubias_ptat` (pins
+`VDD VSS IOUT`), the block fed by it `tubias_top_ptat`. Pins of the pair: `VDD VSS IREF VREF VDDC VSSC VDDS VSSS`;
 `VDDS`/`VSSS` are the Kelvin sense inputs (replica sources), tied to `VDDC`/`VSSC` at the loads.
 
 ## What mismatch does to the loads
@@ -159,23 +183,48 @@ Monte Carlo at tt, 27 °C, 1.8 V (64 loads, Iref 1 nA; `make` prints them per co
   every load together, σ ≈ 4.2 to 4.6 % on the schematics and up to 4.8 % on the 16-load extraction (spec row `mc_reg`, limit 5 %; 200 runs in every form: the margin is thin), from the replicas' and mirrors'
   mismatch. For 64 loads the mean spreads σ ≈ 7.6 %; for 4 loads, ≈ 24 %.
 - **Systematic**: at typical, with no mismatch, the loads carry Iref within 1 % (row `sys_err`:
-  −0.96 % for 4 loads, −0.90 % for 64), and within 2.2 % over the 45 corners (row `iload`); most of
-  it is the leakage of the start-up assist devices (hand analysis §6).
+  −0.36 % for 4 loads since the overshoot-assist went from eight units to two; −0.96 % before), and
+  within 0.9 % over the 45 corners (row `iload`, 4 loads); most of it is the leakage of the start-up
+  assist devices (hand analysis §6).
 - **The OTA**: its offset is set by its own five cells' mismatch, σ ≈ 45 mV for `inv_1` cells on
   regulated and on fixed rails alike (the regulator adds none), falling as 1/√k with `inv_k` cells:
   `inv_12` gives ≈ 14 mV, below the paper's 15.8 mV. The table is in `doc/hand-analysis.md` §9.
 
-## Next phase: the PTAT reference (hand analysis only)
+## The PTAT reference
 
-Every bench still feeds IREF from an ideal source. `doc/ptat-analysis.md` (tables by
-`analysis/ptat.tcl`) designs the reference the brief's next phase asks for: a self-biased ΔVbe cell
-of `pnp_05v5_W0p68L0p68` (1 : 8, common-centroid with dummies) and 7.09 MΩ of
-`res_xhigh_po_0p35`, 8.0 nA at typical, 1.29× from 0 to 80 °C, started by a supply-edge kick on a
-MIM capacitor (no run of 69 stuck). It is not in the generator yet, and it says what stands in the
-way: with a PTAT Iref the pair alone passes 300 nA at 80 °C, the reference does not fit beside the
-16- and 64-load pairs in 0.015 mm², the loads' current then moves +17.5 % from 27 to 80 °C against
-the ±15 % row, and the kit's combined `res_xhigh_po` loses its temperature coefficient in ngspice
-(upstream skywater-pdk issue 169), so the simulated slope may not be silicon's.
+Every call emits `tubias_ptat` from the same parameter dict (`tubias::ptat_circuit`; schematic,
+symbol, reference SPICE, benches, layout, CACE datasheet) and `tubias_top_ptat`, the served block
+whose IREF comes from it. The design follows `doc/ptat-analysis.md` (§12 says what the generator
+changed): a self-biased ΔVbe cell, Q2 : Q1 = 8 : 1 `pnp_05v5_W0p68L0p68` (base and collector on the
+substrate), an NMOS pair (`nfet_01v8` 8/16 µm) that holds Q1's emitter and the top of R at one
+voltage, a PMOS mirror (`pfet_01v8_lvt` 8/16 µm) that copies the core current to IOUT, every one of
+them with a self-cascode, and a start-up kick (a 5 × 5 µm MIM lifts a node with the supply edge,
+which pulls the PMOS gate down until a thick-oxide device resets it; no static path). R is
+ΔVbe over the core current, 7.062 MΩ at iref = 1 nA, scaled as 1/iref (24 fingers of
+`res_xhigh_po_0p35`, 39.92 µm each, at 1 nA; 32 at 0.75 nA). It sources mirror_k × iref (8 nA) at
+27 °C into IREF.
+
+Its rows (`spec/ptat.tsv`, limits from the hand analysis with their reasons) and what the
+45 × 3 corners (transistor corners × R low/nominal/high) give for the 4-load design:
+
+@PTAT_TABLE@
+
+The served block fed by it (`<bench>_ptat` benches, rows `sys_*`) holds the pair's rows that a
+PTAT Iref leaves meaningful: the loads against the current the reference delivers, the OTA's DC
+output, headroom, both phase and gain margins, the rejection rows and the start-up.
+
+@SYS_TABLE@
+
+What it does not do, with figures (`make check-full`, 4 loads):
+
+@NOT_MET@
+
+Two figures of the kit's models carry more doubt than the tables show: ngspice drops the combined
+`res_xhigh_po` card's temperature coefficient (upstream skywater-pdk issue 169; the card's TC would
+make the slope about 1.57 instead of 1.29), and under mismatch Newton's method was seen to land on a
+non-physical solution of the resistor model (nodes of the resistor string at kilovolts, where its
+voltage coefficient makes the body resistance negative), so the reference's Monte Carlo starts every
+run from 0 V by a supply ramp and counts a run that has not settled (row `ptat_mc_settled`).
 
 ## Where things live
 
@@ -186,12 +235,13 @@ the ±15 % row, and the kit's combined `res_xhigh_po` loses its temperature coef
 | `configs/` | the three calls of the first release (4, 16, 64 loads) |
 | `designs/` | their generated schematics, benches and layouts (`mag/`; committed; a test checks they regenerate unchanged) |
 | `layout/` | `run.tcl`: build, DRC, LVS, extraction and picture of a design's layout |
-| `sim/` | `corners.tcl` (corners as data), `run.tcl` (netlist, plan, run one bench) |
-| `check/check.tcl` | holds every figure against `spec/spec.tsv` and prints the table |
-| `spec/spec.tsv` | the specification: brief's figure, tubias's limit, reason where revised |
+| `sim/` | `corners.tcl` (corners as data: process, temperature, supply, resistor), `run.tcl` (netlist, plan, run one bench; a resistor corner swaps the kit's `parameters_res_*` in the model section) |
+| `check/check.tcl` | holds every figure against a spec table (`spec/spec.tsv`, `spec/ptat.tsv`) and prints the table |
+| `spec/spec.tsv` | the specification of the pair: brief's figure, tubias's limit, reason where revised |
+| `spec/ptat.tsv` | the PTAT reference's rows and those of the block fed by it: tubias's limits, each with its reason; the brief's figure where a row reads one of the brief's |
 | `datasheet/` | `cace_run.tcl` (CACE on a design, verdicts beside the check), `agree.tcl`, `characterise.tcl` (Monte Carlo, curves), `report.py` (the datasheet page and plots); `mk/cace.mk` holds their targets |
-| `analysis/` | `devdata.tcl` (device data from the kit's models: replicas, mismatch, decoupling), `ota_size.tcl` (the OTA against its cell size), `report.tcl` (fills the tables of the hand analysis), `ptat.tcl` (next phase: the PTAT reference's device data and transistor-level checks, `tclsh analysis/ptat.tcl build/ptat doc/devdata`) |
-| `doc/` | `hand-analysis.md`, `ptat-analysis.md` (next phase, not yet in the generator), `devdata/`, `layout/` (pictures) |
+| `analysis/` | `devdata.tcl` (device data from the kit's models: replicas, mismatch, decoupling), `ota_size.tcl` (the OTA against its cell size), `report.tcl` (fills the tables of the hand analysis), `ptat.tcl` (the PTAT reference's device data and transistor-level checks behind its hand analysis, `tclsh analysis/ptat.tcl build/ptat doc/devdata`) |
+| `doc/` | `hand-analysis.md`, `ptat-analysis.md` (the reference), `devdata/`, `layout/` (pictures) |
 | `tests/` | `run.tcl` and the tests; `cases/` inputs the project wrote, `fixtures/` files from elsewhere (none yet) |
 
 Build output goes to `build/` (netlists, filled decks, logs, `.res` results, `check_*.tsv`).
@@ -245,6 +295,17 @@ two cores took eight times as long). `sim/run.tcl` writes `set num_threads=1` in
   times slower, which the 60-minute CI cannot carry for every corner.
 - **Benches are ngspice decks with placeholders** filled per corner; CACE's xschem templates wrap
   the same text in code blocks around the pair's symbol.
+- **The block fed by the PTAT reference holds the current row against the Iref the reference
+  delivers** (`spec/ptat.tsv` row `sys_iload`, ±15 %) and prints, without holding it, the reading
+  against the design value at 27 °C (`sys_iload27`): a PTAT current moves −9 % / +17.7 % from 0 to
+  80 °C by design and the untrimmed resistor ±15 % more, so that reading cannot hold; the brief's row
+  itself is held with a fixed Iref (`spec/spec.tsv` row `iload`). Which reading the user wants, and
+  whether the reference is trimmed, is the user's decision.
+- **The pair and its reference together are printed against 300 nA and 0.015 mm², not held**
+  (`sys_ipair`; areas in the layout table): the goal of issue 11, not met (see "The PTAT reference").
+  The brief's rows are the pair's own and stay held.
+- **The reference's mismatch Monte Carlo starts every run from 0 V** by a supply ramp and a 300 µs
+  transient instead of an operating point (see "The PTAT reference").
 - **CACE runs with at most 2 jobs.** CACE 2.13 was seen to stall here with 5 jobs on 8 cores (its
   own process spinning with no simulator running); with 2 it finishes (the short form of `tubias_n4`
   in about 250 s).

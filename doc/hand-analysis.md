@@ -350,7 +350,7 @@ below that drive (≈ 90 mV per decade at 80 °C). That leakage is a fraction of
 below the tail, but the first stage turns it into offset with a transconductance of only about
 0.4 nS: eight units had moved the systematic error at typical from −0.26 % to −0.96 % and the worst
 corner's load current from −0.6 % to −2.2 % (ff, 80 °C, 1.98 V; `make`, rows `sys_err` and `iload`),
-inside the ±2 % and ±15 % rows; two units move it by a quarter of that. The VSSctrl loop is the mirror image, without decoupling, and has more margin. The Kelvin sense pins
+inside the ±2 % and ±15 % rows; with two units the 4-load pair's systematic error at typical is −0.36 % and its worst corner −0.86 % (ff, 80 °C, 1.62 V; 45-corner full form of the schematic). The VSSctrl loop is the mirror image, without decoupling, and has more margin. The Kelvin sense pins
 VDDS/VSSS (replica sources) let the loop-gain bench break each loop there with Tian's double injection
 without disturbing the operating point.
 
@@ -410,12 +410,12 @@ source and the loads' n-wells (VPB) all see that node.
 <!--t:area-->
 | loads N | MIM capacitors (µm²) | decoupling array (µm²) | other devices with wiring (µm²) | pair estimate |
 |---|---|---|---|---|
-| 4 | 4689 | 5505 | 13543 | **19048** (0.0190 mm²) |
-| 16 | 4689 | 9476 | 13329 | **22805** (0.0228 mm²) |
-| 64 | 4689 | 8935 | 13361 | **22295** (0.0223 mm²) |
+| 4 | 4689 | 5505 | 13462 | **18967** (0.0190 mm²) |
+| 16 | 4689 | 9476 | 13248 | **22724** (0.0227 mm²) |
+| 64 | 4689 | 8935 | 13280 | **22215** (0.0222 mm²) |
 <!--/t-->
 
-This estimate places every part side by side, and its largest, <!--v:area_mm2-->0.0228<!--/v--> mm², is over
+This estimate places every part side by side, and its largest, <!--v:area_mm2-->0.0227<!--/v--> mm², is over
 the 0.015 mm² row. The layout does not place them so: the Miller MIM capacitors (met3/met4) are drawn
 over the devices and their wiring, which rule capm.10 allows wherever no MIM edge straddles diff,
 poly, li or met1, so their 4689 µm² add no area of their own; the drawn pairs measure 0.0129, 0.0147

@@ -1,8 +1,9 @@
-# PTAT reference for the IREF pin: hand analysis (next phase)
+# PTAT reference for the IREF pin: hand analysis
 
 Paper design of the reference current source that will feed `tubias_pair`'s IREF pin, built from
 `sky130_fd_pr__pnp_05v5_W0p68L0p68` bipolars and a `sky130_fd_pr__res_xhigh_po` resistor, with the
-kit's models. Nothing here is in the generator yet; a later session builds it from this analysis.
+kit's models. The generator builds `tubias_ptat` from it; §12 says what the generator changed and
+what its benches measure.
 
 Every number below comes from the tables that one command writes:
 
@@ -532,3 +533,5 @@ breaks ±15 % without a trim. Options (none chosen here; no limit is relaxed):
 7. **Benches**: a start-up transient per corner (the DC sweep from 0 V cannot see a slow start;
    integrate with Gear, §7b), the resistor corners crossed with the transistor corners, and a
    mismatch Monte Carlo.
+
+@SEC12@
