@@ -57,7 +57,9 @@ proc tubias::dut_header {p what feed {section @CORNER@}} {
 # rail:  node name of the global rail the block sits on
 # sense: "tie" ties the sense pins to the rails; "probe" leaves the probe to the bench
 # feed:  "ideal" feeds IREF from an ideal source; "ptat" from the PTAT reference (tubias_ptat)
-proc tubias::dut {p {rail vdd} {sense tie} {feed ideal}} {
+# guess: with the reference, a first guess of IREF's voltage for the operating point (not for
+#        a start-up from 0 V, whose operating point at t = 0 must be the unpowered one)
+proc tubias::dut {p {rail vdd} {sense tie} {feed ideal} {guess 1}} {
     set n [dict get $p nload]
     set l {}
     lappend l "Vref vref 0 {vref}"
@@ -65,8 +67,11 @@ proc tubias::dut {p {rail vdd} {sense tie} {feed ideal}} {
         # the nodeset is Newton's first guess only: without it the operating point was seen to
         # land on a non-physical solution of the kit's resistor model (the reference's resistor
         # string at kilovolts, tens of uA into IREF; ota_ptat at fs, 27 C, 1.62 V), which the
-        # pin's own voltage steers away from
-        lappend l "Vir irp iref 0" "Xref $rail 0 irp tubias_ptat" ".nodeset v(iref)=[dict get $p ptat_vout]"
+        # pin's own voltage steers away from. Not in a start-up: there it moved the unpowered
+        # state at t = 0 (the kick's floating node) and the reference did not start (ss, 27 C,
+        # 1.62 V, R high)
+        lappend l "Vir irp iref 0" "Xref $rail 0 irp tubias_ptat"
+        if {$guess} { lappend l ".nodeset v(iref)=[dict get $p ptat_vout]" }
     } else {
         lappend l "Iref $rail iref {irefpin}"
     }
@@ -273,7 +278,7 @@ proc tubias::bench_aggr {p {feed ideal}} {
 # section 6); a step too coarse for the cycle hid it.
 proc tubias::bench_startup {p {feed ideal}} {
     set s [dut_header $p "start-up from a supply ramp" $feed]
-    append s "Vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})\n" [dut $p vdd tie $feed]
+    append s "Vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})\n" [dut $p vdd tie $feed 0]
     append s ".control\n"
     append s [join {
         "tran 10u 20m 0 5u"
