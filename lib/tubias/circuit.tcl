@@ -10,6 +10,14 @@ namespace eval tubias {}
 proc tubias::mos {name kind d g s b w l {m 1}} {
     return [list $name $kind [dict create D $d G $g S $s B $b] [dict create W $w L $l m $m]]
 }
+# the same, drawn as fingers of its whole width W (fw): the kit's models are binned by W, and a
+# device the schematic simulates as one wide finger must be drawn as one (the layout engine
+# otherwise cuts it into fingers of at most 2 um, which it simulates differently)
+proc tubias::mos1 {args} {
+    set d [mos {*}$args]
+    lset d 3 [dict replace [lindex $d 3] fw [dict get [lindex $d 3] W]]
+    return $d
+}
 
 #---- Regulator pair ----
 # VDDS/VSSS are the Kelvin sense inputs (replica sources); the user ties them to
@@ -104,21 +112,25 @@ proc tubias::ota_circuit {p} {
 # CS lifts S with the supply edge, MST pulls the PMOS gate p down until MSK (thick oxide,
 # gate on g) discharges S once the core runs; no static path.
 proc tubias::ptat_circuit {p} {
-    foreach k {ptat_n ptat_dummies ptat_nf ptat_lf ptat_rdummy ptat_wp ptat_lp ptat_wpc ptat_lpc
+    foreach k {ptat_n ptat_dummies ptat_nf ptat_lf ptat_rdummy ptat_wp ptat_lp ptat_wpc ptat_lpc ptat_mpc
                ptat_wn ptat_ln ptat_wnc ptat_lnc ptat_wst ptat_lst ptat_wsk ptat_lsk ptat_cs} {
         set $k [dict get $p $k]
     }
     set d {}
     #---- PMOS mirror: MP3 (diode through its cascode), MP4 to the pair, MP5 the output ----
+    # Every device is one finger of its width, in the schematic as in the layout: with the
+    # layout's 2 um fingers the lvt PMOS mirror made the slope 5.3 % steep at fs, 0 C and the
+    # output 23.5 % over its PTAT target at fs, 80 C, R low (the kit's W = 2 um bin), against
+    # 1.6 % and 19.2 % as one 8 um finger. The cascodes are ptat_mpc fingers of ptat_wpc.
     foreach {m dn} {3 p 4 g 5 IOUT} {
-        lappend d [mos MP$m  pfet_lvt p$m p VDD VDD $ptat_wp $ptat_lp]
-        lappend d [mos MP${m}C pfet_lvt $dn p p$m VDD $ptat_wpc $ptat_lpc]
+        lappend d [mos1 MP$m  pfet_lvt p$m p VDD VDD $ptat_wp $ptat_lp]
+        lappend d [mos1 MP${m}C pfet_lvt $dn p p$m VDD $ptat_wpc $ptat_lpc $ptat_mpc]
     }
     #---- NMOS forcing pair: MN1 (diode through its cascode) on Q1, MN2 on the resistor ----
-    lappend d [mos MN1  nfet     n1 g e1 VSS $ptat_wn $ptat_ln]
-    lappend d [mos MN1C nfet_lvt g  g n1 VSS $ptat_wnc $ptat_lnc]
-    lappend d [mos MN2  nfet     n2 g a  VSS $ptat_wn $ptat_ln]
-    lappend d [mos MN2C nfet_lvt p  g n2 VSS $ptat_wnc $ptat_lnc]
+    lappend d [mos1 MN1  nfet     n1 g e1 VSS $ptat_wn $ptat_ln]
+    lappend d [mos1 MN1C nfet_lvt g  g n1 VSS $ptat_wnc $ptat_lnc]
+    lappend d [mos1 MN2  nfet     n2 g a  VSS $ptat_wn $ptat_ln]
+    lappend d [mos1 MN2C nfet_lvt p  g n2 VSS $ptat_wnc $ptat_lnc]
     #---- R: ptat_nf fingers in series from a to e2, and dummy fingers on VSS ----
     set prev a
     for {set i 1} {$i <= $ptat_nf} {incr i} {

@@ -306,6 +306,12 @@ proc tubias::lay::interleave {counts} {
 }
 
 # fingers of a device: nf equal fingers no wider than fin_wmax, on the grid when possible
+# nf equal fingers of exactly FW_UM each (the device list's own finger width)
+proc tubias::lay::fingers_of {w_um fw_um} {
+    set w [nm $w_um]; set fw [nm $fw_um]
+    if {$fw <= 0 || $w % $fw != 0} { error "tubias layout: a width of $w_um um is no whole number of $fw_um um fingers" }
+    return [list [expr {$w / $fw}] $fw]
+}
 proc tubias::lay::fingers {w_um {wmax_rule fin_wmax}} {
     set w [nm $w_um]
     set wmax [r $wmax_rule]
@@ -596,7 +602,9 @@ proc tubias::lay::expand {circ} {
             lassign [fingers [expr {[dict get $prm W] * int([dict get $prm m])}] capfin_wmax] nf wf
             set prm [dict replace $prm m 1]
         } else {
-            lassign [fingers [dict get $prm W]] nf wf
+            # a device list may fix the finger width (fw): the kit's models are binned by W, so
+            # a device simulated as one wide finger is drawn as one (the PTAT reference's mirror)
+            lassign [expr {[dict exists $prm fw] ? [fingers_of [dict get $prm W] [dict get $prm fw]] : [fingers [dict get $prm W]]}] nf wf
         }
         set l [nm [dict get $prm L]]
         set key [list $kind $wf $l $body]

@@ -66,7 +66,8 @@ namespace eval tubias {
         ptat_rdummy  2
         ptat_wp      8
         ptat_lp      16
-        ptat_wpc     16
+        ptat_wpc     8
+        ptat_mpc     2
         ptat_lpc     2
         ptat_wn      8
         ptat_ln      16

@@ -22,9 +22,9 @@ C {lab_pin.sym} 320 -30 0 0 {name=l5 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 320 0 0 0 {name=l6 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 580 0 0 0 {name=MP3C
 L=2
-W=16
+W=8
 nf=1
-mult=1
+mult=2
 model=pfet_01v8_lvt
 spiceprefix=X
 }
@@ -46,9 +46,9 @@ C {lab_pin.sym} 880 -30 0 0 {name=l13 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 880 0 0 0 {name=l14 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1140 0 0 0 {name=MP4C
 L=2
-W=16
+W=8
 nf=1
-mult=1
+mult=2
 model=pfet_01v8_lvt
 spiceprefix=X
 }
@@ -70,9 +70,9 @@ C {lab_pin.sym} 1440 -30 0 0 {name=l21 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1440 0 0 0 {name=l22 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 0 0 0 {name=MP5C
 L=2
-W=16
+W=8
 nf=1
-mult=1
+mult=2
 model=pfet_01v8_lvt
 spiceprefix=X
 }

@@ -3,8 +3,8 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << checkpaint >>
-rect 3692 36048 19752 44374
-rect -1260 -1340 19752 36048
+rect 3692 40083 19752 44374
+rect -1260 -1340 19752 40083
 rect -1132 -1690 19752 -1340
 rect -1122 -1752 19752 -1690
 rect -1004 -1870 19752 -1752
@@ -68,7 +68,7 @@ rect 256 -610 5424 -592
 use tubias_ptat  tubias_ptat_0
 timestamp 0
 transform 1 0 0 0 1 0
-box 0 -80 4552 34788
+box 0 -80 4552 38823
 use tubias_top  tubias_top_0
 timestamp 0
 transform 1 0 4952 0 1 0

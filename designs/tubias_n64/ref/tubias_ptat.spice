@@ -1,10 +1,10 @@
 .subckt tubias_ptat VDD VSS IOUT
 XMP3 p3 p VDD VDD sky130_fd_pr__pfet_01v8_lvt L=16 W=8 nf=1 m=1
-XMP3C p p p3 VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=16 nf=1 m=1
+XMP3C p p p3 VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=8 nf=1 m=2
 XMP4 p4 p VDD VDD sky130_fd_pr__pfet_01v8_lvt L=16 W=8 nf=1 m=1
-XMP4C g p p4 VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=16 nf=1 m=1
+XMP4C g p p4 VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=8 nf=1 m=2
 XMP5 p5 p VDD VDD sky130_fd_pr__pfet_01v8_lvt L=16 W=8 nf=1 m=1
-XMP5C IOUT p p5 VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=16 nf=1 m=1
+XMP5C IOUT p p5 VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=8 nf=1 m=2
 XMN1 n1 g e1 VSS sky130_fd_pr__nfet_01v8 L=16 W=8 nf=1 m=1
 XMN1C g g n1 VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=4 nf=1 m=1
 XMN2 n2 g a VSS sky130_fd_pr__nfet_01v8 L=16 W=8 nf=1 m=1

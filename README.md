@@ -31,15 +31,19 @@ make test     # the tests (what CI runs): spec table, generator, layout (DRC, LV
 ```
 
 `make help` lists the other targets. `make` runs the full form (5 process corners × 0/27/80 °C ×
-1.62/1.80/1.98 V, every bench, in parallel on `nproc` jobs) on the schematics and again on the
+1.62/1.80/1.98 V, every bench, in parallel on `nproc` jobs; it takes hours: the 4-load design's
+full form alone, schematic only, took 22 min on 6 jobs here) on the schematics and again on the
 extracted layouts, and prints the check table of each configuration (extracted figures beside the
 schematic's); `make test` runs the short form (typical, ss/0 °C/1.62 V, ff/80 °C/1.98 V,
 sf/0 °C/1.62 V, fs/0 °C/1.62 V and a 200-run fixed-seed mismatch Monte Carlo at typical, as many
 as the full form) before and after extraction, and CACE's short form on `tubias_n4` (the pair and
-the reference). The start-up bench runs at ss/0 °C/1.98 V too (`bench_extra`), the reference's
-benches and the fed block's also at two resistor corners (ss/0 °C/1.62 V with R high, fs/80 °C/1.98 V
-with R low; `res_short`), the full form at every transistor corner crossed with R low, nominal and
-high for them (135 corners). The benches of
+the reference). The start-up bench runs at ss/0 °C/1.98 V too (`bench_extra`); the reference's
+benches run at the five corners and at two resistor corners (ss/0 °C/1.62 V with R high,
+fs/80 °C/1.98 V with R low; `res_short`), with a 100-run mismatch Monte Carlo; the block fed by the
+reference at typical and those two resistor corners (its aggressor, Monte Carlo and OTA benches, and
+the reference's process Monte Carlo, in the full form only), and after extraction at typical. The
+full form runs the reference's and the fed block's benches at every transistor corner crossed with
+R low, nominal and high (135 corners). The benches of
 the OTA demonstrator's own figures (`ota`, `ota_fixed`), whose rows are all info, run in the short
 form at the first three corners only (`sim/corners.tcl`: `info_benches`; a test holds that they
 feed no checked row); the full form runs them everywhere. Both install
@@ -74,9 +78,9 @@ and the reference side by side, IOUT wired to IREF). The design folder holds the
 
 | configuration | pair | PTAT reference | picture |
 |---|---|---|---|
-| 4 loads | 0.0129 mm² | 0.0040 mm² | `doc/layout/tubias_n4.png`, `tubias_n4_ptat.png` |
-| 16 loads, `inv_12` OTA | 0.0147 mm² | 0.0040 mm² | `doc/layout/tubias_n16.png`, `tubias_n16_ptat.png` |
-| 64 loads | 0.0147 mm² | 0.0040 mm² | `doc/layout/tubias_n64.png`, `tubias_n64_ptat.png` |
+| 4 loads | 0.0129 mm² | 0.0044 mm² | `doc/layout/tubias_n4.png`, `tubias_n4_ptat.png` |
+| 16 loads, `inv_12` OTA | 0.0147 mm² | 0.0044 mm² | `doc/layout/tubias_n16.png`, `tubias_n16_ptat.png` |
+| 64 loads | 0.0147 mm² | 0.0044 mm² | `doc/layout/tubias_n64.png`, `tubias_n64_ptat.png` |
 
 ![64 loads](doc/layout/tubias_n64.png)
 
@@ -204,20 +208,85 @@ which pulls the PMOS gate down until a thick-oxide device resets it; no static p
 `res_xhigh_po_0p35`, 39.92 µm each, at 1 nA; 32 at 0.75 nA). It sources mirror_k × iref (8 nA) at
 27 °C into IREF.
 
-Its rows (`spec/ptat.tsv`, limits from the hand analysis with their reasons) and what the
-45 × 3 corners (transistor corners × R low/nominal/high) give for the 4-load design:
+Its rows (`spec/ptat.tsv`, limits from the hand analysis with their reasons) over the 45 × 3
+corners (transistor corners × R low/nominal/high), `make check-full` on the 4-load design (`check/check.tcl spec/ptat.tsv build/tubias_n4 full`; the
+reference is the same in all three configurations), least and most value over the corners with
+the corner where each occurs:
 
-@PTAT_TABLE@
+| row | limit | least | most | verdict |
+|---|---|--:|--:|---|
+| ptat_iout | ±2 | 0.0128 (tt_27_nom) | 0.0128 (tt_27_nom) | pass |
+| ptat_target | ±22 | -13.4 (sf_80_low_rhigh) | 19.2 (fs_80_high_rlow) | pass |
+| ptat_slope | ±5 | -0.446 (ss_0_high_rhigh) | 1.6 (fs_80_low_rhigh) | pass |
+| ptat_psens | ≤3 | 0.914 (fs_80_high_rhigh) | 1.35 (sf_0_nom_rhigh) | pass |
+| ptat_vout | ≤1 | 0.22 (fs_80_high_rhigh) | 0.349 (sf_0_low_rhigh) | pass |
+| ptat_own | ≤26 | 12.6 (sf_0_low_rhigh) | 22.3 (fs_80_nom_rlow) | pass |
+| ptat_su | ≤1 | 0.0487 (sf_80_high_rlow) | 0.628 (fs_0_low_rhigh) | pass |
+| ptat_stuck | ≤2 | 2.95e-07 (tt_80_high) | 0.00178 (fs_0_high_rhigh) | pass |
+| ptat_mc | ≤5 | 4 (tt_27_nom) | 4 (tt_27_nom) | pass |
+| ptat_mc_settled | ≤0 | 0 (tt_27_nom) | 0 (tt_27_nom) | pass |
+| ptat_pmc | info | 0.0591 (tt_27_nom) | 0.0591 (tt_27_nom) | info |
+| ptat_mc_mean | info | 7.99 (tt_27_nom) | 7.99 (tt_27_nom) | info |
+| ptat_area | info | 0.00396 mm² (22.76 × 173.94 µm, every configuration) | | info |
 
 The served block fed by it (`<bench>_ptat` benches, rows `sys_*`) holds the pair's rows that a
 PTAT Iref leaves meaningful: the loads against the current the reference delivers, the OTA's DC
 output, headroom, both phase and gain margins, the rejection rows and the start-up.
 
-@SYS_TABLE@
+| row | limit | least | most | verdict |
+|---|---|--:|--:|---|
+| sys_iload | ±15 | -0.849 (ff_80_low_rhigh) | -0.0837 (ss_80_high_rlow) | pass |
+| sys_iload27 | info | -21.4 (sf_0_low_rhigh) | 40 (fs_80_high_rlow) | info |
+| sys_ota_vos | ±10 | 0.000824 (sf_0_low_rlow) | 0.0598 (ff_80_high_rhigh) | pass |
+| sys_headroom | ≥100 | 195 (fs_0_high_rlow) | 421 (sf_80_nom_rhigh) | pass |
+| sys_pm_vdd | ≥45 | 77.9 (ss_0_low_rhigh) | 86.4 (ff_80_nom_rlow) | pass |
+| sys_pm_vss | ≥45 | 80.6 (fs_0_low) | 85.3 (sf_80_nom_rlow) | pass |
+| sys_gm_vdd | ≥10 | 24.2 (ss_0_high_rhigh) | 34.3 (ff_80_low_rlow) | pass |
+| sys_gm_vss | ≥10 | 39.6 (ss_0_low) | 47.1 (sf_80_high_rlow) | pass |
+| sys_rej_dc | ≥15 | 15.8 (ss_0_low) | 19.7 (ff_0_high_rlow) | pass |
+| sys_rej_100k | ≥20 | 21.2 (ss_80_low_rlow) | 24.9 (ff_0_high_rhigh) | pass |
+| sys_rej_min | ≥0 | 1.21 (ss_0_low_rlow) | 1.75 (ff_80_high_rhigh) | pass |
+| sys_rej_aggr | ≥20 | 20.4 (ss_80_low_rlow) | 24.4 (ff_0_high_rhigh) | pass |
+| sys_rej_vss_dc | ≥30 | 58.9 (ss_0_low_rhigh) | 60.6 (fs_0_high_rlow) | pass |
+| sys_rej_vss_100k | ≥10 | 38.8 (sf_80_low_rhigh) | 46.7 (fs_0_high_rlow) | pass |
+| sys_aggr_vssc | ≥10 | 39.3 (sf_80_low_rhigh) | 47.2 (fs_0_nom_rlow) | pass |
+| sys_vos_unit | ≤65 | 54.2 (tt_27_nom) | 54.2 (tt_27_nom) | pass |
+| sys_startup | ≤10 | 0.707 (tt_80_high_rlow) | 7.59 (fs_80_low_rhigh) | pass |
+| sys_stuck | ±5 | 1.27e-07 (sf_0_nom_rhigh) | 0.00414 (ff_0_high_rhigh) | pass |
+| sys_ipair | info | 227 (sf_0_low_rhigh) | 406 (fs_80_high_rlow) | info |
+| sys_iref | ±22 | -13.3 (sf_80_low_rhigh) | 19.3 (fs_80_high_rlow) | pass |
+| sys_mc | info | 24.6 (tt_27_nom) | 24.6 (tt_27_nom) | info |
+| sys_iota | info | 3.93 (ff_0_low_rhigh) | 7 (fs_80_high_rlow) | spread 1.78× |
+| sys_gbw | info | 38.2 (ff_80_low_rhigh) | 101 (ss_27_high_rlow) | spread 2.64× |
+| sys_pm_ota | info | 74.2 (ss_0_low) | 87.4 (ff_80_nom_rhigh) | info |
 
 What it does not do, with figures (`make check-full`, 4 loads):
 
-@NOT_MET@
+- **300 nA for the pair and its reference together** (issue 11's goal): 288 nA at typical, but up
+  to 406 nA (fs, 80 °C, 1.98 V, R low; row `sys_ipair`). Everything the pair draws is mirrored from
+  IREF, so it follows the PTAT current (+17.5 % from 27 to 80 °C, +38 % with R low), and the
+  reference adds 13 to 22 nA of its own. To hold 300 nA everywhere, iref would have to fall to about
+  0.74 nA at 27 °C, or R be trimmed (doc/ptat-analysis.md §8).
+- **0.015 mm² for the pair and its reference together**: the reference is 0.00396 mm², so 0.0169 mm²
+  with the 4-load pair and 0.0187 mm² with the 16- and 64-load pairs. 7 MΩ of the kit's
+  highest-resistance poly is 0.001 mm² by itself, and the mirror and pair, at four times the hand
+  analysis' gate area for the mismatch row, are laid out in one column of the engine's unit arrays.
+- **The brief's current row read against the 27 °C value** (`sys_iload27`): −21.4 % to +40.0 %.
+  The regulator holds the loads within −0.85 % of what the reference gives (`sys_iload`); the rest is
+  the PTAT slope by design and the untrimmed resistor (`ptat_target`: −13.4 % to +19.2 %).
+- **The OTA's GBW within 1.3×**: over the 45 transistor corners at the nominal resistor the
+  reference brings the controlled OTA's spread from 2.53× (fixed Iref: 37.2 to 94.3 kHz) to 1.98×
+  (43.8 to 86.6 kHz), with 16 and 64 loads alike (2.53× → 1.97×, 2.53× → 1.98×); with the resistor
+  corners 2.64×. Within one process corner it holds the GBW from 0 to 80 °C to 1.04× to 1.17× (fixed
+  Iref: 1.33× to 1.50×). What remains is the process corner itself: at 27 °C, where both feeds give
+  the same 1 nA per unit, the OTA makes 85.6 kHz at ss and 49.7 kHz at ff (4 loads). A constant
+  current per unit does not give a constant GBW across process; why (the cells' slope factor,
+  their internal capacitance, the second stage's gain) is not analysed yet. The table against
+  temperature is in each design's `docs/ptat.md` once `make` has run.
+- **The pair outside its accepted iref range**: at 80 °C with R low the reference gives the pair
+  1.4 nA per unit, above the 1.05 nA the generator accepts for a fixed Iref (and 0.79 nA at 0 °C with
+  R high, close to its 0.75 nA floor); the rows above hold there, but the generator's range checks
+  do not yet know about a PTAT feed.
 
 Two figures of the kit's models carry more doubt than the tables show: ngspice drops the combined
 `res_xhigh_po` card's temperature coefficient (upstream skywater-pdk issue 169; the card's TC would

@@ -534,4 +534,58 @@ breaks ±15 % without a trim. Options (none chosen here; no limit is relaxed):
    integrate with Gear, §7b), the resistor corners crossed with the transistor corners, and a
    mismatch Monte Carlo.
 
-@SEC12@
+## 12. What the generator builds (2026-12-16)
+
+`tubias::ptat_circuit` (lib/tubias/circuit.tcl) draws the circuit of §4 from the parameter dict
+(params.tcl, `ptat_*`), with these changes, each for a reason measured by the benches:
+
+| | §4 | generator | why |
+|---|---|---|---|
+| PMOS mirror, NMOS pair | 4/8 µm | **8/16 µm** (four times the gate area, the same W/L) | mismatch σ/µ 8.06 % (seed 12; 8.47 % with seed 11) against the 5 % row; 8/16 gives 4.0 % (Pelgrom: half) with the same V_SG and headroom |
+| R at iref = 1 nA | 7.0879 MΩ, 25 × 38.467 µm | **7.0620 MΩ, 24 × 39.92 µm** | trimmed once more for the larger devices (7.9708 nA untrimmed); fingers of at most 40 µm on the 10 nm grid; scaled as 1/iref (32 fingers at 0.75 nA, 23 at 1.05 nA) |
+| kick capacitor | VDD on the top plate | **bottom plate (m3) on VDD** | §7b: S carries only the top plate and MST's gate |
+| dummies | 16 PNPs, a resistor finger each side | the same, in the device list | so that LVS compares them |
+
+**Benches** (lib/tubias/benches.tcl; corners as data in sim/corners.tcl): `ptat` (output and own
+current at the corner, the output swept 0.3 to 1.0 V, VDD swept 1.62 to 1.98 V, and the slope from
+a DC sweep of the temperature 0 to 80 °C, which gives the operating points of the 0 °C and 80 °C
+corners to every digit printed), `ptat_su` (two
+copies on 10 µs and 1 ms ramps, Gear, 6 ms), `ptat_mc` (mismatch) and `ptat_pmc` (process, section
+mc with its knobs drawn per run). The resistor corners cross the transistor corners in the runner
+(`sim/run.tcl res_section`: the model section's own text with `parameters_res_nom` swapped), so
+every bench may run at `<corner>_rlow|_rhigh`.
+
+**Two traps of the kit's resistor model, met here.** Under mismatch, `op` from scratch landed in one
+run of 200 (seed 12, run 64) on a non-physical solution: the nodes of the resistor string at
+kilovolts, where the body's voltage coefficient, 1 − bp2 + bp2·√(1 + (bq2·|V|·Efac)²) with
+bp2 = −0.1228, makes the resistance negative; the output read 34 µA. The same happened in one OTA
+bench of the fed block (fs, 27 °C, 1.62 V: GBW 9 MHz). So the mismatch Monte Carlo starts each run
+from 0 V by a supply ramp and a 300 µs transient (0 of 200 unsettled), and the fed block's benches
+give Newton a first guess of the IREF pin's voltage (a nodeset, not used in the start-up transient,
+where it moved the unpowered state and the reference did not start at ss, 27 °C, 1.62 V, R high).
+The row `sys_iref` holds the delivered current against the PTAT target at every corner, which a
+non-physical solution fails.
+
+**Results** (`make check-full`, 4-load design, 135 corners; the reference is the same in every
+configuration): output at typical 8.001 nA (+0.013 %); against the PTAT target −13.4 % (sf, 80 °C,
+1.62 V, R high) to +19.2 % (fs, 80 °C, 1.98 V, R low); slope against 1.293 −0.45 % to +1.6 %; supply
+sensitivity ≤ 1.35 %/V; output over 0.3 to 1.0 V ≤ 0.35 %; own current 12.6 to 22.3 nA; start-up
+≤ 0.63 ms after the ramp, no run stuck; mismatch σ/µ 4.00 % (200 runs, 0 unsettled); process σ/µ
+0.059 %. After extraction (`tubias_ptat` drawn by the layout engine, 0.00396 mm², 22.76 × 173.94 µm)
+the typical output is 8.020 nA (C only) and 8.021 nA (R+C) against 8.001 nA.
+
+**The block fed by it** (`tubias_top_ptat`; benches `<bench>_ptat`): every checked row of the pair
+holds at the 135 corners (README, "The PTAT reference"), the loads within −0.85 % of what the
+reference delivers. Not met, with figures in the README: the pair and the reference together pass
+300 nA at 80 °C (up to 406 nA) and 0.015 mm² (0.0169 to 0.0187 mm²), for the reasons of §5 and §8;
+the loads against their 27 °C value move −21.4 % to +40.0 % (§9); and the OTA's GBW spreads 1.98×
+over the 45 transistor corners at the nominal resistor (2.53× with a fixed Iref), 2.64× with the
+resistor corners, against the paper's 1.31×: within a process corner the reference holds it to
+1.04× to 1.17× from 0 to 80 °C, but at the same current per unit the OTA is 1.7 times faster at ss
+than at ff, which a PTAT reference does not address: a current that tracked the process as well
+would be needed (not analysed).
+
+**Found on the way, in the pair.** The fed block's start-up at the full form exposed a relaxation
+cycle of the 4-load pair's VDDctrl at ss/sf, cold, 1.98 V, which a 20 µs time step had hidden; the
+generator now draws two overshoot-assist units instead of eight and the start-up bench integrates
+with at most 5 µs (doc/hand-analysis.md §6).
