@@ -460,20 +460,17 @@ proc tubias::bench_ptat {p} {
         [emit {iout iown iout_dev iout_ptat_dev v_p v_g v_s}] \
         "let i_op = i(vo)" \
         "* output voltage: the IREF pin's range over corners and more" \
-        "dc vo [dict get $p ptat_vout_min] [dict get $p ptat_vout_max] 0.05" \
-        "let iv = i(vo)" \
+        [ptat_sweep vo [dict get $p ptat_vout_min] [dict get $p ptat_vout_max] 0.05 iv] \
         "let load_dev = (vecmax(iv) - vecmin(iv))/op1.i_op*100" \
         [emit load_dev] \
         "* global supply over its range, output at the pin's voltage" \
         "alter vo dc = [dict get $p ptat_vout]" \
-        "dc vdd 1.62 1.98 0.02" \
-        "let is = i(vo)" \
+        [ptat_sweep vdd 1.62 1.98 0.02 is] \
         "let psens = (vecmax(is) - vecmin(is))/op1.i_op/0.36*100" \
         [emit psens] \
         "* slope: the same circuit at 0 and 80 C (a DC sweep of the temperature)" \
         "alter vdd dc = @VDD@" \
-        "dc temp 0 80 80" \
-        "let it = i(vo)" \
+        [ptat_sweep temp 0 80 80 it 2] \
         "let i0c = it\[0\]*1e9" \
         "let i80c = it\[1\]*1e9" \
         "let slope = it\[1\]/it\[0\]" \
@@ -482,6 +479,32 @@ proc tubias::bench_ptat {p} {
     append s [emit {i0c i80c slope slope_dev}] \n
     append s "quit\n.endc\n.end\n"
     return $s
+}
+
+# A DC sweep of SRC from A to B that must stay on the reference's operating state: a sweep's
+# first point is solved afresh, and at ff, 27 C, 1.62 V, R low it landed on a state of 12 pA
+# (the self-biased core's off state, which the start-up kick leaves in a transient, ptat_su).
+# If a point of the sweep strays from the operating current by more than a factor SPAN
+# (1.5: the supply, output-voltage sweeps; 2 for the temperature), the sweep is run again
+# from the other end (its vector then put back in the order A to B) and the result file says
+# so (swept_SRC 1); a second stray sweep stays in the result and fails its row.
+proc tubias::ptat_sweep {src a b step vec {span 1.5}} {
+    return [join [list \
+        "dc $src $a $b $step" \
+        "let $vec = i(vo)" \
+        "if vecmin($vec) < op1.i_op/$span or vecmax($vec) > op1.i_op*$span" \
+        "  dc $src $b $a [expr {-$step}]" \
+        "  let ${vec}r = i(vo)" \
+        "  let n$vec = length(${vec}r)" \
+        "  let $vec = ${vec}r" \
+        "  let k$vec = 0" \
+        "  dowhile k$vec < n$vec" \
+        "    let $vec\[k$vec\] = ${vec}r\[n$vec - 1 - k$vec\]" \
+        "    let k$vec = k$vec + 1" \
+        "  end" \
+        "  echo swept_$src 1 >> @RESULT@" \
+        "end" \
+        ] \n]
 }
 
 # Start-up: two copies, one on a 10 us and one on a 1 ms ramp to the corner's supply; each
