@@ -80,7 +80,7 @@ and the reference side by side, IOUT wired to IREF). The design folder holds the
 |---|---|---|---|
 | 4 loads | 0.0129 mm² | 0.0044 mm² | `doc/layout/tubias_n4.png`, `tubias_n4_ptat.png` |
 | 16 loads, `inv_12` OTA | 0.0147 mm² | 0.0044 mm² | `doc/layout/tubias_n16.png`, `tubias_n16_ptat.png` |
-| 64 loads | 0.0147 mm² | 0.0044 mm² | `doc/layout/tubias_n64.png`, `tubias_n64_ptat.png` |
+| 64 loads | 0.0146 mm² | 0.0044 mm² | `doc/layout/tubias_n64.png`, `tubias_n64_ptat.png` |
 
 ![64 loads](doc/layout/tubias_n64.png)
 
@@ -114,11 +114,13 @@ bench has one source) and the postprocessing script (`cace/scripts/`). Then:
   out as the paper's Tables 2/3 and 6/7 with the paper's column and the uncontrolled/controlled ratio.
   A failing row is printed with its number. The generator keeps `docs/` when it regenerates a design
   with the same parameters and drops it when they change.
-- Committed: `designs/tubias_n4/docs/datasheet.md`, `tubias_n16`, `tubias_n64`, with their plots:
-  CACE's short form on the schematic and on the flat extraction of the layout for all three (CACE
-  and tubias's check of the same netlist agree on every shared row), the 45-corner check of the
-  schematic and of the extraction, and 200 + 200 Monte Carlo runs (the slew transient, which costs
-  ten times a run, in the first 50 runs of each kind for 4 loads and the first 9 for 16 and 64 loads).
+- Committed: `designs/tubias_n4/docs/datasheet.md` and `ptat.md` of the present design, with their
+  plots: CACE's short form of the pair and of the reference on the schematic and on the flat
+  extraction (CACE and tubias's check of the same netlist agree on every shared row), the
+  45-corner check of the pair on the schematic and on the extraction, the 135-corner check of the
+  reference and of the block fed by it on the schematic, and 200 + 200 Monte Carlo runs.
+  `tubias_n16` and `tubias_n64` still carry the previous design's pages (eight overshoot-assist
+  units, a 20 µs start-up step, no reference), marked so at their top: `make` rewrites them.
 
 ## The generator
 
@@ -215,19 +217,19 @@ the corner where each occurs:
 
 | row | limit | least | most | verdict |
 |---|---|--:|--:|---|
-| ptat_iout | ±2 | 0.0128 (tt_27_nom) | 0.0128 (tt_27_nom) | pass |
+| ptat_iout | ±2 | 0.0283 (tt_27_nom) | 0.0283 (tt_27_nom) | pass |
 | ptat_target | ±22 | -13.4 (sf_80_low_rhigh) | 19.2 (fs_80_high_rlow) | pass |
-| ptat_slope | ±5 | -0.446 (ss_0_high_rhigh) | 1.6 (fs_80_low_rhigh) | pass |
-| ptat_psens | ≤3 | 0.914 (fs_80_high_rhigh) | 1.35 (sf_0_nom_rhigh) | pass |
-| ptat_vout | ≤1 | 0.22 (fs_80_high_rhigh) | 0.349 (sf_0_low_rhigh) | pass |
+| ptat_slope | ±5 | -0.436 (ss_0_high_rhigh) | 1.6 (fs_80_low_rhigh) | pass |
+| ptat_psens | ≤3 | 0.94 (fs_80_high_rhigh) | 1.42 (sf_0_low_rhigh) | pass |
+| ptat_vout | ≤1 | 0.228 (fs_80_high) | 0.369 (sf_0_low_rhigh) | pass |
 | ptat_own | ≤26 | 12.6 (sf_0_low_rhigh) | 22.3 (fs_80_nom_rlow) | pass |
-| ptat_su | ≤1 | 0.0487 (sf_80_high_rlow) | 0.628 (fs_0_low_rhigh) | pass |
-| ptat_stuck | ≤2 | 2.95e-07 (tt_80_high) | 0.00178 (fs_0_high_rhigh) | pass |
+| ptat_su | ≤1 | 0.0485 (sf_80_high_rlow) | 0.626 (fs_0_low_rhigh) | pass |
+| ptat_stuck | ≤2 | 4.06e-07 (ss_0_nom_rlow) | 0.00165 (fs_0_nom_rhigh) | pass |
 | ptat_mc | ≤5 | 4 (tt_27_nom) | 4 (tt_27_nom) | pass |
 | ptat_mc_settled | ≤0 | 0 (tt_27_nom) | 0 (tt_27_nom) | pass |
-| ptat_pmc | info | 0.0591 (tt_27_nom) | 0.0591 (tt_27_nom) | info |
+| ptat_pmc | info | 0.0599 (tt_27_nom) | 0.0599 (tt_27_nom) | info |
 | ptat_mc_mean | info | 7.99 (tt_27_nom) | 7.99 (tt_27_nom) | info |
-| ptat_area | info | 0.00396 mm² (22.76 × 173.94 µm, every configuration) | | info |
+| ptat_area | info | 0.00442 mm² (22.76 × 194.12 µm, every configuration) | | info |
 
 The served block fed by it (`<bench>_ptat` benches, rows `sys_*`) holds the pair's rows that a
 PTAT Iref leaves meaningful: the loads against the current the reference delivers, the OTA's DC
@@ -235,9 +237,9 @@ output, headroom, both phase and gain margins, the rejection rows and the start-
 
 | row | limit | least | most | verdict |
 |---|---|--:|--:|---|
-| sys_iload | ±15 | -0.849 (ff_80_low_rhigh) | -0.0837 (ss_80_high_rlow) | pass |
-| sys_iload27 | info | -21.4 (sf_0_low_rhigh) | 40 (fs_80_high_rlow) | info |
-| sys_ota_vos | ±10 | 0.000824 (sf_0_low_rlow) | 0.0598 (ff_80_high_rhigh) | pass |
+| sys_iload | ±15 | -0.849 (ff_80_low_rhigh) | -0.0836 (ss_80_high_rlow) | pass |
+| sys_iload27 | info | -21.4 (sf_0_low_rhigh) | 40.1 (fs_80_high_rlow) | info |
+| sys_ota_vos | ±10 | 0.000963 (sf_0_low_rlow) | 0.0598 (ff_80_high_rhigh) | pass |
 | sys_headroom | ≥100 | 195 (fs_0_high_rlow) | 421 (sf_80_nom_rhigh) | pass |
 | sys_pm_vdd | ≥45 | 77.9 (ss_0_low_rhigh) | 86.4 (ff_80_nom_rlow) | pass |
 | sys_pm_vss | ≥45 | 80.6 (fs_0_low) | 85.3 (sf_80_nom_rlow) | pass |
@@ -247,12 +249,12 @@ output, headroom, both phase and gain margins, the rejection rows and the start-
 | sys_rej_100k | ≥20 | 21.2 (ss_80_low_rlow) | 24.9 (ff_0_high_rhigh) | pass |
 | sys_rej_min | ≥0 | 1.21 (ss_0_low_rlow) | 1.75 (ff_80_high_rhigh) | pass |
 | sys_rej_aggr | ≥20 | 20.4 (ss_80_low_rlow) | 24.4 (ff_0_high_rhigh) | pass |
-| sys_rej_vss_dc | ≥30 | 58.9 (ss_0_low_rhigh) | 60.6 (fs_0_high_rlow) | pass |
+| sys_rej_vss_dc | ≥30 | 58.8 (sf_0_low_rhigh) | 60.5 (fs_27_high_rlow) | pass |
 | sys_rej_vss_100k | ≥10 | 38.8 (sf_80_low_rhigh) | 46.7 (fs_0_high_rlow) | pass |
 | sys_aggr_vssc | ≥10 | 39.3 (sf_80_low_rhigh) | 47.2 (fs_0_nom_rlow) | pass |
 | sys_vos_unit | ≤65 | 54.2 (tt_27_nom) | 54.2 (tt_27_nom) | pass |
-| sys_startup | ≤10 | 0.707 (tt_80_high_rlow) | 7.59 (fs_80_low_rhigh) | pass |
-| sys_stuck | ±5 | 1.27e-07 (sf_0_nom_rhigh) | 0.00414 (ff_0_high_rhigh) | pass |
+| sys_startup | ≤10 | 0.685 (ss_0_high_rlow) | 7.66 (fs_80_low_rhigh) | pass |
+| sys_stuck | ±5 | 2.06e-07 (sf_27_low_rhigh) | 0.00414 (ff_0_high_rhigh) | pass |
 | sys_ipair | info | 227 (sf_0_low_rhigh) | 406 (fs_80_high_rlow) | info |
 | sys_iref | ±22 | -13.3 (sf_80_low_rhigh) | 19.3 (fs_80_high_rlow) | pass |
 | sys_mc | info | 24.6 (tt_27_nom) | 24.6 (tt_27_nom) | info |
@@ -267,16 +269,17 @@ What it does not do, with figures (`make check-full`, 4 loads):
   IREF, so it follows the PTAT current (+17.5 % from 27 to 80 °C, +38 % with R low), and the
   reference adds 13 to 22 nA of its own. To hold 300 nA everywhere, iref would have to fall to about
   0.74 nA at 27 °C, or R be trimmed (doc/ptat-analysis.md §8).
-- **0.015 mm² for the pair and its reference together**: the reference is 0.00396 mm², so 0.0169 mm²
-  with the 4-load pair and 0.0187 mm² with the 16- and 64-load pairs. 7 MΩ of the kit's
+- **0.015 mm² for the pair and its reference together**: the reference is 0.00442 mm², so 0.0173 mm²
+  with the 4-load pair, 0.0191 mm² with the 16-load and 0.0190 mm² with the 64-load pair. 7 MΩ of the kit's
   highest-resistance poly is 0.001 mm² by itself, and the mirror and pair, at four times the hand
-  analysis' gate area for the mismatch row, are laid out in one column of the engine's unit arrays.
-- **The brief's current row read against the 27 °C value** (`sys_iload27`): −21.4 % to +40.0 %.
+  analysis' gate area for the mismatch row and drawn as one finger each (below), are laid out in one
+  column of the engine's unit arrays.
+- **The brief's current row read against the 27 °C value** (`sys_iload27`): −21.4 % to +40.1 %.
   The regulator holds the loads within −0.85 % of what the reference gives (`sys_iload`); the rest is
   the PTAT slope by design and the untrimmed resistor (`ptat_target`: −13.4 % to +19.2 %).
 - **The OTA's GBW within 1.3×**: over the 45 transistor corners at the nominal resistor the
   reference brings the controlled OTA's spread from 2.53× (fixed Iref: 37.2 to 94.3 kHz) to 1.98×
-  (43.8 to 86.6 kHz), with 16 and 64 loads alike (2.53× → 1.97×, 2.53× → 1.98×); with the resistor
+  (43.8 to 86.7 kHz), with 16 and 64 loads alike (2.53× → 1.97×, 2.53× → 1.98×); with the resistor
   corners 2.64×. Within one process corner it holds the GBW from 0 to 80 °C to 1.04× to 1.17× (fixed
   Iref: 1.33× to 1.50×). What remains is the process corner itself: at 27 °C, where both feeds give
   the same 1 nA per unit, the OTA makes 85.6 kHz at ss and 49.7 kHz at ff (4 loads). A constant
@@ -287,6 +290,12 @@ What it does not do, with figures (`make check-full`, 4 loads):
   1.4 nA per unit, above the 1.05 nA the generator accepts for a fixed Iref (and 0.79 nA at 0 °C with
   R high, close to its 0.75 nA floor); the rows above hold there, but the generator's range checks
   do not yet know about a PTAT feed.
+
+The mirror, the pair and their cascodes are drawn as one finger of the device's width (device
+list key `fw`), as the schematic simulates them: the kit's models are binned by W, and the layout
+engine's usual 2 µm fingers made the lvt PMOS mirror a different device, 5.3 % too steep at fs,
+0 °C and 23.5 % over its target at fs, 80 °C, R low after extraction (1.4 % and 19.2 % as drawn
+now, schematic and extraction alike to four digits).
 
 Two figures of the kit's models carry more doubt than the tables show: ngspice drops the combined
 `res_xhigh_po` card's temperature coefficient (upstream skywater-pdk issue 169; the card's TC would

@@ -545,6 +545,7 @@ breaks ±15 % without a trim. Options (none chosen here; no limit is relaxed):
 | R at iref = 1 nA | 7.0879 MΩ, 25 × 38.467 µm | **7.0620 MΩ, 24 × 39.92 µm** | trimmed once more for the larger devices (7.9708 nA untrimmed); fingers of at most 40 µm on the 10 nm grid; scaled as 1/iref (32 fingers at 0.75 nA, 23 at 1.05 nA) |
 | kick capacitor | VDD on the top plate | **bottom plate (m3) on VDD** | §7b: S carries only the top plate and MST's gate |
 | dummies | 16 PNPs, a resistor finger each side | the same, in the device list | so that LVS compares them |
+| fingers | — | **mirror, pair and cascodes one finger of the device's width** (PMOS cascodes 2 × 8 µm) | the kit's models are binned by W: drawn as the layout engine's 2 µm fingers, the lvt PMOS mirror made the slope 5.3 % steep at fs, 0 °C and the output 23.5 % over target at fs, 80 °C, R low after extraction; as one 8 µm finger 1.4 % and 19.2 % |
 
 **Benches** (lib/tubias/benches.tcl; corners as data in sim/corners.tcl): `ptat` (output and own
 current at the corner, the output swept 0.3 to 1.0 V, VDD swept 1.62 to 1.98 V, and the slope from
@@ -555,7 +556,11 @@ mc with its knobs drawn per run). The resistor corners cross the transistor corn
 (`sim/run.tcl res_section`: the model section's own text with `parameters_res_nom` swapped), so
 every bench may run at `<corner>_rlow|_rhigh`.
 
-**Two traps of the kit's resistor model, met here.** Under mismatch, `op` from scratch landed in one
+**Traps of the kit's models, met here.** A DC sweep's first point is solved afresh: at ff, 27 °C,
+1.62 V, R low the supply sweep started on the core's off state (12 pA), which the operating point
+and the start-up kick avoid; the `ptat` bench runs such a sweep again from its other end
+(`tubias::ptat_sweep`, three of the 135 supply sweeps). And the resistor model: under mismatch, `op`
+from scratch landed in one
 run of 200 (seed 12, run 64) on a non-physical solution: the nodes of the resistor string at
 kilovolts, where the body's voltage coefficient, 1 − bp2 + bp2·√(1 + (bq2·|V|·Efac)²) with
 bp2 = −0.1228, makes the resistance negative; the output read 34 µA. The same happened in one OTA
@@ -567,18 +572,19 @@ The row `sys_iref` holds the delivered current against the PTAT target at every 
 non-physical solution fails.
 
 **Results** (`make check-full`, 4-load design, 135 corners; the reference is the same in every
-configuration): output at typical 8.001 nA (+0.013 %); against the PTAT target −13.4 % (sf, 80 °C,
-1.62 V, R high) to +19.2 % (fs, 80 °C, 1.98 V, R low); slope against 1.293 −0.45 % to +1.6 %; supply
-sensitivity ≤ 1.35 %/V; output over 0.3 to 1.0 V ≤ 0.35 %; own current 12.6 to 22.3 nA; start-up
-≤ 0.63 ms after the ramp, no run stuck; mismatch σ/µ 4.00 % (200 runs, 0 unsettled); process σ/µ
-0.059 %. After extraction (`tubias_ptat` drawn by the layout engine, 0.00396 mm², 22.76 × 173.94 µm)
-the typical output is 8.020 nA (C only) and 8.021 nA (R+C) against 8.001 nA.
+configuration): output at typical 8.002 nA (+0.028 %); against the PTAT target −13.4 % (sf, 80 °C,
+1.62 V, R high) to +19.2 % (fs, 80 °C, 1.98 V, R low); slope against 1.293 −0.44 % to +1.6 %; supply
+sensitivity ≤ 1.42 %/V (three supply sweeps were run again from the other end, bench note above);
+output over 0.3 to 1.0 V ≤ 0.37 %; own current 12.6 to 22.3 nA; start-up ≤ 0.63 ms after the ramp,
+no run stuck; mismatch σ/µ 4.00 % (200 runs, 0 unsettled); process σ/µ 0.060 %. After extraction (`tubias_ptat` drawn by the layout engine, 0.00442 mm², 22.76 × 194.12 µm)
+the typical output is 8.002 nA (C only), as on the schematic, and the short form's figures agree
+with the schematic's to four digits.
 
 **The block fed by it** (`tubias_top_ptat`; benches `<bench>_ptat`): every checked row of the pair
 holds at the 135 corners (README, "The PTAT reference"), the loads within −0.85 % of what the
 reference delivers. Not met, with figures in the README: the pair and the reference together pass
-300 nA at 80 °C (up to 406 nA) and 0.015 mm² (0.0169 to 0.0187 mm²), for the reasons of §5 and §8;
-the loads against their 27 °C value move −21.4 % to +40.0 % (§9); and the OTA's GBW spreads 1.98×
+300 nA at 80 °C (up to 406 nA) and 0.015 mm² (0.0173 to 0.0191 mm²), for the reasons of §5 and §8;
+the loads against their 27 °C value move −21.4 % to +40.1 % (§9); and the OTA's GBW spreads 1.98×
 over the 45 transistor corners at the nominal resistor (2.53× with a fixed Iref), 2.64× with the
 resistor corners, against the paper's 1.31×: within a process corner the reference holds it to
 1.04× to 1.17× from 0 to 80 °C, but at the same current per unit the OTA is 1.7 times faster at ss

@@ -80,7 +80,7 @@
   + Display: VDDC at typical
   + Description: VDDctrl at tt, 27 °C, nominal supply: the fixed rails of the uncontrolled OTA (filled in by make datasheet from the typical operating point)
   + Unit: V
-  + Typical: 1.30642
+  + Typical: 1.3068
 - vssc_tt
   + Display: VSSC at typical
   + Description: VSSctrl at tt, 27 °C, nominal supply: the fixed rails of the uncontrolled OTA (filled in by make datasheet from the typical operating point)
