@@ -89,13 +89,13 @@ proc corner_order {a b} {
 # Does BENCH run at CORNER in FORM, on SOURCE (schematic, or cx/rcx: an extraction)?
 proc bench_runs {form corner bench {source schematic}} {
     global typical typical_only info_benches extremes res_benches feed_benches full_only res_short short fault bench_extra
+    if {$form eq "short" && $bench in $full_only} { return 0 }
     if {$form eq "short" && $source ne "schematic" && $bench in $feed_benches} { return [expr {$corner eq $typical}] }
     if {$form ne "full" && $corner ni [expr {$form eq "fault" ? $fault : [concat $short $res_short]}]} {
         # an extra corner of the short or fault form: only the benches that name it
         return [expr {[dict exists $bench_extra $bench] && $corner in [dict get $bench_extra $bench]}]
     }
     if {[regexp {_r[a-z]+$} $corner] && $bench ni $res_benches} { return 0 }
-    if {$form eq "short" && $bench in $full_only} { return 0 }
     if {$form eq "short" && $bench in $feed_benches && $corner ni [concat $typical $res_short]} { return 0 }
     if {$bench in $typical_only} { return [expr {$corner eq $typical}] }
     if {$form eq "short" && $bench in $info_benches} { return [expr {$corner in $extremes}] }

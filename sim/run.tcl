@@ -98,7 +98,8 @@ proc do_plan {design build form {source schematic}} {
             if {$b in $schematic_only && $source ne "schematic"} { continue }
             set r [file join $out $c $b.res]
             set deps [list [file join $design bench $b.spice]]
-            if {$b in {ota_fixed mc}} { lappend deps [file join $out $typical op.res] }
+            # benches that read the typical operating point's rails (@VDDC_TT@) run after it
+            if {[string first @VDDC_TT@ [slurp [file join $design bench $b.spice]]] >= 0} { lappend deps [file join $out $typical op.res] }
             lappend res $r
             append rules "$r: [join $deps]\n\t@tclsh [file join [file dirname [info script]] run.tcl] bench $design $build $c $b $form $source\n"
         }
