@@ -258,9 +258,13 @@ proc test_cace_ptat_agrees_with_check {} {
     if {$rc} { fail "cace_run failed or CACE and the check disagree" }
     set croot [file join $b cace_ptat_short]
     set table [tubias::read_tsv [file join $croot agree.tsv]]
-    set mine [lmap r [tubias::cace_rows tubias_ptat] {dict get $r id}]
+    # every ptat_* row that the short form measures: not the layout's (area, which tubias's check
+    # reads from the layout flow) nor those of a bench the short form does not run (sim/corners.tcl
+    # full_only: the process Monte Carlo)
+    set shortc [dict get [tubias::cace_corners] short]
+    set mine [lmap r [tubias::cace_rows tubias_ptat] {expr {[dict get $r cbench] ne "layout" && [llength [lmap c $shortc {expr {[tubias::cace_bench_runs short $c [dict get $r cbench]] ? $c : [continue]}}]] ? [dict get $r id] : [continue]}}]
     set shared [lmap r $table {expr {[dict get $r agree] eq "yes" ? [dict get $r row] : [continue]}}]
-    if {[lsort $shared] ne [lsort $mine]} { fail "CACE and the check share rows '$shared', expected every ptat_* row: $mine" }
+    if {[lsort $shared] ne [lsort $mine]} { fail "CACE and the check share rows '$shared', expected every ptat_* row of the short form: $mine" }
     # the resistor corners of the short form ran, and gave sim/'s figures
     set rc_params [lmap prm [tubias::cace_params short tubias_ptat] {expr {[llength [lindex $prm 2]] > 4 && [lindex $prm 2 4] ne "nom" ? [lindex $prm 0] : [continue]}}]
     if {![llength $rc_params]} { fail "the short form of tubias_ptat has no resistor corner" }
