@@ -28,6 +28,12 @@ namespace eval tubias {
         mc_ptat      "mc, with IREF from the PTAT reference (its mismatch and the pair's together)"
     }
     variable mc_seed 12
+    # The OTA's slew step (us): the unity-gain copy starts at DC (the transient's own
+    # operating point), so a short wait before the step is enough; after it, 20 us hold the
+    # slowest slew seen (50 V/ms: 2 us for the step) and 4.7 time constants of the lowest GBW
+    # (38 kHz) for the settled value the characterisation reads at the end
+    variable ota_step_us 2
+    variable ota_tran_us 22
 }
 
 # CELLS: tubias's own netlists the bench includes (from the schematic or the extraction)
@@ -302,37 +308,41 @@ proc tubias::bench_startup {p {feed ideal}} {
 
 #---- OTA: open loop (DC closed by a 1 GH inductor), and a slew step in unity gain ----
 proc tubias::ota_lines {p vpwr vgnd} {
+    variable ota_step_us
+    set t $ota_step_us
     return [join [list \
         "Vinp inp 0 dc {vref} ac 1" \
         "Xo inp inn o $vpwr $vgnd vdd 0 tubias_ota" \
         "Lfb o inn 1G" \
         "Cfb inn 0 1" \
         "Clo o 0 [dict get $p ota_load]" \
-        "Vst st 0 pwl(0 {vref-0.05} 20u {vref-0.05} 20.01u {vref+0.05})" \
+        "Vst st 0 pwl(0 {vref-0.05} ${t}u {vref-0.05} [expr {$t + 0.01}]u {vref+0.05})" \
         "Xs st sn sn $vpwr $vgnd vdd 0 tubias_ota" \
         "Cls sn 0 [dict get $p ota_load]" \
         ""] \n]
 }
 
 proc tubias::ota_control {} {
-    return [join {
-        "ac dec 20 1 100meg"
-        "let a = db(v(o))"
-        "let ph = 180/pi*cph(v(o))"
-        "meas ac gain find a at=1"
-        "meas ac gbw when a=0 fall=1"
-        "meas ac phg find ph when a=0 fall=1"
-        "let pm = 180 + phg"
-        "let gbw = gbw/1e3"
-        "echo gain $&gain >> @RESULT@"
-        "echo gbw $&gbw >> @RESULT@"
-        "echo pm $&pm >> @RESULT@"
-        "tran 10n 60u 0 10n"
-        "meas tran t10 when v(sn)={vref-0.04} rise=1 from=20u"
-        "meas tran t90 when v(sn)={vref+0.04} rise=1 from=20u"
-        "let slew = 0.08/(t90 - t10)/1e3"
-        "echo slew $&slew >> @RESULT@"
-    } \n]
+    variable ota_step_us
+    variable ota_tran_us
+    return [join [list \
+        "ac dec 20 1 100meg" \
+        "let a = db(v(o))" \
+        "let ph = 180/pi*cph(v(o))" \
+        "meas ac gain find a at=1" \
+        "meas ac gbw when a=0 fall=1" \
+        "meas ac phg find ph when a=0 fall=1" \
+        "let pm = 180 + phg" \
+        "let gbw = gbw/1e3" \
+        {echo gain $&gain >> @RESULT@} \
+        {echo gbw $&gbw >> @RESULT@} \
+        {echo pm $&pm >> @RESULT@} \
+        "tran 10n ${ota_tran_us}u 0 10n" \
+        "meas tran t10 when v(sn)={vref-0.04} rise=1 from=${ota_step_us}u" \
+        "meas tran t90 when v(sn)={vref+0.04} rise=1 from=${ota_step_us}u" \
+        "let slew = 0.08/(t90 - t10)/1e3" \
+        {echo slew $&slew >> @RESULT@} \
+    ] \n]
 }
 
 proc tubias::bench_ota {p {feed ideal}} {
@@ -392,6 +402,9 @@ proc tubias::bench_mc {p {feed ideal}} {
     } \n] \n
     append s "let runs = @MC_RUNS@\n"
     append s "let mr = vector(runs)\nlet vr = vector(runs)\nlet vos = vector(runs)\nlet vosf = vector(runs)\nlet iof = vector(runs)\nlet ioc = vector(runs)\nlet vdc = vector(runs)\nlet vsc = vector(runs)\n"
+    # each run's op leaves a plot: destroyed at the end of the run (the figures are in the
+    # const plot), since ngspice's lookups scan every plot and 200 of them made the 64-load
+    # design's runs three times slower by the end
     append s "let k = 0\n"
     append s "dowhile k < runs\n  reset\n  op\n"
     append s [collect_loads $p] \n
@@ -404,6 +417,7 @@ proc tubias::bench_mc {p {feed ideal}} {
         "  let iof\[k\] = i(vfo)*1e9" \
         "  let vdc\[k\] = v(vddc)*1e3" \
         "  let vsc\[k\] = v(vssc)*1e3" \
+        "  destroy all" \
         "  let k = k + 1" \
         "end" \
         "let mu = mean(mr)" \
@@ -573,6 +587,7 @@ proc tubias::bench_ptat_mc {p {kind mismatch}} {
         "  if abs(iend/i200 - 1) > 0.002"
         "    let bad = bad + 1"
         "  end"
+        "  destroy all"
         "  let k = k + 1"
         "end"
         "setplot const"

@@ -829,19 +829,20 @@ proc tubias::bench_mcchar {p kind seed runs {slew_runs ""}} {
             "let pm_$sfx\[k\] = 180 + p_$sfx" \
         ] \n] \n
     }
-    # the transient of the ota bench (ota_control), the step it applies at 20 us
+    # the transient of the ota bench (ota_control), and the time of the step it applies
+    variable ota_step_us
     if {![regexp -line {^tran \S+ (\S+).*$} [ota_control] tranline tstop]} { error "tubias: ota_control has no tran line" }
     append s "if k < $slew_runs\n" $tranline\n
     # 10 and 90 % of the step the output really makes: with mismatch the output sits at
     # the offset, not at vref, so the fixed levels of the ota bench may never be crossed
     foreach {sfx o} {c sn u snf} {
         append s [join [list \
-            "meas tran v0_$sfx find v($o) at=19.9u" \
+            "meas tran v0_$sfx find v($o) at=[expr {$ota_step_us - 0.1}]u" \
             "meas tran v1_$sfx find v($o) at=$tstop" \
             "let lo_$sfx = v0_$sfx + 0.1*(v1_$sfx - v0_$sfx)" \
             "let hi_$sfx = v0_$sfx + 0.9*(v1_$sfx - v0_$sfx)" \
-            "meas tran t10_$sfx when v($o)=\$&lo_$sfx rise=1 from=20u" \
-            "meas tran t90_$sfx when v($o)=\$&hi_$sfx rise=1 from=20u" \
+            "meas tran t10_$sfx when v($o)=\$&lo_$sfx rise=1 from=${ota_step_us}u" \
+            "meas tran t90_$sfx when v($o)=\$&hi_$sfx rise=1 from=${ota_step_us}u" \
             "let slew_$sfx\[k\] = 0.8*(v1_$sfx - v0_$sfx)/(t90_$sfx - t10_$sfx)/1e3" \
         ] \n] \n
     }
