@@ -254,13 +254,36 @@ proc do_pex {design out} {
         set t [slurp $f]
         regsub -all -line "^(\\.subckt|\\.ends) ${c}_cflat\\y" $t "\\1 $c" t
         lassign [merge_parallel $t] t nb na
-        spit [file join $out pexc $c.spice] $t
+        spit [file join $out pexc $c.spice] [canonical_caps $t]
         dict set res ${c}_Conly [regexp -all -line {^C} $t]
         dict set res ${c}_devices $nb
         dict set res ${c}_merged $na
     }
     res_write [file join $out pex.res] $res
     puts "pex: [join [lmap {k v} $res {list $k $v}] {, }]"
+}
+
+# The capacitors of a flat netlist in one order whatever Magic's session held before: each
+# with its two nodes in sorted order, the lines sorted and numbered again, in the place of the
+# first. Magic writes them in an order (and orientation) that depends on the cells loaded
+# before; so ordered, the same cell extracts to the same text in every configuration (the
+# PTAT reference: sim/run.tcl then reuses its results, see reuse_key).
+proc canonical_caps {text} {
+    set lines {}
+    set caps {}
+    set at -1
+    foreach line [split $text \n] {
+        if {[regexp {^C\S*\s+(\S+)\s+(\S+)\s+(.*)$} $line -> a b rest]} {
+            if {$at < 0} { set at [llength $lines] }
+            lappend caps "[join [lsort [list $a $b]]] $rest"
+            continue
+        }
+        lappend lines $line
+    }
+    if {$at < 0} { return $text }
+    set n -1
+    set cl [lmap c [lsort $caps] {format "C%d %s" [incr n] $c}]
+    return [join [linsert $lines $at {*}$cl] \n]
 }
 
 # Devices of a flat netlist that sit in parallel (same model, terminals and sizes, junction

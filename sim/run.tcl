@@ -148,6 +148,19 @@ proc do_bench {design build corner bench {form short} {source schematic}} {
     }
     set deck [file join $dir $bench.spice]
     spit $deck $text
+    # the same deck on the same netlists ran already in this build tree: take its result
+    set key [reuse_key $text $res]
+    set slot [reuse_slot $build $key]
+    if {[file exists [file join $slot result]] && [slurp [file join $slot key]] eq $key} {
+        set lines [lmap line [split [string trim [slurp [file join $slot result]]] \n] {
+            expr {[lindex $line 0] eq "sim_seconds" ? [continue] : $line}
+        }]
+        lappend lines "sim_seconds 0" "sim_reused 1"
+        spit $res [join $lines \n]\n
+        spit [file join $dir $bench.log] "run.tcl: not simulated; the result of [slurp [file join $slot from]], the same deck on the same netlists\n"
+        puts "  $corner/$bench (reused from [slurp [file join $slot from]])"
+        return
+    }
     # benches of one corner run in parallel: replace .spiceinit atomically
     # one thread per ngspice: parallelism comes from make -j, and OpenMP threads of
     # several ngspice spinning on the same cores slowed each run eightfold here
@@ -170,7 +183,48 @@ proc do_bench {design build corner bench {form short} {source schematic}} {
     }
     lappend lines "sim_seconds $dt"
     spit $res [join $lines \n]\n
+    reuse_store $slot $key $res
     puts "  $corner/$bench ([format %.1f $dt] s)"
+}
+
+#---- reuse: a bench run already made in this build tree ----
+# A bench whose deck and included files are those of a run already made in the same build
+# tree (BUILD_DIR's parent: every configuration of a make or a test) takes that run's result
+# instead of simulating again. The PTAT reference depends on iref alone, so the three
+# configurations of the first release hold one reference, on the schematic and, its
+# extraction's capacitors written in one order (layout/run.tcl canonical_caps), on the layout:
+# its benches ran three times. The key is the filled deck without its comment lines and with
+# its result path as a placeholder, each file it includes from outside the kit (netlists,
+# a resistor corner's models) replaced by that file's text; a result is reused
+# only when the stored key is that text, byte for byte (the slot's name, a CRC and the
+# length, only finds it).
+proc reuse_key {text res} {
+    global env
+    set key {}
+    foreach line [split $text \n] {
+        if {[string match {\**} $line]} { continue }
+        if {[regexp {^\.include (\S+)$} $line -> path] && ![string match $env(PDK_ROOT)/* $path]} {
+            lappend key "**** .include [file tail $path]" [slurp $path] "**** end"
+            continue
+        }
+        lappend key [string map [list $res @RESULT@] $line]
+    }
+    return [join $key \n]
+}
+
+proc reuse_slot {build key} {
+    return [file join [file dirname [file normalize $build]] simreuse [format %08x-%d [zlib crc32 $key] [string length $key]]]
+}
+
+# keep a run's result for reuse: each file written aside and moved in, the result last (runs
+# of one deck in two configurations at once write the same bytes)
+proc reuse_store {slot key res} {
+    file mkdir $slot
+    foreach {name text} [list key $key from $res result [slurp $res]] {
+        set tmp [file join $slot $name.[pid]]
+        spit $tmp $text
+        file rename -force $tmp [file join $slot $name]
+    }
 }
 
 set argv [lassign $argv cmd]
