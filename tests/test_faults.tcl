@@ -62,10 +62,12 @@ proc test_fault_no_miller {} { run_fault nomiller {pm_vdd pm_vss} }
 proc test_fault_no_decap {} { run_fault nodecap {rej_100k rej_100k_aggr} {op lg psrr aggr} }
 # the regulator's share of the loads' spread rests on the replicas' size
 proc test_fault_small_replicas {} { run_fault rep16 {mc_reg} {op mc} }
-# The PTAT reference: its start-up rests on the kick, its output on the emitter ratio, its
-# mismatch row on the mirror's and the pair's gate area
-proc test_fault_ptat_no_kick {} { run_fault nokick {ptat_su} {ptat_su} ptat.tsv }
-proc test_fault_ptat_emitter_ratio {} { run_fault q2half {ptat_iout} {ptat} ptat.tsv }
+# The PTAT reference: its start-up rests on the kick (without it no run of the Monte Carlo
+# settles in its 300 us either, which row ptat_mc_settled must see), its output on the emitter
+# ratio (and so the current the fed block's IREF receives, row sys_iref), its mismatch row on
+# the mirror's and the pair's gate area
+proc test_fault_ptat_no_kick {} { run_fault nokick {ptat_su ptat_mc_settled} {ptat_su ptat_mc} ptat.tsv }
+proc test_fault_ptat_emitter_ratio {} { run_fault q2half {ptat_iout sys_iref} {ptat op_ptat} ptat.tsv }
 proc test_fault_ptat_small_mirror {} { run_fault smallmirror {ptat_mc} {ptat_mc} ptat.tsv }
 # The start-up bench must see the relaxation cycle that eight overshoot-assist units lock the
 # 4-load pair's rail into at ss, 0 C, 1.98 V (the corner the fault and short forms add for it)
