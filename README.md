@@ -282,9 +282,19 @@ What it does not do, with figures (`make check-full`, 4 loads):
   (43.8 to 86.7 kHz), with 16 and 64 loads alike (2.53× → 1.97×, 2.53× → 1.98×); with the resistor
   corners 2.64×. Within one process corner it holds the GBW from 0 to 80 °C to 1.04× to 1.17× (fixed
   Iref: 1.33× to 1.50×). What remains is the process corner itself: at 27 °C, where both feeds give
-  the same 1 nA per unit, the OTA makes 85.6 kHz at ss and 49.7 kHz at ff (4 loads). A constant
-  current per unit does not give a constant GBW across process; why (the cells' slope factor,
-  their internal capacitance, the second stage's gain) is not analysed yet. The table against
+  the same 1 nA per unit, the OTA makes 85.6 kHz at ss and 49.7 kHz at ff (4 loads). Why: the OTA
+  has no compensation capacitor, its 1 pF load is the dominant pole, so its GBW is
+  A1·gm5/(2π·CL) (`doc/hand-analysis.md` §9) and carries the first stage's gain A1 besides the
+  second stage's gm. The regulator holds the current (4.97 to 4.99 nA in the five cells at the five
+  processes, 27 °C, 1.80 V) and so gm5, but not the cells' intrinsic gain gm/gds: the
+  minimum-length cells' drain conductance in weak inversion moves with the process (DIBL), and the
+  regulated rails span 1118 mV at ss against 888 mV at ff. Measured at 27 °C, 1.80 V (4 loads,
+  fixed Iref; `sim/run.tcl bench designs/tubias_n4 BUILD <p>_27_nom op|ota full`): DC gain 47.1 dB
+  at ss, 37.2 dB at ff, 43.5 dB at tt (43.1 sf, 43.5 fs); with A1 ≈ A2 ≈ gm/gds the GBW should go
+  as the square root of the DC gain: 9.9 dB is 3.14×, whose root is 1.77×; measured 85.7 / 49.6 kHz = 1.73×. What
+  would hold the GBW across process is an OTA whose GBW is a gm over a capacitor (Miller
+  compensation, GBW = gm1/(2π·Cc)); with these cells it would have to stay below the output pole
+  gm5/(2π·CL), about 8 kHz at 1 nA and 1 pF, a tenth of today's GBW. The table against
   temperature is in each design's `docs/ptat.md` once `make` has run.
 - **The pair outside its accepted iref range**: at 80 °C with R low the reference gives the pair
   1.4 nA per unit, above the 1.05 nA the generator accepts for a fixed Iref (and 0.79 nA at 0 °C with

@@ -588,8 +588,13 @@ the loads against their 27 °C value move −21.4 % to +40.1 % (§9); and the OT
 over the 45 transistor corners at the nominal resistor (2.53× with a fixed Iref), 2.64× with the
 resistor corners, against the paper's 1.31×: within a process corner the reference holds it to
 1.04× to 1.17× from 0 to 80 °C, but at the same current per unit the OTA is 1.7 times faster at ss
-than at ff, which a PTAT reference does not address: a current that tracked the process as well
-would be needed (not analysed).
+than at ff, which a PTAT reference does not address. The OTA's GBW is A1·gm5/(2π·CL) (its load is
+the dominant pole, hand analysis §9): the regulator holds the current and gm5, but the first
+stage's gain A1 is the cells' intrinsic gain, which the process moves (at 27 °C, 1.80 V the DC
+gain is 47.1 dB at ss and 37.2 dB at ff; the square root of that ratio, 1.77×, is the GBW's,
+measured 1.73×; README, "What it does not do"). A Miller-compensated OTA, whose GBW is
+gm1/(2π·Cc), would follow the current, but with these cells below the output pole
+gm5/(2π·CL) ≈ 8 kHz.
 
 **Found on the way, in the pair.** The fed block's start-up at the full form exposed a relaxation
 cycle of the 4-load pair's VDDctrl at ss/sf, cold, 1.98 V, which a 20 µs time step had hidden; the
