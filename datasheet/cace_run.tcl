@@ -69,6 +69,21 @@ if {[file isdirectory [file join $design cace templates]]} {
     puts "cace_run: [file tail $design] has no cace/ (regenerate it); using tubias::cace_views"
     dict for {path text} [tubias::cace_views $p] { spit [file join $croot $path] $text }
 }
+# the Monte Carlo's first guess (tubias::cace_nodeset_token): the node voltages the typical
+# op bench left for the netlists CACE simulates (tubias's flat extraction for the layout)
+set token [tubias::cace_nodeset_token]
+foreach sch [glob -nocomplain -directory [file join $croot cace templates] *.sch] {
+    if {[string first $token [slurp $sch]] < 0} { continue }
+    set typ [dict get [tubias::cace_corners] typical]
+    set nsrc [expr {$source eq "schematic" ? "schematic" : "cx"}]
+    set ns [file join $build {*}[expr {$nsrc eq "cx" ? "cx" : ""}] $typ op.nodeset]
+    if {![file exists $ns] || [file mtime $ns] < [file mtime [file join $design bench op.spice]]} {
+        puts "cace_run: typical operating point for the Monte Carlo's first guess ($nsrc $typ/op)"
+        if {$nsrc eq "schematic" && [catch {exec tclsh [file join $root sim run.tcl] netlist $design $build 2>@1} msg]} { die $msg }
+        if {[catch {exec tclsh [file join $root sim run.tcl] bench $design $build $typ op short $nsrc 2>@1} msg]} { die $msg }
+    }
+    spit $sch [string map [list $token [file normalize $ns]] [slurp $sch]]
+}
 if {[catch {tubias::cace_yaml $p $form $rails $block} yaml]} { die "[file tail $design]: no $block datasheet ($yaml): regenerate the design" }
 spit [file join $croot cace $block.yaml] $yaml
 foreach bench [lsort -unique [lmap prm [tubias::cace_params $form $block] {lindex $prm 1}]] {

@@ -98,8 +98,9 @@ proc do_plan {design build form {source schematic}} {
             if {$b in $schematic_only && $source ne "schematic"} { continue }
             set r [file join $out $c $b.res]
             set deps [list [file join $design bench $b.spice]]
-            # benches that read the typical operating point's rails (@VDDC_TT@) run after it
-            if {[string first @VDDC_TT@ [slurp [file join $design bench $b.spice]]] >= 0} { lappend deps [file join $out $typical op.res] }
+            # benches that read the typical operating point (its rails @VDDC_TT@, its node
+            # voltages @NODESET_TT@) run after it
+            if {[regexp {@(VDDC|VSSC|NODESET)_TT@} [slurp [file join $design bench $b.spice]]]} { lappend deps [file join $out $typical op.res] }
             lappend res $r
             append rules "$r: [join $deps]\n\t@tclsh [file join [file dirname [info script]] run.tcl] bench $design $build $c $b $form $source\n"
         }
@@ -121,7 +122,7 @@ proc do_bench {design build corner bench {form short} {source schematic}} {
     set dir [file join $out $corner]
     file mkdir $dir
     set res [file normalize [file join $dir $bench.res]]
-    file delete -force $res
+    file delete -force $res $res.nodes
     set map [list @PDK_ROOT@ $env(PDK_ROOT) @CORNER@ $proc @TEMP@ $temp @VDD@ $vdd \
                  @NETLIST@ [file normalize $src] @RESULT@ $res \
                  @MC_RUNS@ [dict get $mc_runs $form] @PTAT_MC_RUNS@ [dict get $ptat_mc_runs $form]]
@@ -131,6 +132,11 @@ proc do_bench {design build corner bench {form short} {source schematic}} {
             die "typical op.res has no vddc/vssc"
         }
         lappend map @VDDC_TT@ $vddc @VSSC_TT@ $vssc
+    }
+    if {[string first @NODESET_TT@ $tpl] >= 0} {
+        set ns [file normalize [file join $out $typical op.nodeset]]
+        if {![file exists $ns]} { die "no node voltages of the typical operating point ($ns): run its op bench first" }
+        lappend map @NODESET_TT@ $ns
     }
     set text [string map $map $tpl]
     if {$rcorner ne "nom"} {
@@ -151,7 +157,10 @@ proc do_bench {design build corner bench {form short} {source schematic}} {
     # the same deck on the same netlists ran already in this build tree: take its result
     set key [reuse_key $text $res]
     set slot [reuse_slot $build $key]
+    set nodeset [file join $dir $bench.nodeset]
+    file delete $nodeset
     if {[file exists [file join $slot result]] && [slurp [file join $slot key]] eq $key} {
+        if {[file exists [file join $slot nodeset]]} { file copy [file join $slot nodeset] $nodeset }
         set lines [lmap line [split [string trim [slurp [file join $slot result]]] \n] {
             expr {[lindex $line 0] eq "sim_seconds" ? [continue] : $line}
         }]
@@ -183,8 +192,25 @@ proc do_bench {design build corner bench {form short} {source schematic}} {
     }
     lappend lines "sim_seconds $dt"
     spit $res [join $lines \n]\n
-    reuse_store $slot $key $res
+    nodeset_write $res.nodes $nodeset
+    reuse_store $slot $key $res $nodeset
     puts "  $corner/$bench ([format %.1f $dt] s)"
+}
+
+# The node voltages a bench printed (print all > @RESULT@.nodes: "name = value" lines) as
+# .nodeset lines: the nodes of the netlists only (not branch currents, not the kit's models'
+# internal nodes, whose names hold #, nor Magic's unnamed ones); a name another deck lacks,
+# ngspice ignores with a warning.
+proc nodeset_write {dump out} {
+    if {![file exists $dump]} { return }
+    set lines {}
+    foreach line [split [slurp $dump] \n] {
+        if {[regexp {^\s*([A-Za-z0-9_.]+)\s*=\s*(\S+)\s*$} $line -> name v] && [string is double -strict $v]} {
+            lappend lines ".nodeset v($name)=$v"
+        }
+    }
+    spit $out "* node voltages of [file rootname [file tail $dump]] (sim/run.tcl nodeset_write)\n[join $lines \n]\n"
+    file delete $dump
 }
 
 #---- reuse: a bench run already made in this build tree ----
@@ -195,7 +221,7 @@ proc do_bench {design build corner bench {form short} {source schematic}} {
 # extraction's capacitors written in one order (layout/run.tcl canonical_caps), on the layout:
 # its benches ran three times. The key is the filled deck without its comment lines and with
 # its result path as a placeholder, each file it includes from outside the kit (netlists,
-# a resistor corner's models) replaced by that file's text; a result is reused
+# a resistor corner's models, a nodeset) replaced by that file's text; a result is reused
 # only when the stored key is that text, byte for byte (the slot's name, a CRC and the
 # length, only finds it).
 proc reuse_key {text res} {
@@ -216,11 +242,15 @@ proc reuse_slot {build key} {
     return [file join [file dirname [file normalize $build]] simreuse [format %08x-%d [zlib crc32 $key] [string length $key]]]
 }
 
-# keep a run's result for reuse: each file written aside and moved in, the result last (runs
-# of one deck in two configurations at once write the same bytes)
-proc reuse_store {slot key res} {
+# keep a run's result (and the node voltages it left, if any) for reuse: each file written
+# aside and moved in, the result last (runs of one deck in two configurations at once write
+# the same bytes)
+proc reuse_store {slot key res nodeset} {
     file mkdir $slot
-    foreach {name text} [list key $key from $res result [slurp $res]] {
+    set files [list key $key from $res]
+    if {[file exists $nodeset]} { lappend files nodeset [slurp $nodeset] }
+    lappend files result [slurp $res]
+    foreach {name text} $files {
         set tmp [file join $slot $name.[pid]]
         spit $tmp $text
         file rename -force $tmp [file join $slot $name]

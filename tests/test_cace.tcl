@@ -72,7 +72,7 @@ proc test_cace_views_from_benches {} {
                 dict for {cell path} [tubias::cace_dut $block netlists] { lappend map $path @NETLIST@/$cell.spice }
                 lappend map \
                     "CACE{simpath}/CACE{filename}_CACE{N}.data" @RESULT@ "CACE{mc_runs}" @MC_RUNS@ "CACE{ptat_mc_runs}" @PTAT_MC_RUNS@ \
-                    "CACE{vddc_tt}" @VDDC_TT@ "CACE{vssc_tt}" @VSSC_TT@ \
+                    "CACE{vddc_tt}" @VDDC_TT@ "CACE{vssc_tt}" @VSSC_TT@ [tubias::cace_nodeset_token] @NODESET_TT@ \
                     "placeholders are filled per condition by CACE" "placeholders are filled per corner by sim/run.tcl" \
                     "set num_threads=1\n" ""
                 if {[tubias::cace_bench_has_rcorners $bench]} {

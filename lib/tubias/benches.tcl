@@ -1,6 +1,7 @@
 # tubias: ngspice benches, one per measured quantity. Each bench is a template:
 # the runner (sim/run.tcl) replaces @PDK_ROOT@ @CORNER@ @TEMP@ @VDD@ @NETLIST@
-# @RESULT@ (and @VDDC_TT@ @VSSC_TT@ for the fixed-rail OTA) per corner, so corners
+# @RESULT@ (and @VDDC_TT@ @VSSC_TT@ for the fixed-rail OTA, @NODESET_TT@ for the Monte
+# Carlo's first guess: from the typical operating point) per corner, so corners
 # stay data and a bench is never copied. Every bench writes "name value" lines to
 # @RESULT@; nobody reads a waveform to pass.
 
@@ -124,7 +125,9 @@ proc tubias::emit {names} {
 proc tubias::bench_op {p {feed ideal}} {
     set s [dut_header $p "operating point" $feed]
     append s "Vdd vdd 0 {vdd}\n" [dut $p vdd tie $feed]
-    append s ".control\nop\n" [collect_loads $p] \n
+    # every node's voltage too (@RESULT@.nodes): sim/run.tcl keeps the typical one as the
+    # Monte Carlo's first guess (bench_mc)
+    append s ".control\nop\nprint all > @RESULT@.nodes\n" [collect_loads $p] \n
     if {$feed eq "ptat"} {
         append s [join [list \
             "let iref_del = i(vir)*1e9" \
@@ -374,6 +377,15 @@ proc tubias::bench_mc {p {feed ideal}} {
     variable mc_seed
     set n [dict get $p nload]
     set s [dut_header $p "mismatch Monte Carlo, seed $mc_seed" $feed @CORNER@_mm]
+    # Newton's first guess in every run: the typical operating point's node voltages (the op
+    # bench's, of the same netlists; sim/run.tcl). From zero, Newton failed in every run and
+    # dynamic gmin stepping took over (half of a 16-load run's time); a nodeset guides, it does
+    # not hold, and the draws are the same (the figures move within the solver's tolerance,
+    # 1e-4 of a sigma). With the reference on IREF (full form only) the dut's own first guess
+    # of IREF stands, as in op_ptat
+    if {$feed eq "ideal"} {
+        append s "* first guess of every operating point: the typical op's node voltages\n.include @NODESET_TT@\n"
+    }
     append s "Vdd vdd 0 {vdd}\n" [dut $p vdd tie $feed]
     append s "Vfp fp 0 @VDDC_TT@\nVfn fn 0 @VSSC_TT@\nVfo fp fo 0\nXf vref fout fout fo fn vdd 0 tubias_ota\nClf fout 0 [dict get $p ota_load]\n"
     append s "* sense inverter on ideal rails at the typical VDDctrl/VSSctrl: the load current's\n"

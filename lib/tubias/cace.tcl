@@ -290,6 +290,7 @@ proc tubias::cace_bench {p bench {block tubias_pair}} {
         "@PTAT_MC_RUNS@" "CACE{ptat_mc_runs}" \
         "@VDDC_TT@" "CACE{vddc_tt}" \
         "@VSSC_TT@" "CACE{vssc_tt}" \
+        "@NODESET_TT@" [cace_nodeset_token] \
         "placeholders are filled per corner by sim/run.tcl" "placeholders are filled per condition by CACE"
     set rlib [expr {[cace_bench_has_rcorners $bench] ? [cace_rcorner_line] : ""}]
     foreach part [list [join $head \n] [join $lines \n]\n] {
@@ -305,6 +306,12 @@ proc tubias::cace_bench {p bench {block tubias_pair}} {
     if {$rlib ne ""} { error "tubias: bench '$bench' runs at resistor corners but loads no section of the kit's library" }
     return $out
 }
+
+# The Monte Carlo's first guess (bench_mc: the typical operating point's node voltages) in a
+# template: datasheet/cace_run.tcl puts the path of that file, which the op bench of the same
+# netlists left in the build tree, into its copy of the templates (a condition would print the
+# machine's path in the datasheet), so that CACE solves from the guess sim/ solves from
+proc tubias::cace_nodeset_token {} { return TUBIAS_NODESET_TT }
 
 # The line a bench with resistor corners carries after the kit's section (cace_bench says why)
 proc tubias::cace_rcorner_line {} {
