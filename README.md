@@ -49,6 +49,14 @@ form at the first three corners only (`sim/corners.tcl`: `info_benches`; a test 
 feed no checked row); the full form runs them everywhere. Both install
 CACE themselves (into `.venv`, see Tools); nothing else is needed beyond the tools below.
 
+A bench whose filled deck and included netlists are byte for byte those of a run already made in
+the same build tree takes that run's result instead of simulating again (`sim/run.tcl`,
+`reuse_key`; its `.res` says `sim_reused 1` and its `.log` names the run). The PTAT reference
+depends on iref alone, so the three configurations hold one reference, on the schematic and, its
+extraction's capacitors written in one order, on the layout: its benches run once, not three times.
+A test holds that a netlist changed by one resistor finger is simulated again. `make clean` (or
+removing `build/simreuse`) forces every bench to run.
+
 ## The layout
 
 Every call draws its block in Magic from the same device lists that write the schematic
@@ -351,7 +359,11 @@ All are on the machine and used where they lie; the kit is never written to.
 One trap of the tools met here: ngspice is built with OpenMP and starts as many threads as the
 CPUs it may use; several ngspice runs sharing a few cores then spin against each other (two runs on
 two cores took eight times as long). `sim/run.tcl` writes `set num_threads=1` into each run's
-`.spiceinit`; the parallelism comes from `make -j`.
+`.spiceinit`; the parallelism comes from `make -j`. Another: every analysis in an ngspice
+control loop leaves a plot behind, and the interpreter's lookups scan every plot, so a 200-run
+Monte Carlo slows as it goes (the 64-load mismatch run took 274 s, 83 s with each run's plot
+destroyed, the figures the same to every digit); the Monte Carlo loops `destroy all` at the end of
+each run.
 
 ## Deviations from the brief
 
