@@ -44,11 +44,24 @@ proc lay_area_limit {} {
 # build, both DRC decks zero, LVS match (every cell), the pair within the area row,
 # extraction, pictures; stage times noted
 proc test_layout_1_configs {} {
+    # the configurations' flows (build, drc, lvs, pex, png) side by side
+    set names {}
+    set cmds {}
     foreach cfg [lsort [glob -directory [file join $::root configs] *.args]] {
         set name [file rootname [file tail $cfg]]
         lassign [lay_design $name] design out
-        set t {}
-        foreach st {build drc lvs pex png} { dict set t $st [lay_stage $st $design $out] }
+        file delete -force {*}[lmap f {times build drc lvs pex} {file join $out $f.res}]
+        lappend names $name
+        lappend cmds [list tclsh $::lay_runner all $design $out]
+    }
+    foreach name $names r [run_parallel $cmds] {
+        lassign $r rc msg
+        if {$rc} { fail "layout/run.tcl all $name: $msg" }
+    }
+    foreach name $names {
+        lassign [lay_design $name] design out
+        set t [lmap {k v} [lay_res [file join $out times.res]] {list [string map {_seconds ""} $k] [lindex $v 0]}]
+        set t [concat {*}$t]
         set drc [lay_res [file join $out drc.res]]
         set lvs [lay_res [file join $out lvs.res]]
         set bld [lay_res [file join $out build.res]]
