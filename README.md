@@ -129,6 +129,14 @@ bench has one source) and the postprocessing script (`cace/scripts/`). Then:
   reference and of the block fed by it on the schematic, and 200 + 200 Monte Carlo runs.
   `tubias_n16` and `tubias_n64` still carry the previous design's pages (eight overshoot-assist
   units, a 20 µs start-up step, no reference), marked so at their top: `make` rewrites them.
+  The 4-load pages were made before three changes that make no circuit change: the OTA's slew
+  step comes after 2 µs instead of 20 (slew within 6·10⁻⁵ of before), the mismatch Monte Carlo
+  starts Newton from the typical operating point (its figures within about 10⁻⁴ of a σ), and the
+  extraction writes its capacitors in one order (the extracted figures within 1 %, but for one
+  start-up settle time: 16 loads, ss, 0 °C, 1.98 V, where VDDctrl, settled by 0.5 ms, is pulled
+  out again to 2.9 mV around 1.1 ms while VSSctrl settles; with Magic's order that excursion
+  crossed the 5 mV the bench counts and the figure read 1.76 ms, now 0.91 ms, both far inside
+  the 10 ms row).
 
 ## The generator
 
