@@ -36,11 +36,14 @@ proc test_existing_folder {} {
 proc test_deterministic {} {
     set a [file join $::tbuild det_a]
     set b [file join $::tbuild det_b]
-    foreach d [list $a $b $a] {
-        file delete -force $d
-        lassign [run tclsh [file join $::root bin tubias] --iref 0.9n --nload 7 --wpass 3u --cmiller 5p --out $d] rc msg
+    set call [list tclsh [file join $::root bin tubias] --iref 0.9n --nload 7 --wpass 3u --cmiller 5p]
+    file delete -force $a $b
+    foreach r [run_parallel [list [concat $call --out $a] [concat $call --out $b]]] {
+        lassign $r rc msg
         if {$rc} { fail $msg }
     }
+    lassign [run {*}$call --out $a] rc msg
+    if {$rc} { fail $msg }
     # $a written twice (second time over an existing design), $b once
     set d [diff_trees $a $b]
     if {[llength $d]} { fail "two identical calls differ: $d" }

@@ -43,13 +43,22 @@ proc test_ranges_extremes {} {
     file delete -force $base
     set all {}
     set rules ""
+    # the calls side by side, each generated (with its layout: the generator refuses a call
+    # whose drawn pair is over the area row, and these calls must be accepted) and netlisted
+    set cmds {}
     foreach {name call} $::range_calls {
         set d [file join $base design_$name]
         set b [file join $base build_$name]
-        lassign [run tclsh [file join $::root bin tubias] {*}[concat {*}[lmap {k v} $call {list --$k $v}]] --out $d] rc msg
-        if {$rc} { fail "$name: the generator refused an accepted call: $msg" }
-        lassign [run tclsh [file join $::root sim run.tcl] netlist $d $b] rc msg
-        if {$rc} { fail "$name: $msg" }
+        lappend cmds [list sh -c {g=$0 r=$1 d=$2 b=$3; shift 3; tclsh "$g" "$@" && tclsh "$r" netlist "$d" "$b"} [file join $::root bin tubias] \
+            [file join $::root sim run.tcl] $d $b {*}[concat {*}[lmap {k v} $call {list --$k $v}]] --out $d]
+    }
+    foreach {name call} $::range_calls r [run_parallel $cmds] {
+        lassign $r rc msg
+        if {$rc} { fail "$name: the generator refused an accepted call, or its netlist failed: $msg" }
+    }
+    foreach {name call} $::range_calls {
+        set d [file join $base design_$name]
+        set b [file join $base build_$name]
         foreach c $::range_corners {
             foreach bench [concat {op lg psrr startup} [expr {$name in $::ptat_calls ? {ptat ptat_su} : {}}]] {
                 set r [file join $b $c $bench.res]
