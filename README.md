@@ -49,6 +49,12 @@ form at the first three corners only (`sim/corners.tcl`: `info_benches`; a test 
 feed no checked row); the full form runs them everywhere. Both install
 CACE themselves (into `.venv`, see Tools); nothing else is needed beyond the tools below.
 
+`make test` on a clean clone, two cores (`taskset -c 0,1 bash .ci/run`, `nproc` 2): 55 tests, 49 min
+and 54 min in two runs here (the host's speed drifts by a quarter between runs); the simulation
+stages take most of it (short form 13 to 16 min, post-layout 10 to 14, CACE 6, planted faults 5,
+range extremes 4 to 5, layout 4 to 5). The benches run in parallel on `nproc` jobs, so more cores
+shorten it.
+
 A bench whose filled deck and included netlists are byte for byte those of a run already made in
 the same build tree takes that run's result instead of simulating again (`sim/run.tcl`,
 `reuse_key`; its `.res` says `sim_reused 1` and its `.log` names the run). The PTAT reference
@@ -371,7 +377,10 @@ two cores took eight times as long). `sim/run.tcl` writes `set num_threads=1` in
 control loop leaves a plot behind, and the interpreter's lookups scan every plot, so a 200-run
 Monte Carlo slows as it goes (the 64-load mismatch run took 274 s, 83 s with each run's plot
 destroyed, the figures the same to every digit); the Monte Carlo loops `destroy all` at the end of
-each run.
+each run. And from zero, Newton's method failed in every mismatch run of the pair, which then
+went through dynamic gmin stepping: the typical `op` bench leaves its node voltages, `sim/run.tcl`
+writes them as `.nodeset`, and the mismatch Monte Carlo starts each run from them (the 16-load run
+four times faster, its figures within 10⁻⁴ of a σ; CACE's copy of the bench gets the same file).
 
 ## Deviations from the brief
 
