@@ -52,8 +52,11 @@ CACE themselves (into `.venv`, see Tools); nothing else is needed beyond the too
 `make test` on a clean clone, two cores (`taskset -c 0,1 bash .ci/run`, `nproc` 2): 55 tests, 49 min
 and 54 min in two runs here (the host's speed drifts by a quarter between runs); the simulation
 stages take most of it (short form 13 to 16 min, post-layout 10 to 14, CACE 6, planted faults 5,
-range extremes 4 to 5, layout 4 to 5). The benches run in parallel on `nproc` jobs, so more cores
-shorten it.
+range extremes 4 to 5, layout 4 to 5). The benches run in parallel on `nproc` jobs; on all eight
+cores of the same machine it took 34 min: there each bench ran 2.6 times slower (median) with
+eight at once than with two, so eight cores gave about 1.5 times the throughput of two. A bench's
+time depends on how busy the machine's other cores are, which is also why two runs on two cores
+differ by a quarter.
 
 A bench whose filled deck and included netlists are byte for byte those of a run already made in
 the same build tree takes that run's result instead of simulating again (`sim/run.tcl`,
