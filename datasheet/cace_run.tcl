@@ -40,17 +40,25 @@ if {![file executable [file join $root .venv bin cace]]} { die "CACE is not inst
 set cace [tubias::cace_command $root]
 set p [tubias::read_design $design]
 
+# The typical operating point of a source's netlists (schematic, or cx: tubias's flat
+# extraction), run when FILE (a file it leaves: op.res, op.nodeset) is missing or older than the
+# bench; returns FILE's path. WHY is said when it runs.
+proc typical_op {design build nsrc file why} {
+    global root
+    set typ [dict get [tubias::cace_corners] typical]
+    set path [file join $build {*}[expr {$nsrc eq "cx" ? "cx" : ""}] $typ $file]
+    if {![file exists $path] || [file mtime $path] < [file mtime [file join $design bench op.spice]]} {
+        puts "cace_run: typical operating point for $why ($nsrc $typ/op)"
+        if {$nsrc eq "schematic" && [catch {exec tclsh [file join $root sim run.tcl] netlist $design $build 2>@1} msg]} { die $msg }
+        if {[catch {exec tclsh [file join $root sim run.tcl] bench $design $build $typ op short $nsrc 2>@1} msg]} { die $msg }
+    }
+    return $path
+}
+
 #---- the fixed rails of the uncontrolled OTA (the pair's): the typical operating point ----
 set rails {}
 if {"vddc_tt" in [tubias::cace_dut $block conditions]} {
-    set c [tubias::cace_corners]
-    set typ [dict get $c typical]
-    set opres [file join $build $typ op.res]
-    if {![file exists $opres] || [file mtime $opres] < [file mtime [file join $design bench op.spice]]} {
-        puts "cace_run: typical operating point for the fixed rails ($typ/op)"
-        if {[catch {exec tclsh [file join $root sim run.tcl] netlist $design $build 2>@1} msg]} { die $msg }
-        if {[catch {exec tclsh [file join $root sim run.tcl] bench $design $build $typ op 2>@1} msg]} { die $msg }
-    }
+    set opres [typical_op $design $build schematic op.res "the fixed rails"]
     set op [slurp $opres]
     if {![regexp -line {^vddc (\S+)} $op -> vddc] || ![regexp -line {^vssc (\S+)} $op -> vssc]} { die "$opres has no vddc/vssc" }
     set rails [dict create vddc_tt $vddc vssc_tt $vssc]
@@ -74,14 +82,7 @@ if {[file isdirectory [file join $design cace templates]]} {
 set token [tubias::cace_nodeset_token]
 foreach sch [glob -nocomplain -directory [file join $croot cace templates] *.sch] {
     if {[string first $token [slurp $sch]] < 0} { continue }
-    set typ [dict get [tubias::cace_corners] typical]
-    set nsrc [expr {$source eq "schematic" ? "schematic" : "cx"}]
-    set ns [file join $build {*}[expr {$nsrc eq "cx" ? "cx" : ""}] $typ op.nodeset]
-    if {![file exists $ns] || [file mtime $ns] < [file mtime [file join $design bench op.spice]]} {
-        puts "cace_run: typical operating point for the Monte Carlo's first guess ($nsrc $typ/op)"
-        if {$nsrc eq "schematic" && [catch {exec tclsh [file join $root sim run.tcl] netlist $design $build 2>@1} msg]} { die $msg }
-        if {[catch {exec tclsh [file join $root sim run.tcl] bench $design $build $typ op short $nsrc 2>@1} msg]} { die $msg }
-    }
+    set ns [typical_op $design $build [expr {$source eq "schematic" ? "schematic" : "cx"}] op.nodeset "the Monte Carlo's first guess"]
     spit $sch [string map [list $token [file normalize $ns]] [slurp $sch]]
 }
 if {[catch {tubias::cace_yaml $p $form $rails $block} yaml]} { die "[file tail $design]: no $block datasheet ($yaml): regenerate the design" }
