@@ -15,7 +15,10 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here .. sim corners.tcl]
 
 set vref 0.75
-set vdd_low [dict get $supplies low]
+# the design's lowest global supply (the generator's fixed vdd_nom, vdd_tol)
+lappend auto_path [file join $here .. lib]
+package require tubias
+set vdd_low [dict get [tubias::supplies $tubias::design] low]
 set currents {0.25e-9 0.5e-9 1e-9 2e-9 4e-9}
 
 source [file join $here .. lib tubias files.tcl]

@@ -4,6 +4,7 @@
 # A row's CACE verdict is FAIL when any CACE parameter holding it fails (or errs), pass when
 # every one passes; tubias's is its check table's verdict (pass, info and spread rows pass).
 if {![llength [info commands tubias::read_tsv]]} { source [file join [file dirname [file normalize [info script]]] .. lib tubias files.tcl] }
+if {![llength [info commands tubias::unmet::find]]} { source [file join [file dirname [file normalize [info script]]] .. check unmet.tcl] }
 namespace eval tubias::agree {}
 
 # CACE's summary.md -> list of {parameter row min typ max status}, in datasheet order.
@@ -31,7 +32,7 @@ proc tubias::agree::num {cell} {
 }
 
 # VERDICTS (rows of verdicts.tsv), CHECK (rows of check_FORM.tsv) -> {table disagreements}
-# table: dicts row brief limit cace_min cace_max cace tubias agree
+# table: dicts row specification limit cace_min cace_max cace tubias agree
 proc tubias::agree::compare {verdicts check} {
     set by {}
     foreach v $verdicts {
@@ -67,28 +68,49 @@ proc tubias::agree::compare {verdicts check} {
         if {[dict exists $chk $row]} {
             set c [dict get $chk $row]
             set tv [dict get $c verdict]
-            set tub [expr {$tv eq "FAIL" ? "FAIL" : ($tv in {pass info} || [string match spread* $tv] ? "pass" : $tv)}]
+            # a failing row on the list of what tubias does not meet reads "FAIL (listed)"
+            set tub [expr {$tv eq "FAIL" || $tv eq "FAIL (listed)" ? "FAIL" : ($tv in {pass info} || [string match spread* $tv] ? "pass" : $tv)}]
             # a row one side did not run (the layout rows before the layout) is not shared
             set agree [expr {$cace eq "skipped" || [string match n/a* $tv] || [string match "FAIL (no layout figure*" $tv] ? "n/a" : ($cace eq $tub ? "yes" : "NO")}]
             if {$agree eq "NO"} { lappend bad $row }
-            set brief [dict get $c brief]
+            set specification [dict get $c specification]
             set limit [dict get $c limit]
         } else {
-            set tv —; set brief —; set limit —; set agree "n/a"
+            set tv —; set specification —; set limit —; set agree "n/a"
         }
-        lappend table [dict create row $row brief $brief limit $limit cace_min $cmin cace_max $cmax cace $cace tubias $tv agree $agree]
+        lappend table [dict create row $row specification $specification limit $limit cace_min $cmin cace_max $cmax cace $cace tubias $tv agree $agree]
     }
     # rows of the check that CACE does not hold (layout rows before the layout lands)
     foreach c $check {
         if {![dict exists $by [dict get $c row]]} {
-            lappend table [dict create row [dict get $c row] brief [dict get $c brief] limit [dict get $c limit] cace_min — cace_max — cace "not in CACE run" tubias [dict get $c verdict] agree n/a]
+            lappend table [dict create row [dict get $c row] specification [dict get $c specification] limit [dict get $c limit] cace_min — cace_max — cace "not in CACE run" tubias [dict get $c verdict] agree n/a]
         }
     }
     return [list $table $bad]
 }
 
+# A row that CACE skipped (its verdict "skipped": the physical rows on the schematic, where CACE
+# runs no layout tool) is on the list of what tubias does not meet as cace:ROW, not built, for
+# DESIGN in FORM and VIEW; a listed cace:ROW that CACE did not skip is a stale line. LINES: the
+# list (tubias::unmet::read). Returns the problems, one sentence each.
+proc tubias::agree::skipped_problems {table lines design form view} {
+    set p {}
+    foreach r $table {
+        set row [dict get $r row]
+        set l [tubias::unmet::find $lines cace:$row $design $form $view]
+        set skipped [expr {[dict get $r cace] eq "skipped"}]
+        if {$skipped && ($l eq "" || [dict get $l status] ne "not built")} {
+            lappend p "CACE skipped row $row of $design ($form form, $view view), and spec/unmet.tsv holds no line cace:$row not built for it"
+        }
+        if {!$skipped && $l ne ""} {
+            lappend p "spec/unmet.tsv line [dict get $l line] says CACE does not measure row $row of $design ($form form, $view view), but CACE's verdict is '[dict get $r cace]': a stale line"
+        }
+    }
+    return $p
+}
+
 proc tubias::agree::write {table path} {
-    set keys {row brief limit cace_min cace_max cace tubias agree}
+    set keys {row specification limit cace_min cace_max cace tubias agree}
     set lines [list [join $keys \t]]
     foreach r $table { lappend lines [join [lmap k $keys {dict get $r $k}] \t] }
     tubias::spit $path [join $lines \n]\n

@@ -182,6 +182,11 @@ if {[file exists $chk]} {
     } else {
         puts "cace_run: CACE and tubias's check agree on every row they share"
     }
+    # a row CACE skipped is on the list of what tubias does not meet, and the list is not stale
+    if {[catch {tubias::unmet::read [file join $root spec unmet.tsv]} lines]} { die $lines }
+    set skipped [tubias::agree::skipped_problems $table $lines [file tail $design] $form [expr {$source eq "schematic" ? "schematic" : "extracted"}]]
+    foreach s $skipped { puts "cace_run: $s" }
+    lappend disagree {*}[lmap s $skipped {list skipped}]
 }
 
 #---- CACE's rendered pages into the design's docs/ ----

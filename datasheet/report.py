@@ -7,8 +7,8 @@ Reads CACE's verdicts (BUILD_DIR/cace_<form>/verdicts.tsv), tubias's check table
 (BUILD_DIR/check_<form>.tsv), the layout's results (BUILD_DIR/layout/*.res, when the
 layout has run), and the characterisation (BUILD_DIR/char: Monte Carlo runs, loop-gain and
 rejection curves; BUILD_DIR/<corner>/*.res over temperature). Writes DESIGN_DIR/docs/
-datasheet.md and its PNG plots. The paper's figures (Tables 2, 3, 6, 7) are read from the
-paper's text in shared/refs, not typed in here.
+datasheet.md and its PNG plots. The ASV-generator paper's figures (its Tables 2, 3, 6, 7) are
+read from its text in shared/refs, not typed in here.
 """
 import math
 import os
@@ -76,13 +76,14 @@ def fmt(v, digits=3):
 def paper_tables(path):
     """Table number -> {row label: (mean, std)} for Tables 2, 3, 6, 7."""
     out = {}
+    # a missing text or table is an error, never a datasheet without the paper's columns
     if not path or not os.path.isfile(path):
-        return out
+        sys.exit(f"report.py: the ASV-generator paper's text is missing: {path}")
     text = open(path, encoding="utf-8").read()
     for n in (2, 3, 6, 7):
         m = re.search(rf"\nTable {n}\. .*?\nMean Std Dev\n(.*?)(?=\nTable |\n\d\. |\Z)", text, re.S)
         if not m:
-            continue
+            sys.exit(f"report.py: no Table {n} (Mean, Std Dev) in the ASV-generator paper's text {path}")
         rows = {}
         for line in m.group(1).splitlines():
             mm = re.match(r"^(.*\])\s+(\S+)\s+(\S+)\s*$", line.strip())
@@ -293,7 +294,7 @@ def spec_table(build, form):
     rows = read_tsv(os.path.join(build, f"cace_{form}", "agree.tsv"))
     if not rows:
         return [f"CACE has not run the {form} form beside tubias's check for this design (make datasheet).", ""], []
-    out = ["| row | brief | tubias limit | CACE min | CACE max | CACE | tubias check | agree |",
+    out = ["| row | specification | limit | CACE min | CACE max | CACE | tubias check | agree |",
            "|---|---|---|--:|--:|---|---|---|"]
     disagree = []
     for r in rows:
@@ -302,8 +303,8 @@ def spec_table(build, form):
             disagree.append(r["row"])
             agree = "**NO**"
         cace = r["cace"] if r["cace"] != "FAIL" else "**FAIL**"
-        tub = r["tubias"] if r["tubias"] != "FAIL" else "**FAIL**"
-        out.append(f"| {r['row']} | {r['brief']} | {r['limit']} | {r['cace_min']} | {r['cace_max']} | {cace} | {tub} | {agree} |")
+        tub = r["tubias"] if not r["tubias"].startswith("FAIL") else f"**{r['tubias']}**"
+        out.append(f"| {r['row']} | {r['specification']} | {r['limit']} | {r['cace_min']} | {r['cace_max']} | {cace} | {tub} | {agree} |")
     out.append("")
     return out, disagree
 
@@ -314,9 +315,11 @@ def full_table(build, source="", tag="", form="full"):
     rows = read_tsv(os.path.join(build, name))
     if not rows:
         return None
-    corners = [k for k in rows[0] if k not in ("row", "brief", "limit", "verdict")]
-    out = [f"| row | brief | tubias limit | least | at | most | at | verdict ({len(corners)} corners) |",
-           "|---|---|---|--:|---|--:|---|---|"]
+    corners = [k for k in rows[0] if k not in ("row", "specification", "limit", "verdict")]
+    # each row counts the corners where it has a figure (the pair's rows run at the 45
+    # transistor corners, the reference's at those crossed with the resistor corners too)
+    out = ["| row | specification | limit | least | at | most | at | corners | verdict |",
+           "|---|---|---|--:|---|--:|---|--:|---|"]
     for r in rows:
         vals = []
         for c in corners:
@@ -330,7 +333,8 @@ def full_table(build, source="", tag="", form="full"):
             first = next((r[c] for c in corners if r.get(c) not in (None, "", "—")), "—")
             cells = f"{first} | | | "
         v = r["verdict"]
-        out.append(f"| {r['row']} | {r['brief']} | {r['limit']} | {cells} | {'**' + v + '**' if v.startswith('FAIL') else v} |")
+        n = sum(1 for c in corners if (r.get(c) or "—") not in ("—", ""))
+        out.append(f"| {r['row']} | {r['specification']} | {r['limit']} | {cells} | {n} | {'**' + v + '**' if v.startswith('FAIL') else v} |")
     out.append("")
     return out
 
@@ -382,10 +386,10 @@ def ptat_page(design, build, p, name, out):
             md.append("")
             md.append("CACE's own pages: [tubias_ptat.md](tubias_ptat.md). Rows of the reference (`ptat_*`):")
             md.append("")
-            md.append("| row | brief | tubias limit | CACE min | CACE max | CACE | tubias check | agree |")
+            md.append("| row | specification | limit | CACE min | CACE max | CACE | tubias check | agree |")
             md.append("|---|---|---|--:|--:|---|---|---|")
             for r in ag:
-                md.append(f"| {r['row']} | {r['brief']} | {r['limit']} | {r['cace_min']} | {r['cace_max']} | "
+                md.append(f"| {r['row']} | {r['specification']} | {r['limit']} | {r['cace_min']} | {r['cace_max']} | "
                           f"{r['cace']} | {r['tubias']} | {'**NO**' if r['agree'] == 'NO' else r['agree']} |")
             md.append("")
             if no:
@@ -451,7 +455,7 @@ def read_design(d):
 def main():
     design, build = sys.argv[1], sys.argv[2]
     paper = sys.argv[3] if len(sys.argv) > 3 else os.path.join(
-        os.path.dirname(os.path.abspath(__file__)), "..", "..", "shared", "refs", "000_874bb8f78493f1a6.txt")
+        os.path.dirname(os.path.abspath(__file__)), "..", "..", "shared", "refs", "standard-cell-inverter-asv-generators.txt")
     p = read_design(design)
     name = p.get("name", os.path.basename(design))
     out = os.path.join(design, "docs")
@@ -470,9 +474,10 @@ def main():
     form = forms[0] if forms else "short"
     md.append(f"## Specification: CACE beside tubias's check ({form} form)")
     md.append("")
-    md.append("Every row of `spec/spec.tsv`: the brief's figure, tubias's limit, CACE's extreme values over the "
-              "corners of the form, CACE's verdict and tubias's (`check/check.tcl`). A failing row is shown with "
-              "its figures. Spread rows (`@spread`) are info rows in CACE: the max/min ratio is tubias's.")
+    md.append("Every row of `spec/spec.tsv`: the specification's figure, the limit (the specification's where it has one), "
+              "CACE's extreme values over the corners of the form, CACE's verdict and tubias's (`check/check.tcl`). A failing "
+              "row is shown with its figures; \"FAIL (listed)\" is a row on the list of what tubias does not meet "
+              "(`spec/unmet.tsv`). Spread rows (`@spread`) are info rows in CACE: the max/min ratio is tubias's.")
     md.append("")
     tab, disagree = spec_table(build, form)
     md += tab
@@ -549,7 +554,7 @@ def main():
                 md.append("")
 
     mc = {k: mc_runs(char, k) for k in ("process", "mismatch")}
-    md.append("## Monte Carlo: the uncontrolled OTA beside the controlled one and beside the paper")
+    md.append("## Monte Carlo: the uncontrolled OTA beside the controlled one and beside the ASV-generator paper")
     md.append("")
     md.append("Typical corner (tt, 27 °C, 1.80 V). Controlled: the OTA and the N loads on the regulated rails. "
               "Uncontrolled: the same five cells and N loads on fixed rails at the typical VDDctrl/VSSctrl. "
@@ -557,7 +562,7 @@ def main():
               "the knobs of section mc, which ngspice would otherwise draw afresh for every device, and the "
               "threshold and oxide `*_mc` parameters that the kit's ngspice files hold at 0 and whose deviations "
               "only its comments give (nfet 6 mV, pfet_hvt 9 mV); "
-              "mismatch-only: section tt_mm (fixed seeds 201...). The paper (180 nm, 0.35 V local supply) "
+              "mismatch-only: section tt_mm (fixed seeds 201...). The ASV-generator paper (180 nm, 0.35 V local supply) "
               "is the conventional OTA (Tables 2, 3) and the controlled one (Tables 6, 7); its Pd row is "
               "Itot times the supply and is left out. Each OTA instance draws its own mismatch: offset and "
               "current come from the unity-gain OTA, gain, GBW and phase margin from an open-loop copy, slew "

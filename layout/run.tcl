@@ -87,7 +87,9 @@ proc do_build {design out} {
     }
     res_write [file join $out build.res] [dict create pair_area_mm2 [dict get $m pair_area_mm2] \
         pair_bbox_um [list [dict get $m pair_bbox_um]] ptat_area_mm2 [dict get $m ptat_area_mm2] \
-        ptat_bbox_um [list [dict get $m ptat_bbox_um]] cells [llength $keep]]
+        ptat_bbox_um [list [dict get $m ptat_bbox_um]] \
+        pair_ptat_area_mm2 [format %.6f [expr {[dict get $m pair_area_mm2] + [dict get $m ptat_area_mm2]}]] \
+        cells [llength $keep]]
     puts "build: [file tail $design]: pair [dict get $m pair_area_mm2] mm² ([join [dict get $m pair_bbox_um]] um), ptat [dict get $m ptat_area_mm2] mm² ([join [dict get $m ptat_bbox_um]] um), [llength $keep] cells, $how"
 }
 

@@ -21,8 +21,8 @@ CACE_JOBS     := $(shell n=$(or $(JOBS),2); [ $$n -gt 2 ] && n=2; echo $$n)
 CACE_BLOCKS   := tubias_pair:spec.tsv tubias_ptat:ptat.tsv
 # Monte Carlo runs of each kind (process-only, mismatch-only) in make characterise
 MC_RUNS       ?= 200
-# the paper's text, for its Tables 2, 3, 6 and 7 beside tubias's figures
-PAPER         ?= ../shared/refs/000_874bb8f78493f1a6.txt
+# the ASV-generator paper's text, for its Tables 2, 3, 6 and 7 beside tubias's figures
+PAPER         ?= ../shared/refs/standard-cell-inverter-asv-generators.txt
 
 .PHONY: venv datasheet characterise
 

@@ -2,7 +2,10 @@
 # Corner name: <process>_<temperature>_<supply>[_r<resistor>], e.g. ss_0_low or ss_0_low_rhigh.
 set processes    {tt ss ff sf fs}
 set temperatures {0 27 80}
-set supplies     {low 1.62 nom 1.80 high 1.98}
+# Supply corners: the design's own global supply, a named parameter of its design dict
+# (vdd_nom and vdd_tol, 1.80 V ±10 % for the three configurations; the generator derives
+# vdd_low and vdd_high from them): each corner name's key in the dict (tubias.design)
+set supply_keys  {low vdd_low nom vdd_nom high vdd_high}
 set typical      tt_27_nom
 # Typical and the two extremes: slow-cold-low and fast-hot-high
 set extremes     {tt_27_nom ss_0_low ff_80_high}
@@ -53,14 +56,14 @@ set res_short    {ss_0_low_rhigh fs_80_high_rlow}
 
 # The corners of a form: short, fault or full (every process x temperature x supply)
 proc corners_of {form} {
-    global processes temperatures supplies short fault resistors res_short
+    global processes temperatures supply_keys short fault resistors res_short
     switch $form {
         short { return [lsort -unique -command corner_order [concat $short $res_short [extra_corners]]] }
         fault { return [lsort -unique -command corner_order [concat $fault [extra_corners]]] }
         full {
             set out {}
             foreach r [concat {{}} $resistors] {
-                foreach p $processes { foreach t $temperatures { foreach s [dict keys $supplies] {
+                foreach p $processes { foreach t $temperatures { foreach s [dict keys $supply_keys] {
                     lappend out ${p}_${t}_$s[expr {$r eq "" ? "" : "_r$r"}]
                 } } }
             }
@@ -86,9 +89,14 @@ proc corner_order {a b} {
     return [string compare $a $b]
 }
 
+# The supply sweep (bench supply, row supply) starts at the design's lowest supply and goes
+# down: it runs at the low-supply corners of a form only, where the headroom is least
+set low_supply_benches {supply}
+
 # Does BENCH run at CORNER in FORM, on SOURCE (schematic, or cx/rcx: an extraction)?
 proc bench_runs {form corner bench {source schematic}} {
-    global typical typical_only info_benches extremes res_benches feed_benches full_only res_short short fault bench_extra
+    global typical typical_only info_benches extremes res_benches feed_benches full_only res_short short fault bench_extra low_supply_benches
+    if {$bench in $low_supply_benches && [lindex [split $corner _] 2] ne "low"} { return 0 }
     if {$form eq "short" && $bench in $full_only} { return 0 }
     if {$form eq "short" && $source ne "schematic" && $bench in $feed_benches} { return [expr {$corner eq $typical}] }
     if {$form ne "full" && $corner ni [expr {$form eq "fault" ? $fault : [concat $short $res_short]}]} {

@@ -13,13 +13,32 @@ namespace import tubias::slurp tubias::spit
 
 proc die {msg} { puts stderr "run.tcl: $msg"; exit 1 }
 
-proc corner_parts {name} {
-    global supplies resistors
+# A corner name of DESIGN -> {process temperature supply-volts resistor}: the supply is the
+# design's own (its dict's vdd_low, vdd_nom, vdd_high: sim/corners.tcl supply_keys)
+proc corner_parts {design name} {
+    global resistors
     if {![regexp {^(tt|ss|ff|sf|fs)_(-?\d+)_(low|nom|high)(?:_r([a-z]+))?$} $name -> proc temp sup res]} {
         die "corner '$name' is not <process>_<temp>_<low|nom|high>\[_r<resistor>\]"
     }
     if {$res eq ""} { set res nom } elseif {$res ni $resistors} { die "corner '$name': resistor corner '$res' is none of $resistors" }
-    return [list $proc $temp [dict get $supplies $sup] $res]
+    return [list $proc $temp [dict get [design_supplies $design] $sup] $res]
+}
+
+# the design's supply corners in volts, from its tubias.design (sim/corners.tcl supply_keys)
+proc design_supplies {design} {
+    global supply_keys
+    set f [file join $design tubias.design]
+    if {![file exists $f]} { die "no $f" }
+    set d {}
+    foreach line [split [slurp $f] \n] {
+        if {[regexp {^(\w+)\s+(\S.*)$} $line -> k v]} { dict set d $k $v }
+    }
+    set out {}
+    dict for {name k} $supply_keys {
+        if {![dict exists $d $k] || ![string is double -strict [dict get $d $k]]} { die "$f has no number $k (the design's global supply): regenerate the design" }
+        dict set out $name [dict get $d $k]
+    }
+    return $out
 }
 
 # The kit's model section SECTION with the resistor corner RES in place of the nominal one:
@@ -112,7 +131,7 @@ proc do_plan {design build form {source schematic}} {
 #---- bench: fill the template and run ngspice in the corner folder ----
 proc do_bench {design build corner bench {form short} {source schematic}} {
     global env typical mc_runs ptat_mc_runs
-    lassign [corner_parts $corner] proc temp vdd rcorner
+    lassign [corner_parts $design $corner] proc temp vdd rcorner
     lassign [source_dirs $build $source] src out
     set tpl [slurp [file join $design bench $bench.spice]]
     # every netlist the bench includes must exist for this source

@@ -4,7 +4,7 @@
 # within a file, the tests run in the order the file defines them (a later test may use
 # what an earlier one built).
 source [file join [file dirname [info script]] lib.tcl]
-set ::test_files {test_spec test_inputs test_regen test_schematic test_devdata test_layout test_short test_post_layout test_faults test_ranges test_cace}
+set ::test_files {test_spec test_unmet test_inputs test_regen test_schematic test_devdata test_layout test_short test_post_layout test_faults test_ranges test_cace}
 foreach f $::test_files { if {![file exists [file join $::root tests $f.tcl]]} { error "tests/$f.tcl is missing" } }
 
 # run the tests of one file (those named in ONLY, or all); returns {passed failed}
@@ -43,6 +43,17 @@ foreach f $::test_files {
     lappend nfailed {*}$fl
 }
 puts "tests: [expr {[clock seconds] - $t0}] s"
+# the one list of what tubias does not meet, whole, just before the closing line; a list
+# that cannot be read fails the run
+source [file join $::root check unmet.tcl]
+if {[catch {tubias::unmet::read [file join $::root spec unmet.tsv]} lines]} {
+    puts "tests: $lines"
+    lappend nfailed unmet_list
+} else {
+    puts "\nWhat tubias does not meet (spec/unmet.tsv, [llength $lines] lines):"
+    puts [tubias::unmet::text $lines]
+    puts ""
+}
 if {[llength $nfailed]} { puts "tests FAILED: $nfailed" }
 puts "$npassed passed, [llength $nfailed] failed"
 exit [expr {[llength $nfailed] ? 1 : 0}]

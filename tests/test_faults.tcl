@@ -1,4 +1,4 @@
-# Planted faults must fail the check on the row the brief names, while the
+# Planted faults must fail the check on the row the specification names, while the
 # unfaulted design passes it (test_short). The other rows that moved are printed.
 # Faults are planted in the 16-load configuration (unless a test names another) and only the benches that bear on
 # them run (an unstable loop makes the transient benches crawl). Rows of benches

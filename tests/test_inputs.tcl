@@ -1,6 +1,6 @@
 # Bad input to the generator: one sentence naming the parameter and the allowed
 # range, a non-zero exit, and nothing written. Good input: the same call twice
-# gives byte-identical files. The output folder (issue 8): an existing design is
+# gives byte-identical files. The output folder: an existing design is
 # replaced only whole, and every refusal or failure leaves every file as it was.
 
 proc test_bad_inputs {} {

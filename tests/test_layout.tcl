@@ -1,4 +1,4 @@
-# The layout (issue 9): every configuration builds in Magic from the device lists,
+# The layout: every configuration builds in Magic from the device lists,
 # is clean in Magic's drc(full) and in KLayout's sky130A_mr.drc, and matches its
 # xschem schematics in LVS; a rebuild gives identical cells; and each check is seen
 # to fail on a fault planted into a copy of a generated layout. The cells: the pair,

@@ -1,4 +1,4 @@
-# After extraction (issue 9): the short form of every bench runs again on the netlists
+# After extraction: the short form of every bench runs again on the netlists
 # extracted from each configuration's layout (build/<name>/layout, drawn and extracted by
 # test_layout), and every row is held against the spec beside the schematic's figure: the
 # pair's rows, and the PTAT reference's and those of the block fed by it (its extraction too).

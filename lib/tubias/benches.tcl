@@ -121,7 +121,7 @@ proc tubias::emit {names} {
 #---- op ----
 # FEED ptat: IREF from the PTAT reference; the loads are then held against the current it
 # delivers (the regulator's own error, iload_dev) and against the design value at 27 C
-# (iload_dev27: the brief's reading of the current row); ipair includes the reference.
+# (iload_dev27: the specification's current row read against the design value at 27 C); ipair includes the reference.
 proc tubias::bench_op {p {feed ideal}} {
     set s [dut_header $p "operating point" $feed]
     append s "Vdd vdd 0 {vdd}\n" [dut $p vdd tie $feed]
@@ -491,8 +491,8 @@ proc tubias::bench_ptat {p} {
         [emit load_dev] \
         "* global supply over its range, output at the pin's voltage" \
         "alter vo dc = [dict get $p ptat_vout]" \
-        [ptat_sweep vdd 1.62 1.98 0.02 is] \
-        "let psens = (vecmax(is) - vecmin(is))/op1.i_op/0.36*100" \
+        [ptat_sweep vdd [dict get $p vdd_low] [dict get $p vdd_high] 0.02 is] \
+        "let psens = (vecmax(is) - vecmin(is))/op1.i_op/[format %.6g [expr {[dict get $p vdd_high] - [dict get $p vdd_low]}]]*100" \
         [emit psens] \
         "* slope: the same circuit at 0 and 80 C (a DC sweep of the temperature)" \
         "alter vdd dc = @VDD@" \

@@ -22,7 +22,7 @@
 # @PLACEHOLDERS@ mapped to CACE{...}. Nothing of a bench is retyped here.
 # Every bench writes "name value" lines; a postprocessing script (cace/scripts/) turns the
 # lines into one named result per spec row, in SI units, so CACE holds each row against
-# the limit of the spec table with the brief's figure printed beside it.
+# the limit of the spec table with the specification's figure printed beside it.
 
 namespace eval tubias {
     # the block CACE characterises by default: the regulator pair (the OTA is the
@@ -60,7 +60,7 @@ namespace eval tubias {
                 lvs_match     {netgen_lvs  lvs_errors {}}
             }
             pins {
-                VDD  "global supply"     power  inout "global supply, 1.80 V ±10 %; the loads' VPB"
+                VDD  "global supply"     power  inout "global supply, the design's own @VDDRANGE@ (the specification's 0.9 V ±10 % is the supply row); the loads' VPB"
                 VSS  "global ground"     ground inout "global ground; the loads' VNB"
                 IREF "reference current" signal input "takes @IREFPIN@ (mirror_k × Iref) from VDD"
                 VREF "reference voltage" signal input "trip point the replicas' drains are held at (@VREF@ V)"
@@ -84,7 +84,7 @@ namespace eval tubias {
             conditions {rcorner ptat_mc_runs}
             layout_tools {}
             pins {
-                VDD  "global supply"     power  inout "global supply, 1.80 V ±10 %"
+                VDD  "global supply"     power  inout "global supply, the design's own @VDDRANGE@ (the specification's 0.9 V ±10 % is the supply row)"
                 VSS  "global ground"     ground inout "global ground; the PNPs' collectors and bases"
                 IOUT "output current"    signal output "sources @IREFPIN@ (mirror_k × Iref) at 27 °C, proportional to absolute temperature, into the pair's IREF pin"
             }
@@ -146,9 +146,12 @@ proc tubias::cace_corners {} {
     set i [interp create]
     $i eval [list source [file join [cace_root] sim corners.tcl]]
     set out {}
-    foreach v {processes temperatures supplies typical short typical_only mc_runs ptat_mc_runs} {
+    foreach v {processes temperatures typical short typical_only mc_runs ptat_mc_runs} {
         dict set out $v [$i eval [list set $v]]
     }
+    # the supply corners: the design's own supply (the generator's fixed vdd_nom, vdd_tol)
+    variable design
+    dict set out supplies [supplies $design]
     # which bench runs at which corner of a form: corners.tcl's own rule, asked of the same
     # interpreter, which stays for that
     variable cace_corners_interp $i
@@ -215,13 +218,14 @@ proc tubias::cace_rows {{block tubias_pair}} {
         if {![string match [cace_dut $block rows] [dict get $r id]]} { continue }
         set b [dict get $r bench]
         set lim [cace_limit [dict get $r limit] [cace_dut $block spec]]
-        if {$b eq "corners"} {
-            # the supply row: the pass devices keep their headroom at every supply
-            dict set r cbench op
-            dict set r key headroom
+        if {[lindex $lim 0] eq "supply"} {
+            # the supply row: CACE holds the lowest supply the sweep finds against the
+            # specification's lowest; tubias's check also holds the design's own range
+            if {![regexp {^(\w+):(\w+)$} $b -> bench key]} { error "tubias: the supply row's bench '$b' of spec/[cace_dut $block spec] is not BENCH:KEY" }
+            dict set r cbench $bench
+            dict set r key $key
             dict set r mode ""
-            dict set r unit mV
-            set lim {ge 100}
+            set lim [list le [format %.6g [expr {[lindex $lim 1] * (1 - [lindex $lim 2] / 100.0)}]]]
         } elseif {[regexp {^(\w+):(\w+)(?:@(spread|tt))?$} $b -> bench key mode]} {
             dict set r cbench $bench
             dict set r key $key
@@ -446,14 +450,14 @@ proc tubias::cace_spec_entries {lim ind} {
 
 proc tubias::cace_row_display {r} {
     set lim [dict get $r lim]
-    set brief [dict get $r brief]
+    set spec [dict get $r specification]
     set d "[dict get $r id]: [dict get $r quantity]"
-    if {[dict get $r bench] eq "corners"} {
-        append d " ([dict get $r limit] V; held as headroom ≥ 100 mV at each supply)"
+    if {[dict get $r bench] eq "supply:vmin"} {
+        append d " (the specification's [dict get $r limit] V: the lowest supply held is at most [lindex $lim 1] V; the range the design runs at is held by tubias's check)"
     }
     if {[dict get $r mode] eq "spread"} { append d " (the max/min ratio is in tubias's check table)" }
     # no "|": CACE prints the display into a Markdown table
-    append d "; brief: $brief; tubias: [dict get $r limit]"
+    append d "; specification: $spec; limit: [dict get $r limit]"
     return [string map {| /} $d]
 }
 
@@ -478,7 +482,8 @@ proc tubias::cace_yaml {p form {rails {}} {block tubias_pair}} {
         append y "  $k: $v\n"
     }
     append y "pins:\n"
-    set pmap [list @IREFPIN@ [fmt_eng [expr {[dict get $p mirror_k] * [dict get $p iref]}] A] @VREF@ [dict get $p vref]]
+    set pmap [list @IREFPIN@ [fmt_eng [expr {[dict get $p mirror_k] * [dict get $p iref]}] A] @VREF@ [dict get $p vref] \
+        @VDDRANGE@ "[dict get $p vdd_nom] V ±[format %g [expr {100 * [dict get $p vdd_tol]}]] %"]
     foreach {pin disp type dir desc} [string map $pmap [cace_dut $block pins]] {
         append y "  $pin:\n    display: [yq $disp]\n    description: [yq $desc]\n    type: $type\n    direction: $dir\n"
         if {$type eq "power" && $pin eq "VDD"} {
@@ -520,9 +525,7 @@ proc tubias::cace_yaml {p form {rails {}} {block tubias_pair}} {
             append y "      [dict get $r id]:\n"
             append y "        display: [yq [cace_row_display $r]]\n"
             if {[dict get $r reason] ne ""} {
-                # a row with no figure of the brief was not revised: its reason is its basis
-                set why [expr {[dict get $r brief] eq "—" ? "basis of the limit" : "limit revised from the brief"}]
-                append y "        description: [yq "$why: [dict get $r reason]"]\n"
+                append y "        description: [yq "basis of the limit: [dict get $r reason]"]\n"
             }
             if {[dict get $r unit] ne ""} { append y "        unit: [yq [dict get $r unit]]\n" }
             append y [cace_spec_entries [dict get $r lim] "        "]

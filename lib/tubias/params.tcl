@@ -20,10 +20,14 @@ namespace eval tubias {
     # the 100 kHz rejection needs, and with it the pair's area (hand analysis section 8).
     variable pass_max 125e-9
 
-    #---- Fixed design decisions (hand analysis, milestone one) ----
-    # Global supply and reference voltage the benches use, in volts.
+    #---- Fixed design decisions (doc/hand-analysis.md) ----
+    # The design's own global supply, nominal and relative tolerance (every bench runs at
+    # vdd_nom and at its ends, vdd_low and vdd_high, which params derives; the specification's
+    # 0.9 V ±10 % is held by the supply row, which today's design does not meet:
+    # spec/unmet.tsv), and the reference voltage, in volts.
     variable design {
-        vdd_nom      1.8
+        vdd_nom      1.80
+        vdd_tol      0.10
         vref         0.75
         replica_mn   192
         replica_mp   48
@@ -201,6 +205,17 @@ proc tubias::check_user {args_dict} {
     return $out
 }
 
+#---- The design's supply corners: {low V nom V high V} from vdd_nom and vdd_tol ----
+# two decimals where they are exact (1.62, 1.80, 1.98), so that the benches' text is stable
+proc tubias::supplies {p} {
+    set out {}
+    foreach {name k} {low -1 nom 0 high 1} {
+        set v [expr {[dict get $p vdd_nom] * (1 + $k * [dict get $p vdd_tol])}]
+        dict set out $name [expr {abs($v * 100 - round($v * 100)) < 1e-9 ? [format %.2f $v] : [format %.6g $v]}]
+    }
+    return $out
+}
+
 #---- The dict: user values plus everything derived from them ----
 proc tubias::params {args_dict} {
     variable design
@@ -217,6 +232,8 @@ proc tubias::params {args_dict} {
     dict set p mim_mf $nu
     dict set p mim_side [format %.2f $side]
     dict set p cmiller_drawn [expr {$nu * $ca * pow($side + $dw, 2)}]
+    dict set p vdd_low [dict get [supplies $p] low]
+    dict set p vdd_high [dict get [supplies $p] high]
     dict set p wpass_um [format %.2f [expr {round([dict get $p wpass] * 1e6 / 0.01) * 0.01}]]
     # The OTA demonstrator's load: 1 pF per unit of cell size, so that an inv_k OTA has the
     # bandwidth and phase margin of an inv_1 one and only its matching changes

@@ -1,0 +1,233 @@
+# The one list of what tubias does not meet (spec/unmet.tsv) and the check's use of it, on
+# synthetic result trees the tests write (build/test/unmet): a failing row fails the check
+# unless the list holds it; a listed row that holds, or has no figure, fails (a stale list); a
+# line without its best figure or its run fails; the supply row fails just past each of its
+# terms at one corner alone. The list itself: every line well formed, naming a row of a spec
+# table (or a view of the specification not built) and a design of configs/.
+
+source [file join $::root check unmet.tcl]
+
+set ::unmet_dir [file join $::tbuild unmet]
+
+# a spec table of four rows, one of each kind the synthetic tree feeds: the supply row, at
+# least, at most, within ±
+# (FULL: a fifth row whose bench the short form does not run, sim/corners.tcl full_only)
+proc unmet_spec {{full 0}} {
+    set f [file join $::unmet_dir spec.tsv]
+    set rows [list \
+        "id\tquantity\tspecification\tlimit\tunit\tconditions\tbench\treason" \
+        "supply\tglobal supply\t0.9 V ±10%\t0.90 ±10%\tV\tsweep\tsupply:vmin\t" \
+        "x_ge\tat least\t—\t≥30\tdB\t\top:a\tsynthetic" \
+        "x_le\tat most\t—\t≤300\tnA\t\top:b\tsynthetic" \
+        "x_abs\twithin\t—\t±15\t%\t\top:c\tsynthetic"]
+    if {$full} { lappend rows "x_full\tfull form only\t—\t≥20\tdB\t\taggr_ptat:r\tsynthetic" }
+    spit $f [join $rows \n]\n
+    return $f
+}
+
+# a result tree of design syn for FORM (one folder: each call replaces the last): every corner's op.res with a b c, the low-supply
+# corners' supply.res; CHANGES: list of {corner bench key value} ("" removes the key)
+proc unmet_tree {form changes} {
+    set i [interp create]
+    $i eval [list source [file join $::root sim corners.tcl]]
+    set b [file join $::unmet_dir syn]
+    file delete -force $b
+    foreach c [$i eval [list corners_of $form]] {
+        set res {}
+        if {[$i eval [list bench_runs $form $c op]]} { dict set res op [dict create a 31 b 299 c -14.9] }
+        if {[$i eval [list bench_runs $form $c supply]]} { dict set res supply [dict create vmin 0.80 vdd_low 0.81 vdd_high 0.99] }
+        foreach ch $changes {
+            lassign $ch cc bench key v
+            if {$cc ne $c || ![dict exists $res $bench]} { continue }
+            if {$v eq ""} { dict unset res $bench $key } else { dict set res $bench $key $v }
+        }
+        dict for {bench d} $res {
+            spit [file join $b $c $bench.res] [join [lmap {k v} $d {list $k $v}] \n]\n
+        }
+    }
+    interp delete $i
+    return $b
+}
+
+# a list holding LINES (each a dict of some columns; the rest well formed)
+proc unmet_list {lines} {
+    set f [file join $::unmet_dir unmet.tsv]
+    set out [list [join $tubias::unmet::columns \t]]
+    foreach l $lines {
+        set d [dict merge [dict create row x_ge design syn form * view * status unmet figure "29.99 dB" corner ss_0_low \
+            run "`make test`, commit 1234567" why "synthetic" attempts "0"] $l]
+        lappend out [join [lmap k $tubias::unmet::columns {dict get $d $k}] \t]
+    }
+    spit $f [join $out \n]\n
+    return $f
+}
+
+# run the check; returns {exit_code output verdict-of-each-row}
+proc unmet_check {build list form {full 0}} {
+    lassign [run tclsh [file join $::root check check.tcl] [unmet_spec $full] $build $form --unmet $list --design syn] rc out
+    set v {}
+    set tsv [file join $build check_$form.tsv]
+    if {[file exists $tsv]} {
+        foreach r [read_tsv $tsv] { dict set v [dict get $r row] [dict get $r verdict] }
+    }
+    return [list $rc $out $v]
+}
+
+proc expect_check {what want build list {form short} {full 0}} {
+    lassign [unmet_check $build $list $form $full] rc out v
+    if {($want eq "pass") != ($rc == 0)} { fail "$what: the check exited $rc, expected [expr {$want eq "pass" ? 0 : 1}]:\n$out" }
+    return $v
+}
+
+proc test_unmet_list_holds_the_check {} {
+    file delete -force $::unmet_dir
+    set empty [unmet_list {}]
+    expect_check "every row inside its limit, empty list" pass [unmet_tree short {}] $empty
+    # a figure just past its limit at one corner, every other corner inside: not listed, it fails
+    foreach {key past inside} {a 29.99 30 b 300.01 300 c 15.01 -15} {
+        set b [unmet_tree short [list [list sf_0_low op $key $past]]]
+        set v [expect_check "$key = $past at sf_0_low" fail $b $empty]
+        set b [unmet_tree short [list [list sf_0_low op $key $inside]]]
+        expect_check "$key = $inside at sf_0_low" pass $b $empty
+    }
+    # the same failing row on the list: the check passes and says so
+    set b [unmet_tree short {{sf_0_low op a 29.99}}]
+    set v [expect_check "a failing row on the list" pass $b [unmet_list {{row x_ge}}]]
+    if {[dict get $v x_ge] ne "FAIL (listed)"} { fail "a listed failing row reads '[dict get $v x_ge]'" }
+    # taken off the list: it fails
+    expect_check "a failing row taken off the list" fail $b [unmet_list {{row x_le}}]
+    # a holding row put on the list: stale, it fails
+    set v [expect_check "a holding row put on the list" fail [unmet_tree short {}] [unmet_list {{row x_ge}}]]
+    if {![string match "*stale*" [dict get $v x_ge]]} { fail "a listed holding row reads '[dict get $v x_ge]'" }
+    # a listed row whose figure is missing at one corner: it fails
+    set b [unmet_tree short {{sf_0_low op a 29.99} {ff_80_high op a ""}}]
+    expect_check "a listed row with a missing figure" fail $b [unmet_list {{row x_ge}}]
+    # a line for another design, form or view does not speak for this one
+    set b [unmet_tree short {{sf_0_low op a 29.99}}]
+    expect_check "a line of another design" fail $b [unmet_list {{row x_ge design other}}]
+    expect_check "a line of the full form only" fail $b [unmet_list {{row x_ge form full}}]
+    expect_check "a line of the extracted view only" fail $b [unmet_list {{row x_ge view extracted}}]
+    expect_check "a line of the schematic view and the short form" pass $b [unmet_list {{row x_ge view schematic form short}}]
+    # a checked row whose bench the form does not run: it fails unless the list holds it as not
+    # built in that form; listed as unmet, it fails
+    set b [unmet_tree short {}]
+    expect_check "a row not run in the short form, not listed" fail $b [unmet_list {}] short 1
+    set v [expect_check "a row not run in the short form, listed as not built" pass $b [unmet_list {{row x_full status {not built} figure none corner —}}] short 1]
+    if {[dict get $v x_full] ne "not built (listed)"} { fail "a row listed as not built reads '[dict get $v x_full]'" }
+    expect_check "a row not run in the short form, listed as unmet" fail $b [unmet_list {{row x_full}}] short 1
+    expect_check "a row that has figures, listed as not built" fail $b [unmet_list {{row x_ge status {not built} figure none corner —}}]
+    # a line without its best figure, without its run, without a reason, without attempts
+    foreach {what l} {
+        "no best figure" {figure ""}
+        "a best figure with no number" {figure "about 30 dB"}
+        "no run" {run ""}
+        "a run with no commit" {run "`make test`"}
+        "a run with no command" {run "commit 1234567"}
+        "no reason" {why ""}
+        "no count of attempts" {attempts "none"}
+        "no corner" {corner ""}
+        "an unknown status" {status "later"}
+    } {
+        expect_check "a listed line with $what" fail $b [unmet_list [list [dict merge {row x_ge} $l]]]
+    }
+    # a list that cannot be read: missing, a garbled header, a line of too few fields
+    expect_check "no list" fail $b [file join $::unmet_dir none.tsv]
+    set g [file join $::unmet_dir garbled.tsv]
+    spit $g "row\tdesign\n"
+    expect_check "a garbled header" fail $b $g
+    spit $g "[join $tubias::unmet::columns \t]\nx_ge\tsyn\t*\n"
+    expect_check "a line of three fields" fail $b $g
+    note "a row just past each limit at one corner fails; listed, it passes as 'FAIL (listed)'; stale, malformed and missing lists fail"
+}
+
+# The supply row: the lowest supply the sweep holds at each low-supply corner against the
+# specification's 0.81 V, and the design's own range against 0.81 to 0.99 V
+proc test_unmet_supply_row {} {
+    set empty [unmet_list {}]
+    foreach {what want ch} {
+        "every corner at 0.80 V"           pass {}
+        "0.81 V at one corner"             pass {{sf_0_low supply vmin 0.81}}
+        "0.811 V at one corner"            fail {{sf_0_low supply vmin 0.811}}
+        "0.811 V at the other corner"      fail {{fs_0_low supply vmin 0.811}}
+        "a design range from 0.82 V"       fail {{ss_0_low supply vdd_low 0.82}}
+        "a design range to 0.98 V"         fail {{ss_0_low supply vdd_high 0.98}}
+        "a sweep that found no supply"     fail {{sf_0_low supply vmin nan}}
+        "a corner without its figure"      fail {{sf_0_low supply vmin ""}}
+        "a corner without its range"       fail {{sf_0_low supply vdd_low ""}}
+        "a garbled figure"                 fail {{sf_0_low supply vmin 0.8x}}
+    } {
+        expect_check "supply row, $what" $want [unmet_tree short $ch] $empty
+    }
+    # the greatest of the corners' lowest supplies is the row's worst corner (full form
+    # summary), whichever corner holds it
+    foreach {hi lo} {ss_0_low fs_80_low fs_80_low ss_0_low} {
+        set b [unmet_tree full [list [list $hi supply vmin 1.43] [list $lo supply vmin 1.21]]]
+        lassign [unmet_check $b $empty full] rc out
+        if {![regexp -line {^supply\s.*$} $out line]} { fail "no supply line in the summary:\n$out" }
+        if {[lindex $line end-1] ne $hi} { fail "the supply row's worst corner is '[lindex $line end-1]', expected $hi: $line" }
+    }
+    note "the supply row fails at 0.811 V at one corner alone, with a range not covering 0.81 or 0.99 V, on nan, a garbled or a missing figure; its worst corner is the greatest"
+}
+
+# The project's own list: well formed, every line naming a row of the spec tables (or a
+# view: datasheet, cace:<row>) and a design of configs/
+proc test_unmet_list_well_formed {} {
+    set lines [tubias::unmet::read [file join $::root spec unmet.tsv]]
+    set rows {}
+    foreach s {spec.tsv ptat.tsv} { foreach r [read_tsv [file join $::root spec $s]] { lappend rows [dict get $r id] } }
+    set designs [lmap f [glob -directory [file join $::root configs] *.args] {file rootname [file tail $f]}]
+    set p {}
+    foreach l $lines {
+        lappend p {*}[tubias::unmet::problems $l]
+        set r [dict get $l row]
+        if {$r ni $rows && $r ne "datasheet" && !([regexp {^cace:(\w+)$} $r -> cr] && $cr in $rows)} { lappend p "line [dict get $l line]: '$r' is no row of the spec tables, no datasheet and no cace:<row>" }
+        foreach d [split [dict get $l design]] { if {$d ni $designs} { lappend p "line [dict get $l line]: design '$d' is none of configs/" } }
+    }
+    lappend p {*}[datasheet_problems $lines $designs [file join $::root designs]]
+    if {[llength $p]} { fail [join $p "; "] }
+    # planted: a design without a datasheet and no line; a line for a design that has one
+    set tmp [file join $::unmet_dir designs]
+    file delete -force $tmp
+    file mkdir [file join $tmp a docs] [file join $tmp b]
+    spit [file join $tmp a docs datasheet.md] "# a\n"
+    set ok [tubias::unmet::read [unmet_list {{row datasheet design b status {not built} figure none corner — form * view *}}]]
+    if {[llength [datasheet_problems $ok {a b} $tmp]]} { fail "a listed missing datasheet was refused: [datasheet_problems $ok {a b} $tmp]" }
+    foreach {what l} {
+        "a missing datasheet not listed" {}
+        "a datasheet that exists, listed" {{row datasheet design {a b} status {not built} figure none corner — form * view *}}
+    } {
+        if {![llength [datasheet_problems [tubias::unmet::read [unmet_list $l]] {a b} $tmp]]} { fail "not caught: $what" }
+    }
+    note "[llength $lines] lines, each well formed; every design's datasheet made or listed (planted: one missing and unlisted, one made and listed: caught)"
+}
+
+# A design's datasheet (docs/datasheet.md, made by make datasheet and make characterise from the
+# design as it is: the generator drops docs/ when the design's parameters change) exists, or the
+# list holds it as not built; never both
+proc datasheet_problems {lines designs root} {
+    set p {}
+    foreach d $designs {
+        set have [file exists [file join $root $d docs datasheet.md]]
+        set l [tubias::unmet::find $lines datasheet $d full *]
+        if {!$have && ($l eq "" || [dict get $l status] ne "not built")} { lappend p "$d has no docs/datasheet.md and the list holds no line datasheet, not built, for it" }
+        if {$have && $l ne ""} { lappend p "line [dict get $l line]: $d has its docs/datasheet.md, but the list says it is not built: a stale line" }
+    }
+    return $p
+}
+
+# CACE's skipped rows (datasheet/agree.tcl skipped_problems): a row CACE skipped must be on the
+# list as cace:ROW, not built, for the design, form and view; a listed row CACE ran is stale
+proc test_unmet_cace_skipped {} {
+    source [file join $::root datasheet agree.tcl]
+    set table [list [dict create row area cace skipped] [dict create row iload cace pass]]
+    set ok [tubias::unmet::read [unmet_list {{row cace:area status {not built} figure none corner — form short view schematic}}]]
+    if {[llength [tubias::agree::skipped_problems $table $ok syn short schematic]]} { fail "a listed skipped row was refused" }
+    foreach {what lines form view} [list \
+        "a skipped row not listed" [unmet_list {}] short schematic \
+        "a skipped row listed for the extracted view only" [unmet_list {{row cace:area status {not built} figure none corner — view extracted}}] short schematic \
+        "a skipped row listed as unmet" [unmet_list {{row cace:area figure "1 mm²" corner layout}}] short schematic \
+        "a row CACE ran, listed" [unmet_list {{row cace:area status {not built} figure none corner —} {row cace:iload status {not built} figure none corner —}}] short schematic] {
+        if {![llength [tubias::agree::skipped_problems $table [tubias::unmet::read $lines] syn $form $view]]} { fail "not caught: $what" }
+    }
+    note "caught: a skipped row not listed, listed for another view, listed as unmet; a row CACE ran, listed"
+}

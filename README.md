@@ -15,10 +15,12 @@ source of `pnp_05v5` and `res_xhigh_po` that feeds the IREF pin, and `tubias_top
 block with no ideal source on its inputs but Vref and the supplies (see "The PTAT reference").
 
 It is for designers who build OTAs, comparators and filters from standard cells on sky130 and
-want the bias of those cells to hold over corners. The source paper and the user's brief are in
-`../shared/refs/`; the specification is `spec/spec.tsv` (the pair) and `spec/ptat.tsv` (the
+want the bias of those cells to hold over corners. The user's specification and the papers are
+in `../shared/refs/`; the specification's table, every row at the specification's own figure,
+with tubias's own rows beside it, is `spec/spec.tsv` (the pair) and `spec/ptat.tsv` (the
 reference, and the block fed by it); the design reasoning is `doc/hand-analysis.md` and
-`doc/ptat-analysis.md`.
+`doc/ptat-analysis.md`. What tubias does not meet yet is one list, `spec/unmet.tsv`, that
+`make test` prints at its end (see "What tubias does not meet").
 
 ## On a fresh machine
 
@@ -111,8 +113,8 @@ the section); `make datasheet` runs it on the schematic and on the flat extracti
 block's rows at every corner, the OTA against temperature with and without the reference).
 
 Every call writes `cace/tubias_pair.yaml` (CACE format 5.2: pins, default conditions, one CACE
-parameter per bench and corner holding every row of `spec/spec.tsv` with the brief's figure beside
-tubias's limit, and the physical parameters area, Magic DRC, KLayout DRC and LVS), the xschem bench
+parameter per bench and corner holding every row of `spec/spec.tsv` with the specification's figure
+beside the limit, and the physical parameters area, Magic DRC, KLayout DRC and LVS), the xschem bench
 templates CACE runs (`cace/templates/`: the pair's symbol wired to the very text of `bench/`, so a
 bench has one source) and the postprocessing script (`cace/scripts/`). Then:
 
@@ -128,7 +130,7 @@ bench has one source) and the postprocessing script (`cace/scripts/`). Then:
   cells on fixed rails, the loop-gain and rejection curves and the figures against temperature.
 - Both write `designs/<name>/docs/datasheet.md` with its plots: the CACE table beside the check,
   the check of every corner (schematic and extracted), the physical rows, the Monte Carlo table laid
-  out as the paper's Tables 2/3 and 6/7 with the paper's column and the uncontrolled/controlled ratio.
+  out as the ASV-generator paper's Tables 2/3 and 6/7 with the paper's column and the uncontrolled/controlled ratio.
   A failing row is printed with its number. The generator keeps `docs/` when it regenerates a design
   with the same parameters and drops it when they change.
 - Committed: `designs/tubias_n4/docs/datasheet.md` and `ptat.md` of the present design, with their
@@ -160,7 +162,7 @@ wpass 8u cmiller 4p out designs/tubias_n64`.
 
 | parameter | meaning | accepted |
 |---|---|---|
-| `--iref` | reference current per unit inverter (the IREF pin takes 8 × iref) | 0.75 nA to 1.05 nA (the pair draws 256 to 271 × iref; 300 nA row) |
+| `--iref` | reference current per unit inverter (the IREF pin takes 8 × iref) | 0.75 nA to 1.05 nA (the pair draws 256 to 274 × iref; 300 nA row) |
 | `--nload` | number of unit inverters served (the OTA's cells come on top; the pair adds its own unit loads up to 24 in all) | 4 to 128, and the VDDctrl pass current (nload + 5·k + 48) × iref at most 125 nA |
 | `--wpass` | pass-device width, both rails | 1 µm to 20 µm |
 | `--cmiller` | Miller capacitor of each loop (MIM, drawn as equal squares ≤ 25 µm) | 3 pF to 7 pF, and 4 to 8 pF per nA of `--iref` |
@@ -219,7 +221,7 @@ Monte Carlo at tt, 27 °C, 1.8 V (64 loads, Iref 1 nA; `make` prints them per co
   assist devices (hand analysis §6).
 - **The OTA**: its offset is set by its own five cells' mismatch, σ ≈ 45 mV for `inv_1` cells on
   regulated and on fixed rails alike (the regulator adds none), falling as 1/√k with `inv_k` cells:
-  `inv_12` gives ≈ 14 mV, below the paper's 15.8 mV. The table is in `doc/hand-analysis.md` §9.
+  `inv_12` gives ≈ 14 mV, below the ASV-generator paper's 15.8 mV (its Table 7). The table is in `doc/hand-analysis.md` §9.
 
 ## The PTAT reference
 
@@ -287,22 +289,24 @@ output, headroom, both phase and gain margins, the rejection rows and the start-
 | sys_gbw | info | 38.2 (ff_80_low_rhigh) | 101 (ss_27_high_rlow) | spread 2.64× |
 | sys_pm_ota | info | 74.2 (ss_0_low) | 87.4 (ff_80_nom_rhigh) | info |
 
-What it does not do, with figures (`make check-full`, 4 loads):
+What it does not do, with figures (`make check-full`, 4 loads); the rows are on the list
+(`spec/unmet.tsv`):
 
-- **300 nA for the pair and its reference together** (issue 11's goal): 288 nA at typical, but up
+- **300 nA for the pair and its reference together** (row `sys_ipair`): 288 nA at typical, but up
   to 406 nA (fs, 80 °C, 1.98 V, R low; row `sys_ipair`). Everything the pair draws is mirrored from
   IREF, so it follows the PTAT current (+17.5 % from 27 to 80 °C, +38 % with R low), and the
   reference adds 13 to 22 nA of its own. To hold 300 nA everywhere, iref would have to fall to about
   0.74 nA at 27 °C, or R be trimmed (doc/ptat-analysis.md §8).
-- **0.015 mm² for the pair and its reference together**: the reference is 0.00442 mm², so 0.0173 mm²
+- **0.015 mm² for the pair and its reference together** (row `sys_area`): the reference is 0.00442 mm², so 0.0173 mm²
   with the 4-load pair, 0.0191 mm² with the 16-load and 0.0190 mm² with the 64-load pair. 7 MΩ of the kit's
   highest-resistance poly is 0.001 mm² by itself, and the mirror and pair, at four times the hand
   analysis' gate area for the mismatch row and drawn as one finger each (below), are laid out in one
   column of the engine's unit arrays.
-- **The brief's current row read against the 27 °C value** (`sys_iload27`): −21.4 % to +40.1 %.
+- **The specification's current row read against the 27 °C value** (`sys_iload27`): −21.4 % to +40.1 %.
   The regulator holds the loads within −0.85 % of what the reference gives (`sys_iload`); the rest is
   the PTAT slope by design and the untrimmed resistor (`ptat_target`: −13.4 % to +19.2 %).
-- **The OTA's GBW within 1.3×**: over the 45 transistor corners at the nominal resistor the
+- **The OTA's GBW within 1.3×** (the aim of the PTAT feed, the ASV-generator paper's Table 5: not a
+  row of the specification's table): over the 45 transistor corners at the nominal resistor the
   reference brings the controlled OTA's spread from 2.53× (fixed Iref: 37.2 to 94.3 kHz) to 1.98×
   (43.8 to 86.7 kHz), with 16 and 64 loads alike (2.53× → 1.97×, 2.53× → 1.98×); with the resistor
   corners 2.64×. Within one process corner it holds the GBW from 0 to 80 °C to 1.04× to 1.17× (fixed
@@ -350,8 +354,9 @@ run from 0 V by a supply ramp and counts a run that has not settled (row `ptat_m
 | `layout/` | `run.tcl`: build, DRC, LVS, extraction and picture of a design's layout |
 | `sim/` | `corners.tcl` (corners as data: process, temperature, supply, resistor), `run.tcl` (netlist, plan, run one bench; a resistor corner swaps the kit's `parameters_res_*` in the model section) |
 | `check/check.tcl` | holds every figure against a spec table (`spec/spec.tsv`, `spec/ptat.tsv`) and prints the table |
-| `spec/spec.tsv` | the specification of the pair: brief's figure, tubias's limit, reason where revised |
-| `spec/ptat.tsv` | the PTAT reference's rows and those of the block fed by it: tubias's limits, each with its reason; the brief's figure where a row reads one of the brief's |
+| `spec/spec.tsv` | the pair's table: every row of the specification's table at the specification's figure (column `specification`), tubias's own rows with their reasons |
+| `spec/ptat.tsv` | the PTAT reference's rows and those of the block fed by it: tubias's own limits, each with its reason; a row that reads one of the specification's holds its figure |
+| `spec/unmet.tsv` | the one list of what tubias does not meet or has not built: row, design, form and view, best figure and its corner, the run that made it, why, attempts; `check/unmet.tcl` reads it |
 | `datasheet/` | `cace_run.tcl` (CACE on a design, verdicts beside the check), `agree.tcl`, `characterise.tcl` (Monte Carlo, curves), `report.py` (the datasheet page and plots); `mk/cace.mk` holds their targets |
 | `analysis/` | `devdata.tcl` (device data from the kit's models: replicas, mismatch, decoupling), `ota_size.tcl` (the OTA against its cell size), `report.tcl` (fills the tables of the hand analysis), `ptat.tcl` (the PTAT reference's device data and transistor-level checks behind its hand analysis, `tclsh analysis/ptat.tcl build/ptat doc/devdata`) |
 | `doc/` | `hand-analysis.md`, `ptat-analysis.md` (the reference), `devdata/`, `layout/` (pictures) |
@@ -385,26 +390,51 @@ went through dynamic gmin stepping: the typical `op` bench leaves its node volta
 writes them as `.nodeset`, and the mismatch Monte Carlo starts each run from them (the 16-load run
 four times faster, its figures within 10⁻⁴ of a σ; CACE's copy of the bench gets the same file).
 
-## Deviations from the brief
+## What tubias does not meet
 
-- **Global supply 1.8 V ±10%, not 0.9 V ±10%.** At 0.81 V an `inv_1` with its bodies on the
-  global rails carries 8 pA at ss and 0 °C; replica-biased loads at 1 nA need up to 1.43 V
-  (`doc/hand-analysis.md` §3, `spec/spec.tsv` row `supply`).
+Every limit is the specification's; none is eased. What the design does not meet, and what of
+the specification is not built yet, is one list: `spec/unmet.tsv`, one line per row, design, form
+and view, with the best figure and its corner, the run that made it (command and commit), why,
+and the design attempts recorded so far. `make test` prints it whole just before its closing
+`N passed, N failed` line. `check/check.tcl` holds each row against it: a failing row that the
+list holds reads `FAIL (listed)` and does not fail the check; a failing row that it does not hold
+fails; a listed row that holds, or that has no figure, fails too (a stale list), and so does a
+line without its best figure, its run, its reason or its count of attempts (`tests/test_unmet.tcl`
+plants each). A row of the specification that a form does not run (the fed block's aggressor and
+Monte Carlo rows in the short form) is listed as not built in that form, and so are CACE's
+physical rows on the schematic (CACE runs its layout tools on a layout source only), and the
+datasheets not yet made from today's design.
+
+Today the list holds the global supply (the specification's 0.9 V ±10 %: the design runs at its own
+1.80 V ±10 %, and the supply bench finds the lowest supply at which it still holds its current row,
+both rails' headroom and both loops; `doc/hand-analysis.md` §3), the VDDctrl rejection at DC (the
+specification's 30 dB: the replica's body on the global rail bounds it near 16 to 19 dB, §7), and,
+for the block fed by the PTAT reference, its DC rejection, its current with the reference (300 nA),
+its area with the reference (0.015 mm²) and the load current against the design value at 27 °C
+(±15 %; see "The PTAT reference").
+
+### Design choices beside the specification
+
+- **The design's own global supply is 1.80 V ±10 %,** a named parameter of the design dict
+  (`vdd_nom`, `vdd_tol`; `sim/corners.tcl` reads each corner's supply from it): every row is held
+  at 1.62, 1.80 and 1.98 V. At 0.81 V an `inv_1` with its bodies on the global rails carries 8 pA at
+  ss and 0 °C; replica-biased loads at 1 nA need up to 1.43 V (`doc/hand-analysis.md` §3). The
+  supply row (`spec/spec.tsv` row `supply`) holds the specification's 0.9 V ±10 % and is on the list.
 - **PMOS replica `pfet_01v8_hvt`, not `pfet_01v8`.** `inv_1`'s PMOS is hvt; a regular-Vt replica
   sets the loads to 5–10 % of the intended current (§2).
-- **VDDctrl rejection at DC revised to ≥ 15 dB** (brief: 30 dB). The replica's body sits on the
-  global rail, so VDDctrl must follow it by the body factor (15.8–18.5 dB) to keep the load current
-  (§7). The brief's figure stays printed beside the limit. The 100 kHz row, revised to 0 dB at
-  milestone one, is back at the brief's 20 dB: the pair now carries on-chip decoupling (thin-oxide
-  MOS capacitors) sized from its pass current, and the row is measured twice, by the AC bench and from
-  the clocked aggressor's transient (Fourier at 100 kHz); both count.
+- **VDDctrl rejection at 100 kHz from on-chip decoupling**: the pair carries thin-oxide MOS
+  capacitors sized from its pass current, and the 100 kHz row is measured twice, by the AC bench and
+  from the clocked aggressor's transient (Fourier at 100 kHz); both count. The DC row (30 dB) is on
+  the list: the replica's body sits on the global rail, so VDDctrl follows it by the body factor
+  (15.8 to 18.5 dB) to keep the load current (§7).
 - **The IREF pin takes 8 × the per-unit current** (8 nA for the 1 nA configurations): the bias
   mirrors are built of identical units each carrying Iref (§5).
 - **Sense pins VDDS/VSSS** added to the pair so that the loop gain is measured by a probe that
   breaks nothing, before and after layout.
 - **The OTA demonstrator's five inverters are served in addition to the N loads** (a 4-load
   configuration could not hold a five-inverter OTA otherwise, §9). The 16-load configuration's OTA
-  is built of `inv_12` cells (so that one demonstrator meets the paper's 15.8 mV offset σ); the others
+  is built of `inv_12` cells (so that one demonstrator meets the 15.8 mV offset σ of the ASV-generator
+  paper, its Table 7); the others
   use `inv_1`.
 - **"Typical" in the inverter-current row is the design value Iref**, which the loop is built to
   hold; the table shows the deviation from it at every corner.
@@ -415,15 +445,15 @@ four times faster, its figures within 10⁻⁴ of a σ; CACE's copy of the bench
   times slower, which the 60-minute CI cannot carry for every corner.
 - **Benches are ngspice decks with placeholders** filled per corner; CACE's xschem templates wrap
   the same text in code blocks around the pair's symbol.
-- **The block fed by the PTAT reference holds the current row against the Iref the reference
-  delivers** (`spec/ptat.tsv` row `sys_iload`, ±15 %) and prints, without holding it, the reading
-  against the design value at 27 °C (`sys_iload27`): a PTAT current moves −9 % / +17.7 % from 0 to
-  80 °C by design and the untrimmed resistor ±15 % more, so that reading cannot hold; the brief's row
-  itself is held with a fixed Iref (`spec/spec.tsv` row `iload`). Which reading the user wants, and
+- **The block fed by the PTAT reference holds the current row twice**: against the Iref the
+  reference delivers (`spec/ptat.tsv` row `sys_iload`, ±15 %: the regulator's own error) and
+  against the design value at 27 °C (`sys_iload27`, ±15 %, on the list): a PTAT current moves −9 % /
+  +17.7 % from 0 to 80 °C by design and the untrimmed resistor ±15 % more. The specification's row
+  is also held with a fixed Iref (`spec/spec.tsv` row `iload`). Which reading the user wants, and
   whether the reference is trimmed, is the user's decision.
-- **The pair and its reference together are printed against 300 nA and 0.015 mm², not held**
-  (`sys_ipair`; areas in the layout table): the goal of issue 11, not met (see "The PTAT reference").
-  The brief's rows are the pair's own and stay held.
+- **The pair and its reference together are held at 300 nA and 0.015 mm²** (`sys_ipair`,
+  `sys_area`: the pair's bounding box plus the reference's) and are on the list (see "The PTAT
+  reference"); the pair alone holds both (`ipair`, `area`).
 - **The reference's mismatch Monte Carlo starts every run from 0 V** by a supply ramp and a 300 µs
   transient instead of an operating point (see "The PTAT reference").
 - **CACE runs with at most 2 jobs.** CACE 2.13 was seen to stall here with 5 jobs on 8 cores (its

@@ -1,4 +1,4 @@
-# tubias hand analysis (milestone one)
+# tubias hand analysis
 
 Every figure in a table or marked inline below is written by `analysis/report.tcl` from the
 kit's models (`analysis/devdata.tcl`, output in `doc/devdata/`); `make doc` refreshes them and
@@ -23,12 +23,12 @@ tubias's configurations use **Iref = 1 nA per inverter**. The choice sits betwee
   are large so that their mismatch averages out (section 5b). The 300 nA row then allows Iref up to
   <!--v:iref_max_budget-->1.11<!--/v--> nA, and the generator accepts up to 1.3 nA.
 
-The paper biased its inverters at about 0.5 nA; 1 nA doubles the GBW for the same capacitor and
+The ASV-generator paper biased its inverters at about 0.5 nA (its Section 4); 1 nA doubles the GBW for the same capacitor and
 stays in weak inversion (gm/Id ≈ <!--v:gmid_n-->27.3<!--/v--> /V for the nfet at 27 °C).
 
 ## 2. The replica devices
 
-`sky130_fd_sc_hd__inv_1` is an `nfet_01v8` 0.65/0.15 and a **`pfet_01v8_hvt`** 1.0/0.15. The brief
+`sky130_fd_sc_hd__inv_1` is an `nfet_01v8` 0.65/0.15 and a **`pfet_01v8_hvt`** 1.0/0.15. The specification
 names `pfet_01v8` for the PMOS replica. A replica only works if it tracks the load's transistor
 over process and temperature, so both types were tried: the script sets VDDctrl with each replica
 type at 1 nA and measures the current of a self-biased `inv_1` on those rails.
@@ -57,7 +57,7 @@ With the hvt replica the load carries Iref within <!--v:hvt_err-->0.0<!--/v--> %
 with a `pfet_01v8` replica it carries <!--v:reg_lo-->46<!--/v--> to <!--v:reg_hi-->99<!--/v--> pA
 per nA, because the regular-Vt device sits some 150 mV lower and its threshold moves differently
 over the corners. **Decision: the PMOS replica is `pfet_01v8_hvt`, sized 1.0/0.15 like the cell.**
-The NMOS replica is `nfet_01v8` 0.65/0.15. This departs from the brief's wording and is listed in
+The NMOS replica is `nfet_01v8` 0.65/0.15. This departs from the specification's wording and is listed in
 the README's deviations. The VDDctrl replica is <!--v:mp-->48<!--/v--> and the VSSctrl replica
 <!--v:mn-->192<!--/v--> parallel fingers, each carrying Iref, so that their own mismatch averages
 out (section 5b sizes them); bodies stay on the global rails (VPB at VDD, VNB at 0), exactly as
@@ -132,9 +132,12 @@ At 1 nA the loads need a span of up to <!--v:span1n_max-->1.18<!--/v--> V and th
 Confirmed: at ss and 0 °C the cell carries <!--v:nu_ss0-->8.4<!--/v--> pA with VPWR at 0.9 V, and
 no VPWR up to 0.9 V reaches 30 pA. Body effect makes it worse than the thresholds alone suggest:
 VNB at 0 below a VGND of 0.1 V raises the nfet's threshold, and every regulated rail lies inside
-the global ones. **What follows for the 0.9 V ±10% row:** at 0.81 V a replica-biased inverter can
-carry only tens of pA at the slow cold corners, where junction leakage and mismatch swamp it. The
-row is revised to **1.8 V ±10%**, the kit's core supply for 01v8 devices and hd cells, which
+the global ones. **What follows for the specification's 0.9 V ±10% row:** at 0.81 V a
+replica-biased inverter can carry only tens of pA at the slow cold corners, where junction leakage
+and mismatch swamp it, so today's design does not meet that row; it stays at the specification's
+figure and is on the list of what tubias does not meet (`spec/unmet.tsv`, row `supply` of every
+configuration). The design runs at its own supply, **1.80 V ±10%** (`vdd_nom` and `vdd_tol` of the
+design dict), the kit's core supply for 01v8 devices and hd cells, which
 covers the <!--v:vmin_1n-->1.43<!--/v--> V needed at −10 % with room for Iref up to 4 nA.
 
 ## 4. Vref and where it comes from
@@ -147,7 +150,7 @@ of a quiet rail, or the next phase's PTAT reference. The OTA's input common mode
 
 ## 5. Error amplifiers, bias mirrors and the current budget
 
-Each loop is the paper's Miller two-stage error amplifier (its Fig. 6), whose second stage is the
+Each loop is the ASV-generator paper's Miller two-stage error amplifier (its Fig. 6), whose second stage is the
 pass device itself:
 
 - VDDctrl: NMOS input pair (1/1), replica drain on the diode side, PMOS mirror load (2/2); its
@@ -361,9 +364,11 @@ the loads' VPB must be. Raising the global rail by dV raises VDDctrl by k_b·dV,
 <!--v:kb_min-->0.12<!--/v--> and <!--v:kb_max-->0.16<!--/v--> (section 2): the DC rejection of
 VDDctrl is bound to <!--v:rejdc_min-->15.8<!--/v--> to <!--v:rejdc_max-->18.5<!--/v--> dB over the corners, and
 should not be more: that motion is exactly what keeps the loads' current constant, since their VPB moves
-too. The brief's 30 dB would require VDDctrl to ignore VPB and would move the load current
-instead. Revised limit: **15 dB**, the body-effect bound at the worst corner. VSSctrl has its
-body reference at ground and is held to 30 dB.
+too. The specification's 30 dB would require VDDctrl to ignore VPB and would move the load current
+instead, so today's design does not meet it: the row stays at the specification's **30 dB** and is
+on the list of what tubias does not meet (`spec/unmet.tsv`, row `rej_dc` of every configuration),
+the body-effect bound above being the reason. VSSctrl has its body reference at ground and is held
+to 30 dB.
 
 **At 100 kHz** the loop no longer acts (it crosses over near 1 to 2 kHz). The Miller capacitor
 then holds the pass gate to VDDctrl, so global ripple v appears across the pass device's gate-source
@@ -395,8 +400,10 @@ rounded down, in <!--v:decap_side-->8<!--/v--> µm square cells. The decoupling 
 pass current, the only thing it depends on: **C_D = <!--v:decap_per_a-->0.4<!--/v--> pF per nA of PMOS
 pass current**, the pass current being (N + 5·k + replica fingers)·Iref. At the highest gm/Id of
 the pass device over the corners (<!--v:gmid_pmax-->26.2<!--/v--> /V, cold) this gives ωC_D/gm_pass =
-<!--v:decap_x-->9.6<!--/v--> and a rejection of <!--v:rej100_est-->19.7<!--/v--> dB: 2 dB above the
-brief's 20 dB, kept for the layout's parasitics. The brief's limit is restored. The aggressor bench
+<!--v:decap_x-->9.6<!--/v--> and a rejection of <!--v:rej100_est-->19.7<!--/v--> dB by this estimate, at
+the specification's 20 dB (it takes the highest gm/Id of all corners at once); the 4-load block fed by
+the PTAT reference read 21.2 to 24.9 dB over its 135 corners (`make check-full`, row `sys_rej_100k`,
+README). The aggressor bench
 measures the same quantity a second way: the global-rail ripple at the 100 kHz fundamental against
 VDDctrl's, from the transient with 16 `inv_4` switching at 100 kHz on a 10 Ω, 1 nH, 100 pF global rail
 (a Fourier coefficient over two clock periods, the rails' slow drift removed), and that row counts too.
@@ -425,12 +432,12 @@ and grows with the pass current: the generator refuses calls whose pass current 
 
 ## 9. The OTA demonstrator
 
-Five `inv_1` form the paper's two-stage OTA (its Fig. 1): I1 (non-inverting input), I2 (inverting
+Five `inv_1` form the ASV-generator paper's two-stage OTA (its Fig. 1): I1 (non-inverting input), I2 (inverting
 input), I3 (diode load of I2), I4 (mirror into the first-stage output), I5 (second stage). They sit
 on VDDctrl/VSSctrl with VPB/VNB on the global rails. **They are served in addition to the N unit
 loads**: a configuration for N loads carries N + 5 inverters (the 4-load configuration could not
 hold a five-inverter OTA otherwise), and the pass current in section 6 counts them. Estimates from
-the paper's equations 8 to 10 with the kit's inverter at 1 nA, tt, 27 °C:
+the paper's equations 8 to 10 (its Section 2.2) with the kit's inverter at 1 nA, tt, 27 °C:
 
 <!--t:ota-->
 | quantity | estimate |
@@ -509,15 +516,22 @@ per nA, and at most 7 pF: the Miller arrays (two of them) then still sit over th
 widening the pair (8 pF took the 66-load, 1.05 nA call to 0.01500 mm²). The extremes of every range are
 simulated at four extreme corners by the tests (`tests/test_ranges.tcl`).
 
-## 11. The limits, kept or revised
+## 11. The limits against the specification
 
-| row | brief | tubias | why |
+Every row holds the specification's own figure; none is revised. The design runs at its own
+supply, 1.80 V ±10 % (`vdd_nom`, `vdd_tol`), and the rows it does not meet are written in one list,
+`spec/unmet.tsv`, which CI prints.
+
+| row | specification | in `spec/unmet.tsv` | why |
 |---|---|---|---|
-| global supply | 0.9 V ±10% | 1.8 V ±10% | section 3 |
-| inverter current | ±15% of typical over tt/ff/ss/sf/fs and 0 to 80 °C | kept | |
-| OTA output DC | within 10 mV of Vref | kept | |
-| phase margin, both loops | ≥ 45° by a loop-gain probe | kept | |
-| VDDctrl rejection at DC | ≥ 30 dB | ≥ 15 dB | section 7, body effect |
-| VDDctrl rejection at 100 kHz | ≥ 20 dB with an aggressor | kept (revised to 0 dB at milestone one, restored by the on-chip decoupling) | section 7 |
-| pair current | ≤ 300 nA | kept | |
-| pair area | ≤ 0.015 mm² | kept | |
+| global supply | 0.9 V ±10% | yes, every configuration (the design runs at 1.80 V ±10%) | section 3 |
+| inverter current | ±15% of typical over tt/ff/ss/sf/fs and 0 to 80 °C | no | |
+| OTA output DC | within 10 mV of Vref | no | |
+| phase margin, both loops | ≥ 45° by a loop-gain probe | no | |
+| VDDctrl rejection at DC | ≥ 30 dB | yes, every configuration | section 7, body effect |
+| VDDctrl rejection at 100 kHz | ≥ 20 dB with an aggressor | no (the on-chip decoupling) | section 7 |
+| pair current | ≤ 300 nA | no | |
+| pair area | ≤ 0.015 mm² | no | |
+
+The block fed by the PTAT reference has rows of its own on the list (`sys_rej_dc`, `sys_ipair`,
+`sys_area`, `sys_iload27`): doc/ptat-analysis.md §8, §9 and §12.

@@ -23,7 +23,7 @@ writes its own decks from the kit's files: the `.lib tt` section's include order
 ## 1. What the block must do
 
 - **Output**: the IREF pin sinks 8 × iref into an NMOS diode to VSS; the reference sources it from
-  the global VDD (1.62/1.80/1.98 V). For the shipped configurations (iref = 1 nA per unit) that is
+  the global VDD (the design's own supply, 1.62/1.80/1.98 V). For the shipped configurations (iref = 1 nA per unit) that is
   **8 nA at 27 °C**. The pin sits at the diode's voltage: the checks hold the output at 0.3 to 1.0 V.
 - **PTAT**: ideal ratio 353.15/273.15 = 1.293 from 0 to 80 °C, so the OTA's gm = I/(n·U_T) and GBW
   hold over temperature.
@@ -169,7 +169,7 @@ array, 971.3 µm² for 7.09 MΩ = 137 µm²/MΩ, `ptat_area.tsv`):
 | T1 | self-biased ΔVbe cell, core = output, output mirror 1:1 | 8 nA | 7.03 | ≈ 963 | 16 nA | chosen |
 | T2 | core at 2× the output, output mirror 2:1 down | 16 nA | 56.115/16 = 3.51 | ≈ 481 | 32 nA | halves R, fails the current row at 27 °C already (§8) |
 | T3 | core at ½ the output, output mirror 1:2 up | 4 nA | 56.403/4 = 14.10 | ≈ 1932 | 8 nA | saves 8 nA, doubles the largest area |
-| T4 | weak-inversion MOS β-multiplier (no PNP), I = n·U_T·ln K/R | 8 nA | ≈ 1.42 × 7.03 = 10.0 | ≈ 1370 | 16 nA | n = 1/(27.3 /V × 25.87 mV) = 1.42 from `doc/devdata/replica.tsv` (nfet gm/Id at 27 °C); not the brief's PNP; n moves with process |
+| T4 | weak-inversion MOS β-multiplier (no PNP), I = n·U_T·ln K/R | 8 nA | ≈ 1.42 × 7.03 = 10.0 | ≈ 1370 | 16 nA | n = 1/(27.3 /V × 25.87 mV) = 1.42 from `doc/devdata/replica.tsv` (nfet gm/Id at 27 °C); not the specification's PNP; n moves with process |
 
 Two further "less R" tricks were weighed and rejected with numbers: a smaller emitter ratio
 (N = 3: 29.657 mV, R = 3.71 MΩ) halves R but doubles the current error per mV of offset
@@ -473,7 +473,7 @@ loads follow the reference. Relative to their own 27 °C value (tt, R nom, 1.80 
 | card TC (B): 6.8498, 10.7699 against 8.0398 nA | −14.8 % | **+34.0 %** |
 | ideal PTAT: 273.15/300.15, 353.15/300.15 | −9.0 % | **+17.7 %** |
 
-So the brief's row "inverter current within ±15 % of typical over tt/ff/ss/sf/fs and 0 to 80 °C",
+So the specification's row "inverter current within ±15 % of typical over tt/ff/ss/sf/fs and 0 to 80 °C",
 read with "typical" as the 27 °C current, **fails at 80 °C by construction** with any PTAT Iref
 (even an ideal one), and by 19 points with the card's resistor TC. Read against a PTAT target
 (the design value at each temperature, which is how `spec.tsv`'s `iload` row is worded today:
@@ -486,9 +486,9 @@ breaks ±15 % without a trim. Options (none chosen here; no limit is relaxed):
 2. Hold the loads against a PTAT target, with the reference's resistor trimmed (or its ±15 % corner
    excluded as a trimmed quantity).
 3. Keep a constant Iref for the ±15 % row and accept the OTA's GBW falling with temperature: the
-   paper used PTAT precisely to hold GBW (its Table 5 shows its current moving 1.945 to 3.56 nA
+   ASV-generator paper used PTAT precisely to hold GBW (its Table 5 shows its current moving 1.945 to 3.56 nA
    from 0 to 80 °C).
-4. Change the brief's row to name the quantity it means (current, or current over its PTAT target).
+4. Ask the user to word the specification's row to name the quantity it means (current, or current over its PTAT target).
 
 ## 10. Expected rows and proposed limits
 
@@ -504,7 +504,7 @@ breaks ±15 % without a trim. Options (none chosen here; no limit is relaxed):
 | process MC σ/µ | 0.12 % | info only | the kit's section `mc` varies no resistor |
 | own supply current | 15.943 nA typical; 22.57 nA largest (fs, R low, 80 °C, 1.98 V); start-up's share 6.6 to 20.3 pA | ≤ 20 nA at every corner | two core branches of a PTAT current: **fails** at R low, 80 °C (75 of 675 check points, every transistor corner there: `awk -F'\t' 'NR>1 && $8>20' doc/devdata/ptat_check.tsv`); the start-up is not the cause |
 | start-up's effect on the output | +0.0259 % to +0.0827 % | ≤ 0.5 % | MST's off-state current out of P (reasoning) |
-| reference + pair current | 287.0 nA (4 loads, 27 °C); 337.3 nA at 80 °C | ≤ 300 nA (brief) | **fails** at 80 °C (§8) |
+| reference + pair current | 287.0 nA (4 loads, 27 °C); 337.3 nA at 80 °C | ≤ 300 nA (specification) | **fails** at 80 °C (§8) |
 | reference area | ≈ 0.0022 mm² | pair + reference ≤ 0.015 mm² | **fails** for 16/64 loads by ≈ 0.0019 mm² (§5) |
 
 ## 11. What remains for the generator and layout phase
@@ -581,15 +581,18 @@ the typical output is 8.002 nA (C only), as on the schematic, and the short form
 with the schematic's to four digits.
 
 **The block fed by it** (`tubias_top_ptat`; benches `<bench>_ptat`): every checked row of the pair
-holds at the 135 corners (README, "The PTAT reference"), the loads within −0.85 % of what the
-reference delivers. Not met, with figures in the README: the pair and the reference together pass
-300 nA at 80 °C (up to 406 nA) and 0.015 mm² (0.0173 to 0.0191 mm²), for the reasons of §5 and §8;
-the loads against their 27 °C value move −21.4 % to +40.1 % (§9); and the OTA's GBW spreads 1.98×
-over the 45 transistor corners at the nominal resistor (2.53× with a fixed Iref), 2.64× with the
-resistor corners, against the paper's 1.31×: within a process corner the reference holds it to
-1.04× to 1.17× from 0 to 80 °C, but at the same current per unit the OTA is 1.7 times faster at ss
-than at ff, which a PTAT reference does not address. The OTA's GBW is A1·gm5/(2π·CL) (its load is
-the dominant pole, hand analysis §9): the regulator holds the current and gm5, but the first
+but VDDctrl's rejection at DC holds at the 135 corners (README, "The PTAT reference"), the loads
+within −0.85 % of what the reference delivers. Not met, with figures in the README, and written in
+the list of what tubias does not meet (`spec/unmet.tsv`): VDDctrl's rejection at DC, bound by body
+effect below the specification's 30 dB as on the pair alone (hand analysis §7; row `sys_rej_dc`);
+the pair and the reference together pass 300 nA at 80 °C (up to 406 nA; `sys_ipair`) and
+0.015 mm² (0.0173 to 0.0191 mm²; `sys_area`), for the reasons of §5 and §8; the loads against their
+27 °C value move −21.4 % to +40.1 % (§9; `sys_iload27`). Not a row of the specification's table:
+the OTA's GBW spreads 1.98× over the 45 transistor corners at the nominal resistor (2.53× with a
+fixed Iref), 2.64× with the resistor corners, against the ASV-generator paper's 1.31× (its
+Table 5): within a process corner the reference holds it to 1.04× to 1.17× from 0 to 80 °C, but at
+the same current per unit the OTA is 1.7 times faster at ss than at ff, which a PTAT reference does
+not address. The OTA's GBW is A1·gm5/(2π·CL) (its load is the dominant pole, hand analysis §9): the regulator holds the current and gm5, but the first
 stage's gain A1 is the cells' intrinsic gain, which the process moves (at 27 °C, 1.80 V the DC
 gain is 47.1 dB at ss and 37.2 dB at ff; the square root of that ratio, 1.77×, is the GBW's,
 measured 1.73×; README, "What it does not do"). A Miller-compensated OTA, whose GBW is
