@@ -16,6 +16,7 @@ namespace eval tubias {
         ota     "open-loop gain, GBW, phase margin and slew of the OTA on the regulated rails"
         ota_fixed "the same OTA on fixed rails (typical VDDctrl/VSSctrl), no regulation"
         mc      "fixed-seed mismatch Monte Carlo: load current and OTA offset"
+        supply  "lowest global supply that holds the current row, both rails' headroom and both loops"
         ptat    "PTAT reference alone: output and own current, its slope over 0 to 80 C, supply and output-voltage sensitivity"
         ptat_su "PTAT reference: start-up from supply ramps of 10 us and 1 ms"
         ptat_mc "PTAT reference: fixed-seed mismatch Monte Carlo of the output current"
@@ -617,3 +618,314 @@ proc tubias::bench_ptat_mc {p {kind mismatch}} {
     return $s
 }
 proc tubias::bench_ptat_pmc {p} { return [bench_ptat_mc $p process] }
+
+#---- lowest global supply: a DC sweep down, then both loops' Tian loop gain ----
+# The lowest global supply at which the design still holds
+#   (1) the load current row: |iload_dev| <= supply_dev (%), mean load current against iref,
+#       as bench_op computes iload_dev;
+#   (2) both rails' headroom: min(VDD - v(vddc), v(vssc)) >= supply_headroom (mV);
+#   (3) both loops still servo: |v(x0.xp) - vref| and |v(x0.xn) - vref| <= supply_servo (mV);
+#   (4) both loops stable: phase margin >= supply_pm and gain margin >= supply_gm by Tian's double
+#       injection at the sense pins, exactly as bench_lg (same probes, formulas and meas lines;
+#       a margin whose crossing is not found in 0.1 Hz..100 MHz is nan there and fails here).
+# A DC sweep of the global supply from the design's low supply (vdd_nom*(1 - vdd_tol)) down to
+# supply_floor in supply_step steps gives vmin_dc: the lowest point such that every point from
+# the start down to it holds (1)-(3) (a point that holds below a failing one does not count);
+# bound says which criterion failed first below it (1 current, 2 headroom, 3 servo, in that
+# order when two fail at the same point; 0 if none did down to the floor; 4 if the sweep ended
+# early, without convergence, with every point it reached holding). Both loops' loop gain is then
+# measured at vmin_dc (the source's dc altered, four AC analyses); where (4) fails the supply is
+# raised one step and the loop gain measured again, at most supply_trials trials in all and never
+# above the start of the sweep (where (1)-(3) are known). vmin is the first supply that holds
+# (1)-(4); nan when the sweep's first point fails or no trial holds (4).
+# Result lines: vmin vmin_dc bound, the figures iload_dev headroom xp_err xn_err a0/fc/pm/gm of
+# both loops at v_at (vmin when there is one; else the last trial's supply, or with no trial the
+# sweep's first point: the figures that failed), lg_trials, vfail_cur vfail_head vfail_servo (the
+# first supply at which each DC criterion fails among the points swept, nan if it fails at none
+# of them), sweep_points and sweep_end (how many points were solved and the lowest of them: the
+# sweep stops after the segment of supply_segment points that holds its first failing point),
+# vdd_low vdd_high (the design's supply range). A figure that does not exist is nan.
+# The template's @VDD@ only sets the source's default value; the sweep and the trials set their own.
+namespace eval tubias {
+    # sweep floor and step (V): the floor lies below the specification's lowest supply (0.81 V)
+    variable supply_floor 0.80
+    variable supply_step 0.01
+    # criteria: the limits of spec/spec.tsv's rows iload (%), headroom (mV), pm_vdd and pm_vss
+    # (deg), gm_vdd and gm_vss (dB), read from the table when the bench is written
+    # (tubias::spec_limits); the servo bound (mV) is the bench's own: at the design's supplies
+    # the replica drains sit 1.6 to 6.8 mV from Vref over 45 corners of the three
+    # configurations, and below the edge the error runs away within 20 to 50 mV of supply
+    variable supply_servo 10
+    # loop-gain trials at most (the first at vmin_dc, then one step up each)
+    variable supply_trials 20
+    # points a segment of the sweep (the sweep stops after the segment of its first failing point)
+    variable supply_segment 5
+}
+
+# The limits of spec/spec.tsv's rows IDS as numbers (the bound of ≥, ≤ or ±), in that order
+proc tubias::spec_limits {ids} {
+    set rows {}
+    foreach r [read_tsv [file join [cace_root] spec spec.tsv]] { dict set rows [dict get $r id] [dict get $r limit] }
+    set out {}
+    foreach id $ids {
+        if {![dict exists $rows $id] || ![regexp {^[≥≤±]\s*([0-9.]+)$} [string trim [dict get $rows $id]] -> x]} {
+            error "tubias: spec/spec.tsv has no limit ≥, ≤ or ± for row '$id'"
+        }
+        lappend out $x
+    }
+    return $out
+}
+
+proc tubias::bench_supply {p} {
+    variable supply_floor
+    variable supply_step
+    variable supply_servo
+    variable supply_trials
+    variable supply_segment
+    lassign [spec_limits {iload headroom pm_vdd pm_vss gm_vdd gm_vss}] supply_dev supply_headroom pm1 pm2 gm1 gm2
+    set supply_pm [expr {max($pm1, $pm2)}]
+    set supply_gm [expr {max($gm1, $gm2)}]
+    set n [dict get $p nload]
+    set nom [dict get $p vdd_nom]
+    set tol [dict get $p vdd_tol]
+    set f {format %.6g}
+    set vlo [dict get $p vdd_low]
+    set vhi [dict get $p vdd_high]
+    set floor [{*}$f $supply_floor]
+    set step [{*}$f $supply_step]
+    # a design whose low supply is at or below the floor: its low supply is the one point swept
+    if {$vlo < $floor + $step / 2} { set floor $vlo }
+    set npts [expr {int(round(($vlo - $floor) / $step)) + 1}]
+
+    set s [dut_header $p "lowest global supply: DC sweep from $vlo V down to $floor V, then both loops' loop gain" ideal]
+    append s "* design supply [{*}$f $nom] V +-[{*}$f [expr {100 * $tol}]] %: $vlo to $vhi V\n"
+    append s "Vdd vdd 0 {vdd}\n" [dut $p vdd probe ideal]
+    append s "Vprp vdds vddc dc 0 ac 0\nIprp 0 vddc dc 0 ac 0\n"
+    append s "Vprn vsss vssc dc 0 ac 0\nIprn 0 vssc dc 0 ac 0\n"
+    append s ".control\n"
+
+    #-- the sweep, in segments of supply_segment points from the top, until a segment holds a
+    # failing point (or the floor): every point of such a sweep is solved afresh (ngspice's
+    # continuation from the point before never converged on this circuit: it falls back to gmin
+    # stepping from scratch at every point), so a segment's first point costs no more than any
+    # other, and the points below the first failure, which cannot move vmin_dc, are not solved.
+    # Each point's figures go into vectors of the const plot, which every later plot sees (the
+    # segments' and the trials' plots become the current plot; names, not numbers, find them).
+    set seg $supply_segment
+    append s "* DC sweep of the global supply from the design's low supply down, $seg points a segment\n"
+    foreach v {v dev hr xp xn f1 f2 f3} { append s "let s_$v = vector($npts)\n" }
+    append s [join [list \
+        "let np = 0" \
+        "let halt = 0" \
+        "let noconv = 0" \
+        "let sw_cnt = 0" \
+        "while (halt eq 0) and (np lt $npts)" \
+        "  let va = $vlo - np*$step" \
+        "  let nb = min(np + $seg, $npts) - 1" \
+        "  let vb = $vlo - nb*$step" \
+        "  let sw_cnt = 0" \
+        "  dc vdd \$&va \$&vb -$step" \
+        "  set segplot = \"\$curplot\"" \
+        "  let sw_isum = i(vl1)" \
+        ] \n] \n
+    for {set i 2} {$i <= $n} {incr i} { append s "  let sw_isum = sw_isum + i(vl$i)\n" }
+    append s [join [list \
+        "  let sw_dev = (sw_isum/$n/[dict get $p iref] - 1)*100" \
+        "  let sw_hr = min(v(vdd) - v(vddc), v(vssc))*1e3" \
+        "  let sw_xp = (v(x0.xp) - v(vref))*1e3" \
+        "  let sw_xn = (v(x0.xn) - v(vref))*1e3" \
+        "  let sw_v = v(vdd)" \
+        "  let sw_f1 = abs(sw_dev) gt $supply_dev" \
+        "  let sw_f2 = sw_hr lt $supply_headroom" \
+        "  let sw_f3 = (abs(sw_xp) gt $supply_servo) or (abs(sw_xn) gt $supply_servo)" \
+        "  let sw_cnt = length(sw_v)" \
+        "  if sw_cnt lt nb - np + 1" \
+        "    let noconv = 1" \
+        "    let halt = 1" \
+        "  end" \
+        ] \n] \n
+    # ngspice will not index a vector of length 1 ("indexing a scalar"): a segment of one point
+    # (the last one, for some supply ranges) is copied as scalars
+    append s "  if sw_cnt eq 1\n"
+    foreach v {v dev hr xp xn f1 f2 f3} { append s "    let s_$v\[np\] = sw_$v\n" }
+    append s [join [list \
+        "    if (sw_f1 ne 0) or (sw_f2 ne 0) or (sw_f3 ne 0)" \
+        "      let halt = 1" \
+        "    end" \
+        "    let np = np + 1" \
+        "  end" \
+        "  let j = 0" \
+        "  while (j lt sw_cnt) and (sw_cnt gt 1)" \
+        ] \n] \n
+    foreach v {v dev hr xp xn f1 f2 f3} { append s "    let s_$v\[np\] = sw_$v\[j\]\n" }
+    append s [join [list \
+        "    if (sw_f1\[j\] ne 0) or (sw_f2\[j\] ne 0) or (sw_f3\[j\] ne 0)" \
+        "      let halt = 1" \
+        "    end" \
+        "    let np = np + 1" \
+        "    let j = j + 1" \
+        "  end" \
+        "  if sw_cnt gt 0" \
+        "    destroy \$segplot" \
+        "  end" \
+        "end" \
+        "setplot const" \
+        "let sweep_points = np" \
+        "let sweep_end = 0" \
+        "if np gt 0" \
+        "  let sweep_end = s_v\[np - 1\]" \
+        "end" \
+        ] \n] \n
+    # the first failing point of each criterion (np: none in the points swept); kf the first of any
+    append s [join [list \
+        "let k1 = np" \
+        "let k2 = np" \
+        "let k3 = np" \
+        "let k = np - 1" \
+        "while k ge 0" \
+        "  if s_f1\[k\] ne 0" \
+        "    let k1 = k" \
+        "  end" \
+        "  if s_f2\[k\] ne 0" \
+        "    let k2 = k" \
+        "  end" \
+        "  if s_f3\[k\] ne 0" \
+        "    let k3 = k" \
+        "  end" \
+        "  let k = k - 1" \
+        "end" \
+        "let kf = min(min(k1, k2), k3)" \
+        "let bound = 0" \
+        "if kf lt np" \
+        "  if k3 eq kf" \
+        "    let bound = 3" \
+        "  end" \
+        "  if k2 eq kf" \
+        "    let bound = 2" \
+        "  end" \
+        "  if k1 eq kf" \
+        "    let bound = 1" \
+        "  end" \
+        "else" \
+        "  if noconv ne 0" \
+        "    let bound = 4" \
+        "  end" \
+        "end" \
+        "let vmin_dc = 0" \
+        "if kf gt 0" \
+        "  let vmin_dc = s_v\[kf - 1\]" \
+        "end" \
+        ] \n] \n
+    foreach {c k} {cur k1 head k2 servo k3} {
+        append s "let vfail_$c = 0\nif $k lt np\n  let vfail_$c = s_v\[$k\]\nend\n"
+    }
+
+    #-- loop-gain trials, from vmin_dc up; the figures of each trial are kept in const (t_*)
+    set lgfig {a0 fc pm gm}
+    foreach l {p n} {
+        foreach x $lgfig { append s "let t_${x}_$l = 0\n" }
+        append s "let t_okc_$l = 0\nlet t_ok180_$l = 0\n"
+    }
+    append s [join [list \
+        "let lg_trials = 0" \
+        "let found = 0" \
+        "let kt = kf - 1" \
+        "let kat = max(kt, 0)" \
+        "while (kt ge 0) and (found eq 0) and (lg_trials lt $supply_trials)" \
+        "  let kat = kt" \
+        "  let vt = s_v\[kt\]" \
+        "  alter vdd dc = \$&vt" \
+        ] \n] \n
+    foreach {loop rail} {p vddc n vssc} {
+        # bench_lg's lines, with the first run's plot found by name ({$lgplot}) and a sentinel
+        # on each crossing: a meas that finds no crossing leaves its vector as it was, and a
+        # trial must not read the one before it
+        append s [string map [list @L@ $loop @R@ $rail] [join {
+            "  alter vpr@L@ acmag=1"
+            "  alter ipr@L@ acmag=0"
+            "  ac dec 10 0.1 100meg"
+            "  let v1_@L@ = v(@R@)"
+            "  set lgplot = \"$curplot\""
+            "  alter vpr@L@ acmag=0"
+            "  alter ipr@L@ acmag=1"
+            "  ac dec 10 0.1 100meg"
+            "  set lgplot2 = \"$curplot\""
+            "  let v2 = v(@R@)"
+            "  let i2 = i(vpr@L@)"
+            "  let tv = -{$lgplot}.v1_@L@/({$lgplot}.v1_@L@ + 1)"
+            "  let ti = -(1 + i2)/i2"
+            "  let t = (tv*ti - 1)/(tv + ti + 2)"
+            "  let mag = db(t)"
+            "  let ph = 180/pi*cph(t)"
+            "  let fc_@L@ = -1"
+            "  let phc_@L@ = 0"
+            "  let f180_@L@ = -1"
+            "  let gm_@L@ = 0"
+            "  let a0_@L@ = 0"
+            "  meas ac fc_@L@ when mag=0 fall=1"
+            "  meas ac phc_@L@ find ph when mag=0 fall=1"
+            "  meas ac f180_@L@ when ph=-180 fall=1"
+            "  meas ac gm_@L@ find mag when ph=-180 fall=1"
+            "  meas ac a0_@L@ find mag at=0.1"
+            "  let pm_@L@ = 180 + phc_@L@"
+            "  let pm_@L@ = pm_@L@ - 360*floor((pm_@L@ + 180)/360)"
+            "  let gm_@L@ = -gm_@L@"
+            "  let t_okc_@L@ = fc_@L@ gt 0"
+            "  let t_ok180_@L@ = f180_@L@ gt 0"
+            "  let fc_@L@ = fc_@L@/1e3"
+            "  let t_a0_@L@ = a0_@L@"
+            "  let t_fc_@L@ = fc_@L@"
+            "  let t_pm_@L@ = pm_@L@"
+            "  let t_gm_@L@ = gm_@L@"
+            "  alter ipr@L@ acmag=0"
+            "  destroy $lgplot $lgplot2"
+        } \n]] \n
+    }
+    append s [join [list \
+        "  setplot const" \
+        "  let lg_trials = lg_trials + 1" \
+        "  if (t_okc_p ne 0) and (t_ok180_p ne 0) and (t_okc_n ne 0) and (t_ok180_n ne 0) and (t_pm_p ge $supply_pm) and (t_pm_n ge $supply_pm) and (t_gm_p ge $supply_gm) and (t_gm_n ge $supply_gm)" \
+        "    let found = 1" \
+        "  else" \
+        "    let kt = kt - 1" \
+        "  end" \
+        "end" \
+        "let vmin = 0" \
+        "if found ne 0" \
+        "  let vmin = s_v\[kat\]" \
+        "end" \
+        "* the figures at v_at: vmin, or the last trial's supply, or the sweep's first point" \
+        "let v_at = s_v\[kat\]" \
+        "let iload_dev = s_dev\[kat\]" \
+        "let headroom = s_hr\[kat\]" \
+        "let xp_err = s_xp\[kat\]" \
+        "let xn_err = s_xn\[kat\]" \
+        ] \n] \n
+    foreach l {p n} {
+        # a crossing not found is nan, as bench_lg leaves it; a0 is found at 0.1 Hz in every trial
+        foreach x $lgfig { append s "let ${x}_$l = t_${x}_$l\n" }
+        append s "let ok_a0_$l = lg_trials gt 0\n"
+        foreach x {fc pm} { append s "let ok_${x}_$l = (lg_trials gt 0) and (t_okc_$l ne 0)\n" }
+        append s "let ok_gm_$l = (lg_trials gt 0) and (t_ok180_$l ne 0)\n"
+    }
+    append s "let ok_vmin = found ne 0\nlet ok_vmin_dc = kf gt 0\n"
+    foreach x {v_at iload_dev headroom xp_err xn_err} { append s "let ok_$x = np gt 0\n" }
+    foreach c {cur head servo} { append s "let ok_vfail_$c = vfail_$c gt 0\n" }
+    append s "let ok_sweep_end = np gt 0\n"
+    append s "let vdd_low = $vlo\nlet vdd_high = $vhi\n"
+    # each name's line: its value, or nan where there is none
+    set names {vmin vmin_dc bound iload_dev headroom xp_err xn_err}
+    foreach l {p n} { foreach x $lgfig { lappend names ${x}_$l } }
+    lappend names lg_trials v_at vfail_cur vfail_head vfail_servo sweep_points sweep_end vdd_low vdd_high
+    set guarded [concat {vmin vmin_dc iload_dev headroom xp_err xn_err v_at vfail_cur vfail_head vfail_servo sweep_end} \
+        [concat {*}[lmap l {p n} { lmap x $lgfig { expr {"${x}_$l"} } }]]]
+    foreach name $names {
+        if {$name in $guarded} {
+            append s "if ok_$name ne 0\n  echo $name \$&$name >> @RESULT@\nelse\n  echo $name nan >> @RESULT@\nend\n"
+        } else {
+            append s [emit [list $name]] \n
+        }
+    }
+    append s "quit\n.endc\n.end\n"
+    return $s
+}

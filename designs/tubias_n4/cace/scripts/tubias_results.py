@@ -8,7 +8,7 @@ from cace.common.spiceunits import spice_unit_convert
 
 # row id: (bench, result name, unit of the bench's figure, value if missing)
 ROWS = {
-    "supply": ("op", "headroom", "mV", float("-inf")),
+    "supply": ("supply", "vmin", "V", float("inf")),
     "iload": ("op", "iload_dev", "%", float("-inf")),
     "ota_vos": ("op", "ota_vos", "mV", float("-inf")),
     "pm_vdd": ("lg", "pm_p", "deg", float("-inf")),

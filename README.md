@@ -196,7 +196,9 @@ reference and the top fed by it), `ref/`
 (reference SPICE written straight from the device lists; netgen checks the schematics against
 it) and `bench/` (ngspice bench templates, one per measured quantity: `op`, `lg` loop gain by
 Tian's double injection, `psrr`, `aggr` clocked aggressor, `startup`, `ota`, `ota_fixed` the OTA on
-fixed rails, `mc` mismatch Monte Carlo; `ptat`, `ptat_su`, `ptat_mc` the reference alone; `op_ptat`,
+fixed rails, `mc` mismatch Monte Carlo, `supply` the lowest global supply at which the block still
+holds its current row, both rails' headroom and both loops (a DC sweep down from the design's lowest
+supply, then Tian's loop gain of both loops at the edge; row `supply`); `ptat`, `ptat_su`, `ptat_mc` the reference alone; `op_ptat`,
 `lg_ptat`, `psrr_ptat`, `aggr_ptat`, `startup_ptat`, `ota_ptat`, `mc_ptat` the same benches with
 IREF from the reference, written by the same procs). The reference is `tubias_ptat` (pins
 `VDD VSS IOUT`), the block fed by it `tubias_top_ptat`. Pins of the pair: `VDD VSS IREF VREF VDDC VSSC VDDS VSSS`;
