@@ -43,7 +43,7 @@ file mkdir [file join $xd bench]
 proc put {path text} {
     if {![file exists $path] || [slurp $path] ne $text} { spit $path $text }
 }
-foreach sub {xschem ref} {
+foreach sub {xschem ref tubias.design} {
     if {![file exists [file join $xd $sub]]} { file link -symbolic [file join $xd $sub] [file join $design $sub] }
 }
 put [file join $xd bench op.spice] [tubias::bench_op $p]

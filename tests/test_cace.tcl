@@ -135,7 +135,10 @@ proc cace_figures_match {croot b} {
             lassign $line k x
             if {![dict exists $sv $k]} { fail "$pname: $k is not in sim/'s result" }
             set y [dict get $sv $k]
-            if {[string is double -strict $x] && [string is double -strict $y]} {
+            # a figure that does not exist is nan on both sides (Tcl reads "nan" as a double)
+            if {[string match -nocase *nan* $x] || [string match -nocase *nan* $y]} {
+                if {![string match -nocase *nan* $x] || ![string match -nocase *nan* $y]} { fail "$pname: $k is '$x' in CACE, '$y' in sim/" }
+            } elseif {[string is double -strict $x] && [string is double -strict $y]} {
                 if {abs($x - $y) > 1e-6 * max(abs($x), abs($y), 1e-12)} { fail "$pname: $k is $x in CACE, $y in sim/" }
             } elseif {$y ne "nan"} { fail "$pname: $k is '$x' in CACE, $y in sim/" }
             incr n

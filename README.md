@@ -134,20 +134,15 @@ bench has one source) and the postprocessing script (`cace/scripts/`). Then:
   A failing row is printed with its number. The generator keeps `docs/` when it regenerates a design
   with the same parameters and drops it when they change.
 - Committed: `designs/tubias_n4/docs/datasheet.md` and `ptat.md` of the present design, with their
-  plots: CACE's short form of the pair and of the reference on the schematic and on the flat
-  extraction (CACE and tubias's check of the same netlist agree on every shared row), the
-  45-corner check of the pair on the schematic and on the extraction, the 135-corner check of the
-  reference and of the block fed by it on the schematic, and 200 + 200 Monte Carlo runs.
-  `tubias_n16` and `tubias_n64` still carry the previous design's pages (eight overshoot-assist
-  units, a 20 µs start-up step, no reference), marked so at their top: `make` rewrites them.
-  The 4-load pages were made before three changes that make no circuit change: the OTA's slew
-  step comes after 2 µs instead of 20 (slew within 6·10⁻⁵ of before), the mismatch Monte Carlo
-  starts Newton from the typical operating point (its figures within about 10⁻⁴ of a σ), and the
-  extraction writes its capacitors in one order (the extracted figures within 1 %, but for one
-  start-up settle time: 16 loads, ss, 0 °C, 1.98 V, where VDDctrl, settled by 0.5 ms, is pulled
-  out again to 2.9 mV around 1.1 ms while VSSctrl settles; with Magic's order that excursion
-  crossed the 5 mV the bench counts and the figure read 1.76 ms, now 0.91 ms, both far inside
-  the 10 ms row).
+  plots, made at commit ca0a4aa (`make layout sim-full sim-cx-full check-full check-cx-full datasheet
+  characterise DESIGNS=tubias_n4`; the page names its commit): CACE's short form of the pair and of
+  the reference on the schematic and on the flat extraction (CACE and tubias's check of the same
+  netlist agree on every shared row), the 45-corner check of the pair on the schematic and on the
+  extraction, the 135-corner check of the reference and of the block fed by it, and 200 + 200
+  Monte Carlo runs. The failing rows read `FAIL (listed)`: they are on the list. The pages of
+  `tubias_n16` and `tubias_n64` were those of a previous design and went with the parameter change
+  that made the supply a parameter of the design dict; the list holds them as not built, and
+  `make` writes them.
 
 ## The generator
 
@@ -240,9 +235,9 @@ which pulls the PMOS gate down until a thick-oxide device resets it; no static p
 27 °C into IREF.
 
 Its rows (`spec/ptat.tsv`, limits from the hand analysis with their reasons) over the 45 × 3
-corners (transistor corners × R low/nominal/high), `make check-full` on the 4-load design (`check/check.tcl spec/ptat.tsv build/tubias_n4 full`; the
-reference is the same in all three configurations), least and most value over the corners with
-the corner where each occurs:
+corners (transistor corners × R low/nominal/high), `make check-full DESIGNS=tubias_n4` at commit
+ca0a4aa (`check/check.tcl spec/ptat.tsv build/tubias_n4 full`; the reference is the same in all
+three configurations), least and most value over the corners with the corner where each occurs:
 
 | row | limit | least | most | verdict |
 |---|---|--:|--:|---|
@@ -251,14 +246,14 @@ the corner where each occurs:
 | ptat_slope | ±5 | -0.436 (ss_0_high_rhigh) | 1.6 (fs_80_low_rhigh) | pass |
 | ptat_psens | ≤3 | 0.94 (fs_80_high_rhigh) | 1.42 (sf_0_low_rhigh) | pass |
 | ptat_vout | ≤1 | 0.228 (fs_80_high) | 0.369 (sf_0_low_rhigh) | pass |
-| ptat_own | ≤26 | 12.6 (sf_0_low_rhigh) | 22.3 (fs_80_nom_rlow) | pass |
+| ptat_own | ≤26 | 12.6 (sf_0_low_rhigh) | 22.3 (fs_80_high_rlow) | pass |
 | ptat_su | ≤1 | 0.0485 (sf_80_high_rlow) | 0.626 (fs_0_low_rhigh) | pass |
 | ptat_stuck | ≤2 | 4.06e-07 (ss_0_nom_rlow) | 0.00165 (fs_0_nom_rhigh) | pass |
 | ptat_mc | ≤5 | 4 (tt_27_nom) | 4 (tt_27_nom) | pass |
 | ptat_mc_settled | ≤0 | 0 (tt_27_nom) | 0 (tt_27_nom) | pass |
 | ptat_pmc | info | 0.0599 (tt_27_nom) | 0.0599 (tt_27_nom) | info |
 | ptat_mc_mean | info | 7.99 (tt_27_nom) | 7.99 (tt_27_nom) | info |
-| ptat_area | info | 0.00442 mm² (22.76 × 194.12 µm, every configuration) | | info |
+| ptat_area | info | 0.004418 mm² (22.76 × 194.12 µm, every configuration) | | info |
 
 The served block fed by it (`<bench>_ptat` benches, rows `sys_*`) holds the pair's rows that a
 PTAT Iref leaves meaningful: the loads against the current the reference delivers, the OTA's DC
@@ -267,29 +262,30 @@ output, headroom, both phase and gain margins, the rejection rows and the start-
 | row | limit | least | most | verdict |
 |---|---|--:|--:|---|
 | sys_iload | ±15 | -0.849 (ff_80_low_rhigh) | -0.0836 (ss_80_high_rlow) | pass |
-| sys_iload27 | info | -21.4 (sf_0_low_rhigh) | 40.1 (fs_80_high_rlow) | info |
+| sys_iload27 | ±15 | -21.4 (sf_0_low_rhigh) | 40.1 (fs_80_high_rlow) | FAIL (listed) |
 | sys_ota_vos | ±10 | 0.000963 (sf_0_low_rlow) | 0.0598 (ff_80_high_rhigh) | pass |
 | sys_headroom | ≥100 | 195 (fs_0_high_rlow) | 421 (sf_80_nom_rhigh) | pass |
-| sys_pm_vdd | ≥45 | 77.9 (ss_0_low_rhigh) | 86.4 (ff_80_nom_rlow) | pass |
-| sys_pm_vss | ≥45 | 80.6 (fs_0_low) | 85.3 (sf_80_nom_rlow) | pass |
+| sys_pm_vdd | ≥45 | 77.9 (ss_0_low_rhigh) | 86.4 (ff_80_low) | pass |
+| sys_pm_vss | ≥45 | 80.6 (fs_0_low_rhigh) | 85.3 (sf_80_nom) | pass |
 | sys_gm_vdd | ≥10 | 24.2 (ss_0_high_rhigh) | 34.3 (ff_80_low_rlow) | pass |
-| sys_gm_vss | ≥10 | 39.6 (ss_0_low) | 47.1 (sf_80_high_rlow) | pass |
-| sys_rej_dc | ≥15 | 15.8 (ss_0_low) | 19.7 (ff_0_high_rlow) | pass |
+| sys_gm_vss | ≥10 | 39.6 (ss_0_low_rlow) | 47.1 (sf_80_high_rlow) | pass |
+| sys_rej_dc | ≥30 | 15.8 (ss_0_low_rlow) | 19.7 (ff_0_high_rhigh) | FAIL (listed) |
 | sys_rej_100k | ≥20 | 21.2 (ss_80_low_rlow) | 24.9 (ff_0_high_rhigh) | pass |
-| sys_rej_min | ≥0 | 1.21 (ss_0_low_rlow) | 1.75 (ff_80_high_rhigh) | pass |
+| sys_rej_min | ≥0 | 1.21 (ss_0_low_rlow) | 1.75 (ff_27_high_rhigh) | pass |
 | sys_rej_aggr | ≥20 | 20.4 (ss_80_low_rlow) | 24.4 (ff_0_high_rhigh) | pass |
-| sys_rej_vss_dc | ≥30 | 58.8 (sf_0_low_rhigh) | 60.5 (fs_27_high_rlow) | pass |
+| sys_rej_vss_dc | ≥30 | 58.8 (ss_0_low_rhigh) | 60.5 (fs_0_high_rlow) | pass |
 | sys_rej_vss_100k | ≥10 | 38.8 (sf_80_low_rhigh) | 46.7 (fs_0_high_rlow) | pass |
 | sys_aggr_vssc | ≥10 | 39.3 (sf_80_low_rhigh) | 47.2 (fs_0_nom_rlow) | pass |
 | sys_vos_unit | ≤65 | 54.2 (tt_27_nom) | 54.2 (tt_27_nom) | pass |
 | sys_startup | ≤10 | 0.685 (ss_0_high_rlow) | 7.66 (fs_80_low_rhigh) | pass |
 | sys_stuck | ±5 | 2.06e-07 (sf_27_low_rhigh) | 0.00414 (ff_0_high_rhigh) | pass |
-| sys_ipair | info | 227 (sf_0_low_rhigh) | 406 (fs_80_high_rlow) | info |
+| sys_ipair | ≤300 | 227 (sf_0_low_rhigh) | 406 (fs_80_high_rlow) | FAIL (listed) |
+| sys_area | ≤0.015 | 0.017322 mm² (the pair's 0.012904 plus the reference's 0.004418) | | FAIL (listed) |
 | sys_iref | ±22 | -13.3 (sf_80_low_rhigh) | 19.3 (fs_80_high_rlow) | pass |
 | sys_mc | info | 24.6 (tt_27_nom) | 24.6 (tt_27_nom) | info |
-| sys_iota | info | 3.93 (ff_0_low_rhigh) | 7 (fs_80_high_rlow) | spread 1.78× |
+| sys_iota | info | 3.93 (sf_0_low_rhigh) | 7 (fs_80_high_rlow) | spread 1.78× |
 | sys_gbw | info | 38.2 (ff_80_low_rhigh) | 101 (ss_27_high_rlow) | spread 2.64× |
-| sys_pm_ota | info | 74.2 (ss_0_low) | 87.4 (ff_80_nom_rhigh) | info |
+| sys_pm_ota | info | 74.2 (ss_0_low_rhigh) | 87.4 (ff_80_low_rhigh) | info |
 
 What it does not do, with figures (`make check-full`, 4 loads); the rows are on the list
 (`spec/unmet.tsv`):

@@ -1,0 +1,68 @@
+# tubias_ptat
+
+- Description: tubias_n4: PTAT current reference for the pair's IREF pin, 8nA at 27 °C (self-biased ΔVbe cell, pnp_05v5 8 : 1, 24 fingers of res_xhigh_po_0p35 of 39.92 µm, start-up by a supply-edge kick)
+- Commit: 
+- PDK: sky130A
+
+## Authorship
+
+- Designer: tubias generator
+- License: Apache-2.0
+- Company: None
+- Created: None
+- Last modified: None
+
+## Pins
+
+- VDD
+  + Display: global supply
+  + Description: global supply, the design's own 1.80 V ±10 % (the specification's 0.9 V ±10 % is the supply row)
+  + Type: power
+  + Direction: inout
+  + Vmin: 1.62
+  + Vmax: 1.98
+- VSS
+  + Display: global ground
+  + Description: global ground; the PNPs' collectors and bases
+  + Type: ground
+  + Direction: inout
+- IOUT
+  + Display: output current
+  + Description: sources 8nA (mirror_k × Iref) at 27 °C, proportional to absolute temperature, into the pair's IREF pin
+  + Type: signal
+  + Direction: output
+
+## Default Conditions
+
+- corner
+  + Display: Corner
+  + Description: process corner: section of the kit's sky130.lib.spice (_mm adds mismatch)
+  + Typical: tt
+- temperature
+  + Display: Temperature
+  + Unit: °C
+  + Typical: 27
+- vdd
+  + Display: VDD
+  + Description: global supply
+  + Unit: V
+  + Typical: 1.8
+- rcorner
+  + Display: Resistor corner
+  + Description: sheet resistance of the kit's poly resistors: the kit's continuous/parameters_res_<rcorner>.spice after the corner's section (nom, low, high; sim/corners.tcl: resistors)
+  + Typical: nom
+- ptat_mc_runs
+  + Display: Monte Carlo runs
+  + Description: runs of the fixed-seed mismatch Monte Carlo (short form)
+  + Typical: 100
+
+## Symbol
+
+![Symbol of tubias_ptat](tubias_ptat_symbol.svg)
+
+## Schematic
+
+![Schematic of tubias_ptat](tubias_ptat_schematic.svg)
+
+## Layout
+
