@@ -134,8 +134,10 @@ bench has one source) and the postprocessing script (`cace/scripts/`). Then:
   A failing row is printed with its number. The generator keeps `docs/` when it regenerates a design
   with the same parameters and drops it when they change.
 - Committed: `designs/tubias_n4/docs/datasheet.md` and `ptat.md` of the present design, with their
-  plots, made at commit ca0a4aa (`make layout sim-full sim-cx-full check-full check-cx-full datasheet
-  characterise DESIGNS=tubias_n4`; the page names its commit): CACE's short form of the pair and of
+  plots: the build tree made at commit ca0a4aa (`make layout sim-full sim-cx-full check-full
+  check-cx-full datasheet characterise DESIGNS=tubias_n4`), the page written from it by
+  `datasheet/report.py` at 3d001fa, whose benches and checks are those of ca0a4aa (the page names
+  the commit it was written at): CACE's short form of the pair and of
   the reference on the schematic and on the flat extraction (CACE and tubias's check of the same
   netlist agree on every shared row), the 45-corner check of the pair on the schematic and on the
   extraction, the 135-corner check of the reference and of the block fed by it, and 200 + 200

@@ -58,7 +58,7 @@ with a `pfet_01v8` replica it carries <!--v:reg_lo-->46<!--/v--> to <!--v:reg_hi
 per nA, because the regular-Vt device sits some 150 mV lower and its threshold moves differently
 over the corners. **Decision: the PMOS replica is `pfet_01v8_hvt`, sized 1.0/0.15 like the cell.**
 The NMOS replica is `nfet_01v8` 0.65/0.15. This departs from the specification's wording and is listed in
-the README's deviations. The VDDctrl replica is <!--v:mp-->48<!--/v--> and the VSSctrl replica
+the README ("Design choices beside the specification"). The VDDctrl replica is <!--v:mp-->48<!--/v--> and the VSSctrl replica
 <!--v:mn-->192<!--/v--> parallel fingers, each carrying Iref, so that their own mismatch averages
 out (section 5b sizes them); bodies stay on the global rails (VPB at VDD, VNB at 0), exactly as
 the loads'.
@@ -138,7 +138,13 @@ and mismatch swamp it, so today's design does not meet that row; it stays at the
 figure and is on the list of what tubias does not meet (`spec/unmet.tsv`, row `supply` of every
 configuration). The design runs at its own supply, **1.80 V ±10%** (`vdd_nom` and `vdd_tol` of the
 design dict), the kit's core supply for 01v8 devices and hd cells, which
-covers the <!--v:vmin_1n-->1.43<!--/v--> V needed at −10 % with room for Iref up to 4 nA.
+covers the <!--v:vmin_1n-->1.43<!--/v--> V needed at −10 % with room for Iref up to 4 nA. The
+supply bench (`bench/supply.spice`, row `supply`) measures where the built block stops holding its
+current row, both rails' headroom and both loops: 1.22 to 1.51 V over the 15 low-supply corners of
+the 4-load design (`make sim-full check-full DESIGNS=tubias_n4` at commit ca0a4aa; the headroom of
+VDD − VDDctrl bounds it at 0 °C and at 27 °C but for ff, the replica drains' servo at 80 °C and at
+ff, 27 °C), and 1.31 to 1.51 V at the short form's three for every configuration (`make test` at
+ca0a4aa).
 
 ## 4. Vref and where it comes from
 
