@@ -39,7 +39,8 @@ extracted layouts, and prints the check table of each configuration (extracted f
 schematic's); `make test` runs the short form (typical, ss/0 °C/1.62 V, ff/80 °C/1.98 V,
 sf/0 °C/1.62 V, fs/0 °C/1.62 V and a 200-run fixed-seed mismatch Monte Carlo at typical, as many
 as the full form) before and after extraction, and CACE's short form on `tubias_n4` (the pair and
-the reference). The start-up bench runs at ss/0 °C/1.98 V too (`bench_extra`); the reference's
+the reference). The start-up bench runs at ss/0 °C/1.98 V too (`bench_extra`); the supply sweep
+(`supply`) at the low-supply corners only (`low_supply_benches`: it sweeps down from there); the reference's
 benches run at the five corners and at two resistor corners (ss/0 °C/1.62 V with R high,
 fs/80 °C/1.98 V with R low; `res_short`), with a 100-run mismatch Monte Carlo; the block fed by the
 reference at typical and those two resistor corners (its aggressor, Monte Carlo and OTA benches, and
@@ -51,14 +52,13 @@ form at the first three corners only (`sim/corners.tcl`: `info_benches`; a test 
 feed no checked row); the full form runs them everywhere. Both install
 CACE themselves (into `.venv`, see Tools); nothing else is needed beyond the tools below.
 
-`make test` on a clean clone, two cores (`taskset -c 0,1 bash .ci/run`, `nproc` 2): 55 tests, 49 min
-and 54 min in two runs here (the host's speed drifts by a quarter between runs); the simulation
-stages take most of it (short form 13 to 16 min, post-layout 10 to 14, CACE 6, planted faults 5,
-range extremes 4 to 5, layout 4 to 5). The benches run in parallel on `nproc` jobs; on all eight
-cores of the same machine it took 34 min: there each bench ran 2.6 times slower (median) with
-eight at once than with two, so eight cores gave about 1.5 times the throughput of two. A bench's
-time depends on how busy the machine's other cores are, which is also why two runs on two cores
-differ by a quarter.
+`make test` on a clean clone, two cores (`CI=true taskset -c 0,1 bash -c "time bash .ci/run"`,
+`nproc` 2, commit ed091cb, the machine's other cores idle): 60 tests, 35 min 42 s (tests 2142 s:
+short form 661 s, post-layout 551 s, CACE 275 s, planted faults 186 s, layout 178 s, range extremes
+165 s, the rest 126 s). Its output ends with the list of what tubias does not meet, then the
+closing `N passed, N failed` line. The benches run in parallel on `nproc` jobs. The previous suite
+(55 tests, before the supply sweep and the list) took 49 and 54 min on two cores here with other
+jobs on the machine's other cores: a bench's time depends on how busy the other cores are.
 
 A bench whose filled deck and included netlists are byte for byte those of a run already made in
 the same build tree takes that run's result instead of simulating again (`sim/run.tcl`,
