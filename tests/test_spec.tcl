@@ -123,6 +123,9 @@ proc test_spec_table_catches_faults {} {
     lappend planted "row dropped" [join [lsearch -all -inline -not -regexp $lines {^pm_vss\t}] \n]
     lappend planted "specification retyped" [regsub {at least 30 dB} $text {at least 25 dB}]
     lappend planted "checked row on an info bench" [regsub -line {^(gbw_ctl\t[^\t]*\t[^\t]*\t)info} $text {\1≥30}]
+    # a limit of the specification tightened by one step is not the specification's either
+    lappend planted "rej_dc tightened to ≥31" [regsub -line {^(rej_dc\t[^\t]*\t[^\t]*\t)≥30} $text {\1≥31}]
+    lappend planted "ipair tightened to ≤299" [regsub -line {^(ipair\t[^\t]*\t[^\t]*\t)≤300} $text {\1≤299}]
     foreach r [read_tsv $spec] {
         if {[dict get $r specification] eq "—"} { continue }
         set eased [ease_limit [dict get $r limit]]

@@ -337,7 +337,7 @@ engine's usual 2 µm fingers made the lvt PMOS mirror a different device, 5.3 % 
 now, schematic and extraction alike to four digits).
 
 Two figures of the kit's models carry more doubt than the tables show: ngspice drops the combined
-`res_xhigh_po` card's temperature coefficient (upstream skywater-pdk issue 169; the card's TC would
+`res_xhigh_po` card's temperature coefficient (upstream google/skywater-pdk#169; the card's TC would
 make the slope about 1.57 instead of 1.29), and under mismatch Newton's method was seen to land on a
 non-physical solution of the resistor model (nodes of the resistor string at kilovolts, where its
 voltage coefficient makes the body resistance negative), so the reference's Monte Carlo starts every

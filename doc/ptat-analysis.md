@@ -112,7 +112,7 @@ The same card gives a flat resistor the moment the value depends on a node volta
 slope when the value is constant or when the coefficients sit on the instance (R3, relative to
 27 °C: the instance's tnom is the simulator's 27 °C). So the behaviour is ngspice's, not the kit
 body's: a model card's `tc1`/`tc2` do not reach a behavioural resistor. It is a known issue:
-**google/skywater-pdk issue #169, "ngspice does not apply tc1, tc2 to resistors with equation for
+**google/skywater-pdk#169, "ngspice does not apply tc1, tc2 to resistors with equation for
 r"** (https://github.com/google/skywater-pdk/issues/169, opened 2020-10-06 by R. T. Edwards, open
 in the stored copy), which names the two ways out: an ngspice change, or every `r=` equation of a
 modelled resistor expanded by R·(1 + tc1·(T − tnom) + tc2·(T − tnom)²). The combined library of
