@@ -53,12 +53,14 @@ feed no checked row); the full form runs them everywhere. Both install
 CACE themselves (into `.venv`, see Tools); nothing else is needed beyond the tools below.
 
 `make test` on a clean clone, two cores (`CI=true taskset -c 0,1 bash -c "time bash .ci/run"`,
-`nproc` 2, commit ed091cb, the machine's other cores idle): 60 tests, 35 min 42 s (tests 2142 s:
-short form 661 s, post-layout 551 s, CACE 275 s, planted faults 186 s, layout 178 s, range extremes
-165 s, the rest 126 s). Its output ends with the list of what tubias does not meet, then the
-closing `N passed, N failed` line. The benches run in parallel on `nproc` jobs. The previous suite
-(55 tests, before the supply sweep and the list) took 49 and 54 min on two cores here with other
-jobs on the machine's other cores: a bench's time depends on how busy the other cores are.
+`nproc` 2, the machine's other cores idle): 61 tests at commit cf1c556, 49 min 50 s (tests 2990 s:
+short form 941 s, post-layout 722 s, CACE 378 s, layout 271 s, planted faults 238 s, range extremes
+236 s, the rest 204 s); 60 tests at ed091cb, 35 min 42 s (tests 2142 s: short form 661 s,
+post-layout 551 s, CACE 275 s, planted faults 186 s, layout 178 s, range extremes 165 s, the rest
+126 s). The one test cf1c556 adds took 25 s; every stage of its run, those it does not touch
+included (the generator's input tests 54 s against 87 s), ran about 1.4 times slower: the host's
+speed drifts between runs, as seen before. Its output ends with the list of what tubias does not
+meet, then the closing `N passed, N failed` line. The benches run in parallel on `nproc` jobs.
 
 A bench whose filled deck and included netlists are byte for byte those of a run already made in
 the same build tree takes that run's result instead of simulating again (`sim/run.tcl`,
