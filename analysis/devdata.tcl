@@ -34,11 +34,20 @@ proc wanted {c t} {
 file mkdir $build
 set pdk $env(PDK_ROOT)
 
+# the kit's section SECTION as the benches load it (tubias::model_section: its parameter files
+# and the model files tubias's devices need), written into BUILD_DIR: its include line
+proc models {section} {
+    global pdk build
+    set f [file normalize [file join $build models_$section.spice]]
+    spit $f [tubias::model_section $pdk $section]
+    return ".include $f"
+}
+
 proc replica_deck {corner temp} {
     global pdk vref vdd_low currents
     set m {@m.x%s.msky130_fd_pr__%s[%s]}
     set s "* replica device data, $corner, $temp C
-.lib $pdk/sky130A/libs.tech/combined/sky130.lib.spice $corner
+[models $corner]
 .include $pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .temp $temp
 Vdd vdd 0 $vdd_low
@@ -81,7 +90,7 @@ set wr_singlescale
 proc newuser_deck {corner temp} {
     global pdk
     return "* new-user check: inv_1 self-biased, VNB 0, VPB 0.9, VGND 0.1, $corner, $temp C
-.lib $pdk/sky130A/libs.tech/combined/sky130.lib.spice $corner
+[models $corner]
 .include $pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .temp $temp
 Vpb vpb 0 0.9
@@ -120,7 +129,7 @@ set mm_devices [list \
 proc mismatch_deck {} {
     global pdk mm_devices
     set s "* mismatch of Vgs per device kind, tt_mm, 27 C, seed 7
-.lib $pdk/sky130A/libs.tech/combined/sky130.lib.spice tt_mm
+[models tt_mm]
 .temp 27
 Vdd vdd 0 1.8
 "
@@ -149,7 +158,7 @@ Vdd vdd 0 1.8
 proc decap_deck {corner temp} {
     global pdk
     set s "* nfet_01v8 8 x 8 um as a capacitor, gate on the rail, D=S=B=0, $corner, $temp C
-.lib $pdk/sky130A/libs.tech/combined/sky130.lib.spice $corner
+[models $corner]
 .temp $temp
 Vg g 0 dc 1.2 ac 1
 X1 0 g 0 0 sky130_fd_pr__nfet_01v8 w=8 l=8

@@ -85,6 +85,23 @@ foreach sch [glob -nocomplain -directory [file join $croot cace templates] *.sch
     set ns [typical_op $design $build [expr {$source eq "schematic" ? "schematic" : "cx"}] op.nodeset "the Monte Carlo's first guess"]
     spit $sch [string map [list $token [file normalize $ns]] [slurp $sch]]
 }
+# the kit's models (tubias::cace_models_token): the sections as sim/run.tcl writes them
+# (tubias::model_section), one file per process corner, with and without mismatch, and
+# resistor corner, in ROOT/models
+set mdir [file join $croot models]
+foreach m [tubias::cace_models_files] {
+    lassign $m name section r
+    if {[catch {tubias::model_section $env(PDK_ROOT) $section $r} text]} { die $text }
+    spit [file join $mdir $name] $text
+}
+set token [tubias::cace_models_token]
+set nmodels 0
+foreach sch [glob -nocomplain -directory [file join $croot cace templates] *.sch] {
+    if {[string first $token [slurp $sch]] < 0} { continue }
+    spit $sch [string map [list $token $mdir] [slurp $sch]]
+    incr nmodels
+}
+if {!$nmodels} { die "no CACE template of [file tail $design] loads the kit's models through [tubias::cace_models_token]: regenerate the design" }
 if {[catch {tubias::cace_yaml $p $form $rails $block} yaml]} { die "[file tail $design]: no $block datasheet ($yaml): regenerate the design" }
 spit [file join $croot cace $block.yaml] $yaml
 foreach bench [lsort -unique [lmap prm [tubias::cace_params $form $block] {lindex $prm 1}]] {

@@ -9,6 +9,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here corners.tcl]
 source [file join $here .. lib tubias files.tcl]
+source [file join $here .. lib tubias models.tcl]
 namespace import tubias::slurp tubias::spit
 
 proc die {msg} { puts stderr "run.tcl: $msg"; exit 1 }
@@ -39,23 +40,6 @@ proc design_supplies {design} {
         dict set out $name [dict get $d $k]
     }
     return $out
-}
-
-# The kit's model section SECTION with the resistor corner RES in place of the nominal one:
-# the text of the .lib section of the combined library, its parameters_res_nom include swapped
-# for parameters_res_RES and its relative includes made absolute. The fet, cap and every
-# other file are the section's own.
-proc res_section {section res} {
-    global env
-    set lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
-    if {![regexp "\n\\.lib $section\n(.*?)\n\\.endl $section" [slurp $lib] -> body]} {
-        die "no section $section in $lib"
-    }
-    if {[regsub -all {parameters_res_nom\.spice} $body parameters_res_$res.spice body] != 1} {
-        die "section $section of $lib does not include parameters_res_nom exactly once"
-    }
-    regsub -all -line {^\.include (\S+)$} $body ".include [file dirname $lib]/\\1" body
-    return "* kit section $section with parameters_res_$res (sim/run.tcl res_section)\n$body\n"
 }
 
 proc benches_of {design} {
@@ -158,19 +142,24 @@ proc do_bench {design build corner bench {form short} {source schematic}} {
         lappend map @NODESET_TT@ $ns
     }
     set text [string map $map $tpl]
-    if {$rcorner ne "nom"} {
-        # a resistor corner: the model section's own text, with the resistor file swapped
-        set n 0
-        while {[regexp -line {^\.lib (\S+/sky130\.lib\.spice) (\S+)$} $text line lib section]} {
-            set mf [file join $dir models_${section}_r$rcorner.spice]
-            set tmp $mf.[pid]
-            spit $tmp [res_section $section $rcorner]
-            file rename -force $tmp $mf
-            set text [string map [list $line ".include [file normalize $mf]"] $text]
-            incr n
+    # each section of the kit's library the bench loads: the section as tubias loads it
+    # (lib/tubias/models.tcl: its parameter files, the resistor corner's in place of the
+    # nominal one, and only the model files tubias's devices need), written beside the deck
+    set n 0
+    while {[regexp -line {^\.lib (\S+)/sky130\.lib\.spice (\S+)$} $text line libdir section]} {
+        if {[file normalize $libdir] ne [file normalize [file dirname [tubias::kit_library $env(PDK_ROOT)]]]} {
+            die "$corner/$bench loads a library that is not the kit's: $line"
         }
-        if {!$n} { die "$corner/$bench: a resistor corner, but the bench loads no section of the kit's library" }
+        if {[catch {tubias::model_section $env(PDK_ROOT) $section $rcorner} sec]} { die "$corner/$bench: $sec" }
+        set mf [file join $dir models_$section[expr {$rcorner eq "nom" ? "" : "_r$rcorner"}].spice]
+        set tmp $mf.[pid]
+        spit $tmp $sec
+        file rename -force $tmp $mf
+        set text [string map [list $line ".include [file normalize $mf]"] $text]
+        incr n
     }
+    if {[regexp -line {^\.lib .*$} $text line]} { die "$corner/$bench: a library line tubias does not read: $line" }
+    if {!$n && $rcorner ne "nom"} { die "$corner/$bench: a resistor corner, but the bench loads no section of the kit's library" }
     set deck [file join $dir $bench.spice]
     spit $deck $text
     # the same deck on the same netlists ran already in this build tree: take its result

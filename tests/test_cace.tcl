@@ -40,8 +40,7 @@ proc template_code {sch} {
 # Every row of a block (spec/spec.tsv's, spec/ptat.tsv's ptat_*) is in its datasheet, and each
 # CACE bench is the bench of sim/: its code blocks, placeholders mapped back, are the
 # committed designs/<name>/bench/ text without the DUT line (the template's symbol) and the
-# end card, and, for a bench with resistor corners, without the line that selects the
-# resistor's parameter file (tubias::cace_rcorner_line).
+# end card, each include of the kit's section (tubias::cace_models_line) its .lib line.
 proc test_cace_views_from_benches {} {
     foreach d [lsort [glob -directory [file join $::root designs] -type d *]] {
         set p [tubias::read_design $d]
@@ -75,12 +74,16 @@ proc test_cace_views_from_benches {} {
                     "CACE{vddc_tt}" @VDDC_TT@ "CACE{vssc_tt}" @VSSC_TT@ [tubias::cace_nodeset_token] @NODESET_TT@ \
                     "placeholders are filled per condition by CACE" "placeholders are filled per corner by sim/run.tcl" \
                     "set num_threads=1\n" ""
-                if {[tubias::cace_bench_has_rcorners $bench]} {
-                    if {[string first [tubias::cace_rcorner_line]\n $code] < 0} { fail "[file tail $d]/$bench: runs at resistor corners, but its template does not select the resistor's file" }
-                    lappend map [tubias::cace_rcorner_line]\n ""
-                } elseif {[string match *CACE{rcorner}* $code]} {
+                # the kit's section, as tubias loads it from the folder cace_run.tcl fills: at
+                # the condition rcorner for a bench with resistor corners, at nom for the others
+                set rc [expr {[tubias::cace_bench_has_rcorners $bench] ? "CACE{rcorner}" : "nom"}]
+                if {[regexp -line {^\.lib } [slurp [file join $d bench $bench.spice]]] && ![regexp -line {^\.include TUBIAS_MODELS/} $code]} { fail "[file tail $d]/$bench: the template loads no section through TUBIAS_MODELS" }
+                if {$rc eq "nom" && [string match *CACE{rcorner}* $code]} {
                     fail "[file tail $d]/$bench: no resistor corner, but the template reads rcorner"
                 }
+                set map [concat [list \
+                    [tubias::cace_models_line @CORNER@ $rc] ".lib @PDK_ROOT@/sky130A/libs.tech/combined/sky130.lib.spice @CORNER@" \
+                    [tubias::cace_models_line @CORNER@_mm $rc] ".lib @PDK_ROOT@/sky130A/libs.tech/combined/sky130.lib.spice @CORNER@_mm"] $map]
                 set back [string map $map $code]
                 set sim [slurp [file join $d bench $bench.spice]]
                 set sim [regsub -line "^X\\w+ .* $block\n" $sim ""]

@@ -146,7 +146,7 @@ proc tubias::cace_corners {} {
     set i [interp create]
     $i eval [list source [file join [cace_root] sim corners.tcl]]
     set out {}
-    foreach v {processes temperatures typical short typical_only mc_runs ptat_mc_runs} {
+    foreach v {processes temperatures typical short typical_only mc_runs ptat_mc_runs resistors} {
         dict set out $v [$i eval [list set $v]]
     }
     # the supply corners: the design's own supply (the generator's fixed vdd_nom, vdd_tol)
@@ -251,17 +251,15 @@ proc tubias::cace_rows {{block tubias_pair}} {
 # symbol would move the copy ahead of its supply and change the devices' order; the line
 # names the same subcircuit, which CACE{DUT_path} defines.
 # DUT is empty for a bench without the block (ota_fixed: the OTA on fixed rails).
-# A bench that runs at resistor corners (cace_bench_has_rcorners) gets, after the kit's
-# section, the resistor parameter file of the condition rcorner (nom, low, high):
-#   .include CACE{PDK_ROOT}/sky130A/libs.tech/combined/continuous/parameters_res_CACE{rcorner}.spice
-# Why this and not the kit's sections: the kit has no section for a transistor corner with a
-# resistor corner (its ll/hh/hl/lh are typical transistors with the capacitors moved too),
-# and sim/run.tcl's res_section writes a file per run outside the template. The parameter
-# file is the one sim/run.tcl swaps in; it sets the same 27 names as parameters_res_nom, and
-# ngspice takes the last .param of a name, so the section's nominal values are replaced by
-# the corner's, the fet, capacitor and every other file staying the section's own: the same
-# models as sim/'s (tests/test_cace.tcl holds CACE's figures to sim/'s at every corner).
-# At rcorner nom the line repeats the section's own file.
+# The kit's models: each .lib line of the bench (the kit's section @CORNER@ or @CORNER@_mm)
+# becomes an include of the section as tubias loads it (tubias::model_section, as sim/run.tcl
+# writes it per run), from a folder that datasheet/cace_run.tcl fills before CACE runs and
+# names in its copy of the templates (cace_models_token; a condition would print the
+# machine's path in the datasheet):
+#   .include TUBIAS_MODELS/CACE{corner}_rCACE{rcorner}.spice     (a bench with resistor corners)
+#   .include TUBIAS_MODELS/CACE{corner}_rnom.spice               (every other bench)
+# so CACE and sim/ load the same text at every corner, the resistor corner's parameter file
+# in place of the nominal one (tests/test_cace.tcl holds CACE's figures to sim/'s).
 proc tubias::cace_bench {p bench {block tubias_pair}} {
     set s [bench_$bench $p]
     set dut ""
@@ -296,18 +294,43 @@ proc tubias::cace_bench {p bench {block tubias_pair}} {
         "@VSSC_TT@" "CACE{vssc_tt}" \
         "@NODESET_TT@" [cace_nodeset_token] \
         "placeholders are filled per corner by sim/run.tcl" "placeholders are filled per condition by CACE"
-    set rlib [expr {[cace_bench_has_rcorners $bench] ? [cace_rcorner_line] : ""}]
+    set rc [expr {[cace_bench_has_rcorners $bench] ? "CACE{rcorner}" : "nom"}]
+    set nlib 0
     foreach part [list [join $head \n] [join $lines \n]\n] {
-        set part [string map $map $part]
-        if {$rlib ne ""} {
-            set n [regsub -all -line {^\.lib CACE\{PDK_ROOT\}/sky130A/libs\.tech/combined/sky130\.lib\.spice \S+$} $part "&\n$rlib" part]
-            if {$n > 1} { error "tubias: bench '$bench' loads the kit's library $n times" }
-            if {$n} { set rlib "" }
+        foreach {line section} [regexp -all -inline -line {^\.lib @PDK_ROOT@/sky130A/libs\.tech/combined/sky130\.lib\.spice (@CORNER@(?:_mm)?)$} $part] {
+            set part [string map [list $line [cace_models_line $section $rc]] $part]
+            incr nlib
         }
+        set part [string map $map $part]
+        if {[regexp -line {^\.lib .*$} $part line]} { error "tubias: bench '$bench' loads a library CACE's templates do not: $line" }
         if {[regexp {@[A-Z_]+@} $part ph]} { error "tubias: bench '$bench' keeps placeholder $ph for CACE" }
         lappend out $part
     }
-    if {$rlib ne ""} { error "tubias: bench '$bench' runs at resistor corners but loads no section of the kit's library" }
+    if {$rc ne "nom" && !$nlib} { error "tubias: bench '$bench' runs at resistor corners but loads no section of the kit's library" }
+    return $out
+}
+
+# The line of a template that loads the kit's section SECTION (@CORNER@ or @CORNER@_mm) at
+# the resistor corner RC (CACE{rcorner}, or nom), as cace_bench says
+proc tubias::cace_models_line {section rc} {
+    return ".include [cace_models_token]/[string map {@CORNER@ CACE{corner}} $section]_r$rc.spice"
+}
+
+# The folder of the sections in a template: datasheet/cace_run.tcl puts its path there and
+# writes into it every file that cace_models_files names
+proc tubias::cace_models_token {} { return TUBIAS_MODELS }
+
+# the sections, by their file name under that folder: {name section rcorner} of each process
+# corner, with and without mismatch, at each resistor corner (nom and sim/'s)
+proc tubias::cace_models_files {} {
+    set out {}
+    foreach proc [dict get [cace_corners] processes] {
+        foreach sec [list $proc ${proc}_mm] {
+            foreach r [concat nom [dict get [cace_corners] resistors]] {
+                lappend out [list ${sec}_r$r.spice $sec $r]
+            }
+        }
+    }
     return $out
 }
 
@@ -316,11 +339,6 @@ proc tubias::cace_bench {p bench {block tubias_pair}} {
 # netlists left in the build tree, into its copy of the templates (a condition would print the
 # machine's path in the datasheet), so that CACE solves from the guess sim/ solves from
 proc tubias::cace_nodeset_token {} { return TUBIAS_NODESET_TT }
-
-# The line a bench with resistor corners carries after the kit's section (cace_bench says why)
-proc tubias::cace_rcorner_line {} {
-    return ".include CACE{PDK_ROOT}/sky130A/libs.tech/combined/continuous/parameters_res_CACE{rcorner}.spice"
-}
 
 # Text of an xschem attribute value in double quotes
 proc tubias::xquote {text} {
@@ -492,7 +510,7 @@ proc tubias::cace_yaml {p form {rails {}} {block tubias_pair}} {
     }
     lassign [split [dict get $c typical] _] tpr tt ts
     append y "default_conditions:\n"
-    append y "  corner:\n    display: Corner\n    description: \"process corner: section of the kit's sky130.lib.spice (_mm adds mismatch)\"\n    typical: $tpr\n"
+    append y "  corner:\n    display: Corner\n    description: \"process corner: the kit's section of sky130.lib.spice of that name (_mm adds mismatch), with the model files tubias's devices need (tubias::model_section)\"\n    typical: $tpr\n"
     append y "  temperature:\n    display: Temperature\n    unit: °C\n    typical: $tt\n"
     append y "  vdd:\n    display: VDD\n    description: \"global supply\"\n    unit: V\n    typical: [dict get $c supplies $ts]\n"
     foreach r [cace_dut $block conditions] {
@@ -507,7 +525,7 @@ proc tubias::cace_yaml {p form {rails {}} {block tubias_pair}} {
             }
             rcorner {
                 append y "  rcorner:\n    display: \"Resistor corner\"\n"
-                append y "    description: \"sheet resistance of the kit's poly resistors: the kit's continuous/parameters_res_<rcorner>.spice after the corner's section (nom, low, high; sim/corners.tcl: resistors)\"\n"
+                append y "    description: \"sheet resistance of the kit's poly resistors: the kit's continuous/parameters_res_<rcorner>.spice in place of the nominal one in the corner's section (nom, low, high; sim/corners.tcl: resistors)\"\n"
                 append y "    typical: nom\n"
             }
             default { error "tubias: no default condition '$r' (cace_duts of $block)" }

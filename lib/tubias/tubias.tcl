@@ -17,7 +17,7 @@ namespace eval tubias {
     variable libdir [file dirname [file normalize [info script]]]
 }
 # the loop variable lives in tubias's namespace, not in the caller's global one
-foreach tubias::libfile {files params circuit xschem benches layout cace} {
+foreach tubias::libfile {files models params circuit xschem benches layout cace} {
     source [file join $tubias::libdir $tubias::libfile.tcl]
 }
 

@@ -109,8 +109,8 @@ and the reference side by side, IOUT wired to IREF). The design folder holds the
 
 Every call writes `cace/tubias_ptat.yaml` too: the reference's CACE datasheet, from the same machinery
 (`lib/tubias/cace.tcl`, `cace_duts`), holding the `ptat_*` rows of `spec/ptat.tsv`, with the resistor
-corners as a condition `rcorner` (the kit's `continuous/parameters_res_<rcorner>.spice` included after
-the section); `make datasheet` runs it on the schematic and on the flat extraction against
+corners as a condition `rcorner` (the kit's `continuous/parameters_res_<rcorner>.spice` in place of
+the nominal one in the corner's section, as sim/ loads it: see "The kit's models"); `make datasheet` runs it on the schematic and on the flat extraction against
 `check/check.tcl spec/ptat.tsv`, and `report.py` writes `docs/ptat.md` (the reference's and the fed
 block's rows at every corner, the OTA against temperature with and without the reference).
 
@@ -349,12 +349,12 @@ run from 0 V by a supply ramp and counts a run that has not settled (row `ptat_m
 
 | folder | what |
 |---|---|
-| `lib/tubias/` | the generator: `params.tcl` (parameters, ranges, derived dict), `circuit.tcl` (device lists), `xschem.tcl`, `benches.tcl`, `layout.tcl` (the Magic layout engine), `cace.tcl` (the CACE datasheet and characterisation benches), `tubias.tcl` (the call) |
+| `lib/tubias/` | the generator: `params.tcl` (parameters, ranges, derived dict), `circuit.tcl` (device lists), `xschem.tcl`, `benches.tcl`, `layout.tcl` (the Magic layout engine), `cace.tcl` (the CACE datasheet and characterisation benches), `models.tcl` (the kit's model section as the benches load it), `tubias.tcl` (the call) |
 | `bin/tubias` | command-line front end |
 | `configs/` | the three calls of the first release (4, 16, 64 loads) |
 | `designs/` | their generated schematics, benches and layouts (`mag/`; committed; a test checks they regenerate unchanged) |
 | `layout/` | `run.tcl`: build, DRC, LVS, extraction and picture of a design's layout |
-| `sim/` | `corners.tcl` (corners as data: process, temperature, supply, resistor), `run.tcl` (netlist, plan, run one bench; a resistor corner swaps the kit's `parameters_res_*` in the model section) |
+| `sim/` | `corners.tcl` (corners as data: process, temperature, supply, resistor), `run.tcl` (netlist, plan, run one bench; it writes the model section each bench loads, `lib/tubias/models.tcl`, a resistor corner's `parameters_res_*` in place of the nominal one) |
 | `check/check.tcl` | holds every figure against a spec table (`spec/spec.tsv`, `spec/ptat.tsv`) and prints the table |
 | `spec/spec.tsv` | the pair's table: every row of the specification's table at the specification's figure (column `specification`), tubias's own rows with their reasons |
 | `spec/ptat.tsv` | the PTAT reference's rows and those of the block fed by it: tubias's own limits, each with its reason; a row that reads one of the specification's holds its figure |
@@ -378,7 +378,7 @@ All are on the machine and used where they lie; the kit is never written to.
 | netgen 1.5 | schematic against device list, layout LVS | on PATH |
 | Magic 8.3, KLayout 0.30 | layout, DRC, extraction, pictures | on PATH |
 | CACE 2.13.0 (with matplotlib, numpy) | datasheet; installed by `make venv` (which `make`, `make datasheet` and `make test` call) into `.venv` | package registry |
-| sky130A | models (`libs.tech/combined/sky130.lib.spice`), `sky130_fd_sc_hd` | `$PDK_ROOT` |
+| sky130A | models (the sections of `libs.tech/combined/sky130.lib.spice`, loaded as `tubias::model_section` writes them: see "The kit's models"), `sky130_fd_sc_hd` | `$PDK_ROOT` |
 
 One trap of the tools met here: ngspice is built with OpenMP and starts as many threads as the
 CPUs it may use; several ngspice runs sharing a few cores then spin against each other (two runs on
@@ -391,6 +391,57 @@ each run. And from zero, Newton's method failed in every mismatch run of the pai
 went through dynamic gmin stepping: the typical `op` bench leaves its node voltages, `sim/run.tcl`
 writes them as `.nodeset`, and the mismatch Monte Carlo starts each run from them (the 16-load run
 four times faster, its figures within 10⁻⁴ of a σ; CACE's copy of the bench gets the same file).
+
+## The kit's models
+
+The kit's combined library gives each process corner a `.lib` section that includes, after the
+corner's parameter files, every model file of the kit: the continuous models and the legacy
+discrete ones (RF devices, vpp capacitors, SONOS and SRAM cells). Parsing such a section was most
+of a bench's time. The benches now load the section as `tubias::model_section`
+(`lib/tubias/models.tcl`) writes it at run time from the kit's own section text: its `.param`
+switches, its parameter files (at a resistor corner `parameters_res_low|high` in place of
+`parameters_res_nom`) and, of its model files, the six that tubias's devices need:
+`continuous/models_global`, `models_fet`, `models_bjt`, `models_resistors`, `models_capacitors` and
+the section's `rescap/res_<r>__cap_<c>.spice` (it defines `res_xhigh_po_0p35`, the reference's
+resistor). Each is included by its path under `$PDK_ROOT`; nothing of the kit is copied. Left out
+are `models_diodes` and the legacy files: no netlist of tubias holds a device of theirs, and one
+that did makes ngspice fail and the bench with it. `sim/run.tcl` writes the section beside each
+deck (`models_<section>[_r<res>].spice`); `datasheet/cace_run.tcl` writes the same text for
+CACE's templates, which name its folder `TUBIAS_MODELS`; `analysis/devdata.tcl` writes it for the
+device data. The process Monte Carlo's decks (`ptat_pmc`, `make characterise`) build their own
+section from section `mc` (`tubias::process_knobs`) and still include all of its files.
+
+`tests/test_models.tcl` holds this:
+- Every bench of every design that loads the kit's models runs at typical and at one slow, cold,
+  low-supply corner with tubias's section and again with the kit's whole section. Every figure
+  must be the same to the last printed digit.
+- A diode and a vpp capacitor planted in the reference's netlist must make the runner fail, and
+  the same deck must run with the kit's whole section.
+- Damaged copies of the kit's library must be refused.
+
+What it saved, measured on this machine. The figures that name no commit ran on the working tree
+that became commit @@COMMIT@@, beside a clone of 9299e29 run at the same time:
+- One 4-load `op` bench at typical: 8.0 s with the kit's section, 0.5 s with tubias's
+  (`tclsh sim/run.tcl bench designs/tubias_n4 build/tubias_n4 tt_27_nom op short`).
+- The device data at five corners (`test_devdata_reproduces`): 52 s, now 4 s. Every row of
+  `doc/devdata` came out the same byte for byte at all fifteen corners (`make devdata`).
+- The short form of the three designs: the same 192 results and 1635 figures, to every printed
+  digit, as with the kit's whole section, Monte Carlo included (`make sim-short JOBS=4` against
+  `make sim-short JOBS=2` at 9299e29, the results compared line by line).
+
+What it does not save is the simulation itself. On the short form, the start-up, Monte Carlo,
+supply-sweep, aggressor and OTA benches now take most of the time. Two attempts were measured
+and not kept:
+- **Several temperatures in one ngspice process.** Three temperatures of the 16-load `op` bench
+  in one process (`option temp` and `destroy all` between them) took 1.75 s, against 3.16 s in
+  three processes, with the same figures. What one run still spends beside its analysis is about
+  0.5 s; over the short form's 192 runs that is under a tenth of its time. The runner keeps one
+  corner a run (its make rules, reuse and results stay one file each).
+- **A coarser time step.** The 16-load start-up bench's largest step went from 5 µs to 10 µs and
+  20 µs. The run took 5.5 s and 3.3 s against 7.5 s, but `t_settle` moved from 0.982847 ms to
+  0.983733 ms and 0.981508 ms, and `stuck` from 1.18 µV to 5.03 µV at 20 µs. The figures
+  changed, so the step stays. Sparse 1.3 (ngspice's default here) stays too: KLU saved 6 % on the
+  same bench (8.1 s against 8.6 s) but moved `t_settle` to 0.984894 ms.
 
 ## What tubias does not meet
 

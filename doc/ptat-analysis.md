@@ -553,8 +553,9 @@ a DC sweep of the temperature 0 to 80 °C, which gives the operating points of t
 corners to every digit printed), `ptat_su` (two
 copies on 10 µs and 1 ms ramps, Gear, 6 ms), `ptat_mc` (mismatch) and `ptat_pmc` (process, section
 mc with its knobs drawn per run). The resistor corners cross the transistor corners in the runner
-(`sim/run.tcl res_section`: the model section's own text with `parameters_res_nom` swapped), so
-every bench may run at `<corner>_rlow|_rhigh`.
+(`sim/run.tcl`, through `tubias::model_section`: the model section's own text with
+`parameters_res_nom` swapped, and of its model files those tubias's devices need), so every bench
+may run at `<corner>_rlow|_rhigh`.
 
 **Traps of the kit's models, met here.** A DC sweep's first point is solved afresh: at ff, 27 °C,
 1.62 V, R low the supply sweep started on the core's off state (12 pA), which the operating point

@@ -61,7 +61,7 @@
 
 - corner
   + Display: Corner
-  + Description: process corner: section of the kit's sky130.lib.spice (_mm adds mismatch)
+  + Description: process corner: the kit's section of sky130.lib.spice of that name (_mm adds mismatch), with the model files tubias's devices need (tubias::model_section)
   + Typical: tt
 - temperature
   + Display: Temperature

@@ -36,7 +36,7 @@
 
 - corner
   + Display: Corner
-  + Description: process corner: section of the kit's sky130.lib.spice (_mm adds mismatch)
+  + Description: process corner: the kit's section of sky130.lib.spice of that name (_mm adds mismatch), with the model files tubias's devices need (tubias::model_section)
   + Typical: tt
 - temperature
   + Display: Temperature
@@ -49,7 +49,7 @@
   + Typical: 1.8
 - rcorner
   + Display: Resistor corner
-  + Description: sheet resistance of the kit's poly resistors: the kit's continuous/parameters_res_<rcorner>.spice after the corner's section (nom, low, high; sim/corners.tcl: resistors)
+  + Description: sheet resistance of the kit's poly resistors: the kit's continuous/parameters_res_<rcorner>.spice in place of the nominal one in the corner's section (nom, low, high; sim/corners.tcl: resistors)
   + Typical: nom
 - ptat_mc_runs
   + Display: Monte Carlo runs
