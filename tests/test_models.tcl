@@ -6,17 +6,47 @@
 lappend ::auto_path [file join $::root lib]
 package require tubias
 
-# The kit's whole section SECTION (its .lib line) or, at a resistor corner RES, the whole
-# section's text with the resistor's parameter file in place of the nominal one, every include
-# the kit's (the legacy files too): how sim/run.tcl loaded the models before it loaded
-# tubias's section. Written here from the kit's file, not by tubias::model_section.
-proc kit_models {section res} {
+# The kit's whole section SECTION at the resistor corner RES, as a deck loads it. HOW lib: the
+# kit's .lib line (at RES nom only: the kit has no section for a resistor corner). HOW text:
+# the section's own text, every include of the kit's (the legacy files too), each by its path,
+# the resistor's parameter file in place of the nominal one at another RES: written here from
+# the kit's file, not by tubias::model_section, into FILE, and included from there.
+# Measured: ngspice takes 4.6 to 5.7 s on the .lib line of section tt, 0.19 s on the same
+# section's files included one by one (README, "The kit's models"); test_models_lib_line holds
+# the two to the same figures.
+proc kit_models {section res how {file ""}} {
     set lib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    if {$res eq "nom"} { return ".lib $lib $section" }
+    if {$how eq "lib"} {
+        if {$res ne "nom"} { fail "the kit has no section $section at resistor corner $res" }
+        return ".lib $lib $section"
+    }
     if {![regexp "\n\\.lib $section\n(.*?)\n\\.endl $section" [slurp $lib] -> body]} { fail "the kit has no section $section" }
-    if {[regsub -all {parameters_res_nom\.spice} $body parameters_res_$res.spice body] != 1} { fail "section $section does not include parameters_res_nom once" }
+    if {$res ne "nom" && [regsub -all {parameters_res_nom\.spice} $body parameters_res_$res.spice body] != 1} { fail "section $section does not include parameters_res_nom once" }
     regsub -all -line {^\.include "?([^"\s]+)"?$} $body ".include [file dirname $lib]/\\1" body
-    return "* the kit's whole section $section, parameters_res_$res in place of parameters_res_nom\n$body"
+    spit $file "* the kit's whole section $section, parameters_res_$res (tests/test_models.tcl kit_models)\n$body\n"
+    return ".include $file"
+}
+
+# A copy of DECK (a deck sim/run.tcl wrote, results beside it) in KDIR that loads the kit's
+# whole section (kit_models HOW) in place of each of tubias's sections, its results in KDIR;
+# returns {deck-text result-path}. A deck that loads no section of tubias's fails.
+proc kit_deck {deck kdir how} {
+    set text [slurp $deck]
+    set res [file rootname $deck].res
+    set bench [file rootname [file tail $deck]]
+    # tubias's sections: the includes of models_*.spice beside the deck
+    set lines [regexp -all -inline -line "^\\.include [string map {. \\.} [file dirname $deck]]/models_\\S+\\.spice\$" $text]
+    if {![llength $lines]} { fail "$deck loads no section of tubias's" }
+    file mkdir $kdir
+    foreach line $lines {
+        if {![regexp {/models_(.+?)(?:_r(low|high))?\.spice$} $line -> section r]} { fail "cannot read the section of $line" }
+        set r [expr {$r eq "" ? "nom" : $r}]
+        set text [string map [list $line [kit_models $section $r $how [file join $kdir kit_${section}_r$r.spice]]] $text]
+    }
+    if {[string first "[file dirname $deck]/models_" $text] >= 0} { fail "a section of tubias's is left in the kit's copy of $deck" }
+    set kres [file join $kdir $bench.res]
+    file copy -force [file join [file dirname $deck] .spiceinit] [file join $kdir .spiceinit]
+    return [list [string map [list $res $kres] $text] $kres]
 }
 
 # The figures of a bench's result file as a dict (the runner's sim_* lines left out); a line
@@ -171,8 +201,8 @@ proc models_corners {i bench} {
 }
 
 # Every bench of every design that loads the kit's models, at typical and one extreme corner
-# (models_corners), with tubias's section and with the kit's whole section (kit_models): the
-# same figures to every printed digit. tubias's runs are test_short_form's where the short
+# (models_corners), with tubias's section and with the kit's whole section (kit_models text:
+# the section's own text, every file it includes): the same figures to every printed digit. tubias's runs are test_short_form's where the short
 # form runs the bench there; the benches it does not run there (the full form's own:
 # aggr_ptat, ota_ptat, mc_ptat) and the Monte Carlo benches run here with the planted-fault
 # form's run count (30), tubias's section and the kit's on the same deck. The kit's deck is
@@ -230,19 +260,9 @@ proc test_models_kit_agree {} {
     set cmds {}
     foreach p $pairs {
         lassign $p name c bench deck
-        set text [slurp $deck]
-        set res [file rootname $deck].res
-        # tubias's sections: the includes of models_*.spice beside the deck
-        set lines [regexp -all -inline -line "^\\.include [string map {. \\.} [file dirname $deck]]/models_\\S+\\.spice\$" $text]
-        if {![llength $lines]} { fail "$name $c/$bench: the deck loads no section of tubias's ($deck)" }
-        foreach line $lines {
-            if {![regexp {/models_(.+?)(?:_r(low|high))?\.spice$} $line -> section r]} { fail "$name $c/$bench: cannot read the section of $line" }
-            set text [string map [list $line [kit_models $section [expr {$r eq "" ? "nom" : $r}]]] $text]
-        }
-        if {[string first "[file dirname $deck]/models_" $text] >= 0} { fail "$name $c/$bench: a section of tubias's is left in the kit's deck" }
         set kdir [file join $top kit $name $c]
-        set kres [file join $kdir $bench.res]
-        set text [string map [list $res $kres] $text]
+        set res [file rootname $deck].res
+        lassign [kit_deck $deck $kdir text] text kres
         # the key: the deck's lines but its comments, each included file outside the kit by
         # its text (as sim/run.tcl's reuse_key)
         set key {}
@@ -255,8 +275,6 @@ proc test_models_kit_agree {} {
             }
         }
         set key [join $key \n]
-        file mkdir $kdir
-        file copy -force [file join [file dirname $deck] .spiceinit] [file join $kdir .spiceinit]
         if {[dict exists $keys $key]} {
             lappend kits [list $p $res $kres [dict get $keys $key]]
             continue
@@ -311,15 +329,52 @@ proc test_models_lacking_model {} {
         set log [slurp [file join $b tt_27_nom ptat.log]]
         if {![regexp -line {^.*(unknown subckt|could not find|unable to find).*$} $log why]} { fail "$tag: ngspice's log names no missing model:\n$log" }
         # the kit's whole section: the same deck runs
-        set kdir [file join $b kit]
-        file mkdir $kdir
-        set deck [slurp [file join $b tt_27_nom ptat.spice]]
-        if {![regexp -line {^\.include (\S+/models_tt\.spice)$} $deck line]} { fail "$tag: the deck loads no section tt of tubias's" }
-        set res [file join $b tt_27_nom ptat.res]
-        spit [file join $kdir ptat.spice] [string map [list $line [kit_models tt nom] $res [file join $kdir ptat.res]] $deck]
-        file copy [file join $b tt_27_nom .spiceinit] [file join $kdir .spiceinit]
-        lassign [run sh -c "cd [list $kdir] && ngspice -b ptat.spice > ptat.log 2>&1"] rc2 out2
-        if {[catch {res_figures [file join $kdir ptat.res]} figs]} { fail "$tag: with the kit's whole section the deck did not run either ($figs)" }
+        lassign [kit_deck [file join $b tt_27_nom ptat.spice] [file join $b kit] text] text kres
+        spit [file join $b kit ptat.spice] $text
+        run sh -c "cd [list [file join $b kit]] && ngspice -b ptat.spice > ptat.log 2>&1"
+        if {[catch {res_figures $kres} figs]} { fail "$tag: with the kit's whole section the deck did not run either ($figs)" }
         note "$tag: tubias's section: the runner fails (ngspice: [string trim $why]); the kit's whole section: [dict size $figs] figures"
     }
+}
+
+# The kit's whole section as test_models_kit_agree loads it (its text, kit_models text) against
+# its .lib line, which the benches loaded before: the op bench of every design at typical and at
+# ss_0_low, the reference at typical, and the 4-load Monte Carlo of test_models_kit_agree's own
+# run (30 runs: the draws follow the models' order), each with both: the same figures.
+proc test_models_lib_line {} {
+    set top [file join $::tbuild models libline]
+    file delete -force $top
+    set decks {}
+    foreach d [lsort [glob -directory [file join $::root designs] -type d *]] {
+        foreach c {tt_27_nom ss_0_low} { lappend decks [file join $::root build [file tail $d] $c op.spice] }
+    }
+    lappend decks [file join $::root build tubias_n4 tt_27_nom ptat.spice] [file join $::tbuild models run tubias_n4 tt_27_nom mc.spice]
+    set cmds {}
+    set outs {}
+    foreach deck $decks {
+        if {![file exists $deck]} { fail "no deck $deck (test_short_form and test_models_kit_agree make them)" }
+        set tag [file join {*}[lrange [file split $deck] end-2 end-1]]
+        foreach how {text lib} {
+            set kdir [file join $top $how $tag]
+            lassign [kit_deck $deck $kdir $how] text kres
+            set bench [file rootname [file tail $deck]]
+            spit [file join $kdir $bench.spice] $text
+            lappend cmds [list sh -c "cd [list $kdir] && ngspice -b $bench.spice > $bench.log 2>&1"]
+            dict lappend outs $deck $kres
+        }
+    }
+    run_parallel $cmds
+    set probs {}
+    set nfig 0
+    dict for {deck pair} $outs {
+        lassign $pair t l
+        lassign [res_compare $t $l] pr n
+        incr nfig $n
+        foreach x $pr { lappend probs "$deck: [string map {"tubias's section" "the section's text" "the kit's" "the .lib line's"} $x]" }
+        # and both against tubias's section (the deck's own result)
+        lassign [res_compare [file rootname $deck].res $l] pr
+        foreach x $pr { lappend probs "$deck: $x" }
+    }
+    if {[llength $probs]} { fail "[llength $probs] differences:\n[join $probs \n]" }
+    note "[dict size $outs] decks (op of every design at tt_27_nom and ss_0_low, ptat at tt_27_nom, the 4-load Monte Carlo): the kit's section by its .lib line, by its text and tubias's section give the same $nfig figures"
 }
