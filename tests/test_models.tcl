@@ -287,21 +287,49 @@ proc test_models_kit_agree {} {
     set t0 [clock seconds]
     run_parallel $cmds
     set dt [expr {[clock seconds] - $t0}]
-    set probs {}
-    set nfig 0
-    set nnan 0
     set same 0
     foreach k $kits {
         lassign $k p res kres from
-        lassign $p name c bench
         if {$from ne ""} { file copy -force $from $kres; incr same }
+    }
+    lassign [kit_problems $kits] probs nfig nnan
+    if {[llength $probs]} { fail "[llength $probs] differences between tubias's section and the kit's:\n[join $probs \n]" }
+    # the verdict over all runs: one kit's result with one figure one step off in its last
+    # printed digit, every other the same, must give that one difference, either way
+    foreach step {1 -1} {
+        set k0 [lindex $kits end]
+        lassign $k0 p res kres
+        set figs [res_figures $kres]
+        set key [lindex [lmap {k v} $figs {expr {$v ne "nan" && $v != 0 ? $k : [continue]}}] 0]
+        set v [dict get $figs $key]
+        # one unit of the sixth significant digit, as ngspice prints
+        set e [expr {int(floor(log10(abs($v)))) - 5}]
+        set w [format %.6g [expr {$v + $step * pow(10, $e)}]]
+        set plant [file join $top plant [file tail $kres]]
+        dict set figs $key $w
+        spit $plant [join [lmap {k x} $figs {list $k $x}] \n]\n
+        lassign [kit_problems [lreplace $kits end end [list $p $res $plant ""]]] pp
+        if {[llength $pp] != 1 || ![string match "*$key: *" [lindex $pp 0]]} { fail "[lindex $p 0] [lindex $p 1]/[lindex $p 2] $key planted at $w against $v: the verdict over all runs gave [llength $pp] differences: $pp" }
+    }
+    note "a planted result, one figure one step off in its last digit either way among the [llength $kits]: that one difference"
+    note "[llength $kits] runs ([join [lsort -unique [lmap k $kits {lindex $k 0 2}]] {, }]) of [llength [lsort -unique [lmap k $kits {lindex $k 0 0}]]] designs at typical and one extreme: $nfig figures the same to every printed digit ($nnan nan on both sides), [llength $cmds] runs with the kit's whole section in $dt s ($same decks the same as another's)"
+}
+
+# The differences of KITS ({pair tubias-result kit-result from} each, as test_models_kit_agree
+# builds them) between tubias's section and the kit's: {problems figures nan-figures}
+proc kit_problems {kits} {
+    set probs {}
+    set nfig 0
+    set nnan 0
+    foreach k $kits {
+        lassign $k p res kres
+        lassign $p name c bench
         lassign [res_compare $res $kres] pr n nan
         incr nfig $n
         incr nnan $nan
         foreach x $pr { lappend probs "$name $c/$bench: $x" }
     }
-    if {[llength $probs]} { fail "[llength $probs] differences between tubias's section and the kit's:\n[join $probs \n]" }
-    note "[llength $kits] runs ([join [lsort -unique [lmap k $kits {lindex $k 0 2}]] {, }]) of [llength [lsort -unique [lmap k $kits {lindex $k 0 0}]]] designs at typical and one extreme: $nfig figures the same to every printed digit ($nnan nan on both sides), [llength $cmds] runs with the kit's whole section in $dt s ($same decks the same as another's)"
+    return [list $probs $nfig $nnan]
 }
 
 # A device whose model tubias's section leaves out: in a copy of tubias_n4's netlists, the

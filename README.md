@@ -34,7 +34,8 @@ make test     # the tests (what CI runs): spec table, generator, layout (DRC, LV
 
 `make help` lists the other targets. `make` runs the full form (5 process corners × 0/27/80 °C ×
 1.62/1.80/1.98 V, every bench, in parallel on `nproc` jobs; it takes hours: the 4-load design's
-full form alone, schematic only, took 22 min on 6 jobs here) on the schematics and again on the
+full form alone, schematic only, took 13 min 18 s on 6 jobs here at commit 1336afe, against
+24 min 32 s at 9299e29; see "The kit's models") on the schematics and again on the
 extracted layouts, and prints the check table of each configuration (extracted figures beside the
 schematic's); `make test` runs the short form (typical, ss/0 °C/1.62 V, ff/80 °C/1.98 V,
 sf/0 °C/1.62 V, fs/0 °C/1.62 V and a 200-run fixed-seed mismatch Monte Carlo at typical, as many
@@ -53,13 +54,26 @@ feed no checked row); the full form runs them everywhere. Both install
 CACE themselves (into `.venv`, see Tools); nothing else is needed beyond the tools below.
 
 `make test` on a clean clone, two cores (`CI=true taskset -c 0,1 bash -c "time bash .ci/run"`,
-`nproc` 2, the machine's other cores idle): 61 tests at commit cf1c556, 49 min 50 s (tests 2990 s:
-short form 941 s, post-layout 722 s, CACE 378 s, layout 271 s, planted faults 238 s, range extremes
-236 s, the rest 204 s); 60 tests at ed091cb, 35 min 42 s (tests 2142 s: short form 661 s,
-post-layout 551 s, CACE 275 s, planted faults 186 s, layout 178 s, range extremes 165 s, the rest
-126 s). The one test cf1c556 adds took 25 s; every stage of its run, those it does not touch
-included (the generator's input tests 54 s against 87 s), ran about 1.4 times slower: the host's
-speed drifts between runs, as seen before. Its output ends with the list of what tubias does not
+`nproc` 2), each run beside other runs on the machine's other cores:
+
+| commit | tests | time | short form | post-layout | models | CACE | layout | planted faults | range extremes | the rest |
+|---|---|---|---|---|---|---|---|---|---|---|
+| f1990c2 | 66 | 34 min 39 s | 455 s | 336 s | 562 s | 173 s | 234 s | 77 s | 90 s | 153 s |
+| 1336afe | 65 | 37 min 49 s | 446 s | 315 s | 769 s | 156 s | 250 s | 91 s | 100 s | 142 s |
+| 9299e29 | 61 | 50 min 10 s | 993 s | 705 s | — | 347 s | 291 s | 238 s | 201 s | 234 s |
+
+At 1336afe the models test loaded the kit's whole section by its `.lib` line, and that took most
+of its 769 s. From f1990c2 it loads the section's text, and a test holds the two to the same figures
+on eight decks.
+
+The aim of 30 minutes on two cores is missed by 4 min 39 s. What the benches save, the models test spends
+again: 562 s, of which 345 s are its 95 runs with the kit's whole section. The rest is tubias's own
+runs of the benches that the short form does not run at those corners: the full form's `aggr_ptat`,
+`ota_ptat` and `mc_ptat`, the supply sweep at typical, and the Monte Carlo at 30 runs. Without
+that test the run would take about 25 minutes.
+
+Earlier runs of this command moved by about 1.4 times between runs with no change to what they
+ran: the host's speed drifts. The output ends with the list of what tubias does not
 meet, then the closing `N passed, N failed` line. The benches run in parallel on `nproc` jobs.
 
 A bench whose filled deck and included netlists are byte for byte those of a run already made in
@@ -394,49 +408,73 @@ four times faster, its figures within 10⁻⁴ of a σ; CACE's copy of the bench
 
 ## The kit's models
 
-The kit's combined library gives each process corner a `.lib` section that includes, after the
-corner's parameter files, every model file of the kit: the continuous models and the legacy
-discrete ones (RF devices, vpp capacitors, SONOS and SRAM cells). Parsing such a section was most
-of a bench's time. The benches now load the section as `tubias::model_section`
-(`lib/tubias/models.tcl`) writes it at run time from the kit's own section text: its `.param`
-switches, its parameter files (at a resistor corner `parameters_res_low|high` in place of
-`parameters_res_nom`) and, of its model files, the six that tubias's devices need:
-`continuous/models_global`, `models_fet`, `models_bjt`, `models_resistors`, `models_capacitors` and
-the section's `rescap/res_<r>__cap_<c>.spice` (it defines `res_xhigh_po_0p35`, the reference's
-resistor). Each is included by its path under `$PDK_ROOT`; nothing of the kit is copied. Left out
-are `models_diodes` and the legacy files: no netlist of tubias holds a device of theirs, and one
-that did makes ngspice fail and the bench with it. `sim/run.tcl` writes the section beside each
-deck (`models_<section>[_r<res>].spice`); `datasheet/cace_run.tcl` writes the same text for
-CACE's templates, which name its folder `TUBIAS_MODELS`; `analysis/devdata.tcl` writes it for the
-device data. The process Monte Carlo's decks (`ptat_pmc`, `make characterise`) build their own
-section from section `mc` (`tubias::process_knobs`) and still include all of its files.
+The kit's combined library gives each process corner a `.lib` section. After the corner's
+parameter files, it includes every model file of the kit: the continuous models and the legacy
+discrete ones (RF devices, vpp capacitors, SONOS and SRAM cells).
+
+Loading the models this way took most of a short bench's time, and the time went to ngspice's
+`.lib` line, not to the legacy files. A one-resistor deck (`ngspice -b`, one core, three runs
+each, measured here on the day of commit 1336afe) took:
+
+| deck loads | time |
+|---|---|
+| the kit's `.lib` line, section `tt` | 4.6 to 5.7 s |
+| the same section's 13 files, included one by one | 0.18 to 0.20 s |
+| tubias's section (below) | 0.08 to 0.09 s |
+
+The benches now load the section as `tubias::model_section` (`lib/tubias/models.tcl`) writes it
+at run time from the kit's own section text:
+- its `.param` switches;
+- its parameter files (at a resistor corner, `parameters_res_low|high` in place of
+  `parameters_res_nom`);
+- of its model files, the six that tubias's devices need: `continuous/models_global`,
+  `models_fet`, `models_bjt`, `models_resistors`, `models_capacitors`, and the section's
+  `rescap/res_<r>__cap_<c>.spice` (it defines `res_xhigh_po_0p35`, the reference's resistor).
+
+Each file is included by its path under `$PDK_ROOT`; nothing of the kit is copied. Left out are
+`models_diodes` and the legacy files. No netlist of tubias holds a device of theirs; one that did
+would make ngspice fail, and the bench with it.
+
+Where the section is written:
+- `sim/run.tcl` writes it beside each deck (`models_<section>[_r<res>].spice`);
+- `datasheet/cace_run.tcl` writes the same text for CACE's templates, which name its folder
+  `TUBIAS_MODELS`;
+- `analysis/devdata.tcl` writes it for the device data.
+
+The process Monte Carlo's decks (`ptat_pmc`, `make characterise`) build their own section from
+section `mc` (`tubias::process_knobs`) and still include every file of it.
 
 `tests/test_models.tcl` holds this:
 - Every bench of every design that loads the kit's models runs at typical and at one slow, cold,
-  low-supply corner with tubias's section and again with the kit's whole section. Every figure
-  must be the same to the last printed digit.
+  low-supply corner with tubias's section and again with the kit's whole section (its text, every
+  file it includes). Every figure must be the same to the last printed digit.
+- The kit's `.lib` line, the section's text and tubias's section must give the same figures on
+  eight decks: the op bench of each design at two corners, the reference, and a 30-run Monte
+  Carlo.
 - A diode and a vpp capacitor planted in the reference's netlist must make the runner fail, and
   the same deck must run with the kit's whole section.
 - Damaged copies of the kit's library must be refused.
 
-What it saved, measured on this machine. The figures that name no commit ran on the working tree
-that became commit @@COMMIT@@, beside a clone of 9299e29 run at the same time:
-- One 4-load `op` bench at typical: 8.0 s with the kit's section, 0.5 s with tubias's
-  (`tclsh sim/run.tcl bench designs/tubias_n4 build/tubias_n4 tt_27_nom op short`).
-- The device data at five corners (`test_devdata_reproduces`): 52 s, now 4 s. Every row of
-  `doc/devdata` came out the same byte for byte at all fifteen corners (`make devdata`).
-- The short form of the three designs: the same 192 results and 1635 figures, to every printed
-  digit, as with the kit's whole section, Monte Carlo included (`make sim-short JOBS=4` against
-  `make sim-short JOBS=2` at 9299e29, the results compared line by line).
+What changed, measured on this machine. Each pair of runs used the same cores, beside a clean
+clone's `make test` on two other cores:
 
-What it does not save is the simulation itself. On the short form, the start-up, Monte Carlo,
-supply-sweep, aggressor and OTA benches now take most of the time. Two attempts were measured
-and not kept:
+| run | before (9299e29) | after | ratio | figures |
+|---|---|---|---|---|
+| one 4-load `op` bench at typical (`tclsh sim/run.tcl bench designs/tubias_n4 build/tubias_n4 tt_27_nom op short`) | 8.0 s | 0.5 s (1336afe) | 16× | the same |
+| `make sim-short JOBS=2` (three designs, `taskset -c 2,3`) | 16 min 51 s | 7 min 19 s (f1990c2) | 2.3× | 192 results, 1635 figures, the same to every printed digit |
+| `make sim-full DESIGNS=tubias_n4 JOBS=6` (`taskset -c 2-7`) | 24 min 32 s | 13 min 18 s (1336afe) | 1.84× | 1414 results, 11119 figures, the same to every printed digit |
+| the device data at five corners (`test_devdata_reproduces`, two cores) | 52 s | 4 s (1336afe) | 13× | every row of `doc/devdata` the same byte for byte at all fifteen corners (`make devdata`) |
+
+The full form reached 1.84×, not the 3× aimed at. What it spends now is simulation: of its
+4736 s of bench time, the transient benches of the block fed by the reference, each at 135
+corners, take 2822 s (`aggr_ptat` 1058 s, `startup_ptat` 1010 s, `ota_ptat` 754 s). On the short
+form, the start-up, Monte Carlo, supply-sweep, aggressor and OTA benches take most of the time.
+Two attempts were measured and not kept:
 - **Several temperatures in one ngspice process.** Three temperatures of the 16-load `op` bench
   in one process (`option temp` and `destroy all` between them) took 1.75 s, against 3.16 s in
   three processes, with the same figures. What one run still spends beside its analysis is about
-  0.5 s; over the short form's 192 runs that is under a tenth of its time. The runner keeps one
-  corner a run (its make rules, reuse and results stay one file each).
+  0.5 s; over the short form's 192 runs, that is under a tenth of its time. The runner keeps one
+  corner a run, so its make rules, reuse and results stay one file each.
 - **A coarser time step.** The 16-load start-up bench's largest step went from 5 µs to 10 µs and
   20 µs. The run took 5.5 s and 3.3 s against 7.5 s, but `t_settle` moved from 0.982847 ms to
   0.983733 ms and 0.981508 ms, and `stuck` from 1.18 µV to 5.03 µV at 20 µs. The figures
