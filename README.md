@@ -29,7 +29,8 @@ make          # main job: generate the three configurations with their layouts, 
               # simulate them over every corner before and after extraction, CACE datasheets,
               # Monte Carlo (process-only and mismatch-only, 200 runs each) and plots
 make test     # the tests (what CI runs): spec table, generator, layout (DRC, LVS, extraction),
-              # short form before and after extraction, planted faults, range extremes, CACE
+              # short form before and after extraction, the model section against the kit's
+              # whole section, planted faults, range extremes, CACE
 ```
 
 `make help` lists the other targets. `make` runs the full form (5 process corners × 0/27/80 °C ×
@@ -58,6 +59,7 @@ CACE themselves (into `.venv`, see Tools); nothing else is needed beyond the too
 
 | commit | tests | time | short form | post-layout | models | CACE | layout | planted faults | range extremes | the rest |
 |---|---|---|---|---|---|---|---|---|---|---|
+| 487ee25 | 66 | 35 min 40 s | 472 s | 346 s | 549 s | 166 s | 257 s | 85 s | 97 s | 168 s |
 | f1990c2 | 66 | 34 min 39 s | 455 s | 336 s | 562 s | 173 s | 234 s | 77 s | 90 s | 153 s |
 | 1336afe | 65 | 37 min 49 s | 446 s | 315 s | 769 s | 156 s | 250 s | 91 s | 100 s | 142 s |
 | 9299e29 | 61 | 50 min 10 s | 993 s | 705 s | — | 347 s | 291 s | 238 s | 201 s | 234 s |
@@ -66,8 +68,10 @@ At 1336afe the models test loaded the kit's whole section by its `.lib` line, an
 of its 769 s. From f1990c2 it loads the section's text, and a test holds the two to the same figures
 on eight decks.
 
-The aim of 30 minutes on two cores is missed by 4 min 39 s. What the benches save, the models test spends
-again: 562 s, of which 345 s are its 95 runs with the kit's whole section. The rest is tubias's own
+The aim of 30 minutes on two cores is missed: by 4 min 39 s at f1990c2 and by 5 min 40 s at
+487ee25. 487ee25 adds one planted case to the models test, which took 13 s less. The other stages took
+3 to 10 % longer, CACE 4 % less, with nothing else changed: the host's speed drifts. What the benches save, the models test spends
+again: at f1990c2, 562 s, of which 345 s are its 95 runs with the kit's whole section. The rest is tubias's own
 runs of the benches that the short form does not run at those corners: the full form's `aggr_ptat`,
 `ota_ptat` and `mc_ptat`, the supply sweep at typical, and the Monte Carlo at 30 runs. Without
 that test the run would take about 25 minutes.
@@ -455,8 +459,8 @@ section `mc` (`tubias::process_knobs`) and still include every file of it.
   the same deck must run with the kit's whole section.
 - Damaged copies of the kit's library must be refused.
 
-What changed, measured on this machine. Each pair of runs used the same cores, beside a clean
-clone's `make test` on two other cores:
+What changed, measured on this machine. The two `make` runs of each pair used the same cores,
+each beside a clean clone's `make test` on two other cores:
 
 | run | before (9299e29) | after | ratio | figures |
 |---|---|---|---|---|
@@ -471,8 +475,9 @@ corners, take 2822 s (`aggr_ptat` 1058 s, `startup_ptat` 1010 s, `ota_ptat` 754 
 form, the start-up, Monte Carlo, supply-sweep, aggressor and OTA benches take most of the time.
 Two attempts were measured and not kept:
 - **Several temperatures in one ngspice process.** Three temperatures of the 16-load `op` bench
-  in one process (`option temp` and `destroy all` between them) took 1.75 s, against 3.16 s in
-  three processes, with the same figures. What one run still spends beside its analysis is about
+  in one process (`option temp` and `destroy all` between them) took 1.18 to 1.57 s, against 2.26
+  to 3.07 s in three processes (three repetitions on one core, `taskset -c 7`), with the same
+  figures byte for byte. What one run still spends beside its analysis is about
   0.5 s; over the short form's 192 runs, that is under a tenth of its time. The runner keeps one
   corner a run, so its make rules, reuse and results stay one file each.
 - **A coarser time step.** The 16-load start-up bench's largest step went from 5 µs to 10 µs and
