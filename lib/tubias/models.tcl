@@ -3,7 +3,9 @@
 # .lib section that sets the corner's switches, includes the corner's parameter files and then
 # every model file of the kit: the continuous models (fets, bipolars, diodes, resistors,
 # capacitors) and the legacy discrete ones (RF devices, vpp capacitors, SONOS and SRAM cells).
-# ngspice took 6.3 to 7.1 s to parse such a section, most of a bench's time. tubias's benches
+# Loaded by its .lib line, such a section took ngspice 4.6 to 5.7 s, most of a short bench's
+# time; the same section's files included one by one took 0.19 s, this section 0.08 s (README,
+# "The kit's models"): the time went to the .lib line, not to the legacy files. tubias's benches
 # load instead a section written at run time from the kit's own section text (model_section):
 # its .param lines, its parameter files (a resistor corner's in place of the nominal one) and,
 # of its model files, only those tubias's devices need (model_files); every file by its path
