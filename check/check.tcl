@@ -3,66 +3,60 @@
 #   check.tcl SPEC BUILD_DIR FORM [--source schematic|cx|rcx] [--quiet] [--unmet LIST] [--design NAME]
 # Prints one table (row, specification's figure, limit, value at each corner, verdict), writes
 # BUILD_DIR/check_FORM.tsv (check_SOURCE_FORM.tsv), and exits 1 if any row fails, a figure
-# is missing or a checked row does not run in the form, unless the list of what tubias does
+# has no figure, or a checked row does not run in the form, unless the list of what tubias does
 # not meet (spec/unmet.tsv, or LIST) holds a line for that row of the design (NAME, by default
 # the build folder's name) in that form and view. A listed row that holds, or that has no
 # figure, fails: the list is stale. With --source cx or rcx the figures come from the benches
 # run on the extracted netlists (BUILD_DIR/SOURCE/<corner>) and each cell also shows the
 # schematic's figure. Rows whose bench is layout:KEY read KEY from BUILD_DIR/layout/*.res
-# (area, DRC, LVS).
+# (area, DRC, LVS). A figure is a finite decimal number: inf, nan, text, a missing key or
+# file, or a result file with a line that is not KEY VALUE leaves the row without one, and the
+# check prints why (check/verdict.tcl reads files, figures and limits; exit 2: a spec table,
+# form or list that cannot be read).
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. sim corners.tcl]
 source [file join $here .. lib tubias files.tcl]
 source [file join $here unmet.tcl]
+source [file join $here verdict.tcl]
 namespace import tubias::slurp tubias::read_tsv
+namespace import tubias::check::read_res tubias::check::figure tubias::check::parse_limit tubias::check::holds tubias::check::fmt
 
-# results(corner,bench) -> dict name value
-proc load_results {build corners} {
-    global results
+# ARR(corner,bench) -> what read_res made of BUILD/corner/bench.res (no entry: no file)
+proc load_results {arr build corners} {
+    upvar #0 $arr results
     foreach c $corners {
         foreach f [glob -nocomplain -directory [file join $build $c] *.res] {
-            set d {}
-            foreach line [split [string trim [slurp $f]] \n] { dict set d [lindex $line 0] [lindex $line 1] }
-            set results($c,[file rootname [file tail $f]]) $d
+            set results($c,[file rootname [file tail $f]]) [read_res $f]
         }
     }
 }
 
-proc value {c bench key} {
-    global results
-    if {![info exists results($c,$bench)] || ![dict exists $results($c,$bench) $key]} { return "" }
-    set v [dict get $results($c,$bench) $key]
-    if {[string is double -strict $v] && $v eq $v && ![string match -nocase *nan* $v]} { return $v }
-    return nan
+# The figure KEY of BENCH at CORNER in ARR: {ok VALUE ""}, {missing "" WHY} or {bad TEXT WHY}
+# (TEXT: what stands there instead of a figure). A file with a line that cannot be read gives
+# no figure at all: the line might have been this one.
+proc lookup {arr c bench key} {
+    upvar #0 $arr results
+    if {![info exists results($c,$bench)]} { return [list missing "" "$c/$bench.res is missing"] }
+    set d $results($c,$bench)
+    if {[llength [dict get $d errors]]} { return [list bad unreadable "$c/[join [dict get $d errors] {; }]"] }
+    if {![dict exists $d pairs $key]} { return [list missing "" "$c/$bench.res has no $key"] }
+    set v [dict get $d pairs $key]
+    lassign [figure $v] st why
+    if {$st ne "ok"} { return [list bad [string range $v 0 11] "$key at $c is $why"] }
+    return [list ok $v ""]
 }
 
-# Parse a limit: returns {kind a b}: ge x | le x | abs x | info | supply nom pct
-# (supply: the specification's global supply, nominal and tolerance in %)
-proc parse_limit {text} {
-    set t [string map {" " ""} $text]
-    if {$t eq "info"} { return {info} }
-    if {[regexp {^≥(.+)$} $t -> x]} { return [list ge $x] }
-    if {[regexp {^≤(.+)$} $t -> x]} { return [list le $x] }
-    if {[regexp {^±(.+)$} $t -> x]} { return [list abs $x] }
-    if {[regexp {^([0-9.]+)±([0-9.]+)%$} $t -> n pc]} { return [list supply $n $pc] }
-    error "check: cannot read limit '$text'"
+# a cell without a figure: "missing", or the text that stands there ("nan", "inf", "unreadable")
+proc shown {st v} {
+    if {$st eq "missing"} { return missing }
+    return $v
 }
 
-proc holds {lim v} {
-    if {$v eq "" || $v eq "nan"} { return 0 }
-    switch [lindex $lim 0] {
-        ge  { return [expr {$v >= [lindex $lim 1]}] }
-        le  { return [expr {$v <= [lindex $lim 1]}] }
-        abs { return [expr {abs($v) <= [lindex $lim 1]}] }
-    }
-    return 1
-}
-
-# five significant digits: a figure just past its limit (29.99 against ≥30) reads so
-proc fmt {v} {
-    if {$v eq ""} { return "—" }
-    if {$v eq "nan"} { return "nan" }
-    return [format %.5g $v]
+# why a row failed, a sentence per corner (printed after the table)
+set whys {}
+proc why {id text} {
+    global whys
+    dict lappend whys $id $text
 }
 
 set argv [lassign $argv spec build form]
@@ -80,13 +74,11 @@ set unmet_bad {}
 foreach l $unmet {
     if {$design in [split [dict get $l design]]} { lappend unmet_bad {*}[tubias::unmet::problems $l] }
 }
-set corners [corners_of $form]
+if {[catch {corners_of $form} corners]} { puts stderr "check: $corners"; exit 2 }
 if {$source ne "schematic"} {
     # the schematic's figures, for the side-by-side cells
-    load_results $build $corners
-    array set sch [array get results]
-    array unset results
-    load_results [file join $build $source] $corners
+    load_results sch $build $corners
+    load_results results [file join $build $source] $corners
     # benches that run on the schematic only (the OTA on fixed rails has no regulator):
     # their figures are the schematic's
     foreach c $corners {
@@ -95,21 +87,37 @@ if {$source ne "schematic"} {
         }
     }
 } else {
-    load_results $build $corners
+    load_results results $build $corners
 }
-# layout figures: every KEY VALUE line of BUILD_DIR/layout/*.res
+# layout figures: every KEY VALUE line of BUILD_DIR/layout/*.res; a line that cannot be read,
+# or a key two files give, leaves every layout row without a figure
 set layout {}
-foreach f [glob -nocomplain -directory [file join $build layout] *.res] {
-    foreach line [split [string trim [slurp $f]] \n] {
-        if {[llength $line] == 2} { dict set layout [lindex $line 0] [lindex $line 1] }
+set layout_errors {}
+set layout_files [lsort [glob -nocomplain -directory [file join $build layout] *.res]]
+foreach f $layout_files {
+    set d [read_res $f]
+    lappend layout_errors {*}[lmap e [dict get $d errors] {string cat layout/ $e}]
+    dict for {k v} [dict get $d pairs] {
+        if {[dict exists $layout $k]} { lappend layout_errors "layout/*.res give $k twice" }
+        dict set layout $k $v
     }
 }
-proc sch_value {c bench key} {
-    global sch
-    if {![info exists sch($c,$bench)] || ![dict exists $sch($c,$bench) $key]} { return "" }
-    return [dict get $sch($c,$bench) $key]
+# a schematic's figure beside an extracted one: the figure, or what stands in its place
+proc sch_cell {c bench key lim} {
+    if {![array exists ::sch]} { return — }
+    lassign [lookup sch $c $bench $key] st v
+    if {$st eq "ok"} { return [fmt $v $lim] }
+    if {$st eq "missing"} { return — }
+    return $v
 }
-set rows [read_tsv $spec]
+if {[catch {read_tsv $spec} rows]} { puts stderr "check: cannot read the spec table $spec: $rows"; exit 2 }
+# every row's limit and bench must read before any is judged
+foreach r $rows {
+    if {[catch {parse_limit [dict get $r limit]} msg]} { puts stderr "check: $spec row [dict get $r id]: $msg"; exit 2 }
+    set b [dict get $r bench]
+    set ok [expr {[lindex $msg 0] eq "supply" ? [regexp {^\w+:\w+$} $b] : [regexp {^(layout:\w+|\w+:\w+(@spread|@tt)?)$} $b]}]
+    if {!$ok} { puts stderr "check: $spec row [dict get $r id]: the bench '$b' is not BENCH:KEY, BENCH:KEY@spread, BENCH:KEY@tt or layout:KEY"; exit 2 }
+}
 set notes {}
 
 # A row's verdict held against the list (spec/unmet.tsv): VERDICT is the row's own (pass,
@@ -150,55 +158,75 @@ foreach r $rows {
     set bench [dict get $r bench]
     set vals {}
     set verdict pass
+    # figures missing or not numbers (their reasons: why)
     set nmissing 0
     if {[lindex $lim 0] eq "supply"} {
         # the specification's global supply, nom ±pc %: the design holds it when, at every
         # corner where the supply sweep runs, the lowest supply at which it still holds its
         # current row, both rails' headroom and both loops (BENCH's figure, V) is at most the
         # specification's lowest, and its own supply range (the sweep's vdd_low, vdd_high)
-        # covers the specification's
-        lassign $lim - nom pc
-        set lo [expr {$nom * (1 - $pc / 100.0)}]
-        set hi [expr {$nom * (1 + $pc / 100.0)}]
-        if {![regexp {^(\w+):(\w+)$} $bench -> b key]} { error "check: the supply row's bench '$bench' is not BENCH:KEY" }
+        # covers the specification's. Three terms, each at every such corner.
+        lassign [tubias::check::supply_range $lim] lo hi
+        regexp {^(\w+):(\w+)$} $bench -> b key
         set any 0
         foreach c $corners {
             if {![bench_runs $form $c $b $source]} { lappend vals —; continue }
-            set v [value $c $b $key]
-            if {$v eq ""} { set verdict FAIL; incr nmissing; lappend vals missing; continue }
             set any 1
-            if {$source ne "schematic"} {
-                set sv [sch_value $c $b $key]
-                lappend vals "[fmt $v] ([expr {$sv eq "" ? "—" : [fmt $sv]}])"
-            } else {
-                lappend vals [fmt $v]
-            }
-            if {$v eq "nan"} { set verdict FAIL; incr nmissing; continue }
-            if {!($v <= $lo + 1e-9)} { set verdict FAIL }
-            foreach {k side} {vdd_low lo vdd_high hi} {
-                set rv [value $c $b $k]
-                if {$rv eq "" || $rv eq "nan"} { set verdict FAIL; incr nmissing; continue }
-                if {$side eq "lo" ? !($rv <= $lo + 1e-9) : !($rv >= $hi - 1e-9)} {
+            set cell ""
+            foreach {k side} [list $key lo vdd_low lo vdd_high hi] {
+                lassign [lookup results $c $b $k] st v w
+                if {$st ne "ok"} {
                     set verdict FAIL
-                    lappend notes "$id: the design runs at [value $c $b vdd_low] to [value $c $b vdd_high] V, which does not cover the specification's [format %.3g $lo] to [format %.3g $hi] V"
+                    incr nmissing
+                    why $id $w
+                    if {$k eq $key} { set cell [shown $st $v] }
+                    continue
+                }
+                # 1 nV for the rounding of nom × (1 ± pc/100)
+                set term [expr {$side eq "lo" ? [list le [expr {$lo + 1e-9}]] : [list ge [expr {$hi - 1e-9}]]}]
+                if {$k eq $key} {
+                    set cell [fmt $v $term]
+                    if {$source ne "schematic"} { append cell " ([sch_cell $c $b $k $term])" }
+                }
+                if {![holds $term $v]} {
+                    set verdict FAIL
+                    if {$k ne $key} {
+                        lappend notes "$id: the design runs at [lindex [lookup results $c $b vdd_low] 1] to [lindex [lookup results $c $b vdd_high] 1] V at $c, which does not cover the specification's [format %.3g $lo] to [format %.3g $hi] V"
+                    }
                 }
             }
+            lappend vals $cell
         }
-        if {!$any} { set verdict FAIL; incr nmissing }
+        if {!$any} { set verdict FAIL; incr nmissing; why $id "the supply sweep runs at no corner of the $form form" }
     } elseif {[regexp {^layout:(\w+)$} $bench -> key]} {
         # one figure for the block, shown in the typical column
-        set v [expr {[dict exists $layout $key] ? [dict get $layout $key] : ""}]
-        foreach c $corners { lappend vals [expr {$c eq $typical ? ($v eq "" ? "missing" : $v) : "—"}] }
-        if {$v eq "" || ![string is double -strict $v]} {
+        if {[llength $layout_errors]} {
+            set st bad; set v unreadable; set w [join $layout_errors {; }]
+        } elseif {![dict exists $layout $key]} {
+            set st missing; set v ""
+            set w [expr {[llength $layout_files] ? "layout/*.res has no $key" : "no layout/*.res"}]
+        } else {
+            lassign [figure [dict get $layout $key]] st w
+            set v [dict get $layout $key]
+            if {$st ne "ok"} { set w "$key is $w" }
+        }
+        if {$st eq "ok"} { set cell [fmt $v $lim] } else { set cell [shown $st [string range $v 0 11]] }
+        foreach c $corners { lappend vals [if {$c eq $typical} { set cell } else { list — }] }
+        if {$st eq "missing"} {
             incr nmissing
+            why $id $w
             set verdict "FAIL (no layout figure; run make layout)"
-        } elseif {[lindex $lim 0] ne "info" && ![holds $lim $v]} {
+        } elseif {$st ne "ok"} {
+            incr nmissing
+            why $id $w
+            set verdict FAIL
+        } elseif {![holds $lim $v]} {
             set verdict FAIL
         } elseif {[lindex $lim 0] eq "info"} {
             set verdict info
         }
     } else {
-        regexp {^(\w+):(\w+)(%typ|@spread|@tt)?$} $bench -> b key mode
+        regexp {^(\w+):(\w+)(@spread|@tt)?$} $bench -> b key mode
         # a bench that this form does not run at any corner (the full form's only): no verdict
         if {![llength [lmap c $corners {expr {[bench_runs $form $c $b $source] ? $c : [continue]}}]]} {
             set vals [lmap c $corners {list —}]
@@ -208,51 +236,43 @@ foreach r $rows {
             lappend out [list $id $vals $verdict]
             continue
         }
-        if {$mode eq "@spread"} {
-            set xs {}
-            foreach c $corners {
-                if {![bench_runs $form $c $b $source]} { lappend vals —; continue }
-                set v [value $c $b $key]
-                if {$v eq ""} { set v nan; lappend vals missing } else { lappend vals [fmt $v] }
-                lappend xs $v
-            }
-            if {[llength $xs] && [lsearch $xs nan] < 0} {
-                set lo [tcl::mathfunc::min {*}$xs]
-                set hi [tcl::mathfunc::max {*}$xs]
-                set verdict [format "spread %.2f×" [expr {$lo > 0 ? $hi / $lo : 0}]]
-            } else {
-                set verdict "missing"
-                incr nfail
-            }
-            lappend table [list $id [dict get $r specification] [dict get $r limit] {*}$vals $verdict]
-            lappend out [list $id $vals $verdict]
-            continue
-        }
-        set typ [value $typical $b $key]
         set any 0
+        set xs {}
         foreach c $corners {
-            set v [value $c $b $key]
-            if {$mode eq "%typ" && $v ne "" && $v ne "nan"} {
-                set v [expr {($typ eq "" || $typ eq "nan") ? "nan" : 100.0 * ($v / $typ - 1)}]
-            }
             # a bench that does not run at this corner in this form
             if {![bench_runs $form $c $b $source]} { lappend vals —; continue }
             # a row held at the typical corner only
             if {$mode eq "@tt" && $c ne $typical} { lappend vals —; continue }
-            if {$v eq ""} { set verdict FAIL; incr nmissing; lappend vals "missing"; continue }
             set any 1
-            if {$source ne "schematic" && $mode eq ""} {
-                set sv [sch_value $c $b $key]
-                lappend vals "[fmt $v] ([expr {$sv eq "" ? "—" : [fmt $sv]}])"
-            } else {
-                lappend vals [fmt $v]
+            lassign [lookup results $c $b $key] st v w
+            if {$st ne "ok"} {
+                set verdict FAIL
+                incr nmissing
+                why $id $w
+                lappend vals [shown $st $v]
+                continue
             }
-            if {[lindex $lim 0] eq "info"} { continue }
-            if {$v eq "nan"} { incr nmissing }
+            lappend xs $v
+            set cell [fmt $v $lim]
+            if {$source ne "schematic" && $mode eq ""} { append cell " ([sch_cell $c $b $key $lim])" }
+            lappend vals $cell
             if {![holds $lim $v]} { set verdict FAIL }
         }
-        if {!$any} { set verdict FAIL; incr nmissing }
-        if {[lindex $lim 0] eq "info" && $verdict ne "FAIL"} { set verdict info }
+        if {!$any} { set verdict FAIL; incr nmissing; why $id "the $form form runs $b at no corner where the row is held" }
+        if {$mode eq "@spread" && $verdict ne "FAIL"} {
+            # the spread of a positive quantity (a current, a bandwidth): max/min
+            set lo [tcl::mathfunc::min {*}$xs]
+            set hi [tcl::mathfunc::max {*}$xs]
+            if {$lo > 0} {
+                set verdict [format "spread %.2f×" [expr {$hi / $lo}]]
+            } else {
+                set verdict FAIL
+                incr nmissing
+                why $id "a spread is of figures above zero, and the least is [fmt $lo]"
+            }
+        } elseif {[lindex $lim 0] eq "info" && $verdict ne "FAIL"} {
+            set verdict info
+        }
     }
     set verdict [listed_verdict $id $verdict [lindex $lim 0] $nmissing]
     if {[string match FAIL* $verdict] && $verdict ne "FAIL (listed)"} { incr nfail }
@@ -260,38 +280,24 @@ foreach r $rows {
     lappend out [list $id $vals $verdict]
 }
 
-# Many corners (full form): print min, max and the worst corner per row instead of
+# Many corners (full form): print least, most and the worst corner per row instead of
 # every column; BUILD_DIR/check_FORM.tsv keeps every value.
 if {[llength $corners] > 8} {
     set summary [list [list row specification limit min max "worst corner" verdict]]
     foreach row [lrange $table 1 end] {
-        set vals [lrange $row 3 end-1]
         set nums {}
-        set idx {}
-        set i 0
-        foreach v $vals {
-            # an rcx cell reads "extracted (schematic)": the first figure counts
+        set at {}
+        foreach v [lrange $row 3 end-1] c $corners {
+            # an extracted cell reads "extracted (schematic)": the first figure counts
             set v [lindex [split $v " "] 0]
-            if {[string is double -strict $v] && $v ne "nan"} { lappend nums $v; lappend idx $i }
-            incr i
+            if {[lindex [figure $v] 0] eq "ok"} { lappend nums $v; lappend at $c }
         }
+        set lim [parse_limit [lindex $row 2]]
+        lassign [tubias::check::least_most_worst $lim $nums $at] lo hi wc
         if {[llength $nums]} {
-            set lim [parse_limit [lindex $row 2]]
-            # the worst corner: the one farthest on the wrong side of the limit
-            set worst [lindex $idx 0]
-            set wv [lindex $nums 0]
-            foreach n $nums k $idx {
-                switch [lindex $lim 0] {
-                    ge  { if {$n < $wv} { set wv $n; set worst $k } }
-                    le - supply { if {$n > $wv} { set wv $n; set worst $k } }
-                    abs { if {abs($n) > abs($wv)} { set wv $n; set worst $k } }
-                }
-            }
-            set lo [fmt [tcl::mathfunc::min {*}$nums]]
-            set hi [fmt [tcl::mathfunc::max {*}$nums]]
-            set wc [expr {[lindex $lim 0] in {ge le abs supply} ? [lindex $corners $worst] : "—"}]
-        } else {
-            set lo —; set hi —; set wc —
+            set flim [expr {[lindex $lim 0] eq "supply" ? [list le [lindex [tubias::check::supply_range $lim] 0]] : $lim}]
+            set lo [fmt $lo $flim]
+            set hi [fmt $hi $flim]
         }
         lappend summary [list [lindex $row 0] [lindex $row 1] [lindex $row 2] $lo $hi $wc [lindex $row end]]
     }
@@ -328,6 +334,11 @@ foreach row $printed {
     puts [string trimright $line]
 }
 foreach n [lsort -unique $notes] { if {!$quiet} { puts "check: $n" } }
+# why each failing row lacks a figure, --quiet or not: at most four corners a row
+dict for {id ws} $whys {
+    set ws [lsort -unique $ws]
+    puts "check: $id has no figure where it is held: [join [lrange $ws 0 3] {; }][expr {[llength $ws] > 4 ? " (and [expr {[llength $ws] - 4}] more)" : ""}]"
+}
 foreach n $unmet_bad { puts "check: spec/unmet.tsv: $n" }
 set listed [lmap row $table {expr {[lindex $row end] in {"FAIL (listed)" "not built (listed)"} ? [lindex $row 0] : [continue]}}]
 if {[llength $listed]} {

@@ -4,7 +4,7 @@
 # within a file, the tests run in the order the file defines them (a later test may use
 # what an earlier one built).
 source [file join [file dirname [info script]] lib.tcl]
-set ::test_files {test_spec test_unmet test_inputs test_regen test_schematic test_devdata test_layout test_short test_models test_post_layout test_faults test_ranges test_cace}
+set ::test_files {test_spec test_unmet test_check test_measures test_inputs test_regen test_schematic test_devdata test_layout test_short test_models test_post_layout test_faults test_ranges test_cace test_tables}
 foreach f $::test_files { if {![file exists [file join $::root tests $f.tcl]]} { error "tests/$f.tcl is missing" } }
 
 # run the tests of one file (those named in ONLY, or all); returns {passed failed}

@@ -28,9 +28,10 @@ reference, and the block fed by it); the design reasoning is `doc/hand-analysis.
 make          # main job: generate the three configurations with their layouts, check the layouts,
               # simulate them over every corner before and after extraction, CACE datasheets,
               # Monte Carlo (process-only and mismatch-only, 200 runs each) and plots
-make test     # the tests (what CI runs): spec table, generator, layout (DRC, LVS, extraction),
-              # short form before and after extraction, the model section against the kit's
-              # whole section, planted faults, range extremes, CACE
+make test     # the tests (what CI runs): spec table, the check and the benches' measures on
+              # planted figures, generator, layout (DRC, LVS, extraction), short form before and
+              # after extraction, the model section against the kit's whole section, planted
+              # faults, range extremes, CACE, the datasheet's tables
 ```
 
 `make help` lists the other targets. `make` runs the full form (5 process corners × 0/27/80 °C ×
@@ -373,7 +374,7 @@ run from 0 V by a supply ramp and counts a run that has not settled (row `ptat_m
 | `designs/` | their generated schematics, benches and layouts (`mag/`; committed; a test checks they regenerate unchanged) |
 | `layout/` | `run.tcl`: build, DRC, LVS, extraction and picture of a design's layout |
 | `sim/` | `corners.tcl` (corners as data: process, temperature, supply, resistor), `run.tcl` (netlist, plan, run one bench; it writes the model section each bench loads, `lib/tubias/models.tcl`, a resistor corner's `parameters_res_*` in place of the nominal one) |
-| `check/check.tcl` | holds every figure against a spec table (`spec/spec.tsv`, `spec/ptat.tsv`) and prints the table |
+| `check/` | `check.tcl` holds every figure against a spec table (`spec/spec.tsv`, `spec/ptat.tsv`) and prints the table; `verdict.tcl` reads result files, figures and limits, prints a figure beside its limit, and takes a row's least, most and worst corner; `unmet.tcl` reads the list of what tubias does not meet |
 | `spec/spec.tsv` | the pair's table: every row of the specification's table at the specification's figure (column `specification`), tubias's own rows with their reasons |
 | `spec/ptat.tsv` | the PTAT reference's rows and those of the block fed by it: tubias's own limits, each with its reason; a row that reads one of the specification's holds its figure |
 | `spec/unmet.tsv` | the one list of what tubias does not meet or has not built: row, design, form and view, best figure and its corner, the run that made it, why, attempts; `check/unmet.tcl` reads it |
@@ -508,6 +509,56 @@ specification's 30 dB: the replica's body on the global rail bounds it near 16 t
 for the block fed by the PTAT reference, its DC rejection, its current with the reference (300 nA),
 its area with the reference (0.015 mm²) and the load current against the design value at 27 °C
 (±15 %; see "The PTAT reference").
+
+### How the check decides
+
+`check/check.tcl` reads each bench's result file (`KEY VALUE` a line) at each corner where a
+row is held, and the layout's `layout/*.res`:
+- A figure is a finite decimal number. `inf`, `-inf`, `nan`, a word, a hexadecimal number, a
+  missing key or file, a line that is not `KEY VALUE`, or a key written twice leave the row
+  without a figure at that corner. The row fails, and the check prints why
+  (`check: ROW has no figure where it is held: ...`). A line of `layout/*.res` that cannot be read
+  leaves every layout row without a figure, since the line it stands for is unknown.
+- A limit holds at its own figure: at least 45° holds 45°. The supply row has three terms at each
+  low-supply corner: the lowest supply held is at most 0.81 V, and the design's own range starts at
+  or below 0.81 V and ends at or above 0.99 V.
+- A spread row is the most over the least of a positive quantity. A figure at or below zero fails
+  it.
+- A figure prints with five significant digits, or with more when five would read on the other
+  side of its limit or as the limit itself: 15.00001 % beside ±15 prints `15.00001`, not `15`.
+- The full form prints each row's least, most and worst corner. The worst is the least for "at
+  least", the most for "at most" and the supply row, and the largest magnitude for "within ±".
+  An info row has no worst corner.
+
+What tests what:
+- **`tests/test_check.tcl`** runs the check on result trees that the test writes:
+  - A tree where every row of both tables holds must pass.
+  - Every row with a limit gets a figure one step of its last printed digit past the limit, at one
+    corner alone. A ± limit gets this on both sides. The row fails, along with only those rows
+    that read the same figure and are also past their own limit. The printed cell must read past
+    the limit too.
+  - The same figure one step inside the limit, and exactly at it, must hold.
+  - Each term of the supply row gets the same treatment.
+  - Rows of every kind each get twelve kinds of input that are not a figure: at least, at most,
+    within ±, typical only, spread, info, the layout's. Each must fail with its reason.
+  - A tree of extracted figures with the schematic's beside them is checked too.
+  - The least, most and worst corner are checked on unequal figures in both orders.
+  - Every case and the verdicts it drew are written to `build/test/check/cases.tsv`.
+- **`tests/test_measures.tcl`** takes the benches' own least and most measures as the benches
+  write them: the headroom as the smaller rail; the start-up time and the stuck state as the
+  larger of the two rails; the reference's sweeps as max − min; its start-up time and end error
+  as the later and larger of its two copies. It runs them on tiny decks of ideal sources, in both
+  orders.
+- **`tests/test_tables.tcl`** checks CACE's least and most (`datasheet/agree.tcl`) and the
+  datasheet's tables (`datasheet/report.py`) the same way.
+- **Planted faults** (`tests/test_faults.tcl`) count as caught only when the target row has a
+  figure at every corner where it is held and one of them lies past its limit. A missing or NaN
+  figure is a failed plant.
+
+The reference's start-up bench gives a figure even when a copy never comes within 2 % of its DC
+output in its 6 ms. The measurement then reads the window's end: 5.99 ms from the 10 µs ramp's
+end, 5 ms from the 1 ms ramp's end. Before, such a copy left the figure empty. The planted
+reference without its start-up kick showed this at ss, 0 °C, 1.62 V.
 
 ### Design choices beside the specification
 
