@@ -31,6 +31,18 @@ proc tubias::agree::num {cell} {
     return ""
 }
 
+# The least (WHICH min) or most (max) of CELLS, {figure text} pairs of one row's min or max
+# cells, as CACE printed it: its text, unit and digits kept (CACE prints three decimals; fewer
+# would read 29.996 dB as 30 beside "at least 30"). -inf and inf order as numbers; a nan,
+# a figure CACE could not make, has no order, and a least or most taken past it would hide it,
+# so it is the row's least or most; no cell: "—".
+proc tubias::agree::extreme {cells which} {
+    if {![llength $cells]} { return — }
+    foreach c $cells { if {[string match -nocase nan [lindex $c 0]]} { return [lindex $c 1] } }
+    set sorted [lsort -real -index 0 $cells]
+    return [lindex [expr {$which eq "min" ? [lindex $sorted 0] : [lindex $sorted end]}] 1]
+}
+
 # VERDICTS (rows of verdicts.tsv), CHECK (rows of check_FORM.tsv) -> {table disagreements}
 # table: dicts row specification limit cace_min cace_max cace tubias agree
 proc tubias::agree::compare {verdicts check} {
@@ -55,16 +67,15 @@ proc tubias::agree::compare {verdicts check} {
             set cace "error ([join [lsort -unique $statuses] /])"
         }
         set lo {}; set hi {}
-        set unit ""
         foreach v $vs {
             foreach {k var} {min lo max hi} {
-                set x [num [dict get $v $k]]
-                if {$x ne ""} { lappend $var $x }
-                regexp {^\s*\S+\s+(\S+)} [dict get $v $k] -> unit
+                set cell [string trim [dict get $v $k]]
+                set x [num $cell]
+                if {$x ne ""} { lappend $var [list $x $cell] }
             }
         }
-        set cmin [expr {[llength $lo] ? "[format %.4g [tcl::mathfunc::min {*}$lo]] $unit" : "—"}]
-        set cmax [expr {[llength $hi] ? "[format %.4g [tcl::mathfunc::max {*}$hi]] $unit" : "—"}]
+        set cmin [extreme $lo min]
+        set cmax [extreme $hi max]
         if {[dict exists $chk $row]} {
             set c [dict get $chk $row]
             set tv [dict get $c verdict]

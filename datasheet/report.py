@@ -72,6 +72,58 @@ def fmt(v, digits=3):
     return f"{v:.{digits}g}"
 
 
+NUM = r"[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?"
+
+
+def limit_ends(limit):
+    """The figures a limit is held at, as a check table (or the physical table) writes it:
+    "≥30", "≤0.015" and "0" or "1 (match)" (an exact count) one, "±15" two (-15 and 15), the
+    specification's supply "0.90 ±10%" its two ends; "info" and anything else none."""
+    t = (limit or "").replace(" ", "")
+    m = re.fullmatch(rf"[≥≤]({NUM})", t)
+    if m:
+        return [float(m.group(1))]
+    m = re.fullmatch(rf"±({NUM})", t)
+    if m:
+        return [-float(m.group(1)), float(m.group(1))]
+    m = re.fullmatch(rf"({NUM})±({NUM})%", t)
+    if m:
+        nom, pc = float(m.group(1)), float(m.group(2))
+        return [nom * (1 - pc / 100), nom * (1 + pc / 100)]
+    m = re.match(rf"({NUM})(?:\(|$)", t)
+    if m:
+        return [float(m.group(1))]
+    return []
+
+
+def fmt_against(v, limit, digits=3):
+    """A figure printed beside its limit: as fmt prints it, unless that text, read back, lies on
+    the other side of an end of the limit than the figure does, or on the end when the figure
+    does not; then with one significant digit more at a time until it does not (at 17 the text
+    reads back as the figure itself). A failing 15.01 against ±15 prints 15.01, not 15.0;
+    29.99 against ≥30 not 30.0; 12.345 against ±15 still 12.3."""
+    s = fmt(v, digits)
+    if v is None or not math.isfinite(v):
+        return s
+    ends = limit_ends(limit)
+
+    def side(x, e):
+        return (x > e) - (x < e)
+
+    def reads_so(t):
+        return all(side(float(t), e) == side(v, e) for e in ends)
+
+    if reads_so(s):
+        return s
+    # the significant digits of the text fmt gave: start past them
+    n = len(s.split("e")[0].lstrip("-").replace(".", "").lstrip("0")) or 1
+    for d in range(n + 1, 18):
+        s = f"{v:.{d}g}"
+        if reads_so(s):
+            return s
+    return s
+
+
 #---- the paper's tables, from its text ----
 def paper_tables(path):
     """Table number -> {row label: (mean, std)} for Tables 2, 3, 6, 7."""
@@ -328,15 +380,51 @@ def full_table(build, source="", tag="", form="full"):
                 vals.append((float(m.group(1)), c))
         if vals:
             lo, hi = min(vals), max(vals)
-            cells = f"{fmt(lo[0])} | {lo[1]} | {fmt(hi[0])} | {hi[1]}"
+            cells = f"{fmt_against(lo[0], r['limit'])} | {lo[1]} | {fmt_against(hi[0], r['limit'])} | {hi[1]}"
         else:
             first = next((r[c] for c in corners if r.get(c) not in (None, "", "—")), "—")
             cells = f"{first} | | | "
         v = r["verdict"]
         n = sum(1 for c in corners if (r.get(c) or "—") not in ("—", ""))
-        out.append(f"| {r['row']} | {r['specification']} | {r['limit']} | {cells} | {n} | {'**' + v + '**' if v.startswith('FAIL') else v} |")
+        # corners held without a figure ("missing", "nan", "inf", "unreadable"): the least and
+        # most are of the others, so say how many there are
+        nf = n - len(vals)
+        held = f"{n} ({nf} without a figure)" if nf else f"{n}"
+        out.append(f"| {r['row']} | {r['specification']} | {r['limit']} | {cells} | {held} | {'**' + v + '**' if v.startswith('FAIL') else v} |")
     out.append("")
     return out
+
+
+def layout_rows(ver):
+    """The electrical rows of CACE's verdicts on the layout (VER: rows of verdicts.tsv; a row
+    whose parameter is its own name is a physical one, left out): row -> lo, hi (the least and
+    most figure over its parameters' min, typ and max cells), lot, hit (those cells' text, as
+    CACE printed it) and st (Pass, or the last status that is not)."""
+    rows = {}
+    for v in ver:
+        if v["parameter"] == v["row"]:
+            continue
+        r = rows.setdefault(v["row"], {"lo": None, "hi": None, "lot": "", "hit": "", "st": "Pass"})
+        for key, pick in (("min", "lo"), ("max", "hi"), ("typ", None)):
+            m = re.match(r"\s*(-?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*(.*)", v.get(key) or "")
+            if not m:
+                continue
+            x = float(m.group(1))
+            if r["lo"] is None or x < r["lo"]:
+                r["lo"], r["lot"] = x, f"{m.group(1)} {m.group(2)}".strip()
+            if r["hi"] is None or x > r["hi"]:
+                r["hi"], r["hit"] = x, f"{m.group(1)} {m.group(2)}".strip()
+        st = (v["status"].split() or ["?"])[0]
+        if st != "Pass":
+            r["st"] = st
+    return rows
+
+
+def gbw_spread(xs, lab):
+    """The PTAT page's line on the OTA's GBW over the points XS (kHz, each a figure): most over
+    least, and the two."""
+    return (f"GBW spread over these {len(xs)} points, {lab}: {max(xs) / min(xs):.2f}× "
+            f"({fmt(min(xs))} to {fmt(max(xs))} kHz).")
 
 
 def physical(build):
@@ -352,7 +440,7 @@ def physical(build):
     for disp, key, unit, lim, ok in rows:
         if key in found and not math.isnan(found[key]):
             v = found[key]
-            out.append(f"| {disp} | {fmt(v, 4)} {unit} | {lim} | {'pass' if ok(v) else 'FAIL'} |")
+            out.append(f"| {disp} | {fmt_against(v, lim, 4)} {unit} | {lim} | {'pass' if ok(v) else 'FAIL'} |")
         else:
             out.append(f"| {disp} | not run | {lim} | not run (no layout results in the build tree) |")
     out.append("")
@@ -434,8 +522,7 @@ def ptat_page(design, build, p, name, out):
         for col, lab in ((2, "fixed Iref"), (3, "PTAT reference")):
             xs = [r[col] for r in rows if not math.isnan(r[col])]
             if xs:
-                md.append(f"GBW spread over these {len(xs)} points, {lab}: {max(xs) / min(xs):.2f}× "
-                          f"({fmt(min(xs))} to {fmt(max(xs))} kHz).")
+                md.append(gbw_spread(xs, lab))
         md.append("")
     with open(os.path.join(out, "ptat.md"), "w", encoding="utf-8") as f:
         f.write("\n".join(md))
@@ -527,23 +614,7 @@ def main():
                 md.append(f"| {v['row']} | {v['max'] or v['typ'] or v['min'] or '—'} | {'**FAIL**' if st == 'Fail' else st} |")
         md.append("")
         # the electrical rows on CACE's extraction, each over the corners of the form
-        rows = {}
-        for v in ver:
-            if v["parameter"] == v["row"]:
-                continue
-            r = rows.setdefault(v["row"], {"lo": None, "hi": None, "lot": "", "hit": "", "st": "Pass"})
-            for key, pick in (("min", "lo"), ("max", "hi"), ("typ", None)):
-                m = re.match(r"\s*(-?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*(.*)", v.get(key) or "")
-                if not m:
-                    continue
-                x = float(m.group(1))
-                if r["lo"] is None or x < r["lo"]:
-                    r["lo"], r["lot"] = x, f"{m.group(1)} {m.group(2)}".strip()
-                if r["hi"] is None or x > r["hi"]:
-                    r["hi"], r["hit"] = x, f"{m.group(1)} {m.group(2)}".strip()
-            st = (v["status"].split() or ["?"])[0]
-            if st != "Pass":
-                r["st"] = st
+        rows = layout_rows(ver)
         if rows:
             bad = [k for k, r in rows.items() if r["st"] != "Pass"]
             what = {"pex": "tubias's flat extraction of the layout with every capacitance (`layout/pexc`, the "
