@@ -1,9 +1,11 @@
 # Planted faults must fail the check on the row the specification names, while the
-# unfaulted design passes it (test_short). The other rows that moved are printed.
-# Faults are planted in the 16-load configuration (unless a test names another) and only the benches that bear on
-# them run (an unstable loop makes the transient benches crawl). Rows of benches
-# not run
-# show as missing in the faulted table and are not counted as moved.
+# unfaulted design passes it (test_short): a target row counts as caught only when it has a
+# figure at every corner where it is held and one of them lies past its limit; a missing or
+# NaN figure is a failed plant, whatever the row's verdict. Faults are planted in the 16-load
+# configuration (unless a test names another) and only the benches that bear on them run (an
+# unstable loop makes the transient benches crawl). Rows of benches not run show as missing
+# in the faulted table and are not counted as moved; the other rows that moved are printed.
+source [file join $::root check verdict.tcl]
 
 proc check_rows {tsv} {
     set rows {}
@@ -12,6 +14,30 @@ proc check_rows {tsv} {
         dict set rows [lindex $cells 0] $cells
     }
     return $rows
+}
+
+# Is ROW of a check table (check_rows) caught: its verdict FAIL, a figure at every corner
+# where it is held (a cell other than "—"), and one of them past the row's limit? Returns ""
+# when it is, else why not.
+proc caught {table row} {
+    if {![dict exists $table $row]} { return "the faulted check table has no row $row" }
+    set cells [dict get $table $row]
+    set lim [tubias::check::parse_limit [lindex $cells 2]]
+    if {[lindex $lim 0] ni {ge le abs}} { return "row $row has no limit a figure can be past ([lindex $cells 2])" }
+    set past {}
+    set figures 0
+    foreach cell [lrange $cells 3 end-1] {
+        if {$cell eq "—"} { continue }
+        # an extracted cell reads "extracted (schematic)": the first figure counts
+        set x [lindex [split $cell " "] 0]
+        if {[lindex [tubias::check::figure $x] 0] ne "ok"} { return "a corner of row $row has no figure ('$cell'): [join [lrange $cells 3 end] { | }]" }
+        incr figures
+        if {![tubias::check::holds $lim $x]} { lappend past $x }
+    }
+    if {!$figures} { return "row $row has no figure at any corner" }
+    if {![llength $past]} { return "every figure of row $row holds its limit [lindex $cells 2]: [join [lrange $cells 3 end] { | }]" }
+    if {[lindex $cells end] ne "FAIL"} { return "row $row has figures past its limit but reads '[lindex $cells end]'" }
+    return ""
 }
 
 proc run_fault {fault target {benches {op lg psrr}} {spec spec.tsv} {config tubias_n16}} {
@@ -30,9 +56,8 @@ proc run_fault {fault target {benches {op lg psrr}} {spec spec.tsv} {config tubi
     }
     lassign [run make -s -j[string trim [exec nproc]] -f [file join $b fault.mk] all] rc msg
     if {$rc} { fail "benches of the faulted design did not run: $msg" }
-    lassign [run tclsh [file join $::root check check.tcl] [file join $::root spec $spec] $b fault] rc out
+    lassign [run tclsh [file join $::root check check.tcl] [file join $::root spec $spec] $b fault --design $config] rc out
     puts $out
-    if {$rc == 0} { fail "the check passed a design with fault '$fault'" }
     set tag [expr {$spec eq "spec.tsv" ? "" : "[file rootname $spec]_"}]
     set clean [file join $::root build $config check_${tag}short.tsv]
     if {![file exists $clean]} { fail "no unfaulted check table; run test_short first" }
@@ -40,8 +65,11 @@ proc run_fault {fault target {benches {op lg psrr}} {spec spec.tsv} {config tubi
     set bad [check_rows [file join $b check_${tag}fault.tsv]]
     foreach row $target {
         if {[lindex [dict get $ok $row] end] ne "pass"} { fail "row $row does not pass on the unfaulted design" }
-        if {[lindex [dict get $bad $row] end] ne "FAIL"} { fail "fault '$fault' did not fail row $row: [dict get $bad $row]" }
+        set why [caught $bad $row]
+        if {$why ne ""} { fail "fault '$fault' was not caught by row $row: $why" }
     }
+    # the check's own verdict follows its target rows
+    if {$rc == 0} { fail "the check exited 0 on a design with fault '$fault' whose row(s) [join $target {, }] fail" }
     set moved {}
     foreach row [dict keys $ok] {
         if {$row in $target} { continue }
@@ -54,6 +82,29 @@ proc run_fault {fault target {benches {op lg psrr}} {spec spec.tsv} {config tubi
         }
     }
     note "fault '$fault' fails [join $target {, }]; other rows that moved: [expr {[llength $moved] ? [join $moved {; }] : {none}}]"
+}
+
+# The rule itself, on rows of a made-up faulted table: a figure past the limit at one corner
+# with the others present is caught; a missing or NaN figure, or every figure inside, is not
+proc test_fault_caught_rule {} {
+    set t {}
+    foreach {row cells} {
+        caught      {pm_vdd — ≥45 50.2 44.99 47.1 FAIL}
+        caught_abs  {iload — ±15 3.1 -15.01 — FAIL}
+        missing     {pm_vdd — ≥45 missing 40.1 47.1 FAIL}
+        nan         {pm_vdd — ≥45 nan 40.1 47.1 FAIL}
+        inf         {ipair — ≤300 inf 100 100 FAIL}
+        inside      {pm_vdd — ≥45 45 46 47 FAIL}
+        none        {pm_vdd — ≥45 — — — FAIL}
+        passed      {pm_vdd — ≥45 44 46 47 pass}
+        info        {gain_ctl — info 44 46 47 info}
+    } { dict set t $row $cells }
+    foreach {row want} {caught 1 caught_abs 1 missing 0 nan 0 inf 0 inside 0 none 0 passed 0 info 0} {
+        set why [caught $t $row]
+        if {($why eq "") != $want} { fail "row $row: [expr {$want ? "not caught: $why" : "counted as caught"}]" }
+    }
+    if {[caught $t absent] eq ""} { fail "a row the table lacks counted as caught" }
+    note "caught: a figure past the limit at one corner (≥, ±); not caught: a missing, NaN or inf figure beside one past, every figure inside, no figure, a row that reads pass, an info row, a row the table lacks"
 }
 
 proc test_fault_replica_pfet_x4 {} { run_fault wp4 {iload} }

@@ -537,8 +537,10 @@ proc tubias::ptat_sweep {src a b step vec {span 1.5}} {
 # Start-up: two copies, one on a 10 us and one on a 1 ms ramp to the corner's supply; each
 # output against the DC value at that supply. t_su: the later of the two times at which the
 # output last enters 2 % of its DC value, counted from the end of its ramp; end_err: the
-# larger distance from the DC value at the end (6 ms). A copy that never settles leaves its
-# measurement empty (nan), which fails its row.
+# larger distance from the DC value at the end (6 ms). A copy that never comes within 2 % in
+# the window reads the window's end (ts1, ts2 set to 6 ms before the measurement, which keeps
+# them when it finds no crossing): its start-up time is then at least that, a figure past the
+# row's limit rather than none.
 proc tubias::bench_ptat_su {p} {
     set s [bench_header $p "PTAT reference: start-up from supply ramps" @CORNER@ {tubias_ptat}]
     set v [dict get $p ptat_vout]
@@ -550,6 +552,8 @@ proc tubias::bench_ptat_su {p} {
         "tran 1u 6m 0 5u"
         "let e1 = abs(i(vo1)/op1.idc1 - 1)"
         "let e2 = abs(i(vo2)/op1.idc2 - 1)"
+        "let ts1 = 6m"
+        "let ts2 = 6m"
         "meas tran ts1 when e1=0.02 cross=last"
         "meas tran ts2 when e2=0.02 cross=last"
         "let t_su = max(max(ts1 - 10u, ts2 - 1m), 0)*1e3"
