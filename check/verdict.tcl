@@ -3,6 +3,7 @@
 # digits to tell it from its limit, and the least, most and worst of a row over its corners.
 # The tests (tests/test_check.tcl) call these procs directly as well as through the check.
 if {![llength [info commands tubias::slurp]]} { source [file join [file dirname [file normalize [info script]]] .. lib tubias files.tcl] }
+if {![llength [info commands tubias::parse_limit]]} { source [file join [file dirname [file normalize [info script]]] .. lib tubias spec.tcl] }
 namespace eval tubias::check { namespace export read_res figure parse_limit supply_range holds fmt least_most_worst }
 
 # A result file (a bench's BENCH.res, the layout's *.res): one "KEY VALUE" a line, VALUE one
@@ -43,19 +44,8 @@ proc tubias::check::figure {v} {
     return [list ok $v]
 }
 
-# A limit of a spec table -> {ge X} | {le X} | {abs X} | {info} | {supply NOM PCT}: at least,
-# at most, within ±, printed only, the specification's global supply NOM ±PCT %. Anything
-# else, or a number that is not one, is an error.
-proc tubias::check::parse_limit {text} {
-    set t [string trim $text]
-    set num {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
-    if {$t eq "info"} { return {info} }
-    if {[regexp "^≥\\s*($num)\$" $t -> x]} { return [list ge $x] }
-    if {[regexp "^≤\\s*($num)\$" $t -> x]} { return [list le $x] }
-    if {[regexp {^±\s*([0-9]+\.?[0-9]*|\.[0-9]+)$} $t -> x]} { return [list abs $x] }
-    if {[regexp {^([0-9]+\.?[0-9]*)\s*±\s*([0-9]+\.?[0-9]*)\s*%$} $t -> n pc]} { return [list supply $n $pc] }
-    error "check: cannot read the limit '$text'"
-}
+# A limit of a spec table (lib/tubias/spec.tcl reads it for every reader of the tables)
+proc tubias::check::parse_limit {text} { return [tubias::parse_limit $text] }
 
 # The supply limit's ends: {low high} in V
 proc tubias::check::supply_range {lim} {
@@ -65,15 +55,7 @@ proc tubias::check::supply_range {lim} {
 
 # Does the figure X (a finite number) hold LIM? Both ends are inclusive: "at least 45" holds 45.
 # An info limit holds every figure.
-proc tubias::check::holds {lim x} {
-    switch [lindex $lim 0] {
-        ge   { return [expr {$x >= [lindex $lim 1]}] }
-        le   { return [expr {$x <= [lindex $lim 1]}] }
-        abs  { return [expr {abs($x) <= [lindex $lim 1]}] }
-        info { return 1 }
-    }
-    error "check: no figure holds a limit of kind '[lindex $lim 0]' by itself"
-}
+proc tubias::check::holds {lim x} { return [tubias::limit_holds $lim $x] }
 
 # A figure as the check prints it: five significant digits, more when five would read on the
 # other side of LIM than the figure is, or equal to the limit's own figure when the figure is not

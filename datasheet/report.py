@@ -427,20 +427,47 @@ def gbw_spread(xs, lab):
             f"({fmt(min(xs))} to {fmt(max(xs))} kHz).")
 
 
+SPEC_DIR = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "spec")
+
+
+def spec_limit(row_id, table="spec.tsv"):
+    """The limit of row ROW_ID of a spec table, as lib/tubias/spec.tcl reads it: (text, kind,
+    figure), kind "ge", "le" or "abs". A limit is read from the tables, never typed here; a row
+    that is not there, or whose limit is of another kind, stops the report."""
+    rows = read_tsv(os.path.join(SPEC_DIR, table)) or []
+    for r in rows:
+        if r["id"] == row_id:
+            t = r["limit"].replace(" ", "")
+            m = re.fullmatch(rf"([≥≤±])({NUM})", t)
+            if not m:
+                sys.exit(f"report.py: row {row_id} of spec/{table} has the limit '{r['limit']}', not ≥, ≤ or ±")
+            return r["limit"], {"≥": "ge", "≤": "le", "±": "abs"}[m.group(1)], float(m.group(2))
+    sys.exit(f"report.py: spec/{table} has no row {row_id}")
+
+
+def limit_holds(kind, x, v):
+    """Does the figure V hold the limit (KIND, X)? Both ends inclusive."""
+    return v >= x if kind == "ge" else v <= x if kind == "le" else abs(v) <= x
+
+
 def physical(build):
     found = {}
     for f in ("build", "drc", "lvs"):
         found.update(read_res(os.path.join(build, "layout", f + ".res")))
-    rows = [("area", "pair_area_mm2", "mm²", "≤ 0.015", lambda v: v <= 0.015),
-            ("Magic DRC", "magic_drc", "errors", "0", lambda v: v == 0),
-            ("KLayout DRC", "klayout_drc", "errors", "0", lambda v: v == 0),
-            ("KLayout rule categories run", "klayout_categories", "", "≥ 100", lambda v: v >= 100),
-            ("netgen LVS", "lvs_match", "match", "1 (match)", lambda v: v == 1)]
+    # (shown as, the layout's key, unit, the spec row that holds it)
+    rows = [("area", "pair_area_mm2", "mm²", "area"),
+            ("Magic DRC", "magic_drc", "errors", "drc_magic"),
+            ("KLayout DRC", "klayout_drc", "errors", "drc_klayout"),
+            ("KLayout rule categories run", "klayout_categories", "", "drc_rules"),
+            ("netgen LVS", "lvs_match", "match", "lvs")]
     out = ["| parameter | value | limit | verdict |", "|---|--:|---|---|"]
-    for disp, key, unit, lim, ok in rows:
-        if key in found and not math.isnan(found[key]):
+    for disp, key, unit, row in rows:
+        lim, kind, x = spec_limit(row)
+        if key in found and math.isfinite(found[key]):
             v = found[key]
-            out.append(f"| {disp} | {fmt_against(v, lim, 4)} {unit} | {lim} | {'pass' if ok(v) else 'FAIL'} |")
+            out.append(f"| {disp} | {fmt_against(v, lim, 4)} {unit} | {lim} | {'pass' if limit_holds(kind, x, v) else 'FAIL'} |")
+        elif key in found:
+            out.append(f"| {disp} | {found[key]} | {lim} | FAIL (not a figure) |")
         else:
             out.append(f"| {disp} | not run | {lim} | not run (no layout results in the build tree) |")
     out.append("")

@@ -34,11 +34,10 @@ proc lay_stage {stage design out} {
 }
 
 # the spec's area limit for the pair, in mm² (row `area`, limit like "≤0.015")
+source [file join $::root lib tubias spec.tcl]
 proc lay_area_limit {} {
-    foreach row [read_tsv [file join $::root spec spec.tsv]] {
-        if {[dict get $row id] eq "area" && [regexp {([0-9.]+)} [dict get $row limit] -> v]} { return $v }
-    }
-    fail "spec/spec.tsv has no area row with a number in its limit"
+    if {[catch {tubias::spec_limit spec.tsv area le} lim]} { fail $lim }
+    return [lindex $lim 1]
 }
 
 # build, both DRC decks zero, LVS match (every cell), the pair within the area row,
@@ -66,10 +65,16 @@ proc test_layout_1_configs {} {
         set lvs [lay_res [file join $out lvs.res]]
         set bld [lay_res [file join $out build.res]]
         set pex [lay_res [file join $out pex.res]]
-        if {[dict get $drc klayout_categories] < 100} { fail "$name: KLayout checked only [dict get $drc klayout_categories] rule categories (feol/beol not on?)" }
-        if {[dict get $drc magic_drc] != 0} { fail "$name: Magic drc(full): [dict get $drc magic_drc] errors (see $out/drc/magic_drc.txt)" }
-        if {[dict get $drc klayout_drc] != 0} { fail "$name: KLayout: [dict get $drc klayout_drc] errors (see $out/drc/klayout_drc.txt)" }
-        if {[dict get $lvs lvs_match] != 1} { fail "$name: LVS does not match ([dict get $lvs]; see $out/lvs/*.netgen.txt)" }
+        # the rows drc_rules, drc_magic, drc_klayout and lvs of spec/spec.tsv, their limits read there
+        foreach {row res key why} [list \
+            drc_rules $drc klayout_categories "KLayout's rule categories (feol/beol not on?)" \
+            drc_magic $drc magic_drc "Magic drc(full) errors (see $out/drc/magic_drc.txt)" \
+            drc_klayout $drc klayout_drc "KLayout errors (see $out/drc/klayout_drc.txt)" \
+            lvs $lvs lvs_match "LVS ([dict get $lvs]; see $out/lvs/*.netgen.txt)"] {
+            set lim [tubias::spec_limit spec.tsv $row]
+            set v [expr {[dict exists $res $key] ? [dict get $res $key] : "missing"}]
+            if {![regexp {^[-+]?[0-9]+(\.[0-9]*)?$} $v] || ![tubias::limit_holds $lim $v]} { fail "$name: $why: '$v', row $row holds [dict get [tubias::spec_row spec.tsv $row] limit]" }
+        }
         foreach c {tubias_pair tubias_ota tubias_top tubias_ptat} {
             if {[dict get $pex ${c}_R] == 0 || [dict get $pex ${c}_C] == 0} { fail "$name: extraction of $c has no R or no C" }
         }

@@ -7,6 +7,8 @@
 # design runs the operating-point and rejection benches at typical too, to show what the
 # wiring resistance adds (nothing at these currents, to the digits shown).
 
+source [file join $::root lib tubias spec.tcl]
+
 proc post_res {path key} {
     if {![file exists $path]} { return "" }
     foreach line [split [string trim [slurp $path]] \n] {
@@ -72,10 +74,13 @@ proc test_post_layout_2_resistance {} {
     }
     note "$line ([expr {[clock seconds] - $t0}] s)"
     if {[llength $bad]} { fail [join $bad {; }] }
-    # the same limits hold with the wiring resistance
-    foreach {key bench lim} {rej_vddc_100k psrr 20 rej_vddc_min psrr 0} {
-        set r [post_res [file join $b rcx tt_27_nom $bench.res] $key]
-        if {$r < $lim} { fail "with R+C, $key = $r, below $lim" }
+    # the same limits hold with the wiring resistance: the rows at 100 kHz and over frequency,
+    # and the systematic error at typical (limits read from spec/spec.tsv)
+    foreach row {rej_100k rej_min sys_err} {
+        set r [tubias::spec_row spec.tsv $row]
+        regexp {^(\w+):(\w+)} [dict get $r bench] -> bench key
+        set lim [tubias::spec_limit spec.tsv $row]
+        set v [post_res [file join $b rcx tt_27_nom $bench.res] $key]
+        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $v] || ![tubias::limit_holds $lim $v]} { fail "with R+C, row $row ($key) reads '$v' against [dict get $r limit]" }
     }
-    if {abs([post_res [file join $b rcx tt_27_nom op.res] iload_dev]) > 2} { fail "with R+C the load current moves beyond ±2 %" }
 }

@@ -12,18 +12,18 @@ set ::range_calls {
     hi_few  {iref 1.05n nload 4   wpass 1u  cmiller 4.2p}
     hi_many {iref 1.05n nload 66  wpass 20u cmiller 7p}
 }
-# rows held here: bench key limit-kind limit
-set ::range_rows {
-    iload    op:iload_dev    abs 15
-    headroom op:headroom     ge  100
-    ipair    op:ipair        le  300
-    pm_vdd   lg:pm_p         ge  45
-    pm_vss   lg:pm_n         ge  45
-    rej_100k psrr:rej_vddc_100k ge 20
-    rej_min  psrr:rej_vddc_min  ge 0
-    startup  startup:t_settle le 10
-    ptat_target ptat:iout_ptat_dev abs 22
-    ptat_su  ptat_su:t_su    le  1
+# rows held here, by their ids in the spec tables (bench, key and limit read from there)
+set ::range_rows {iload headroom ipair pm_vdd pm_vss rej_100k rej_min startup ptat_target ptat_su}
+source [file join $::root lib tubias spec.tcl]
+
+# the bench, key and limit of spec row ID (spec/spec.tsv, else spec/ptat.tsv)
+proc range_row {id} {
+    foreach table {spec.tsv ptat.tsv} {
+        if {[catch {tubias::spec_row $table $id} r]} { continue }
+        if {![regexp {^(\w+):(\w+)(@tt)?$} [dict get $r bench] -> bench key]} { fail "row $id: bench '[dict get $r bench]' does not read" }
+        return [list $bench $key [tubias::spec_limit $table $id]]
+    }
+    fail "no row $id in the spec tables"
 }
 set ::range_corners {ss_0_low ff_80_high}
 # the calls whose PTAT reference is held: one per iref extreme (the reference depends on iref
@@ -79,24 +79,24 @@ proc test_ranges_extremes {} {
     set bad {}
     foreach {name call} $::range_calls {
         set line "$name:"
-        foreach {row bk kind lim} $::range_rows {
-            lassign [split $bk :] bench key
+        foreach row $::range_rows {
+            lassign [range_row $row] bench key lim
             if {[string match ptat* $bench] && $name ni $::ptat_calls} { continue }
             set vals {}
             foreach c $::range_corners {
                 set v [range_value [file join $base build_$name $c $bench.res] $key]
                 lappend vals [format %.3g $v]
-                set ok [expr {$v ne "nan" && [string is double -strict $v] && (
-                    ($kind eq "abs" && abs($v) <= $lim) || ($kind eq "ge" && $v >= $lim) || ($kind eq "le" && $v <= $lim))}]
+                set ok [expr {[regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $v] && [tubias::limit_holds $lim $v]}]
                 if {!$ok} { lappend bad "$name $row $c = $v" }
             }
             append line " $row [join $vals /]"
         }
         note $line
     }
+    lassign [range_row ptat_iout] bench key lim
     foreach name $::ptat_calls {
-        set v [range_value [file join $base build_$name tt_27_nom ptat.res] iout_dev]
-        if {$v eq "nan" || ![string is double -strict $v] || abs($v) > 2} { lappend bad "$name ptat_iout tt_27_nom = $v" }
+        set v [range_value [file join $base build_$name tt_27_nom $bench.res] $key]
+        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $v] || ![tubias::limit_holds $lim $v]} { lappend bad "$name ptat_iout tt_27_nom = $v" }
         note "$name: PTAT reference at typical [format %.3g $v] % from mirror_k x iref"
     }
     if {[llength $bad]} { fail "rows fail at the range extremes: [join $bad {; }]" }

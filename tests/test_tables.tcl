@@ -234,7 +234,8 @@ proc test_tables_gbw_spread {} {
 
 # A figure beside its limit prints with the digits that tell it from the limit: a failing 15.01
 # (or -15.01) against ±15 is neither "15.0" nor "15", 29.99 against ≥30 not "30.0", 300.0004
-# against ≤300 not "300", an area of 0.0150001 mm² against ≤ 0.015 in the physical table not
+# against ≤300 not "300", an area of 0.0150001 mm² against the area row's ≤0.015 in the physical
+# table (its limits read from spec/spec.tsv) not
 # "0.015"; each reads back on the figure's side of the limit. A figure comfortably inside
 # prints as short as before (12.345 against ±15: "12.3"), and one on the limit as the limit.
 proc test_tables_fmt_against_limit {} {
@@ -253,9 +254,9 @@ proc test_tables_fmt_against_limit {} {
         -15.01|±15 {-15.0 -15}
         29.99|≥30 {30.0 30}
         300.0004|≤300 {300 300.0}
-        {area|≤ 0.015} {{0.015 mm²} {0.0150 mm²}}
+        {area|≤0.015} {{0.015 mm²} {0.0150 mm²}}
     }
-    set short {12.345|±15 12.3 30.0|≥30 30.0 0.89|0.90\ ±10% 0.89 {netgen LVS|1 (match)} {1 match}}
+    set short {12.345|±15 12.3 30.0|≥30 30.0 0.89|0.90\ ±10% 0.89 {netgen LVS|≥1} {1 match}}
     set seen 0
     foreach line [split $out \n] {
         set c [split $line |]
@@ -278,4 +279,33 @@ proc test_tables_fmt_against_limit {} {
     }
     if {$seen != 9} { fail "[expr {9 - $seen}] of the 9 figures printed no line: $out" }
     note "15.01, 29.99, 300.0004 and 0.0150001 keep their digits beside their limits; 12.345 prints 12.3"
+}
+
+# The physical table reads its limits from spec/spec.tsv (rows area, drc_magic, drc_klayout,
+# drc_rules, lvs), never typed in report.py: an area of 0.0145 mm² passes the table's ≤0.015,
+# fails a copy of the table whose area row reads ≤0.014; a copy without the row stops the report
+# with a sentence; a layout figure that is not one (nan) reads FAIL, not "not run"
+proc test_tables_physical_limits_from_spec {} {
+    spit [file join $::tables_dir phys2 layout build.res] "pair_area_mm2 0.0145\n"
+    spit [file join $::tables_dir phys2 layout drc.res] "magic_drc nan\nklayout_drc 0\nklayout_categories 150\n"
+    set spec [slurp [file join $::root spec spec.tsv]]
+    if {![regsub -line {^(area(\t[^\t]*){2}\t)≤0\.015\t} $spec "\\1≤0.014\t" tight]} { fail "spec/spec.tsv has no area row at ≤0.015 to plant on" }
+    spit [file join $::tables_dir spec_tight spec.tsv] $tight
+    spit [file join $::tables_dir spec_noarea spec.tsv] [regsub -line {^area\t.*\n} $spec {}]
+    set out [tables_report physical_limits [join {
+        "import os"
+        "for name in ('', 'spec_tight'):"
+        "    if name: R.SPEC_DIR = os.path.join(D, name)"
+        "    for line in R.physical(os.path.join(D, 'phys2')):"
+        "        c = [x.strip() for x in line.strip('|').split('|')]"
+        "        if c[0] in ('area', 'Magic DRC'): print('|'.join([name or 'spec', c[0], c[2], c[3]]))"
+    } \n]]
+    set want [list "spec|area|≤0.015|pass" "spec|Magic DRC|≤0|FAIL (not a figure)" "spec_tight|area|≤0.014|FAIL" "spec_tight|Magic DRC|≤0|FAIL (not a figure)"]
+    if {[split [string trim $out] \n] ne $want} { fail "the physical table read:\n$out\nexpected:\n[join $want \n]" }
+    set py [tables_python]
+    set f [file join $::tables_dir physical_noarea.py]
+    spit $f "import importlib.util, sys\nspec = importlib.util.spec_from_file_location('report', sys.argv\[1\])\nR = importlib.util.module_from_spec(spec)\nspec.loader.exec_module(R)\nR.SPEC_DIR = sys.argv\[2\]\nR.physical(sys.argv\[3\])\n"
+    lassign [run $py $f [file join $::root datasheet report.py] [file join $::tables_dir spec_noarea] [file join $::tables_dir phys2]] rc out
+    if {!$rc || ![string match "*has no row area*" $out]} { fail "a spec table without the area row: exit $rc: $out" }
+    note "0.0145 mm² passes ≤0.015 and fails a table planted at ≤0.014; no area row stops the report ($out); a nan DRC count reads FAIL"
 }

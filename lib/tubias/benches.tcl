@@ -668,16 +668,7 @@ namespace eval tubias {
 
 # The limits of spec/spec.tsv's rows IDS as numbers (the bound of ≥, ≤ or ±), in that order
 proc tubias::spec_limits {ids} {
-    set rows {}
-    foreach r [read_tsv [file join [cace_root] spec spec.tsv]] { dict set rows [dict get $r id] [dict get $r limit] }
-    set out {}
-    foreach id $ids {
-        if {![dict exists $rows $id] || ![regexp {^[≥≤±]\s*([0-9.]+)$} [string trim [dict get $rows $id]] -> x]} {
-            error "tubias: spec/spec.tsv has no limit ≥, ≤ or ± for row '$id'"
-        }
-        lappend out $x
-    }
-    return $out
+    return [lmap id $ids {lindex [spec_limit spec.tsv $id] 1}]
 }
 
 proc tubias::bench_supply {p} {

@@ -199,15 +199,10 @@ proc tubias::cace_bench_has_rcorners {bench} {
     return [expr {[llength [cace_bench_rcorners full $bench]] || [llength [cace_bench_rcorners short $bench]]}]
 }
 
-# Limit text of spec.tsv -> {ge x} {le x} {abs x} {info} {supply nom pct} (as check/check.tcl)
+# Limit text of a spec table -> {ge x} {le x} {abs x} {info} {supply nom pct} (tubias::parse_limit)
 proc tubias::cace_limit {text {spec spec.tsv}} {
-    set t [string map {" " ""} $text]
-    if {$t eq "info"} { return {info} }
-    if {[regexp {^≥(.+)$} $t -> x]} { return [list ge $x] }
-    if {[regexp {^≤(.+)$} $t -> x]} { return [list le $x] }
-    if {[regexp {^±(.+)$} $t -> x]} { return [list abs $x] }
-    if {[regexp {^([0-9.]+)±([0-9.]+)%$} $t -> n pc]} { return [list supply $n $pc] }
-    error "tubias: cannot read the limit '$text' of spec/$spec"
+    if {[catch {parse_limit $text} lim]} { error "tubias: $lim of spec/$spec" }
+    return $lim
 }
 
 # Rows of BLOCK's spec table that are the block's (cace_duts: spec, rows) as dicts, each with

@@ -195,7 +195,7 @@ proc tubias::check_user {args_dict} {
     if {$ip > $pass_max * (1 + 1e-9)} {
         set nmax [expr {int(floor($pass_max / [dict get $out iref] + 1e-9)) - 5 * $k - [dict get $design replica_mp]}]
         if {$nmax < [dict get $user nload min]} { set nmax 0 }
-        error "tubias: parameter 'nload' = '[dict get $args_dict nload]' with iref = '[dict get $args_dict iref]' puts [fmt_eng $ip A] through the VDDctrl pass device (nload + 5 x [expr {$k}] OTA units + [dict get $design replica_mp] replica fingers, times iref); the decoupling this needs must fit the 0.015 mm² area row, so at most [fmt_eng $pass_max A] is accepted: [expr {$nmax >= 1 ? "allowed range for this iref and OTA cell [dict get $user nload min] to $nmax" : "no nload fits this iref and OTA cell; lower iref or choose a smaller OTA cell"}]."
+        error "tubias: parameter 'nload' = '[dict get $args_dict nload]' with iref = '[dict get $args_dict iref]' puts [fmt_eng $ip A] through the VDDctrl pass device (nload + 5 x [expr {$k}] OTA units + [dict get $design replica_mp] replica fingers, times iref); the decoupling this needs must fit the $::tubias::area_max mm² area row, so at most [fmt_eng $pass_max A] is accepted: [expr {$nmax >= 1 ? "allowed range for this iref and OTA cell [dict get $user nload min] to $nmax" : "no nload fits this iref and OTA cell; lower iref or choose a smaller OTA cell"}]."
     }
     foreach name [dict keys $args_dict] {
         if {![dict exists $user $name] && $name ni {out name ota layout}} {

@@ -12,14 +12,14 @@
 package require Tcl 8.6
 namespace eval tubias {
     variable version 0.1
-    # the spec's area row for the pair, mm²
-    variable area_max 0.015
     variable libdir [file dirname [file normalize [info script]]]
 }
 # the loop variable lives in tubias's namespace, not in the caller's global one
-foreach tubias::libfile {files models params circuit xschem benches layout cace} {
+foreach tubias::libfile {files spec models params circuit xschem benches layout cace} {
     source [file join $tubias::libdir $tubias::libfile.tcl]
 }
+# the area row of the pair (spec/spec.tsv row area), mm²: a drawn pair over it is refused
+set tubias::area_max [lindex [tubias::spec_limit spec.tsv area le] 1]
 
 proc tubias::design_text {p} {
     set out "# tubias design parameters (generated; edit configs/, not this file)\n"
