@@ -13,7 +13,7 @@ proc spec_figures {spec_rows_path} {
 # ALL: every row of the specification's table must be in the table (spec/spec.tsv)
 proc spec_problems {spec_path spec_rows_path {all 1}} {
     set rows [read_tsv $spec_path]
-    set need {id quantity specification limit unit conditions bench reason}
+    set need {id quantity specification limit unit conditions bench processes temperatures supply resistors mc extraction reason}
     set head [split [lindex [split [slurp $spec_path] \n] 0] \t]
     set p {}
     if {$head ne $need} { lappend p "header is '$head', expected '$need'"; return $p }
@@ -170,7 +170,7 @@ proc test_ptat_spec_table {} {
     if {[llength $p]} { fail [join $p "; "] }
     set text [slurp $spec]
     set planted {}
-    lappend planted "reason removed" [regsub -line {^(ptat_mc(\t[^\t]*){6}\t).*$} $text {\1}]
+    lappend planted "reason removed" [regsub -line {^(ptat_mc\t.*\t)[^\t]+$} $text {\1}]
     lappend planted "specification retyped" [regsub {at least 45° by a loop-gain probe} $text {at least 40° by a loop-gain probe}]
     lappend planted "checked row on an info bench" [regsub -line {^(sys_gbw\t[^\t]*\t[^\t]*\t)info} $text {\1≥30}]
     set nspec 0
@@ -224,4 +224,144 @@ proc test_limits_frozen {} {
         if {![llength [limits_problems [list spec.tsv $f ptat.tsv [file join $::root spec ptat.tsv]] $frozen]]} { fail "not caught: $what" }
     }
     note "[llength [read_tsv $frozen]] limits as frozen; caught: [join [dict keys $plants] {, }]"
+}
+
+#---- The conditions each row is held at, as the tables give them ----
+# Columns processes, temperatures, supply (the design's own supply corners: low, nom, high, its
+# dict's vdd_low, vdd_nom, vdd_high), resistors (nom, low, high), mc (the Monte Carlo's runs per
+# form and its seed) and extraction (cx: the rows are held again on the flat extraction with
+# every capacitance, layout/pexc; none: the schematic only; layout: the layout's own figures)
+# are held against sim/corners.tcl (which corners of the full form run the row's bench) and
+# against the text of every bench of every design (its seed; its temperature, supply,
+# process and run count taken from the corner and the form, never written in).
+
+# CORNERS: a sim/corners.tcl; BENCHES: design folders whose bench/*.spice are read; TABLES:
+# spec tables. Returns the problems, one sentence each.
+proc conditions_problems {tables corners benches} {
+    set i [interp create]
+    $i eval [list source $corners]
+    set typical [$i eval set typical]
+    set full [$i eval corners_of full]
+    set p {}
+    set cols {processes temperatures supply resistors mc extraction}
+    foreach table $tables {
+        foreach r [read_tsv $table] {
+            set id [dict get $r id]
+            set at "[file tail $table] row $id"
+            foreach c $cols { if {![dict exists $r $c] || [dict get $r $c] eq ""} { lappend p "$at has no column $c"; continue } }
+            if {![regexp {^(\w+):(\w+)(@spread|@tt)?$} [dict get $r bench] -> b k mode]} { lappend p "$at: bench '[dict get $r bench]' does not read"; continue }
+            if {$b eq "layout"} {
+                set want [list — — — — — layout]
+            } else {
+                # the corners of the full form where the row is held
+                set ps {}; set ts {}; set ss {}; set rs {}
+                foreach c $full {
+                    if {![$i eval [list bench_runs full $c $b]]} { continue }
+                    if {$mode eq "@tt" && $c ne $typical} { continue }
+                    lassign [split $c _] pc tc sc rc
+                    set rc [expr {$rc eq "" ? "nom" : [string range $rc 1 end]}]
+                    foreach {v var} [list $pc ps $tc ts $sc ss $rc rs] { if {$v ni [set $var]} { lappend $var $v } }
+                }
+                set texts {}
+                foreach d $benches {
+                    set f [file join $d bench $b.spice]
+                    if {![file exists $f]} { lappend p "$at: [file tail $d] has no bench $b"; continue }
+                    dict set texts [file tail $d] [slurp $f]
+                }
+                if {![dict size $texts]} { continue }
+                set text [lindex [dict values $texts] 0]
+                # a bench without the corner's model section draws its own process (the kit's mc)
+                if {[string first @CORNER@ $text] < 0} { set ps mc }
+                set mc —
+                if {[regexp {setseed} $text]} {
+                    set key [expr {[string first @PTAT_MC_RUNS@ $text] >= 0 ? "ptat_mc_runs" : "mc_runs"}]
+                    set runs [$i eval set $key]
+                    set mc {}
+                    foreach form {short fault full} {
+                        set ran [llength [lmap c [$i eval [list corners_of $form]] {expr {[$i eval [list bench_runs $form $c $b]] ? $c : [continue]}}]]
+                        if {$ran} { lappend mc $form [dict get $runs $form] }
+                    }
+                    set seeds [lsort -unique [lmap {dn t} $texts {expr {[regexp {\msetseed\s+(\S+)} $t -> s] ? $s : "none"}}]]
+                    if {[llength $seeds] != 1} { lappend p "$at: the designs' $b benches draw with the seeds [join $seeds {, }]" }
+                    lappend mc seed [lindex $seeds 0]
+                }
+                set want [list [join $ps] [join $ts] [join $ss] [join $rs] $mc [expr {$b in [$i eval set schematic_only] ? "none" : "cx"}]]
+            }
+            foreach c $cols w $want {
+                if {[dict exists $r $c] && [dict get $r $c] ne $w} { lappend p "$at: $c '[dict get $r $c]', the benches run at '$w'" }
+            }
+        }
+    }
+    # every bench takes its conditions from the corner and the form: one .temp line, @TEMP@;
+    # the supply @VDD@; a Monte Carlo's runs @MC_RUNS@ or @PTAT_MC_RUNS@
+    foreach d $benches {
+        foreach f [lsort [glob -directory [file join $d bench] *.spice]] {
+            set t [slurp $f]
+            set at "[file tail $d]/bench/[file tail $f]"
+            set temps [regexp -all -inline -line {^\.temp.*$} $t]
+            if {$temps ne {{.temp @TEMP@}}} { lappend p "$at: its temperature lines are '[join $temps {; }]', not one '.temp @TEMP@'" }
+            if {[regexp -line {^\s*(\.option\s+temp|option\s+temp|set\s+temp)} $t]} { lappend p "$at: sets a temperature of its own" }
+            if {![regexp -line {^\.param vdd=@VDD@( |$)} $t]} { lappend p "$at: its supply is not the corner's (.param vdd=@VDD@)" }
+            if {[regexp {setseed} $t] && ![regexp -line {^let runs = @(PTAT_)?MC_RUNS@$} $t]} { lappend p "$at: its Monte Carlo's runs are not the form's (let runs = @MC_RUNS@)" }
+        }
+    }
+    interp delete $i
+    return $p
+}
+
+proc test_spec_conditions {} {
+    set tables [list [file join $::root spec spec.tsv] [file join $::root spec ptat.tsv]]
+    set corners [file join $::root sim corners.tcl]
+    set benches [lsort [glob -directory [file join $::root designs] -type d *]]
+    set p [conditions_problems $tables $corners $benches]
+    if {[llength $p]} { fail [join $p "; "] }
+    # planted, each on a copy: a temperature, a run count and a seed changed, in corners.tcl,
+    # in a bench and in a table
+    set dir [file join $::tbuild conditions]
+    file delete -force $dir
+    set ctext [slurp $corners]
+    set plants {}
+    foreach {what from to} {
+        "a temperature changed in sim/corners.tcl" {set temperatures {0 27 80}} {set temperatures {0 27 85}}
+        "a run count changed in sim/corners.tcl" {set mc_runs      {short 200 fault 30 full 200}} {set mc_runs      {short 200 fault 31 full 200}}
+    } {
+        if {[string first $from $ctext] < 0} { fail "sim/corners.tcl has no line '$from' to plant on" }
+        set f [file join $dir corners_[llength $plants].tcl]
+        spit $f [string map [list $from $to] $ctext]
+        lappend plants $what [list $tables $f $benches]
+    }
+    set d0 [lindex $benches 0]
+    foreach {what bench from to} {
+        "a seed changed in a bench" mc "setseed 12" "setseed 13"
+        "a temperature written into a bench" op ".temp @TEMP@" ".temp 27"
+        "a run count written into a bench" ptat_mc "let runs = @PTAT_MC_RUNS@" "let runs = 150"
+        "a supply written into a bench" lg "vdd=@VDD@" "vdd=1.8"
+    } {
+        set copy [file join $dir bench_[llength $plants] [file tail $d0]]
+        file mkdir [file join $copy bench]
+        foreach f [glob -directory [file join $d0 bench] *.spice] { file copy $f [file join $copy bench] }
+        set f [file join $copy bench $bench.spice]
+        if {[string first $from [slurp $f]] < 0} { fail "[file tail $d0]'s $bench bench has no '$from' to plant on" }
+        spit $f [string map [list $from $to] [slurp $f]]
+        lappend plants $what [list $tables $corners [lreplace $benches 0 0 $copy]]
+    }
+    set stext [slurp [lindex $tables 0]]
+    foreach {what re to} {
+        "a temperature changed in the table" {^(pm_vdd(\t[^\t]*){7}\t)0 27 80\t} "\\10 27 85\t"
+        "a run count changed in the table" {^(mc_reg(\t[^\t]*){10}\t)short 200 fault 30} "\\1short 200 fault 31"
+        "a seed changed in the table" {^(mc_vos(\t[^\t]*){10}\t)(.*) seed 12\t} "\\1\\3 seed 13\t"
+        "the extraction of a schematic-only row" {^(gain_fix(\t[^\t]*){11}\t)none\t} "\\1cx\t"
+    } {
+        if {![regsub -line $re $stext $to t]} { fail "could not plant '$what'" }
+        set f [file join $dir spec_[llength $plants].tsv]
+        spit $f $t
+        lappend plants $what [list [lreplace $tables 0 0 $f] $corners $benches]
+    }
+    set caught {}
+    foreach {what args} $plants {
+        set q [conditions_problems {*}$args]
+        if {![llength $q]} { fail "not caught: $what" }
+        lappend caught "$what ([lindex $q 0])"
+    }
+    note "every row's conditions are the benches'; caught: [join $caught {; }]"
 }
