@@ -120,6 +120,35 @@ proc tubias::agree::skipped_problems {table lines design form view} {
     return $p
 }
 
+# What stops CACE's verdicts from being read, after CACE ran in ROOT (cace_run.tcl) with exit
+# status STATUS (0, a number, or the words of a signal that ended it): one sentence each, none
+# when its summary is there to read. With --nofail CACE exits 0 whatever its verdicts.
+proc tubias::agree::run_problems {status root} {
+    set p {}
+    if {$status ne "0"} { lappend p "CACE exited with $status: it could not run" }
+    set runs [lsort [glob -nocomplain -directory [file join $root runs] -type d RUN_*]]
+    if {![llength $runs]} {
+        lappend p "CACE made no run folder in [file join $root runs]"
+    } elseif {![file exists [file join [lindex $runs end] summary.md]]} {
+        lappend p "CACE wrote no summary.md in [lindex $runs end]"
+    }
+    return $p
+}
+
+# The check table CACE's verdicts are held against: tubias's check of the same netlist
+# (BUILD/check_[cx_][TAG_]FORM.tsv: the schematic's, or the flat extraction's for source pex),
+# "" for CACE's own extractions (layout, rcx), which no check of tubias reads. A table that
+# should be there and is not is an error: a comparison that cannot run does not pass.
+proc tubias::agree::check_table {build source tag form} {
+    if {$source in {layout rcx}} { return "" }
+    if {$source ni {schematic pex}} { error "no source '$source' (schematic, pex, layout or rcx)" }
+    set chk [file join $build [expr {$source eq "pex" ? "check_cx_" : "check_"}][expr {$tag eq "" ? "" : "${tag}_"}]$form.tsv]
+    if {![file exists $chk]} {
+        error "no check table $chk to hold CACE's verdicts against: run the check of the same form first (make check-[expr {$source eq "pex" ? "cx-" : ""}]$form)"
+    }
+    return $chk
+}
+
 proc tubias::agree::write {table path} {
     set keys {row specification limit cace_min cace_max cace tubias agree}
     set lines [list [join $keys \t]]

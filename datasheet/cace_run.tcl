@@ -12,7 +12,10 @@
 # netlist/, runs/ and docs/ stay in the build tree.
 # Writes ROOT/verdicts.tsv: parameter, row, CACE's min/typ/max, status; beside tubias's
 # check of the same netlist (BUILD_DIR/check_[cx_][TAG_]FORM.tsv) ROOT/agree.tsv, and exits 1
-# when the two disagree on a row.
+# when the two disagree on a row. It stops with a sentence (exit 1) when CACE exits other than
+# 0, makes no run folder or writes no summary, or when the check table of the same form is
+# missing; on CACE's own extractions (layout, rcx), which no check reads, when CACE could not
+# measure a parameter.
 set here [file dirname [file normalize [info script]]]
 set root [file normalize [file join $here ..]]
 lappend auto_path [file join $root lib]
@@ -169,14 +172,19 @@ while {[gets $ch line] >= 0} {
     }
 }
 close $lf
-catch {close $ch}
+# CACE's exit code: with --nofail it is 0 whatever the verdicts, and anything else is a CACE
+# that could not run (a datasheet it refused, a parameter it could not queue, a crash)
+set status 0
+if {[catch {close $ch} msg opts]} {
+    set ec [dict get $opts -errorcode]
+    set status [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : [join [lrange $ec 0 2]]}]
+}
 set dt [expr {[clock seconds] - $t0}]
 
 #---- CACE's verdicts, row by row, from its summary (the table it prints and publishes) ----
-set runs [lsort [glob -nocomplain -directory [file join $croot runs] -type d RUN_*]]
-if {![llength $runs]} { die "CACE made no run folder (see $log)" }
-set summary [file join [lindex $runs end] summary.md]
-if {![file exists $summary]} { die "CACE wrote no summary (see $log)" }
+set problems [tubias::agree::run_problems $status $croot]
+if {[llength $problems]} { die "[join $problems {; }] (see $log)" }
+set summary [file join [lindex [lsort [glob -directory [file join $croot runs] -type d RUN_*]] end] summary.md]
 set order [tubias::cace_order $form $block]
 if {[catch {tubias::agree::summary_rows [slurp $summary] $order} rows]} { die "$rows (see $summary)" }
 set out [list [join {parameter row min typ max status} \t]]
@@ -189,9 +197,15 @@ spit [file join $croot seconds] $dt\n
 #---- beside tubias's check of the same form, when it has run ----
 # the schematic's verdicts against the check on the schematic, the flat extraction's (pex)
 # against the check on the same netlist (make check-cx-FORM); other sources have no counterpart
-set chk [file join $build [dict get {schematic check_ pex check_cx_ layout none rcx none} $source][expr {$tag eq "" ? "" : "${tag}_"}]$form.tsv]
 set disagree {}
-if {[file exists $chk]} {
+if {[catch {tubias::agree::check_table $build $source $tag $form} chk]} { die $chk }
+if {$chk eq ""} {
+    # CACE's own extractions (layout, rcx): no check of the same netlist; a parameter CACE
+    # could not measure fails the run
+    puts "cace_run: no check of tubias runs on CACE's $source netlist; CACE's verdicts stand alone"
+    set unmeasured [lsearch -all -inline -regexp [lrange $out 1 end] {\t(Error|Unknown|Canceled)[^\t]*$}]
+    if {[llength $unmeasured]} { die "CACE could not measure [llength $unmeasured] parameter(s) on $source: [join [lmap l $unmeasured {lindex [split $l \t] 0}] {, }]" }
+} else {
     lassign [tubias::agree::compare [tubias::read_tsv [file join $croot verdicts.tsv]] [tubias::read_tsv $chk]] table disagree
     tubias::agree::write $table [file join $croot agree.tsv]
     if {[llength $disagree]} {

@@ -182,11 +182,22 @@ proc test_cace_console_pinned {} {
     set code [lindex $cmd 2]
     set n [regsub {from cace\.cace_cli import cli\n.*$} $code $race pinned]
     if {!$n} { fail "tubias::cace_command changed shape" }
+    # unpinned, the log line is not written (it would hang): the script says where the console
+    # writes after the race, which is what hangs it (the CustomPrint left as sys.stdout, whose
+    # write logs again under the logger's lock)
     set unpinned [regsub -line {^cace_logger\.console\.file = .*$} $pinned "pass"]
-    lassign [run timeout 30 [lindex $cmd 0] -c $pinned] rc out
+    set probe "sys.__stderr__.write('tubias-console-writes-to %s %s\\n' % (type(cace_logger.console.file).__name__, cace_logger.console.file is sys.__stdout__))"
+    set unpinned [string map [list "info('a log line after the race')" $probe] $unpinned]
+    if {[string first $probe $unpinned] < 0} { fail "the race script changed shape" }
+    # The verdicts are read from what each script prints, never from the time it took. The
+    # pinned script writes its log line and ends; 600 s is only a guard against a hang, and a
+    # script it ends fails the test.
+    lassign [run timeout 600 [lindex $cmd 0] -c $pinned] rc out
     if {$rc || ![string match *tubias-race-done* $out]} { fail "with the console pinned, a log line after the race did not pass (exit $rc): $out" }
-    lassign [run timeout 5 [lindex $cmd 0] -c $unpinned] rc out
-    note "after the race a log line passes with CACE's console pinned; unpinned it [expr {$rc == 124 ? "hangs (killed after 5 s)" : "gave exit $rc: CACE may have fixed it"}]"
+    lassign [run timeout 600 [lindex $cmd 0] -c $unpinned] rc out
+    if {$rc || ![regexp {tubias-console-writes-to (\w+) (\w+)} $out -> cls same]} { fail "the unpinned race did not say where the console writes (exit $rc): $out" }
+    if {$cls ne "CustomPrint" || $same ne "False"} { fail "unpinned, after the race CACE's console writes to $cls (sys.__stdout__: $same): the race no longer leaves CustomPrint as the console's file, and the pin may no longer be needed" }
+    note "after the race a log line passes with CACE's console pinned; unpinned the console writes to the CustomPrint left as sys.stdout, whose write logs again (the hang)"
 }
 
 # CACE on the schematic, short form, beside tubias's check of the same form: every shared
@@ -209,6 +220,70 @@ proc test_cace_agrees_with_check {} {
     # the numbers: each CACE run's result lines against sim/run.tcl's result of that corner
     lassign [cace_figures_match [file join $b cace_short] $b] n -
     note "CACE and tubias's check agree on $shared rows; $n figures identical to sim/'s; CACE short form in $dt s on $jobs jobs"
+}
+
+# What stops cace_run.tcl, each with its sentence and exit 1: CACE that exits other than 0 (it
+# could not run), CACE that made no run folder or wrote no summary, and no check table of the
+# same form to hold its verdicts against. The procs on their own, then the script itself, a
+# copy of it with a deliberate test bug: CACE replaced by a small shell script of the test's
+# (exit 3; a run folder without its summary; the summary of the real run above), run on a copy
+# of the build tree with and without its check table.
+proc test_cace_run_gates {} {
+    cace_venv
+    set dir [file join $::tbuild cace_gates]
+    file delete -force $dir
+    # the procs
+    set r [file join $dir procs]
+    file mkdir [file join $r runs RUN_1]
+    foreach {what status summary want} {
+        "a run with its summary" 0 1 {}
+        "exit 3" 3 1 {*exited with 3*}
+        "killed" {CHILDKILLED 123 SIGKILL} 1 {*exited with CHILDKILLED 123 SIGKILL*}
+        "no summary" 0 0 {*wrote no summary*}
+    } {
+        file delete -force [file join $r runs RUN_1 summary.md]
+        if {$summary} { spit [file join $r runs RUN_1 summary.md] "|x|\n" }
+        set p [tubias::agree::run_problems $status $r]
+        if {$want eq "" ? [llength $p] : ![string match $want [join $p {; }]]} { fail "run_problems, $what: '[join $p {; }]'" }
+    }
+    if {![string match "*no run folder*" [join [tubias::agree::run_problems 0 [file join $dir none]]]]} { fail "run_problems: no run folder passed" }
+    if {![catch {tubias::agree::check_table [file join $dir none] schematic "" short} m] || ![string match "no check table *" $m]} { fail "check_table: a missing table of the schematic was '$m'" }
+    if {![catch {tubias::agree::check_table [file join $dir none] pex ptat short} m] || ![string match "*check_cx_ptat_short.tsv*" $m]} { fail "check_table: a missing table of the extraction was '$m'" }
+    if {[tubias::agree::check_table [file join $dir none] rcx "" short] ne ""} { fail "check_table: CACE's own extraction has a check table" }
+    # the script: a root of links to the project, with cace_run.tcl copied and CACE replaced
+    set summaries [lsort [glob -nocomplain [file join $::cace_build cace_short runs RUN_* summary.md]]]
+    if {![llength $summaries]} { fail "no summary of CACE's short form in [file join $::cace_build cace_short]: run test_cace_agrees_with_check first" }
+    set root [file join $dir root]
+    file mkdir [file join $root datasheet]
+    foreach e {lib spec sim check designs .venv} { file link -symbolic [file join $root $e] [file join $::root $e] }
+    file link -symbolic [file join $root datasheet agree.tcl] [file join $::root datasheet agree.tcl]
+    set text [slurp [file join $::root datasheet cace_run.tcl]]
+    set from {set cace [tubias::cace_command $root]}
+    if {[string first $from $text] < 0} { fail "cace_run.tcl no longer builds CACE's command by '$from'" }
+    set fake [file join $dir fake_cace.sh]
+    set text [string map [list $from "set cace \[list sh [list $fake]\]"] $text]
+    spit [file join $root datasheet cace_run.tcl] "# A DELIBERATE TEST BUG (tests/test_cace.tcl, test_cace_run_gates): this copy of\n# datasheet/cace_run.tcl runs the test's shell script in place of CACE.\n$text"
+    set build [file join $dir build]
+    set croot [file join $build cace_short]
+    set cases [list \
+        "CACE that exits 3" "echo planted: CACE cannot start; exit 3" 1 {*CACE exited with 3: it could not run*} \
+        "CACE without a summary" "mkdir -p [list $croot/runs/RUN_1]; exit 0" 1 {*CACE wrote no summary.md*} \
+        "no check table" "mkdir -p [list $croot/runs/RUN_1] && cp [list [lindex $summaries end]] [list $croot/runs/RUN_1/summary.md]" 1 {*no check table * to hold CACE's verdicts against*} \
+        "its summary and the check table" "mkdir -p [list $croot/runs/RUN_1] && cp [list [lindex $summaries end]] [list $croot/runs/RUN_1/summary.md]" 0 {*agree on every row they share*}]
+    set seen {}
+    foreach {what script want_rc want} $cases {
+        file delete -force $build
+        file mkdir $build
+        file copy [file join $::cace_build netlist] [file join $build netlist]
+        file mkdir [file join $build tt_27_nom]
+        foreach f {op.res op.nodeset} { file copy [file join $::cace_build tt_27_nom $f] [file join $build tt_27_nom $f] }
+        if {$what eq "its summary and the check table"} { file copy [file join $::cace_build check_short.tsv] $build }
+        spit $fake "# test_cace_run_gates: in place of CACE\n$script\n"
+        lassign [run tclsh [file join $root datasheet cace_run.tcl] [file join $::root designs $::cace_design] $build short 1] rc out
+        if {$rc != $want_rc || ![string match $want $out]} { fail "cace_run.tcl, $what: exit $rc, expected $want_rc with '$want':\n$out" }
+        lappend seen "$what: exit $rc"
+    }
+    note "run_problems and check_table on their own; cace_run.tcl with CACE replaced: [join $seen {; }]"
 }
 
 # The agreement check must see a disagreement: (1) CACE given a tighter limit than the
