@@ -382,7 +382,310 @@ proc test_area_refused {} {
     file mkdir $s
     lassign [api_in $s "set tubias::area_max 0.001; tubias::generate iref 1n nload 4 wpass 2u cmiller 4p out d"] rc msg
     refused "area over the row" $rc $msg {is [0-9.]+ mm², over the 0.001 mm² area row; lower nload, iref or cmiller\.$}
-    set left [lsearch -all -inline -not -regexp [glob -nocomplain -directory $s -types {d f hidden} *] {/\.\.?$}]
+    # every entry, hidden or not (glob's -types {d f hidden} lists the hidden ones only)
+    set left [lsearch -all -inline -not -regexp [concat [glob -nocomplain -directory $s *] [glob -nocomplain -directory $s -types hidden *]] {/\.\.?$}]
     if {[llength $left]} { fail "something was left: $left" }
     note $msg
+}
+
+#---- Every accepted range, tried one step inside and outside each bound ----
+# The bounds are read from the package after `package require tubias`: tubias::user (the
+# four parameters), tubias::ratio (cmiller per iref), tubias::pass_max with tubias::design
+# and tubias::ota_sizes (the pass current), tubias::area_max (the drawn pair). Only
+# check_user's relative tolerance is restated here (::bounds_tol): it is not a variable.
+# Entries: an accepted call goes through tubias::check_user, which runs every range check
+# the generator applies before it writes (the area row alone needs the drawing, and
+# test_bounds_area draws); a refused call goes through tubias::generate in this process
+# with layout no (so that a refusal missed writes text views, not a drawing), which must
+# answer with the whole sentence, range text included, and leave its folder empty.
+
+# check_user's relative tolerance on every bound (a bound typed in the user's units, 1.05n,
+# passes in spite of binary rounding)
+set ::bounds_tol 1e-9
+
+proc bounds_pkg {} {
+    set lib [file join $::root lib]
+    if {$lib ni $::auto_path} { lappend ::auto_path $lib }
+    package require tubias
+}
+
+# VALUE as the sentences print it: {mantissa prefix}, %g in the largest SI prefix below it
+proc bounds_eng {value} {
+    foreach {p s} {1e-15 f 1e-12 p 1e-9 n 1e-6 u 1e-3 m 1 ""} {
+        if {abs($value) < $p * 1000 * (1 - 1e-9)} { return [list [format %g [expr {$value / $p}]] $s] }
+    }
+    return [list [format %g $value] ""]
+}
+proc bounds_text {value {unit ""}} { return [join [bounds_eng $value] ""]$unit }
+# a text matched literally inside a regexp
+proc bounds_re {text} { regsub -all {[][{}()*+?.\\^$|]} $text {\\&} }
+
+# The bound VALUE typed as the user types it (mantissa and prefix, as the sentences print
+# it) one step inside and outside; DIR -1 for a lower bound, +1 for an upper one. The step:
+# one unit of the printed bound's last digit, the bound read to three significant digits at
+# least (750p steps by 1p, 1.05n by 0.01n, 1u, read as 1.00u, by 0.01u); an integer bound
+# steps by 1. Returns {inside outside}: inside the bound as printed, the bound in the
+# prefixes beside (0.75n and 750000f for 750p: some spellings read a rounding outside the
+# bound, 7000f above 7p, which check_user's tolerance lets through) and one step in;
+# outside one step out and, for a real bound, one a hundred times finer and one of ten
+# times check_user's tolerance (no slack beyond the tolerance).
+proc bounds_steps {value dir {integer 0}} {
+    lassign [bounds_eng $value] m s
+    if {$integer} {
+        return [list [list $m [expr {$m - $dir}]] [list [expr {$m + $dir}]]]
+    }
+    set digits [string length [string trimleft [string map {. ""} $m] 0]]
+    set lead [expr {int(floor(log10($m)))}]
+    set last [expr {$lead - max(3, $digits) + 1}]
+    set fmt [list %.[expr {max(0, -$last)}]f %.[expr {max(0, 2 - $last)}]f]
+    set step [expr {10.0 ** $last}]
+    set in [list $m$s]
+    set prefixes {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
+    set i [lsearch -exact [dict keys $prefixes] $s]
+    foreach q [lrange [dict keys $prefixes] [expr {max(0, $i - 1)}] [expr {$i + 1}]] {
+        if {$q ne $s} { lappend in [format %.10g [expr {$value / [dict get $prefixes $q]}]]$q }
+    }
+    lappend in [format [lindex $fmt 0] [expr {$m - $dir * $step}]]$s
+    set out [list [format [lindex $fmt 0] [expr {$m + $dir * $step}]]$s \
+        [format [lindex $fmt 1] [expr {$m + $dir * $step / 100}]]$s \
+        [format %.12g [expr {$m * (1 + $dir * 10 * $::bounds_tol)}]]$s]
+    return [list $in $out]
+}
+
+# an accepted call: tubias::check_user takes it
+proc bounds_accepted {what argd} {
+    if {[catch {tubias::check_user $argd} msg]} { fail "$what: refused ($msg)" }
+}
+
+# the entries of DIR, hidden ones included (glob's -types hidden alone lists only those)
+proc bounds_left {dir} {
+    set all [concat [glob -nocomplain -directory $dir *] [glob -nocomplain -directory $dir -types hidden *]]
+    return [lsearch -all -inline -not -regexp $all {/\.\.?$}]
+}
+
+# a refused call: tubias::generate answers with one sentence matching PATTERN and writes
+# nothing (its output folder's parent stays empty)
+proc bounds_refused {what argd pattern} {
+    set dir [file join $::tbuild bounds]
+    file delete -force $dir
+    file mkdir $dir
+    set rc [catch {tubias::generate {*}$argd layout no out [file join $dir d]} msg]
+    if {$rc == 0} { fail "$what: accepted" }
+    refused $what $rc $msg $pattern
+    set left [bounds_left $dir]
+    if {[llength $left]} { fail "$what: something was written: $left" }
+}
+
+# "parameter NAME = 'TEXT' is out of range; allowed range MIN to MAX." as a pattern
+proc bounds_range_re {name text} {
+    set spec [dict get $tubias::user $name]
+    set unit [dict get $spec unit]
+    set range "[bounds_text [dict get $spec min] $unit] to [bounds_text [dict get $spec max] $unit]"
+    return "^tubias: parameter '$name' = '[bounds_re $text]' is out of range; allowed range [bounds_re $range]\\.\$"
+}
+
+# The range of one real parameter at both ends, the others held at BASE (values inside
+# every range); returns the cases and their verdicts
+proc bounds_one_range {name base} {
+    set spec [dict get $tubias::user $name]
+    set seen {}
+    foreach {end dir} {min -1 max 1} {
+        lassign [bounds_steps [dict get $spec $end] $dir] in out
+        foreach v $in {
+            bounds_accepted "$name $v" [dict merge $base [list $name $v]]
+            lappend seen "$v accepted"
+        }
+        foreach v $out {
+            bounds_refused "$name $v" [dict merge $base [list $name $v]] [bounds_range_re $name $v]
+            lappend seen "$v refused (out of range)"
+        }
+    }
+    return $seen
+}
+
+proc test_bounds_iref {} {
+    bounds_pkg
+    # cmiller 5p suits every accepted iref (the ratio allows it from 0.625n to 1.25n)
+    set seen [bounds_one_range iref {nload 4 wpass 2u cmiller 5p}]
+    note "iref: [join $seen {, }]; allowed range as printed: [bounds_text [dict get $tubias::user iref min] A] to [bounds_text [dict get $tubias::user iref max] A]"
+}
+
+proc test_bounds_wpass {} {
+    bounds_pkg
+    set seen [bounds_one_range wpass {iref 1n nload 4 cmiller 5p}]
+    note "wpass: [join $seen {, }]"
+}
+
+# nload: an integer. Its upper end lies beyond the pass current at every accepted iref
+# today; where it does (computed at the least iref and the smallest OTA cell, the most the
+# pass current allows), the end and one below pass the range check and are refused by the
+# pass-current sentence, and a child with the pass-current bound lifted accepts them.
+proc test_bounds_nload {} {
+    bounds_pkg
+    set spec [dict get $tubias::user nload]
+    set iv [dict get $tubias::user iref min]
+    set iref [bounds_text $iv]
+    set k [lindex [lsort -integer $tubias::ota_sizes] 0]
+    set base [list iref $iref wpass 2u cmiller 5p ota inv_$k]
+    set seen {}
+    lassign [bounds_steps [dict get $spec min] -1 1] in out
+    foreach v $in {
+        bounds_accepted "nload $v" [dict merge $base [list nload $v]]
+        lappend seen "$v accepted"
+    }
+    foreach v $out {
+        bounds_refused "nload $v" [dict merge $base [list nload $v]] [bounds_range_re nload $v]
+        lappend seen "$v refused (out of range)"
+    }
+    set half [expr {[dict get $spec min] + 0.5}]
+    set range "[dict get $spec min] to [dict get $spec max]"
+    bounds_refused "nload $half" [dict merge $base [list nload $half]] "^tubias: parameter 'nload' = '[bounds_re $half]' is not an integer; allowed range [bounds_re $range]\\.\$"
+    lappend seen "$half refused (not an integer)"
+    lassign [bounds_steps [dict get $spec max] 1 1] in out
+    foreach v $out {
+        bounds_refused "nload $v" [dict merge $base [list nload $v]] [bounds_range_re nload $v]
+        lappend seen "$v refused (out of range)"
+    }
+    set d $tubias::design
+    set units [expr {max([dict get $spec max] + 5 * $k, [dict get $d bleed_units]) + [dict get $d replica_mp]}]
+    if {$units * $iv <= $tubias::pass_max * (1 + $::bounds_tol)} {
+        foreach v $in {
+            bounds_accepted "nload $v" [dict merge $base [list nload $v]]
+            lappend seen "$v accepted"
+        }
+    } else {
+        set script ""
+        foreach v $in {
+            bounds_refused "nload $v at iref $iref" [dict merge $base [list nload $v]] "^tubias: parameter 'nload' = '$v' with iref = '[bounds_re $iref]' puts .* through the VDDctrl pass device"
+            append script "tubias::check_user [list [dict merge $base [list nload $v]]]\n"
+        }
+        lassign [api_in $::tbuild "set tubias::pass_max 1\n$script"] rc msg
+        if {$rc} { fail "nload [join $in { and }] refused with the pass-current bound lifted: $msg" }
+        lappend seen "[join $in { and }] refused at iref $iref, inv_$k by the pass current only (accepted with it lifted)"
+    }
+    note "nload: [join $seen {, }]"
+}
+
+# cmiller: its own range and cmiller/iref (tubias::ratio), at the least and the largest
+# iref. Today, at the least iref the ratio binds the upper end and meets the range at the
+# lower; at the largest it binds the lower end and the range the upper. Each end is tried
+# where it binds (computed here), and the
+# sentence expected is the range's where the range binds (it is checked first), else the
+# ratio's.
+proc test_bounds_cmiller {} {
+    bounds_pkg
+    set spec [dict get $tubias::user cmiller]
+    set why [dict get $tubias::ratio why]
+    set seen {}
+    foreach iend {min max} {
+        set iv [dict get $tubias::user iref $iend]
+        set itext [bounds_text $iv]
+        set base [list iref $itext nload 4 wpass 2u]
+        # the window for this iref, as the ratio sentence prints it
+        set lo [expr {max([dict get $tubias::ratio min] * $iv, [dict get $spec min])}]
+        set hi [expr {min([dict get $tubias::ratio max] * $iv, [dict get $spec max])}]
+        set window "[bounds_text $lo F] to [bounds_text $hi F]"
+        foreach {end dir} {min -1 max 1} {
+            set abs [dict get $spec $end]
+            set rat [expr {[dict get $tubias::ratio $end] * $iv}]
+            # the range binds where it is at least as tight as the ratio
+            set by_range [expr {$dir * ($abs - $rat) <= $::bounds_tol * $abs}]
+            set bound [expr {$by_range ? $abs : $rat}]
+            lassign [bounds_steps $bound $dir] in out
+            foreach v $in {
+                bounds_accepted "cmiller $v at iref $itext" [dict merge $base [list cmiller $v]]
+                lappend seen "$itext/$v accepted"
+            }
+            foreach v $out {
+                if {$by_range} {
+                    set re [bounds_range_re cmiller $v]
+                    set verdict "out of range"
+                } else {
+                    set re "^tubias: parameter 'cmiller' = '[bounds_re $v]' does not suit iref = '[bounds_re $itext]' \\([bounds_re $why]\\); allowed range for this iref [bounds_re $window]\\.\$"
+                    set verdict "ratio, $window"
+                }
+                bounds_refused "cmiller $v at iref $itext" [dict merge $base [list cmiller $v]] $re
+                lappend seen "$itext/$v refused ($verdict)"
+            }
+        }
+    }
+    note "iref/cmiller: [join $seen {, }]"
+}
+
+# The pass current, (max(nload + 5 k, bleed_units) + replica_mp) x iref <= pass_max for an
+# inv_k OTA cell: at the least, a middle and the largest iref and every stock OTA cell, the
+# largest nload it allows (computed here) is accepted and one more refused with the
+# pass-current sentence; where no nload fits, the least nload is refused with the sentence
+# that says so.
+proc test_bounds_pass {} {
+    bounds_pkg
+    set d $tubias::design
+    set nmin [dict get $tubias::user nload min]
+    set nmaxr [dict get $tubias::user nload max]
+    # the ends of iref, and 1n, where pass_max is a whole number of units: a case that meets
+    # the bound exactly
+    set irefs [list [dict get $tubias::user iref min] 1e-9 [dict get $tubias::user iref max]]
+    set seen {}
+    set binds 0
+    foreach iv $irefs {
+        set itext [bounds_text $iv]
+        foreach k $tubias::ota_sizes {
+            set base [list iref $itext wpass 2u cmiller 5p ota inv_$k]
+            set top 0
+            for {set n $nmaxr} {$n >= $nmin} {incr n -1} {
+                if {(max($n + 5 * $k, [dict get $d bleed_units]) + [dict get $d replica_mp]) * $iv <= $tubias::pass_max * (1 + $::bounds_tol)} { set top $n; break }
+            }
+            if {$top == $nmaxr} { lappend seen "$itext inv_$k: every nload fits"; continue }
+            set n [expr {$top ? $top + 1 : $nmin}]
+            set ip [expr {(max($n + 5 * $k, [dict get $d bleed_units]) + [dict get $d replica_mp]) * $iv}]
+            set tail [expr {$top ? "allowed range for this iref and OTA cell $nmin to $top" : "no nload fits this iref and OTA cell; lower iref or choose a smaller OTA cell"}]
+            set re "^tubias: parameter 'nload' = '$n' with iref = '[bounds_re $itext]' puts [bounds_re [bounds_text $ip A]] through the VDDctrl pass device \\(nload \\+ 5 x $k OTA units \\+ [dict get $d replica_mp] replica fingers, times iref\\); the decoupling this needs must fit the [bounds_re $tubias::area_max] mm² area row, so at most [bounds_re [bounds_text $tubias::pass_max A]] is accepted: [bounds_re $tail]\\.\$"
+            if {$top} {
+                bounds_accepted "nload $top at iref $itext, inv_$k" [dict merge $base [list nload $top]]
+                incr binds
+            }
+            bounds_refused "nload $n at iref $itext, inv_$k" [dict merge $base [list nload $n]] $re
+            lappend seen [expr {$top ? "$itext inv_$k: $top accepted, $n refused ([bounds_text $ip A])" : "$itext inv_$k: $n refused (no nload fits)"}]
+        }
+    }
+    if {$binds < 2} { fail "the pass current binds for fewer than two cases: $seen" }
+    note "pass current (at most [bounds_text $tubias::pass_max A]): [join $seen {, }]"
+}
+
+# The area row, applied once the pair is drawn: the 4-load pair is drawn as the package
+# stands, then the row is planted in a child (as test_area_refused does) at exactly the
+# area it reported in mag/layout.manifest (accepted, the same area drawn) and at one unit of
+# that printed area's last digit below it (refused with the area sentence, nothing left).
+# Three draws; the last two run side by side.
+proc test_bounds_area {} {
+    bounds_pkg
+    set call {iref 1n nload 4 wpass 2u cmiller 4p}
+    set s [file join $::tbuild bounds_area]
+    file delete -force $s
+    foreach d {first at below} { file mkdir [file join $s $d] }
+    lassign [api_in [file join $s first] "tubias::generate $call out d"] rc msg
+    if {$rc} { fail "the pair under the row as the package stands was refused: $msg" }
+    set area [dict get [slurp [file join $s first d mag layout.manifest]] pair_area_mm2]
+    if {![regexp {^[0-9]+\.([0-9]+)$} $area -> frac]} { fail "the drawn area '$area' is not a decimal" }
+    set dec [string length $frac]
+    set below [format %.${dec}f [expr {$area - 10.0 ** -$dec}]]
+    set cmds {}
+    foreach {d max} [list at $area below $below] {
+        set f [file join $s $d.tcl]
+        spit $f "lappend auto_path [list [file join $::root lib]]\npackage require tubias\nset tubias::area_max $max\nif {\[catch {tubias::generate $call out [list [file join $s $d d]]} m\]} { puts \$m; exit 1 }\n"
+        lappend cmds [list tclsh $f]
+    }
+    lassign [run_parallel $cmds] r_at r_below
+    file delete [file join $s at.tcl] [file join $s below.tcl]
+    lassign $r_at rc msg
+    if {$rc} { fail "area_max $area (the drawn area): refused: $msg" }
+    set again [dict get [slurp [file join $s at d mag layout.manifest]] pair_area_mm2]
+    if {$again ne $area} { fail "the same call drew $again mm², then $area mm²" }
+    lassign $r_below rc msg
+    set p [tubias::check_user $call]
+    set re "^tubias: the pair drawn for iref = [bounds_re [bounds_text [dict get $p iref] A]], nload = [dict get $p nload], cmiller = [bounds_re [bounds_text [dict get $p cmiller] F]] is [bounds_re $area] mm², over the [bounds_re $below] mm² area row; lower nload, iref or cmiller\\.\$"
+    refused "area_max $below" $rc $msg $re
+    set left [bounds_left [file join $s below]]
+    if {[llength $left]} { fail "area_max $below: something was left: $left" }
+    note "4-load pair ($call) drawn at $area mm² under the row as the package stands ($tubias::area_max mm²): accepted with area_max $area, refused with area_max $below, nothing left"
 }

@@ -141,7 +141,14 @@ bench has one source) and the postprocessing script (`cace/scripts/`). Then:
 
 - `make datasheet` runs CACE on the schematic and on the extracted layout
   (`DATASHEET_FORM=short`, the corners of `make test`, by default; `full` for every corner) and
-  holds CACE's verdict against tubias's check of the same netlist row by row. On the layout CACE
+  holds CACE's verdict against tubias's check of the same netlist row by row. `cace_run.tcl`
+  stops with a sentence and exit 1 in each of these cases: CACE exits other than 0 (it runs with
+  `--nofail`, so anything else means it could not run); it made no run folder or wrote no
+  summary; there is no check table of the same form to compare with (`make check-FORM`, or
+  `check-cx-FORM` for the extraction); CACE and the check disagree. On CACE's own extractions
+  (`layout`, `rcx`) there is no check to compare with, and a parameter CACE could not measure
+  fails the run. `tests/test_cace.tcl` (`test_cace_run_gates`) runs a copy of the script with
+  CACE replaced, once for each case. On the layout CACE
   runs on tubias's flat extraction with every capacitance, the netlist of the post-layout benches
   (`DATASHEET_LAYOUT_SOURCE=pex`, the default): CACE's own `pex` extraction is hierarchical
   (negative coupling capacitances, the standard cells' parasitics dropped) and its `rcx` keeps every
@@ -181,7 +188,7 @@ wpass 8u cmiller 4p out designs/tubias_n64`.
 | parameter | meaning | accepted |
 |---|---|---|
 | `--iref` | reference current per unit inverter (the IREF pin takes 8 × iref) | 0.75 nA to 1.05 nA (the pair draws 256 to 274 × iref; 300 nA row) |
-| `--nload` | number of unit inverters served (the OTA's cells come on top; the pair adds its own unit loads up to 24 in all) | 4 to 128, and the VDDctrl pass current (nload + 5·k + 48) × iref at most 125 nA |
+| `--nload` | number of unit inverters served (the OTA's cells come on top; the pair adds its own unit loads up to 24 in all) | 4 to 128, and the VDDctrl pass current (nload + 5·k + 48) × iref at most 125 nA, which binds first: at most 113 loads (at 0.75 nA with `inv_1`; `tests/test_inputs.tcl`, `test_bounds_pass`) |
 | `--wpass` | pass-device width, both rails | 1 µm to 20 µm |
 | `--cmiller` | Miller capacitor of each loop (MIM, drawn as equal squares ≤ 25 µm) | 3 pF to 7 pF, and 4 to 8 pF per nA of `--iref` |
 | `--ota` | optional: the OTA demonstrator's stock cell `inv_k` (default `inv_1`); an `inv_k` counts as k unit loads and drives a k pF load | `inv_1`, `inv_2`, `inv_4`, `inv_6`, `inv_8`, `inv_12`, `inv_16` |
@@ -193,7 +200,10 @@ The four parameters set everything else: the VDDctrl decoupling is derived from 
 `--cmiller`. Engineering notation is accepted (`1n`, `2.5p`, `4u`). Each option is given once. Bad input gets
 one sentence naming the parameter, its value and what is accepted, a non-zero exit, and nothing
 written; `tubias::generate` refuses the same way (an error whose message is that sentence). The
-same call twice gives identical files. The ranges come from `doc/hand-analysis.md` §10.
+same call twice gives identical files. The ranges come from `doc/hand-analysis.md` §10. One more
+refusal comes after the layout is drawn: a pair whose bounding box exceeds the area row
+(`spec/spec.tsv` row `area`, which the generator reads) is refused with its area. Every bound
+is tried one step of its last digit inside and outside (`tests/test_inputs.tcl`, `test_bounds_*`).
 
 The output folder is normalised first (`designs/tubias_n4/`, `./designs/x/../tubias_n4` and
 `designs/tubias_n4` are one folder; a name starting with `~` is a folder of that name, not a home
@@ -368,7 +378,7 @@ run from 0 V by a supply ramp and counts a run that has not settled (row `ptat_m
 
 | folder | what |
 |---|---|
-| `lib/tubias/` | the generator: `params.tcl` (parameters, ranges, derived dict), `circuit.tcl` (device lists), `xschem.tcl`, `benches.tcl`, `layout.tcl` (the Magic layout engine), `cace.tcl` (the CACE datasheet and characterisation benches), `models.tcl` (the kit's model section as the benches load it), `tubias.tcl` (the call) |
+| `lib/tubias/` | the generator: `params.tcl` (parameters, ranges, derived dict), `spec.tcl` (the spec tables: a row, its limit), `circuit.tcl` (device lists), `xschem.tcl`, `benches.tcl`, `layout.tcl` (the Magic layout engine), `cace.tcl` (the CACE datasheet and characterisation benches), `models.tcl` (the kit's model section as the benches load it), `tubias.tcl` (the call) |
 | `bin/tubias` | command-line front end |
 | `configs/` | the three calls of the first release (4, 16, 64 loads) |
 | `designs/` | their generated schematics, benches and layouts (`mag/`; committed; a test checks they regenerate unchanged) |
@@ -509,6 +519,38 @@ specification's 30 dB: the replica's body on the global rail bounds it near 16 t
 for the block fed by the PTAT reference, its DC rejection, its current with the reference (300 nA),
 its area with the reference (0.015 mm²) and the load current against the design value at 27 °C
 (±15 %; see "The PTAT reference").
+
+### The spec tables' columns
+
+Each row of `spec/spec.tsv` and `spec/ptat.tsv` has these columns: its id, quantity, the
+specification's words, the limit, the unit, the conditions in words, and the bench and key that
+measure it. Six more columns give the conditions it is held at, in a form the tests read:
+- `processes`: the five corners, `tt` for a typical-only row, or `mc` for the kit's process
+  statistics;
+- `temperatures`: in °C;
+- `supply`: `low`, `nom`, `high`, which are the design dict's `vdd_low`, `vdd_nom`, `vdd_high`;
+- `resistors`: `nom`, `low`, `high`, the poly resistors' sheet corners;
+- `mc`: for a Monte Carlo row, its runs per form and its seed, as `short 200 fault 30 full 200
+  seed 12`;
+- `extraction`: `cx` for a row held again on tubias's flat extraction with every capacitance,
+  `none` for a row on the schematic only, `layout` for the layout's own figures.
+
+The last column is the reason. `tests/test_spec.tcl` (`test_spec_conditions`) holds these columns
+against `sim/corners.tcl`, that is, against the corners of the full form where the row's bench
+runs and the runs each form gives a Monte Carlo. It also holds them against the text of every
+bench of every design. Each bench must take its temperature, supply, process and run count from
+the corner and the form, and give one seed. The test plants each of these on a copy and must fail
+on it:
+- a temperature changed, in `sim/corners.tcl` and in the table;
+- a run count changed, in `sim/corners.tcl` and in the table;
+- a seed changed, in a bench and in the table;
+- a temperature, a run count or a supply written into a bench;
+- a schematic-only row marked for the extraction.
+
+A limit is read from the tables (`lib/tubias/spec.tcl`) wherever it is used, never typed again.
+That covers the check; the generator's area refusal and its pass-current sentence; the supply
+sweep's criteria; the physical table of `report.py`; and the limits that `test_ranges`,
+`test_post_layout` and `test_layout` hold.
 
 ### How the check decides
 
