@@ -11,6 +11,11 @@
 #  - mismatch: sigma of Vgs of each device kind tubias matches (fixed-seed Monte Carlo);
 #  - the thin-oxide decoupling capacitor: capacitance per gate area against the rail voltage.
 # Writes OUT_DIR/replica.tsv, newuser.tsv, mismatch.tsv and decap.tsv.
+# Read as UTF-8 whatever the locale: without one, Tcl reads a script, its arguments, the files
+# it opens and its pipes as ISO 8859-1, and the limits' signs (>=, <=, +/-) or a folder's name
+# would not be what they are (the arguments decoded again, the script run again as UTF-8 from
+# here; the lines above are ASCII)
+if {[encoding system] ne "utf-8"} { if {[info exists ::argv]} { set ::argv [encoding convertfrom utf-8 [encoding convertto [encoding system] $::argv]] }; encoding system utf-8; return [uplevel #0 [list source -encoding utf-8 [info script]]] }
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. sim corners.tcl]
 

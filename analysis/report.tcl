@@ -4,6 +4,11 @@
 # In DOC, <!--t:NAME-->...<!--/t--> holds a generated table and <!--v:NAME-->...<!--/v-->
 # a generated figure; everything between the markers is rewritten, nothing else.
 # With OUT the result goes there (the test compares it with DOC).
+# Read as UTF-8 whatever the locale: without one, Tcl reads a script, its arguments, the files
+# it opens and its pipes as ISO 8859-1, and the limits' signs (>=, <=, +/-) or a folder's name
+# would not be what they are (the arguments decoded again, the script run again as UTF-8 from
+# here; the lines above are ASCII)
+if {[encoding system] ne "utf-8"} { if {[info exists ::argv]} { set ::argv [encoding convertfrom utf-8 [encoding convertto [encoding system] $::argv]] }; encoding system utf-8; return [uplevel #0 [list source -encoding utf-8 [info script]]] }
 set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join $here .. lib]
 package require tubias

@@ -13,6 +13,11 @@
 # file, or a result file with a line that is not KEY VALUE leaves the row without one, and the
 # check prints why (check/verdict.tcl reads files, figures and limits; exit 2: a spec table,
 # form or list that cannot be read).
+# Read as UTF-8 whatever the locale: without one, Tcl reads a script, its arguments, the files
+# it opens and its pipes as ISO 8859-1, and the limits' signs (>=, <=, +/-) or a folder's name
+# would not be what they are (the arguments decoded again, the script run again as UTF-8 from
+# here; the lines above are ASCII)
+if {[encoding system] ne "utf-8"} { if {[info exists ::argv]} { set ::argv [encoding convertfrom utf-8 [encoding convertto [encoding system] $::argv]] }; encoding system utf-8; return [uplevel #0 [list source -encoding utf-8 [info script]]] }
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. sim corners.tcl]
 source [file join $here .. lib tubias files.tcl]
@@ -320,6 +325,7 @@ foreach row $printed {
 # the pair's table spec/spec.tsv writes check_FORM.tsv; another table (spec/ptat.tsv) its own
 set tag [expr {[file tail $spec] eq "spec.tsv" ? "" : "[file rootname [file tail $spec]]_"}]
 set f [open [file join $build [expr {$source ne "schematic" ? "check_${source}_$tag$form.tsv" : "check_$tag$form.tsv"}]] w]
+fconfigure $f -encoding utf-8 -translation lf
 foreach row $table { puts $f [join $row \t] }
 close $f
 foreach row $printed {

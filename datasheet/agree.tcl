@@ -3,6 +3,11 @@
 #   or run it: tclsh agree.tcl VERDICTS_TSV CHECK_TSV OUT_TSV   (exit 1 on a disagreement)
 # A row's CACE verdict is FAIL when any CACE parameter holding it fails (or errs), pass when
 # every one passes; tubias's is its check table's verdict (pass, info and spread rows pass).
+# Read as UTF-8 whatever the locale: without one, Tcl reads a script, its arguments, the files
+# it opens and its pipes as ISO 8859-1, and the limits' signs (>=, <=, +/-) or a folder's name
+# would not be what they are (the arguments decoded again, the script run again as UTF-8 from
+# here; the lines above are ASCII)
+if {[encoding system] ne "utf-8"} { if {[info exists ::argv]} { set ::argv [encoding convertfrom utf-8 [encoding convertto [encoding system] $::argv]] }; encoding system utf-8; return [uplevel #0 [list source -encoding utf-8 [info script]]] }
 if {![llength [info commands tubias::read_tsv]]} { source [file join [file dirname [file normalize [info script]]] .. lib tubias files.tcl] }
 if {![llength [info commands tubias::unmet::find]]} { source [file join [file dirname [file normalize [info script]]] .. check unmet.tcl] }
 namespace eval tubias::agree {}

@@ -16,6 +16,11 @@
 # 0, makes no run folder or writes no summary, or when the check table of the same form is
 # missing; on CACE's own extractions (layout, rcx), which no check reads, when CACE could not
 # measure a parameter.
+# Read as UTF-8 whatever the locale: without one, Tcl reads a script, its arguments, the files
+# it opens and its pipes as ISO 8859-1, and the limits' signs (>=, <=, +/-) or a folder's name
+# would not be what they are (the arguments decoded again, the script run again as UTF-8 from
+# here; the lines above are ASCII)
+if {[encoding system] ne "utf-8"} { if {[info exists ::argv]} { set ::argv [encoding convertfrom utf-8 [encoding convertto [encoding system] $::argv]] }; encoding system utf-8; return [uplevel #0 [list source -encoding utf-8 [info script]]] }
 set here [file dirname [file normalize [info script]]]
 set root [file normalize [file join $here ..]]
 lappend auto_path [file join $root lib]
@@ -158,6 +163,8 @@ set log [file join $croot cace.log]
 set env(COLUMNS) 200
 set ch [open |[list {*}$cace {*}$args 2>@1] r]
 set lf [open $log w]
+fconfigure $ch -encoding utf-8
+fconfigure $lf -encoding utf-8
 set done 0
 # parameters CACE runs: the ones named, or every one of the form less the skipped ones
 set nparams [expr {[llength $only] ? [llength $only] : [llength [tubias::cace_params $form $block]] + [llength $physical] - [llength $skip]}]

@@ -10,6 +10,11 @@
 # sim/run.tcl bench (placeholders, .spiceinit, one thread); the extra benches are made by
 # lib/tubias/cace.tcl from the benches of sim/. Results: BUILD_DIR/char/ (a result newer
 # than its bench is kept: a second run redoes only what changed).
+# Read as UTF-8 whatever the locale: without one, Tcl reads a script, its arguments, the files
+# it opens and its pipes as ISO 8859-1, and the limits' signs (>=, <=, +/-) or a folder's name
+# would not be what they are (the arguments decoded again, the script run again as UTF-8 from
+# here; the lines above are ASCII)
+if {[encoding system] ne "utf-8"} { if {[info exists ::argv]} { set ::argv [encoding convertfrom utf-8 [encoding convertto [encoding system] $::argv]] }; encoding system utf-8; return [uplevel #0 [list source -encoding utf-8 [info script]]] }
 set here [file dirname [file normalize [info script]]]
 set root [file normalize [file join $here ..]]
 lappend auto_path [file join $root lib]

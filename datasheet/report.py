@@ -41,7 +41,7 @@ MC_ROWS = [
 def read_res(path):
     out = {}
     if os.path.isfile(path):
-        for line in open(path):
+        for line in open(path, encoding="utf-8"):
             w = line.split()
             if len(w) >= 2:
                 try:
@@ -154,7 +154,7 @@ def mc_runs(char, kind):
         return None
     for f in sorted(os.listdir(d)):
         if re.match(rf"mc_{kind}_\d+\.res\.runs$", f):
-            for line in open(os.path.join(d, f)):
+            for line in open(os.path.join(d, f), encoding="utf-8"):
                 w = line.split()
                 if len(w) == len(MC_COLS) + 1:
                     rows.append([float(x) for x in w[1:]])
@@ -705,7 +705,7 @@ def main():
         md.append("## Run time")
         md.append("")
     if os.path.isfile(cace_s):
-        md.append(f"CACE, {form} form on the schematic: {float(open(cace_s).read()):.0f} s wall.")
+        md.append(f"CACE, {form} form on the schematic: {float(open(cace_s, encoding='utf-8').read()):.0f} s wall.")
         md.append("")
     if timing:
         wall = [t for t in timing if t["job"] == "wall"]

@@ -11,6 +11,11 @@
 #   run.tcl all   DESIGN_DIR OUT   all of the above, with stage times in OUT/times.res
 # OUT is normally build/<name>/layout. Every stage starts from OUT/mag, so a stage can be
 # rerun on a planted copy: run.tcl drc|lvs DESIGN_DIR OUT with OUT/mag edited.
+# Read as UTF-8 whatever the locale: without one, Tcl reads a script, its arguments, the files
+# it opens and its pipes as ISO 8859-1, and the limits' signs (>=, <=, +/-) or a folder's name
+# would not be what they are (the arguments decoded again, the script run again as UTF-8 from
+# here; the lines above are ASCII)
+if {[encoding system] ne "utf-8"} { if {[info exists ::argv]} { set ::argv [encoding convertfrom utf-8 [encoding convertto [encoding system] $::argv]] }; encoding system utf-8; return [uplevel #0 [list source -encoding utf-8 [info script]]] }
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 lappend auto_path [file join $root lib]

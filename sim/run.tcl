@@ -6,6 +6,11 @@
 # SOURCE is schematic (xschem's netlists, results in BUILD_DIR/<corner>), cx (the flat
 # extraction of the layout with every capacitance, BUILD_DIR/layout/pexc, results in
 # BUILD_DIR/cx/<corner>) or rcx (the flat R+C extraction, layout/pex, results in rcx/).
+# Read as UTF-8 whatever the locale: without one, Tcl reads a script, its arguments, the files
+# it opens and its pipes as ISO 8859-1, and the limits' signs (>=, <=, +/-) or a folder's name
+# would not be what they are (the arguments decoded again, the script run again as UTF-8 from
+# here; the lines above are ASCII)
+if {[encoding system] ne "utf-8"} { if {[info exists ::argv]} { set ::argv [encoding convertfrom utf-8 [encoding convertto [encoding system] $::argv]] }; encoding system utf-8; return [uplevel #0 [list source -encoding utf-8 [info script]]] }
 set here [file dirname [file normalize [info script]]]
 source [file join $here corners.tcl]
 source [file join $here .. lib tubias files.tcl]

@@ -2292,7 +2292,7 @@ proc tubias::lay::ymap {rect base flip} {
 #======================================================================
 # Magic side (these run inside Magic)
 #======================================================================
-proc tubias::lay::slurp {path} { set f [open $path]; set t [read $f]; close $f; return $t }
+proc tubias::lay::slurp {path} { set f [open $path]; fconfigure $f -encoding utf-8; set t [read $f]; close $f; return $t }
 
 # generate a cell with the kit's generator in the scratch cell, save it, parse it
 proc tubias::lay::gen {dev params} {

@@ -16,7 +16,7 @@ namespace eval tubias {
 }
 # the loop variable lives in tubias's namespace, not in the caller's global one
 foreach tubias::libfile {files spec models params circuit xschem benches layout cace} {
-    source [file join $tubias::libdir $tubias::libfile.tcl]
+    source -encoding utf-8 [file join $tubias::libdir $tubias::libfile.tcl]
 }
 # the area row of the pair (spec/spec.tsv row area), mm²: a drawn pair over it is refused
 set tubias::area_max [lindex [tubias::spec_limit spec.tsv area le] 1]

@@ -27,7 +27,7 @@ ROWS = {
 def read(path):
     values = {}
     if os.path.isfile(path):
-        with open(path) as f:
+        with open(path, encoding="utf-8") as f:
             for line in f:
                 words = line.split()
                 if len(words) == 2:
