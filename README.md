@@ -34,6 +34,17 @@ make test     # the tests (what CI runs): spec table, the check and the benches'
               # faults, range extremes, CACE, the datasheet's tables
 ```
 
+Set-up, as `.ci/run` does it on a new machine: `apt-get update`, then `apt-get install tcl tcl8.6
+make git coreutils findutils grep sed python3 python3-venv`. The EDA tools are the machine's own and
+are not installed from Debian: ngspice 45, xschem 3.4, Magic 8.3, netgen 1.5 and KLayout 0.30, on
+the PATH. The sky130A kit lies under `$PDK_ROOT`. `.ci/check-tools` prints each tool's version and
+the kit's files, and stops with a sentence naming anything missing. CI runs `make test` with a new,
+empty HOME. Every script reads its text, its arguments, its files and its pipes as UTF-8 whatever
+the locale. `tests/test_ci.tcl` runs the cheap tests of a copy of the tree with the environment
+cleared to PATH and PDK_ROOT (no LANG, an empty HOME). It also runs the tool check on a PATH
+without ngspice, on a python3 without venv, and on a kit without its model library; each must stop
+the check with its sentence.
+
 `make help` lists the other targets. `make` runs the full form (5 process corners × 0/27/80 °C ×
 1.62/1.80/1.98 V, every bench, in parallel on `nproc` jobs; it takes hours: the 4-load design's
 full form alone, schematic only, took 13 min 18 s on 6 jobs here at commit 1336afe, against
