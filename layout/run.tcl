@@ -21,6 +21,7 @@ set root [file dirname $here]
 lappend auto_path [file join $root lib]
 package require tubias
 source [file join $root lib tubias layout.tcl]
+source [file join $root layout verdict.tcl]
 namespace import tubias::slurp tubias::spit
 
 proc die {msg} { puts stderr "layout/run.tcl: $msg"; exit 1 }
@@ -113,9 +114,17 @@ proc workdir {out name} {
 proc do_drc {design out} {
     global env topcell
     set w [workdir $out drc]
+    # a cell Magic cannot read it makes anew, empty, and an empty cell has no errors: the top
+    # must be there, and its bounding box not empty
+    if {![file exists [file join $w $topcell.mag]]} { die "no $topcell.mag in [file join $out mag]: nothing to check" }
+    if {![regexp -line {^(use |rect )} [slurp [file join $w $topcell.mag]]]} { die "$topcell is empty: its .mag holds no cell and no shape, nothing to check" }
     spit [file join $w drc.tcl] [string map [list @TOP@ $topcell] {
 load @TOP@
 select top cell
+if {![llength [cellname list childinst @TOP@]]} {
+    set f [open magic_drc.empty w]; puts $f "no cell in it"; close $f
+    quit -noprompt
+}
 expand
 drc style drc(full)
 drc check
@@ -134,6 +143,7 @@ gds write tubias_top.gds
 quit -noprompt
 }]
     magic_run $w drc drc.log
+    if {[file exists [file join $w magic_drc.empty]]} { die "$topcell is empty in Magic ([string trim [slurp [file join $w magic_drc.empty]]]): nothing to check" }
     if {![file exists [file join $w magic_drc.count]]} { die "Magic DRC did not finish (see $w/drc.log)" }
     set nmag [string trim [slurp [file join $w magic_drc.count]]]
     set t1 [clock milliseconds]
@@ -142,7 +152,14 @@ quit -noprompt
                -rd feol=1 -rd beol=1 -rd offgrid=1 -rd thr=2 > [file join $w klayout.log] 2>@1}
     set kt [expr {([clock milliseconds] - $t1) / 1000.0}]
     if {![file exists [file join $w klayout.lyrdb]]} { die "KLayout wrote no report (see $w/klayout.log)" }
-    lassign [lyrdb_count [file join $w klayout.lyrdb]] ncat nitems bycat
+    if {[catch {tubias::layv::lyrdb [slurp [file join $w klayout.lyrdb]]} r]} { die "KLayout's report [file join $w klayout.lyrdb]: $r" }
+    set ncat [llength [dict get $r categories]]
+    set nitems [dict get $r items]
+    set bycat [dict get $r bycat]
+    # the run's rule categories against the deck's own list with feol, beol and offgrid on
+    if {[catch {tubias::layv::deck_categories [slurp $deck] $::deck_groups} want]} { die "the kit's deck $deck: $want" }
+    set lack [lmap c $want {expr {$c in [dict get $r categories] ? [continue] : $c}}]
+    if {[llength $lack]} { die "KLayout ran $ncat rule categories; the deck with feol, beol and offgrid on has [llength $want], and [llength $lack] did not run: [join [lrange $lack 0 9] {, }][expr {[llength $lack] > 10 ? ", ..." : ""}]" }
     set lines {}
     dict for {c k} $bycat { lappend lines "$k\t$c" }
     spit [file join $w klayout_drc.txt] [join $lines \n]\n
@@ -152,24 +169,9 @@ quit -noprompt
     if {$nitems} { puts [slurp [file join $w klayout_drc.txt]] }
 }
 
-# categories and items of a KLayout report database: {ncategories nitems {category count}}
-proc lyrdb_count {path} {
-    set t [slurp $path]
-    set ncat 0
-    if {[regexp {<categories>(.*)</categories>} $t -> cats]} {
-        set ncat [regexp -all {<category>} $cats]
-    }
-    set by {}
-    set n 0
-    if {[regexp {<items>(.*)</items>} $t -> items]} {
-        foreach {- c} [regexp -all -inline {<item>\s*(?:<tags>[^<]*</tags>\s*|<tags/>\s*)?<category>([^<]*)</category>} $items] {
-            dict incr by [string trim $c ']
-            incr n
-        }
-        set n [regexp -all {<item>} $items]
-    }
-    return [list $ncat $n $by]
-}
+# the kit's KLayout deck's switches as tubias runs it (feol, beol, offgrid on; the seal ring,
+# floating-metal and SRAM checks as the deck sets them by default; the aluminium back end)
+set deck_groups {FEOL 1 BEOL 1 OFFGRID 1 SEAL 0 FLOATING_MET 0 SRAM_EXCLUDE 1 {backend_flow = AL} 1}
 
 #---- lvs: extraction of each cell, netgen against xschem's LVS netlists ----
 proc xschem_lvs {design dir cell} {
@@ -205,8 +207,23 @@ proc do_lvs {design out} {
     append s "quit -noprompt\n"
     spit [file join $w lvs.tcl] $s
     set log [magic_run $w lvs lvs.log]
-    set shorted [regexp -all -line {^.*electrically shorted.*$} $log]
-    set shortlines [regexp -all -inline -line {^.*electrically shorted.*$} $log]
+    # Magic's shorted-port warnings, by the cell whose extraction printed them
+    set shortby [tubias::layv::shorted_by_cell $log]
+    # the cells drawn from unit cells, with their device lists and the layout's units
+    # (the design's own device lists when it holds them, as the synthetic test designs do,
+    # as the build stage draws them)
+    set p [design_dict $design]
+    set circuits {}
+    if {[file exists [file join $design layout.circuits]]} { set circuits [slurp [file join $design layout.circuits]] }
+    set man {}
+    foreach line [split [string trim [slurp [file join $out layout.manifest]]] \n] { dict set man [lindex $line 0] [lindex $line 1] }
+    set fingerplan {}
+    foreach {c key units} {tubias_pair pair units tubias_ptat ptat ptat_units} {
+        set circ [expr {[dict exists $circuits $key] ? [dict get $circuits $key] : [tubias::${key}_circuit $p]}]
+        dict set fingerplan $c [list [dict get $circ devices] [dict get $man $units]]
+    }
+    set shorted 0
+    dict for {c l} $shortby { incr shorted [llength $l] }
     set res {}
     set all 1
     foreach c $cells {
@@ -214,20 +231,24 @@ proc do_lvs {design out} {
         set sch [xschem_lvs $design $w $c]
         set rep [file join $w $c.netgen.txt]
         file delete -force $rep
-        catch {exec netgen -batch lvs "[file join $w $c.lay.spice] $c" "$sch $c" $env(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl $rep > [file join $w $c.netgen.log] 2>@1}
-        if {![file exists $rep]} { die "netgen wrote no report for $c" }
-        set r [slurp $rep]
-        set final ""
-        regexp -line {^Final result: (.*)$} $r -> final
-        set prop [regexp {Property errors were found} $r]
-        # a tubias cell or a stock cell left as a black box would not be compared
-        set bb [regexp -all -inline -line {^.*(tubias_\w+|sky130_fd_sc_hd__\w+).*black box.*$} $r]
-        set ok [expr {$final eq "Circuits match uniquely." && !$prop && !$shorted && ![llength $bb]}]
+        # a netgen that cannot run, or writes no report, fails this cell's LVS; the others go on
+        set runerr ""
+        if {[catch {exec netgen -batch lvs "[file join $w $c.lay.spice] $c" "$sch $c" $env(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl $rep > [file join $w $c.netgen.log] 2>@1} msg opts]} {
+            if {[lindex [dict get $opts -errorcode] 0] ni {CHILDSTATUS NONE}} { set runerr $msg }
+        }
+        set r [expr {[file exists $rep] ? [slurp $rep] : ""}]
+        lassign [tubias::layv::lvs_cell $r $runerr [expr {[dict exists $shortby $c] ? [dict get $shortby $c] : {}}]] ok why
+        # every drawn finger against the device list (netgen sums parallel fingers)
+        if {[dict exists $fingerplan $c]} {
+            lassign [dict get $fingerplan $c] devices units
+            set fp [tubias::layv::fingers [slurp [file join $w $c.lay.spice]] $c $devices $units]
+            if {[llength $fp]} { set ok 0; lappend why {*}$fp }
+            dict set res fingers_$c [expr {![llength $fp]}]
+        }
         if {!$ok} { set all 0 }
         dict set res lvs_$c $ok
-        puts "lvs: $c: $final[expr {$prop ? " Property errors were found." : ""}][expr {[llength $bb] ? " black box: [join $bb {; }]" : ""}]"
+        puts "lvs: $c: [expr {$ok ? "Circuits match uniquely." : "FAIL: [join $why {; }]"}]"
     }
-    if {$shorted} { puts "lvs: Magic: [join $shortlines {; }]" }
     dict set res lvs_shorted_ports $shorted
     dict set res lvs_match $all
     res_write [file join $out lvs.res] $res

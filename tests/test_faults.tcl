@@ -1,11 +1,12 @@
 # Planted faults must fail the check on the row the specification names, while the
 # unfaulted design passes it (test_short): a target row counts as caught only when it has a
 # figure at every corner where it is held and one of them lies past its limit; a missing or
-# NaN figure is a failed plant, whatever the row's verdict. Faults are planted in the 16-load
-# configuration (unless a test names another) and only the benches that bear on them run (an
+# NaN figure is a failed plant, whatever the row's verdict. Every fault is planted in each of
+# the three configurations and only the benches that bear on it run (an
 # unstable loop makes the transient benches crawl). Rows of benches not run show as missing
 # in the faulted table and are not counted as moved; the other rows that moved are printed.
 source [file join $::root check verdict.tcl]
+source [file join $::root check unmet.tcl]
 
 proc check_rows {tsv} {
     set rows {}
@@ -42,8 +43,8 @@ proc caught {table row} {
 
 proc run_fault {fault target {benches {op lg psrr}} {spec spec.tsv} {config tubias_n16}} {
     set cfg [file join $::root configs $config.args]
-    set d [file join $::tbuild faults design_$fault]
-    set b [file join $::tbuild faults build_$fault]
+    set d [file join $::tbuild faults design_${config}_$fault]
+    set b [file join $::tbuild faults build_${config}_$fault]
     file delete -force $d $b
     lassign [run tclsh [file join $::root tests faults.tcl] $fault $cfg $d] rc msg
     if {$rc} { fail $msg }
@@ -63,13 +64,36 @@ proc run_fault {fault target {benches {op lg psrr}} {spec spec.tsv} {config tubi
     if {![file exists $clean]} { fail "no unfaulted check table; run test_short first" }
     set ok [check_rows $clean]
     set bad [check_rows [file join $b check_${tag}fault.tsv]]
+    set corners [lrange [split [lindex [split [slurp [file join $b check_${tag}fault.tsv]] \n] 0] \t] 3 end-1]
+    set by {}
+    # a fault the list of what tubias does not meet holds as missed on this configuration
+    # (row fault:NAME, form fault): every target must then stay uncaught, or the line is stale
+    set listed [tubias::unmet::find [tubias::unmet::read [file join $::root spec unmet.tsv]] fault:$fault $config fault schematic]
+    set missed {}
     foreach row $target {
-        if {[lindex [dict get $ok $row] end] ne "pass"} { fail "row $row does not pass on the unfaulted design" }
+        if {[lindex [dict get $ok $row] end] ne "pass"} { fail "$config: row $row does not pass on the unfaulted design" }
         set why [caught $bad $row]
-        if {$why ne ""} { fail "fault '$fault' was not caught by row $row: $why" }
+        if {$why ne ""} { lappend missed "$row: $why" }
+    }
+    if {[llength $missed] && $listed ne ""} {
+        note "$config: fault '$fault' NOT caught, a listed miss (spec/unmet.tsv line [dict get $listed line]): [join $missed {; }]"
+        return
+    }
+    if {[llength $missed]} { fail "$config: fault '$fault' was not caught: [join $missed {; }]" }
+    if {$listed ne ""} { fail "$config: fault '$fault' is caught, but spec/unmet.tsv line [dict get $listed line] lists it as missed: a stale line" }
+    foreach row $target {
+        # the figures past the limit, with their corners (check_fault.tsv)
+        set cells [dict get $bad $row]
+        set lim [tubias::check::parse_limit [lindex $cells 2]]
+        set past {}
+        foreach c $corners v [lrange $cells 3 end-1] {
+            set x [lindex [split $v " "] 0]
+            if {[lindex [tubias::check::figure $x] 0] eq "ok" && ![tubias::check::holds $lim $x]} { lappend past "$x at $c" }
+        }
+        lappend by "$row [lindex $cells 2]: [join $past {, }]"
     }
     # the check's own verdict follows its target rows
-    if {$rc == 0} { fail "the check exited 0 on a design with fault '$fault' whose row(s) [join $target {, }] fail" }
+    if {$rc == 0} { fail "$config: the check exited 0 on a design with fault '$fault' whose row(s) [join $target {, }] fail" }
     set moved {}
     foreach row [dict keys $ok] {
         if {$row in $target} { continue }
@@ -81,7 +105,7 @@ proc run_fault {fault target {benches {op lg psrr}} {spec spec.tsv} {config tubi
             lappend moved "$row: [lindex [dict get $ok $row] end] -> [lindex [dict get $bad $row] end]"
         }
     }
-    note "fault '$fault' fails [join $target {, }]; other rows that moved: [expr {[llength $moved] ? [join $moved {; }] : {none}}]"
+    note "$config: fault '$fault' caught by check/check.tcl [file tail $spec] (check_${tag}fault.tsv): [join $by {; }]; other rows that moved: [expr {[llength $moved] ? [join $moved {; }] : {none}}]"
 }
 
 # The rule itself, on rows of a made-up faulted table: a figure past the limit at one corner
@@ -107,19 +131,26 @@ proc test_fault_caught_rule {} {
     note "caught: a figure past the limit at one corner (≥, ±); not caught: a missing, NaN or inf figure beside one past, every figure inside, no figure, a row that reads pass, an info row, a row the table lacks"
 }
 
-proc test_fault_replica_pfet_x4 {} { run_fault wp4 {iload} }
-proc test_fault_no_miller {} { run_fault nomiller {pm_vdd pm_vss} }
+# every fault on every configuration
+proc fault_configs {} { return [lsort [lmap f [glob -directory [file join $::root configs] *.args] {file rootname [file tail $f]}]] }
+proc run_fault_all {fault target {benches {op lg psrr}} {spec spec.tsv}} {
+    foreach config [fault_configs] { run_fault $fault $target $benches $spec $config }
+}
+
+proc test_fault_replica_pfet_x4 {} { run_fault_all wp4 {iload} }
+proc test_fault_no_miller {} { run_fault_all nomiller {pm_vdd pm_vss} }
 # the 100 kHz rejection, by the AC bench and by the aggressor, rests on the decoupling
-proc test_fault_no_decap {} { run_fault nodecap {rej_100k rej_100k_aggr} {op lg psrr aggr} }
+proc test_fault_no_decap {} { run_fault_all nodecap {rej_100k rej_100k_aggr} {op lg psrr aggr} }
 # the regulator's share of the loads' spread rests on the replicas' size
-proc test_fault_small_replicas {} { run_fault rep16 {mc_reg} {op mc} }
+proc test_fault_small_replicas {} { run_fault_all rep16 {mc_reg} {op mc} }
 # The PTAT reference: its start-up rests on the kick (without it no run of the Monte Carlo
 # settles in its 300 us either, which row ptat_mc_settled must see), its output on the emitter
 # ratio (and so the current the fed block's IREF receives, row sys_iref), its mismatch row on
 # the mirror's and the pair's gate area
-proc test_fault_ptat_no_kick {} { run_fault nokick {ptat_su ptat_mc_settled} {ptat_su ptat_mc} ptat.tsv }
-proc test_fault_ptat_emitter_ratio {} { run_fault q2half {ptat_iout sys_iref} {ptat op_ptat} ptat.tsv }
-proc test_fault_ptat_small_mirror {} { run_fault smallmirror {ptat_mc} {ptat_mc} ptat.tsv }
+proc test_fault_ptat_no_kick {} { run_fault_all nokick {ptat_su ptat_mc_settled} {ptat_su ptat_mc} ptat.tsv }
+proc test_fault_ptat_emitter_ratio {} { run_fault_all q2half {ptat_iout sys_iref} {ptat op_ptat} ptat.tsv }
+proc test_fault_ptat_small_mirror {} { run_fault_all smallmirror {ptat_mc} {ptat_mc} ptat.tsv }
 # The start-up bench must see the relaxation cycle that eight overshoot-assist units lock the
-# 4-load pair's rail into at ss, 0 C, 1.98 V (the corner the fault and short forms add for it)
-proc test_fault_assist_cycle {} { run_fault assist8 {startup} {op startup} spec.tsv tubias_n4 }
+# pair's rail into at ss, 0 C, 1.98 V (the corner the fault and short forms add for it; seen
+# first on the 4-load pair)
+proc test_fault_assist_cycle {} { run_fault_all assist8 {startup} {op startup} }

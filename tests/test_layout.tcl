@@ -109,12 +109,17 @@ proc test_layout_2_rebuild_identical {} {
 }
 
 #---- planted faults ----
-# a copy of the built layout of tubias_n4, with its own folder for each fault
-proc lay_fault_copy {tag} {
-    lassign [lay_design tubias_n4] design out
-    # the layout is taken into the build tree once per test run
-    if {![info exists ::lay_fault_built]} { lay_stage build $design $out; set ::lay_fault_built 1 }
-    set f [file join $::tbuild layout fault_$tag]
+# Every fault of the fixed list is planted in a copy of each configuration's built layout
+# (build/<name>/layout, from test_layout_1), and the flow's stage that must catch it runs on
+# the three copies side by side.
+source [file join $::root layout verdict.tcl]
+proc lay_names {} { return [lsort [lmap f [glob -directory [file join $::root configs] *.args] {file rootname [file tail $f]}]] }
+
+# a copy of the built layout of configuration NAME, with its own folder for each fault
+proc lay_fault_copy {name tag} {
+    lassign [lay_design $name] design out
+    if {![file exists [file join $out mag]]} { fail "$name: no built layout in $out (test_layout_1 builds it)" }
+    set f [file join $::tbuild layout fault_${name}_$tag]
     file delete -force $f
     file mkdir $f
     file copy [file join $out mag] [file join $f mag]
@@ -122,6 +127,20 @@ proc lay_fault_copy {tag} {
     set m {}
     foreach line [split [string trim [slurp [file join $out layout.manifest]]] \n] { dict set m [lindex $line 0] [lindex $line 1] }
     return [list $design $f $m]
+}
+
+# run one stage of the flow on several copies at once: JOBS {design folder} pairs; returns
+# {exit_code output} of each; STRICT: a stage that stops fails the test
+proc lay_stages {stage jobs {strict 1}} {
+    set cmds [lmap {design f} $jobs {list tclsh $::lay_runner $stage $design $f}]
+    set out [run_parallel $cmds]
+    if {$strict} {
+        foreach {design f} $jobs r $out {
+            lassign $r rc msg
+            if {$rc} { fail "layout/run.tcl $stage on [file tail $f]: $msg" }
+        }
+    }
+    return $out
 }
 
 # run Magic on commands in the copy's mag folder (where the cells are)
@@ -135,106 +154,139 @@ proc lay_magic {dir cmds} {
 
 proc um {v} { return [format %.3fum $v] }
 
-# the unplanted copy passes: the checks can tell a good layout from a bad one
+# the unplanted copies pass: the checks can tell a good layout from a bad one
 proc test_layout_3_fault_baseline {} {
-    lassign [lay_fault_copy none] design f m
-    lay_stage lvs $design $f
-    set lvs [lay_res [file join $f lvs.res]]
-    if {[dict get $lvs lvs_match] != 1} { fail "the unplanted copy does not match: nothing to plant into" }
-    note "unplanted copy of tubias_n4: LVS match"
+    set jobs {}
+    foreach name [lay_names] { lassign [lay_fault_copy $name none] design f m; lappend jobs $design $f }
+    lay_stages lvs $jobs
+    foreach {design f} $jobs {
+        set lvs [lay_res [file join $f lvs.res]]
+        if {[dict get $lvs lvs_match] != 1} { fail "the unplanted copy of [file tail $design] does not match: nothing to plant into" }
+    }
+    note "unplanted copies of [join [lay_names] {, }]: LVS match"
 }
 
 # (a) a replica narrower in the layout only -> property error
 proc test_layout_4_fault_missized_replica {} {
-    lassign [lay_fault_copy size] design f m
-    set cell ""
-    foreach u [dict get $m units] { if {[lindex $u 0] eq "MRP"} { set cell [lindex $u 1]; break } }
-    if {$cell eq ""} { fail "no MRP units in the manifest" }
-    set path [file join $f mag $cell.mag]
-    set t [slurp $path]
-    # the channel: first rect of the device layer; cut its top fifth
-    if {![regexp {<< (pmoshvt|pmos|nmos) >>\nrect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $t all ly x0 y0 x1 y1]} { fail "no channel in $cell" }
-    # the cut-off part of the channel becomes plain poly, so the gate stays joined to its contact
-    set y1n [expr {$y1 - ($y1 - $y0) / 5}]
-    set t [string map [list $all "<< $ly >>\nrect $x0 $y0 $x1 $y1n"] $t]
-    if {![regsub {<< poly >>\n} $t "<< poly >>\nrect $x0 $y1n $x1 $y1\n" t]} { fail "no poly in $cell" }
-    spit $path $t
-    lay_stage lvs $design $f
-    set lvs [lay_res [file join $f lvs.res]]
-    set rep [slurp [file join $f lvs tubias_pair.netgen.txt]]
-    if {[dict get $lvs lvs_tubias_pair] != 0} { fail "LVS did not catch the replica narrowed by 20% in the layout" }
-    if {![regexp {Property errors were found} $rep] || ![regexp -line {^ *w circuit1: } $rep]} { fail "LVS failed, but not on the replica's width" }
-    note "caught: replica MRP narrowed in the layout only -> [regexp -inline -line {^ *w circuit1: .*$} $rep]"
+    set jobs {}
+    foreach name [lay_names] {
+        lassign [lay_fault_copy $name size] design f m
+        set cell ""
+        foreach u [dict get $m units] { if {[lindex $u 0] eq "MRP"} { set cell [lindex $u 1]; break } }
+        if {$cell eq ""} { fail "$name: no MRP units in the manifest" }
+        set path [file join $f mag $cell.mag]
+        set t [slurp $path]
+        # the channel: first rect of the device layer; cut its top fifth
+        if {![regexp {<< (pmoshvt|pmos|nmos) >>\nrect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $t all ly x0 y0 x1 y1]} { fail "$name: no channel in $cell" }
+        # the cut-off part of the channel becomes plain poly, so the gate stays joined to its contact
+        set y1n [expr {$y1 - ($y1 - $y0) / 5}]
+        set t [string map [list $all "<< $ly >>\nrect $x0 $y0 $x1 $y1n"] $t]
+        if {![regsub {<< poly >>\n} $t "<< poly >>\nrect $x0 $y1n $x1 $y1\n" t]} { fail "$name: no poly in $cell" }
+        spit $path $t
+        lappend jobs $design $f
+    }
+    lay_stages lvs $jobs
+    set seen {}
+    foreach {design f} $jobs {
+        set lvs [lay_res [file join $f lvs.res]]
+        set rep [slurp [file join $f lvs tubias_pair.netgen.txt]]
+        if {[dict get $lvs lvs_tubias_pair] != 0} { fail "[file tail $design]: LVS did not catch the replica narrowed by 20% in the layout" }
+        if {![regexp {Property errors were found} $rep] || ![regexp -line {^ *w circuit1: } $rep]} { fail "[file tail $design]: LVS failed, but not on the replica's width" }
+        lappend seen "[file tail $design]: [string trim [lindex [regexp -inline -line {^ *w circuit1: .*$} $rep] 0]]"
+    }
+    note "caught: replica MRP narrowed in the layout only (tubias_pair.netgen.txt) -> [join $seen {; }]"
 }
 
 # (b) two nets shorted: a met3 bridge between the VDDC and VSSC bus columns
 proc test_layout_5_fault_short {} {
-    lassign [lay_fault_copy short] design f m
-    set a [dict get $m bus VDDC]; set b [dict get $m bus VSSC]
-    set x0 [expr {min([lindex $a 0], [lindex $b 0])}]; set x1 [expr {max([lindex $a 2], [lindex $b 2])}]
-    set y [expr {max([lindex $a 1], [lindex $b 1]) + 2.0}]
-    lay_magic $f "load tubias_pair\nbox values [um $x0] [um $y] [um $x1] [um [expr {$y + 0.4}]]\npaint metal3\nsave tubias_pair"
-    lay_stage lvs $design $f
-    set lvs [lay_res [file join $f lvs.res]]
-    if {[dict get $lvs lvs_match] != 0 || [dict get $lvs lvs_tubias_pair] != 0} { fail "LVS did not catch VDDC shorted to VSSC" }
-    if {[dict get $lvs lvs_shorted_ports] == 0} { note "(Magic printed no shorted-port warning)" }
-    note "caught: VDDC-VSSC short (lvs.res: [dict get $lvs])"
+    set jobs {}
+    foreach name [lay_names] {
+        lassign [lay_fault_copy $name short] design f m
+        set a [dict get $m bus VDDC]; set b [dict get $m bus VSSC]
+        set x0 [expr {min([lindex $a 0], [lindex $b 0])}]; set x1 [expr {max([lindex $a 2], [lindex $b 2])}]
+        set y [expr {max([lindex $a 1], [lindex $b 1]) + 2.0}]
+        lay_magic $f "load tubias_pair\nbox values [um $x0] [um $y] [um $x1] [um [expr {$y + 0.4}]]\npaint metal3\nsave tubias_pair"
+        lappend jobs $design $f
+    }
+    lay_stages lvs $jobs
+    set seen {}
+    foreach {design f} $jobs {
+        set lvs [lay_res [file join $f lvs.res]]
+        if {[dict get $lvs lvs_match] != 0 || [dict get $lvs lvs_tubias_pair] != 0} { fail "[file tail $design]: LVS did not catch VDDC shorted to VSSC" }
+        if {[dict get $lvs lvs_tubias_ota] != 1 || [dict get $lvs lvs_tubias_ptat] != 1} { fail "[file tail $design]: a short in the pair failed the OTA's or the reference's LVS too: [dict get $lvs]" }
+        lappend seen "[file tail $design]: pair 0, shorted-port warnings [dict get $lvs lvs_shorted_ports]"
+    }
+    note "caught: VDDC-VSSC short (lvs.res) -> [join $seen {; }]; the OTA and the reference still match"
 }
 
 # (c) a net opened: the VDDC bus column cut between two of its connections; first
 # plain, then with the VDDC label repeated on the cut-off piece (the false-pass trap)
 proc test_layout_6_fault_open {} {
     foreach relabel {0 1} {
-        lassign [lay_fault_copy open$relabel] design f m
-        set col [dict get $m bus VDDC]
-        set ys {}
-        foreach t [dict get $m tracks] { if {[lindex $t 0] eq "VDDC"} { lappend ys [lindex $t 2] } }
-        set ys [lsort -real -unique $ys]
-        if {[llength $ys] < 2} { fail "VDDC has fewer than two connections on its column" }
-        # cut above the lowest connection
-        set yc [expr {([lindex $ys 0] + [lindex $ys 1]) / 2.0}]
-        lassign $col x0 - x1 -
-        set cmd "load tubias_pair\nbox values [um [expr {$x0 - 0.05}]] [um [expr {$yc - 0.2}]] [um [expr {$x1 + 0.05}]] [um [expr {$yc + 0.2}]]\nerase metal3\n"
-        if {$relabel} {
-            append cmd "box values [um $x0] [um [expr {$yc + 0.5}]] [um $x1] [um [expr {$yc + 0.84}]]\nlabel VDDC c metal3\n"
+        set jobs {}
+        foreach name [lay_names] {
+            lassign [lay_fault_copy $name open$relabel] design f m
+            set col [dict get $m bus VDDC]
+            set ys {}
+            foreach t [dict get $m tracks] { if {[lindex $t 0] eq "VDDC"} { lappend ys [lindex $t 2] } }
+            set ys [lsort -real -unique $ys]
+            if {[llength $ys] < 2} { fail "$name: VDDC has fewer than two connections on its column" }
+            # cut above the lowest connection
+            set yc [expr {([lindex $ys 0] + [lindex $ys 1]) / 2.0}]
+            lassign $col x0 - x1 -
+            set cmd "load tubias_pair\nbox values [um [expr {$x0 - 0.05}]] [um [expr {$yc - 0.2}]] [um [expr {$x1 + 0.05}]] [um [expr {$yc + 0.2}]]\nerase metal3\n"
+            if {$relabel} {
+                append cmd "box values [um $x0] [um [expr {$yc + 0.5}]] [um $x1] [um [expr {$yc + 0.84}]]\nlabel VDDC c metal3\n"
+            }
+            append cmd "save tubias_pair"
+            lay_magic $f $cmd
+            lappend jobs $design $f
         }
-        append cmd "save tubias_pair"
-        lay_magic $f $cmd
-        lay_stage lvs $design $f
-        set lvs [lay_res [file join $f lvs.res]]
-        if {[dict get $lvs lvs_tubias_pair] != 0} {
-            fail "LVS did not catch the VDDC column cut[expr {$relabel ? " with both pieces labelled VDDC" : ""}]"
+        lay_stages lvs $jobs
+        foreach {design f} $jobs {
+            set lvs [lay_res [file join $f lvs.res]]
+            if {[dict get $lvs lvs_tubias_pair] != 0} {
+                fail "[file tail $design]: LVS did not catch the VDDC column cut[expr {$relabel ? " with both pieces labelled VDDC" : ""}]"
+            }
         }
-        note "caught: VDDC opened[expr {$relabel ? ", both pieces labelled VDDC" : ""}]"
+        note "caught: VDDC opened[expr {$relabel ? ", both pieces labelled VDDC" : ""}] (lvs_tubias_pair 0) in [join [lay_names] {, }]"
     }
 }
 
 # (d) shapes moved closer than the rules: one unit cell shifted towards its neighbour,
 # leaving 0.1 um where the rules need 0.27 (diff) and 0.14 (met1)
 proc test_layout_7_fault_spacing {} {
-    lassign [lay_fault_copy spacing] design f m
-    # a unit with a left neighbour in the same row: the replica array
-    set row {}
-    foreach u [dict get $m units] { if {[lindex $u 0] eq "MRN"} { dict lappend row [lindex $u 3] [lindex $u 2] } }
-    set y [lindex [dict keys $row] 0]
-    set xs [lsort -real [dict get $row $y]]
-    set x [lindex $xs 1]
-    set shift [expr {[tubias::lay::r unit_gap] / 1000.0 - 0.1}]
-    set cell ""
-    foreach u [dict get $m units] { if {[lindex $u 0] eq "MRN"} { set cell [lindex $u 1]; break } }
-    # select the instance whose origin is (x, y) and move it left
-    set cmd "load tubias_pair\nset hit {}\nforeach i \[cellname list childinst tubias_pair\] {\n"
-    append cmd "  if {\[instance list celldef \$i\] ne \"$cell\"} continue\n"
-    append cmd "  lassign \[instance list abutment \$i\] a b c d\n"
-    append cmd "  if {abs((\$a + \$c) * 0.0025 - $x) < 0.003 && abs((\$b + \$d) * 0.0025 - $y) < 0.003} { lappend hit \$i }\n}\n"
-    append cmd "if {\[llength \$hit\] != 1} { puts \"PLANT FAILED \$hit\" } else { select cell \[lindex \$hit 0\]; move w [um $shift]; puts \"PLANTED \$hit\" }\nsave tubias_pair"
-    set log [lay_magic $f $cmd]
-    if {![regexp {PLANTED} $log]} { fail "could not move the unit cell: [string range $log end-300 end]" }
-    lay_stage drc $design $f
-    set drc [lay_res [file join $f drc.res]]
-    if {[dict get $drc magic_drc] == 0} { fail "Magic DRC did not catch a unit cell moved 0.1 um from its neighbour" }
-    if {[dict get $drc klayout_drc] == 0} { fail "KLayout DRC did not catch a unit cell moved 0.1 um from its neighbour" }
-    note "caught: spacing cut to 0.1 um: Magic [dict get $drc magic_drc] error boxes, KLayout [dict get $drc klayout_drc] items"
+    set jobs {}
+    foreach name [lay_names] {
+        lassign [lay_fault_copy $name spacing] design f m
+        # a unit with a left neighbour in the same row: the replica array
+        set row {}
+        foreach u [dict get $m units] { if {[lindex $u 0] eq "MRN"} { dict lappend row [lindex $u 3] [lindex $u 2] } }
+        set y [lindex [dict keys $row] 0]
+        set xs [lsort -real [dict get $row $y]]
+        set x [lindex $xs 1]
+        set shift [expr {[tubias::lay::r unit_gap] / 1000.0 - 0.1}]
+        set cell ""
+        foreach u [dict get $m units] { if {[lindex $u 0] eq "MRN"} { set cell [lindex $u 1]; break } }
+        # select the instance whose origin is (x, y) and move it left
+        set cmd "load tubias_pair\nset hit {}\nforeach i \[cellname list childinst tubias_pair\] {\n"
+        append cmd "  if {\[instance list celldef \$i\] ne \"$cell\"} continue\n"
+        append cmd "  lassign \[instance list abutment \$i\] a b c d\n"
+        append cmd "  if {abs((\$a + \$c) * 0.0025 - $x) < 0.003 && abs((\$b + \$d) * 0.0025 - $y) < 0.003} { lappend hit \$i }\n}\n"
+        append cmd "if {\[llength \$hit\] != 1} { puts \"PLANT FAILED \$hit\" } else { select cell \[lindex \$hit 0\]; move w [um $shift]; puts \"PLANTED \$hit\" }\nsave tubias_pair"
+        set log [lay_magic $f $cmd]
+        if {![regexp {PLANTED} $log]} { fail "$name: could not move the unit cell: [string range $log end-300 end]" }
+        lappend jobs $design $f
+    }
+    lay_stages drc $jobs
+    set seen {}
+    foreach {design f} $jobs {
+        set drc [lay_res [file join $f drc.res]]
+        if {[dict get $drc magic_drc] == 0} { fail "[file tail $design]: Magic DRC did not catch a unit cell moved 0.1 um from its neighbour" }
+        if {[dict get $drc klayout_drc] == 0} { fail "[file tail $design]: KLayout DRC did not catch a unit cell moved 0.1 um from its neighbour" }
+        lappend seen "[file tail $design]: Magic [dict get $drc magic_drc] error boxes, KLayout [dict get $drc klayout_drc] items"
+    }
+    note "caught: spacing cut to 0.1 um (drc.res) -> [join $seen {; }]"
 }
 
 # The engine is not tied to today's device list: a synthetic pair with other kinds of
@@ -299,43 +351,294 @@ proc lay_mark {m key} {
 
 # (e) a Q2 emitter cut off its net: the via1 from its pad to the e2 track erased
 proc test_layout_9_fault_ptat_emitter {} {
-    lassign [lay_fault_copy pnp] design f m
-    lassign [lay_mark $m Q2_1.E] x0 y0 x1 y1
-    lay_magic $f "load tubias_ptat\nbox values [um $x0] [um $y0] [um $x1] [um $y1]\nerase via1\nsave tubias_ptat"
-    lay_stage lvs $design $f
-    set lvs [lay_res [file join $f lvs.res]]
-    if {[dict get $lvs lvs_tubias_ptat] != 0} { fail "LVS did not catch Q2_1's emitter cut off e2" }
-    if {[dict get $lvs lvs_tubias_top_ptat] != 0} { fail "LVS of tubias_top_ptat did not fail with Q2_1's emitter cut off" }
-    set rep [slurp [file join $f lvs tubias_ptat.netgen.txt]]
-    regexp -line {^Final result: (.*)$} $rep -> final
-    note "caught: Q2_1's emitter off e2 (tubias_ptat: $final)"
+    set jobs {}
+    foreach name [lay_names] {
+        lassign [lay_fault_copy $name pnp] design f m
+        lassign [lay_mark $m Q2_1.E] x0 y0 x1 y1
+        lay_magic $f "load tubias_ptat\nbox values [um $x0] [um $y0] [um $x1] [um $y1]\nerase via1\nsave tubias_ptat"
+        lappend jobs $design $f
+    }
+    lay_stages lvs $jobs
+    set seen {}
+    foreach {design f} $jobs {
+        set lvs [lay_res [file join $f lvs.res]]
+        if {[dict get $lvs lvs_tubias_ptat] != 0} { fail "[file tail $design]: LVS did not catch Q2_1's emitter cut off e2" }
+        if {[dict get $lvs lvs_tubias_top_ptat] != 0} { fail "[file tail $design]: LVS of tubias_top_ptat did not fail with Q2_1's emitter cut off" }
+        if {[dict get $lvs lvs_tubias_pair] != 1} { fail "[file tail $design]: a fault in the reference failed the pair's LVS too" }
+        set rep [slurp [file join $f lvs tubias_ptat.netgen.txt]]
+        regexp -line {^Final result: (.*)$} $rep -> final
+        lappend seen "[file tail $design]: $final"
+    }
+    note "caught: Q2_1's emitter off e2 (tubias_ptat.netgen.txt) -> [join $seen {; }]"
 }
 
 # (f) two resistor fingers shorted: met1 from R2's top pad to R3's (nets r1 and r3: R2 and
 # R3 drop out of the series chain)
 proc test_layout_10_fault_ptat_res_short {} {
-    lassign [lay_fault_copy res] design f m
-    lassign [lay_mark $m R2.top] ax0 ay0 ax1 ay1
-    lassign [lay_mark $m R3.top] bx0 by0 bx1 by1
-    lay_magic $f "load tubias_ptat\nbox values [um [expr {min($ax0, $bx0)}]] [um $ay0] [um [expr {max($ax1, $bx1)}]] [um [expr {$ay0 + 0.5}]]\npaint metal1\nsave tubias_ptat"
-    lay_stage lvs $design $f
-    set lvs [lay_res [file join $f lvs.res]]
-    if {[dict get $lvs lvs_tubias_ptat] != 0} { fail "LVS did not catch resistor fingers R2 and R3 shorted" }
-    set rep [slurp [file join $f lvs tubias_ptat.netgen.txt]]
-    regexp -line {^Final result: (.*)$} $rep -> final
-    note "caught: R2-R3 shorted (tubias_ptat: $final[expr {[regexp {Property errors were found} $rep] ? " Property errors were found." : ""}])"
+    set jobs {}
+    foreach name [lay_names] {
+        lassign [lay_fault_copy $name res] design f m
+        lassign [lay_mark $m R2.top] ax0 ay0 ax1 ay1
+        lassign [lay_mark $m R3.top] bx0 by0 bx1 by1
+        lay_magic $f "load tubias_ptat\nbox values [um [expr {min($ax0, $bx0)}]] [um $ay0] [um [expr {max($ax1, $bx1)}]] [um [expr {$ay0 + 0.5}]]\npaint metal1\nsave tubias_ptat"
+        lappend jobs $design $f
+    }
+    lay_stages lvs $jobs
+    set seen {}
+    foreach {design f} $jobs {
+        set lvs [lay_res [file join $f lvs.res]]
+        if {[dict get $lvs lvs_tubias_ptat] != 0} { fail "[file tail $design]: LVS did not catch resistor fingers R2 and R3 shorted" }
+        set rep [slurp [file join $f lvs tubias_ptat.netgen.txt]]
+        regexp -line {^Final result: (.*)$} $rep -> final
+        lappend seen "[file tail $design]: $final[expr {[regexp {Property errors were found} $rep] ? " Property errors were found." : ""}]"
+    }
+    note "caught: R2-R3 shorted (tubias_ptat.netgen.txt) -> [join $seen {; }]"
 }
 
-# (g) a spacing cut in the reference: R2's top pad widened to 0.1 um from R3's (met1 0.14)
+# (g) a spacing one grid step under its rule in the reference: R2's top pad widened to 0.135 um
+# from R3's, where met1 needs 0.14; each deck on its own counts it
 proc test_layout_11_fault_ptat_spacing {} {
-    lassign [lay_fault_copy ptatdrc] design f m
-    lassign [lay_mark $m R2.top] ax0 ay0 ax1 ay1
-    lassign [lay_mark $m R3.top] bx0 by0 bx1 by1
-    if {$bx0 <= $ax1} { fail "R3 is not right of R2" }
-    lay_magic $f "load tubias_ptat\nbox values [um $ax0] [um $ay0] [um [expr {$bx0 - 0.1}]] [um [expr {$ay0 + 0.5}]]\npaint metal1\nsave tubias_ptat"
-    lay_stage drc $design $f
-    set drc [lay_res [file join $f drc.res]]
-    if {[dict get $drc magic_drc] == 0} { fail "Magic DRC did not catch met1 0.1 um apart in tubias_ptat" }
-    if {[dict get $drc klayout_drc] == 0} { fail "KLayout DRC did not catch met1 0.1 um apart in tubias_ptat" }
-    note "caught: met1 0.1 um from a resistor pad in tubias_ptat: Magic [dict get $drc magic_drc] error boxes, KLayout [dict get $drc klayout_drc] items ([string trim [slurp [file join $f drc klayout_drc.txt]]])"
+    set jobs {}
+    foreach name [lay_names] {
+        lassign [lay_fault_copy $name ptatdrc] design f m
+        lassign [lay_mark $m R2.top] ax0 ay0 ax1 ay1
+        lassign [lay_mark $m R3.top] bx0 by0 bx1 by1
+        if {$bx0 <= $ax1} { fail "$name: R3 is not right of R2" }
+        lay_magic $f "load tubias_ptat\nbox values [um $ax0] [um $ay0] [um [expr {$bx0 - 0.135}]] [um [expr {$ay0 + 0.5}]]\npaint metal1\nsave tubias_ptat"
+        lappend jobs $design $f
+    }
+    lay_stages drc $jobs
+    set seen {}
+    foreach {design f} $jobs {
+        set drc [lay_res [file join $f drc.res]]
+        if {[dict get $drc magic_drc] == 0} { fail "[file tail $design]: Magic DRC did not catch met1 0.135 um apart in tubias_ptat (rule 0.14)" }
+        if {[dict get $drc klayout_drc] == 0} { fail "[file tail $design]: KLayout DRC did not catch met1 0.135 um apart in tubias_ptat (rule 0.14)" }
+        lappend seen "[file tail $design]: Magic [dict get $drc magic_drc], KLayout [dict get $drc klayout_drc] ([string trim [slurp [file join $f drc klayout_drc.txt]]])"
+    }
+    note "caught: met1 0.135 um from a resistor pad, one grid step under 0.14 (drc.res) -> [join $seen {; }]"
+}
+
+# (h) one finger of 192 mis-sized: the first unit of MPRN (the loads' mirror, W = 2) points to a
+# copy of its cell whose channel is a fifth narrower. Netgen sums the parallel fingers (0.4 / 384
+# is 0.1 %, inside its 1 %); tubias's own check of every finger against the device list
+# (layout/verdict.tcl fingers) must fail the pair's LVS.
+proc test_layout_12_fault_one_finger {} {
+    set jobs {}
+    foreach name [lay_names] {
+        lassign [lay_fault_copy $name finger] design f m
+        set cell ""
+        foreach u [dict get $m units] { if {[lindex $u 0] eq "MPRN"} { set cell [lindex $u 1]; break } }
+        if {$cell eq ""} { fail "$name: no MPRN units in the manifest" }
+        set t [slurp [file join $f mag $cell.mag]]
+        if {![regexp {<< (pmoshvt|pmos|nmos) >>\nrect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $t all ly x0 y0 x1 y1]} { fail "$name: no channel in $cell" }
+        set y1n [expr {$y1 - ($y1 - $y0) / 5}]
+        set t [string map [list $all "<< $ly >>\nrect $x0 $y0 $x1 $y1n"] $t]
+        if {![regsub {<< poly >>\n} $t "<< poly >>\nrect $x0 $y1n $x1 $y1\n" t]} { fail "$name: no poly in $cell" }
+        spit [file join $f mag ${cell}_one.mag] $t
+        set pair [slurp [file join $f mag tubias_pair.mag]]
+        if {![regsub -line "^use $cell  (${cell}_0)\$" $pair "use ${cell}_one  \\1" pair]} { fail "$name: tubias_pair.mag has no use of ${cell}_0" }
+        spit [file join $f mag tubias_pair.mag] $pair
+        lappend jobs $design $f
+    }
+    set r [lay_stages lvs $jobs]
+    set seen {}
+    foreach {design f} $jobs res $r {
+        set lvs [lay_res [file join $f lvs.res]]
+        if {[dict get $lvs lvs_tubias_pair] != 0 || [dict get $lvs fingers_tubias_pair] != 0} { fail "[file tail $design]: one MPRN finger drawn a fifth narrower passed the pair's LVS: [dict get $lvs]" }
+        if {![regexp -line {^lvs: tubias_pair: FAIL: .*no unit of the device list.*$} [lindex $res 1] line]} { fail "[file tail $design]: the LVS stage does not say which finger: [lindex $res 1]" }
+        set rep [slurp [file join $f lvs tubias_pair.netgen.txt]]
+        regexp -line {^Final result: (.*)$} $rep -> final
+        lappend seen "[file tail $design]: netgen '$final'[expr {[regexp {Property errors were found} $rep] ? " with property errors" : " without a property error"}]; [string range $line 0 160]"
+    }
+    note "caught by the finger check (lvs.res fingers_tubias_pair 0) -> [join $seen {; }]"
+}
+
+#---- LVS: the smallest damage netgen must see, and each term of its verdict ----
+# netgen with the kit's setup on a layout netlist and a (damaged) schematic netlist of CELL;
+# returns {final property-errors report}
+proc lvs_netgen {dir lay sch cell} {
+    set rep [file join $dir [file rootname [file tail $sch]].netgen.txt]
+    file delete -force $rep
+    catch {exec netgen -batch lvs "$lay $cell" "$sch $cell" $::env(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl $rep > $rep.log 2>@1}
+    if {![file exists $rep]} { fail "netgen wrote no report for $sch" }
+    set r [slurp $rep]
+    set final ""
+    regexp -line {^Final result: (.*)$} $r -> final
+    return [list $final [regexp {Property errors were found} $r] $r]
+}
+
+# The schematic netlist LVS reads for CELL of configuration NAME (test_layout_1's run), with
+# the replica MRP's line changed by FROM -> TO; "" leaves it as it is
+proc lvs_damaged {name cell tag from to} {
+    lassign [lay_design $name] design out
+    set lvsdir [file join $out lvs]
+    set sch [file join $lvsdir $cell.sch.spice]
+    set lay [file join $lvsdir $cell.lay.spice]
+    if {![file exists $sch] || ![file exists $lay]} { fail "$name: no LVS netlists of $cell in $lvsdir (test_layout_1 makes them)" }
+    set dir [file join $::tbuild layout lvs_damage $name]
+    file mkdir $dir
+    set t [slurp $sch]
+    if {$from ne ""} {
+        if {[string first $from $t] < 0} { fail "$name: $cell.sch.spice has no '$from' to damage" }
+        set t [string map [list $from $to] $t]
+    }
+    set f [file join $dir ${cell}_$tag.spice]
+    spit $f $t
+    return [lvs_netgen $dir $lay $f $cell]
+}
+
+# The netlist line of the replica MRP (pfet_01v8_hvt, all its fingers: m=) in CELL's LVS netlist
+proc lvs_replica_line {name cell} {
+    lassign [lay_design $name] design out
+    set t [slurp [file join $out lvs $cell.sch.spice]]
+    if {![regexp -line {^XMRP .* L=(\S+) W=(\S+) nf=1 m=(\d+)$} $t line l w m]} { fail "$name: no replica line XMRP in $cell.sch.spice" }
+    return [list $line $l $w $m]
+}
+
+# The smallest step of the 5 nm grid past netgen's 1 % tolerance (the kit's setup: MOS W and L),
+# and the largest within it: {past within}
+proc lvs_steps {x} {
+    set grid 0.005
+    set past [expr {$x + (floor(0.01 * $x / $grid + 1e-9) + 1) * $grid}]
+    set within [expr {$x + floor(0.01 * $x / $grid + 1e-9) * $grid}]
+    return [list [format %.4g $past] [format %.4g $within]]
+}
+
+# one device's W past the tolerance on all its fingers (the replica's line holds every finger,
+# m=), for each configuration: LVS fails on a property error while DRC has nothing to see (the
+# layout is untouched); the largest step within the tolerance matches
+proc test_lvs_tolerance_w {} { lvs_tolerance W }
+proc test_lvs_tolerance_l {} { lvs_tolerance L }
+proc lvs_tolerance {which} {
+    set seen {}
+    foreach name [lay_names] {
+        lassign [lvs_replica_line $name tubias_pair] line l w m
+        set x [expr {$which eq "W" ? $w : $l}]
+        lassign [lvs_steps $x] past within
+        foreach {tag v want} [list past $past fail within $within match] {
+            # no step of the grid within the tolerance (L = 0.15: 1 % is 1.5 nm): nothing to match
+            if {$v == $x} { continue }
+            set to [string map [list " $which=$x " " $which=$v "] $line]
+            if {$to eq $line} { fail "$name: could not change $which in '$line'" }
+            lassign [lvs_damaged $name tubias_pair ${which}_$tag $line $to] final prop rep
+            set ok [expr {$final eq "Circuits match uniquely." && !$prop}]
+            if {$want eq "fail" && $ok} { fail "$name: the replica's $which $x -> $v (m=$m) matched" }
+            if {$want eq "match" && !$ok} { fail "$name: the replica's $which $x -> $v, within netgen's tolerance, did not match: $final" }
+            if {$want eq "fail"} { lappend seen "$name: $which $x -> $v on all $m fingers: [string trim [lindex [regexp -inline -line "^ *[string tolower $which] circuit1: .*\$" $rep] 0]]" }
+        }
+    }
+    note "caught, the pair's LVS alone (Property errors were found): [join $seen {; }]; one grid step less, within the 1 %, matches (where the grid has such a step)"
+}
+
+# two ports swapped in the subcircuit line of the pair as the top's netlist holds it: the
+# top's LVS fails (its instance of the pair now wires IREF and VREF crosswise) while the pair's
+# own LVS, which matches pins by name, still matches
+proc test_lvs_port_swap {} {
+    set seen {}
+    foreach name [lay_names] {
+        lassign [lay_design $name] design out
+        set t [slurp [file join $out lvs tubias_top.sch.spice]]
+        if {![regexp -line {^\.subckt tubias_pair (.*)$} $t line ports]} { fail "$name: the top's netlist holds no .subckt tubias_pair" }
+        set i [lsearch $ports IREF]; set j [lsearch $ports VREF]
+        if {$i < 0 || $j < 0} { fail "$name: the pair's ports are '$ports'" }
+        set swapped [lreplace [lreplace $ports $i $i VREF] $j $j IREF]
+        lassign [lvs_damaged $name tubias_top swap $line ".subckt tubias_pair [join $swapped]"] final prop
+        if {$final eq "Circuits match uniquely." && !$prop} { fail "$name: the top matched with the pair's IREF and VREF swapped in its subcircuit line" }
+        lassign [lvs_damaged $name tubias_pair same "" ""] pfinal pprop
+        if {$pfinal ne "Circuits match uniquely." || $pprop} { fail "$name: the pair's own LVS does not match: $pfinal" }
+        lappend seen "$name: tubias_top '$final'"
+    }
+    note "caught: IREF and VREF swapped in .subckt tubias_pair of the top's netlist -> [join $seen {; }]; the pair alone still matches"
+}
+
+# Each term of a cell's LVS verdict (layout/verdict.tcl lvs_cell) on its own fails that cell
+# while the others match: the reports of the 4-load configuration's real run, one of them
+# damaged at a time
+proc test_lvs_verdict_terms {} {
+    lassign [lay_design tubias_n4] design out
+    set cells {tubias_pair tubias_ota tubias_top tubias_ptat tubias_top_ptat}
+    set reps {}
+    foreach c $cells {
+        set f [file join $out lvs $c.netgen.txt]
+        if {![file exists $f]} { fail "no netgen report $f (test_layout_1 makes it)" }
+        dict set reps $c [slurp $f]
+    }
+    set log "Extracting tubias_pair into ext/tubias_pair.ext:\nExtracting tubias_ota into ext/tubias_ota.ext:\n"
+    set ota [dict get $reps tubias_ota]
+    set cut [string range $ota 0 [expr {[string first "Final result" $ota] - 1}]]
+    set seen {}
+    foreach {what report runerr log2} [list \
+        "no 'match uniquely'" [string map {"Final result: Circuits match uniquely." "Final result: Netlists do not match."} $ota] "" $log \
+        "a property error" "$ota\nProperty errors were found.\n" "" $log \
+        "a shorted port" $ota "" "${log}Warning:  Ports \"INP\" and \"INN\" are electrically shorted.\nEXTRACTED tubias_ota\n" \
+        "a black box" "Cell sky130_fd_sc_hd__inv_1 (1) is a black box; will not flatten\n$ota" "" $log \
+        "a report cut short" $cut "" $log \
+        "no report" "" "" $log \
+        "netgen missing" "" "couldn't execute \"netgen\": no such file or directory" $log] {
+        set shortby [tubias::layv::shorted_by_cell $log2]
+        set bad {}
+        foreach c $cells {
+            set r [expr {$c eq "tubias_ota" ? $report : [dict get $reps $c]}]
+            set e [expr {$c eq "tubias_ota" ? $runerr : ""}]
+            lassign [tubias::layv::lvs_cell $r $e [expr {[dict exists $shortby $c] ? [dict get $shortby $c] : {}}]] ok why
+            if {!$ok} { lappend bad $c }
+            if {$c eq "tubias_ota" && !$ok} { set reason [join $why {; }] }
+        }
+        if {$bad ne "tubias_ota"} { fail "$what in tubias_ota: the cells that fail are '$bad', expected tubias_ota alone" }
+        lappend seen "$what: $reason"
+    }
+    # the shorted-port lines ext2spice repeats after the extraction are not taken for a cell's
+    set shortby [tubias::layv::shorted_by_cell "Extracting tubias_ota into x:\nEXTRACTED tubias_ota\nWarning:  Ports \"A\" and \"B\" are electrically shorted.\n"]
+    if {[dict size $shortby]} { fail "a shorted-port line printed after the extraction was taken for a cell's: $shortby" }
+    note "tubias_ota alone fails on each: [join $seen {; }]"
+}
+
+#---- DRC: inputs that would read as clean ----
+# A missing or empty top cell stops the DRC stage with its sentence (Magic would make an empty
+# one, which both decks count clean); a KLayout report without its items or categories
+# section is refused; the rule categories of a run are the deck's own list with feol, beol and
+# offgrid on, and a run with one group off stops the stage; the deck's reading is held
+# against the categories of a real run
+proc test_drc_inputs {} {
+    lassign [lay_design tubias_n4] design out
+    set jobs {}
+    lassign [lay_fault_copy tubias_n4 nocell] - f1 -
+    file delete [file join $f1 mag tubias_top_ptat.mag]
+    lassign [lay_fault_copy tubias_n4 emptycell] - f2 -
+    spit [file join $f2 mag tubias_top_ptat.mag] "magic\ntech sky130A\nmagscale 1 2\ntimestamp 0\n<< end >>\n"
+    # a copy of the flow with a deliberate test bug: KLayout run with the back-end group off
+    set rt [file join $::tbuild layout beoloff run.tcl]
+    set text [slurp $::lay_runner]
+    if {[string first {-rd beol=1} $text] < 0} { fail "layout/run.tcl no longer runs KLayout with -rd beol=1" }
+    set from {set root [file dirname $here]}
+    if {[string first $from $text] < 0} { fail "layout/run.tcl no longer finds the project by '$from'" }
+    spit $rt "# A DELIBERATE TEST BUG (tests/test_layout.tcl, test_drc_inputs): this copy of layout/run.tcl\n# runs the KLayout deck with beol off.\n[string map [list {-rd beol=1} {-rd beol=0} $from "set root [list $::root]"] $text]"
+    lassign [lay_fault_copy tubias_n4 beoloff] - f3 -
+    set r [run_parallel [list [list tclsh $::lay_runner drc $design $f1] [list tclsh $::lay_runner drc $design $f2] [list tclsh $rt drc $design $f3]]]
+    set seen {}
+    foreach {what want} {"a missing top cell" "*no tubias_top_ptat.mag*" "an empty top cell" "*tubias_top_ptat is empty*" "KLayout with beol off" "*did not run: *"} res $r {
+        lassign $res rc msg
+        if {!$rc || ![string match $want $msg]} { fail "$what: the DRC stage exited $rc:\n$msg" }
+        lappend seen "$what: [string trim [lindex [split [string trim $msg] \n] end]]"
+    }
+    # KLayout's report: without its items or categories section it is refused
+    set rdb [slurp [file join $out drc klayout.lyrdb]]
+    if {[catch {tubias::layv::lyrdb $rdb} d]} { fail "the real report is refused: $d" }
+    foreach {what t} [list "no items section" [regsub {<items>.*</items>|<items/>} $rdb ""] "no categories section" [regsub {<categories>.*</categories>} $rdb ""]] {
+        if {$t eq $rdb} { fail "could not plant $what" }
+        if {![catch {tubias::layv::lyrdb $t} m]} { fail "a report with $what was read: $m" }
+        lappend seen "a report with $what: $m"
+    }
+    # the deck's categories with the three groups on are the real run's; with one off, fewer
+    set deck [slurp $::env(PDK_ROOT)/sky130A/libs.tech/klayout/drc/sky130A_mr.drc]
+    set groups {FEOL 1 BEOL 1 OFFGRID 1 SEAL 0 FLOATING_MET 0 SRAM_EXCLUDE 1 {backend_flow = AL} 1}
+    set all [tubias::layv::deck_categories $deck $groups]
+    if {[lsort $all] ne [lsort -unique [dict get $d categories]]} { fail "the deck's reading ([llength $all]) is not the real run's categories ([llength [dict get $d categories]])" }
+    foreach g {FEOL BEOL OFFGRID} {
+        set part [tubias::layv::deck_categories $deck [dict set groups $g 0]]
+        if {[llength $part] >= [llength $all]} { fail "the deck with $g off still has [llength $part] categories" }
+        lappend seen "$g off: [llength $part] of [llength $all] categories"
+        dict set groups $g 1
+    }
+    note [join $seen {; }]
 }

@@ -180,7 +180,8 @@ proc test_unmet_list_well_formed {} {
     foreach l $lines {
         lappend p {*}[tubias::unmet::problems $l]
         set r [dict get $l row]
-        if {$r ni $rows && $r ne "datasheet" && !([regexp {^cace:(\w+)$} $r -> cr] && $cr in $rows)} { lappend p "line [dict get $l line]: '$r' is no row of the spec tables, no datasheet and no cace:<row>" }
+        if {$r ni $rows && $r ne "datasheet" && !([regexp {^cace:(\w+)$} $r -> cr] && $cr in $rows) && !([regexp {^fault:(\w+)$} $r -> fr] && $fr in [planted_faults])} { lappend p "line [dict get $l line]: '$r' is no row of the spec tables, no datasheet, no cace:<row> and no fault:<planted fault>" }
+        if {[string match fault:* $r] && [dict get $l form] ne "fault"} { lappend p "line [dict get $l line]: a planted fault's line is of the fault form, not '[dict get $l form]'" }
         foreach d [split [dict get $l design]] { if {$d ni $designs} { lappend p "line [dict get $l line]: design '$d' is none of configs/" } }
     }
     lappend p {*}[datasheet_problems $lines $designs [file join $::root designs]]
@@ -199,6 +200,13 @@ proc test_unmet_list_well_formed {} {
         if {![llength [datasheet_problems [tubias::unmet::read [unmet_list $l]] {a b} $tmp]]} { fail "not caught: $what" }
     }
     note "[llength $lines] lines, each well formed; every design's datasheet made or listed (planted: one missing and unlisted, one made and listed: caught)"
+}
+
+# the planted faults tests/faults.tcl knows (the cases of its switch)
+proc planted_faults {} {
+    set t [slurp [file join $::root tests faults.tcl]]
+    if {![regexp {switch -- \$fault \{(.*?)\n\s+default } $t -> body]} { fail "tests/faults.tcl has no switch of faults" }
+    return [lmap {- f} [regexp -all -inline -line {^\s+(\w+)\s+\{} $body] {set f}]
 }
 
 # A design's datasheet (docs/datasheet.md, made by make datasheet and make characterise from the
