@@ -117,15 +117,45 @@ device in a ring of its own; the kick capacitor over the devices) and `tubias_to
 and the reference side by side, IOUT wired to IREF). The design folder holds the `.mag` files
 (`mag/`); `make layout` checks them:
 
-- DRC: Magic `drc(full)` counted over the whole hierarchy of `tubias_top_ptat` (every cell) and the kit's KLayout deck
-  `sky130A_mr.drc` with feol, beol and offgrid on (the run must list its rule categories); both 0.
-- LVS: `extract unique`, netgen with the kit's setup against xschem's LVS netlists of the pair, the
-  OTA, the top, the reference and the top fed by it: "match uniquely", no property errors, no
-  shorted port.
+- DRC: Magic `drc(full)` counts over the whole hierarchy of `tubias_top_ptat`, every cell. The kit's
+  KLayout deck `sky130A_mr.drc` runs with feol, beol and offgrid on. Both must count 0. The stage
+  stops with a sentence in each of these cases:
+  - the top cell is missing, or holds no cell and no shape (Magic would make an empty one, and
+    both decks would count it clean);
+  - KLayout's report lacks its items or categories section;
+  - the run's rule categories fall short of the deck's own list with those three groups on.
+    `layout/verdict.tcl` reads that list from the deck's text: 236 categories, the same as a run
+    writes.
+- LVS: `extract unique`, then netgen with the kit's setup against xschem's LVS netlists of the
+  pair, the OTA, the top, the reference and the top fed by it. Each cell is judged on its own, on
+  these terms:
+  - "match uniquely";
+  - no property error;
+  - no black box;
+  - a whole report;
+  - netgen ran;
+  - no shorted-port warning from Magic while that cell was extracted;
+  - every drawn finger of the pair and the reference matches the device list. This is tubias's
+    own check, since netgen sums parallel fingers: one finger of 192 drawn a fifth narrower
+    matches in netgen, and this check fails it.
+- The planted faults are a fixed list, run on each of the three configurations
+  (`tests/test_layout.tcl`):
+  - a replica narrowed by a fifth;
+  - a VDDC-VSSC short;
+  - an open, and an open with both pieces labelled;
+  - a unit cell moved to 0.1 µm from its neighbour;
+  - one finger mis-sized;
+  - the reference's cut emitter and shorted resistor fingers;
+  - a met1 spacing one 5 nm grid step under its 0.14 µm rule, which each deck counts on its own.
+- On the netlists LVS reads, for each configuration:
+  - the replica's W one grid step past netgen's 1 % tolerance on all 48 fingers (1.0 → 1.015 µm;
+    1.010 µm still matches) fails;
+  - so does its L one step past (0.15 → 0.155 µm);
+  - so do the pair's IREF and VREF swapped in its subcircuit line as the top's netlist holds it.
 - Extraction: flat, with every capacitance (the post-layout benches run on it, parallel identical
   devices merged as the schematic writes them) and flat R+C.
 - The spec rows `area` (the pair's bounding box), `drc_magic`, `drc_klayout`, `drc_rules`, `lvs`
-  read these results; the generator also refuses a call whose drawn pair exceeds 0.015 mm².
+  read these results; the generator also refuses a call whose drawn pair exceeds the area row.
 
 | configuration | pair | PTAT reference | picture |
 |---|---|---|---|
