@@ -551,7 +551,11 @@ line without its best figure, its run, its reason or its count of attempts (`tes
 plants each). A row of the specification that a form does not run (the fed block's aggressor and
 Monte Carlo rows in the short form) is listed as not built in that form, and so are CACE's
 physical rows on the schematic (CACE runs its layout tools on a layout source only), and the
-datasheets not yet made from today's design.
+datasheets not yet made from today's design. A planted fault that a configuration's check does
+not catch is listed too (row `fault:NAME`, fault form), with the figure it drew. Today that is the
+eight-assist plant on the 16- and 64-load pairs, which still settle within 2.2 ms. The fault test
+reports a listed miss as such. It fails on a miss that is not listed, and on a listed fault that
+is caught.
 
 Today the list holds the global supply (the specification's 0.9 V ±10 %: the design runs at its own
 1.80 V ±10 %, and the supply bench finds the lowest supply at which it still holds its current row,
