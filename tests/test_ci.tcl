@@ -73,12 +73,17 @@ proc test_ci_cleared_environment {} {
     # the condition is real: no locale, so Tcl reads in ISO 8859-1 unless told otherwise
     lassign [run {*}$envl tclsh << {puts [encoding system]}] rc enc
     if {[string trim $enc] eq "utf-8"} { fail "with the environment cleared Tcl's system encoding is already UTF-8: the test shows nothing" }
-    set cheap {test_spec test_unmet test_check test_measures test_inputs test_regen test_tables}
+    # the tests that read the spec tables' signs, write or compare generated text, or take
+    # a folder's name with letters beyond ASCII (the generator's own input tests but the
+    # slowest, which draw layouts)
+    set cheap {test_spec test_unmet test_check test_measures test_tables test_regen
+               test_bad_inputs test_existing_folder test_out_unusual_legal test_name test_internal_error
+               test_bounds_iref test_bounds_wpass test_bounds_nload test_bounds_cmiller test_bounds_pass}
     set t0 [clock seconds]
     lassign [run {*}$envl tclsh [file join $tree tests run.tcl] {*}$cheap] rc out
     set last [lindex [split [string trimright $out] \n] end]
     if {$rc || ![regexp {^(\d+) passed, 0 failed$} $last -> n]} {
         fail "the cheap tests with the environment cleared (system encoding [string trim $enc]): exit $rc, '$last':\n[join [lsearch -all -inline -regexp [split $out \n] {^(-- |   FAIL)}] \n]"
     }
-    note "with only PATH and PDK_ROOT (Tcl's system encoding [string trim $enc], HOME empty): $n tests of [join $cheap {, }] pass in a copy of the tree ([expr {[clock seconds] - $t0}] s)"
+    note "with only PATH and PDK_ROOT (Tcl's system encoding [string trim $enc], HOME empty): $n tests ([join $cheap {, }]) pass in a copy of the tree ([expr {[clock seconds] - $t0}] s)"
 }
