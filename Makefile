@@ -29,8 +29,9 @@ layout:          ## DRC (Magic and KLayout), LVS, extraction and pictures of eve
 	  mkdir -p doc/layout; cp $(BUILD)/$$d/layout/tubias_top.png doc/layout/$$d.png; \
 	  cp $(BUILD)/$$d/layout/tubias_top_ptat.png doc/layout/$${d}_ptat.png; done
 
-drc lvs pex: %:  ## drc | lvs | pex: one stage of the layout flow (after make layout has drawn the cells)
-	@for d in $(DESIGNS); do $(TCLSH) layout/run.tcl $* designs/$$d $(BUILD)/$$d/layout || exit 1; done
+drc lvs pex: %:  ## drc | lvs | pex: one stage of the layout flow (after make layout has drawn the cells); drc and lvs then hold the layout's rows (layout/run.tcl gate)
+	@rc=0; for d in $(DESIGNS); do $(TCLSH) layout/run.tcl $* designs/$$d $(BUILD)/$$d/layout || exit 1; \
+	  if [ $* != pex ]; then $(TCLSH) layout/run.tcl gate designs/$$d $(BUILD)/$$d/layout $* || rc=1; fi; done; exit $$rc
 
 sim-short sim-full: sim-%: netlist   ## sim-short | sim-full: every bench at every corner of the form, in parallel
 	@for d in $(DESIGNS); do $(TCLSH) sim/run.tcl plan designs/$$d $(BUILD)/$$d $* || exit 1; done

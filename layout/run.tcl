@@ -8,7 +8,12 @@
 #   run.tcl pex   DESIGN_DIR OUT   flat extraction of each cell but tubias_top_ptat: R+C -> OUT/pex/<cell>.spice,
 #                                  C only -> OUT/pexc/<cell>.spice; counts in OUT/pex.res
 #   run.tcl png   DESIGN_DIR OUT   pictures of tubias_top and tubias_top_ptat -> OUT/<cell>.png
-#   run.tcl all   DESIGN_DIR OUT   all of the above, with stage times in OUT/times.res
+#   run.tcl all   DESIGN_DIR OUT   all of the above, with stage times in OUT/times.res, then the gate
+#   run.tcl gate  DESIGN_DIR OUT ?drc|lvs?  the layout's rows of spec/spec.tsv (drc_magic, drc_klayout,
+#                                  drc_rules, lvs) held against OUT/drc.res and OUT/lvs.res: exit 1,
+#                                  a sentence each, when one fails or has no figure
+# A stage exits 0 when it ran, whatever it found (a planted copy is checked by its results);
+# the gate, and so `make layout`, `make drc` and `make lvs`, exits 1 when the layout fails.
 # OUT is normally build/<name>/layout. Every stage starts from OUT/mag, so a stage can be
 # rerun on a planted copy: run.tcl drc|lvs DESIGN_DIR OUT with OUT/mag edited.
 # Read as UTF-8 whatever the locale: without one, Tcl reads a script, its arguments, the files
@@ -22,6 +27,7 @@ lappend auto_path [file join $root lib]
 package require tubias
 source [file join $root lib tubias layout.tcl]
 source [file join $root layout verdict.tcl]
+source [file join $root check verdict.tcl]
 namespace import tubias::slurp tubias::spit
 
 proc die {msg} { puts stderr "layout/run.tcl: $msg"; exit 1 }
@@ -383,9 +389,49 @@ proc timed {what script} {
 }
 
 set argv [lassign $argv cmd]
-if {[llength $argv] != 2} { die "usage: run.tcl build|drc|lvs|pex|png|all DESIGN_DIR OUT" }
+# gate takes the stages to hold as a third word (drc, lvs; both when none)
+set which {drc lvs}
+if {$cmd eq "gate" && [llength $argv] == 3} {
+    set which [lindex $argv 2]
+    set argv [lrange $argv 0 1]
+    if {$which ni {drc lvs}} { die "gate holds drc or lvs, not '$which'" }
+}
+if {[llength $argv] != 2} { die "usage: run.tcl build|drc|lvs|pex|png|all|gate DESIGN_DIR OUT ?drc|lvs?" }
 set argv [lmap a $argv {file normalize $a}]
+# The layout's rows of spec/spec.tsv against the stages' results; WHICH: drc, lvs or both.
+# Returns the failures, one sentence each (a missing result or figure is one).
+proc gate_problems {out which} {
+    set p {}
+    set rows {}
+    if {"drc" in $which} { lappend rows drc.res {drc_magic magic_drc drc_klayout klayout_drc drc_rules klayout_categories} }
+    if {"lvs" in $which} { lappend rows lvs.res {lvs lvs_match} }
+    foreach {file pairs} $rows {
+        set f [file join $out $file]
+        if {![file exists $f]} { lappend p "no $f: the stage did not run"; continue }
+        set d [tubias::check::read_res $f]
+        foreach e [dict get $d errors] { lappend p "$file: $e" }
+        foreach {row key} $pairs {
+            set lim [tubias::spec_limit spec.tsv $row]
+            if {![dict exists $d pairs $key]} { lappend p "$file has no $key (row $row)"; continue }
+            set v [dict get $d pairs $key]
+            if {[lindex [tubias::check::figure $v] 0] ne "ok"} { lappend p "$file: $key is '$v', not a figure (row $row)"; continue }
+            if {![tubias::limit_holds $lim $v]} { lappend p "row $row: $key is $v, against [dict get [tubias::spec_row spec.tsv $row] limit]" }
+        }
+    }
+    return $p
+}
+
+proc do_gate {design out {which {drc lvs}}} {
+    set p [gate_problems $out $which]
+    if {[llength $p]} {
+        foreach x $p { puts "gate: [file tail $design]: $x" }
+        exit 1
+    }
+    puts "gate: [file tail $design]: the layout holds rows [join [expr {"drc" in $which ? {drc_magic drc_klayout drc_rules} : {}}] {, }][expr {"drc" in $which && "lvs" in $which ? ", " : ""}][expr {"lvs" in $which ? "lvs" : ""}]"
+}
+
 switch $cmd {
+    gate  { do_gate {*}$argv $which }
     build { do_build {*}$argv }
     drc   { do_drc {*}$argv }
     lvs   { do_lvs {*}$argv }
@@ -397,6 +443,7 @@ switch $cmd {
         foreach st {build drc lvs pex png} { dict set t ${st}_seconds [timed $st [list do_$st $design $out]] }
         res_write [file join $out times.res] $t
         puts "times: $t"
+        do_gate $design $out
     }
     default { die "unknown command '$cmd'" }
 }

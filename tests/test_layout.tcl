@@ -642,3 +642,32 @@ proc test_drc_inputs {} {
     }
     note [join $seen {; }]
 }
+
+# The gate `make layout`, `make drc` and `make lvs` end with (layout/run.tcl gate): the layout's
+# rows of spec/spec.tsv against the stages' results, on the copies the faults above left. The
+# unplanted copies hold; the spacing fault fails the DRC rows, the short the LVS row; a result
+# file missing, or with a figure that is none, fails too.
+proc test_layout_13_gate {} {
+    set seen {}
+    foreach name [lay_names] {
+        lassign [lay_design $name] design out
+        set base [file join $::tbuild layout fault_${name}_none]
+        # the unplanted copy ran LVS only: its DRC results are the configuration's own
+        file copy -force [file join $out drc.res] [file join $base drc.res]
+        set g [file join $::tbuild layout gate_$name]
+        file delete -force $g
+        file mkdir $g
+        spit [file join $g drc.res] "magic_drc nan\nklayout_drc 0\nklayout_categories 236\n"
+        foreach {what dir which want pattern} [list \
+            "the unplanted copy" $base {} 0 "*holds rows*" \
+            "the spacing fault" [file join $::tbuild layout fault_${name}_spacing] drc 1 "*row drc_magic: magic_drc is * against ≤0*row drc_klayout*" \
+            "the short" [file join $::tbuild layout fault_${name}_short] lvs 1 "*row lvs: lvs_match is 0, against ≥1*" \
+            "no lvs.res" $g lvs 1 "*lvs.res: the stage did not run*" \
+            "a DRC count of nan" $g drc 1 "*magic_drc is 'nan', not a figure*"] {
+            lassign [run tclsh $::lay_runner gate $design $dir {*}$which] rc msg
+            if {$rc != $want || ![string match $pattern $msg]} { fail "$name, $what: the gate exited $rc, expected $want with '$pattern':\n$msg" }
+            lappend seen "$name, $what: exit $rc"
+        }
+    }
+    note [join $seen {; }]
+}

@@ -156,6 +156,10 @@ and the reference side by side, IOUT wired to IREF). The design folder holds the
   devices merged as the schematic writes them) and flat R+C.
 - The spec rows `area` (the pair's bounding box), `drc_magic`, `drc_klayout`, `drc_rules`, `lvs`
   read these results; the generator also refuses a call whose drawn pair exceeds the area row.
+  `make layout`, `make drc` and `make lvs` end with the gate (`layout/run.tcl gate`), which holds
+  the layout's rows against the results. It exits 1, with a sentence for each failing row, when a
+  count is past its limit, a result is missing, or a figure is not a number. A stage run on its
+  own exits 0 whenever it ran, because the planted copies are judged by their results.
 
 | configuration | pair | PTAT reference | picture |
 |---|---|---|---|
