@@ -154,6 +154,16 @@ proc lay_magic {dir cmds} {
 
 proc um {v} { return [format %.3fum $v] }
 
+# A unit cell's .mag text with its channel a fifth narrower: the first rect of the device layer
+# loses its top fifth, which becomes plain poly so that the gate stays joined to its contact
+proc lay_narrow {t what} {
+    if {![regexp {<< (pmoshvt|pmos|nmos) >>\nrect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $t all ly x0 y0 x1 y1]} { fail "$what: no channel" }
+    set y1n [expr {$y1 - ($y1 - $y0) / 5}]
+    set t [string map [list $all "<< $ly >>\nrect $x0 $y0 $x1 $y1n"] $t]
+    if {![regsub {<< poly >>\n} $t "<< poly >>\nrect $x0 $y1n $x1 $y1\n" t]} { fail "$what: no poly" }
+    return $t
+}
+
 # the unplanted copies pass: the checks can tell a good layout from a bad one
 proc test_layout_3_fault_baseline {} {
     set jobs {}
@@ -175,14 +185,7 @@ proc test_layout_4_fault_missized_replica {} {
         foreach u [dict get $m units] { if {[lindex $u 0] eq "MRP"} { set cell [lindex $u 1]; break } }
         if {$cell eq ""} { fail "$name: no MRP units in the manifest" }
         set path [file join $f mag $cell.mag]
-        set t [slurp $path]
-        # the channel: first rect of the device layer; cut its top fifth
-        if {![regexp {<< (pmoshvt|pmos|nmos) >>\nrect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $t all ly x0 y0 x1 y1]} { fail "$name: no channel in $cell" }
-        # the cut-off part of the channel becomes plain poly, so the gate stays joined to its contact
-        set y1n [expr {$y1 - ($y1 - $y0) / 5}]
-        set t [string map [list $all "<< $ly >>\nrect $x0 $y0 $x1 $y1n"] $t]
-        if {![regsub {<< poly >>\n} $t "<< poly >>\nrect $x0 $y1n $x1 $y1\n" t]} { fail "$name: no poly in $cell" }
-        spit $path $t
+        spit $path [lay_narrow [slurp $path] "$name: $cell"]
         lappend jobs $design $f
     }
     lay_stages lvs $jobs
@@ -429,12 +432,7 @@ proc test_layout_12_fault_one_finger {} {
         set cell ""
         foreach u [dict get $m units] { if {[lindex $u 0] eq "MPRN"} { set cell [lindex $u 1]; break } }
         if {$cell eq ""} { fail "$name: no MPRN units in the manifest" }
-        set t [slurp [file join $f mag $cell.mag]]
-        if {![regexp {<< (pmoshvt|pmos|nmos) >>\nrect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $t all ly x0 y0 x1 y1]} { fail "$name: no channel in $cell" }
-        set y1n [expr {$y1 - ($y1 - $y0) / 5}]
-        set t [string map [list $all "<< $ly >>\nrect $x0 $y0 $x1 $y1n"] $t]
-        if {![regsub {<< poly >>\n} $t "<< poly >>\nrect $x0 $y1n $x1 $y1\n" t]} { fail "$name: no poly in $cell" }
-        spit [file join $f mag ${cell}_one.mag] $t
+        spit [file join $f mag ${cell}_one.mag] [lay_narrow [slurp [file join $f mag $cell.mag]] "$name: $cell"]
         set pair [slurp [file join $f mag tubias_pair.mag]]
         if {![regsub -line "^use $cell  (${cell}_0)\$" $pair "use ${cell}_one  \\1" pair]} { fail "$name: tubias_pair.mag has no use of ${cell}_0" }
         spit [file join $f mag tubias_pair.mag] $pair
@@ -670,4 +668,72 @@ proc test_layout_13_gate {} {
         }
     }
     note [join $seen {; }]
+}
+
+# Rows of stock cells keep every implant and well rule wherever the OTA block meets the load
+# rows: one generator call for each OTA size the generator accepts, each drawn, built and
+# checked by both DRC decks (0 each). The calls are chosen so that the block shares a rail with
+# a row of loads, across VPWR (psdm side) for some and across VGND (nsdm side) for others; the
+# inv_2, inv_4 and inv_6 calls put it, as the engine placed it before, under a load row's tap
+# where Magic's implant bridge reached 5 nm into the tap's n+ (KLayout psdm.1, Magic 0). The
+# engine's placement (plan_top) says why; the test also holds that the calls still cover both
+# rails.
+proc test_layout_14_row_pairings {} {
+    set calls {
+        inv_1  {--iref 1.02n --nload 45 --wpass 6.5u --cmiller 5.9p}
+        inv_2  {--iref 1.02n --nload 23 --wpass 6.5u --cmiller 5.9p}
+        inv_4  {--iref 1.02n --nload 23 --wpass 6.5u --cmiller 5.9p}
+        inv_4  {--iref 1.02n --nload 16 --wpass 6.5u --cmiller 5.9p}
+        inv_6  {--iref 1n --nload 45 --wpass 4u --cmiller 4p}
+        inv_8  {--iref 1n --nload 30 --wpass 4u --cmiller 4p}
+        inv_12 {--iref 1n --nload 17 --wpass 4u --cmiller 4p}
+        inv_16 {--iref 0.75n --nload 38 --wpass 6.5u --cmiller 4.5p}
+    }
+    # generate, build and check each call in a folder of its own, side by side
+    set base [file join $::tbuild layout pairings]
+    file delete -force $base
+    set jobs {}
+    set cmds {}
+    foreach {ota args} $calls {
+        set tag ${ota}_n[lindex $args [expr {[lsearch $args --nload] + 1}]]
+        set d [file join $base $tag design]
+        set o [file join $base $tag lay]
+        lappend jobs $tag $ota $args $d $o
+        lappend cmds [list sh -c {g=$1; r=$2; d=$3; o=$4; shift 4; tclsh "$g" "$@" --out "$d" && tclsh "$r" build "$d" "$o" && tclsh "$r" drc "$d" "$o"} sh \
+            [file join $::root bin tubias] $::lay_runner $d $o {*}$args --ota $ota]
+    }
+    set t0 [clock milliseconds]
+    set res [run_parallel $cmds]
+    set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
+    # rows in Magic's units (5 nm): the gap below the pair and the tap cell's height
+    set tap [tubias::lay::mag_parse [slurp $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag/$::tubias::lay::tapcell.mag]]
+    set rh [expr {[tubias::lay::cellh $tap] / 5}]
+    set gap [expr {[tubias::lay::r row_gap] / 5}]
+    set bad {}
+    set seen {}
+    set rails {}
+    foreach {tag ota args d o} $jobs r $res {
+        lassign $r rc msg
+        if {$rc} { fail "$tag ($ota $args): generate, build or drc stopped: $msg" }
+        set drc [lay_res [file join $o drc.res]]
+        set nm [lindex [dict get $drc magic_drc] 0]
+        set nk [lindex [dict get $drc klayout_drc] 0]
+        # the block's row: the top's rows start row_gap below the pair, rowh tall, row 0 flipped
+        set top [slurp [file join $o mag tubias_top.mag]]
+        if {![regexp {use tubias_ota\s+\S+[^\n]*\n[^\n]*\ntransform 1 0 -?\d+ 0 (-?1) (-?\d+)} $top -> sy oy]} { fail "$tag: tubias_top.mag has no tubias_ota" }
+        set row [expr {$sy < 0 ? (-$oy - $gap) / $rh : (-$oy - $gap) / $rh - 1}]
+        set rail [expr {$row == 0 ? "none" : ($row % 2 ? "VPWR" : "VGND")}]
+        lappend rails $rail
+        set where "OTA in row $row[expr {$row ? ", across $rail from a row of loads" : ", alone"}]"
+        if {$nm || $nk} {
+            set kl [expr {[file exists [file join $o drc klayout_drc.txt]] ? [string map {\t " " \n "; "} [string trim [slurp [file join $o drc klayout_drc.txt]]]] : ""}]
+            lappend bad "$tag ($where): Magic $nm, KLayout $nk ($kl)"
+        }
+        lappend seen "$tag: $where: Magic $nm, KLayout $nk"
+    }
+    if {[llength $bad]} { fail "rows of stock cells break a rule: [join $bad {; }]" }
+    foreach want {VPWR VGND} { if {$want ni $rails} { fail "no call puts the OTA block across $want from a row of loads (rails: $rails); choose other calls" } }
+    if {"none" in $rails} { fail "a call leaves the OTA block in a row alone (rails: $rails); choose other calls" }
+    note [join $seen {; }]
+    note "[llength $seen] calls side by side: $secs s"
 }

@@ -39,7 +39,8 @@
 #    each capacitor device's cells stacked in columns, plates bridged, columns in
 #    tiers; under each tier one met5 track per net runs to the bus (via4 + via3).
 #  * standard cells (inv_1) sit in abutted rows with tap_1 taps; the taps' wells
-#    go to the global rails on met2 straps, the met1 rails to the regulated ones.
+#    go to the global rails on met2 straps, the met1 rails to the regulated ones. An OTA
+#    block of a larger inverter starts a row of its own below the loads (plan_top says why).
 #  * devices of a kind drawn as an array of its own (a resistor of series fingers,
 #    a common-centroid PNP array: plan_res, plan_pnp) are blocks of their own size in
 #    the same column, with their own met2 tracks to the bus.
@@ -2045,7 +2046,27 @@ proc tubias::lay::plan_top {circ pairplan otaplan stock} {
     }
     if {$pairdev eq ""} { error "tubias layout: the top has no tubias_pair" }
     lappend insts [list tubias_pair 0 0 [lindex $pairdev 0] 0]
-    # rows, filled left to right; a tap starts each row and follows every tap_pitch
+    # rows, filled left to right; a tap starts each row and follows every tap_pitch.
+    # The OTA block (the last item: no row lies below it) joins a row of loads only when its
+    # inverters are the loads' own cell; of any other cell it starts a row of its own, after
+    # that row's tap, once a row lies above it. What this holds: the implants where two rows
+    # meet at a rail. The kit's cells carry their own psdm/nsdm, in bands to their edges and
+    # 0.19 past the rails, and tap_1 the opposite one from 0.19 inside each rail; Magic derives
+    # a cell's implant from its diffusion (0.125 around it, 0.11 short of the rails) and puts
+    # in the parent what two cells need beyond their own: two ends facing each other across
+    # the rail, 0.22 to 0.38 apart along it, get a bridge 0.38 wide reaching 0.49 past it. Magic's
+    # implant of inv_2 to inv_16 ends 0.01 to 0.175 inside the cell's edge (inv_1's 0.215 and
+    # 0.245); where such an end and a load's meet that way beside a tap, the bridge enters the
+    # tap: a sliver 5 nm into its opposite implant, nearer than 0.38 to the next cell's, which
+    # KLayout counts (psdm.1, nsdm.1) and Magic's DRC does not see. Which offsets of the block
+    # under a load row do it depends on the cell (drawn once for every neighbourhood the fill
+    # gives from 8 to 64 um rows and 1 to 120 loads: 108 of 493 failed when every block joined
+    # the rows); an OTA of inv_1 meets the rows with taps and inv_1 alone, and one in a row of
+    # its own meets the row above at one offset a size: 249 neighbourhoods, all clean;
+    # test_layout_14_row_pairings draws a call of each size, both rails.
+    set loadcells [lsort -unique [lmap it $items {expr {[lindex $it 0] eq "inv" ? [lindex $it 3] : [continue]}}]]
+    set otacells [lsort -unique [lmap i [dict get $otaplan insts] {expr {[lindex $i 0] eq $tapcell ? [continue] : [lindex $i 0]}}]]
+    set ownrow [expr {[llength [lmap c $otacells {expr {$c in $loadcells ? [continue] : $c}}]] > 0}]
     set rows {}
     set cur {}
     set x [expr {$xr0 + $tapw}]
@@ -2053,7 +2074,7 @@ proc tubias::lay::plan_top {circ pairplan otaplan stock} {
     lappend cur [list tap $xr0]
     foreach it $items {
         lassign $it kind name w cn
-        if {$x + $w > $xr1 && [llength $cur] > 1} {
+        if {($x + $w > $xr1 || ($kind eq "sub" && $ownrow && [llength $rows])) && [llength $cur] > 1} {
             lappend rows $cur
             set cur [list [list tap $xr0]]
             set x [expr {$xr0 + $tapw}]

@@ -108,7 +108,7 @@ Every call draws its block in Magic from the same device lists that write the sc
 both amplifiers, pass devices, the decoupling array with the Miller MIM capacitors over the
 devices; the bus columns and channel tracks are ordered so that a rail runs between two
 high-impedance nets of different loops wherever the area row allows), `tubias_ota` and `tubias_top` (the pair over abutted rows of stock `inv_1` loads and the
-OTA, instanced by reference, with `tap_1` cells whose wells go to the global rails while the
+OTA, an OTA of a larger inverter in a row of its own, instanced by reference, with `tap_1` cells whose wells go to the global rails while the
 cells' VPWR/VGND rails are strapped to VDDctrl/VSSctrl), `tubias_ptat` (the PTAT reference: the
 resistor fingers in one array with a dummy finger at each side, joined in a serpentine in the order
 of the device list; the 25 PNPs as a 5 × 5 common-centroid array, Q1 in the centre, the eight Q2
@@ -126,6 +126,9 @@ and the reference side by side, IOUT wired to IREF). The design folder holds the
   - the run's rule categories fall short of the deck's own list with those three groups on.
     `layout/verdict.tcl` reads that list from the deck's text: 236 categories, the same as a run
     writes.
+- Beyond the three configurations, one call of each OTA size is drawn with its block beside a row
+  of loads, across VPWR for some and VGND for others (`test_layout_14_row_pairings`); both decks
+  must count 0 on each.
 - LVS: `extract unique`, then netgen with the kit's setup against xschem's LVS netlists of the
   pair, the OTA, the top, the reference and the top fed by it. Each cell is judged on its own, on
   these terms:
