@@ -531,7 +531,7 @@ proc lvs_tolerance {which} {
 # two ports swapped in the subcircuit line of the pair as the top's netlist holds it: the
 # top's LVS fails (its instance of the pair now wires IREF and VREF crosswise) while the pair's
 # own LVS, which matches pins by name, still matches
-proc test_lvs_port_swap {} {
+proc test_lvs_port_swap_pair_in_top {} {
     set seen {}
     foreach name [lay_names] {
         lassign [lay_design $name] design out
