@@ -71,10 +71,19 @@ CACE themselves (into `.venv`, see Tools); nothing else is needed beyond the too
 
 | commit | tests | time | short form | post-layout | models | CACE | layout | planted faults | range extremes | the rest |
 |---|---|---|---|---|---|---|---|---|---|---|
+| 02a930b | 107 | 54 min 14 s | 573 s | 400 s | 582 s | 206 s | 718 s | 233 s | 134 s | 404 s |
 | 487ee25 | 66 | 35 min 40 s | 472 s | 346 s | 549 s | 166 s | 257 s | 85 s | 97 s | 168 s |
 | f1990c2 | 66 | 34 min 39 s | 455 s | 336 s | 562 s | 173 s | 234 s | 77 s | 90 s | 153 s |
 | 1336afe | 65 | 37 min 49 s | 446 s | 315 s | 769 s | 156 s | 250 s | 91 s | 100 s | 142 s |
 | 9299e29 | 61 | 50 min 10 s | 993 s | 705 s | — | 347 s | 291 s | 238 s | 201 s | 234 s |
+
+From 81760fa every planted fault runs on all three configurations: layout and planted faults
+took 718 s and 233 s at 02a930b, against 257 s and 85 s at 487ee25. The layout figure includes
+`test_layout_14_row_pairings` (eight generator calls drawn and checked, 180 s). The rest includes
+the check's own tests (23 s) and the cheap tests run again with the environment cleared (133 s
+with the tool check). That run ran alone on the machine and stayed within the hour by 5 min 46 s.
+The short form took 573 s. Its benches are those of 2adbaec, where it took 395 s; only the
+reference's start-up bench has one more line.
 
 At 1336afe the models test loaded the kit's whole section by its `.lib` line, and that took most
 of its 769 s. From f1990c2 it loads the section's text, and a test holds the two to the same figures
