@@ -32,7 +32,7 @@ proc tubias::${block}_circuit {p} [string map [list @BLOCK@ $block] {
         switch -- $fault {
             wp4      { if {$name eq "MRP"} { dict set prm W [expr {4 * [dict get $prm W]}]; incr hit } }
             nomiller { if {$name in {CP CN}} { incr hit; continue } }
-            nodecap  { if {$name eq "CDP"} { incr hit; continue } }
+            nodecap  { if {$name in {CDP CDM}} { incr hit; continue } }
             rep16    { if {$name in {MRP MRN MNRP MCRP MPRN}} { dict set prm m 16; incr hit } }
             assist8  { if {$name eq "MSQ"} { dict set prm m 8; incr hit } }
             nokick   { if {$name eq "CS"} { incr hit; continue } }

@@ -90,6 +90,10 @@ proc tubias::pair_circuit {p} {
     #---- Decoupling of VDDctrl: thin-oxide NMOS capacitors, gate on the rail ----
     # Sized by the generator from the PMOS pass current (hand analysis section 7).
     lappend d [mos CDP nfet VSS VDDC VSS VSS $decap_side $decap_side $decap_m]
+    # and MIM capacitors over them, of the Miller arrays' square (params: decap_mim_mf)
+    if {[dict get $p decap_mim_mf] > 0} {
+        lappend d [list CDM mim [dict create c0 VDDC c1 VSS] [dict create W [dict get $p mim_side] L [dict get $p mim_side] MF [dict get $p decap_mim_mf]]]
+    }
     return [dict create pins {VDD VSS IREF VREF VDDC VSSC VDDS VSSS} devices $d]
 }
 

@@ -61,6 +61,7 @@ namespace eval tubias {
         bleed_units  24
         decap_ca     7.4e-15
         decap_per_a  4.0e-4
+        decap_mim_r  0.5
         ptat_n       8
         ptat_dummies 16
         ptat_r_1n    7.0620e6
@@ -245,10 +246,17 @@ proc tubias::params {args_dict} {
     dict set p bleed_m [expr {max(0, [dict get $p bleed_units] - [dict get $p nload] - 5 * [dict get $p ota_k])}]
     set units [expr {[dict get $p nload] + 5 * [dict get $p ota_k] + [dict get $p bleed_m] + [dict get $p replica_mp]}]
     dict set p pass_units $units
+    # The decoupling: thin-oxide MOS capacitors in decap_side squares, decap_per_a per unit of
+    # the typical pass current, and MIM capacitors over them of the Miller arrays' square
+    # (VDDctrl on the top plate, VSS on the bottom) covering decap_mim_r of their gate area:
+    # MIM sits on met3/met4 above the devices and, that far, takes no area of its own (hand
+    # analysis section 7: the rejection at the largest current, and what the area row leaves)
     set cdec [expr {[dict get $p decap_per_a] * $units * [dict get $p iref]}]
-    set cu [expr {[dict get $p decap_ca] * pow([dict get $p decap_side], 2)}]
+    set side2 [expr {pow([dict get $p decap_side], 2)}]
+    set cu [expr {[dict get $p decap_ca] * $side2}]
     dict set p decap_m [expr {int(ceil($cdec / $cu - 1e-9))}]
-    dict set p decap_c [expr {[dict get $p decap_m] * $cu}]
+    dict set p decap_mim_mf [expr {int(floor([dict get $p decap_mim_r] * [dict get $p decap_m] * $side2 / pow([dict get $p mim_side] + $dw, 2) + 1e-9))}]
+    dict set p decap_c [expr {[dict get $p decap_m] * $cu + [dict get $p decap_mim_mf] * $ca * pow([dict get $p mim_side] + $dw, 2)}]
     # PTAT reference: the resistor for 8 x iref at 27 C, in equal fingers of the 5 nm grid
     set r [expr {[dict get $p ptat_r_1n] * 1e-9 / [dict get $p iref]}]
     set nf [expr {int(ceil(($r / [dict get $p ptat_rho]) / [dict get $p ptat_lfmax]))}]

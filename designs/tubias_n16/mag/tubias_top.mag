@@ -3,7 +3,7 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << checkpaint >>
-rect -1260 164 9972 68951
+rect -1260 164 9972 69878
 rect -1260 -1340 10996 164
 rect -1256 -2434 10996 -1340
 rect -1250 -2996 10996 -2434
@@ -405,7 +405,7 @@ box -38 -48 6294 592
 use tubias_pair  tubias_pair_0
 timestamp 0
 transform 1 0 0 0 1 0
-box 0 -80 8712 67691
+box 0 -80 8712 68618
 << labels >>
 rlabel metal3 2570 68 2638 136 0 VDD
 port 1 nsew

@@ -29,4 +29,5 @@ XMNP VSSC gn VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=4.00 nf=1 m=1
 XMSN gn VREF xn VDD sky130_fd_pr__pfet_01v8 L=2 W=0.42 nf=1 m=1
 XCN gn VSSC sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 m=4
 XCDP VSS VDDC VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=8 nf=1 m=105
+XCDM VDDC VSS sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 m=6
 .ends tubias_pair

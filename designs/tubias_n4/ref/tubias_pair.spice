@@ -31,4 +31,5 @@ XCN gn VSSC sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 m=4
 XMBN yb yb VSSC VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 nf=1 m=15
 XMBP yb yb VDDC VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=1.0 nf=1 m=15
 XCDP VSS VDDC VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=8 nf=1 m=61
+XCDM VDDC VSS sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 m=3
 .ends tubias_pair

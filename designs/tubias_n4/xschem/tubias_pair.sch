@@ -391,3 +391,12 @@ C {lab_pin.sym} 600 1070 0 0 {name=l128 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 560 1100 0 0 {name=l129 sig_type=std_logic lab=VDDC}
 C {lab_pin.sym} 600 1130 0 0 {name=l130 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 600 1100 0 0 {name=l131 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 860 1100 0 0 {name=CDM
+W=22.21
+L=22.21
+MF=3
+model=cap_mim_m3_1
+spiceprefix=X
+}
+C {lab_pin.sym} 860 1070 0 0 {name=l132 sig_type=std_logic lab=VDDC}
+C {lab_pin.sym} 860 1130 0 0 {name=l133 sig_type=std_logic lab=VSS}

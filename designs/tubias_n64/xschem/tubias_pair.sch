@@ -367,3 +367,12 @@ C {lab_pin.sym} 1720 850 0 0 {name=l120 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1680 880 0 0 {name=l121 sig_type=std_logic lab=VDDC}
 C {lab_pin.sym} 1720 910 0 0 {name=l122 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1720 880 0 0 {name=l123 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1100 0 0 {name=CDM
+W=22.21
+L=22.21
+MF=6
+model=cap_mim_m3_1
+spiceprefix=X
+}
+C {lab_pin.sym} 300 1070 0 0 {name=l124 sig_type=std_logic lab=VDDC}
+C {lab_pin.sym} 300 1130 0 0 {name=l125 sig_type=std_logic lab=VSS}
