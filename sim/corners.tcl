@@ -42,13 +42,20 @@ set ptat_mc_runs {short 100 fault 30 full 200}
 # run at the nominal resistor only (a corner name without _r...).
 set resistors    {low high}
 # The served block fed by the PTAT reference (<bench>_ptat) runs in the short form at typical
-# and the resistor corners of res_short only (on the extraction at typical only); its costly
-# aggressor, Monte Carlo and
-# OTA benches (the OTA's rows are all info) in the full form only, to keep CI within its hour
-# on two cores, and so does the reference's process Monte Carlo (an info row: the kit's process
-# statistics vary no resistor). The reference's own ptat and ptat_su run at every corner of a form.
+# and the resistor corners of res_short only, on the schematic and on the extraction alike; its
+# costly Monte Carlo and OTA benches (the OTA's rows are all info) in the full form only, to
+# keep CI within its hour on two cores, and so does the reference's process Monte Carlo (an
+# info row: the kit's process statistics vary no resistor); its aggressor bench in the short
+# form only where the full form found it weakest (short_weakest). The reference's own ptat and
+# ptat_su run at every corner of a form.
 set feed_benches {op_ptat lg_ptat psrr_ptat aggr_ptat startup_ptat ota_ptat mc_ptat}
 set full_only    {aggr_ptat mc_ptat ota_ptat ptat_pmc}
+# Corners where the full form found a bench of the fed block weakest, which the short form runs
+# it at too, before and after extraction (make sim-full check-full on the three configurations,
+# README "The PTAT reference"): the aggressor's 100 kHz rejection at ss, 80 °C, 1.62 V, R low
+# (the reference's largest current); the start-up at fs, 80 °C, 1.62 V, R high (the slowest
+# overshoot recovery, the error amplifier's tail at its smallest)
+set short_weakest {aggr_ptat ss_80_low_rlow startup_ptat fs_80_low_rhigh}
 set res_benches  {ptat ptat_su op_ptat lg_ptat psrr_ptat aggr_ptat startup_ptat ota_ptat}
 # the short form adds the resistor corners where the reference's current is lowest (slow,
 # cold, R high) and highest (hot, R low, at fs: the outlier of the transistor corners at 80 C)
@@ -58,7 +65,7 @@ set res_short    {ss_0_low_rhigh fs_80_high_rlow}
 proc corners_of {form} {
     global processes temperatures supply_keys short fault resistors res_short
     switch $form {
-        short { return [lsort -unique -command corner_order [concat $short $res_short [extra_corners]]] }
+        short { return [lsort -unique -command corner_order [concat $short $res_short [extra_corners] [weakest_corners]]] }
         fault { return [lsort -unique -command corner_order [concat $fault [extra_corners]]] }
         full {
             set out {}
@@ -79,6 +86,10 @@ proc extra_corners {} {
     global bench_extra
     return [lsort -unique [concat {*}[dict values $bench_extra]]]
 }
+proc weakest_corners {} {
+    global short_weakest
+    return [lsort -unique [concat {*}[dict values $short_weakest]]]
+}
 proc corner_order {a b} {
     global short res_short fault
     set base [concat $short $res_short $fault]
@@ -95,10 +106,11 @@ set low_supply_benches {supply}
 
 # Does BENCH run at CORNER in FORM, on SOURCE (schematic, or cx/rcx: an extraction)?
 proc bench_runs {form corner bench {source schematic}} {
-    global typical typical_only info_benches extremes res_benches feed_benches full_only res_short short fault bench_extra low_supply_benches
+    global typical typical_only info_benches extremes res_benches feed_benches full_only res_short short fault bench_extra low_supply_benches short_weakest
     if {$bench in $low_supply_benches && [lindex [split $corner _] 2] ne "low"} { return 0 }
+    # a bench's weakest corner of the full form, in the short form
+    if {$form eq "short" && [dict exists $short_weakest $bench] && $corner in [dict get $short_weakest $bench]} { return 1 }
     if {$form eq "short" && $bench in $full_only} { return 0 }
-    if {$form eq "short" && $source ne "schematic" && $bench in $feed_benches} { return [expr {$corner eq $typical}] }
     if {$form ne "full" && $corner ni [expr {$form eq "fault" ? $fault : [concat $short $res_short]}]} {
         # an extra corner of the short or fault form: only the benches that name it
         return [expr {[dict exists $bench_extra $bench] && $corner in [dict get $bench_extra $bench]}]
