@@ -308,9 +308,9 @@ and a low crossover rather than from the capacitor alone. Estimates, tt, 27 °C,
 <!--t:loop-->
 | loads N | Cmiller (pF) | pass current (nA) | DC loop gain (dB) | crossover f_c (kHz) | RHP zero (kHz) | replica-drain pole (kHz) | rail pole (kHz) | PM estimate (°) | rail C_D (pF) | decoupling cells |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 4 | 4.0 | 72.0 | 84 | 0.38 | 71.9 | 706 | 10.6 | 88 | 28.9 | 61 |
-| 16 (inv_12 OTA) | 4.0 | 124.0 | 72 | 0.38 | 123.9 | 706 | 13.0 | 88 | 49.9 | 105 |
-| 64 | 4.0 | 117.0 | 72 | 0.38 | 116.9 | 706 | 12.9 | 88 | 47.0 | 99 |
+| 4 | 4.0 | 72.0 | 84 | 0.38 | 71.9 | 706 | 9.6 | 87 | 31.9 | 61 |
+| 16 (inv_12 OTA) | 4.0 | 124.0 | 72 | 0.38 | 123.9 | 706 | 11.6 | 88 | 55.9 | 105 |
+| 64 | 4.0 | 117.0 | 72 | 0.38 | 116.9 | 706 | 11.4 | 88 | 53.0 | 99 |
 <!--/t-->
 
 DC loop gain: A_DX times the first stage's gain (gm/Id · V_A/2 ≈ <!--v:a1-->55<!--/v-->, with an Early
@@ -323,13 +323,13 @@ Against the Miller capacitor (4 loads, 2 µm pass device, Iref 1 nA):
 | Cmiller (pF) | f_c (kHz) | RHP zero (kHz) | PM estimate (°) |
 |---|---|---|---|
 | 1.0 | 1.51 | 287.7 | 81 |
-| 2.0 | 0.75 | 143.9 | 86 |
+| 2.0 | 0.75 | 143.9 | 85 |
 | 3.0 | 0.50 | 95.9 | 87 |
-| 4.0 | 0.38 | 71.9 | 88 |
+| 4.0 | 0.38 | 71.9 | 87 |
 | 10.0 | 0.15 | 28.8 | 89 |
 <!--/t-->
 
-The estimate gives at least <!--v:pm_est_min-->88<!--/v-->° for the three configurations; the
+The estimate gives at least <!--v:pm_est_min-->87<!--/v-->° for the three configurations; the
 simulated margins are lower (the estimate ignores the pass gate's capacitance and the coupling of the
 two loops), which is why the limit of 45° is met with the extra margin the lower crossover gives. The
 start-up no longer scales with Cc/tail: the assist devices of section 5 move the pass gate with the
@@ -423,9 +423,9 @@ source and the loads' n-wells (VPB) all see that node.
 <!--t:area-->
 | loads N | MIM capacitors (µm²) | decoupling array (µm²) | other devices with wiring (µm²) | pair estimate |
 |---|---|---|---|---|
-| 4 | 4689 | 5505 | 13462 | **18967** (0.0190 mm²) |
-| 16 | 4689 | 9476 | 13248 | **22724** (0.0227 mm²) |
-| 64 | 4689 | 8935 | 13280 | **22215** (0.0222 mm²) |
+| 4 | 6447 | 5505 | 13462 | **19910** (0.0199 mm²) |
+| 16 | 8206 | 9476 | 13248 | **22724** (0.0227 mm²) |
+| 64 | 8206 | 8935 | 13280 | **22215** (0.0222 mm²) |
 <!--/t-->
 
 This estimate places every part side by side, and its largest, <!--v:area_mm2-->0.0227<!--/v--> mm², is over
