@@ -200,7 +200,7 @@ proc models_corners {i bench} {
     return [list $typ $ext]
 }
 
-# Every bench of every design that loads the kit's models, at typical and one extreme corner
+# Every bench of one design (whose kit devices cover every design's) that loads the kit's models, at typical and one extreme corner
 # (models_corners), with tubias's section and with the kit's whole section (kit_models text:
 # the section's own text, every file it includes): the same figures to every printed digit. tubias's runs are test_short_form's where the short
 # form runs the bench there; the benches it does not run there (the full form's own:
@@ -215,7 +215,25 @@ proc test_models_kit_agree {} {
     file delete -force [file join $top run] [file join $top kit]
     set pairs {}
     set own {}
+    # one design: every bench template is the same text in every design but for its sizes, and
+    # tubias's section holds whole model files, every bin of a device in one; the kit's devices
+    # that the other designs' netlists name must be among those of the one compared
+    set one tubias_n4
+    set kinds {}
     foreach d [lsort [glob -directory [file join $::root designs] -type d *]] {
+        set name [file tail $d]
+        set nets [glob -nocomplain -directory [file join $::root build $name netlist schematic] *.spice]
+        if {![llength $nets]} { fail "no schematic netlists of $name (test_short_form makes them)" }
+        set m {}
+        foreach f $nets { foreach {x} [regexp -all -inline {\msky130_fd_pr__\w+} [slurp $f]] { if {$x ni $m} { lappend m $x } } }
+        dict set kinds $name [lsort $m]
+    }
+    if {![dict exists $kinds $one]} { fail "no design $one to compare" }
+    dict for {name m} $kinds {
+        set extra [lmap x $m {expr {$x in [dict get $kinds $one] ? [continue] : $x}}]
+        if {[llength $extra]} { fail "$name names kit devices that $one does not, so its benches must be compared too: $extra" }
+    }
+    foreach d [list [file join $::root designs $one]] {
         set name [file tail $d]
         set short [file join $::root build $name]
         if {![file exists [file join $short tt_27_nom op.res]]} { fail "no short form of $name (test_short_form makes it)" }
