@@ -161,6 +161,15 @@ foreach r $rows {
     set id [dict get $r id]
     set lim [parse_limit [dict get $r limit]]
     set bench [dict get $r bench]
+    # a row of a bench the form does not hold (the calls form holds those that a call's sizes
+    # decide, sim/corners.tcl calls_benches): not judged there, and not on the list
+    if {[regexp {^(\w+):} $bench -> b0] && $b0 ne "layout" && ![form_holds $form $b0]} {
+        set vals [lmap c $corners {list —}]
+        set verdict "not held in the $form form"
+        lappend table [list $id [dict get $r specification] [dict get $r limit] {*}$vals $verdict]
+        lappend out [list $id $vals $verdict]
+        continue
+    }
     set vals {}
     set verdict pass
     # figures missing or not numbers (their reasons: why)

@@ -61,11 +61,24 @@ set res_benches  {ptat ptat_su op_ptat lg_ptat psrr_ptat aggr_ptat startup_ptat 
 # cold, R high) and highest (hot, R low, at fs: the outlier of the transistor corners at 80 C)
 set res_short    {ss_0_low_rhigh fs_80_high_rlow}
 
-# The corners of a form: short, fault or full (every process x temperature x supply)
+# The calls form: a call of the generator beyond the three configurations, signed off through the
+# benches its sizes decide (check/signoff.tcl; tests/test_calls.tcl, make draw): the operating
+# point, the rejection and both loops, of the pair at the short form's corners and of the block fed
+# by the reference at typical and the resistor corners of res_short. The form holds the rows of these
+# benches and the layout's; the three configurations hold every row in the short and full forms.
+set calls_benches {op psrr lg op_ptat psrr_ptat lg_ptat}
+# does FORM hold the rows of BENCH (a bench's rows outside the calls form's benches are not held there)
+proc form_holds {form bench} {
+    global calls_benches
+    return [expr {$form ne "calls" || $bench in $calls_benches}]
+}
+
+# The corners of a form: short, fault, calls or full (every process x temperature x supply)
 proc corners_of {form} {
     global processes temperatures supply_keys short fault resistors res_short
     switch $form {
         short { return [lsort -unique -command corner_order [concat $short $res_short [extra_corners] [weakest_corners]]] }
+        calls { return [lsort -unique -command corner_order [concat $short $res_short]] }
         fault { return [lsort -unique -command corner_order [concat $fault [extra_corners]]] }
         full {
             set out {}
@@ -77,7 +90,7 @@ proc corners_of {form} {
             return $out
         }
     }
-    error "form '$form' is neither short, fault nor full"
+    error "form '$form' is none of short, fault, calls, full"
 }
 
 # the corners of bench_extra, and a stable order for a form's corners: the list's own, the
@@ -107,6 +120,9 @@ set low_supply_benches {supply}
 # Does BENCH run at CORNER in FORM, on SOURCE (schematic, or cx/rcx: an extraction)?
 proc bench_runs {form corner bench {source schematic}} {
     global typical typical_only info_benches extremes res_benches feed_benches full_only res_short short fault bench_extra low_supply_benches short_weakest
+    if {![form_holds $form $bench]} { return 0 }
+    # the calls form runs its benches where the short form does, without its extra corners
+    if {$form eq "calls"} { set form short }
     if {$bench in $low_supply_benches && [lindex [split $corner _] 2] ne "low"} { return 0 }
     # a bench's weakest corner of the full form, in the short form
     if {$form eq "short" && [dict exists $short_weakest $bench] && $corner in [dict get $short_weakest $bench]} { return 1 }

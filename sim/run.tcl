@@ -131,9 +131,11 @@ proc do_bench {design build corner bench {form short} {source schematic}} {
     file mkdir $dir
     set res [file normalize [file join $dir $bench.res]]
     file delete -force $res $res.nodes
+    # the calls form runs no Monte Carlo bench; a deck of one would take the short form's runs
+    set rform [expr {$form eq "calls" ? "short" : $form}]
     set map [list @PDK_ROOT@ $env(PDK_ROOT) @CORNER@ $proc @TEMP@ $temp @VDD@ $vdd \
                  @NETLIST@ [file normalize $src] @RESULT@ $res \
-                 @MC_RUNS@ [dict get $mc_runs $form] @PTAT_MC_RUNS@ [dict get $ptat_mc_runs $form]]
+                 @MC_RUNS@ [dict get $mc_runs $rform] @PTAT_MC_RUNS@ [dict get $ptat_mc_runs $rform]]
     if {[string first @VDDC_TT@ $tpl] >= 0} {
         set op [slurp [file join $out $typical op.res]]
         if {![regexp -line {^vddc (\S+)} $op -> vddc] || ![regexp -line {^vssc (\S+)} $op -> vssc]} {

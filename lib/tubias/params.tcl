@@ -271,3 +271,9 @@ proc tubias::params {args_dict} {
     }
     return $p
 }
+
+# Whether the generator accepts a call before it draws: "" or its refusal's sentence
+proc tubias::accepts {args_dict} {
+    if {[catch {params $args_dict} msg]} { return $msg }
+    return ""
+}
