@@ -15,7 +15,9 @@
 #
 # The scheme (simple, and the same for any device list):
 #  * a transistor of m parallel devices of width W is m*nf unit fingers (nf > 1
-#    only when W exceeds the widest finger, rule fin_wmax); units of the same
+#    only when W exceeds the widest finger, rule fin_wmax; every finger, gate length,
+#    MIM side and resistor length a whole number of twice the grid, or an error:
+#    fingers, drawable); units of the same
 #    (kind, finger W, L, body net) form one group, drawn as an array (block)
 #    of rows with a guard ring (p-tap, or n-tap in an n-well). Units of
 #    different devices in a group are interleaved so that every device's
@@ -306,22 +308,65 @@ proc tubias::lay::interleave {counts} {
     return [lmap x [lsort -real -index 0 [lsort -integer -index 1 $keys]] {lrange $x 1 2}]
 }
 
-# fingers of a device: nf equal fingers no wider than fin_wmax, on the grid when possible
+# Finger widths. The kit's Magic generators draw a device centred on its origin, so a
+# finger width (or a gate length, a MIM side, a resistor length) of an odd number of grid
+# steps comes out one step wider than asked: every size drawn is a whole number of
+# twice the grid (fin_step, 10 nm). A width is split into equal fingers of that step
+# that sum to it exactly, or not at all (an error, never a rounding).
+proc tubias::lay::fin_step {} { return [expr {2 * [r grid]}] }
+# a size in um as a whole number of nm (an error when it is not one)
+proc tubias::lay::nm_exact {um what} {
+    set v [nm $um]
+    if {abs(double($um) * 1000 - $v) > 1e-6} { error "tubias layout: $what of $um um is no whole number of nm" }
+    return $v
+}
+# a size in um that the generators draw as it is: a whole number of fin_step; in nm
+proc tubias::lay::drawable {um what} {
+    set v [nm_exact $um $what]
+    if {$v <= 0 || $v % [fin_step] != 0} { error "tubias layout: $what of $um um is no whole number of [expr {[fin_step] / 1000.0}] um; the kit's generator would draw it [expr {[r grid] / 1000.0}] um wider" }
+    return $v
+}
 # nf equal fingers of exactly FW_UM each (the device list's own finger width)
 proc tubias::lay::fingers_of {w_um fw_um} {
-    set w [nm $w_um]; set fw [nm $fw_um]
-    if {$fw <= 0 || $w % $fw != 0} { error "tubias layout: a width of $w_um um is no whole number of $fw_um um fingers" }
+    set w [nm_exact $w_um "a width"]
+    set fw [drawable $fw_um "a finger"]
+    if {$w % $fw != 0} { error "tubias layout: a width of $w_um um is no whole number of $fw_um um fingers" }
     return [list [expr {$w / $fw}] $fw]
 }
+# W_UM as {nf wf}: the fewest equal fingers no wider than the rule WMAX_RULE (nf from
+# ceil(W / wmax) up to twice that, so that no finger is narrower than half the widest),
+# each a whole number of fin_step, nf x wf = W exactly; an error when there is none
 proc tubias::lay::fingers {w_um {wmax_rule fin_wmax}} {
-    set w [nm $w_um]
+    set w [nm_exact $w_um "a width"]
     set wmax [r $wmax_rule]
-    set g [r grid]
+    set s [fin_step]
     set n0 [expr {max(1, int(ceil(double($w) / $wmax - 1e-9)))}]
     for {set n $n0} {$n <= 2 * $n0} {incr n} {
-        if {$w % ($n * $g) == 0} { return [list $n [expr {$w / $n}]] }
+        if {$w % ($n * $s) == 0} { return [list $n [expr {$w / $n}]] }
     }
-    return [list $n0 [gnr [expr {double($w) / $n0}]]]
+    error "tubias layout: a width of $w_um um splits into no equal fingers of at most [rv $wmax_rule] um that are whole numbers of [expr {$s / 1000.0}] um ($n0 to [expr {2 * $n0}] fingers tried)"
+}
+# the width nearest W_UM (in um, as text with two decimals) that fingers splits into
+# ceil(W / wmax) fingers: the width a device list gives a device whose width is derived
+# from a parameter (the pass devices), so that its fingers are drawn as the list says;
+# of two as near, the wider
+proc tubias::lay::drawable_width {w_um {wmax_rule fin_wmax}} {
+    set s [fin_step]
+    set wmax [r $wmax_rule]
+    set w [nm $w_um]
+    set c [expr {$w / $s}]
+    set best ""
+    # nf x (wf +- one step) lies within nf steps of fin_step, and so does (nf - 1) x wmax
+    set reach [expr {int(ceil(double($w) / $wmax)) + 2}]
+    for {set k [expr {max(1, $c - $reach)}]} {$k <= $c + $reach + 1} {incr k} {
+        set cand [expr {$k * $s}]
+        set n [expr {int(ceil(double($cand) / $wmax - 1e-9))}]
+        if {$cand % ($n * $s) != 0} { continue }
+        set d [expr {abs($cand - $w)}]
+        if {$best eq "" || $d < $bd || ($d == $bd && $cand > $best)} { set best $cand; set bd $d }
+    }
+    if {$best eq ""} { error "tubias layout: no width near $w_um um splits into equal fingers of at most [rv $wmax_rule] um" }
+    return [format %.[expr {max(0, 3 - int(floor(log10($s))))}]f [expr {$best / 1000.0}]]
 }
 
 #======================================================================
@@ -591,7 +636,7 @@ proc tubias::lay::expand {circ} {
         lassign $dev name kind nets prm
         if {$kind eq "mim"} {
             for {set i 0} {$i < [dict get $prm MF]} {incr i} {
-                lappend caps [list $name [dict get $nets c0] [dict get $nets c1] [nm [dict get $prm W]] [nm [dict get $prm L]]]
+                lappend caps [list $name [dict get $nets c0] [dict get $nets c1] [drawable [dict get $prm W] "$name's W"] [drawable [dict get $prm L] "$name's L"]]
             }
             continue
         }
@@ -600,14 +645,18 @@ proc tubias::lay::expand {circ} {
         # a MOS capacitor (source = drain = body) has no current to match: its parallel
         # devices are redrawn as fewer, wider fingers of the same L and the same total W
         if {[dict get $nets S] eq $body && [dict get $nets D] eq $body} {
-            lassign [fingers [expr {[dict get $prm W] * int([dict get $prm m])}] capfin_wmax] nf wf
+            set split [list fingers [expr {[dict get $prm W] * int([dict get $prm m])}] capfin_wmax]
             set prm [dict replace $prm m 1]
-        } else {
+        } elseif {[dict exists $prm fw]} {
             # a device list may fix the finger width (fw): the kit's models are binned by W, so
             # a device simulated as one wide finger is drawn as one (the PTAT reference's mirror)
-            lassign [expr {[dict exists $prm fw] ? [fingers_of [dict get $prm W] [dict get $prm fw]] : [fingers [dict get $prm W]]}] nf wf
+            set split [list fingers_of [dict get $prm W] [dict get $prm fw]]
+        } else {
+            set split [list fingers [dict get $prm W]]
         }
-        set l [nm [dict get $prm L]]
+        if {[catch $split r]} { error "$r (device $name)" }
+        lassign $r nf wf
+        set l [drawable [dict get $prm L] "$name's L"]
         set key [list $kind $wf $l $body]
         set cnt [expr {$nf * int([dict get $prm m])}]
         if {![dict exists $groups $key]} {
@@ -2377,6 +2426,7 @@ proc tubias::lay::res_info {devs} {
         if {$l eq ""} { set l $dl }
         if {$dl != $l} { error "tubias layout: resistor fingers of different lengths ($l, $dl um) in one array" }
     }
+    drawable $l "a resistor finger's L"
     # (met1 on the left and right sides of the ring only: with a third side the
     # generator's corner contacts break mcon.1/mcon.2)
     lassign [gen [dict get $arrays res gen] [list l $l nx [llength $devs] viagl 100 viagr 100]] cell mag

@@ -227,14 +227,18 @@ proc tubias::params {args_dict} {
     set umax [expr {$ca * pow([dict get $p mim_unit_max] + $dw, 2)}]
     set nu [expr {int(ceil([dict get $p cmiller] / $umax - 1e-9))}]
     set side [expr {sqrt([dict get $p cmiller] / $nu / $ca) - $dw}]
-    # snap to the 5 nm manufacturing grid (twice: keep it on an even grid for symmetric layout)
+    # on twice the 5 nm manufacturing grid: the kit's generator draws the cell centred on
+    # its origin, and a side of an odd number of grid steps would come out a step larger
     set side [expr {round($side / 0.01) * 0.01}]
     dict set p mim_mf $nu
     dict set p mim_side [format %.2f $side]
     dict set p cmiller_drawn [expr {$nu * $ca * pow($side + $dw, 2)}]
     dict set p vdd_low [dict get [supplies $p] low]
     dict set p vdd_high [dict get [supplies $p] high]
-    dict set p wpass_um [format %.2f [expr {round([dict get $p wpass] * 1e6 / 0.01) * 0.01}]]
+    # the pass devices' width as the layout draws it: the width nearest wpass that splits into
+    # nf = ceil(W / 2 um) equal fingers, each a whole number of 10 nm (lib/tubias/layout.tcl,
+    # drawable_width), so that schematic, layout and finger check carry one figure
+    dict set p wpass_um [lay::drawable_width [expr {[dict get $p wpass] * 1e6}]]
     # The OTA demonstrator's load: 1 pF per unit of cell size, so that an inv_k OTA has the
     # bandwidth and phase margin of an inv_1 one and only its matching changes
     dict set p ota_load [expr {[dict get $p ota_cl] * [dict get $p ota_k]}]
@@ -247,9 +251,17 @@ proc tubias::params {args_dict} {
     dict set p pass_units $units
     set cdec [expr {[dict get $p decap_per_a] * $units * [dict get $p iref]}]
     set cu [expr {[dict get $p decap_ca] * pow([dict get $p decap_side], 2)}]
-    dict set p decap_m [expr {int(ceil($cdec / $cu - 1e-9))}]
+    # the count, rounded up to one whose m x W the layout splits into equal fingers of the
+    # 10 nm step (lib/tubias/layout.tcl, fingers): any count of 8 um cells does today
+    set m [expr {int(ceil($cdec / $cu - 1e-9))}]
+    set m0 $m
+    while {[catch {lay::fingers [expr {[dict get $p decap_side] * $m}] capfin_wmax}]} {
+        if {[incr m] > 2 * $m0} { error "tubias: no count of [dict get $p decap_side] um decoupling cells from $m0 to [expr {2 * $m0}] splits into equal fingers the layout draws" }
+    }
+    dict set p decap_m $m
     dict set p decap_c [expr {[dict get $p decap_m] * $cu}]
-    # PTAT reference: the resistor for 8 x iref at 27 C, in equal fingers of the 5 nm grid
+    # PTAT reference: the resistor for 8 x iref at 27 C, in equal fingers of a length on
+    # twice the 5 nm grid (the generator centres each finger on its origin)
     set r [expr {[dict get $p ptat_r_1n] * 1e-9 / [dict get $p iref]}]
     set nf [expr {int(ceil(($r / [dict get $p ptat_rho]) / [dict get $p ptat_lfmax]))}]
     set lf [expr {($r / $nf - [dict get $p ptat_rend]) / [dict get $p ptat_rho]}]
