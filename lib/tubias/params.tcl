@@ -261,9 +261,10 @@ proc tubias::params {args_dict} {
     dict set p decap_m $m
     dict set p decap_c [expr {[dict get $p decap_m] * $cu}]
     # PTAT reference: the resistor for 8 x iref at 27 C, in equal fingers of a length on
-    # twice the 5 nm grid (the generator centres each finger on its origin)
+    # twice the 5 nm grid (the generator centres each finger on its origin) and, its end
+    # resistance included, of at most ptat_lfmax
     set r [expr {[dict get $p ptat_r_1n] * 1e-9 / [dict get $p iref]}]
-    set nf [expr {int(ceil(($r / [dict get $p ptat_rho]) / [dict get $p ptat_lfmax]))}]
+    set nf [expr {int(ceil($r / ([dict get $p ptat_rho] * [dict get $p ptat_lfmax] + [dict get $p ptat_rend]) - 1e-9))}]
     set lf [expr {($r / $nf - [dict get $p ptat_rend]) / [dict get $p ptat_rho]}]
     dict set p ptat_nf $nf
     dict set p ptat_lf [format %.2f [expr {round($lf / 0.01) * 0.01}]]
