@@ -242,18 +242,28 @@ bin/tubias --iref 1n --nload 64 --wpass 8u --cmiller 4p --out designs/tubias_n64
 or from Tcl: `lappend auto_path lib; package require tubias; tubias::generate iref 1n nload 64
 wpass 8u cmiller 4p out designs/tubias_n64`.
 
-| parameter | meaning | accepted |
-|---|---|---|
-| `--iref` | reference current per unit inverter (the IREF pin takes 8 × iref) | 0.75 nA to 1.05 nA (the pair draws 256 to 274 × iref; 300 nA row) |
-| `--nload` | number of unit inverters served (the OTA's cells come on top; the pair adds its own unit loads up to 24 in all) | 4 to 128, and the VDDctrl pass current (nload + 5·k + 48) × iref at most 125 nA, which binds first: at most 113 loads (at 0.75 nA with `inv_1`; `tests/test_inputs.tcl`, `test_bounds_pass`) |
-| `--wpass` | pass-device width, both rails | 1 µm to 20 µm |
-| `--cmiller` | Miller capacitor of each loop (MIM, drawn as equal squares ≤ 25 µm) | 3 pF to 7 pF, and 4 to 8 pF per nA of `--iref` |
-| `--ota` | optional: the OTA demonstrator's stock cell `inv_k` (default `inv_1`); an `inv_k` counts as k unit loads and drives a k pF load | `inv_1`, `inv_2`, `inv_4`, `inv_6`, `inv_8`, `inv_12`, `inv_16` |
-| `--out` | output folder: new, or an existing tubias design (which is replaced) | any path but the root, the working folder, a folder inside a design, or a path through a file |
-| `--name` | optional design name, written into the schematics' titles, the benches and `tubias.design` (default `tubias_n<nload>`) | a letter or `_`, then up to 63 letters, digits or `_` (safe as a SPICE/Magic cell name and a file name) |
+| parameter | meaning | accepted | drawn as (how it is quantised) |
+|---|---|---|---|
+| `--iref` | reference current per unit inverter (the IREF pin takes 8 × iref) | 0.75 nA to 1.05 nA (the pair draws 256 to 274 × iref; 300 nA row) | taken as given; it sizes the reference's resistor, R = 7.062 MΩ × 1 nA / iref, as nf = ⌈R / (7375.9 Ω/µm × 40 µm − 212.8 Ω)⌉ equal fingers of a length on the 10 nm grid, the nearest to (R/nf + 212.8 Ω) / 7375.9 Ω/µm, at most 40 µm (24 × 39.92 µm at 1 nA, 32 fingers at 0.75 nA, 23 at 1.05 nA), and with nload the decoupling |
+| `--nload` | number of unit inverters served (the OTA's cells come on top; the pair adds its own unit loads up to 24 in all) | 4 to 128, and the VDDctrl pass current (nload + 5·k + 48) × iref at most 125 nA, which binds first: at most 113 loads (at 0.75 nA with `inv_1`; `tests/test_inputs.tcl`, `test_bounds_pass`) | a whole number; with iref and the OTA cell it sets the decoupling, m = ⌈0.4 pF/nA × pass current / 0.4736 pF⌉ cells of 8 × 8 µm, drawn as 8m µm of width in the fewest equal fingers of at most 26 µm that are whole numbers of 10 nm (⌈8m/26⌉ fingers up to twice that; m is raised while none splits, which no m from 1 to 2000 needs): 61 cells as 20 × 24.4 µm |
+| `--wpass` | pass-device width, both rails | 1 µm to 20 µm | the width W nearest wpass that is nf = ⌈W / 2 µm⌉ equal fingers of a whole number of 10 nm (of two as near, the wider): within nf × 5 nm of wpass; 6.5u is drawn as 4 × 1.63 = 6.52 µm, 2.03u as 2 × 1.02 = 2.04 µm, 2u, 4u and 8u as 1, 2 and 4 fingers of 2 µm. The schematic, `ref/`, the layout and the finger check all carry W |
+| `--cmiller` | Miller capacitor of each loop (MIM, drawn as equal squares ≤ 25 µm) | 3 pF to 7 pF, and 4 to 8 pF per nA of `--iref` | MF = ⌈C / (2 fF/µm² × (25.15 µm)²)⌉ equal squares, of a side on the 10 nm grid, the nearest to √(C / MF / 2 fF/µm²) − 0.15 µm (5p: 4 × 24.85 µm); `tubias.design` holds what they make, `cmiller_drawn` |
+| `--ota` | optional: the OTA demonstrator's stock cell `inv_k` (default `inv_1`); an `inv_k` counts as k unit loads and drives a k pF load | `inv_1`, `inv_2`, `inv_4`, `inv_6`, `inv_8`, `inv_12`, `inv_16` | the kit's cell as it is |
+| `--out` | output folder: new, or an existing tubias design (which is replaced) | any path but the root, the working folder, a folder inside a design, or a path through a file | |
+| `--name` | optional design name, written into the schematics' titles, the benches and `tubias.design` (default `tubias_n<nload>`) | a letter or `_`, then up to 63 letters, digits or `_` (safe as a SPICE/Magic cell name and a file name) | |
+
+Every width and length the generator writes into a device list is drawn exactly as written:
+the kit's Magic generators draw a device centred on its origin, so a finger width, gate length,
+MIM side or resistor length of an odd number of 5 nm grid steps would come out one step larger
+than the list says (netgen's 1 % tolerance hides it; the finger check of LVS does not). So every
+such size is a whole number of 10 nm, and the layout's finger split (`lib/tubias/layout.tcl`,
+`fingers`) returns equal fingers of a whole number of 10 nm that sum to the width exactly, or
+stops with an error; it never rounds. `tests/test_devices.tcl` holds this for the device lists
+of every value of each parameter on its own step (iref by 1 pA, nload by 1, wpass by 10 nm,
+cmiller by 0.01 pF, each OTA cell), the others at their ends, without drawing.
 
 The four parameters set everything else: the VDDctrl decoupling is derived from the pass current
-(0.45 pF per nA, thin-oxide `nfet_01v8` capacitors in 8 µm cells), the Miller arrays from
+(0.4 pF per nA, thin-oxide `nfet_01v8` capacitors in 8 µm cells), the Miller arrays from
 `--cmiller`. Engineering notation is accepted (`1n`, `2.5p`, `4u`). Each option is given once. Bad input gets
 one sentence naming the parameter, its value and what is accepted, a non-zero exit, and nothing
 written; `tubias::generate` refuses the same way (an error whose message is that sentence). The
