@@ -105,23 +105,34 @@ proc tubias::layv::lvs_cell {report runerr shorted} {
 # tubias's own check of every drawn finger against the device list (netgen sums parallel
 # fingers: one finger of 48 drawn 20 % narrow moves the sum by 0.4 %, inside its 1 %). LAY:
 # the extraction of CELL (ext2spice of its own .ext: the unit cells as subcircuits, one device
-# each, w and l in um); DEVICES: the device list of the cell (tubias::pair_circuit or
-# ptat_circuit: name kind nets parameters W L m, or MF for a MIM); UNITS: the layout's units
-# {device cell x y} (layout.manifest units or ptat_units). Every cell with a device that CELL
-# instances must be a unit of the device list, drawn as many times as the layout plans it, and
-# its w and l those of each device it stands for: W × m over the device's units, and L.
+# line per finger, w and l in um; a line continued on "+" lines is read whole); DEVICES: the
+# device list of the cell (tubias::pair_circuit or ptat_circuit: name kind nets parameters W L
+# m, or MF for a MIM); UNITS: the layout's units {device cell x y} (layout.manifest units or
+# ptat_units; a unit cell may hold several fingers, as a MOS capacitor's cells do). Every cell
+# with a device that CELL instances must be a unit of the device list, drawn as many times as
+# the layout plans it, and each of its fingers as wide and long as each device it stands for
+# gives: W × m over all the fingers of the device's units, and L.
 # Returns the problems, one sentence each.
 proc tubias::layv::fingers {lay cell devices units} {
     set cells {}
     set inst {}
     set cur ""
+    # one line per element: the "+" continuation lines joined to theirs
+    set lines {}
     foreach line [split $lay \n] {
+        if {[string match "+*" $line] && [llength $lines]} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    foreach line $lines {
         if {[regexp {^\.subckt (\S+)} $line -> cur]} { continue }
         if {[regexp {^\.ends} $line]} { set cur ""; continue }
         if {$cur eq ""} { continue }
         if {[regexp {^X\S* .* (sky130_fd_pr__\S+) .*\mw=(\S+) l=(\S+)} $line -> type w l]} {
-            if {![dict exists $cells $cur]} { dict set cells $cur [list $type $w $l] }
-        } elseif {$cur eq $cell && [regexp {^X\S+ .* (\S+)$} $line -> c]} {
+            dict lappend cells $cur [list $type $w $l]
+        } elseif {$cur eq $cell && [regexp {^X\S+ .* (\S+)\s*$} $line -> c]} {
             dict incr inst $c
         }
     }
@@ -134,24 +145,30 @@ proc tubias::layv::fingers {lay cell devices units} {
             dict set dev $name [list [dict get $prm W] [dict get $prm L] $m]
         }
     }
+    # the units of each cell, and the fingers each device is drawn as (the device lines of its
+    # units' cells)
     set udev {}
-    set nunits {}
+    set nfing {}
     foreach u $units {
-        dict lappend udev [lindex $u 1] [lindex $u 0]
-        dict incr nunits [lindex $u 0]
+        lassign $u d c
+        dict lappend udev $c $d
+        dict incr nfing $d [expr {[dict exists $cells $c] ? [llength [dict get $cells $c]] : 1}]
     }
     set p {}
     dict for {c n} $inst {
         if {![dict exists $cells $c]} { continue }
-        lassign [dict get $cells $c] type w l
-        if {![dict exists $udev $c]} { lappend p "$cell draws $c ($type w=$w l=$l) $n time(s), and it is no unit of the device list"; continue }
+        set fs [dict get $cells $c]
+        if {![dict exists $udev $c]} { lappend p "$cell draws $c ([join [lsort -unique [lmap f $fs {lassign $f t w l; expr {"$t w=$w l=$l"}}]] {, }]) $n time(s), and it is no unit of the device list"; continue }
         set planned [llength [dict get $udev $c]]
         if {$n != $planned} { lappend p "$cell draws $c $n time(s); the layout plans $planned ([join [lsort -unique [dict get $udev $c]] {, }])" }
         foreach d [lsort -unique [dict get $udev $c]] {
             if {![dict exists $dev $d]} { lappend p "$c stands for $d, which the device list does not hold"; continue }
             lassign [dict get $dev $d] W L m
-            set wf [expr {double($W) * $m / [dict get $nunits $d]}]
-            if {abs($w - $wf) > 1e-4 || abs($l - $L) > 1e-4} { lappend p "$d: a finger ($c) is drawn w=$w l=$l; the device list gives w=[format %.6g $wf] l=$L (W=$W × m=$m over [dict get $nunits $d] fingers)" }
+            set wf [expr {double($W) * $m / [dict get $nfing $d]}]
+            foreach f [lsort -unique $fs] {
+                lassign $f type w l
+                if {abs($w - $wf) > 1e-4 || abs($l - $L) > 1e-4} { lappend p "$d: a finger ($c) is drawn w=$w l=$l; the device list gives w=[format %.6g $wf] l=$L (W=$W × m=$m over [dict get $nfing $d] fingers)" }
+            }
         }
     }
     return $p

@@ -592,6 +592,39 @@ proc test_lvs_verdict_terms {} {
 }
 
 #---- DRC: inputs that would read as clean ----
+# The finger check (layout/verdict.tcl fingers) on a small extraction written here: a MOS
+# capacitor drawn as cells of four fingers each (the device's fingers are the device lines of
+# its units' cells, not its units), one of whose instance lines ext2spice continues on a "+"
+# line, and a transistor of one finger. The clean text passes; one capacitor finger 1 nm
+# narrower, a finger just past the check's 0.1 nm tolerance (and one just within), a third
+# capacitor cell instanced on a continued line, a cell no unit stands for, and a text with no
+# instance each fail (or pass) as they must.
+proc test_lvs_fingers_reading {} {
+    set f {X%d n1 g n2 VSUBS sky130_fd_pr__nfet_01v8 ad=3.3 pd=23.3 as=3.3 ps=23.3 w=%s l=8}
+    set cap ".subckt capc a b c d e f g h i VSUBS\n"
+    foreach i {0 1 2 3} w {23 23 23 @W@} { append cap [format $f $i $w]\n }
+    append cap ".ends\n.subckt unit d g s b\nX0 d g s b sky130_fd_pr__pfet_01v8 ad=0.3 pd=2.6 as=0.3 ps=2.6 w=1 l=1\n.ends\n"
+    set top ".subckt top VDD VSS\nXcapc_0 VDD VSS VDD VSS VDD VSS VDD\n+ VSS VDD VSS capc\nXcapc_1 VDD VSS VDD VSS VDD VSS VDD VSS VDD VSS capc\n@MORE@Xunit_0 a b VDD VDD unit\n.ends\n"
+    set devices {{CDP nfet {D VSS G VDDC S VSS B VSS} {W 8 L 8 m 23}} {M1 pfet {D a G b S VDD B VDD} {W 1 L 1 m 1}}}
+    set units {{CDP capc 0 0} {CDP capc 0 30} {M1 unit 0 60}}
+    set seen {}
+    foreach {what w more text want} [list \
+        "clean" 23 "" "" "" \
+        "a capacitor finger 1 nm narrower" 22.999 "" "" "*CDP: a finger (capc) is drawn w=22.999 l=8; the device list gives w=23 *over 8 fingers*" \
+        "a finger 0.2 nm past" 23.0002 "" "" "*CDP: a finger (capc) is drawn w=23.0002*" \
+        "a finger 0.05 nm off" 23.00005 "" "" "" \
+        "a third capacitor cell on a continued line" 23 "Xcapc_2 VDD VSS VDD VSS VDD VSS VDD\n+ VSS VDD VSS\n+ capc\n" "" "*top draws capc 3 time(s); the layout plans 2 (CDP)*" \
+        "a cell no unit stands for" 23 "Xother_0 VDD\n+ VSS VDD VDD unit2\n" ".subckt unit2 d g s b\nX0 d g s b sky130_fd_pr__pfet_01v8 w=2 l=1\n.ends\n" "*top draws unit2 (sky130_fd_pr__pfet_01v8 w=2 l=1) 1 time(s), and it is no unit of the device list*" \
+        "no instance" 23 "" "" "*holds no instance in nothing*"] {
+        set lay "[string map [list @W@ $w] $cap]$text[string map [list @MORE@ $more] $top]"
+        set cell [expr {$what eq "no instance" ? "nothing" : "top"}]
+        set p [tubias::layv::fingers $lay $cell $devices $units]
+        if {$want eq "" ? [llength $p] : ![string match $want [join $p {; }]]} { fail "$what: expected '$want', the check said '[join $p {; }]'" }
+        lappend seen "$what: [expr {[llength $p] ? [join $p {; }] : "passes"}]"
+    }
+    note [join $seen { | }]
+}
+
 # A missing or empty top cell stops the DRC stage with its sentence (Magic would make an empty
 # one, which both decks count clean); a KLayout report without its items or categories
 # section is refused; the rule categories of a run are the deck's own list with feol, beol and
