@@ -704,35 +704,45 @@ proc test_layout_13_gate {} {
 }
 
 # Rows of stock cells keep every implant and well rule wherever the OTA block meets the load
-# rows: one generator call for each OTA size the generator accepts, each drawn, built and
-# checked by both DRC decks (0 each). The calls are chosen so that the block shares a rail with
-# a row of loads, across VPWR (psdm side) for some and across VGND (nsdm side) for others; the
-# inv_2, inv_4 and inv_6 calls put it, as the engine placed it before, under a load row's tap
-# where Magic's implant bridge reached 5 nm into the tap's n+ (KLayout psdm.1, Magic 0). The
-# engine's placement (plan_top) says why; the test also holds that the calls still cover both
-# rails.
+# rows: one generator call for each OTA size the generator accepts, each drawn, built, checked
+# by both DRC decks (0 each) and by LVS with its finger check (layout/run.tcl lvs, then the
+# gate). The row calls are chosen so that the block shares a rail with a row of loads, across
+# VPWR (psdm side) for some and across VGND (nsdm side) for others; the inv_2, inv_4 and inv_6
+# calls put it, as the engine placed it before, under a load row's tap where Magic's implant
+# bridge reached 5 nm into the tap's n+ (KLayout psdm.1, Magic 0). The engine's placement
+# (plan_top) says why; the test also holds that the row calls still cover both rails.
+# The width calls (and the row calls of 6.5u) take a pass width that is an odd number of 5 nm
+# grid steps a finger as the generator once split it (6.5u as 4 x 1.625 um, 2.03u as 2 x 1.015 um,
+# 13.35u as 10 x 1.335 um, each drawn a step wider than its device list said, which the finger
+# check failed); the generator now writes the width it draws (6.52, 2.04, 13.37 um). The
+# decoupling counts the generator reaches (46 to 106 cells, tests/test_devices.tcl) hold none of
+# the counts the old split drew inexactly (163 and up).
 proc test_layout_14_row_pairings {} {
     set calls {
-        inv_1  {--iref 1.02n --nload 45 --wpass 6.5u --cmiller 5.9p}
-        inv_2  {--iref 1.02n --nload 23 --wpass 6.5u --cmiller 5.9p}
-        inv_4  {--iref 1.02n --nload 23 --wpass 6.5u --cmiller 5.9p}
-        inv_4  {--iref 1.02n --nload 16 --wpass 6.5u --cmiller 5.9p}
-        inv_6  {--iref 1n --nload 45 --wpass 4u --cmiller 4p}
-        inv_8  {--iref 1n --nload 30 --wpass 4u --cmiller 4p}
-        inv_12 {--iref 1n --nload 17 --wpass 4u --cmiller 4p}
-        inv_16 {--iref 0.75n --nload 38 --wpass 6.5u --cmiller 4.5p}
+        inv_1  {--iref 1.02n --nload 45 --wpass 6.5u --cmiller 5.9p} rows
+        inv_2  {--iref 1.02n --nload 23 --wpass 6.5u --cmiller 5.9p} rows
+        inv_4  {--iref 1.02n --nload 23 --wpass 6.5u --cmiller 5.9p} rows
+        inv_4  {--iref 1.02n --nload 16 --wpass 6.5u --cmiller 5.9p} rows
+        inv_6  {--iref 1n --nload 45 --wpass 4u --cmiller 4p} rows
+        inv_8  {--iref 1n --nload 30 --wpass 4u --cmiller 4p} rows
+        inv_12 {--iref 1n --nload 17 --wpass 4u --cmiller 4p} rows
+        inv_16 {--iref 0.75n --nload 38 --wpass 6.5u --cmiller 4.5p} rows
+        inv_1  {--iref 0.75n --nload 4 --wpass 2.03u --cmiller 3p} width
+        inv_2  {--iref 1.05n --nload 50 --wpass 13.35u --cmiller 7p} width
     }
     # generate, build and check each call in a folder of its own, side by side
     set base [file join $::tbuild layout pairings]
     file delete -force $base
     set jobs {}
     set cmds {}
-    foreach {ota args} $calls {
+    foreach {ota args what} $calls {
         set tag ${ota}_n[lindex $args [expr {[lsearch $args --nload] + 1}]]
         set d [file join $base $tag design]
         set o [file join $base $tag lay]
-        lappend jobs $tag $ota $args $d $o
-        lappend cmds [list sh -c {g=$1; r=$2; d=$3; o=$4; shift 4; tclsh "$g" "$@" --out "$d" && tclsh "$r" build "$d" "$o" && tclsh "$r" drc "$d" "$o"} sh \
+        if {[file exists $d]} { fail "two calls are tagged $tag: give each another nload" }
+        file mkdir [file dirname $d]
+        lappend jobs $tag $ota $args $what $d $o
+        lappend cmds [list sh -c {g=$1; r=$2; d=$3; o=$4; shift 4; tclsh "$g" "$@" --out "$d" && tclsh "$r" build "$d" "$o" && tclsh "$r" drc "$d" "$o" && tclsh "$r" lvs "$d" "$o" && tclsh "$r" gate "$d" "$o"} sh \
             [file join $::root bin tubias] $::lay_runner $d $o {*}$args --ota $ota]
     }
     set t0 [clock milliseconds]
@@ -745,28 +755,34 @@ proc test_layout_14_row_pairings {} {
     set bad {}
     set seen {}
     set rails {}
-    foreach {tag ota args d o} $jobs r $res {
+    foreach {tag ota args what d o} $jobs r $res {
         lassign $r rc msg
-        if {$rc} { fail "$tag ($ota $args): generate, build or drc stopped: $msg" }
+        if {$rc} { fail "$tag ($ota $args): generate, build, drc, lvs or the gate stopped: $msg" }
         set drc [lay_res [file join $o drc.res]]
         set nm [lindex [dict get $drc magic_drc] 0]
         set nk [lindex [dict get $drc klayout_drc] 0]
+        # LVS with every finger of the pair and the reference against its device list
+        set lvs [lay_res [file join $o lvs.res]]
+        foreach k {lvs_match fingers_tubias_pair fingers_tubias_ptat} {
+            if {![dict exists $lvs $k] || [dict get $lvs $k] != 1} { lappend bad "$tag: LVS $k is [expr {[dict exists $lvs $k] ? [dict get $lvs $k] : "missing"}]" }
+        }
+        if {![regexp -line {^wpass_um\s+(\S+)$} [slurp [file join $d tubias.design]] -> wp]} { fail "$tag: tubias.design has no wpass_um" }
         # the block's row: the top's rows start row_gap below the pair, rowh tall, row 0 flipped
         set top [slurp [file join $o mag tubias_top.mag]]
         if {![regexp {use tubias_ota\s+\S+[^\n]*\n[^\n]*\ntransform 1 0 -?\d+ 0 (-?1) (-?\d+)} $top -> sy oy]} { fail "$tag: tubias_top.mag has no tubias_ota" }
         set row [expr {$sy < 0 ? (-$oy - $gap) / $rh : (-$oy - $gap) / $rh - 1}]
         set rail [expr {$row == 0 ? "none" : ($row % 2 ? "VPWR" : "VGND")}]
-        lappend rails $rail
+        if {$what eq "rows"} { lappend rails $rail }
         set where "OTA in row $row[expr {$row ? ", across $rail from a row of loads" : ", alone"}]"
         if {$nm || $nk} {
             set kl [expr {[file exists [file join $o drc klayout_drc.txt]] ? [string map {\t " " \n "; "} [string trim [slurp [file join $o drc klayout_drc.txt]]]] : ""}]
             lappend bad "$tag ($where): Magic $nm, KLayout $nk ($kl)"
         }
-        lappend seen "$tag: $where: Magic $nm, KLayout $nk"
+        lappend seen "$tag: $where, pass $wp um: Magic $nm, KLayout $nk, LVS with fingers [dict get $lvs lvs_match]"
     }
-    if {[llength $bad]} { fail "rows of stock cells break a rule: [join $bad {; }]" }
-    foreach want {VPWR VGND} { if {$want ni $rails} { fail "no call puts the OTA block across $want from a row of loads (rails: $rails); choose other calls" } }
-    if {"none" in $rails} { fail "a call leaves the OTA block in a row alone (rails: $rails); choose other calls" }
+    if {[llength $bad]} { fail "calls that fail DRC or LVS: [join $bad {; }]" }
+    foreach want {VPWR VGND} { if {$want ni $rails} { fail "no row call puts the OTA block across $want from a row of loads (rails: $rails); choose other calls" } }
+    if {"none" in $rails} { fail "a row call leaves the OTA block in a row alone (rails: $rails); choose other calls" }
     note [join $seen {; }]
     note "[llength $seen] calls side by side: $secs s"
 }

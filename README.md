@@ -136,8 +136,10 @@ and the reference side by side, IOUT wired to IREF). The design folder holds the
     `layout/verdict.tcl` reads that list from the deck's text: 236 categories, the same as a run
     writes.
 - Beyond the three configurations, one call of each OTA size is drawn with its block beside a row
-  of loads, across VPWR for some and VGND for others (`test_layout_14_row_pairings`); both decks
-  must count 0 on each.
+  of loads, across VPWR for some and VGND for others, and two calls of pass widths that the
+  generator once drew a grid step wider than their device lists (2.03u, 13.35u; five of the row
+  calls take 6.5u) (`test_layout_14_row_pairings`); both decks must count 0 on each, and LVS
+  with the finger check must match, then the gate must hold.
 - LVS: `extract unique`, then netgen with the kit's setup against xschem's LVS netlists of the
   pair, the OTA, the top, the reference and the top fed by it. Each cell is judged on its own, on
   these terms:
