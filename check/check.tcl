@@ -5,11 +5,12 @@
 # BUILD_DIR/check_FORM.tsv (check_SOURCE_FORM.tsv), and exits 1 if any row fails, a figure
 # has no figure, or a checked row does not run in the form, unless the list of what tubias does
 # not meet (spec/unmet.tsv, or LIST) holds a line for that row of the design (NAME, by default
-# the build folder's name) in that form and view. A listed row that holds, or that has no
-# figure, fails: the list is stale. With --source cx or rcx the figures come from the benches
-# run on the extracted netlists (BUILD_DIR/SOURCE/<corner>) and each cell also shows the
-# schematic's figure. Rows whose bench is layout:KEY read KEY from BUILD_DIR/layout/*.res
-# (area, DRC, LVS). A figure is a finite decimal number: inf, nan, text, a missing key or
+# the build folder's name; a line naming it, or a * line for every design) in that form and
+# view, and the row's worst figure is no worse than the line's figure (worse, it fails and the
+# check says both). A listed row that holds, or that has no figure, fails: the list is stale.
+# With --source cx or rcx the figures come from the benches run on the extracted netlists
+# (BUILD_DIR/SOURCE/<corner>) and each cell also shows the schematic's figure. Rows whose
+# bench is layout:KEY read KEY from BUILD_DIR/layout/*.res (area, DRC, LVS). A figure is a finite decimal number: inf, nan, text, a missing key or
 # file, or a result file with a line that is not KEY VALUE leaves the row without one, and the
 # check prints why (check/verdict.tcl reads files, figures and limits; exit 2: a spec table,
 # form or list that cannot be read).
@@ -77,7 +78,7 @@ set view [expr {$source eq "schematic" ? "schematic" : "extracted"}]
 if {[catch {tubias::unmet::read $unmet_path} unmet]} { puts stderr "check: $unmet"; exit 2 }
 set unmet_bad {}
 foreach l $unmet {
-    if {$design in [split [dict get $l design]]} { lappend unmet_bad {*}[tubias::unmet::problems $l] }
+    if {[tubias::unmet::concerns $l $design]} { lappend unmet_bad {*}[tubias::unmet::problems $l] }
 }
 if {[catch {corners_of $form} corners]} { puts stderr "check: $corners"; exit 2 }
 if {$source ne "schematic"} {
@@ -126,14 +127,19 @@ foreach r $rows {
 set notes {}
 
 # A row's verdict held against the list (spec/unmet.tsv): VERDICT is the row's own (pass,
-# FAIL, info, "not in the FORM form"), KIND its limit's kind, MISSING how many of its figures
-# were missing or not numbers. A failing row that the list holds as unmet, every figure
-# present, reads "FAIL (listed)" and does not fail the check; a checked row that the form does
-# not run reads "not built (listed)" when the list holds it as not built. Anything else the
-# list says of a row is stale and fails; so does a checked row not run in the form and not
-# listed.
-proc listed_verdict {id verdict kind missing} {
-    global unmet design form view
+# FAIL, info, "not in the FORM form"), KIND its limit's kind, UNIT its unit, MISSING how many
+# of its figures were missing or not numbers, XS and XC its figures and their corners. A
+# failing row that the list holds as unmet (a line naming the design, or a * line for every
+# design), every figure present and its worst no worse than the line's figure
+# (tubias::unmet::vouches), reads "FAIL (listed)" and does not fail the check; worse than the
+# line's figure, it reads FAIL and the check says both figures. A checked row that the form
+# does not run reads "not built (listed)" when the list holds it as not built. Anything else
+# the list says of a row is stale and fails; so does a checked row not run in the form and
+# not listed.
+set worse {}
+set reasons {}
+proc listed_verdict {id verdict kind unit missing {xs {}} {xc {}}} {
+    global unmet design form view worse reasons
     set l [tubias::unmet::find $unmet $id $design $form $view]
     set notrun [string match "not in the *" $verdict]
     if {$l eq ""} {
@@ -142,14 +148,45 @@ proc listed_verdict {id verdict kind missing} {
         return $verdict
     }
     set at "spec/unmet.tsv line [dict get $l line]"
+    set whose [expr {[dict get $l design] eq "*" ? "every design" : [dict get $l design]}]
     if {[dict get $l status] eq "not built"} {
-        if {$notrun} { return "not built (listed)" }
+        if {$notrun} {
+            dict set reasons $id "not built in the $form form ($at, $whose): [dict get $l why]"
+            return "not built (listed)"
+        }
         return "FAIL (listed as not built in $at, but it has figures: a stale line)"
     }
     if {$notrun} { return "FAIL (listed as unmet in $at, but not run in the $form form)" }
     if {$kind eq "info"} { return "FAIL (an info row, listed in $at)" }
     if {$missing} { return $verdict }
-    if {$verdict eq "FAIL"} { return "FAIL (listed)" }
+    if {$verdict eq "FAIL"} {
+        # the worst figure: the least for at least, the most for at most and the supply row,
+        # the largest magnitude for within ±
+        set wc [lindex [tubias::check::least_most_worst [list $kind] $xs $xc] 2]
+        set x [lindex $xs [lsearch -exact $xc $wc]]
+        if {$x eq ""} {
+            dict set worse $id "it has no figure to hold against the [dict get $l figure] of $at"
+            return FAIL
+        }
+        set y [lindex [tubias::unmet::figure [dict get $l figure]] 0]
+        # printed with the digits that tell it from the line's figure
+        set shown [fmt $x]
+        if {$y ne ""} {
+            switch $kind {
+                ge  { set shown [fmt $x [list ge $y]] }
+                abs { set shown [fmt $x [list abs [expr {abs($y)}]]] }
+                default { set shown [fmt $x [list le $y]] }
+            }
+        }
+        set own "its worst figure, $shown[expr {$unit eq "" ? "" : " $unit"}] at $wc,"
+        set no [tubias::unmet::vouches $l $kind $unit $x]
+        if {$no ne ""} {
+            dict set worse $id "$own $no"
+            return FAIL
+        }
+        dict set reasons $id "$own against the list's [dict get $l figure] at [dict get $l corner] ($at, $whose): [dict get $l why]"
+        return "FAIL (listed)"
+    }
     return "FAIL (listed as unmet in $at, but it holds: a stale line)"
 }
 
@@ -162,6 +199,9 @@ foreach r $rows {
     set lim [parse_limit [dict get $r limit]]
     set bench [dict get $r bench]
     set vals {}
+    # the row's figures and their corners, for the list's figure (listed_verdict)
+    set xs {}
+    set xc {}
     set verdict pass
     # figures missing or not numbers (their reasons: why)
     set nmissing 0
@@ -190,6 +230,8 @@ foreach r $rows {
                 # 1 nV for the rounding of nom × (1 ± pc/100)
                 set term [expr {$side eq "lo" ? [list le [expr {$lo + 1e-9}]] : [list ge [expr {$hi - 1e-9}]]}]
                 if {$k eq $key} {
+                    lappend xs $v
+                    lappend xc $c
                     set cell [fmt $v $term]
                     if {$source ne "schematic"} { append cell " ([sch_cell $c $b $k $term])" }
                 }
@@ -215,7 +257,13 @@ foreach r $rows {
             set v [dict get $layout $key]
             if {$st ne "ok"} { set w "$key is $w" }
         }
-        if {$st eq "ok"} { set cell [fmt $v $lim] } else { set cell [shown $st [string range $v 0 11]] }
+        if {$st eq "ok"} {
+            set cell [fmt $v $lim]
+            lappend xs $v
+            lappend xc layout
+        } else {
+            set cell [shown $st [string range $v 0 11]]
+        }
         foreach c $corners { lappend vals [if {$c eq $typical} { set cell } else { list — }] }
         if {$st eq "missing"} {
             incr nmissing
@@ -235,14 +283,13 @@ foreach r $rows {
         # a bench that this form does not run at any corner (the full form's only): no verdict
         if {![llength [lmap c $corners {expr {[bench_runs $form $c $b $source] ? $c : [continue]}}]]} {
             set vals [lmap c $corners {list —}]
-            set verdict [listed_verdict $id "not in the $form form" [lindex $lim 0] 0]
+            set verdict [listed_verdict $id "not in the $form form" [lindex $lim 0] [dict get $r unit] 0]
             if {[string match FAIL* $verdict]} { incr nfail }
             lappend table [list $id [dict get $r specification] [dict get $r limit] {*}$vals $verdict]
             lappend out [list $id $vals $verdict]
             continue
         }
         set any 0
-        set xs {}
         foreach c $corners {
             # a bench that does not run at this corner in this form
             if {![bench_runs $form $c $b $source]} { lappend vals —; continue }
@@ -258,6 +305,7 @@ foreach r $rows {
                 continue
             }
             lappend xs $v
+            lappend xc $c
             set cell [fmt $v $lim]
             if {$source ne "schematic" && $mode eq ""} { append cell " ([sch_cell $c $b $key $lim])" }
             lappend vals $cell
@@ -279,7 +327,7 @@ foreach r $rows {
             set verdict info
         }
     }
-    set verdict [listed_verdict $id $verdict [lindex $lim 0] $nmissing]
+    set verdict [listed_verdict $id $verdict [lindex $lim 0] [dict get $r unit] $nmissing $xs $xc]
     if {[string match FAIL* $verdict] && $verdict ne "FAIL (listed)"} { incr nfail }
     lappend table [list $id [dict get $r specification] [dict get $r limit] {*}$vals $verdict]
     lappend out [list $id $vals $verdict]
@@ -345,6 +393,10 @@ dict for {id ws} $whys {
     set ws [lsort -unique $ws]
     puts "check: $id has no figure where it is held: [join [lrange $ws 0 3] {; }][expr {[llength $ws] > 4 ? " (and [expr {[llength $ws] - 4}] more)" : ""}]"
 }
+# a listed row worse than the list's figure, or that cannot be held against it: both figures,
+# --quiet or not; the reason of each listed row, unless --quiet
+dict for {id w} $worse { puts "check: $id fails: $w" }
+if {!$quiet} { dict for {id w} $reasons { puts "check: $id is listed: $w" } }
 foreach n $unmet_bad { puts "check: spec/unmet.tsv: $n" }
 set listed [lmap row $table {expr {[lindex $row end] in {"FAIL (listed)" "not built (listed)"} ? [lindex $row 0] : [continue]}}]
 if {[llength $listed]} {

@@ -1,9 +1,11 @@
 # The one list of what tubias does not meet (spec/unmet.tsv) and the check's use of it, on
 # synthetic result trees the tests write (build/test/unmet): a failing row fails the check
 # unless the list holds it; a listed row that holds, or has no figure, fails (a stale list); a
-# line without its best figure or its run fails; the supply row fails just past each of its
-# terms at one corner alone. The list itself: every line well formed, naming a row of a spec
-# table (or a view of the specification not built) and a design of configs/.
+# line without its best figure or its run fails; a listed row worse than its line's figure
+# fails, on a line for every design (*) as on a line naming the design; the supply row fails
+# just past each of its terms at one corner alone. The list itself: every line well formed,
+# naming a row of a spec table (or a view of the specification not built) and a design of
+# configs/ or * (every design).
 
 source [file join $::root check unmet.tcl]
 
@@ -62,9 +64,9 @@ proc unmet_list {lines} {
     return $f
 }
 
-# run the check; returns {exit_code output verdict-of-each-row}
-proc unmet_check {build list form {full 0}} {
-    lassign [run tclsh [file join $::root check check.tcl] [unmet_spec $full] $build $form --unmet $list --design syn] rc out
+# run the check (of design DESIGN); returns {exit_code output verdict-of-each-row}
+proc unmet_check {build list form {full 0} {design syn}} {
+    lassign [run tclsh [file join $::root check check.tcl] [unmet_spec $full] $build $form --unmet $list --design $design] rc out
     set v {}
     set tsv [file join $build check_$form.tsv]
     if {[file exists $tsv]} {
@@ -73,9 +75,10 @@ proc unmet_check {build list form {full 0}} {
     return [list $rc $out $v]
 }
 
-proc expect_check {what want build list {form short} {full 0}} {
-    lassign [unmet_check $build $list $form $full] rc out v
+proc expect_check {what want build list {form short} {full 0} {design syn}} {
+    lassign [unmet_check $build $list $form $full $design] rc out v
     if {($want eq "pass") != ($rc == 0)} { fail "$what: the check exited $rc, expected [expr {$want eq "pass" ? 0 : 1}]:\n$out" }
+    set ::unmet_out $out
     return $v
 }
 
@@ -140,6 +143,86 @@ proc test_unmet_list_holds_the_check {} {
     note "a row just past each limit at one corner fails; listed, it passes as 'FAIL (listed)'; stale, malformed and missing lists fail"
 }
 
+# A line for every design (design *) and the figure a line vouches for: a listed row whose
+# worst figure is worse than the line's (lower for at least; higher for at most and the supply
+# row; larger in magnitude for within ±) fails plainly and the check says both figures; equal
+# or better, it reads FAIL (listed), with the line's reason. For each kind, one printed step
+# of the line's figure worse, equal and better, on a * line; worse on a line naming the
+# design; a * line speaks for a design not among the three configurations, a line naming them
+# does not; a line naming the design speaks before a * line; a * line whose figure cannot be
+# held (malformed, no unit, another unit, none) fails; a * line stays stale where the row
+# holds or has figures though listed as not built.
+proc test_unmet_every_design_line {} {
+    # ROW's figure at sf_0_low (the others hold), the line's figure, and the cases: the figure
+    # at sf_0_low, and the verdict it must read
+    set cases {
+        x_ge   {op a}         "29.50 dB"  {29.49 FAIL  29.50 listed  29.51 listed}
+        x_le   {op b}         "300.50 nA" {300.51 FAIL  300.50 listed  300.49 listed}
+        x_abs  {op c}         "15.50 %"   {-15.51 FAIL  15.51 FAIL  -15.50 listed  15.50 listed  -15.49 listed  15.49 listed}
+        x_abs  {op c}         "-15.50 %"  {15.51 FAIL  -15.51 FAIL  15.50 listed  -15.49 listed}
+        supply {supply vmin}  "0.85 V"    {0.86 FAIL  0.85 listed  0.84 listed}
+    }
+    foreach {row bk fig want} $cases {
+        lassign $bk bench key
+        foreach {x w} $want {
+            set b [unmet_tree short [list [list sf_0_low $bench $key $x]]]
+            set what "$row = $x at sf_0_low, a * line at $fig"
+            set v [expect_check $what [expr {$w eq "FAIL" ? "fail" : "pass"}] $b [unmet_list [list [list row $row design * figure $fig]]]]
+            set got [dict get $v $row]
+            if {$w eq "FAIL"} {
+                if {$got ne "FAIL"} { fail "$what reads '$got', not FAIL" }
+                if {![regexp -line "^check: $row fails: its worst figure, (\\S+) \\S+ at sf_0_low, is (lower|higher|larger in magnitude) than the [string map {. \.} $fig] that spec/unmet.tsv line 2 vouches for \\(a line for every design\\)\$" $::unmet_out -> shown] || $shown != $x} {
+                    fail "$what: the check does not name both figures:\n$::unmet_out"
+                }
+            } else {
+                if {$got ne "FAIL (listed)"} { fail "$what reads '$got', not FAIL (listed)" }
+                if {![regexp -line "^check: $row is listed: its worst figure, \\S+ \\S+ at sf_0_low, against the list's [string map {. \.} $fig] .*every design\\): synthetic\$" $::unmet_out]} {
+                    fail "$what: the check does not give the line's reason:\n$::unmet_out"
+                }
+            }
+        }
+    }
+    # every line, not only a * line: a line naming the design, one step worse, fails plainly
+    foreach {row bench key x fig} {x_ge op a 29.49 "29.50 dB" x_le op b 300.51 "300.50 nA" x_abs op c -15.51 "15.50 %" supply supply vmin 0.86 "0.85 V"} {
+        set b [unmet_tree short [list [list sf_0_low $bench $key $x]]]
+        set v [expect_check "$row = $x, a line naming the design at $fig" fail $b [unmet_list [list [list row $row figure $fig]]]]
+        if {[dict get $v $row] ne "FAIL"} { fail "$row = $x against a line naming the design at $fig reads '[dict get $v $row]'" }
+        expect_check "$row at the figure of a line naming the design" pass [unmet_tree short [list [list sf_0_low $bench $key [lindex [split $fig] 0]]]] [unmet_list [list [list row $row figure $fig]]]
+    }
+    # a design not among the three configurations (tubias_n30, as bin/tubias names a 30-load
+    # call): a * line speaks for it, a line naming the three does not
+    set b [unmet_tree short {{sf_0_low op a 29.6}}]
+    set v [expect_check "tubias_n30 under a * line" pass $b [unmet_list {{row x_ge design * figure "29.50 dB"}}] short 0 tubias_n30]
+    if {[dict get $v x_ge] ne "FAIL (listed)"} { fail "tubias_n30 under a * line reads '[dict get $v x_ge]'" }
+    set v [expect_check "tubias_n30 under a line of the three" fail $b [unmet_list {{row x_ge design {tubias_n4 tubias_n16 tubias_n64} figure "29.50 dB"}}] short 0 tubias_n30]
+    if {[dict get $v x_ge] ne "FAIL"} { fail "tubias_n30 under a line of the three reads '[dict get $v x_ge]'" }
+    expect_check "tubias_n30 one step worse than a * line" fail [unmet_tree short {{sf_0_low op a 29.49}}] [unmet_list {{row x_ge design * figure "29.50 dB"}}] short 0 tubias_n30
+    # a line naming the design speaks before a * line, whichever comes first
+    set b [unmet_tree short {{sf_0_low op a 29.6}}]
+    foreach order {{named every} {every named}} {
+        set ls [lmap k $order {expr {$k eq "named" ? {row x_ge figure "29.70 dB"} : {row x_ge design * figure "29.50 dB"}}}]
+        expect_check "29.6 dB, a named line at 29.70 and a * line at 29.50 ($order)" fail $b [unmet_list $ls]
+        expect_check "29.6 dB, a named line at 29.50 and a * line at 29.70 ($order)" pass $b [unmet_list [lmap l $ls {dict set l figure [expr {[dict exists $l design] ? "29.70 dB" : "29.50 dB"}]}]]
+    }
+    # a * line whose figure cannot be held against the row's: the row fails plainly, the list
+    # is malformed
+    foreach fig {"about 29 dB" "29.5.0 dB" "29.50" "29.50 nA" "none" "" "inf dB" "0x1d dB"} {
+        set v [expect_check "a * line with the figure '$fig'" fail $b [unmet_list [list [list row x_ge design * figure $fig]]]]
+        if {[dict get $v x_ge] ne "FAIL"} { fail "a * line with the figure '$fig' leaves x_ge '[dict get $v x_ge]'" }
+    }
+    # a * line among named designs is malformed
+    expect_check "a line for * and syn" fail $b [unmet_list {{row x_ge design {* syn} figure "29.50 dB"}}]
+    # the other rules keep for a * line: listed where the row holds, or as not built where it
+    # has figures, it is stale
+    set v [expect_check "a * line where the row holds" fail [unmet_tree short {}] [unmet_list {{row x_ge design *}}]]
+    if {![string match "*stale*" [dict get $v x_ge]]} { fail "a * line where the row holds reads '[dict get $v x_ge]'" }
+    set v [expect_check "a * line, not built, where the row has figures" fail $b [unmet_list {{row x_ge design * status {not built} figure none corner —}}]]
+    if {![string match "*stale*" [dict get $v x_ge]]} { fail "a * not-built line where the row has figures reads '[dict get $v x_ge]'" }
+    set v [expect_check "a row not run in the short form, a * not-built line" pass [unmet_tree short {}] [unmet_list {{row x_full design * status {not built} figure none corner —}}] short 1 tubias_n30]
+    if {[dict get $v x_full] ne "not built (listed)"} { fail "a row not run, under a * not-built line, reads '[dict get $v x_full]'" }
+    note "a * line and a named line: one printed step worse fails plainly naming both figures, equal or better reads FAIL (listed), for at least, at most, within ± (both signs) and the supply row; a * line speaks for tubias_n30, a line of the three does not; the named line first; malformed figures, * among names, stale * lines fail"
+}
+
 # The supply row: the lowest supply the sweep holds at each low-supply corner against the
 # specification's 0.81 V, and the design's own range against 0.81 to 0.99 V
 proc test_unmet_supply_row {} {
@@ -182,7 +265,7 @@ proc test_unmet_list_well_formed {} {
         set r [dict get $l row]
         if {$r ni $rows && $r ne "datasheet" && !([regexp {^cace:(\w+)$} $r -> cr] && $cr in $rows) && !([regexp {^fault:(\w+)$} $r -> fr] && $fr in [planted_faults])} { lappend p "line [dict get $l line]: '$r' is no row of the spec tables, no datasheet, no cace:<row> and no fault:<planted fault>" }
         if {[string match fault:* $r] && [dict get $l form] ne "fault"} { lappend p "line [dict get $l line]: a planted fault's line is of the fault form, not '[dict get $l form]'" }
-        foreach d [split [dict get $l design]] { if {$d ni $designs} { lappend p "line [dict get $l line]: design '$d' is none of configs/" } }
+        foreach d [split [dict get $l design]] { if {$d ni $designs && $d ne "*"} { lappend p "line [dict get $l line]: design '$d' is none of configs/ nor * (every design)" } }
     }
     lappend p {*}[datasheet_problems $lines $designs [file join $::root designs]]
     if {[llength $p]} { fail [join $p "; "] }
@@ -230,6 +313,8 @@ proc test_unmet_cace_skipped {} {
     set table [list [dict create row area cace skipped] [dict create row iload cace pass]]
     set ok [tubias::unmet::read [unmet_list {{row cace:area status {not built} figure none corner — form short view schematic}}]]
     if {[llength [tubias::agree::skipped_problems $table $ok syn short schematic]]} { fail "a listed skipped row was refused" }
+    set every [tubias::unmet::read [unmet_list {{row cace:area design * status {not built} figure none corner — form * view schematic}}]]
+    if {[llength [tubias::agree::skipped_problems $table $every tubias_n30 short schematic]]} { fail "a skipped row under a * line was refused" }
     foreach {what lines form view} [list \
         "a skipped row not listed" [unmet_list {}] short schematic \
         "a skipped row listed for the extracted view only" [unmet_list {{row cace:area status {not built} figure none corner — view extracted}}] short schematic \
@@ -237,5 +322,5 @@ proc test_unmet_cace_skipped {} {
         "a row CACE ran, listed" [unmet_list {{row cace:area status {not built} figure none corner —} {row cace:iload status {not built} figure none corner —}}] short schematic] {
         if {![llength [tubias::agree::skipped_problems $table [tubias::unmet::read $lines] syn $form $view]]} { fail "not caught: $what" }
     }
-    note "caught: a skipped row not listed, listed for another view, listed as unmet; a row CACE ran, listed"
+    note "a skipped row under a line naming the design or a * line is taken; caught: a skipped row not listed, listed for another view, listed as unmet; a row CACE ran, listed"
 }
