@@ -135,8 +135,8 @@ VNB at 0 below a VGND of 0.1 V raises the nfet's threshold, and every regulated 
 the global ones. **What follows for the specification's 0.9 V ±10% row:** at 0.81 V a
 replica-biased inverter can carry only tens of pA at the slow cold corners, where junction leakage
 and mismatch swamp it, so today's design does not meet that row; it stays at the specification's
-figure and is on the list of what tubias does not meet (`spec/unmet.tsv`, row `supply` of every
-configuration). The design runs at its own supply, **1.80 V ±10%** (`vdd_nom` and `vdd_tol` of the
+figure and is on the list of what tubias does not meet (`spec/unmet.tsv`, row `supply`, a line for
+every design). The design runs at its own supply, **1.80 V ±10%** (`vdd_nom` and `vdd_tol` of the
 design dict), the kit's core supply for 01v8 devices and hd cells, which
 covers the <!--v:vmin_1n-->1.43<!--/v--> V needed at −10 % with room for Iref up to 4 nA. The
 supply bench (`bench/supply.spice`, row `supply`) measures where the built block stops holding its
@@ -372,7 +372,7 @@ VDDctrl is bound to <!--v:rejdc_min-->15.8<!--/v--> to <!--v:rejdc_max-->18.5<!-
 should not be more: that motion is exactly what keeps the loads' current constant, since their VPB moves
 too. The specification's 30 dB would require VDDctrl to ignore VPB and would move the load current
 instead, so today's design does not meet it: the row stays at the specification's **30 dB** and is
-on the list of what tubias does not meet (`spec/unmet.tsv`, row `rej_dc` of every configuration),
+on the list of what tubias does not meet (`spec/unmet.tsv`, row `rej_dc`, a line for every design),
 the body-effect bound above being the reason. VSSctrl has its body reference at ground and is held
 to 30 dB.
 
@@ -530,11 +530,11 @@ supply, 1.80 V ±10 % (`vdd_nom`, `vdd_tol`), and the rows it does not meet are 
 
 | row | specification | in `spec/unmet.tsv` | why |
 |---|---|---|---|
-| global supply | 0.9 V ±10% | yes, every configuration (the design runs at 1.80 V ±10%) | section 3 |
+| global supply | 0.9 V ±10% | yes, every design (the design runs at 1.80 V ±10%) | section 3 |
 | inverter current | ±15% of typical over tt/ff/ss/sf/fs and 0 to 80 °C | no | |
 | OTA output DC | within 10 mV of Vref | no | |
 | phase margin, both loops | ≥ 45° by a loop-gain probe | no | |
-| VDDctrl rejection at DC | ≥ 30 dB | yes, every configuration | section 7, body effect |
+| VDDctrl rejection at DC | ≥ 30 dB | yes, every design | section 7, body effect |
 | VDDctrl rejection at 100 kHz | ≥ 20 dB with an aggressor | no (the on-chip decoupling) | section 7 |
 | pair current | ≤ 300 nA | no | |
 | pair area | ≤ 0.015 mm² | no | |
