@@ -48,7 +48,9 @@ namespace eval tubias {
         ea_in_l      1
         ea_load_w    2
         ea_load_l    2
-        pass_l       0.5
+        pass_l_min   0.5
+        pass_wl_na   0.05
+        ptat_imax    1.40
         mim_ca       2e-15
         mim_dw       0.15
         mim_unit_max 25
@@ -250,6 +252,15 @@ proc tubias::params {args_dict} {
     dict set p bleed_m [expr {max(0, [dict get $p bleed_units] - [dict get $p nload] - 5 * [dict get $p ota_k])}]
     set units [expr {[dict get $p nload] + 5 * [dict get $p ota_k] + [dict get $p bleed_m] + [dict get $p replica_mp]}]
     dict set p pass_units $units
+    # The pass devices follow the largest current the block draws: the pair fed by the PTAT
+    # reference at fs, 80 °C with R low, ptat_imax times its typical current. A device whose
+    # W/L is large for that current sits deep in weak inversion, where its gm/Id, and with it
+    # the global ripple it drives into VDDctrl at 100 kHz, is at its largest (hand analysis
+    # section 7): L is the shortest, pass_l_min, or as long as holds W/L to pass_wl_na per nA
+    # of that current, on the 10 nm step, rounded up
+    set imax [expr {$units * [dict get $p iref] * [dict get $p ptat_imax]}]
+    set lw [expr {[dict get $p wpass_um] / ([dict get $p pass_wl_na] * $imax * 1e9)}]
+    dict set p pass_l [format %.2f [expr {max([dict get $p pass_l_min], ceil($lw / 0.01 - 1e-6) * 0.01)}]]
     # The decoupling: thin-oxide MOS capacitors in decap_side squares, decap_per_a per unit of
     # the typical pass current, and MIM capacitors over them of the Miller arrays' square
     # (VDDctrl on the top plate, VSS on the bottom) covering decap_mim_r of their gate area:
