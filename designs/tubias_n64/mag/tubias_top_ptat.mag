@@ -3,7 +3,7 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << checkpaint >>
-rect 3692 40083 19752 44374
+rect 3692 40083 19752 44438
 rect -1260 -1340 19752 40083
 rect -1132 -1690 19752 -1340
 rect -1122 -1752 19752 -1690
@@ -72,7 +72,7 @@ box 0 -80 4552 38823
 use tubias_top  tubias_top_0
 timestamp 0
 transform 1 0 4952 0 1 0
-box 0 -1768 13540 43114
+box 0 -1768 13540 43178
 << labels >>
 rlabel metal4 384 -250 484 -150 0 VDD
 port 1 nsew

@@ -230,7 +230,7 @@ C {lab_pin.sym} 1680 440 0 0 {name=l77 sig_type=std_logic lab=d1p}
 C {lab_pin.sym} 1720 410 0 0 {name=l78 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1720 440 0 0 {name=l79 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 300 660 0 0 {name=MPP
-L=0.5
+L=0.98
 W=8.00
 nf=1
 mult=1
@@ -323,7 +323,7 @@ C {lab_pin.sym} 560 880 0 0 {name=l107 sig_type=std_logic lab=d1n}
 C {lab_pin.sym} 600 910 0 0 {name=l108 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 600 880 0 0 {name=l109 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 860 880 0 0 {name=MNP
-L=0.5
+L=0.98
 W=8.00
 nf=1
 mult=1
