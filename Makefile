@@ -5,7 +5,7 @@ BUILD    := build
 JOBS     ?= $(shell nproc)
 TCLSH    := tclsh
 
-.PHONY: help all designs netlist layout drc lvs pex sim-short sim-full check-short check-full sim-cx-short sim-cx-full check-cx-short check-cx-full datasheet characterise venv test devdata ota-size doc clean
+.PHONY: help all designs netlist layout drc lvs pex sim-short sim-full check-short check-full sim-cx-short sim-cx-full check-cx-short check-cx-full signoff draw datasheet characterise venv test devdata ota-size doc clean
 .DEFAULT_GOAL := all
 
 help:            ## this list
@@ -52,6 +52,19 @@ sim-cx-short sim-cx-full: sim-cx-%:   ## sim-cx-short | sim-cx-full: every bench
 
 check-cx-short check-cx-full: check-cx-%:   ## check-cx-short | check-cx-full: the extracted figures against the spec, beside the schematic's
 	@rc=0; for d in $(DESIGNS); do for s in $(SPECS); do echo "== $$d (extracted): $$s"; $(TCLSH) check/check.tcl $$s $(BUILD)/$$d $* --source cx || rc=1; done; done; exit $$rc
+
+# a call of the generator through its own sign-off (check/signoff.tcl), and the random draw's score
+ARGS     ?=
+NAME     ?= mine
+N        ?= 20
+SEED     ?= 1
+
+signoff:         ## one call through its own sign-off (generation, layout gate, the calls form's benches, the check): make signoff ARGS="--iref 1n --nload 16 --wpass 4u --cmiller 4p" NAME=mine
+	@test -n "$(ARGS)" || { echo 'make signoff: give the call, e.g. ARGS="--iref 1n --nload 16 --wpass 4u --cmiller 4p"'; exit 2; }
+	@$(TCLSH) check/signoff.tcl --jobs $(JOBS) $(BUILD)/signoff/$(NAME) $(ARGS) --name $(NAME)
+
+draw:            ## a score, not a gate: N accepted calls drawn from SEED, each through its sign-off, and the fraction that signs off (make draw N=20 SEED=1)
+	@$(TCLSH) check/draw.tcl $(N) $(SEED) $(BUILD)/draw/seed$(SEED) $(JOBS)
 
 devdata:         ## device data of the kit's models for the hand analysis (doc/devdata/*.tsv)
 	@$(TCLSH) analysis/devdata.tcl $(BUILD)/devdata doc/devdata

@@ -57,8 +57,13 @@ the reference). The start-up bench runs at ss/0 °C/1.98 V too (`bench_extra`); 
 (`supply`) at the low-supply corners only (`low_supply_benches`: it sweeps down from there); the reference's
 benches run at the five corners and at two resistor corners (ss/0 °C/1.62 V with R high,
 fs/80 °C/1.98 V with R low; `res_short`), with a 100-run mismatch Monte Carlo; the block fed by the
-reference at typical and those two resistor corners (its aggressor, Monte Carlo and OTA benches, and
-the reference's process Monte Carlo, in the full form only), and after extraction at typical. The
+reference at typical and those two resistor corners, before and after extraction alike (its Monte
+Carlo and OTA benches, and the reference's process Monte Carlo, in the full form only). The fed
+block's aggressor bench runs in the short form at the one corner where the full form found it
+weakest, ss/80 °C/1.62 V with R low (the reference's largest current), and its start-up bench at
+fs/80 °C/1.62 V with R high too (the slowest recovery from the rail's overshoot), both before and
+after extraction (`short_weakest`). `make test` also takes a fixed list of calls beyond the three
+configurations through their own sign-off (see "Every accepted call"). The
 full form runs the reference's and the fed block's benches at every transistor corner crossed with
 R low, nominal and high (135 corners). The benches of
 the OTA demonstrator's own figures (`ota`, `ota_fixed`), whose rows are all info, run in the short
@@ -529,9 +534,12 @@ The process Monte Carlo's decks (`ptat_pmc`, `make characterise`) build their ow
 section `mc` (`tubias::process_knobs`) and still include every file of it.
 
 `tests/test_models.tcl` holds this:
-- Every bench of every design that loads the kit's models runs at typical and at one slow, cold,
+- Every bench of one design (`tubias_n4`) that loads the kit's models runs at typical and at one slow, cold,
   low-supply corner with tubias's section and again with the kit's whole section (its text, every
-  file it includes). Every figure must be the same to the last printed digit.
+  file it includes). Every figure must be the same to the last printed digit. One design is
+  enough: every bench is one template for every design, but for its sizes, and tubias's section
+  holds whole model files (every bin of a device). The test fails when another design's netlists
+  name a kit device that `tubias_n4`'s do not.
 - The kit's `.lib` line, the section's text and tubias's section must give the same figures on
   eight decks: the op bench of each design at two corners, the reference, and a 30-run Monte
   Carlo.

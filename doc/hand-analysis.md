@@ -418,6 +418,40 @@ How the aggressor reaches the rail: its switching current flows through the rail
 moves the global VDD node the block sits on; the pair's bias (mirrors referenced to VDD), the pass
 source and the loads' n-wells (VPB) all see that node.
 
+**At the largest current.** The estimate above takes the typical pass current. The block fed by
+the PTAT reference draws up to 1.40 times it (the reference's most over its 135 corners: fs, 80 °C,
+R low, row `sys_iload27`), and there the rejection was lowest: with the decoupling above, the
+64-load block read 19.55 dB in the aggressor bench at ss, 80 °C, 1.62 V, R low (full form, commit
+f746b08), and a call of 1.05 nA, 4 loads and a 20 µm pass device 19.45 dB. At 80 °C gm/Id is lower
+(23.0 to 23.4 /V at 1 nA against 24.9 to 26.2 /V at 0 °C, `doc/devdata/replica.tsv`), but not by the
+1.40 the current rises: the largest transconductance is about 1.25 times the one the estimate takes.
+Two things follow the largest current now, each measured with the aggressor bench of the fed block
+at ss, 80 °C, 1.62 V, R low (schematic, `tclsh sim/run.tcl bench ... ss_80_low_rlow aggr_ptat full`,
+on designs written by the generator of commit f080ad8 with `pass_l_min`, `pass_wl_na` or
+`decap_mim_r` of its design dict set as each figure says):
+
+- **The pass devices' W/L.** At a given current, a wider device sits deeper in weak inversion, where
+  gm/Id is largest: at 1.05 nA, 4 loads, the rejection read 19.45, 19.96, 20.51, 21.17 and 21.36 dB
+  for W/L 40, 20, 10, 4 and 2, and W = 20 µm with L = 0.5, 1 and 2 µm gave 19.45, 20.00 and 20.75 dB:
+  the W/L, not W alone, sets it. The generator lengthens L (from 0.5 µm, on the 10 nm step) so that
+  W/L stays within 0.05 per nA of the largest pass current, 1.40 × (N + 5·k + replica fingers)·Iref
+  (`params.tcl`, `pass_wl_na`, `ptat_imax`): the 4- and 16-load pairs keep 0.5 µm, the 64-load pair
+  takes 0.98 µm (20.03 dB for the 64-load block at 1.14 µm before the MIM below), the 1.05 nA,
+  20 µm call 3.78 µm (21.32 dB). A longer L slowed the 16-load block's start-up (fs, 80 °C, 1.62 V,
+  R high: 9.62 ms at L = 1 µm against 8.49 ms), which is why L is not lengthened where W/L allows.
+- **MIM over the MOS decoupling.** The MOS capacitors leave met3 to met5 free above them; MIM
+  capacitors there (VDDctrl on the top plate, VSS on the bottom, the Miller arrays' square) add
+  capacitance at no area while the layout's MIM column has room: the generator adds squares covering
+  half the MOS gate area (`decap_mim_r`), 9 to 11 % more for the three configurations
+  (31.9, 55.7 and 52.9 pF). The 64-load block read 20.51 dB with them (L = 0.5 µm) and 20.88 dB with
+  both changes.
+
+The MOS decoupling itself stays at 0.4 pF per nA of the typical pass current: sized from the largest
+current (1.25 times the capacitance, by the transconductance above) it would take the 16-load pair to
+0.0167 mm², over the area row (drawn with `decap_per_a` at 0.5 pF per nA on the tree of commit
+f746b08: 0.016711 mm²). What
+the rejection has left at the largest current is a reason beside the row, in the README.
+
 ## 8. Area
 
 <!--t:area-->
