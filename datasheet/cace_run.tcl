@@ -52,13 +52,17 @@ set p [tubias::read_design $design]
 # extraction), run when FILE (a file it leaves: op.res, op.nodeset) is missing or older than the
 # bench; returns FILE's path. WHY is said when it runs.
 proc typical_op {design build nsrc file why} {
+    return [corner_op $design $build $nsrc [dict get [tubias::cace_corners] typical] op $file $why]
+}
+
+# The same for the op bench OPBENCH at CORNER
+proc corner_op {design build nsrc corner opbench file why} {
     global root
-    set typ [dict get [tubias::cace_corners] typical]
-    set path [file join $build {*}[expr {$nsrc eq "cx" ? "cx" : ""}] $typ $file]
-    if {![file exists $path] || [file mtime $path] < [file mtime [file join $design bench op.spice]]} {
-        puts "cace_run: typical operating point for $why ($nsrc $typ/op)"
+    set path [file join $build {*}[expr {$nsrc eq "cx" ? "cx" : ""}] $corner $file]
+    if {![file exists $path] || [file mtime $path] < [file mtime [file join $design bench $opbench.spice]]} {
+        puts "cace_run: operating point at $corner for $why ($nsrc $corner/$opbench)"
         if {$nsrc eq "schematic" && [catch {exec tclsh [file join $root sim run.tcl] netlist $design $build 2>@1} msg]} { die $msg }
-        if {[catch {exec tclsh [file join $root sim run.tcl] bench $design $build $typ op short $nsrc 2>@1} msg]} { die $msg }
+        if {[catch {exec tclsh [file join $root sim run.tcl] bench $design $build $corner $opbench short $nsrc 2>@1} msg]} { die $msg }
     }
     return $path
 }
@@ -92,6 +96,29 @@ foreach sch [glob -nocomplain -directory [file join $croot cace templates] *.sch
     if {[string first $token [slurp $sch]] < 0} { continue }
     set ns [typical_op $design $build [expr {$source eq "schematic" ? "schematic" : "cx"}] op.nodeset "the Monte Carlo's first guess"]
     spit $sch [string map [list $token [file normalize $ns]] [slurp $sch]]
+}
+# the operating point a start-up bench holds its end against (tubias::cace_opref_token): at
+# every corner of the form where CACE runs the bench, the op bench of the bench's feed on the
+# netlists CACE simulates, written as sim/run.tcl writes it for its own run
+# (tubias::opref_text), under the name CACE's conditions spell (tubias::cace_opref_name)
+set token [tubias::cace_opref_token]
+set odir [file join $croot opref]
+foreach sch [glob -nocomplain -directory [file join $croot cace templates] *.sch] {
+    if {[string first $token [slurp $sch]] < 0} { continue }
+    set bench [file rootname [file tail $sch]]
+    set ob [tubias::opref_bench [slurp [file join $design bench $bench.spice]]]
+    if {$ob eq ""} { die "the CACE template $bench.sch reads an operating point, but [file tail $design]'s $bench bench holds its end against none: regenerate the design" }
+    set nsrc [expr {$source eq "schematic" ? "schematic" : "cx"}]
+    foreach c [tubias::cace_corners_of $form] {
+        if {![tubias::cace_bench_runs $form $c $bench]} { continue }
+        lassign [tubias::cace_corner_parts $c] pr t s r
+        if {$r ne "nom"} { die "$bench runs at the resistor corner $c, and its operating point's file has no resistor in its name" }
+        set stem [file rootname [corner_op $design $build $nsrc $c $ob $ob.res "the start-up's end state"]]
+        if {![file exists $stem.nodeset]} { corner_op $design $build $nsrc $c $ob $ob.nodeset "the start-up's end state" }
+        if {[catch {tubias::opref_text $ob $c [slurp $stem.nodeset] [slurp $stem.res]} text]} { die "$bench at $c: $text" }
+        spit [file join $odir [tubias::cace_opref_name $pr $t [dict get [tubias::cace_corners] supplies $s]]] $text
+    }
+    spit $sch [string map [list $token $odir] [slurp $sch]]
 }
 # the kit's models (tubias::cace_models_token): the sections as sim/run.tcl writes them
 # (tubias::model_section), one file per process corner, with and without mismatch, and

@@ -72,6 +72,7 @@ proc test_cace_views_from_benches {} {
                 lappend map \
                     "CACE{simpath}/CACE{filename}_CACE{N}.data" @RESULT@ "CACE{mc_runs}" @MC_RUNS@ "CACE{ptat_mc_runs}" @PTAT_MC_RUNS@ \
                     "CACE{vddc_tt}" @VDDC_TT@ "CACE{vssc_tt}" @VSSC_TT@ [tubias::cace_nodeset_token] @NODESET_TT@ \
+                    [tubias::cace_opref_path] @OPREF@ \
                     "placeholders are filled per condition by CACE" "placeholders are filled per corner by sim/run.tcl" \
                     "set num_threads=1\n" ""
                 # the kit's section, as tubias loads it from the folder cace_run.tcl fills: at
@@ -275,8 +276,13 @@ proc test_cace_run_gates {} {
         file delete -force $build
         file mkdir $build
         file copy [file join $::cace_build netlist] [file join $build netlist]
-        file mkdir [file join $build tt_27_nom]
-        foreach f {op.res op.nodeset} { file copy [file join $::cace_build tt_27_nom $f] [file join $build tt_27_nom $f] }
+        # the operating points the templates read (the typical one; the start-up's at each of
+        # its corners), so that the script runs no op bench of its own
+        foreach f [glob -directory $::cace_build */op.res */op.nodeset] {
+            set c [file tail [file dirname $f]]
+            file mkdir [file join $build $c]
+            file copy $f [file join $build $c [file tail $f]]
+        }
         if {$what eq "its summary and the check table"} { file copy [file join $::cace_build check_short.tsv] $build }
         spit $fake "# test_cace_run_gates: in place of CACE\n$script\n"
         lassign [run tclsh [file join $root datasheet cace_run.tcl] [file join $::root designs $::cace_design] $build short 1] rc out

@@ -63,7 +63,9 @@ proc test_ranges_extremes {} {
             foreach bench [concat {op lg psrr startup} [expr {$name in $::ptat_calls ? {ptat ptat_su} : {}}]] {
                 set r [file join $b $c $bench.res]
                 lappend all $r
-                append rules "$r:\n\t@tclsh [file join $::root sim run.tcl] bench $d $b $c $bench\n"
+                # the start-up holds its end against op's operating point at its corner: after op
+                set deps [expr {$bench eq "startup" ? [file join $b $c op.res] : ""}]
+                append rules "$r: $deps\n\t@tclsh [file join $::root sim run.tcl] bench $d $b $c $bench\n"
             }
         }
         # the reference's resistor scales as 1/iref: its output at typical

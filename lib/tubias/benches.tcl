@@ -1,7 +1,8 @@
 # tubias: ngspice benches, one per measured quantity. Each bench is a template:
 # the runner (sim/run.tcl) replaces @PDK_ROOT@ @CORNER@ @TEMP@ @VDD@ @NETLIST@
 # @RESULT@ (and @VDDC_TT@ @VSSC_TT@ for the fixed-rail OTA, @NODESET_TT@ for the Monte
-# Carlo's first guess: from the typical operating point) per corner, so corners
+# Carlo's first guess: from the typical operating point; @OPREF@ @OPREF_PTAT@ for the
+# start-up's end state: the op bench's operating point at the same corner) per corner, so corners
 # stay data and a bench is never copied. Every bench writes "name value" lines to
 # @RESULT@; nobody reads a waveform to pass.
 
@@ -286,9 +287,25 @@ proc tubias::bench_aggr {p {feed ideal}} {
 # was seen to settle at ss, 0 C, 1.98 V, where finer steps (5, 2 and 1 us, trapezoidal or
 # Gear) all show its rail locked in a relaxation cycle of 1.31 to 1.57 V (doc/hand-analysis.md
 # section 6); a step too coarse for the cycle hid it.
+# The end state (stuck) is held against the operating point the op bench of the same feed found
+# at the same corner on the same netlists (op for the fixed Iref, op_ptat with the reference):
+# its rails arrive as constants op_vddc, op_vssc (and op_iref, the current the reference
+# delivers) in a file the runner writes for the run (@OPREF@, @OPREF_PTAT@; opref.tcl says why
+# the bench runs no `op` of its own). With the reference, the state it ended in is held too
+# (ref_dev): the larger deviation, from its design value at the temperature, of the current it
+# delivers at the transient's end and in that operating point. The end's current is the mean
+# over the transient's last 2 ms: trapezoidal integration alternates the current of the IREF
+# node from one step to the next (9.74 and 4.24 nA on the 64-load extraction at tt, 27 C,
+# 1.98 V, R high, whose mean, 6.988 nA, is the op bench's), where the rails hold to the
+# microvolt. A reference that never started
+# reads -100 %, one on the resistor model's non-physical solution (17 uA) thousands of percent;
+# a dead transient held against a dead operating point, whose rails agree, reads -100 % too.
 proc tubias::bench_startup {p {feed ideal}} {
     set s [dut_header $p "start-up from a supply ramp" $feed]
     append s "Vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})\n" [dut $p vdd tie $feed 0]
+    set ph [expr {$feed eq "ptat" ? "@OPREF_PTAT@" : "@OPREF@"}]
+    append s "* the operating point of [expr {$feed eq "ptat" ? "op_ptat" : "op"}] at this corner (op_vddc, op_vssc[expr {$feed eq "ptat" ? ", op_iref" : ""}]): the end state is held against it\n"
+    append s ".include $ph\n"
     append s ".control\n"
     append s [join {
         "tran 10u 20m 0 5u"
@@ -300,12 +317,22 @@ proc tubias::bench_startup {p {feed ideal}} {
         "let vddc_end = v(vddc)[length(v(vddc))-1]"
         "let vssc_end = v(vssc)[length(v(vssc))-1]"
         "echo t_settle $&t_settle >> @RESULT@"
-        "op"
-        "let vddc_err = (tran1.vddc_end - v(vddc))*1e3"
-        "let vssc_err = (tran1.vssc_end - v(vssc))*1e3"
+        "let vddc_err = (vddc_end - op_vddc)*1e3"
+        "let vssc_err = (vssc_end - op_vssc)*1e3"
         "let stuck = max(abs(vddc_err), abs(vssc_err))"
     } \n] \n
     append s [emit {vddc_err vssc_err stuck}] \n
+    if {$feed eq "ptat"} {
+        set design "([dict get $p mirror_k]*[dict get $p iref]*(@TEMP@ + 273.15)/300.15)"
+        append s [join [list \
+            "meas tran iref_end avg i(vir) from=18m to=20m" \
+            "let ref_end_dev = (iref_end/$design - 1)*100" \
+            "let ref_op_dev = (op_iref/$design - 1)*100" \
+            "let ref_end_larger = abs(ref_end_dev) ge abs(ref_op_dev)" \
+            "let ref_dev = ref_end_larger*ref_end_dev + (1 - ref_end_larger)*ref_op_dev" \
+        ] \n] \n
+        append s [emit {ref_end_dev ref_op_dev ref_dev}] \n
+    }
     append s "quit\n.endc\n.end\n"
     return $s
 }

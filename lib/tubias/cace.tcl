@@ -288,6 +288,7 @@ proc tubias::cace_bench {p bench {block tubias_pair}} {
         "@VDDC_TT@" "CACE{vddc_tt}" \
         "@VSSC_TT@" "CACE{vssc_tt}" \
         "@NODESET_TT@" [cace_nodeset_token] \
+        "@OPREF@" [cace_opref_path] \
         "placeholders are filled per corner by sim/run.tcl" "placeholders are filled per condition by CACE"
     set rc [expr {[cace_bench_has_rcorners $bench] ? "CACE{rcorner}" : "nom"}]
     set nlib 0
@@ -334,6 +335,22 @@ proc tubias::cace_models_files {} {
 # netlists left in the build tree, into its copy of the templates (a condition would print the
 # machine's path in the datasheet), so that CACE solves from the guess sim/ solves from
 proc tubias::cace_nodeset_token {} { return TUBIAS_NODESET_TT }
+
+# The operating point the start-up bench holds its end against (@OPREF@: the op bench's at
+# the same corner; tubias::opref_text) in a template: a file of a folder that
+# datasheet/cace_run.tcl fills before CACE runs, one file per corner, named by CACE's own
+# spelling of the conditions (cace_opref_name), and names in its copy of the templates
+proc tubias::cace_opref_token {} { return TUBIAS_OPREF }
+proc tubias::cace_opref_path {} { return "[cace_opref_token]/op_CACE{corner}_CACE{temperature}_CACE{vdd}.spice" }
+
+# The name of that file at process PROC, temperature TEMP and supply VDD (volts), as CACE
+# spells the template's conditions: it writes a condition's value as Python's str() of the
+# number the datasheet's YAML holds (an integer as such, a real number in its shortest form:
+# 1.8, not 1.80), which Tcl's own shortest form of a double matches
+proc tubias::cace_opref_name {proc temp vdd} {
+    set num {{v} { expr {[string is integer -strict $v] ? $v : double($v)} }}
+    return "op_${proc}_[apply $num $temp]_[apply $num $vdd].spice"
+}
 
 # Text of an xschem attribute value in double quotes
 proc tubias::xquote {text} {
