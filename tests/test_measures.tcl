@@ -132,51 +132,221 @@ proc test_headroom_supply {} {
 }
 
 #---- startup: the later rail's settling time and the larger rail's end error ----
-# Each rail is an ideal source: dc X pwl(0 0 TA A TB F). The transient follows the pwl (a ramp
+# Each rail is an ideal source: dc 0 pwl(0 0 TA A TB F). The transient follows the pwl (a ramp
 # to A, then a straight line to F at TB, held to the end), so the rail last enters 5 mV of its
-# end value F on that line, at TB - (TB - TA) 5 mV/|A - F|; the bench's `op` takes the
-# source's dc value X, so the end error is F - X. Order 1: VDDctrl settles later and has the
-# larger error; order 2: VSSctrl does. The larger error is negative in both, so a dropped abs()
-# picks the other rail's.
+# end value F on that line, at TB - (TB - TA) 5 mV/|A - F|. The end is held against the
+# operating point of the op bench at the same corner, X, which reaches the deck as the runner
+# passes it: a file of constants (lib/tubias/opref.tcl, tubias::opref_text) written from the op
+# bench's node voltages and result, here node voltages and a result the test writes. The end
+# error is F - X. Order 1: VDDctrl settles later and has the larger error; order 2: VSSctrl
+# does. The larger error is negative in both, so a dropped abs() picks the other rail's.
+source [file join $::root lib tubias opref.tcl]
+source [file join $::root lib tubias spec.tcl]
+
 proc meas_rail_settle {x a ta f tb} {
     return [expr {$tb - ($tb - $ta) * 0.005 / abs($a - $f)}]
 }
 
-proc test_startup_settle_stuck {} {
-    set lines [meas_lines startup {
+# The file of the op bench OPBENCH's operating point for CASE (its rails VDDC, VSSC in V, and for
+# op_ptat the current IREF_NA it delivers, nA), written by tubias::opref_text from the node
+# voltages and result lines the op bench would leave; returns its path
+proc meas_opref {case opbench vddc vssc {iref_na ""}} {
+    set nodes "* node voltages of $opbench.res (sim/run.tcl nodeset_write)\n.nodeset v(iref)=7.9e-01\n.nodeset v(vddc)=$vddc\n.nodeset v(vssc)=$vssc\n"
+    set res "vddc $vddc\nvssc $vssc\n[expr {$iref_na eq "" ? "" : "iref_del $iref_na\n"}]"
+    set f [file join $::meas_dir $case.opref]
+    spit $f [tubias::opref_text $opbench tt_27_nom $nodes $res]
+    return $f
+}
+
+# the start-up bench's lines (BENCH startup or startup_ptat) that measure the settling time and
+# the rails' end error: the transient, the settling, the end error, their echoes
+proc meas_startup_lines {bench} {
+    return [meas_lines $bench {
         line {^tran } line {^let ed = } line {^let es = }
         line {^meas tran ts_vddc } line {^meas tran ts_vssc } line {^let t_settle = }
         line {^let vddc_end = } line {^let vssc_end = } line {^echo t_settle }
-        line {^op$} line {^let vddc_err = } line {^let vssc_err = } line {^let stuck = }
+        line {^let vddc_err = } line {^let vssc_err = } line {^let stuck = }
         line {^echo vddc_err } line {^echo vssc_err } line {^echo stuck }
     }]
+}
+
+# The bench's include of the operating point's file: the one line that names the placeholder,
+# as the bench writes it (PH @OPREF@ or @OPREF_PTAT@)
+proc meas_opref_line {bench ph} {
+    set l [meas_lines $bench [list line "^\\.include $ph\$"]]
+    return [lindex $l 0]
+}
+
+proc test_startup_settle_stuck {} {
     set figs {}
-    # case, the later rail, then each rail's {X A TA F TB} (V, s)
-    foreach {case later pd ps} {
-        vddc_later vddc {1.62 1.4 1e-3 1.6 5e-3} {0.29 0.5 1e-3 0.3 3e-3}
-        vssc_later vssc {1.59 1.7 0.5e-3 1.6 2e-3} {0.33 0.6 1e-3 0.3 7e-3}
-    } {
-        lassign $pd xd ad tad fd tbd
-        lassign $ps xs as tas fs tbs
-        set td [meas_rail_settle {*}$pd]
-        set ts [meas_rail_settle {*}$ps]
-        set errd [expr {($fd - $xd) * 1e3}]
-        set errs [expr {($fs - $xs) * 1e3}]
-        # the case as described: the later rail settles later, its error is the larger and negative
-        set tl [expr {$later eq "vddc" ? $td : $ts}]
-        set to [expr {$later eq "vddc" ? $ts : $td}]
-        set el [expr {$later eq "vddc" ? $errd : $errs}]
-        set eo [expr {$later eq "vddc" ? $errs : $errd}]
-        if {!($tl > 1.2 * $to && $el < 0 && -$el > 1.5 * $eo && $eo > 0)} { fail "startup/$case: the case does not make $later the later rail with the larger, negative error" }
-        set res [meas_run startup_$case "start-up measures, $later the later rail" \
-            [list "Vc vddc 0 dc $xd pwl(0 0 $tad $ad $tbd $fd)" "Vs vssc 0 dc $xs pwl(0 0 $tas $as $tbs $fs)"] $lines {}]
-        set t [meas_expect startup/$case $res t_settle [expr {$tl * 1e3}]]
-        meas_expect startup/$case $res vddc_err $errd
-        meas_expect startup/$case $res vssc_err $errs
-        set s [meas_expect startup/$case $res stuck [expr {-$el}]]
-        lappend figs "$case: t_settle $t ms (expected [format %.6g [expr {$tl * 1e3}]]), stuck $s mV (expected [format %.6g [expr {-$el}]])"
+    foreach {bench ph ob} {startup @OPREF@ op startup_ptat @OPREF_PTAT@ op_ptat} {
+        set lines [meas_startup_lines $bench]
+        set inc [meas_opref_line $bench $ph]
+        # case, the later rail, then each rail's {X A TA F TB} (V, s)
+        foreach {case later pd ps} {
+            vddc_later vddc {1.62 1.4 1e-3 1.6 5e-3} {0.29 0.5 1e-3 0.3 3e-3}
+            vssc_later vssc {1.59 1.7 0.5e-3 1.6 2e-3} {0.33 0.6 1e-3 0.3 7e-3}
+        } {
+            lassign $pd xd ad tad fd tbd
+            lassign $ps xs as tas fs tbs
+            set td [meas_rail_settle {*}$pd]
+            set ts [meas_rail_settle {*}$ps]
+            set errd [expr {($fd - $xd) * 1e3}]
+            set errs [expr {($fs - $xs) * 1e3}]
+            # the case as described: the later rail settles later, its error is the larger and negative
+            set tl [expr {$later eq "vddc" ? $td : $ts}]
+            set to [expr {$later eq "vddc" ? $ts : $td}]
+            set el [expr {$later eq "vddc" ? $errd : $errs}]
+            set eo [expr {$later eq "vddc" ? $errs : $errd}]
+            if {!($tl > 1.2 * $to && $el < 0 && -$el > 1.5 * $eo && $eo > 0)} { fail "$bench/$case: the case does not make $later the later rail with the larger, negative error" }
+            set op [meas_opref ${bench}_$case $ob $xd $xs [expr {$ob eq "op_ptat" ? 8 : ""}]]
+            set res [meas_run ${bench}_$case "start-up measures, $later the later rail" \
+                [list "Vc vddc 0 dc 0 pwl(0 0 $tad $ad $tbd $fd)" "Vs vssc 0 dc 0 pwl(0 0 $tas $as $tbs $fs)" [string map [list $ph $op] $inc]] $lines {}]
+            set t [meas_expect $bench/$case $res t_settle [expr {$tl * 1e3}]]
+            meas_expect $bench/$case $res vddc_err $errd
+            meas_expect $bench/$case $res vssc_err $errs
+            set s [meas_expect $bench/$case $res stuck [expr {-$el}]]
+            lappend figs "$bench $case: t_settle $t ms (expected [format %.6g [expr {$tl * 1e3}]]), stuck $s mV (expected [format %.6g [expr {-$el}]])"
+        }
     }
     note [join $figs {; }]
+}
+
+# Row stuck (and sys_stuck, the same lines) at its bound: the end error of one rail 0.01 mV
+# inside and 0.01 mV past the row's limit (read from spec/spec.tsv), each sign, on VDDctrl
+# (VSSctrl 1 mV off) and on VSSctrl (VDDctrl 1 mV off); each figure is held against the limit as
+# the check holds it
+proc test_startup_stuck_bounds {} {
+    set lim [tubias::spec_limit [file join $::root spec spec.tsv] stuck abs]
+    set lim2 [tubias::spec_limit [file join $::root spec ptat.tsv] sys_stuck abs]
+    if {$lim ne $lim2} { fail "rows stuck and sys_stuck hold the same lines against different limits: $lim, $lim2" }
+    set b [lindex $lim 1]
+    set lines [meas_startup_lines startup]
+    set inc [meas_opref_line startup @OPREF@]
+    set figs {}
+    foreach rail {vddc vssc} {
+        foreach sign {1 -1} {
+            foreach {side d} {inside -0.01 past 0.01} {
+                set err [expr {$sign * ($b + $d)}]
+                set x {vddc 1.3 vssc 0.3}
+                set f [dict create vddc [expr {1.3 + 0.001}] vssc [expr {0.3 - 0.001}]]
+                dict set f $rail [expr {[dict get $x $rail] + $err / 1e3}]
+                set case startup_bound_${rail}_[expr {$sign > 0 ? "plus" : "minus"}]_$side
+                set op [meas_opref $case op [dict get $x vddc] [dict get $x vssc]]
+                set res [meas_run $case "stuck at its bound: $rail $err mV" \
+                    [list "Vc vddc 0 dc 0 pwl(0 0 1m [dict get $f vddc])" "Vs vssc 0 dc 0 pwl(0 0 1m [dict get $f vssc])" [string map [list @OPREF@ $op] $inc]] $lines {}]
+                set s [meas_expect $case $res stuck [expr {abs($err)}]]
+                meas_expect $case $res ${rail}_err $err
+                set holds [tubias::limit_holds $lim $s]
+                if {$holds != ($side eq "inside")} { fail "$case: stuck $s mV [expr {$holds ? "holds" : "fails"}] the limit ±$b" }
+                lappend figs "$rail [format %+.2f $err] mV: stuck $s, [expr {$holds ? "holds" : "fails"}]"
+            }
+        }
+    }
+    note "limit ±$b mV (spec/spec.tsv stuck, spec/ptat.tsv sys_stuck): [join $figs {; }]"
+}
+
+#---- startup_ptat: the state of the reference (row sys_stuck_ref) ----
+# The reference's current into IREF is an ideal current source through the bench's own ammeter
+# Vir: I0 from 17.9 ms on, 0 before, with a square wave of +-A over it at 5 kHz (ten periods in
+# the bench's window, 18 to 20 ms: trapezoidal integration alternates the current of the real
+# node from step to step); the bench takes the window's mean, I0. The op bench's current Iop
+# (iref_del) reaches the deck through the operating point's file. Each deviation from the
+# design value mirror_k x iref x T/300.15 K, at 80 C; ref_dev is the larger in magnitude, with
+# its sign. Order 1: the end's deviation is the larger; order 2: the operating point's.
+proc meas_ref_design {t} {
+    set d [meas_design]
+    return [expr {[dict get $d mirror_k] * [dict get $d iref] * ($t + 273.15) / 300.15}]
+}
+
+proc meas_ref_lines {} {
+    return [meas_lines startup_ptat {
+        line {^meas tran iref_end } line {^let ref_end_dev = } line {^let ref_op_dev = }
+        line {^let ref_end_larger = } line {^let ref_dev = }
+        line {^echo ref_end_dev } line {^echo ref_op_dev } line {^echo ref_dev }
+    }]
+}
+
+# the deck's sources for the end's current I0 (A), a square wave of amplitude A over it
+proc meas_ref_circuit {i0 a op inc} {
+    return [list "Vir irp 0 0" "I0 0 irp dc 0 pwl(0 0 17.9m 0 17.91m $i0)" "Ia 0 irp dc 0 pulse(-$a $a 0 1n 1n 0.1m 0.2m)" \
+        [string map [list @OPREF_PTAT@ $op] $inc]]
+}
+
+proc test_startup_ref_state {} {
+    set lim [tubias::spec_limit [file join $::root spec ptat.tsv] sys_stuck_ref abs]
+    set b [lindex $lim 1]
+    set t 80
+    set ides [meas_ref_design $t]
+    # the transient's own lines: the window's mean needs a transient of the bench's length
+    set lines [concat [meas_lines startup_ptat {line {^tran }}] [meas_ref_lines]]
+    set inc [meas_opref_line startup_ptat @OPREF_PTAT@]
+    set figs {}
+    # case: the end's and the operating point's deviation (%), which is the larger
+    set cases {}
+    foreach sign {1 -1} {
+        foreach {side d} {inside -0.1 past 0.1} {
+            set big [expr {$sign * ($b + $d)}]
+            set small [expr {-$sign * 3.0}]
+            lappend cases end_[expr {$sign > 0 ? "plus" : "minus"}]_$side $big $small end $side
+            lappend cases op_[expr {$sign > 0 ? "plus" : "minus"}]_$side $small $big op $side
+        }
+    }
+    # a reference that never started, at the end or in the operating point; the other started
+    lappend cases dead_end -99.9 0.5 end past dead_op 0.5 -99.9 op past
+    foreach {case dend dop larger side} $cases {
+        set i0 [expr {$ides * (1 + $dend / 100.0)}]
+        set iop [expr {$ides * (1 + $dop / 100.0)}]
+        set op [meas_opref ref_$case op_ptat 1.3 0.3 [format %.9g [expr {$iop * 1e9}]]]
+        set res [meas_run ref_$case "the reference's state, the $larger's deviation the larger" \
+            [meas_ref_circuit $i0 [expr {0.4 * $ides}] $op $inc] $lines [list @TEMP@ $t]]
+        meas_expect ref_$case $res ref_end_dev $dend
+        meas_expect ref_$case $res ref_op_dev $dop
+        set want [expr {$larger eq "end" ? $dend : $dop}]
+        set r [meas_expect ref_$case $res ref_dev $want]
+        set holds [tubias::limit_holds $lim $r]
+        if {$holds != ($side eq "inside")} { fail "ref_$case: ref_dev $r % [expr {$holds ? "holds" : "fails"}] the limit ±$b" }
+        lappend figs "$case: ref_dev $r % (expected [format %.6g $want]), [expr {$holds ? "holds" : "fails"}]"
+    }
+    note "limit ±$b % (spec/ptat.tsv sys_stuck_ref), design current [format %.5g [expr {$ides * 1e9}]] nA at $t C: [join $figs {; }]"
+}
+
+# Garbled inputs of the operating point the end is held against: the runner's file refuses
+# node voltages or a result that lack a figure or hold one that is not a number (the runner
+# then stops with the sentence and the bench writes no result); a file without the reference's
+# current, read by the bench, leaves ref_dev without a figure (the runner writes nan)
+proc test_startup_opref_garbled {} {
+    set good_nodes ".nodeset v(vddc)=1.3\n.nodeset v(vssc)=0.3\n"
+    set seen {}
+    foreach {what ob nodes res want} [list \
+        "no v(vssc)" op ".nodeset v(vddc)=1.3\n" "" "*have no v(vssc)*" \
+        "v(vddc) not a number" op ".nodeset v(vddc)=nan\n.nodeset v(vssc)=0.3\n" "" "*v(vddc) of op at * is 'nan', not a finite number*" \
+        "no iref_del" op_ptat $good_nodes "vddc 1.3\n" "*has no iref_del*" \
+        "iref_del inf" op_ptat $good_nodes "iref_del inf\n" "*iref_del of op_ptat at * is 'inf', not a finite number*" \
+        "iref_del a word" op_ptat $good_nodes "iref_del eight\n" "*is 'eight', not a finite number*" \
+    ] {
+        if {![catch {tubias::opref_text $ob tt_27_nom $nodes $res} m]} { fail "opref_text took node voltages or a result with $what" }
+        if {![string match $want $m]} { fail "opref_text, $what: '$m'" }
+        lappend seen "$what ($m)"
+    }
+    # the bench on a file of the pair's op (no op_iref): ngspice cannot form ref_op_dev
+    set inc [meas_opref_line startup_ptat @OPREF_PTAT@]
+    set op [meas_opref ref_garbled op 1.3 0.3]
+    set lines [concat [meas_lines startup_ptat {line {^tran }}] [meas_ref_lines]]
+    set ides [meas_ref_design 27]
+    set case ref_garbled
+    file mkdir $::meas_dir
+    set ctl [string map [list @RESULT@ $case.res @TEMP@ 27] [join $lines \n]]
+    file delete [file join $::meas_dir $case.res]
+    spit [file join $::meas_dir $case.spice] "* the reference's state without op_iref\n[join [meas_ref_circuit $ides 0 $op $inc] \n]\n.control\n$ctl\nquit\n.endc\n.end\n"
+    lassign [run sh -c "cd [list $::meas_dir] && ngspice -b $case.spice > $case.log 2>&1"] rc -
+    set v ""
+    if {[file exists [file join $::meas_dir $case.res]]} {
+        foreach line [split [slurp [file join $::meas_dir $case.res]] \n] { if {[lindex $line 0] eq "ref_dev"} { set v [lindex $line 1] } }
+    }
+    if {[string is double -strict $v] && ![regexp -nocase {nan|inf} $v]} { fail "the bench gave ref_dev $v without the operating point's current" }
+    lappend seen "the file of op (no op_iref) read by startup_ptat: ref_dev '$v' (ngspice exit $rc)"
+    note [join $seen {; }]
 }
 
 #---- ptat: the spread of the output current over the output-voltage and supply sweeps ----
