@@ -46,8 +46,14 @@ proc run_fault {fault target {benches {op lg psrr}} {spec spec.tsv} {config tubi
     set d [file join $::tbuild faults design_${config}_$fault]
     set b [file join $::tbuild faults build_${config}_$fault]
     file delete -force $d $b
-    lassign [run tclsh [file join $::root tests faults.tcl] $fault $cfg $d] rc msg
-    if {$rc} { fail $msg }
+    if {[info procs ::deck_fault_$fault] ne ""} {
+        # a fault planted in a bench of the committed design: a copy, patched by the test
+        file copy [file join $::root designs $config] $d
+        deck_fault_$fault $d
+    } else {
+        lassign [run tclsh [file join $::root tests faults.tcl] $fault $cfg $d] rc msg
+        if {$rc} { fail $msg }
+    }
     foreach f [glob -directory [file join $d bench] *.spice] {
         if {[file rootname [file tail $f]] ni $benches} { file delete $f }
     }
@@ -150,6 +156,34 @@ proc test_fault_small_replicas {} { run_fault_all rep16 {mc_reg} {op mc} }
 proc test_fault_ptat_no_kick {} { run_fault_all nokick {ptat_su ptat_mc_settled} {ptat_su ptat_mc} ptat.tsv }
 proc test_fault_ptat_emitter_ratio {} { run_fault_all q2half {ptat_iout sys_iref} {ptat op_ptat} ptat.tsv }
 proc test_fault_ptat_small_mirror {} { run_fault_all smallmirror {ptat_mc} {ptat_mc} ptat.tsv }
+# The start-up of the block fed by the reference holds its end against op_ptat's operating
+# point: the reference without its kick stays in its zero-current state through the transient
+# (-99.9 % of its design current at tt, 27 C, 4 loads), and both rows of the end state must see
+# it (the rails far from op_ptat's, the reference's current far from its design value)
+proc test_fault_ptat_no_kick_fed_block {} { run_fault_all nokick {sys_stuck sys_stuck_ref} {op_ptat startup_ptat} ptat.tsv }
+
+# A fault planted in the op bench the start-up is held against: op_ptat's first guess moved
+# into the kit's resistor model's non-physical solution (the reference's resistor string at
+# kilovolts), where Newton stays at ff, 80 C, 1.98 V and the op bench reports 20 uA into IREF
+# (the solution a plain op of the start-up bench found on the 64-load extraction at tt, 27 C,
+# 1.98 V, R high, before the start-up was held against op_ptat). The operating point is then
+# not the block's: the end state's rows must fail there, against a transient that started.
+proc deck_fault_opguess {d} {
+    set f [file join $d bench op_ptat.spice]
+    set t [slurp $f]
+    set nf ""
+    foreach line [split [slurp [file join $d tubias.design]] \n] { regexp {^ptat_nf\s+(\d+)} $line -> nf }
+    if {$nf eq ""} { fail "[file tail $d]: tubias.design has no ptat_nf" }
+    # the string from 4.38 kV down by 208.4 V a finger, as the extraction's solution had it
+    set v {{k} { expr {4381 - 208.4 * ($k - 1)} }}
+    set ns [list "v(xref.a)=-0.9" "v(xref.e2)=[apply $v $nf]"]
+    for {set k 1} {$k < $nf} {incr k} { lappend ns "v(xref.r$k)=[apply $v $k]" }
+    for {set k 1} {$k <= $nf} {incr k} { lappend ns "v(xref.xr$k.x0.t1)=[apply $v $k]" "v(xref.xr$k.x0.t2)=[expr {$k > 1 ? [apply $v [expr {$k - 1}]] : -0.9}]" }
+    if {![regsub -line {^\.nodeset v\(iref\)=\S+$} $t ".nodeset [join $ns]" t]} { fail "[file tail $d]: op_ptat has no first guess of IREF to plant on" }
+    spit $f "* A DELIBERATE TEST BUG (tests/test_faults.tcl, deck_fault_opguess): this copy of op_ptat starts\n* Newton in the kit's resistor model's non-physical solution, not at its own first guess of IREF.\n$t"
+}
+proc test_fault_op_not_the_block {} { run_fault_all opguess {sys_stuck sys_stuck_ref} {op_ptat startup_ptat} ptat.tsv }
+
 # The start-up bench must see the relaxation cycle that eight overshoot-assist units lock the
 # pair's rail into at ss, 0 C, 1.98 V (the corner the fault and short forms add for it; seen
 # first on the 4-load pair)
