@@ -377,6 +377,10 @@ output, headroom, both phase and gain margins, the rejection rows and the start-
 | sys_gbw | info | 38.2 (ff_80_low_rhigh) | 101 (ss_27_high_rlow) | spread 2.64× |
 | sys_pm_ota | info | 74.2 (ss_0_low_rhigh) | 87.4 (ff_80_low_rhigh) | info |
 
+From 998da89 the start-up's end state is held against op_ptat's operating point at the same
+corner, and the row `sys_stuck_ref` holds the state the reference ends in; the table above is
+older than both ("The start-up rows" has the figures since).
+
 What it does not do, with figures (`make check-full`, 4 loads); the rows are on the list
 (`spec/unmet.tsv`):
 
@@ -649,9 +653,13 @@ What tests what:
   - Every case and the verdicts it drew are written to `build/test/check/cases.tsv`.
 - **`tests/test_measures.tcl`** takes the benches' own least and most measures as the benches
   write them: the headroom as the smaller rail; the start-up time and the stuck state as the
-  larger of the two rails; the reference's sweeps as max − min; its start-up time and end error
-  as the later and larger of its two copies. It runs them on tiny decks of ideal sources, in both
-  orders.
+  larger of the two rails, the stuck state against the op bench's rails as the runner passes them
+  (the file `tubias::opref_text` writes); the reference's state at the start-up's end as the
+  larger of its two deviations, with its sign; the reference's sweeps as max − min; its start-up
+  time and end error as the later and larger of its two copies. It runs them on tiny decks of
+  ideal sources, in both orders. The stuck state and the reference's state also run just inside
+  and just past each side of their rows' limits, and the file of the op bench's figures is fed
+  node voltages and results without a figure, or with one that is not a number.
 - **`tests/test_tables.tcl`** checks CACE's least and most (`datasheet/agree.tcl`) and the
   datasheet's tables (`datasheet/report.py`) the same way.
 - **Planted faults** (`tests/test_faults.tcl`) count as caught only when the target row has a
@@ -662,6 +670,110 @@ The reference's start-up bench gives a figure even when a copy never comes withi
 output in its 6 ms. The measurement then reads the window's end: 5.99 ms from the 10 µs ramp's
 end, 5 ms from the 1 ms ramp's end. Before, such a copy left the figure empty. The planted
 reference without its start-up kick showed this at ss, 0 °C, 1.62 V.
+
+### The start-up rows
+
+The start-up benches (`startup` with a fixed Iref, `startup_ptat` fed by the reference) ramp the
+supply in 10 µs and run 20 ms. `t_settle` (rows `startup`, `sys_startup`) is the time after which
+both rails stay within 5 mV of their values at the end. The end state is then held against the
+operating point that the op bench of the same feed found at the same corner on the same netlists
+(`op` for `startup`, `op_ptat` for `startup_ptat`):
+
+- `stuck` (rows `stuck`, `sys_stuck`, ±5 mV) is the larger difference of the two rails.
+- With the reference, `ref_dev` (row `sys_stuck_ref`, ±50 %) is the larger deviation of two
+  currents from the design current mirror_k × iref × T/300.15 K: the current the reference
+  delivers over the transient's last 2 ms, and the current in op_ptat's operating point.
+
+The plan runs the op bench first, also at a corner where the form holds none of its rows (ss,
+0 °C, 1.98 V in the short and fault forms). The runner passes the op bench's rails (its node
+voltages) and its reference current to the deck as ngspice constants, in a file beside the deck
+(`lib/tubias/opref.tcl`). CACE's start-up template reads the same file, which
+`datasheet/cace_run.tcl` writes per corner. The runner stops with a sentence if the op bench's
+result or node voltages lack a figure, or hold one that is not a number.
+
+Before 998da89 the bench ran a plain `op` of its own after the transient. On the 64-load
+extraction at tt, 27 °C, 1.98 V, R high, the transient ended on op_ptat's solution (6.988 nA
+into IREF, VDDctrl 1.32501 V, VSSctrl 0.298787 V). That op landed on another DC solution of the
+block, 362.797 mV above the end on VDDctrl and 212.745 mV below it on VSSctrl, so `sys_stuck`
+read 362.797 mV. op_ptat's own deck without its first guess of IREF lands there too: the
+reference on the kit's resistor model's non-physical solution, 17 078 nA into IREF, VDDctrl
+1.68781 V, VSSctrl 0.0860451 V. A `.nodeset` toward
+op_ptat's solution would steer the transient's own operating point at t = 0 as well; the dut's
+comment in `lib/tubias/benches.tcl` says what a single node's guess did to the reference's start.
+The rails alone cannot tell a transient that never started held against an operating point that
+did not start either, since their rails agree. That case is what `sys_stuck_ref` is for.
+
+Figures, `tclsh sim/run.tcl bench designs/D build/D CORNER startup|startup_ptat full [cx]`, the op
+bench of the corner run first. Before is at f746b08, after at 998da89, on the same netlists:
+
+| design | corner | source | bench | stuck before (mV) | stuck after (mV) | ref_dev after (%) |
+|---|---|---|---|--:|--:|--:|
+| 64 loads | tt_27_high_rhigh | extraction | startup_ptat | 362.797 | 0.00251513 | -12.6514 |
+| 64 loads | tt_27_nom | extraction | startup_ptat | 0.00191545 | 0.00194334 | 0.074375 |
+| 4 loads | tt_27_nom | schematic | startup_ptat | 0.0022143 | 0.00222022 | 0.0745 |
+| 4 loads | ss_0_high | schematic | startup_ptat | 0.00199454 | 0.00204671 | 0.227876 |
+| 4 loads | tt_27_high_rhigh | schematic | startup_ptat | 0.00286581 | 0.00282632 | -12.6514 |
+| 4 loads | ss_0_low_rhigh | schematic | startup_ptat | 0.00235282 | 0.00224865 | -13.0876 |
+| 4 loads | fs_80_high_rlow | schematic | startup_ptat | 0.00140474 | 0.00188148 | 19.3025 |
+| 4 loads | tt_27_nom | schematic | startup | 0.00143198 | 0.00144867 | — |
+| 4 loads | ss_0_high | schematic | startup | 0.000789978 | 0.000769932 | — |
+| 4 loads | ff_80_high | schematic | startup | 0.00252651 | 0.00217454 | — |
+| 16 loads | tt_27_nom | schematic | startup_ptat | 0.00210218 | 0.00214958 | 0.0745 |
+| 16 loads | ss_0_high | schematic | startup_ptat | 0.00191342 | 0.00190418 | 0.227876 |
+| 16 loads | tt_27_high_rhigh | schematic | startup_ptat | 0.00284729 | 0.00286382 | -12.6514 |
+| 16 loads | ss_0_low_rhigh | schematic | startup_ptat | 0.00228356 | 0.000452121 | -13.0877 |
+| 16 loads | fs_80_high_rlow | schematic | startup_ptat | 0.00139869 | 0.00162379 | 19.3025 |
+| 16 loads | tt_27_nom | schematic | startup | 0.00118023 | 0.00117696 | — |
+| 16 loads | ss_0_high | schematic | startup | 0.000732346 | 0.000752395 | — |
+| 16 loads | ff_80_high | schematic | startup | 0.0026016 | 0.00241082 | — |
+| 64 loads | tt_27_nom | schematic | startup_ptat | 0.00200328 | 0.00203809 | 0.0745 |
+| 64 loads | ss_0_high | schematic | startup_ptat | 0.00180905 | 0.00178863 | 0.227876 |
+| 64 loads | tt_27_high_rhigh | schematic | startup_ptat | 0.00269932 | 0.00270497 | -12.6514 |
+| 64 loads | ss_0_low_rhigh | schematic | startup_ptat | 0.00214257 | 0.00217386 | -13.0876 |
+| 64 loads | fs_80_high_rlow | schematic | startup_ptat | 0.00101589 | 0.00111625 | 19.3025 |
+| 64 loads | tt_27_nom | schematic | startup | 0.00102019 | 0.00121826 | — |
+| 64 loads | ss_0_high | schematic | startup | 0.00069418 | 0.000766012 | — |
+| 64 loads | ff_80_high | schematic | startup | 0.00223455 | 0.00210885 | — |
+
+`t_settle` is the same in every case. `ref_dev` is that of the reference: the three
+configurations share one reference (the same iref), and read the same figures to within
+0.0001 %. The end's current agrees with op_ptat's to within 0.0013 % of the design current.
+
+The end's current is a mean over the last 2 ms because trapezoidal integration alternates the
+IREF node's current from one step to the next. On the same extraction it alternated between
+9.74 and 4.24 nA, while the rails held to the microvolt. The last point alone read −47.0 %. The
+mean is 6.988 nA, op_ptat's figure.
+
+The bench runs one analysis fewer than before (no `op`), and its run time stayed about the same.
+Three alternating runs of each deck on one core,
+16 loads, tt_27_nom, at f746b08 and 998da89 (user CPU, median): `startup` 8.13 s before and 7.73 s
+after, `startup_ptat` 17.0 s before and 14.9 s after. The host was loaded, and single runs moved
+by up to 1.4×. The short and fault forms run `op` and `op_ptat` once more per design, at ss,
+0 °C, 1.98 V; each op bench takes about 1 to 2 s there.
+
+Planted (`tests/test_faults.tcl`, each on the three configurations, fault form, at b7d3584):
+
+- **`test_fault_ptat_no_kick_fed_block`**: the reference without its start-up kick stays in its
+  zero-current state through the transient at tt_27_nom, ss_0_low and ss_0_high. It starts at
+  ff_80_high.
+  - `sys_stuck_ref` reads −99.918, −99.959 and −99.949 % at the corners where it stays dead.
+  - `sys_stuck` reads 154.96 to 511.78 mV there.
+  - `sys_startup` fails at tt_27_nom and ss_0_high, at 13.9 to 18.9 ms. At ss_0_low it reads
+    1.75 ms (16 loads) and 8.55 ms (4 loads), since the rails settle in the dead state. Only the
+    end-state rows see the dead reference at every one of those corners.
+  - The old measure (f746b08's deck on the same 4-load plant) caught it too. Its own op found the
+    started reference there, and it read stuck 193.021, 465.846 and 154.964 mV.
+- **`test_fault_op_not_the_block`**: a copy of op_ptat starts Newton in the non-physical solution
+  (a deliberate test bug patched into the copy). It reports 20 249 nA into IREF at ff_80_high on
+  every configuration, and 5 633 nA at ss_0_low on 16 loads.
+  - `sys_stuck_ref` reads +2.1503e+05 % there (+77 277 % at ss_0_low).
+  - `sys_stuck` reads 298.94, 323.16 and 381.44 mV (4, 16 and 64 loads).
+  - `sys_iref` and `sys_iload` fail with it.
+
+The table of the fed block's rows in "The PTAT reference" is of ca0a4aa, before the end state
+was held against op_ptat and before `sys_stuck_ref`. The short form reads
+`sys_stuck_ref` from −13.088 % (ss_0_low_rhigh) to 19.302 % (fs_80_high_rlow) on the three
+configurations (`tests/run.tcl test_short_form`, which runs `make sim-short`, at 3a27c2c).
 
 ### Design choices beside the specification
 
