@@ -297,9 +297,9 @@ proc tubias::bench_aggr {p {feed ideal}} {
 # over the transient's last 2 ms: trapezoidal integration alternates the current of the IREF
 # node from one step to the next (9.74 and 4.24 nA on the 64-load extraction at tt, 27 C,
 # 1.98 V, R high, whose mean, 6.988 nA, is the op bench's), where the rails hold to the
-# microvolt. A reference that never started
-# reads -100 %, one on the resistor model's non-physical solution (17 uA) thousands of percent;
-# a dead transient held against a dead operating point, whose rails agree, reads -100 % too.
+# microvolt. A reference that never started reads -100 %, one on the resistor model's
+# non-physical solution (17 uA) above +1e5 %; a dead transient held against a dead operating
+# point, whose rails agree, reads -100 % too.
 proc tubias::bench_startup {p {feed ideal}} {
     set s [dut_header $p "start-up from a supply ramp" $feed]
     append s "Vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})\n" [dut $p vdd tie $feed 0]
