@@ -1,0 +1,169 @@
+# Every accepted call signs off, not only the three configurations: a fixed list of calls beyond
+# them (tests/cases/calls.tsv), spread over the accepted ranges (each parameter at both ends of its
+# range, the cmiller/iref ratio at both ends, the largest pass current, every OTA size, pass widths
+# that are odd multiples of the grid before quantisation), each through check/signoff.tcl: the
+# generator with its layout, the layout's gate (both DRC decks, LVS with tubias's finger check),
+# the benches the call's sizes decide (the calls form: op, psrr and lg of the pair at the short
+# form's corners and of the block fed by the reference at typical and the resistor corners), and
+# the check of both tables against the list of what tubias does not meet. The list is fixed: no
+# call is chosen by chance here (make draw is the random draw, a score).
+
+lappend ::auto_path [file join $::root lib]
+package require tubias
+
+# the list: {name {generator options} covers} a call
+proc calls_list {} {
+    set out {}
+    foreach r [read_tsv [file join $::root tests cases calls.tsv]] {
+        lappend out [list [dict get $r name] [dict get $r args] [dict get $r covers]]
+    }
+    if {![llength $out]} { fail "tests/cases/calls.tsv holds no call" }
+    return $out
+}
+# generator options as the dict tubias::params takes
+proc call_dict {opts} {
+    set d {}
+    foreach {k v} $opts { dict set d [string range $k 2 end] $v }
+    return $d
+}
+
+# The list covers what it says: every call accepted; every OTA size; each parameter at both ends
+# of its range and the ratio at both of its; a call at the most loads its iref and cell accept; a
+# pass width that is an odd multiple of the 5 nm grid as given. Cheap: no drawing.
+proc test_calls_cover {} {
+    set u $tubias::user
+    set seen {}
+    set names {}
+    foreach c [calls_list] {
+        lassign $c name opts covers
+        if {$name in $names} { fail "call $name is listed twice" }
+        lappend names $name
+        set d [call_dict $opts]
+        set why [tubias::accepts $d]
+        if {$why ne ""} { fail "call $name ($opts) is not accepted: $why" }
+        set p [tubias::params $d]
+        dict set seen ota[dict get $p ota_k] 1
+        foreach k {iref wpass cmiller nload} {
+            set v [dict get $p $k]
+            foreach e {min max} { if {abs($v - [dict get $u $k $e]) <= 1e-9 * abs([dict get $u $k $e])} { dict set seen $k$e 1 } }
+        }
+        set r [expr {[dict get $p cmiller] / [dict get $p iref]}]
+        foreach e {min max} { if {abs($r - [dict get $tubias::ratio $e]) <= 1e-9 * [dict get $tubias::ratio $e]} { dict set seen ratio$e 1 } }
+        # the most loads accepted at this iref and cell: one more is refused
+        if {[tubias::accepts [dict merge $d [list nload [expr {[dict get $p nload] + 1}]]]] ne ""} { dict set seen nloadmost 1 }
+        # a pass width as given, an odd multiple of the grid
+        set w [expr {round([tubias::parse_eng [dict get $d wpass]] * 1e9)}]
+        if {$w % 10 == 5} { dict set seen oddgrid 1 }
+    }
+    set want {iref_min iref_max wpass_min wpass_max cmiller_min cmiller_max nload_min ratio_min ratio_max nload_most oddgrid}
+    foreach k $tubias::ota_sizes { lappend want ota$k }
+    set missing [lmap w $want {expr {[dict exists $seen [string map {_ ""} $w]] ? [continue] : $w}}]
+    if {[llength $missing]} { fail "the list of calls does not cover: $missing" }
+    note "[llength $names] calls: every OTA size, each parameter and the ratio at both ends, the most loads, an odd-grid pass width"
+}
+
+# Each call of the list through its own sign-off, side by side: every one must sign off.
+proc test_calls_sign_off {} {
+    set base [file join $::tbuild calls]
+    file delete -force $base
+    set cmds {}
+    set calls [calls_list]
+    foreach c $calls {
+        lassign $c name opts
+        lappend cmds [list tclsh [file join $::root check signoff.tcl] [file join $base $name] {*}$opts --name $name]
+    }
+    set t0 [clock seconds]
+    set res [run_parallel $cmds]
+    set dt [expr {[clock seconds] - $t0}]
+    set bad {}
+    foreach c $calls r $res {
+        lassign $c name opts
+        lassign $r rc out
+        set times [lmap l [split $out \n] {expr {[regexp {^signoff: (\w+): ok \(([0-9.]+) s\)} $l -> s t] ? "$s $t s" : [continue]}}]
+        if {$rc} {
+            lappend bad "$name ($opts), exit $rc:\n$out"
+        } else {
+            note "$name ($opts): signs off ([join $times {, }])"
+        }
+    }
+    if {[llength $bad]} { fail "[llength $bad] of [llength $calls] calls do not sign off:\n[join $bad \n\n]" }
+    note "[llength $calls] calls signed off in $dt s side by side"
+}
+
+# Where each call's OTA block sits against the rows of loads (tubias_top: the pair on top, rows of
+# loads below it, an OTA of a larger inverter than the loads' in a row of its own: the layout
+# engine's plan_top). Among the calls whose OTA cell is larger than inv_1, one must put the block
+# across VPWR and one across VGND from a row of loads, where the implants of the two rows meet
+# (both DRC decks held them at 0 in test_calls_sign_off); none may leave it in a row alone.
+proc test_calls_row_pairings {} {
+    source [file join $::root lib tubias layout.tcl]
+    set tap [tubias::lay::mag_parse [slurp $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag/$::tubias::lay::tapcell.mag]]
+    set rh [expr {[tubias::lay::cellh $tap] / 5}]
+    set gap [expr {[tubias::lay::r row_gap] / 5}]
+    set rails {}
+    set seen {}
+    foreach c [calls_list] {
+        lassign $c name opts
+        set k [expr {[dict exists [call_dict $opts] ota] ? [string range [dict get [call_dict $opts] ota] 4 end] : 1}]
+        if {$k == 1} { continue }
+        set f [file join $::tbuild calls $name build layout mag tubias_top.mag]
+        if {![file exists $f]} { fail "$name: no tubias_top.mag (test_calls_sign_off draws it)" }
+        # the block's row: rows start row_gap below the pair, rowh tall, row 0 flipped
+        if {![regexp {use tubias_ota\s+\S+[^\n]*\n[^\n]*\ntransform 1 0 -?\d+ 0 (-?1) (-?\d+)} [slurp $f] -> sy oy]} { fail "$name: tubias_top.mag has no tubias_ota" }
+        set row [expr {$sy < 0 ? (-$oy - $gap) / $rh : (-$oy - $gap) / $rh - 1}]
+        set rail [expr {$row == 0 ? "none" : ($row % 2 ? "VPWR" : "VGND")}]
+        lappend rails $rail
+        lappend seen "$name (inv_$k): row $row[expr {$row ? ", across $rail" : ", alone"}]"
+    }
+    foreach want {VPWR VGND} { if {$want ni $rails} { fail "no call puts an OTA block of a larger cell across $want from a row of loads ([join $seen {; }]); choose other calls" } }
+    if {"none" in $rails} { fail "a call leaves its OTA block in a row alone ([join $seen {; }])" }
+    note [join $seen {; }]
+}
+
+# The sign-off's own verdicts: usage errors exit 2; a call the generator refuses exits 3 with its
+# sentence; and on a copy of the tree carrying two deliberate test bugs (the layout's gate always
+# failing, the list of what tubias does not meet without its DC-rejection line) a call fails at
+# the layout and at the pair's check, and its other stages are still run and pass.
+proc test_calls_signoff_fails {} {
+    set s [file join $::root check signoff.tcl]
+    set base [file join $::tbuild calls_plant]
+    file delete -force $base
+    foreach {args want} [list {} 2 [list $base] 2 [list --jobs x $base --iref 1n] 2 [list $base --iref 1n --out x] 2] {
+        lassign [run tclsh $s {*}$args] rc out
+        if {$rc != $want} { fail "signoff.tcl $args: exit $rc, not $want: $out" }
+    }
+    lassign [run tclsh $s [file join $base refused] --iref 1.06n --nload 4 --wpass 2u --cmiller 5p] rc out
+    if {$rc != 3 || ![string match "*refused: tubias: parameter 'iref'*" $out]} { fail "a refused call: exit $rc: $out" }
+    # the copy: the scripts, the library, the tables, no build tree
+    set copy [file join $base tree]
+    file mkdir $copy
+    foreach d {bin lib check layout sim spec} { file copy [file join $::root $d] [file join $copy $d] }
+    # deliberate test bug 1: the layout's gate fails whatever the results
+    set f [file join $copy layout run.tcl]
+    set t [slurp $f]
+    if {![regsub {\nproc do_gate \{[^\n]*\{\n} $t "&    # DELIBERATE TEST BUG (tests/test_calls.tcl): the gate fails whatever the layout holds\n    puts \"gate: planted failure\"; exit 1\n" t]} { fail "layout/run.tcl: no proc do_gate to plant the gate's failure in" }
+    spit $f $t
+    # deliberate test bug 2: the list without the line that holds the pair's DC rejection
+    set f [file join $copy spec unmet.tsv]
+    set lines [split [slurp $f] \n]
+    set kept [lmap l $lines {expr {[string match "rej_dc\t*" $l] ? [continue] : $l}}]
+    if {[llength $kept] == [llength $lines]} { fail "spec/unmet.tsv has no rej_dc line to take out" }
+    spit $f "# DELIBERATE TEST BUG (tests/test_calls.tcl): the rej_dc line is taken out\n[join $kept \n]"
+    lassign [run tclsh [file join $copy check signoff.tcl] [file join $base call] --iref 1n --nload 4 --wpass 2u --cmiller 4p --name plant] rc out
+    if {$rc != 1} { fail "the planted copy: exit $rc, not 1: $out" }
+    foreach {stage verdict} {generate ok layout FAIL benches ok check_spec FAIL check_ptat ok} {
+        if {![regexp -line "^signoff: $stage: $verdict" $out]} { fail "the planted copy: stage $stage is not '$verdict':\n$out" }
+    }
+    if {![string match "*FAILS at layout, check_spec*" $out]} { fail "the planted copy's closing line names other stages:\n$out" }
+    # make layout, drc and lvs on that copy (the call's design in its designs/): each ends with the
+    # gate, and must exit non-zero
+    file copy [file join $::root Makefile] [file join $::root mk] $copy
+    file mkdir [file join $copy designs] [file join $copy configs]
+    file copy [file join $base call design] [file join $copy designs plant]
+    spit [file join $copy configs plant.args] "--iref 1n --nload 4 --wpass 2u --cmiller 4p\n"
+    foreach target {layout drc lvs} {
+        lassign [run make -C $copy -s $target DESIGNS=plant] rc out
+        if {$rc == 0 || ![string match "*planted failure*" $out]} { fail "make $target on the planted copy: exit $rc: $out" }
+    }
+    note "usage errors exit 2; a refused call exits 3; the planted copy fails at layout and check_spec, and its other stages pass; make layout, drc and lvs on it exit non-zero"
+}
