@@ -5,7 +5,7 @@ BUILD    := build
 JOBS     ?= $(shell nproc)
 TCLSH    := tclsh
 
-.PHONY: help all designs netlist layout drc lvs pex sim-short sim-full check-short check-full sim-cx-short sim-cx-full check-cx-short check-cx-full datasheet characterise venv test devdata ota-size doc clean
+.PHONY: help all designs netlist layout drc lvs pex sim-short sim-full check-short check-full sim-cx-short sim-cx-full check-cx-short check-cx-full datasheet characterise venv test devdata ota-size doc area-fixture clean
 .DEFAULT_GOAL := all
 
 help:            ## this list
@@ -61,6 +61,10 @@ ota-size:        ## the OTA demonstrator against its cell size (doc/devdata/ota_
 
 doc: devdata     ## refresh the generated tables in doc/hand-analysis.md
 	@$(TCLSH) analysis/report.tcl doc/hand-analysis.md doc/devdata
+
+AREA_CALLS ?= 96
+area-fixture:    ## draw the configurations, the README's refused call and AREA_CALLS calls spread over the accepted ranges (2 at a time) -> tests/cases/pair_area.tsv, the drawn areas the area estimate is held to
+	@$(TCLSH) tests/area_fixture.tcl tests/cases/pair_area.tsv $(AREA_CALLS)
 
 test:            ## the tests: spec table, device data, generator, regeneration, short form, planted faults
 	@$(TCLSH) tests/run.tcl
