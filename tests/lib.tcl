@@ -77,11 +77,12 @@ proc snapshot_diff {a b} {
     return $msgs
 }
 
-# Run several commands at once, at most nproc at a time; returns {exit_code output} of each,
-# in the order given (as `run` returns for one). Each command's output and exit code go to
-# files of its own, so no pipe fills while another command is waited for.
-proc run_parallel {cmds} {
+# Run several commands at once, at most nproc (and at most MOST, if given) at a time; returns
+# {exit_code output} of each, in the order given (as `run` returns for one). Each command's
+# output and exit code go to files of its own, so no pipe fills while another command is waited for.
+proc run_parallel {cmds {most 0}} {
     set n [string trim [exec nproc]]
+    if {$most > 0} { set n [expr {min($n, $most)}] }
     set dir [file join $::tbuild parallel.[pid]]
     file delete -force $dir
     file mkdir $dir

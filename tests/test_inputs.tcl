@@ -374,15 +374,32 @@ proc test_internal_error {} {
     note $msg
 }
 
-# a call whose drawn pair would exceed the area row is refused, and nothing is written
-# (planted: the row's figure lowered in the child, so that the 4-load pair exceeds it)
+# a call whose pair is well over the area row is refused before it is drawn, in a fraction of a
+# second, and nothing is written (planted: the row's figure lowered in the child, so that the
+# 4-load pair's quick estimate exceeds it by more than the estimate's margin)
 proc test_area_refused {} {
     set s [file join $::tbuild out_cases area]
     file delete -force $s
     file mkdir $s
+    set t0 [clock milliseconds]
     lassign [api_in $s "set tubias::area_max 0.001; tubias::generate iref 1n nload 4 wpass 2u cmiller 4p out d"] rc msg
-    refused "area over the row" $rc $msg {is [0-9.]+ mm², over the 0.001 mm² area row; lower nload, iref or cmiller\.$}
+    set t [expr {[clock milliseconds] - $t0}]
+    refused "area over the row" $rc $msg {is estimated before drawing at [0-9.]+ mm², over the 0.001 mm² area row by more than the estimate's margin of [0-9.]+ mm²; lower cmiller, or the current through the VDDctrl pass device \(nload, iref, a smaller OTA cell\)\.$}
     # every entry, hidden or not (glob's -types {d f hidden} lists the hidden ones only)
+    set left [lsearch -all -inline -not -regexp [concat [glob -nocomplain -directory $s *] [glob -nocomplain -directory $s -types hidden *]] {/\.\.?$}]
+    if {[llength $left]} { fail "something was left: $left" }
+    note "$msg ($t ms, the child's start included)"
+}
+
+# The last guard: a drawn pair over the area row is refused after drawing, and nothing is
+# written (planted in the child: both estimates report a pair far under a lowered row, and no
+# choice, so that Magic searches and draws the 4-load pair at its 0.0129 mm²)
+proc test_area_last_guard {} {
+    set s [file join $::tbuild out_cases area_guard]
+    file delete -force $s
+    file mkdir $s
+    lassign [api_in $s "# deliberate test bug: the estimates report a pair of 1 µm²\nproc tubias::pair_area_screen {p} { return 1e-6 }\nproc tubias::pair_area {p} { return {area 0.000001 choice {}} }\nset tubias::area_max 0.005; tubias::generate iref 1n nload 4 wpass 2u cmiller 4p out d"] rc msg
+    refused "drawn over the row" $rc $msg {^tubias: the pair drawn for iref = 1nA, nload = 4, wpass = 2um, cmiller = 4pF, ota = inv_1 is 0\.012904 mm², over the 0\.005 mm² area row; lower cmiller, or the current through the VDDctrl pass device \(nload, iref, a smaller OTA cell\)\.$}
     set left [lsearch -all -inline -not -regexp [concat [glob -nocomplain -directory $s *] [glob -nocomplain -directory $s -types hidden *]] {/\.\.?$}]
     if {[llength $left]} { fail "something was left: $left" }
     note $msg
@@ -652,11 +669,14 @@ proc test_bounds_pass {} {
     note "pass current (at most [bounds_text $tubias::pass_max A]): [join $seen {, }]"
 }
 
-# The area row, applied once the pair is drawn: the 4-load pair is drawn as the package
-# stands, then the row is planted in a child (as test_area_refused does) at exactly the
-# area it reported in mag/layout.manifest (accepted, the same area drawn) and at one unit of
-# that printed area's last digit below it (refused with the area sentence, nothing left).
-# Three draws; the last two run side by side.
+# The area row, decided before drawing: the 4-load pair is drawn as the package stands, then
+# the row is planted in a child (as test_area_refused does) at exactly the area it reported in
+# mag/layout.manifest (accepted, the same area drawn) and at one unit of that printed area's
+# last digit below it (refused by the layout engine's search before drawing, with the estimate
+# and the row in the sentence, nothing left: the quick estimate, 0.0119 mm², lets it through).
+# And the quick estimate's own limit: the row planted where the estimate is exactly its margin
+# over it (the search decides: tubias::area_screen_decide passes the call) and one digit below
+# (refused by the quick estimate). Two draws and a search that refuses (those two side by side).
 proc test_bounds_area {} {
     bounds_pkg
     set call {iref 1n nload 4 wpass 2u cmiller 4p}
@@ -675,7 +695,7 @@ proc test_bounds_area {} {
         spit $f "lappend auto_path [list [file join $::root lib]]\npackage require tubias\nset tubias::area_max $max\nif {\[catch {tubias::generate $call out [list [file join $s $d d]]} m\]} { puts \$m; exit 1 }\n"
         lappend cmds [list tclsh $f]
     }
-    lassign [run_parallel $cmds] r_at r_below
+    lassign [run_parallel $cmds 2] r_at r_below
     file delete [file join $s at.tcl] [file join $s below.tcl]
     lassign $r_at rc msg
     if {$rc} { fail "area_max $area (the drawn area): refused: $msg" }
@@ -683,9 +703,25 @@ proc test_bounds_area {} {
     if {$again ne $area} { fail "the same call drew $again mm², then $area mm²" }
     lassign $r_below rc msg
     set p [tubias::check_user $call]
-    set re "^tubias: the pair drawn for iref = [bounds_re [bounds_text [dict get $p iref] A]], nload = [dict get $p nload], cmiller = [bounds_re [bounds_text [dict get $p cmiller] F]] is [bounds_re $area] mm², over the [bounds_re $below] mm² area row; lower nload, iref or cmiller\\.\$"
+    set re "^tubias: the pair for iref = [bounds_re [bounds_text [dict get $p iref] A]], nload = [dict get $p nload], wpass = [bounds_re [bounds_text [dict get $p wpass] m]], cmiller = [bounds_re [bounds_text [dict get $p cmiller] F]], ota = inv_1 would be drawn at [bounds_re $area] mm² \\(its layout planned before drawing\\), over the [bounds_re $below] mm² area row; lower cmiller, or the current through the VDDctrl pass device \\(nload, iref, a smaller OTA cell\\)\\.\$"
     refused "area_max $below" $rc $msg $re
     set left [bounds_left [file join $s below]]
     if {[llength $left]} { fail "area_max $below: something was left: $left" }
-    note "4-load pair ($call) drawn at $area mm² under the row as the package stands ($tubias::area_max mm²): accepted with area_max $area, refused with area_max $below, nothing left"
+    # the quick estimate's limit, on the same call: its figure in whole µm², the margin's too
+    set pp [tubias::params [concat $call out x]]
+    set screen [tubias::pair_area_screen $pp]
+    set m [dict get $tubias::area_screen margin]
+    set at [format %.6f [expr {(round($screen * 1e6) - round($m * 1e6)) / 1e6}]]
+    set under [format %.6f [expr {$at - 1e-6}]]
+    set keep $tubias::area_max
+    try {
+        set tubias::area_max $at
+        if {[catch {tubias::area_screen_decide $pp} msg]} { fail "the quick estimate [format %.6f $screen] mm² with the row at $at mm² (its margin under it): refused: $msg" }
+        set tubias::area_max $under
+        set rc [catch {tubias::area_screen_decide $pp} msg]
+        refused "the quick estimate with the row at $under mm²" $rc $msg "is estimated before drawing at [bounds_re [format %.6f $screen]] mm², over the [bounds_re $under] mm² area row by more than the estimate's margin of [bounds_re $m] mm²"
+    } finally {
+        set tubias::area_max $keep
+    }
+    note "4-load pair ($call) drawn at $area mm² under the row as the package stands ($tubias::area_max mm²): accepted with area_max $area, refused before drawing with area_max $below, nothing left; its quick estimate [format %.6f $screen] mm² passes with area_max $at and refuses with $under"
 }

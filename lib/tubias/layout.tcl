@@ -1421,9 +1421,15 @@ proc tubias::lay::plan_cell {groups caps infos capinfo pins wt {dry 0} {fixed {}
         variable spare
         set mk [list [dict get $g id] $cols $spare]
         if {![info exists memo] || ![dict exists $memo $mk]} {
-            set a [plan_group $g $infos $cols 1]
+            # each form of a group's blocks once (the lean pass reuses the first's)
+            foreach avoid {1 0} {
+                set ak [list avoid [dict get $g id] $cols $avoid]
+                if {![info exists memo] || ![dict exists $memo $ak]} { dict set memo $ak [plan_group $g $infos $cols $avoid] }
+                if {$spare} { break }
+            }
+            set a [dict get $memo [list avoid [dict get $g id] $cols 1]]
             if {!$spare} {
-                set b [plan_group $g $infos $cols 0]
+                set b [dict get $memo [list avoid [dict get $g id] $cols 0]]
                 if {[llength $b] < [llength $a]} { set a $b }
             }
             dict set memo $mk $a
@@ -1829,9 +1835,27 @@ proc tubias::lay::plan_mims {caps capinfo mx0 wmax} {
     return [dict create paints $paints insts $insts tracks $tracks placed $placed right $right top $top]
 }
 
+# The areas (mm²) of the plans that best_cell's search compares (dry, the device-list order)
+# at the device-column widths WTS (nm), in the form SPARE (1, or 0: lean): the area
+# estimate's quick screen (area.tcl) runs a few of them
+proc tubias::lay::dry_areas {groups caps infos capinfo pins spare_form wts {fixed {}}} {
+    variable memo
+    unset -nocomplain memo
+    variable roles [net_roles $groups $caps $pins]
+    variable spare $spare_form
+    set out {}
+    foreach wt $wts {
+        lassign [dict get [plan_cell $groups $caps $infos $capinfo $pins $wt 1 $fixed] bbox] x0 y0 x1 y1
+        lappend out [expr {double($x1 - $x0) * ($y1 - $y0) / 1e12}]
+    }
+    return $out
+}
+
 # Choose the device-column width and the MIM grid columns with the smallest bounding box
 # (fixed: blocks of their own size, plan_res and plan_pnp; no column narrower than they are)
-proc tubias::lay::best_cell {groups caps infos capinfo pins {fixed {}}} {
+# CHOICE ({wt UM spare 0|1}, the search's result made beforehand: tubias::pair_area) skips
+# the search and plans that column width and form
+proc tubias::lay::best_cell {groups caps infos capinfo pins {fixed {}} {choice {}}} {
     # block plans are remembered per cell (the group ids of two cells may coincide)
     variable memo
     unset -nocomplain memo
@@ -1848,6 +1872,13 @@ proc tubias::lay::best_cell {groups caps infos capinfo pins {fixed {}}} {
     # first with every sensitive net off the gates of others; if that pair is larger
     # than area_max, again in the lean form (see plan_cell)
     variable spare
+    if {[llength $choice]} {
+        set spare [dict get $choice spare]
+        set best [expr {int(round([dict get $choice wt] * 1000))}]
+        set plan [plan_cell $groups $caps $infos $capinfo $pins $best 0 $fixed]
+        dict set plan choice [list wt [expr {$best / 1000.0}] spare $spare]
+        return $plan
+    }
     foreach spare {1 0} {
         set best ""
         set barea 0
@@ -2487,7 +2518,9 @@ proc tubias::lay::emit {cell plan} {
 }
 
 # the whole build: circuits in, cells and a manifest out
-proc tubias::lay::build {pair ota top ptat topptat} {
+# CHOICE: the pair's column width and form chosen beforehand from the closed forms of the
+# unit cells (area.tcl), drawn once the cells the generator drew are checked against them
+proc tubias::lay::build {pair ota top ptat topptat {choice {}}} {
     load tubias_scratch
     lassign [expand $pair] groups caps
     set infos [unit_infos $groups]
@@ -2495,7 +2528,8 @@ proc tubias::lay::build {pair ota top ptat topptat} {
     set f [open layout.geometry w]
     puts $f [list groups $groups caps $caps infos $infos capinfo $capinfo pins [dict get $pair pins]]
     close $f
-    set plan [best_cell $groups $caps $infos $capinfo [dict get $pair pins]]
+    if {[llength $choice]} { check_forms $groups $caps $infos $capinfo }
+    set plan [best_cell $groups $caps $infos $capinfo [dict get $pair pins] {} $choice]
     emit tubias_pair $plan
     # stock cells: read from the kit, used by reference
     variable tapcell
@@ -2578,7 +2612,24 @@ proc tubias::lay::build {pair ota top ptat topptat} {
 #======================================================================
 # circuits: optional dict with keys pair, ota, top replacing the device lists of p
 # (tests draw synthetic device lists through it)
-proc tubias::layout_script {p {circuits {}}} {
+# The engine as a script for Magic: its variables and every proc of tubias::lay, verbatim
+proc tubias::lay_script {} {
+    set s ""
+    foreach v {rules tap_pads row_levels kinds arrays tapcell forms form_kinds} {
+        append s [list set ::tubias::lay::$v [set ::tubias::lay::$v]]\n
+    }
+    foreach pr [lsort [info procs ::tubias::lay::*]] {
+        set args {}
+        foreach a [info args $pr] {
+            if {[info default $pr $a d]} { lappend args [list $a $d] } else { lappend args $a }
+        }
+        append s [list proc $pr $args [info body $pr]]\n
+    }
+    return $s
+}
+
+# choice: the pair's column width and form chosen beforehand (tubias::pair_area), or none
+proc tubias::layout_script {p {circuits {}} {choice {}}} {
     set pair [expr {[dict exists $circuits pair] ? [dict get $circuits pair] : [pair_circuit $p]}]
     set ota [expr {[dict exists $circuits ota] ? [dict get $circuits ota] : [ota_circuit $p]}]
     set top [expr {[dict exists $circuits top] ? [dict get $circuits top] : [top_circuit $p]}]
@@ -2596,33 +2647,24 @@ proc tubias::layout_script {p {circuits {}}} {
         }
         dict set $c devices $devs
     }
-    foreach v {rules tap_pads row_levels kinds arrays tapcell} {
-        append s [list set ::tubias::lay::$v [set ::tubias::lay::$v]]\n
-    }
-    foreach pr [lsort [info procs ::tubias::lay::*]] {
-        set args {}
-        foreach a [info args $pr] {
-            if {[info default $pr $a d]} { lappend args [list $a $d] } else { lappend args $a }
-        }
-        append s [list proc $pr $args [info body $pr]]\n
-    }
-    append s "tubias::lay::build [list $pair] [list $ota] [list $top] [list $ptat] [list $topptat]\n"
+    append s [lay_script]
+    append s "tubias::lay::build [list $pair] [list $ota] [list $top] [list $ptat] [list $topptat] [list $choice]\n"
     append s "quit -noprompt\n"
     return $s
 }
 
 #---- Drawing a design's layout: Magic in batch, the cells saved by name ----
-# tubias::draw_layout P DIR ?CIRCUITS? runs the script of tubias::layout_script in a scratch
+# tubias::draw_layout P DIR ?CIRCUITS? ?CHOICE? runs the script of tubias::layout_script in a scratch
 # folder inside DIR, moves tubias_pair/_ota/_top, the generated device cells they use and
 # layout.manifest into DIR/mag (timestamps zeroed: a redraw gives the same bytes) and
 # removes the scratch folder. Returns the manifest dict. Errors are one sentence.
-proc tubias::draw_layout {p dir {circuits {}}} {
+proc tubias::draw_layout {p dir {circuits {}} {choice {}}} {
     global env
     set scratch [file join $dir .magic]
     set mag [file join $dir mag]
     file delete -force $scratch $mag
     file mkdir $scratch $mag
-    spit [file join $scratch build.tcl] [layout_script $p $circuits]
+    spit [file join $scratch build.tcl] [layout_script $p $circuits $choice]
     set rc $env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
     catch {exec sh -c "cd [list $scratch] && magic -dnull -noconsole -rcfile [list $rc] build.tcl > build.log 2>&1 < /dev/null"}
     set log [expr {[file exists [file join $scratch build.log]] ? [slurp [file join $scratch build.log]] : ""}]

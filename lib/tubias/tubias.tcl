@@ -15,7 +15,7 @@ namespace eval tubias {
     variable libdir [file dirname [file normalize [info script]]]
 }
 # the loop variable lives in tubias's namespace, not in the caller's global one
-foreach tubias::libfile {files spec models params circuit xschem benches layout cace} {
+foreach tubias::libfile {files spec models params circuit xschem benches layout area cace} {
     source -encoding utf-8 [file join $tubias::libdir $tubias::libfile.tcl]
 }
 # the area row of the pair (spec/spec.tsv row area), mm²: a drawn pair over it is refused
@@ -177,15 +177,16 @@ proc tubias::move {from to} {
 
 # Writes the files of a views dict (relative path -> text) into DIR.
 # The whole design into DIR: the text views, then (unless LAYOUT is no) the Magic layout
-# drawn from the same device lists into DIR/mag.
-proc tubias::write_design {v p layout dir} {
+# drawn from the same device lists into DIR/mag, the pair as CHOICE plans it (area_decide).
+proc tubias::write_design {v p layout choice dir} {
     write_views $v $dir
     if {$layout eq "yes"} {
-        set m [draw_layout $p $dir]
-        # the area row holds for every accepted call: a layout over it is refused
+        set m [draw_layout $p $dir {} $choice]
+        # the last guard: the estimate (area_decide) refused every pair over the area row
+        # before anything was written; a drawing over it still is refused
         variable area_max
         if {[dict get $m pair_area_mm2] > $area_max} {
-            refuse "the pair drawn for iref = [fmt_eng [dict get $p iref] A], nload = [dict get $p nload], cmiller = [fmt_eng [dict get $p cmiller] F] is [dict get $m pair_area_mm2] mm², over the $area_max mm² area row; lower nload, iref or cmiller."
+            refuse "the pair drawn for [area_call_text $p] is [dict get $m pair_area_mm2] mm², over the $area_max mm² area row; [area_lower]."
         }
     }
 }
@@ -289,12 +290,19 @@ proc tubias::generate_checked {args} {
     if {![dict exists $args out]} {
         refuse "parameter 'out' (output folder) is missing; give a folder path such as designs/tubias_n16."
     }
-    # everything is checked and built in memory before the first file is written
+    # everything is checked and built in memory before the first file is written, the
+    # cheap checks first
     set p [params $args]
-    set v [views $p]
     set out [out_path [dict get $args out]]
     set layout [expr {[dict exists $args layout] ? [dict get $args layout] : "yes"}]
-    install $out [list [namespace current]::write_design $v $p $layout]
+    # the area row (spec/spec.tsv row area), decided before anything is drawn (area.tcl): a
+    # pair well over it is refused in a fraction of a second, any other pair over it after
+    # the layout engine's search, which the drawing then takes
+    if {$layout eq "yes"} { area_screen_decide $p }
+    set v [views $p]
+    set choice {}
+    if {$layout eq "yes"} { set choice [area_decide $p] }
+    install $out [list [namespace current]::write_design $v $p $layout $choice]
     return $p
 }
 
