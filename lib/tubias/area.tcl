@@ -167,14 +167,14 @@ proc tubias::pair_area {p} {
 
 #---- The quick screen ----
 namespace eval tubias {
-    # The screen: the lean form's (spare 0) planning runs at four device-column widths, the
-    # least of their areas. They are the widths that the drawn pairs of the fixture
-    # (tests/cases/pair_area.tsv) took most often, 60 of 100 (one or two MIM columns to a
-    # tier); a pair over the area row is drawn in the lean form, at the width whose planning
-    # run is least, and its drawn area was never below that run's. Over the fixture the
-    # screen exceeded the drawn area by 0.00029 mm² at most, where the search found a width
-    # the four miss; margin: how far over the row the screen must be to refuse, above that
-    # (tests/test_area.tcl holds the screen to it on every call of the fixture).
+    # The screen: the lean form's (spare 0) planning runs at four device-column widths (um),
+    # the least of their areas. A pair over the area row is drawn in the lean form (best_cell),
+    # at the width whose planning run is least, and on every call of the fixture
+    # (tests/cases/pair_area.tsv) its drawn area was not below that run's. The four are the
+    # widths the fixture's pairs were drawn at most often (one or two MIM columns to a tier):
+    # 73 of its 100 calls. Where the search found a width the four miss, the screen exceeded
+    # the drawn area, by 0.00029 mm² at most. Margin (mm²): how far over the row the screen
+    # must be to refuse; tests/test_area.tcl holds the screen to it on every fixture call.
     variable area_screen {wt {39.38 43.38 65.38 68.38} margin 0.0005}
 }
 
