@@ -354,6 +354,7 @@ lappend rows [list "cmiller / iref" "Miller capacitor per unit of reference curr
     "[f %g [expr {[dict get $tubias::ratio min] * 1e3}]] pF/nA" "[f %g [expr {[dict get $tubias::ratio max] * 1e3}]] pF/nA"]
 lappend rows [list "(nload + 5·k + [dict get $D replica_mp])·iref" "current of the VDDctrl pass device (k: the OTA's cell inv_k)" "" [tubias::fmt_eng $tubias::pass_max A]]
 lappend rows [list "ota" "the OTA demonstrator's cell" "inv_[lindex $tubias::ota_sizes 0]" "inv_[lindex $tubias::ota_sizes end] (stock sizes [join $tubias::ota_sizes {, }])"]
+lappend rows [list "pair area" "bounding box of tubias_pair, decided before drawing (lib/tubias/area.tcl)" "" "$tubias::area_max mm²"]
 dict set T ranges [table {parameter meaning min max} $rows]
 
 #---- rewrite the markers ----

@@ -167,7 +167,8 @@ and the reference side by side, IOUT wired to IREF). The design folder holds the
 - Extraction: flat, with every capacitance (the post-layout benches run on it, parallel identical
   devices merged as the schematic writes them) and flat R+C.
 - The spec rows `area` (the pair's bounding box), `drc_magic`, `drc_klayout`, `drc_rules`, `lvs`
-  read these results; the generator also refuses a call whose drawn pair exceeds the area row.
+  read these results; the generator refuses a call whose pair exceeds the area row before it draws
+  (see "The generator"), and measures the drawn pair again as a last guard.
   `make layout`, `make drc` and `make lvs` end with the gate (`layout/run.tcl gate`), which holds
   the layout's rows against the results. It exits 1, with a sentence for each failing row, when a
   count is past its limit, a result is missing, or a figure is not a number. A stage run on its
@@ -249,18 +250,56 @@ wpass 8u cmiller 4p out designs/tubias_n64`.
 | `--wpass` | pass-device width, both rails | 1 µm to 20 µm |
 | `--cmiller` | Miller capacitor of each loop (MIM, drawn as equal squares ≤ 25 µm) | 3 pF to 7 pF, and 4 to 8 pF per nA of `--iref` |
 | `--ota` | optional: the OTA demonstrator's stock cell `inv_k` (default `inv_1`); an `inv_k` counts as k unit loads and drives a k pF load | `inv_1`, `inv_2`, `inv_4`, `inv_6`, `inv_8`, `inv_12`, `inv_16` |
+| the pair's area | the bounding box of `tubias_pair` as drawn (`mag/layout.manifest`, `pair_area_mm2`): it grows with `--cmiller` (the Miller arrays and the MIM decoupling over the devices) and with the pass current (the MOS decoupling), a little with `--wpass` | at most 0.015 mm² (`spec/spec.tsv` row `area`), decided before anything is drawn (see below); with `--layout no` nothing is drawn and the area is not decided |
 | `--out` | output folder: new, or an existing tubias design (which is replaced) | any path but the root, the working folder, a folder inside a design, or a path through a file |
 | `--name` | optional design name, written into the schematics' titles, the benches and `tubias.design` (default `tubias_n<nload>`) | a letter or `_`, then up to 63 letters, digits or `_` (safe as a SPICE/Magic cell name and a file name) |
+| `--layout` | optional: draw the Magic layout (`mag/`) or not | `yes` (default) or `no` |
 
 The four parameters set everything else: the VDDctrl decoupling is derived from the pass current
 (0.45 pF per nA, thin-oxide `nfet_01v8` capacitors in 8 µm cells), the Miller arrays from
 `--cmiller`. Engineering notation is accepted (`1n`, `2.5p`, `4u`). Each option is given once. Bad input gets
 one sentence naming the parameter, its value and what is accepted, a non-zero exit, and nothing
 written; `tubias::generate` refuses the same way (an error whose message is that sentence). The
-same call twice gives identical files. The ranges come from `doc/hand-analysis.md` §10. One more
-refusal comes after the layout is drawn: a pair whose bounding box exceeds the area row
-(`spec/spec.tsv` row `area`, which the generator reads) is refused with its area. Every bound
+same call twice gives identical files. The ranges come from `doc/hand-analysis.md` §10. Every bound
 is tried one step of its last digit inside and outside (`tests/test_inputs.tcl`, `test_bounds_*`).
+
+The area row is the one rule the ranges above do not hold: of 96 calls spread over them
+(`tests/cases/pair_area.tsv`), 43 are drawn over 0.015 mm². The generator decides it from the device
+list before it draws or writes anything (`lib/tubias/area.tcl`). The layout engine plans the pair
+from the unit cells the kit's generators draw; `area.tcl` gives those cells in closed form, so the
+engine's own search runs in Tcl without Magic and finds the pair Magic would draw, to the last digit of
+its area. Each refusal is one sentence with the call, the estimate, the row and what to lower:
+- a quick screen first: four of the search's planning runs, the lean form at four device-column
+  widths, in about 0.4 s. It refuses a call whose screen is over the row by more than its margin of
+  0.0005 mm²;
+- then the search, 5 to 20 s as it took inside Magic before, refuses any other pair over the row.
+  Its choice, the device-column width and form, is what Magic draws, once it has checked that every
+  unit cell the kit's generator drew is the closed form's. An accepted call takes about as long as
+  before: the search has moved out of Magic;
+- the drawn pair is measured after drawing as a last guard.
+
+The fixture holds 100 calls drawn by `make area-fixture` at 934f8c6: the three configurations, the
+first call timed below and 96 calls spread over the ranges. On it:
+- the screen was never over the drawn area by more than 0.00029 mm²;
+- the screen refused 26 of the 47 calls drawn over the row, and none of the 53 within it;
+- the search refused the other 21.
+
+`tests/test_area.tcl` holds each fixture call to its drawn area and the screen to its margin. It
+also holds the closed forms to the cells the kit's generator draws, and draws three fixture calls
+again. `test_bounds_area` tries the limits of the screen and of the search.
+
+Timed on this machine while other jobs ran (load about 6 on its 8 cores), each command in turn at
+88b809c (before) and at 2efae51 (after):
+
+| call | before | after |
+|---|---|---|
+| `bin/tubias --iref 0.95n --nload 37 --wpass 1.5u --cmiller 7p --ota inv_8 --out X` (drawn at 0.029971 mm²), refused | 18.8 to 25.5 s (6 runs), after drawing | 0.36 to 0.64 s (3 runs), by the screen |
+| `--iref 0.83n --nload 67 --wpass 6.59u --cmiller 4.76p --ota inv_4` (0.023453 mm²), refused | 19.1 to 22.7 s (3 runs), after drawing | 13.3 and 16.1 s, by the search, nothing drawn |
+| the 4-load configuration, accepted and drawn | 9.7 to 18.0 s (11 runs) | 10.6 to 18.5 s (8 runs) |
+| the 64-load configuration, accepted and drawn | 20.1 to 24.7 s (3 runs) | 16.4 and 19.5 s |
+
+The machine's load moves the 4-load call more than the change does. The 64-load call is faster
+because its search's second, lean pass now reuses the block plans of the first pass.
 
 The output folder is normalised first (`designs/tubias_n4/`, `./designs/x/../tubias_n4` and
 `designs/tubias_n4` are one folder; a name starting with `~` is a folder of that name, not a home

@@ -308,9 +308,9 @@ and a low crossover rather than from the capacitor alone. Estimates, tt, 27 °C,
 <!--t:loop-->
 | loads N | Cmiller (pF) | pass current (nA) | DC loop gain (dB) | crossover f_c (kHz) | RHP zero (kHz) | replica-drain pole (kHz) | rail pole (kHz) | PM estimate (°) | rail C_D (pF) | decoupling cells |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 4 | 4.0 | 72.0 | 84 | 0.38 | 71.9 | 706 | 10.6 | 88 | 28.9 | 61 |
-| 16 (inv_12 OTA) | 4.0 | 124.0 | 72 | 0.38 | 123.9 | 706 | 13.0 | 88 | 49.9 | 105 |
-| 64 | 4.0 | 117.0 | 72 | 0.38 | 116.9 | 706 | 12.9 | 88 | 47.0 | 99 |
+| 4 | 4.0 | 72.0 | 84 | 0.38 | 71.9 | 706 | 9.6 | 87 | 31.9 | 61 |
+| 16 (inv_12 OTA) | 4.0 | 124.0 | 72 | 0.38 | 123.9 | 706 | 11.6 | 88 | 55.9 | 105 |
+| 64 | 4.0 | 117.0 | 72 | 0.38 | 116.9 | 706 | 11.4 | 88 | 53.0 | 99 |
 <!--/t-->
 
 DC loop gain: A_DX times the first stage's gain (gm/Id · V_A/2 ≈ <!--v:a1-->55<!--/v-->, with an Early
@@ -323,13 +323,13 @@ Against the Miller capacitor (4 loads, 2 µm pass device, Iref 1 nA):
 | Cmiller (pF) | f_c (kHz) | RHP zero (kHz) | PM estimate (°) |
 |---|---|---|---|
 | 1.0 | 1.51 | 287.7 | 81 |
-| 2.0 | 0.75 | 143.9 | 86 |
+| 2.0 | 0.75 | 143.9 | 85 |
 | 3.0 | 0.50 | 95.9 | 87 |
-| 4.0 | 0.38 | 71.9 | 88 |
+| 4.0 | 0.38 | 71.9 | 87 |
 | 10.0 | 0.15 | 28.8 | 89 |
 <!--/t-->
 
-The estimate gives at least <!--v:pm_est_min-->88<!--/v-->° for the three configurations; the
+The estimate gives at least <!--v:pm_est_min-->87<!--/v-->° for the three configurations; the
 simulated margins are lower (the estimate ignores the pass gate's capacitance and the coupling of the
 two loops), which is why the limit of 45° is met with the extra margin the lower crossover gives. The
 start-up no longer scales with Cc/tail: the assist devices of section 5 move the pass gate with the
@@ -423,18 +423,35 @@ source and the loads' n-wells (VPB) all see that node.
 <!--t:area-->
 | loads N | MIM capacitors (µm²) | decoupling array (µm²) | other devices with wiring (µm²) | pair estimate |
 |---|---|---|---|---|
-| 4 | 4689 | 5505 | 13462 | **18967** (0.0190 mm²) |
-| 16 | 4689 | 9476 | 13248 | **22724** (0.0227 mm²) |
-| 64 | 4689 | 8935 | 13280 | **22215** (0.0222 mm²) |
+| 4 | 6447 | 5505 | 13462 | **19910** (0.0199 mm²) |
+| 16 | 8206 | 9476 | 13248 | **22724** (0.0227 mm²) |
+| 64 | 8206 | 8935 | 13280 | **22215** (0.0222 mm²) |
 <!--/t-->
 
 This estimate places every part side by side, and its largest, <!--v:area_mm2-->0.0227<!--/v--> mm², is over
 the 0.015 mm² row. The layout does not place them so: the Miller MIM capacitors (met3/met4) are drawn
 over the devices and their wiring, which rule capm.10 allows wherever no MIM edge straddles diff,
-poly, li or met1, so their 4689 µm² add no area of their own; the drawn pairs measure 0.0129, 0.0147
-and 0.0147 mm² for 4, 16 and 64 loads (row `area`, `make layout`). The decoupling is the largest part
-and grows with the pass current: the generator refuses calls whose pass current exceeds 125 nA
-(section 10), and any call whose drawn pair exceeds 0.015 mm².
+poly, li or met1, so as long as the device column is wide enough to hold them they add no area of
+their own; the drawn pairs measure 0.0129, 0.0149 and 0.0146 mm² for 4, 16 and 64 loads (row `area`,
+`make layout`). The decoupling is the largest part and grows with the pass current; the MIM arrays
+grow with the Miller capacitor. The generator refuses calls whose pass current exceeds 125 nA
+(section 10). It decides the area row itself from the device list before it draws
+(`lib/tubias/area.tcl`): the layout engine's own search, run on the unit cells in closed form, gives
+the drawn pair to the last digit of its area.
+
+This table cannot decide the row: it has no room for how the engine packs the MIM arrays in tiers
+over the device column. A tier holds one or two columns of MIM cells where the column's width lets
+it. Where a column no longer fits, the array takes another tier and the pair grows by half or more.
+The drawn pairs of 100 calls (`tests/cases/pair_area.tsv`, `make area-fixture`) show it:
+- with a Miller capacitor of 4.3 pF or less, every pair is under the row but one, 0.01518 mm² at
+  124 nA of pass current;
+- from 6 pF, 17 of 26 pairs are over it;
+- from 4.7 pF up, 11 pairs are drawn at 0.023 to 0.030 mm², although the engine's planning runs of
+  them lie at 0.013 to 0.017 mm², four of them under the row. The engine chooses the column width on
+  planning runs that stack the blocks in the device list's order. It then draws them in the order
+  that keeps the sensitive nets' runs shortest, and that order can widen the bus by a column and
+  push a MIM column into a new tier. The generator refuses these calls: it decides on the pair as
+  drawn.
 
 ## 9. The OTA demonstrator
 
@@ -505,6 +522,7 @@ It costs k times the OTA's current, area and load, and k times the decoupling sh
 | cmiller / iref | Miller capacitor per unit of reference current | 4 pF/nA | 8 pF/nA |
 | (nload + 5·k + 48)·iref | current of the VDDctrl pass device (k: the OTA's cell inv_k) |  | 125nA |
 | ota | the OTA demonstrator's cell | inv_1 | inv_16 (stock sizes 1, 2, 4, 6, 8, 12, 16) |
+| pair area | bounding box of tubias_pair, decided before drawing (lib/tubias/area.tcl) |  | 0.015 mm² |
 <!--/t-->
 
 Iref: the upper end is the 300 nA budget of section 5 (<!--v:budget_k-->271.1<!--/v-->·Iref, 1 %
@@ -512,14 +530,22 @@ more at 80 °C); the lower end, 0.75 nA, is where the rejection's dip (section 6
 (the amplifier's fixed parasitic capacitances weigh more at lower currents). Loads: at least 4, and
 the loop's crossover does not depend on N, but the decoupling does (section 7): the PMOS pass
 current, (N + 5·k + 48)·Iref (at least 24 + 48 units with the pair's own loads), may not exceed
-125 nA, the most whose decoupling fits the area row with the rest of the pair at every accepted
-Miller capacitor. As a last guard the generator measures the pair it draws and refuses a call
-whose bounding box exceeds 0.015 mm². Pass width:
+125 nA. That is the most whose decoupling fits the area row with the rest of the pair at 4 pF; it
+does not hold the row at every accepted Miller capacitor. Of 96 calls spread over the other ranges,
+43 are drawn over 0.015 mm² (section 8). The area row is therefore a rule of its own (last line of
+the table). The generator decides it before it draws, from the device list:
+- a quick screen refuses a call well over the row in a fraction of a second;
+- the layout engine's search, run in Tcl on the unit cells in closed form, refuses any other call
+  over the row. The drawing takes the search's choice;
+- the pair is measured after drawing as a last guard (README, "The generator").
+
+Pass width:
 below 1 µm the pass device leaves weak inversion at the highest current and eats headroom; above
 20 µm its gate-drain capacitance couples enough global ripple into the rail to take the 100 kHz
 rejection within 1 dB of its limit (20.8 dB seen at 50 µm). Miller capacitor: section 6, 4 to 8 pF
-per nA, and at most 7 pF: the Miller arrays (two of them) then still sit over the devices without
-widening the pair (8 pF took the 66-load, 1.05 nA call to 0.01500 mm²). The extremes of every range are
+per nA, and at most 7 pF. At 7 pF the Miller arrays (two of them) fit over the devices of some calls
+only: 8 pF took the 66-load, 1.05 nA call to 0.01500 mm², and the 37-load, 0.95 nA call with an
+`inv_8` OTA is drawn at 0.029971 mm² at 7 pF (section 8). The extremes of every range are
 simulated at four extreme corners by the tests (`tests/test_ranges.tcl`).
 
 ## 11. The limits against the specification
