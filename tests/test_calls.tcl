@@ -39,7 +39,9 @@ proc test_calls_cover {} {
         if {$name in $names} { fail "call $name is listed twice" }
         lappend names $name
         set d [call_dict $opts]
-        set why [tubias::accepts $d]
+        # the ranges, the ratio, the pass current (the area row: test_calls_sign_off, where the
+        # generator decides it, 5 to 20 s a call)
+        set why [tubias::accepts $d 0]
         if {$why ne ""} { fail "call $name ($opts) is not accepted: $why" }
         set p [tubias::params $d]
         dict set seen ota[dict get $p ota_k] 1
@@ -50,10 +52,11 @@ proc test_calls_cover {} {
         set r [expr {[dict get $p cmiller] / [dict get $p iref]}]
         foreach e {min max} { if {abs($r - [dict get $tubias::ratio $e]) <= 1e-9 * [dict get $tubias::ratio $e]} { dict set seen ratio$e 1 } }
         # the most loads accepted at this iref and cell: one more is refused
-        if {[tubias::accepts [dict merge $d [list nload [expr {[dict get $p nload] + 1}]]]] ne ""} { dict set seen nloadmost 1 }
-        # a pass width as given, an odd multiple of the grid
+        if {[tubias::accepts [dict merge $d [list nload [expr {[dict get $p nload] + 1}]]] 0] ne ""} { dict set seen nloadmost 1 }
+        # a pass width as given whose ceil(W / 2 um) equal fingers are no whole number of 10 nm
         set w [expr {round([tubias::parse_eng [dict get $d wpass]] * 1e9)}]
-        if {$w % 10 == 5} { dict set seen oddgrid 1 }
+        set nf [expr {int(ceil($w / 2000.0 - 1e-9))}]
+        if {$w % (10 * $nf) != 0} { dict set seen oddgrid 1 }
     }
     set want {iref_min iref_max wpass_min wpass_max cmiller_min cmiller_max nload_min ratio_min ratio_max nload_most oddgrid}
     foreach k $tubias::ota_sizes { lappend want ota$k }

@@ -22,7 +22,7 @@ proc unmet_spec {{full 0}} {
         "x_ge\tat least\t—\t≥30\tdB\t\top:a\tsynthetic" \
         "x_le\tat most\t—\t≤300\tnA\t\top:b\tsynthetic" \
         "x_abs\twithin\t—\t±15\t%\t\top:c\tsynthetic"]
-    if {$full} { lappend rows "x_full\tfull form only\t—\t≥20\tdB\t\taggr_ptat:r\tsynthetic" }
+    if {$full} { lappend rows "x_full\tfull form only\t—\t≥20\tdB\t\tmc_ptat:r\tsynthetic" }
     spit $f [join $rows \n]\n
     return $f
 }

@@ -219,3 +219,28 @@ proc tubias::area_decide {p} {
     }
     return [dict get $a choice]
 }
+
+# The MIM squares over the MOS decoupling that the area row leaves room for: all of them
+# (decap_mim_max) when the pair they make is within the row; else the most the quick screen
+# finds within it (a bisection on their count), held by the search and lowered one at a time
+# while the search finds the pair over the row; none where even the pair without them is over
+# the row, which is then refused (area_decide). Returns {P choice}: the design with its count,
+# the search's choice for the drawing. The pair grows with the squares only where the layout's
+# MIM column has no room for them, so most calls take one search (hand analysis section 7).
+proc tubias::decoupling_mim {p} {
+    variable area_max
+    set hi [dict get $p decap_mim_max]
+    set a [pair_area [decap_mim $p $hi]]
+    if {[dict get $a area] <= $area_max} { return [list [decap_mim $p $hi] [dict get $a choice]] }
+    set lo 0
+    while {$hi - $lo > 1} {
+        set mid [expr {($lo + $hi) / 2}]
+        if {[pair_area_screen [decap_mim $p $mid]] <= $area_max} { set lo $mid } else { set hi $mid }
+    }
+    for {set n $lo} {$n > 0} {incr n -1} {
+        set a [pair_area [decap_mim $p $n]]
+        if {[dict get $a area] <= $area_max} { return [list [decap_mim $p $n] [dict get $a choice]] }
+    }
+    set p0 [decap_mim $p 0]
+    return [list $p0 [area_decide $p0]]
+}

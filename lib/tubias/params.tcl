@@ -277,8 +277,11 @@ proc tubias::params {args_dict} {
         if {[incr m] > 2 * $m0} { error "tubias: no count of [dict get $p decap_side] um decoupling cells from $m0 to [expr {2 * $m0}] splits into equal fingers the layout draws" }
     }
     dict set p decap_m $m
-    dict set p decap_mim_mf [expr {int(floor([dict get $p decap_mim_r] * [dict get $p decap_m] * $side2 / pow([dict get $p mim_side] + $dw, 2) + 1e-9))}]
-    dict set p decap_c [expr {[dict get $p decap_m] * $cu + [dict get $p decap_mim_mf] * $ca * pow([dict get $p mim_side] + $dw, 2)}]
+    # the MIM squares over it: at most decap_mim_r of its gate area (decap_mim_max); the
+    # generator draws fewer where the pair would otherwise exceed the area row (tubias.tcl,
+    # decoupling_mim), and the design holds what it draws (decap_mim_mf)
+    dict set p decap_mim_max [expr {int(floor([dict get $p decap_mim_r] * [dict get $p decap_m] * $side2 / pow([dict get $p mim_side] + $dw, 2) + 1e-9))}]
+    set p [decap_mim $p [dict get $p decap_mim_max]]
     # PTAT reference: the resistor for 8 x iref at 27 C, in equal fingers of a length on
     # twice the 5 nm grid (the generator centres each finger on its origin) and, its end
     # resistance included, of at most ptat_lfmax
@@ -296,8 +299,22 @@ proc tubias::params {args_dict} {
     return $p
 }
 
-# Whether the generator accepts a call before it draws: "" or its refusal's sentence
-proc tubias::accepts {args_dict} {
-    if {[catch {params $args_dict} msg]} { return $msg }
+# The design P with N MIM squares over its MOS decoupling (decap_mim_mf, and the capacitance
+# of the whole decoupling, decap_c)
+proc tubias::decap_mim {p n} {
+    set ca [dict get $p mim_ca]
+    set cu [expr {[dict get $p decap_ca] * pow([dict get $p decap_side], 2)}]
+    dict set p decap_mim_mf $n
+    dict set p decap_c [expr {[dict get $p decap_m] * $cu + $n * $ca * pow([dict get $p mim_side] + [dict get $p mim_dw], 2)}]
+    return $p
+}
+
+# Whether the generator accepts a call: "" or its refusal's sentence. AREA 1: the area row too,
+# as the generator decides it before drawing (area.tcl: the screen, then the search on the pair
+# without MIM over its decoupling, the least the generator draws; 5 to 20 s); AREA 0: the
+# ranges, the ratio and the pass current alone, at once
+proc tubias::accepts {args_dict {area 1}} {
+    if {[catch {params $args_dict} p]} { return $p }
+    if {$area && [catch {area_screen_decide [decap_mim $p 0]; area_decide [decap_mim $p 0]} msg]} { return $msg }
     return ""
 }

@@ -298,10 +298,14 @@ proc tubias::generate_checked {args} {
     # the area row (spec/spec.tsv row area), decided before anything is drawn (area.tcl): a
     # pair well over it is refused in a fraction of a second, any other pair over it after
     # the layout engine's search, which the drawing then takes
-    if {$layout eq "yes"} { area_screen_decide $p }
-    set v [views $p]
     set choice {}
-    if {$layout eq "yes"} { set choice [area_decide $p] }
+    if {$layout eq "yes"} {
+        # the screen on the pair without MIM over its decoupling: fewer squares cannot save a
+        # pair well over the row; then the MIM squares the row leaves room for (area.tcl)
+        area_screen_decide [decap_mim $p 0]
+        lassign [decoupling_mim $p] p choice
+    }
+    set v [views $p]
     install $out [list [namespace current]::write_design $v $p $layout $choice]
     return $p
 }
