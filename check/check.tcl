@@ -187,7 +187,19 @@ proc listed_verdict {id verdict kind unit missing {xs {}} {xc {}}} {
         dict set reasons $id "$own against the list's [dict get $l figure] at [dict get $l corner] ($at, $whose): [dict get $l why]"
         return "FAIL (listed)"
     }
+    # a line for every design speaks for the designs that fail the row: a call of the generator
+    # beyond the configurations that holds it passes; a configuration that holds it makes the
+    # line stale (the list's figures and runs are the configurations')
+    if {[dict get $l design] eq "*" && $design ni [configurations]} {
+        dict set reasons $id "it holds here; $at speaks for every design that fails it"
+        return $verdict
+    }
     return "FAIL (listed as unmet in $at, but it holds: a stale line)"
+}
+# the names of the configurations of the first release (configs/*.args)
+proc configurations {} {
+    global here
+    return [lsort [lmap f [glob -nocomplain -directory [file join $here .. configs] *.args] {file rootname [file tail $f]}]]
 }
 
 set out {}

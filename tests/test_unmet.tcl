@@ -212,15 +212,23 @@ proc test_unmet_every_design_line {} {
     }
     # a * line among named designs is malformed
     expect_check "a line for * and syn" fail $b [unmet_list {{row x_ge design {* syn} figure "29.50 dB"}}]
-    # the other rules keep for a * line: listed where the row holds, or as not built where it
-    # has figures, it is stale
-    set v [expect_check "a * line where the row holds" fail [unmet_tree short {}] [unmet_list {{row x_ge design *}}]]
-    if {![string match "*stale*" [dict get $v x_ge]]} { fail "a * line where the row holds reads '[dict get $v x_ge]'" }
+    # a * line where the row holds: stale for a configuration (the list's figures are the
+    # configurations'), a pass for a call beyond them (the line speaks for the designs that
+    # fail it: a row such as sys_ipair holds at the least iref)
+    set cfgs [lsort [lmap f [glob -directory [file join $::root configs] *.args] {file rootname [file tail $f]}]]
+    if {![llength $cfgs]} { fail "no configurations in configs/" }
+    foreach c $cfgs {
+        set v [expect_check "a * line where the row holds, for $c" fail [unmet_tree short {}] [unmet_list {{row x_ge design *}}] short 0 $c]
+        if {![string match "*stale*" [dict get $v x_ge]]} { fail "a * line where the row holds reads '[dict get $v x_ge]' for $c" }
+    }
+    set v [expect_check "a * line where the row holds, for tubias_n30" pass [unmet_tree short {}] [unmet_list {{row x_ge design *}}] short 0 tubias_n30]
+    if {[dict get $v x_ge] ne "pass"} { fail "a * line where the row holds reads '[dict get $v x_ge]' for tubias_n30" }
+    # the other rules keep for a * line: listed as not built where it has figures, it is stale
     set v [expect_check "a * line, not built, where the row has figures" fail $b [unmet_list {{row x_ge design * status {not built} figure none corner —}}]]
     if {![string match "*stale*" [dict get $v x_ge]]} { fail "a * not-built line where the row has figures reads '[dict get $v x_ge]'" }
     set v [expect_check "a row not run in the short form, a * not-built line" pass [unmet_tree short {}] [unmet_list {{row x_full design * status {not built} figure none corner —}}] short 1 tubias_n30]
     if {[dict get $v x_full] ne "not built (listed)"} { fail "a row not run, under a * not-built line, reads '[dict get $v x_full]'" }
-    note "a * line and a named line: one printed step worse fails plainly naming both figures, equal or better reads FAIL (listed), for at least, at most, within ± (both signs) and the supply row; a * line speaks for tubias_n30, a line of the three does not; the named line first; malformed figures, * among names, stale * lines fail"
+    note "a * line and a named line: one printed step worse fails plainly naming both figures, equal or better reads FAIL (listed), for at least, at most, within ± (both signs) and the supply row; a * line speaks for tubias_n30, a line of the three does not; the named line first; malformed figures, * among names, stale * lines fail (a * line where the row holds: stale for each configuration, a pass for tubias_n30)"
 }
 
 # The supply row: the lowest supply the sweep holds at each low-supply corner against the

@@ -642,12 +642,16 @@ user's own call (`bin/tubias ... --out DIR`, checked under its build folder's na
 NAME`) as on the three configurations: `FAIL (listed)`, and the check prints the line's reason
 beside the design's worst figure (`check: ROW is listed: its worst figure, X at CORNER, against
 the list's Y ...`). A line naming a design speaks for it before a `*` line does, for a cause of
-that design's own. A `*` line where a design holds the row is stale for that design and fails,
-as any listed row that holds.
+that design's own. A `*` line where one of the three configurations holds the row is stale and
+fails, as any listed row that holds; a call beyond them that holds the row passes it (the line
+speaks for the designs that fail it: `sys_ipair` holds at the least iref, 291.5 nA at 0.75 nA).
 
 Each unmet line vouches for a figure: the value at the worst corner, of the designs it names or,
-on a `*` line, the least favourable of the three configurations, written to the side that does
-not favour the design (15.8177 dB is listed as 15.81 dB). A design whose worst figure is worse
+on a `*` line, the least favourable over the accepted calls that were run (the three
+configurations and a call at each end of the iref range, where `sys_ipair`, `sys_iload27` and
+`sys_area` are least favourable), written to the side that does not favour the design (15.8177 dB
+is listed as 15.81 dB); `sys_area`'s is a bound, the area row's 0.015 mm² for the pair plus the
+reference at the least iref. A design whose worst figure is worse
 than the line's (lower for "at least"; higher for "at most" and for the supply row's lowest
 supply; larger in magnitude for "within ±") fails plainly, and the check names both figures
 (`check: ROW fails: its worst figure, X at CORNER, is lower than the Y that spec/unmet.tsv line N
@@ -663,20 +667,19 @@ which it still holds its current row, both rails' headroom and both loops; `doc/
 §3), the VDDctrl rejection at DC (the specification's 30 dB: the replica's body on the global rail
 bounds it near 16 to 19 dB, §7), and, for the block fed by the PTAT reference, its DC rejection,
 its current with the reference (300 nA), its area with the reference (0.015 mm²), the load current
-against the design value at 27 °C (±15 %; see "The PTAT reference"), and the fed block's rows the
-short form does not run; the CACE rows are `*` lines too.
+against the design value at 27 °C (±15 %; see "The PTAT reference"), and the fed block's Monte
+Carlo row, which the short form does not run; the CACE rows are `*` lines too.
 
-On a user's call, `bin/tubias --iref 0.9n --nload 30 --wpass 5u --cmiller 5p --out
-build/mine/design --layout no`, then `tclsh sim/run.tcl netlist`, `plan ... short` and `make -f
+A user's call reads these rows as the configurations do: `make signoff ARGS="..."` (see "Every
+accepted call signs off") or, for the short form, `bin/tubias ... --out build/mine/design`, then
+`tclsh layout/run.tcl all`, `tclsh sim/run.tcl netlist`, `plan ... short` and `make -f
 build/mine/short.mk -j2 all`, and `check/check.tcl spec/spec.tsv|spec/ptat.tsv build/mine short
---design tubias_n30` (the benches at f746b08, the check at 9d056f9): supply (1.51 V), rej_dc (15.831 dB), sys_rej_dc
-(15.831 dB), sys_ipair (347.65 nA) and the three rows not built in the short form read as on the
-configurations. sys_iload27 fails plainly: 40.443 % at fs_80_high_rlow against the line's
-40.16 %, since the load current at 80 °C and R low over its 27 °C design value grows as iref
-falls (40.07 % at 1 nA with 4 loads, 41.02 % at 0.75 nA; 39.95 % at 1.05 nA, where sys_ipair is
-426.14 nA, past the line's 406.3 nA: the same short runs of `--nload 4 --wpass 2u` at iref 0.75n
-and 1.05n). With `--layout no` the layout's rows (area, DRC, LVS, sys_area) have no figure and
-fail as missing.
+--design NAME`. The `*` figures of `sys_iload27` and `sys_ipair` come from the ends of the iref
+range, since the load current at 80 °C and R low over its 27 °C design value grows as iref falls
+(40.967 % at 0.75 nA, 40.188 % at 1.05 nA) and the pair's draw with iref (426.18 nA at 1.05 nA):
+before they did, a call of 0.9 nA read `sys_iload27` 40.443 % against the line's 40.16 % and
+failed plainly. With `--layout no` the layout's rows (area, DRC, LVS, sys_area) have no figure
+and fail as missing.
 
 ### The spec tables' columns
 
