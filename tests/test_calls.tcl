@@ -11,13 +11,15 @@
 lappend ::auto_path [file join $::root lib]
 package require tubias
 
-# the list: {name {generator options} covers} a call
-proc calls_list {} {
+# the list: {name {generator options} covers} a call (FILE: another list, a planted one)
+proc calls_list {{file ""}} {
+    if {$file eq ""} { set file [file join $::root tests cases calls.tsv] }
     set out {}
-    foreach r [read_tsv [file join $::root tests cases calls.tsv]] {
+    foreach r [read_tsv $file] {
+        foreach k {name args covers} { if {![dict exists $r $k] || [dict get $r $k] eq ""} { error "[file tail $file]: a call without its $k" } }
         lappend out [list [dict get $r name] [dict get $r args] [dict get $r covers]]
     }
-    if {![llength $out]} { fail "tests/cases/calls.tsv holds no call" }
+    if {![llength $out]} { error "[file tail $file] holds no call" }
     return $out
 }
 # generator options as the dict tubias::params takes
@@ -27,22 +29,22 @@ proc call_dict {opts} {
     return $d
 }
 
-# The list covers what it says: every call accepted; every OTA size; each parameter at both ends
-# of its range and the ratio at both of its; a call at the most loads its iref and cell accept; a
-# pass width that is an odd multiple of the 5 nm grid as given. Cheap: no drawing.
-proc test_calls_cover {} {
+# What a list of calls leaves uncovered (empty: all), or an error naming a call the generator
+# refuses by its ranges, ratio or pass current (the area row: test_calls_sign_off, where the
+# generator decides it, 5 to 20 s a call). Covered: every OTA size; each parameter at both ends of
+# its range and the cmiller/iref ratio at both of its; a call at the most loads its iref and cell
+# accept; a pass width as given whose equal fingers are odd multiples of the 5 nm grid.
+proc calls_uncovered {calls} {
     set u $tubias::user
     set seen {}
     set names {}
-    foreach c [calls_list] {
+    foreach c $calls {
         lassign $c name opts covers
-        if {$name in $names} { fail "call $name is listed twice" }
+        if {$name in $names} { error "call $name is listed twice" }
         lappend names $name
         set d [call_dict $opts]
-        # the ranges, the ratio, the pass current (the area row: test_calls_sign_off, where the
-        # generator decides it, 5 to 20 s a call)
         set why [tubias::accepts $d 0]
-        if {$why ne ""} { fail "call $name ($opts) is not accepted: $why" }
+        if {$why ne ""} { error "call $name ($opts) is not accepted: $why" }
         set p [tubias::params $d]
         dict set seen ota[dict get $p ota_k] 1
         foreach k {iref wpass cmiller nload} {
@@ -60,9 +62,59 @@ proc test_calls_cover {} {
     }
     set want {iref_min iref_max wpass_min wpass_max cmiller_min cmiller_max nload_min ratio_min ratio_max nload_most oddgrid}
     foreach k $tubias::ota_sizes { lappend want ota$k }
-    set missing [lmap w $want {expr {[dict exists $seen [string map {_ ""} $w]] ? [continue] : $w}}]
+    return [lmap w $want {expr {[dict exists $seen [string map {_ ""} $w]] ? [continue] : $w}}]
+}
+
+# The list covers what it says (cheap: no drawing); planted copies of it, each one item short of
+# a term, or garbled, must not
+proc test_calls_cover {} {
+    if {[catch {calls_list} calls]} { fail $calls }
+    if {[catch {calls_uncovered $calls} missing]} { fail $missing }
     if {[llength $missing]} { fail "the list of calls does not cover: $missing" }
-    note "[llength $names] calls: every OTA size, each parameter and the ratio at both ends, the most loads, an odd-grid pass width"
+    # planted cases, one for each term: an end of a range moved one step beyond the list's
+    # calls (the list no longer reaches it), or the list changed; what each must leave
+    # uncovered, or the error it must raise
+    set saved [list $tubias::user $tubias::ratio $tubias::pass_max $tubias::ota_sizes]
+    set plants {
+        "iref from 0.749n" {dict set tubias::user iref min 0.749e-9} iref_min
+        "iref to 1.051n" {dict set tubias::user iref max 1.051e-9} iref_max
+        "wpass from 0.99u" {dict set tubias::user wpass min 0.99e-6} wpass_min
+        "wpass to 20.01u" {dict set tubias::user wpass max 20.01e-6} wpass_max
+        "cmiller from 2.99p" {dict set tubias::user cmiller min 2.99e-12} cmiller_min
+        "cmiller to 7.01p" {dict set tubias::user cmiller max 7.01e-12} cmiller_max
+        "nload from 3" {dict set tubias::user nload min 3} nload_min
+        "ratio from 3.99 pF/nA" {dict set tubias::ratio min 3.99e-3} ratio_min
+        "ratio to 8.01 pF/nA" {dict set tubias::ratio max 8.01e-3} ratio_max
+        "pass current to 126 nA" {set tubias::pass_max 126e-9} nload_most
+        "an inv_20 among the cells" {lappend tubias::ota_sizes 20} ota20
+        "the odd-grid widths as drawn" {set list [lmap c $list {lassign $c n o v; if {[set i [lsearch $o --wpass]] >= 0} { set o [lreplace $o $i+1 $i+1 [tubias::params [call_dict $o]]]; set o [lreplace $o $i+1 $i+1 [dict get [lindex $o $i+1] wpass_um]u] }; list $n $o $v}]} oddgrid
+        "k4 at 1.06n" {set list [lmap c $list {lassign $c n o v; if {$n eq "k4"} { set o [lreplace $o 1 1 1.06n] }; list $n $o $v}]} refused
+        "lo twice" {lappend list [lindex $list 0]} twice
+    }
+    set seen {}
+    foreach {what plant want} $plants {
+        set list $calls
+        eval $plant
+        set r [catch {calls_uncovered $list} m]
+        lassign $saved tubias::user tubias::ratio tubias::pass_max tubias::ota_sizes
+        switch $want {
+            refused { if {!$r || ![string match "*not accepted*" $m]} { fail "planted: $what: '$m', not a refusal" } }
+            twice   { if {!$r || ![string match "*twice*" $m]} { fail "planted: $what: '$m', not a call listed twice" } }
+            default {
+                if {$r} { fail "planted: $what: $m" }
+                if {$m ne $want} { fail "planted: $what: uncovered '$m', expected '$want'" }
+            }
+        }
+        lappend seen "$what: [expr {$r ? [string range $m 0 50] : $m}]"
+    }
+    # garbled lists: a call without its options, a list of no call
+    set f [file join $::tbuild calls_cover.tsv]
+    spit $f "name\targs\tcovers\nlo\t\tthe least\n"
+    if {![catch {calls_list $f} m] || ![string match "*without its args*" $m]} { fail "a call without its options read: $m" }
+    spit $f "name\targs\tcovers\n"
+    if {![catch {calls_list $f} m] || ![string match "*holds no call*" $m]} { fail "a list of no call read: $m" }
+    note "[llength $calls] calls: every OTA size, each parameter and the ratio at both ends, the most loads, an odd-grid pass width"
+    note "planted lists: [join $seen {; }]; a call without its options and a list of no call refused"
 }
 
 # Each call of the list through its own sign-off, side by side: every one must sign off.
@@ -94,10 +146,11 @@ proc test_calls_sign_off {} {
 }
 
 # Where each call's OTA block sits against the rows of loads (tubias_top: the pair on top, rows of
-# loads below it, an OTA of a larger inverter than the loads' in a row of its own: the layout
-# engine's plan_top). Among the calls whose OTA cell is larger than inv_1, one must put the block
-# across VPWR and one across VGND from a row of loads, where the implants of the two rows meet
-# (both DRC decks held them at 0 in test_calls_sign_off); none may leave it in a row alone.
+# loads below it; an OTA of a larger inverter than the loads' starts a row of its own once a row
+# of loads lies above it, and otherwise follows the loads in the first row: the layout engine's
+# plan_top). Among the calls whose OTA cell is larger than inv_1, one must put the block across
+# VPWR and one across VGND from a row of loads, where the implants of the two rows meet (both DRC
+# decks held every call at 0 in test_calls_sign_off).
 proc test_calls_row_pairings {} {
     source [file join $::root lib tubias layout.tcl]
     set tap [tubias::lay::mag_parse [slurp $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag/$::tubias::lay::tapcell.mag]]
@@ -114,12 +167,11 @@ proc test_calls_row_pairings {} {
         # the block's row: rows start row_gap below the pair, rowh tall, row 0 flipped
         if {![regexp {use tubias_ota\s+\S+[^\n]*\n[^\n]*\ntransform 1 0 -?\d+ 0 (-?1) (-?\d+)} [slurp $f] -> sy oy]} { fail "$name: tubias_top.mag has no tubias_ota" }
         set row [expr {$sy < 0 ? (-$oy - $gap) / $rh : (-$oy - $gap) / $rh - 1}]
-        set rail [expr {$row == 0 ? "none" : ($row % 2 ? "VPWR" : "VGND")}]
+        set rail [expr {$row == 0 ? "beside" : ($row % 2 ? "VPWR" : "VGND")}]
         lappend rails $rail
-        lappend seen "$name (inv_$k): row $row[expr {$row ? ", across $rail" : ", alone"}]"
+        lappend seen "$name (inv_$k): row $row[expr {$row ? ", across $rail from a row of loads" : ", beside the loads in the first row"}]"
     }
     foreach want {VPWR VGND} { if {$want ni $rails} { fail "no call puts an OTA block of a larger cell across $want from a row of loads ([join $seen {; }]); choose other calls" } }
-    if {"none" in $rails} { fail "a call leaves its OTA block in a row alone ([join $seen {; }])" }
     note [join $seen {; }]
 }
 

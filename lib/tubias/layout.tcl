@@ -2143,7 +2143,7 @@ proc tubias::lay::plan_top {circ pairplan otaplan stock} {
     # gives from 8 to 64 um rows and 1 to 120 loads: 108 of 493 failed when every block joined
     # the rows); an OTA of inv_1 meets the rows with taps and inv_1 alone, and one in a row of
     # its own meets the row above at one offset a size: 249 neighbourhoods, all clean;
-    # test_layout_14_row_pairings draws a call of each size, both rails.
+    # tests/test_calls.tcl draws a call of each size and holds that both rails occur.
     set loadcells [lsort -unique [lmap it $items {expr {[lindex $it 0] eq "inv" ? [lindex $it 3] : [continue]}}]]
     set otacells [lsort -unique [lmap i [dict get $otaplan insts] {expr {[lindex $i 0] eq $tapcell ? [continue] : [lindex $i 0]}}]]
     set ownrow [expr {[llength [lmap c $otacells {expr {$c in $loadcells ? [continue] : $c}}]] > 0}]

@@ -140,11 +140,12 @@ and the reference side by side, IOUT wired to IREF). The design folder holds the
   - the run's rule categories fall short of the deck's own list with those three groups on.
     `layout/verdict.tcl` reads that list from the deck's text: 236 categories, the same as a run
     writes.
-- Beyond the three configurations, one call of each OTA size is drawn with its block beside a row
-  of loads, across VPWR for some and VGND for others, and two calls of pass widths that the
-  generator once drew a grid step wider than their device lists (2.03u, 13.35u; five of the row
-  calls take 6.5u) (`test_layout_14_row_pairings`); both decks must count 0 on each, and LVS
-  with the finger check must match, then the gate must hold.
+- Beyond the three configurations, the fixed list of calls of `make test` (see "Every accepted
+  call signs off") draws one call of each OTA size, with the block across VPWR from a row of
+  loads for some and across VGND for others (`test_calls_row_pairings` holds that both occur),
+  and pass widths that the generator once drew a grid step wider than their device lists (2.03u,
+  6.5u, 13.35u); both decks must count 0 on each, and LVS with the finger check must match, then
+  the gate must hold.
 - LVS: `extract unique`, then netgen with the kit's setup against xschem's LVS netlists of the
   pair, the OTA, the top, the reference and the top fed by it. Each cell is judged on its own, on
   these terms:
