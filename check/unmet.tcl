@@ -42,7 +42,7 @@ proc tubias::unmet::problems {l} {
     set at "line [dict get $l line] ([dict get $l row], [dict get $l design])"
     if {![regexp {^[a-z][a-z0-9_]*(:[a-z0-9_]+)?$} [dict get $l row]]} { lappend p "$at: the row '[dict get $l row]' is not a row id" }
     if {![regexp {^([A-Za-z_]\w*( [A-Za-z_]\w*)*|\*)$} [dict get $l design]]} { lappend p "$at: no design (one name, several separated by spaces, or * alone for every design)" }
-    foreach f [split [dict get $l form]] { if {$f ni {short full fault *}} { lappend p "$at: form '$f' is none of short, full, fault, *" } }
+    foreach f [split [dict get $l form]] { if {$f ni {short full fault calls *}} { lappend p "$at: form '$f' is none of short, full, fault, calls, *" } }
     if {[dict get $l form] eq ""} { lappend p "$at: no form" }
     foreach v [split [dict get $l view]] { if {$v ni {schematic extracted *}} { lappend p "$at: view '$v' is none of schematic, extracted, *" } }
     if {[dict get $l view] eq ""} { lappend p "$at: no view" }
@@ -74,7 +74,7 @@ proc tubias::unmet::figure {text} {
     return [list $x $unit]
 }
 
-# The line for ROW of DESIGN in FORM (short, full, fault) and VIEW (schematic or extracted),
+# The line for ROW of DESIGN in FORM (short, full, fault, calls) and VIEW (schematic or extracted),
 # or "" when none speaks for it. A line's design may name several, separated by spaces, or be
 # * for every design: a line that names DESIGN speaks for it before a * line does (a cause of
 # the design's own before the one every design shares).

@@ -268,15 +268,41 @@ proc test_unmet_list_well_formed {} {
     foreach s {spec.tsv ptat.tsv} { foreach r [read_tsv [file join $::root spec $s]] { lappend rows [dict get $r id] } }
     set designs [lmap f [glob -directory [file join $::root configs] *.args] {file rootname [file tail $f]}]
     set p {}
-    foreach l $lines {
-        lappend p {*}[tubias::unmet::problems $l]
-        set r [dict get $l row]
-        if {$r ni $rows && $r ne "datasheet" && !([regexp {^cace:(\w+)$} $r -> cr] && $cr in $rows) && !([regexp {^fault:(\w+)$} $r -> fr] && $fr in [planted_faults])} { lappend p "line [dict get $l line]: '$r' is no row of the spec tables, no datasheet, no cace:<row> and no fault:<planted fault>" }
-        if {[string match fault:* $r] && [dict get $l form] ne "fault"} { lappend p "line [dict get $l line]: a planted fault's line is of the fault form, not '[dict get $l form]'" }
-        foreach d [split [dict get $l design]] { if {$d ni $designs && $d ne "*"} { lappend p "line [dict get $l line]: design '$d' is none of configs/ nor * (every design)" } }
-    }
+    foreach l $lines { lappend p {*}[tubias::unmet::problems $l] {*}[line_names_problems $l $rows $designs] }
     lappend p {*}[datasheet_problems $lines $designs [file join $::root designs]]
     if {[llength $p]} { fail [join $p "; "] }
+    # planted: a call's line of another form, or naming another design, and a row of nothing
+    foreach {what l} {
+        "a call's line of the short form" {row call:x design x form short}
+        "a call's line naming another design" {row call:x design y form calls}
+        "a row of nothing" {row nothing design tubias_n4 form *}
+        "a design of nothing" {row rej_dc design nodesign form *}
+    } {
+        set d [dict merge {line 0 view * status unmet} $l]
+        if {![llength [line_names_problems $d $rows $designs]]} { fail "$what was not refused" }
+    }
+    set d {line 0 row call:x design x form calls view * status unmet}
+    if {[llength [line_names_problems $d $rows $designs]]} { fail "a call's line was refused: [line_names_problems $d $rows $designs]" }
+    note "[llength $lines] lines, each well formed (planted: a call's line of the short form, one naming another design, a row and a design of nothing: refused)"
+}
+
+# What a line of the list names that is none of the rows, views and designs it may name
+proc line_names_problems {l rows designs} {
+    set p {}
+    set r [dict get $l row]
+    if {$r ni $rows && $r ne "datasheet" && !([regexp {^cace:(\w+)$} $r -> cr] && $cr in $rows) && !([regexp {^fault:(\w+)$} $r -> fr] && $fr in [planted_faults]) && ![regexp {^call:\w+$} $r]} { lappend p "line [dict get $l line]: '$r' is no row of the spec tables, no datasheet, no cace:<row>, no fault:<planted fault> and no call:<name>" }
+    if {[string match fault:* $r] && [dict get $l form] ne "fault"} { lappend p "line [dict get $l line]: a planted fault's line is of the fault form, not '[dict get $l form]'" }
+    # a call of the random draw that does not sign off (make draw): its own name, the calls form
+    if {[regexp {^call:(\w+)$} $r -> cn]} {
+        if {[dict get $l form] ne "calls" || [dict get $l design] ne $cn} { lappend p "line [dict get $l line]: a call's line names the call as its design and is of the calls form, not '[dict get $l design]', '[dict get $l form]'" }
+        return $p
+    }
+    foreach d [split [dict get $l design]] { if {$d ni $designs && $d ne "*"} { lappend p "line [dict get $l line]: design '$d' is none of configs/ nor * (every design)" } }
+    return $p
+}
+
+proc test_unmet_datasheet_lines {} {
+    set designs [lmap f [glob -directory [file join $::root configs] *.args] {file rootname [file tail $f]}]
     # planted: a design without a datasheet and no line; a line for a design that has one
     set tmp [file join $::unmet_dir designs]
     file delete -force $tmp
@@ -290,7 +316,7 @@ proc test_unmet_list_well_formed {} {
     } {
         if {![llength [datasheet_problems [tubias::unmet::read [unmet_list $l]] {a b} $tmp]]} { fail "not caught: $what" }
     }
-    note "[llength $lines] lines, each well formed; every design's datasheet made or listed (planted: one missing and unlisted, one made and listed: caught)"
+    note "every design's datasheet made or listed (planted: one missing and unlisted, one made and listed: caught)"
 }
 
 # the planted faults tests/faults.tcl knows (the cases of its switch)

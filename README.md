@@ -274,8 +274,11 @@ of every value of each parameter on its own step (iref by 1 pA, nload by 1, wpas
 cmiller by 0.01 pF, each OTA cell), the others at their ends, without drawing.
 
 The four parameters set everything else: the VDDctrl decoupling is derived from the pass current
-(0.4 pF per nA, thin-oxide `nfet_01v8` capacitors in 8 µm cells), the Miller arrays from
-`--cmiller`. Engineering notation is accepted (`1n`, `2.5p`, `4u`). Each option is given once. Bad input gets
+(0.4 pF per nA, thin-oxide `nfet_01v8` capacitors in 8 µm cells, and MIM squares over them of the
+Miller arrays' size covering half their gate area, fewer where the pair would otherwise exceed the
+area row), the pass devices' length from their width and the largest pass current (W/L within 0.05
+per nA of 1.40 × the typical pass current, L at least 0.5 µm; `doc/hand-analysis.md` §7), the Miller
+arrays from `--cmiller`. Engineering notation is accepted (`1n`, `2.5p`, `4u`). Each option is given once. Bad input gets
 one sentence naming the parameter, its value and what is accepted, a non-zero exit, and nothing
 written; `tubias::generate` refuses the same way (an error whose message is that sentence). The
 same call twice gives identical files. The ranges come from `doc/hand-analysis.md` §10. Every bound
@@ -345,6 +348,41 @@ supply, then Tian's loop gain of both loops at the edge; row `supply`); `ptat`, 
 IREF from the reference, written by the same procs). The reference is `tubias_ptat` (pins
 `VDD VSS IOUT`), the block fed by it `tubias_top_ptat`. Pins of the pair: `VDD VSS IREF VREF VDDC VSSC VDDS VSSS`;
 `VDDS`/`VSSS` are the Kelvin sense inputs (replica sources), tied to `VDDC`/`VSSC` at the loads.
+
+### Every accepted call signs off
+
+A call the generator accepts is the product, not only the three configurations. `make signoff
+ARGS="--iref 1n --nload 16 --wpass 4u --cmiller 4p" NAME=mine` takes one call through the sign-off a
+new user's call would go through (`check/signoff.tcl`, into `build/signoff/NAME`):
+1. the generator writes the design with its layout (a refusal ends here, exit 3);
+2. the layout flow: build, both DRC decks, LVS with the finger check, then the layout's gate;
+3. the benches the call's sizes decide, the calls form of `sim/corners.tcl`: the operating point,
+   the rejection and both loops (`op`, `psrr`, `lg`) of the pair at the short form's five corners,
+   and of the block fed by the reference (`op_ptat`, `psrr_ptat`, `lg_ptat`) at typical and the two
+   resistor corners;
+4. the check of both tables in the calls form, under the design's own name, against the list of
+   what tubias does not meet (its `*` lines read the same on any call). The calls form holds the
+   rows of its benches and the layout's rows; the others print `not held in the calls form`.
+
+It prints a line a stage and exits 0 when every stage holds, 1 when one fails (each stage runs, and
+says why), 3 when the generator refuses the call, 2 on bad usage.
+
+`make test` takes a fixed list of calls beyond the configurations through it
+(`tests/cases/calls.tsv`, `tests/test_calls.tcl`): each parameter at both ends of its range, the
+cmiller/iref ratio at both of its, the most loads the pass current allows, every OTA cell, and pass
+widths whose fingers were odd multiples of the grid as given (6.5u, 2.03u, 13.35u). Every one must
+sign off. `test_calls_cover` holds what the list covers, each term with a planted case (a range's
+end moved one step beyond the list, a cell size added, the odd widths as drawn, a refused call, a
+call listed twice, garbled lists); `test_calls_row_pairings` holds that the calls put an OTA block of
+a larger inverter across VPWR from a row of loads and across VGND; `test_calls_signoff_fails` takes
+a call through a copy of the tree with two deliberate test bugs (the layout's gate failing, the list
+without its `rej_dc` line), which must fail at those two stages and pass the others, and holds
+that `make layout`, `make drc` and `make lvs` on that copy exit non-zero.
+
+`make draw N=20 SEED=1` is a score, not a gate: N calls drawn at random from the accepted ranges
+(each parameter on its own step, the OTA cell among the seven; a draw the generator refuses is drawn
+again and counted), each through the sign-off, and the fraction that signs off. It prints a line
+for `spec/unmet.tsv` (row `call:NAME`, form `calls`) for each call that does not.
 
 ## What mismatch does to the loads
 
