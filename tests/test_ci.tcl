@@ -17,8 +17,8 @@ proc ci_bin {dir names} {
 }
 
 # .ci/check-tools on a changed PATH or kit: every tool there passes; a PATH without ngspice,
-# no PDK_ROOT, a kit without its model library and a python3 without venv each stop it with
-# the sentence that names them
+# no PDK_ROOT, a kit without its model library, a python3 without venv and one without tkinter
+# each stop it with the sentence that names them
 proc test_ci_tool_check {} {
     set dir [file join $::tbuild ci]
     set script [file join $::root .ci check-tools]
@@ -31,6 +31,11 @@ proc test_ci_tool_check {} {
     set nopy [ci_bin [file join $dir novenv] [concat $shell [lsearch -all -inline -not $tools python3]]]
     spit [file join $nopy python3] "#!/bin/sh\nif \[ \"\$1\" = --version \]; then echo 'Python 3.99.0'; exit 0; fi\nexit 1\n"
     file attributes [file join $nopy python3] -permissions 0755
+    # a python3 without tkinter: the real one, but an import of tkinter fails
+    set notk [ci_bin [file join $dir notk] [concat $shell [lsearch -all -inline -not $tools python3]]]
+    lassign [run python3 -c "import sys; print(sys.executable)"] rc realpy
+    spit [file join $notk python3] "#!/bin/sh\ncase \"\$*\" in *tkinter*) exit 1;; esac\nexec [list $realpy] \"\$@\"\n"
+    file attributes [file join $notk python3] -permissions 0755
     set emptykit [file join $dir emptykit]
     file mkdir $emptykit
     set pdk $::env(PDK_ROOT)
@@ -39,6 +44,7 @@ proc test_ci_tool_check {} {
         "every tool and the kit" $all $pdk 0 {*ngspice  ngspice-*} \
         "a PATH without ngspice" $nongspice $pdk 1 {*CI: ngspice is not on the PATH: tubias needs it for every bench.*CI: stopped*} \
         "a python3 without venv" $nopy $pdk 1 {*python3 (*) has no venv module with ensurepip*} \
+        "a python3 without tkinter" $notk $pdk 1 {*python3 (*) has no tkinter*} \
         "no PDK_ROOT" $all "" 1 {*CI: PDK_ROOT is not set*} \
         "a kit without its model library" $all $emptykit 1 {*the kit has no $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice*}] {
         set envl [list env -i PATH=$path HOME=[file join $dir home]]

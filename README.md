@@ -35,7 +35,8 @@ make test     # the tests (what CI runs): spec table, the check and the benches'
 ```
 
 Set-up, as `.ci/run` does it on a new machine: `apt-get update`, then `apt-get install tcl tcl8.6
-make git coreutils findutils grep sed python3 python3-venv`. The EDA tools are the machine's own and
+make git coreutils findutils grep sed python3 python3-venv python3-tk` (CACE 2.13 loads
+matplotlib's TkAgg backend, which needs tkinter). The EDA tools are the machine's own and
 are not installed from Debian: ngspice 45, xschem 3.4, Magic 8.3, netgen 1.5 and KLayout 0.30, on
 the PATH. The sky130A kit lies under `$PDK_ROOT`. `.ci/check-tools` prints each tool's version and
 the kit's files, and stops with a sentence naming anything missing. CI runs `make test` with a new,
