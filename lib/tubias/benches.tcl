@@ -300,9 +300,19 @@ proc tubias::bench_aggr {p {feed ideal}} {
 # microvolt. A reference that never started reads -100 %, one on the resistor model's
 # non-physical solution (17 uA) above +1e5 %; a dead transient held against a dead operating
 # point, whose rails agree, reads -100 % too.
+# The ramp is a line of 20 steps of 0.5 us: each corner of a PWL source is a time point the
+# simulator must take, so the ramp and the reference's start-up kick that rides on it are
+# resolved by 20 steps, where the 5 us step alone resolved them by two or three. With the ramp
+# in one segment, three of the full form's 405 runs (commit 10df9e7) ended in a state no finer
+# step reaches: the 16-load block at sf, 0 C, 1.80 V, R high and at ss, 80 C, 1.98 V, R low with
+# its reference dead (pA), the 4-load one at fs, 27 C, 1.80 V, R high on the resistor model's
+# non-physical solution (a resistor node at -1.4e8 V, 11.7 uA); with a 0.5 us step throughout,
+# Gear integration or this ramp, each started (6.3, 11.1 and 5.9 nA), the rails to the
+# millivolt alike, and the ramp costs no time.
 proc tubias::bench_startup {p {feed ideal}} {
     set s [dut_header $p "start-up from a supply ramp" $feed]
-    append s "Vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})\n" [dut $p vdd tie $feed 0]
+    set ramp [join [lmap k {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19} {format "%gu {vdd*%g}" [expr {$k * 0.5}] [expr {$k / 20.0}]}]]
+    append s "Vdd vdd 0 dc {vdd} pwl(0 0 $ramp 10u {vdd})\n" [dut $p vdd tie $feed 0]
     set ph [expr {$feed eq "ptat" ? "@OPREF_PTAT@" : "@OPREF@"}]
     append s "* the operating point of [expr {$feed eq "ptat" ? "op_ptat" : "op"}] at this corner (op_vddc, op_vssc[expr {$feed eq "ptat" ? ", op_iref" : ""}]): the end state is held against it\n"
     append s ".include $ph\n"
