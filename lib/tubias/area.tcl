@@ -167,15 +167,17 @@ proc tubias::pair_area {p} {
 
 #---- The quick screen ----
 namespace eval tubias {
-    # The screen: the lean form's (spare 0) planning runs at four device-column widths (um),
+    # The screen: the lean form's (spare 0) planning runs at five device-column widths (um),
     # the least of their areas. A pair over the area row is drawn in the lean form (best_cell),
     # at the width whose planning run is least, and on every call of the fixture
-    # (tests/cases/pair_area.tsv) its drawn area was not below that run's. The four are the
-    # widths the fixture's pairs were drawn at most often (one or two MIM columns to a tier):
-    # 73 of its 100 calls. Where the search found a width the four miss, the screen exceeded
-    # the drawn area, by 0.00029 mm² at most. Margin (mm²): how far over the row the screen
-    # must be to refuse; tests/test_area.tcl holds the screen to it on every fixture call.
-    variable area_screen {wt {39.38 43.38 65.38 68.38} margin 0.0005}
+    # (tests/cases/pair_area.tsv) its drawn area was not below that run's. The five are the
+    # widths the fixture's pairs were drawn at most often (one, two or three MIM columns to a
+    # tier): 76 of its 100 calls at f82d554. Where the search found a width the five miss, the
+    # screen exceeded the drawn area, by 0.000251 mm² at most (with the first four alone, by
+    # 0.000827 mm², a call of three columns that fits the row refused). Margin (mm²): how far
+    # over the row the screen must be to refuse; tests/test_area.tcl holds the screen to it on
+    # every fixture call.
+    variable area_screen {wt {39.38 43.38 65.38 68.38 92.38} margin 0.0005}
 }
 
 # The quick estimate of the pair's area (mm²): the least of the screen's planning runs
