@@ -459,7 +459,7 @@ the rejection has left at the largest current is a reason beside the row, in the
 |---|---|---|---|---|
 | 4 | 6447 | 5505 | 13462 | **19910** (0.0199 mm²) |
 | 16 | 8206 | 9476 | 13248 | **22724** (0.0227 mm²) |
-| 64 | 8206 | 8935 | 13280 | **22215** (0.0222 mm²) |
+| 64 | 8206 | 8935 | 13298 | **22233** (0.0222 mm²) |
 <!--/t-->
 
 This estimate places every part side by side, and its largest, <!--v:area_mm2-->0.0227<!--/v--> mm², is over
