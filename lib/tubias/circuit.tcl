@@ -42,8 +42,9 @@ proc tubias::pair_circuit {p} {
     lappend d [mos MCRP nfet xp   IREF rp  VSS $casc_w $casc_l $replica_mp]
     lappend d [mos MNDP nfet rd   bn   VSS VSS $mir_wn $mir_ln $mirror_kp]
     lappend d [mos MCDP nfet pb   IREF rd  VSS $casc_w $casc_l $mirror_kp]
-    # tails: two long devices in series (the kit's models end at L = 20 um), so that the
-    # amplifier's tail and with it the loop's crossover stay low (hand analysis section 6)
+    # tails: two long devices in series, 1/16 of a unit, so that the amplifier's tail and with
+    # it the loop's crossover stay low (the rejection's dip) while the Miller capacitor slews
+    # fast enough after the rail's start-up overshoot (hand analysis section 6)
     lappend d [mos MNTP nfet tp   bn   tq  VSS $tail_w $tail_l]
     lappend d [mos MNTQ nfet tq   bn   VSS VSS $tail_w $tail_l]
     #---- PMOS bias: mirror_kp unit diodes, outputs to the VSSctrl replica and tail ----

@@ -40,7 +40,7 @@ namespace eval tubias {
         casc_w       1
         casc_l       1
         tail_w       0.5
-        tail_l       16
+        tail_l       8
         boost_w      0.42
         boost_l      2
         boostq_m     2

@@ -3,18 +3,19 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << checkpaint >>
-rect 3692 40083 15948 69878
-rect -1260 -1340 15948 40083
-rect -1132 -1690 15948 -1340
-rect -1122 -1752 15948 -1690
-rect -1004 -1870 15948 -1752
+rect 3692 40083 15436 69878
+rect -1260 -1340 15436 40083
+rect -1132 -1690 15436 -1340
+rect -1122 -1752 15436 -1690
+rect -1004 -1870 15436 -1752
 rect -994 -1932 1594 -1870
-rect 3692 -3028 15948 -1870
+rect 3692 -3028 15436 -1870
 << locali >>
-rect 8699 -1467 8733 -1433
-rect 9895 -1467 9929 -1433
-rect 14587 -1467 14621 -1433
+rect 8187 -1467 8221 -1433
+rect 9383 -1467 9417 -1433
+rect 14075 -1467 14109 -1433
 << metal3 >>
+rect 5218 68 5286 136
 rect 138 -348 206 68
 rect 138 -412 140 -348
 rect 204 -412 206 -348
@@ -24,42 +25,41 @@ rect 394 -168 462 68
 rect 394 -232 396 -168
 rect 460 -232 462 -168
 rect 394 -312 462 -232
-rect 5218 -348 5286 136
-rect 5218 -412 5220 -348
-rect 5284 -412 5286 -348
-rect 5218 -492 5286 -412
 rect 266 -592 268 -528
 rect 332 -592 334 -528
 rect 266 -672 334 -592
 rect 5346 -528 5414 136
 rect 5474 68 5542 136
-rect 5858 68 5926 136
-rect 7010 68 7078 136
-rect 7522 -168 7590 136
-rect 7522 -232 7524 -168
-rect 7588 -232 7590 -168
-rect 7522 -312 7590 -232
+rect 6370 68 6438 136
+rect 6626 -348 6694 136
+rect 6882 -168 6950 136
+rect 6882 -232 6884 -168
+rect 6948 -232 6950 -168
+rect 6882 -312 6950 -232
+rect 6626 -412 6628 -348
+rect 6692 -412 6694 -348
+rect 6626 -492 6694 -412
 rect 5346 -592 5348 -528
 rect 5412 -592 5414 -528
 rect 5346 -672 5414 -592
 << via3 >>
 rect 140 -412 204 -348
 rect 396 -232 460 -168
-rect 5220 -412 5284 -348
 rect 268 -592 332 -528
-rect 7524 -232 7588 -168
+rect 6884 -232 6948 -168
+rect 6628 -412 6692 -348
 rect 5348 -592 5412 -528
 << metal4 >>
-rect 384 -168 7600 -150
+rect 384 -168 6960 -150
 rect 384 -232 396 -168
-rect 460 -232 7524 -168
-rect 7588 -232 7600 -168
-rect 384 -250 7600 -232
-rect 128 -348 5296 -330
+rect 460 -232 6884 -168
+rect 6948 -232 6960 -168
+rect 384 -250 6960 -232
+rect 128 -348 6704 -330
 rect 128 -412 140 -348
-rect 204 -412 5220 -348
-rect 5284 -412 5296 -348
-rect 128 -430 5296 -412
+rect 204 -412 6628 -348
+rect 6692 -412 6704 -348
+rect 128 -430 6704 -412
 rect 256 -528 5424 -510
 rect 256 -592 268 -528
 rect 332 -592 5348 -528
@@ -72,23 +72,23 @@ box 0 -80 4552 38823
 use tubias_top  tubias_top_0
 timestamp 0
 transform 1 0 4952 0 1 0
-box 0 -1768 9736 68618
+box 0 -1768 9224 68618
 << labels >>
 rlabel metal4 384 -250 484 -150 0 VDD
 port 1 nsew
 rlabel metal4 128 -430 228 -330 0 VSS
 port 2 nsew
-rlabel metal3 5858 68 5926 136 0 VREF
+rlabel metal3 6370 68 6438 136 0 VREF
 port 3 nsew
-rlabel metal3 7010 68 7078 136 0 VDDC
+rlabel metal3 5218 68 5286 136 0 VDDC
 port 4 nsew
 rlabel metal3 5474 68 5542 136 0 VSSC
 port 5 nsew
-rlabel locali 8699 -1467 8733 -1433 0 INP
+rlabel locali 8187 -1467 8221 -1433 0 INP
 port 6 nsew
-rlabel locali 9895 -1467 9929 -1433 0 INN
+rlabel locali 9383 -1467 9417 -1433 0 INN
 port 7 nsew
-rlabel locali 14587 -1467 14621 -1433 0 OUT
+rlabel locali 14075 -1467 14109 -1433 0 OUT
 port 8 nsew
 rlabel metal4 256 -610 356 -510 0 IREF
 << end >>

@@ -5,12 +5,12 @@ XMNRP rp bn VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 m=48
 XMCRP xp IREF rp VSS sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 m=48
 XMNDP rd bn VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 m=8
 XMCDP pb IREF rd VSS sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 m=8
-XMNTP tp bn tq VSS sky130_fd_pr__nfet_01v8 L=16 W=0.5 nf=1 m=1
-XMNTQ tq bn VSS VSS sky130_fd_pr__nfet_01v8 L=16 W=0.5 nf=1 m=1
+XMNTP tp bn tq VSS sky130_fd_pr__nfet_01v8 L=8 W=0.5 nf=1 m=1
+XMNTQ tq bn VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=0.5 nf=1 m=1
 XMDP pb pb VDD VDD sky130_fd_pr__pfet_01v8 L=4 W=2 nf=1 m=8
 XMPRN xn pb VDD VDD sky130_fd_pr__pfet_01v8 L=4 W=2 nf=1 m=192
-XMPTN tn pb tr VDD sky130_fd_pr__pfet_01v8 L=16 W=0.5 nf=1 m=1
-XMPTR tr pb VDD VDD sky130_fd_pr__pfet_01v8 L=16 W=0.5 nf=1 m=1
+XMPTN tn pb tr VDD sky130_fd_pr__pfet_01v8 L=8 W=0.5 nf=1 m=1
+XMPTR tr pb VDD VDD sky130_fd_pr__pfet_01v8 L=8 W=0.5 nf=1 m=1
 XMRP xp VREF VDDS VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=1.0 nf=1 m=48
 XMRN xn VREF VSSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 nf=1 m=192
 XMP1 d1p xp tp VSS sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 m=1

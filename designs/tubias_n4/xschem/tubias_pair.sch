@@ -86,7 +86,7 @@ C {lab_pin.sym} 1680 0 0 0 {name=l29 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 1720 30 0 0 {name=l30 sig_type=std_logic lab=rd}
 C {lab_pin.sym} 1720 0 0 0 {name=l31 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 300 220 0 0 {name=MNTP
-L=16
+L=8
 W=0.5
 nf=1
 mult=1
@@ -98,7 +98,7 @@ C {lab_pin.sym} 280 220 0 0 {name=l33 sig_type=std_logic lab=bn}
 C {lab_pin.sym} 320 250 0 0 {name=l34 sig_type=std_logic lab=tq}
 C {lab_pin.sym} 320 220 0 0 {name=l35 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 580 220 0 0 {name=MNTQ
-L=16
+L=8
 W=0.5
 nf=1
 mult=1
@@ -134,7 +134,7 @@ C {lab_pin.sym} 1120 220 0 0 {name=l45 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 1160 190 0 0 {name=l46 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1160 220 0 0 {name=l47 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1420 220 0 0 {name=MPTN
-L=16
+L=8
 W=0.5
 nf=1
 mult=1
@@ -146,7 +146,7 @@ C {lab_pin.sym} 1400 220 0 0 {name=l49 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 1440 190 0 0 {name=l50 sig_type=std_logic lab=tr}
 C {lab_pin.sym} 1440 220 0 0 {name=l51 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 220 0 0 {name=MPTR
-L=16
+L=8
 W=0.5
 nf=1
 mult=1

@@ -168,8 +168,7 @@ pass device itself:
   ratio is a count of identical units and holds over corners: the IREF pin feeds
   <!--v:kn-->8<!--/v--> NMOS unit diodes (it takes 8·Iref), which mirror into the VDDctrl replica
   (one unit per finger) and into <!--v:kp-->8<!--/v--> units that feed the PMOS unit diodes; those
-  mirror into the VSSctrl replica. Each tail is two 0.5/16 devices in series (the kit's models stop
-  at L = 20 µm): <!--v:tailr-->0.03125<!--/v-->·Iref.
+  mirror into the VSSctrl replica. Each tail is two 0.5/8 devices in series: <!--v:tailr-->0.0625<!--/v-->·Iref.
 - **No systematic error from the drain voltages.** A mirror output whose drain sits at Vref while its
   diode sits at its own Vgs carries several per cent more than its diode (the first design: +4.8 %
   and +9.7 % on the two replicas, +6.7 % on every load). The NMOS mirror is therefore cascoded: the
@@ -200,8 +199,8 @@ pass device itself:
 | PMOS diode, 8 units (fed by 8 NMOS units) | 8 | 8 |
 | VDDctrl replica (48 fingers) | 48 | 48 |
 | VSSctrl replica (192 fingers) | 192 | 192 |
-| VDDctrl error-amplifier tail | 0.0312 | 0.0312 |
-| VSSctrl error-amplifier tail | 0.0312 | 0.0312 |
+| VDDctrl error-amplifier tail | 0.0625 | 0.0625 |
+| VSSctrl error-amplifier tail | 0.0625 | 0.0625 |
 | start-up assist devices (off in regulation) | 0 | 0 |
 | the pair's own unit loads, with the fewest loads (4 and an inv_1 OTA) | 15 | 15 |
 | **total** | **271.1** | **271.1** |
@@ -225,10 +224,10 @@ device at its working current (fixed-seed Monte Carlo, 200 draws, tt, 27 °C):
 | rep_p | pfet_01v8_hvt | 1/0.15 | 1 | 13.26 | 33.3 |
 | mir_n | nfet_01v8 | 2/4 | 1 | 1.35 | 3.7 |
 | mir_p | pfet_01v8 | 2/4 | 1 | 2.09 | 5.2 |
-| ea_in_n | nfet_01v8 | 1/1 | 0.0156 | 4.75 | 13.0 |
-| ea_in_p | pfet_01v8 | 1/1 | 0.0156 | 5.57 | 14.0 |
-| ea_ld_n | nfet_01v8 | 2/2 | 0.0156 | 1.79 | 4.9 |
-| ea_ld_p | pfet_01v8 | 2/2 | 0.0156 | 2.95 | 7.4 |
+| ea_in_n | nfet_01v8 | 1/1 | 0.0312 | 4.75 | 13.0 |
+| ea_in_p | pfet_01v8 | 1/1 | 0.0312 | 5.58 | 14.0 |
+| ea_ld_n | nfet_01v8 | 2/2 | 0.0312 | 1.79 | 4.9 |
+| ea_ld_p | pfet_01v8 | 2/2 | 0.0312 | 2.95 | 7.4 |
 <!--/t-->
 
 The rails' random error, source by source (a replica of M fingers: σ(Vgs)/√M; a mirror of k diode
@@ -243,7 +242,7 @@ to give a rail voltage; an amplifier offset divided by the replica stage's gain)
 | NMOS mirror to the VDDctrl replica (8 : 48 units) | VDDctrl | 0.56 | 0.74 |
 | NMOS and PMOS mirrors to the VSSctrl replica (8 : 8, 8 : 192 units) | VSSctrl | 0.97 | 1.27 |
 | VDDctrl amplifier offset (input pair and load) ÷ replica gain 22 | VDDctrl | 0.36 | 0.47 |
-| VSSctrl amplifier offset (input pair and load) ÷ replica gain 20 | VSSctrl | 0.41 | 0.53 |
+| VSSctrl amplifier offset (input pair and load) ÷ replica gain 20 | VSSctrl | 0.41 | 0.54 |
 | **both rails** |  | VDDctrl 2.03, VSSctrl 2.36 | **4.1** |
 <!--/t-->
 
@@ -270,10 +269,10 @@ loads the loads' own mismatch dominates the mean; a single inverter is not held 
 
 Loop of the VDDctrl rail, in order: VDDctrl → replica source (gm+gmb) → replica drain X, a
 high-impedance node (gain A_DX = (gm+gmb+gds)/gds ≈ <!--v:adx-->22<!--/v--> at 27 °C; the cascoded
-mirror adds almost no conductance there) → input pair (gm1 ≈ <!--v:gm1-->0.43<!--/v--> nS per side) →
+mirror adds almost no conductance there) → input pair (gm1 ≈ <!--v:gm1-->0.85<!--/v--> nS per side) →
 pass gate → VDDctrl. The Miller capacitor Cc around the pass stage makes the first-stage output the
 dominant pole; above it the loop gain is gm1·A_DX/(s·Cc), independent of the pass device and of the
-load count, so the crossover is f_c = gm1·A_DX/(2π·Cc) ≈ <!--v:fc-->0.25<!--/v--> kHz at Cc = 4 pF.
+load count, so the crossover is f_c = gm1·A_DX/(2π·Cc) ≈ <!--v:fc-->0.5<!--/v--> kHz at Cc = 4 pF.
 What costs phase:
 
 - the rail pole (gm_pass + G_L)/C_D, C_D being the decoupling of section 7 and G_L the loads'
@@ -288,7 +287,7 @@ What costs phase:
   the 4-load design from 0.4 to 1.4 dB at ss, 0 °C;
 - the replica-drain pole M·gds/C_x (C_x ≈ 15 fF).
 
-The crossover is therefore kept low: the amplifier's tail is 1/32 of Iref, and Cc is at least
+The crossover is therefore kept low: the amplifier's tail is 1/16 of Iref, and Cc is at least
 4 pF per nA of Iref (4 pF in the three configurations). The bound comes from the rejection rather
 than the phase margin: between the loop's crossover and the rail pole neither the loop nor the
 decoupling acts, and a few degrees of phase beyond 90° there make |1 + T| slightly less than one, so
@@ -300,6 +299,14 @@ with it the dip fell to −0.4 dB in the first extracted 4-load design. Halving 
 devices in series) halves the crossover, and the pair's own unit loads (below) damp the rail: with
 4 pF per nA the rejection then stays above 1 dB at every short-form corner from 0.75 nA up before
 extraction, and above 0 dB after (at 0.5 nA the fixed parasitics of the amplifier weigh more).
+The tail was 1/32 of Iref (two 0.5/16 devices) until the supply ramp of the start-up bench was
+resolved in 0.5 µs steps (section 6): the 16-load block fed by the reference then took 9.44 ms to
+settle at fs, 80 °C, 1.62 V, R high, and 10.002 ms after extraction, over the 10 ms row, its pass gate
+slewing on the tail and the overshoot device MSQ; MSQ cannot grow (below). With 1/16 (two 0.5/8
+devices) the same block settles in 6.75 ms, and the dip, with the pair's own loads and the
+decoupling's MIM, stays above 1 dB on the schematic at the least iref and ratio (1.00 dB, 0.75 nA,
+4 loads, 3 pF, ss, 0 °C, 1.62 V; 1.07 dB for the 4-load configuration), the phase margin above 72°
+(schematic, `tclsh sim/run.tcl bench ...`, the generator of commit f82d554 with `tail_l` 8).
 To first order the minimum of this kind of regulator is exactly 0 dB (between the crossover f_c and
 the rail pole p_2 the feedthrough 1/|1 + jf/p_2| and 1/|1 + T| multiply to 1 at f = √(f_c·p_2));
 the sign of the dip is set by the higher-order terms, which is why the margin comes from damping
@@ -308,9 +315,9 @@ and a low crossover rather than from the capacitor alone. Estimates, tt, 27 °C,
 <!--t:loop-->
 | loads N | Cmiller (pF) | pass current (nA) | DC loop gain (dB) | crossover f_c (kHz) | RHP zero (kHz) | replica-drain pole (kHz) | rail pole (kHz) | PM estimate (°) | rail C_D (pF) | decoupling cells |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 4 | 4.0 | 72.0 | 84 | 0.38 | 71.9 | 706 | 9.6 | 87 | 31.9 | 61 |
-| 16 (inv_12 OTA) | 4.0 | 124.0 | 72 | 0.38 | 123.9 | 706 | 11.6 | 88 | 55.9 | 105 |
-| 64 | 4.0 | 117.0 | 72 | 0.38 | 116.9 | 706 | 11.4 | 88 | 53.0 | 99 |
+| 4 | 4.0 | 72.0 | 84 | 0.75 | 71.9 | 706 | 9.6 | 85 | 31.9 | 61 |
+| 16 (inv_12 OTA) | 4.0 | 124.0 | 72 | 0.75 | 123.9 | 706 | 11.6 | 86 | 55.9 | 105 |
+| 64 | 4.0 | 117.0 | 72 | 0.75 | 116.9 | 706 | 11.4 | 86 | 53.0 | 99 |
 <!--/t-->
 
 DC loop gain: A_DX times the first stage's gain (gm/Id · V_A/2 ≈ <!--v:a1-->55<!--/v-->, with an Early
@@ -322,14 +329,14 @@ Against the Miller capacitor (4 loads, 2 µm pass device, Iref 1 nA):
 <!--t:loop_cc-->
 | Cmiller (pF) | f_c (kHz) | RHP zero (kHz) | PM estimate (°) |
 |---|---|---|---|
-| 1.0 | 1.51 | 287.7 | 81 |
-| 2.0 | 0.75 | 143.9 | 85 |
-| 3.0 | 0.50 | 95.9 | 87 |
-| 4.0 | 0.38 | 71.9 | 87 |
-| 10.0 | 0.15 | 28.8 | 89 |
+| 1.0 | 3.02 | 287.7 | 72 |
+| 2.0 | 1.51 | 143.9 | 80 |
+| 3.0 | 1.01 | 95.9 | 83 |
+| 4.0 | 0.75 | 71.9 | 85 |
+| 10.0 | 0.30 | 28.8 | 88 |
 <!--/t-->
 
-The estimate gives at least <!--v:pm_est_min-->87<!--/v-->° for the three configurations; the
+The estimate gives at least <!--v:pm_est_min-->85<!--/v-->° for the three configurations; the
 simulated margins are lower (the estimate ignores the pass gate's capacitance and the coupling of the
 two loops), which is why the limit of 45° is met with the extra margin the lower crossover gives. The
 start-up no longer scales with Cc/tail: the assist devices of section 5 move the pass gate with the
@@ -351,7 +358,9 @@ to land on the equilibrium; with 5, 2 and 1 µs, trapezoidal or Gear, every run 
 (ss_0_high, sf_0_high, sf_27_high with 5 µs). Four units still cycled at sf, 27 °C, 1.98 V with a
 2 µs step; **two units** settle at all 45 corners of all three configurations with a 2 µs step as
 with 5 µs (worst 7.9 ms, 16 loads, fs, 80 °C, 1.62 V; 6.4 ms for 4 and 64 loads), so the generator
-draws two (`boostq_m`), the start-up bench integrates with at most 5 µs, the short and fault forms
+draws two (`boostq_m`): three settle with a 5 µs step but cycle with a 2 µs one at sf, 27 °C, 1.98 V,
+four and more cycle at 5 µs (the 4-load pair, the supply ramp in 0.5 µs steps, commit f82d554;
+weakening MSP, L twice to four times longer, did not stop it). The start-up bench integrates with at most 5 µs, the short and fault forms
 run it at ss, 0 °C, 1.98 V too, and a planted fault (eight units, 4 loads) must fail it there. The
 recovery at fs, 80 °C, 1.62 V is slower than with eight (7.9 against 4.4 ms for 16 loads), inside
 the 10 ms row. In regulation its Vgs is 0, about four decades
@@ -457,12 +466,12 @@ the rejection has left at the largest current is a reason beside the row, in the
 <!--t:area-->
 | loads N | MIM capacitors (µm²) | decoupling array (µm²) | other devices with wiring (µm²) | pair estimate |
 |---|---|---|---|---|
-| 4 | 6447 | 5505 | 13462 | **19910** (0.0199 mm²) |
-| 16 | 8206 | 9476 | 13248 | **22724** (0.0227 mm²) |
-| 64 | 8206 | 8935 | 13298 | **22233** (0.0222 mm²) |
+| 4 | 6447 | 5505 | 13334 | **19782** (0.0198 mm²) |
+| 16 | 8206 | 9476 | 13120 | **22596** (0.0226 mm²) |
+| 64 | 8206 | 8935 | 13170 | **22105** (0.0221 mm²) |
 <!--/t-->
 
-This estimate places every part side by side, and its largest, <!--v:area_mm2-->0.0227<!--/v--> mm², is over
+This estimate places every part side by side, and its largest, <!--v:area_mm2-->0.0226<!--/v--> mm², is over
 the 0.015 mm² row. The layout does not place them so: the Miller MIM capacitors (met3/met4) are drawn
 over the devices and their wiring, which rule capm.10 allows wherever no MIM edge straddles diff,
 poly, li or met1, so as long as the device column is wide enough to hold them they add no area of
