@@ -183,11 +183,11 @@ and the reference side by side, IOUT wired to IREF). The design folder holds the
   count is past its limit, a result is missing, or a figure is not a number. A stage run on its
   own exits 0 whenever it ran, because the planted copies are judged by their results.
 
-The configurations' areas as `make designs` draws them at commit f82d554 (`mag/layout.manifest`):
+The configurations' areas as `make designs` draws them at commit de747ad (`mag/layout.manifest`):
 
 | configuration | pair | PTAT reference | picture |
 |---|---|---|---|
-| 4 loads | 0.012904 mm² | 0.004418 mm² | `doc/layout/tubias_n4.png`, `tubias_n4_ptat.png` |
+| 4 loads | 0.012755 mm² | 0.004418 mm² | `doc/layout/tubias_n4.png`, `tubias_n4_ptat.png` |
 | 16 loads, `inv_12` OTA | 0.014924 mm² | 0.004418 mm² | `doc/layout/tubias_n16.png`, `tubias_n16_ptat.png` |
 | 64 loads | 0.014616 mm² | 0.004418 mm² | `doc/layout/tubias_n64.png`, `tubias_n64_ptat.png` |
 

@@ -475,8 +475,8 @@ This estimate places every part side by side, and its largest, <!--v:area_mm2-->
 the 0.015 mm² row. The layout does not place them so: the Miller MIM capacitors (met3/met4) are drawn
 over the devices and their wiring, which rule capm.10 allows wherever no MIM edge straddles diff,
 poly, li or met1, so as long as the device column is wide enough to hold them they add no area of
-their own; the drawn pairs measure 0.0129, 0.0149 and 0.0146 mm² for 4, 16 and 64 loads (row `area`,
-`make layout`). The decoupling is the largest part and grows with the pass current; the MIM arrays
+their own; the drawn pairs measure 0.0128, 0.0149 and 0.0146 mm² for 4, 16 and 64 loads (row `area`,
+`make layout` at commit de747ad). The decoupling is the largest part and grows with the pass current; the MIM arrays
 grow with the Miller capacitor. The generator refuses calls whose pass current exceeds 125 nA
 (section 10). It decides the area row itself from the device list before it draws
 (`lib/tubias/area.tcl`): the layout engine's own search, run on the unit cells in closed form, gives
