@@ -172,9 +172,10 @@ namespace eval tubias {
     # at the width whose planning run is least, and on every call of the fixture
     # (tests/cases/pair_area.tsv) its drawn area was not below that run's. The five are the
     # widths the fixture's pairs were drawn at most often (one, two or three MIM columns to a
-    # tier): 76 of its 100 calls at f82d554. Where the search found a width the five miss, the
-    # screen exceeded the drawn area, by 0.000251 mm² at most (with the first four alone, by
-    # 0.000827 mm², a call of three columns that fits the row refused). Margin (mm²): how far
+    # tier): 73 of its 100 calls at f469047. Where the search found a width the five miss, the
+    # screen exceeded the drawn area, by 0.000405 mm² at most (on the fixture of f82d554 the
+    # first four alone exceeded it by 0.000827 mm², refusing a call of three MIM columns that
+    # fits the row; with the fifth, by 0.000251 mm²). Margin (mm²): how far
     # over the row the screen must be to refuse; tests/test_area.tcl holds the screen to it on
     # every fixture call.
     variable area_screen {wt {39.38 43.38 65.38 68.38 92.38} margin 0.0005}

@@ -288,25 +288,32 @@ same call twice gives identical files. The ranges come from `doc/hand-analysis.m
 is tried one step of its last digit inside and outside (`tests/test_inputs.tcl`, `test_bounds_*`).
 
 The area row is the one rule the ranges above do not hold: of 96 calls spread over them
-(`tests/cases/pair_area.tsv`), 43 are drawn over 0.015 mm². The generator decides it from the device
+(`tests/cases/pair_area.tsv`, drawn at f469047), 41 are drawn over 0.015 mm². The generator decides it from the device
 list before it draws or writes anything (`lib/tubias/area.tcl`). The layout engine plans the pair
 from the unit cells the kit's generators draw; `area.tcl` gives those cells in closed form, so the
 engine's own search runs in Tcl without Magic and finds the pair Magic would draw, to the last digit of
 its area. Each refusal is one sentence with the call, the estimate, the row and what to lower:
-- a quick screen first: four of the search's planning runs, the lean form at four device-column
-  widths, in about 0.4 s. It refuses a call whose screen is over the row by more than its margin of
-  0.0005 mm²;
-- then the search, 5 to 20 s as it took inside Magic before, refuses any other pair over the row.
+- a quick screen first: five of the search's planning runs, the lean form at five device-column
+  widths, in about 0.5 s, on the pair without MIM over its decoupling. It refuses a call whose
+  screen is over the row by more than its margin of 0.0005 mm²;
+- then the search, 5 to 20 s as it took inside Magic before: with every MIM square over the
+  decoupling (`decap_mim_max`, half the MOS gate area) when that pair fits the row; else the most
+  squares that fit (a bisection on the screen, held by the search); a call whose pair does not fit
+  even without them is refused.
   Its choice, the device-column width and form, is what Magic draws, once it has checked that every
   unit cell the kit's generator drew is the closed form's. An accepted call takes about as long as
   before: the search has moved out of Magic;
 - the drawn pair is measured after drawing as a last guard.
 
-The fixture holds 100 calls drawn by `make area-fixture` at 934f8c6: the three configurations, the
-first call timed below and 96 calls spread over the ranges. On it:
-- the screen was never over the drawn area by more than 0.00029 mm²;
-- the screen refused 26 of the 47 calls drawn over the row, and none of the 53 within it;
-- the search refused the other 21.
+The fixture holds 100 calls drawn by `make area-fixture` at f469047: the three configurations, the
+first call timed below and 96 calls spread over the ranges, each with the most MIM squares over its
+decoupling (`decap_mim_max`; the generator draws fewer where the row asks, see "The four parameters"
+below). On it:
+- the screen was never over the drawn area by more than 0.000405 mm² (five widths; with the first
+  four alone, on the fixture of f82d554, a call of three MIM columns was over it by 0.000827 mm² and
+  refused though it fits, hence the fifth);
+- the screen refused 26 of the 41 calls drawn over the row, and none of the 59 within it;
+- the search refused the other 15.
 
 `tests/test_area.tcl` holds each fixture call to its drawn area and the screen to its margin. It
 also holds the closed forms to the cells the kit's generator draws, and draws three fixture calls
