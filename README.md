@@ -725,7 +725,8 @@ accepted call signs off") or, for the short form, `bin/tubias ... --out build/mi
 build/mine/short.mk -j2 all`, and `check/check.tcl spec/spec.tsv|spec/ptat.tsv build/mine short
 --design NAME`. The `*` figures of `sys_iload27` and `sys_ipair` come from the ends of the iref
 range, since the load current at 80 °C and R low over its 27 °C design value grows as iref falls
-(40.967 % at 0.75 nA, 40.188 % at 1.05 nA) and the pair's draw with iref (426.18 nA at 1.05 nA):
+(40.967 % at 0.75 nA with 4 loads, 41.201 % with 108 loads and `inv_2`, the fixed list's `k2`;
+40.188 % at 1.05 nA) and the pair's draw with iref (426.18 nA at 1.05 nA):
 before they did, a call of 0.9 nA read `sys_iload27` 40.443 % against the line's 40.16 % and
 failed plainly. With `--layout no` the layout's rows (area, DRC, LVS, sys_area) have no figure
 and fail as missing.
