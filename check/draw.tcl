@@ -56,33 +56,25 @@ while {[llength $calls] < $n} {
 }
 puts "draw: seed $seed: $n calls accepted, $refused drawn and refused by the generator ([join [lmap {k v} $reasons {string cat "$k $v"}] {, }])"
 
-# the sign-offs, JOBS at a time; each one's output in OUT/<name>.out, its exit code in .rc
+# the sign-offs, JOBS at a time (tubias::run_parallel), each in OUT/<name>, its output in OUT/<name>.out
 file mkdir $out
 set signoff [file join $root check signoff.tcl]
-set running {}
-set next 0
-set t0 [clock seconds]
-while {$next < [llength $calls] || [llength $running]} {
-    while {$next < [llength $calls] && [llength $running] < $jobs} {
-        lassign [lindex $calls $next] name a
-        set o [file join $out $name]
-        file delete -force $o.rc
-        set opts {}
-        foreach {k v} $a { lappend opts --$k $v }
-        exec sh -c {"$@" > "$0.out" 2>&1; echo $? > "$0.tmp"; mv "$0.tmp" "$0.rc"} $o [info nameofexecutable] $signoff $o {*}$opts --name $name &
-        lappend running $name
-        incr next
-    }
-    after 500
-    set running [lmap r $running {expr {[file exists [file join $out $r.rc]] ? [continue] : $r}}]
+set cmds {}
+foreach c $calls {
+    lassign $c name a
+    set opts {}
+    foreach {k v} $a { lappend opts --$k $v }
+    lappend cmds [list [info nameofexecutable] $signoff [file join $out $name] {*}$opts --name $name]
 }
+set t0 [clock seconds]
+set results [tubias::run_parallel $cmds $jobs [file join $out .runs]]
 set ok 0
 set lines {}
 set commit [string trim [exec git -C $root rev-parse --short HEAD]]
-foreach c $calls {
+foreach c $calls r $results {
     lassign $c name a
-    set rc [string trim [slurp [file join $out $name.rc]]]
-    set text [slurp [file join $out $name.out]]
+    lassign $r rc text
+    spit [file join $out $name.out] $text\n
     set args [join [lmap {k v} $a {string cat "--$k $v"}]]
     if {$rc == 0} {
         incr ok

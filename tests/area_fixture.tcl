@@ -98,27 +98,18 @@ lassign $argv out n jobs
 if {$jobs eq ""} { set jobs 2 }
 set calls [concat [fixed_calls] [sample $n]]
 set work [file join $root build area_fixture]
-file delete -force $work
-file mkdir $work
-# JOBS drawings at a time, each its own process writing its line and exit code to files
-set started 0
-set running {}
+# JOBS drawings at a time, each its own process (tubias::run_parallel)
 set t0 [clock seconds]
-while {$started < [llength $calls] || [llength $running]} {
-    while {$started < [llength $calls] && [llength $running] < $jobs} {
-        set f [file join $work $started]
-        exec sh -c {"$@" > "$0.out" 2>&1; echo $? > "$0.tmp"; mv "$0.tmp" "$0.rc"} $f [info nameofexecutable] [file normalize [info script]] --draw $started [lindex $calls $started] $f.d &
-        lappend running $started
-        incr started
-    }
-    after 500
-    set running [lmap i $running {expr {[file exists [file join $work $i.rc]] ? [continue] : $i}}]
+set cmds {}
+for {set i 0} {$i < [llength $calls]} {incr i} {
+    lappend cmds [list [info nameofexecutable] [file normalize [info script]] --draw $i [lindex $calls $i] [file join $work $i.d]]
 }
+set results [tubias::run_parallel $cmds $jobs [file join $work runs]]
 set lines {}
 set failed 0
 for {set i 0} {$i < [llength $calls]} {incr i} {
-    set rc [string trim [tubias::slurp [file join $work $i.rc]]]
-    set text [string trim [tubias::slurp [file join $work $i.out]]]
+    lassign [lindex $results $i] rc text
+    set text [string trim $text]
     if {$rc ne "0"} { puts stderr "call $i ([lindex $calls $i]) was not drawn: $text"; incr failed; continue }
     lappend lines $text
 }

@@ -78,30 +78,10 @@ proc snapshot_diff {a b} {
 }
 
 # Run several commands at once, at most nproc (and at most MOST, if given) at a time; returns
-# {exit_code output} of each, in the order given (as `run` returns for one). Each command's
-# output and exit code go to files of its own, so no pipe fills while another command is waited for.
+# {exit_code output} of each, in the order given (as `run` returns for one):
+# tubias::run_parallel, in a folder of the tests'
 proc run_parallel {cmds {most 0}} {
     set n [string trim [exec nproc]]
     if {$most > 0} { set n [expr {min($n, $most)}] }
-    set dir [file join $::tbuild parallel.[pid]]
-    file delete -force $dir
-    file mkdir $dir
-    set total [llength $cmds]
-    set started 0
-    set running {}
-    while {$started < $total || [llength $running]} {
-        while {$started < $total && [llength $running] < $n} {
-            exec sh -c {"$@" > "$0.out" 2>&1; echo $? > "$0.tmp"; mv "$0.tmp" "$0.rc"} [file join $dir $started] {*}[lindex $cmds $started] &
-            lappend running $started
-            incr started
-        }
-        after 200
-        set running [lmap i $running {expr {[file exists [file join $dir $i.rc]] ? [continue] : $i}}]
-    }
-    set out {}
-    for {set i 0} {$i < $total} {incr i} {
-        lappend out [list [string trim [slurp [file join $dir $i.rc]]] [string trimright [slurp [file join $dir $i.out]]]]
-    }
-    file delete -force $dir
-    return $out
+    return [tubias::run_parallel $cmds $n [file join $::tbuild parallel.[pid]]]
 }
