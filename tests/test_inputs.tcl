@@ -399,7 +399,9 @@ proc test_area_last_guard {} {
     file delete -force $s
     file mkdir $s
     lassign [api_in $s "# deliberate test bug: the estimates report a pair of 1 µm²\nproc tubias::pair_area_screen {p} { return 1e-6 }\nproc tubias::pair_area {p} { return {area 0.000001 choice {}} }\nset tubias::area_max 0.005; tubias::generate iref 1n nload 4 wpass 2u cmiller 4p out d"] rc msg
-    refused "drawn over the row" $rc $msg {^tubias: the pair drawn for iref = 1nA, nload = 4, wpass = 2um, cmiller = 4pF, ota = inv_1 is 0\.012904 mm², over the 0\.005 mm² area row; lower cmiller, or the current through the VDDctrl pass device \(nload, iref, a smaller OTA cell\)\.$}
+    # the call is the 4-load configuration's: its drawn area is the committed design's
+    if {![regexp -line {^pair_area_mm2 (\S+)$} [slurp [file join $::root designs tubias_n4 mag layout.manifest]] -> drawn]} { fail "designs/tubias_n4 has no pair_area_mm2 in its layout.manifest" }
+    refused "drawn over the row" $rc $msg "^tubias: the pair drawn for iref = 1nA, nload = 4, wpass = 2um, cmiller = 4pF, ota = inv_1 is [string map {. {\.}} $drawn] mm², over the 0\\.005 mm² area row; lower cmiller, or the current through the VDDctrl pass device \\(nload, iref, a smaller OTA cell\\)\\.\$"
     set left [lsearch -all -inline -not -regexp [concat [glob -nocomplain -directory $s *] [glob -nocomplain -directory $s -types hidden *]] {/\.\.?$}]
     if {[llength $left]} { fail "something was left: $left" }
     note $msg
