@@ -392,7 +392,14 @@ that `make layout`, `make drc` and `make lvs` on that copy exit non-zero.
 `make draw N=20 SEED=1` is a score, not a gate: N calls drawn at random from the accepted ranges
 (each parameter on its own step, the OTA cell among the seven; a draw the generator refuses is drawn
 again and counted), each through the sign-off, and the fraction that signs off. It prints a line
-for `spec/unmet.tsv` (row `call:NAME`, form `calls`) for each call that does not.
+for `spec/unmet.tsv` (row `call:NAME`, form `calls`) for each call that does not. Run at commit
+ce0d98f on two cores (`taskset -c 0,1 make draw N=20 SEED=1 JOBS=2`): 20 of 20 calls signed off, in
+20 min 37 s; 46 draws were refused on the way (32 by the pass current, 13 by the cmiller/iref
+ratio, 1 by the area row).
+
+In `make test` on two cores at commit 30170c8 (`CI=true taskset -c 0,1 bash .ci/run`) the seven
+calls took 276 s side by side, each 9 to 37 s to generate (the area search included), 21 to 28 s
+for the layout's stages and 19 to 55 s for the benches; the sign-off's own planted cases took 122 s.
 
 ## What mismatch does to the loads
 
@@ -730,6 +737,27 @@ range, since the load current at 80 °C and R low over its 27 °C design value g
 before they did, a call of 0.9 nA read `sys_iload27` 40.443 % against the line's 40.16 % and
 failed plainly. With `--layout no` the layout's rows (area, DRC, LVS, sys_area) have no figure
 and fail as missing.
+
+### Rows near their limit
+
+Rows that hold but sit within a tenth of their limit over the full form, each with its reason. The
+figures are the least margin over the three configurations' 45 corners (the pair's rows) or 135
+(the block fed by the reference), on the schematic: `make sim-full`, then `check/check.tcl
+spec/spec.tsv|spec/ptat.tsv build/<design> full`, at commit de747ad; after extraction, see the
+closing lines of this section.
+
+| row | limit | least margin | where | reason |
+|---|---|---|---|---|
+| `sys_rej_aggr` | ≥20 dB | 20.867 dB (4.3 %) | 64 loads, ss, 80 °C, 1.62 V, R low | the 100 kHz rejection at the block's largest current (the reference's 1.40 × at 80 °C with R low); the decoupling is bounded by the area row (hand analysis §7, "At the largest current"), and the 64 loads' n-wells on the global rail add their own coupling; 19.549 dB before the pass devices' W/L rule and the MIM over the decoupling |
+| `sys_rej_100k` | ≥20 dB | 21.66 dB (8.3 %) | 64 loads, ss, 80 °C, 1.62 V, R low | the same quantity by the AC bench |
+| `area` | ≤0.015 mm² | 0.014924 mm² (0.5 %) | 16 loads | the generator fills the area row with MIM over the decoupling as far as the row allows (a rule: the pair is decided before drawing and can never exceed it) |
+| `ipair` | ≤300 nA | 274.0 nA (8.7 %) | 4 loads, fs, 80 °C, 1.98 V | the pair draws 256 to 274 × iref by design (hand analysis §5); iref's upper end, 1.05 nA, is set by this row |
+| `mc_reg` | ≤5 % | 4.7428 % (5.1 %) | 64 loads, 200 runs | the replicas' and mirrors' mismatch, at four times the hand analysis' gate area; a 200-run estimate (README, "What mismatch does to the loads") |
+
+`lvs` (≥1) and the DRC counts (≤0) are verdicts, not figures. The start-up row, which sat at
+9.98 ms against 10 ms after extraction (16 loads, fs, 80 °C, 1.62 V, R high, commit f746b08), now
+holds with a third to spare (6.75 ms on the schematic) since the error amplifiers' tail was doubled
+(hand analysis §6).
 
 ### The spec tables' columns
 
