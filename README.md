@@ -47,11 +47,15 @@ without ngspice, on a python3 without venv, and on a kit without its model libra
 the check with its sentence.
 
 `make help` lists the other targets. `make` runs the full form (5 process corners × 0/27/80 °C ×
-1.62/1.80/1.98 V, every bench, in parallel on `nproc` jobs; it takes hours: the 4-load design's
-full form alone, schematic only, took 13 min 18 s on 6 jobs here at commit 1336afe, against
-24 min 32 s at 9299e29; see "The kit's models") on the schematics and again on the
+1.62/1.80/1.98 V, every bench, in parallel on `nproc` jobs) on the schematics and again on the
 extracted layouts, and prints the check table of each configuration (extracted figures beside the
-schematic's); `make test` runs the short form (typical, ss/0 °C/1.62 V, ff/80 °C/1.98 V,
+schematic's). It takes hours: on a clean clone at commit ec62686, `taskset -c 2-7 make JOBS=6`
+ended 0 (every row holds or is on the list, for the three configurations, on the schematic and
+after extraction) in 2 h 3 min 53 s, beside a `make test` and a `make draw` on the other two
+cores: the full form 2802 s on the schematics and 2670 s on the extractions, the datasheets and
+the characterisation (Monte Carlo and plots) most of the rest. The 4-load design's full form
+alone, schematic only, took 13 min 18 s on 6 jobs at commit 1336afe, against 24 min 32 s at
+9299e29 (see "The kit's models"); `make test` runs the short form (typical, ss/0 °C/1.62 V, ff/80 °C/1.98 V,
 sf/0 °C/1.62 V, fs/0 °C/1.62 V and a 200-run fixed-seed mismatch Monte Carlo at typical, as many
 as the full form) before and after extraction, and CACE's short form on `tubias_n4` (the pair and
 the reference). The start-up bench runs at ss/0 °C/1.98 V too (`bench_extra`); the supply sweep
@@ -77,15 +81,20 @@ CACE themselves (into `.venv`, see Tools); nothing else is needed beyond the too
 
 | commit | tests | time | short form | post-layout | models | CACE | layout | planted faults | range extremes | the rest |
 |---|---|---|---|---|---|---|---|---|---|---|
+| ec62686 | 130 | 42 min 10 s | 384 s | 338 s | 106 s | 113 s | 370 s | 272 s | 119 s | 821 s |
 | 02a930b | 107 | 54 min 14 s | 573 s | 400 s | 582 s | 206 s | 718 s | 233 s | 134 s | 404 s |
 | 487ee25 | 66 | 35 min 40 s | 472 s | 346 s | 549 s | 166 s | 257 s | 85 s | 97 s | 168 s |
 | f1990c2 | 66 | 34 min 39 s | 455 s | 336 s | 562 s | 173 s | 234 s | 77 s | 90 s | 153 s |
 | 1336afe | 65 | 37 min 49 s | 446 s | 315 s | 769 s | 156 s | 250 s | 91 s | 100 s | 142 s |
 | 9299e29 | 61 | 50 min 10 s | 993 s | 705 s | — | 347 s | 291 s | 238 s | 201 s | 234 s |
 
-From 81760fa every planted fault runs on all three configurations: layout and planted faults
-took 718 s and 233 s at 02a930b, against 257 s and 85 s at 487ee25. The layout figure includes
-`test_layout_14_row_pairings` (eight generator calls drawn and checked, 180 s). The rest includes
+At ec62686 the run took Debian's own Python alone on the PATH with an empty HOME (`env -i
+PATH=/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin PDK_ROOT=… HOME=<new folder> CI=true taskset -c 0,1
+bash .ci/run`), beside a `make` on the other six cores; the rest holds the fixed list of calls
+(383 s) and the area tests (153 s). From 81760fa every planted fault runs on all three configurations: layout and planted faults
+took 718 s and 233 s at 02a930b, against 257 s and 85 s at 487ee25. At 02a930b the layout figure
+included `test_layout_14_row_pairings` (eight generator calls drawn and checked by DRC, 180 s), since
+folded into the fixed list of calls. The rest at 02a930b includes
 the check's own tests (23 s) and the cheap tests run again with the environment cleared (133 s
 with the tool check). That run ran alone on the machine and stayed within the hour by 5 min 46 s.
 The short form took 573 s. Its benches are those of 2adbaec, where it took 395 s; only the
@@ -395,11 +404,15 @@ again and counted), each through the sign-off, and the fraction that signs off. 
 for `spec/unmet.tsv` (row `call:NAME`, form `calls`) for each call that does not. Run at commit
 ce0d98f on two cores (`taskset -c 0,1 make draw N=20 SEED=1 JOBS=2`): 20 of 20 calls signed off, in
 20 min 37 s; 46 draws were refused on the way (32 by the pass current, 13 by the cmiller/iref
-ratio, 1 by the area row).
+ratio, 1 by the area row). Run again at commit ec62686 with seed 2 (`taskset -c 0,1 make draw N=20
+SEED=2 JOBS=2`, beside a `make` on the other six cores): 20 of 20 signed off, in 18 min 33 s; 44
+draws refused (24 by the pass current, 16 by the cmiller/iref
+ratio, 4 by the area row).
 
-In `make test` on two cores at commit 30170c8 (`CI=true taskset -c 0,1 bash .ci/run`) the seven
-calls took 276 s side by side, each 9 to 37 s to generate (the area search included), 21 to 28 s
-for the layout's stages and 19 to 55 s for the benches; the sign-off's own planted cases took 122 s.
+In `make test` on two cores at commit ec62686 (`CI=true taskset -c 0,1 bash .ci/run`, Debian's
+Python) all seven calls signed off, in 287 s side by side: each 10 to 38 s to generate (the area
+search included; k6, which fits one of the three MIM squares over the decoupling and so takes
+more than one search, the 38 s), 21 to 26 s for the layout's stages and 19 to 57 s for the benches.
 
 ## What mismatch does to the loads
 
@@ -740,24 +753,28 @@ and fail as missing.
 
 ### Rows near their limit
 
-Rows that hold but sit within a tenth of their limit over the full form, each with its reason. The
-figures are the least margin over the three configurations' 45 corners (the pair's rows) or 135
-(the block fed by the reference), on the schematic: `make sim-full`, then `check/check.tcl
-spec/spec.tsv|spec/ptat.tsv build/<design> full`, at commit de747ad; after extraction, see the
-closing lines of this section.
+Rows that hold but sit within a tenth of their limit over the full form, on the schematic or after
+extraction, each with its reason. Each figure is the least margin over the three configurations'
+45 corners (the pair's rows) or 135 (the block fed by the reference), read from the tables
+`check/check.tcl` writes (`build/<design>/check_full.tsv`, `check_ptat_full.tsv` and their `cx_`
+twins) after `make` on a clean clone at commit ec62686 (`taskset -c 2-7 make JOBS=6`).
 
-| row | limit | least margin | where | reason |
+| row | limit | schematic | after extraction | reason |
 |---|---|---|---|---|
-| `sys_rej_aggr` | ≥20 dB | 20.867 dB (4.3 %) | 64 loads, ss, 80 °C, 1.62 V, R low | the 100 kHz rejection at the block's largest current (the reference's 1.40 × at 80 °C with R low); the decoupling is bounded by the area row (hand analysis §7, "At the largest current"), and the 64 loads' n-wells on the global rail add their own coupling; 19.549 dB before the pass devices' W/L rule and the MIM over the decoupling |
-| `sys_rej_100k` | ≥20 dB | 21.66 dB (8.3 %) | 64 loads, ss, 80 °C, 1.62 V, R low | the same quantity by the AC bench |
-| `area` | ≤0.015 mm² | 0.014924 mm² (0.5 %) | 16 loads | the generator fills the area row with MIM over the decoupling as far as the row allows (a rule: the pair is decided before drawing and can never exceed it) |
-| `ipair` | ≤300 nA | 274.0 nA (8.7 %) | 4 loads, fs, 80 °C, 1.98 V | the pair draws 256 to 274 × iref by design (hand analysis §5); iref's upper end, 1.05 nA, is set by this row |
-| `mc_reg` | ≤5 % | 4.7428 % (5.1 %) | 64 loads, 200 runs | the replicas' and mirrors' mismatch, at four times the hand analysis' gate area; a 200-run estimate (README, "What mismatch does to the loads") |
+| `sys_rej_aggr` | ≥20 dB | 20.867 dB (4.3 %), 64 loads, ss, 80 °C, 1.62 V, R low | 20.87 dB (4.4 %), 4 loads, the same corner | the 100 kHz rejection at the block's largest current (the reference's 1.40 × at 80 °C with R low); the decoupling is bounded by the area row (hand analysis §7, "At the largest current"); 19.549 dB (64 loads, schematic, commit f746b08) before the pass devices' W/L rule and the MIM over the decoupling |
+| `sys_rej_100k` | ≥20 dB | 21.66 dB (8.3 %), 64 loads, ss, 80 °C, 1.62 V, R low | 21.756 dB (8.8 %), 4 loads, the same corner | the same quantity by the AC bench |
+| `rej_100k_aggr` | ≥20 dB | 22.115 dB (10.6 %), 4 loads, ss, 0 °C, 1.62 V | 21.913 dB (9.6 %), 4 loads, the same corner | the pair's 100 kHz rejection where the pass device's gm/Id is highest (cold); the decoupling, sized at 0.4 pF per nA of pass current and bounded by the area row, gives 19.7 dB by the hand estimate at the highest gm/Id of every corner at once (hand analysis §7) |
+| `area` | ≤0.015 mm² | 0.014924 mm² (0.5 %), 16 loads | the same drawing | the generator fills the area row with MIM over the decoupling as far as the row allows (a rule: the pair is decided before drawing and can never exceed it) |
+| `ipair` | ≤300 nA | 274.0 nA (8.7 %), 4 loads, fs, 80 °C, 1.98 V | 274.01 nA (8.7 %), the same | the pair draws 256 to 274 × iref by design (hand analysis §5); iref's upper end, 1.05 nA, is set by this row |
+| `mc_reg` | ≤5 % | 4.7428 % (5.1 %), 64 loads, 200 runs | 4.5304 % (9.4 %), 4 loads, 200 runs | the replicas' and mirrors' mismatch, at four times the hand analysis' gate area; a 200-run estimate (README, "What mismatch does to the loads"), whose worst design moves between the schematic and the extraction |
 
-`lvs` (≥1) and the DRC counts (≤0) are verdicts, not figures. The start-up row, which sat at
+`lvs` (≥1) and the DRC counts (≤0) are verdicts, not figures. The start-up rows, which sat at
 9.98 ms against 10 ms after extraction (16 loads, fs, 80 °C, 1.62 V, R high, commit f746b08), now
-holds with a third to spare (6.75 ms on the schematic) since the error amplifiers' tail was doubled
-(hand analysis §6).
+hold with more than a quarter to spare since the error amplifiers' tail was doubled (hand analysis
+§6): `sys_startup` 6.7515 ms on the schematic and 7.0942 ms after extraction, `startup` 5.4093 and
+6.1627 ms (16 loads, fs, 80 °C, 1.62 V, R high for the fed block). The ± rows keep at least 12 % of
+their limit (`sys_iref` 19.303 % against ±22 %, `ptat_target` 19.241 %); the rows on the list of
+what tubias does not meet are in that section.
 
 ### The spec tables' columns
 
