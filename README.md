@@ -90,7 +90,8 @@ CACE themselves (into `.venv`, see Tools); nothing else is needed beyond the too
 
 At ec62686 the run took Debian's own Python alone on the PATH with an empty HOME (`env -i
 PATH=/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin PDK_ROOT=… HOME=<new folder> CI=true taskset -c 0,1
-bash .ci/run`), beside a `make` on the other six cores; the rest holds the fixed list of calls
+bash .ci/run`; `/usr/local/bin` holds the EDA tools and no python3, and the tool check printed
+`/usr/bin/python3`, 3.13.5), beside a `make` on the other six cores; the rest holds the fixed list of calls
 (383 s) and the area tests (153 s). From 81760fa every planted fault runs on all three configurations: layout and planted faults
 took 718 s and 233 s at 02a930b, against 257 s and 85 s at 487ee25. At 02a930b the layout figure
 included `test_layout_14_row_pairings` (eight generator calls drawn and checked by DRC, 180 s), since
