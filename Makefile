@@ -5,7 +5,7 @@ BUILD    := build
 JOBS     ?= $(shell nproc)
 TCLSH    := tclsh
 
-.PHONY: help all designs netlist layout drc lvs pex sim-short sim-full check-short check-full sim-cx-short sim-cx-full check-cx-short check-cx-full signoff draw datasheet characterise venv test devdata ota-size doc area-fixture clean
+.PHONY: help all designs netlist layout drc lvs pex sim-short sim-full check-short check-full sim-cx-short sim-cx-full check-cx-short check-cx-full signoff draw datasheet characterise venv test devdata ota-size doc rej-dc-attempts area-fixture clean
 .DEFAULT_GOAL := all
 
 help:            ## this list
@@ -71,6 +71,11 @@ devdata:         ## device data of the kit's models for the hand analysis (doc/d
 
 ota-size:        ## the OTA demonstrator against its cell size (doc/devdata/ota_size.tsv; 200-run Monte Carlo each)
 	@$(TCLSH) analysis/ota_size.tcl $(BUILD)/ota_size doc/devdata $(JOBS)
+
+rej-dc-attempts: ## the three design attempts at the VDDctrl rejection at DC, every corner of the full form on the schematic of each configuration -> doc/devdata/rej_dc_attempts.tsv and the tables of doc/rej-dc-attempts.md
+	@$(TCLSH) analysis/rej_dc_attempts.tcl run $(BUILD)/rej_dc_attempts $(JOBS)
+	@$(TCLSH) analysis/rej_dc_attempts.tcl summary $(BUILD)/rej_dc_attempts doc/devdata/rej_dc_attempts.tsv
+	@$(TCLSH) analysis/rej_dc_attempts.tcl report doc/devdata/rej_dc_attempts.tsv doc/rej-dc-attempts.md
 
 doc: devdata     ## refresh the generated tables in doc/hand-analysis.md
 	@$(TCLSH) analysis/report.tcl doc/hand-analysis.md doc/devdata
