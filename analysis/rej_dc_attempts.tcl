@@ -225,10 +225,11 @@ proc do_run {build jobs designs corners atts} {
             if {[catch {exec tclsh [file join $root sim run.tcl] plan $sdes $sbld full} msg]} { die "plan of $d/$a: $msg" }
             set mk [file join $sbld full.mk]
             if {$corners ne ""} {
-                # only the corners named: keep the targets of those corners
-                set keep {}
-                foreach c $corners { foreach b $benches { lappend keep [file join $sbld $c $b.res] } }
+                # only the corners named: keep the plan's targets at those corners
                 set t [slurp $mk]
+                if {![regexp {all: ([^\n]*(?:\\\n[^\n]*)*)\n} $t -> targets]} { die "$d/$a: the plan has no targets" }
+                set keep [lmap tg [string map {\\ { }} $targets] {expr {[file tail [file dirname $tg]] in $corners ? $tg : [continue]}}]
+                if {![llength $keep]} { die "$d/$a: no bench runs at $corners" }
                 regsub {all: [^\n]*(?:\\\n[^\n]*)*\n} $t "all: [join $keep]\n" t
                 spit $mk $t
             }
