@@ -126,7 +126,9 @@ proc attempt_circuit {a p} {
             set c [dev_set $c MSN G VTRIP]
             set c [dev_set $c MPTN L $a3_tailn_l]
             set c [dev_set $c MPTR L $a3_tailn_l]
-            set c [dev_add $c [tubias::mos MSQN pfet d1n xn VREF VREF [dict get $p boost_w] [dict get $p boost_l] $a3_assist]]
+            if {$a3_assist > 0} {
+                set c [dev_add $c [tubias::mos MSQN pfet d1n xn VREF VREF [dict get $p boost_w] [dict get $p boost_l] $a3_assist]]
+            }
             dict set c pins [concat [dict get $c pins] VTRIP]
         }
         default { die "no attempt '$a'" }
