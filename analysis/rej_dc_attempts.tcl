@@ -268,6 +268,11 @@ proc worst_of {lim vals} {
     return [lrange $best 1 2]
 }
 
+# the least and the most of NUMS
+proc range_of {nums} {
+    return [list [tcl::mathfunc::min {*}$nums] [tcl::mathfunc::max {*}$nums]]
+}
+
 proc do_summary {build out designs} {
     global attempts typical
     set lines [list [join {design attempt row limit worst corner holds corners least most} \t]]
@@ -300,8 +305,8 @@ proc do_summary {build out designs} {
                     continue
                 }
                 lassign [worst_of $lim $vals] wc wv
-                set nums [lmap {c v} $vals {set v}]
-                lappend lines [join [list $d $a $id $ltext [format %.4g $wv] $wc [expr {[tubias::limit_holds $lim $wv] ? "yes" : "no"}] $n [format %.4g [tcl::mathfunc::min {*}$nums]] [format %.4g [tcl::mathfunc::max {*}$nums]]] \t]
+                lassign [range_of [lmap {c v} $vals {set v}]] lo hi
+                lappend lines [join [list $d $a $id $ltext [format %.4g $wv] $wc [expr {[tubias::limit_holds $lim $wv] ? "yes" : "no"}] $n [format %.4g $lo] [format %.4g $hi]] \t]
             }
         }
     }

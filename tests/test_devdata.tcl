@@ -75,3 +75,130 @@ proc test_ota_size_calls {} {
     }
     note "every OTA size has an accepted call, the one the committed table names: [join [lmap {k c} $planned {format "inv_%s %s/%s nA" $k {*}$c}] {, }]"
 }
+
+# The design attempts at the VDDctrl rejection at DC (doc/rej-dc-attempts.md, make
+# rej-dc-attempts): the document's tables are what the committed figures give; every design,
+# attempt and row of them ran at every corner of the full form; and the committed figures at the
+# slow, cold, low-supply corner, where today's pair has its least rejection, are what the four
+# pairs of the 4-load configuration give when simulated again.
+set ::rejdc_script [file join $::root analysis rej_dc_attempts.tcl]
+set ::rejdc_tsv    [file join $::root doc devdata rej_dc_attempts.tsv]
+set ::rejdc_doc    [file join $::root doc rej-dc-attempts.md]
+
+proc test_rej_dc_attempts_doc_current {} {
+    set out [file join $::tbuild rej-dc-attempts.md]
+    lassign [run tclsh $::rejdc_script report $::rejdc_tsv $::rejdc_doc $out] rc msg
+    if {$rc} { fail $msg }
+    if {[slurp $::rejdc_doc] ne [slurp $out]} { fail "doc/rej-dc-attempts.md is stale against doc/devdata/rej_dc_attempts.tsv (run the report of make rej-dc-attempts)" }
+    # a retyped figure is written back
+    set bad [regsub {(\| rej_dc \| ≥30 \| )[^|]*} [slurp $::rejdc_doc] {\130.1 }]
+    if {$bad eq [slurp $::rejdc_doc]} { fail "the document has no rej_dc line to retype" }
+    spit [file join $::tbuild rej-dc-attempts.bad.md] $bad
+    lassign [run tclsh $::rejdc_script report $::rejdc_tsv [file join $::tbuild rej-dc-attempts.bad.md] [file join $::tbuild rej-dc-attempts.fixed.md]] rc msg
+    if {$rc || [slurp [file join $::tbuild rej-dc-attempts.fixed.md]] ne [slurp $::rejdc_doc]} { fail "a retyped figure was not rewritten" }
+    # a table the document names but the figures lack fails
+    lassign [run tclsh $::rejdc_script report [file join $::root doc devdata replica.tsv] $::rejdc_doc [file join $::tbuild rej-dc-attempts.x.md]] rc msg
+    if {!$rc} { fail "a report from a table of other figures passed" }
+    # every design of the release, every attempt, every row at all 45 corners (one at typical)
+    set rows [read_tsv $::rejdc_tsv]
+    set designs [lsort [lmap f [glob [file join $::root configs *.args]] {file rootname [file tail $f]}]]
+    foreach d $designs {
+        foreach a {today a1 a2 a3} {
+            set mine [lmap r $rows {expr {[dict get $r design] eq $d && [dict get $r attempt] eq $a ? $r : [continue]}}]
+            if {[llength $mine] < 15} { fail "$d/$a: [llength $mine] rows in the committed figures" }
+            foreach r $mine {
+                set want [expr {[dict get $r row] in {sys_err mc_reg mc_vos_unit} ? 1 : 45}]
+                if {[dict get $r corners] != $want} { fail "$d/$a [dict get $r row]: [dict get $r corners] corners, not $want" }
+            }
+        }
+    }
+    note "doc/rej-dc-attempts.md current; [llength $rows] rows of [llength $designs] designs x 4 pairs, each over every corner"
+}
+
+# the least favourable value of the study's rows, on unequal figures in both orders
+proc test_rej_dc_attempts_worst {} {
+    set ::rej_dc_attempts_procs 1
+    uplevel #0 [list source $::rejdc_script]
+    foreach {lim vals want} {
+        {ge 30} {a 15.8 b 19.7} {a 15.8}
+        {ge 30} {b 19.7 a 15.8} {a 15.8}
+        {le 300} {a 274 b 271} {a 274}
+        {le 300} {b 271 a 274} {a 274}
+        {abs 15} {a -0.62 b 0.3} {a -0.62}
+        {abs 15} {b 0.3 a -0.62} {a -0.62}
+        {abs 15} {a 0.62 b -0.3} {a 0.62}
+    } {
+        set got [worst_of $lim $vals]
+        if {$got ne $want} { fail "worst of $vals for $lim: $got, not $want" }
+    }
+    foreach nums {{-0.62 0.3 0.01} {0.01 0.3 -0.62}} {
+        if {[range_of $nums] ne {-0.62 0.3}} { fail "least and most of $nums: [range_of $nums]" }
+    }
+    # the study's pair is held to xschem's netlist of the design line for line: a finger more on
+    # one device, or a net moved, is a difference
+    set p [design_dict [file join $::root designs tubias_n4]]
+    set base [netlist_lines [study_spice tubias_pair [attempt_circuit today $p]]]
+    if {$base ne [netlist_lines [study_spice tubias_pair [attempt_circuit today $p]]]} { fail "one netlist differs from itself" }
+    foreach {what c} [list "MRP with 49 fingers" [dev_set [attempt_circuit today $p] MRP m 49] "MRN's gate on VTRIP" [dev_set [attempt_circuit today $p] MRN G VTRIP]] {
+        if {[netlist_lines [study_spice tubias_pair $c]] eq $base} { fail "$what went unseen" }
+    }
+    note "least favourable: the least for at least, the most for at most, the farthest from 0 for within, and the least and the most, in either order; a changed device is not today's netlist"
+}
+
+proc test_rej_dc_attempts_reproduce {} {
+    set b [file join $::tbuild rejdc]
+    file delete -force $b
+    lassign [run tclsh $::rejdc_script run $b 2 tubias_n4 --corners ss_0_low] rc out
+    if {$rc} { fail "the study at ss_0_low: [string range $out end-400 end]" }
+    # figures of the committed run at ss_0_low on the 4-load pairs
+    set want {}
+    foreach r [read_tsv [file join $::root doc devdata rej_dc_attempts_corners.tsv]] {
+        if {[dict get $r design] eq "tubias_n4" && [dict get $r corner] eq "ss_0_low"} { dict set want [dict get $r attempt] [dict get $r row] [dict get $r figure] }
+    }
+    if {[dict size $want] != 4} { fail "the committed figures hold [dict size $want] pairs of tubias_n4 at ss_0_low, not 4" }
+    set ::rej_dc_attempts_procs 1
+    uplevel #0 [list source $::rejdc_script]
+    set n 0
+    set cmp {}
+    dict for {a figs} $want {
+        dict for {id v} $figs {
+            set row [lsearch -inline -index 0 [rows_held] $id]
+            lassign $row - bench key
+            set f [file join $b tubias_n4 $a build ss_0_low $bench.res]
+            if {![file exists $f] || ![regexp -line "^$key (\\S+)$" [slurp $f] -> got]} { fail "$a: no figure $key in the new run" }
+            lappend cmp $a $id $got $v
+            incr n
+        }
+    }
+    set bad [rejdc_compare $cmp]
+    if {[llength $bad]} { fail "the new run differs from the committed figures: [join $bad {; }]" }
+    # the comparison sees a figure twice as large, and one of the other sign
+    foreach {how m} {doubled 2.0 "of the other sign" -1.0} {
+        set planted [lreplace $cmp 2 2 [expr {[lindex $cmp 2] * $m}]]
+        if {![llength [rejdc_compare $planted]]} { fail "a figure $how went unseen" }
+    }
+    # a result without a figure it holds, or a figure that is no number, is never a pass
+    set op [file join $b tubias_n4 a3 build ss_0_low op.res]
+    set keep [slurp $op]
+    spit $op [regsub -line {^iload_dev \S+$} $keep {iload_dev nan}]
+    lassign [run tclsh $::rejdc_script summary $b [file join $b s.tsv] tubias_n4] rc out
+    set s [lmap r [read_tsv [file join $b s.tsv]] {expr {[dict get $r attempt] eq "a3" && [dict get $r row] eq "iload" ? $r : [continue]}}]
+    if {$rc || [llength $s] != 1 || [dict get [lindex $s 0] holds] ne "no"} { fail "a row whose figure is nan did not read as failing: $s" }
+    spit $op [regsub -line {^iload_dev \S+\n} $keep {}]
+    lassign [run tclsh $::rejdc_script summary $b [file join $b s.tsv] tubias_n4] rc out
+    if {!$rc} { fail "a summary passed with a figure missing from its result" }
+    file delete $op
+    lassign [run tclsh $::rejdc_script summary $b [file join $b s.tsv] tubias_n4] rc out
+    if {!$rc} { fail "a summary passed with a result missing" }
+    spit $op $keep
+    note "$n figures of the four 4-load pairs at ss_0_low as committed; a doubled or inverted figure, a nan, a missing line or result are seen"
+}
+
+# figures {attempt row new committed ...} that differ by more than 1e-3 of their size (or 1e-3)
+proc rejdc_compare {cmp} {
+    set bad {}
+    foreach {a id got v} $cmp {
+        if {[catch {expr {abs($got - $v) > 1e-3 * max(1.0, abs($v))}} off] || $off} { lappend bad "$a $id: $got against $v" }
+    }
+    return $bad
+}

@@ -576,8 +576,8 @@ run from 0 V by a supply ramp and counts a run that has not settled (row `ptat_m
 | `spec/ptat.tsv` | the PTAT reference's rows and those of the block fed by it: tubias's own limits, each with its reason; a row that reads one of the specification's holds its figure |
 | `spec/unmet.tsv` | the one list of what tubias does not meet or has not built: row, design, form and view, best figure and its corner, the run that made it, why, attempts; `check/unmet.tcl` reads it |
 | `datasheet/` | `cace_run.tcl` (CACE on a design, verdicts beside the check), `agree.tcl`, `characterise.tcl` (Monte Carlo, curves), `report.py` (the datasheet page and plots); `mk/cace.mk` holds their targets |
-| `analysis/` | `devdata.tcl` (device data from the kit's models: replicas, mismatch, decoupling), `ota_size.tcl` (the OTA against its cell size), `report.tcl` (fills the tables of the hand analysis), `ptat.tcl` (the PTAT reference's device data and transistor-level checks behind its hand analysis, `tclsh analysis/ptat.tcl build/ptat doc/devdata`) |
-| `doc/` | `hand-analysis.md`, `ptat-analysis.md` (the reference), `devdata/`, `layout/` (pictures) |
+| `analysis/` | `devdata.tcl` (device data from the kit's models: replicas, mismatch, decoupling), `ota_size.tcl` (the OTA against its cell size), `report.tcl` (fills the tables of the hand analysis), `ptat.tcl` (the PTAT reference's device data and transistor-level checks behind its hand analysis, `tclsh analysis/ptat.tcl build/ptat doc/devdata`), `rej_dc_attempts.tcl` (the design attempts at the VDDctrl rejection at DC, `make rej-dc-attempts`) |
+| `doc/` | `hand-analysis.md`, `ptat-analysis.md` (the reference), `rej-dc-attempts.md` (three design attempts at the VDDctrl rejection at DC), `devdata/`, `layout/` (pictures) |
 | `tests/` | `run.tcl` and the tests; `cases/` inputs the project wrote, `fixtures/` files from elsewhere (none yet) |
 
 Build output goes to `build/` (netlists, filled decks, logs, `.res` results, `check_*.tsv`).
@@ -735,7 +735,7 @@ Today the list holds, for every design (`*` lines), the global supply (the speci
 ±10 %: the design runs at its own 1.80 V ±10 %, and the supply bench finds the lowest supply at
 which it still holds its current row, both rails' headroom and both loops; `doc/hand-analysis.md`
 §3), the VDDctrl rejection at DC (the specification's 30 dB: the replica's body on the global rail
-bounds it near 16 to 19 dB, §7), and, for the block fed by the PTAT reference, its DC rejection,
+bounds it near 16 to 19 dB, §7; three design attempts at it, `doc/rej-dc-attempts.md`), and, for the block fed by the PTAT reference, its DC rejection,
 its current with the reference (300 nA), its area with the reference (0.015 mm²), the load current
 against the design value at 27 °C (±15 %; see "The PTAT reference"), and the fed block's Monte
 Carlo row, which the short form does not run; the CACE rows are `*` lines too.
@@ -980,7 +980,14 @@ configurations (`tests/run.tcl test_short_form`, which runs `make sim-short`, at
   capacitors sized from its pass current, and the 100 kHz row is measured twice, by the AC bench and
   from the clocked aggressor's transient (Fourier at 100 kHz); both count. The DC row (30 dB) is on
   the list: the replica's body sits on the global rail, so VDDctrl follows it by the body factor
-  (15.8 to 18.5 dB) to keep the load current (§7).
+  (15.8 to 18.5 dB) to keep the load current (§7). Three design attempts at both rows, each run at
+  the 45 corners of the three configurations' schematics (`make rej-dc-attempts` at commit 87b54b8,
+  `doc/rej-dc-attempts.md`), found none that meets every row: holding VDDctrl fixed (54 dB) or
+  letting it follow part of the body effect (31 dB) moves the load current by up to +115 % and
+  +100 %; making the loads' trip point inside the block and letting VSSctrl follow the supply meets
+  both rows (54.6 dB, the load current within 0.6 %) but takes VSSctrl's own DC rejection to 15.9 dB
+  and reads the OTA against that trip point instead of the Vref pin. Whether VSSctrl may follow the
+  supply, and the OTA take its common mode from the pair, is the user's decision.
 - **The IREF pin takes 8 × the per-unit current** (8 nA for the 1 nA configurations): the bias
   mirrors are built of identical units each carrying Iref (§5).
 - **Sense pins VDDS/VSSS** added to the pair so that the loop gain is measured by a probe that

@@ -380,9 +380,11 @@ the loads' VPB must be. Raising the global rail by dV raises VDDctrl by k_b·dV,
 VDDctrl is bound to <!--v:rejdc_min-->15.8<!--/v--> to <!--v:rejdc_max-->18.5<!--/v--> dB over the corners, and
 should not be more: that motion is exactly what keeps the loads' current constant, since their VPB moves
 too. The specification's 30 dB would require VDDctrl to ignore VPB and would move the load current
-instead, so today's design does not meet it: the row stays at the specification's **30 dB** and is
-on the list of what tubias does not meet (`spec/unmet.tsv`, row `rej_dc`, a line for every design),
-the body-effect bound above being the reason. VSSctrl has its body reference at ground and is held
+instead, unless VSSctrl takes up the tracking, so today's design does not meet it: the row stays at
+the specification's **30 dB** and is on the list of what tubias does not meet (`spec/unmet.tsv`, row
+`rej_dc`, a line for every design), the body-effect bound above being the reason. Three design
+attempts at both rows, each run at the 45 corners on the schematic, are written in
+`doc/rej-dc-attempts.md`. VSSctrl has its body reference at ground and is held
 to 30 dB.
 
 **At 100 kHz** the loop no longer acts (it crosses over near 1 to 2 kHz). The Miller capacitor
