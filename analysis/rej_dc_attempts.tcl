@@ -6,7 +6,8 @@
 #   rej_dc_attempts.tcl report TSV DOC [OUT]
 # run: for each design of designs/ (all three by default) and each attempt, the pair's device
 # list as the generator makes it (tubias::pair_circuit) changed as the attempt says, written as
-# SPICE (tubias::reference_spice), with the design's own benches op, lg, psrr, aggr and startup
+# xschem writes the design's netlists (study_spice; today's pair must give xschem's netlist of
+# the design, line for line), with the design's own benches op, lg, psrr, aggr and startup
 # (sim/run.tcl, the full form's 45 corners unless --corners names fewer) and the mismatch Monte
 # Carlo mc (typical only, its fixed seed and runs) in
 # BUILD_DIR/<design>/<attempt>. The attempt "today" is the pair as drawn, through the same path:
@@ -157,8 +158,10 @@ proc attempt_bench {a text} {
         if {![regsub -line {^let ota_vos = \(v\(out\) - v\(vref\)\)\*1e3$} $text "let ota_vos = (v(out) - v(vtrip))*1e3\nlet ota_vos_pin = (v(out) - v(vref))*1e3\nlet vtrip_vref = (v(vtrip) - v(vref))*1e3" text]} {
             die "a3: the op bench's ota_vos is not read against vref"
         }
-        regsub -line {^(echo ota_vos \$&ota_vos >> @RESULT@)$} $text "\\1\necho ota_vos_pin \$\\&ota_vos_pin >> @RESULT@\necho vtrip_vref \$\\&vtrip_vref >> @RESULT@" text
-        regsub -line {^let xn_err = \(v\(x0\.xn\) - v\(vref\)\)\*1e3$} $text {let xn_err = (v(x0.xn) - v(vtrip))*1e3} text
+        if {![regsub -line {^(echo ota_vos \$&ota_vos >> @RESULT@)$} $text "\\1\necho ota_vos_pin \$\\&ota_vos_pin >> @RESULT@\necho vtrip_vref \$\\&vtrip_vref >> @RESULT@" text]
+            || ![regsub -line {^let xn_err = \(v\(x0\.xn\) - v\(vref\)\)\*1e3$} $text {let xn_err = (v(x0.xn) - v(vtrip))*1e3} text]} {
+            die "a3: the op bench does not print ota_vos and xn_err as the study reads them"
+        }
     }
     # the Monte Carlo's offset of the OTA on the regulated rails, against its input too
     if {[regexp -line {^  let vos\[k\] = } $text] && ![regsub -line {^(  let vos\[k\] = \(v\(out\) - )v\(vref\)(\)\*1e3)$} $text {\1v(vtrip)\2} text]} {
