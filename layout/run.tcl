@@ -5,8 +5,10 @@
 #   run.tcl drc   DESIGN_DIR OUT   Magic drc(full) and KLayout's sky130A_mr.drc over tubias_top_ptat, which
 #                                  holds every cell -> OUT/drc.res
 #   run.tcl lvs   DESIGN_DIR OUT   extraction (unique) + netgen against xschem's LVS netlists -> OUT/lvs.res
-#   run.tcl pex   DESIGN_DIR OUT   flat extraction of each cell but tubias_top_ptat: R+C -> OUT/pex/<cell>.spice,
-#                                  C only -> OUT/pexc/<cell>.spice; counts in OUT/pex.res
+#   run.tcl pex   DESIGN_DIR OUT   flat extraction of each cell: R+C -> OUT/pex/<cell>.spice, C only ->
+#                                  OUT/pexc/<cell>.spice; the whole block's with its probe ports
+#                                  (lib/tubias/probe.tcl) -> <dir>/tubias_top_probe.spice and
+#                                  tubias_top_ptat_probe.spice; counts in OUT/pex.res
 #   run.tcl png   DESIGN_DIR OUT   pictures of tubias_top and tubias_top_ptat -> OUT/<cell>.png
 #   run.tcl all   DESIGN_DIR OUT   all of the above, with stage times in OUT/times.res, then the gate
 #   run.tcl gate  DESIGN_DIR OUT ?drc|lvs?  the layout's rows of spec/spec.tsv (drc_magic, drc_klayout,
@@ -33,9 +35,15 @@ namespace import tubias::slurp tubias::spit
 proc die {msg} { puts stderr "layout/run.tcl: $msg"; exit 1 }
 
 set cells {tubias_pair tubias_ota tubias_top tubias_ptat tubias_top_ptat}
-# the cell that holds all others (DRC and extraction run on it), and the cells extracted flat
+# the cell that holds all others (DRC and LVS extraction run on it), and the cells extracted
+# flat, each for what reads it: the whole block, tubias_top and tubias_top_ptat, for the
+# post-layout benches of the pair's rows and of the block fed by the reference; tubias_ptat
+# for the reference's own benches; tubias_ota for the OTA copies the ota and mc benches
+# measure beside the block (the block's own OTA sits in it, in unity gain); tubias_pair for
+# CACE's datasheet of the pair, whose device under test is the pair's symbol
+# (datasheet/cace_run.tcl, source pex)
 set topcell tubias_top_ptat
-set pexcells {tubias_pair tubias_ota tubias_top tubias_ptat}
+set pexcells {tubias_pair tubias_ota tubias_top tubias_ptat tubias_top_ptat}
 set rcfile $env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 proc design_dict {design} {
@@ -293,6 +301,20 @@ proc do_pex {design out} {
         dict set res ${c}_devices $nb
         dict set res ${c}_merged $na
     }
+    # the whole block's extractions with their probe ports, which the post-layout benches run
+    # (lib/tubias/probe.tcl): each cut must find the devices the block holds
+    global env
+    set p [design_dict $design]
+    lassign [tubias::probe_prefixes [slurp [file join $out mag tubias_top.mag]] [slurp [file join $out mag tubias_top_ptat.mag]]] pre(tubias_top) pre(tubias_top_ptat)
+    set kit [slurp $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice]
+    foreach dir {pexc pex} {
+        set counts [tubias::probe_counts $p [slurp [file join $out $dir tubias_ota.spice]] [slurp [file join $out $dir tubias_ptat.spice]] $kit]
+        foreach c {tubias_top tubias_top_ptat} {
+            if {[catch {tubias::probe_extracted [slurp [file join $out $dir $c.spice]] $c $p $pre($c) $counts} t]} { die "the probe ports of $dir/$c.spice: $t" }
+            spit [file join $out $dir ${c}_probe.spice] $t\n
+        }
+    }
+    dict set res probe_cuts [llength [tubias::probe_ports tubias_top_ptat [dict get $p nload]]]
     res_write [file join $out pex.res] $res
     puts "pex: [join [lmap {k v} $res {list $k $v}] {, }]"
 }

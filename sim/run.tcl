@@ -16,6 +16,7 @@ source [file join $here corners.tcl]
 source [file join $here .. lib tubias files.tcl]
 source [file join $here .. lib tubias models.tcl]
 source [file join $here .. lib tubias opref.tcl]
+source [file join $here .. lib tubias probe.tcl]
 namespace import tubias::slurp tubias::spit
 
 proc die {msg} { puts stderr "run.tcl: $msg"; exit 1 }
@@ -80,6 +81,19 @@ proc do_netlist {design build} {
         }
         spit $net $t
     }
+    # the whole block with its probe ports (lib/tubias/probe.tcl), as the extraction's
+    set nload [dict get [design_params $design] nload]
+    if {[catch {tubias::probe_schematic [slurp [file join $out tubias_top.spice]] [slurp [file join $out tubias_top_ptat.spice]] $nload} probes]} { die "the probe ports of the schematic: $probes" }
+    dict for {cell text} $probes { spit [file join $out $cell.spice] $text }
+}
+
+# the design's parameters (tubias.design: KEY VALUE lines)
+proc design_params {design} {
+    set d {}
+    foreach line [split [slurp [file join $design tubias.design]] \n] {
+        if {[regexp {^(\w+)\s+(\S.*)$} $line -> k v]} { dict set d $k $v }
+    }
+    return $d
 }
 
 #---- plan: one make target per result file ----
@@ -89,7 +103,8 @@ proc source_dirs {build source} {
         schematic { return [list [file join $build netlist schematic] $build] }
         rcx       { return [list [file join $build layout pex] [file join $build rcx]] }
         cx        { return [list [file join $build layout pexc] [file join $build cx]] }
-        default   { die "source '$source' is neither schematic, cx nor rcx" }
+        sw        { return [list [file join $build netlist schematic] [file join $build sw]] }
+        default   { die "source '$source' is neither schematic, cx, rcx nor sw" }
     }
 }
 
@@ -138,14 +153,34 @@ proc do_plan {design build form {source schematic}} {
     spit [file join $build [expr {$source eq "schematic" ? "$form.mk" : "${source}_$form.mk"}]] $mk
 }
 
+# The block's lines of a bench for SOURCE (lib/tubias/benches.tcl, dut): on the schematic the
+# schematic's cells (the *@WHOLE lines stay comments); on an extraction (cx, rcx) and on sw (the
+# schematic's own probe netlist, which a test holds to the schematic's figures) the whole block's
+# netlist with its probe ports, the *@WHOLE lines, in place of the lines from *@SCHEMATIC to *@END.
+proc block_lines {tpl source} {
+    set lines [split $tpl \n]
+    set a [lsearch -all -regexp $lines {^\*@SCHEMATIC\y}]
+    set b [lsearch -all -exact $lines {*@END}]
+    set w [lsearch -all -regexp $lines {^\*@WHOLE }]
+    if {![llength $a] && ![llength $b] && ![llength $w]} { return $tpl }
+    if {[llength $a] != 1 || [llength $b] != 1 || [lindex $b 0] < [lindex $a 0] || ![llength $w]} {
+        error "the bench's block is not one *@SCHEMATIC ... *@END section with its *@WHOLE lines"
+    }
+    if {$source eq "schematic"} { return $tpl }
+    set out [lreplace $lines [lindex $a 0] [lindex $b 0]]
+    return [join [lmap x $out {expr {[string match {\*@WHOLE *} $x] ? [string range $x 8 end] : $x}}] \n]
+}
+
 #---- bench: fill the template and run ngspice in the corner folder ----
 proc do_bench {design build corner bench {form short} {source schematic}} {
     global env typical mc_runs ptat_mc_runs
     lassign [corner_parts $design $corner] proc temp vdd rcorner
     lassign [source_dirs $build $source] src out
     set tpl [slurp [file join $design bench $bench.spice]]
-    # every netlist the bench includes must exist for this source
-    foreach {- cell} [regexp -all -inline {@NETLIST@/(\w+)\.spice} $tpl] {
+    # the block's lines for this source (before anything is written)
+    if {[catch {block_lines $tpl $source} tpl]} { die "$corner/$bench: $tpl" }
+    # every netlist the bench includes must exist for this source (a comment includes nothing)
+    foreach {- cell} [regexp -all -inline -line {^\.include @NETLIST@/(\w+)\.spice} $tpl] {
         if {![file exists [file join $src $cell.spice]]} { die "no $source netlist of $cell in $src" }
     }
     set dir [file join $out $corner]

@@ -1,13 +1,17 @@
-# After extraction: the short form of every bench runs again on the netlists
-# extracted from each configuration's layout (build/<name>/layout, drawn and extracted by
-# test_layout), and every row is held against the spec beside the schematic's figure: the
-# pair's rows, and the PTAT reference's and those of the block fed by it (its extraction too).
-# The benches run on the flat extraction with every capacitance (parallel identical
-# devices merged, as the schematic writes them); the flat R+C extraction of the 4-load
-# design runs the operating-point and rejection benches at typical too, to show what the
-# wiring resistance adds (nothing at these currents, to the digits shown).
+# After extraction: the short form of every bench runs again on the extraction of the whole block
+# (tubias_top for the pair's rows, tubias_top_ptat for the rows of the block fed by the
+# reference: the pair, its loads, the OTA, their rows and taps and every top-level wire, flat,
+# with every capacitance; build/<name>/layout, drawn and extracted by test_layout), and every row
+# is held against the spec beside the schematic's figure. The benches reach inside the block
+# through its probe ports (lib/tubias/probe.tcl): first the cuts that make them are held to
+# the block, on the extraction and on the schematic, with planted faults; then the schematic's
+# own probe netlist must read what the schematic's cells read. The flat R+C extraction of the
+# 4-load design's whole block runs the operating-point, rejection and loop-gain benches at
+# typical beside the C-only one, and the two are held to each other.
 
 source [file join $::root lib tubias spec.tcl]
+source [file join $::root lib tubias probe.tcl]
+source [file join $::root check unmet.tcl]
 
 proc post_res {path key} {
     if {![file exists $path]} { return "" }
@@ -17,13 +21,205 @@ proc post_res {path key} {
     return ""
 }
 
+# the design dict of a configuration (its tubias.design)
+proc post_params {name} {
+    set d {}
+    foreach line [split [slurp [file join $::root designs $name tubias.design]] \n] {
+        if {[regexp {^(\w+)\s+(\S+)} $line -> k v]} { dict set d $k $v }
+    }
+    return $d
+}
+
+# the probe netlist joined again: every cut node back on the net it was cut from, the cell's
+# own name and pins; must be the extraction, line for line
+proc post_rejoin {text cell npins} {
+    set lines [lrange [split $text \n] 1 end]
+    set map {probe_vdds VDDC probe_vsss VSSC probe_vota VDDC probe_irp IREF}
+    set out {}
+    foreach line $lines {
+        if {[regexp "^\\.subckt ${cell}_probe (.*)\$" $line -> pins]} {
+            lappend out ".subckt $cell [join [lrange [split $pins " "] 0 [expr {$npins - 1}]]]"
+            continue
+        }
+        if {$line eq ".ends ${cell}_probe"} { lappend out ".ends"; continue }
+        set w [split $line " "]
+        lappend out [join [lmap t $w {expr {[dict exists $map $t] ? [dict get $map $t] : ([regexp {^probe_vl[0-9]+$} $t] ? "VDDC" : $t)}}] " "]
+    }
+    return [join $out \n]
+}
+
+# The probe netlists of every configuration, as the pex stage wrote them: joined again, each is
+# the extraction; the cuts found the device lists' counts
+proc test_post_layout_0_probe_cuts {} {
+    foreach cfg [lsort [glob -directory [file join $::root configs] *.args]] {
+        set name [file rootname [file tail $cfg]]
+        set p [post_params $name]
+        set lay [file join $::root build $name layout]
+        foreach dir {pexc pex} {
+            foreach {cell npins} {tubias_top 9 tubias_top_ptat 8} {
+                set f [file join $lay $dir ${cell}_probe.spice]
+                if {![file exists $f]} { fail "$name: no $dir/${cell}_probe.spice (the pex stage writes it)" }
+                set t [string trimright [slurp $f] \n]
+                set head [lindex [split $t \n] 0]
+                set want "VDDS [dict get $p replica_mp], VSSS [dict get $p replica_mn]"
+                if {[string first $want $head] < 0 || [string first "[dict get $p nload] loads" $head] < 0} { fail "$name: $dir/${cell}_probe.spice: '$head' (want $want, [dict get $p nload] loads)" }
+                set ports [lrange [split [lindex [split $t \n] [lsearch -regexp [split $t \n] {^\.subckt}]] " "] 2 end]
+                if {[llength $ports] != $npins + [llength [tubias::probe_ports $cell [dict get $p nload]]]} { fail "$name: $dir/${cell}_probe.spice has [llength $ports] ports" }
+                if {$dir eq "pexc"} {
+                    set orig [string trimright [slurp [file join $lay $dir $cell.spice]] \n]
+                    if {[post_rejoin $t $cell $npins] ne $orig} { fail "$name: $dir/${cell}_probe.spice joined again is not $dir/$cell.spice" }
+                }
+            }
+        }
+        note "$name: probe ports of the whole block's extractions (C only and R+C) hold the device lists' counts; joined again, the C-only netlists are the extractions"
+    }
+}
+
+# A cut that cannot find what the block holds stops: planted on copies of the 4-load
+# configuration's C-only extraction, each just past its count on each side, and garbled inputs
+proc test_post_layout_0_probe_faults {} {
+    set name tubias_n4
+    set p [post_params $name]
+    set lay [file join $::root build $name layout]
+    set top [slurp [file join $lay pexc tubias_top.spice]]
+    set qtop [slurp [file join $lay pexc tubias_top_ptat.spice]]
+    lassign [tubias::probe_prefixes [slurp [file join $lay mag tubias_top.mag]] [slurp [file join $lay mag tubias_top_ptat.mag]]] pre qpre
+    set counts [tubias::probe_counts $p [slurp [file join $lay pexc tubias_ota.spice]] [slurp [file join $lay pexc tubias_ptat.spice]] [slurp $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice]]
+    if {[catch {tubias::probe_extracted $top tubias_top $p $pre $counts} m]} { fail "the unplanted extraction: $m" }
+    # the load whose PMOS a plant removes or copies
+    if {![regexp -line {^X\S+ (sky130_fd_sc_hd__inv_1_3\.Y) \1 VDDC VDD sky130_fd_pr__pfet_01v8_hvt .*$} $top lp]} { fail "no PMOS of load sky130_fd_sc_hd__inv_1_3 in the extraction" }
+    if {![regexp -line {^X\S+ (sky130_fd_sc_hd__inv_1_3\.Y) \1 VSSC VSS sky130_fd_pr__nfet_01v8 .*$} $top ln]} { fail "no NMOS of load sky130_fd_sc_hd__inv_1_3 in the extraction" }
+    if {![regexp -line {^X\S+ tubias_pair_0\.xp VREF VDDC VDD \S+ .* mult=48 m=48$} $top rp]} { fail "no replica line of 48 fingers in the extraction" }
+    set newload "XP9 [join [lrange [split [string map {sky130_fd_sc_hd__inv_1_3.Y sky130_fd_sc_hd__inv_1_9.Y} $lp]] 1 end]]"
+    set cases [list \
+        "a load's PMOS gone" [list [string map [list $lp\n ""] $top] tubias_top $p $pre $counts] "holds 3 loads" \
+        "a fifth load" [list [string map [list $lp\n "$lp\n$newload\n"] $top] tubias_top $p $pre $counts] "holds 5 loads" \
+        "a load with two PMOS" [list [string map [list $lp\n "$lp\nXP99 [join [lrange [split $lp] 1 end]]\n"] $top] tubias_top $p $pre $counts] "has 2 PMOS" \
+        "the replica one finger short" [list [string map [list $rp [string map {mult=48 mult=47 m=48 m=47} $rp]] $top] tubias_top $p $pre $counts] "VDDS of tubias_top's extraction finds 47" \
+        "the replica one finger long" [list [string map [list $rp [string map {mult=48 mult=49 m=48 m=49} $rp]] $top] tubias_top $p $pre $counts] "VDDS of tubias_top's extraction finds 49" \
+        "the replica's gate on the OTA" [list [string map [list $rp [string map {" VREF VDDC " " tubias_ota_0.sky130_fd_sc_hd__inv_1_0.Y VDDC "} $rp]] $top] tubias_top $p $pre $counts] "lies on two cuts" \
+        "the OTA one PMOS short of its own extraction" [list $top tubias_top $p $pre [dict replace $counts ota_p [expr {[dict get $counts ota_p] + 1}]]] "VOTA of tubias_top's extraction finds [dict get $counts ota_p]" \
+        "the OTA one PMOS over its own extraction" [list $top tubias_top $p $pre [dict replace $counts ota_p [expr {[dict get $counts ota_p] - 1}]]] "VOTA of tubias_top's extraction finds [dict get $counts ota_p]" \
+        "the reference's output one device over" [list $qtop tubias_top_ptat $p $qpre [dict replace $counts ref_out [expr {[dict get $counts ref_out] - 1}]]] "IRP of tubias_top_ptat's extraction finds [dict get $counts ref_out]" \
+        "a cut's name already a node" [list [string map {tubias_pair_0.yb probe_vota} $top] tubias_top $p $pre $counts] "already has a node probe_vota" \
+        "not flat" [list "$top\n.subckt extra a b\n.ends\n" tubias_top $p $pre $counts] "not flat" \
+        "empty" [list "" tubias_top $p $pre $counts] "no subcircuit tubias_top" \
+        "the other cell" [list $qtop tubias_top $p $pre $counts] "no subcircuit tubias_top" \
+        "the pair's prefix wrong" [list $top tubias_top $p [dict replace $pre pair tubias_pair_7.] $counts] "holds 5 loads" \
+        "the replica drain's net renamed" [list [string map {tubias_pair_0.xp tubias_pair_0.xq} $top] tubias_top $p $pre $counts] "VDDS of tubias_top's extraction finds 0" \
+    ]
+    set caught 0
+    foreach {what call want} $cases {
+        if {![catch {tubias::probe_extracted {*}$call} m]} { fail "$what: the cuts were made" }
+        if {[string first $want $m] < 0} { fail "$what: '$m', not '$want'" }
+        incr caught
+    }
+    # the schematic's: xschem's netlists, planted
+    set sch [file join $::root build $name netlist schematic]
+    set st [slurp [file join $sch tubias_top.spice]]
+    set sq [slurp [file join $sch tubias_top_ptat.spice]]
+    if {[catch {tubias::probe_schematic $st $sq 4} m]} { fail "the unplanted schematic: $m" }
+    set scases [list \
+        "the sense pins untied" [list [string map {"VDDC VSSC VDDC VSSC tubias_pair" "VDDC VSSC VDDS VSSS tubias_pair"} $st] $sq 4] "does not tie its sense pins" \
+        "one load more than the call" [list $st $sq 3] "holds 4 loads, not 3" \
+        "one load fewer than the call" [list $st $sq 5] "holds 4 loads, not 5" \
+        "the OTA on VDD" [list [regsub -line {^(xXOTA INP INN OUT) VDDC } $st {\1 VDD }] $sq 4] "OTA's VPWR" \
+        "no top" [list "" $sq 4] "no subcircuit tubias_pair" \
+        "the reference off IREF" [list $st [string map {"VDD VSS IREF tubias_ptat" "VDD VSS IRX tubias_ptat"} $sq] 4] "not on IREF" \
+    ]
+    foreach {what call want} $scases {
+        if {![catch {tubias::probe_schematic {*}$call} m]} { fail "$what: the cuts were made" }
+        if {[string first $want $m] < 0} { fail "$what: '$m', not '$want'" }
+        incr caught
+    }
+    note "$caught planted cuts stopped, each with its sentence"
+}
+
+# The benches' whole-block lines run on the schematic's own probe netlist (source sw) read what
+# the schematic's cells read, at typical, for the 4-load configuration: the probes sit where the
+# schematic's ammeters and sense pins sit. A planted copy with two cuts' ports swapped (load 1's
+# VPWR and the OTA's) must read otherwise.
+proc test_post_layout_0_probe_schematic {} {
+    set name tubias_n4
+    set design [file join $::root designs $name]
+    set b [file join $::root build $name]
+    set benches {op psrr lg op_ptat lg_ptat}
+    set plant [file join $::tbuild probe_swap]
+    file delete -force $plant
+    file mkdir [file join $plant netlist]
+    file copy [file join $b netlist schematic] [file join $plant netlist schematic]
+    set f [file join $plant netlist schematic tubias_top_probe.spice]
+    set t [slurp $f]
+    if {![regsub -line {^(\.subckt tubias_top_probe .* )probe_vota probe_vl1 } $t {\1probe_vl1 probe_vota } t]} { fail "the schematic's probe netlist has no ports probe_vota probe_vl1 to swap" }
+    spit $f $t
+    set cmds {}
+    foreach bench $benches {
+        file delete -force [file join $b sw tt_27_nom $bench.res]
+        lappend cmds [list tclsh [file join $::root sim run.tcl] bench $design $b tt_27_nom $bench short sw]
+    }
+    lappend cmds [list tclsh [file join $::root sim run.tcl] bench $design $plant tt_27_nom op short sw]
+    foreach c $cmds r [run_parallel $cmds] {
+        lassign $r rc msg
+        if {$rc} { fail "[lrange $c 3 end]: $msg" }
+    }
+    set n 0
+    foreach bench $benches {
+        set s [file join $b tt_27_nom $bench.res]
+        if {![file exists $s]} { fail "no schematic result $s (test_short_form runs it)" }
+        foreach line [split [string trim [slurp $s]] \n] {
+            lassign $line k v
+            if {$k in {sim_seconds sim_reused}} { continue }
+            set w [post_res [file join $b sw tt_27_nom $bench.res] $k]
+            if {![string is double -strict $v] || ![string is double -strict $w]} { fail "$bench $k: schematic '$v', whole-block lines '$w'" }
+            if {abs($w - $v) > 1e-4 * max(abs($v), 1e-3)} { fail "$bench $k: the whole-block lines read $w, the schematic's cells $v" }
+            incr n
+        }
+    }
+    set moved {}
+    foreach k {iota iload_min iload_max} {
+        set v [post_res [file join $b tt_27_nom op.res] $k]
+        set w [post_res [file join $plant sw tt_27_nom op.res] $k]
+        if {![string is double -strict $w] || abs($w - $v) > 1e-4 * abs($v)} { lappend moved "$k $v -> $w" }
+    }
+    if {![llength $moved]} { fail "the probe netlist with load 1's and the OTA's ports swapped reads what the schematic reads" }
+    note "$n figures of [join $benches {, }] at tt_27_nom: the whole-block lines on the schematic's probe netlist read the schematic's cells' to 1e-4; two ports swapped: [join $moved {; }]"
+}
+
+# The block's section of a bench must be whole for the runner to put the extraction in its place:
+# a bench without its *@END line, or without its *@WHOLE lines, stops the run
+proc test_post_layout_0_block_lines {} {
+    set name tubias_n4
+    set b [file join $::root build $name]
+    foreach {what edit} {
+        "no *@END" {regsub -line {^\*@END$} $t "" t}
+        "no *@WHOLE lines" {regsub -all -line {^\*@WHOLE .*$} $t "" t}
+        "two *@SCHEMATIC" {regsub -line {^(\*@SCHEMATIC.*)$} $t "\\1\n\\1" t}
+    } {
+        set d [file join $::tbuild block_lines design]
+        file delete -force [file dirname $d]
+        file mkdir [file dirname $d]
+        file copy [file join $::root designs $name] $d
+        set f [file join $d bench op.spice]
+        set t [slurp $f]
+        if {![eval $edit]} { fail "$what: the op bench has no line to change" }
+        spit $f $t
+        foreach source {cx schematic} {
+            lassign [run tclsh [file join $::root sim run.tcl] bench $d $b tt_27_nom op short $source] rc msg
+            if {!$rc || [string first "is not one *@SCHEMATIC ... *@END section" $msg] < 0} { fail "$what, $source: the run went on ($rc: $msg)" }
+        }
+    }
+    note "a bench whose block section is broken stops the run, on the schematic and on the extraction"
+}
+
 proc test_post_layout_1_short_form {} {
     set jobs [string trim [exec nproc]]
     set mks {}
     foreach cfg [lsort [glob -directory [file join $::root configs] *.args]] {
         set name [file rootname [file tail $cfg]]
         set b [file join $::root build $name]
-        if {![file exists [file join $b layout pexc tubias_pair.spice]]} { fail "$name: no extracted netlist (test_layout extracts it)" }
+        foreach c {tubias_top_probe tubias_top_ptat_probe tubias_ota tubias_ptat} {
+            if {![file exists [file join $b layout pexc $c.spice]]} { fail "$name: no extracted netlist $c (test_layout extracts it)" }
+        }
         if {![file exists [file join $b check_short.tsv]]} { fail "$name: no schematic results (test_short runs them)" }
         file delete -force [file join $b cx]
         lassign [run tclsh [file join $::root sim run.tcl] plan [file join $::root designs $name] $b short cx] rc msg
@@ -39,48 +235,95 @@ proc test_post_layout_1_short_form {} {
         set name [file rootname [file tail $cfg]]
         foreach spec {spec.tsv ptat.tsv} {
             lassign [run tclsh [file join $::root check check.tcl] [file join $::root spec $spec] [file join $::root build $name] short --source cx] rc out
-            puts "== $name, spec/$spec (extracted; schematic in brackets)\n$out"
+            puts "== $name, spec/$spec (the whole block extracted; schematic in brackets)\n$out"
             if {$rc} { lappend bad "$name ($spec)" }
         }
     }
     if {[llength $bad]} { fail "rows fail after extraction for: $bad" }
 }
 
+# The R+C extraction of the 4-load configuration's whole block against its C-only extraction, at
+# typical: the operating point, the rejection and both loops. The wiring's resistance, in series
+# between each rail's pin and the pass device, the capacitors and the cells, carries nA: its IR
+# drop is microvolts, so every DC figure must agree to the bounds below (each about ten times
+# the difference seen when they were set, and far below any row's margin); at 100 kHz and at the
+# loop's crossover the same resistance sits in series with the decoupling and the Miller
+# capacitors and moves the AC figures, by as much as 3.8 dB of VSSctrl rejection at 100 kHz, 4 dB
+# of the VSSctrl loop's gain margin and 3.2 degrees of its phase margin when they were set: those
+# must agree within a factor of 2 (6 dB) of the rail's ripple at 100 kHz and of the loop gain at
+# the phase crossover, 1 dB of the least rejection, 5 degrees of phase margin and 20 % of
+# crossover frequency, and every R+C figure must hold its row's limit (spec/spec.tsv; a row on
+# the list, rej_dc, is held by the check as listed). The C-only netlist is what every corner
+# runs (each R+C bench takes 20 to 100 times as long).
 proc test_post_layout_2_resistance {} {
     set name tubias_n4
     set b [file join $::root build $name]
-    if {![file exists [file join $b layout pex tubias_pair.spice]]} { fail "$name: no R+C netlist (test_layout extracts it)" }
+    foreach c {tubias_top_probe} {
+        if {![file exists [file join $b layout pex $c.spice]]} { fail "$name: no R+C netlist $c (test_layout extracts it)" }
+    }
+    # the corner of the short form where the C-only extraction reads the least rejection (row
+    # rej_min), whose R+C figure is held to the rows too
+    set weak ""
+    foreach d [glob -nocomplain -directory [file join $b cx] -type d *] {
+        set v [post_res [file join $d psrr.res] rej_vddc_min]
+        if {[string is double -strict $v] && ($weak eq "" || $v < $wv)} { set weak [file tail $d]; set wv $v }
+    }
+    if {$weak eq ""} { fail "$name: no C-only psrr result of the short form (test_post_layout_1_short_form runs it)" }
     set rules ""
     set all {}
-    foreach bench {op psrr} {
-        set r [file join $b rcx tt_27_nom $bench.res]
+    foreach {corner bench} [list tt_27_nom op tt_27_nom psrr tt_27_nom lg $weak psrr] {
+        set r [file join $b rcx $corner $bench.res]
         file delete -force $r
         lappend all $r
-        append rules "$r:\n\t@tclsh [file join $::root sim run.tcl] bench [file join $::root designs $name] $b tt_27_nom $bench short rcx\n"
+        append rules "$r:\n\t@tclsh [file join $::root sim run.tcl] bench [file join $::root designs $name] $b $corner $bench short rcx\n"
     }
     spit [file join $b rcx_typical.mk] "all: [join $all]\n$rules"
     set t0 [clock seconds]
     lassign [run make -s -j[string trim [exec nproc]] -f [file join $b rcx_typical.mk] all] rc out
     if {$rc} { fail "R+C benches failed:\n$out" }
-    set rows {iload_dev op iload_dev ota_vos op ota_vos rej_vddc_dc psrr rej_vddc_dc rej_vddc_100k psrr rej_vddc_100k rej_vddc_min psrr rej_vddc_min}
-    set line "R+C (C only) \[schematic\] at tt_27_nom, $name:"
+    # bench key absolute-bound (in the key's unit) or relative bound (r: a fraction)
+    set bounds {
+        op iload_dev 0.05 op ipair 0.5 op ota_vos 0.01 op vddc 1e-4 op vssc 1e-4 op headroom 0.1
+        psrr rej_vddc_dc 0.05 psrr rej_vssc_dc 0.05 lg a0_p 0.2 lg a0_n 0.2
+        psrr rej_vddc_100k 6 psrr rej_vssc_100k 6 psrr rej_vddc_min 1
+        lg pm_p 5 lg pm_n 5 lg gm_p 6 lg gm_n 6 lg fc_p r0.2 lg fc_n r0.2
+    }
+    set line "R+C (C only) \[schematic\] at tt_27_nom, $name's whole block:"
     set bad {}
-    foreach {label bench key} $rows {
+    foreach {bench key bound} $bounds {
         set r [post_res [file join $b rcx tt_27_nom $bench.res] $key]
         set c [post_res [file join $b cx tt_27_nom $bench.res] $key]
         set s [post_res [file join $b tt_27_nom $bench.res] $key]
-        if {$r eq "" || $r eq "nan"} { lappend bad "$label missing" ; continue }
-        append line " $label [format %.3g $r] ([format %.3g $c]) \[[format %.3g $s]\]"
+        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $r] || ![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $c]} { lappend bad "$key: R+C '$r', C only '$c'"; continue }
+        set lim [expr {[string match r* $bound] ? [string range $bound 1 end] * abs($c) : $bound}]
+        if {abs($r - $c) > $lim} { lappend bad "$key: R+C $r against C only $c, more than $lim apart" }
+        append line " $key [format %.5g $r] ([format %.5g $c]) \[[format %.5g $s]\]"
     }
     note "$line ([expr {[clock seconds] - $t0}] s)"
     if {[llength $bad]} { fail [join $bad {; }] }
-    # the same limits hold with the wiring resistance: the rows at 100 kHz and over frequency,
-    # and the systematic error at typical (limits read from spec/spec.tsv)
-    foreach row {rej_100k rej_min sys_err} {
-        set r [tubias::spec_row spec.tsv $row]
-        regexp {^(\w+):(\w+)} [dict get $r bench] -> bench key
-        set lim [tubias::spec_limit spec.tsv $row]
+    # every row these benches hold, on the R+C figures (limits read from spec/spec.tsv)
+    set held {}
+    set listed [lmap u [tubias::unmet::read [file join $::root spec unmet.tsv]] {
+        expr {[dict get $u design] in [list * $name] && [dict get $u status] eq "unmet" ? [dict get $u row] : [continue]}
+    }]
+    foreach r [read_tsv [file join $::root spec spec.tsv]] {
+        if {![regexp {^(op|psrr|lg):(\w+)(@tt)?$} [dict get $r bench] -> bench key]} { continue }
+        if {[dict get $r id] in $listed} { continue }
+        set lim [tubias::spec_limit spec.tsv [dict get $r id]]
+        if {[lindex $lim 0] eq "info"} { continue }
         set v [post_res [file join $b rcx tt_27_nom $bench.res] $key]
-        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $v] || ![tubias::limit_holds $lim $v]} { fail "with R+C, row $row ($key) reads '$v' against [dict get $r limit]" }
+        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $v] || ![tubias::limit_holds $lim $v]} { fail "with R+C, row [dict get $r id] ($key) reads '$v' against [dict get $r limit]" }
+        lappend held [dict get $r id]
     }
+    note "with R+C the rows [join $held {, }] hold at tt_27_nom"
+    set held {}
+    set line ""
+    foreach r [read_tsv [file join $::root spec spec.tsv]] {
+        if {![regexp {^psrr:(\w+)$} [dict get $r bench] -> key] || [dict get $r id] in $listed} { continue }
+        set lim [tubias::spec_limit spec.tsv [dict get $r id]]
+        set v [post_res [file join $b rcx $weak psrr.res] $key]
+        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $v] || ![tubias::limit_holds $lim $v]} { fail "with R+C at $weak, row [dict get $r id] ($key) reads '$v' against [dict get $r limit]" }
+        append line " [dict get $r id] [format %.5g $v] ([format %.5g [post_res [file join $b cx $weak psrr.res] $key]])"
+    }
+    note "with R+C (C only) at $weak, where the C-only short form reads the least rejection:$line"
 }

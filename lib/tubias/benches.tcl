@@ -97,7 +97,34 @@ proc tubias::dut {p {rail vdd} {sense tie} {feed ideal} {guess 1}} {
     lappend l "Vota vddc vota 0"
     lappend l "Xota vref out out vota vssc $rail 0 tubias_ota"
     lappend l "Cl out 0 [dict get $p ota_load]"
-    return [join $l \n]\n
+    # The same block as one instance of the whole block's netlist with its probe ports
+    # (lib/tubias/probe.tcl): on an extraction sim/run.tcl runs these lines in place of the
+    # lines above, so that the post-layout benches run the extracted pair, loads, OTA and
+    # top-level wiring together; on the schematic they are comments (a test runs them on the
+    # schematic's own probe netlist, which must read what the lines above read). The same
+    # sources, ammeters and probes sit on the same nets; the replica drains, which the
+    # measures read as the schematic's pair names them (x0.xp, x0.xn), are the nodes of
+    # those names.
+    set cell [expr {$feed eq "ptat" ? "tubias_top_ptat_probe" : "tubias_top_probe"}]
+    set w [list ".include @NETLIST@/$cell.spice" "Vref vref 0 {vref}"]
+    if {$feed eq "ptat"} {
+        lappend w "Vir irp iref 0"
+        if {$guess} { lappend w ".nodeset v(iref)=[dict get $p ptat_vout]" }
+    } else {
+        lappend w "Iref $rail iref {irefpin}"
+    }
+    if {$sense eq "tie"} { lappend w "Vsp vdds vddc 0" "Vsn vsss vssc 0" }
+    set loads {}
+    for {set i 1} {$i <= $n} {incr i} { lappend w "Vl$i vddc vl$i 0"; lappend loads vl$i }
+    lappend w "Vota vddc vota 0"
+    if {$feed eq "ptat"} {
+        lappend w "Xtop $rail 0 vref vddc vssc vref out out x0.xp x0.xn iref vdds vsss vota [join $loads] irp $cell"
+    } else {
+        lappend w "Xtop $rail 0 iref vref vddc vssc vref out out x0.xp x0.xn vdds vsss vota [join $loads] $cell"
+    }
+    lappend w "Cl out 0 [dict get $p ota_load]"
+    set head "*@SCHEMATIC the block as the schematic's cells; on an extraction the *@WHOLE lines run instead"
+    return [join [concat [list $head] $l [list "*@END"] [lmap x $w {expr {"*@WHOLE $x"}}]] \n]\n
 }
 
 # ngspice lines that collect the N load currents into vector il

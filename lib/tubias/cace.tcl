@@ -268,6 +268,9 @@ proc tubias::cace_bench {p bench {block tubias_pair}} {
             continue
         }
         if {$line eq ".end"} { continue }
+        # the whole block's lines (benches.tcl, dut: the block on an extraction, run by sim/):
+        # CACE's device under test is the block's symbol, its netlist CACE's
+        if {[string match {\*@*} $line]} { continue }
         lappend lines $line
         # one thread per ngspice, as sim/run.tcl's .spiceinit does (CACE copies the kit's)
         if {$line eq ".control"} { lappend lines "set num_threads=1" }

@@ -15,7 +15,7 @@ namespace eval tubias {
     variable libdir [file dirname [file normalize [info script]]]
 }
 # the loop variable lives in tubias's namespace, not in the caller's global one
-foreach tubias::libfile {files spec models opref params circuit xschem benches layout area cace} {
+foreach tubias::libfile {files spec models opref params circuit xschem benches probe layout area cace} {
     source -encoding utf-8 [file join $tubias::libdir $tubias::libfile.tcl]
 }
 # the area row of the pair (spec/spec.tsv row area), mm²: a drawn pair over it is refused
