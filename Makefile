@@ -5,7 +5,7 @@ BUILD    := build
 JOBS     ?= $(shell nproc)
 TCLSH    := tclsh
 
-.PHONY: help all designs netlist layout drc lvs pex sim-short sim-full check-short check-full sim-cx-short sim-cx-full check-cx-short check-cx-full signoff draw datasheet characterise venv test devdata ota-size doc rej-dc-attempts area-fixture clean
+.PHONY: help all designs netlist layout drc lvs pex sim-short sim-full check-short check-full sim-cx-short sim-cx-full check-cx-short check-cx-full signoff draw datasheet characterise venv test devdata ota-size doc lg-break rej-dc-attempts area-fixture clean
 .DEFAULT_GOAL := all
 
 help:            ## this list
@@ -76,6 +76,9 @@ rej-dc-attempts: ## the three design attempts at the VDDctrl rejection at DC, ev
 	@$(TCLSH) analysis/rej_dc_attempts.tcl run $(BUILD)/rej_dc_attempts $(JOBS)
 	@$(TCLSH) analysis/rej_dc_attempts.tcl summary $(BUILD)/rej_dc_attempts doc/devdata/rej_dc_attempts.tsv
 	@$(TCLSH) analysis/rej_dc_attempts.tcl report doc/devdata/rej_dc_attempts.tsv doc/rej-dc-attempts.md
+
+lg-break:        ## the loop-gain probe at the sense pins against the error amplifier's input, on the whole block's extraction at the short form's corners (after make layout sim-cx-short) -> doc/devdata/lg_break.tsv
+	@$(TCLSH) analysis/lg_break.tcl $(BUILD) doc/devdata/lg_break.tsv $(DESIGNS)
 
 doc: devdata     ## refresh the generated tables in doc/hand-analysis.md
 	@$(TCLSH) analysis/report.tcl doc/hand-analysis.md doc/devdata

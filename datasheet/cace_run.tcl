@@ -147,7 +147,9 @@ foreach sub {xschem ref mag} {
 }
 
 # CACE on the layout (source pex) runs on tubias's own flat extraction with every
-# capacitance, layout/pexc, the netlist of the post-layout benches (make sim-cx-*): CACE's own
+# capacitance of the block it characterises, layout/pexc/<block>.spice (the pair's own, where the
+# post-layout benches of make sim-cx-* run the whole block, tubias_top: CACE's device under test
+# is the block's symbol, and its verdicts are held against the whole block's check): CACE's own
 # pex extraction is hierarchical (negative coupling capacitances, the standard cells'
 # parasitics lost; ../shared/LAYOUT.md) and its rcx keeps every finger a device of its own
 # (tens of minutes a configuration). CACE takes a netlist newer than the layout as it is.

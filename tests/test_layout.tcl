@@ -75,9 +75,13 @@ proc test_layout_1_configs {} {
             set v [expr {[dict exists $res $key] ? [dict get $res $key] : "missing"}]
             if {![regexp {^[-+]?[0-9]+(\.[0-9]*)?$} $v] || ![tubias::limit_holds $lim $v]} { fail "$name: $why: '$v', row $row holds [dict get [tubias::spec_row spec.tsv $row] limit]" }
         }
-        foreach c {tubias_pair tubias_ota tubias_top tubias_ptat} {
-            if {[dict get $pex ${c}_R] == 0 || [dict get $pex ${c}_C] == 0} { fail "$name: extraction of $c has no R or no C" }
+        foreach c {tubias_pair tubias_ota tubias_top tubias_ptat tubias_top_ptat} {
+            if {![dict exists $pex ${c}_R] || [dict get $pex ${c}_R] == 0 || [dict get $pex ${c}_C] == 0} { fail "$name: extraction of $c has no R or no C" }
         }
+        # the whole block's extractions with their probe ports, which the post-layout benches run
+        foreach d {pexc pex} { foreach c {tubias_top_probe tubias_top_ptat_probe} {
+            if {![file exists [file join $out $d $c.spice]]} { fail "$name: no $d/$c.spice" }
+        } }
         foreach c {tubias_ptat tubias_top_ptat} {
             if {[dict get $lvs lvs_$c] != 1} { fail "$name: LVS of $c does not match" }
         }

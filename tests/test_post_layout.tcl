@@ -327,3 +327,56 @@ proc test_post_layout_2_resistance {} {
     }
     note "with R+C (C only) at $weak, where the C-only short form reads the least rejection:$line"
 }
+
+# Where the loop-gain probe breaks the loop (README, "Design choices", sense pins): the committed
+# study (doc/devdata/lg_break.tsv, make lg-break) is what analysis/lg_break.tcl gives today on the
+# 4-load configuration's whole block, and the README's figures are the table's: the sense pins
+# read the lower gain margin at every line, the phase margins and crossovers agree within what
+# the README says, and the least sense-pin gain margin is the one it quotes
+proc test_post_layout_3_lg_break {} {
+    set doc [file join $::root doc devdata lg_break.tsv]
+    set rows [read_tsv $doc]
+    set out [file join $::tbuild lg_break.tsv]
+    file delete -force $out
+    lassign [run tclsh [file join $::root analysis lg_break.tcl] [file join $::root build] $out tubias_n4] rc msg
+    if {$rc} { fail "lg_break.tcl: $msg" }
+    set again {}
+    foreach r [read_tsv $out] { dict set again [dict get $r design],[dict get $r corner],[dict get $r loop] $r }
+    set n 0
+    foreach r $rows {
+        set k [dict get $r design],[dict get $r corner],[dict get $r loop]
+        if {[dict get $r design] ne "tubias_n4"} { continue }
+        if {![dict exists $again $k]} { fail "the rerun has no line $k" }
+        foreach c {pm_sense gm_sense pm_amp gm_amp} {
+            set a [dict get $r $c]; set b [dict get [dict get $again $k] $c]
+            if {abs($a - $b) > 0.02 * abs($a)} { fail "$k $c: committed $a, today $b" }
+        }
+        incr n
+    }
+    if {$n != 10} { fail "the committed table holds $n lines of tubias_n4, not 10 (5 corners, 2 loops)" }
+    if {[llength $rows] != 30} { fail "the committed table holds [llength $rows] lines, not 30" }
+    # the README's figures, from the table
+    set apart {VDDctrl {} VSSctrl {}}
+    set dpm 0; set dfc 0; set least ""
+    foreach r $rows {
+        foreach c {pm_sense gm_sense fc_sense_khz pm_amp gm_amp fc_amp_khz gm_apart} {
+            if {![regexp {^[-+]?[0-9.]+$} [dict get $r $c]]} { fail "[dict get $r design] [dict get $r corner] $c: '[dict get $r $c]' is no figure" }
+        }
+        dict lappend apart [dict get $r loop] [dict get $r gm_apart]
+        set dpm [expr {max($dpm, abs([dict get $r pm_amp] - [dict get $r pm_sense]))}]
+        set dfc [expr {max($dfc, abs([dict get $r fc_amp_khz] / [dict get $r fc_sense_khz] - 1) * 100)}]
+        if {$least eq "" || [dict get $r gm_sense] < [dict get $least gm_sense]} { set least $r }
+    }
+    set readme [slurp [file join $::root README.md]]
+    set want {}
+    foreach {loop fmt} {VDDctrl %.1f VSSctrl %.2g} {
+        set l [lsort -real [dict get $apart $loop]]
+        if {[lindex $l 0] < 0} { fail "$loop: the amplifier's input reads a lower gain margin than the sense pins somewhere ([lindex $l 0] dB)" }
+        lappend want "[format %.1f [lindex $l 0]] to [format $fmt [lindex $l end]] dB higher on the $loop loop"
+    }
+    lappend want "phase margin within [format %.1f $dpm]°" "crossover within [format %.1f $dfc] %" "least sense-pin gain margin is [dict get $least gm_sense] dB"
+    foreach w $want {
+        if {[string first $w [regsub -all {\s+} $readme " "]] < 0} { fail "the README does not say '$w', which the table gives" }
+    }
+    note "lg_break: tubias_n4's 10 lines again within 2 %; the README's [llength $want] figures are the table's ([join $want {; }])"
+}

@@ -183,8 +183,32 @@ and the reference side by side, IOUT wired to IREF). The design folder holds the
     1.010 µm still matches) fails;
   - so does its L one step past (0.15 → 0.155 µm);
   - so do the pair's IREF and VREF swapped in its subcircuit line as the top's netlist holds it.
-- Extraction: flat, with every capacitance (the post-layout benches run on it, parallel identical
-  devices merged as the schematic writes them) and flat R+C.
+- Extraction: flat, with every capacitance, and flat R+C, of each cell. The post-layout benches run
+  on the extraction of the whole block, the C-only one: `tubias_top` (the pair, its loads, the OTA,
+  their rows and taps and every top-level wire) for the pair's rows, `tubias_top_ptat` (the same
+  beside the reference, with the wire from its output to IREF) for the rows of the block fed by it.
+  Parallel identical devices are merged, as the schematic writes them. The benches reach inside
+  the block through its probe ports (`lib/tubias/probe.tcl`). Each is a cut in the extracted
+  netlist, brought out as a pair of pins, and nothing is added:
+  - the replicas' source terminals against VDDctrl and VSSctrl (the sense pins, where the layout ties
+    them to the rails; the loop-gain probe sits there);
+  - each load's PMOS source and the OTA's PMOS sources against VDDctrl (the benches' ammeters);
+  - the reference's output against IREF;
+  - the replica drains, brought out to be read.
+
+  Each cut must find the devices the device lists hold (the replicas' fingers, one PMOS per load and
+  N loads, the OTA's PMOS devices as its own extraction has them, the reference's output devices as
+  its own has them), and a device on two cuts stops the stage. The benches write the block twice:
+  as the schematic's cells, and, in `*@WHOLE` comment lines, as one instance of the probe netlist
+  with the same sources, ammeters and probes on the same nets. On an extraction `sim/run.tcl` runs
+  the second. The pair's and the OTA's own extractions stay, for what reads them:
+  - the OTA's: the two OTA copies the `ota` bench and the fixed-rail copy the `mc` bench measure
+    beside the block (the block's own OTA sits in it, in unity gain);
+  - the pair's: CACE's datasheet of the pair, whose device under test is the pair's symbol
+    (`make datasheet`, source `pex`).
+
+  CACE's layout column therefore reads the pair's own extraction while the check's extracted
+  figures are the whole block's; the list holds this with the datasheets.
 - The spec rows `area` (the pair's bounding box), `drc_magic`, `drc_klayout`, `drc_rules`, `lvs`
   read these results; the generator refuses a call whose pair exceeds the area row before it draws
   (see "The generator"), and measures the drawn pair again as a last guard.
@@ -228,8 +252,9 @@ bench has one source) and the postprocessing script (`cace/scripts/`). Then:
   (`layout`, `rcx`) there is no check to compare with, and a parameter CACE could not measure
   fails the run. `tests/test_cace.tcl` (`test_cace_run_gates`) runs a copy of the script with
   CACE replaced, once for each case. On the layout CACE
-  runs on tubias's flat extraction with every capacitance, the netlist of the post-layout benches
-  (`DATASHEET_LAYOUT_SOURCE=pex`, the default): CACE's own `pex` extraction is hierarchical
+  runs on tubias's flat extraction with every capacitance of the pair alone
+  (`DATASHEET_LAYOUT_SOURCE=pex`, the default; the post-layout benches run the whole block, and
+  CACE's verdicts are held against the whole block's check, see "The layout"): CACE's own `pex` extraction is hierarchical
   (negative coupling capacitances, the standard cells' parasitics dropped) and its `rcx` keeps every
   finger a device of its own, which took 37 minutes for the 4-load short form
   (`DATASHEET_LAYOUT_SOURCE=rcx` still runs it); `make characterise` runs the process-only
@@ -565,18 +590,18 @@ run from 0 V by a supply ramp and counts a run that has not settled (row `ptat_m
 
 | folder | what |
 |---|---|
-| `lib/tubias/` | the generator: `params.tcl` (parameters, ranges, derived dict), `spec.tcl` (the spec tables: a row, its limit), `circuit.tcl` (device lists), `xschem.tcl`, `benches.tcl`, `layout.tcl` (the Magic layout engine), `cace.tcl` (the CACE datasheet and characterisation benches), `models.tcl` (the kit's model section as the benches load it), `tubias.tcl` (the call) |
+| `lib/tubias/` | the generator: `params.tcl` (parameters, ranges, derived dict), `spec.tcl` (the spec tables: a row, its limit), `circuit.tcl` (device lists), `xschem.tcl`, `benches.tcl`, `probe.tcl` (the whole block's netlists with their probe ports, schematic and extraction), `layout.tcl` (the Magic layout engine), `cace.tcl` (the CACE datasheet and characterisation benches), `models.tcl` (the kit's model section as the benches load it), `tubias.tcl` (the call) |
 | `bin/tubias` | command-line front end |
 | `configs/` | the three calls of the first release (4, 16, 64 loads) |
 | `designs/` | their generated schematics, benches and layouts (`mag/`; committed; a test checks they regenerate unchanged) |
-| `layout/` | `run.tcl`: build, DRC, LVS, extraction and picture of a design's layout |
+| `layout/` | `run.tcl`: build, DRC, LVS, extraction (with the whole block's probe netlists) and picture of a design's layout |
 | `sim/` | `corners.tcl` (corners as data: process, temperature, supply, resistor), `run.tcl` (netlist, plan, run one bench; it writes the model section each bench loads, `lib/tubias/models.tcl`, a resistor corner's `parameters_res_*` in place of the nominal one) |
 | `check/` | `check.tcl` holds every figure against a spec table (`spec/spec.tsv`, `spec/ptat.tsv`) and prints the table; `verdict.tcl` reads result files, figures and limits, prints a figure beside its limit, and takes a row's least, most and worst corner; `unmet.tcl` reads the list of what tubias does not meet |
 | `spec/spec.tsv` | the pair's table: every row of the specification's table at the specification's figure (column `specification`), tubias's own rows with their reasons |
 | `spec/ptat.tsv` | the PTAT reference's rows and those of the block fed by it: tubias's own limits, each with its reason; a row that reads one of the specification's holds its figure |
 | `spec/unmet.tsv` | the one list of what tubias does not meet or has not built: row, design, form and view, best figure and its corner, the run that made it, why, attempts; `check/unmet.tcl` reads it |
 | `datasheet/` | `cace_run.tcl` (CACE on a design, verdicts beside the check), `agree.tcl`, `characterise.tcl` (Monte Carlo, curves), `report.py` (the datasheet page and plots); `mk/cace.mk` holds their targets |
-| `analysis/` | `devdata.tcl` (device data from the kit's models: replicas, mismatch, decoupling), `ota_size.tcl` (the OTA against its cell size), `report.tcl` (fills the tables of the hand analysis), `ptat.tcl` (the PTAT reference's device data and transistor-level checks behind its hand analysis, `tclsh analysis/ptat.tcl build/ptat doc/devdata`), `rej_dc_attempts.tcl` (the design attempts at the VDDctrl rejection at DC, `make rej-dc-attempts`) |
+| `analysis/` | `devdata.tcl` (device data from the kit's models: replicas, mismatch, decoupling), `ota_size.tcl` (the OTA against its cell size), `report.tcl` (fills the tables of the hand analysis), `ptat.tcl` (the PTAT reference's device data and transistor-level checks behind its hand analysis, `tclsh analysis/ptat.tcl build/ptat doc/devdata`), `rej_dc_attempts.tcl` (the design attempts at the VDDctrl rejection at DC, `make rej-dc-attempts`), `lg_break.tcl` (the loop-gain probe at the sense pins against the error amplifier's input on the extracted whole block, `make lg-break`) |
 | `doc/` | `hand-analysis.md`, `ptat-analysis.md` (the reference), `rej-dc-attempts.md` (three design attempts at the VDDctrl rejection at DC), `devdata/`, `layout/` (pictures) |
 | `tests/` | `run.tcl` and the tests; `cases/` inputs the project wrote, `fixtures/` files from elsewhere (none yet) |
 
@@ -789,7 +814,8 @@ measure it. Six more columns give the conditions it is held at, in a form the te
 - `resistors`: `nom`, `low`, `high`, the poly resistors' sheet corners;
 - `mc`: for a Monte Carlo row, its runs per form and its seed, as `short 200 fault 30 full 200
   seed 12`;
-- `extraction`: `cx` for a row held again on tubias's flat extraction with every capacitance,
+- `extraction`: `cx` for a row held again on tubias's flat extraction of the whole block (`tubias_top`,
+  or `tubias_top_ptat` for the block fed by the reference) with every capacitance,
   `none` for a row on the schematic only, `layout` for the layout's own figures.
 
 The last column is the reason. `tests/test_spec.tcl` (`test_spec_conditions`) holds these columns
@@ -991,7 +1017,22 @@ configurations (`tests/run.tcl test_short_form`, which runs `make sim-short`, at
 - **The IREF pin takes 8 × the per-unit current** (8 nA for the 1 nA configurations): the bias
   mirrors are built of identical units each carrying Iref (§5).
 - **Sense pins VDDS/VSSS** added to the pair so that the loop gain is measured by a probe that
-  breaks nothing, before and after layout.
+  breaks nothing, before and after layout. On the extracted whole block the layout ties them to
+  the rails, and the probe sits in the cut between the replicas' source terminals and the rail
+  (`lib/tubias/probe.tcl`). That is where the rail is sensed: every path by which the regulator
+  corrects its rail passes the point. The amplifier's Miller loop and the other rail's loop stay
+  closed there, as they are in use, and the point is the same on the schematic and the extraction.
+  Breaking instead at the error amplifier's input (the replica drain's net cut between the replica
+  with its current source and the amplifier's devices) reads:
+  - the phase margin within 1.1° and the crossover within 1.0 %;
+  - the gain margin 0.5 to 2.6 dB higher on the VDDctrl loop and 4.9 to 13 dB higher on the VSSctrl
+    loop, at every short-form corner of the three configurations.
+
+  The sense-pin reading is thus the lower gain margin everywhere: the rows are held at the lower
+  of the two readings. These figures come from `make lg-break` (`analysis/lg_break.tcl`, the
+  whole block's C-only extraction at the short form's corners, commit 77ad995),
+  `doc/devdata/lg_break.tsv`; its least sense-pin gain margin is 19.65 dB (4 loads, sf, 0 °C,
+  1.62 V, VDDctrl), against ≥10 dB.
 - **The OTA demonstrator's five inverters are served in addition to the N loads** (a 4-load
   configuration could not hold a five-inverter OTA otherwise, §9). The 16-load configuration's OTA
   is built of `inv_12` cells (so that one demonstrator meets the 15.8 mV offset σ of the ASV-generator
@@ -999,11 +1040,26 @@ configurations (`tests/run.tcl test_short_form`, which runs `make sim-short`, at
   use `inv_1`.
 - **"Typical" in the inverter-current row is the design value Iref**, which the loop is built to
   hold; the table shows the deviation from it at every corner.
-- **The post-layout benches run on the flat extraction with every capacitance, not on the flat R+C
-  one.** At these currents (nA) the wiring resistance moves no figure: CI runs the R+C netlist of the
-  4-load design at typical beside it and shows the same operating point and rejection to the digits
-  printed; the R+C netlists (thousands of resistors between every finger) make each bench tens of
-  times slower, which the 60-minute CI cannot carry for every corner.
+- **The post-layout benches run on the whole block's flat extraction with every capacitance, not on
+  the flat R+C one**; the R+C one is held beside it at typical. The R+C netlists make each bench
+  20 to 100 times slower, which the 60-minute CI cannot carry for every corner.
+  `test_post_layout_2_resistance` runs the 4-load configuration's whole block both ways at typical,
+  and the rejection bench again at the short form's corner of least rejection. At commit 77ad995
+  (`tclsh tests/run.tcl test_post_layout_2_resistance`), R+C against C only:
+  - DC figures: within 0.006 points of load current, 0.1 nA of pair current, 0.2 µV of OTA
+    offset and 0.003 dB of rejection. The IR drop of nA in the wiring is microvolts; the test holds
+    each of these to about ten times the difference seen.
+  - AC figures at 100 kHz and at the loops' crossovers: the wiring resistance sits there in series
+    with the decoupling and the Miller capacitors. At typical it takes 3.8 dB from the VSSctrl
+    rejection at 100 kHz (33.4 against 37.2 dB), 0.39 dB from the least VDDctrl rejection (0.84
+    against 1.22 dB) and 2 to 3.2° from the phase margins, and moves the gain margins by −1 and
+    +4 dB. At ss, 0 °C, 1.62 V the least rejection reads 0.28 dB with R+C against 0.74 dB (row
+    `rej_min`, ≥0 dB).
+  - The test holds the AC figures to a factor of 2 (6 dB) of the 100 kHz ripple and of the loop
+    gain at the phase crossover, 1 dB of the least rejection, 5° of phase margin and 20 % of
+    crossover frequency. Every R+C figure must also hold its row.
+  The C-only extraction is therefore optimistic for `rej_min` on the 4-load block; see "Rows near
+  their limit".
 - **Benches are ngspice decks with placeholders** filled per corner; CACE's xschem templates wrap
   the same text in code blocks around the pair's symbol.
 - **The block fed by the PTAT reference holds the current row twice**: against the Iref the
