@@ -1030,7 +1030,7 @@ configurations (`tests/run.tcl test_short_form`, which runs `make sim-short`, at
 
   The sense-pin reading is thus the lower gain margin everywhere: the rows are held at the lower
   of the two readings. These figures come from `make lg-break` (`analysis/lg_break.tcl`, the
-  whole block's C-only extraction at the short form's corners, commit 77ad995),
+  whole block's C-only extraction at the short form's corners, commit 1ac36b2),
   `doc/devdata/lg_break.tsv`; its least sense-pin gain margin is 19.65 dB (4 loads, sf, 0 °C,
   1.62 V, VDDctrl), against ≥10 dB.
 - **The OTA demonstrator's five inverters are served in addition to the N loads** (a 4-load
@@ -1044,7 +1044,7 @@ configurations (`tests/run.tcl test_short_form`, which runs `make sim-short`, at
   the flat R+C one**; the R+C one is held beside it at typical. The R+C netlists make each bench
   20 to 100 times slower, which the 60-minute CI cannot carry for every corner.
   `test_post_layout_2_resistance` runs the 4-load configuration's whole block both ways at typical,
-  and the rejection bench again at the short form's corner of least rejection. At commit 77ad995
+  and the rejection bench again at the short form's corner of least rejection. At commit 1ac36b2
   (`tclsh tests/run.tcl test_post_layout_2_resistance`), R+C against C only:
   - DC figures: within 0.006 points of load current, 0.1 nA of pair current, 0.2 µV of OTA
     offset and 0.003 dB of rejection. The IR drop of nA in the wiring is microvolts; the test holds
