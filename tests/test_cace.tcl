@@ -89,6 +89,10 @@ proc test_cace_views_from_benches {} {
                 set sim [slurp [file join $d bench $bench.spice]]
                 set sim [regsub -line "^X\\w+ .* $block\n" $sim ""]
                 set sim [regsub {\.end\n$} $sim ""]
+                # the whole block's lines (*@...: the block as one instance of its extraction,
+                # which sim/ runs on an extraction) are not CACE's: its device under test is the
+                # block's symbol
+                set sim [regsub -all -line {^\*@.*\n} $sim ""]
                 if {$back ne $sim} { fail "[file tail $d]/$bench: the CACE template is not the bench of sim/" }
                 if {[regexp -line "^X\\w+ .* $block\$" [slurp [file join $d bench $bench.spice]]] && ![string match "*C {$block.sym}*" [dict get $v $f]]} {
                     fail "[file tail $d]/$bench: the template has no DUT symbol"
