@@ -101,6 +101,7 @@ proc test_post_layout_0_probe_faults {} {
         "the OTA one PMOS short of its own extraction" [list $top tubias_top $p $pre [dict replace $counts ota_p [expr {[dict get $counts ota_p] + 1}]]] "VOTA of tubias_top's extraction finds [dict get $counts ota_p]" \
         "the OTA one PMOS over its own extraction" [list $top tubias_top $p $pre [dict replace $counts ota_p [expr {[dict get $counts ota_p] - 1}]]] "VOTA of tubias_top's extraction finds [dict get $counts ota_p]" \
         "the reference's output one device over" [list $qtop tubias_top_ptat $p $qpre [dict replace $counts ref_out [expr {[dict get $counts ref_out] - 1}]]] "IRP of tubias_top_ptat's extraction finds [dict get $counts ref_out]" \
+        "the reference's output one device short" [list $qtop tubias_top_ptat $p $qpre [dict replace $counts ref_out [expr {[dict get $counts ref_out] + 1}]]] "IRP of tubias_top_ptat's extraction finds [dict get $counts ref_out]" \
         "a cut's name already a node" [list [string map {tubias_pair_0.yb probe_vota} $top] tubias_top $p $pre $counts] "already has a node probe_vota" \
         "not flat" [list "$top\n.subckt extra a b\n.ends\n" tubias_top $p $pre $counts] "not flat" \
         "empty" [list "" tubias_top $p $pre $counts] "no subcircuit tubias_top" \
@@ -255,7 +256,21 @@ proc test_post_layout_1_short_form {} {
 # crossover frequency, and every R+C figure must hold its row's limit (spec/spec.tsv; a row on
 # the list, rej_dc, is held by the check as listed). The C-only netlist is what every corner
 # runs (each R+C bench takes 20 to 100 times as long).
+# are figures R and C farther apart than BOUND (a number in their unit, or rFRACTION of C)?
+proc post_apart {r c bound} {
+    set lim [expr {[string match r* $bound] ? [string range $bound 1 end] * abs($c) : $bound}]
+    return [expr {abs($r - $c) > $lim}]
+}
+
 proc test_post_layout_2_resistance {} {
+    # the comparison, planted: just past each kind of bound on each side is apart, just inside is not
+    foreach {r c bound want} {
+        10.051 10 0.05 1   9.949 10 0.05 1   10.049 10 0.05 0   9.951 10 0.05 0
+        12.1 10 r0.2 1     7.9 10 r0.2 1     11.9 10 r0.2 0     8.1 10 r0.2 0
+        -7.9 -10 r0.2 1    -12.1 -10 r0.2 1
+    } {
+        if {[post_apart $r $c $bound] != $want} { fail "post_apart $r $c $bound is not $want" }
+    }
     set name tubias_n4
     set b [file join $::root build $name]
     foreach c {tubias_top_probe} {
@@ -295,8 +310,7 @@ proc test_post_layout_2_resistance {} {
         set c [post_res [file join $b cx tt_27_nom $bench.res] $key]
         set s [post_res [file join $b tt_27_nom $bench.res] $key]
         if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $r] || ![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $c]} { lappend bad "$key: R+C '$r', C only '$c'"; continue }
-        set lim [expr {[string match r* $bound] ? [string range $bound 1 end] * abs($c) : $bound}]
-        if {abs($r - $c) > $lim} { lappend bad "$key: R+C $r against C only $c, more than $lim apart" }
+        if {[post_apart $r $c $bound]} { lappend bad "$key: R+C $r against C only $c, more than $bound apart" }
         append line " $key [format %.5g $r] ([format %.5g $c]) \[[format %.5g $s]\]"
     }
     note "$line ([expr {[clock seconds] - $t0}] s)"
@@ -328,6 +342,22 @@ proc test_post_layout_2_resistance {} {
     note "with R+C (C only) at $weak, where the C-only short form reads the least rejection:$line"
 }
 
+# The study's table summed up: dict loop -> its gain margins apart, least first; the most the
+# phase margins lie apart (deg); the most the crossovers lie apart (%); the line of the least
+# sense-pin gain margin
+proc lg_break_summary {rows} {
+    set apart {VDDctrl {} VSSctrl {}}
+    set dpm 0; set dfc 0; set least ""
+    foreach r $rows {
+        dict lappend apart [dict get $r loop] [dict get $r gm_apart]
+        set dpm [expr {max($dpm, abs([dict get $r pm_amp] - [dict get $r pm_sense]))}]
+        set dfc [expr {max($dfc, abs([dict get $r fc_amp_khz] / [dict get $r fc_sense_khz] - 1) * 100)}]
+        if {$least eq "" || [dict get $r gm_sense] < [dict get $least gm_sense]} { set least $r }
+    }
+    dict for {k v} $apart { dict set apart $k [lsort -real $v] }
+    return [list $apart $dpm $dfc $least]
+}
+
 # Where the loop-gain probe breaks the loop (README, "Design choices", sense pins): the committed
 # study (doc/devdata/lg_break.tsv, make lg-break) is what analysis/lg_break.tcl gives today on the
 # 4-load configuration's whole block, and the README's figures are the table's: the sense pins
@@ -355,22 +385,24 @@ proc test_post_layout_3_lg_break {} {
     }
     if {$n != 10} { fail "the committed table holds $n lines of tubias_n4, not 10 (5 corners, 2 loops)" }
     if {[llength $rows] != 30} { fail "the committed table holds [llength $rows] lines, not 30" }
+    # the summary, planted: two unequal tables in both orders give the same least and most
+    set a {design a corner c1 loop VDDctrl pm_sense 70 gm_sense 20 fc_sense_khz 1 pm_amp 70.5 gm_amp 21 fc_amp_khz 1.01 gm_apart 1}
+    set b {design b corner c2 loop VDDctrl pm_sense 60 gm_sense 25 fc_sense_khz 2 pm_amp 61 gm_amp 28 fc_amp_khz 1.9 gm_apart 3}
+    foreach order [list [list $a $b] [list $b $a]] {
+        lassign [lg_break_summary $order] ap dpm dfc least
+        if {[dict get $ap VDDctrl] ne {1 3} || $dpm != 1.0 || abs($dfc - 5.0) > 1e-9 || [dict get $least gm_sense] != 20} { fail "lg_break_summary of two lines reads [list $ap $dpm $dfc] and the least [dict get $least gm_sense]" }
+    }
     # the README's figures, from the table
-    set apart {VDDctrl {} VSSctrl {}}
-    set dpm 0; set dfc 0; set least ""
+    lassign [lg_break_summary $rows] apart dpm dfc least
     foreach r $rows {
         foreach c {pm_sense gm_sense fc_sense_khz pm_amp gm_amp fc_amp_khz gm_apart} {
             if {![regexp {^[-+]?[0-9.]+$} [dict get $r $c]]} { fail "[dict get $r design] [dict get $r corner] $c: '[dict get $r $c]' is no figure" }
         }
-        dict lappend apart [dict get $r loop] [dict get $r gm_apart]
-        set dpm [expr {max($dpm, abs([dict get $r pm_amp] - [dict get $r pm_sense]))}]
-        set dfc [expr {max($dfc, abs([dict get $r fc_amp_khz] / [dict get $r fc_sense_khz] - 1) * 100)}]
-        if {$least eq "" || [dict get $r gm_sense] < [dict get $least gm_sense]} { set least $r }
     }
     set readme [slurp [file join $::root README.md]]
     set want {}
     foreach {loop fmt} {VDDctrl %.1f VSSctrl %.2g} {
-        set l [lsort -real [dict get $apart $loop]]
+        set l [dict get $apart $loop]
         if {[lindex $l 0] < 0} { fail "$loop: the amplifier's input reads a lower gain margin than the sense pins somewhere ([lindex $l 0] dB)" }
         lappend want "[format %.1f [lindex $l 0]] to [format $fmt [lindex $l end]] dB higher on the $loop loop"
     }
