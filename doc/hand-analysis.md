@@ -299,6 +299,10 @@ with it the dip fell to −0.4 dB in the first extracted 4-load design. Halving 
 devices in series) halves the crossover, and the pair's own unit loads (below) damp the rail: with
 4 pF per nA the rejection then stays above 1 dB at every short-form corner from 0.75 nA up before
 extraction, and above 0 dB after (at 0.5 nA the fixed parasitics of the amplifier weigh more).
+The wiring's resistance takes more: on the 4-load configuration's whole block extracted with R+C the
+least rejection at ss, 0 °C, 1.62 V reads 0.28 dB, against 0.74 dB with every capacitance and no
+resistance (`tclsh tests/run.tcl test_post_layout_2_resistance`, commit 1ac36b2); the corners run
+with capacitance only.
 The tail was 1/32 of Iref (two 0.5/16 devices) until the supply ramp of the start-up bench was
 resolved in 0.5 µs steps (section 6): the 16-load block fed by the reference then took 9.44 ms to
 settle at fs, 80 °C, 1.62 V, R high, and 10.002 ms after extraction, over the 10 ms row, its pass gate
