@@ -783,22 +783,29 @@ Rows that hold but sit within a tenth of their limit over the full form, on the 
 extraction, each with its reason. Each figure is the least margin over the three configurations'
 45 corners (the pair's rows) or 135 (the block fed by the reference), read from the tables
 `check/check.tcl` writes (`build/<design>/check_full.tsv`, `check_ptat_full.tsv` and their `cx_`
-twins) after `make` on a clean clone at commit ec62686 (`taskset -c 2-7 make JOBS=6`).
+twins). The schematic's column comes from `make` on a clean clone at commit ec62686 (`taskset -c
+2-7 make JOBS=6`). The column after extraction comes from the whole block's extraction: `taskset
+-c 2-7 make sim-full sim-cx-full JOBS=6`, then `make check-full check-cx-full`, at commit 77ad995,
+whose benches and netlists are today's. The schematic's figures of that run are the same to the
+digits shown. Every row holds or is on the list for the three configurations, on the schematic
+and on the whole block.
 
 | row | limit | schematic | after extraction | reason |
 |---|---|---|---|---|
-| `sys_rej_aggr` | ≥20 dB | 20.867 dB (4.3 %), 64 loads, ss, 80 °C, 1.62 V, R low | 20.87 dB (4.4 %), 4 loads, the same corner | the 100 kHz rejection at the block's largest current (the reference's 1.40 × at 80 °C with R low); the decoupling is bounded by the area row (hand analysis §7, "At the largest current"); 19.549 dB (64 loads, schematic, commit f746b08) before the pass devices' W/L rule and the MIM over the decoupling |
+| `sys_rej_aggr` | ≥20 dB | 20.867 dB (4.3 %), 64 loads, ss, 80 °C, 1.62 V, R low | 20.869 dB (4.3 %), 4 loads, the same corner | the 100 kHz rejection at the block's largest current (the reference's 1.40 × at 80 °C with R low); the decoupling is bounded by the area row (hand analysis §7, "At the largest current"); 19.549 dB (64 loads, schematic, commit f746b08) before the pass devices' W/L rule and the MIM over the decoupling |
 | `sys_rej_100k` | ≥20 dB | 21.66 dB (8.3 %), 64 loads, ss, 80 °C, 1.62 V, R low | 21.756 dB (8.8 %), 4 loads, the same corner | the same quantity by the AC bench |
-| `rej_100k_aggr` | ≥20 dB | 22.115 dB (10.6 %), 4 loads, ss, 0 °C, 1.62 V | 21.913 dB (9.6 %), 4 loads, the same corner | the pair's 100 kHz rejection where the pass device's gm/Id is highest (cold); the decoupling, sized at 0.4 pF per nA of pass current and bounded by the area row, gives 19.7 dB by the hand estimate at the highest gm/Id of every corner at once (hand analysis §7) |
+| `rej_100k_aggr` | ≥20 dB | 22.115 dB (10.6 %), 4 loads, ss, 0 °C, 1.62 V | 21.91 dB (9.6 %), 4 loads, the same corner | the pair's 100 kHz rejection where the pass device's gm/Id is highest (cold); the decoupling, sized at 0.4 pF per nA of pass current and bounded by the area row, gives 19.7 dB by the hand estimate at the highest gm/Id of every corner at once (hand analysis §7) |
 | `area` | ≤0.015 mm² | 0.014924 mm² (0.5 %), 16 loads | the same drawing | the generator fills the area row with MIM over the decoupling as far as the row allows (a rule: the pair is decided before drawing and can never exceed it) |
 | `ipair` | ≤300 nA | 274.0 nA (8.7 %), 4 loads, fs, 80 °C, 1.98 V | 274.01 nA (8.7 %), the same | the pair draws 256 to 274 × iref by design (hand analysis §5); iref's upper end, 1.05 nA, is set by this row |
-| `mc_reg` | ≤5 % | 4.7428 % (5.1 %), 64 loads, 200 runs | 4.5304 % (9.4 %), 4 loads, 200 runs | the replicas' and mirrors' mismatch, at four times the hand analysis' gate area; a 200-run estimate (README, "What mismatch does to the loads"), whose worst design moves between the schematic and the extraction |
+| `mc_reg` | ≤5 % | 4.7428 % (5.1 %), 64 loads, 200 runs | 4.5164 % (9.7 %), 4 loads, 200 runs | the replicas' and mirrors' mismatch, at four times the hand analysis' gate area; a 200-run estimate (README, "What mismatch does to the loads"), whose worst design moves between the schematic and the extraction |
+| `rej_min` | ≥0 dB | 1.0736 dB, 4 loads, ss, 0 °C, 1.62 V | 0.74438 dB, 4 loads, the same corner; 0.27961 dB with the wiring's resistance (R+C, `test_post_layout_2_resistance`, commit 1ac36b2) | the dip of the rejection between the loop's crossover and the rail pole (hand analysis §6); a limit of 0 dB has no relative margin, and the R+C extraction takes more than half of it at this corner, which only typical and this corner run with R+C |
 
 `lvs` (≥1) and the DRC counts (≤0) are verdicts, not figures. The start-up rows, which sat at
 9.98 ms against 10 ms after extraction (16 loads, fs, 80 °C, 1.62 V, R high, commit f746b08), now
 hold with more than a quarter to spare since the error amplifiers' tail was doubled (hand analysis
-§6): `sys_startup` 6.7515 ms on the schematic and 7.0942 ms after extraction, `startup` 5.4093 and
-6.1627 ms (16 loads, fs, 80 °C, 1.62 V, R high for the fed block). The ± rows keep at least 12 % of
+§6): `sys_startup` 6.7515 ms on the schematic (commit ec62686) and 7.1061 ms on the whole block's
+extraction (commit 77ad995), `startup` 5.4093 and 6.1571 ms (16 loads; fs, 80 °C, 1.62 V, R high
+for the fed block). The ± rows keep at least 12 % of
 their limit (`sys_iref` 19.303 % against ±22 %, `ptat_target` 19.241 %); the rows on the list of
 what tubias does not meet are in that section.
 
