@@ -75,7 +75,6 @@ foreach name $designs {
     set p [params $design]
     set tpl [tubias::bench_lg $p]
     set lines {}
-    set at [lsearch -regexp [split $tpl \n] {^\*@SCHEMATIC}]
     set skip 0
     foreach line [split $tpl \n] {
         if {[string match {\*@SCHEMATIC*} $line]} { set skip 1; continue }

@@ -36,10 +36,7 @@
 # Each stops with an error, a sentence, when a cut does not find what the block must hold: a
 # count of devices other than the device lists', a device on two cuts, a port name already used.
 
-namespace eval tubias {
-    # the cut nodes, by port, in port order
-    variable probe_cuts {VDDS probe_vdds VSSS probe_vsss VOTA probe_vota}
-}
+namespace eval tubias {}
 
 # the extra ports of a probe cell after its own pins (names as the cell's netlist holds them)
 proc tubias::probe_ports {cell nload} {
@@ -76,7 +73,7 @@ proc tubias::probe_subckt {text name} {
     return $found
 }
 
-# an instance line: {name nets cell}; "" for any other line
+# an instance line: {name nets cell params}; "" for any other line
 proc tubias::probe_inst {line} {
     if {![regexp {^([xX]\S*)\s+(.*\S)\s*$} $line -> name rest]} { return "" }
     set w [split [regsub -all {\s+} $rest " "] " "]
