@@ -5,7 +5,7 @@ BUILD    := build
 JOBS     ?= $(shell nproc)
 TCLSH    := tclsh
 
-.PHONY: help all designs netlist layout drc lvs pex sim-short sim-full check-short check-full sim-cx-short sim-cx-full check-cx-short check-cx-full signoff draw datasheet characterise venv test devdata ota-size doc lg-break rej-dc-attempts area-fixture clean
+.PHONY: help all designs netlist layout drc lvs pex sim-short sim-full check-short check-full sim-cx-short sim-cx-full check-cx-short check-cx-full signoff draw datasheet characterise venv test devdata ota-size doc lg-break rej-dc-attempts range-worst area-fixture clean
 .DEFAULT_GOAL := all
 
 help:            ## this list
@@ -24,10 +24,10 @@ designs:         ## regenerate designs/<name> from configs/<name>.args
 netlist:         ## xschem netlists of every design into build/<name>/netlist/schematic
 	@for d in $(DESIGNS); do $(TCLSH) sim/run.tcl netlist designs/$$d $(BUILD)/$$d || exit 1; done
 
-layout:          ## DRC (Magic and KLayout), LVS, extraction and pictures of every design's layout -> build/<name>/layout, doc/layout/<name>.png and <name>_ptat.png
+layout:          ## DRC (Magic and KLayout), LVS, extraction and pictures of every design's layout -> build/<name>/layout; a configuration's pictures also to doc/layout/<name>.png and <name>_ptat.png
 	@for d in $(DESIGNS); do $(TCLSH) layout/run.tcl all designs/$$d $(BUILD)/$$d/layout || exit 1; \
-	  mkdir -p doc/layout; cp $(BUILD)/$$d/layout/tubias_top.png doc/layout/$$d.png; \
-	  cp $(BUILD)/$$d/layout/tubias_top_ptat.png doc/layout/$${d}_ptat.png; done
+	  if [ -f configs/$$d.args ]; then mkdir -p doc/layout; cp $(BUILD)/$$d/layout/tubias_top.png doc/layout/$$d.png; \
+	  cp $(BUILD)/$$d/layout/tubias_top_ptat.png doc/layout/$${d}_ptat.png; fi; done
 
 drc lvs pex: %:  ## drc | lvs | pex: one stage of the layout flow (after make layout has drawn the cells); drc and lvs then hold the layout's rows (layout/run.tcl gate)
 	@rc=0; for d in $(DESIGNS); do $(TCLSH) layout/run.tcl $* designs/$$d $(BUILD)/$$d/layout || exit 1; \
@@ -53,18 +53,25 @@ sim-cx-short sim-cx-full: sim-cx-%:   ## sim-cx-short | sim-cx-full: every bench
 check-cx-short check-cx-full: check-cx-%:   ## check-cx-short | check-cx-full: the extracted figures against the spec, beside the schematic's
 	@rc=0; for d in $(DESIGNS); do for s in $(SPECS); do echo "== $$d (extracted): $$s"; $(TCLSH) check/check.tcl $$s $(BUILD)/$$d $* --source cx || rc=1; done; done; exit $$rc
 
-# a call of the generator through its own sign-off (check/signoff.tcl), and the random draw's score
+# a call of the generator through its own sign-off (check/signoff.tcl), and the random draw's score;
+# FORM: short (what make test gives the configurations), full (what make gives them) or calls (the
+# lighter check make test runs on its fixed list of calls, for time)
 ARGS     ?=
 NAME     ?= mine
+FORM     ?= short
+# FIRST=1: the sign-off stops at its first failing stage (by default every stage runs and is seen)
+FIRST    ?=
 N        ?= 20
 SEED     ?= 1
 
-signoff:         ## one call through its own sign-off (generation, layout gate, the calls form's benches, the check): make signoff ARGS="--iref 1n --nload 16 --wpass 4u --cmiller 4p" NAME=mine
-	@test -n "$(ARGS)" || { echo 'make signoff: give the call, e.g. ARGS="--iref 1n --nload 16 --wpass 4u --cmiller 4p"'; exit 2; }
-	@$(TCLSH) check/signoff.tcl --jobs $(JOBS) $(BUILD)/signoff/$(NAME) $(ARGS) --name $(NAME)
+signoff:         ## one call through the configurations' sign-off (generation; layout, DRC, LVS, extraction; every bench of the form before and after extraction; both checks; CACE; the margins): make signoff ARGS="--iref 1n --nload 16 --wpass 4u --cmiller 4p" NAME=mine [FORM=short|full|calls] [FIRST=1]
+	@test -n "$(strip $(ARGS))" || { echo 'make signoff: no call given: name it in ARGS, e.g. make signoff ARGS="--iref 1n --nload 16 --wpass 4u --cmiller 4p" NAME=mine'; exit 2; }
+	@case "$(FORM)" in short|full|calls) ;; *) echo "make signoff: FORM is short, full or calls, not '$(FORM)'"; exit 2;; esac
+	@$(TCLSH) check/signoff.tcl --jobs $(JOBS) --form $(FORM) $(if $(FIRST),--first) '$(BUILD)/signoff/$(NAME)' $(ARGS) --name '$(NAME)'
 
-draw:            ## a score, not a gate: N accepted calls drawn from SEED, each through its sign-off, and the fraction that signs off (make draw N=20 SEED=1)
-	@$(TCLSH) check/draw.tcl $(N) $(SEED) $(BUILD)/draw/seed$(SEED) $(JOBS)
+draw:            ## a score, not a gate: N accepted calls drawn from SEED, each through make signoff's sign-off (FORM), and the fraction that signs off (make draw N=20 SEED=1)
+	@if [ "$(FORM)" != calls ]; then $(MAKE) --no-print-directory -s venv > /dev/null || { echo "make draw: CACE could not be installed (make venv)"; exit 1; }; fi
+	@$(TCLSH) check/draw.tcl $(N) $(SEED) $(BUILD)/draw/seed$(SEED) $(JOBS) $(FORM)
 
 devdata:         ## device data of the kit's models for the hand analysis (doc/devdata/*.tsv)
 	@$(TCLSH) analysis/devdata.tcl $(BUILD)/devdata doc/devdata
@@ -79,6 +86,10 @@ rej-dc-attempts: ## the three design attempts at the VDDctrl rejection at DC, ev
 
 lg-break:        ## the loop-gain probe at the sense pins against the error amplifier's input, on the whole block's extraction at the short form's corners (after make layout sim-cx-short) -> doc/devdata/lg_break.tsv
 	@$(TCLSH) analysis/lg_break.tcl $(BUILD) doc/devdata/lg_break.tsv $(DESIGNS)
+
+range-worst:     ## the least favourable figure over the accepted ranges of the unmet rows supply, rej_dc and sys_rej_dc (the list's * lines): a fixed list of calls at each row's worst corners, on the schematic and, for the least favourable call, the whole block's extraction -> doc/devdata/range_worst.tsv
+	@$(TCLSH) analysis/range_worst.tcl run $(BUILD)/range_worst $(JOBS)
+	@$(TCLSH) analysis/range_worst.tcl summary $(BUILD)/range_worst doc/devdata/range_worst.tsv
 
 doc: devdata     ## refresh the generated tables in doc/hand-analysis.md
 	@$(TCLSH) analysis/report.tcl doc/hand-analysis.md doc/devdata

@@ -1,11 +1,13 @@
 #!/usr/bin/env tclsh
 # A score, not a gate: N calls of the generator drawn at random from the accepted ranges, from a
 # given seed, each through its own sign-off (check/signoff.tcl), and the fraction that signs off.
-#   draw.tcl N SEED OUT [JOBS]        (make draw N=20 SEED=1)
+#   draw.tcl N SEED OUT [JOBS [FORM]]        (make draw N=20 SEED=1)
 # Each parameter is drawn on its own step over its whole range: iref on 0.01 nA, nload on 1,
 # wpass on 0.01 um, cmiller on 0.1 pF, the OTA's cell among the stock sizes; a draw the generator
 # would refuse (its ranges, the cmiller/iref ratio, the pass current, the area) is drawn again, and
-# counted. The calls run JOBS at a time (default: nproc), in OUT/<name>. Prints each call's verdict,
+# counted. The calls run JOBS at a time (default: nproc), each on one job, in OUT/<name>, through
+# make signoff's sign-off in FORM (default short: what make test gives the configurations; calls:
+# the lighter check of make test's fixed list). Prints each call's verdict,
 # the fraction, and for each call that does not sign off a line for spec/unmet.tsv (row
 # call:NAME, form calls). Exit 0 whatever the fraction (a score); 2 on bad usage or when the
 # sign-off could not run.
@@ -20,8 +22,10 @@ lappend auto_path [file join $root lib]
 package require tubias
 namespace import tubias::slurp tubias::spit
 
-proc usage {msg} { puts stderr "draw.tcl: $msg\nusage: draw.tcl N SEED OUT \[JOBS\]"; exit 2 }
-lassign $argv n seed out jobs
+proc usage {msg} { puts stderr "draw.tcl: $msg\nusage: draw.tcl N SEED OUT \[JOBS \[FORM\]\]"; exit 2 }
+lassign $argv n seed out jobs form
+if {$form eq ""} { set form short }
+if {$form ni {short full calls}} { usage "FORM is short, full or calls, not '$form'" }
 if {![string is integer -strict $n] || $n < 1} { usage "N is a count of calls, not '$n'" }
 if {![string is integer -strict $seed] || $seed < 0} { usage "SEED is a whole number, not '$seed'" }
 if {$out eq ""} { usage "no output folder" }
@@ -64,7 +68,7 @@ foreach c $calls {
     lassign $c name a
     set opts {}
     foreach {k v} $a { lappend opts --$k $v }
-    lappend cmds [list [info nameofexecutable] $signoff [file join $out $name] {*}$opts --name $name]
+    lappend cmds [list [info nameofexecutable] $signoff --form $form [file join $out $name] {*}$opts --name $name]
 }
 set t0 [clock seconds]
 set results [tubias::run_parallel $cmds $jobs [file join $out .runs]]
@@ -84,10 +88,10 @@ foreach c $calls r $results {
     if {$rc ni {1 3}} { puts stderr "draw: $name: the sign-off could not run (exit $rc):\n$text"; exit 2 }
     set stages [expr {[regexp -line {FAILS at (.*)$} $text -> s] ? $s : "refused by the generator after drawing"}]
     puts "draw: $name ($args): FAILS at $stages"
-    lappend lines [join [list call:$name $name calls * unmet "—" "—" "`make draw N=$n SEED=$seed` ($args), commit $commit" "does not sign off: $stages (see the sign-off's output)" "0 (not attempted yet)"] \t]
+    lappend lines [join [list call:$name $name $form * unmet "—" "—" "`make draw N=$n SEED=$seed` ($args), commit $commit" "does not sign off: $stages (see the sign-off's output)" "0 (not attempted yet)"] \t]
 }
 set frac [expr {double($ok) / $n}]
-puts "draw: [format %d $ok] of $n calls sign off ([format %.0f [expr {100 * $frac}]] %), seed $seed, [expr {[clock seconds] - $t0}] s on $jobs jobs"
+puts "draw: [format %d $ok] of $n calls sign off in the $form form ([format %.0f [expr {100 * $frac}]] %), seed $seed, [expr {[clock seconds] - $t0}] s on $jobs jobs"
 if {[llength $lines]} {
     puts "draw: lines for spec/unmet.tsv (fill in the figure and corner of each failing row):"
     puts [join $lines \n]

@@ -50,23 +50,27 @@ set resistors    {low high}
 # ptat_su run at every corner of a form.
 set feed_benches {op_ptat lg_ptat psrr_ptat aggr_ptat startup_ptat ota_ptat mc_ptat}
 set full_only    {aggr_ptat mc_ptat ota_ptat ptat_pmc}
-# Corners where the full form found a bench of the fed block weakest, which the short form runs
-# it at too, before and after extraction (make sim-full check-full on the three configurations,
-# README "The PTAT reference"): the aggressor's 100 kHz rejection at ss, 80 °C, 1.62 V, R low
-# (the reference's largest current); the start-up at fs, 80 °C, 1.62 V, R high (the slowest
-# overshoot recovery, the error amplifier's tail at its smallest)
-set short_weakest {aggr_ptat ss_80_low_rlow startup_ptat fs_80_low_rhigh}
+# Corners where the full form found a bench weakest, which the short form runs it at too, before
+# and after extraction (make sim-full check-full on the three configurations, README "The PTAT
+# reference", hand analysis section 6): the fed block's aggressor's 100 kHz rejection at ss,
+# 80 °C, 1.62 V, R low (the reference's largest current); the fed block's start-up at fs, 80 °C,
+# 1.62 V, R high (the slowest overshoot recovery, the error amplifier's tail at its smallest);
+# the pair's start-up at fs, 80 °C, 1.62 V (its slowest recovery from the overshoot)
+set short_weakest {aggr_ptat ss_80_low_rlow startup_ptat fs_80_low_rhigh startup fs_80_low}
 set res_benches  {ptat ptat_su op_ptat lg_ptat psrr_ptat aggr_ptat startup_ptat ota_ptat}
 # the short form adds the resistor corners where the reference's current is lowest (slow,
 # cold, R high) and highest (hot, R low, at fs: the outlier of the transistor corners at 80 C)
 set res_short    {ss_0_low_rhigh fs_80_high_rlow}
 
-# The calls form: a call of the generator beyond the three configurations, signed off through the
-# benches its sizes decide (check/signoff.tcl; tests/test_calls.tcl, make draw): the operating
-# point, the rejection and both loops, of the pair at the short form's corners and of the block fed
-# by the reference at typical and the resistor corners of res_short. The form holds the rows of these
-# benches and the layout's; the three configurations hold every row in the short and full forms.
-set calls_benches {op psrr lg op_ptat psrr_ptat lg_ptat}
+# The calls form: the lighter check that make test runs on its fixed list of calls beyond the
+# three configurations, for time (check/signoff.tcl --form calls; tests/test_calls.tcl): the
+# operating point, the rejection and both loops, of the pair at the short form's corners and of the
+# block fed by the reference at typical and the resistor corners of res_short, and both start-up
+# benches at their weakest corner only (short_weakest: calls_weakest_only). The form holds the rows
+# of these benches and the layout's; make signoff's default, the short form, holds every row, as
+# the configurations do in make test.
+set calls_benches {op psrr lg op_ptat psrr_ptat lg_ptat startup startup_ptat}
+set calls_weakest_only {startup startup_ptat}
 # does FORM hold the rows of BENCH (a bench's rows outside the calls form's benches are not held there)
 proc form_holds {form bench} {
     global calls_benches
@@ -78,7 +82,11 @@ proc corners_of {form} {
     global processes temperatures supply_keys short fault resistors res_short
     switch $form {
         short { return [lsort -unique -command corner_order [concat $short $res_short [extra_corners] [weakest_corners]]] }
-        calls { return [lsort -unique -command corner_order [concat $short $res_short]] }
+        calls {
+            global calls_weakest_only short_weakest
+            set w [concat {*}[lmap b $calls_weakest_only {dict get $short_weakest $b}]]
+            return [lsort -unique -command corner_order [concat $short $res_short $w]]
+        }
         fault { return [lsort -unique -command corner_order [concat $fault [extra_corners]]] }
         full {
             set out {}
@@ -121,8 +129,13 @@ set low_supply_benches {supply}
 proc bench_runs {form corner bench {source schematic}} {
     global typical typical_only info_benches extremes res_benches feed_benches full_only res_short short fault bench_extra low_supply_benches short_weakest
     if {![form_holds $form $bench]} { return 0 }
-    # the calls form runs its benches where the short form does, without its extra corners
-    if {$form eq "calls"} { set form short }
+    # the calls form runs its benches where the short form does, without its extra corners, and
+    # its start-up benches at their weakest corner only
+    if {$form eq "calls"} {
+        global calls_weakest_only
+        if {$bench in $calls_weakest_only} { return [expr {$corner in [dict get $short_weakest $bench]}] }
+        set form short
+    }
     if {$bench in $low_supply_benches && [lindex [split $corner _] 2] ne "low"} { return 0 }
     # a bench's weakest corner of the full form, in the short form
     if {$form eq "short" && [dict exists $short_weakest $bench] && $corner in [dict get $short_weakest $bench]} { return 1 }

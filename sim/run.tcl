@@ -186,11 +186,15 @@ proc do_bench {design build corner bench {form short} {source schematic}} {
     set dir [file join $out $corner]
     file mkdir $dir
     set res [file normalize [file join $dir $bench.res]]
-    file delete -force $res $res.nodes
+    # ngspice writes the result as BENCH.res.part (and what it writes beside it, .nodes, .runs,
+    # .wave, under that name); BENCH.res, the make target, appears whole or not at all, so that a
+    # run stopped midway leaves no result a make started again would take for done
+    set part $res.part
+    file delete -force $res $res.nodes {*}[glob -nocomplain $part*]
     # the calls form runs no Monte Carlo bench; a deck of one would take the short form's runs
     set rform [expr {$form eq "calls" ? "short" : $form}]
     set map [list @PDK_ROOT@ $env(PDK_ROOT) @CORNER@ $proc @TEMP@ $temp @VDD@ $vdd \
-                 @NETLIST@ [file normalize $src] @RESULT@ $res \
+                 @NETLIST@ [file normalize $src] @RESULT@ $part \
                  @MC_RUNS@ [dict get $mc_runs $rform] @PTAT_MC_RUNS@ [dict get $ptat_mc_runs $rform]]
     if {[string first @VDDC_TT@ $tpl] >= 0} {
         set op [slurp [file join $out $typical op.res]]
@@ -239,7 +243,7 @@ proc do_bench {design build corner bench {form short} {source schematic}} {
     set deck [file join $dir $bench.spice]
     spit $deck $text
     # the same deck on the same netlists ran already in this build tree: take its result
-    set key [reuse_key $text $res]
+    set key [reuse_key $text $part]
     set slot [reuse_slot $build $key]
     set nodeset [file join $dir $bench.nodeset]
     file delete $nodeset
@@ -249,7 +253,8 @@ proc do_bench {design build corner bench {form short} {source schematic}} {
             expr {[lindex $line 0] eq "sim_seconds" ? [continue] : $line}
         }]
         lappend lines "sim_seconds 0" "sim_reused 1"
-        spit $res [join $lines \n]\n
+        spit $part [join $lines \n]\n
+        file rename -force $part $res
         spit [file join $dir $bench.log] "run.tcl: not simulated; the result of [slurp [file join $slot from]], the same deck on the same netlists\n"
         puts "  $corner/$bench (reused from [slurp [file join $slot from]])"
         return
@@ -263,21 +268,24 @@ proc do_bench {design build corner bench {form short} {source schematic}} {
     set t0 [clock milliseconds]
     catch {exec sh -c "cd [list $dir] && ngspice -b $bench.spice > $bench.log 2>&1"}
     set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
-    if {![file exists $res] || [file size $res] == 0} {
+    if {![file exists $part] || [file size $part] == 0} {
         die "$corner/$bench wrote no result (see $dir/$bench.log)"
     }
     # a measurement that failed leaves an empty value: keep it visible as nan
     set lines {}
-    foreach line [split [string trim [slurp $res]] \n] {
+    foreach line [split [string trim [slurp $part]] \n] {
         set name [lindex $line 0]
         set val [lindex $line 1]
         if {$val eq "" || [catch {expr {double($val)}}]} { set val nan }
         lappend lines "$name $val"
     }
     lappend lines "sim_seconds $dt"
-    spit $res [join $lines \n]\n
-    nodeset_write $res.nodes $nodeset
-    reuse_store $slot $key $res $nodeset
+    nodeset_write $part.nodes $nodeset
+    # what ngspice wrote beside the result (.runs, .wave) under the result's own name
+    foreach f [glob -nocomplain $part?*] { file rename -force $f $res[string range $f [string length $part] end] }
+    spit $part [join $lines \n]\n
+    reuse_store $slot $key $part $nodeset $res
+    file rename -force $part $res
     puts "  $corner/$bench ([format %.1f $dt] s)"
 }
 
@@ -329,9 +337,9 @@ proc reuse_slot {build key} {
 # keep a run's result (and the node voltages it left, if any) for reuse: each file written
 # aside and moved in, the result last (runs of one deck in two configurations at once write
 # the same bytes)
-proc reuse_store {slot key res nodeset} {
+proc reuse_store {slot key res nodeset {from ""}} {
     file mkdir $slot
-    set files [list key $key from $res]
+    set files [list key $key from [expr {$from eq "" ? $res : $from}]]
     if {[file exists $nodeset]} { lappend files nodeset [slurp $nodeset] }
     lappend files result [slurp $res]
     foreach {name text} $files {

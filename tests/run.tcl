@@ -9,7 +9,7 @@
 # here; the lines above are ASCII)
 if {[encoding system] ne "utf-8"} { if {[info exists ::argv]} { set ::argv [encoding convertfrom utf-8 [encoding convertto [encoding system] $::argv]] }; encoding system utf-8; return [uplevel #0 [list source -encoding utf-8 [info script]]] }
 source [file join [file dirname [info script]] lib.tcl]
-set ::test_files {test_spec test_unmet test_check test_measures test_ci test_inputs test_devices test_regen test_schematic test_devdata test_layout test_area test_calls test_short test_models test_post_layout test_faults test_ranges test_cace test_tables}
+set ::test_files {test_spec test_unmet test_check test_measures test_ci test_inputs test_devices test_regen test_schematic test_devdata test_layout test_area test_calls test_signoff test_short test_models test_post_layout test_faults test_ranges test_cace test_tables}
 foreach f $::test_files { if {![file exists [file join $::root tests $f.tcl]]} { error "tests/$f.tcl is missing" } }
 
 # run the tests of one file (those named in ONLY, or all); returns {passed failed}

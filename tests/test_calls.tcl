@@ -1,12 +1,14 @@
 # Every accepted call signs off, not only the three configurations: a fixed list of calls beyond
 # them (tests/cases/calls.tsv), spread over the accepted ranges (each parameter at both ends of its
 # range, the cmiller/iref ratio at both ends, the largest pass current, every OTA size, pass widths
-# that are odd multiples of the grid before quantisation), each through check/signoff.tcl: the
-# generator with its layout, the layout's gate (both DRC decks, LVS with tubias's finger check),
-# the benches the call's sizes decide (the calls form: op, psrr and lg of the pair at the short
-# form's corners and of the block fed by the reference at typical and the resistor corners), and
-# the check of both tables against the list of what tubias does not meet. The list is fixed: no
-# call is chosen by chance here (make draw is the random draw, a score).
+# that are odd multiples of the grid before quantisation), each through check/signoff.tcl in its
+# lighter calls form, for CI's time (make signoff's default, the short form, is what the
+# configurations get; tests/test_signoff.tcl takes a call through it): the generator with its
+# layout, the layout's gate (both DRC decks, LVS with tubias's finger check), the benches the
+# call's sizes decide (op, psrr and lg of the pair at the short form's corners and of the block fed
+# by the reference at typical and the resistor corners, and both start-up benches at their weakest
+# corner), and the check of both tables against the list of what tubias does not meet. The list is
+# fixed: no call is chosen by chance here (make draw is the random draw, a score).
 
 lappend ::auto_path [file join $::root lib]
 package require tubias
@@ -125,7 +127,7 @@ proc test_calls_sign_off {} {
     set calls [calls_list]
     foreach c $calls {
         lassign $c name opts
-        lappend cmds [list tclsh [file join $::root check signoff.tcl] [file join $base $name] {*}$opts --name $name]
+        lappend cmds [list tclsh [file join $::root check signoff.tcl] --form calls [file join $base $name] {*}$opts --name $name]
     }
     set t0 [clock seconds]
     set res [run_parallel $cmds]
@@ -183,12 +185,13 @@ proc test_calls_signoff_fails {} {
     set s [file join $::root check signoff.tcl]
     set base [file join $::tbuild calls_plant]
     file delete -force $base
-    foreach {args want} [list {} 2 [list $base] 2 [list --jobs x $base --iref 1n] 2 [list $base --iref 1n --out x] 2] {
+    foreach {args want} [list {} 2 [list $base] 2 [list --jobs x $base --iref 1n] 2 [list --form x $base --iref 1n] 2 [list $base --iref 1n --out x] 2 [list $base --iref 1n --nload] 2] {
         lassign [run tclsh $s {*}$args] rc out
         if {$rc != $want} { fail "signoff.tcl $args: exit $rc, not $want: $out" }
     }
     lassign [run tclsh $s [file join $base refused] --iref 1.06n --nload 4 --wpass 2u --cmiller 5p] rc out
     if {$rc != 3 || ![string match "*refused: tubias: parameter 'iref'*" $out]} { fail "a refused call: exit $rc: $out" }
+    if {[file exists [file join $base refused]]} { fail "a refused call left its folder" }
     # the copy: the scripts, the library, the tables, no build tree
     set copy [file join $base tree]
     file mkdir $copy
@@ -204,7 +207,7 @@ proc test_calls_signoff_fails {} {
     set kept [lmap l $lines {expr {[string match "rej_dc\t*" $l] ? [continue] : $l}}]
     if {[llength $kept] == [llength $lines]} { fail "spec/unmet.tsv has no rej_dc line to take out" }
     spit $f "# DELIBERATE TEST BUG (tests/test_calls.tcl): the rej_dc line is taken out\n[join $kept \n]"
-    lassign [run tclsh [file join $copy check signoff.tcl] [file join $base call] --iref 1n --nload 4 --wpass 2u --cmiller 4p --name plant] rc out
+    lassign [run tclsh [file join $copy check signoff.tcl] --form calls [file join $base call] --iref 1n --nload 4 --wpass 2u --cmiller 4p --name plant] rc out
     if {$rc != 1} { fail "the planted copy: exit $rc, not 1: $out" }
     foreach {stage verdict} {generate ok layout FAIL benches ok check_spec FAIL check_ptat ok} {
         if {![regexp -line "^signoff: $stage: $verdict" $out]} { fail "the planted copy: stage $stage is not '$verdict':\n$out" }

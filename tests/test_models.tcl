@@ -46,7 +46,8 @@ proc kit_deck {deck kdir how} {
     if {[string first "[file dirname $deck]/models_" $text] >= 0} { fail "a section of tubias's is left in the kit's copy of $deck" }
     set kres [file join $kdir $bench.res]
     file copy -force [file join [file dirname $deck] .spiceinit] [file join $kdir .spiceinit]
-    return [list [string map [list $res $kres] $text] $kres]
+    # the runner has ngspice write BENCH.res.part and moves it to BENCH.res (sim/run.tcl)
+    return [list [string map [list $res.part $kres $res $kres] $text] $kres]
 }
 
 # The figures of a bench's result file as a dict (the runner's sim_* lines left out); a line

@@ -1,0 +1,218 @@
+# make signoff: a call of the generator through what the configurations get (check/signoff.tcl),
+# its margins table (check/margins.tcl), its usage errors, a run stopped and started again, and a
+# planted call whose lighter calls form passes but whose sign-off fails.
+
+source [file join $::root check margins.tcl]
+
+# The least margin and the near mark, each kind of limit, on two unequal figures in both orders:
+# swapping least and most, or the sign of a margin, fails one of them
+proc test_signoff_margins_least {} {
+    # {limit a b: margin of a, margin of b}
+    foreach {lim a b ma mb} {
+        {ge 45} 50 47 5 2
+        {le 10} 7 9.5 3 0.5
+        {abs 15} -14 3 1 12
+        {abs 15} 14.5 -2 0.5 13
+        {supply 0.90 10} 1.51 1.40 -0.70 -0.59
+    } {
+        foreach {xs cs} [list [list $a $b] {c1 c2} [list $b $a] {c2 c1}] {
+            lassign [tubias::margins::least $lim $xs $cs] m c
+            set want [expr {min($ma, $mb)}]
+            set wc [expr {$ma < $mb ? "c1" : "c2"}]
+            if {abs($m - $want) > 1e-9 || $c ne $wc} { fail "least margin of $xs ($cs) against $lim: $m at $c, not $want at $wc" }
+        }
+    }
+    # a tie keeps the first corner; an info limit and no figure give no margin
+    if {[tubias::margins::least {ge 1} {2 2} {c1 c2}] ne {1 c1}} { fail "a tie: [tubias::margins::least {ge 1} {2 2} {c1 c2}]" }
+    foreach {lim xs} {info {2 3} {ge 1} {}} {
+        lassign [tubias::margins::least $lim $xs [lrange {c1 c2} 0 [llength $xs]-1]] m c
+        if {$m ne "" || $c ne "—"} { fail "$lim on '$xs' has a margin: '$m' at $c" }
+    }
+    # near: just inside and just outside a tenth, on each kind; a failing row, a zero limit, a
+    # count and the unitless LVS verdict are not marked
+    foreach {lim m unit want} {
+        {ge 45} 4.49 deg 1   {ge 45} 4.51 deg 0   {le 300} 29.9 nA 1   {le 300} 30.1 nA 0
+        {abs 15} 1.49 % 1    {abs 15} 1.51 % 0    {supply 0.90 10} 0.08 V 1   {supply 0.90 10} 0.082 V 0
+        {ge 45} -0.01 deg 0  {ge 0} 0.001 dB 0    {le 0} 0 errors 0   {ge 100} 5 errors 0   {ge 1} 0 "" 0
+        {ge 30} 0 dB 1
+    } {
+        if {[tubias::margins::near $lim $m $unit] != $want} { fail "near $lim, margin $m $unit: [tubias::margins::near $lim $m $unit], not $want" }
+    }
+    note "least margin on unequal figures in both orders for at least, at most, within ± and the supply row; near at a tenth on both sides"
+}
+
+# A planted build folder: check tables of both spec tables, schematic and extracted, every row at
+# three corners well inside its limit; then one row planted at a time
+proc margins_plant {dir {edit {}}} {
+    file delete -force $dir
+    file mkdir $dir
+    set corners {tt_27_nom ss_0_low ff_80_high}
+    foreach {table tag} {spec.tsv "" ptat.tsv ptat_} {
+        foreach src {"" cx_} {
+            set lines [list [join [list row specification limit {*}$corners verdict] \t]]
+            foreach r [read_tsv [file join $::root spec $table]] {
+                set lim [tubias::parse_limit [dict get $r limit]]
+                switch [lindex $lim 0] {
+                    ge     { set v [expr {[lindex $lim 1] + max(1, abs([lindex $lim 1]))}] }
+                    le     { set v [expr {[lindex $lim 1] - max(1, abs([lindex $lim 1])) * 0.5}] }
+                    abs    { set v [expr {[lindex $lim 1] * 0.2}] }
+                    supply { set v 0.5 }
+                    info   { set v 1 }
+                }
+                set cells [lmap c $corners {expr {$src eq "" ? $v : "$v ($v)"}}]
+                set id [dict get $r id]
+                if {[dict exists $edit $src$id]} { set cells [dict get $edit $src$id] }
+                lappend lines [join [list $id x [dict get $r limit] {*}$cells pass] \t]
+            }
+            spit [file join $dir check_$src${tag}short.tsv] [join $lines \n]\n
+        }
+    }
+}
+proc margins_row {rows id} {
+    foreach r $rows { if {[dict get $r id] eq $id} { return $r } }
+    fail "no row $id in the margins"
+}
+proc test_signoff_margins_table {} {
+    set dir [file join $::tbuild margins]
+    margins_plant $dir
+    if {[catch {tubias::margins::collect $dir short} rows]} { fail "the planted folder: $rows" }
+    set near [lmap r $rows {expr {[dict get $r near] ? [dict get $r id] : [continue]}}]
+    if {[llength $near]} { fail "rows marked near with every figure well inside: $near" }
+    # one corner just past the limit on the schematic, the others inside: the least margin is the
+    # failing corner's, and negative; the same on the extraction for a row of the reference's table
+    margins_plant $dir {pm_vdd {50 44.99 60} cx_ptat_su {{0.2 (0.2)} {0.3 (0.3)} {1.001 (0.4)}}}
+    set rows [tubias::margins::collect $dir short]
+    lassign [dict get [margins_row $rows pm_vdd] sch] m c
+    if {abs($m + 0.01) > 1e-9 || $c ne "ss_0_low"} { fail "pm_vdd: $m at $c, not -0.01 at ss_0_low" }
+    lassign [dict get [margins_row $rows ptat_su] cx] m c
+    if {abs($m + 0.001) > 1e-9 || $c ne "ff_80_high"} { fail "ptat_su extracted: $m at $c, not -0.001 at ff_80_high" }
+    lassign [dict get [margins_row $rows ptat_su] sch] m c
+    if {$m < 0} { fail "ptat_su on the schematic reads the extracted figure: $m" }
+    # near on one view only (the extracted one, then the schematic one), each side of the limit
+    foreach {edit id want} {
+        {cx_ipair {{100 (100)} {271 (100)} {100 (100)}}} ipair 1
+        {cx_ipair {{100 (100)} {269 (100)} {100 (100)}}} ipair 0
+        {iload {1 -13.6 2}} iload 1
+        {iload {1 -13.4 2}} iload 0
+        {rej_100k {25 21.9 30}} rej_100k 1
+        {rej_100k {25 22.1 30}} rej_100k 0
+    } {
+        margins_plant $dir $edit
+        set r [margins_row [tubias::margins::collect $dir short] $id]
+        if {[dict get $r near] != $want} { fail "$edit: near [dict get $r near], not $want" }
+    }
+    # a cell that is no figure leaves the row without a margin, said
+    margins_plant $dir {headroom {120 missing 130}}
+    lassign [dict get [margins_row [tubias::margins::collect $dir short] headroom] sch] m c
+    if {$m ne "" || ![string match "no figure*" $c]} { fail "a missing cell: '$m' '$c'" }
+    # the script: a garbled header, a row missing, a check table missing: exit 2, a sentence
+    set s [file join $::root check margins.tcl]
+    margins_plant $dir
+    lassign [run tclsh $s $dir short [file join $dir m.tsv]] rc out
+    if {$rc || ![file exists [file join $dir m.tsv]]} { fail "the planted folder: exit $rc: $out" }
+    set f [file join $dir check_short.tsv]
+    set t [slurp $f]
+    foreach {what text} [list header [regsub {^row\t} $t "id\t"] row [regsub -line {^pm_vdd\t.*\n} $t ""] missing ""] {
+        margins_plant $dir
+        if {$what eq "missing"} { file delete $f } else { spit $f $text }
+        lassign [run tclsh $s $dir short] rc out
+        if {$rc != 2 || ![string match "margins: *" $out]} { fail "check table with its $what garbled: exit $rc: $out" }
+    }
+    note "a single corner just past the limit sets the least margin, on either view and table; near on one view marks the row, each side of a tenth; a missing cell, a garbled or missing table fail"
+}
+
+# Bad usage: one sentence, a non-zero exit, nothing touched: no ARGS, an unsafe NAME, a NAME whose
+# folder holds another call's sign-off or files that are no sign-off
+proc test_signoff_usage {} {
+    set b [file join $::tbuild signoff_usage]
+    file delete -force $b
+    file mkdir $b
+    set call {ARGS=--iref 1n --nload 4 --wpass 2u --cmiller 4p}
+    lassign [run make -C $::root -s signoff BUILD=$b] rc out
+    if {$rc == 0 || ![string match "*make signoff: no call given*" $out]} { fail "no ARGS: exit $rc: $out" }
+    foreach name {{a b} ../x 9x x-y {}} {
+        lassign [run make -C $::root -s signoff BUILD=$b $call NAME=$name] rc out
+        if {$rc == 0 || ![string match "*not a safe cell name*" $out]} { fail "NAME '$name': exit $rc: $out" }
+    }
+    if {[llength [glob -nocomplain -directory $b *]]} { fail "a refused NAME left: [glob -directory $b *]" }
+    # a folder holding another call's sign-off, and one holding other files: untouched
+    set other [file join $b signoff other]
+    spit [file join $other signoff.call] "call --iref 0.9n --nload 4 --wpass 2u --cmiller 4p --name other\nform short\nsources 0\n"
+    spit [file join $other design keep.txt] "a file\n"
+    set own [file join $b signoff own]
+    spit [file join $own notes.txt] "the user's\n"
+    foreach {name want} {other "*holds the sign-off of another call*" own "*holds files that are not a tubias sign-off*"} {
+        set before [snapshot [file join $b signoff]]
+        lassign [run make -C $::root -s signoff BUILD=$b $call NAME=$name] rc out
+        if {$rc == 0 || ![string match $want $out]} { fail "NAME $name: exit $rc: $out" }
+        set d [snapshot_diff $before [snapshot [file join $b signoff]]]
+        if {[llength $d]} { fail "NAME $name: the folder changed: $d" }
+    }
+    note "no ARGS, five unsafe names, a folder of another call and one of other files: refused with a sentence, nothing touched"
+}
+
+# A copy of the tree to plant a deliberate test bug in: the scripts, the library, the tables, the
+# Makefile, no build tree
+proc signoff_copy {copy} {
+    file delete -force $copy
+    file mkdir $copy
+    foreach d {bin lib check layout sim spec datasheet mk configs Makefile} { file copy [file join $::root $d] [file join $copy $d] }
+}
+
+# A call whose lighter calls form passes but whose sign-off fails, stopped midway and started again
+# on the way. On a copy of the tree carrying a deliberate test bug (the overshoot-assist device MSQ
+# drawn four times as wide: it locks the 4-load pair's rail into the relaxation cycle of the hand
+# analysis, section 6, at ss, 0 °C, 1.98 V, a corner only the short form's start-up runs at, and
+# speeds the recovery at the calls form's start-up corner), the 4-load configuration's call goes
+# through make signoff FORM=calls, killed once while its benches run and started again: the second
+# run keeps the stamped stages and the results already written, and the call signs off. Then the
+# same call through make signoff in its default form, the short form, stopping at its first failing
+# stage (FIRST=1): it must fail at the schematic's check with the start-up row.
+proc test_signoff_fuller_fails {} {
+    set base [file join $::tbuild signoff_plant]
+    set copy [file join $base tree]
+    signoff_copy $copy
+    set f [file join $copy lib tubias circuit.tcl]
+    set t [slurp $f]
+    set old {lappend d [mos MSQ nfet d1p xp  VREF VSS $boost_w $boost_l $boostq_m]}
+    if {[string first $old $t] < 0} { fail "lib/tubias/circuit.tcl: no MSQ line to plant the bug in" }
+    set t [string map [list $old "# DELIBERATE TEST BUG (tests/test_signoff.tcl): MSQ drawn four times as many units\n    [string map {{$boostq_m]} {[expr {4 * $boostq_m}]]}} $old]"] $t]
+    spit $f "# DELIBERATE TEST BUG (tests/test_signoff.tcl): the overshoot-assist device MSQ has four times its units\n$t"
+    set b [file join $base build]
+    set call "ARGS=[string trim [slurp [file join $::root configs tubias_n4.args]]]"
+    set out [file join $b signoff plant]
+    set log [file join $base first.log]
+    # the calls form, stopped once its benches have written results (killed, as a machine that stops)
+    set pid [exec setsid make -C $copy -s signoff FORM=calls JOBS=2 BUILD=$b $call NAME=plant >& $log &]
+    set stopped 0
+    for {set i 0} {$i < 3000} {incr i} {
+        after 100
+        # a bench's result, in a corner's folder (the layout's own .res files are not)
+        if {[llength [glob -nocomplain -directory [file join $out build] *_*_*/*.res]] >= 3} {
+            catch {exec kill -KILL -- -$pid}
+            set stopped 1
+            break
+        }
+        if {[catch {exec kill -0 $pid}]} { break }
+    }
+    if {!$stopped} { catch {exec kill -KILL -- -$pid}; fail "the calls form ended or wrote no result before it could be stopped: [slurp $log]" }
+    after 500
+    set kept {}
+    foreach r [glob -nocomplain -directory [file join $out build] *_*_*/*.res] { dict set kept $r [file mtime $r] }
+    lassign [run make -C $copy -s signoff FORM=calls JOBS=2 BUILD=$b $call NAME=plant] rc out2
+    if {$rc} { fail "the planted call's calls form started again: exit $rc:\n$out2" }
+    foreach want {{resuming the sign-off} {generate: ok (ended well in an earlier run; kept)} {layout: ok (ended well in an earlier run; kept)} {signs off in the calls form}} {
+        if {[string first $want $out2] < 0} { fail "the calls form started again does not say '$want':\n$out2" }
+    }
+    # the results written before the stop were kept, not simulated again
+    dict for {r t} $kept { if {![file exists $r] || [file mtime $r] != $t} { fail "$r, written before the stop, was made again" } }
+    # the figures of the check have no hole
+    if {[string match "*missing*" [slurp [file join $out build check_calls.tsv]]]} { fail "the resumed calls form's check has a missing figure" }
+    # the short form (make signoff's default), stopping at its first failing stage
+    lassign [run make -C $copy -s signoff FIRST=1 JOBS=2 BUILD=$b $call NAME=plant] rc out3
+    if {$rc == 0} { fail "the planted call's sign-off: exit 0:\n$out3" }
+    if {![regexp -line {^signoff: check_spec: FAIL$} $out3] || ![regexp {FAILS at check_spec\M} $out3]} { fail "the planted call's sign-off does not fail at check_spec:\n$out3" }
+    set row [lsearch -inline -regexp [split [slurp [file join $out build check_short.tsv]] \n] {^startup\t}]
+    if {![string match "*\tFAIL" $row]} { fail "the start-up row does not fail: $row" }
+    note "the planted call: calls form stopped with [dict size $kept] results written, started again, kept them and signs off; the short form fails at check_spec: [lindex [split $row \t] end] ([join [lrange [split $row \t] 3 end-1] { }])"
+}

@@ -397,20 +397,43 @@ IREF from the reference, written by the same procs). The reference is `tubias_pt
 ### Every accepted call signs off
 
 A call the generator accepts is the product, not only the three configurations. `make signoff
-ARGS="--iref 1n --nload 16 --wpass 4u --cmiller 4p" NAME=mine` takes one call through the sign-off a
-new user's call would go through (`check/signoff.tcl`, into `build/signoff/NAME`):
-1. the generator writes the design with its layout (a refusal ends here, exit 3);
-2. the layout flow: build, both DRC decks, LVS with the finger check, then the layout's gate;
-3. the benches the call's sizes decide, the calls form of `sim/corners.tcl`: the operating point,
-   the rejection and both loops (`op`, `psrr`, `lg`) of the pair at the short form's five corners,
-   and of the block fed by the reference (`op_ptat`, `psrr_ptat`, `lg_ptat`) at typical and the two
-   resistor corners;
-4. the check of both tables in the calls form, under the design's own name, against the list of
-   what tubias does not meet (its `*` lines read the same on any call). The calls form holds the
-   rows of its benches and the layout's rows; the others print `not held in the calls form`.
+ARGS="--iref 1n --nload 16 --wpass 4u --cmiller 4p" NAME=mine` takes one call through what the
+configurations get in `make test` (`check/signoff.tcl`, everything into `build/signoff/NAME`, nothing
+into the project's own folders):
+1. `generate`: the generator writes the design with its layout (a refusal ends here, exit 3);
+2. `layout`: the layout flow: build, both DRC decks, LVS with the finger check, the extraction, then
+   the layout's gate;
+3. `benches`: every bench of the short form on the schematic (the operating point, the rejection,
+   both loops, the aggressor, both start-up benches, the Monte Carlo, the supply sweep, the OTA's
+   benches, the reference's own and the fed block's), then `check_spec` and `check_ptat`: both
+   spec tables under the design's own name, against the list of what tubias does not meet;
+4. `benches_cx`: the same benches on the whole block's extraction, then `check_cx_spec` and
+   `check_cx_ptat`;
+5. `cace`: CACE's short form of the pair and of the reference, on the schematic and on the
+   extraction, each held against the check of the same netlists (`datasheet/cace_run.tcl`; it
+   installs CACE into `.venv` first, as `make venv`);
+6. `margins`: for each row, its least margin over the corners on the schematic and after
+   extraction, with its corner, and `NEAR` on a row that holds within a tenth of its limit
+   (`check/margins.tcl`; into `build/signoff/NAME/margins.tsv`). A margin is how far the figure lies
+   on the passing side, in the row's unit (negative: it fails); a limit of 0, a count and the LVS
+   verdict are not marked.
 
-It prints a line a stage and exits 0 when every stage holds, 1 when one fails (each stage runs, and
-says why), 3 when the generator refuses the call, 2 on bad usage.
+`FORM=full` runs the full form instead (every corner, as `make` runs the configurations).
+`FORM=calls` is the lighter check that `make test` runs on its fixed list of calls for CI's time
+(below): the layout without the extraction, and of the schematic only the operating point, the
+rejection and both loops of the pair at the short form's five corners and of the fed block at
+typical and the two resistor corners, and both start-up benches at their weakest corner (the pair
+at fs, 80 °C, 1.62 V; the fed block at fs, 80 °C, 1.62 V, R high); its check prints the other rows
+`not held in the calls form`.
+
+It prints a line a stage, the margins, and exits 0 when every stage holds, non-zero when one fails
+(each stage runs and says why; `FIRST=1` stops at the first that fails). Bad usage is one sentence
+and a non-zero exit, and touches nothing: no `ARGS`, a `NAME` that is not a safe cell name (a
+letter or underscore, then letters, digits or underscores), a `NAME` whose folder holds another
+call's sign-off or files that are no sign-off. A sign-off stopped midway and started again with the
+same call keeps what ended well (a stamp a stage in `build/signoff/NAME/stamps`) and the benches'
+results already written (a result file is written whole or not at all), and runs the rest; the same
+call after a change of tubias's own sources starts afresh.
 
 `make test` takes a fixed list of calls beyond the configurations through it
 (`tests/cases/calls.tsv`, `tests/test_calls.tcl`): each parameter at both ends of its range, the
