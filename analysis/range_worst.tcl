@@ -1,14 +1,16 @@
 #!/usr/bin/env tclsh
 # The least favourable figure over the generator's accepted ranges of the spec/unmet.tsv `*`
-# lines that carry the three configurations' worst figure: supply, rej_dc and sys_rej_dc
-# -> doc/devdata/range_worst.tsv.
+# lines of rows a call's parameters move: supply, rej_dc, sys_rej_dc, sys_ipair and sys_iload27
+# -> doc/devdata/range_worst.tsv (each line's run column names this sweep).
 #   range_worst.tcl run BUILD_DIR JOBS [CALL ...]
 #   range_worst.tcl summary BUILD_DIR OUT_TSV
 # run: each call of the fixed list below (all by default), written by bin/tubias into
 # BUILD_DIR/<call>/design, netlisted by xschem into BUILD_DIR/<call>/build, and each row's bench
 # (spec/spec.tsv or spec/ptat.tsv, column bench) run on the schematic at the row's corners:
 # supply at every low-supply corner the short form runs it at, rej_dc at {ss,sf,fs}_0_low and
-# ss_0_nom, sys_rej_dc at ss_0_low with R nominal, low and high. The calls of `confirm` run
+# ss_0_nom, sys_rej_dc at ss_0_low with R nominal, low and high, sys_ipair and sys_iload27 (the
+# fed block's op bench) at 80 °C with R low, at fs and high supply, ff and high supply, fs and
+# nominal supply (the reference's largest current). The calls of `confirm` run
 # their row's bench at every corner the full form runs it at too; the calls of `extract` are
 # drawn (layout/run.tcl all) and run their row's bench at the row's corners on the whole
 # block's C-only extraction (source cx) as well. Benches through sim/run.tcl bench, at most JOBS
@@ -36,12 +38,19 @@ source [file join $root sim corners.tcl]
 proc die {msg} { puts stderr "range_worst: $msg"; exit 1 }
 
 #---- the rows: where each is held, its least favourable side, the corners every call runs ----
-# {row spec-table least-favourable corners}; the bench and key come from the spec table
+# {row spec-table least-favourable corners}: least favourable is max (the largest figure), min
+# or absmax (the farthest from 0, a row within ±); the bench and key come from the spec table
 set rows {
-    supply     {spec/spec.tsv max {}}
-    rej_dc     {spec/spec.tsv min {ss_0_low sf_0_low fs_0_low ss_0_nom}}
-    sys_rej_dc {spec/ptat.tsv min {ss_0_low_rlow ss_0_low_rhigh ss_0_low}}
+    supply      {spec/spec.tsv max {}}
+    rej_dc      {spec/spec.tsv min {ss_0_low sf_0_low fs_0_low ss_0_nom}}
+    sys_rej_dc  {spec/ptat.tsv min {ss_0_low_rlow ss_0_low_rhigh ss_0_low}}
+    sys_ipair   {spec/ptat.tsv max {fs_80_high_rlow ff_80_high_rlow fs_80_nom_rlow}}
+    sys_iload27 {spec/ptat.tsv absmax {fs_80_high_rlow ff_80_high_rlow fs_80_nom_rlow}}
+    startup     {spec/spec.tsv max {fs_80_low sf_0_high ss_0_high sf_27_high}}
+    sys_startup {spec/ptat.tsv max {fs_80_low_rhigh sf_0_high ss_0_high sf_27_high sf_0_high_rhigh ss_0_high_rhigh}}
 }
+# the rows of the start-up grid below run at their corners on the grid's calls only
+set grid_rows {startup sys_startup}
 
 #---- the calls ----
 set calls {}
@@ -71,11 +80,21 @@ foreach {i nmax clo chi} {0.75 113 3 6 1.05 66 4.2 7} {
         lappend calls box_${i}_${n}_${w}_$c "--iref ${i}n --nload $n --wpass ${w}u --cmiller ${c}p"
     } } }
 }
-# the largest OTA cells: inv_16 at 0.75 nA (with its most loads, 38), inv_12 at 1.05 nA (4 loads;
+# the largest OTA cells: inv_16 at 0.75 nA (with its most loads, 38, at both ends of cmiller; and
+# the fixed list's k16, 10 loads at 6 pF/nA), inv_6 at 0.75 nA and 3 pF on a rail of 34 and 43
+# unit loads (the longer MSQ's slowest recoveries), 38 and 39 loads beside the 44 units from
+# which MSQ stays at boost_l, inv_12 at 1.05 nA (4 loads;
 # with a 20 um pass device the area row refuses it, 0.015060 mm², and 8 um is drawn instead)
 foreach {id a} {
     ota16_0.75_38_1  {--iref 0.75n --nload 38 --wpass 1u --cmiller 3p --ota inv_16}
     ota16_0.75_38_20 {--iref 0.75n --nload 38 --wpass 20u --cmiller 3p --ota inv_16}
+    ota16_0.75_38_1_6 {--iref 0.75n --nload 38 --wpass 1u --cmiller 6p --ota inv_16}
+    ota16_0.75_10_6.5_4.5 {--iref 0.75n --nload 10 --wpass 6.5u --cmiller 4.5p --ota inv_16}
+    ota6_0.75_4_1_3  {--iref 0.75n --nload 4 --wpass 1u --cmiller 3p --ota inv_6}
+    ota6_0.75_13_1_3 {--iref 0.75n --nload 13 --wpass 1u --cmiller 3p --ota inv_6}
+    ota6_0.75_13_20_3 {--iref 0.75n --nload 13 --wpass 20u --cmiller 3p --ota inv_6}
+    n38_0.75_20_3    {--iref 0.75n --nload 38 --wpass 20u --cmiller 3p}
+    n39_0.75_20_3    {--iref 0.75n --nload 39 --wpass 20u --cmiller 3p}
     ota12_1.05_4_1   {--iref 1.05n --nload 4 --wpass 1u --cmiller 4.2p --ota inv_12}
     ota12_1.05_4_8   {--iref 1.05n --nload 4 --wpass 8u --cmiller 4.2p --ota inv_12}
 } { lappend calls $id $a }
@@ -87,6 +106,17 @@ foreach {id a} {
     in_1.05_32_20_7 {--iref 1.05n --nload 32 --wpass 20u --cmiller 7p}
     in_1.05_4_12_7  {--iref 1.05n --nload 4 --wpass 12u --cmiller 7p}
 } { lappend calls $id $a }
+
+# The start-up grid: the fewest loads (4), whose rail the overshoot device MSQ locks into the
+# relaxation cycle first (hand analysis section 6), at Miller capacitors and currents across the
+# accepted ranges (the ratio from 4 to 8 pF/nA) and pass widths from 1 to 20 um; the start-up
+# rows at the cycle's corners (cold or 27 °C, 1.98 V; R high for the fed block) and at the slowest
+# recovery (fs, 80 °C, 1.62 V; R high); the three configurations and the calls above run them too
+foreach {c i} {3 0.75 3.5 0.875 4 1 4.2 1.05 4.5 0.75 5 1 5.6 1.05 6 0.75} {
+    foreach w {1 1.5 2 3 5 8 10 14 20} {
+        lappend calls grid_${c}_${i}_$w "--iref ${i}n --nload 4 --wpass ${w}u --cmiller ${c}p"
+    }
+}
 
 # the least favourable call of each row on the schematic (found by this sweep: the largest iref
 # with the widest pass device; the supply row's figure, 10 mV steps, is the same for every call
@@ -100,8 +130,9 @@ set confirm {
 # calls drawn and run on the whole block's C-only extraction at the row's corners: the least
 # favourable call of the rows, and the 4-load configuration beside it
 set extract {
-    {supply box_1.05_4_20_7} {rej_dc box_1.05_4_20_7} {sys_rej_dc box_1.05_4_20_7}
-    {supply tubias_n4} {rej_dc tubias_n4} {sys_rej_dc tubias_n4}
+    {supply box_1.05_4_20_7} {rej_dc box_1.05_4_20_7} {sys_rej_dc box_1.05_4_20_7} {sys_ipair box_1.05_4_20_7}
+    {sys_iload27 box_0.75_113_20_3} {startup box_0.75_113_1_3} {sys_startup box_0.75_113_1_3}
+    {supply tubias_n4} {rej_dc tubias_n4} {sys_rej_dc tubias_n4} {sys_ipair tubias_n4} {sys_iload27 tubias_n4}
 }
 
 #---- helpers ----
@@ -132,9 +163,11 @@ proc row_corners_full {row} {
 }
 # {row view corners} the call CALL runs at
 proc call_runs {call} {
-    global rows confirm extract
+    global rows confirm extract grid_rows
     set out {}
     foreach row [dict keys $rows] {
+        # the start-up grid's calls run the start-up rows only
+        if {[string match grid_* $call] && $row ni $grid_rows} { continue }
         set cs [row_corners $row]
         if {[lsearch -exact $confirm [list $row $call]] >= 0} {
             set cs [concat $cs [lmap c [row_corners_full $row] {expr {$c in $cs ? [continue] : $c}}]]
@@ -181,9 +214,11 @@ proc do_run {build jobs names} {
         }
         puts "range_worst: [llength $lay] layouts in [expr {[clock seconds] - $t1}] s"
     }
-    # one make target per result; the three benches read no other bench's result
+    # one make target per result; a start-up bench holds its end against the op bench of its
+    # feed at the same corner (tubias::opref_bench), which runs first
     set targets {}
     set rules {}
+    set deps {}
     foreach id $names {
         set d [file join $build $id design]
         set b [file join $build $id build]
@@ -194,7 +229,16 @@ proc do_run {build jobs names} {
                 set r [file join $b {*}[expr {$src eq "cx" ? "cx" : ""}] $c $bench.res]
                 if {$r in $targets} { continue }
                 lappend targets $r
-                append rules "$r:\n\t@tclsh [file join $root sim run.tcl] bench $d $b $c $bench full $src\n"
+                set ob [tubias::opref_bench [slurp [file join $d bench $bench.spice]]]
+                set dep ""
+                if {$ob ne ""} {
+                    set dep [file join $b {*}[expr {$src eq "cx" ? "cx" : ""}] $c $ob.res]
+                    if {![dict exists $deps $dep]} {
+                        dict set deps $dep 1
+                        append rules "$dep:\n\t@tclsh [file join $root sim run.tcl] bench $d $b $c $ob full $src\n"
+                    }
+                }
+                append rules "$r: $dep\n\t@tclsh [file join $root sim run.tcl] bench $d $b $c $bench full $src\n"
             }
         }
     }
@@ -202,7 +246,7 @@ proc do_run {build jobs names} {
     spit $mk "# generated by analysis/range_worst.tcl run\nall: [join $targets " \\\n  "]\n$rules"
     set t1 [clock seconds]
     # every result anew (a deck already run on the same netlists is taken from sim/run.tcl's reuse)
-    foreach r $targets { file delete -force $r }
+    foreach r [concat $targets [dict keys $deps]] { file delete -force $r }
     set rc [catch {exec make --no-print-directory -k -j$jobs -f $mk all >@ stdout 2>@ stderr}]
     puts "range_worst: [llength $targets] bench runs in [expr {[clock seconds] - $t1}] s on $jobs jobs; [llength $names] calls in [expr {[clock seconds] - $t0}] s"
     if {$rc} { die "a bench failed (make exit); see the logs under $build" }
@@ -241,7 +285,8 @@ proc do_summary {build out} {
 
 # The least favourable figure of each row and view over the lines of the summary (row, call,
 # options, corner, view, figure, tab-separated): the largest for a row whose side in ROWS is
-# max, the least for min; a figure that is no number is the least favourable of all. Returns
+# max, the least for min, the farthest from 0 for absmax; a figure that is no number is the least
+# favourable of all. Returns
 # {row view calls corner figure} a row and view, CALLS every call that reads that figure (a tie:
 # the supply row's 10 mV steps), CORNER the first's.
 proc least_favourable {rows lines} {
@@ -249,7 +294,7 @@ proc least_favourable {rows lines} {
     foreach l $lines {
         lassign [split $l \t] row id - c view x
         set side [lindex [dict get $rows $row] 1]
-        set k [expr {[string is double -strict $x] && $x == $x ? ($side eq "max" ? $x : -$x) : "Inf"}]
+        set k [expr {[string is double -strict $x] && $x == $x ? ($side eq "max" ? $x : $side eq "absmax" ? abs($x) : -$x) : "Inf"}]
         if {![dict exists $worst $row $view] || $k > [lindex [dict get $worst $row $view] 0]} {
             dict set worst $row $view [list $k [list $id] $c $x]
         } elseif {$k == [lindex [dict get $worst $row $view] 0] && $id ni [lindex [dict get $worst $row $view] 1]} {

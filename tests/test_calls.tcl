@@ -225,3 +225,34 @@ proc test_calls_signoff_fails {} {
     }
     note "usage errors exit 2; a refused call exits 3; the planted copy fails at layout and check_spec, and its other stages pass; make layout, drc and lvs on it exit non-zero"
 }
+
+# The start-up rules the generator applies beyond the configurations (lib/tubias/params.tcl, hand
+# analysis section 6): the amplifiers' tail shortened in proportion as cmiller/iref grows above
+# 4 pF/nA; the overshoot device MSQ lengthened below 4 pF, twice more beside a pass device outside
+# 2 to 8 um, on a rail of fewer than 44 unit loads only. Each term on both sides of its edge, and
+# the configurations' sizes untouched.
+proc test_calls_startup_rules {} {
+    foreach {opts tail msq} {
+        {iref 1n nload 4 wpass 2u cmiller 4p}                 8     2
+        {iref 0.875n nload 4 wpass 13.35u cmiller 7p ota inv_6} 4.00 2
+        {iref 0.75n nload 4 wpass 2u cmiller 4.5p}            5.33  2
+        {iref 0.75n nload 4 wpass 2u cmiller 3p}              8     3.56
+        {iref 0.75n nload 4 wpass 1u cmiller 3p}              8     7.11
+        {iref 0.75n nload 4 wpass 20u cmiller 3p}             8     7.11
+        {iref 0.75n nload 4 wpass 8u cmiller 3p}              8     3.56
+        {iref 1n nload 4 wpass 1u cmiller 4p}                 8     4.00
+        {iref 1n nload 4 wpass 8u cmiller 4p}                 8     2
+        {iref 0.75n nload 38 wpass 20u cmiller 3p}            8     7.11
+        {iref 0.75n nload 39 wpass 20u cmiller 3p}            8     2
+        {iref 0.75n nload 4 wpass 1u cmiller 3p ota inv_8}    8     2
+        {iref 0.75n nload 4 wpass 1u cmiller 3p ota inv_6}    8     7.11
+    } {
+        set p [tubias::params $opts]
+        set l [expr {[dict exists $p boostq_l] ? [dict get $p boostq_l] : [dict get $p boost_l]}]
+        if {abs([dict get $p tail_l] - $tail) > 1e-9 || abs($l - $msq) > 1e-9} { fail "$opts: tail_l [dict get $p tail_l], MSQ's L $l; not $tail and $msq" }
+        # the device list draws what the dict says
+        set msqd [lsearch -inline -index 0 [dict get [tubias::pair_circuit $p] devices] MSQ]
+        if {abs([dict get [lindex $msqd 3] L] - $msq) > 1e-9} { fail "$opts: MSQ drawn at L [dict get [lindex $msqd 3] L], not $msq" }
+    }
+    note "the tail at 4 pF/nA and above, MSQ below 4 pF, beside 1, 8 and 20 um, at 43 and 44 unit loads, with inv_6 and inv_8: as the rules say"
+}

@@ -203,17 +203,18 @@ proc rejdc_compare {cmp} {
     return $bad
 }
 
-# The sweep of the accepted ranges behind the list's `*` lines of supply, rej_dc and sys_rej_dc
+# The sweep of the accepted ranges behind the list's `*` lines of the rows a call's parameters move
 # (analysis/range_worst.tcl, make range-worst, doc/devdata/range_worst.tsv): its least
 # favourable figure is the largest for the supply row and the least for the rejections, in
 # either order, every call of a tie kept, a figure that is no number the least favourable of all;
-# and each of the three lines vouches for a figure no better than the sweep's least favourable
-# on either view, so that every call of the sweep reads as the list says
+# and each of those lines vouches for a figure no better than the sweep's least favourable
+# on either view, so that every call of the sweep reads as the list says; a row of the sweep the
+# list does not hold (the start-up rows) holds its limit at its least favourable figure
 set ::range_worst_script [file join $::root analysis range_worst.tcl]
 proc test_range_worst_lines {} {
     set ::range_worst_procs_only 1
     uplevel #0 [list source $::range_worst_script]
-    set r {supply {x max {}} rej_dc {x min {}}}
+    set r {supply {x max {}} rej_dc {x min {}} sys_iload27 {x absmax {}}}
     foreach {lines want} {
         {"supply\ta\t-\tsf_0_low\tschematic\t1.50" "supply\tb\t-\tss_0_low\tschematic\t1.51"} {supply schematic b ss_0_low 1.51}
         {"supply\tb\t-\tss_0_low\tschematic\t1.51" "supply\ta\t-\tsf_0_low\tschematic\t1.50"} {supply schematic b ss_0_low 1.51}
@@ -221,6 +222,8 @@ proc test_range_worst_lines {} {
         {"rej_dc\tb\t-\tsf_0_low\tschematic\t16.4" "rej_dc\ta\t-\tss_0_low\tschematic\t15.81"} {rej_dc schematic a ss_0_low 15.81}
         {"rej_dc\ta\t-\tss_0_low\tschematic\t15.81" "rej_dc\tb\t-\tss_0_low\tschematic\tnan"} {rej_dc schematic b ss_0_low nan}
         {"supply\ta\t-\tsf_0_low\tschematic\t1.51" "supply\tb\t-\tsf_0_low\tschematic\t1.51"} {supply schematic {a b} sf_0_low 1.51}
+        {"sys_iload27\ta\t-\tfs_80_high_rlow\tschematic\t41.2" "sys_iload27\tb\t-\tss_0_low\tschematic\t-41.3"} {sys_iload27 schematic b ss_0_low -41.3}
+        {"sys_iload27\tb\t-\tss_0_low\tschematic\t-41.3" "sys_iload27\ta\t-\tfs_80_high_rlow\tschematic\t41.2"} {sys_iload27 schematic b ss_0_low -41.3}
     } {
         set got [lindex [least_favourable $r $lines] 0]
         if {$got ne $want} { fail "least favourable of [join $lines { | }]: $got, not $want" }
@@ -235,15 +238,22 @@ proc test_range_worst_lines {} {
     foreach w $worst {
         lassign $w row view ids c x
         set l [lsearch -inline -index 0 [lmap l $list {list [dict get $l row] $l}] $row]
-        if {$l eq ""} { fail "spec/unmet.tsv has no line for $row" }
+        set table [file tail [lindex [dict get $rows $row] 0]]
+        if {$l eq ""} {
+            # a row the list does not hold: its least favourable figure holds the limit
+            set lim [tubias::spec_limit $table $row]
+            if {![string is double -strict $x] || ![tubias::limit_holds $lim $x]} { fail "$row, $view: the sweep's least favourable $x at $c ([join $ids {, }]) fails its limit [dict get [tubias::spec_row $table $row] limit], and the list has no line for it" }
+            lappend seen "$row $view $x (holds)"
+            continue
+        }
         set l [lindex $l 1]
         if {[dict get $l design] ne "*"} { fail "the line of $row is not a * line" }
         set y [lindex [tubias::unmet::figure [dict get $l figure]] 0]
         set side [lindex [dict get $rows $row] 1]
-        if {![string is double -strict $x] || ($side eq "max" ? $x > $y : $x < $y)} { fail "$row, $view: the sweep's least favourable $x at $c ([join $ids {, }]) is worse than the line's [dict get $l figure]" }
+        if {![string is double -strict $x] || ($side eq "max" ? $x > $y : $side eq "absmax" ? abs($x) > abs($y) : $x < $y)} { fail "$row, $view: the sweep's least favourable $x at $c ([join $ids {, }]) is worse than the line's [dict get $l figure]" }
         if {[string first "make range-worst" [dict get $l run]] < 0} { fail "the line of $row does not name its sweep (make range-worst) in its run column" }
         lappend seen "$row $view $x"
     }
-    if {[llength $seen] != 6} { fail "the sweep holds [llength $seen] rows and views, not 6: $seen" }
+    if {[llength $seen] != 2 * [dict size $rows]} { fail "the sweep holds [llength $seen] rows and views, not [expr {2 * [dict size $rows]}]: $seen" }
     note "least favourable in both orders, ties and nan; the lines vouch for the sweep's least favourable: [join $seen {; }]"
 }

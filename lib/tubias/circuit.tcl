@@ -31,6 +31,8 @@ proc tubias::pair_circuit {p} {
                wpass_um decap_side decap_m inv_wn inv_wp inv_l boost_w boost_l boostq_m} {
         set $k [dict get $p $k]
     }
+    # MSQ's length: boost_l unless params lengthened it (boostq_l)
+    set boostq_l [expr {[dict exists $p boostq_l] ? [dict get $p boostq_l] : $boost_l}]
     set d {}
     #---- NMOS bias: IREF into a cascode diode over mirror_k unit diodes ----
     # The cascode devices of every NMOS output carry the same current per unit as MCN,
@@ -70,8 +72,10 @@ proc tubias::pair_circuit {p} {
     # with many times the tail current; off (Vgs = 0) in regulation. Its source sits at
     # Vref, so body effect keeps it in weak inversion even at full overshoot: boostq_m
     # units in parallel (hand analysis section 6: recovery from the overshoot at fs, 80 °C;
-    # more units lock the 4-load pair's rail into a relaxation cycle with MSP when cold)
-    lappend d [mos MSQ nfet d1p xp  VREF VSS $boost_w $boost_l $boostq_m]
+    # more units lock the 4-load pair's rail into a relaxation cycle with MSP when cold),
+    # longer below the configurations' Miller capacitor or beside a pass device narrower
+    # or wider than theirs (params: boostq_l)
+    lappend d [mos MSQ nfet d1p xp  VREF VSS $boost_w $boostq_l $boostq_m]
     lappend d [list CP mim [dict create c0 gp c1 VDDC] [dict create W [dict get $p mim_side] L [dict get $p mim_side] MF [dict get $p mim_mf]]]
     #---- EA for VSSctrl: PMOS pair, NMOS mirror, NMOS pass ----
     lappend d [mos MN1 pfet d1n xn   tn  VDD $ea_in_w $ea_in_l]

@@ -19,6 +19,12 @@ namespace eval tubias {
     # The PMOS pass current, (nload + 5 k + replica fingers) x iref, sets the decoupling
     # the 100 kHz rejection needs, and with it the pair's area (hand analysis section 8).
     variable pass_max 125e-9
+    # The overshoot device MSQ is drawn longer than boost_l below the configurations' Miller
+    # capacitor cc (F), and kw times longer for a pass device narrower than wmin or wider than
+    # wmax (m), the configurations' span, on a rail of fewer than units unit loads (the user's,
+    # the OTA's five per cell size and the pair's own up to bleed_units; params, hand analysis
+    # section 6)
+    variable boostq {cc 4e-12 kw 2 wmin 2e-6 wmax 8e-6 units 44}
 
     #---- Fixed design decisions (doc/hand-analysis.md) ----
     # The design's own global supply, nominal and relative tolerance (every bench runs at
@@ -224,6 +230,36 @@ proc tubias::params {args_dict} {
     variable design
     set p [check_user $args_dict]
     set p [dict merge $design $p]
+    # The error amplifiers' tails: tail_l at the least cmiller/iref, shorter in proportion as
+    # cmiller/iref grows, so that the tail current per Miller capacitance, which slews the
+    # pass gate back after the rail's start-up overshoot, and with it the loop's crossover,
+    # stay those of the least ratio (hand analysis section 6); on the 10 nm step
+    variable ratio
+    set r [expr {[dict get $ratio min] * [dict get $p iref] / [dict get $p cmiller]}]
+    if {$r < 1 - 1e-9} {
+        dict set p tail_l [format %.2f [expr {round([dict get $p tail_l] * $r / 0.01) * 0.01}]]
+    }
+    # The overshoot device MSQ: boostq_m units of boost_w/boost_l in the configurations. Its
+    # current does not scale with iref; it slews the pass gate over the Miller capacitor
+    # against the tail, which the rule above holds in proportion to the Miller capacitor, and
+    # stronger than the configurations' against both it locks the fewest loads' rail in a
+    # relaxation cycle with MSP when cold (sf, 0 °C, 1.98 V, the reference's R high). Below the
+    # configurations' Miller capacitor it is therefore lengthened as (boostq cc / cmiller)² (in
+    # weak inversion its current goes nearly as 1/L), and kw times more for a pass device
+    # narrower or wider than the configurations' (wmin to wmax), with which the cycle starts
+    # at a weaker MSQ; never shortened. The cycle needs a lightly loaded rail: from boostq units
+    # unit loads on (the pair's own bring every rail to bleed_units) it was not seen with MSQ at
+    # boost_l, and there the longer MSQ only slows the recovery, so it stays at boost_l (hand
+    # analysis section 6). On the 10 nm step, and in the dict only where it differs from boost_l
+    variable boostq
+    set k [expr {pow([dict get $boostq cc] / [dict get $p cmiller], 2)}]
+    if {[dict get $p wpass] < [dict get $boostq wmin] * (1 - 1e-9) || [dict get $p wpass] > [dict get $boostq wmax] * (1 + 1e-9)} {
+        set k [expr {$k * [dict get $boostq kw]}]
+    }
+    if {max([dict get $p nload] + 5 * [dict get $p ota_k], [dict get $p bleed_units]) >= [dict get $boostq units]} { set k 1 }
+    if {$k > 1 + 1e-9} {
+        dict set p boostq_l [format %.2f [expr {round([dict get $p boost_l] * $k / 0.01) * 0.01}]]
+    }
     # MIM Miller capacitor: MF equal squares no larger than mim_unit_max on a side.
     set ca [dict get $p mim_ca]
     set dw [dict get $p mim_dw]

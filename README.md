@@ -294,7 +294,7 @@ wpass 8u cmiller 4p out designs/tubias_n64`.
 | `--iref` | reference current per unit inverter (the IREF pin takes 8 × iref) | 0.75 nA to 1.05 nA (the pair draws 256 to 274 × iref; 300 nA row) | taken as given; it sizes the reference's resistor, R = 7.062 MΩ × 1 nA / iref, as nf = ⌈R / (7375.9 Ω/µm × 40 µm − 212.8 Ω)⌉ equal fingers of a length on the 10 nm grid, the nearest to (R/nf + 212.8 Ω) / 7375.9 Ω/µm, at most 40 µm (24 × 39.92 µm at 1 nA, 32 fingers at 0.75 nA, 23 at 1.05 nA), and with nload the decoupling |
 | `--nload` | number of unit inverters served (the OTA's cells come on top; the pair adds its own unit loads up to 24 in all) | 4 to 128, and the VDDctrl pass current (nload + 5·k + 48) × iref at most 125 nA, which binds first: at most 113 loads (at 0.75 nA with `inv_1`; `tests/test_inputs.tcl`, `test_bounds_pass`) | a whole number; with iref and the OTA cell it sets the decoupling, m = ⌈0.4 pF/nA × pass current / 0.4736 pF⌉ cells of 8 × 8 µm, drawn as 8m µm of width in the fewest equal fingers of at most 26 µm that are whole numbers of 10 nm (⌈8m/26⌉ fingers up to twice that; m is raised while none splits, which no m from 1 to 2000 needs): 61 cells as 20 × 24.4 µm |
 | `--wpass` | pass-device width, both rails | 1 µm to 20 µm | the width W nearest wpass that is nf = ⌈W / 2 µm⌉ equal fingers of a whole number of 10 nm (of two as near, the wider): within nf × 5 nm of wpass; 6.5u is drawn as 4 × 1.63 = 6.52 µm, 2.03u as 2 × 1.02 = 2.04 µm, 2u, 4u and 8u as 1, 2 and 4 fingers of 2 µm. The schematic, `ref/`, the layout and the finger check all carry W |
-| `--cmiller` | Miller capacitor of each loop (MIM, drawn as equal squares ≤ 25 µm) | 3 pF to 7 pF, and 4 to 8 pF per nA of `--iref` | MF = ⌈C / (2 fF/µm² × (25.15 µm)²)⌉ equal squares, of a side on the 10 nm grid, the nearest to √(C / MF / 2 fF/µm²) − 0.15 µm (5p: 4 × 24.85 µm); `tubias.design` holds what they make, `cmiller_drawn` |
+| `--cmiller` | Miller capacitor of each loop (MIM, drawn as equal squares ≤ 25 µm) | 3 pF to 7 pF, and 4 to 8 pF per nA of `--iref` | MF = ⌈C / (2 fF/µm² × (25.15 µm)²)⌉ equal squares, of a side on the 10 nm grid, the nearest to √(C / MF / 2 fF/µm²) − 0.15 µm (5p: 4 × 24.85 µm); `tubias.design` holds what they make, `cmiller_drawn`. Above 4 pF per nA both amplifiers' tails are drawn shorter in proportion, `tail_l` = 8 µm × 4 pF/nA ÷ (cmiller/iref): the start-up recovers and the loop crosses over as at 4 pF per nA, so a larger capacitor buys no lower crossover (hand analysis §6). Below 4 pF, and beside a pass device outside 2 to 8 µm, the overshoot device MSQ of a rail with fewer than 44 unit loads (the user's, the OTA's five per cell size, the pair's own) is drawn longer, `boostq_l`, so that it does not lock the rail into a relaxation cycle |
 | `--ota` | optional: the OTA demonstrator's stock cell `inv_k` (default `inv_1`); an `inv_k` counts as k unit loads and drives a k pF load | `inv_1`, `inv_2`, `inv_4`, `inv_6`, `inv_8`, `inv_12`, `inv_16` | the kit's cell as it is |
 | the pair's area | the bounding box of `tubias_pair` as drawn (`mag/layout.manifest`, `pair_area_mm2`): it grows with `--cmiller` (the Miller arrays and the MIM decoupling over the devices) and with the pass current (the MOS decoupling), a little with `--wpass` | at most 0.015 mm² (`spec/spec.tsv` row `area`), decided before anything is drawn (see below); with `--layout no` nothing is drawn and the area is not decided | |
 | `--out` | output folder: new, or an existing tubias design (which is replaced) | any path but the root, the working folder, a folder inside a design, or a path through a file | |
@@ -435,8 +435,22 @@ same call keeps what ended well (a stamp a stage in `build/signoff/NAME/stamps`)
 results already written (a result file is written whole or not at all), and runs the rest; the same
 call after a change of tubias's own sources starts afresh.
 
-`make test` takes a fixed list of calls beyond the configurations through it
-(`tests/cases/calls.tsv`, `tests/test_calls.tcl`): each parameter at both ends of its range, the
+`make signoff` on two cores at commit 912c156 (`taskset -c 0,1 make signoff ARGS="--iref 0.9n
+--nload 24 --wpass 5u --cmiller 4.5p --ota inv_2" NAME=user1 JOBS=2`, on a clean clone with CACE
+already installed) signed off in 8 min 49 s: generation 10 s, layout 33 s, the schematic's benches
+116 s, the extraction's 118 s, CACE 253 s. `tests/test_signoff.tcl` holds the sign-off itself: the
+margins' least value on two unequal figures in both orders for each kind of limit, a row just past
+its limit at a single corner on either view and table, the near mark each side of a tenth, a missing
+cell and a garbled or missing check table; the bad usages above, each leaving its folder as it was;
+and a planted call. On a copy of the tree carrying a deliberate test bug (the overshoot device MSQ
+drawn with four times its units, which locks the 4-load pair's rail into the relaxation cycle at ss,
+0 °C, 1.98 V), the 4-load configuration's call goes through `make signoff FORM=calls`, is killed
+while its benches run, is started again (it keeps the stages that ended and the results written,
+and signs off), and then through `make signoff FIRST=1`, which must fail at the schematic's check on
+the start-up row.
+
+`make test` takes a fixed list of calls beyond the configurations through the calls form, the lighter
+check (`tests/cases/calls.tsv`, `tests/test_calls.tcl`): each parameter at both ends of its range, the
 cmiller/iref ratio at both of its, the most loads the pass current allows, every OTA cell, and pass
 widths whose fingers were odd multiples of the grid as given (6.5u, 2.03u, 13.35u). Every one must
 sign off. `test_calls_cover` holds what the list covers, each term with a planted case (a range's
@@ -449,9 +463,10 @@ that `make layout`, `make drc` and `make lvs` on that copy exit non-zero.
 
 `make draw N=20 SEED=1` is a score, not a gate: N calls drawn at random from the accepted ranges
 (each parameter on its own step, the OTA cell among the seven; a draw the generator refuses is drawn
-again and counted), each through the sign-off, and the fraction that signs off. It prints a line
-for `spec/unmet.tsv` (row `call:NAME`, form `calls`) for each call that does not. Run at commit
-ce0d98f on two cores (`taskset -c 0,1 make draw N=20 SEED=1 JOBS=2`): 20 of 20 calls signed off, in
+again and counted), each through `make signoff`'s sign-off in its short form (`FORM=calls` for the
+lighter check), JOBS calls at a time on one job each, and the fraction that signs off. It prints a
+line for `spec/unmet.tsv` (row `call:NAME`, the form) for each call that does not. With the calls
+form (the only one the draw ran before commit 912c156) it was run at commit ce0d98f on two cores (`taskset -c 0,1 make draw N=20 SEED=1 JOBS=2`): 20 of 20 calls signed off, in
 20 min 37 s; 46 draws were refused on the way (32 by the pass current, 13 by the cmiller/iref
 ratio, 1 by the area row). Run again at commit ec62686 with seed 2 (`taskset -c 0,1 make draw N=20
 SEED=2 JOBS=2`, beside a `make` on the other six cores): 20 of 20 signed off, in 18 min 33 s; 44

@@ -372,7 +372,56 @@ below that drive (≈ 90 mV per decade at 80 °C). That leakage is a fraction of
 below the tail, but the first stage turns it into offset with a transconductance of only about
 0.4 nS: eight units had moved the systematic error at typical from −0.26 % to −0.96 % and the worst
 corner's load current from −0.6 % to −2.2 % (ff, 80 °C, 1.98 V; `make`, rows `sys_err` and `iload`),
-inside the ±2 % and ±15 % rows; with two units the 4-load pair's systematic error at typical is −0.36 % and its worst corner −0.86 % (ff, 80 °C, 1.62 V; 45-corner full form of the schematic). The VSSctrl loop is the mirror image, without decoupling, and has more margin. The Kelvin sense pins
+inside the ±2 % and ±15 % rows; with two units the 4-load pair's systematic error at typical is −0.36 % and its worst corner −0.86 % (ff, 80 °C, 1.62 V; 45-corner full form of the schematic).
+
+**Beyond the configurations: the tail and MSQ follow the call.** The three configurations sit at
+4 pF per nA, 4 pF and 2 to 8 µm pass devices. Two things change off that point. Both were measured
+on the schematic, at every corner of the full form: 45 for `startup`, 135 for `startup_ptat`.
+- *The recovery slows as cmiller/iref grows.* While the rail overshoots, the replica drain sits near
+  VDDctrl, so the whole tail flows into the mirror. The net current into the pass gate is the tail
+  plus MSQ's current through the mirror. MSQ fades as the drain nears Vref, and the tail alone
+  carries the last part. That time goes as Cc·ΔV/I_tail, about 0.19 V of pass-gate swing. Before the
+  rule below, the fed block of `--iref 0.875n --nload 4 --wpass 13.35u --cmiller 7p --ota inv_6`
+  (8 pF/nA) took 10.78 ms at fs, 80 °C, 1.62 V, R high, over the 10 ms row, and 0.75 nA with
+  113 loads, 1 µm and 6 pF took 11.48 ms. The generator now shortens both tail devices in
+  proportion to the ratio: `tail_l` = 8 µm × 4 pF/nA ÷ (cmiller/iref), 4 µm at 8 pF/nA. The tail
+  current per Miller capacitance then stays that of 4 pF/nA, and with it the crossover gm1·A_DX/Cc.
+  The two calls then take 7.50 and 8.19 ms, at the same worst corner. A Miller capacitor above
+  4 pF/nA therefore buys no lower crossover than 4 pF/nA gives. It is accepted, and it costs area.
+  Its phase margin and least rejection stay those of 4 pF/nA: 77.5° and 1.71 dB for the first
+  call at ss, 0 °C, 1.62 V, against 80.8° and 1.75 dB before.
+- *MSQ's current does not scale with the call.* It slews the pass gate over Cc against the tail,
+  which the rule above keeps proportional to Cc. Above the configurations' strength against either,
+  it locks the fewest loads' rail into the relaxation cycle at sf, 0 °C, 1.98 V and at the same
+  corner with R high. This was seen on `--iref 0.75n --nload 4 --wpass 1u --cmiller 3p`
+  (end state 29.6 mV off), on 1 nA with 4 pF and a 1 µm or 20 µm pass device, and on
+  `--iref 1.05n --nload 4 --wpass 1u --cmiller 4.2p`. Below 4 pF, MSQ is therefore drawn longer
+  as (4 pF/cmiller)², since in weak inversion its current goes nearly as 1/L: 1.65 times less from
+  2 to 3.56 µm in a DC sweep. Beside a pass device narrower than 2 µm or wider than 8 µm it is
+  drawn twice as long again, and it is never drawn shorter than 2 µm. The pass-width factor is
+  fitted to threshold scans of the product L·Cc at which the cycle starts, in µm·pF:
+
+  | pass width | still cycles at L·Cc | settles at L·Cc |
+  |---|---|---|
+  | 1 µm | up to 8.4 | 10 and above |
+  | 2 µm | none seen | 8 (the 4-load configuration) |
+  | 20 µm | up to 13.5 (3 pF) | 15 (3 pF); 11.2 (4.2 pF) |
+
+  The cycle needs a lightly loaded rail. With MSQ at 2 µm, 3 pF, 0.75 nA and a 20 µm pass device
+  it cycles at 26, 29 and 32 unit loads on the rail (the pair's own bring every rail to 24), and
+  not at 41 or 48. The same holds for a 1 µm pass device: not at 29, nor at 48 with 1 nA and
+  4 pF. Lengthened, MSQ only slows the recovery on a well-loaded rail. An `inv_16` OTA with 38
+  loads (118 units) took 10.26 ms at fs, 80 °C, 1.62 V, R high with MSQ at 7.11 µm, over the row,
+  and 7.03 ms at 2 µm. So the lengthening applies only below 44 units. Five calls were run at every
+  corner of the full form with the lengthening: 0.75 nA at 3 pF with 4 loads and 1 µm, with 4 loads
+  and 20 µm, and with 113 loads and 1 µm; 0.8 nA with 3.2 pF; 1.05 nA with 4.2 pF. None cycles, at
+  the 5 µs step or at 2 µs on the cold and high-supply corners. The configurations' circuits are
+  unchanged. A grid of 72 four-load calls covers the rest at the cycle's corners and at the slowest
+  recovery, together with the accepted ranges' other ends (`make range-worst`, rows `startup` and
+  `sys_startup`, `doc/devdata/range_worst.tsv`): Miller capacitors from 3 to 6 pF, iref from 0.75
+  to 1.05 nA, and pass widths from 1 to 20 µm.
+
+The VSSctrl loop is the mirror image, without decoupling, and has more margin. The Kelvin sense pins
 VDDS/VSSS (replica sources) let the loop-gain bench break each loop there with Tian's double injection
 without disturbing the operating point.
 
@@ -592,7 +641,10 @@ Pass width:
 below 1 µm the pass device leaves weak inversion at the highest current and eats headroom; above
 20 µm its gate-drain capacitance couples enough global ripple into the rail to take the 100 kHz
 rejection within 1 dB of its limit (20.8 dB seen at 50 µm). Miller capacitor: section 6, 4 to 8 pF
-per nA, and at most 7 pF. At 7 pF the Miller arrays (two of them) fit over the devices of some calls
+per nA, and at most 7 pF. Above 4 pF per nA the amplifiers' tail grows with it, so the start-up's
+recovery and the crossover stay those of 4 pF per nA. Below 4 pF the overshoot device MSQ of a rail with
+fewer than 44 unit loads is drawn longer, and so it is beside a pass device outside 2 to 8 µm
+(section 6). At 7 pF the Miller arrays (two of them) fit over the devices of some calls
 only: 8 pF took the 66-load, 1.05 nA call to 0.01500 mm², and the 37-load, 0.95 nA call with an
 `inv_8` OTA is drawn at 0.029971 mm² at 7 pF (section 8). The extremes of every range are
 simulated at four extreme corners by the tests (`tests/test_ranges.tcl`).
