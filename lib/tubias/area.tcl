@@ -167,18 +167,20 @@ proc tubias::pair_area {p} {
 
 #---- The quick screen ----
 namespace eval tubias {
-    # The screen: the lean form's (spare 0) planning runs at five device-column widths (um),
+    # The screen: the lean form's (spare 0) planning runs at seven device-column widths (um),
     # the least of their areas. A pair over the area row is drawn in the lean form (best_cell),
     # at the width whose planning run is least, and on every call of the fixture
-    # (tests/cases/pair_area.tsv) its drawn area was not below that run's. The five are the
+    # (tests/cases/pair_area.tsv) its drawn area was not below that run's. The seven are the
     # widths the fixture's pairs were drawn at most often (one, two or three MIM columns to a
-    # tier): 73 of its 100 calls at f469047. Where the search found a width the five miss, the
-    # screen exceeded the drawn area, by 0.000405 mm² at most (on the fixture of f82d554 the
-    # first four alone exceeded it by 0.000827 mm², refusing a call of three MIM columns that
-    # fits the row; with the fifth, by 0.000251 mm²). Margin (mm²): how far
-    # over the row the screen must be to refuse; tests/test_area.tcl holds the screen to it on
-    # every fixture call.
-    variable area_screen {wt {39.38 43.38 65.38 68.38 92.38} margin 0.0005}
+    # tier): 83 of its 100 calls at 9d1c7ee. Where the search found a width the seven miss, the
+    # screen exceeded the drawn area by 0.000327 mm² at most. History: on the fixture of f82d554
+    # the first four alone exceeded it by 0.000827 mm², refusing a call of three MIM columns that
+    # fits the row (hence 65.38); with the amplifiers' tails shortened as cmiller/iref grows
+    # (params), two pairs of the fixture of 9d1c7ee at 6.5 and 7 pF were drawn at 69.38 and
+    # 93.38 um, which the five then in use missed by 0.0013 and 0.0008 mm² (hence the last two).
+    # Margin (mm²): how far over the row the screen must be to refuse; tests/test_area.tcl holds
+    # the screen to it on every fixture call.
+    variable area_screen {wt {39.38 43.38 65.38 68.38 69.38 92.38 93.38} margin 0.0005}
 }
 
 # The quick estimate of the pair's area (mm²): the least of the screen's planning runs

@@ -58,7 +58,8 @@ alone, schematic only, took 13 min 18 s on 6 jobs at commit 1336afe, against 24 
 9299e29 (see "The kit's models"); `make test` runs the short form (typical, ss/0 °C/1.62 V, ff/80 °C/1.98 V,
 sf/0 °C/1.62 V, fs/0 °C/1.62 V and a 200-run fixed-seed mismatch Monte Carlo at typical, as many
 as the full form) before and after extraction, and CACE's short form on `tubias_n4` (the pair and
-the reference). The start-up bench runs at ss/0 °C/1.98 V too (`bench_extra`); the supply sweep
+the reference). The start-up bench runs at ss/0 °C/1.98 V too (`bench_extra`), and at fs/80 °C/1.62 V,
+where the full form found its slowest recovery (`short_weakest`); the supply sweep
 (`supply`) at the low-supply corners only (`low_supply_benches`: it sweeps down from there); the reference's
 benches run at the five corners and at two resistor corners (ss/0 °C/1.62 V with R high,
 fs/80 °C/1.98 V with R low; `res_short`), with a 100-run mismatch Monte Carlo; the block fed by the
@@ -323,7 +324,7 @@ same call twice gives identical files. The ranges come from `doc/hand-analysis.m
 is tried one step of its last digit inside and outside (`tests/test_inputs.tcl`, `test_bounds_*`).
 
 The area row is the one rule the ranges above do not hold: of 96 calls spread over them
-(`tests/cases/pair_area.tsv`, drawn at f469047), 41 are drawn over 0.015 mm². The generator decides it from the device
+(`tests/cases/pair_area.tsv`, drawn at 9d1c7ee), 41 are drawn over 0.015 mm². The generator decides it from the device
 list before it draws or writes anything (`lib/tubias/area.tcl`). The layout engine plans the pair
 from the unit cells the kit's generators draw; `area.tcl` gives those cells in closed form, so the
 engine's own search runs in Tcl without Magic and finds the pair Magic would draw, to the last digit of
@@ -340,13 +341,15 @@ its area. Each refusal is one sentence with the call, the estimate, the row and 
   before: the search has moved out of Magic;
 - the drawn pair is measured after drawing as a last guard.
 
-The fixture holds 100 calls drawn by `make area-fixture` at f469047: the three configurations, the
+The fixture holds 100 calls drawn by `make area-fixture` at 9d1c7ee: the three configurations, the
 first call timed below and 96 calls spread over the ranges, each with the most MIM squares over its
 decoupling (`decap_mim_max`; the generator draws fewer where the row asks, see "The four parameters"
-below). On it:
-- the screen was never over the drawn area by more than 0.000405 mm² (five widths; with the first
-  four alone, on the fixture of f82d554, a call of three MIM columns was over it by 0.000827 mm² and
-  refused though it fits, hence the fifth);
+below). On it (`tclsh tests/run.tcl test_area`, with the screen of seven widths):
+- the screen was never over the drawn area by more than 0.000327 mm². It plans at the seven widths
+  the fixture's pairs were drawn at most often. With the first four alone, on the fixture of
+  f82d554, a call of three MIM columns was over it by 0.000827 mm² and refused though it fits,
+  hence the fifth. With the amplifiers' tails shortened as cmiller/iref grows, two calls at 6.5
+  and 7 pF were drawn at widths the five missed, by up to 0.0013 mm², hence the last two;
 - the screen refused 26 of the 41 calls drawn over the row, and none of the 59 within it;
 - the search refused the other 15.
 
@@ -634,12 +637,12 @@ run from 0 V by a supply ramp and counts a run that has not settled (row `ptat_m
 | `designs/` | their generated schematics, benches and layouts (`mag/`; committed; a test checks they regenerate unchanged) |
 | `layout/` | `run.tcl`: build, DRC, LVS, extraction (with the whole block's probe netlists) and picture of a design's layout |
 | `sim/` | `corners.tcl` (corners as data: process, temperature, supply, resistor), `run.tcl` (netlist, plan, run one bench; it writes the model section each bench loads, `lib/tubias/models.tcl`, a resistor corner's `parameters_res_*` in place of the nominal one) |
-| `check/` | `check.tcl` holds every figure against a spec table (`spec/spec.tsv`, `spec/ptat.tsv`) and prints the table; `verdict.tcl` reads result files, figures and limits, prints a figure beside its limit, and takes a row's least, most and worst corner; `unmet.tcl` reads the list of what tubias does not meet |
+| `check/` | `check.tcl` holds every figure against a spec table (`spec/spec.tsv`, `spec/ptat.tsv`) and prints the table; `verdict.tcl` reads result files, figures and limits, prints a figure beside its limit, and takes a row's least, most and worst corner; `unmet.tcl` reads the list of what tubias does not meet; `signoff.tcl` takes a call through its sign-off (`make signoff`), `margins.tcl` its margins table, `draw.tcl` the random draw's score (`make draw`) |
 | `spec/spec.tsv` | the pair's table: every row of the specification's table at the specification's figure (column `specification`), tubias's own rows with their reasons |
 | `spec/ptat.tsv` | the PTAT reference's rows and those of the block fed by it: tubias's own limits, each with its reason; a row that reads one of the specification's holds its figure |
 | `spec/unmet.tsv` | the one list of what tubias does not meet or has not built: row, design, form and view, best figure and its corner, the run that made it, why, attempts; `check/unmet.tcl` reads it |
 | `datasheet/` | `cace_run.tcl` (CACE on a design, verdicts beside the check), `agree.tcl`, `characterise.tcl` (Monte Carlo, curves), `report.py` (the datasheet page and plots); `mk/cace.mk` holds their targets |
-| `analysis/` | `devdata.tcl` (device data from the kit's models: replicas, mismatch, decoupling), `ota_size.tcl` (the OTA against its cell size), `report.tcl` (fills the tables of the hand analysis), `ptat.tcl` (the PTAT reference's device data and transistor-level checks behind its hand analysis, `tclsh analysis/ptat.tcl build/ptat doc/devdata`), `rej_dc_attempts.tcl` (the design attempts at the VDDctrl rejection at DC, `make rej-dc-attempts`), `lg_break.tcl` (the loop-gain probe at the sense pins against the error amplifier's input on the extracted whole block, `make lg-break`) |
+| `analysis/` | `devdata.tcl` (device data from the kit's models: replicas, mismatch, decoupling), `ota_size.tcl` (the OTA against its cell size), `report.tcl` (fills the tables of the hand analysis), `ptat.tcl` (the PTAT reference's device data and transistor-level checks behind its hand analysis, `tclsh analysis/ptat.tcl build/ptat doc/devdata`), `rej_dc_attempts.tcl` (the design attempts at the VDDctrl rejection at DC, `make rej-dc-attempts`), `lg_break.tcl` (the loop-gain probe at the sense pins against the error amplifier's input on the extracted whole block, `make lg-break`), `range_worst.tcl` (the least favourable figure over the accepted ranges behind the list's `*` lines and the start-up rows, `make range-worst`) |
 | `doc/` | `hand-analysis.md`, `ptat-analysis.md` (the reference), `rej-dc-attempts.md` (three design attempts at the VDDctrl rejection at DC), `devdata/`, `layout/` (pictures) |
 | `tests/` | `run.tcl` and the tests; `cases/` inputs the project wrote, `fixtures/` files from elsewhere (none yet) |
 
@@ -807,12 +810,24 @@ A user's call reads these rows as the configurations do: `make signoff ARGS="...
 accepted call signs off") or, for the short form, `bin/tubias ... --out build/mine/design`, then
 `tclsh layout/run.tcl all`, `tclsh sim/run.tcl netlist`, `plan ... short` and `make -f
 build/mine/short.mk -j2 all`, and `check/check.tcl spec/spec.tsv|spec/ptat.tsv build/mine short
---design NAME`. The `*` figures of `sys_iload27` and `sys_ipair` come from the ends of the iref
-range, since the load current at 80 °C and R low over its 27 °C design value grows as iref falls
-(40.967 % at 0.75 nA with 4 loads, 41.201 % with 108 loads and `inv_2`, the fixed list's `k2`;
-40.188 % at 1.05 nA) and the pair's draw with iref (426.18 nA at 1.05 nA):
-before they did, a call of 0.9 nA read `sys_iload27` 40.443 % against the line's 40.16 % and
-failed plainly. With `--layout no` the layout's rows (area, DRC, LVS, sys_area) have no figure
+--design NAME`. The `*` figures are the least favourable over the accepted ranges, not the three
+configurations'. `make range-worst` (`analysis/range_worst.tcl`, `doc/devdata/range_worst.tsv`)
+takes a fixed list of 121 calls through each row's bench at the row's worst corners, on the schematic
+and, for the least favourable calls, after extraction. The list holds the configurations, one
+parameter at a time, the corners of the box iref × loads × pass width × Miller capacitor, the
+largest OTA cells, and a grid of 72 four-load calls for the start-up rows. At commit 1d0d829 iref
+moves each of the five rows:
+- `rej_dc`: 15.8099 dB at 1.05 nA, 20 µm and 7 pF, against the configurations' 15.8168 to
+  15.8175 dB. The line read 15.81 dB before, so that call failed plainly;
+- `sys_rej_dc`: 15.7724 dB for the same call;
+- `supply`: 1.51 V from 0.95 nA up;
+- `sys_ipair`: 426.958 nA for the same call;
+- `sys_iload27`: 41.3514 % at 0.75 nA with 113 loads and 6 pF. Before, the fixed list's `k16` read
+  41.303 % against the line's 41.21 % and failed plainly.
+
+The sweep's start-up rows hold at every call (`sys_startup` at most 9.29 ms on the schematic:
+0.75 nA, 38 loads, `inv_16`, 6 pF). `tests/test_devdata.tcl` holds each line to the sweep, and each
+start-up row to its limit. With `--layout no` the layout's rows (area, DRC, LVS, sys_area) have no figure
 and fail as missing.
 
 ### Rows near their limit

@@ -630,7 +630,7 @@ the loop's crossover does not depend on N, but the decoupling does (section 7): 
 current, (N + 5·k + 48)·Iref (at least 24 + 48 units with the pair's own loads), may not exceed
 125 nA. That is the most whose decoupling fits the area row with the rest of the pair at 4 pF; it
 does not hold the row at every accepted Miller capacitor. Of 96 calls spread over the other ranges,
-41 are drawn over 0.015 mm² (section 8; the fixture of commit f469047). The area row is therefore a rule of its own (last line of
+41 are drawn over 0.015 mm² (section 8; the fixture of commit 9d1c7ee). The area row is therefore a rule of its own (last line of
 the table). The generator decides it before it draws, from the device list:
 - a quick screen refuses a call well over the row in a fraction of a second;
 - the layout engine's search, run in Tcl on the unit cells in closed form, refuses any other call
