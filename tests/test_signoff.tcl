@@ -161,7 +161,7 @@ proc signoff_copy {copy} {
 
 # A call whose lighter calls form passes but whose sign-off fails, stopped midway and started again
 # on the way. On a copy of the tree carrying a deliberate test bug (the overshoot-assist device MSQ
-# drawn four times as wide: it locks the 4-load pair's rail into the relaxation cycle of the hand
+# with four times its units: it locks the 4-load pair's rail into the relaxation cycle of the hand
 # analysis, section 6, at ss, 0 °C, 1.98 V, a corner only the short form's start-up runs at, and
 # speeds the recovery at the calls form's start-up corner), the 4-load configuration's call goes
 # through make signoff FORM=calls, killed once while its benches run and started again: the second
@@ -174,7 +174,7 @@ proc test_signoff_fuller_fails {} {
     signoff_copy $copy
     set f [file join $copy lib tubias circuit.tcl]
     set t [slurp $f]
-    set old {lappend d [mos MSQ nfet d1p xp  VREF VSS $boost_w $boost_l $boostq_m]}
+    set old {lappend d [mos MSQ nfet d1p xp  VREF VSS $boost_w $boostq_l $boostq_m]}
     if {[string first $old $t] < 0} { fail "lib/tubias/circuit.tcl: no MSQ line to plant the bug in" }
     set t [string map [list $old "# DELIBERATE TEST BUG (tests/test_signoff.tcl): MSQ drawn four times as many units\n    [string map {{$boostq_m]} {[expr {4 * $boostq_m}]]}} $old]"] $t]
     spit $f "# DELIBERATE TEST BUG (tests/test_signoff.tcl): the overshoot-assist device MSQ has four times its units\n$t"
