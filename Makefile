@@ -70,6 +70,7 @@ signoff:         ## one call through the configurations' sign-off (generation; l
 	@$(TCLSH) check/signoff.tcl --jobs $(JOBS) --form $(FORM) $(if $(FIRST),--first) '$(BUILD)/signoff/$(NAME)' $(ARGS) --name '$(NAME)'
 
 draw:            ## a score, not a gate: N accepted calls drawn from SEED, each through make signoff's sign-off (FORM), and the fraction that signs off (make draw N=20 SEED=1)
+	@case "$(FORM)" in short|full|calls) ;; *) echo "make draw: FORM is short, full or calls, not '$(FORM)'"; exit 2;; esac
 	@if [ "$(FORM)" != calls ]; then $(MAKE) --no-print-directory -s venv > /dev/null || { echo "make draw: CACE could not be installed (make venv)"; exit 1; }; fi
 	@$(TCLSH) check/draw.tcl $(N) $(SEED) $(BUILD)/draw/seed$(SEED) $(JOBS) $(FORM)
 
@@ -87,7 +88,7 @@ rej-dc-attempts: ## the three design attempts at the VDDctrl rejection at DC, ev
 lg-break:        ## the loop-gain probe at the sense pins against the error amplifier's input, on the whole block's extraction at the short form's corners (after make layout sim-cx-short) -> doc/devdata/lg_break.tsv
 	@$(TCLSH) analysis/lg_break.tcl $(BUILD) doc/devdata/lg_break.tsv $(DESIGNS)
 
-range-worst:     ## the least favourable figure over the accepted ranges of the unmet rows supply, rej_dc and sys_rej_dc (the list's * lines): a fixed list of calls at each row's worst corners, on the schematic and, for the least favourable call, the whole block's extraction -> doc/devdata/range_worst.tsv
+range-worst:     ## the least favourable figure of a fixed list of calls across the accepted ranges (a sweep, not a bound) of the rows behind the list's * lines and the start-up rows: the calls at each row's worst corners, on the schematic and, for the least favourable call, the whole block's extraction -> doc/devdata/range_worst.tsv
 	@$(TCLSH) analysis/range_worst.tcl run $(BUILD)/range_worst $(JOBS)
 	@$(TCLSH) analysis/range_worst.tcl summary $(BUILD)/range_worst doc/devdata/range_worst.tsv
 

@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
-# The least favourable figure over the generator's accepted ranges of the spec/unmet.tsv `*`
-# lines of rows a call's parameters move: supply, rej_dc, sys_rej_dc, sys_ipair and sys_iload27
+# The least favourable figure, over a fixed list of calls across the generator's accepted
+# ranges (a sweep, not a bound), of the spec/unmet.tsv `*` lines of rows a call's parameters
+# move: supply, rej_dc, sys_rej_dc, sys_ipair and sys_iload27
 # -> doc/devdata/range_worst.tsv (each line's run column names this sweep).
 #   range_worst.tcl run BUILD_DIR JOBS [CALL ...]
 #   range_worst.tcl summary BUILD_DIR OUT_TSV

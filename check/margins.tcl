@@ -51,9 +51,10 @@ proc tubias::margins::least {lim xs corners} {
 }
 
 # Is a least margin M "near" LIM: at least 0 and under a tenth of the limit's magnitude. A count
-# (UNIT errors or runs) or a verdict without a unit (the LVS row's 1) is held whole: not marked.
+# (UNIT errors, runs or categories) or a verdict without a unit (the LVS row's 1) is held whole:
+# not marked.
 proc tubias::margins::near {lim m {unit x}} {
-    if {$m eq "" || $m < 0 || $unit in {errors runs ""}} { return 0 }
+    if {$m eq "" || $m < 0 || $unit in {errors runs categories ""}} { return 0 }
     set l [expr {[lindex $lim 0] eq "supply" ? [lindex $lim 1] * (1 - [lindex $lim 2] / 100.0) : [lindex $lim 1]}]
     return [expr {$m < 0.1 * abs($l)}]
 }

@@ -229,8 +229,8 @@ proc test_calls_signoff_fails {} {
 # The start-up rules the generator applies beyond the configurations (lib/tubias/params.tcl, hand
 # analysis section 6): the amplifiers' tail shortened in proportion as cmiller/iref grows above
 # 4 pF/nA; the overshoot device MSQ lengthened below 4 pF, twice more beside a pass device outside
-# 2 to 8 um, on a rail of fewer than 44 unit loads only. Each term on both sides of its edge, and
-# the configurations' sizes untouched.
+# 2 to 8 um, on a rail of fewer than 44 unit loads only. Each term at its edge and one step past it
+# on both sides, and the configurations' sizes untouched.
 proc test_calls_startup_rules {} {
     foreach {opts tail msq} {
         {iref 1n nload 4 wpass 2u cmiller 4p}                 8     2
@@ -246,6 +246,13 @@ proc test_calls_startup_rules {} {
         {iref 0.75n nload 39 wpass 20u cmiller 3p}            8     2
         {iref 0.75n nload 4 wpass 1u cmiller 3p ota inv_8}    8     2
         {iref 0.75n nload 4 wpass 1u cmiller 3p ota inv_6}    8     7.11
+        {iref 1n nload 4 wpass 2u cmiller 4.1p}               7.80  2
+        {iref 0.95n nload 4 wpass 2u cmiller 3.9p}            7.79  2.10
+        {iref 1n nload 4 wpass 1u cmiller 4.1p}               7.80  3.81
+        {iref 0.75n nload 4 wpass 1.99u cmiller 3p}           8     7.11
+        {iref 0.75n nload 4 wpass 2.01u cmiller 3p}           8     3.56
+        {iref 0.75n nload 4 wpass 7.99u cmiller 3p}           8     3.56
+        {iref 0.75n nload 4 wpass 8.01u cmiller 3p}           8     7.11
     } {
         set p [tubias::params $opts]
         set l [expr {[dict exists $p boostq_l] ? [dict get $p boostq_l] : [dict get $p boost_l]}]
@@ -254,5 +261,5 @@ proc test_calls_startup_rules {} {
         set msqd [lsearch -inline -index 0 [dict get [tubias::pair_circuit $p] devices] MSQ]
         if {abs([dict get [lindex $msqd 3] L] - $msq) > 1e-9} { fail "$opts: MSQ drawn at L [dict get [lindex $msqd 3] L], not $msq" }
     }
-    note "the tail at 4 pF/nA and above, MSQ below 4 pF, beside 1, 8 and 20 um, at 43 and 44 unit loads, with inv_6 and inv_8: as the rules say"
+    note "the tail at 4 and 4.1 pF/nA and above, MSQ at 3.9, 4 and 4.1 pF and below, beside 1, 1.99, 2, 2.01, 7.99, 8, 8.01 and 20 um, at 43 and 44 unit loads, with inv_6 and inv_8: as the rules say"
 }

@@ -34,7 +34,7 @@ proc test_signoff_margins_least {} {
         {ge 45} 4.49 deg 1   {ge 45} 4.51 deg 0   {le 300} 29.9 nA 1   {le 300} 30.1 nA 0
         {abs 15} 1.49 % 1    {abs 15} 1.51 % 0    {supply 0.90 10} 0.08 V 1   {supply 0.90 10} 0.082 V 0
         {ge 45} -0.01 deg 0  {ge 0} 0.001 dB 0    {le 0} 0 errors 0   {ge 100} 5 errors 0   {ge 1} 0 "" 0
-        {ge 30} 0 dB 1
+        {ge 30} 0 dB 1       {ge 100} 5 categories 0   {le 0} 0 runs 0   {ge 100} 5 kHz 1
     } {
         if {[tubias::margins::near $lim $m $unit] != $want} { fail "near $lim, margin $m $unit: [tubias::margins::near $lim $m $unit], not $want" }
     }
@@ -132,7 +132,7 @@ proc test_signoff_usage {} {
     if {$rc == 0 || ![string match "*make signoff: no call given*" $out]} { fail "no ARGS: exit $rc: $out" }
     foreach name {{a b} ../x 9x x-y {}} {
         lassign [run make -C $::root -s signoff BUILD=$b $call NAME=$name] rc out
-        if {$rc == 0 || ![string match "*not a safe cell name*" $out]} { fail "NAME '$name': exit $rc: $out" }
+        if {$rc == 0 || ![string match "*signoff.tcl: the design's name*is not a safe cell name*" $out]} { fail "NAME '$name': exit $rc: $out" }
     }
     if {[llength [glob -nocomplain -directory $b *]]} { fail "a refused NAME left: [glob -directory $b *]" }
     # a folder holding another call's sign-off, and one holding other files: untouched
@@ -148,7 +148,71 @@ proc test_signoff_usage {} {
         set d [snapshot_diff $before [snapshot [file join $b signoff]]]
         if {[llength $d]} { fail "NAME $name: the folder changed: $d" }
     }
-    note "no ARGS, five unsafe names, a folder of another call and one of other files: refused with a sentence, nothing touched"
+    # the name's length: 64 characters pass its check (the folder's own files then refuse it), 65 do not
+    set n64 a[string repeat x 63]
+    spit [file join $b signoff $n64 notes.txt] "the user's\n"
+    foreach {name want} [list $n64 "*holds files that are not a tubias sign-off*" ${n64}x "*signoff.tcl: the design's name*is not a safe cell name*"] {
+        set before [snapshot [file join $b signoff]]
+        lassign [run make -C $::root -s signoff BUILD=$b $call NAME=$name] rc out
+        if {$rc == 0 || ![string match $want $out]} { fail "NAME of [string length $name] characters: exit $rc: $out" }
+        if {[llength [snapshot_diff $before [snapshot [file join $b signoff]]]]} { fail "NAME of [string length $name] characters: the folder changed" }
+    }
+    # a form that is none of the three, through make and through the script; make draw's usage
+    set before [snapshot $b]
+    foreach {cmd want} [list \
+        [list make -C $::root -s signoff BUILD=$b $call NAME=f FORM=long] "*make signoff: FORM is short, full or calls, not 'long'*" \
+        [list [info nameofexecutable] [file join $::root check signoff.tcl] --form Short [file join $b signoff f] --iref 1n] "*--form is short, full or calls, not 'Short'*" \
+        [list make -C $::root -s draw BUILD=$b N=1 FORM=fast] "*make draw: FORM is short, full or calls, not 'fast'*" \
+        [list [info nameofexecutable] [file join $::root check draw.tcl] 1 1 [file join $b draw] 1 long] "*FORM is short, full or calls, not 'long'*" \
+        [list [info nameofexecutable] [file join $::root check draw.tcl] 0 1 [file join $b draw] 1 calls] "*N is a count of calls, not '0'*" \
+        [list [info nameofexecutable] [file join $::root check draw.tcl] 1 -1 [file join $b draw] 1 calls] "*SEED is a whole number, not '-1'*" \
+        [list [info nameofexecutable] [file join $::root check draw.tcl] 1 1 [file join $b draw] 0 calls] "*JOBS is a count, not '0'*" \
+        [list [info nameofexecutable] [file join $::root check draw.tcl] 1 1 {} 1 calls] "*no output folder*" \
+    ] {
+        lassign [run {*}$cmd] rc out
+        if {$rc != 2 || ![string match $want $out]} { fail "[lrange $cmd 1 end]: exit $rc: $out" }
+    }
+    if {[llength [snapshot_diff $before [snapshot $b]]]} { fail "a refused form or draw changed [snapshot_diff $before [snapshot $b]]" }
+    note "no ARGS, five unsafe names, a folder of another call and one of other files, a name of 65 characters (64 pass), forms that are none of the three, make draw's bad counts: refused with a sentence, nothing touched"
+}
+
+# A sign-off started again reads its folder: the digest of tubias's sources written in it
+# (check/signoff.tcl's own sources_digest, taken from the script) against the sources now. The
+# same digest keeps the stages stamped; a stage that reads what an earlier stage makes fails when
+# it is not there (benches_cx without the whole block's extraction), and says so. Another digest
+# starts afresh: the stamps go and the generator runs again (here on a call it refuses, so that
+# it ends there, exit 3, the folder removed).
+proc test_signoff_resume_guards {} {
+    set b [file join $::tbuild signoff_resume]
+    file delete -force $b
+    set out [file join $b r]
+    set call {--iref 1n --nload 4 --wpass 2u --cmiller 2p --name r}
+    regexp {\nproc sources_digest \{\} \{\n.*?\n\}\n} [slurp [file join $::root check signoff.tcl]] body
+    if {![info exists body]} { fail "check/signoff.tcl has no sources_digest to read the digest with" }
+    set i [interp create]
+    $i eval [list set root $::root]
+    $i eval [list source [file join $::root lib tubias files.tcl]]
+    $i eval {namespace import tubias::slurp}
+    $i eval $body
+    set digest [$i eval sources_digest]
+    interp delete $i
+    set tclsh [info nameofexecutable]
+    foreach {sources want rc_want} [list \
+        $digest {*benches_cx: FAIL*tubias_top_probe.spice: the layout stage did not extract it*FAILS at check_spec, check_ptat, benches_cx, check_cx_spec, check_cx_ptat, margins*} 1 \
+        0 {*sources changed since the sign-off*starts afresh*generate: refused*cmiller*} 3 \
+    ] {
+        file delete -force $out
+        spit [file join $out signoff.call] "call $call\nform short\nsources $sources\n"
+        foreach st {generate layout benches cace} { spit [file join $out stamps $st] "kept\n" }
+        lassign [run $tclsh [file join $::root check signoff.tcl] --jobs 1 --form short $out {*}$call] rc text
+        if {$rc != $rc_want || ![string match $want $text]} { fail "sources '$sources': exit $rc, not $rc_want:\n$text" }
+        if {$sources eq $digest} {
+            foreach st {generate layout benches cace} {
+                if {[string first "$st: ok (ended well in an earlier run; kept)" $text] < 0} { fail "the same digest did not keep $st:\n$text" }
+            }
+        } elseif {[file exists $out]} { fail "the refused call left its folder: [tree $out]" }
+    }
+    note "the same digest keeps four stamped stages and benches_cx fails without the extraction, saying why; another digest starts afresh (the refused call then ends at the generator, exit 3, its folder removed)"
 }
 
 # A copy of the tree to plant a deliberate test bug in: the scripts, the library, the tables, the

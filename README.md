@@ -344,7 +344,7 @@ its area. Each refusal is one sentence with the call, the estimate, the row and 
 The fixture holds 100 calls drawn by `make area-fixture` at 9d1c7ee: the three configurations, the
 first call timed below and 96 calls spread over the ranges, each with the most MIM squares over its
 decoupling (`decap_mim_max`; the generator draws fewer where the row asks, see "The four parameters"
-below). On it (`tclsh tests/run.tcl test_area`, with the screen of seven widths):
+below). On it (`tclsh tests/run.tcl test_area` at commit 9b506af, with the screen of seven widths):
 - the screen was never over the drawn area by more than 0.000327 mm². It plans at the seven widths
   the fixture's pairs were drawn at most often. With the first four alone, on the fixture of
   f82d554, a call of three MIM columns was over it by 0.000827 mm² and refused though it fits,
@@ -432,8 +432,8 @@ at fs, 80 °C, 1.62 V; the fed block at fs, 80 °C, 1.62 V, R high); its check p
 It prints a line a stage, the margins, and exits 0 when every stage holds, non-zero when one fails
 (each stage runs and says why; `FIRST=1` stops at the first that fails). Bad usage is one sentence
 and a non-zero exit, and touches nothing: no `ARGS`, a `NAME` that is not a safe cell name (a
-letter or underscore, then letters, digits or underscores), a `NAME` whose folder holds another
-call's sign-off or files that are no sign-off. A sign-off stopped midway and started again with the
+letter or underscore, then up to 63 letters, digits or underscores), a `FORM` that is none of the
+three, a `NAME` whose folder holds another call's sign-off or files that are no sign-off. A sign-off stopped midway and started again with the
 same call keeps what ended well (a stamp a stage in `build/signoff/NAME/stamps`) and the benches'
 results already written (a result file is written whole or not at all), and runs the rest; the same
 call after a change of tubias's own sources starts afresh.
@@ -441,16 +441,27 @@ call after a change of tubias's own sources starts afresh.
 `make signoff` on two cores at commit 912c156 (`taskset -c 0,1 make signoff ARGS="--iref 0.9n
 --nload 24 --wpass 5u --cmiller 4.5p --ota inv_2" NAME=user1 JOBS=2`, on a clean clone with CACE
 already installed) signed off in 8 min 49 s: generation 10 s, layout 33 s, the schematic's benches
-116 s, the extraction's 118 s, CACE 253 s. `tests/test_signoff.tcl` holds the sign-off itself: the
-margins' least value on two unequal figures in both orders for each kind of limit, a row just past
-its limit at a single corner on either view and table, the near mark each side of a tenth, a missing
-cell and a garbled or missing check table; the bad usages above, each leaving its folder as it was;
-and a planted call. On a copy of the tree carrying a deliberate test bug (the overshoot device MSQ
-drawn with four times its units, which locks the 4-load pair's rail into the relaxation cycle at ss,
-0 °C, 1.98 V), the 4-load configuration's call goes through `make signoff FORM=calls`, is killed
-while its benches run, is started again (it keeps the stages that ended and the results written,
-and signs off), and then through `make signoff FIRST=1`, which must fail at the schematic's check on
-the start-up row.
+116 s, the extraction's 118 s, CACE 253 s. On six cores at commit 9b506af, beside a `make test`
+on the other two (`taskset -c 2-7 make signoff ARGS="--iref 0.86n --nload 33 --wpass 3.3u
+--cmiller 5.9p --ota inv_8" NAME=user3 JOBS=6`, a clean clone with CACE installed), a call that is
+in none of the fixed lists signed off in 7 min 12 s: generation 22.5 s, layout 24.9 s, the
+schematic's benches 61.4 s, the extraction's 47.9 s, CACE 275.0 s; its margins mark six rows
+near their limit (area, rej_100k_aggr, mc_reg, ptat_mc, sys_rej_100k, sys_rej_aggr). CACE runs at
+most two jobs whatever JOBS is, hence its like time in both runs. The same call on four cores at
+commit 5b2f9a6, beside a `make test` and a `make draw` on two cores each (`taskset -c 4-7 ...
+JOBS=4`), took 16 min 55 s, CACE 577.5 s of it.
+
+`tests/test_signoff.tcl` holds the sign-off itself: the margins' least value on two unequal figures
+in both orders for each kind of limit, a row just past its limit at a single corner on either view
+and table, the near mark each side of a tenth, a missing cell and a garbled or missing check table;
+the bad usages above, each leaving its folder as it was (the name at 64 characters and 65), and
+`make draw`'s; a sign-off started again on stamps of the same sources, whose extracted benches fail
+without the extraction and say so, and on stamps of other sources, which start afresh; and a planted
+call. On a copy of the tree carrying a deliberate test bug (the overshoot device MSQ drawn with four
+times its units, which locks the 4-load pair's rail into the relaxation cycle at ss, 0 °C, 1.98 V),
+the 4-load configuration's call goes through `make signoff FORM=calls`, is killed while its benches
+run, is started again (it keeps the stages that ended and the results written, and signs off), and
+then through `make signoff FIRST=1`, which must fail at the schematic's check on the start-up row.
 
 `make test` takes a fixed list of calls beyond the configurations through the calls form, the lighter
 check (`tests/cases/calls.tsv`, `tests/test_calls.tcl`): each parameter at both ends of its range, the
@@ -642,7 +653,7 @@ run from 0 V by a supply ramp and counts a run that has not settled (row `ptat_m
 | `spec/ptat.tsv` | the PTAT reference's rows and those of the block fed by it: tubias's own limits, each with its reason; a row that reads one of the specification's holds its figure |
 | `spec/unmet.tsv` | the one list of what tubias does not meet or has not built: row, design, form and view, best figure and its corner, the run that made it, why, attempts; `check/unmet.tcl` reads it |
 | `datasheet/` | `cace_run.tcl` (CACE on a design, verdicts beside the check), `agree.tcl`, `characterise.tcl` (Monte Carlo, curves), `report.py` (the datasheet page and plots); `mk/cace.mk` holds their targets |
-| `analysis/` | `devdata.tcl` (device data from the kit's models: replicas, mismatch, decoupling), `ota_size.tcl` (the OTA against its cell size), `report.tcl` (fills the tables of the hand analysis), `ptat.tcl` (the PTAT reference's device data and transistor-level checks behind its hand analysis, `tclsh analysis/ptat.tcl build/ptat doc/devdata`), `rej_dc_attempts.tcl` (the design attempts at the VDDctrl rejection at DC, `make rej-dc-attempts`), `lg_break.tcl` (the loop-gain probe at the sense pins against the error amplifier's input on the extracted whole block, `make lg-break`), `range_worst.tcl` (the least favourable figure over the accepted ranges behind the list's `*` lines and the start-up rows, `make range-worst`) |
+| `analysis/` | `devdata.tcl` (device data from the kit's models: replicas, mismatch, decoupling), `ota_size.tcl` (the OTA against its cell size), `report.tcl` (fills the tables of the hand analysis), `ptat.tcl` (the PTAT reference's device data and transistor-level checks behind its hand analysis, `tclsh analysis/ptat.tcl build/ptat doc/devdata`), `rej_dc_attempts.tcl` (the design attempts at the VDDctrl rejection at DC, `make rej-dc-attempts`), `lg_break.tcl` (the loop-gain probe at the sense pins against the error amplifier's input on the extracted whole block, `make lg-break`), `range_worst.tcl` (the least favourable figure of a fixed sweep of calls across the accepted ranges behind the list's `*` lines and the start-up rows, `make range-worst`) |
 | `doc/` | `hand-analysis.md`, `ptat-analysis.md` (the reference), `rej-dc-attempts.md` (three design attempts at the VDDctrl rejection at DC), `devdata/`, `layout/` (pictures) |
 | `tests/` | `run.tcl` and the tests; `cases/` inputs the project wrote, `fixtures/` files from elsewhere (none yet) |
 
@@ -810,8 +821,9 @@ A user's call reads these rows as the configurations do: `make signoff ARGS="...
 accepted call signs off") or, for the short form, `bin/tubias ... --out build/mine/design`, then
 `tclsh layout/run.tcl all`, `tclsh sim/run.tcl netlist`, `plan ... short` and `make -f
 build/mine/short.mk -j2 all`, and `check/check.tcl spec/spec.tsv|spec/ptat.tsv build/mine short
---design NAME`. The `*` figures are the least favourable over the accepted ranges, not the three
-configurations'. `make range-worst` (`analysis/range_worst.tcl`, `doc/devdata/range_worst.tsv`)
+--design NAME`. The `*` figures are the least favourable of a sweep of fixed calls across the accepted ranges,
+not the three configurations' (a call outside the sweep may read a little worse, and then fails
+plainly). `make range-worst` (`analysis/range_worst.tcl`, `doc/devdata/range_worst.tsv`)
 takes a fixed list of 121 calls through each row's bench at the row's worst corners, on the schematic
 and, for the least favourable calls, after extraction. The list holds the configurations, one
 parameter at a time, the corners of the box iref × loads × pass width × Miller capacitor, the
@@ -823,7 +835,7 @@ moves each of the five rows:
 - `supply`: 1.51 V from 0.95 nA up;
 - `sys_ipair`: 426.958 nA for the same call;
 - `sys_iload27`: 41.3514 % at 0.75 nA with 113 loads and 6 pF. Before, the fixed list's `k16` read
-  41.303 % against the line's 41.21 % and failed plainly.
+  41.303 % against the line's 41.21 % and failed plainly (the same call in this sweep).
 
 The sweep's start-up rows hold at every call (`sys_startup` at most 9.29 ms on the schematic:
 0.75 nA, 38 loads, `inv_16`, 6 pF). `tests/test_devdata.tcl` holds each line to the sweep, and each

@@ -377,6 +377,10 @@ inside the ±2 % and ±15 % rows; with two units the 4-load pair's systematic er
 **Beyond the configurations: the tail and MSQ follow the call.** The three configurations sit at
 4 pF per nA, 4 pF and 2 to 8 µm pass devices. Two things change off that point. Both were measured
 on the schematic, at every corner of the full form: 45 for `startup`, 135 for `startup_ptat`.
+The figures of this paragraph come from working copies of commit 513f1b9 that carried the two
+rules below as drafts in `lib/tubias/params.tcl`; the scripts of those runs and scans were not
+kept in the tree, so no command here reproduces them. The rules as committed are held by
+`make range-worst` at commit 1d0d829 (end of this paragraph).
 - *The recovery slows as cmiller/iref grows.* While the rail overshoots, the replica drain sits near
   VDDctrl, so the whole tail flows into the mirror. The net current into the pass gate is the tail
   plus MSQ's current through the mirror. MSQ fades as the drain nears Vref, and the tail alone
