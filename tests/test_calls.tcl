@@ -263,3 +263,45 @@ proc test_calls_startup_rules {} {
     }
     note "the tail at 4 and 4.1 pF/nA and above, MSQ at 3.9, 4 and 4.1 pF and below, beside 1, 1.99, 2, 2.01, 7.99, 8, 8.01 and 20 um, at 43 and 44 unit loads, with inv_6 and inv_8: as the rules say"
 }
+
+# The calls form's corners, bench by bench (sim/corners.tcl bench_runs), against what the README
+# says the form runs: the pair's operating point, rejection and loops at the short form's five
+# corners, the fed block's at typical and the two resistor corners of the short form, each start-up
+# bench at its weakest corner alone, and no other bench. Planted on copies of sim/corners.tcl: the
+# start-up benches at every short corner, a bench added to the form, a corner added to the short
+# form's; each must differ.
+proc calls_form_table {corners} {
+    set i [interp create]
+    $i eval [list source $corners]
+    set out {}
+    foreach f [lsort [glob -directory [file join $::root designs tubias_n4 bench] *.spice]] {
+        set b [file rootname [file tail $f]]
+        set cs [lmap c [$i eval corners_of calls] {expr {[$i eval [list bench_runs calls $c $b]] ? $c : [continue]}}]
+        if {[llength $cs]} { dict set out $b [lsort $cs] }
+    }
+    interp delete $i
+    return $out
+}
+proc test_calls_form_corners {} {
+    set pair [lsort {tt_27_nom ss_0_low ff_80_high sf_0_low fs_0_low}]
+    set fed [lsort {tt_27_nom ss_0_low_rhigh fs_80_high_rlow}]
+    set want [dict create lg $pair lg_ptat $fed op $pair op_ptat $fed psrr $pair psrr_ptat $fed \
+        startup fs_80_low startup_ptat fs_80_low_rhigh]
+    set src [file join $::root sim corners.tcl]
+    set got [calls_form_table $src]
+    if {[lsort -stride 2 $got] ne [lsort -stride 2 $want]} { fail "the calls form runs [lsort -stride 2 $got], not [lsort -stride 2 $want]" }
+    set dir [file join $::tbuild calls_form_corners]
+    file mkdir $dir
+    set text [slurp $src]
+    foreach {what from to} [list \
+        "the start-up benches at every short corner" "set calls_weakest_only {startup startup_ptat}" "set calls_weakest_only {}" \
+        "the supply sweep added"                     "set calls_benches \x7bop psrr lg"               "set calls_benches \x7bsupply op psrr lg" \
+        "a corner added to the short form's"         "set res_short    {ss_0_low_rhigh fs_80_high_rlow}" "set res_short    {ss_0_low_rhigh fs_80_high_rlow tt_27_high_rlow}" \
+    ] {
+        if {[string first $from $text] < 0} { fail "sim/corners.tcl has no '$from' to plant $what in" }
+        set f [file join $dir corners.tcl]
+        spit $f [string map [list $from $to] $text]
+        if {[lsort -stride 2 [calls_form_table $f]] eq [lsort -stride 2 $want]} { fail "planted ($what): the calls form's corners read as the README's" }
+    }
+    note "the calls form: op, psrr and lg at the five short corners, their fed block's at typical and R low/high, startup at fs_80_low and startup_ptat at fs_80_low_rhigh alone, no other bench; three planted copies differ"
+}

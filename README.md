@@ -463,17 +463,19 @@ the 4-load configuration's call goes through `make signoff FORM=calls`, is kille
 run, is started again (it keeps the stages that ended and the results written, and signs off), and
 then through `make signoff FIRST=1`, which must fail at the schematic's check on the start-up row.
 
-`make test` takes a fixed list of calls beyond the configurations through the calls form, the lighter
-check (`tests/cases/calls.tsv`, `tests/test_calls.tcl`): each parameter at both ends of its range, the
-cmiller/iref ratio at both of its, the most loads the pass current allows, every OTA cell, and pass
-widths whose fingers were odd multiples of the grid as given (6.5u, 2.03u, 13.35u). Every one must
-sign off. `test_calls_cover` holds what the list covers, each term with a planted case (a range's
-end moved one step beyond the list, a cell size added, the odd widths as drawn, a refused call, a
-call listed twice, garbled lists); `test_calls_row_pairings` holds that the calls put an OTA block of
-a larger inverter across VPWR from a row of loads and across VGND; `test_calls_signoff_fails` takes
-a call through a copy of the tree with two deliberate test bugs (the layout's gate failing, the list
-without its `rej_dc` line), which must fail at those two stages and pass the others, and holds
-that `make layout`, `make drc` and `make lvs` on that copy exit non-zero.
+`make test` takes a fixed list of calls beyond the configurations through the calls form, the
+lighter check (`tests/cases/calls.tsv`, `tests/test_calls.tcl`): each parameter at both ends of its
+range, the cmiller/iref ratio at both of its, the most loads the pass current allows, every OTA
+cell, and pass widths whose fingers were odd multiples of the grid as given (6.5u, 2.03u, 13.35u).
+Every one must sign off. `test_calls_cover` holds what the list covers, each term with a planted
+case (a range's end moved one step beyond the list, a cell size added, the odd widths as drawn, a
+refused call, a call listed twice, garbled lists); `test_calls_row_pairings` holds that the calls
+put an OTA block of a larger inverter across VPWR from a row of loads and across VGND;
+`test_calls_form_corners` holds the calls form's corners bench by bench against `FORM=calls` as
+described above, with three planted copies; `test_calls_signoff_fails` takes a call through a copy
+of the tree with two deliberate test bugs (the layout's gate failing, the list without its `rej_dc`
+line), which must fail at those two stages and pass the others, and holds that `make layout`, `make
+drc` and `make lvs` on that copy exit non-zero.
 
 `make draw N=20 SEED=1` is a score, not a gate: N calls drawn at random from the accepted ranges
 (each parameter on its own step, the OTA cell among the seven; a draw the generator refuses is drawn
