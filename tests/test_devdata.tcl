@@ -209,7 +209,9 @@ proc rejdc_compare {cmp} {
 # either order, every call of a tie kept, a figure that is no number the least favourable of all;
 # and each of those lines vouches for a figure no better than the sweep's least favourable
 # on either view, so that every call of the sweep reads as the list says; a row of the sweep the
-# list does not hold (the start-up rows) holds its limit at its least favourable figure
+# list does not hold (the start-up rows) holds its limit at its least favourable figure. Planted:
+# each * line one printed step better than the sweep, a figure garbled in the sweep, a row missing
+# from it, each of which must fail
 set ::range_worst_script [file join $::root analysis range_worst.tcl]
 proc test_range_worst_lines {} {
     set ::range_worst_procs_only 1
@@ -228,13 +230,36 @@ proc test_range_worst_lines {} {
         set got [lindex [least_favourable $r $lines] 0]
         if {$got ne $want} { fail "least favourable of [join $lines { | }]: $got, not $want" }
     }
-    # the three lines against the committed sweep
+    # the lines against the committed sweep
     source [file join $::root check unmet.tcl]
-    set sweep [read_tsv [file join $::root doc devdata range_worst.tsv]]
-    set rows $::rows
-    set worst [least_favourable $rows [lmap s $sweep {join [dict values $s] \t}]]
+    set sweep [lmap s [read_tsv [file join $::root doc devdata range_worst.tsv]] {join [dict values $s] \t}]
     set list [tubias::unmet::read [file join $::root spec unmet.tsv]]
+    lassign [range_worst_problems $::rows $sweep $list] p seen
+    if {[llength $p]} { fail [join $p "; "] }
+    # planted: each * line one printed step better than the sweep's least favourable (it must no
+    # longer vouch for it), a figure garbled in the sweep, a row missing from it
+    set planted 0
+    foreach {row better} {supply "1.50 V" rej_dc "15.81 dB" sys_rej_dc "15.78 dB" sys_ipair "426.9 nA" sys_iload27 "41.35 %"} {
+        set l2 [lmap l $list {expr {[dict get $l row] eq $row ? [dict replace $l figure $better] : $l}}]
+        if {$l2 eq $list} { fail "the list has no $row line to plant in" }
+        lassign [range_worst_problems $::rows $sweep $l2] p2
+        if {![llength $p2] || ![string match "$row, *worse than the line's $better*" [lindex $p2 0]]} { fail "planted $row at $better: [join $p2 {; }]" }
+        incr planted
+    }
+    set i [lsearch -regexp $sweep {^rej_dc\t}]
+    lassign [range_worst_problems $::rows [lreplace $sweep $i $i [join [lreplace [split [lindex $sweep $i] \t] end end 15.9x] \t]] $list] p2
+    if {![llength $p2]} { fail "a garbled figure in the sweep passes" }
+    lassign [range_worst_problems $::rows [lsearch -all -inline -not -regexp $sweep {^sys_ipair\t}] $list] p2
+    if {![string match "*not 14*" [join $p2]]} { fail "the sweep without sys_ipair: [join $p2 {; }]" }
+    note "least favourable in both orders, ties and nan; the lines vouch for the sweep's least favourable: [join $seen {; }]; $planted lines one step better, a garbled figure and a missing row fail"
+}
+
+# The * lines of LIST (tubias::unmet::read) against the sweep's lines SWEEP (range_worst.tsv, tab
+# separated, no header) of the rows ROWS (range_worst.tcl's): {problems seen}
+proc range_worst_problems {rows sweep list} {
+    set p {}
     set seen {}
+    set worst [least_favourable $rows $sweep]
     foreach w $worst {
         lassign $w row view ids c x
         set l [lsearch -inline -index 0 [lmap l $list {list [dict get $l row] $l}] $row]
@@ -242,18 +267,18 @@ proc test_range_worst_lines {} {
         if {$l eq ""} {
             # a row the list does not hold: its least favourable figure holds the limit
             set lim [tubias::spec_limit $table $row]
-            if {![string is double -strict $x] || ![tubias::limit_holds $lim $x]} { fail "$row, $view: the sweep's least favourable $x at $c ([join $ids {, }]) fails its limit [dict get [tubias::spec_row $table $row] limit], and the list has no line for it" }
+            if {![string is double -strict $x] || ![tubias::limit_holds $lim $x]} { lappend p "$row, $view: the sweep's least favourable $x at $c ([join $ids {, }]) fails its limit [dict get [tubias::spec_row $table $row] limit], and the list has no line for it"; continue }
             lappend seen "$row $view $x (holds)"
             continue
         }
         set l [lindex $l 1]
-        if {[dict get $l design] ne "*"} { fail "the line of $row is not a * line" }
+        if {[dict get $l design] ne "*"} { lappend p "the line of $row is not a * line" }
         set y [lindex [tubias::unmet::figure [dict get $l figure]] 0]
         set side [lindex [dict get $rows $row] 1]
-        if {![string is double -strict $x] || ($side eq "max" ? $x > $y : $side eq "absmax" ? abs($x) > abs($y) : $x < $y)} { fail "$row, $view: the sweep's least favourable $x at $c ([join $ids {, }]) is worse than the line's [dict get $l figure]" }
-        if {[string first "make range-worst" [dict get $l run]] < 0} { fail "the line of $row does not name its sweep (make range-worst) in its run column" }
+        if {![string is double -strict $x] || ($side eq "max" ? $x > $y : $side eq "absmax" ? abs($x) > abs($y) : $x < $y)} { lappend p "$row, $view: the sweep's least favourable $x at $c ([join $ids {, }]) is worse than the line's [dict get $l figure]"; continue }
+        if {[string first "make range-worst" [dict get $l run]] < 0} { lappend p "the line of $row does not name its sweep (make range-worst) in its run column" }
         lappend seen "$row $view $x"
     }
-    if {[llength $seen] != 2 * [dict size $rows]} { fail "the sweep holds [llength $seen] rows and views, not [expr {2 * [dict size $rows]}]: $seen" }
-    note "least favourable in both orders, ties and nan; the lines vouch for the sweep's least favourable: [join $seen {; }]"
+    if {[llength $seen] != 2 * [dict size $rows]} { lappend p "the sweep holds [llength $seen] rows and views, not [expr {2 * [dict size $rows]}]: $seen" }
+    return [list $p $seen]
 }
