@@ -482,12 +482,21 @@ drc` and `make lvs` on that copy exit non-zero.
 again and counted), each through `make signoff`'s sign-off in its short form (`FORM=calls` for the
 lighter check), JOBS calls at a time on one job each, and the fraction that signs off. It prints a
 line for `spec/unmet.tsv` (row `call:NAME`, the form) for each call that does not. With the calls
-form (the only one the draw ran before commit 912c156) it was run at commit ce0d98f on two cores (`taskset -c 0,1 make draw N=20 SEED=1 JOBS=2`): 20 of 20 calls signed off, in
-20 min 37 s; 46 draws were refused on the way (32 by the pass current, 13 by the cmiller/iref
-ratio, 1 by the area row). Run again at commit ec62686 with seed 2 (`taskset -c 0,1 make draw N=20
-SEED=2 JOBS=2`, beside a `make` on the other six cores): 20 of 20 signed off, in 18 min 33 s; 44
-draws refused (24 by the pass current, 16 by the cmiller/iref
-ratio, 4 by the area row).
+form (the only one the draw ran before commit 912c156) it was run at commit ce0d98f on two cores
+(`taskset -c 0,1 make draw N=20 SEED=1 JOBS=2`): 20 of 20 calls signed off, in 20 min 37 s; 46 draws
+were refused on the way (32 by the pass current, 13 by the cmiller/iref ratio, 1 by the area row).
+Run again at commit ec62686 with seed 2 (`taskset -c 0,1 make draw N=20 SEED=2 JOBS=2`, beside a
+`make` on the other six cores): 20 of 20 signed off, in 18 min 33 s; 44 draws refused (24 by the
+pass current, 16 by the cmiller/iref ratio, 4 by the area row). In the short form, make draw's
+default since commit 912c156, at commit 9b506af on six cores beside a `make test` on the other two
+(`taskset -c 2-7 make draw N=6 SEED=20261219 JOBS=6`, on a clean clone with CACE installed first): 6
+of 6 calls signed off, in 21 min 6 s; 25 draws refused (18 by the pass current, 6 by the
+cmiller/iref ratio, 1 by the area row). At commit 5b2f9a6 on two cores (`taskset -c 2,3 make draw
+N=2 SEED=20261219 JOBS=2`, the same way, beside a `make test` on two other cores and, for its first
+17 minutes, a `make signoff` on four): the same seed's first two calls signed off, in 37 min 15 s;
+16 draws refused (12 by the pass current, 3 by the cmiller/iref ratio, 1 by the area row). On one
+job each, call_0 took 17 min 34 s and call_1 (49 loads, `inv_6`) 36 min 34 s, CACE 493 s and 957 s
+of it.
 
 In `make test` on two cores at commit ec62686 (`CI=true taskset -c 0,1 bash .ci/run`, Debian's
 Python) all seven calls signed off, in 287 s side by side: each 10 to 38 s to generate (the area
