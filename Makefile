@@ -5,7 +5,7 @@ BUILD    := build
 JOBS     ?= $(shell nproc)
 TCLSH    := tclsh
 
-.PHONY: help all designs netlist layout drc lvs pex sim-short sim-full check-short check-full sim-cx-short sim-cx-full check-cx-short check-cx-full signoff draw datasheet characterise venv test devdata ota-size doc lg-break rej-dc-attempts range-worst area-fixture clean
+.PHONY: help all designs netlist layout drc lvs pex sim-short sim-full check-short check-full sim-cx-short sim-cx-full check-cx-short check-cx-full signoff draw datasheet characterise venv test devdata ota-size doc lg-break rej-dc-attempts supply-attempts range-worst area-fixture clean
 .DEFAULT_GOAL := all
 
 help:            ## this list
@@ -84,6 +84,11 @@ rej-dc-attempts: ## the three design attempts at the VDDctrl rejection at DC, ev
 	@$(TCLSH) analysis/rej_dc_attempts.tcl run $(BUILD)/rej_dc_attempts $(JOBS)
 	@$(TCLSH) analysis/rej_dc_attempts.tcl summary $(BUILD)/rej_dc_attempts doc/devdata/rej_dc_attempts.tsv
 	@$(TCLSH) analysis/rej_dc_attempts.tcl report doc/devdata/rej_dc_attempts.tsv doc/rej-dc-attempts.md
+
+supply-attempts: ## the three design attempts at the specification's global supply, 0.9 V ±10 %: every corner of the full form at 0.81, 0.90 and 0.99 V on the schematic of the 4-load pair as each attempt changes it -> doc/devdata/supply_attempts.tsv and the tables of doc/supply-attempts.md
+	@$(TCLSH) analysis/supply_attempts.tcl run $(BUILD)/supply_attempts $(JOBS)
+	@$(TCLSH) analysis/supply_attempts.tcl summary $(BUILD)/supply_attempts doc/devdata/supply_attempts.tsv
+	@$(TCLSH) analysis/supply_attempts.tcl report doc/devdata/supply_attempts.tsv doc/supply-attempts.md
 
 lg-break:        ## the loop-gain probe at the sense pins against the error amplifier's input, on the whole block's extraction at the short form's corners (after make layout sim-cx-short) -> doc/devdata/lg_break.tsv
 	@$(TCLSH) analysis/lg_break.tcl $(BUILD) doc/devdata/lg_break.tsv $(DESIGNS)

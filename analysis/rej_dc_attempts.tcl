@@ -27,10 +27,17 @@ package require tubias
 namespace import tubias::slurp tubias::spit tubias::read_tsv
 source [file join $root sim corners.tcl]
 
-proc die {msg} { puts stderr "rej_dc_attempts: $msg"; exit 1 }
+proc die {msg} { puts stderr "$::study_name: $msg"; exit 1 }
 
 set attempts {today a1 a2 a3}
 set benches  {op lg psrr aggr startup mc}
+# the study's name in its messages and files, and the prefix of its tables in the document
+set study_name   rej_dc_attempts
+set table_prefix rejdc_
+# a bench that wrote no result: the rejection study stops (every bench ran on these pairs); the
+# supply study records it as a figure that fails its row (a pair that does not converge at
+# 0.81 V is a finding, not a pass)
+set missing_fails 0
 
 #---- the attempts' numbers, each with its reason ----
 # a1: the VDDctrl replica's body on its own source holds VDDctrl at Vref + |Vgs,p| without the
@@ -201,6 +208,16 @@ proc netlist_lines {text} {
     return [lsort $out]
 }
 
+# the study's design folder SDES of attempt A: the design's dict and its benches, each changed
+# as the attempt says (the supply study, analysis/supply_attempts.tcl, writes its own)
+proc study_inputs {d a ddir p sdes} {
+    global benches
+    file copy [file join $ddir tubias.design] $sdes
+    foreach b $benches {
+        spit [file join $sdes bench $b.spice] [attempt_bench $a [slurp [file join $ddir bench $b.spice]]]
+    }
+}
+
 proc do_run {build jobs designs corners atts} {
     global root benches
     set mks {}
@@ -220,12 +237,9 @@ proc do_run {build jobs designs corners atts} {
             set sbld [file join $top build]
             file delete -force $sdes [file join $sbld netlist]
             file mkdir [file join $sdes bench] [file join $sbld netlist schematic]
-            file copy [file join $ddir tubias.design] $sdes
-            foreach b $benches {
-                spit [file join $sdes bench $b.spice] [attempt_bench $a [slurp [file join $ddir bench $b.spice]]]
-            }
+            study_inputs $d $a $ddir $p $sdes
             set net [file join $sbld netlist schematic]
-            spit [file join $net tubias_pair.spice] "* $d, attempt $a (analysis/rej_dc_attempts.tcl)\n[study_spice tubias_pair [attempt_circuit $a $p]]"
+            spit [file join $net tubias_pair.spice] "* $d, attempt $a (analysis/[set ::study_name].tcl)\n[study_spice tubias_pair [attempt_circuit $a $p]]"
             file copy -force [file join $xs netlist schematic tubias_ota.spice] [file join $net tubias_ota.spice]
             if {[catch {exec tclsh [file join $root sim run.tcl] plan $sdes $sbld full} msg]} { die "plan of $d/$a: $msg" }
             set mk [file join $sbld full.mk]
@@ -243,8 +257,9 @@ proc do_run {build jobs designs corners atts} {
     }
     set t0 [clock seconds]
     set rc [catch {exec make --no-print-directory -k -j$jobs {*}$mks all >@ stdout 2>@ stderr}]
-    puts "rej_dc_attempts: [llength $designs] designs x [llength $atts] attempts in [expr {[clock seconds] - $t0}] s on $jobs jobs"
-    if {$rc} { die "a bench failed (make exit); see the logs under $build" }
+    puts "$::study_name: [llength $designs] designs x [llength $atts] attempts in [expr {[clock seconds] - $t0}] s on $jobs jobs"
+    if {$rc && !$::missing_fails} { die "a bench failed (make exit); see the logs under $build" }
+    if {$rc} { puts "$::study_name: a bench wrote no result (make exit); the summary counts each as a failed figure" }
 }
 
 #---- summary ----
@@ -261,14 +276,24 @@ proc rows_held {} {
 }
 
 # the least favourable of VALS (corner value pairs) for limit LIM: the least for at least, the
-# most for at most, the farthest from zero for within ±
+# most for at most and for the supply row's lowest supply, the farthest from zero for within ±
 proc worst_of {lim vals} {
     set best {}
     foreach {c v} $vals {
-        set k [switch [lindex $lim 0] { ge { expr {-$v} } le { expr {$v} } abs { expr {abs($v)} } }]
+        set k [switch [lindex $lim 0] { ge { expr {-$v} } le - supply { expr {$v} } abs { expr {abs($v)} } }]
         if {$best eq "" || $k > [lindex $best 0]} { set best [list $k $c $v] }
     }
     return [lrange $best 1 2]
+}
+
+# does the figure X hold LIM: the supply row's lowest supply holds at or below the
+# specification's lowest (its nominal less its tolerance); every other kind as the check reads it
+proc holds {lim x} {
+    if {[lindex $lim 0] eq "supply"} {
+        lassign $lim - nom pc
+        return [expr {$x <= $nom * (1 - $pc / 100.0) + 1e-9}]
+    }
+    return [tubias::limit_holds $lim $x]
 }
 
 # the least and the most of NUMS
@@ -285,17 +310,20 @@ proc do_summary {build out designs} {
             if {![file isdirectory $sbld]} { continue }
             # every result the run planned must be there: a bench that did not run is no pass
             if {[catch {slurp [file join $sbld full.mk]} mk] || ![regexp {all: ([^\n]*(?:\\\n[^\n]*)*)\n} $mk -> targets]} { die "$d/$a: no plan (full.mk) in $sbld" }
+            # the corners each bench was planned at
+            set planned {}
             foreach tg [string map {\\ { }} $targets] {
-                if {![file exists $tg]} { die "$d/$a: no result $tg (the run did not finish)" }
+                if {![file exists $tg] && !$::missing_fails} { die "$d/$a: no result $tg (the run did not finish)" }
+                dict lappend planned [file rootname [file tail $tg]] [file tail [file dirname $tg]]
             }
             foreach row [rows_held] {
                 lassign $row id b key attt lim ltext
                 set vals {}; set nan {}
-                foreach cdir [lsort [glob -nocomplain -type d -directory $sbld *_*_*]] {
-                    set c [file tail $cdir]
+                foreach c [expr {[dict exists $planned $b] ? [lsort [dict get $planned $b]] : {}}] {
                     if {$attt && $c ne $typical} { continue }
-                    set f [file join $cdir $b.res]
-                    if {![file exists $f]} { continue }
+                    set f [file join $sbld $c $b.res]
+                    # a bench that wrote no result (missing_fails): a figure that fails its row
+                    if {![file exists $f]} { lappend nan $c; continue }
                     if {![regexp -line "^$key (\\S+)\$" [slurp $f] -> v]} { die "$d/$a $c/$b.res: no line $key" }
                     # a measurement that found nothing (nan) is a figure that fails its row
                     if {[catch {expr {double($v)}} x] || $x != $x} { lappend nan $c; continue }
@@ -309,12 +337,12 @@ proc do_summary {build out designs} {
                 }
                 lassign [worst_of $lim $vals] wc wv
                 lassign [range_of [lmap {c v} $vals {set v}]] lo hi
-                lappend lines [join [list $d $a $id $ltext [format %.4g $wv] $wc [expr {[tubias::limit_holds $lim $wv] ? "yes" : "no"}] $n [format %.4g $lo] [format %.4g $hi]] \t]
+                lappend lines [join [list $d $a $id $ltext [format %.4g $wv] $wc [expr {[holds $lim $wv] ? "yes" : "no"}] $n [format %.4g $lo] [format %.4g $hi]] \t]
             }
         }
     }
     spit $out "[join $lines \n]\n"
-    puts "rej_dc_attempts: wrote $out"
+    puts "$::study_name: wrote $out"
     # and every figure at the short form's corners, which a test simulates again
     set clines [list [join {design attempt corner row figure} \t]]
     foreach d $designs {
@@ -334,7 +362,7 @@ proc do_summary {build out designs} {
     }
     set cout [file rootname $out]_corners.tsv
     spit $cout "[join $clines \n]\n"
-    puts "rej_dc_attempts: wrote $cout"
+    puts "$::study_name: wrote $cout"
 }
 
 #---- report: one table per design, a row of the spec table a line, an attempt a column ----
@@ -361,14 +389,14 @@ proc do_report {tsv doc out} {
         foreach id $ids {
             lappend lines "| $id | [dict get $cell $id limit] | [join [lmap a $attempts {expr {[dict exists $cell $id $a] ? [dict get $cell $id $a] : "—"}}] { | }] |"
         }
-        set m "<!--t:rejdc_$d-->"
+        set m "<!--t:$::table_prefix$d-->"
         set a [string first $m $t]
         set b [string first "<!--/t-->" $t $a]
         if {$a < 0 || $b < 0} { die "$doc has no table $m ... <!--/t-->" }
         set t "[string range $t 0 [expr {$a + [string length $m] - 1}]]\n[join $lines \n]\n[string range $t $b end]"
     }
     spit $out $t
-    puts "rej_dc_attempts: wrote $out"
+    puts "$::study_name: wrote $out"
 }
 
 # the tests source this file for its procs alone
