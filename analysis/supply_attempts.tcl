@@ -48,24 +48,49 @@ set a2_ibias 1e-9
 set a2_vref  0.35
 set a2_wpass 20
 # a3: VSSctrl below ground. VDDctrl stays under the global rail; the loads' span reaches below
-# ground to a3_vnn's rail (an ideal source standing for the on-chip charge pump, whose own
-# current, clock, ripple and area are studied apart: doc/supply-attempts.md, attempt 3). The
-# error amplifiers' and the VSSctrl side's NMOS devices sit on that rail (their p-well isolated
-# by a deep n-well), so that the amplifiers' inputs work at Vref near ground.
+# ground towards a rail VNN (a controlled source standing for the on-chip charge pump, whose own
+# current, clock, ripple and area are studied apart: doc/supply-attempts.md, attempt 3), which the
+# NMOS bias, the amplifiers' NMOS devices and the VSSctrl pass device sit on (their p-well isolated
+# by a deep n-well). Each number was chosen with the study's runs at six to eight corners
+# (doc/supply-attempts.md, attempt 3, lists them):
+# half a nanoampere per unit: the pump takes from the supply at least the current it delivers, so
+# the VSSctrl side's current counts twice against the pair's 300 nA
 set a3_iref 0.5e-9
+# Vref near ground, so that VDDctrl = Vref + |Vgs,p| leaves the pass device 100 mV at sf, 0 °C,
+# 0.81 V (0.10 V left 85 mV)
 set a3_vref 0.08
+# VNN at the nominal supply (in proportion elsewhere): the VSSctrl pass device 100 mV or more
+# below VSSctrl, which sits 0.3 V below ground at the cold corners
 set a3_vnn  -0.80
-# the amplifiers' tails, in units of the bias (the drawn pair's two long devices in series make a
-# sixteenth): at half a nanoampere per unit a sixteenth slews the 4 pF Miller capacitor at 8 V/s,
-# too slowly for the start-up row without the drawn pair's assist MSP (see a3 below): a whole
-# unit (a quarter left VDDctrl 31 mV short of its end after 20 ms at sf, 0 °C, 0.81 V; one and a
-# half units took the VSSctrl loop's phase margin to 41° at fs, 80 °C, 0.81 V)
-set a3_tail 1.0
-# the replica's sink, without its cascode, works at a drain voltage of Vref (3.1 kT/q at 27 °C,
-# against its diode's 0.28 V) and carries about 1 - exp(-3.1) = 95.5 % of its units' current: 51
-# units for the replica's 48 (at typical the loads read -4.7 % with 48, -2.7 % with 50: the study's
-# runs at six corners, doc/supply-attempts.md)
-set a3_sink 51
+# the amplifiers' tails in units of the bias (the drawn pair's two long devices in series make a
+# sixteenth): without the drawn pair's start-up assist MSP a sixteenth at 0.5 nA slews the Miller
+# capacitor at 8 V/s; the VSSctrl tail one unit, the VDDctrl tail two (one left the start-up at
+# 13.0 ms at sf, 0 °C, 0.81 V; more than two slowed it again)
+set a3_tail  1
+set a3_tailp 2
+# the Miller capacitors in squares of the drawn array (4 squares, 4 pF): VDDctrl's 3 (start-up
+# 7.5 ms against 9.3 ms with 4, phase margin 50° at ss, 0 °C, 0.99 V against 41° with 2 and a
+# tail of two units); VSSctrl's 2, with a decoupling MIM capacitor of 8 squares from VSSctrl to
+# ground: VNN follows the supply, and the Miller capacitor from the VSSctrl pass gate, which
+# rides on VNN, carries the supply's ripple onto VSSctrl (7.1 dB at 100 kHz at ff, 80 °C with 4
+# squares and no decoupling, 9.2 dB with 2 and 4 squares, 11.2 dB with 2 and 8)
+set a3_cpmf 3
+set a3_cnmf 2
+set a3_cdn  8
+# the replica's sink on ground without its cascode, its drain at Vref (3.1 kT/q at 27 °C): a low
+# impedance at the replica drain keeps the VDDctrl loop's phase margin (the sink on VNN with its
+# cascode gave 17 to 35° at ss, 0 °C, 0.99 V); at that drain voltage a unit carries about
+# 1 - exp(-3.1) = 95.5 % of its current: 51 units for the replica's 48; its gate from a diode of
+# a3_sdiode units on ground fed by as many PMOS units of the bias (one unit read 6.0 % for the
+# regulator's share of the mismatch, against 5 %)
+set a3_sink   51
+set a3_sdiode 8
+# the PMOS bias at a3_pscale times the drawn width over half the drawn length: the 01v8 pfet's
+# threshold at 0.81 V (1.07 V at ss, 0 °C for the drawn W 2, L 4) left the drawn mirror without its
+# current; a low-Vt mirror leaked more than Iref at fs, 80 °C
+set a3_pscale 4
+# the VDDctrl pass device as drawn (4 and 8 um moved the start-up by 0.3 and 0.7 ms only)
+set a3_wpass 2
 
 # the design dict of attempt A from the design's dict P
 proc attempt_dict {a p} {
@@ -117,37 +142,44 @@ proc attempt_circuit {a p} {
             set c [dev_kind $c {MNP} nfet_lvt]
         }
         a3 {
-            # Vref near ground. The VDDctrl amplifier keeps its NMOS pair and PMOS mirror, whose
-            # output reaches from near the supply down to the pair's sources, below ground: the
-            # pair and its tail sit on the negative rail VNN (bodies there too, an isolated
-            # p-well in a deep n-well), the tail mirrored from a diode on VNN that one PMOS unit
-            # of the bias feeds. The replica's sink loses its cascode (the replica drain sits at
-            # Vref). The VSSctrl amplifier's NMOS mirror and the VSSctrl pass device sit on VNN.
-            foreach n {MP1 MP2} { set c [dev_set $c $n B VNN] }
-            # each tail two devices in series of the bias unit's width, a3_tail of a unit in all
-            set tl [expr {[dict get $p mir_ln] / (2.0 * $::a3_tail)}]
-            set c [dev_set $c MNTP S tq B VNN G bnn W [dict get $p mir_wn] L $tl]
-            set c [dev_set $c MNTQ S VNN B VNN G bnn W [dict get $p mir_wn] L $tl]
-            set c [dev_add $c [tubias::mos MPBN pfet bnn pb VDD VDD [dict get $p mir_wp] [dict get $p mir_lp]]]
-            set c [dev_add $c [tubias::mos MDNN nfet bnn bnn VNN VNN [dict get $p mir_wn] [dict get $p mir_ln]]]
+            # Vref near ground; VSSctrl below it. The NMOS bias sits on the negative rail VNN
+            # (bodies there too, an isolated p-well in a deep n-well): the IREF diode and its
+            # cascode and the PMOS bias diode's sink, whose drain (the PMOS gate) goes near
+            # ground at the slow cold corners. The VDDctrl amplifier keeps its NMOS pair and
+            # PMOS mirror, its output reaching from near the supply down to the pair's sources,
+            # below ground: the pair and its tail on VNN. The VSSctrl amplifier's NMOS mirror
+            # and the VSSctrl pass device sit on VNN.
+            foreach n {MCN MCRP MCDP MP1 MP2} { set c [dev_set $c $n B VNN] }
+            foreach n {MDN MNRP MNDP MN3 MN4 MNP} { set c [dev_set $c $n S VNN B VNN] }
+            # each amplifier's tail two devices in series of the bias unit's width, a3_tailp
+            # (VDDctrl) and a3_tail (VSSctrl) units of the bias in all
+            set tl [expr {[dict get $p mir_ln] / (2.0 * $::a3_tailp)}]
+            set c [dev_set $c MNTP S tq B VNN W [dict get $p mir_wn] L $tl]
+            set c [dev_set $c MNTQ S VNN B VNN W [dict get $p mir_wn] L $tl]
+            set w [expr {[dict get $p mir_wp] * $::a3_pscale / 2.0}]
+            set l [expr {[dict get $p mir_lp] / 2.0}]
+            foreach n {MDP MPRN} { set c [dev_set $c $n W $w L $l] }
+            foreach n {MPTN MPTR} { set c [dev_set $c $n W $w L [expr {$l / (2.0 * $::a3_tail)}]] }
+            # the replica's sink on ground, without its cascode, a3_sink units, its gate from a
+            # diode of its own on ground that as many PMOS units of the bias feed
             dict set c devices [lsearch -all -inline -not -index 0 [dict get $c devices] MCRP]
-            set c [dev_set $c MNRP D xp m $::a3_sink]
-            foreach n {MN3 MN4 MNP} { set c [dev_set $c $n S VNN B VNN] }
+            set c [dev_set $c MNRP D xp S VSS B VSS G bns m $::a3_sink]
+            set c [dev_add $c [tubias::mos MPBS pfet bns pb VDD VDD $w $l $::a3_sdiode]]
+            set c [dev_add $c [tubias::mos MDS nfet bns bns VSS VSS [dict get $p mir_wn] [dict get $p mir_ln] $::a3_sdiode]]
             # MSP (the start-up assist from the replica drain to the pass gate) would conduct
             # whenever the pass gate sits below Vref, as it now must at the cold corners: the
             # attempt has none; MSQ (the overshoot assist on the mirror's diode) keeps its levels
             dict set c devices [lsearch -all -inline -not -index 0 [dict get $c devices] MSP]
-            # the PMOS bias at eight times its width over length (W 4, L 1; each tail two devices
-            # W 1, L 2): at 0.81 V the 01v8 pfet's threshold (1.0 V at ss, 0 °C in the kit's
-            # models) leaves the drawn mirrors (W 2, L 4) without the current they carry; a
-            # low-Vt mirror leaks more than Iref at fs and ff, 80 °C, where its diode then sits
-            # at Vsg ≈ 13 mV and its outputs copy by their drain voltage (the study's first runs,
-            # doc/supply-attempts.md). The VSSctrl pair is of the low-Vt kind (its inputs near
-            # ground); the pass device, which must turn off, stays 01v8, its gate driven below
-            # ground instead.
-            foreach n {MDP MPRN MPBN} { set c [dev_set $c $n W [expr {4 * [dict get $p mir_wp] / 2.0}] L [expr {[dict get $p mir_lp] / 4.0}]] }
-            foreach n {MPTN MPTR} { set c [dev_set $c $n W [expr {4 * [dict get $p mir_wp] / 2.0}] L [expr {[dict get $p mir_lp] / 4.0 / (2.0 * $::a3_tail)}]] }
+            # the PMOS bias widened (a3_pscale); the VSSctrl pair of the low-Vt kind (its inputs
+            # near ground); the pass device, which must turn off, stays 01v8, its gate driven
+            # below ground instead
             set c [dev_kind $c {MN1 MN2} pfet_lvt]
+            set c [dev_set $c MPP W $::a3_wpass]
+            set c [dev_set $c CP MF $::a3_cpmf]
+            set c [dev_set $c CN MF $::a3_cnmf]
+            if {$::a3_cdn > 0} {
+                set c [dev_add $c [list CDN mim [dict create c0 VSSC c1 VSS] [dict create W [dict get $p mim_side] L [dict get $p mim_side] MF $::a3_cdn]]]
+            }
             dict set c pins [concat [dict get $c pins] VNN]
         }
     }
