@@ -263,6 +263,10 @@ proc do_run {build jobs designs corners atts} {
 }
 
 #---- summary ----
+# a figure of row ID as the study reads it from its bench's result X (design D, attempt A,
+# corner C): as the bench gives it here; the supply study adds a part simulated apart
+proc adjust_figure {d a c id x} { return $x }
+
 # rows of spec/spec.tsv held by these benches, with a limit (no info row, no spread)
 proc rows_held {} {
     global benches
@@ -327,6 +331,8 @@ proc do_summary {build out designs} {
                     if {![regexp -line "^$key (\\S+)\$" [slurp $f] -> v]} { die "$d/$a $c/$b.res: no line $key" }
                     # a measurement that found nothing (nan) is a figure that fails its row
                     if {[catch {expr {double($v)}} x] || $x != $x} { lappend nan $c; continue }
+                    set x [adjust_figure $d $a $c $id $x]
+                    if {[catch {expr {double($x)}} x] || $x != $x} { lappend nan $c; continue }
                     lappend vals $c $x
                 }
                 if {![llength $vals] && ![llength $nan]} { continue }
@@ -343,7 +349,7 @@ proc do_summary {build out designs} {
     }
     spit $out "[join $lines \n]\n"
     puts "$::study_name: wrote $out"
-    # and every figure at the short form's corners, which a test simulates again
+    # and every figure at the short form's corners as its bench gives it, which a test simulates again
     set clines [list [join {design attempt corner row figure} \t]]
     foreach d $designs {
         foreach a $attempts {
@@ -399,6 +405,26 @@ proc do_report {tsv doc out} {
     puts "$::study_name: wrote $out"
 }
 
+# the arguments of run: BUILD JOBS [DESIGN ...] [--corners C1,...] [--attempts A1,...] [--set
+# NAME=VALUE ...] -> {build jobs designs corners attempts}; no design named: DEFAULT
+proc run_args {argv default} {
+    set argv [lassign $argv build jobs]
+    set designs {}; set corners {}; set atts $::attempts
+    while {[llength $argv]} {
+        set argv [lassign $argv x]
+        switch -- $x {
+            --corners  { set argv [lassign $argv v]; set corners [split $v ,] }
+            --attempts { set argv [lassign $argv v]; set atts [split $v ,] }
+            --set      { set argv [lassign $argv v]; lassign [split $v =] k val
+                         if {![info exists ::$k] || ![string match a?_* $k]} { die "--set: no attempt number '$k'" }
+                         set ::$k $val }
+            default    { lappend designs $x }
+        }
+    }
+    if {![llength $designs]} { set designs $default }
+    return [list $build $jobs $designs $corners $atts]
+}
+
 # the tests source this file for its procs alone
 if {[info exists ::rej_dc_attempts_procs]} { return }
 set argv [lassign $argv cmd]
@@ -409,21 +435,7 @@ switch $cmd {
         do_report $tsv $doc $out
     }
     run {
-        set argv [lassign $argv build jobs]
-        set designs {}; set corners {}; set atts $attempts
-        while {[llength $argv]} {
-            set argv [lassign $argv x]
-            switch -- $x {
-                --corners  { set argv [lassign $argv v]; set corners [split $v ,] }
-                --attempts { set argv [lassign $argv v]; set atts [split $v ,] }
-                --set      { set argv [lassign $argv v]; lassign [split $v =] k val
-                             if {![info exists ::$k] || ![string match a?_* $k]} { die "--set: no attempt number '$k'" }
-                             set ::$k $val }
-                default    { lappend designs $x }
-            }
-        }
-        if {![llength $designs]} { set designs [lsort [lmap f [glob [file join $root configs *.args]] {file rootname [file tail $f]}]] }
-        do_run $build $jobs $designs $corners $atts
+        do_run {*}[run_args $argv [lsort [lmap f [glob [file join $root configs *.args]] {file rootname [file tail $f]}]]]
     }
     summary {
         set argv [lassign $argv build out]

@@ -203,6 +203,206 @@ proc rejdc_compare {cmp} {
     return $bad
 }
 
+# The design attempts at the specification's global supply, 0.9 V ±10 % (doc/supply-attempts.md,
+# make supply-attempts): the document's tables are what the committed figures give; every
+# attempt and row ran at every corner of the full form, whose supply corners are the
+# specification's 0.81, 0.90 and 0.99 V; the study's engine reads the supply row's figure (the
+# highest lowest supply) and holds it at the specification's lowest supply; and the committed
+# figures at sf (the kit's fast nfet, slow pfet), 0 °C and 0.81 V, where attempt 3 is weakest,
+# are what the four pairs give when simulated again.
+set ::supply_script [file join $::root analysis supply_attempts.tcl]
+set ::supply_tsv    [file join $::root doc devdata supply_attempts.tsv]
+set ::supply_doc    [file join $::root doc supply-attempts.md]
+
+proc test_supply_attempts_doc_current {} {
+    set out [file join $::tbuild supply-attempts.md]
+    lassign [run tclsh $::supply_script report $::supply_tsv $::supply_doc $out] rc msg
+    if {$rc} { fail $msg }
+    if {[slurp $::supply_doc] ne [slurp $out]} { fail "doc/supply-attempts.md is stale against doc/devdata/supply_attempts.tsv (run the report of make supply-attempts)" }
+    # a retyped figure is written back
+    set bad [regsub {(\| iload \| ±15 \| )[^|]*} [slurp $::supply_doc] {\1-1.0 }]
+    if {$bad eq [slurp $::supply_doc]} { fail "the document has no iload line to retype" }
+    spit [file join $::tbuild supply-attempts.bad.md] $bad
+    lassign [run tclsh $::supply_script report $::supply_tsv [file join $::tbuild supply-attempts.bad.md] [file join $::tbuild supply-attempts.fixed.md]] rc msg
+    if {$rc || [slurp [file join $::tbuild supply-attempts.fixed.md]] ne [slurp $::supply_doc]} { fail "a retyped figure was not rewritten" }
+    # figures of another study fail
+    lassign [run tclsh $::supply_script report [file join $::root doc devdata replica.tsv] $::supply_doc [file join $::tbuild supply-attempts.x.md]] rc msg
+    if {!$rc} { fail "a report from a table of other figures passed" }
+    # every attempt, every row at all 45 corners (one at typical, the supply row at the 15 low-supply ones)
+    set rows [read_tsv $::supply_tsv]
+    foreach a {today a1 a2 a3} {
+        set mine [lmap r $rows {expr {[dict get $r design] eq "tubias_n4" && [dict get $r attempt] eq $a ? $r : [continue]}}]
+        if {[llength $mine] < 20} { fail "$a: [llength $mine] rows in the committed figures" }
+        foreach r $mine {
+            set want [expr {[dict get $r row] in {sys_err mc_reg mc_vos_unit} ? 1 : [dict get $r row] eq "supply" ? 15 : 45}]
+            if {[dict get $r corners] != $want} { fail "$a [dict get $r row]: [dict get $r corners] corners, not $want" }
+        }
+    }
+    # the pump: every corner of the full form at both loads, every figure a number, its VNN peak
+    # where the pair needs it; a retyped figure of its table is written back
+    set pump [read_tsv [file join $::root doc devdata supply_pump.tsv]]
+    if {[llength $pump] != 90} { fail "the pump's figures hold [llength $pump] runs, not 45 corners x 2 loads" }
+    foreach r $pump {
+        dict for {k v} $r { if {$k ni {corner process} && [catch {expr {double($v)}} x]} { fail "the pump at [dict get $r corner], [dict get $r il] A: $k is '$v'" } }
+        if {[dict get $r vnn_max] > -0.42} { fail "the pump at [dict get $r corner], [dict get $r il] A: VNN's peak [dict get $r vnn_max] V, above the -0.42 V the pair needs" }
+    }
+    set bad [regsub {(\| VNN, mean over ten clock periods \(highest\) \| )[^|]*} [slurp $::supply_doc] {\1-0.9 V (tt_27_nom) }]
+    if {$bad eq [slurp $::supply_doc]} { fail "the document has no line of the pump's highest VNN to retype" }
+    spit [file join $::tbuild supply-attempts.bad.md] $bad
+    lassign [run tclsh $::supply_script report $::supply_tsv [file join $::tbuild supply-attempts.bad.md] [file join $::tbuild supply-attempts.fixed.md]] rc msg
+    if {$rc || [slurp [file join $::tbuild supply-attempts.fixed.md]] ne [slurp $::supply_doc]} { fail "a retyped figure of the pump was not rewritten" }
+    note "doc/supply-attempts.md current; [llength $rows] rows of the 4-load pair x 4 pairs, each over every corner; the pump at [llength $pump] runs"
+}
+
+# the study's supply corners are the specification's; the supply row's least favourable figure is
+# the highest, held at the specification's lowest supply; each attempt's pair is what it says
+proc test_supply_attempts_engine {} {
+    set ::supply_attempts_procs 1
+    uplevel #0 [list source $::supply_script]
+    unset ::supply_attempts_procs
+    lassign [tubias::parse_limit [dict get [tubias::spec_row spec.tsv supply] limit]] kind nom pct
+    set p [design_dict [file join $::root designs tubias_n4]]
+    foreach a {today a1 a2 a3} {
+        set q [attempt_dict $a $p]
+        foreach {k f} {vdd_low -1 vdd_nom 0 vdd_high 1} {
+            if {abs([dict get $q $k] - $nom * (1 + $f * $pct / 100.0)) > 1e-9} { fail "$a: $k [dict get $q $k] V, not the specification's [expr {$nom * (1 + $f * $pct / 100.0)}] V" }
+        }
+    }
+    set lim [list $kind $nom $pct]
+    foreach {vals want} {
+        {a 0.80 b 0.81} {b 0.81}
+        {b 0.81 a 0.80} {b 0.81}
+    } {
+        if {[worst_of $lim $vals] ne $want} { fail "the least favourable lowest supply of $vals: [worst_of $lim $vals], not $want" }
+    }
+    if {![holds $lim 0.81] || [holds $lim 0.8101] || ![holds $lim 0.80]} { fail "the supply row at 0.81 V (holds), 0.8101 V (fails), 0.80 V (holds): [holds $lim 0.81] [holds $lim 0.8101] [holds $lim 0.80]" }
+    # today's pair is xschem's netlist of the design; a1 and a2 carry ideal sources for the
+    # replicas' currents and no mirror of theirs; a3 has the pin VNN and its benches the pump's
+    # stand-in, its headroom read against VNN; today's benches are the design's own
+    set base [netlist_lines [study_spice tubias_pair [attempt_circuit today $p]]]
+    set xs [file join $::tbuild supply_xs]
+    file delete -force $xs
+    lassign [run tclsh [file join $::root sim run.tcl] netlist [file join $::root designs tubias_n4] $xs] rc msg
+    if {$rc} { fail "xschem netlists: $msg" }
+    if {$base ne [netlist_lines [slurp [file join $xs netlist schematic tubias_pair.spice]]]} { fail "today's pair is not xschem's netlist of the 4-load design" }
+    foreach a {a1 a2} {
+        set t [study_spice tubias_pair [attempt_circuit $a $p]]
+        if {![regexp -line {^IIRP xp VSS } $t] || ![regexp -line {^IIRN VDD xn } $t] || [regexp -line {^XMNRP } $t]} { fail "$a: the replicas' currents are not the ideal sources alone" }
+    }
+    set c [attempt_circuit a3 $p]
+    if {[lindex [dict get $c pins] end] ne "VNN"} { fail "a3's pair has no pin VNN: [dict get $c pins]" }
+    set op [attempt_bench a3 [tubias::bench_op [attempt_dict a3 $p]] [attempt_dict a3 $p]]
+    foreach re {{^X0 vdd 0 iref vref vddc vssc vdds vsss vnn tubias_pair$} {^Bpump vdd 0 I = i\(Vnn\)$} {^let headroom = min\(@VDD@ - v\(vddc\), v\(vssc\) - v\(vnn\)\)\*1e3$}} {
+        if {![regexp -line $re $op]} { fail "a3's op bench has no line $re" }
+    }
+    set q [attempt_dict today $p]
+    if {[attempt_bench today [tubias::bench_op $q] $q] ne [tubias::bench_op $q]} { fail "today's op bench is changed by the study" }
+    # attempt 3's pair current takes the pump's overhead at its corner, the greater of its loads'
+    # in either order; a corner the pump did not run, or a figure it did not give, leaves none
+    foreach {rows want} {
+        {{tt_27_nom 100e-9 2e-8} {tt_27_nom 140e-9 3e-8}} 280.0
+        {{tt_27_nom 140e-9 3e-8} {tt_27_nom 100e-9 2e-8}} 280.0
+        {{ss_0_low 100e-9 2e-8}} nan
+        {{tt_27_nom 100e-9 2e-8} {tt_27_nom 140e-9 nan}} nan
+    } {
+        set t "corner\tprocess\ttemp\tvdd\til\tvnn_mean\tvnn_max\tvnn_pp\tfclk\tivdd\toverhead\ttset\n"
+        foreach r $rows { lassign $r c il o; append t "$c\ttt\t27\t0.9\t$il\t-0.8\t-0.78\t0.05\t8e5\t2e-7\t$o\t4e-6\n" }
+        set f [file join $::tbuild pump_planted.tsv]
+        spit $f $t
+        set ::pump_tsv $f
+        unset -nocomplain ::pump_fig
+        set got [adjust_figure tubias_n4 a3 tt_27_nom ipair 250.0]
+        if {$got ne $want && !([string is double -strict $got] && [string is double -strict $want] && abs($got - $want) < 1e-9)} { fail "a3's pair current with the pump $rows: $got, not $want" }
+        if {[adjust_figure tubias_n4 a2 tt_27_nom ipair 250.0] != 250.0 || [adjust_figure tubias_n4 a3 tt_27_nom iload 1.0] != 1.0} { fail "the pump's overhead reached another attempt or row" }
+    }
+    # the pump's table: the highest VNN, the greatest overhead and the slowest clock over the
+    # corners in either order, and a single corner whose peak is just above what the pair needs
+    set head "corner\tprocess\ttemp\tvdd\til\tvnn_mean\tvnn_max\tvnn_pp\tfclk\tivdd\toverhead\ttset\n"
+    set ra "tt_27_nom\ttt\t27\t0.9\t1e-07\t-0.80\t-0.76\t0.04\t8e5\t2e-7\t5e-8\t4e-6\n"
+    set rb "sf_0_low\tsf\t0\t0.81\t1e-07\t-0.60\t-0.55\t0.05\t6e5\t1.5e-7\t4e-8\t9e-6\n"
+    set rc "fs_80_high\tfs\t80\t0.99\t1e-07\t-0.90\t-0.86\t0.03\t1.1e6\t2.5e-7\t9e-8\t3e-6\n"
+    foreach order [list "$ra$rb$rc" "$rc$rb$ra"] {
+        set f [file join $::tbuild pump_planted.tsv]
+        spit $f "$head$order"
+        set t [pump_table $f]
+        foreach re {{VNN, mean over ten clock periods \(highest\) \| -0\.6 V \(sf_0_low\)} {greatest\) \| 90 nA \(fs_80_high\)} {clock \(slowest\) \| 0\.6 MHz \(sf_0_low\)} {clock \(fastest\) \| 1\.1 MHz \(fs_80_high\)} {above -0\.42 V \| none of 3 \|}} {
+            if {![regexp $re $t]} { fail "the pump's table from planted figures lacks $re:\n$t" }
+        }
+        spit $f "$head[string map {"\t-0.55\t" "\t-0.41\t"} $order]"
+        if {![regexp {above -0\.42 V \| \*\*sf_0_low ✗\*\* \|} [pump_table $f]]} { fail "a corner whose VNN peak is 10 mV above the need went unseen" }
+    }
+    unset -nocomplain ::pump_fig
+    set ::pump_tsv [file join $::root doc devdata supply_pump.tsv]
+    note "supply corners [dict get [attempt_dict a3 $p] vdd_low], [dict get [attempt_dict a3 $p] vdd_nom], [dict get [attempt_dict a3 $p] vdd_high] V as the specification's; the highest lowest supply in either order; 0.81 V holds, 0.8101 V fails; each pair and bench as its attempt says"
+}
+
+proc test_supply_attempts_reproduce {} {
+    set b [file join $::tbuild supplyatt]
+    file delete -force $b
+    set c sf_0_low
+    lassign [run tclsh $::supply_script run $b 2 tubias_n4 --corners $c] rc out
+    if {$rc} { fail "the study at $c: [string range $out end-400 end]" }
+    set want {}
+    foreach r [read_tsv [file join $::root doc devdata supply_attempts_corners.tsv]] {
+        if {[dict get $r corner] eq $c} { dict set want [dict get $r attempt] [dict get $r row] [dict get $r figure] }
+    }
+    if {[dict size $want] != 4} { fail "the committed figures hold [dict size $want] pairs at $c, not 4" }
+    set ::supply_attempts_procs 1
+    uplevel #0 [list source $::supply_script]
+    unset ::supply_attempts_procs
+    set cmp {}
+    dict for {a figs} $want {
+        dict for {id v} $figs {
+            lassign [lsearch -inline -index 0 [rows_held] $id] - bench key
+            set f [file join $b tubias_n4 $a build $c $bench.res]
+            if {![file exists $f] || ![regexp -line "^$key (\\S+)$" [slurp $f] -> got]} { set got none }
+            # a figure that did not come (nan, none) must not come now either
+            if {$v in {nan none} || $got in {nan none}} {
+                if {$v ne $got} { lappend cmp $a $id 1e9 0 }
+                continue
+            }
+            lappend cmp $a $id $got $v
+        }
+    }
+    set bad [rejdc_compare $cmp]
+    if {[llength $bad]} { fail "the new run differs from the committed figures: [join $bad {; }]" }
+    foreach {how m} {doubled 2.0 "of the other sign" -1.0} {
+        set planted [lreplace $cmp 2 2 [expr {[lindex $cmp 2] * $m}]]
+        if {![llength [rejdc_compare $planted]]} { fail "a figure $how went unseen" }
+    }
+    # a result without a figure it holds, a nan, or a result missing, is never a pass: in this
+    # study a bench that wrote no result is a failed figure, and the summary goes on
+    set op [file join $b tubias_n4 a3 build $c op.res]
+    set keep [slurp $op]
+    spit $op [regsub -line {^iload_dev \S+$} $keep {iload_dev nan}]
+    lassign [run tclsh $::supply_script summary $b [file join $b s.tsv] tubias_n4] rc out
+    set s [lmap r [read_tsv [file join $b s.tsv]] {expr {[dict get $r attempt] eq "a3" && [dict get $r row] eq "iload" ? $r : [continue]}}]
+    if {$rc || [llength $s] != 1 || [dict get [lindex $s 0] holds] ne "no"} { fail "a row whose figure is nan did not read as failing: $s" }
+    file delete $op
+    lassign [run tclsh $::supply_script summary $b [file join $b s.tsv] tubias_n4] rc out
+    set s [lmap r [read_tsv [file join $b s.tsv]] {expr {[dict get $r attempt] eq "a3" && [dict get $r row] eq "iload" ? $r : [continue]}}]
+    if {$rc || [llength $s] != 1 || [dict get [lindex $s 0] holds] ne "no"} { fail "a row whose bench wrote no result did not read as failing: $s" }
+    spit $op [regsub -line {^iload_dev \S+\n} $keep {}]
+    lassign [run tclsh $::supply_script summary $b [file join $b s.tsv] tubias_n4] rc out
+    if {!$rc} { fail "a summary passed with a figure missing from its result" }
+    spit $op $keep
+    # the pump at fs, 80 °C, 0.99 V, where its overhead is greatest, both loads
+    lassign [run tclsh $::supply_script pump $b 2 [file join $b pump.tsv] --corners fs_80_high] rc out
+    if {$rc} { fail "the pump at fs_80_high: [string range $out end-400 end]" }
+    set new [read_tsv [file join $b pump.tsv]]
+    set pcmp {}
+    foreach r [read_tsv [file join $::root doc devdata supply_pump.tsv]] {
+        if {[dict get $r corner] ne "fs_80_high"} { continue }
+        set m [lsearch -inline -exact -index 1 [lmap n $new {list $n [dict get $n il]}] [dict get $r il]]
+        if {$m eq ""} { fail "the new pump run has no load [dict get $r il]" }
+        foreach k {vnn_mean vnn_max fclk overhead} { lappend pcmp pump "$k [dict get $r il]" [dict get [lindex $m 0] $k] [dict get $r $k] }
+    }
+    if {[llength $pcmp] != 32} { fail "[expr {[llength $pcmp] / 4}] figures of the pump compared, not 8" }
+    set bad [rejdc_compare $pcmp]
+    if {[llength $bad]} { fail "the pump's new run differs from its committed figures: [join $bad {; }]" }
+    note "[expr {[llength $cmp] / 4}] figures of the four pairs at $c and 8 of the pump at fs_80_high as committed; a doubled or inverted figure, a nan and a missing result read as failing, a missing line stops the summary"
+}
+
 # The sweep of the accepted ranges behind the list's `*` lines of the rows a call's parameters move
 # (analysis/range_worst.tcl, make range-worst, doc/devdata/range_worst.tsv): its least
 # favourable figure is the largest for the supply row and the least for the rejections, in

@@ -136,7 +136,9 @@ the global ones. **What follows for the specification's 0.9 V ±10% row:** at 0.
 replica-biased inverter can carry only tens of pA at the slow cold corners, where junction leakage
 and mismatch swamp it, so today's design does not meet that row; it stays at the specification's
 figure and is on the list of what tubias does not meet (`spec/unmet.tsv`, row `supply`, a line for
-every design). The design runs at its own supply, **1.80 V ±10%** (`vdd_nom` and `vdd_tol` of the
+every design). Three design attempts at the row, each at transistor level over the 45 corners at
+0.81, 0.90 and 0.99 V, are written in `doc/supply-attempts.md`: picoamperes per unit, the
+lowest-headroom pass devices, and VSSctrl below ground from a negative rail made on chip. The design runs at its own supply, **1.80 V ±10%** (`vdd_nom` and `vdd_tol` of the
 design dict), the kit's core supply for 01v8 devices and hd cells, which
 covers the <!--v:vmin_1n-->1.43<!--/v--> V needed at −10 % with room for Iref up to 4 nA. The
 supply bench (`bench/supply.spice`, row `supply`) measures where the built block stops holding its
