@@ -85,9 +85,9 @@ rej-dc-attempts: ## the three design attempts at the VDDctrl rejection at DC, ev
 	@$(TCLSH) analysis/rej_dc_attempts.tcl summary $(BUILD)/rej_dc_attempts doc/devdata/rej_dc_attempts.tsv
 	@$(TCLSH) analysis/rej_dc_attempts.tcl report doc/devdata/rej_dc_attempts.tsv doc/rej-dc-attempts.md
 
-supply-attempts: ## the three design attempts at the specification's global supply, 0.9 V ±10 %: every corner of the full form at 0.81, 0.90 and 0.99 V on the schematic of the 4-load pair as each attempt changes it, and attempt 3's charge pump at transistor level -> doc/devdata/supply_attempts.tsv, supply_pump.tsv and the tables of doc/supply-attempts.md
-	@$(TCLSH) analysis/supply_attempts.tcl run $(BUILD)/supply_attempts $(JOBS)
+supply-attempts: ## the three design attempts at the specification's global supply, 0.9 V ±10 %: every corner of the full form at 0.81, 0.90 and 0.99 V on the schematic of the 4-load pair as each attempt changes it, after attempt 3's charge pump at transistor level, whose rail the pair sees -> doc/devdata/supply_attempts.tsv, supply_pump.tsv and the tables of doc/supply-attempts.md
 	@$(TCLSH) analysis/supply_attempts.tcl pump $(BUILD)/supply_attempts $(JOBS) doc/devdata/supply_pump.tsv
+	@$(TCLSH) analysis/supply_attempts.tcl run $(BUILD)/supply_attempts $(JOBS)
 	@$(TCLSH) analysis/supply_attempts.tcl summary $(BUILD)/supply_attempts doc/devdata/supply_attempts.tsv
 	@$(TCLSH) analysis/supply_attempts.tcl report doc/devdata/supply_attempts.tsv doc/supply-attempts.md
 
