@@ -251,7 +251,17 @@ proc test_supply_attempts_doc_current {} {
     spit [file join $::tbuild supply-attempts.bad.md] $bad
     lassign [run tclsh $::supply_script report $::supply_tsv [file join $::tbuild supply-attempts.bad.md] [file join $::tbuild supply-attempts.fixed.md]] rc msg
     if {$rc || [slurp [file join $::tbuild supply-attempts.fixed.md]] ne [slurp $::supply_doc]} { fail "a retyped figure of the pump was not rewritten" }
-    note "doc/supply-attempts.md current; [llength $rows] rows of the 4-load pair x 4 pairs, each over every corner; the pump at [llength $pump] runs"
+    # the list's supply line: three attempts, where they are written, and attempt 3's figures of the
+    # rows it fails or comes nearest on, as the committed figures give them
+    set line [lsearch -inline -regexp [split [slurp [file join $::root spec unmet.tsv]] \n] {^supply\t}]
+    set att [lindex [split $line \t] end]
+    if {![string match "3 (doc/supply-attempts.md;*" $att]} { fail "the list's supply line does not count three attempts written in doc/supply-attempts.md: $att" }
+    foreach id {rej_dc ipair supply} {
+        set r [lsearch -inline -regexp [lmap r $rows {expr {[dict get $r attempt] eq "a3" ? "[dict get $r row] [dict get $r worst] [dict get $r corner]" : [continue]}}] "^$id "]
+        lassign $r - worst corner
+        if {[string first "$worst " $att] < 0 && [string first "$worst)" $att] < 0} { fail "the list's supply line does not give attempt 3's $id, $worst at $corner" }
+    }
+    note "doc/supply-attempts.md current; [llength $rows] rows of the 4-load pair x 4 pairs, each over every corner; the pump at [llength $pump] runs; the list's supply line as the figures give it"
 }
 
 # the study's supply corners are the specification's; the supply row's least favourable figure is

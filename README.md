@@ -664,8 +664,8 @@ run from 0 V by a supply ramp and counts a run that has not settled (row `ptat_m
 | `spec/ptat.tsv` | the PTAT reference's rows and those of the block fed by it: tubias's own limits, each with its reason; a row that reads one of the specification's holds its figure |
 | `spec/unmet.tsv` | the one list of what tubias does not meet or has not built: row, design, form and view, best figure and its corner, the run that made it, why, attempts; `check/unmet.tcl` reads it |
 | `datasheet/` | `cace_run.tcl` (CACE on a design, verdicts beside the check), `agree.tcl`, `characterise.tcl` (Monte Carlo, curves), `report.py` (the datasheet page and plots); `mk/cace.mk` holds their targets |
-| `analysis/` | `devdata.tcl` (device data from the kit's models: replicas, mismatch, decoupling), `ota_size.tcl` (the OTA against its cell size), `report.tcl` (fills the tables of the hand analysis), `ptat.tcl` (the PTAT reference's device data and transistor-level checks behind its hand analysis, `tclsh analysis/ptat.tcl build/ptat doc/devdata`), `rej_dc_attempts.tcl` (the design attempts at the VDDctrl rejection at DC, `make rej-dc-attempts`), `lg_break.tcl` (the loop-gain probe at the sense pins against the error amplifier's input on the extracted whole block, `make lg-break`), `range_worst.tcl` (the least favourable figure of a fixed sweep of calls across the accepted ranges behind the list's `*` lines and the start-up rows, `make range-worst`) |
-| `doc/` | `hand-analysis.md`, `ptat-analysis.md` (the reference), `rej-dc-attempts.md` (three design attempts at the VDDctrl rejection at DC), `devdata/`, `layout/` (pictures) |
+| `analysis/` | `devdata.tcl` (device data from the kit's models: replicas, mismatch, decoupling), `ota_size.tcl` (the OTA against its cell size), `report.tcl` (fills the tables of the hand analysis), `ptat.tcl` (the PTAT reference's device data and transistor-level checks behind its hand analysis, `tclsh analysis/ptat.tcl build/ptat doc/devdata`), `rej_dc_attempts.tcl` (the design attempts at the VDDctrl rejection at DC, `make rej-dc-attempts`), `supply_attempts.tcl` and `supply_pump.spice` (the design attempts at the 0.9 V supply and the charge pump behind the third, on the rejection study's engine, `make supply-attempts`), `lg_break.tcl` (the loop-gain probe at the sense pins against the error amplifier's input on the extracted whole block, `make lg-break`), `range_worst.tcl` (the least favourable figure of a fixed sweep of calls across the accepted ranges behind the list's `*` lines and the start-up rows, `make range-worst`) |
+| `doc/` | `hand-analysis.md`, `ptat-analysis.md` (the reference), `rej-dc-attempts.md` (three design attempts at the VDDctrl rejection at DC), `supply-attempts.md` (three design attempts at the 0.9 V supply), `devdata/`, `layout/` (pictures) |
 | `tests/` | `run.tcl` and the tests; `cases/` inputs the project wrote, `fixtures/` files from elsewhere (none yet) |
 
 Build output goes to `build/` (netlists, filled decks, logs, `.res` results, `check_*.tsv`).
@@ -822,7 +822,7 @@ and the row's unit fails the row and the list.
 Today the list holds, for every design (`*` lines), the global supply (the specification's 0.9 V
 ±10 %: the design runs at its own 1.80 V ±10 %, and the supply bench finds the lowest supply at
 which it still holds its current row, both rails' headroom and both loops; `doc/hand-analysis.md`
-§3), the VDDctrl rejection at DC (the specification's 30 dB: the replica's body on the global rail
+§3; three design attempts at it, `doc/supply-attempts.md`), the VDDctrl rejection at DC (the specification's 30 dB: the replica's body on the global rail
 bounds it near 16 to 19 dB, §7; three design attempts at it, `doc/rej-dc-attempts.md`), and, for the block fed by the PTAT reference, its DC rejection,
 its current with the reference (300 nA), its area with the reference (0.015 mm²), the load current
 against the design value at 27 °C (±15 %; see "The PTAT reference"), and the fed block's Monte
@@ -1083,6 +1083,16 @@ configurations (`tests/run.tcl test_short_form`, which runs `make sim-short`, at
   at 1.62, 1.80 and 1.98 V. At 0.81 V an `inv_1` with its bodies on the global rails carries 8 pA at
   ss and 0 °C; replica-biased loads at 1 nA need up to 1.43 V (`doc/hand-analysis.md` §3). The
   supply row (`spec/spec.tsv` row `supply`) holds the specification's 0.9 V ±10 % and is on the list.
+  Three design attempts at it, each run on the 4-load pair's schematic at the 45 corners of the full
+  form at 0.81, 0.90 and 0.99 V (`make supply-attempts` at commit 69ccb2f, `doc/supply-attempts.md`),
+  found none that holds every row. At picoamperes per unit the wells' junctions feed and drain the
+  rails and the loads' current follows them (−112 % to +333 %); low-Vt pass devices cannot be turned
+  off (up to 1276 times the current). Letting VSSctrl go below ground, towards a rail that an on-chip
+  charge pump makes (simulated apart at transistor level; the pair sees a rail fitted to it), holds
+  every row the benches measure but the DC rejection (15.21 dB, the replica's body as ever) and the
+  regulator's share of the mismatch (5.06 % against 5 %), with the pair's current at 293.8 nA with
+  the pump's overhead; its area, estimated, sits at the row's 0.015 mm², undecided until it is
+  drawn.
 - **PMOS replica `pfet_01v8_hvt`, not `pfet_01v8`.** `inv_1`'s PMOS is hvt; a regular-Vt replica
   sets the loads to 5–10 % of the intended current (§2).
 - **VDDctrl rejection at 100 kHz from on-chip decoupling**: the pair carries thin-oxide MOS
