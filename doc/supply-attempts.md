@@ -17,11 +17,10 @@ pair, and what each gives at the 45 corners of the full form on the schematic.
   with its gate at ground the pass device carried 8 nA, and the bias diode 2.7 of its 4 nA. A PMOS
   mirror or pass device of that kind needs gate drive beyond the supply, or a larger W/L.
 - **Leakage.** The low-Vt devices that would need less drive leak more than the rail's current at
-  the hot fast corners: a `pfet_01v8_lvt` pass device left the VDDctrl loop unable to turn it off at
-  ff, 80 °C (microamperes with its gate on its source), and a low-Vt PMOS bias diode sat at Vsg
-  = 13 mV at fs, 80 °C, where its outputs copied its current by their drain voltage: the VSSctrl
-  replica got 1.74 nA per finger for 0.5 nA. At picoamperes per unit the junctions alone matter:
-  see attempt 1.
+  the hot fast corners: low-Vt pass devices cannot be turned off (attempt 2), and a low-Vt PMOS
+  bias diode (W 2, L 4) sat at Vsg = 13 mV at fs, 80 °C, where its outputs copied its current by
+  their drain voltage: the VSSctrl replica got 1.74 nA per finger for 0.5 nA. At picoamperes per
+  unit the junctions alone matter: see attempt 1.
 
 Three ways follow: make the unit current as small as the loads allow at the global rails (1); make
 the pass devices need as little headroom as the kit allows (2); let a regulated rail go beyond a
@@ -52,9 +51,9 @@ and 2 (ideal current sources), and attempt 3's negative rail and the charge it t
 supply (behavioural sources fitted to the transistor-level pump, whose own overhead the summary
 adds to the pair's current).
 
-The figures below are of commit 69ccb2f (`make supply-attempts JOBS=6`: 12 min 20 s on six jobs, the pump 551 s and the pairs' benches 187 s of it). Each
-cell is the least favourable figure over the corners the row runs at (45; the 15 low-supply corners
-for `supply`; typical for `sys_err` and the Monte Carlo rows) with its corner; a failing figure is
+The figures below are of commit 69ccb2f (`make supply-attempts JOBS=6`: 12 min 20 s on six jobs,
+the pump 551 s and the pairs' benches 187 s of it). Each cell is the least favourable figure over the corners the row runs at (45; the 15 low-supply
+corners for `supply`; typical for `sys_err` and the Monte Carlo rows) with its corner; a failing figure is
 in bold with ✗. `area` and the layout's rows are not run: none of the attempts is drawn.
 
 The numbers each attempt was given were chosen with the script's `--set` and `--corners` options at
@@ -109,8 +108,8 @@ delivers, so the VSSctrl side's current counts twice against the 300 nA row. Eve
   VSSctrl rejection at DC fell to 23.5 dB);
 - the VDDctrl amplifier keeps its NMOS pair and PMOS mirror, the pair and its tail on VNN, so that
   its output reaches from near the supply to below ground: the 01v8 pass device, which must turn
-  off at the hot corners (a low-Vt one leaked microamperes at ff, 80 °C), gets its gate driven
-  below ground at the cold ones instead;
+  off at the hot corners (with a low-Vt one the pair drew 6 µA at ff, 80 °C, 0.99 V), gets its
+  gate driven below ground at the cold ones instead;
 - the VSSctrl amplifier's NMOS mirror and the VSSctrl pass device sit on VNN; its PMOS pair is of
   the low-Vt kind (its inputs near ground);
 - the PMOS bias at four times the drawn W/L over half the length (W 4, L 2): ngspice gave the
@@ -128,31 +127,35 @@ delivers, so the VSSctrl side's current counts twice against the 300 nA row. Eve
   capacitor and no decoupling, on an ideal rail following the supply); every capacitor then scaled
   by 0.8 with the unit current (the numbers were chosen at 0.5 nA).
 
-VNN is a behavioural source standing for the pump: at each process and temperature a straight line
-in the supply, fitted by least squares to the transistor-level pump's mean VNN at 0.81, 0.90 and
-0.99 V at its heavier load (below), so that the pair sees the rail the pump gives, at DC and, through
-the line's slope, at AC (an unregulated inverting pump follows its supply). A behavioural current
-source draws from the supply the current VNN sinks (what an ideal inverting pump takes); the pump's
-own overhead is added to the row `ipair` by the summary, at the same corner, the greater of its two
-loads'. The pump's ripple (at twice its clock, above 1 MHz) is not in the pair's benches: the two
-are simulated apart. The headroom row is read as min(VDD − VDDctrl, VSSctrl − VNN).
+VNN is a behavioural source standing for the pump: at each process and temperature a plane in the
+supply and in the current the pair sinks into it, fitted by least squares to the transistor-level
+pump's mean VNN at 0.81, 0.90 and 0.99 V and its two loads (below), never above ground (a pump
+does not lift its rail while the supply ramps), with the pump's reservoir capacitor on it. So the
+pair sees the rail the pump gives at its own load, at DC and, through the plane's slopes, at AC:
+an unregulated inverting pump follows its supply, and its output resistance (1.7 MΩ at sf, 0 °C,
+where it is largest) is in the VSSctrl loop. A behavioural current source draws from the supply
+the current VNN sinks (what an ideal inverting pump takes); the pump's own overhead is added to
+the row `ipair` by the summary, at the same corner, the greater of its two loads'. The pump's ripple
+(at twice its clock, above 1 MHz) is not in the pair's benches: the two are simulated apart. The
+headroom row is read as min(VDD − VDDctrl, VSSctrl − VNN).
 
-At the 45 corners attempt 3 holds every row the benches measure but two. `rej_dc` fails for the cause
-the rejection study records (the replica's body on the global rail): 15.21 dB. `mc_reg`, the
+At the 45 corners attempt 3 holds every row the benches measure but two. `rej_dc` fails for the
+cause the rejection study records (the replica's body on the global rail): 15.21 dB. `mc_reg`, the
 regulator's share of the mismatch, reads 5.06 % against 5 %: the replica's sink now mirrors its
 current through a second diode and a PMOS stage. A run with that diode and its feed at 16 units in
-place of 8 read 4.998 % with the pair's current at 297.1 nA (at tt, 27 °C, 0.90 V; fs, 80 °C, 0.99 V; ss,
-0 °C, 0.81 and 0.99 V), both at their limits; the committed figures keep 8. The pair's current holds at 293.8 nA with the
-pump's overhead (fs, 80 °C, 0.99 V). The VSSctrl replica's drain sits up to 8.0 mV from Vref (fs,
-80 °C, 0.81 V), against the 10 mV the supply row's bench allows: on an ideal rail of −0.54 V at
-0.81 V it read 11.8 mV there, and the supply row failed at that corner.
+place of 8 read 4.998 % with the pair's current at 297.1 nA (at tt, 27 °C, 0.90 V; fs, 80 °C,
+0.99 V; ss, 0 °C, 0.81 and 0.99 V), both at their limits; the committed figures keep 8. The pair's
+current holds at 293.8 nA with the pump's overhead (fs, 80 °C, 0.99 V). The VSSctrl replica's drain
+sits up to 8.0 mV from Vref (fs, 80 °C, 0.81 V), against the 10 mV the supply row's bench allows:
+on an ideal rail of −0.54 V at 0.81 V it read 11.8 mV there, and the supply row failed at that
+corner.
 
 ### The charge pump behind attempt 3
 
 `analysis/supply_pump.spice`, run by `analysis/supply_attempts.tcl pump` at the 45 corners of the
-full form and two loads into VNN, 100 and 140 nA (the pair sinks at most 110 nA
-into VNN over the 45 corners, at fs, 80 °C, 0.99 V). It is a two-phase cross-coupled inverting pump (1 : −1), all of kit
-devices, 33 MOS devices in all:
+full form and two loads into VNN, 100 and 140 nA (the pair sinks at most 110 nA into VNN over the
+45 corners, at fs, 80 °C, 0.99 V). It is a two-phase cross-coupled inverting pump (1 : −1), of kit
+devices only, 33 MOS devices in all:
 
 - the flying capacitors two `cap_mim_m3_1` of 19 × 19 µm, driven in antiphase;
 - the switches to ground `pfet_01v8_lvt` W 0.8, L 1 (n-well on ground), to VNN `nfet_01v8_lvt`
