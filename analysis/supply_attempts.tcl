@@ -1,9 +1,12 @@
 #!/usr/bin/env tclsh
 # Design attempts at the specification's global supply, 0.9 V ±10 % (row supply), with every
 # other row of the table held at 0.81, 0.90 and 0.99 V: doc/supply-attempts.md.
+#   supply_attempts.tcl pump BUILD_DIR JOBS OUT_TSV [--corners C1,C2,...]   (attempt 3's charge pump)
 #   supply_attempts.tcl run BUILD_DIR JOBS [DESIGN ...] [--corners C1,C2,...] [--attempts A1,A2,...] [--set NAME=VALUE ...]
-#   supply_attempts.tcl summary BUILD_DIR OUT_TSV [DESIGN ...]   (and OUT_corners.tsv)
+#   supply_attempts.tcl summary BUILD_DIR OUT_TSV [--pump PUMP_TSV] [DESIGN ...]   (and OUT_corners.tsv)
 #   supply_attempts.tcl report TSV DOC [OUT]
+# (run, for attempt a3's rail, and summary, for its current, read the pump's figures in
+# doc/devdata/supply_pump.tsv; summary --pump names other figures)
 # The engine is the rejection study's (analysis/rej_dc_attempts.tcl: the pair written as xschem
 # writes the design's netlists, the design's own benches through sim/run.tcl at the full form's
 # 45 corners, the summary and the report); what differs is written here: each attempt's design
@@ -12,8 +15,9 @@
 # benches, and its device list. The attempt "today" is the 4-load pair as drawn with only the
 # supply moved. A bench that wrote no result (ngspice found no operating point) counts as a
 # figure that fails its row. The attempts are studies of the schematic: none is a generator
-# option, and none is drawn. Where an ideal element stands for a part (attempt a3's negative
-# rail, the charge pump's output), it is named here and in the document.
+# option, and none is drawn. Where an ideal element stands for a part (attempts a1 and a2's
+# replica currents; attempt a3's negative rail, a plane fitted to the transistor-level charge
+# pump, and the charge the pump takes from the supply), it is named here and in the document.
 if {[encoding system] ne "utf-8"} { if {[info exists ::argv]} { set ::argv [encoding convertfrom utf-8 [encoding convertto [encoding system] $::argv]] }; encoding system utf-8; return [uplevel #0 [list source -encoding utf-8 [info script]]] }
 set sa_here [file dirname [file normalize [info script]]]
 set sa_argv $argv
@@ -160,8 +164,8 @@ proc attempt_circuit {a p} {
             # PMOS mirror, its output reaching from near the supply down to the pair's sources,
             # below ground: the pair and its tail on VNN. The VSSctrl amplifier's NMOS mirror
             # and the VSSctrl pass device sit on VNN.
-            foreach n {MCN MCRP MCDP MP1 MP2} { set c [dev_set $c $n B VNN] }
-            foreach n {MDN MNRP MNDP MN3 MN4 MNP} { set c [dev_set $c $n S VNN B VNN] }
+            foreach n {MCN MCDP MP1 MP2} { set c [dev_set $c $n B VNN] }
+            foreach n {MDN MNDP MN3 MN4 MNP} { set c [dev_set $c $n S VNN B VNN] }
             foreach n {MN3 MN4} { set c [dev_set $c $n L $::a3_eal] }
             # each amplifier's tail two devices in series of the bias unit's width, a3_tailp
             # (VDDctrl) and a3_tail (VSSctrl) units of the bias in all
