@@ -396,6 +396,16 @@ proc test_supply_attempts_reproduce {} {
     lassign [run tclsh $::supply_script summary $b [file join $b s.tsv] tubias_n4] rc out
     if {!$rc} { fail "a summary passed with a figure missing from its result" }
     spit $op $keep
+    # the pump's figures garbled: a column missing stops the summary; a corner missing leaves attempt
+    # 3's pair current without a figure, which fails its row
+    set pt [slurp [file join $::root doc devdata supply_pump.tsv]]
+    spit [file join $b p1.tsv] [regsub -all -line {\toverhead\t} $pt "\toverhead_\t"]
+    lassign [run tclsh $::supply_script summary $b [file join $b s.tsv] --pump [file join $b p1.tsv] tubias_n4] rc out
+    if {!$rc} { fail "a summary passed with the pump's overhead column missing" }
+    spit [file join $b p2.tsv] [regsub -all -line "^$c\t.*\n" $pt {}]
+    lassign [run tclsh $::supply_script summary $b [file join $b s.tsv] --pump [file join $b p2.tsv] tubias_n4] rc out
+    set s [lmap r [read_tsv [file join $b s.tsv]] {expr {[dict get $r attempt] eq "a3" && [dict get $r row] eq "ipair" ? $r : [continue]}}]
+    if {$rc || [llength $s] != 1 || [dict get [lindex $s 0] holds] ne "no"} { fail "attempt 3's pair current without the pump at $c did not read as failing: $s" }
     # the pump at fs, 80 °C, 0.99 V, where its overhead is greatest, both loads
     lassign [run tclsh $::supply_script pump $b 2 [file join $b pump.tsv] --corners fs_80_high] rc out
     if {$rc} { fail "the pump at fs_80_high: [string range $out end-400 end]" }
@@ -410,7 +420,7 @@ proc test_supply_attempts_reproduce {} {
     if {[llength $pcmp] != 32} { fail "[expr {[llength $pcmp] / 4}] figures of the pump compared, not 8" }
     set bad [rejdc_compare $pcmp]
     if {[llength $bad]} { fail "the pump's new run differs from its committed figures: [join $bad {; }]" }
-    note "[expr {[llength $cmp] / 4}] figures of the four pairs at $c and 8 of the pump at fs_80_high as committed; a doubled or inverted figure, a nan and a missing result read as failing, a missing line stops the summary"
+    note "[expr {[llength $cmp] / 4}] figures of the four pairs at $c and 8 of the pump at fs_80_high as committed; a doubled or inverted figure, a nan and a missing result read as failing, a missing line or pump column stops the summary, a corner missing from the pump fails the pair's current"
 }
 
 # The sweep of the accepted ranges behind the list's `*` lines of the rows a call's parameters move
