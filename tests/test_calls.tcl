@@ -33,7 +33,7 @@ proc call_dict {opts} {
 
 # What a list of calls leaves uncovered (empty: all), or an error naming a call the generator
 # refuses by its ranges, ratio or pass current (the area row: test_calls_sign_off, where the
-# generator decides it, 5 to 20 s a call). Covered: every OTA size; each parameter at both ends of
+# generator decides it, 6 to 20 s a call). Covered: every OTA size; each parameter at both ends of
 # its range and the cmiller/iref ratio at both of its; a call at the most loads its iref and cell
 # accept; a pass width as given whose equal fingers are odd multiples of the 5 nm grid.
 proc calls_uncovered {calls} {

@@ -9,14 +9,19 @@
 #
 #   tubias::pair_area P        -> dict area (mm², as layout.manifest's pair_area_mm2) and
 #                                 choice ({wt UM spare 0|1}: the device-column width and form)
-#   tubias::pair_area_screen P -> the quick estimate (mm²): four of the search's planning runs
+#   tubias::pair_area_screen P -> the quick estimate (mm²): seven of the search's planning runs
 #
-# The search takes 5 to 20 s (as it took inside Magic before). The generator (area_screen_decide,
-# area_decide) first refuses a call whose quick estimate is over the area row by more than the
-# screen's margin, in a fraction of a second; then runs the search, refuses a pair over the row,
-# and hands the search's choice to the drawing (tubias::draw_layout), which checks in Magic that
-# every unit cell the kit's generator drew is the closed form's and draws that choice: the drawn
-# pair is the estimate, to the last digit. The drawn check after the layout stays as a last guard.
+# The search's planning runs size the cell only (layout.tcl plan_cell, DRY: each block's size and
+# tracks, no shape), and each block is planned once a search; the drawing plans its choice whole.
+# On the fixture's 100 calls (tests/cases/pair_area.tsv) the search took 6 to 20 s a call, 12.0 s
+# the median, where planning every shape of every run it took 12 to 54 s (27.9 s the median), and
+# chose the same width, form and area on every call (README, "On a fresh machine", names the run).
+# The generator (area_screen_decide, area_decide) first refuses a call whose quick estimate is over
+# the area row by more than the screen's margin, in a fraction of a second; then runs the search,
+# refuses a pair over the row, and hands the search's choice to the drawing (tubias::draw_layout),
+# which checks in Magic that every unit cell the kit's generator drew is the closed form's and
+# draws that choice: the drawn pair is the estimate, to the last digit. The drawn check after the
+# layout stays as a last guard.
 
 namespace eval tubias::lay {
     # The unit cells of the kit's generators in closed form, in nanometres. A MOS cell of nf

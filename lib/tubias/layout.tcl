@@ -146,6 +146,11 @@ namespace eval tubias::lay {
         res {gen sky130_fd_pr__res_xhigh_po_0p35}
         pnp {gen sky130_fd_pr__pnp_05v5_W0p68L0p68}
     }
+    # the rules in nanometres as r and kr converted them: made again from the rules above
+    variable rule_nm
+    variable kind_nm
+    array unset rule_nm
+    array unset kind_nm
 }
 
 #======================================================================
@@ -154,8 +159,12 @@ namespace eval tubias::lay {
 
 # a rule in nanometres (integer)
 proc tubias::lay::r {name} {
+    # each rule converted once (the rules never change while tubias runs; the planners ask
+    # for them millions of times in a search)
+    variable rule_nm
+    if {[info exists rule_nm($name)]} { return $rule_nm($name) }
     variable rules
-    return [expr {int(round([lindex [dict get $rules $name] 0] * 1000))}]
+    return [set rule_nm($name) [expr {int(round([lindex [dict get $rules $name] 0] * 1000))}]]
 }
 # a rule's value as written (counts)
 proc tubias::lay::rv {name} {
@@ -164,11 +173,13 @@ proc tubias::lay::rv {name} {
 }
 # a rule for a device kind: thick-oxide kinds take NAME_thick where it exists
 proc tubias::lay::kr {kind name} {
+    variable kind_nm
+    if {[info exists kind_nm($kind,$name)]} { return $kind_nm($kind,$name) }
     variable kinds
     variable rules
     set k [dict get $kinds $kind]
-    if {[dict exists $k ox] && [dict exists $rules ${name}_[dict get $k ox]]} { return [r ${name}_[dict get $k ox]] }
-    return [r $name]
+    if {[dict exists $k ox] && [dict exists $rules ${name}_[dict get $k ox]]} { return [set kind_nm($kind,$name) [r ${name}_[dict get $k ox]]] }
+    return [set kind_nm($kind,$name) [r $name]]
 }
 # the well-and-body key of a group: blocks of one key may share a ring side; thick oxide apart
 proc tubias::lay::wbkey {kind body} {
@@ -465,8 +476,14 @@ proc tubias::lay::sidekey {roles n} {
 proc tubias::lay::over_gates {net gates} {
     variable roles
     if {![info exists roles]} { return 1 }
-    foreach g $gates { if {[wpair $roles $net $g] >= [rv w_sens]} { return 0 } }
-    return 1
+    # within a search (the memo and the roles stay the same) each question is answered once
+    variable memo
+    set mk [list over $net $gates]
+    if {[info exists memo] && [dict exists $memo $mk]} { return [dict get $memo $mk] }
+    set ok 1
+    foreach g $gates { if {[wpair $roles $net $g] >= [rv w_sens]} { set ok 0; break } }
+    if {[info exists memo]} { dict set memo $mk $ok }
+    return $ok
 }
 
 # Order a stack of parallel tracks of equal run (over-cell slots, a channel's tracks):
@@ -475,6 +492,15 @@ proc tubias::lay::over_gates {net gates} {
 proc tubias::lay::shield_order {nets} {
     variable roles
     if {![info exists roles] || [llength $nets] < 3} { return $nets }
+    # within a search (the memo and the roles stay the same) each stack is ordered once
+    variable memo
+    set mk [list shield $nets]
+    if {[info exists memo] && [dict exists $memo $mk]} { return [dict get $memo $mk] }
+    set out [shield_order_of $roles $nets]
+    if {[info exists memo]} { dict set memo $mk $out }
+    return $out
+}
+proc tubias::lay::shield_order_of {roles nets} {
     set sens {}; set sh {}; set calm {}
     foreach n $nets {
         if {[is_sens $roles $n]} { lappend sens $n } elseif {[lindex [dict get $roles $n] 0] eq "quiet"} { lappend sh $n } else { lappend calm $n }
@@ -753,14 +779,10 @@ proc tubias::lay::expand {circ} {
 #   paints {{layer rect} ...}
 #   tracks {{net cy x1} ...}      met2 tracks, to be run left to the bus
 #======================================================================
-proc tubias::lay::plan_block {g infos cols wt {avoid 1}} {
+proc tubias::lay::plan_block {g infos cols wt {avoid 1} {dry 0}} {
     set units [dict get $g units]
     set gk [dict get $g kind]
     set rc [kr $gk ring_clear]
-    set tw [r trk_w]; set ts [r trk_s]
-    set pitch [expr {$tw + $ts}]
-    set cm [r chan_margin]
-    set dw [r drop_w]; set v1 [r via1]; set ve [r via1_ext]
     # rows of {x unit}: x is the left edge of the unit's box, from the ring clearance
     set keys [lsort -unique [lmap un $units {lindex $un 4}]]
     set rowsl {}
@@ -797,12 +819,47 @@ proc tubias::lay::plan_block {g infos cols wt {avoid 1}} {
         }
         lappend rowsl $r
     }
+    # Within one search (best_cell, dry_areas: the memo, the net roles and the unit cells stay
+    # the same) a block depends only on its rows, kind, body and form: the column widths a
+    # search tries mostly break a mixed block's units into the same rows, so each block of
+    # rows is planned once
+    variable memo
+    set mk [list block $gk [dict get $g body] $rowsl $width $cols $avoid $dry]
+    if {[info exists memo] && [dict exists $memo $mk]} { return [dict get $memo $mk] }
+    set b [plan_rows $g $infos $rowsl $width $cols $avoid $dry]
+    if {[info exists memo]} { dict set memo $mk $b }
+    return $b
+}
+
+# The block of plan_block from its rows ({x unit} each, x from the ring clearance) and the
+# width they span. DRY: the block's size, tracks, rows and columns only (no instance, no paint:
+# what the search's planning runs read), the same as the whole block's
+proc tubias::lay::plan_rows {g infos rowsl width cols avoid {dry 0}} {
+    set gk [dict get $g kind]
+    set rc [kr $gk ring_clear]
+    set tw [r trk_w]; set ts [r trk_s]
+    set pitch [expr {$tw + $ts}]
+    set cm [r chan_margin]
+    set dw [r drop_w]; set v1 [r via1]; set ve [r via1_ext]
     # Every other row is flipped (mirrored about its middle): its gate pads face the
     # row below and its source/drain stripes the row above, so two rows face each other
     # with the same kind of terminals and a net they both need takes one track in the
     # channel between them. A channel holds the tracks of the nets dropping from the row
     # below, the shared net, then those of the nets dropping from the row above; the
     # sets are kept apart far enough that drops at the same x clear each other.
+    set gr [r grid]
+    # each kind of unit's cell, box, source/drain stripes and gate pads, read once
+    foreach row $rowsl {
+        foreach p $row {
+            set key [lindex $p 1 4]
+            if {[info exists ubox($key)]} { continue }
+            set u [dict get $infos $key]
+            set ucell($key) [dict get $u cell]
+            set ubox($key) [dict get $u bbox]
+            set usd($key) [expr {[dict exists $u SDs] ? [dict get $u SDs] : [list [dict get $u S] [dict get $u D]]}]
+            set ugate($key) [expr {[dict exists $u Gs] ? [dict get $u Gs] : [list [dict get $u G]]}]
+        }
+    }
     set insts {}; set paints {}; set tracks {}
     set xmax {}
     set y $rc
@@ -822,7 +879,7 @@ proc tubias::lay::plan_block {g infos cols wt {avoid 1}} {
             set gate_inside 0
             set rowh 0
             foreach p $pos {
-                lassign [dict get [dict get $infos [lindex $p 1 4]] bbox] ux0 uy0 ux1 uy1
+                lassign $ubox([lindex $p 1 4]) ux0 uy0 ux1 uy1
                 set rowh [expr {max($rowh, $uy1 - $uy0)}]
             }
             if {[llength $rkeys] == 1} {
@@ -882,16 +939,15 @@ proc tubias::lay::plan_block {g infos cols wt {avoid 1}} {
             foreach cu $pos {
                 lassign $cu xl un
                 lassign $un - s d gg key
-                set u [dict get $infos $key]
-                set ox [expr {$rc + $xl - [lindex [dict get $u bbox] 0]}]
+                set ox [expr {$rc + $xl - [lindex $ubox($key) 0]}]
                 if {$flip} {
                     if {$gg eq $net && ![dict exists $over g/$net]} {
-                        foreach gp [expr {[dict exists $u Gs] ? [dict get $u Gs] : [list [dict get $u G]]}] { lappend xs1 [gnr [expr {$ox + ([lindex $gp 0] + [lindex $gp 2]) / 2.0}]] }
+                        foreach gp $ugate($key) { lappend xs1 [expr {int(round(double($ox + ([lindex $gp 0] + [lindex $gp 2]) / 2.0) / $gr)) * $gr}] }
                     }
                 } elseif {![dict exists $over sd/$net]} {
                     set k 0
-                    foreach st [expr {[dict exists $u SDs] ? [dict get $u SDs] : [list [dict get $u S] [dict get $u D]]}] {
-                        if {[expr {$k % 2 ? $d : $s}] eq $net} { lappend xs1 [gnr [expr {$ox + ([lindex $st 0] + [lindex $st 2]) / 2.0}]] }
+                    foreach st $usd($key) {
+                        if {($k % 2 ? $d : $s) eq $net} { lappend xs1 [expr {int(round(double($ox + ([lindex $st 0] + [lindex $st 2]) / 2.0) / $gr)) * $gr}] }
                         incr k
                     }
                 }
@@ -931,7 +987,7 @@ proc tubias::lay::plan_block {g infos cols wt {avoid 1}} {
         # the drops of the row below up to this channel
         foreach pd $pend {
             lassign $pd cx rect net
-            lappend paints {*}[drop $cx $rect [dict get $chan_lo $net]]
+            if {!$dry} { lappend paints {*}[drop $cx $rect [dict get $chan_lo $net]] }
             trk_span xmax $net/[dict get $chan_lo $net] $cx
         }
         set pend {}
@@ -939,31 +995,34 @@ proc tubias::lay::plan_block {g infos cols wt {avoid 1}} {
         foreach cu $pos {
             lassign $cu xl un
             lassign $un dname s d gg key
-            set u [dict get $infos $key]
-            lassign [dict get $u bbox] ux0 uy0 ux1 uy1
+            lassign $ubox($key) ux0 uy0 ux1 uy1
             set ox [expr {$rc + $xl - $ux0}]
             # a flipped unit (Magic's v) maps unit-local y to oy - y
             set oy [expr {$flip ? $y + $uy1 : $y - $uy0}]
-            lappend insts [list [dict get $u cell] $ox $oy $dname $flip]
+            if {!$dry} { lappend insts [list $ucell($key) $ox $oy $dname $flip] }
             set terms {}
             set k 0
-            foreach st [expr {[dict exists $u SDs] ? [dict get $u SDs] : [list [dict get $u S] [dict get $u D]]}] {
-                lappend terms [list sd [expr {$k % 2 ? $d : $s}] $st]
+            foreach st $usd($key) {
+                lappend terms sd [expr {$k % 2 ? $d : $s}] $st
                 incr k
             }
-            foreach gp [expr {[dict exists $u Gs] ? [dict get $u Gs] : [list [dict get $u G]]}] {
-                lappend terms [list g $gg $gp]
+            foreach gp $ugate($key) {
+                lappend terms g $gg $gp
             }
-            foreach t $terms {
-                lassign $t kind net rect
+            foreach {kind net rect} $terms {
                 lassign $rect tx0 ty0 tx1 ty1
-                set rect [expr {$flip ? [list [expr {$ox + $tx0}] [expr {$oy - $ty1}] [expr {$ox + $tx1}] [expr {$oy - $ty0}]] : [rmove $rect $ox $oy]}]
+                if {$flip} {
+                    set rect [list [expr {$ox + $tx0}] [expr {$oy - $ty1}] [expr {$ox + $tx1}] [expr {$oy - $ty0}]]
+                } else {
+                    set rect [list [expr {$tx0 + $ox}] [expr {$ty0 + $oy}] [expr {$tx1 + $ox}] [expr {$ty1 + $oy}]]
+                }
                 lassign $rect tx0 ty0 tx1 ty1
-                set cx [gnr [expr {($tx0 + $tx1) / 2.0}]]
+                set cx [expr {int(round(double(($tx0 + $tx1) / 2.0) / $gr)) * $gr}]
                 if {[dict exists $over $kind/$net]} {
                     set sl [dict get $over $kind/$net]
                     set cy [expr {$flip ? $oy - $sl : $oy + $sl}]
-                    if {$kind eq "sd"} {
+                    if {$dry} {
+                    } elseif {$kind eq "sd"} {
                         lappend paints [list metal1 [rcentre [list $cx $cy] [expr {max($v1, $tx1 - $tx0)}] [expr {$v1 + 2 * $ve}]]]
                         lappend paints [list via1 [rcentre [list $cx $cy] $v1 $v1]]
                     } else {
@@ -971,7 +1030,7 @@ proc tubias::lay::plan_block {g infos cols wt {avoid 1}} {
                     }
                     trk_span xmax $net/$cy $cx
                 } elseif {$net in $dn && (($kind eq "sd") != $flip)} {
-                    lappend paints {*}[drop $cx $rect [dict get $chan_up $net]]
+                    if {!$dry} { lappend paints {*}[drop $cx $rect [dict get $chan_up $net]] }
                     trk_span xmax $net/[dict get $chan_up $net] $cx
                 } else {
                     lappend pend [list $cx $rect $net]
@@ -1025,6 +1084,7 @@ proc tubias::lay::plan_block {g infos cols wt {avoid 1}} {
     if {$well eq "p"} {
         lappend paints [list nwell [list -$om -$om [expr {$bw + $om}] [expr {$bh + $om}]]]
     }
+    if {$dry} { set paints {} }
     return [dict create bw $bw bh $bh well $well outline [list -$om -$om [expr {$bw + $om}] [expr {$bh + $om}]] \
                 insts $insts paints $paints tracks $tracks rows $rows cols $cols body [dict get $g body]]
 }
@@ -1053,11 +1113,11 @@ proc tubias::lay::trk_span {var key cx} {
 
 # Split a group into blocks of at most `cols` columns; if a block is wider than
 # two LU distances its height is held under two LU distances (more blocks).
-proc tubias::lay::plan_group {g infos cols {avoid 1}} {
+proc tubias::lay::plan_group {g infos cols {avoid 1} {dry 0}} {
     set units [dict get $g units]
     set n [llength $units]
     set cols [expr {max(1, min($cols, $n))}]
-    set b [plan_block $g $infos $cols 0 $avoid]
+    set b [plan_block $g $infos $cols 0 $avoid $dry]
     set lu2 [expr {2 * [r lu_max]}]
     if {[dict get $b bw] <= $lu2 + 2 * [kr [dict get $g kind] ring_clear] || [dict get $b bh] <= $lu2 + 2 * [kr [dict get $g kind] ring_clear]} {
         return [list $b]
@@ -1067,7 +1127,7 @@ proc tubias::lay::plan_group {g infos cols {avoid 1}} {
     set per [expr {max(1, int(floor(double($lu2) / ([dict get $b bh] / double($rows)))))}]
     while {$per > 1} {
         set t [dict replace $g units [lrange $units 0 [expr {$per * $cols - 1}]]]
-        if {[dict get [plan_block $t $infos $cols 0 $avoid] bh] <= $lu2 + 2 * [kr [dict get $g kind] ring_clear]} { break }
+        if {[dict get [plan_block $t $infos $cols 0 $avoid $dry] bh] <= $lu2 + 2 * [kr [dict get $g kind] ring_clear]} { break }
         incr per -1
     }
     # as many blocks as needed, the units shared evenly between them
@@ -1076,7 +1136,7 @@ proc tubias::lay::plan_group {g infos cols {avoid 1}} {
     set out {}
     for {set i 0} {$i < $n} {incr i $each} {
         set t [dict replace $g units [lrange $units $i [expr {$i + $each - 1}]]]
-        set bb [plan_block $t $infos $cols 0 $avoid]
+        set bb [plan_block $t $infos $cols 0 $avoid $dry]
         if {[dict get $bb bw] > $lu2 + 2 * [kr [dict get $g kind] ring_clear] && [dict get $bb bh] > $lu2 + 2 * [kr [dict get $g kind] ring_clear]} {
             error "tubias layout: a unit of [dict get $g kind] W=[dict get $g w]nm L=[dict get $g l]nm is larger than the latch-up distance in both directions"
         }
@@ -1100,7 +1160,7 @@ proc tubias::lay::capnf_row {g infos wt} {
 
 # the blocks of a MOS capacitor group: its fingers shared evenly over rows of one cell
 # each (nf fingers at most), as many rows to a block as the latch-up height allows
-proc tubias::lay::plan_capgroup {g infos nf} {
+proc tubias::lay::plan_capgroup {g infos nf {dry 0}} {
     set key [dict get $g key]
     set units [dict get $g units]
     set n [llength $units]
@@ -1123,12 +1183,12 @@ proc tubias::lay::plan_capgroup {g infos nf} {
     set wt [expr {$wmax + 2 * [kr [dict get $g kind] ring_clear]}]
     set lim [expr {2 * [r lu_max] + 2 * [kr [dict get $g kind] ring_clear]}]
     set per $nrows
-    while {$per > 1 && [dict get [plan_block [dict replace $g units [lrange $cells 0 $per-1]] $infos 0 $wt] bh] > $lim} { incr per -1 }
+    while {$per > 1 && [dict get [plan_block [dict replace $g units [lrange $cells 0 $per-1]] $infos 0 $wt 1 $dry] bh] > $lim} { incr per -1 }
     set nb [expr {($nrows + $per - 1) / $per}]
     set each [expr {($nrows + $nb - 1) / $nb}]
     set out {}
     for {set i 0} {$i < $nrows} {incr i $each} {
-        set b [plan_block [dict replace $g units [lrange $cells $i [expr {$i + $each - 1}]]] $infos 0 $wt]
+        set b [plan_block [dict replace $g units [lrange $cells $i [expr {$i + $each - 1}]]] $infos 0 $wt 1 $dry]
         if {[dict get $b bh] > $lim && [dict get $b bw] > $lim} {
             error "tubias layout: a MOS capacitor cell of [dict get $g kind] W=[dict get $g w]nm L=[dict get $g l]nm is larger than the latch-up distance in both directions"
         }
@@ -1452,8 +1512,8 @@ proc tubias::lay::plan_cell {groups caps infos capinfo pins wt {dry 0} {fixed {}
         if {[dict get $g quiet]} {
             # MOS capacitors: rows of multi-finger cells
             variable memo
-            set mk [list cap [dict get $g id] [capnf_row $g $infos $wt]]
-            if {![info exists memo] || ![dict exists $memo $mk]} { dict set memo $mk [plan_capgroup $g $infos [lindex $mk 2]] }
+            set mk [list cap [dict get $g id] [capnf_row $g $infos $wt] $dry]
+            if {![info exists memo] || ![dict exists $memo $mk]} { dict set memo $mk [plan_capgroup $g $infos [lindex $mk 2] $dry] }
             dict lappend byw $wb [lmap b [dict get $memo $mk] {dict set b wb $wb}]
             continue
         }
@@ -1468,17 +1528,17 @@ proc tubias::lay::plan_cell {groups caps infos capinfo pins wt {dry 0} {fixed {}
         # over_gates); in the lean form (spare 0, see best_cell) only where that takes no
         # more blocks: a block more costs a ring and the room between blocks.
         variable spare
-        set mk [list [dict get $g id] $cols $spare]
+        set mk [list [dict get $g id] $cols $spare $dry]
         if {![info exists memo] || ![dict exists $memo $mk]} {
             # each form of a group's blocks once (the lean pass reuses the first's)
             foreach avoid {1 0} {
-                set ak [list avoid [dict get $g id] $cols $avoid]
-                if {![info exists memo] || ![dict exists $memo $ak]} { dict set memo $ak [plan_group $g $infos $cols $avoid] }
+                set ak [list avoid [dict get $g id] $cols $avoid $dry]
+                if {![info exists memo] || ![dict exists $memo $ak]} { dict set memo $ak [plan_group $g $infos $cols $avoid $dry] }
                 if {$spare} { break }
             }
-            set a [dict get $memo [list avoid [dict get $g id] $cols 1]]
+            set a [dict get $memo [list avoid [dict get $g id] $cols 1 $dry]]
             if {!$spare} {
-                set b [dict get $memo [list avoid [dict get $g id] $cols 0]]
+                set b [dict get $memo [list avoid [dict get $g id] $cols 0 $dry]]
                 if {[llength $b] < [llength $a]} { set a $b }
             }
             dict set memo $mk $a
@@ -1486,7 +1546,7 @@ proc tubias::lay::plan_cell {groups caps infos capinfo pins wt {dry 0} {fixed {}
         dict lappend byw $wb [lmap b [dict get $memo $mk] {dict set b wb $wb}]
     }
     dict for {wb g} $small {
-        set b [plan_block $g $infos 0 $wt]
+        set b [plan_block $g $infos 0 $wt 1 $dry]
         dict set b wb $wb
         dict lappend byw $wb [list $b]
     }

@@ -347,7 +347,7 @@ proc tubias::decap_mim {p n} {
 
 # Whether the generator accepts a call: "" or its refusal's sentence. AREA 1: the area row too,
 # as the generator decides it before drawing (area.tcl: the screen, then the search on the pair
-# without MIM over its decoupling, the least the generator draws; 5 to 20 s); AREA 0: the
+# without MIM over its decoupling, the least the generator draws; 6 to 20 s); AREA 0: the
 # ranges, the ratio and the pass current alone, at once
 proc tubias::accepts {args_dict {area 1}} {
     if {[catch {params $args_dict} p]} { return $p }
