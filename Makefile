@@ -105,8 +105,8 @@ AREA_CALLS ?= 96
 area-fixture:    ## draw the configurations, the README's refused call and AREA_CALLS calls spread over the accepted ranges (2 at a time) -> tests/cases/pair_area.tsv, the drawn areas the area estimate is held to
 	@$(TCLSH) tests/area_fixture.tcl tests/cases/pair_area.tsv $(AREA_CALLS)
 
-test:            ## the tests: spec table, device data, generator, regeneration, short form, planted faults
-	@$(TCLSH) tests/run.tcl
+test:            ## the tests, JOBS test files side by side (each file's time and each test's printed at the end): spec table, device data, generator, regeneration, short form, planted faults
+	@$(TCLSH) tests/run.tcl -j $(JOBS)
 
 include mk/cace.mk
 

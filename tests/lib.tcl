@@ -1,7 +1,8 @@
 # Helpers shared by the tests. Each test file defines procs named test_*; run.tcl
 # calls them in order. A test fails by calling `fail MESSAGE`.
 set ::root [file normalize [file join [file dirname [info script]] ..]]
-set ::tbuild [file join $::root build test]
+# the run folder of the test file that runs (tests/run.tcl gives each its own), else build/test
+set ::tbuild [expr {[info exists ::env(TUBIAS_TEST_DIR)] ? [file normalize $::env(TUBIAS_TEST_DIR)] : [file join $::root build test]}]
 file mkdir $::tbuild
 
 proc fail {msg} { return -code error -errorcode TUBIAS_TEST $msg }

@@ -1,4 +1,4 @@
-# The check (check/check.tcl) on synthetic result trees the tests write (build/test/check),
+# The check (check/check.tcl) on synthetic result trees the tests write (build/test/test_check/check),
 # fed both real spec tables: a tree in which every row holds, then for every row a figure just
 # past its limit at one corner alone (each side of a ± limit, each term of the supply row), the
 # same figure just inside and at the limit, and for each kind of row the figures that are none
@@ -7,6 +7,7 @@
 # procs of check/verdict.tcl are held directly too.
 
 source [file join $::root check verdict.tcl]
+source [file join $::root check unmet.tcl]
 set ::chk_dir [file join $::tbuild check]
 
 # the corners' logic of sim/corners.tcl, in an interpreter of its own
@@ -184,7 +185,7 @@ proc chk_expect {what table dir form fails base} {
         set want [expr {$row in $fails ? "FAIL" : [dict get $base $row]}]
         if {$want eq "FAIL" ? ![string match FAIL* $verdict] : $verdict ne $want} { lappend bad "$row reads '$verdict', expected '$want'" }
     }
-    # every case and the verdicts it drew, for the record (build/test/check/cases.tsv)
+    # every case and the verdicts it drew, for the record (build/test/test_check/check/cases.tsv)
     set f [open [file join $::chk_dir cases.tsv] a]
     puts $f [join [list $what $rc [join [lmap r $fails {string cat $r ": " [dict get $v $r]}] "; "]] \t]
     close $f

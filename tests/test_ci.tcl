@@ -68,7 +68,10 @@ proc test_ci_cleared_environment {} {
     foreach f [split $files \n] {
         if {$f eq "" || ![file exists [file join $::root $f]]} { continue }
         file mkdir [file dirname [file join $tree $f]]
-        file copy [file join $::root $f] [file join $tree $f]
+        # a file of the build's that another test file removes meanwhile (CACE's pages in a
+        # design's docs/, tests/run.tcl runs the files side by side) is not copied; any other
+        # file that cannot be copied fails the test
+        if {[catch {file copy [file join $::root $f] [file join $tree $f]} msg] && [file exists [file join $::root $f]]} { fail "copying $f: $msg" }
     }
     # the specification's text beside the tree, as beside the repository
     file link -symbolic [file join $dir shared] [file normalize [file join $::root .. shared]]
@@ -92,4 +95,93 @@ proc test_ci_cleared_environment {} {
         fail "the cheap tests with the environment cleared (system encoding [string trim $enc]): exit $rc, '$last':\n[join [lsearch -all -inline -regexp [split $out \n] {^(-- |   FAIL)}] \n]"
     }
     note "with only PATH and PDK_ROOT (Tcl's system encoding [string trim $enc], HOME empty): $n tests ([join $cheap {, }]) pass in a copy of the tree ([expr {[clock seconds] - $t0}] s)"
+}
+
+# The runner's own verdicts (tests/run.tcl), on a copy of it whose list of files is replaced by
+# planted ones (a deliberate test bug: the copy's ::test_files and ::needs name the files below):
+# a test that fails, a file whose process ends in the middle of a test, a file whose process exits
+# other than its verdicts say, a name that is neither a file nor a test, and a file of the list that
+# is missing each fail the run; a file that needs another's test starts only once that test has its
+# verdict; the runner prints each test's time and each file's sum, and the sums add up.
+proc ci_runner_copy {dir files needs} {
+    file delete -force $dir
+    foreach d {tests lib/tubias check spec} { file mkdir [file join $dir $d] }
+    file copy [file join $::root tests lib.tcl] [file join $dir tests lib.tcl]
+    file copy [file join $::root lib tubias files.tcl] [file join $dir lib tubias files.tcl]
+    file copy [file join $::root check unmet.tcl] [file join $dir check unmet.tcl]
+    file copy [file join $::root spec unmet.tsv] [file join $dir spec unmet.tsv]
+    set t [slurp [file join $::root tests run.tcl]]
+    # each of the two settings, from its line to the line that closes its braces
+    foreach {var value} [list test_files $files needs $needs] {
+        set a [string first "\nset ::$var \{" $t]
+        if {$a < 0} { fail "tests/run.tcl has no 'set ::$var' to plant in" }
+        set b $a
+        while {[set b [string first "\}\n" $t [expr {$b + 1}]]] >= 0 && ![info complete [string range $t $a $b]]} {}
+        if {$b < 0} { fail "tests/run.tcl: 'set ::$var' does not close" }
+        set t [string replace $t $a $b "\n# DELIBERATE TEST BUG (tests/test_ci.tcl, test_ci_runner_verdicts): the planted files\nset ::$var [list $value]"]
+    }
+    spit [file join $dir tests run.tcl] "# DELIBERATE TEST BUG (tests/test_ci.tcl, test_ci_runner_verdicts): a copy that runs planted test files\n$t"
+    return [file join $dir tests run.tcl]
+}
+
+proc test_ci_runner_verdicts {} {
+    set dir [file join $::tbuild runner]
+    set files {test_pa test_pb test_pc test_pd}
+    set needs {test_pb {test_pa:test_pa_first}}
+    set rt [ci_runner_copy $dir $files $needs]
+    # test_pa: its first test leaves a mark after a pause, its second fails; test_pb needs the
+    # first's mark; test_pc's process ends inside its second test; test_pd's tests pass (the first
+    # waits for a child that keeps a processor busy for a second) but its process exits 5
+    set mark [file join $dir mark]
+    spit [file join $dir tests test_pa.tcl] "proc test_pa_first {} { after 1500; spit [list $mark] {done} }\nproc test_pa_second {} { fail {planted failure} }\n"
+    spit [file join $dir tests test_pb.tcl] "proc test_pb_reads {} { if {!\[file exists [list $mark]\]} { fail {started before test_pa_first ended} } }\n"
+    spit [file join $dir tests test_pc.tcl] "proc test_pc_first {} {}\nproc test_pc_ends {} { exit 0 }\nproc test_pc_after {} {}\n"
+    spit [file join $dir tests test_pd.tcl] "proc test_pd_busy {} { exec [list [info nameofexecutable]] << {set t \[clock milliseconds\]; while {\[clock milliseconds\] - \$t < 1000} {}} }\nproc test_pd_exits {} { rename ::exit ::exit_real; proc ::exit {args} { ::exit_real 5 } }\n"
+    set seen {}
+    # the whole list, two files at a time: 5 tests pass; test_pa_second, test_pc_ends and
+    # test_pc_after (no verdict) and test_pd's exit fail
+    lassign [run tclsh $rt -j 2] rc out
+    set last [lindex [split [string trimright $out] \n] end]
+    if {$rc == 0 || $last ne "5 passed, 4 failed"} { fail "the planted files: exit $rc, '$last' (expected 5 passed, 4 failed):\n$out" }
+    foreach want {test_pa_second test_pc_ends test_pc_after test_pd:exit} {
+        if {![regexp -line "^tests FAILED: .*\\m[string map {: \\:} $want]\\M" $out]} { fail "the run does not name $want among its failures:\n$out" }
+    }
+    foreach want {{test_pc_after * FAIL: no verdict} {FAIL: the file's process exited 5, where its verdicts say 0}} {
+        if {![string match "*$want*" $out]} { fail "the summary does not say '$want':\n$out" }
+    }
+    # each test's time and processor time, and each file's sums: its tests' times added up
+    foreach f {test_pa test_pb test_pc test_pd} {
+        if {![regexp -line "^  $f +(\[0-9.\]+) +(\[0-9.\]+)$" $out -> sum csum]} { fail "no sum line for $f:\n$out" }
+        set tsum 0.0
+        set tcsum 0.0
+        foreach {- - s c} [regexp -all -inline -line "^    (${f}_\\w+) +(\[0-9.\]+) +(\[0-9.\]+) +(?:pass|FAIL)" $out] { set tsum [expr {$tsum + $s}]; set tcsum [expr {$tcsum + $c}] }
+        if {abs($tsum - $sum) > 0.2 || abs($tcsum - $csum) > 0.2} { fail "$f: its sums $sum and $csum s are not its tests' $tsum and $tcsum s" }
+    }
+    # the pause is wall clock, not processor time
+    if {![regexp -line {^    test_pa_first +([0-9.]+) +([0-9.]+) +pass} $out -> tfirst cfirst] || $tfirst < 1.4 || $cfirst > 1.0} { fail "test_pa_first's times are not its pause of 1.5 s, waiting: [expr {[info exists tfirst] ? "$tfirst s, cpu $cfirst s" : {none}}]" }
+    # a child's processor time is the test's
+    if {![regexp -line {^    test_pd_busy +([0-9.]+) +([0-9.]+) +pass} $out -> tbusy cbusy] || $cbusy < 0.8} { fail "test_pd_busy's processor time is not its child's second: [expr {[info exists cbusy] ? "$tbusy s, cpu $cbusy s" : {none}}]" }
+    lappend seen "the planted files: $last"
+    # the passing part alone, one file at a time and two: test_pb starts after test_pa_first
+    foreach j {1 2} {
+        file delete -force $mark
+        lassign [run tclsh $rt -j $j test_pa_first test_pb] rc out
+        set last [lindex [split [string trimright $out] \n] end]
+        if {$rc != 0 || $last ne "2 passed, 0 failed"} { fail "-j $j, the passing tests: exit $rc, '$last':\n$out" }
+        lappend seen "-j $j, test_pa_first and test_pb: $last"
+    }
+    # a name of no file and no test, a job count that is no number
+    lassign [run tclsh $rt test_pa_first test_nosuch] rc out
+    set last [lindex [split [string trimright $out] \n] end]
+    if {$rc == 0 || $last ne "1 passed, 1 failed" || ![string match "*'test_nosuch' is neither a test file nor a test of one*" $out]} { fail "an unknown name: exit $rc, '$last':\n$out" }
+    lappend seen "an unknown name: $last"
+    lassign [run tclsh $rt -j x test_pa_first] rc out
+    if {$rc == 0 || ![string match "*-j takes a whole number*" $out]} { fail "-j x: exit $rc: $out" }
+    lappend seen "-j x: exit $rc"
+    # a file of the list missing
+    file delete [file join $dir tests test_pd.tcl]
+    lassign [run tclsh $rt test_pa_first] rc out
+    if {$rc == 0 || ![string match "*tests/test_pd.tcl is missing*" $out]} { fail "a missing test file: exit $rc: $out" }
+    lappend seen "a file of the list missing: exit $rc"
+    note [join $seen {; }]
 }

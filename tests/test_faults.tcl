@@ -61,6 +61,18 @@ proc run_fault {fault target {benches {op lg psrr}} {spec spec.tsv} {config tubi
         lassign [run tclsh [file join $::root sim run.tcl] {*}$step] rc msg
         if {$rc} { fail $msg }
     }
+    # A bench the fault leaves as it was, on the same netlists, is one the configurations' short
+    # form ran already (test_short_form): the faults' build trees start from a copy of its
+    # results, which the runner takes only for the same deck on the same netlists, byte for
+    # byte (sim/run.tcl reuse_key; at ff, 80 C, 1.98 V the planted first guess of opguess moves
+    # op_ptat's solution, and the start-up held against it is simulated)
+    # (made once a run: what an earlier run left is not taken)
+    set seed [file join $::tbuild faults simreuse]
+    if {![info exists ::faults_seeded]} {
+        file delete -force $seed
+        if {[file isdirectory [file join $::root build simreuse]]} { file copy [file join $::root build simreuse] $seed }
+        set ::faults_seeded 1
+    }
     lassign [run make -s -j[string trim [exec nproc]] -f [file join $b fault.mk] all] rc msg
     if {$rc} { fail "benches of the faulted design did not run: $msg" }
     lassign [run tclsh [file join $::root check check.tcl] [file join $::root spec $spec] $b fault --design $config] rc out

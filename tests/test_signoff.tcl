@@ -246,10 +246,12 @@ proc test_signoff_fuller_fails {} {
     set call "ARGS=[string trim [slurp [file join $::root configs tubias_n4.args]]]"
     set out [file join $b signoff plant]
     set log [file join $base first.log]
-    # the calls form, stopped once its benches have written results (killed, as a machine that stops)
+    # the calls form, stopped once its benches have written results (killed, as a machine that stops);
+    # the test looks every 0.1 s, at most 18000 times: a guard against a run that hangs, far beyond
+    # the few minutes the call takes with the other test files beside it (tests/run.tcl)
     set pid [exec setsid make -C $copy -s signoff FORM=calls JOBS=2 BUILD=$b $call NAME=plant >& $log &]
     set stopped 0
-    for {set i 0} {$i < 3000} {incr i} {
+    for {set i 0} {$i < 18000} {incr i} {
         after 100
         # a bench's result, in a corner's folder (the layout's own .res files are not)
         if {[llength [glob -nocomplain -directory [file join $out build] *_*_*/*.res]] >= 3} {

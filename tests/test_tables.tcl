@@ -5,7 +5,7 @@
 # row of CACE on the layout, and the GBW spread of the PTAT page (datasheet/report.py). Also
 # how agree.tcl shows an inf or nan figure, its verdicts row by row, and a figure printed
 # beside its limit with the digits that tell the two apart (15.01 against ±15 is not "15.0").
-# Everything runs on small tables written here (build/test/tables), no simulation.
+# Everything runs on small tables written here (build/test/test_tables/tables), no simulation.
 
 source [file join $::root datasheet agree.tcl]
 set ::tables_dir [file join $::tbuild tables]

@@ -1,5 +1,5 @@
 # The one list of what tubias does not meet (spec/unmet.tsv) and the check's use of it, on
-# synthetic result trees the tests write (build/test/unmet): a failing row fails the check
+# synthetic result trees the tests write (build/test/test_unmet/unmet): a failing row fails the check
 # unless the list holds it; a listed row that holds, or has no figure, fails (a stale list); a
 # line without its best figure or its run fails; a listed row worse than its line's figure
 # fails, on a line for every design (*) as on a line naming the design; the supply row fails

@@ -77,46 +77,26 @@ form at the first three corners only (`sim/corners.tcl`: `info_benches`; a test 
 feed no checked row); the full form runs them everywhere. Both install
 CACE themselves (into `.venv`, see Tools); nothing else is needed beyond the tools below.
 
-`make test` on a clean clone, two cores (`CI=true taskset -c 0,1 bash -c "time bash .ci/run"`,
-`nproc` 2), each run beside other runs on the machine's other cores:
+`make test` runs the test files side by side (`tests/run.tcl`): each file in a process and a run
+folder of its own (`build/test/<file>`; its output kept in `build/test/logs/<file>.log` and printed
+whole when the file ends), `JOBS` files at once (`nproc` by default; `tclsh tests/run.tcl -j N
+[NAME...]` runs some files or tests), the tests of a file in the order it defines them. A file
+that reads what a test of another file builds waits for that test, and for nothing else: the
+post-layout benches for the configurations' layouts (`test_layout_1_configs`) and short form
+(`test_short_form`); the models, the planted faults and CACE for the short form. Each is built once
+a run. The project's Python (`make venv`) is made once, before the files that use it (CACE, the
+datasheet's tables, the cleared environment's copy, which links it). The planted faults start from
+a copy of the short form's results, which the bench runner takes only for a deck the fault left
+byte for byte as it was (`reuse_key` below). The run prints each test's wall-clock time and
+processor time (user and system, of every process the test waited for) and each file's sums, then
+the list of what tubias does not meet and the closing `N passed, N failed` line. A name that is
+neither a file nor a test, a file whose process ends before a test has its verdict, and a file that
+exits other than its verdicts say each fail the run (`test_ci_runner_verdicts` plants each on a
+copy of the runner); no test fails for being slow. The benches of a test run on `nproc` jobs.
 
-| commit | tests | time | short form | post-layout | models | CACE | layout | planted faults | range extremes | the rest |
-|---|---|---|---|---|---|---|---|---|---|---|
-| ec62686 | 130 | 42 min 10 s | 384 s | 338 s | 106 s | 113 s | 370 s | 272 s | 119 s | 821 s |
-| 02a930b | 107 | 54 min 14 s | 573 s | 400 s | 582 s | 206 s | 718 s | 233 s | 134 s | 404 s |
-| 487ee25 | 66 | 35 min 40 s | 472 s | 346 s | 549 s | 166 s | 257 s | 85 s | 97 s | 168 s |
-| f1990c2 | 66 | 34 min 39 s | 455 s | 336 s | 562 s | 173 s | 234 s | 77 s | 90 s | 153 s |
-| 1336afe | 65 | 37 min 49 s | 446 s | 315 s | 769 s | 156 s | 250 s | 91 s | 100 s | 142 s |
-| 9299e29 | 61 | 50 min 10 s | 993 s | 705 s | — | 347 s | 291 s | 238 s | 201 s | 234 s |
-
-At ec62686 the run took Debian's own Python alone on the PATH with an empty HOME (`env -i
-PATH=/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin PDK_ROOT=… HOME=<new folder> CI=true taskset -c 0,1
-bash .ci/run`; `/usr/local/bin` holds the EDA tools and no python3, and the tool check printed
-`/usr/bin/python3`, 3.13.5), beside a `make` on the other six cores; the rest holds the fixed list of calls
-(383 s) and the area tests (153 s). From 81760fa every planted fault runs on all three configurations: layout and planted faults
-took 718 s and 233 s at 02a930b, against 257 s and 85 s at 487ee25. At 02a930b the layout figure
-included `test_layout_14_row_pairings` (eight generator calls drawn and checked by DRC, 180 s), since
-folded into the fixed list of calls. The rest at 02a930b includes
-the check's own tests (23 s) and the cheap tests run again with the environment cleared (133 s
-with the tool check). That run ran alone on the machine and stayed within the hour by 5 min 46 s.
-The short form took 573 s. Its benches are those of 2adbaec, where it took 395 s; only the
-reference's start-up bench has one more line.
-
-At 1336afe the models test loaded the kit's whole section by its `.lib` line, and that took most
-of its 769 s. From f1990c2 it loads the section's text, and a test holds the two to the same figures
-on eight decks.
-
-The aim of 30 minutes on two cores is missed: by 4 min 39 s at f1990c2 and by 5 min 40 s at
-487ee25. 487ee25 adds one planted case to the models test, which took 13 s less. The other stages took
-3 to 10 % longer, CACE 4 % less, with nothing else changed: the host's speed drifts. What the benches save, the models test spends
-again: at f1990c2, 562 s, of which 345 s are its 95 runs with the kit's whole section. The rest is tubias's own
-runs of the benches that the short form does not run at those corners: the full form's `aggr_ptat`,
-`ota_ptat` and `mc_ptat`, the supply sweep at typical, and the Monte Carlo at 30 runs. Without
-that test the run would take about 25 minutes.
-
-Earlier runs of this command moved by about 1.4 times between runs with no change to what they
-ran: the host's speed drifts. The output ends with the list of what tubias does not
-meet, then the closing `N passed, N failed` line. The benches run in parallel on `nproc` jobs.
+The generator's layout search plans each block once a search and sizes its planning runs only, with
+no shape (`lib/tubias/area.tcl`); on the area fixture's 100 calls it chose the same width, form and
+area as before on every call.
 
 A bench whose filled deck and included netlists are byte for byte those of a run already made in
 the same build tree takes that run's result instead of simulating again (`sim/run.tcl`,
@@ -951,7 +931,7 @@ What tests what:
     within ±, typical only, spread, info, the layout's. Each must fail with its reason.
   - A tree of extracted figures with the schematic's beside them is checked too.
   - The least, most and worst corner are checked on unequal figures in both orders.
-  - Every case and the verdicts it drew are written to `build/test/check/cases.tsv`.
+  - Every case and the verdicts it drew are written to `build/test/test_check/check/cases.tsv`.
 - **`tests/test_measures.tcl`** takes the benches' own least and most measures as the benches
   write them: the headroom as the smaller rail; the start-up time and the stuck state as the
   larger of the two rails, the stuck state against the op bench's rails as the runner passes them
