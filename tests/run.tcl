@@ -62,10 +62,13 @@ if {[lindex $argv 0] eq "--file"} {
     set order [file_tests $file]
     set defined [uplevel #0 {info procs test_*}]
     if {[lsort $order] ne [lsort $defined]} { puts "run.tcl: tests/$file.tcl: a test proc does not start a line: $defined"; exit 1 }
-    # The processor time this process and every process it waited for have used (Linux's
-    # /proc/self/stat: user and system, its own and its children's), in seconds; "" elsewhere
+    # The processor time this process and the processes it started and saw end have used
+    # (Linux's /proc/self/stat: user and system, its own and its children's), in seconds; ""
+    # elsewhere. A command started in the background (tubias::run_parallel) counts once Tcl has
+    # collected it, which it does at its next exec: one runs first.
     proc cpu_seconds {} {
         if {![info exists ::clk_tck]} { if {[catch {exec getconf CLK_TCK} ::clk_tck] || ![string is integer -strict $::clk_tck]} { set ::clk_tck "" } }
+        catch {exec true}
         if {$::clk_tck eq "" || [catch {open /proc/self/stat} f]} { return "" }
         set st [read $f]
         close $f
@@ -141,7 +144,7 @@ proc elapsed {} { return [format %.0f [expr {([clock milliseconds] - $::t0) / 10
 # Jobs: the files, and venv when a file that runs needs it. State of each: wait, run, done.
 set ::state {}
 set ::ended {}        ;# FILE:TEST that have their verdict, and FILE (and venv) that ended
-set ::results {}      ;# FILE -> {TEST {verdict seconds} ...}
+set ::results {}      ;# FILE -> {TEST {verdict seconds cpu-seconds} ...}
 set ::exits {}        ;# FILE -> exit code, or a sentence why it has none
 set ::running 0
 dict for {f -} $run { dict set ::state $f wait; dict set ::results $f {} }
@@ -222,12 +225,18 @@ proc finish {job code} {
 }
 
 proc schedule {} {
+    set waiting {}
     foreach job [concat venv $::test_files] {
-        if {$::running >= $::jobs} { break }
         if {![dict exists $::state $job] || [dict get $::state $job] ne "wait"} { continue }
-        if {[ready $job]} { start $job }
+        lappend waiting $job
+        if {$::running < $::jobs && [ready $job]} { start $job }
     }
-    if {!$::running} { set ::alldone 1 }
+    if {!$::running} {
+        # nothing runs and nothing waiting is ready: the needs go round in a circle; the first
+        # waiting file runs anyway (its tests then find their inputs missing and fail)
+        set waiting [lmap j $waiting {expr {[dict get $::state $j] eq "wait" ? $j : [continue]}}]
+        if {[llength $waiting]} { start [lindex $waiting 0] } else { set ::alldone 1 }
+    }
 }
 
 set ::jobs $jobs

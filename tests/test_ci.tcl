@@ -131,12 +131,17 @@ proc test_ci_runner_verdicts {} {
     set rt [ci_runner_copy $dir $files $needs]
     # test_pa: its first test leaves a mark after a pause, its second fails; test_pb needs the
     # first's mark; test_pc's process ends inside its second test; test_pd's tests pass (the first
-    # waits for a child that keeps a processor busy for a second) but its process exits 5
+    # waits for a child that keeps a processor busy) but its process exits 5
     set mark [file join $dir mark]
     spit [file join $dir tests test_pa.tcl] "proc test_pa_first {} { after 1500; spit [list $mark] {done} }\nproc test_pa_second {} { fail {planted failure} }\n"
     spit [file join $dir tests test_pb.tcl] "proc test_pb_reads {} { if {!\[file exists [list $mark]\]} { fail {started before test_pa_first ended} } }\n"
     spit [file join $dir tests test_pc.tcl] "proc test_pc_first {} {}\nproc test_pc_ends {} { exit 0 }\nproc test_pc_after {} {}\n"
-    spit [file join $dir tests test_pd.tcl] "proc test_pd_busy {} { exec [list [info nameofexecutable]] << {set t \[clock milliseconds\]; while {\[clock milliseconds\] - \$t < 1000} {}} }\nproc test_pd_exits {} { rename ::exit ::exit_real; proc ::exit {args} { ::exit_real 5 } }\n"
+    # The busy child counts to a fixed number and writes the processor time it used (its own
+    # /proc/self/stat, in the system's clock ticks), whatever else the machine is doing; the test
+    # starts it beside a second command in the background, as tubias::run_parallel starts them
+    set busy [file join $dir busy]
+    set child {for {set i 0} {$i < 4000000} {incr i} {}; set f [open /proc/self/stat]; set st [read $f]; close $f; set st [string range $st [string last ) $st]+2 end]; puts [expr {([lindex $st 11] + [lindex $st 12]) / double([exec getconf CLK_TCK])}]}
+    spit [file join $dir tests test_pd.tcl] "proc test_pd_busy {} { lassign \[lindex \[run_parallel \[list \[list [list [info nameofexecutable]] << [list $child]\] \[list true\]\]\] 0\] rc cpu; spit [list $busy] \$cpu }\nproc test_pd_exits {} { rename ::exit ::exit_real; proc ::exit {args} { ::exit_real 5 } }\n"
     set seen {}
     # the whole list, two files at a time: 5 tests pass; test_pa_second, test_pc_ends and
     # test_pc_after (no verdict) and test_pd's exit fail
@@ -159,8 +164,11 @@ proc test_ci_runner_verdicts {} {
     }
     # the pause is wall clock, not processor time
     if {![regexp -line {^    test_pa_first +([0-9.]+) +([0-9.]+) +pass} $out -> tfirst cfirst] || $tfirst < 1.4 || $cfirst > 1.0} { fail "test_pa_first's times are not its pause of 1.5 s, waiting: [expr {[info exists tfirst] ? "$tfirst s, cpu $cfirst s" : {none}}]" }
-    # a child's processor time is the test's
-    if {![regexp -line {^    test_pd_busy +([0-9.]+) +([0-9.]+) +pass} $out -> tbusy cbusy] || $cbusy < 0.8} { fail "test_pd_busy's processor time is not its child's second: [expr {[info exists cbusy] ? "$tbusy s, cpu $cbusy s" : {none}}]" }
+    # a child's processor time is the test's: at least what the child says it used (to the
+    # runner's tenth of a second and the ticks' hundredth)
+    set own [string trim [slurp $busy]]
+    if {![string is double -strict $own] || $own < 0.1} { fail "the busy child used $own s of processor time: too little to tell" }
+    if {![regexp -line {^    test_pd_busy +([0-9.]+) +([0-9.]+) +pass} $out -> tbusy cbusy] || $cbusy < $own - 0.06} { fail "test_pd_busy's processor time is not its child's $own s: [expr {[info exists cbusy] ? "$tbusy s, cpu $cbusy s" : {none}}]" }
     lappend seen "the planted files: $last"
     # the passing part alone, one file at a time and two: test_pb starts after test_pa_first
     foreach j {1 2} {

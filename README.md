@@ -88,7 +88,8 @@ a run. The project's Python (`make venv`) is made once, before the files that us
 datasheet's tables, the cleared environment's copy, which links it). The planted faults start from
 a copy of the short form's results, which the bench runner takes only for a deck the fault left
 byte for byte as it was (`reuse_key` below). The run prints each test's wall-clock time and
-processor time (user and system, of every process the test waited for) and each file's sums, then
+processor time (user and system, of the test's process and every process it started that ended
+within the test) and each file's sums, then
 the list of what tubias does not meet and the closing `N passed, N failed` line. A name that is
 neither a file nor a test, a file whose process ends before a test has its verdict, and a file that
 exits other than its verdicts say each fail the run (`test_ci_runner_verdicts` plants each on a
