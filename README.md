@@ -96,8 +96,50 @@ exits other than its verdicts say each fail the run (`test_ci_runner_verdicts` p
 copy of the runner); no test fails for being slow. The benches of a test run on `nproc` jobs.
 
 The generator's layout search plans each block once a search and sizes its planning runs only, with
-no shape (`lib/tubias/area.tcl`); on the area fixture's 100 calls it chose the same width, form and
-area as before on every call.
+no shape (`lib/tubias/area.tcl`). `tubias::pair_area` was run on each of the 100 calls of the area
+fixture (`tests/cases/pair_area.tsv`), one core a call and four calls at once, with the libraries of
+commits 15824d8 and ea35068: both chose the same width, form and area on every call, and the search
+took 12 s a call instead of 28 s (medians; 6 to 20 s instead of 12 to 54 s).
+
+The suite's time on two cores, from a clean clone run as a new machine runs it: `env -i
+PATH=/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin PDK_ROOT=<the kit> HOME=<an empty folder> CI=true
+taskset -c 0,1 bash .ci/run`, on a 2.0 GHz virtual Xeon with eight cores. The 15824d8 run shared
+the machine with other work on its other cores for its second half; the dfd1a36 run had the machine
+to itself. The project's CI, on a faster host, recorded 2433 s for the landing that ended at 15824d8
+and 1731 s for the one that ended at dfd1a36.
+
+| commit | runner | tests | time | processor time (user and system) |
+|---|---|---|---|---|
+| 15824d8 | the files one after another | 149 passed, 0 failed | 94 min 31 s | 154 min |
+| dfd1a36 | two files side by side (`-j 2`) | 150 passed, 0 failed | 71 min 10 s | 142 min |
+
+| file | 15824d8: its tests (s) | dfd1a36: the file in the run (s) | dfd1a36: its processor time (s) |
+|---|---:|---:|---:|
+| `test_spec` | 6 | 4 | 4 |
+| `test_unmet` | 3 | 2 | 2 |
+| `test_check` | 36 | 33 | 23 |
+| `test_measures` | 1 | 1 | 1 |
+| `test_ci` | 155 | 113 | 128 |
+| `test_inputs` | 209 | 156 | 127 |
+| `test_devices` | 24 | 27 | 39 |
+| `test_regen` | 64 | 54 | 43 |
+| `test_schematic` | 34 | 39 | 26 |
+| `test_devdata` | 155 | 211 | 212 |
+| `test_layout` | 740 | 1391 | 1151 |
+| `test_area` | 422 | 209 | 167 |
+| `test_calls` | 890 | 1423 | 1212 |
+| `test_signoff` | 318 | 420 | 356 |
+| `test_short` | 706 | 1789 | 2067 |
+| `test_models` | 222 | 296 | 295 |
+| `test_post_layout` | 782 | 1218 | 1398 |
+| `test_faults` | 499 | 584 | 691 |
+| `test_ranges` | 154 | 256 | 266 |
+| `test_cace` | 235 | 247 | 273 |
+| `test_tables` | 8 | 6 | 6 |
+
+The 15824d8 column is the sum of the file's tests, run one file after another; the dfd1a36 columns are
+the file's process from start to end, with another file beside it on the two cores, and the
+processor time the runner printed for it.
 
 A bench whose filled deck and included netlists are byte for byte those of a run already made in
 the same build tree takes that run's result instead of simulating again (`sim/run.tcl`,
