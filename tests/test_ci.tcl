@@ -126,12 +126,13 @@ proc ci_runner_copy {dir files needs} {
 
 proc test_ci_runner_verdicts {} {
     set dir [file join $::tbuild runner]
-    set files {test_pa test_pb test_pc test_pd}
+    set files {test_pa test_pb test_pc test_pd test_pe}
     set needs {test_pb {test_pa:test_pa_first}}
     set rt [ci_runner_copy $dir $files $needs]
     # test_pa: its first test leaves a mark after a pause, its second fails; test_pb needs the
     # first's mark; test_pc's process ends inside its second test; test_pd's tests pass (the first
-    # waits for a child that keeps a processor busy) but its process exits 5
+    # waits for a child that keeps a processor busy) but its process exits 5; test_pe's test fails
+    # but its process exits 0
     set mark [file join $dir mark]
     spit [file join $dir tests test_pa.tcl] "proc test_pa_first {} { after 1500; spit [list $mark] {done} }\nproc test_pa_second {} { fail {planted failure} }\n"
     spit [file join $dir tests test_pb.tcl] "proc test_pb_reads {} { if {!\[file exists [list $mark]\]} { fail {started before test_pa_first ended} } }\n"
@@ -142,20 +143,21 @@ proc test_ci_runner_verdicts {} {
     set busy [file join $dir busy]
     set child {for {set i 0} {$i < 4000000} {incr i} {}; set f [open /proc/self/stat]; set st [read $f]; close $f; set st [string range $st [string last ) $st]+2 end]; puts [expr {([lindex $st 11] + [lindex $st 12]) / double([exec getconf CLK_TCK])}]}
     spit [file join $dir tests test_pd.tcl] "proc test_pd_busy {} { lassign \[lindex \[run_parallel \[list \[list [list [info nameofexecutable]] << [list $child]\] \[list true\]\]\] 0\] rc cpu; spit [list $busy] \$cpu }\nproc test_pd_exits {} { rename ::exit ::exit_real; proc ::exit {args} { ::exit_real 5 } }\n"
+    spit [file join $dir tests test_pe.tcl] "proc test_pe_fails {} { rename ::exit ::exit_real; proc ::exit {args} { ::exit_real 0 }; fail {planted failure} }\n"
     set seen {}
     # the whole list, two files at a time: 5 tests pass; test_pa_second, test_pc_ends and
-    # test_pc_after (no verdict) and test_pd's exit fail
+    # test_pc_after (no verdict), test_pd's exit, test_pe_fails and test_pe's exit fail
     lassign [run tclsh $rt -j 2] rc out
     set last [lindex [split [string trimright $out] \n] end]
-    if {$rc == 0 || $last ne "5 passed, 4 failed"} { fail "the planted files: exit $rc, '$last' (expected 5 passed, 4 failed):\n$out" }
-    foreach want {test_pa_second test_pc_ends test_pc_after test_pd:exit} {
+    if {$rc == 0 || $last ne "5 passed, 6 failed"} { fail "the planted files: exit $rc, '$last' (expected 5 passed, 6 failed):\n$out" }
+    foreach want {test_pa_second test_pc_ends test_pc_after test_pd:exit test_pe_fails test_pe:exit} {
         if {![regexp -line "^tests FAILED: .*\\m[string map {: \\:} $want]\\M" $out]} { fail "the run does not name $want among its failures:\n$out" }
     }
-    foreach want {{test_pc_after * FAIL: no verdict} {FAIL: the file's process exited 5, where its verdicts say 0}} {
+    foreach want {{test_pc_after * FAIL: no verdict} {FAIL: the file's process exited 5, where its verdicts say 0} {FAIL: the file's process exited 0, where its verdicts say 1}} {
         if {![string match "*$want*" $out]} { fail "the summary does not say '$want':\n$out" }
     }
     # each test's time and processor time, and each file's sums: its tests' times added up
-    foreach f {test_pa test_pb test_pc test_pd} {
+    foreach f $files {
         if {![regexp -line "^  $f +(\[0-9.\]+) +(\[0-9.\]+)$" $out -> sum csum]} { fail "no sum line for $f:\n$out" }
         set tsum 0.0
         set tcsum 0.0
@@ -183,9 +185,11 @@ proc test_ci_runner_verdicts {} {
     set last [lindex [split [string trimright $out] \n] end]
     if {$rc == 0 || $last ne "1 passed, 1 failed" || ![string match "*'test_nosuch' is neither a test file nor a test of one*" $out]} { fail "an unknown name: exit $rc, '$last':\n$out" }
     lappend seen "an unknown name: $last"
-    lassign [run tclsh $rt -j x test_pa_first] rc out
-    if {$rc == 0 || ![string match "*-j takes a whole number*" $out]} { fail "-j x: exit $rc: $out" }
-    lappend seen "-j x: exit $rc"
+    foreach j {x 0} {
+        lassign [run tclsh $rt -j $j test_pa_first] rc out
+        if {$rc == 0 || ![string match "*-j takes a whole number*" $out]} { fail "-j $j: exit $rc: $out" }
+        lappend seen "-j $j: exit $rc"
+    }
     # a file of the list missing
     file delete [file join $dir tests test_pd.tcl]
     lassign [run tclsh $rt test_pa_first] rc out
