@@ -13,8 +13,8 @@
 # ::test_files, which puts the longest chain of work first.
 #
 # A check that cannot run fails: a name that is neither a file nor a test, a file whose process
-# ends before every test it started has its verdict, or exits other than its verdicts say, fails
-# the run. Nothing fails for being slow; each test's time and each file's sum are printed at the
+# ends before every test it started has its verdict, or exits other than its verdicts say, and the
+# tests of files whose needs wait on one another (never started) fail the run. Nothing fails for being slow; each test's time and each file's sum are printed at the
 # end, before the list of what tubias does not meet and the closing `N passed, N failed` line.
 #
 # Read as UTF-8 whatever the locale: without one, Tcl reads a script, its arguments, the files
@@ -232,10 +232,14 @@ proc schedule {} {
         if {$::running < $::jobs && [ready $job]} { start $job }
     }
     if {!$::running} {
-        # nothing runs and nothing waiting is ready: the needs go round in a circle; the first
-        # waiting file runs anyway (its tests then find their inputs missing and fail)
-        set waiting [lmap j $waiting {expr {[dict get $::state $j] eq "wait" ? $j : [continue]}}]
-        if {[llength $waiting]} { start [lindex $waiting 0] } else { set ::alldone 1 }
+        # nothing runs and nothing waiting is ready: the needs of these files wait on one another,
+        # and none of them starts (each of its tests fails for want of a verdict)
+        foreach job $waiting {
+            dict set ::state $job done
+            dict set ::exits $job "never started: what it needs ([dict get $::needs $job]) waits on a file that waits on it"
+            lappend ::ended $job
+        }
+        set ::alldone 1
     }
 }
 
@@ -245,7 +249,8 @@ set ::run $run
 set ::tlog $tlog
 if {[dict size $::state]} {
     schedule
-    vwait ::alldone
+    # (schedule may end the run at once: nothing that waits could start)
+    if {![info exists ::alldone]} { vwait ::alldone }
 }
 set wall [elapsed]
 
@@ -276,7 +281,7 @@ dict for {f ts} $run {
             lappend lines [format "    %-48s %8.1f %8s  %s" $t $s [expr {$c eq "" ? "-" : $c}] $v]
             if {$v eq "pass"} { incr npassed } else { lappend nfailed $t; incr bad }
         } else {
-            lappend lines [format "    %-48s %8s %8s  %s" $t - - "FAIL: no verdict (its file ended before it, exit [dict get $::exits $f])"]
+            lappend lines [format "    %-48s %8s %8s  %s" $t - - "FAIL: no verdict ([expr {[string is integer -strict [dict get $::exits $f]] ? "its file ended before it, exit [dict get $::exits $f]" : [dict get $::exits $f]}])"]
             lappend nfailed $t
             incr bad
             incr nov

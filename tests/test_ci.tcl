@@ -100,8 +100,8 @@ proc test_ci_cleared_environment {} {
 # The runner's own verdicts (tests/run.tcl), on a copy of it whose list of files is replaced by
 # planted ones (a deliberate test bug: the copy's ::test_files and ::needs name the files below):
 # a test that fails, a file whose process ends in the middle of a test, a file whose process exits
-# other than its verdicts say, a name that is neither a file nor a test, and a file of the list that
-# is missing each fail the run; a file that needs another's test starts only once that test has its
+# other than its verdicts say, a name that is neither a file nor a test, files whose needs wait on
+# one another, and a file of the list that is missing each fail the run; a file that needs another's test starts only once that test has its
 # verdict; the runner prints each test's time and each file's sum, and the sums add up.
 proc ci_runner_copy {dir files needs} {
     file delete -force $dir
@@ -190,6 +190,14 @@ proc test_ci_runner_verdicts {} {
         if {$rc == 0 || ![string match "*-j takes a whole number*" $out]} { fail "-j $j: exit $rc: $out" }
         lappend seen "-j $j: exit $rc"
     }
+    # two files whose needs wait on one another: neither starts, and their tests fail; the run
+    # ends (a guard of 300 s ends a runner that waits for ever, which fails as well)
+    set rtc [ci_runner_copy [file join $dir circle] {test_pa test_pb} {test_pa {test_pb:test_pb_reads} test_pb {test_pa:test_pa_first}}]
+    foreach f {test_pa test_pb} { file copy [file join $dir tests $f.tcl] [file join $dir circle tests $f.tcl] }
+    lassign [run timeout 300 tclsh $rtc -j 2] rc out
+    set last [lindex [split [string trimright $out] \n] end]
+    if {$rc == 0 || $last ne "0 passed, 3 failed" || ![string match "*test_pb_reads * FAIL: no verdict (never started: what it needs (test_pa:test_pa_first) waits on a file that waits on it)*" $out]} { fail "needs in a circle: exit $rc, '$last' (expected 0 passed, 3 failed):\n$out" }
+    lappend seen "needs in a circle: $last"
     # a file of the list missing
     file delete [file join $dir tests test_pd.tcl]
     lassign [run tclsh $rt test_pa_first] rc out

@@ -91,8 +91,9 @@ byte for byte as it was (`reuse_key` below). The run prints each test's wall-clo
 processor time (user and system, of the test's process and every process it started that ended
 within the test) and each file's sums, then
 the list of what tubias does not meet and the closing `N passed, N failed` line. A name that is
-neither a file nor a test, a file whose process ends before a test has its verdict, and a file that
-exits other than its verdicts say each fail the run (`test_ci_runner_verdicts` plants each on a
+neither a file nor a test, a file whose process ends before a test has its verdict, a file that
+exits other than its verdicts say, and the tests of files whose needs wait on one another (which never
+start) each fail the run (`test_ci_runner_verdicts` plants each on a
 copy of the runner); no test fails for being slow. The benches of a test run on `nproc` jobs.
 
 The generator's layout search plans each block once a search and sizes its planning runs only, with
