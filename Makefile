@@ -12,11 +12,14 @@ help:            ## this list
 	@grep -hE '^[a-z -]+:.*##' $(MAKEFILE_LIST) | sed 's/:.*##/\t/' | expand -t 32
 
 all:             ## main job: generate the three configurations (with their layouts), check the layouts, simulate every corner before and after extraction, the verdicts, CACE datasheets, Monte Carlo and plots
-	@$(MAKE) --no-print-directory designs layout sim-full sim-cx-full
-	@# the verdicts first (the datasheets print their tables), then the datasheets, which
-	@# publish a failing row with its figures; make fails at the end if any row failed
-	@rc=0; $(MAKE) --no-print-directory -k check-full check-cx-full || rc=1; \
-	$(MAKE) --no-print-directory datasheet characterise || rc=1; exit $$rc
+	@# the verdicts after the benches (the datasheets print their tables), then the datasheets,
+	@# which publish a failing row with its figures and name this command as the one that made
+	@# them; make fails at the end if any row failed; its time printed last
+	@start=$$(date +%s); rc=0; \
+	$(MAKE) --no-print-directory designs layout sim-full sim-cx-full || exit 1; \
+	$(MAKE) --no-print-directory -k check-full check-cx-full || rc=1; \
+	$(MAKE) --no-print-directory datasheet characterise REPORT_COMMAND=make 'REPORT_FIGURES=made by the same command' || rc=1; \
+	echo "make: the main job in $$(( $$(date +%s) - start )) s on $(JOBS) jobs (exit $$rc)"; exit $$rc
 
 designs:         ## regenerate designs/<name> from configs/<name>.args
 	@for d in $(DESIGNS); do bin/tubias $$(cat configs/$$d.args) --out designs/$$d || exit 1; done

@@ -1,15 +1,21 @@
 #!/usr/bin/env python3
 """The rendered datasheet of one tubias design: tables and plots, from the build tree.
 
-    report.py DESIGN_DIR BUILD_DIR [PAPER_TEXT]
+    report.py [--command CMD] [--figures RUN] DESIGN_DIR BUILD_DIR [PAPER_TEXT]
 
-Reads CACE's verdicts (BUILD_DIR/cace_<form>/verdicts.tsv), tubias's check table
-(BUILD_DIR/check_<form>.tsv), the layout's results (BUILD_DIR/layout/*.res, when the
-layout has run), and the characterisation (BUILD_DIR/char: Monte Carlo runs, loop-gain and
-rejection curves; BUILD_DIR/<corner>/*.res over temperature). Writes DESIGN_DIR/docs/
-datasheet.md and its PNG plots. The ASV-generator paper's figures (its Tables 2, 3, 6, 7) are
-read from its text in shared/refs, not typed in here.
+Reads CACE's verdicts (BUILD_DIR/cace_<form>/verdicts.tsv), tubias's check tables
+(BUILD_DIR/check_[cx_][ptat_]<form>.tsv), the layout's results (BUILD_DIR/layout/*.res, when the
+layout has run), the specification's mismatch benches (BUILD_DIR/tt_27_nom/*mc*.res), the
+characterisation (BUILD_DIR/char: Monte Carlo runs, loop-gain and rejection curves;
+BUILD_DIR/<corner>/*.res over temperature) and the list of what tubias does not meet
+(spec/unmet.tsv). Writes DESIGN_DIR/docs/datasheet.md, ptat.md and their PNG plots, and puts
+the provenance on every page of docs/, CACE's too: CMD, the command that wrote the page (the
+Makefile passes it), the commit, RUN, the run whose figures the page shows (by default the
+same command), and the design it describes (the SHA-256 of tubias.design and of the design's
+views; tests/test_unmet.tcl holds each page's against its design). The ASV-generator paper's
+figures (its Tables 2, 3, 6, 7) are read from its text in shared/refs, not typed in here.
 """
+import hashlib
 import math
 import os
 import re
@@ -361,40 +367,6 @@ def spec_table(build, form):
     return out, disagree
 
 
-#---- every corner: tubias's check of the full form (make check-full) ----
-def full_table(build, source="", tag="", form="full"):
-    name = f"check_{source + '_' if source else ''}{tag + '_' if tag else ''}{form}.tsv"
-    rows = read_tsv(os.path.join(build, name))
-    if not rows:
-        return None
-    corners = [k for k in rows[0] if k not in ("row", "specification", "limit", "verdict")]
-    # each row counts the corners where it has a figure (the pair's rows run at the 45
-    # transistor corners, the reference's at those crossed with the resistor corners too)
-    out = ["| row | specification | limit | least | at | most | at | corners | verdict |",
-           "|---|---|---|--:|---|--:|---|--:|---|"]
-    for r in rows:
-        vals = []
-        for c in corners:
-            m = re.match(r"\s*(-?[0-9.]+(?:[eE][-+]?[0-9]+)?)", r.get(c, "") or "")
-            if m:
-                vals.append((float(m.group(1)), c))
-        if vals:
-            lo, hi = min(vals), max(vals)
-            cells = f"{fmt_against(lo[0], r['limit'])} | {lo[1]} | {fmt_against(hi[0], r['limit'])} | {hi[1]}"
-        else:
-            first = next((r[c] for c in corners if r.get(c) not in (None, "", "—")), "—")
-            cells = f"{first} | | | "
-        v = r["verdict"]
-        n = sum(1 for c in corners if (r.get(c) or "—") not in ("—", ""))
-        # corners held without a figure ("missing", "nan", "inf", "unreadable"): the least and
-        # most are of the others, so say how many there are
-        nf = n - len(vals)
-        held = f"{n} ({nf} without a figure)" if nf else f"{n}"
-        out.append(f"| {r['row']} | {r['specification']} | {r['limit']} | {cells} | {held} | {'**' + v + '**' if v.startswith('FAIL') else v} |")
-    out.append("")
-    return out
-
-
 def layout_rows(ver):
     """The electrical rows of CACE's verdicts on the layout (VER: rows of verdicts.tsv; a row
     whose parameter is its own name is a physical one, left out): row -> lo, hi (the least and
@@ -475,8 +447,8 @@ def physical(build):
 
 
 #---- the PTAT reference and the block fed by it: a page of its own (docs/ptat.md) ----
-def ptat_page(design, build, p, name, out):
-    md = [f"# {name}: the PTAT reference `tubias_ptat`, and the block fed by it", ""]
+def ptat_page(design, build, p, name, out, prov, mc, lines):
+    md = [f"# {name}: the PTAT reference `tubias_ptat`, and the block fed by it", ""] + prov + [""]
     md.append(f"A self-biased ΔVbe reference (doc/ptat-analysis.md) that sources {8 * float(p['iref']) * 1e9:g} nA "
               f"(mirror_k × iref) at 27 °C into the pair's IREF pin, proportional to absolute temperature: "
               f"{p.get('ptat_nf')} fingers of `res_xhigh_po_0p35`, {p.get('ptat_lf')} µm each "
@@ -486,11 +458,17 @@ def ptat_page(design, build, p, name, out):
               "supply-edge kick. `tubias_top_ptat` is the served block with IREF from it: no ideal source on the "
               "block's inputs but Vref and the supplies.")
     md.append("")
-    md.append("Rows of `spec/ptat.tsv`, held by `check/check.tcl` (`make check-short`, `check-full`). The corners "
+    tab, form, _ = rows_table(build, name, p, "ptat.tsv", "ptat", mc, lines)
+    md.append(f"## Every row of the reference and of the block fed by it ({form or 'no'} form)")
+    md.append("")
+    md.append("Rows of `spec/ptat.tsv`, held by `check/check.tcl` (`make check-full` on the schematic, "
+              "`make check-cx-full` on the whole block's extraction). The corners "
               "cross the five transistor corners, 0/27/80 °C and 1.62/1.80/1.98 V with the resistor corners "
               "(names ending in `_rlow`, `_rhigh`: the kit's `parameters_res_low|high`, crossed by "
-              "`sim/run.tcl`). An info row is printed, not held; its reason in `spec/ptat.tsv` says why.")
+              "`sim/run.tcl`). An info row is printed, not held; its reason in `spec/ptat.tsv` says why. "
+              + ROWS_LEGEND)
     md.append("")
+    md += tab
     for form in ("full", "short"):
         for src, what in (("", "schematic"), ("_pex", "flat extraction of the layout")):
             ag = read_tsv(os.path.join(build, f"cace_ptat_{form}{src}", "agree.tsv"))
@@ -510,19 +488,6 @@ def ptat_page(design, build, p, name, out):
             if no:
                 md.append(f"**CACE and tubias disagree on: {', '.join(no)}.**")
                 md.append("")
-    done = False
-    for src, what in (("", "schematic"), ("cx", "extracted layout, every capacitance")):
-        for form in ("full", "short"):
-            t = full_table(build, src, "ptat", form)
-            if t:
-                md.append(f"## {form.capitalize()} form ({what})")
-                md.append("")
-                md += t
-                done = True
-                break
-    if not done:
-        md.append("No results in the build tree (make sim-short check-short).")
-        md.append("")
     # the OTA's GBW, phase margin and current against temperature at each process corner, with
     # and without the reference, at 1.80 V and the nominal resistor (the full form's runs)
     rows = []
@@ -552,7 +517,7 @@ def ptat_page(design, build, p, name, out):
                 md.append(gbw_spread(xs, lab))
         md.append("")
     with open(os.path.join(out, "ptat.md"), "w", encoding="utf-8") as f:
-        f.write("\n".join(md))
+        f.write("\n".join(md) + "\n")
     return "ptat.md"
 
 
@@ -580,9 +545,285 @@ def commit_of(path):
     return sha + (" with local changes" if st else "")
 
 
+#---- the page's provenance: the run, the commit, the design it describes ----
+def file_sha256(path):
+    h = hashlib.sha256()
+    with open(path, "rb") as f:
+        for chunk in iter(lambda: f.read(1 << 20), b""):
+            h.update(chunk)
+    return h.hexdigest()
+
+
+def design_hashes(design):
+    """The design a page describes: the SHA-256 of its tubias.design, and of its views (every
+    regular file of the design folder but docs/, which the pages are): the text sha256sum prints
+    for them, "<hash>  <path>" a line, paths relative to the folder, in byte order."""
+    lines = []
+    for top, dirs, files in os.walk(design):
+        rel = os.path.relpath(top, design)
+        if rel == "docs":
+            dirs[:] = []
+            continue
+        for f in files:
+            path = os.path.join(top, f)
+            if os.path.isfile(path):
+                r = os.path.normpath(os.path.join(rel, f)).replace(os.sep, "/")
+                lines.append((r.encode("utf-8"), f"{file_sha256(path)}  {r}\n"))
+    text = "".join(t for _, t in sorted(lines))
+    return file_sha256(os.path.join(design, "tubias.design")), hashlib.sha256(text.encode("utf-8")).hexdigest()
+
+
+def provenance(design, command, figures):
+    """The page's provenance lines: the command and commit that wrote it, the run whose
+    figures it shows, the design it describes (datasheet/README: the test holds them)."""
+    dh, vh = design_hashes(design)
+    return [f"Page written by `{command}` at commit {commit_of(design)}; figures: {figures}.",
+            f"Design described: `tubias.design` sha256 `{dh}`; its views (every file of the design folder but docs/) sha256 `{vh}`."]
+
+
+PROVENANCE_MARK = "<!-- tubias provenance -->"
+
+
+def stamp_page(path, lines):
+    """Put the provenance lines on a page another tool wrote (CACE's), after its title: between
+    two marks, replaced when the page is stamped again."""
+    text = open(path, encoding="utf-8").read()
+    text = re.sub(rf"\n{re.escape(PROVENANCE_MARK)}\n.*?\n{re.escape(PROVENANCE_MARK)}\n", "\n", text, flags=re.S)
+    head, sep, rest = text.partition("\n")
+    block = "\n".join([PROVENANCE_MARK] + lines + [PROVENANCE_MARK])
+    with open(path, "w", encoding="utf-8") as f:
+        f.write(f"{head}\n{block}\n{rest}")
+
+
+#---- every row on one table ----
+UNMET_COLUMNS = ["row", "design", "form", "view", "status", "figure", "corner", "run", "why", "attempts"]
+
+
+def unmet_lines(path=os.path.join(SPEC_DIR, "unmet.tsv")):
+    """The lines of the list of what tubias does not meet, as check/unmet.tcl reads them; a
+    missing list, another header or a line of another length stops the report."""
+    if not os.path.isfile(path):
+        sys.exit(f"report.py: the list of what tubias does not meet, {path}, is missing")
+    out, head = [], None
+    for n, line in enumerate(open(path, encoding="utf-8"), 1):
+        if line.startswith("#") or not line.strip():
+            continue
+        cells = [c.strip() for c in line.rstrip("\n").split("\t")]
+        if head is None:
+            head = cells
+            if head != UNMET_COLUMNS:
+                sys.exit(f"report.py: {path}: header '{' '.join(head)}' is not '{' '.join(UNMET_COLUMNS)}'")
+            continue
+        if len(cells) != len(head):
+            sys.exit(f"report.py: {path} line {n}: {len(cells)} fields, not {len(head)}")
+        d = dict(zip(head, cells))
+        d["line"] = n
+        out.append(d)
+    if head is None:
+        sys.exit(f"report.py: {path} has no header line")
+    return out
+
+
+def unmet_find(lines, row, design, form, view):
+    """The line that speaks for ROW of DESIGN in FORM and VIEW, as check/unmet.tcl finds it: a line
+    naming the design before a * line; None when none does."""
+    for named in (True, False):
+        for l in lines:
+            ds = l["design"].split()
+            if l["row"] != row or (design not in ds if named else ds != ["*"]):
+                continue
+            forms, views = l["form"].split(), l["view"].split()
+            if ("*" in forms or form in forms) and ("*" in views or view in views):
+                return l
+    return None
+
+
+def figure_of(cell):
+    """The figure of a check table's cell (an extracted cell reads "x (schematic's x)"), or None."""
+    m = re.match(rf"\s*({NUM})", cell or "")
+    return float(m.group(1)) if m else None
+
+
+def least_most(r, corners):
+    """The least and most figure of a check table's row over its corners, each with its corner
+    ((value, corner) or None), and how many corners hold a cell without a figure."""
+    vals = [(figure_of(r.get(c)), c) for c in corners]
+    held = [c for c in corners if (r.get(c) or "—") not in ("—", "")]
+    vals = [(v, c) for v, c in vals if v is not None]
+    if not vals:
+        return None, None, len(held)
+    lo = min(vals, key=lambda t: t[0])
+    hi = max(vals, key=lambda t: t[0])
+    return lo, hi, len(held) - len(vals)
+
+
+# A row's quantity under Monte Carlo, where a bench draws it (at tt, 27 °C, nominal supply, on
+# the schematic): the spec's own mismatch benches (section tt_mm, the runs and seed of the spec
+# tables' column mc) first, then the characterisation's per-run draws (make characterise:
+# process-only and mismatch-only). (source, mean key, sigma key, how):
+#   how "mv": the figures as they are; "dev": the mean as its deviation from the design value in
+#   %, sigma (σ/µ in %) as %-points of it; "runs": the per-run column of the characterisation
+MC_BENCH = {
+    "iload": ("mc", "iload_mean", "iload_mean_sigma_pct", "dev", 1),
+    "ota_vos": ("mc", "ota_vos_mean", "ota_vos_sigma", "mv", None),
+    "ptat_iout": ("ptat_mc", "iout_mc_mean", "iout_mc_sigma_pct", "dev", "mirror_k"),
+    "sys_iload27": ("mc_ptat", "iload_mean", "iload_mean_sigma_pct", "dev", 1),
+    "sys_ota_vos": ("mc_ptat", "ota_vos_mean", "ota_vos_sigma", "mv", None),
+}
+MC_CHAR = {"iload": "iload_c", "ota_vos": "vos_c", "iota_ctl": "iota_c", "iota_fix": "iota_u",
+           "gbw_ctl": "gbw_c", "gbw_fix": "gbw_u", "gain_ctl": "gain_c", "gain_fix": "gain_u",
+           "pm_ota": "pm_c", "pm_ota_fix": "pm_u", "slew_ctl": "slew_c", "slew_fix": "slew_u"}
+
+
+def mc_cells(build, row, p, mc, spec_row):
+    """The Monte Carlo cells of ROW: (mismatch, process), each "µ ± σ (source)" or "—"."""
+    iref_na = float(p["iref"]) * 1e9
+    out = {}
+    # a row that is itself a Monte Carlo figure (its bench's column mc is filled)
+    if spec_row and spec_row.get("mc", "—") not in ("—", ""):
+        bench = spec_row["bench"].split(":")[0]
+        res = read_res(os.path.join(build, "tt_27_nom", f"{bench}.res"))
+        n = res.get("mc_runs")
+        seed = re.search(r"seed (\d+)", spec_row["mc"])
+        kind = "process" if bench.endswith("pmc") else "mismatch"
+        if n is not None and math.isfinite(n):
+            out[kind] = (f"the row is this Monte Carlo's figure ({fmt(n)} runs"
+                         f"{', seed ' + seed.group(1) if seed else ''})")
+    if row in MC_BENCH and "mismatch" not in out:
+        bench, km, ks, how, scale = MC_BENCH[row]
+        res = read_res(os.path.join(build, "tt_27_nom", f"{bench}.res"))
+        if km in res and ks in res and math.isfinite(res[km]) and math.isfinite(res[ks]):
+            n = res.get("mc_runs")
+            src = f"`{bench}`, {fmt(n) if n else '?'} runs"
+            if how == "dev":
+                ref = iref_na * (float(p[scale]) if isinstance(scale, str) else scale)
+                mu, sd = 100 * (res[km] / ref - 1), res[ks] * res[km] / ref
+            else:
+                mu, sd = res[km], res[ks]
+            out["mismatch"] = f"{fmt(mu)} ± {fmt(sd)} ({src})"
+    if row in MC_CHAR:
+        col = MC_CHAR[row]
+        for kind in ("mismatch", "process"):
+            if kind in out or mc.get(kind) is None:
+                continue
+            x = mc[kind][col]
+            x = x[~np.isnan(x)]
+            if len(x) < 2:
+                continue
+            mu, sd = float(np.mean(x)), float(np.std(x, ddof=1))
+            if row == "iload":
+                mu, sd = 100 * (mu / iref_na - 1), 100 * sd / iref_na
+            out[kind] = f"{fmt(mu)} ± {fmt(sd)} (characterisation, {len(x)} runs)"
+    return out.get("mismatch", "—"), out.get("process", "—")
+
+
+def attempts_text(a):
+    """The attempts column of a list's line, shortened: the count and where they are written."""
+    m = re.match(r"^(\d+)\s*(?:\(([^;)]*))?", a or "")
+    if not m:
+        return a or "—"
+    n, where = m.group(1), (m.group(2) or "").strip()
+    doc = re.match(r"^(doc/\S+\.md)$", where)
+    return f"{n} recorded" + (f" ({doc.group(1)})" if doc else "")
+
+
+def rows_table(build, design_name, p, spec_file, tag, mc, lines):
+    """Every row of SPEC_FILE on one table, from tubias's check of the full form (the short form
+    when the full one has not run): the limit; the figure at typical (tt_27_nom) on the schematic
+    and on the whole block's extraction; the least and most over the corners of each, with the
+    corner; the Monte Carlo mean and σ; the verdict of each view, and a row on the list of what
+    tubias does not meet shown as such with its line's figure. Returns (lines, form, rows)."""
+    spec_rows = {r["id"]: r for r in (read_tsv(os.path.join(SPEC_DIR, spec_file)) or [])}
+    for form in ("full", "short"):
+        sch = read_tsv(os.path.join(build, f"check_{tag + '_' if tag else ''}{form}.tsv"))
+        if sch:
+            break
+    if not sch:
+        return [f"tubias's check has not run for this design (`make check-full`): no rows of `spec/{spec_file}`.", ""], None, []
+    cx = read_tsv(os.path.join(build, f"check_cx_{tag + '_' if tag else ''}{form}.tsv")) or []
+    cxr = {r["row"]: r for r in cx}
+    corners = [k for k in sch[0] if k not in ("row", "specification", "limit", "verdict")]
+    cx_corners = [k for k in cx[0] if k not in ("row", "specification", "limit", "verdict")] if cx else []
+    out = [f"| row | specification | limit | typical, schematic | typical, extracted | least, schematic | most, schematic "
+           f"| least, extracted | most, extracted | Monte Carlo, mismatch: µ ± σ | Monte Carlo, process: µ ± σ | verdict: schematic / extracted |",
+           "|---|---|---|--:|--:|--:|--:|--:|--:|---|---|---|"]
+    listed = []
+
+    def span(r, cs, lim):
+        lo, hi, nf = least_most(r, cs) if r else (None, None, 0)
+        if lo is None:
+            return "—", "—"
+        if nf == 0 and sum(1 for c in cs if figure_of(r.get(c)) is not None) == 1:
+            return f"one corner ({lo[1]})", f"one corner ({lo[1]})"
+        extra = f" ({nf} corner{'s' if nf > 1 else ''} without a figure)" if nf else ""
+        return (f"{fmt_against(lo[0], lim)} at {lo[1]}{extra}", f"{fmt_against(hi[0], lim)} at {hi[1]}{extra}")
+
+    for r in sch:
+        row, lim = r["row"], r["limit"]
+        c = cxr.get(row)
+        typ_s = r.get("tt_27_nom", "—") or "—"
+        typ_x = (c.get("tt_27_nom", "—") or "—") if c else "—"
+        typ_s = fmt_against(figure_of(typ_s), lim) if figure_of(typ_s) is not None else typ_s
+        typ_x = fmt_against(figure_of(typ_x), lim) if figure_of(typ_x) is not None else typ_x
+        ls, ms = span(r, corners, lim)
+        lx, mx = span(c, cx_corners, lim)
+        mm, mp = mc_cells(build, row, p, mc, spec_rows.get(row))
+        verdicts = []
+        for view, t in (("schematic", r), ("extracted", c)):
+            if t is None:
+                verdicts.append("not run")
+                continue
+            v = t["verdict"]
+            l = unmet_find(lines, row, design_name, form, view)
+            if v.startswith("FAIL") and l is not None and l["status"] == "unmet":
+                listed.append((row, view, l))
+                v = f"**unmet** (listed: {l['figure']} at {l['corner']})"
+            elif v.startswith("FAIL"):
+                v = f"**{v}**"
+            verdicts.append(v)
+        verdict = verdicts[0] if verdicts[0] == verdicts[1] else " / ".join(verdicts)
+        spec = spec_rows.get(row, {}).get("specification", r["specification"])
+        out.append(f"| {row} | {spec} | {lim} | {typ_s} | {typ_x} | {ls} | {ms} | {lx} | {mx} | {mm} | {mp} | {verdict} |")
+    out.append("")
+    if listed:
+        out.append("Rows on the list of what tubias does not meet (`spec/unmet.tsv`, printed by `make test`), "
+                   "each with its line's figure: the least favourable over the recorded run it names, "
+                   "and its design attempts:")
+        out.append("")
+        seen = set()
+        for row, view, l in listed:
+            if l["line"] in seen:
+                continue
+            seen.add(l["line"])
+            out.append(f"- {row} ({l['design']}, form {l['form']}, view {l['view']}): unmet, best figure {l['figure']} at "
+                       f"{l['corner']}; attempts {attempts_text(l['attempts'])}.")
+        out.append("")
+    return out, form, sch
+
+
+ROWS_LEGEND = ("Typical: tt, 27 °C, nominal supply (and nominal resistor). Extracted: the whole block's extraction "
+               "with every capacitance (`make sim-cx-full`, the netlist of the post-layout benches). Least and most: "
+               "over the corners of the form, each with its corner. Monte Carlo: at typical on the schematic, "
+               "µ ± σ of the row's quantity where a bench draws it (the specification's mismatch benches with their "
+               "runs and seed, else the characterisation's, `make characterise`); \"—\" where no Monte Carlo "
+               "bench draws the row's quantity. A row on the list of what tubias does not meet is shown "
+               "as unmet with its line's figure.")
+
+
 def main():
-    design, build = sys.argv[1], sys.argv[2]
-    paper = sys.argv[3] if len(sys.argv) > 3 else os.path.join(
+    args = sys.argv[1:]
+    command, figures = "make datasheet characterise", "made by the same command"
+    while args and args[0].startswith("--"):
+        if args[0] == "--command" and len(args) > 1:
+            command, args = args[1], args[2:]
+        elif args[0] == "--figures" and len(args) > 1:
+            figures, args = args[1], args[2:]
+        else:
+            sys.exit(f"report.py: unknown option {args[0]} (usage: report.py [--command CMD] [--figures RUN] DESIGN_DIR BUILD_DIR [PAPER_TEXT])")
+    if len(args) not in (2, 3):
+        sys.exit("usage: report.py [--command CMD] [--figures RUN] DESIGN_DIR BUILD_DIR [PAPER_TEXT]")
+    design, build = args[0], args[1]
+    paper = args[2] if len(args) > 2 else os.path.join(
         os.path.dirname(os.path.abspath(__file__)), "..", "..", "shared", "refs", "standard-cell-inverter-asv-generators.txt")
     p = read_design(design)
     name = p.get("name", os.path.basename(design))
@@ -590,14 +831,23 @@ def main():
     os.makedirs(out, exist_ok=True)
     char = os.path.join(build, "char")
     tables = paper_tables(paper)
+    lines = unmet_lines()
+    prov = provenance(design, command, figures)
+    mc = {k: mc_runs(char, k) for k in ("process", "mismatch")}
 
-    md = [f"# {name}: datasheet", ""]
+    md = [f"# {name}: datasheet", ""] + prov + [""]
     md.append(f"Regulator pair `tubias_pair` for {p.get('nload')} unit inverters: Iref {float(p['iref']) * 1e9:g} nA, "
               f"pass width {p.get('wpass_um')} µm, Miller {float(p['cmiller']) * 1e12:g} pF, "
-              f"OTA demonstrator of five `inv_{p.get('ota_k')}`. Generated by `make datasheet` and `make characterise` "
-              f"from the build tree, at commit {commit_of(design)}; CACE's own pages: [tubias_pair.md](tubias_pair.md) (pins, conditions, "
+              f"OTA demonstrator of five `inv_{p.get('ota_k')}`. CACE's own pages: [tubias_pair.md](tubias_pair.md) (pins, conditions, "
               "symbol, schematic) and [tubias_pair_schematic.md](tubias_pair_schematic.md) (its summary table).")
     md.append("")
+    tab, rform, _ = rows_table(build, name, p, "spec.tsv", "", mc, lines)
+    md.append(f"## Every row of the specification ({rform or 'no'} form)")
+    md.append("")
+    md.append("Rows of `spec/spec.tsv`, held by `check/check.tcl` (`make check-full` on the schematic, "
+              "`make check-cx-full` on the whole block's extraction). " + ROWS_LEGEND)
+    md.append("")
+    md += tab
     forms = [f for f in ("full", "short") if os.path.isfile(os.path.join(build, f"cace_{f}", "agree.tsv"))]
     form = forms[0] if forms else "short"
     md.append(f"## Specification: CACE beside tubias's check ({form} form)")
@@ -612,15 +862,6 @@ def main():
     if disagree:
         md.append(f"**CACE and tubias disagree on: {', '.join(disagree)}.**")
         md.append("")
-    for src, what in (("", "schematic"), ("cx", "extracted layout, every capacitance")):
-        ft = full_table(build, src)
-        if ft:
-            md.append(f"## Every corner: tubias's check of the full form ({what})")
-            md.append("")
-            md.append("Each row's least and most value over the corners of `make check-full` "
-                      + ("(`make check-cx-full`) " if src else "") + "and the corner where it occurs.")
-            md.append("")
-            md += ft
     md.append("## Physical parameters")
     md.append("")
     md.append("From the layout flow (`make layout`: `build/<name>/layout/*.res`, DRC counted over the "
@@ -665,7 +906,6 @@ def main():
                           + (f"**disagree on {', '.join(no)}**." if no else f"agree on every one of the {shared} rows they share."))
                 md.append("")
 
-    mc = {k: mc_runs(char, k) for k in ("process", "mismatch")}
     md.append("## Monte Carlo: the uncontrolled OTA beside the controlled one and beside the ASV-generator paper")
     md.append("")
     md.append("Typical corner (tt, 27 °C, 1.80 V). Controlled: the OTA and the N loads on the regulated rails. "
@@ -723,10 +963,14 @@ def main():
     md.append("## The PTAT reference")
     md.append("")
     md.append(f"The reference that feeds IREF and the block fed by it have a page of their own: "
-              f"[{ptat_page(design, build, p, name, out)}](ptat.md).")
+              f"[{ptat_page(design, build, p, name, out, prov, mc, lines)}](ptat.md).")
     md.append("")
     with open(os.path.join(out, "datasheet.md"), "w", encoding="utf-8") as f:
-        f.write("\n".join(md))
+        f.write("\n".join(md) + "\n")
+    # CACE's own pages name the run and the design too
+    for f in sorted(os.listdir(out)):
+        if f.endswith(".md") and f not in ("datasheet.md", "ptat.md"):
+            stamp_page(os.path.join(out, f), prov)
     print(f"report: wrote {os.path.join(out, 'datasheet.md')} and {len(plots)} plots"
           + (f"; CACE and tubias disagree on {', '.join(disagree)}" if disagree else ""))
     return 1 if disagree else 0

@@ -23,6 +23,11 @@ CACE_BLOCKS   := tubias_pair:spec.tsv tubias_ptat:ptat.tsv
 MC_RUNS       ?= 200
 # the ASV-generator paper's text, for its Tables 2, 3, 6 and 7 beside tubias's figures
 PAPER         ?= ../shared/refs/standard-cell-inverter-asv-generators.txt
+# what each page says of its making (datasheet/report.py --command, --figures): the command that
+# wrote it (make, the main job, passes its own) and the run its figures come from
+REPORT_COMMAND ?= make $@
+REPORT_FIGURES ?= the build tree as that command left it (each stage's figures from its last run)
+REPORT        = $(PYTHON) datasheet/report.py --command '$(REPORT_COMMAND)' --figures '$(REPORT_FIGURES)'
 
 .PHONY: venv datasheet characterise
 
@@ -48,11 +53,11 @@ datasheet: venv netlist  ## CACE on every design and block (DATASHEET_FORM=short
 	      [ "$(DATASHEET_LAYOUT_SOURCE)" = pex ] && $(TCLSH) check/check.tcl spec/$$s $(BUILD)/$$d $(DATASHEET_FORM) --source cx --quiet; \
 	      $(TCLSH) datasheet/cace_run.tcl --block $$b designs/$$d $(BUILD)/$$d $(DATASHEET_FORM) $(CACE_JOBS) $(DATASHEET_LAYOUT_SOURCE) || rc=1; fi; \
 	  done; \
-	  $(PYTHON) datasheet/report.py designs/$$d $(BUILD)/$$d $(PAPER) || rc=1; \
+	  $(REPORT) designs/$$d $(BUILD)/$$d $(PAPER) || rc=1; \
 	done; exit $$rc
 
 characterise: venv netlist  ## Monte Carlo (process and mismatch, MC_RUNS each), Bode and rejection curves, temperature plots; docs
 	@rc=0; for d in $(DESIGNS); do \
 	  $(TCLSH) datasheet/characterise.tcl designs/$$d $(BUILD)/$$d $(JOBS) $(MC_RUNS) || rc=1; \
-	  $(PYTHON) datasheet/report.py designs/$$d $(BUILD)/$$d $(PAPER) || rc=1; \
+	  $(REPORT) designs/$$d $(BUILD)/$$d $(PAPER) || rc=1; \
 	done; exit $$rc

@@ -86,3 +86,27 @@ proc run_parallel {cmds {most 0}} {
     if {$most > 0} { set n [expr {min($n, $most)}] }
     return [tubias::run_parallel $cmds $n [file join $::tbuild parallel.[pid]]]
 }
+
+# The design a page describes, computed here apart from datasheet/report.py: the SHA-256 of
+# DESIGN/tubias.design, and of its views, the text sha256sum prints for every regular file of
+# the folder but docs/ ("<hash>  <path>" a line, paths relative to the folder, in byte order)
+proc design_hashes {design} {
+    set files {}
+    set todo [list .]
+    while {[llength $todo]} {
+        set todo [lassign $todo rel]
+        foreach f [glob -nocomplain -directory [file join $design $rel] -tails *] {
+            set r [expr {$rel eq "." ? $f : "$rel/$f"}]
+            if {$r eq "docs"} { continue }
+            set path [file join $design $r]
+            if {[file isdirectory $path]} { lappend todo $r } elseif {[file isfile $path]} { lappend files $r }
+        }
+    }
+    if {![llength $files]} { fail "$design holds no files" }
+    # byte order of the paths (sha256sum's lines; the paths are ASCII, where lsort -ascii is byte order)
+    set files [lsort -ascii $files]
+    set text [exec -ignorestderr sh -c {cd "$1" && shift && sha256sum -- "$@"} sh $design {*}$files]
+    set views [lindex [exec sha256sum << "$text\n"] 0]
+    set dh [lindex [exec sha256sum [file join $design tubias.design]] 0]
+    return [list $dh $views]
+}

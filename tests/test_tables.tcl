@@ -1,11 +1,13 @@
 # The least and most figures the datasheet prints, each on unequal figures fed in both
 # orders, so that a least taken for a most (or a most for a least) fails here: CACE's min and
 # max of a row held by several CACE parameters (datasheet/agree.tcl), the least and most over
-# the corners of a check table and the corner of each, the least and most of each electrical
+# the corners of the check tables of both views and the corner of each (with the typical figure,
+# the Monte Carlo cells and the verdicts of the page's table of every row), the least and most of each electrical
 # row of CACE on the layout, and the GBW spread of the PTAT page (datasheet/report.py). Also
 # how agree.tcl shows an inf or nan figure, its verdicts row by row, and a figure printed
 # beside its limit with the digits that tell the two apart (15.01 against ±15 is not "15.0").
-# Everything runs on small tables written here (build/test/test_tables/tables), no simulation.
+# Also the pages' design hashes against sha256sum's. Everything runs on small tables written here
+# (build/test/test_tables/tables), no simulation.
 
 source [file join $::root datasheet agree.tcl]
 set ::tables_dir [file join $::tbuild tables]
@@ -138,55 +140,101 @@ proc test_tables_agree_verdicts {} {
     note "Fail among Passes is FAIL in any order, FAIL (listed) agrees with Fail, a disagreement is returned"
 }
 
-# full_table reads build/check_<form>.tsv: each row's least and most over the corners that give
-# a figure, and the corner of each. Two tables with the same cells, the corners' columns in
-# the two orders; "—", "missing" and "nan" are no figures (the check's verdict says FAIL for
-# those), an extracted cell "12.3 (12.1)" counts its first figure, and a figure beside its
-# limit keeps the digits that tell it from the limit.
-proc test_tables_full_table {} {
-    set rows {
-        {iload {within ±15%} ±15 -0.5 0.7 — pass}
-        {rej_dc {at least 30 dB} ≥30 29.99 45.2 nan FAIL}
-        {ipair {no more than 300 nA} ≤300 {300.0004 (299.1)} {250.4 (251.0)} missing FAIL}
+# rows_table reads build/check_<form>.tsv and check_cx_<form>.tsv: each row's figure at typical
+# on both views, its least and most over the corners that give a figure, each with its corner,
+# on both views, the Monte Carlo cells and the verdicts. Two trees with the same cells, the
+# corners' columns in the two orders, the extracted figures apart from the schematic's so that
+# one view taken for the other shows; "—", "missing" and "nan" are no figures (the check's
+# verdict says FAIL for those), an extracted cell "12.3 (12.1)" counts its first figure, and a
+# figure beside its limit keeps the digits that tell it from the limit. A failing row on the
+# list reads unmet with the line's figure; one that is not listed reads FAIL. The Monte Carlo:
+# the specification's mismatch bench (mean 1.1 nA per load against Iref 1 nA, σ/µ 20 %: 10 %
+# ± 22 %-points) and the characterisation's process runs (0.96 and 1.00 nA: −2 % ± 2.83).
+proc test_tables_rows_table {} {
+    set sch {
+        {iload {within ±15%} ±15 -0.5 0.7 0.1 pass}
+        {rej_dc {at least 30 dB} ≥30 29.99 45.2 nan {FAIL (listed)}}
+        {ipair {no more than 300 nA} ≤300 300.0004 250.4 missing FAIL}
         {gain_ctl — info 12.345 11.2 — info}
         {none — ≥45 — missing nan FAIL}
     }
-    foreach {dir cols} {ab {3 4 5} ba {4 3 5}} {
-        set lines [list [join {row specification limit ss_0_low ff_80_high tt_27_nom verdict} \t]]
-        if {$dir eq "ba"} { set lines [list [join {row specification limit ff_80_high ss_0_low tt_27_nom verdict} \t]] }
-        foreach r $rows {
-            lappend lines [join [concat [lrange $r 0 2] [lmap i $cols {lindex $r $i}] [lindex $r end]] \t]
-        }
-        spit [file join $::tables_dir $dir check_full.tsv] [join $lines \n]\n
+    set cx {
+        {iload {within ±15%} ±15 {-0.6 (-0.5)} {0.8 (0.7)} {0.15 (0.1)} pass}
+        {rej_dc {at least 30 dB} ≥30 {29.98 (29.99)} {45.3 (45.2)} {nan (nan)} {FAIL (listed)}}
+        {ipair {no more than 300 nA} ≤300 {300.0005 (299.1)} {250.5 (251.0)} missing FAIL}
+        {gain_ctl — info 12.4 11.3 — info}
+        {none — ≥45 — missing nan FAIL}
     }
-    set out [tables_report full_table [join {
+    foreach {dir cols} {ab {3 4 5} ba {4 3 5}} {
+        set head [expr {$dir eq "ab" ? {row specification limit ss_0_low ff_80_high tt_27_nom verdict} : {row specification limit ff_80_high ss_0_low tt_27_nom verdict}}]
+        foreach {name rows} [list check_full.tsv $sch check_cx_full.tsv $cx] {
+            set lines [list [join $head \t]]
+            foreach r $rows { lappend lines [join [concat [lrange $r 0 2] [lmap i $cols {lindex $r $i}] [list [lindex $r end]]] \t] }
+            spit [file join $::tables_dir $dir $name] [join $lines \n]\n
+        }
+        spit [file join $::tables_dir $dir tt_27_nom mc.res] "mc_runs 200\niload_mean 1.1\niload_mean_sigma_pct 20\n"
+    }
+    set out [tables_report rows_table [join {
         "import os"
+        "import numpy as np"
+        "p = {'iref': '1e-9', 'mirror_k': '8'}"
+        "mc = {'mismatch': None, 'process': {'iload_c': np.array([0.96, 1.00]), 'gain_c': np.array([40.0, 44.0])}}"
+        "lines = [{'row': 'rej_dc', 'design': 'syn', 'form': '*', 'view': '*', 'status': 'unmet', 'figure': '29.9 dB', 'corner': 'ss_0_low', 'attempts': '3 (doc/x.md; more)', 'line': 9}]"
         "for d in ('ab', 'ba'):"
-        "    for line in R.full_table(os.path.join(D, d))[2:]:"
-        "        if line: print(d + '|' + '|'.join(c.strip() for c in line.strip('|').split('|')))"
+        "    tab, form, _ = R.rows_table(os.path.join(D, d), 'syn', p, 'spec.tsv', '', mc, lines)"
+        "    for line in tab:"
+        "        if line.startswith('| ') and not line.startswith('| row '): print(d + '|' + '|'.join(c.strip() for c in line.strip('|').split('|')))"
+        "        elif line.startswith('- '): print(d + '|' + line)"
     } \n]]
-    # row -> {least at most at} for either order
-    # and the count of corners held, with those that gave no figure (nan, missing)
+    # row -> typical (schematic, extracted), least and most of each view, Monte Carlo (mismatch,
+    # process), verdict
     set want {
-        iload  {-0.5 ss_0_low 0.7 ff_80_high 2}
-        rej_dc {29.99 ss_0_low 45.2 ff_80_high {3 (1 without a figure)}}
-        ipair  {250 ff_80_high 300.0004 ss_0_low {3 (1 without a figure)}}
-        gain_ctl {11.2 ff_80_high 12.3 ss_0_low 2}
-        none   {missing {} {} {} {2 (2 without a figure)}}
+        iload  {0.1 0.15 {-0.5 at ss_0_low} {0.7 at ff_80_high} {-0.6 at ss_0_low} {0.8 at ff_80_high} {10.0 ± 22.0 (`mc`, 200 runs)} {-2 ± 2.83 (characterisation, 2 runs)} pass}
+        rej_dc {nan {nan (nan)} {29.99 at ss_0_low (1 corner without a figure)} {45.2 at ff_80_high (1 corner without a figure)} {29.98 at ss_0_low (1 corner without a figure)} {45.3 at ff_80_high (1 corner without a figure)} — — {**unmet** (listed: 29.9 dB at ss_0_low)}}
+        ipair  {missing missing {250 at ff_80_high (1 corner without a figure)} {300.0004 at ss_0_low (1 corner without a figure)} {250 at ff_80_high (1 corner without a figure)} {300.0005 at ss_0_low (1 corner without a figure)} — — **FAIL**}
+        gain_ctl {— — {11.2 at ff_80_high} {12.3 at ss_0_low} {11.3 at ff_80_high} {12.4 at ss_0_low} — {42.0 ± 2.83 (characterisation, 2 runs)} info}
+        none   {nan nan — — — — — — **FAIL**}
     }
     set seen 0
+    set listed 0
     foreach line [split $out \n] {
+        if {[string match {*|- rej_dc *} $line]} {
+            if {![string match "*- rej_dc (syn, form \*, view \*): unmet, best figure 29.9 dB at ss_0_low; attempts 3 recorded (doc/x.md).*" $line]} { fail "the listed row's line reads: $line" }
+            incr listed
+            continue
+        }
         set c [split $line |]
-        lassign $c dir row - - lo lat hi hat held
-        if {![dict exists $want $row]} { fail "full_table prints a row '$row' no table holds: $line" }
+        set dir [lindex $c 0]
+        set row [lindex $c 1]
+        if {![dict exists $want $row]} { fail "rows_table prints a row '$row' no table holds: $line" }
         set order [expr {$dir eq "ab" ? "ss_0_low's column first" : "ff_80_high's column first"}]
-        if {[list $lo $lat $hi $hat $held] ne [dict get $want $row]} {
-            fail "$row, $order: least '$lo' at '$lat', most '$hi' at '$hat', corners '$held'; expected [dict get $want $row]"
+        set got [concat [lrange $c 4 5] [list {*}[lrange $c 6 end]]]
+        if {$got ne [dict get $want $row]} {
+            fail "$row, $order: [join $got { | }]; expected [join [dict get $want $row] { | }]"
         }
         incr seen
     }
-    if {$seen != 10} { fail "full_table printed $seen rows of the two tables, not 10: $out" }
-    note "least and most with their corners, in either order of columns; 29.99 beside ≥30 and 300.0004 beside ≤300 keep their digits"
+    if {$seen != 10 || $listed != 2} { fail "rows_table printed $seen rows of the two trees, not 10, and $listed listed lines, not 2: $out" }
+    note "typical, least and most with their corners on both views, in either order of columns; 29.99 beside ≥30 and 300.0004 beside ≤300 keep their digits; Monte Carlo µ ± σ of the bench and of the characterisation; a listed failing row unmet with its line's figure, an unlisted one FAIL"
+}
+
+# report.py's design hashes (the pages' provenance) against the ones tests/lib.tcl computes with
+# sha256sum, on a copy of a configuration's design folder: the same, and both move when one view
+# changes by a byte
+proc test_tables_design_hashes {} {
+    set d [file join $::tables_dir hashes tubias_n4]
+    file delete -force [file dirname $d]
+    file mkdir [file dirname $d]
+    file copy [file join $::root designs tubias_n4] $d
+    foreach step {same changed} {
+        if {$step eq "changed"} { set b [file join $d bench op.spice]; spit $b "[slurp $b] " }
+        set py [string trim [tables_report hashes_$step "print(' '.join(R.design_hashes(D + '/hashes/tubias_n4')))"]]
+        set tcl [design_hashes $d]
+        if {$py ne $tcl} { fail "$step: report.py's hashes '$py', sha256sum's '$tcl'" }
+        lappend seen [lindex $tcl 1]
+    }
+    if {[lindex $seen 0] eq [lindex $seen 1]} { fail "the views' hash did not move when a bench changed" }
+    note "report.py and sha256sum give the same two hashes; the views' hash moves with one byte of a bench"
 }
 
 # CACE on the layout: each electrical row's least and most over its parameters' min, typ and

@@ -5,7 +5,9 @@
 # fails, on a line for every design (*) as on a line naming the design; the supply row fails
 # just past each of its terms at one corner alone. The list itself: every line well formed,
 # naming a row of a spec table (or a view of the specification not built) and a design of
-# configs/ or * (every design).
+# configs/ or * (every design). Every design's datasheet is made or listed as not built, and each
+# page of it names the command and commit that wrote it and the design it describes, which must be
+# its folder's (a stale page fails, listed or not).
 
 source [file join $::root check unmet.tcl]
 
@@ -307,7 +309,9 @@ proc test_unmet_datasheet_lines {} {
     set tmp [file join $::unmet_dir designs]
     file delete -force $tmp
     file mkdir [file join $tmp a docs] [file join $tmp b]
-    spit [file join $tmp a docs datasheet.md] "# a\n"
+    spit [file join $tmp a tubias.design] "# tubias design parameters (generated; edit configs/, not this file)\nname a\n"
+    lassign [design_hashes [file join $tmp a]] dh vh
+    spit [file join $tmp a docs datasheet.md] "# a\n\nPage written by `make` at commit 0123abc; figures: made by the same command.\nDesign described: `tubias.design` sha256 `$dh`; its views (every file of the design folder but docs/) sha256 `$vh`.\n"
     set ok [tubias::unmet::read [unmet_list {{row datasheet design b status {not built} figure none corner — form * view *}}]]
     if {[llength [datasheet_problems $ok {a b} $tmp]]} { fail "a listed missing datasheet was refused: [datasheet_problems $ok {a b} $tmp]" }
     foreach {what l} {
@@ -319,6 +323,60 @@ proc test_unmet_datasheet_lines {} {
     note "every design's datasheet made or listed (planted: one missing and unlisted, one made and listed: caught)"
 }
 
+# The pages' provenance (datasheet_page_problems): on a copy of a configuration's design folder
+# with two pages written here, one the datasheet's own and one as CACE's, each naming its
+# command, commit and design, every page that names another design is caught, one page alone
+# among good ones: each hash one digit off, a view of the design changed after the pages were
+# written, a garbled hash, a page without the design or without its command and commit; a file
+# added under docs/ is no view and moves nothing
+proc test_unmet_datasheet_pages {} {
+    set d [file join $::unmet_dir pages tubias_n4]
+    file delete -force [file dirname $d]
+    file mkdir [file dirname $d]
+    file copy [file join $::root designs tubias_n4] $d
+    file delete -force [file join $d docs]
+    file mkdir [file join $d docs]
+    lassign [design_hashes $d] dh vh
+    set wrote "Page written by `make` at commit 0123abc; figures: made by the same command."
+    set good [list $wrote "Design described: `tubias.design` sha256 `$dh`; its views (every file of the design folder but docs/) sha256 `$vh`."]
+    proc write_pages {d lines} {
+        spit [file join $d docs datasheet.md] "# tubias_n4: datasheet\n\n[join $lines \n]\n\nrows\n"
+        spit [file join $d docs tubias_pair.md] "# tubias_pair\n<!-- tubias provenance -->\n[join $lines \n]\n<!-- tubias provenance -->\n- Description: x\n"
+    }
+    write_pages $d $good
+    if {[llength [datasheet_page_problems $d]]} { fail "good pages refused: [datasheet_page_problems $d]" }
+    spit [file join $d docs hist.png] "not a view"
+    if {[llength [datasheet_page_problems $d]]} { fail "a file added under docs/ moved the design's hash: [datasheet_page_problems $d]" }
+    # one digit off: the last hex digit of each hash turned
+    set off [dict create 0 1 1 2 2 3 3 4 4 5 5 6 6 7 7 8 8 9 9 a a b b c c d d e e f f 0]
+    set dh2 [string range $dh 0 end-1][dict get $off [string index $dh end]]
+    set vh2 [string range $vh 0 end-1][dict get $off [string index $vh end]]
+    set bad [dict create \
+        "tubias.design's hash one digit off" [list $wrote [string map [list $dh $dh2] [lindex $good 1]]] \
+        "the views' hash one digit off" [list $wrote [string map [list $vh $vh2] [lindex $good 1]]] \
+        "a garbled hash (a digit short)" [list $wrote [string map [list $dh [string range $dh 1 end]] [lindex $good 1]]] \
+        "no design named" [list $wrote] \
+        "no command and commit" [list [lindex $good 1]] \
+        "a command without its commit" [list "Page written by `make` at commit ; figures: made by the same command." [lindex $good 1]]]
+    foreach what [dict keys $bad] {
+        foreach page {datasheet.md tubias_pair.md} {
+            write_pages $d $good
+            set t [slurp [file join $d docs $page]]
+            set t [string map [list [join $good \n] [join [dict get $bad $what] \n]] $t]
+            spit [file join $d docs $page] $t
+            set p [datasheet_page_problems $d]
+            if {[llength $p] != 1 || ![string match "tubias_n4/docs/$page *" [lindex $p 0]]} { fail "$what on $page alone: [expr {[llength $p] ? [join $p {; }] : {not caught}}]" }
+        }
+    }
+    # a view changed after the pages were written: one byte of a bench
+    write_pages $d $good
+    set b [file join $d bench op.spice]
+    spit $b "[slurp $b] "
+    set p [datasheet_page_problems $d]
+    if {[llength $p] != 2 || ![string match "*views have SHA-256*" [lindex $p 0]]} { fail "a bench changed after the pages: [expr {[llength $p] ? [join $p {; }] : {not caught}}]" }
+    note "good pages taken; caught on one page alone of two: each hash one digit off, a garbled hash, no design, no command and commit, no commit; caught on both: a bench changed after the pages; a file added under docs/ moves nothing"
+}
+
 # the planted faults tests/faults.tcl knows (the cases of its switch)
 proc planted_faults {} {
     set t [slurp [file join $::root tests faults.tcl]]
@@ -326,9 +384,12 @@ proc planted_faults {} {
     return [lmap {- f} [regexp -all -inline -line {^\s+(\w+)\s+\{} $body] {set f}]
 }
 
-# A design's datasheet (docs/datasheet.md, made by make datasheet and make characterise from the
-# design as it is: the generator drops docs/ when the design's parameters change) exists, or the
-# list holds it as not built; never both
+# A design's datasheet (docs/datasheet.md, made by make, or make datasheet and make characterise,
+# from the design as it is: the generator drops docs/ when the design's parameters change)
+# exists, or the list holds it as not built; never both. Every page of a design's docs/ (its own
+# and CACE's) names the command and the commit that wrote it and the design it describes; a page
+# whose design is not its folder's (datasheet_page_problems) is a problem whether the list holds
+# the datasheet or not: a stale page is removed, not listed.
 proc datasheet_problems {lines designs root} {
     set p {}
     foreach d $designs {
@@ -336,6 +397,31 @@ proc datasheet_problems {lines designs root} {
         set l [tubias::unmet::find $lines datasheet $d full *]
         if {!$have && ($l eq "" || [dict get $l status] ne "not built")} { lappend p "$d has no docs/datasheet.md and the list holds no line datasheet, not built, for it" }
         if {$have && $l ne ""} { lappend p "line [dict get $l line]: $d has its docs/datasheet.md, but the list says it is not built: a stale line" }
+        lappend p {*}[datasheet_page_problems [file join $root $d]]
+    }
+    return $p
+}
+
+# What is wrong with the pages of DESIGN/docs (every .md): each names the command that wrote it
+# (in backquotes) and a commit, and the SHA-256 of the design's tubias.design and views, which
+# must be the folder's own
+proc datasheet_page_problems {design} {
+    set p {}
+    set pages [glob -nocomplain -directory [file join $design docs] *.md]
+    if {![llength $pages]} { return $p }
+    lassign [design_hashes $design] dh vh
+    foreach f [lsort $pages] {
+        set at "[file tail $design]/docs/[file tail $f]"
+        set t [slurp $f]
+        if {![regexp -line {^Page written by `[^`]+` at commit ([0-9a-f]{7,40})\M.*; figures: .+\.$} $t]} {
+            lappend p "$at names no command (in backquotes) and commit that wrote it"
+        }
+        if {![regexp -line {^Design described: `tubias.design` sha256 `([0-9a-f]{64})`; its views \(every file of the design folder but docs/\) sha256 `([0-9a-f]{64})`\.$} $t -> pdh pvh]} {
+            lappend p "$at names no design it describes (the SHA-256 of tubias.design and of its views)"
+            continue
+        }
+        if {$pdh ne $dh} { lappend p "$at describes the design whose tubias.design has SHA-256 $pdh, not this one's $dh: a page of another design (make, and commit the pages)" }
+        if {$pvh ne $vh} { lappend p "$at describes the design whose views have SHA-256 $pvh, not this one's $vh: a page of another version of the design (make, and commit the pages)" }
     }
     return $p
 }
