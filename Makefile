@@ -18,7 +18,7 @@ all:             ## main job: generate the three configurations (with their layo
 	@start=$$(date +%s); rc=0; \
 	$(MAKE) --no-print-directory designs layout sim-full sim-cx-full || exit 1; \
 	$(MAKE) --no-print-directory -k check-full check-cx-full || rc=1; \
-	$(MAKE) --no-print-directory datasheet characterise REPORT_COMMAND=make 'REPORT_FIGURES=made by the same command' || rc=1; \
+	$(MAKE) --no-print-directory datasheet characterise 'REPORT_COMMAND=$(strip make $(MAKEOVERRIDES))' 'REPORT_FIGURES=made by the same command' || rc=1; \
 	echo "make: the main job in $$(( $$(date +%s) - start )) s on $(JOBS) jobs (exit $$rc)"; exit $$rc
 
 designs:         ## regenerate designs/<name> from configs/<name>.args
