@@ -374,7 +374,10 @@ proc test_unmet_datasheet_pages {} {
     spit $b "[slurp $b] "
     set p [datasheet_page_problems $d]
     if {[llength $p] != 2 || ![string match "*views have SHA-256*" [lindex $p 0]]} { fail "a bench changed after the pages: [expr {[llength $p] ? [join $p {; }] : {not caught}}]" }
-    note "good pages taken; caught on one page alone of two: each hash one digit off, a garbled hash, no design, no command and commit, no commit; caught on both: a bench changed after the pages; a file added under docs/ moves nothing"
+    # the design's own parameters gone: the check cannot run, and says so
+    file delete [file join $d tubias.design]
+    if {![catch {datasheet_page_problems $d} msg]} { fail "pages held against a design without its tubias.design: [expr {[llength $msg] ? [join $msg {; }] : {passed}}]" }
+    note "good pages taken; caught on one page alone of two: each hash one digit off, a garbled hash, no design, no command and commit, no commit; caught on both: a bench changed after the pages; a file added under docs/ moves nothing; without tubias.design the check stops ($msg)"
 }
 
 # the planted faults tests/faults.tcl knows (the cases of its switch)

@@ -232,8 +232,8 @@ and the reference side by side, IOUT wired to IREF). The design folder holds the
   - the pair's: CACE's datasheet of the pair, whose device under test is the pair's symbol
     (`make datasheet`, source `pex`).
 
-  CACE's layout column therefore reads the pair's own extraction while the check's extracted
-  figures are the whole block's; the list holds this with the datasheets.
+  CACE's layout column therefore reads the pair's own extraction; the datasheet's table of every
+  row shows the whole block's extracted figures beside it (see "The datasheet").
 - The spec rows `area` (the pair's bounding box), `drc_magic`, `drc_klayout`, `drc_rules`, `lvs`
   read these results; the generator refuses a call whose pair exceeds the area row before it draws
   (see "The generator"), and measures the drawn pair again as a last guard.
@@ -285,23 +285,32 @@ bench has one source) and the postprocessing script (`cace/scripts/`). Then:
   (`DATASHEET_LAYOUT_SOURCE=rcx` still runs it); `make characterise` runs the process-only
   and mismatch-only Monte Carlo (fixed seeds, 200 runs each) of the controlled OTA and of the same
   cells on fixed rails, the loop-gain and rejection curves and the figures against temperature.
-- Both write `designs/<name>/docs/datasheet.md` with its plots: the CACE table beside the check,
-  the check of every corner (schematic and extracted), the physical rows, the Monte Carlo table laid
-  out as the ASV-generator paper's Tables 2/3 and 6/7 with the paper's column and the uncontrolled/controlled ratio.
-  A failing row is printed with its number. The generator keeps `docs/` when it regenerates a design
-  with the same parameters and drops it when they change.
-- Committed: `designs/tubias_n4/docs/datasheet.md` and `ptat.md` of the present design, with their
-  plots: the build tree made at commit ca0a4aa (`make layout sim-full sim-cx-full check-full
-  check-cx-full datasheet characterise DESIGNS=tubias_n4`), the page written from it by
-  `datasheet/report.py` at 3d001fa, whose benches and checks are those of ca0a4aa (the page names
-  the commit it was written at): CACE's short form of the pair and of
-  the reference on the schematic and on the flat extraction (CACE and tubias's check of the same
-  netlist agree on every shared row), the 45-corner check of the pair on the schematic and on the
-  extraction, the 135-corner check of the reference and of the block fed by it, and 200 + 200
-  Monte Carlo runs. The failing rows read `FAIL (listed)`: they are on the list. The pages of
-  `tubias_n16` and `tubias_n64` were those of a previous design and went with the parameter change
-  that made the supply a parameter of the design dict; the list holds them as not built, and
-  `make` writes them.
+- Both write `designs/<name>/docs/datasheet.md` and `ptat.md` with their plots
+  (`datasheet/report.py`). Each page opens with a table of every row of its spec table
+  (`spec/spec.tsv`; `spec/ptat.tsv` on `ptat.md`), from tubias's check of the full form (the short
+  form when the full one has not run): the limit; the figure at typical on the schematic and on
+  the whole block's extraction; the least and most over the corners on each, with the corner;
+  the Monte Carlo mean and σ at typical, where a bench draws the row's quantity (the
+  specification's mismatch benches with their runs and seed, else the characterisation's
+  mismatch-only and process-only runs; "—" for the rows no Monte Carlo bench draws: the loops'
+  margins, the rejections, start-up, the pair's current, the headroom and the layout's rows are
+  held at the corners only); and the verdict on each view. A failing row on the list reads
+  **unmet** with the list's figure, its corner and its count of attempts. Then the CACE table
+  beside the check, the physical rows, CACE on the layout, the Monte Carlo table laid out as the
+  ASV-generator paper's Tables 2/3 and 6/7 with the paper's column and the
+  uncontrolled/controlled ratio, and the plots. A failing row is printed with its number.
+- Every page in `docs/`, CACE's own too (stamped after its title), names the command and the
+  commit that wrote it (`make` passes its own command line: `make DESIGNS=tubias_n16 JOBS=6`),
+  the run its figures come from, and the design it describes: the SHA-256 of `tubias.design` and
+  of the design's views (every file of the design folder but `docs/`, as `sha256sum` lists them).
+  `tests/test_unmet.tcl` computes both for each configuration with `sha256sum` and fails on a
+  page that names another: a page left over from a changed design, or one changed by a bench
+  whose parameters did not move, fails whether the list holds the datasheet or not
+  (`test_unmet_datasheet_pages` plants each hash one digit off, a garbled hash, a page without
+  them and a bench changed after the pages, on one page among good ones; `test_tables_design_hashes`
+  holds `report.py`'s hashes to `sha256sum`'s). The generator keeps `docs/` when it regenerates a
+  design with the same parameters and drops it when they change.
+- Committed: DATASHEET_COMMITTED
 
 ## The generator
 
