@@ -21,6 +21,20 @@ set ::cace_build [expr {[info exists ::env(TUBIAS_CACE_BUILD)] ? [file normalize
 # around by tubias::cace_command (test_cace_console_pinned). mk/cace.mk caps it the same way.
 proc cace_jobs {} { return [expr {min([string trim [exec nproc]], 2)}] }
 
+# The design CACE runs on: a copy of the configuration's folder (timestamps kept, docs/ left
+# out) in this file's run folder, so that the pages cace_run.tcl writes into the design's docs/
+# land there and never over the configuration's committed datasheet
+proc cace_design_dir {} {
+    set d [file join $::tbuild cace_designs $::cace_design]
+    if {![file isdirectory $d]} {
+        file mkdir [file dirname $d]
+        lassign [run cp -a [file join $::root designs $::cace_design] $d] rc out
+        if {$rc} { fail "could not copy the design for CACE: $out" }
+        file delete -force [file join $d docs]
+    }
+    return $d
+}
+
 proc cace_venv {} {
     lassign [run make -C $::root -s -f mk/cace.mk venv] rc out
     if {$rc} { fail "make venv: $out" }
@@ -209,7 +223,7 @@ proc test_cace_console_pinned {} {
 # row gives the same verdict, and every figure CACE's benches wrote is sim/'s figure.
 proc test_cace_agrees_with_check {} {
     cace_venv
-    set d [file join $::root designs $::cace_design]
+    set d [cace_design_dir]
     set b $::cace_build
     set chk [file join $b check_short.tsv]
     if {![file exists $chk]} { fail "no check table $chk: run test_short first" }
@@ -289,7 +303,7 @@ proc test_cace_run_gates {} {
         }
         if {$what eq "its summary and the check table"} { file copy [file join $::cace_build check_short.tsv] $build }
         spit $fake "# test_cace_run_gates: in place of CACE\n$script\n"
-        lassign [run tclsh [file join $root datasheet cace_run.tcl] [file join $::root designs $::cace_design] $build short 1] rc out
+        lassign [run tclsh [file join $root datasheet cace_run.tcl] [cace_design_dir] $build short 1] rc out
         if {$rc != $want_rc || ![string match $want $out]} { fail "cace_run.tcl, $what: exit $rc, expected $want_rc with '$want':\n$out" }
         lappend seen "$what: exit $rc"
     }
@@ -337,7 +351,7 @@ proc test_cace_agreement_catches_planted {} {
 # too (CACE selects the resistor's parameter file by the condition rcorner).
 proc test_cace_ptat_agrees_with_check {} {
     cace_venv
-    set d [file join $::root designs $::cace_design]
+    set d [cace_design_dir]
     set b $::cace_build
     set chk [file join $b check_ptat_short.tsv]
     if {![file exists $chk]} { fail "no check table $chk: run test_short first" }
