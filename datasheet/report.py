@@ -864,8 +864,8 @@ def main():
         md.append("")
     md.append("## Physical parameters")
     md.append("")
-    md.append("From the layout flow (`make layout`: `build/<name>/layout/*.res`, DRC counted over the "
-              "whole hierarchy of `tubias_top`), which tubias's check holds:")
+    md.append("From the layout flow (`make layout`: `build/<name>/layout/*.res`, DRC counted on each cell "
+              "the generator emits alone and on the whole block, `tubias_top_ptat`), which tubias's check holds:")
     md.append("")
     md += physical(build)
     lay = [d for d in ("layout", "rcx", "pex") if os.path.isfile(os.path.join(build, f"cace_{form}_{d}", "verdicts.tsv"))]

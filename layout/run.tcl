@@ -124,49 +124,98 @@ proc workdir {out name} {
     return $w
 }
 
-#---- drc: Magic drc(full) over the whole hierarchy, KLayout's full deck ----
+#---- drc: each emitted cell alone and the whole block, Magic drc(full) and KLayout's full deck ----
+# A user places any of the cells in a layout of their own: each must be clean on its own, not
+# only inside tubias_top_ptat, where a parent's metal may cover what a child leaves open at its
+# edge. Magic checks each cell loaded as the top of its own hierarchy, one after another
+# (tubias_top_ptat, which holds every cell, is the whole block). KLayout checks one sheet that
+# holds each cell once, sheet_gap apart, so that no cell's shapes reach another's: one run
+# (its hierarchical mode checks a cell drawn twice once, in each of its contexts), each item
+# then counted for the cell it lies in.
+set sheet tubias_drc_sheet
 proc do_drc {design out} {
-    global env topcell
+    global env cells topcell sheet
     set w [workdir $out drc]
-    # a cell Magic cannot read it makes anew, empty, and an empty cell has no errors: the top
-    # must be there, and its bounding box not empty
-    if {![file exists [file join $w $topcell.mag]]} { die "no $topcell.mag in [file join $out mag]: nothing to check" }
-    if {![regexp -line {^(use |rect )} [slurp [file join $w $topcell.mag]]]} { die "$topcell is empty: its .mag holds no cell and no shape, nothing to check" }
-    spit [file join $w drc.tcl] [string map [list @TOP@ $topcell] {
-load @TOP@
-select top cell
-if {![llength [cellname list childinst @TOP@]]} {
-    set f [open magic_drc.empty w]; puts $f "no cell in it"; close $f
-    quit -noprompt
-}
-expand
+    # a cell Magic cannot read it makes anew, empty, and an empty cell has no errors: each cell
+    # must be there, and hold something
+    foreach c $cells {
+        if {![file exists [file join $w $c.mag]]} { die "no $c.mag in [file join $out mag]: nothing to check" }
+        if {![regexp -line {^(use |rect )} [slurp [file join $w $c.mag]]]} { die "$c is empty: its .mag holds no cell and no shape, nothing to check" }
+    }
+    if {[file exists [file join $w $sheet.mag]]} { die "the layout holds a cell named $sheet, the name of the DRC stage's own sheet" }
+    spit [file join $w drc.tcl] [string map [list @TOP@ $topcell @CELLS@ [list $cells] @SHEET@ $sheet @GAP@ [tubias::lay::rv sheet_gap]] {
 drc style drc(full)
-drc check
-drc catchup
-set n 0
-set f [open magic_drc.txt w]
-foreach {why boxes} [drc listall why] {
-    incr n [llength $boxes]
-    puts $f "[llength $boxes]\t$why\t[lmap b [lrange $boxes 0 4] {lmap v $b {expr {$v * 0.005}}}]"
+set mf [open magic_drc.txt w]
+set cf [open magic_drc.count w]
+set boxes {}
+foreach c @CELLS@ {
+    load $c
+    select top cell
+    if {![llength [cellname list childinst $c]]} {
+        set f [open magic_drc.empty w]; puts $f "$c: no cell in it"; close $f
+        quit -noprompt
+    }
+    expand
+    drc check
+    drc catchup
+    set n 0
+    foreach {why bs} [drc listall why] {
+        incr n [llength $bs]
+        puts $mf "$c\t[llength $bs]\t$why\t[lmap b [lrange $bs 0 4] {lmap v $b {expr {$v * 0.005}}}]"
+    }
+    puts $cf "$c $n"
+    dict set boxes $c [lmap v [box values] {expr {$v * 0.005}}]
 }
-close $f
-set f [open magic_drc.count w]; puts $f $n; close $f
+close $mf
+close $cf
+# the sheet: each cell once, left to right, its bounding box's lower left on y = 0
+load @SHEET@
+set x 0.0
+set pf [open sheet.place w]
+foreach c @CELLS@ {
+    lassign [dict get $boxes $c] x0 y0 x1 y1
+    set xu [format %.3fum $x]
+    box values $xu 0um $xu 0um
+    getcell $c
+    puts $pf [list $c [list $x 0.0 [expr {$x + $x1 - $x0}] [expr {$y1 - $y0}]] [list $x0 $y0]]
+    set x [expr {$x + $x1 - $x0 + @GAP@}]
+}
+close $pf
+gds write @SHEET@.gds
+load @TOP@
 gds write @TOP@.gds
 load tubias_top
 gds write tubias_top.gds
 quit -noprompt
 }]
     magic_run $w drc drc.log
-    if {[file exists [file join $w magic_drc.empty]]} { die "$topcell is empty in Magic ([string trim [slurp [file join $w magic_drc.empty]]]): nothing to check" }
-    if {![file exists [file join $w magic_drc.count]]} { die "Magic DRC did not finish (see $w/drc.log)" }
-    set nmag [string trim [slurp [file join $w magic_drc.count]]]
+    if {[file exists [file join $w magic_drc.empty]]} { die "[string trim [slurp [file join $w magic_drc.empty]]] in Magic: nothing to check" }
+    set mcount {}
+    if {[file exists [file join $w magic_drc.count]]} {
+        foreach line [split [string trim [slurp [file join $w magic_drc.count]]] \n] { dict set mcount [lindex $line 0] [lindex $line 1] }
+    }
+    set nmag 0
+    foreach c $cells {
+        if {![dict exists $mcount $c] || ![string is integer -strict [dict get $mcount $c]]} { die "Magic DRC did not finish on $c (see $w/drc.log)" }
+        incr nmag [dict get $mcount $c]
+    }
+    if {![file exists [file join $w sheet.place]] || ![file exists [file join $w $sheet.gds]]} { die "Magic wrote no sheet of the cells for KLayout (see $w/drc.log)" }
+    set placed {}
+    set origin {}
+    foreach line [split [string trim [slurp [file join $w sheet.place]]] \n] {
+        dict set placed [lindex $line 0] [lindex $line 1]
+        # the cell's own coordinates of a point on the sheet: less where its box stands, plus
+        # its box's lower left in the cell
+        dict set origin [lindex $line 0] [list [expr {[lindex $line 2 0] - [lindex $line 1 0]}] [expr {[lindex $line 2 1] - [lindex $line 1 1]}]]
+    }
     set t1 [clock milliseconds]
     set deck $env(PDK_ROOT)/sky130A/libs.tech/klayout/drc/sky130A_mr.drc
-    catch {exec klayout -b -r $deck -rd input=[file join $w $topcell.gds] -rd report=[file join $w klayout.lyrdb] \
+    catch {exec klayout -b -r $deck -rd input=[file join $w $sheet.gds] -rd report=[file join $w klayout.lyrdb] \
                -rd feol=1 -rd beol=1 -rd offgrid=1 -rd thr=2 > [file join $w klayout.log] 2>@1}
     set kt [expr {([clock milliseconds] - $t1) / 1000.0}]
     if {![file exists [file join $w klayout.lyrdb]]} { die "KLayout wrote no report (see $w/klayout.log)" }
-    if {[catch {tubias::layv::lyrdb [slurp [file join $w klayout.lyrdb]]} r]} { die "KLayout's report [file join $w klayout.lyrdb]: $r" }
+    set text [slurp [file join $w klayout.lyrdb]]
+    if {[catch {tubias::layv::lyrdb $text} r]} { die "KLayout's report [file join $w klayout.lyrdb]: $r" }
     set ncat [llength [dict get $r categories]]
     set nitems [dict get $r items]
     set bycat [dict get $r bycat]
@@ -174,13 +223,41 @@ quit -noprompt
     if {[catch {tubias::layv::deck_categories [slurp $deck] $::deck_groups} want]} { die "the kit's deck $deck: $want" }
     set lack [lmap c $want {expr {$c in [dict get $r categories] ? [continue] : $c}}]
     if {[llength $lack]} { die "KLayout ran $ncat rule categories; the deck with feol, beol and offgrid on has [llength $want], and [llength $lack] did not run: [join [lrange $lack 0 9] {, }][expr {[llength $lack] > 10 ? ", ..." : ""}]" }
+    # each item for the cell it lies in
+    if {[catch {tubias::layv::lyrdb_items $text} items]} { die "KLayout's report [file join $w klayout.lyrdb]: $items" }
+    if {[llength $items] != $nitems} { die "KLayout's report [file join $w klayout.lyrdb] has $nitems items, of which [llength $items] could be read" }
+    if {[catch {tubias::layv::attribute $items $sheet $placed} r]} { die "KLayout's report [file join $w klayout.lyrdb]: $r" }
+    lassign $r bycell items
     set lines {}
     dict for {c k} $bycat { lappend lines "$k\t$c" }
     spit [file join $w klayout_drc.txt] [join $lines \n]\n
-    res_write [file join $out drc.res] [dict create magic_drc $nmag klayout_drc $nitems klayout_categories $ncat klayout_seconds $kt]
-    puts "drc: Magic $nmag, KLayout $nitems ($ncat rule categories checked)"
+    set lines {}
+    foreach it $items {
+        set v [lindex [dict get $it values] 0]
+        set c [dict get $it where]
+        if {[dict get $it cell] eq $sheet && [dict exists $origin $c]} {
+            # on the sheet: where it lies in the cell alone
+            lassign [tubias::layv::value_point $v] x y
+            lassign [dict get $origin $c] dx dy
+            set v "[format {(%.3f, %.3f)} [expr {$x + $dx}] [expr {$y + $dy}]] in $c alone (on the sheet: $v)"
+        }
+        lappend lines "$c\t[dict get $it category]\t$v"
+    }
+    spit [file join $w klayout_items.txt] [join $lines \n]\n
+    set res [dict create magic_drc $nmag klayout_drc $nitems klayout_categories $ncat klayout_seconds $kt]
+    foreach c $cells {
+        dict set res magic_drc_$c [dict get $mcount $c]
+        dict set res klayout_drc_$c [expr {[dict exists $bycell $c] ? [dict get $bycell $c] : 0}]
+    }
+    # items in no checked cell: in a device or stock cell (every cell that holds it carries it),
+    # or on the sheet outside every cell
+    set other 0
+    dict for {c k} $bycell { if {$c ni $cells} { incr other $k } }
+    dict set res klayout_drc_other $other
+    res_write [file join $out drc.res] $res
+    puts "drc: Magic $nmag, KLayout $nitems ($ncat rule categories checked); each cell alone, Magic/KLayout: [join [lmap c $cells {format %s\ %d/%d $c [dict get $res magic_drc_$c] [dict get $res klayout_drc_$c]}] {, }][expr {$other ? ", in no cell of these $other" : ""}]"
     if {$nmag} { puts [slurp [file join $w magic_drc.txt]] }
-    if {$nitems} { puts [slurp [file join $w klayout_drc.txt]] }
+    if {$nitems} { puts [slurp [file join $w klayout_items.txt]] }
 }
 
 # the kit's KLayout deck's switches as tubias runs it (feol, beol, offgrid on; the seal ring,
@@ -423,9 +500,16 @@ set argv [lmap a $argv {file normalize $a}]
 # The layout's rows of spec/spec.tsv against the stages' results; WHICH: drc, lvs or both.
 # Returns the failures, one sentence each (a missing result or figure is one).
 proc gate_problems {out which} {
+    global cells
     set p {}
     set rows {}
-    if {"drc" in $which} { lappend rows drc.res {drc_magic magic_drc drc_klayout klayout_drc drc_rules klayout_categories} }
+    if {"drc" in $which} {
+        # the whole block's counts, and each emitted cell's alone (a cell clean only inside its
+        # parent fails), and what KLayout found in no cell of these (a device or stock cell)
+        set pairs {drc_magic magic_drc drc_klayout klayout_drc drc_rules klayout_categories drc_klayout klayout_drc_other}
+        foreach c $cells { lappend pairs drc_magic magic_drc_$c drc_klayout klayout_drc_$c }
+        lappend rows drc.res $pairs
+    }
     if {"lvs" in $which} { lappend rows lvs.res {lvs lvs_match} }
     foreach {file pairs} $rows {
         set f [file join $out $file]
@@ -437,7 +521,10 @@ proc gate_problems {out which} {
             if {![dict exists $d pairs $key]} { lappend p "$file has no $key (row $row)"; continue }
             set v [dict get $d pairs $key]
             if {[lindex [tubias::check::figure $v] 0] ne "ok"} { lappend p "$file: $key is '$v', not a figure (row $row)"; continue }
-            if {![tubias::limit_holds $lim $v]} { lappend p "row $row: $key is $v, against [dict get [tubias::spec_row spec.tsv $row] limit]" }
+            if {![tubias::limit_holds $lim $v]} {
+                set alone [expr {[regexp {^(magic|klayout)_drc_(tubias_\w+)$} $key -> - c] ? " ($c alone)" : ""}]
+                lappend p "row $row: $key is $v$alone, against [dict get [tubias::spec_row spec.tsv $row] limit]"
+            }
         }
     }
     return $p

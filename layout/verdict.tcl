@@ -29,6 +29,64 @@ proc tubias::layv::lyrdb {text} {
     return [dict create categories $names items $n bycat $by]
 }
 
+# A KLayout report database's items, in order: one dict each, category (without its quotes),
+# cell (the cell the item is reported in) and values (the texts of its values). An item
+# without its category, its cell or a value is an error: a report cut short or of another shape.
+proc tubias::layv::lyrdb_items {text} {
+    if {![regexp {<items>(.*)</items>} $text -> body]} {
+        if {[regexp {<items/>} $text]} { return {} }
+        error "the report has no items section"
+    }
+    set out {}
+    set n 0
+    foreach {- item} [regexp -all -inline {<item>(.*?)</item>} $body] {
+        incr n
+        if {![regexp {<category>([^<]*)</category>} $item -> cat]} { error "item $n has no category" }
+        if {![regexp {<cell>([^<]*)</cell>} $item -> cell] || [string trim $cell] eq ""} { error "item $n ($cat) names no cell" }
+        set vals [lmap {- v} [regexp -all -inline {<value>([^<]*)</value>} $item] {string trim $v}]
+        if {![llength $vals]} { error "item $n ($cat) has no value" }
+        lappend out [dict create category [string trim $cat '] cell [string trim $cell] values $vals]
+    }
+    if {$n != [regexp -all {<item>} $body]} { error "the items section holds an item that does not close" }
+    return $out
+}
+
+# The first point of a KLayout item's value ("edge-pair: (x,y;x,y)|(x,y;x,y)", "polygon:
+# (x,y;...)", "box: (x,y;x,y)", "edge: ...", "text: ..."): {x y} in micrometres; an error when the
+# value holds no point.
+proc tubias::layv::value_point {value} {
+    set num {[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?}
+    if {![regexp "^\[a-z-\]+:\\s*\\(?\\s*($num)\\s*,\\s*($num)" $value -> x y]} { error "the value '[string range $value 0 79]' holds no point" }
+    return [list $x $y]
+}
+
+# The items of a run on SHEET (the cell holding each checked cell once: PLACED, a dict cell ->
+# {x0 y0 x1 y1} in the sheet's micrometres) counted by the cell they belong to: an item that
+# KLayout reports in a cell is that cell's own, in every context it stands in (a checked cell,
+# or a device or stock cell under its own name); an item it reports on the sheet arose from a
+# cell's context there, the cell alone, and counts for the placed cell whose box holds its first
+# point, or for SHEET when none does. Each item gets the key where (the cell it counts for).
+# Returns {counts items}: counts a dict cell -> items; an item on the sheet whose point cannot
+# be read is an error.
+proc tubias::layv::attribute {items sheet placed} {
+    set counts {}
+    set out {}
+    foreach it $items {
+        set c [dict get $it cell]
+        if {$c eq $sheet} {
+            lassign [value_point [lindex [dict get $it values] 0]] x y
+            set c $sheet
+            dict for {name box} $placed {
+                lassign $box x0 y0 x1 y1
+                if {$x >= $x0 && $x <= $x1 && $y >= $y0 && $y <= $y1} { set c $name; break }
+            }
+        }
+        dict incr counts $c
+        lappend out [dict set it where $c]
+    }
+    return [list $counts $out]
+}
+
 # The rule categories the deck's text writes (.output("name", ...)) with its groups set as
 # FLAGS (a dict of its switches: FEOL, BEOL, OFFGRID, SEAL, FLOATING_MET, SRAM_EXCLUDE and the
 # condition "backend_flow = AL", each 1 or 0); unique, in the deck's order. A category under a

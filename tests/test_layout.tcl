@@ -629,8 +629,8 @@ proc test_lvs_fingers_reading {} {
     note [join $seen { | }]
 }
 
-# A missing or empty top cell stops the DRC stage with its sentence (Magic would make an empty
-# one, which both decks count clean); a KLayout report without its items or categories
+# A missing or empty cell, the top or another (each is checked alone), stops the DRC stage with
+# its sentence (Magic would make an empty one, which both decks count clean); a KLayout report without its items or categories
 # section is refused; the rule categories of a run are the deck's own list with feol, beol and
 # offgrid on, and a run with one group off stops the stage; the deck's reading is held
 # against the categories of a real run
@@ -649,9 +649,16 @@ proc test_drc_inputs {} {
     if {[string first $from $text] < 0} { fail "layout/run.tcl no longer finds the project by '$from'" }
     spit $rt "# A DELIBERATE TEST BUG (tests/test_layout.tcl, test_drc_inputs): this copy of layout/run.tcl\n# runs the KLayout deck with beol off.\n[string map [list {-rd beol=1} {-rd beol=0} $from "set root [list $::root]"] $text]"
     lassign [lay_fault_copy tubias_n4 beoloff] - f3 -
-    set r [run_parallel [list [list tclsh $::lay_runner drc $design $f1] [list tclsh $::lay_runner drc $design $f2] [list tclsh $rt drc $design $f3]]]
+    # each emitted cell is checked alone: one of them missing, or empty, stops the stage too
+    lassign [lay_fault_copy tubias_n4 noota] - f4 -
+    file delete [file join $f4 mag tubias_ota.mag]
+    lassign [lay_fault_copy tubias_n4 emptypair] - f5 -
+    spit [file join $f5 mag tubias_pair.mag] "magic\ntech sky130A\nmagscale 1 2\ntimestamp 0\n<< end >>\n"
+    set r [run_parallel [list [list tclsh $::lay_runner drc $design $f1] [list tclsh $::lay_runner drc $design $f2] [list tclsh $rt drc $design $f3] \
+        [list tclsh $::lay_runner drc $design $f4] [list tclsh $::lay_runner drc $design $f5]]]
     set seen {}
-    foreach {what want} {"a missing top cell" "*no tubias_top_ptat.mag*" "an empty top cell" "*tubias_top_ptat is empty*" "KLayout with beol off" "*did not run: *"} res $r {
+    foreach {what want} {"a missing top cell" "*no tubias_top_ptat.mag*" "an empty top cell" "*tubias_top_ptat is empty*" "KLayout with beol off" "*did not run: *"
+                         "a missing OTA cell" "*no tubias_ota.mag*" "an empty pair" "*tubias_pair is empty*"} res $r {
         lassign $res rc msg
         if {!$rc || ![string match $want $msg]} { fail "$what: the DRC stage exited $rc:\n$msg" }
         lappend seen "$what: [string trim [lindex [split [string trim $msg] \n] end]]"
@@ -678,11 +685,123 @@ proc test_drc_inputs {} {
     note [join $seen {; }]
 }
 
+# (i) a shape clean in its parent and dirty alone: a met3 sliver 0.10 um wide (m3.1 and met3.1
+# need 0.30) hanging 0.30 um below the pair's VDDC column, past the pair's lower edge, where
+# tubias_top continues that column down as a trunk of full width that swallows it. The whole
+# block (tubias_top_ptat) and tubias_top stay clean in both decks; the pair alone is not, and the
+# layout stage must fail on it, the gate naming the pair.
+proc test_layout_13_fault_alone {} {
+    set jobs {}
+    foreach name [lay_names] {
+        lassign [lay_fault_copy $name alone] design f m
+        lassign [dict get $m bus VDDC] x0 y0 x1 y1
+        if {$y0 != 0} { fail "$name: the pair's VDDC column starts at y = $y0, not at the pair's lower edge" }
+        set cx [expr {($x0 + $x1) / 2}]
+        lay_magic $f "load tubias_pair\nbox values [um [expr {$cx - 0.05}]] [um -0.30] [um [expr {$cx + 0.05}]] [um 0]\npaint metal3\nsave tubias_pair"
+        lappend jobs $design $f
+    }
+    lay_stages drc $jobs
+    set seen {}
+    foreach {design f} $jobs {
+        set name [file tail $design]
+        set drc [lay_res [file join $f drc.res]]
+        foreach k {magic_drc_tubias_pair klayout_drc_tubias_pair} {
+            if {![dict exists $drc $k] || [dict get $drc $k] == 0} { fail "$name: the sliver below the pair's edge: $k is [expr {[dict exists $drc $k] ? [dict get $drc $k] : "missing"}]; the pair alone is not clean" }
+        }
+        foreach c {tubias_top tubias_top_ptat} {
+            foreach k [list magic_drc_$c klayout_drc_$c] {
+                if {[dict get $drc $k] != 0} { fail "$name: the sliver is not covered in $c ($k [dict get $drc $k]): the plant does not test a cell clean only in its parent" }
+            }
+        }
+        lassign [run tclsh $::lay_runner gate $design $f drc] rc msg
+        if {$rc != 1 || ![string match "*row drc_magic: magic_drc_tubias_pair is * (tubias_pair alone), against ≤0*row drc_klayout: klayout_drc_tubias_pair is * (tubias_pair alone)*" $msg]} { fail "$name: the gate on the sliver exited $rc:\n$msg" }
+        lappend seen "$name: the pair alone Magic [dict get $drc magic_drc_tubias_pair], KLayout [dict get $drc klayout_drc_tubias_pair]; tubias_top and tubias_top_ptat 0 and 0; the gate exits 1"
+    }
+    note "caught: a met3 sliver below the pair's edge, covered in its parents -> [join $seen {; }]"
+}
+
+# The DRC stage's results, each emitted cell alone, against the gate (layout/run.tcl gate): a
+# planted drc.res where everything is 0 holds; one cell's count just past the limit (1), on each
+# deck, for each of the five cells, the others and the whole block at 0, fails naming that cell;
+# so does one item KLayout found in no cell of these; a cell's count missing or not a figure
+# fails too.
+proc test_layout_drc_alone_gate {} {
+    lassign [lay_design tubias_n4] design -
+    set cells {tubias_pair tubias_ota tubias_top tubias_ptat tubias_top_ptat}
+    set clean [dict create magic_drc 0 klayout_drc 0 klayout_categories 236 klayout_seconds 1.0 klayout_drc_other 0]
+    foreach c $cells { dict set clean magic_drc_$c 0; dict set clean klayout_drc_$c 0 }
+    set g [file join $::tbuild layout gate_alone]
+    set cases [list "everything 0" {} 0 "*holds rows drc_magic, drc_klayout, drc_rules*"]
+    foreach c $cells {
+        lappend cases "$c alone, Magic 1" [list magic_drc_$c 1] 1 "*row drc_magic: magic_drc_$c is 1 ($c alone), against ≤0*"
+        lappend cases "$c alone, KLayout 1" [list klayout_drc_$c 1] 1 "*row drc_klayout: klayout_drc_$c is 1 ($c alone), against ≤0*"
+    }
+    lappend cases "an item in no cell of these" {klayout_drc_other 1} 1 "*row drc_klayout: klayout_drc_other is 1, against ≤0*"
+    lappend cases "the pair's Magic count missing" {magic_drc_tubias_pair @drop@} 1 "*drc.res has no magic_drc_tubias_pair (row drc_magic)*"
+    lappend cases "the OTA's KLayout count garbled" {klayout_drc_tubias_ota x0} 1 "*klayout_drc_tubias_ota is 'x0', not a figure (row drc_klayout)*"
+    set seen {}
+    foreach {what edit want pattern} $cases {
+        set d $clean
+        dict for {k v} $edit { if {$v eq "@drop@"} { dict unset d $k } else { dict set d $k $v } }
+        file delete -force $g
+        file mkdir $g
+        spit [file join $g drc.res] [join [lmap {k v} $d {list $k $v}] \n]\n
+        lassign [run tclsh $::lay_runner gate $design $g drc] rc msg
+        if {$rc != $want || ![string match $pattern $msg]} { fail "$what: the gate exited $rc, expected $want with '$pattern':\n$msg" }
+        # the one planted term only: no other cell named
+        if {$want && [llength [regexp -all -inline -line {^gate: .*$} $msg]] != 1} { fail "$what: the gate names more than the planted term:\n$msg" }
+        lappend seen "$what: exit $rc"
+    }
+    note [join $seen {; }]
+}
+
+# KLayout's items, each for the cell it belongs to (layout/verdict.tcl lyrdb_items, attribute):
+# on a planted report, an item reported in a checked cell counts for it, one reported in a
+# device cell for that cell, one on the sheet for the placed cell whose box holds its first
+# point (the first and the last cell of the sheet, a point on a box's edge), and one on the
+# sheet between the boxes for the sheet; a report whose item names no cell, has no value, or
+# whose sheet item holds no point is refused.
+proc test_layout_drc_items {} {
+    set item {<item><tags/><category>'@C@'</category><cell>@CELL@</cell><visited>false</visited><multiplicity>1</multiplicity><values><value>@V@</value></values></item>}
+    proc mk {item rows} { set t "<report-database><categories/><items>"; foreach {c cell v} $rows { append t [string map [list @C@ $c @CELL@ $cell @V@ $v] $item] }; return "$t</items></report-database>" }
+    set placed {a {0 0 10 20} b {30 0 35 5} c {55 0 60 8}}
+    set rows {
+        m3.1 a {edge-pair: (3.92,-0.055;3.92,0)|(4.2,0;4.2,-0.055)}
+        m1.2 sky130_fd_pr__nfet_01v8_ABC {edge-pair: (1,1;1,2)/(1.1,1;1.1,2)}
+        m3.4 sheet {edge-pair: (3.92,0.345;3.92,0.4)/(3.96,0.385;3.96,0.451)}
+        m2.1 sheet {polygon: (35,2;36,2;36,3;35,3)}
+        li.1 sheet {box: (59.5,7.9;60,8)}
+        m3.2 sheet {edge: (20,1;21,1)}
+    }
+    set items [tubias::layv::lyrdb_items [mk $item $rows]]
+    lassign [tubias::layv::attribute $items sheet $placed] counts out
+    set want {a 1 sky130_fd_pr__nfet_01v8_ABC 1 b 1 c 1 sheet 1}
+    # a: its own item; the first sheet item lies in a's box too
+    dict set want a 2
+    foreach k [dict keys $want] { if {![dict exists $counts $k] || [dict get $counts $k] != [dict get $want $k]} { fail "items by cell: $counts, not $want" } }
+    if {[dict size $counts] != [dict size $want]} { fail "items by cell: $counts, not $want" }
+    if {[lmap it $out {dict get $it where}] ne {a sky130_fd_pr__nfet_01v8_ABC a b c sheet}} { fail "each item's cell: [lmap it $out {dict get $it where}]" }
+    set seen "six items: $counts"
+    foreach {what rows pattern} [list \
+        "an item naming no cell" {m3.1 {} {box: (1,1;2,2)}} "*names no cell*" \
+        "an item with no value" [list m3.1 a {}] "*" \
+        "a sheet item with no point" {m3.1 sheet {text: 'x'}} "*holds no point*"] {
+        set t [mk $item $rows]
+        if {$what eq "an item with no value"} { set t [string map {<values><value></value></values> <values/>} $t] }
+        set r [catch {lassign [tubias::layv::attribute [tubias::layv::lyrdb_items $t] sheet $placed] counts} m]
+        if {!$r || ![string match $pattern $m]} { fail "$what: read as $m" }
+        lappend seen "$what: $m"
+    }
+    if {![catch {tubias::layv::lyrdb_items "<report-database><categories/><items><item><category>'x'</category><cell>a</cell><values><value>box: (1,1;2,2)</value></values></items></report-database>"} m]} { fail "an item that does not close was read: $m" }
+    lappend seen "an item that does not close: $m"
+    note [join $seen {; }]
+}
+
 # The gate `make layout`, `make drc` and `make lvs` end with (layout/run.tcl gate): the layout's
 # rows of spec/spec.tsv against the stages' results, on the copies the faults above left. The
 # unplanted copies hold; the spacing fault fails the DRC rows, the short the LVS row; a result
 # file missing, or with a figure that is none, fails too.
-proc test_layout_13_gate {} {
+proc test_layout_14_gate {} {
     set seen {}
     foreach name [lay_names] {
         lassign [lay_design $name] design out

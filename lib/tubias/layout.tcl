@@ -115,6 +115,7 @@ namespace eval tubias::lay {
         pnp_li_w    {0.17  "li painted under the mcons of a PNP array (li.6 counts the parent's own li, not the kit cell's; 0.17 from a neighbour's collector li)"}
         pnp_li_l    {0.40  "length of the li under a PNP base mcon, along the base ring's side (li.6 area 0.0561 at 0.17 wide)"}
         cell_gap    {2.00  "between two cells placed side by side in a parent (tubias_top_ptat)"}
+        sheet_gap   {20.0  "between the cells on the sheet the layout flow's DRC stage checks each cell alone on (layout/run.tcl): beyond the reach of every rule of the KLayout deck (its widest spacings, met5.2 and capm.11, are under 2 um)"}
         wire_y0     {1.00  "first met4 wire joining the children's bus columns: this far below their bottom edge"}
         wire_w      {0.50  "met4 wire joining the children's bus columns (via3 0.32 + enclosure)"}
         wire_s      {0.40  "met4 wire spacing (met4.2 0.30)"}
@@ -1612,9 +1613,12 @@ proc tubias::lay::plan_cell {groups caps infos capinfo pins wt {dry 0} {fixed {}
         set right [expr {max($colw, [dict get $mp right])}]
         set top [expr {max($devtop, $captop)}]
         # The bus: vertical met3 columns. A net's column spans its connections; a pin's
-        # runs down to y = 0 (the top cell continues it there). Nets whose spans are
-        # apart share a column.
+        # runs down to y = 0 (the top cell continues it there), or lower where a via on it
+        # sits that low (the body track of a ringed block at the bottom of the column), so
+        # that the column's met3 encloses every via it takes, in the cell alone as well.
+        # Nets whose spans are apart share a column.
         set span {}
+        set land {}
         foreach t $tracks {
             lassign $t net lay yy x1
             set half [expr {$lay eq "m2" ? [r via2_pad] / 2 : [r m4_pad] / 2}]
@@ -1623,10 +1627,13 @@ proc tubias::lay::plan_cell {groups caps infos capinfo pins wt {dry 0} {fixed {}
                 lassign [dict get $span $net] a b
                 dict set span $net [list [expr {min($a, $lo)}] [expr {max($b, $hi)}]]
             } else { dict set span $net [list $lo $hi] }
+            # the lowest met3 the via on the column needs (via2 or via3 with met3 around it)
+            set need [gdn [expr {$yy - max([r bus_w], $lay eq "m2" ? [r via2] : [r via3]) / 2}]]
+            if {![dict exists $land $net] || $need < [dict get $land $net]} { dict set land $net $need }
         }
         foreach p $pins {
             if {![dict exists $span $p]} { error "tubias layout: pin $p of the cell touches no device" }
-            dict set span $p [list 0 [lindex [dict get $span $p] 1]]
+            dict set span $p [list [expr {min(0, [dict get $land $p])}] [lindex [dict get $span $p] 1]]
         }
         # room for extra rail columns: as many as keep the MIMs within the device column
         set slack [expr {max(0, $colw - [dict get $mp right])}]
