@@ -5,7 +5,8 @@
 # spec/spec.tsv) or tubias_ptat (the PTAT reference, the ptat_* rows of spec/ptat.tsv).
 # FORM: short (the corners of make test) or full (every corner, the datasheet as committed
 # in DESIGN_DIR/cace). SOURCE: schematic (default) or layout, pex, rcx once the layout exists.
-# PARAMETER: CACE parameters to run (patterns, as cace -p), e.g. the physical ones only.
+# PARAMETER: CACE parameters to run (patterns, as cace -p), e.g. the physical ones only; only
+# their benches' templates are made ready (the layout's rows alone need no operating point).
 # CACE runs in BUILD_DIR/cace_FORM (the pair) or BUILD_DIR/cace_TAG_FORM (another block; TAG
 # as its check table's, e.g. cace_ptat_short), _SOURCE appended off the schematic: a root
 # laid out as CACE expects (cace/, xschem/, ref/ linked from the design), so that its
@@ -89,10 +90,18 @@ if {[file isdirectory [file join $design cace templates]]} {
     puts "cace_run: [file tail $design] has no cace/ (regenerate it); using tubias::cace_views"
     dict for {path text} [tubias::cace_views $p] { spit [file join $croot $path] $text }
 }
+# the benches of the parameters CACE runs: the ones named (PARAMETER patterns), or every one;
+# only their templates are made ready below (the layout's rows alone need no operating point)
+set needed [lsort -unique [lmap prm [tubias::cace_params $form $block] {
+    set id [lindex $prm 0]
+    if {[llength $only] && ![llength [lmap pat $only {expr {[string match $pat $id] ? 1 : [continue]}}]]} { continue }
+    lindex $prm 1
+}]]
 # the Monte Carlo's first guess (tubias::cace_nodeset_token): the node voltages the typical
 # op bench left for the netlists CACE simulates (tubias's flat extraction for the layout)
 set token [tubias::cace_nodeset_token]
 foreach sch [glob -nocomplain -directory [file join $croot cace templates] *.sch] {
+    if {[file rootname [file tail $sch]] ni $needed} { continue }
     if {[string first $token [slurp $sch]] < 0} { continue }
     set ns [typical_op $design $build [expr {$source eq "schematic" ? "schematic" : "cx"}] op.nodeset "the Monte Carlo's first guess"]
     spit $sch [string map [list $token [file normalize $ns]] [slurp $sch]]
@@ -104,6 +113,7 @@ foreach sch [glob -nocomplain -directory [file join $croot cace templates] *.sch
 set token [tubias::cace_opref_token]
 set odir [file join $croot opref]
 foreach sch [glob -nocomplain -directory [file join $croot cace templates] *.sch] {
+    if {[file rootname [file tail $sch]] ni $needed} { continue }
     if {[string first $token [slurp $sch]] < 0} { continue }
     set bench [file rootname [file tail $sch]]
     set ob [tubias::opref_bench [slurp [file join $design bench $bench.spice]]]

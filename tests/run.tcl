@@ -36,6 +36,7 @@ set ::needs {
     test_post_layout {test_layout:test_layout_1_configs test_short:test_short_form}
     test_models      {test_short:test_short_form}
     test_faults      {test_short:test_short_form}
+    test_calls       {venv}
     test_cace        {test_short:test_short_form venv}
     test_tables      {venv}
     test_ci          {venv}

@@ -147,6 +147,72 @@ proc test_calls_sign_off {} {
     note "[llength $calls] calls signed off in $dt s side by side"
 }
 
+# CACE's layout rows of the pair (datasheet/cace_run.tcl on the layout source, the four
+# physical parameters only): {row {min max status}} of each, from its verdicts.tsv; a row missing
+# is an error
+proc cace_layout_rows {build} {
+    set f [file join $build cace_short_layout verdicts.tsv]
+    if {![file exists $f]} { error "CACE wrote no verdicts ($f)" }
+    set out {}
+    foreach r [read_tsv $f] {
+        if {[dict get $r parameter] in {area drc_magic drc_klayout lvs}} { dict set out [dict get $r parameter] [list [dict get $r min] [dict get $r max] [dict get $r status]] }
+    }
+    foreach k {area drc_magic drc_klayout lvs} { if {![dict exists $out $k]} { error "CACE's verdicts have no row $k ($f)" } }
+    return $out
+}
+
+# The fixed list of tests/cases/layout_calls.tsv through the layout flow and CACE's layout rows:
+# each call generated with its layout, the layout flow's build, DRC (each emitted cell alone and
+# the whole block) and LVS with its gate, then CACE on the layout, the pair's area, Magic DRC,
+# KLayout DRC and LVS as CACE's own tools check tubias_pair alone: every one Pass. Then the same
+# CACE rows on a copy of the call's design carrying a deliberate test bug (a met3 sliver 0.10 um
+# wide below the pair's VDDC column, past its lower edge, which tubias_top's trunk covers): both
+# DRC rows must fail there, and the area and LVS rows still pass.
+proc test_calls_layout_rows {} {
+    set base [file join $::tbuild layout_calls]
+    file delete -force $base
+    if {[catch {calls_list [file join $::root tests cases layout_calls.tsv]} calls]} { fail $calls }
+    set cmds {}
+    foreach c $calls {
+        lassign $c name opts
+        set d [file join $base $name]
+        lappend cmds [list sh -c "tclsh [list [file join $::root bin tubias]] $opts --name $name --out [list [file join $d design]] && for s in build drc lvs gate; do tclsh [list [file join $::root layout run.tcl]] \$s [list [file join $d design]] [list [file join $d build layout]] || exit 1; done && tclsh [list [file join $::root datasheet cace_run.tcl]] --block tubias_pair [list [file join $d design]] [list [file join $d build]] short 1 layout area drc_magic drc_klayout lvs"]
+    }
+    set bad {}
+    foreach c $calls r [run_parallel $cmds] {
+        lassign $c name opts
+        lassign $r rc out
+        set d [file join $base $name]
+        if {$rc} { lappend bad "$name ($opts): exit $rc:\n$out"; continue }
+        if {[catch {cace_layout_rows [file join $d build]} rows]} { lappend bad "$name: $rows"; continue }
+        set notpass [lmap {k v} $rows {expr {[string match Pass* [lindex $v 2]] ? [continue] : "$k [lindex $v 2]"}}]
+        if {[llength $notpass]} { lappend bad "$name ($opts): CACE's layout rows not passing: [join $notpass {, }]"; continue }
+        note "$name ($opts): the layout flow's gate holds (each cell alone and the whole block); CACE: area [lindex [dict get $rows area] 1], Magic DRC [lindex [dict get $rows drc_magic] 1], KLayout DRC [lindex [dict get $rows drc_klayout] 1], LVS errors [lindex [dict get $rows lvs] 1], every row Pass"
+    }
+    if {[llength $bad]} { fail [join $bad \n\n] }
+    # the planted copy of the first call's design: CACE's DRC rows must fail on the sliver
+    lassign [lindex $calls 0] name
+    set d [file join $base $name]
+    set pd [file join $base planted]
+    file mkdir $pd
+    file copy [file join $d design] [file join $pd design]
+    file delete -force [file join $pd design docs]
+    set m {}
+    foreach line [split [string trim [slurp [file join $pd design mag layout.manifest]]] \n] { dict set m [lindex $line 0] [lindex $line 1] }
+    lassign [dict get $m bus VDDC] x0 y0 x1 y1
+    set cx [expr {($x0 + $x1) / 2}]
+    spit [file join $pd design mag plant.tcl] "# DELIBERATE TEST BUG (tests/test_calls.tcl, test_calls_layout_rows): a met3 sliver 0.10 um wide below the pair's VDDC column\nload tubias_pair\nbox values [format %.3fum [expr {$cx - 0.05}]] -0.300um [format %.3fum [expr {$cx + 0.05}]] 0um\npaint metal3\nsave tubias_pair\nquit -noprompt\n"
+    lassign [run sh -c "cd [list [file join $pd design mag]] && magic -dnull -noconsole -rcfile $::env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc plant.tcl < /dev/null"] rc out
+    file delete [file join $pd design mag plant.tcl]
+    lassign [run tclsh [file join $::root datasheet cace_run.tcl] --block tubias_pair [file join $pd design] [file join $pd build] short 1 layout area drc_magic drc_klayout lvs] rc out
+    if {$rc} { fail "CACE on the planted copy: exit $rc:\n$out" }
+    if {[catch {cace_layout_rows [file join $pd build]} rows]} { fail "the planted copy: $rows" }
+    foreach {k want} {drc_magic Fail drc_klayout Fail area Pass lvs Pass} {
+        if {![string match $want* [lindex [dict get $rows $k] 2]]} { fail "the planted copy (a met3 sliver below the pair's edge): CACE's $k is '[lindex [dict get $rows $k] 2]', not $want" }
+    }
+    note "planted: a met3 sliver below the pair's edge -> CACE's Magic DRC [lindex [dict get $rows drc_magic] 1] and KLayout DRC [lindex [dict get $rows drc_klayout] 1], both Fail; area and LVS Pass"
+}
+
 # Where each call's OTA block sits against the rows of loads (tubias_top: the pair on top, rows of
 # loads below it; an OTA of a larger inverter than the loads' starts a row of its own once a row
 # of loads lies above it, and otherwise follows the loads in the first row: the layout engine's

@@ -172,11 +172,22 @@ device in a ring of its own; the kick capacitor over the devices) and `tubias_to
 and the reference side by side, IOUT wired to IREF). The design folder holds the `.mag` files
 (`mag/`); `make layout` checks them:
 
-- DRC: Magic `drc(full)` counts over the whole hierarchy of `tubias_top_ptat`, every cell. The kit's
-  KLayout deck `sky130A_mr.drc` runs with feol, beol and offgrid on. Both must count 0. The stage
+- DRC: each cell the generator emits is checked alone, as a user who places it in a layout of their
+  own gets it (`tubias_pair`, `tubias_ota`, `tubias_ptat`, `tubias_top`), and so is the whole block,
+  `tubias_top_ptat`, which holds them all: a cell that is clean only inside its parent, where the
+  parent's metal covers what the cell leaves open at its edge, fails. Magic `drc(full)` checks each
+  cell loaded as the top of its own hierarchy. The kit's KLayout deck `sky130A_mr.drc` runs with
+  feol, beol and offgrid on, once, on a sheet that holds each of the five cells once, 20 µm apart
+  (farther than any rule of the deck reaches); each item of its report counts for the cell it lies
+  in (an item KLayout reports inside a cell is that cell's own; one it reports on the sheet, for
+  the cell whose box holds it, given in the cell's own coordinates in `drc/klayout_items.txt`).
+  Every count must be 0, each cell's and the whole block's; `drc.res` holds them
+  (`magic_drc_<cell>`, `klayout_drc_<cell>`, the sums `magic_drc` and `klayout_drc`, and
+  `klayout_drc_other` for an item in a device cell or on the sheet between the cells). The stage
   stops with a sentence in each of these cases:
-  - the top cell is missing, or holds no cell and no shape (Magic would make an empty one, and
-    both decks would count it clean);
+  - one of the five cells is missing, or holds no cell and no shape (Magic would make an empty one,
+    and both decks would count it clean);
+  - an item of KLayout's report names no cell, has no value, or, on the sheet, holds no point;
   - KLayout's report lacks its items or categories section;
   - the run's rule categories fall short of the deck's own list with those three groups on.
     `layout/verdict.tcl` reads that list from the deck's text: 236 categories, the same as a run
@@ -207,7 +218,10 @@ and the reference side by side, IOUT wired to IREF). The design folder holds the
   - a unit cell moved to 0.1 µm from its neighbour;
   - one finger mis-sized;
   - the reference's cut emitter and shorted resistor fingers;
-  - a met1 spacing one 5 nm grid step under its 0.14 µm rule, which each deck counts on its own.
+  - a met1 spacing one 5 nm grid step under its 0.14 µm rule, which each deck counts on its own;
+  - a met3 sliver 0.10 µm wide hanging 0.30 µm below the pair's VDDC column, past the pair's lower
+    edge, where `tubias_top`'s trunk of that column swallows it: `tubias_top` and `tubias_top_ptat`
+    stay clean in both decks, the pair alone does not, and the gate fails naming it.
 - On the netlists LVS reads, for each configuration:
   - the replica's W one grid step past netgen's 1 % tolerance on all 48 fingers (1.0 → 1.015 µm;
     1.010 µm still matches) fails;
@@ -519,7 +533,16 @@ case (a range's end moved one step beyond the list, a cell size added, the odd w
 refused call, a call listed twice, garbled lists); `test_calls_row_pairings` holds that the calls
 put an OTA block of a larger inverter across VPWR from a row of loads and across VGND;
 `test_calls_form_corners` holds the calls form's corners bench by bench against `FORM=calls` as
-described above, with three planted copies; `test_calls_signoff_fails` takes a call through a copy
+described above, with three planted copies; `test_calls_layout_rows` takes a second fixed list
+(`tests/cases/layout_calls.tsv`) through the layout flow and CACE's layout rows of the pair (area,
+Magic DRC, KLayout DRC and LVS, which CACE's own tools check on `tubias_pair` alone), each of which
+must pass, and holds that CACE's two DRC rows fail on a copy of the first call's design carrying the
+met3 sliver of the planted faults above. That list holds the list's least favourable call for
+`rej_dc` and `sys_ipair` (`--iref 1.05n --nload 4 --wpass 20u --cmiller 7p`), whose pair, with a
+p-tap ring at the bottom of its device column, once drew a via2 of its VSS column 0.055 µm past its
+lower edge: clean inside `tubias_top_ptat`, dirty alone (met3.4, m3.1), so that `make signoff`
+failed at CACE's DRC of the pair alone. The engine now runs a pin's bus column down past the cell's
+edge where a via on it sits that low; `test_calls_signoff_fails` takes a call through a copy
 of the tree with two deliberate test bugs (the layout's gate failing, the list without its `rej_dc`
 line), which must fail at those two stages and pass the others, and holds that `make layout`, `make
 drc` and `make lvs` on that copy exit non-zero.

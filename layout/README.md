@@ -1,6 +1,7 @@
 # Layout runner
 
-`layout/run.tcl` draws the five cells of a design in Magic and checks them. The drawing
+`layout/run.tcl` draws the five cells of a design in Magic and checks them, each alone and
+the whole block. The drawing
 itself is `tubias::layout_script` (`lib/tubias/layout.tcl`): a pure Tcl proc that turns
 the design's parameter dict into the text of a Magic script, from the same device lists
 (`tubias::pair_circuit`, `ota_circuit`, `top_circuit`, `ptat_circuit`, `top_ptat_circuit`)
@@ -8,7 +9,8 @@ that write the schematics.
 
 ```
 tclsh layout/run.tcl build DESIGN_DIR OUT   # Magic: OUT/mag/*.mag, OUT/layout.manifest, OUT/build.res
-tclsh layout/run.tcl drc   DESIGN_DIR OUT   # Magic drc(full) + KLayout sky130A_mr.drc on tubias_top_ptat -> OUT/drc.res
+tclsh layout/run.tcl drc   DESIGN_DIR OUT   # Magic drc(full) + KLayout sky130A_mr.drc on each cell alone and on
+                                            #   tubias_top_ptat -> OUT/drc.res
 tclsh layout/run.tcl lvs   DESIGN_DIR OUT   # extract (unique) + netgen vs xschem LVS netlists -> OUT/lvs.res
 tclsh layout/run.tcl pex   DESIGN_DIR OUT   # flat R+C and C-only of each cell but tubias_top_ptat ->
                                             #   OUT/pex/<cell>.spice, OUT/pexc/<cell>.spice, OUT/pex.res
@@ -43,8 +45,10 @@ stage can be rerun on an edited copy (the planted faults of `tests/test_layout.t
   arrays right of the bus: each capacitor device's squares stacked in columns with their
   plates bridged (met3 bottom plates, met4 top plates and stubs), columns side by side in
   tiers; under each tier one met5 track per net runs to the bus (via4 on a met4 strap from
-  the column, via4 + via3 onto the bus column). Pins are met3 labels on the bus columns in
-  the schematic's pin order; internal nets are labelled too, so extracted netlists name
+  the column, via4 + via3 onto the bus column). A pin's column runs down to the cell's lower
+  edge, where tubias_top continues it, and past it only where a via on it sits that low (the
+  body track of a ringed block at the bottom of the column: its met3 then encloses the via in
+  the cell alone too). Pins are met3 labels on the bus columns in the schematic's pin order; internal nets are labelled too, so extracted netlists name
   them (`x0.xp` works in a bench).
 - **tubias_ota**: the stock inverters by reference in one row with `sky130_fd_sc_hd__tap_1`
   taps; their VPB/VNB pads are the ports, the met1 rails carry VPWR/VGND; nets with several
@@ -91,7 +95,7 @@ draw code has no bare numbers.
 | file | keys |
 |---|---|
 | `build.res` | `pair_area_mm2` (bounding box of tubias_pair), `pair_bbox_um`, `ptat_area_mm2` and `ptat_bbox_um` (tubias_ptat), `cells` |
-| `drc.res` | `magic_drc` (error boxes over the whole hierarchy of tubias_top_ptat, which holds every cell), `klayout_drc` (items), `klayout_categories` (rules the deck ran; > 100 means feol/beol were on), `klayout_seconds` |
+| `drc.res` | `magic_drc_<cell>` (Magic's error boxes with the cell loaded as its own top) and `klayout_drc_<cell>` (KLayout's items that lie in it on the sheet, or that KLayout reports inside it) for each of the five cells, `klayout_drc_other` (items in a device cell, or on the sheet between the cells), `magic_drc` and `klayout_drc` (the sums), `klayout_categories` (rules the deck ran; > 100 means feol/beol were on), `klayout_seconds` |
 | `lvs.res` | `lvs_<cell>` 1/0 per cell, `lvs_shorted_ports` (Magic warnings), `lvs_match` |
 | `pex.res` | R and C counts per cell (pair, ota, top, ptat); parallel devices merged in `pexc` (transistors and PNPs with `mult` too) |
 | `times.res` | seconds per stage (`all` only) |
