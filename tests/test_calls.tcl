@@ -148,17 +148,56 @@ proc test_calls_sign_off {} {
 }
 
 # CACE's layout rows of the pair (datasheet/cace_run.tcl on the layout source, the four
-# physical parameters only): {row {min max status}} of each, from its verdicts.tsv; a row missing
-# is an error
+# physical parameters only), from its verdicts.tsv in BUILD: {rows problems}, rows {row {min max
+# status}}, problems one sentence each for no verdicts, a row missing, or a row not passing
 proc cace_layout_rows {build} {
     set f [file join $build cace_short_layout verdicts.tsv]
-    if {![file exists $f]} { error "CACE wrote no verdicts ($f)" }
+    if {![file exists $f]} { return [list {} [list "CACE wrote no verdicts ($f)"]] }
     set out {}
     foreach r [read_tsv $f] {
-        if {[dict get $r parameter] in {area drc_magic drc_klayout lvs}} { dict set out [dict get $r parameter] [list [dict get $r min] [dict get $r max] [dict get $r status]] }
+        if {[dict exists $r parameter] && [dict get $r parameter] in {area drc_magic drc_klayout lvs}} {
+            dict set out [dict get $r parameter] [list [dict get $r min] [dict get $r max] [dict get $r status]]
+        }
     }
-    foreach k {area drc_magic drc_klayout lvs} { if {![dict exists $out $k]} { error "CACE's verdicts have no row $k ($f)" } }
-    return $out
+    set p {}
+    foreach k {area drc_magic drc_klayout lvs} {
+        if {![dict exists $out $k]} { lappend p "CACE's verdicts have no row $k"; continue }
+        if {![string match Pass* [lindex [dict get $out $k] 2]]} { lappend p "CACE's $k is '[lindex [dict get $out $k] 2]' ([lindex [dict get $out $k] 1])" }
+    }
+    return [list $out $p]
+}
+
+# The reading of CACE's layout rows on planted verdicts: four rows passing hold; each row failing
+# alone, or missing, and the verdicts missing, each give their sentence
+proc test_calls_cace_rows_reading {} {
+    set b [file join $::tbuild cace_rows]
+    set head "parameter\trow\tmin\ttyp\tmax\tstatus\nop_tt_27_nom\tiload\t\t\t\tSkip\n"
+    set good {area {0.014 mm²} drc_magic 0 drc_klayout 0 lvs 0}
+    set seen {}
+    foreach {what edit want} {
+        "all four passing" {} ""
+        "area failing" {area Fail} "*CACE's area is 'Fail*"
+        "Magic DRC failing" {drc_magic Fail} "*CACE's drc_magic is 'Fail*"
+        "KLayout DRC failing" {drc_klayout Fail} "*CACE's drc_klayout is 'Fail*"
+        "LVS failing" {lvs Fail} "*CACE's lvs is 'Fail*"
+        "LVS missing" {lvs @drop@} "*have no row lvs*"
+        "no verdicts" {@none@ 1} "*CACE wrote no verdicts*"
+    } {
+        file delete -force $b
+        file mkdir [file join $b cace_short_layout]
+        set t $head
+        dict for {k v} $good {
+            set st [expr {[dict exists $edit $k] ? [dict get $edit $k] : "Pass"}]
+            if {$st eq "@drop@"} { continue }
+            append t "$k\t$k\t\t\t$v\t$st\n"
+        }
+        if {![dict exists $edit @none@]} { spit [file join $b cace_short_layout verdicts.tsv] $t }
+        lassign [cace_layout_rows $b] rows p
+        set p [join $p {; }]
+        if {$want eq "" ? $p ne "" : ![string match $want $p] || [llength [split $p \;]] != 1} { fail "$what: '$p', expected '$want'" }
+        lappend seen "$what: [expr {$p eq "" ? "holds" : $p}]"
+    }
+    note [join $seen {; }]
 }
 
 # The fixed list of tests/cases/layout_calls.tsv through the layout flow and CACE's layout rows:
@@ -184,9 +223,8 @@ proc test_calls_layout_rows {} {
         lassign $r rc out
         set d [file join $base $name]
         if {$rc} { lappend bad "$name ($opts): exit $rc:\n$out"; continue }
-        if {[catch {cace_layout_rows [file join $d build]} rows]} { lappend bad "$name: $rows"; continue }
-        set notpass [lmap {k v} $rows {expr {[string match Pass* [lindex $v 2]] ? [continue] : "$k [lindex $v 2]"}}]
-        if {[llength $notpass]} { lappend bad "$name ($opts): CACE's layout rows not passing: [join $notpass {, }]"; continue }
+        lassign [cace_layout_rows [file join $d build]] rows p
+        if {[llength $p]} { lappend bad "$name ($opts): [join $p {; }]"; continue }
         note "$name ($opts): the layout flow's gate holds (each cell alone and the whole block); CACE: area [lindex [dict get $rows area] 1], Magic DRC [lindex [dict get $rows drc_magic] 1], KLayout DRC [lindex [dict get $rows drc_klayout] 1], LVS errors [lindex [dict get $rows lvs] 1], every row Pass"
     }
     if {[llength $bad]} { fail [join $bad \n\n] }
@@ -206,7 +244,8 @@ proc test_calls_layout_rows {} {
     file delete [file join $pd design mag plant.tcl]
     lassign [run tclsh [file join $::root datasheet cace_run.tcl] --block tubias_pair [file join $pd design] [file join $pd build] short 1 layout area drc_magic drc_klayout lvs] rc out
     if {$rc} { fail "CACE on the planted copy: exit $rc:\n$out" }
-    if {[catch {cace_layout_rows [file join $pd build]} rows]} { fail "the planted copy: $rows" }
+    lassign [cace_layout_rows [file join $pd build]] rows p
+    foreach k {area drc_magic drc_klayout lvs} { if {![dict exists $rows $k]} { fail "the planted copy: CACE's verdicts have no row $k" } }
     foreach {k want} {drc_magic Fail drc_klayout Fail area Pass lvs Pass} {
         if {![string match $want* [lindex [dict get $rows $k] 2]]} { fail "the planted copy (a met3 sliver below the pair's edge): CACE's $k is '[lindex [dict get $rows $k] 2]', not $want" }
     }

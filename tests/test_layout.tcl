@@ -654,11 +654,21 @@ proc test_drc_inputs {} {
     file delete [file join $f4 mag tubias_ota.mag]
     lassign [lay_fault_copy tubias_n4 emptypair] - f5 -
     spit [file join $f5 mag tubias_pair.mag] "magic\ntech sky130A\nmagscale 1 2\ntimestamp 0\n<< end >>\n"
+    # a copy of the flow with a deliberate test bug: Magic writes no count for the OTA alone
+    set rm [file join $::tbuild layout nootacount run.tcl]
+    set from2 {    puts $cf "$c $n"}
+    if {[string first $from2 $text] < 0} { fail "layout/run.tcl no longer writes Magic's count of a cell by '$from2'" }
+    spit $rm "# A DELIBERATE TEST BUG (tests/test_layout.tcl, test_drc_inputs): this copy of layout/run.tcl\n# writes no Magic count for tubias_ota.\n[string map [list $from2 {    if {$c ne "tubias_ota"} { puts $cf "$c $n" }} $from "set root [list $::root]"] $text]"
+    lassign [lay_fault_copy tubias_n4 nootacount] - f6 -
+    # a cell of the layout bearing the name of the stage's own sheet
+    lassign [lay_fault_copy tubias_n4 sheetname] - f7 -
+    file copy [file join $f7 mag tubias_ota.mag] [file join $f7 mag tubias_drc_sheet.mag]
     set r [run_parallel [list [list tclsh $::lay_runner drc $design $f1] [list tclsh $::lay_runner drc $design $f2] [list tclsh $rt drc $design $f3] \
-        [list tclsh $::lay_runner drc $design $f4] [list tclsh $::lay_runner drc $design $f5]]]
+        [list tclsh $::lay_runner drc $design $f4] [list tclsh $::lay_runner drc $design $f5] [list tclsh $rm drc $design $f6] [list tclsh $::lay_runner drc $design $f7]]]
     set seen {}
     foreach {what want} {"a missing top cell" "*no tubias_top_ptat.mag*" "an empty top cell" "*tubias_top_ptat is empty*" "KLayout with beol off" "*did not run: *"
-                         "a missing OTA cell" "*no tubias_ota.mag*" "an empty pair" "*tubias_pair is empty*"} res $r {
+                         "a missing OTA cell" "*no tubias_ota.mag*" "an empty pair" "*tubias_pair is empty*"
+                         "no Magic count for the OTA" "*Magic DRC did not finish on tubias_ota*" "a cell named as the sheet" "*holds a cell named tubias_drc_sheet*"} res $r {
         lassign $res rc msg
         if {!$rc || ![string match $want $msg]} { fail "$what: the DRC stage exited $rc:\n$msg" }
         lappend seen "$what: [string trim [lindex [split [string trim $msg] \n] end]]"
