@@ -2,8 +2,10 @@
 # Hold every measured figure of a design against a spec table (spec/spec.tsv, spec/ptat.tsv).
 #   check.tcl SPEC BUILD_DIR FORM [--source schematic|cx|rcx] [--quiet] [--unmet LIST] [--design NAME]
 # Prints one table (row, specification's figure, limit, value at each corner, verdict), writes
-# BUILD_DIR/check_FORM.tsv (check_SOURCE_FORM.tsv), and exits 1 if any row fails, a figure
-# has no figure, or a checked row does not run in the form, unless the list of what tubias does
+# BUILD_DIR/check_FORM.tsv (check_SOURCE_FORM.tsv), then, in its own name ("check: "), a line for
+# each failing row (its worst figure and corner against its limit, or why it fails) and a closing
+# line; exits 1 if any row fails, a figure has no figure, or a checked row does not run in the
+# form, unless the list of what tubias does
 # not meet (spec/unmet.tsv, or LIST) holds a line for that row of the design (NAME, by default
 # the build folder's name; a line naming it, or a * line for every design) in that form and
 # view, and the row's worst figure is no worse than the line's figure (worse, it fails and the
@@ -204,6 +206,8 @@ proc configurations {} {
 
 set out {}
 set nfail 0
+# the failing rows: {id verdict limit limit-as-written unit figures corners} each
+set failing {}
 set table {}
 lappend table [list row specification limit {*}$corners verdict]
 foreach r $rows {
@@ -305,7 +309,7 @@ foreach r $rows {
         if {![llength [lmap c $corners {expr {[bench_runs $form $c $b $source] ? $c : [continue]}}]]} {
             set vals [lmap c $corners {list —}]
             set verdict [listed_verdict $id "not in the $form form" [lindex $lim 0] [dict get $r unit] 0]
-            if {[string match FAIL* $verdict]} { incr nfail }
+            if {[string match FAIL* $verdict]} { incr nfail; lappend failing [list $id $verdict $lim [dict get $r limit] [dict get $r unit] {} {}] }
             lappend table [list $id [dict get $r specification] [dict get $r limit] {*}$vals $verdict]
             lappend out [list $id $vals $verdict]
             continue
@@ -349,7 +353,7 @@ foreach r $rows {
         }
     }
     set verdict [listed_verdict $id $verdict [lindex $lim 0] [dict get $r unit] $nmissing $xs $xc]
-    if {[string match FAIL* $verdict] && $verdict ne "FAIL (listed)"} { incr nfail }
+    if {[string match FAIL* $verdict] && $verdict ne "FAIL (listed)"} { incr nfail; lappend failing [list $id $verdict $lim [dict get $r limit] [dict get $r unit] $xs $xc] }
     lappend table [list $id [dict get $r specification] [dict get $r limit] {*}$vals $verdict]
     lappend out [list $id $vals $verdict]
 }
@@ -417,6 +421,17 @@ dict for {id ws} $whys {
 # a listed row worse than the list's figure, or that cannot be held against it: both figures,
 # --quiet or not; the reason of each listed row, unless --quiet
 dict for {id w} $worse { puts "check: $id fails: $w" }
+# every other failing row, --quiet or not: its worst figure against its limit, or why it fails
+# (a row without a figure has said why above)
+foreach fr $failing {
+    lassign $fr id verdict lim limtext unit xs xc
+    if {[dict exists $worse $id] || [dict exists $whys $id]} { continue }
+    if {$verdict ne "FAIL"} { puts "check: $id fails: [regsub {^FAIL \((.*)\)$} $verdict {\1}]"; continue }
+    lassign [tubias::check::least_most_worst $lim $xs $xc] - - wc
+    if {$wc in {— ""}} { puts "check: $id fails against its limit $limtext"; continue }
+    set wv [lindex $xs [lsearch -exact $xc $wc]]
+    puts "check: $id fails: its worst figure, [fmt $wv $lim][expr {$unit eq "" ? "" : " $unit"}] [expr {$wc eq "layout" ? "on the layout" : "at $wc"}], against its limit $limtext"
+}
 if {!$quiet} { dict for {id w} $reasons { puts "check: $id is listed: $w" } }
 foreach n $unmet_bad { puts "check: spec/unmet.tsv: $n" }
 set listed [lmap row $table {expr {[lindex $row end] in {"FAIL (listed)" "not built (listed)"} ? [lindex $row 0] : [continue]}}]

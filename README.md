@@ -972,8 +972,11 @@ row is held, and the layout's `layout/*.res`:
 - A figure is a finite decimal number. `inf`, `-inf`, `nan`, a word, a hexadecimal number, a
   missing key or file, a line that is not `KEY VALUE`, or a key written twice leave the row
   without a figure at that corner. The row fails, and the check prints why
-  (`check: ROW has no figure where it is held: ...`). A line of `layout/*.res` that cannot be read
-  leaves every layout row without a figure, since the line it stands for is unknown.
+  (`check: ROW has no figure where it is held: ...`). Every other failing row gets a line too,
+  after the table (`check: ROW fails: its worst figure, X at CORNER, against its limit L`, or
+  why it fails), then the closing line (`check: N row(s) FAIL for DESIGN ...`). A line of
+  `layout/*.res` that cannot be read leaves every layout row without a figure, since the line it
+  stands for is unknown.
 - A limit holds at its own figure: at least 45° holds 45°. The supply row has three terms at each
   low-supply corner: the lowest supply held is at most 0.81 V, and the design's own range starts at
   or below 0.81 V and ends at or above 0.99 V.
