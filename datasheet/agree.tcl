@@ -1,5 +1,5 @@
 # CACE's verdicts against tubias's check, row by row.
-#   source it: tubias::agree::summary_rows, tubias::agree::compare
+#   source it: tubias::agree::summary_rows, tubias::agree::compare, tubias::agree::disagreement_lines
 #   or run it: tclsh agree.tcl VERDICTS_TSV CHECK_TSV OUT_TSV   (exit 1 on a disagreement)
 # A row's CACE verdict is FAIL when any CACE parameter holding it fails (or errs), pass when
 # every one passes; tubias's is its check table's verdict (pass, info and spread rows pass).
@@ -105,6 +105,18 @@ proc tubias::agree::compare {verdicts check} {
     return [list $table $bad]
 }
 
+# The rows of TABLE (compare's) on which CACE and tubias's check disagree, one line each, in the
+# table's order: the row, CACE's verdict with its least and most figures, the check's verdict
+# ("drc_magic: CACE FAIL (3 to 3), tubias's check pass")
+proc tubias::agree::disagreement_lines {table} {
+    set out {}
+    foreach r $table {
+        if {[dict get $r agree] ne "NO"} { continue }
+        lappend out "[dict get $r row]: CACE [dict get $r cace] ([dict get $r cace_min] to [dict get $r cace_max]), tubias's check [dict get $r tubias]"
+    }
+    return $out
+}
+
 # A row that CACE skipped (its verdict "skipped": the physical rows on the schematic, where CACE
 # runs no layout tool) is on the list of what tubias does not meet as cace:ROW, not built, for
 # DESIGN in FORM and VIEW; a listed cace:ROW that CACE did not skip is a stale line. LINES: the
@@ -167,6 +179,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     tubias::agree::write $table $out
     if {[llength $bad]} {
         puts "agree: CACE and tubias's check disagree on: [join $bad {, }]"
+        foreach l [tubias::agree::disagreement_lines $table] { puts "agree: $l" }
         exit 1
     }
     puts "agree: CACE and tubias's check agree on every row they share ([llength $table] rows; $out)"

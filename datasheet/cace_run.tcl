@@ -12,7 +12,8 @@
 # netlist/, runs/ and docs/ stay in the build tree.
 # Writes ROOT/verdicts.tsv: parameter, row, CACE's min/typ/max, status; beside tubias's
 # check of the same netlist (BUILD_DIR/check_[cx_][TAG_]FORM.tsv) ROOT/agree.tsv, and exits 1
-# when the two disagree on a row. It stops with a sentence (exit 1) when CACE exits other than
+# when the two disagree on a row, naming the rows, then a line each: CACE's verdict with its least
+# and most figures, and the check's. It stops with a sentence (exit 1) when CACE exits other than
 # 0, makes no run folder or writes no summary, or when the check table of the same form is
 # missing; on CACE's own extractions (layout, rcx), which no check reads, when CACE could not
 # measure a parameter.
@@ -246,6 +247,8 @@ if {$chk eq ""} {
     tubias::agree::write $table [file join $croot agree.tsv]
     if {[llength $disagree]} {
         puts "cace_run: CACE and tubias's check DISAGREE on: [join $disagree {, }]"
+        # each row's verdicts, CACE's with its figures
+        foreach l [tubias::agree::disagreement_lines $table] { puts "cace_run: $l" }
     } else {
         puts "cace_run: CACE and tubias's check agree on every row they share"
     }

@@ -1,8 +1,10 @@
 # make signoff: a call of the generator through what the configurations get (check/signoff.tcl),
-# its margins table (check/margins.tcl), its usage errors, a run stopped and started again, and a
-# planted call whose lighter calls form passes but whose sign-off fails.
+# its margins table (check/margins.tcl), the lines cace_run.tcl prints for the rows where CACE and
+# the check disagree (datasheet/agree.tcl), its usage errors, a run stopped and started again, and a planted call whose lighter calls form
+# passes but whose sign-off fails.
 
 source [file join $::root check margins.tcl]
+source [file join $::root datasheet agree.tcl]
 
 # The least margin and the near mark, each kind of limit, on two unequal figures in both orders:
 # swapping least and most, or the sign of a margin, fails one of them
@@ -39,6 +41,30 @@ proc test_signoff_margins_least {} {
         if {[tubias::margins::near $lim $m $unit] != $want} { fail "near $lim, margin $m $unit: [tubias::margins::near $lim $m $unit], not $want" }
     }
     note "least margin on unequal figures in both orders for at least, at most, within ± and the supply row; near at a tenth on both sides"
+}
+
+# The lines cace_run.tcl prints under its DISAGREE line (tubias::agree::disagreement_lines), on a
+# planted table made by tubias::agree::compare: among agreeing rows, one CACE fails and the check
+# passes, and one the other way; a line each, naming its row, both verdicts and CACE's least and
+# most figures (unequal, so that a swap shows)
+proc disagree_verdict {parameter row min max status} { dict create parameter $parameter row $row min $min typ "" max $max status $status }
+proc disagree_check {row verdict} { dict create row $row specification x limit x verdict $verdict }
+proc test_signoff_disagreement_lines {} {
+    interp alias {} v {} disagree_verdict
+    interp alias {} c {} disagree_check
+    set verdicts [list \
+        [v op_ss headroom "210.936 mV" "250.004 mV" "Pass ✅"] [v op_ff headroom "294.915 mV" "310.250 mV" "Pass ✅"] \
+        [v drc_magic drc_magic "3" "4" "Fail ❌"] \
+        [v psrr_ss rej_dc "58.100 dB" "61.200 dB" "Pass ✅"] [v psrr_ff rej_dc "59.300 dB" "64.700 dB" "Pass ✅"] \
+        [v lvs lvs "1" "1" "Pass ✅"] [v op_ipair ipair "" "271.268 nA" "Pass ✅"]]
+    set check [list [c headroom pass] [c drc_magic pass] [c rej_dc FAIL] [c lvs pass] [c ipair pass] [c area info]]
+    lassign [tubias::agree::compare $verdicts $check] table bad
+    if {$bad ne {drc_magic rej_dc}} { fail "the planted table disagrees on '$bad', not drc_magic and rej_dc" }
+    set l [tubias::agree::disagreement_lines $table]
+    set want [list "drc_magic: CACE FAIL (3 to 4), tubias's check pass" "rej_dc: CACE pass (58.100 dB to 64.700 dB), tubias's check FAIL"]
+    if {$l ne $want} { fail "the disagreement lines:\n[join $l \n]\nnot\n[join $want \n]" }
+    if {[llength [tubias::agree::disagreement_lines [lmap r $table {dict set r agree yes}]]]} { fail "lines for a table that agrees" }
+    note [join $l "; "]
 }
 
 # A planted build folder: check tables of both spec tables, schematic and extracted, every row at

@@ -278,7 +278,9 @@ bench has one source) and the postprocessing script (`cace/scripts/`). Then:
   stops with a sentence and exit 1 in each of these cases: CACE exits other than 0 (it runs with
   `--nofail`, so anything else means it could not run); it made no run folder or wrote no
   summary; there is no check table of the same form to compare with (`make check-FORM`, or
-  `check-cx-FORM` for the extraction); CACE and the check disagree. On CACE's own extractions
+  `check-cx-FORM` for the extraction); CACE and the check disagree (it names the rows, then a line
+  each, such as `cace_run: drc_magic: CACE FAIL (3 to 3), tubias's check pass`, CACE's least and most
+  figures in parentheses). On CACE's own extractions
   (`layout`, `rcx`) there is no check to compare with, and a parameter CACE could not measure
   fails the run. `tests/test_cace.tcl` (`test_cace_run_gates`) runs a copy of the script with
   CACE replaced, once for each case. On the layout CACE
@@ -501,6 +503,7 @@ JOBS=4`), took 16 min 55 s, CACE 577.5 s of it.
 `tests/test_signoff.tcl` holds the sign-off itself: the margins' least value on two unequal figures
 in both orders for each kind of limit, a row just past its limit at a single corner on either view
 and table, the near mark each side of a tenth, a missing cell and a garbled or missing check table;
+the lines `cace_run.tcl` prints for each row where CACE and the check disagree, on a planted table;
 the bad usages above, each leaving its folder as it was (the name at 64 characters and 65), and
 `make draw`'s; a sign-off started again on stamps of the same sources, whose extracted benches fail
 without the extraction and say so, and on stamps of other sources, which start afresh; and a planted
