@@ -33,8 +33,18 @@
 # again. OUT holding another call's sign-off, or files that are no sign-off, is refused, and
 # nothing is touched.
 # Prints one line a stage and a closing line; writes OUT/signoff.res (a line a stage: STAGE 0|1,
-# and STAGE_seconds) and OUT/margins.tsv. Exit 0: the call signs off; 1: a stage failed (each says
-# why); 3: the generator refused the call; 2: bad usage, or an OUT that is not this call's.
+# and STAGE_seconds) and OUT/margins.tsv, and the whole output of each stage's commands, each
+# command with its standard error apart and how it ended, in OUT/logs/STAGE.log. A stage that
+# fails prints, under "signoff: STAGE: FAIL", the command that failed (shortened: the script's
+# folder and name, no long paths) and its exit, then that command's own verdict
+# (check/signoff_verdict.tcl): everything it wrote to its standard error (why it stops:
+# "layout/run.tcl: ...", "run.tcl: ...", "cace_run.tcl: ...", make's "make: *** ..."), after the
+# lines of its standard output in its own name (the layout's gate "gate: ", the check "check: ",
+# datasheet/cace_run.tcl "cace_run: ", the margins "margins: ": the list there says which command
+# speaks as what); a command that said neither, its last 6 lines, said to be that. At most 30 lines
+# (past that, how many more and where); last, the stage's log. A stage whose input is missing says
+# which file. Exit 0: the call signs off; 1: a stage failed; 3: the generator refused the call; 2:
+# bad usage, or an OUT that is not this call's.
 # Read as UTF-8 whatever the locale: without one, Tcl reads a script, its arguments, the files
 # it opens and its pipes as ISO 8859-1, and the limits' signs (>=, <=, +/-) or a folder's name
 # would not be what they are (the arguments decoded again, the script run again as UTF-8 from
@@ -43,6 +53,7 @@ if {[encoding system] ne "utf-8"} { if {[info exists ::argv]} { set ::argv [enco
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $root lib tubias files.tcl]
+source [file join $here signoff_verdict.tcl]
 namespace import tubias::slurp tubias::spit
 
 proc usage {msg} { puts stderr "signoff.tcl: $msg\nusage: signoff.tcl \[--jobs N\] \[--form short|full|calls\] \[--first\] OUT GENERATOR-OPTIONS..."; exit 2 }
@@ -119,7 +130,7 @@ if {[file isdirectory $out] && [llength $inside]} {
     regexp -line {^sources (.*)$} $sig -> wasdigest
     if {$wasdigest ne $digest} {
         puts "signoff: tubias's sources changed since the sign-off in $out began: it starts afresh"
-        file delete -force $design $build $stamps [file join $out simreuse] [file join $out signoff.res] [file join $out margins.tsv]
+        file delete -force $design $build $stamps [file join $out simreuse] [file join $out signoff.res] [file join $out margins.tsv] [file join $out logs]
     } elseif {$wasform ne $form} {
         puts "signoff: $out was signed off in the $wasform form: the design and the layout stay, the benches run again in the $form form"
         # the calls form's layout has no extraction
@@ -136,15 +147,38 @@ file mkdir $out $stamps
 spit $sigfile "call $call\nform $form\nsources $digest\n"
 file delete -force [file join $out signoff.res]
 
-# run a command; returns {exit_code output}
-proc run {args} {
-    set rc [catch {exec {*}$args 2>@1} msg opts]
-    regsub {\nchild process exited abnormally$} $msg {} msg
+# the log of a stage: the whole output of its commands
+proc stage_log {name} { return [file join $::out logs $name.log] }
+
+# run a command of stage STAGE, its standard error apart from its output (in a file beside the
+# stage's log, read and removed), both added to the stage's log with the command and how it
+# ended; returns {exit_code stdout stderr how}, HOW "exit N" or "killed by SIGNAL" (exit_code 1)
+proc run {stage args} {
+    set log [stage_log $stage]
+    set errf [file rootname $log].stderr
+    file mkdir [file dirname $log]
+    set t0 [clock milliseconds]
+    set rc [catch {exec {*}$args 2> $errf} out opts]
+    regsub {(^|\n)child process exited abnormally$} $out {} out
+    set err [expr {[file exists $errf] ? [slurp $errf] : ""}]
+    file delete $errf
+    set how "exit 0"
     if {$rc} {
-        set code [lindex [dict get $opts -errorcode] 0]
-        return [list [expr {$code eq "CHILDSTATUS" ? [lindex [dict get $opts -errorcode] 2] : 1}] $msg]
+        set ec [dict get $opts -errorcode]
+        switch -- [lindex $ec 0] {
+            CHILDSTATUS { set rc [lindex $ec 2]; set how "exit $rc" }
+            CHILDKILLED { set rc 1; set how "killed by [lindex $ec 2]" }
+            default     { set rc 1; set how "could not run: [string trim $out]"; set out "" }
+        }
     }
-    return [list 0 $msg]
+    set f [open $log a]
+    fconfigure $f -encoding utf-8
+    puts $f "\$ [join $args]"
+    if {$out ne ""} { puts $f $out }
+    if {[string trim $err] ne ""} { puts $f "--- its standard error:\n[string trimright $err]" }
+    puts $f "--- $how ([format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]] s)\n"
+    close $f
+    return [list $rc $out $err $how]
 }
 
 set res {}
@@ -162,29 +196,26 @@ proc stage {name cmds {stamp 0} {needs {}}} {
         puts "signoff: $name: ok (ended well in an earlier run; kept)"
         return 1
     }
-    file delete -force [file join $stamps $name]
+    file delete -force [file join $stamps $name] [stage_log $name]
     set t0 [clock milliseconds]
     set ok 1
-    set text {}
-    foreach {f why} $needs {
-        if {![file exists $f]} { set ok 0; lappend text "no $f: $why" }
+    set why {}
+    foreach {f why_f} $needs {
+        if {![file exists $f]} { set ok 0; lappend why "no $f: $why_f" }
     }
     if {$ok} {
         foreach c $cmds {
-            lassign [run {*}$c] rc msg
-            lappend text $msg
-            if {$rc} { set ok 0; break }
+            lassign [run $name {*}$c] rc out err how
+            # the failing command and its own verdict (check/signoff_verdict.tcl)
+            if {$rc} { set ok 0; set why [signoff_failure $c $how $out $err [stage_log $name]]; break }
         }
     }
     dict set res $name $ok
     dict set res ${name}_seconds [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]]
     if {!$ok} {
         lappend failed $name
-        # the failing command's own sentences: its lines that say FAIL, fail, or a check's verdict
-        set why [lmap l [split [join $text \n] \n] {expr {[regexp {FAIL|fail|check: |gate: |refus|no |could not|stopped|die|error} $l] ? [string trim $l] : [continue]}}]
-        if {![llength $why]} { set why [lrange [split [string trim [join $text \n]] \n] end-5 end] }
         puts "signoff: $name: FAIL"
-        foreach l [lrange $why 0 15] { puts "    $l" }
+        foreach l $why { puts "    $l" }
         if {$first} { finish 1 }
     } else {
         if {$stamp} { spit [file join $stamps $name] "[clock format [clock seconds] -gmt 1]\n" }
@@ -211,11 +242,13 @@ if {"generate" in $keep} {
 } else {
     file delete -force [file join $stamps generate]
     set t0 [clock milliseconds]
-    lassign [run $tclsh [file join $root bin tubias] {*}$argv --out $design] rc msg
+    file delete -force [stage_log generate]
+    lassign [run generate $tclsh [file join $root bin tubias] {*}$argv --out $design] rc msg err
     dict set res generate [expr {!$rc}]
     dict set res generate_seconds [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]]
     if {$rc} {
-        puts "signoff: generate: refused: [string trim $msg]"
+        # its sentence is on its standard error
+        puts "signoff: generate: refused: [string trim [string trim $msg]\n[string trim $err]]"
         # nothing of this call stays: a folder made for it is removed whole
         file delete -force $out
         exit 3
@@ -261,13 +294,15 @@ if {$form ne "calls"} {
 # 8. the margins: each row's least margin over the corners, both views (a table that cannot be
 # made fails the sign-off)
 set t0 [clock milliseconds]
-file delete -force [file join $out margins.tsv]
-lassign [run $tclsh [file join $here margins.tcl] $build $form [file join $out margins.tsv]] rc text
+file delete -force [file join $out margins.tsv] [stage_log margins]
+set c [list $tclsh [file join $here margins.tcl] $build $form [file join $out margins.tsv]]
+lassign [run margins {*}$c] rc text err how
 dict set res margins [expr {!$rc}]
 dict set res margins_seconds [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]]
 if {$rc} {
     lappend failed margins
-    puts "signoff: margins: FAIL\n    [string trim $text]"
+    puts "signoff: margins: FAIL"
+    foreach l [signoff_failure $c $how $text $err [stage_log margins]] { puts "    $l" }
 } else {
     puts "signoff: margins: each row's least margin over the $form form's corners ([file join $out margins.tsv]):\n$text"
 }

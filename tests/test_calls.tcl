@@ -177,10 +177,26 @@ proc test_calls_row_pairings {} {
     note [join $seen {; }]
 }
 
+# The lines a sign-off's output prints under each "signoff: STAGE: FAIL" line, up to the next line
+# of the sign-off's own: a dict STAGE -> lines
+proc signoff_fail_blocks {out} {
+    set blocks {}
+    set stage ""
+    foreach l [split $out \n] {
+        if {[regexp {^signoff: (\w+): FAIL$} $l -> s]} { set stage $s; dict set blocks $s {}; continue }
+        if {[string match signoff:* $l]} { set stage ""; continue }
+        if {$stage ne ""} { dict lappend blocks $stage $l }
+    }
+    return $blocks
+}
+
 # The sign-off's own verdicts: usage errors exit 2; a call the generator refuses exits 3 with its
 # sentence; and on a copy of the tree carrying two deliberate test bugs (the layout's gate always
 # failing, the list of what tubias does not meet without its DC-rejection line) a call fails at
-# the layout and at the pair's check, and its other stages are still run and pass.
+# the layout and at the pair's check, and its other stages are still run and pass. Under each
+# failing stage the sign-off prints the failing command and its own verdict and nothing else (the
+# gate's planted line; the check's line of rej_dc and its closing line), and names the stage's
+# log, which holds the whole output; no line of the benches' or the layout steps' progress.
 proc test_calls_signoff_fails {} {
     set s [file join $::root check signoff.tcl]
     set base [file join $::tbuild calls_plant]
@@ -213,6 +229,27 @@ proc test_calls_signoff_fails {} {
         if {![regexp -line "^signoff: $stage: $verdict" $out]} { fail "the planted copy: stage $stage is not '$verdict':\n$out" }
     }
     if {![string match "*FAILS at layout, check_spec*" $out]} { fail "the planted copy's closing line names other stages:\n$out" }
+    # under each failing stage, the failing command and its own verdict, no other line: the
+    # command's script with its exit, the lines it printed in its own name, the stage's log
+    set blocks [signoff_fail_blocks $out]
+    set log [file join $base call logs layout.log]
+    set want [list "    layout/run.tcl gate design layout: exit 1" "      gate: planted failure" "    the whole output of the stage's commands: $log"]
+    if {[dict get $blocks layout] ne $want} { fail "the planted copy's layout failure prints\n[join [dict get $blocks layout] \n]\nnot\n[join $want \n]" }
+    # the log holds every step's output, the gate's too
+    foreach w {"build: design:" "drc: Magic 0, KLayout 0" "lvs: " "gate: planted failure" "--- exit 1"} {
+        if {![file exists $log] || [string first $w [slurp $log]] < 0} { fail "the layout's log $log does not hold '$w'" }
+    }
+    set b [dict get $blocks check_spec]
+    set log [file join $base call logs check_spec.log]
+    if {[lindex $b 0] ne "    check/check.tcl spec.tsv build calls --design plant: exit 1" || [lindex $b end] ne "    the whole output of the stage's commands: $log"} { fail "the planted copy's check_spec failure does not name the check and its log:\n[join $b \n]" }
+    set v [lrange $b 1 end-1]
+    if {![llength [lsearch -all -glob $v "      check: rej_dc fails: *"]] || ![string match "      check: 1 row(s) FAIL for plant (calls form, schematic)*" [lindex $v end]]} { fail "the planted copy's check_spec failure does not show the check's verdict on rej_dc and its closing line:\n[join $b \n]" }
+    set other [lsearch -all -inline -not -glob $v "      check: *"]
+    if {[llength $other]} { fail "the planted copy's check_spec failure prints lines not in the check's name: [join $other \n]" }
+    if {![file exists $log] || ![regexp -line {^rej_dc\s.*FAIL$} [slurp $log]]} { fail "the check's log $log does not hold its table" }
+    # no line of the benches' progress or of the layout's steps anywhere in the sign-off's output
+    set noise [lsearch -all -inline -regexp [split $out \n] {^\s+(\S+/\S+ \([0-9.]+ s\)|(build|drc|lvs|pex|times): )}]
+    if {[llength $noise]} { fail "the planted copy's sign-off prints other commands' progress:\n[join $noise \n]" }
     # make layout, drc and lvs on that copy (the call's design in its designs/): each ends with the
     # gate, and must exit non-zero
     file copy [file join $::root Makefile] [file join $::root mk] $copy
@@ -223,7 +260,8 @@ proc test_calls_signoff_fails {} {
         lassign [run make -C $copy -s $target DESIGNS=plant] rc out
         if {$rc == 0 || ![string match "*planted failure*" $out]} { fail "make $target on the planted copy: exit $rc: $out" }
     }
-    note "usage errors exit 2; a refused call exits 3; the planted copy fails at layout and check_spec, and its other stages pass; make layout, drc and lvs on it exit non-zero"
+    note "usage errors exit 2; a refused call exits 3; the planted copy fails at layout and check_spec, and its other stages pass, printing under each the failing command and its own verdict alone; make layout, drc and lvs on it exit non-zero"
+    foreach st {layout check_spec} { note "signoff: $st: FAIL\n[join [dict get $blocks $st] \n]" }
 }
 
 # The start-up rules the generator applies beyond the configurations (lib/tubias/params.tcl, hand

@@ -1,9 +1,11 @@
 # make signoff: a call of the generator through what the configurations get (check/signoff.tcl),
-# its margins table (check/margins.tcl), the lines cace_run.tcl prints for the rows where CACE and
-# the check disagree (datasheet/agree.tcl), its usage errors, a run stopped and started again, and a planted call whose lighter calls form
+# its margins table (check/margins.tcl), what a failed stage prints (check/signoff_verdict.tcl) and
+# the lines cace_run.tcl prints for the rows where CACE and the check disagree (datasheet/agree.tcl),
+# its usage errors, a run stopped and started again, and a planted call whose lighter calls form
 # passes but whose sign-off fails.
 
 source [file join $::root check margins.tcl]
+source [file join $::root check signoff_verdict.tcl]
 source [file join $::root datasheet agree.tcl]
 
 # The least margin and the near mark, each kind of limit, on two unequal figures in both orders:
@@ -41,6 +43,83 @@ proc test_signoff_margins_least {} {
         if {[tubias::margins::near $lim $m $unit] != $want} { fail "near $lim, margin $m $unit: [tubias::margins::near $lim $m $unit], not $want" }
     }
     note "least margin on unequal figures in both orders for at least, at most, within ± and the supply row; near at a tenth on both sides"
+}
+
+# What a failed stage prints, on planted outputs of the commands the sign-off runs (no sign-off
+# runs): the failing command's own verdict, not lines picked by their words. CACE's progress lines
+# (some of parameters that pass, all with the words fail, FAIL, error or no) stay out, and the
+# cace_run: lines come out; the gate's, the check's lines; a command's standard error whole; a
+# command that said nothing in its own name, its last 6 lines, said to be that; one that printed
+# nothing, a sentence; a verdict longer than the most kept, cut with how many more and where, its
+# last line kept.
+proc test_signoff_verdict {} {
+    set tclsh [info nameofexecutable]
+    set r /x/tubias
+    set o /x/build/signoff/mine
+    set log $o/logs/STAGE.log
+    set cace [list $tclsh $r/datasheet/cace_run.tcl --block tubias_pair $o/design $o/build short 2 pex]
+    set out [join {
+        "cace_run: mine tubias_pair, short form on pex, 2 jobs"
+        "  [1/9] op_ss_0_low: Pass (elapsed 20 s, about 160 s left)"
+        "  [2/9] psrr_tt: Pass (no error, elapsed 40 s, about 140 s left)"
+        "  [3/9] drc_magic: Fail (elapsed 60 s, about 120 s left)"
+        "  [4/9] drc_klayout: FAIL (error in the deck, elapsed 80 s, about 100 s left)"
+        "  [5/9] lvs: Pass (could not fail, elapsed 90 s, about 90 s left)"
+        "cace_run: mine tubias_pair, short form: CACE done in 180 s (9 rows, 2 not passing); verdicts in /x/verdicts.tsv"
+        "cace_run: CACE and tubias's check DISAGREE on: drc_magic, drc_klayout"
+        "cace_run: drc_magic: CACE FAIL (3 to 3), tubias's check pass"
+        "cace_run: drc_klayout: CACE FAIL (1 to 1), tubias's check pass"
+        "cace_run: CACE's pages in /x/design/docs"
+    } \n]
+    set v [signoff_verdict $cace $out ""]
+    set want [lsearch -all -inline -glob [split $out \n] cace_run:*]
+    if {$v ne $want} { fail "CACE's output: the verdict is\n[join $v \n]\nnot\n[join $want \n]" }
+    if {[signoff_voices $cace] ne "cace_run:"} { fail "cace_run.tcl speaks as '[signoff_voices $cace]'" }
+    set f [signoff_failure $cace "exit 1" $out "" $log]
+    if {[lindex $f 0] ne "datasheet/cace_run.tcl --block tubias_pair design build short 2 pex: exit 1"} { fail "the failing command reads '[lindex $f 0]'" }
+    if {[lindex $f end] ne "the whole output of the stage's commands: $log"} { fail "the last line is '[lindex $f end]', not the log" }
+    if {[string first /x/tubias [lindex $f 0]] >= 0 || [string first $tclsh [lindex $f 0]] >= 0} { fail "a long path in '[lindex $f 0]'" }
+    # the gate: its own lines, not the other steps'
+    set gate [list $tclsh $r/layout/run.tcl gate $o/design $o/build/layout]
+    set out "times: build_seconds 3\ngate: mine: row drc_magic: magic_drc is 2, against 0\ngate: mine: row lvs: lvs_match is 0, against 1\nno error here\n  a FAIL in passing"
+    set v [signoff_verdict $gate $out ""]
+    if {$v ne [lrange [split $out \n] 1 2]} { fail "the gate's verdict: [join $v \n]" }
+    if {[lindex [signoff_failure $gate "exit 1" $out "" $log] 0] ne "layout/run.tcl gate design layout: exit 1"} { fail "the gate's command: [lindex [signoff_failure $gate "exit 1" $out "" $log] 0]" }
+    # the check: its lines, not its table (whose rows say FAIL)
+    set chk [list $tclsh $r/check/check.tcl $r/spec/spec.tsv $o/build calls --design mine]
+    set out "row\tspecification\tlimit\ttt_27_nom\tverdict\nrej_dc\tDC rejection\t>=60\t55\tFAIL\niload\tload current\t<=2\t1\tpass\ncheck: rej_dc fails: 55 dB at tt_27_nom, against >=60\ncheck: 1 row(s) FAIL for mine (calls form, schematic)"
+    set v [signoff_verdict $chk $out ""]
+    if {$v ne [lrange [split $out \n] 3 4]} { fail "the check's verdict: [join $v \n]" }
+    # standard error whole, after the lines in the command's own name; the benches' progress out
+    set mk [list make -s -j2 -f $o/build/calls.mk all]
+    set out "  tt_27_nom/op (2.1 s)\n  ss_0_low/op (2.3 s)\n  ff_80_high/lg (no convergence error, 4 s)"
+    set err "run.tcl: ngspice stopped on ss_0_low/lg: see /x/ss_0_low/lg.log\nmake: *** \[/x/ss_0_low/lg.res\] Error 1"
+    set v [signoff_verdict $mk $out $err]
+    if {$v ne [split $err \n]} { fail "the benches' verdict: [join $v \n]" }
+    if {[lindex [signoff_failure $mk "exit 2" $out $err $log] 0] ne "make -s -j2 -f calls.mk all: exit 2"} { fail "make's command: [lindex [signoff_failure $mk "exit 2" $out $err $log] 0]" }
+    set v [signoff_verdict $chk "check: note" "check: cannot read the spec table /x/spec.tsv: no such file"]
+    if {$v ne {{check: note} {check: cannot read the spec table /x/spec.tsv: no such file}}} { fail "the check's exit 2: [join $v \n]" }
+    # said nothing in its own name: its last 6 lines, said to be that; a command the list does not know
+    set venv [list make -s -C $r venv]
+    set out [join [lmap i {1 2 3 4 5 6 7 8} {string cat "pip line $i"}] \n]\n\n
+    set v [signoff_verdict $venv $out ""]
+    if {[llength $v] != 7 || ![string match "*nothing in its own name*last 6 lines*" [lindex $v 0]] || [lrange $v 1 end] ne [lmap i {3 4 5 6 7 8} {string cat "pip line $i"}]} { fail "a command that said nothing in its own name: [join $v \n]" }
+    set v [signoff_verdict [list /usr/bin/false] "one line" ""]
+    if {$v ne [list "(it said nothing in its own name; its last 1 line:)" "one line"]} { fail "a command the list does not know: [join $v \n]" }
+    # printed nothing: a sentence, never nothing
+    foreach c [list $gate $venv] {
+        set v [signoff_verdict $c "" " \n"]
+        if {[llength $v] != 1 || ![string match "*printed nothing*" [lindex $v 0]]} { fail "a command that printed nothing: '$v'" }
+        if {[llength [signoff_failure $c "killed by SIGKILL" "" "" $log]] != 3} { fail "a command that printed nothing: [signoff_failure $c "killed by SIGKILL" "" "" $log]" }
+    }
+    # a long verdict: the first 29 lines, how many more and where, the last
+    set ls {}
+    for {set i 1} {$i <= 40} {incr i} { lappend ls "check: row$i fails: x" }
+    set out [join [lappend ls "check: 40 row(s) FAIL for mine"] \n]
+    set f [signoff_failure $chk "exit 1" $out "" $log]
+    set v [lrange $f 1 end-1]
+    if {[llength $v] != 31 || [lindex $v 28] ne "  check: row29 fails: x" || ![string match "*11 more line(s) of its verdict in $log*" [lindex $v 29]] || [lindex $v end] ne "  check: 40 row(s) FAIL for mine"} { fail "a verdict of 41 lines: [join $f \n]" }
+    note "CACE's output: [llength [signoff_verdict $cace [join $want \n] ""]] cace_run: lines, no progress line; the gate's, the check's lines; standard error whole; the last 6 lines of a command that said nothing in its own name; a sentence for one that printed nothing; 41 lines cut to 29, the count and the last"
 }
 
 # The lines cace_run.tcl prints under its DISAGREE line (tubias::agree::disagreement_lines), on a

@@ -479,7 +479,17 @@ at fs, 80 °C, 1.62 V; the fed block at fs, 80 °C, 1.62 V, R high); its check p
 `not held in the calls form`.
 
 It prints a line a stage, the margins, and exits 0 when every stage holds, non-zero when one fails
-(each stage runs and says why; `FIRST=1` stops at the first that fails). Bad usage is one sentence
+(each stage runs and says why; `FIRST=1` stops at the first that fails). Under a failed stage's
+`signoff: STAGE: FAIL` it prints the command that failed, shortened (`layout/run.tcl gate design
+layout: exit 1`), then that command's own verdict: everything it wrote to its standard error (why
+a script stops: `layout/run.tcl: ...`, `run.tcl: ...`, `cace_run.tcl: ...`, make's `make: ***
+...`), after the lines of its standard output it printed in its own name (the layout's gate
+`gate: `, the check `check: `, `cace_run.tcl` `cace_run: `, the margins `margins: `;
+`check/signoff_verdict.tcl` lists which command speaks as what). CACE's progress lines, the
+benches' and the check's table are not printed there. A command that said neither prints its last
+6 lines, said to be that; a verdict of more than 30 lines is cut, saying how many more there are.
+The whole output of each stage's commands, each with its standard error and how it ended, is in
+`build/signoff/NAME/logs/STAGE.log`, named on the failure's last line. Bad usage is one sentence
 and a non-zero exit, and touches nothing: no `ARGS`, a `NAME` that is not a safe cell name (a
 letter or underscore, then up to 63 letters, digits or underscores), a `FORM` that is none of the
 three, a `NAME` whose folder holds another call's sign-off or files that are no sign-off. A sign-off stopped midway and started again with the
@@ -503,7 +513,11 @@ JOBS=4`), took 16 min 55 s, CACE 577.5 s of it.
 `tests/test_signoff.tcl` holds the sign-off itself: the margins' least value on two unequal figures
 in both orders for each kind of limit, a row just past its limit at a single corner on either view
 and table, the near mark each side of a tenth, a missing cell and a garbled or missing check table;
-the lines `cace_run.tcl` prints for each row where CACE and the check disagree, on a planted table;
+what a failed stage prints, on planted outputs of its commands (CACE's progress lines, some of
+parameters that pass, carrying the words fail, error or no, left out and the `cace_run:` lines
+kept; the gate's and the check's lines; a standard error whole; the last 6 lines of a command that
+said nothing in its own name; a sentence for one that printed nothing; a long verdict cut); the
+lines `cace_run.tcl` prints for each row where CACE and the check disagree, on a planted table;
 the bad usages above, each leaving its folder as it was (the name at 64 characters and 65), and
 `make draw`'s; a sign-off started again on stamps of the same sources, whose extracted benches fail
 without the extraction and say so, and on stamps of other sources, which start afresh; and a planted
@@ -524,8 +538,10 @@ put an OTA block of a larger inverter across VPWR from a row of loads and across
 `test_calls_form_corners` holds the calls form's corners bench by bench against `FORM=calls` as
 described above, with three planted copies; `test_calls_signoff_fails` takes a call through a copy
 of the tree with two deliberate test bugs (the layout's gate failing, the list without its `rej_dc`
-line), which must fail at those two stages and pass the others, and holds that `make layout`, `make
-drc` and `make lvs` on that copy exit non-zero.
+line), which must fail at those two stages and pass the others, printing under each failed stage the
+failing command, its own verdict (`gate: planted failure`; the check's `check: rej_dc fails: ...`
+and its closing line) and its log, and no other line; and holds that `make layout`, `make drc` and
+`make lvs` on that copy exit non-zero.
 
 `make draw N=20 SEED=1` is a score, not a gate: N calls drawn at random from the accepted ranges
 (each parameter on its own step, the OTA cell among the seven; a draw the generator refuses is drawn
@@ -709,7 +725,7 @@ run from 0 V by a supply ramp and counts a run that has not settled (row `ptat_m
 | `designs/` | their generated schematics, benches and layouts (`mag/`; committed; a test checks they regenerate unchanged) |
 | `layout/` | `run.tcl`: build, DRC, LVS, extraction (with the whole block's probe netlists) and picture of a design's layout |
 | `sim/` | `corners.tcl` (corners as data: process, temperature, supply, resistor), `run.tcl` (netlist, plan, run one bench; it writes the model section each bench loads, `lib/tubias/models.tcl`, a resistor corner's `parameters_res_*` in place of the nominal one) |
-| `check/` | `check.tcl` holds every figure against a spec table (`spec/spec.tsv`, `spec/ptat.tsv`) and prints the table; `verdict.tcl` reads result files, figures and limits, prints a figure beside its limit, and takes a row's least, most and worst corner; `unmet.tcl` reads the list of what tubias does not meet; `signoff.tcl` takes a call through its sign-off (`make signoff`), `margins.tcl` its margins table, `draw.tcl` the random draw's score (`make draw`) |
+| `check/` | `check.tcl` holds every figure against a spec table (`spec/spec.tsv`, `spec/ptat.tsv`) and prints the table; `verdict.tcl` reads result files, figures and limits, prints a figure beside its limit, and takes a row's least, most and worst corner; `unmet.tcl` reads the list of what tubias does not meet; `signoff.tcl` takes a call through its sign-off (`make signoff`), `signoff_verdict.tcl` what a failed stage of it prints, `margins.tcl` its margins table, `draw.tcl` the random draw's score (`make draw`) |
 | `spec/spec.tsv` | the pair's table: every row of the specification's table at the specification's figure (column `specification`), tubias's own rows with their reasons |
 | `spec/ptat.tsv` | the PTAT reference's rows and those of the block fed by it: tubias's own limits, each with its reason; a row that reads one of the specification's holds its figure |
 | `spec/unmet.tsv` | the one list of what tubias does not meet or has not built: row, design, form and view, best figure and its corner, the run that made it, why, attempts; `check/unmet.tcl` reads it |
