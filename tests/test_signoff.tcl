@@ -339,6 +339,9 @@ proc signoff_copy {copy} {
 # stage (FIRST=1): it must fail at the schematic's check with the start-up row.
 proc test_signoff_fuller_fails {} {
     set base [file join $::tbuild signoff_plant]
+    # afresh: a sign-off an earlier run of the test left there, of the same sources, would be resumed,
+    # and its results, there from the start, would be taken for the ones written before the stop
+    file delete -force $base
     set copy [file join $base tree]
     signoff_copy $copy
     set f [file join $copy lib tubias circuit.tcl]
