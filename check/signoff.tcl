@@ -264,14 +264,15 @@ if {$form ne "calls"} { lappend lsteps pex }
 stage layout [concat [lmap s $lsteps {list $tclsh $runner $s $design $lay}] [list [list $tclsh $runner gate $design $lay]]] 1
 
 # 3. the benches of the form on the schematic, then 4. both checks (each on its own, so both
-# verdicts are printed)
+# verdicts are printed; --quiet: a failing check's verdict is its failing rows, not the reasons
+# of the rows the list holds, which its table marks)
 set simr [file join $root sim run.tcl]
 set mk [list make -s -j$jobs -f]
 stage benches [list [list $tclsh $simr netlist $design $build] [list $tclsh $simr plan $design $build $form] \
     [list {*}$mk [file join $build $form.mk] all]] 1
 set check [file join $root check check.tcl]
 foreach s {spec ptat} {
-    stage check_$s [list [list $tclsh $check [file join $root spec $s.tsv] $build $form --design $name]]
+    stage check_$s [list [list $tclsh $check [file join $root spec $s.tsv] $build $form --quiet --design $name]]
 }
 if {$form ne "calls"} {
     # 5. the benches on the whole block's extraction, 6. both checks of the extracted figures
@@ -279,7 +280,7 @@ if {$form ne "calls"} {
     foreach c {tubias_top_probe tubias_top_ptat_probe} { lappend needs [file join $lay pexc $c.spice] "the layout stage did not extract it" }
     stage benches_cx [list [list $tclsh $simr plan $design $build $form cx] [list {*}$mk [file join $build cx_$form.mk] all]] 1 $needs
     foreach s {spec ptat} {
-        stage check_cx_$s [list [list $tclsh $check [file join $root spec $s.tsv] $build $form --source cx --design $name]]
+        stage check_cx_$s [list [list $tclsh $check [file join $root spec $s.tsv] $build $form --source cx --quiet --design $name]]
     }
     # 7. CACE's datasheet of each block, on the schematic and on tubias's extraction, each held
     # against the check of the same netlists

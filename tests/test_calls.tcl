@@ -346,12 +346,14 @@ proc test_calls_signoff_fails {} {
     }
     set b [dict get $blocks check_spec]
     set log [file join $base call logs check_spec.log]
-    if {[lindex $b 0] ne "    check/check.tcl spec.tsv build calls --design plant: exit 1" || [lindex $b end] ne "    the whole output of the stage's commands: $log"} { fail "the planted copy's check_spec failure does not name the check and its log:\n[join $b \n]" }
+    if {[lindex $b 0] ne "    check/check.tcl spec.tsv build calls --quiet --design plant: exit 1" || [lindex $b end] ne "    the whole output of the stage's commands: $log"} { fail "the planted copy's check_spec failure does not name the check and its log:\n[join $b \n]" }
     set v [lrange $b 1 end-1]
     if {![llength [lsearch -all -glob $v "      check: rej_dc fails: *"]] || ![string match "      check: 1 row(s) FAIL for plant (calls form, schematic)*" [lindex $v end]]} { fail "the planted copy's check_spec failure does not show the check's verdict on rej_dc and its closing line:\n[join $b \n]" }
     set other [lsearch -all -inline -not -glob $v "      check: *"]
     if {[llength $other]} { fail "the planted copy's check_spec failure prints lines not in the check's name: [join $other \n]" }
-    if {![file exists $log] || ![regexp -line {^rej_dc\s.*FAIL$} [slurp $log]]} { fail "the check's log $log does not hold its table" }
+    # the log holds the check's whole output (run --quiet: its verdict) and how it ended; its table is its file
+    if {![file exists $log] || [string first "check: rej_dc fails:" [slurp $log]] < 0 || [string first "--- exit 1" [slurp $log]] < 0} { fail "the check's log $log does not hold its verdict and its exit" }
+    if {![regexp -line {^rej_dc\t.*\tFAIL$} [slurp [file join $base call build check_calls.tsv]]]} { fail "the check's table build/check_calls.tsv does not fail rej_dc" }
     # no line of the benches' progress or of the layout's steps anywhere in the sign-off's output
     set noise [lsearch -all -inline -regexp [split $out \n] {^\s+(\S+/\S+ \([0-9.]+ s\)|(build|drc|lvs|pex|times): )}]
     if {[llength $noise]} { fail "the planted copy's sign-off prints other commands' progress:\n[join $noise \n]" }

@@ -499,8 +499,10 @@ layout: exit 1`), then that command's own verdict: everything it wrote to its st
 a script stops: `layout/run.tcl: ...`, `run.tcl: ...`, `cace_run.tcl: ...`, make's `make: ***
 ...`), after the lines of its standard output it printed in its own name (the layout's gate
 `gate: `, the check `check: `, `cace_run.tcl` `cace_run: `, the margins `margins: `;
-`check/signoff_verdict.tcl` lists which command speaks as what). CACE's progress lines, the
-benches' and the check's table are not printed there. A command that said neither prints its last
+`check/signoff_verdict.tcl` lists which command speaks as what). The sign-off runs the check
+with `--quiet`, so that a failing check's verdict is a line for each failing row and its closing
+line, not the reasons of the rows the list holds. CACE's progress lines, the benches' and the
+check's table are not printed there. A command that said neither prints its last
 6 lines, said to be that; a verdict of more than 30 lines is cut, saying how many more there are.
 The whole output of each stage's commands, each with its standard error and how it ended, is in
 `build/signoff/NAME/logs/STAGE.log`, named on the failure's last line. Bad usage is one sentence
