@@ -2,8 +2,9 @@
 # tubias layout runner.
 #   run.tcl build DESIGN_DIR OUT   Magic builds tubias_pair/_ota/_top/_ptat/_top_ptat into OUT/mag (and
 #                                  OUT/layout.manifest)
-#   run.tcl drc   DESIGN_DIR OUT   Magic drc(full) and KLayout's sky130A_mr.drc over tubias_top_ptat, which
-#                                  holds every cell -> OUT/drc.res
+#   run.tcl drc   DESIGN_DIR OUT   Magic drc(full) and KLayout's sky130A_mr.drc on each emitted cell alone
+#                                  and on tubias_top_ptat, which holds every cell; each cell's drawn
+#                                  bounding box -> OUT/drc.res
 #   run.tcl lvs   DESIGN_DIR OUT   extraction (unique) + netgen against xschem's LVS netlists -> OUT/lvs.res
 #   run.tcl pex   DESIGN_DIR OUT   flat extraction of each cell: R+C -> OUT/pex/<cell>.spice, C only ->
 #                                  OUT/pexc/<cell>.spice; the whole block's with its probe ports
@@ -12,8 +13,11 @@
 #   run.tcl png   DESIGN_DIR OUT   pictures of tubias_top and tubias_top_ptat -> OUT/<cell>.png
 #   run.tcl all   DESIGN_DIR OUT   all of the above, with stage times in OUT/times.res, then the gate
 #   run.tcl gate  DESIGN_DIR OUT ?drc|lvs?  the layout's rows of spec/spec.tsv (drc_magic, drc_klayout,
-#                                  drc_rules, lvs) held against OUT/drc.res and OUT/lvs.res: exit 1,
-#                                  a sentence each, when one fails or has no figure
+#                                  drc_rules, lvs) held against OUT/drc.res and OUT/lvs.res, each
+#                                  emitted cell's DRC counts alone among them, and the pair and the
+#                                  reference as drawn held within the bounding boxes their area rows
+#                                  read (OUT/build.res): exit 1, a sentence each, when one fails or
+#                                  has no figure
 # A stage exits 0 when it ran, whatever it found (a planted copy is checked by its results);
 # the gate, and so `make layout`, `make drc` and `make lvs`, exits 1 when the layout fails.
 # OUT is normally build/<name>/layout. Every stage starts from OUT/mag, so a stage can be
@@ -168,6 +172,10 @@ foreach c @CELLS@ {
 }
 close $mf
 close $cf
+# each cell's drawn bounding box (um), which the gate holds the layout's own to
+set bf [open drawn.bbox w]
+dict for {c b} $boxes { puts $bf [list $c {*}$b] }
+close $bf
 # the sheet: each cell once, left to right, its bounding box's lower left on y = 0
 load @SHEET@
 set x 0.0
@@ -245,9 +253,15 @@ quit -noprompt
     }
     spit [file join $w klayout_items.txt] [join $lines \n]\n
     set res [dict create magic_drc $nmag klayout_drc $nitems klayout_categories $ncat klayout_seconds $kt]
+    set drawn {}
+    if {[file exists [file join $w drawn.bbox]]} {
+        foreach line [split [string trim [slurp [file join $w drawn.bbox]]] \n] { dict set drawn [lindex $line 0] [lrange $line 1 end] }
+    }
     foreach c $cells {
         dict set res magic_drc_$c [dict get $mcount $c]
         dict set res klayout_drc_$c [expr {[dict exists $bycell $c] ? [dict get $bycell $c] : 0}]
+        if {![dict exists $drawn $c] || [llength [dict get $drawn $c]] != 4} { die "Magic wrote no bounding box of $c (see $w/drc.log)" }
+        dict set res drawn_$c [list [dict get $drawn $c]]
     }
     # items in no checked cell: in a device or stock cell (every cell that holds it carries it),
     # or on the sheet outside every cell
@@ -527,6 +541,28 @@ proc gate_problems {out which} {
             }
         }
     }
+    if {"drc" in $which} {
+        # the area rows read the bounding boxes the layout gives (build.res); the cells as drawn
+        # (drc.res, Magic's boxes) must lie within them, or a shape past the edge counts for nothing
+        foreach {c key row} {tubias_pair pair_bbox_um area tubias_ptat ptat_bbox_um ptat_area} {
+            set bf [file join $out build.res]
+            set df [file join $out drc.res]
+            if {![file exists $bf]} { lappend p "no $bf: the stage did not run"; break }
+            if {![file exists $df]} { break }
+            set b [tubias::check::read_res $bf]
+            set d [tubias::check::read_res $df]
+            if {![dict exists $b pairs $key]} { lappend p "build.res has no $key (row $row)"; continue }
+            if {![dict exists $d pairs drawn_$c]} { lappend p "drc.res has no drawn_$c (row $row)"; continue }
+            set bb [dict get $b pairs $key]
+            set db [dict get $d pairs drawn_$c]
+            if {[llength $bb] != 4 || [llength $db] != 4 || [llength [lmap v [concat $bb $db] {expr {[string is double -strict $v] ? $v : [continue]}}]] != 8} { lappend p "the bounding boxes of $c are not four figures each: '$bb' in build.res, '$db' in drc.res (row $row)"; continue }
+            lassign $bb x0 y0 x1 y1
+            lassign $db a0 b0 a1 b1
+            if {$a0 < $x0 - 0.0005 || $b0 < $y0 - 0.0005 || $a1 > $x1 + 0.0005 || $b1 > $y1 + 0.0005} {
+                lappend p "row $row: $c as drawn spans ($a0, $b0) to ($a1, $b1) um, past the bounding box the row reads, ($x0, $y0) to ($x1, $y1)"
+            }
+        }
+    }
     return $p
 }
 
@@ -536,7 +572,7 @@ proc do_gate {design out {which {drc lvs}}} {
         foreach x $p { puts "gate: [file tail $design]: $x" }
         exit 1
     }
-    puts "gate: [file tail $design]: the layout holds rows [join [expr {"drc" in $which ? {drc_magic drc_klayout drc_rules} : {}}] {, }][expr {"drc" in $which && "lvs" in $which ? ", " : ""}][expr {"lvs" in $which ? "lvs" : ""}]"
+    puts "gate: [file tail $design]: the layout holds rows [join [expr {"drc" in $which ? {drc_magic drc_klayout drc_rules} : {}}] {, }][expr {"drc" in $which && "lvs" in $which ? ", " : ""}][expr {"lvs" in $which ? "lvs" : ""}][expr {"drc" in $which ? "; the pair and the reference as drawn lie within the bounding boxes the area rows read" : ""}]"
 }
 
 switch $cmd {

@@ -128,6 +128,8 @@ proc lay_fault_copy {name tag} {
     file mkdir $f
     file copy [file join $out mag] [file join $f mag]
     file copy [file join $out layout.manifest] [file join $f layout.manifest]
+    # the build stage's results (the cells' bounding boxes the gate holds the drawn cells to)
+    file copy [file join $out build.res] [file join $f build.res]
     set m {}
     foreach line [split [string trim [slurp [file join $out layout.manifest]]] \n] { dict set m [lindex $line 0] [lindex $line 1] }
     return [list $design $f $m]
@@ -699,7 +701,8 @@ proc test_drc_inputs {} {
 # need 0.30) hanging 0.30 um below the pair's VDDC column, past the pair's lower edge, where
 # tubias_top continues that column down as a trunk of full width that swallows it. The whole
 # block (tubias_top_ptat) and tubias_top stay clean in both decks; the pair alone is not, and the
-# layout stage must fail on it, the gate naming the pair.
+# layout stage must fail on it, the gate naming the pair, and the pair as drawn reaching past the
+# bounding box its area row reads.
 proc test_layout_13_fault_alone {} {
     set jobs {}
     foreach name [lay_names] {
@@ -724,7 +727,7 @@ proc test_layout_13_fault_alone {} {
             }
         }
         lassign [run tclsh $::lay_runner gate $design $f drc] rc msg
-        if {$rc != 1 || ![string match "*row drc_magic: magic_drc_tubias_pair is * (tubias_pair alone), against ≤0*row drc_klayout: klayout_drc_tubias_pair is * (tubias_pair alone)*" $msg]} { fail "$name: the gate on the sliver exited $rc:\n$msg" }
+        if {$rc != 1 || ![string match "*row drc_magic: magic_drc_tubias_pair is * (tubias_pair alone), against ≤0*row drc_klayout: klayout_drc_tubias_pair is * (tubias_pair alone)*row area: tubias_pair as drawn spans (*, -0.3) to *, past the bounding box the row reads*" $msg]} { fail "$name: the gate on the sliver exited $rc:\n$msg" }
         lappend seen "$name: the pair alone Magic [dict get $drc magic_drc_tubias_pair], KLayout [dict get $drc klayout_drc_tubias_pair]; tubias_top and tubias_top_ptat 0 and 0; the gate exits 1"
     }
     note "caught: a met3 sliver below the pair's edge, covered in its parents -> [join $seen {; }]"
@@ -734,14 +737,18 @@ proc test_layout_13_fault_alone {} {
 # planted drc.res where everything is 0 holds; one cell's count just past the limit (1), on each
 # deck, for each of the five cells, the others and the whole block at 0, fails naming that cell;
 # so does one item KLayout found in no cell of these; a cell's count missing or not a figure
-# fails too.
+# fails too. The pair and the reference as drawn (drc.res) against the bounding boxes the area
+# rows read (build.res): one grid step past each edge of the pair's, past the reference's bottom,
+# fails; inside holds; a drawn box missing or garbled fails.
 proc test_layout_drc_alone_gate {} {
     lassign [lay_design tubias_n4] design -
     set cells {tubias_pair tubias_ota tubias_top tubias_ptat tubias_top_ptat}
     set clean [dict create magic_drc 0 klayout_drc 0 klayout_categories 236 klayout_seconds 1.0 klayout_drc_other 0]
-    foreach c $cells { dict set clean magic_drc_$c 0; dict set clean klayout_drc_$c 0 }
+    foreach c $cells { dict set clean magic_drc_$c 0; dict set clean klayout_drc_$c 0; dict set clean drawn_$c {0.0 0.0 40.0 300.0} }
+    dict set clean drawn_tubias_ptat {0.0 0.0 22.76 194.22}
+    set build {pair_area_mm2 0.012 pair_bbox_um {0.0 0.0 40.0 300.0} ptat_area_mm2 0.0044 ptat_bbox_um {0.0 0.0 22.76 194.22}}
     set g [file join $::tbuild layout gate_alone]
-    set cases [list "everything 0" {} 0 "*holds rows drc_magic, drc_klayout, drc_rules*"]
+    set cases [list "everything 0" {} 0 "*holds rows drc_magic, drc_klayout, drc_rules; the pair and the reference as drawn lie within*"]
     foreach c $cells {
         lappend cases "$c alone, Magic 1" [list magic_drc_$c 1] 1 "*row drc_magic: magic_drc_$c is 1 ($c alone), against ≤0*"
         lappend cases "$c alone, KLayout 1" [list klayout_drc_$c 1] 1 "*row drc_klayout: klayout_drc_$c is 1 ($c alone), against ≤0*"
@@ -749,6 +756,15 @@ proc test_layout_drc_alone_gate {} {
     lappend cases "an item in no cell of these" {klayout_drc_other 1} 1 "*row drc_klayout: klayout_drc_other is 1, against ≤0*"
     lappend cases "the pair's Magic count missing" {magic_drc_tubias_pair @drop@} 1 "*drc.res has no magic_drc_tubias_pair (row drc_magic)*"
     lappend cases "the OTA's KLayout count garbled" {klayout_drc_tubias_ota x0} 1 "*klayout_drc_tubias_ota is 'x0', not a figure (row drc_klayout)*"
+    # the pair and the reference as drawn against the bounding boxes the area rows read: one grid
+    # step (5 nm) past each side of the pair's, past the reference's bottom; within holds
+    foreach {side box} {left {-0.005 0.0 40.0 300.0} bottom {0.0 -0.005 40.0 300.0} right {0.0 0.0 40.005 300.0} top {0.0 0.0 40.0 300.005}} {
+        lappend cases "the pair drawn 5 nm past its $side edge" [list drawn_tubias_pair $box] 1 "*row area: tubias_pair as drawn spans *, past the bounding box the row reads*"
+    }
+    lappend cases "the reference drawn 5 nm past its bottom edge" {drawn_tubias_ptat {0.0 -0.005 22.76 194.22}} 1 "*row ptat_area: tubias_ptat as drawn spans *past the bounding box*"
+    lappend cases "the pair drawn 5 nm inside its box" {drawn_tubias_pair {0.005 0.005 39.995 299.995}} 0 "*holds rows*"
+    lappend cases "the pair's drawn box missing" {drawn_tubias_pair @drop@} 1 "*drc.res has no drawn_tubias_pair (row area)*"
+    lappend cases "the pair's drawn box garbled" {drawn_tubias_pair {0.0 x 40.0 300.0}} 1 "*the bounding boxes of tubias_pair are not four figures each*"
     set seen {}
     foreach {what edit want pattern} $cases {
         set d $clean
@@ -756,6 +772,7 @@ proc test_layout_drc_alone_gate {} {
         file delete -force $g
         file mkdir $g
         spit [file join $g drc.res] [join [lmap {k v} $d {list $k $v}] \n]\n
+        spit [file join $g build.res] [join [lmap {k v} $build {list $k $v}] \n]\n
         lassign [run tclsh $::lay_runner gate $design $g drc] rc msg
         if {$rc != $want || ![string match $pattern $msg]} { fail "$what: the gate exited $rc, expected $want with '$pattern':\n$msg" }
         # the one planted term only: no other cell named
@@ -816,8 +833,10 @@ proc test_layout_14_gate {} {
     foreach name [lay_names] {
         lassign [lay_design $name] design out
         set base [file join $::tbuild layout fault_${name}_none]
-        # the unplanted copy ran LVS only: its DRC results are the configuration's own
+        # the unplanted copy ran LVS only: its DRC results and its cells' bounding boxes are the
+        # configuration's own
         file copy -force [file join $out drc.res] [file join $base drc.res]
+        file copy -force [file join $out build.res] [file join $base build.res]
         set g [file join $::tbuild layout gate_$name]
         file delete -force $g
         file mkdir $g

@@ -1085,9 +1085,14 @@ proc tubias::lay::plan_rows {g infos rowsl width cols avoid {dry 0}} {
     if {$well eq "p"} {
         lappend paints [list nwell [list -$om -$om [expr {$bw + $om}] [expr {$bh + $om}]]]
     }
+    # what the ring's bottom side draws below the outline: the via1 pads on its met1, the body
+    # track and that track's via2 landing on the bus (met3 around it); stack lifts the cell's
+    # blocks by the most of any block
+    set reach [expr {max($hw, $v1 / 2 + $ve, $tw / 2, [r ring_m1_w] / 2, [r via2_pad] / 2, [r bus_w] / 2)}]
+    set below [gup [expr {max(0, $reach - $om)}]]
     if {$dry} { set paints {} }
     return [dict create bw $bw bh $bh well $well outline [list -$om -$om [expr {$bw + $om}] [expr {$bh + $om}]] \
-                insts $insts paints $paints tracks $tracks rows $rows cols $cols body [dict get $g body]]
+                insts $insts paints $paints tracks $tracks rows $rows cols $cols body [dict get $g body] below $below]
 }
 
 # a met1 drop from a terminal to a track at cy: from the terminal's far edge to the
@@ -1562,7 +1567,10 @@ proc tubias::lay::plan_cell {groups caps infos capinfo pins wt {dry 0} {fixed {}
     # the sensitive nets' runs shortest (see stack_order); the planning runs (dry) that
     # only size the cell keep the device-list order (the order changes no block size)
     set sections {}
-    foreach wb $wbs { if {[dict exists $byw $wb]} { lappend sections [dict get $byw $wb] } }
+    foreach wb $wbs {
+        if {![dict exists $byw $wb]} { continue }
+        lappend sections [lmap ch [dict get $byw $wb] {lmap b $ch {dict set b below [block_below $b]}}]
+    }
     if {$dry} {
         foreach sec $sections { foreach ch $sec { lappend blocks {*}$ch } }
     } else {
@@ -1612,28 +1620,27 @@ proc tubias::lay::plan_cell {groups caps infos capinfo pins wt {dry 0} {fixed {}
         set captop [dict get $mp top]
         set right [expr {max($colw, [dict get $mp right])}]
         set top [expr {max($devtop, $captop)}]
-        # The bus: vertical met3 columns. A net's column spans its connections; a pin's
-        # runs down to y = 0 (the top cell continues it there), or lower where a via on it
-        # sits that low (the body track of a ringed block at the bottom of the column), so
-        # that the column's met3 encloses every via it takes, in the cell alone as well.
-        # Nets whose spans are apart share a column.
+        # The bus: vertical met3 columns. A net's column spans its connections, bus_ext
+        # beyond the last at each end, but not past the cell's lower and upper edges; a pin's
+        # runs down to y = 0 (the top cell continues it there). Every via on a column has its
+        # met3 around it inside the cell (stack lifts the blocks so); one that would not is an
+        # error of the engine. Nets whose spans are apart share a column.
         set span {}
-        set land {}
         foreach t $tracks {
             lassign $t net lay yy x1
             set half [expr {$lay eq "m2" ? [r via2_pad] / 2 : [r m4_pad] / 2}]
-            set lo [expr {$yy - $half - [r bus_ext]}]; set hi [expr {$yy + $half + [r bus_ext]}]
+            # the met3 the via on the column needs (via2 or via3 with met3 around it)
+            set land [expr {max([r bus_w], $lay eq "m2" ? [r via2] : [r via3]) / 2}]
+            if {$yy - $land < 0 || $yy + $land > $top} { error "tubias layout: a via of net $net on the bus at y = [expr {$yy / 1000.0}] um lies past the cell's edge" }
+            set lo [expr {max(0, $yy - $half - [r bus_ext])}]; set hi [expr {min($top, $yy + $half + [r bus_ext])}]
             if {[dict exists $span $net]} {
                 lassign [dict get $span $net] a b
                 dict set span $net [list [expr {min($a, $lo)}] [expr {max($b, $hi)}]]
             } else { dict set span $net [list $lo $hi] }
-            # the lowest met3 the via on the column needs (via2 or via3 with met3 around it)
-            set need [gdn [expr {$yy - max([r bus_w], $lay eq "m2" ? [r via2] : [r via3]) / 2}]]
-            if {![dict exists $land $net] || $need < [dict get $land $net]} { dict set land $net $need }
         }
         foreach p $pins {
             if {![dict exists $span $p]} { error "tubias layout: pin $p of the cell touches no device" }
-            dict set span $p [list [expr {min(0, [dict get $land $p])}] [lindex [dict get $span $p] 1]]
+            dict set span $p [list 0 [lindex [dict get $span $p] 1]]
         }
         # room for extra rail columns: as many as keep the MIMs within the device column
         set slack [expr {max(0, $colw - [dict get $mp right])}]
@@ -1664,8 +1671,9 @@ proc tubias::lay::plan_cell {groups caps infos capinfo pins wt {dry 0} {fixed {}
         lappend paints [list metal3 $rect]
         dict set bus $net $rect
     }
+    # an extra rail column, within the cell's edges as the others (its vias' met3 stays inside)
     dict for {net xs} $xcols {
-        foreach xc $xs { lassign $xc x0 lo hi; lappend paints [list metal3 [list $x0 $lo [expr {$x0 + [r bus_w]}] $hi]] }
+        foreach xc $xs { lassign $xc x0 lo hi; lappend paints [list metal3 [list $x0 [expr {max(0, $lo)}] [expr {$x0 + [r bus_w]}] [expr {min($top, $hi)}]]] }
     }
     set pads {}
     foreach t $tracks {
@@ -1732,8 +1740,14 @@ proc tubias::lay::plan_cell {groups caps infos capinfo pins wt {dry 0} {fixed {}
 # Blocks stacked in one column in this order: their offsets {dx dy} and the top. Blocks
 # of one well and body share the ring side between them; others stand block_gap apart
 # (block_gap_nn between two p-tap rings).
+# The blocks stand as far above y = 0 as the one that draws furthest below its outline does
+# (block_below: the ring's bottom side of a p-tap ringed block, the body track's via pads), so
+# that nothing of the cell lies below its lower edge whichever block comes first: the cell is
+# then clean on its own, and its bounding box (the area row) holds all it draws. The lead does
+# not depend on the blocks' order, so the planning runs, which keep the device-list order, size
+# the cell the drawing draws.
 proc tubias::lay::stack {blocks} {
-    set y 0
+    set y [tcl::mathfunc::max 0 {*}[lmap b $blocks {dict get $b below}]]
     set prev ""
     set offs {}
     foreach b $blocks {
@@ -1753,6 +1767,27 @@ proc tubias::lay::stack {blocks} {
         set prev $b
     }
     return [list $offs $y]
+}
+
+# How far a block draws below its outline's bottom edge (nanometres, 0 or more): a ringed
+# block's own figure (plan_rows: the ring's bottom side), or, for a block of its own size
+# (plan_res, plan_pnp, always planned whole), what its shapes and its tracks' via2 landings on
+# the bus reach. A ringed block planned whole that draws lower than its figure is an error of the
+# engine: the planning runs, which have no shapes, would size another cell. plan_cell sets it as
+# the block's key below, which stack reads.
+proc tubias::lay::block_below {b} {
+    lassign [dict get $b outline] ox0 oy0 ox1 oy1
+    set lo $oy0
+    foreach p [dict get $b paints] { set lo [expr {min($lo, [lindex $p 1 1])}] }
+    foreach t [dict get $b tracks] {
+        set lo [expr {min($lo, [lindex $t 1] - max([r via2_pad], [r bus_w]) / 2)}]
+    }
+    set drawn [gup [expr {$oy0 - $lo}]]
+    if {[dict exists $b below]} {
+        if {$drawn > [dict get $b below]} { error "tubias layout: a block draws [expr {$drawn / 1000.0}] um below its outline, more than the [expr {[dict get $b below] / 1000.0}] um its plan gives" }
+        return [dict get $b below]
+    }
+    return $drawn
 }
 
 # all orders of a list
@@ -1943,7 +1978,8 @@ proc tubias::lay::plan_mims {caps capinfo mx0 wmax} {
                 set xe [expr {$cx + [r via4] / 2 + [r m5_end]}]
                 dict set via_x1 $net [expr {[dict exists $via_x1 $net] ? max([dict get $via_x1 $net], $xe) : $xe}]
             }
-            set right [expr {max($right, $ox + $bx1, $sc + [r m4_pad] / 2)}]
+            # the strap's met4 pad and the met5 track beyond its via4
+            set right [expr {max($right, $ox + $bx1, $sc + max([r m4_pad] / 2, [r via4] / 2 + [r m5_end]))}]
             set x [expr {$ox + $bx1 + [r mim_gap_x]}]
         }
         dict for {net x1} $via_x1 { lappend tracks [list $net m5 [dict get $ynet $net] $x1 $x1] }
@@ -2364,7 +2400,17 @@ proc tubias::lay::plan_top {circ pairplan otaplan stock} {
         if {!$done} { error "tubias layout: top pin $p is reached by nothing" }
         incr i
     }
-    set bbox [list 0 [expr {$ybot - [r bus_ext]}] $px1 $py1]
+    # the rows' right end: an item wider than what is left of the pair's width starts a row of
+    # its own and may reach past it (a large OTA cell)
+    set rx $px1
+    foreach row $rows {
+        foreach e $row {
+            lassign $e kind x name cn
+            set w [expr {$kind eq "tap" ? $tapw : ($kind eq "sub" ? [dict get $otaplan width] : [cellw [dict get $stock $cn]])}]
+            set rx [expr {max($rx, $x + $w)}]
+        }
+    }
+    set bbox [list 0 [expr {$ybot - [r bus_ext]}] $rx $py1]
     return [dict create paints $paints insts $insts labels $labels bbox $bbox rows $n]
 }
 

@@ -4,8 +4,8 @@ magscale 1 2
 timestamp 0
 << checkpaint >>
 rect -1260 164 9960 69878
-rect -1260 -1340 10484 164
-rect -1256 -2434 10484 -1340
+rect -1260 -1260 10484 164
+rect -1256 -2434 10484 -1260
 rect -1250 -2996 10484 -2434
 rect -1250 -3028 3258 -2996
 << locali >>
@@ -405,7 +405,7 @@ box -38 -48 6294 592
 use tubias_pair  tubias_pair_0
 timestamp 0
 transform 1 0 0 0 1 0
-box 0 -80 8700 68618
+box 0 0 8700 68618
 << labels >>
 rlabel metal3 1930 68 1998 136 0 VDD
 port 1 nsew

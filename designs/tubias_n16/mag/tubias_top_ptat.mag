@@ -3,12 +3,9 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << checkpaint >>
-rect 3692 40083 15436 69878
-rect -1260 -1340 15436 40083
-rect -1132 -1690 15436 -1340
-rect -1122 -1752 15436 -1690
-rect -1004 -1870 15436 -1752
-rect -994 -1932 1594 -1870
+rect 3692 40104 15436 69878
+rect -1260 -1870 15436 40104
+rect -1250 -1932 1338 -1870
 rect 3692 -3028 15436 -1870
 << locali >>
 rect 8187 -1467 8221 -1433
@@ -16,18 +13,18 @@ rect 9383 -1467 9417 -1433
 rect 14075 -1467 14109 -1433
 << metal3 >>
 rect 5218 68 5286 136
+rect 10 -528 78 68
 rect 138 -348 206 68
-rect 138 -412 140 -348
-rect 204 -412 206 -348
-rect 138 -492 206 -412
-rect 266 -528 334 68
 rect 394 -168 462 68
 rect 394 -232 396 -168
 rect 460 -232 462 -168
 rect 394 -312 462 -232
-rect 266 -592 268 -528
-rect 332 -592 334 -528
-rect 266 -672 334 -592
+rect 138 -412 140 -348
+rect 204 -412 206 -348
+rect 138 -492 206 -412
+rect 10 -592 12 -528
+rect 76 -592 78 -528
+rect 10 -672 78 -592
 rect 5346 -528 5414 136
 rect 5474 68 5542 136
 rect 6370 68 6438 136
@@ -43,9 +40,9 @@ rect 5346 -592 5348 -528
 rect 5412 -592 5414 -528
 rect 5346 -672 5414 -592
 << via3 >>
-rect 140 -412 204 -348
 rect 396 -232 460 -168
-rect 268 -592 332 -528
+rect 140 -412 204 -348
+rect 12 -592 76 -528
 rect 6884 -232 6948 -168
 rect 6628 -412 6692 -348
 rect 5348 -592 5412 -528
@@ -60,15 +57,15 @@ rect 128 -412 140 -348
 rect 204 -412 6628 -348
 rect 6692 -412 6704 -348
 rect 128 -430 6704 -412
-rect 256 -528 5424 -510
-rect 256 -592 268 -528
-rect 332 -592 5348 -528
+rect 0 -528 5424 -510
+rect 0 -592 12 -528
+rect 76 -592 5348 -528
 rect 5412 -592 5424 -528
-rect 256 -610 5424 -592
+rect 0 -610 5424 -592
 use tubias_ptat  tubias_ptat_0
 timestamp 0
 transform 1 0 0 0 1 0
-box 0 -80 4552 38823
+box 0 0 4552 38844
 use tubias_top  tubias_top_0
 timestamp 0
 transform 1 0 4952 0 1 0
@@ -90,5 +87,5 @@ rlabel locali 9383 -1467 9417 -1433 0 INN
 port 7 nsew
 rlabel locali 14075 -1467 14109 -1433 0 OUT
 port 8 nsew
-rlabel metal4 256 -610 356 -510 0 IREF
+rlabel metal4 0 -610 100 -510 0 IREF
 << end >>

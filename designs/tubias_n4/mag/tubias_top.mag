@@ -3,8 +3,8 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << checkpaint >>
-rect -1260 -1340 10290 57762
-rect -1256 -2290 7188 -1340
+rect -1260 -1260 10290 57783
+rect -1256 -2290 7188 -1260
 rect -1250 -2452 7188 -2290
 rect -1250 -2484 3514 -2452
 << locali >>
@@ -184,7 +184,7 @@ box -38 -48 1510 592
 use tubias_pair  tubias_pair_0
 timestamp 0
 transform 1 0 0 0 1 0
-box 0 -80 9030 56502
+box 0 0 9030 56523
 << labels >>
 rlabel metal3 10 68 78 136 0 VDD
 port 1 nsew

@@ -3,23 +3,17 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << checkpaint >>
-rect 3692 40083 15242 57762
-rect -1260 -1340 15242 40083
-rect -1132 -1690 15242 -1340
-rect -1122 -1752 15242 -1690
-rect -1004 -1870 15242 -1752
-rect -994 -1932 1594 -1870
+rect 3692 40104 15242 57783
+rect -1260 -1870 15242 40104
+rect -1250 -1932 1338 -1870
 rect 3692 -2484 15242 -1870
 << locali >>
 rect 9534 -855 9568 -821
 rect 9810 -855 9844 -821
 rect 10730 -923 10764 -889
 << metal3 >>
+rect 10 -528 78 68
 rect 138 -348 206 68
-rect 138 -412 140 -348
-rect 204 -412 206 -348
-rect 138 -492 206 -412
-rect 266 -528 334 68
 rect 394 -168 462 68
 rect 394 -232 396 -168
 rect 460 -232 462 -168
@@ -28,13 +22,16 @@ rect 4962 -168 5030 136
 rect 4962 -232 4964 -168
 rect 5028 -232 5030 -168
 rect 4962 -312 5030 -232
+rect 138 -412 140 -348
+rect 204 -412 206 -348
+rect 138 -492 206 -412
 rect 5346 -348 5414 136
 rect 5346 -412 5348 -348
 rect 5412 -412 5414 -348
 rect 5346 -492 5414 -412
-rect 266 -592 268 -528
-rect 332 -592 334 -528
-rect 266 -672 334 -592
+rect 10 -592 12 -528
+rect 76 -592 78 -528
+rect 10 -672 78 -592
 rect 5474 -528 5542 136
 rect 5602 68 5670 136
 rect 5986 68 6054 136
@@ -43,11 +40,11 @@ rect 5474 -592 5476 -528
 rect 5540 -592 5542 -528
 rect 5474 -672 5542 -592
 << via3 >>
-rect 140 -412 204 -348
 rect 396 -232 460 -168
 rect 4964 -232 5028 -168
+rect 140 -412 204 -348
 rect 5348 -412 5412 -348
-rect 268 -592 332 -528
+rect 12 -592 76 -528
 rect 5476 -592 5540 -528
 << metal4 >>
 rect 384 -168 5040 -150
@@ -60,19 +57,19 @@ rect 128 -412 140 -348
 rect 204 -412 5348 -348
 rect 5412 -412 5424 -348
 rect 128 -430 5424 -412
-rect 256 -528 5552 -510
-rect 256 -592 268 -528
-rect 332 -592 5476 -528
+rect 0 -528 5552 -510
+rect 0 -592 12 -528
+rect 76 -592 5476 -528
 rect 5540 -592 5552 -528
-rect 256 -610 5552 -592
+rect 0 -610 5552 -592
 use tubias_ptat  tubias_ptat_0
 timestamp 0
 transform 1 0 0 0 1 0
-box 0 -80 4552 38823
+box 0 0 4552 38844
 use tubias_top  tubias_top_0
 timestamp 0
 transform 1 0 4952 0 1 0
-box 0 -1224 9030 56502
+box 0 -1224 9030 56523
 << labels >>
 rlabel metal4 384 -250 484 -150 0 VDD
 port 1 nsew
@@ -90,5 +87,5 @@ rlabel locali 9810 -855 9844 -821 0 INN
 port 7 nsew
 rlabel locali 10730 -923 10764 -889 0 OUT
 port 8 nsew
-rlabel metal4 256 -610 356 -510 0 IREF
+rlabel metal4 0 -610 100 -510 0 IREF
 << end >>

@@ -3,8 +3,8 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << checkpaint >>
-rect -1260 -1340 14800 44438
-rect -1256 -2434 14788 -1340
+rect -1260 -1260 14800 44459
+rect -1256 -2434 14788 -1260
 rect -1250 -2452 14788 -2434
 rect -1250 -2996 13960 -2452
 rect -1250 -3028 3642 -2996
@@ -1089,7 +1089,7 @@ box -38 -48 1510 592
 use tubias_pair  tubias_pair_0
 timestamp 0
 transform 1 0 0 0 1 0
-box 0 -80 13540 43178
+box 0 0 13540 43199
 << labels >>
 rlabel metal3 522 68 590 136 0 VDD
 port 1 nsew
