@@ -261,13 +261,29 @@ and the reference side by side, IOUT wired to IREF). The design folder holds the
   count is past its limit, a result is missing, or a figure is not a number. A stage run on its
   own exits 0 whenever it ran, because the planted copies are judged by their results.
 
-The configurations' areas as `make designs` draws them at commit de747ad (`mag/layout.manifest`):
+The configurations' areas as `make designs` draws them at commit 7a5b4e1 (`mag/layout.manifest`).
+The pair and the reference as drawn lie within these boxes, which the area rows read: the layout's
+gate holds Magic's bounding box of each to them. Before that commit the bus columns of nets whose
+lowest connection sat near the pair's lower edge ran 0.4 µm below it, and the MIM area's met5
+tracks up to 0.2 µm past its right edge, outside the box the row read: on the 71 calls of the area
+fixture's list that the generator accepted and the three configurations, drawn by the engine of
+commit 4639789, the drawn pair was up to 0.6 % larger than the row's figure, and three of the calls
+(rows 0.014997, 0.014926 and 0.014978 mm²; 0.015015, 0.015015 and 0.015008 mm² as drawn) were over
+the row as drawn while the row passed; CACE, which measures the drawn cell, failed the area row of
+the first of them (`--iref 0.85n --nload 15 --wpass 12.47u --cmiller 5.47p --ota inv_16`, which
+the generator now refuses: 0.015002 mm²). The
+blocks now stand as far above the lower edge as the one that draws furthest below its outline
+(a p-tap ring's body track: 0.105 µm), the columns end at the cell's edges, and the MIM area's box
+reaches its tracks' ends.
 
 | configuration | pair | PTAT reference | picture |
 |---|---|---|---|
-| 4 loads | 0.012755 mm² | 0.004418 mm² | `doc/layout/tubias_n4.png`, `tubias_n4_ptat.png` |
-| 16 loads, `inv_12` OTA | 0.014924 mm² | 0.004418 mm² | `doc/layout/tubias_n16.png`, `tubias_n16_ptat.png` |
-| 64 loads | 0.014616 mm² | 0.004418 mm² | `doc/layout/tubias_n64.png`, `tubias_n64_ptat.png` |
+| 4 loads | 0.012760 mm² | 0.004420 mm² | `doc/layout/tubias_n4.png`, `tubias_n4_ptat.png` |
+| 16 loads, `inv_12` OTA | 0.014924 mm² | 0.004420 mm² | `doc/layout/tubias_n16.png`, `tubias_n16_ptat.png` |
+| 64 loads | 0.014623 mm² | 0.004420 mm² | `doc/layout/tubias_n64.png`, `tubias_n64_ptat.png` |
+
+`tubias_top`'s box is its cells' abutment boxes: the standard cells' n-well and rails reach
+0.19 µm past them, as every `sky130_fd_sc_hd` cell's do.
 
 ![64 loads](doc/layout/tubias_n64.png)
 
