@@ -299,8 +299,10 @@ proc test_area_search {} {
 # to the last digit, or the fixture is stale. Planted: a fixture area one digit off is seen; and
 # the generator, its closed forms one grid step off in a child (mos_end), refuses to draw the
 # search's choice (Magic's guard, check_forms) and leaves nothing. Two at a time.
+# the same area to the fixture's sixth decimal, as numbers (a figure read through expr loses its
+# trailing zero: 0.012760 is 0.01276)
 proc area_same {what drawn fixture} {
-    if {$drawn ne $fixture} { return "$what: drawn $drawn mm², the fixture says $fixture mm²" }
+    if {![string is double -strict $drawn] || ![string is double -strict $fixture] || abs($drawn - $fixture) > 5e-7} { return "$what: drawn $drawn mm², the fixture says $fixture mm²" }
     return ""
 }
 proc test_area_drawn {} {
@@ -337,6 +339,8 @@ proc test_area_drawn {} {
     set r [lindex $rows 1]
     set off [format %.6f [expr {[dict get $r pair_area_mm2] + 1e-6}]]
     if {[area_same planted [dict get $r pair_area_mm2] $off] eq ""} { fail "a fixture area one digit off ($off) was not seen" }
+    if {[area_same planted 0.01276 0.012760] ne ""} { fail "0.01276 and 0.012760 read as two areas" }
+    if {[area_same planted x0.012760 0.012760] eq ""} { fail "a garbled drawn area was taken for the fixture's" }
     lassign $rplanted rc msg
     if {!$rc} { fail "the closed forms a grid step off: the choice was drawn" }
     if {![regexp {the layout could not be drawn: the unit cell .* closed form .*nothing was changed\.$} $msg]} { fail "the closed forms a grid step off: $msg" }
