@@ -576,8 +576,11 @@ met3 sliver of the planted faults above. That list holds the list's least favour
 `rej_dc` and `sys_ipair` (`--iref 1.05n --nload 4 --wpass 20u --cmiller 7p`), whose pair, with a
 p-tap ring at the bottom of its device column, once drew a via2 of its VSS column 0.055 µm past its
 lower edge: clean inside `tubias_top_ptat`, dirty alone (met3.4, m3.1), so that `make signoff`
-failed at CACE's DRC of the pair alone. The engine now runs a pin's bus column down past the cell's
-edge where a via on it sits that low; `test_calls_signoff_fails` takes a call through a copy
+failed at CACE's DRC of the pair alone. The engine now lifts the blocks clear of the cell's lower
+edge (see "The layout"), and the call signs off: `make signoff ARGS="--iref 1.05n --nload 4
+--wpass 20u --cmiller 7p --ota inv_1" NAME=worst JOBS=2` on a clean clone at commit c35410f,
+sharing the machine's eight cores with a `make` on six and a `make test` on two, signed off in the
+short form in 670 s (CACE 300 s of it); `test_calls_signoff_fails` takes a call through a copy
 of the tree with two deliberate test bugs (the layout's gate failing, the list without its `rej_dc`
 line), which must fail at those two stages and pass the others, printing under each failed stage the
 failing command, its own verdict (`gate: planted failure`; the check's `check: rej_dc fails: ...`
