@@ -285,6 +285,14 @@ reaches its tracks' ends.
 `tubias_top`'s box is its cells' abutment boxes: the standard cells' n-well and rails reach
 0.19 µm past them, as every `sky130_fd_sc_hd` cell's do.
 
+Across the accepted ranges: the area fixture's calls but the three configurations (97: the
+README's example and the 96 sampled), each through `bin/tubias`, then `layout/run.tcl build`,
+`drc` and `gate DESIGN OUT drc`, at commit c35410f (two at a time on two cores): the generator
+refused 6 over the area row; the other 91 are clean in
+both decks, each emitted cell alone and the whole block, and the pair and the reference as drawn
+lie within the boxes their area rows read. The same calls with the engine of commit 4639789 (each
+cell alone clean too, by then) drew the boxes of the first paragraph.
+
 ![64 loads](doc/layout/tubias_n64.png)
 
 ## The datasheet
