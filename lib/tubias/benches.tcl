@@ -375,6 +375,13 @@ proc tubias::bench_startup {p {feed ideal}} {
 }
 
 #---- OTA: open loop (DC closed by a 1 GH inductor), and a slew step in unity gain ----
+# The open-loop copy Xo is closed at DC only: in a transient of 22 us the inductor holds its
+# loop open, and its output, free to drift with its rails, then loads them as it goes (on the
+# whole block's extraction of the 16-load pair at ff, 0 degC, 1.80 V, commit 1992c4b: VDDctrl
+# from 1.28 to 0.91 V over the transient, and no slew to read). A switch across the inductor,
+# open for the operating point and the AC analysis (its 1e15 ohm beside the 1 GH), closes
+# before the transient (ota_control: Vfbc to 1): the copy then stands as a unity-gain follower
+# at its operating point, and the rails hold.
 proc tubias::ota_lines {p vpwr vgnd} {
     variable ota_step_us
     set t $ota_step_us
@@ -383,6 +390,9 @@ proc tubias::ota_lines {p vpwr vgnd} {
         "Xo inp inn o $vpwr $vgnd vdd 0 tubias_ota" \
         "Lfb o inn 1G" \
         "Cfb inn 0 1" \
+        "Vfbc fbc 0 0" \
+        "Sfb o inn fbc 0 fbsw" \
+        ".model fbsw sw vt=0.5 vh=0 ron=1 roff=1e15" \
         "Clo o 0 [dict get $p ota_load]" \
         "Vst st 0 pwl(0 {vref-0.05} ${t}u {vref-0.05} [expr {$t + 0.01}]u {vref+0.05})" \
         "Xs st sn sn $vpwr $vgnd vdd 0 tubias_ota" \
@@ -405,6 +415,7 @@ proc tubias::ota_control {} {
         {echo gain $&gain >> @RESULT@} \
         {echo gbw $&gbw >> @RESULT@} \
         {echo pm $&pm >> @RESULT@} \
+        "alter vfbc dc = 1" \
         "tran 10n ${ota_tran_us}u 0 10n" \
         "meas tran t10 when v(sn)={vref-0.04} rise=1 from=${ota_step_us}u" \
         "meas tran t90 when v(sn)={vref+0.04} rise=1 from=${ota_step_us}u" \

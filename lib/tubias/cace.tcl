@@ -839,7 +839,7 @@ proc tubias::bench_mcchar {p kind seed runs {slew_runs ""}} {
     dict set map vddc fp; dict set map vssc fn
     append s [rename_tokens [join [lsearch -all -inline -regexp [split $dut \n] {^(Vl|Xl)\d+ }] \n] $map]
     set omap {}
-    foreach t {Vinp inp Xo inn o Lfb Cfb Clo Vst st Xs sn Cls vddc vssc} { dict set omap $t ${t}f }
+    foreach t {Vinp inp Xo inn o Lfb Cfb Vfbc fbc Sfb fbsw Clo Vst st Xs sn Cls vddc vssc} { dict set omap $t ${t}f }
     dict set omap vddc fp; dict set omap vssc fn
     append s [rename_tokens [ota_lines $p vddc vssc] $omap]
     set cols {iload_c iload_u iota_c iota_u vos_c vos_u gain_c gain_u gbw_c gbw_u pm_c pm_u slew_c slew_u}
@@ -857,6 +857,8 @@ proc tubias::bench_mcchar {p kind seed runs {slew_runs ""}} {
         "let iota_u[k] = i(vfo)*1e9"
         "let vos_c[k] = (v(out) - v(vref))*1e3"
         "let vos_u[k] = (v(fout) - v(vref))*1e3"
+        "alter vfbc dc = 0"
+        "alter vfbcf dc = 0"
         "ac dec 20 1 100meg"
     } \n] \n
     # the measurements of ota_control, on each copy
@@ -875,7 +877,9 @@ proc tubias::bench_mcchar {p kind seed runs {slew_runs ""}} {
     # the transient of the ota bench (ota_control), and the time of the step it applies
     variable ota_step_us
     if {![regexp -line {^tran \S+ (\S+).*$} [ota_control] tranline tstop]} { error "tubias: ota_control has no tran line" }
-    append s "if k < $slew_runs\n" $tranline\n
+    # the open-loop copies' switches closed for the transient, as ota_control closes the bench's
+    # (ota_lines says why); opened again above before each run's AC analysis
+    append s "if k < $slew_runs\n" "alter vfbc dc = 1\nalter vfbcf dc = 1\n" $tranline\n
     # 10 and 90 % of the step the output really makes: with mismatch the output sits at
     # the offset, not at vref, so the fixed levels of the ota bench may never be crossed
     foreach {sfx o} {c sn u snf} {
