@@ -533,12 +533,13 @@ def read_design(d):
 
 def commit_of(path):
     """The commit of the work tree PATH lies in (and "with local changes" when a tracked file
-    outside the designs' docs/ differs from it), or "unknown" when git cannot say."""
+    differs from it, but for what the main job itself writes: the designs' docs/ and the layout
+    pictures make layout copies to doc/layout/), or "unknown" when git cannot say."""
     import subprocess
     try:
         sha = subprocess.run(["git", "-C", path, "rev-parse", "--short", "HEAD"], capture_output=True,
                              text=True, check=True).stdout.strip()
-        st = subprocess.run(["git", "-C", path, "status", "--porcelain", "--untracked-files=no", "--", ":/", ":(top,exclude,glob)designs/*/docs/**"],
+        st = subprocess.run(["git", "-C", path, "status", "--porcelain", "--untracked-files=no", "--", ":/", ":(top,exclude,glob)designs/*/docs/**", ":(top,exclude,glob)doc/layout/*.png"],
                             capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         return "unknown (no git)"
