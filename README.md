@@ -50,15 +50,31 @@ the check with its sentence.
 1.62/1.80/1.98 V, every bench, in parallel on `nproc` jobs) on the schematics and again on the
 extracted layouts, and prints the check table of each configuration (extracted figures beside the
 schematic's), then writes the datasheets (see "The datasheet"), and prints its own time last
-(`make: the main job in N s`). It takes hours: on a clean clone at commit bbf117d, with the
-environment cleared to PATH and PDK_ROOT, `taskset -c 2-7 make DESIGNS=tubias_n16 JOBS=6` (the
-16-load configuration alone) ended 0 (every row holds or is on the list, on the schematic and
-after extraction) in 6568 s, 1 h 49 min, beside a `make test` on the other two cores: the full
-form 2390 s on the schematic (1414 bench results) and 1710 s on the whole block's extraction (1369),
-the characterisation (200 process and 200 mismatch Monte Carlo runs, curves, temperature points)
-1569 s, and the generation, layout, checks and CACE's short form on both netlists the other
-899 s. The three configurations hold three times the benches; their main job was not run to its
-end at this commit (the list holds the two datasheets it has not written). The 4-load design's
+(`make: the main job in N s`). It takes hours. The three configurations' committed datasheets
+come from one clean clone, with the environment cleared to PATH and PDK_ROOT, and three runs in
+its build tree:
+1. `taskset -c 2-7 make JOBS=6` at commit 1992c4b: the full form of the three on the schematic in
+   3288 s (the 16-load configuration alone took 2390 s at bbf117d) and on the whole block's
+   extraction in 2555 s. Its extracted check failed one figure: `slew_ctl` of the 16-load pair at
+   ff, 0 °C, 1.80 V, where the ota bench's open-loop copy of the OTA drifted open-loop in the
+   transient and dragged the regulated rails down (VDDctrl from 1.28 to 0.91 V). It was stopped
+   in its datasheet stage, and the bench mended at e4bca39 (`lib/tubias/benches.tcl`,
+   `ota_lines`).
+2. `taskset -c 2-7 make JOBS=6` at e4bca39 (`git pull` into the same clone): every bench whose deck
+   and netlists were byte for byte those of run 1 took run 1's result (`sim/run.tcl`, reuse); the
+   OTA benches and the characterisation ran anew. Every row holds or is on the list, on both
+   views of the three; CACE agrees with the check on every row of its twelve runs; exit 0 in
+   3621 s.
+3. `make JOBS=8` at aece57a, which wrote the committed pages, stamped with that commit: every
+   bench result taken from runs 1 and 2 (the same decks), CACE's short form on both views again,
+   and the characterisation again (its Monte Carlo is split into one batch a job, each batch with
+   its own fixed seed, so the batches of eight jobs draw other runs than those of six): exit 0 in
+   1892 s, of which the characterisation 729 s.
+
+The 16-load configuration alone, on a clean clone at commit bbf117d (`taskset -c 2-7 make
+DESIGNS=tubias_n16 JOBS=6`, beside a `make test` on the other two cores), ended 0 in 6568 s: the
+full form 2390 s on the schematic (1414 bench results) and 1710 s on the extraction (1369), the
+characterisation 1569 s, and the generation, layout, checks and CACE the other 899 s. The 4-load design's
 full form alone, schematic only, took 13 min 18 s on 6 jobs at commit 1336afe, against 24 min 32 s at
 9299e29 (see "The kit's models"); `make test` runs the short form (typical, ss/0 °C/1.62 V, ff/80 °C/1.98 V,
 sf/0 °C/1.62 V, fs/0 °C/1.62 V and a 200-run fixed-seed mismatch Monte Carlo at typical, as many
@@ -345,7 +361,7 @@ bench has one source) and the postprocessing script (`cace/scripts/`). Then:
   ASV-generator paper's Tables 2/3 and 6/7 with the paper's column and the
   uncontrolled/controlled ratio, and the plots. A failing row is printed with its number.
 - Every page in `docs/`, CACE's own too (stamped after its title), names the command and the
-  commit that wrote it (`make` passes its own variables: `make JOBS=6 DESIGNS=tubias_n16` on the
+  commit that wrote it (`make` passes its own variables: `make JOBS=8` on the
   committed pages),
   the run its figures come from, and the design it describes: the SHA-256 of `tubias.design` and
   of the design's views (every file of the design folder but `docs/`, as `sha256sum` lists them).
@@ -356,15 +372,14 @@ bench has one source) and the postprocessing script (`cace/scripts/`). Then:
   them and a bench changed after the pages, on one page among good ones; `test_tables_design_hashes`
   holds `report.py`'s hashes to `sha256sum`'s). The generator keeps `docs/` when it regenerates a
   design with the same parameters and drops it when they change.
-- Committed: `designs/tubias_n16/docs/`, the datasheet of the 16-load configuration
-  (`datasheet.md`, `ptat.md`, CACE's pages of the pair and of the reference on the schematic and
-  on the flat extraction, six plots), written by `make DESIGNS=tubias_n16 JOBS=6` on a clean clone
-  at commit bbf117d (the run above): the 45-corner check of the pair and the 135-corner check of
-  the reference and of the block fed by it, on the schematic and on the whole block's extraction;
-  CACE's short form, which agrees with tubias's check on every row both hold; 200 + 200 Monte
-  Carlo runs. Every row holds or is on the list; the listed rows read unmet with the list's
-  figure. The pages of `tubias_n4` and `tubias_n64` went with earlier changes of the design and
-  are not written yet: the list holds them as not built.
+- Committed: `designs/tubias_n4/docs/`, `designs/tubias_n16/docs/` and `designs/tubias_n64/docs/`,
+  the datasheets of the three configurations (`datasheet.md`, `ptat.md`, CACE's pages of the pair
+  and of the reference on the schematic and on the flat extraction, six plots), written by `make
+  JOBS=8` at commit aece57a (run 3 above): the 45-corner check of the pair and the 135-corner check
+  of the reference and of the block fed by it, on the schematic and on the whole block's
+  extraction; CACE's short form, which agrees with tubias's check on every row both hold; 200 +
+  200 Monte Carlo runs each. Every row holds or is on the list; the listed rows read unmet with
+  the list's figure.
 
 ## The generator
 

@@ -1,7 +1,7 @@
 # tubias_n16: datasheet
 
-Page written by `make JOBS=6 DESIGNS=tubias_n16` at commit bbf117d; figures: made by the same command.
-Design described: `tubias.design` sha256 `ec17b3137186d9f5d763f3e68d297069c7bbb81c6779fb50709e098333e64f9e`; its views (every file of the design folder but docs/) sha256 `b0f7f9b56349767924445327062a12b67b9c675269b4bb25a54e642e530ff0aa`.
+Page written by `make JOBS=8` at commit aece57a; figures: made by the same command.
+Design described: `tubias.design` sha256 `ec17b3137186d9f5d763f3e68d297069c7bbb81c6779fb50709e098333e64f9e`; its views (every file of the design folder but docs/) sha256 `d0f84fd1c5467d6c8e8ec10490f12d131f097de6367ffbe0af1abaa01c334d7e`.
 
 Regulator pair `tubias_pair` for 16 unit inverters: Iref 1 nA, pass width 4.00 µm, Miller 4 pF, OTA demonstrator of five `inv_12`. CACE's own pages: [tubias_pair.md](tubias_pair.md) (pins, conditions, symbol, schematic) and [tubias_pair_schematic.md](tubias_pair_schematic.md) (its summary table).
 
@@ -12,8 +12,8 @@ Rows of `spec/spec.tsv`, held by `check/check.tcl` (`make check-full` on the sch
 | row | specification | limit | typical, schematic | typical, extracted | least, schematic | most, schematic | least, extracted | most, extracted | Monte Carlo, mismatch: µ ± σ | Monte Carlo, process: µ ± σ | verdict: schematic / extracted |
 |---|---|---|--:|--:|--:|--:|--:|--:|---|---|---|
 | supply | 0.9 V ±10% | 0.90 ±10% | — | — | 1.21 at fs_80_low | 1.51 at sf_0_low | 1.18 at fs_80_low | 1.51 at sf_0_low | — | — | **unmet** (listed: 1.51 V at sf_0_low) |
-| iload | within ±15% of typical over tt/ff/ss/sf/fs and 0 to 80 °C | ±15 | -0.265 | -0.253 | -0.623 at ff_80_low | -0.0264 at ss_80_high | -0.625 at ff_80_low | -0.0401 at ss_27_high | 9.4 ± 13.1 (`mc`, 200 runs) | -0.32 ± 0.0355 (characterisation, 200 runs) | pass |
-| ota_vos | within 10 mV of Vref | ±10 | 0.0143 | 0.0136 | 0.000365 at sf_0_low | 0.05 at ff_80_high | -0.000161 at sf_0_low | 0.0479 at ff_80_high | 0.0937 ± 11.8 (`mc`, 200 runs) | 0.0154 ± 0.00207 (characterisation, 200 runs) | pass |
+| iload | within ±15% of typical over tt/ff/ss/sf/fs and 0 to 80 °C | ±15 | -0.265 | -0.253 | -0.623 at ff_80_low | -0.0264 at ss_80_high | -0.625 at ff_80_low | -0.0401 at ss_27_high | 9.4 ± 13.1 (`mc`, 200 runs) | -0.321 ± 0.0369 (characterisation, 200 runs) | pass |
+| ota_vos | within 10 mV of Vref | ±10 | 0.0143 | 0.0136 | 0.000365 at sf_0_low | 0.05 at ff_80_high | -0.000192 at sf_0_low | 0.0479 at ff_80_high | 0.0937 ± 11.8 (`mc`, 200 runs) | 0.0154 ± 0.00212 (characterisation, 200 runs) | pass |
 | pm_vdd | at least 45° by a loop-gain probe | ≥45 | 82.1 | 79.8 | 78.0 at ss_0_high | 86.1 at ff_80_low | 74.2 at ss_0_high | 85.1 at ff_80_low | — | — | pass |
 | pm_vss | at least 45° by a loop-gain probe | ≥45 | 81.9 | 73.4 | 78.9 at fs_0_low | 85.0 at sf_80_high | 69.1 at fs_0_low | 78.6 at sf_80_low | — | — | pass |
 | rej_dc | at least 30 dB | ≥30 | 17.7 | 17.7 | 15.8 at ss_0_low | 19.7 at ff_0_high | 15.8 at ss_0_low | 19.7 at ff_0_high | — | — | **unmet** (listed: 15.80 dB at ss_0_low) |
@@ -22,33 +22,33 @@ Rows of `spec/spec.tsv`, held by `check/check.tcl` (`make check-full` on the sch
 | area | no more than 0.015 mm² | ≤0.015 | 0.0149 | 0.0149 | one corner (tt_27_nom) | one corner (tt_27_nom) | one corner (tt_27_nom) | one corner (tt_27_nom) | — | — | pass |
 | headroom | — | ≥100 | 295 | 295 | 197 at fs_0_high | 421 at sf_80_nom | 197 at fs_0_high | 421 at sf_80_nom | — | — | pass |
 | gm_vdd | — | ≥10 | 26.6 | 25.4 | 23.5 at ss_0_high | 32.3 at ff_80_low | 21.9 at sf_0_high | 31.3 at ff_80_low | — | — | pass |
-| gm_vss | — | ≥10 | 39.6 | 27.1 | 35.5 at ss_0_low | 42.9 at sf_80_high | 26.9 at fs_0_high | 27.5 at ss_80_low | — | — | pass |
+| gm_vss | — | ≥10 | 39.6 | 27.2 | 35.5 at ss_0_low | 42.9 at sf_80_high | 26.9 at fs_0_high | 27.5 at ss_80_low | — | — | pass |
 | rej_vss_dc | — | ≥30 | 63.5 | 63.5 | 62.6 at ff_80_low | 63.9 at fs_0_high | 62.6 at ff_80_low | 63.9 at fs_0_high | — | — | pass |
 | rej_vss_100k | — | ≥10 | 40.6 | 49.3 | 38.4 at ss_0_low | 42.8 at ff_0_high | 42.9 at ff_80_high | 58.4 at sf_80_low | — | — | pass |
 | rej_min | — | ≥0 | 2.7 | 2.55 | 2.36 at sf_0_low | 2.89 at ff_27_high | 2.07 at sf_0_low | 2.84 at ff_80_high | — | — | pass |
 | startup | — | ≤10 | 0.688 | 0.735 | 0.638 at sf_80_low | 5.41 at fs_80_low | 0.696 at tt_80_high | 6.16 at fs_80_low | — | — | pass |
-| stuck | — | ±5 | 0.000291 | 0.000464 | 8.11e-05 at sf_27_low | 0.00131 at fs_80_nom | 5.45e-05 at sf_80_low | 0.00129 at fs_80_low | — | — | pass |
+| stuck | — | ±5 | 0.000291 | 0.000463 | 8.11e-05 at sf_27_low | 0.00131 at fs_80_nom | 4.6e-05 at sf_0_low | 0.00129 at fs_80_low | — | — | pass |
 | aggr_ripple | — | info | 1.7 | 1.7 | 0.005 at fs_27_low | 8.36 at ff_0_high | 0.005 at fs_27_low | 8.36 at ff_0_high | — | — | info |
 | aggr_vddc_pp | — | info | 0.257 | 0.262 | 0 at fs_27_low | 1.25 at ff_0_high | 0 at fs_27_low | 1.28 at ff_0_high | — | — | info |
 | rej_100k_aggr | at least 20 dB, with a clocked digital aggressor beside the block | ≥20 | 23.3 | 23.3 | 22.3 at ss_0_low | 24.0 at ff_80_high | 22.3 at ss_0_low | 24.1 at ff_80_high | — | — | pass |
-| aggr_vssc | — | ≥10 | 40.2 | 48.0 | 37.8 at ss_0_low | 42.9 at ff_0_high | 42.3 at ss_0_low | 54.0 at sf_80_low | — | — | pass |
-| iota_ctl | — | info | 59.8 | 59.8 | 59.6 at ff_80_low | 60.0 at ss_80_high | 59.6 at ff_80_low | 60.0 at ss_80_high | 75.9 ± 7.64 (characterisation, 200 runs) | 59.8 ± 0.0212 (characterisation, 200 runs) | spread 1.01× |
-| iota_fix | — | info | 59.8 | 59.8 | 2.19 at ss_0_high | 5054 at ff_80_low | 2.19 at ss_0_high | 5054 at ff_80_low | 75.3 ± 7.26 (characterisation, 200 runs) | 67.9 ± 28.4 (characterisation, 200 runs) | spread 2303.49× |
-| gbw_ctl | — | info | 72.1 | 70.1 | 37.8 at ff_80_low | 95.5 at ss_0_high | 37.6 at ff_80_low | 89.9 at ss_0_high | 87.6 ± 18.3 (characterisation, 200 runs) | 72.0 ± 4.19 (characterisation, 200 runs) | spread 2.53× / spread 2.39× |
-| gbw_fix | — | info | 71.1 | 71.1 | 1.97 at ss_0_high | 1688 at ff_80_low | 1.97 at ss_0_high | 1688 at ff_80_low | 86.1 ± 14.1 (characterisation, 200 runs) | 74.4 ± 27.7 (characterisation, 200 runs) | spread 858.01× |
-| gain_ctl | — | info | 43.5 | 43.5 | 34.3 at ff_80_low | 47.9 at ss_0_high | 34.3 at ff_80_low | 47.9 at ss_0_high | 43.4 ± 1.04 (characterisation, 200 runs) | 43.4 ± 1.08 (characterisation, 200 runs) | info |
-| pm_ota | — | info | 79.8 | 73.6 | 73.6 at ss_0_low | 86.8 at ff_80_low | 65.0 at ss_0_low | 84.4 at ff_80_low | 80.1 ± 3.83 (characterisation, 200 runs) | 79.8 ± 1.2 (characterisation, 200 runs) | info |
-| gain_fix | — | info | 43.5 | 43.5 | 34.0 at ff_80_low | 47.5 at ss_0_low | 34.0 at ff_80_low | 47.5 at ss_0_low | 43.4 ± 0.973 (characterisation, 200 runs) | 43.4 ± 1.22 (characterisation, 200 runs) | info |
-| pm_ota_fix | — | info | 80.5 | 80.5 | 75.9 at ss_27_low | 89.5 at sf_0_high | 75.9 at ss_27_low | 89.5 at sf_0_high | 80.7 ± 1.63 (characterisation, 200 runs) | 81.2 ± 1.36 (characterisation, 200 runs) | info |
-| slew_ctl | — | info | 621 | 436 | 104 at ff_80_low | 839 at ss_0_high | 158 at ff_80_low | 802 at ff_27_low | 727 ± 187 (characterisation, 54 runs) | 593 ± 29.3 (characterisation, 54 runs) | info |
-| slew_fix | — | info | 641 | 641 | 50.0 at ss_0_high | 2516 at tt_80_low | 50.0 at ss_0_high | 2516 at tt_80_low | 758 ± 220 (characterisation, 54 runs) | 698 ± 200 (characterisation, 54 runs) | info |
+| aggr_vssc | — | ≥10 | 40.2 | 48.0 | 37.8 at ss_0_low | 42.9 at ff_0_high | 42.3 at ss_0_low | 53.9 at sf_80_low | — | — | pass |
+| iota_ctl | — | info | 59.8 | 59.8 | 59.6 at ff_80_low | 60.0 at ss_80_high | 59.6 at ff_80_low | 60.0 at ss_80_high | 76.0 ± 7.6 (characterisation, 200 runs) | 59.8 ± 0.022 (characterisation, 200 runs) | spread 1.01× |
+| iota_fix | — | info | 59.8 | 59.8 | 2.19 at ss_0_high | 5054 at ff_80_low | 2.19 at ss_0_high | 5054 at ff_80_low | 75.5 ± 7.57 (characterisation, 200 runs) | 67.4 ± 28.8 (characterisation, 200 runs) | spread 2303.49× |
+| gbw_ctl | — | info | 72.1 | 70.1 | 37.8 at ff_80_low | 95.5 at ss_0_high | 37.6 at ff_80_low | 89.9 at ss_0_high | 87.6 ± 18.5 (characterisation, 200 runs) | 72.0 ± 4.34 (characterisation, 200 runs) | spread 2.53× / spread 2.39× |
+| gbw_fix | — | info | 71.1 | 71.1 | 1.97 at ss_0_high | 1688 at ff_80_low | 1.97 at ss_0_high | 1688 at ff_80_low | 86.4 ± 14.9 (characterisation, 200 runs) | 73.6 ± 27.3 (characterisation, 200 runs) | spread 858.01× |
+| gain_ctl | — | info | 43.5 | 43.5 | 34.3 at ff_80_low | 47.9 at ss_0_high | 34.3 at ff_80_low | 47.9 at ss_0_high | 43.4 ± 1.09 (characterisation, 200 runs) | 43.4 ± 1.11 (characterisation, 200 runs) | info |
+| pm_ota | — | info | 79.8 | 73.6 | 73.6 at ss_0_low | 86.8 at ff_80_low | 65.0 at ss_0_low | 84.4 at ff_80_low | 80.2 ± 3.85 (characterisation, 200 runs) | 79.8 ± 1.24 (characterisation, 200 runs) | info |
+| gain_fix | — | info | 43.5 | 43.5 | 34.0 at ff_80_low | 47.5 at ss_0_low | 34.0 at ff_80_low | 47.5 at ss_0_low | 43.5 ± 0.928 (characterisation, 200 runs) | 43.4 ± 1.26 (characterisation, 200 runs) | info |
+| pm_ota_fix | — | info | 80.5 | 80.5 | 75.9 at ss_27_low | 89.5 at sf_0_high | 75.9 at ss_27_low | 89.5 at sf_0_high | 80.7 ± 1.67 (characterisation, 200 runs) | 81.1 ± 1.42 (characterisation, 200 runs) | info |
+| slew_ctl | — | info | 621 | 436 | 104 at ff_80_low | 839 at ss_0_high | 158 at ff_80_low | 568 at ss_0_high | 738 ± 192 (characterisation, 56 runs) | 593 ± 30.8 (characterisation, 56 runs) | info |
+| slew_fix | — | info | 641 | 641 | 50.0 at ss_0_high | 2516 at tt_80_low | 50.0 at ss_0_high | 2516 at tt_80_low | 752 ± 204 (characterisation, 56 runs) | 688 ± 198 (characterisation, 56 runs) | info |
 | sys_err | — | ±2 | -0.265 | -0.253 | one corner (tt_27_nom) | one corner (tt_27_nom) | one corner (tt_27_nom) | one corner (tt_27_nom) | — | — | pass |
-| mc_reg | — | ≤5 | 4.19 | 4.05 | one corner (tt_27_nom) | one corner (tt_27_nom) | one corner (tt_27_nom) | one corner (tt_27_nom) | the row is this Monte Carlo's figure (200 runs, seed 12) | — | pass |
-| mc_mean | — | info | 11.9 | 11.1 | one corner (tt_27_nom) | one corner (tt_27_nom) | one corner (tt_27_nom) | one corner (tt_27_nom) | the row is this Monte Carlo's figure (200 runs, seed 12) | — | info |
-| mc_inv | — | info | 48.7 | 46.7 | one corner (tt_27_nom) | one corner (tt_27_nom) | one corner (tt_27_nom) | one corner (tt_27_nom) | the row is this Monte Carlo's figure (200 runs, seed 12) | — | info |
-| mc_shift | — | info | 9.4 | 10.9 | one corner (tt_27_nom) | one corner (tt_27_nom) | one corner (tt_27_nom) | one corner (tt_27_nom) | the row is this Monte Carlo's figure (200 runs, seed 12) | — | info |
-| mc_vos | — | info | 11.8 | 12.7 | one corner (tt_27_nom) | one corner (tt_27_nom) | one corner (tt_27_nom) | one corner (tt_27_nom) | the row is this Monte Carlo's figure (200 runs, seed 12) | — | info |
-| mc_vos_unit | — | ≤65 | 40.8 | 43.9 | one corner (tt_27_nom) | one corner (tt_27_nom) | one corner (tt_27_nom) | one corner (tt_27_nom) | the row is this Monte Carlo's figure (200 runs, seed 12) | — | pass |
+| mc_reg | — | ≤5 | 4.19 | 4.07 | one corner (tt_27_nom) | one corner (tt_27_nom) | one corner (tt_27_nom) | one corner (tt_27_nom) | the row is this Monte Carlo's figure (200 runs, seed 12) | — | pass |
+| mc_mean | — | info | 11.9 | 12.5 | one corner (tt_27_nom) | one corner (tt_27_nom) | one corner (tt_27_nom) | one corner (tt_27_nom) | the row is this Monte Carlo's figure (200 runs, seed 12) | — | info |
+| mc_inv | — | info | 48.7 | 48.6 | one corner (tt_27_nom) | one corner (tt_27_nom) | one corner (tt_27_nom) | one corner (tt_27_nom) | the row is this Monte Carlo's figure (200 runs, seed 12) | — | info |
+| mc_shift | — | info | 9.4 | 11.2 | one corner (tt_27_nom) | one corner (tt_27_nom) | one corner (tt_27_nom) | one corner (tt_27_nom) | the row is this Monte Carlo's figure (200 runs, seed 12) | — | info |
+| mc_vos | — | info | 11.8 | 12.0 | one corner (tt_27_nom) | one corner (tt_27_nom) | one corner (tt_27_nom) | one corner (tt_27_nom) | the row is this Monte Carlo's figure (200 runs, seed 12) | — | info |
+| mc_vos_unit | — | ≤65 | 40.8 | 41.6 | one corner (tt_27_nom) | one corner (tt_27_nom) | one corner (tt_27_nom) | one corner (tt_27_nom) | the row is this Monte Carlo's figure (200 runs, seed 12) | — | pass |
 | mc_vos_fix | — | info | 14.1 | 12.3 | one corner (tt_27_nom) | one corner (tt_27_nom) | one corner (tt_27_nom) | one corner (tt_27_nom) | the row is this Monte Carlo's figure (200 runs, seed 12) | — | info |
 | drc_magic | — | ≤0 | 0 | 0 | one corner (tt_27_nom) | one corner (tt_27_nom) | one corner (tt_27_nom) | one corner (tt_27_nom) | — | — | pass |
 | drc_klayout | — | ≤0 | 0 | 0 | one corner (tt_27_nom) | one corner (tt_27_nom) | one corner (tt_27_nom) | one corner (tt_27_nom) | — | — | pass |
@@ -112,7 +112,7 @@ Every row of `spec/spec.tsv`: the specification's figure, the limit (the specifi
 
 ## Physical parameters
 
-From the layout flow (`make layout`: `build/<name>/layout/*.res`, DRC counted over the whole hierarchy of `tubias_top`), which tubias's check holds:
+From the layout flow (`make layout`: `build/<name>/layout/*.res`, DRC counted on each cell the generator emits alone and on the whole block, `tubias_top_ptat`), which tubias's check holds:
 
 | parameter | value | limit | verdict |
 |---|--:|---|---|
@@ -141,20 +141,20 @@ Every electrical row on tubias's flat extraction of the layout with every capaci
 | headroom | 197.351 mV | 395.673 mV | Pass |
 | iota_ctl | 59.704 nA | 59.848 nA | Pass |
 | sys_err | -0.254 % | -0.254 % | Pass |
-| pm_vdd | 74.387 deg | 85.125 deg | Pass |
-| pm_vss | 69.318 deg | 78.098 deg | Pass |
-| gm_vdd | 22.140 dB | 31.370 dB | Pass |
-| gm_vss | 39.147 dB | 44.958 dB | Pass |
+| pm_vdd | 74.400 deg | 85.130 deg | Pass |
+| pm_vss | 69.314 deg | 78.096 deg | Pass |
+| gm_vdd | 22.134 dB | 31.359 dB | Pass |
+| gm_vss | 39.075 dB | 44.971 dB | Pass |
 | rej_dc | 15.818 dB | 19.131 dB | **Fail** |
 | rej_100k | 23.108 dB | 24.857 dB | Pass |
 | rej_vss_dc | 63.281 dB | 63.501 dB | Pass |
-| rej_vss_100k | 42.806 dB | 48.428 dB | Pass |
-| rej_min | 2.065 dB | 2.840 dB | Pass |
+| rej_vss_100k | 42.806 dB | 48.420 dB | Pass |
+| rej_min | 2.066 dB | 2.840 dB | Pass |
 | aggr_ripple | 0.268 mV | 1.739 mV | Pass |
 | aggr_vddc_pp | 0.043 mV | 0.262 mV | Pass |
-| rej_100k_aggr | 22.242 dB | 24.094 dB | Pass |
-| aggr_vssc | 42.641 dB | 47.234 dB | Pass |
-| startup | 0.735 ms | 6.138 ms | Pass |
+| rej_100k_aggr | 22.242 dB | 24.093 dB | Pass |
+| aggr_vssc | 42.638 dB | 47.227 dB | Pass |
+| startup | 0.734 ms | 6.137 ms | Pass |
 | stuck | 0.000 mV | 0.001 mV | Pass |
 | gbw_ctl | 38.803 kHz | 93.589 kHz | Pass |
 | gain_ctl | 34.558 dB | 47.768 dB | Pass |
@@ -165,12 +165,12 @@ Every electrical row on tubias's flat extraction of the layout with every capaci
 | gain_fix | 34.572 dB | 47.522 dB | Pass |
 | pm_ota_fix | 76.867 deg | 87.638 deg | Pass |
 | slew_fix | 71.263 V/ms | 719.321 V/ms | Pass |
-| mc_reg | 3.887 % | 3.887 % | Pass |
-| mc_mean | 12.793 % | 12.793 % | Pass |
-| mc_inv | 48.340 % | 48.340 % | Pass |
-| mc_shift | 8.401 % | 8.401 % | Pass |
-| mc_vos | 13.908 mV | 13.908 mV | Pass |
-| mc_vos_unit | 48.179 mV | 48.179 mV | Pass |
+| mc_reg | 4.267 % | 4.267 % | Pass |
+| mc_mean | 13.323 % | 13.323 % | Pass |
+| mc_inv | 48.479 % | 48.479 % | Pass |
+| mc_shift | 9.173 % | 9.173 % | Pass |
+| mc_vos | 13.897 mV | 13.897 mV | Pass |
+| mc_vos_unit | 48.142 mV | 48.142 mV | Pass |
 | mc_vos_fix | 13.946 mV | 13.946 mV | Pass |
 | supply | 1.310 V | 1.510 V | **Fail** |
 
@@ -186,13 +186,13 @@ Typical corner (tt, 27 °C, 1.80 V). Controlled: the OTA and the N loads on the 
 
 | quantity | unit | paper unc. µ | paper unc. σ | tubias unc. µ | tubias unc. σ | tubias unc. σ/µ | paper ctl. µ | paper ctl. σ | tubias ctl. µ | tubias ctl. σ | tubias ctl. σ/µ | ratio paper | ratio tubias |
 |---|---|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|
-| load current per unit inverter | nA | — | — | 1.07 | 0.452 | 42 % | — | — | 0.997 | 0.000355 | 0.036 % | — | 1185 |
-| OTA supply current (paper: Itot) | nA | 4.38 | 2.32 | 67.9 | 28.4 | 42 % | 2.5 | 0.044 | 59.8 | 0.0212 | 0.035 % | 30.1 | 1182 |
-| output offset, unity gain (paper: Voff) | mV | 2.3 | 0.99 | 0.0672 | 1.65 | — | 0.03 | 0.022 | 0.0154 | 0.00207 | — | 45.0 | 798 |
-| DC gain | dB | 51.1 | 0.9 | 43.4 | 1.22 | 2.8 % | 51.2 | 1.9 | 43.4 | 1.08 | 2.5 % | 0.475 | 1.13 |
-| GBW | kHz | 58.5 | 26.8 | 74.4 | 27.7 | 37 % | 33.4 | 2.03 | 72.0 | 4.19 | 5.8 % | 7.53 | 6.4 |
-| phase margin | deg | 61.0 | 4.34 | 81.2 | 1.36 | 1.7 % | 58.2 | 4.31 | 79.8 | 1.2 | 1.5 % | 0.961 | 1.12 |
-| slew rate, 100 mV step, 10 to 90 % (measured in the first 54 unc. and 54 ctl. runs) | V/ms | 148 | 80.4 | 698 | 200 | 29 % | 31.5 | 10.5 | 593 | 29.3 | 4.9 % | 1.64 | 5.8 |
+| load current per unit inverter | nA | — | — | 1.06 | 0.447 | 42 % | — | — | 0.997 | 0.000369 | 0.037 % | — | 1142 |
+| OTA supply current (paper: Itot) | nA | 4.38 | 2.32 | 67.4 | 28.8 | 43 % | 2.5 | 0.044 | 59.8 | 0.022 | 0.037 % | 30.1 | 1162 |
+| output offset, unity gain (paper: Voff) | mV | 2.3 | 0.99 | 0.0207 | 1.64 | — | 0.03 | 0.022 | 0.0154 | 0.00212 | — | 45.0 | 774 |
+| DC gain | dB | 51.1 | 0.9 | 43.4 | 1.26 | 2.9 % | 51.2 | 1.9 | 43.4 | 1.11 | 2.6 % | 0.475 | 1.13 |
+| GBW | kHz | 58.5 | 26.8 | 73.6 | 27.3 | 37 % | 33.4 | 2.03 | 72.0 | 4.34 | 6 % | 7.53 | 6.15 |
+| phase margin | deg | 61.0 | 4.34 | 81.1 | 1.42 | 1.7 % | 58.2 | 4.31 | 79.8 | 1.24 | 1.6 % | 0.961 | 1.12 |
+| slew rate, 100 mV step, 10 to 90 % (measured in the first 56 unc. and 56 ctl. runs) | V/ms | 148 | 80.4 | 688 | 198 | 29 % | 31.5 | 10.5 | 593 | 30.8 | 5.2 % | 1.64 | 5.54 |
 
 ### Mismatch-only (paper Tables 3 and 7)
 
@@ -200,13 +200,13 @@ Typical corner (tt, 27 °C, 1.80 V). Controlled: the OTA and the N loads on the 
 
 | quantity | unit | paper unc. µ | paper unc. σ | tubias unc. µ | tubias unc. σ | tubias unc. σ/µ | paper ctl. µ | paper ctl. σ | tubias ctl. µ | tubias ctl. σ | tubias ctl. σ/µ | ratio paper | ratio tubias |
 |---|---|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|
-| load current per unit inverter | nA | — | — | 1.09 | 0.128 | 12 % | — | — | 1.12 | 0.145 | 13 % | — | 0.908 |
-| OTA supply current (paper: Itot) | nA | 4.31 | 1.11 | 75.3 | 7.26 | 9.6 % | 2.62 | 0.27 | 75.9 | 7.64 | 10 % | 2.49 | 0.957 |
-| output offset, unity gain (paper: Voff) | mV | 3.1 | 18.1 | 1.43 | 13.8 | — | -0.9 | 15.8 | 1.88 | 13.1 | — | 1.14 | 1.05 |
-| DC gain | dB | 49.1 | 10.1 | 43.4 | 0.973 | 2.2 % | 51.3 | 2.54 | 43.4 | 1.04 | 2.4 % | 4.16 | 0.933 |
-| GBW | kHz | 56.2 | 12.6 | 86.1 | 14.1 | 16 % | 34.7 | 9.83 | 87.6 | 18.3 | 21 % | 0.792 | 0.785 |
-| phase margin | deg | 62.9 | 10.0 | 80.7 | 1.63 | 2 % | 58.3 | 7.3 | 80.1 | 3.83 | 4.8 % | 1.27 | 0.423 |
-| slew rate, 100 mV step, 10 to 90 % (measured in the first 54 unc. and 54 ctl. runs) | V/ms | 146 | 30.5 | 758 | 220 | 29 % | 31.9 | 10.5 | 727 | 187 | 26 % | 0.636 | 1.12 |
+| load current per unit inverter | nA | — | — | 1.08 | 0.127 | 12 % | — | — | 1.13 | 0.153 | 13 % | — | 0.873 |
+| OTA supply current (paper: Itot) | nA | 4.31 | 1.11 | 75.5 | 7.57 | 10 % | 2.62 | 0.27 | 76.0 | 7.6 | 10 % | 2.49 | 1 |
+| output offset, unity gain (paper: Voff) | mV | 3.1 | 18.1 | 1.31 | 14.2 | — | -0.9 | 15.8 | 1.57 | 13.0 | — | 1.14 | 1.09 |
+| DC gain | dB | 49.1 | 10.1 | 43.5 | 0.928 | 2.1 % | 51.3 | 2.54 | 43.4 | 1.09 | 2.5 % | 4.16 | 0.85 |
+| GBW | kHz | 56.2 | 12.6 | 86.4 | 14.9 | 17 % | 34.7 | 9.83 | 87.6 | 18.5 | 21 % | 0.792 | 0.818 |
+| phase margin | deg | 62.9 | 10.0 | 80.7 | 1.67 | 2.1 % | 58.3 | 7.3 | 80.2 | 3.85 | 4.8 % | 1.27 | 0.432 |
+| slew rate, 100 mV step, 10 to 90 % (measured in the first 56 unc. and 56 ctl. runs) | V/ms | 146 | 30.5 | 752 | 204 | 27 % | 31.9 | 10.5 | 738 | 192 | 26 % | 0.636 | 1.04 |
 
 ## Plots
 
@@ -224,10 +224,10 @@ Typical corner (tt, 27 °C, 1.80 V). Controlled: the OTA and the N loads on the 
 
 ## Run time
 
-CACE, short form on the schematic: 247 s wall.
+CACE, short form on the schematic: 148 s wall.
 
-Characterisation (Monte Carlo, curves, temperature points not already in the build tree): 1569 s wall on 6 jobs.
-Monte Carlo: 400 runs in 12 ngspice processes, 21.61 s per run (models loaded once per process).
+Characterisation (Monte Carlo, curves, temperature points not already in the build tree): 487 s wall on 8 jobs.
+Monte Carlo: 400 runs in 16 ngspice processes, 9.28 s per run (models loaded once per process).
 
 ## The PTAT reference
 

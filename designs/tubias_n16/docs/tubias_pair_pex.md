@@ -1,7 +1,7 @@
 
 <!-- tubias provenance -->
-Page written by `make JOBS=6 DESIGNS=tubias_n16` at commit bbf117d; figures: made by the same command.
-Design described: `tubias.design` sha256 `ec17b3137186d9f5d763f3e68d297069c7bbb81c6779fb50709e098333e64f9e`; its views (every file of the design folder but docs/) sha256 `b0f7f9b56349767924445327062a12b67b9c675269b4bb25a54e642e530ff0aa`.
+Page written by `make JOBS=8` at commit aece57a; figures: made by the same command.
+Design described: `tubias.design` sha256 `ec17b3137186d9f5d763f3e68d297069c7bbb81c6779fb50709e098333e64f9e`; its views (every file of the design folder but docs/) sha256 `d0f84fd1c5467d6c8e8ec10490f12d131f097de6367ffbe0af1abaa01c334d7e`.
 <!-- tubias provenance -->
 # CACE Summary for tubias_pair
 
@@ -35,36 +35,36 @@ Design described: `tubias.design` sha256 `ec17b3137186d9f5d763f3e68d297069c7bbb8
 | ipair: regulator-pair current; specification: no more than 300 nA; limit: ≤300 | ngspice              | ipair                |               ​ |          ​ |            ​ |          ​ |       300 nA | 256.872 nA |   Pass ✅    |
 | headroom: pass-device headroom, min(VDD − VDDctrl, VSSctrl); specification: —; limit: ≥100 | ngspice              | headroom             |          100 mV | 197.351 mV |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
 | iota_ctl: OTA supply current, controlled (spread max/min over corners) (the max/min ratio is in tubias's check table); specification: —; limit: info | ngspice              | iota_ctl             |             any |  59.718 nA |          any |  59.718 nA |          any |  59.718 nA |   Pass ✅    |
-| pm_vdd: phase margin, VDDctrl loop; specification: at least 45° by a loop-gain probe; limit: ≥45 | ngspice              | pm_vdd               |          45 deg | 79.930 deg |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
-| pm_vss: phase margin, VSSctrl loop; specification: at least 45° by a loop-gain probe; limit: ≥45 | ngspice              | pm_vss               |          45 deg | 73.561 deg |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
-| gm_vdd: gain margin, VDDctrl loop; specification: —; limit: ≥10 | ngspice              | gm_vdd               |           10 dB |  25.530 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
-| gm_vss: gain margin, VSSctrl loop; specification: —; limit: ≥10 | ngspice              | gm_vss               |           10 dB |  43.832 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
-| pm_vdd: phase margin, VDDctrl loop; specification: at least 45° by a loop-gain probe; limit: ≥45 | ngspice              | pm_vdd               |          45 deg | 74.387 deg |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
-| pm_vss: phase margin, VSSctrl loop; specification: at least 45° by a loop-gain probe; limit: ≥45 | ngspice              | pm_vss               |          45 deg | 70.356 deg |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
-| gm_vdd: gain margin, VDDctrl loop; specification: —; limit: ≥10 | ngspice              | gm_vdd               |           10 dB |  22.313 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
-| gm_vss: gain margin, VSSctrl loop; specification: —; limit: ≥10 | ngspice              | gm_vss               |           10 dB |  39.147 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
-| pm_vdd: phase margin, VDDctrl loop; specification: at least 45° by a loop-gain probe; limit: ≥45 | ngspice              | pm_vdd               |          45 deg | 85.125 deg |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
-| pm_vss: phase margin, VSSctrl loop; specification: at least 45° by a loop-gain probe; limit: ≥45 | ngspice              | pm_vss               |          45 deg | 78.098 deg |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
-| gm_vdd: gain margin, VDDctrl loop; specification: —; limit: ≥10 | ngspice              | gm_vdd               |           10 dB |  31.370 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
-| gm_vss: gain margin, VSSctrl loop; specification: —; limit: ≥10 | ngspice              | gm_vss               |           10 dB |  44.958 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
-| pm_vdd: phase margin, VDDctrl loop; specification: at least 45° by a loop-gain probe; limit: ≥45 | ngspice              | pm_vdd               |          45 deg | 75.434 deg |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
-| pm_vss: phase margin, VSSctrl loop; specification: at least 45° by a loop-gain probe; limit: ≥45 | ngspice              | pm_vss               |          45 deg | 76.765 deg |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
-| gm_vdd: gain margin, VDDctrl loop; specification: —; limit: ≥10 | ngspice              | gm_vdd               |           10 dB |  22.140 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
-| gm_vss: gain margin, VSSctrl loop; specification: —; limit: ≥10 | ngspice              | gm_vss               |           10 dB |  44.634 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
-| pm_vdd: phase margin, VDDctrl loop; specification: at least 45° by a loop-gain probe; limit: ≥45 | ngspice              | pm_vdd               |          45 deg | 81.163 deg |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
-| pm_vss: phase margin, VSSctrl loop; specification: at least 45° by a loop-gain probe; limit: ≥45 | ngspice              | pm_vss               |          45 deg | 69.318 deg |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
-| gm_vdd: gain margin, VDDctrl loop; specification: —; limit: ≥10 | ngspice              | gm_vdd               |           10 dB |  27.934 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
-| gm_vss: gain margin, VSSctrl loop; specification: —; limit: ≥10 | ngspice              | gm_vss               |           10 dB |  39.626 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| pm_vdd: phase margin, VDDctrl loop; specification: at least 45° by a loop-gain probe; limit: ≥45 | ngspice              | pm_vdd               |          45 deg | 79.939 deg |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| pm_vss: phase margin, VSSctrl loop; specification: at least 45° by a loop-gain probe; limit: ≥45 | ngspice              | pm_vss               |          45 deg | 73.558 deg |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| gm_vdd: gain margin, VDDctrl loop; specification: —; limit: ≥10 | ngspice              | gm_vdd               |           10 dB |  25.519 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| gm_vss: gain margin, VSSctrl loop; specification: —; limit: ≥10 | ngspice              | gm_vss               |           10 dB |  43.554 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| pm_vdd: phase margin, VDDctrl loop; specification: at least 45° by a loop-gain probe; limit: ≥45 | ngspice              | pm_vdd               |          45 deg | 74.400 deg |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| pm_vss: phase margin, VSSctrl loop; specification: at least 45° by a loop-gain probe; limit: ≥45 | ngspice              | pm_vss               |          45 deg | 70.353 deg |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| gm_vdd: gain margin, VDDctrl loop; specification: —; limit: ≥10 | ngspice              | gm_vdd               |           10 dB |  22.301 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| gm_vss: gain margin, VSSctrl loop; specification: —; limit: ≥10 | ngspice              | gm_vss               |           10 dB |  39.075 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| pm_vdd: phase margin, VDDctrl loop; specification: at least 45° by a loop-gain probe; limit: ≥45 | ngspice              | pm_vdd               |          45 deg | 85.130 deg |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| pm_vss: phase margin, VSSctrl loop; specification: at least 45° by a loop-gain probe; limit: ≥45 | ngspice              | pm_vss               |          45 deg | 78.096 deg |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| gm_vdd: gain margin, VDDctrl loop; specification: —; limit: ≥10 | ngspice              | gm_vdd               |           10 dB |  31.359 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| gm_vss: gain margin, VSSctrl loop; specification: —; limit: ≥10 | ngspice              | gm_vss               |           10 dB |  44.971 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| pm_vdd: phase margin, VDDctrl loop; specification: at least 45° by a loop-gain probe; limit: ≥45 | ngspice              | pm_vdd               |          45 deg | 75.444 deg |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| pm_vss: phase margin, VSSctrl loop; specification: at least 45° by a loop-gain probe; limit: ≥45 | ngspice              | pm_vss               |          45 deg | 76.762 deg |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| gm_vdd: gain margin, VDDctrl loop; specification: —; limit: ≥10 | ngspice              | gm_vdd               |           10 dB |  22.134 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| gm_vss: gain margin, VSSctrl loop; specification: —; limit: ≥10 | ngspice              | gm_vss               |           10 dB |  44.647 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| pm_vdd: phase margin, VDDctrl loop; specification: at least 45° by a loop-gain probe; limit: ≥45 | ngspice              | pm_vdd               |          45 deg | 81.172 deg |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| pm_vss: phase margin, VSSctrl loop; specification: at least 45° by a loop-gain probe; limit: ≥45 | ngspice              | pm_vss               |          45 deg | 69.314 deg |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| gm_vdd: gain margin, VDDctrl loop; specification: —; limit: ≥10 | ngspice              | gm_vdd               |           10 dB |  27.919 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| gm_vss: gain margin, VSSctrl loop; specification: —; limit: ≥10 | ngspice              | gm_vss               |           10 dB |  39.555 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
 | rej_dc: VDDctrl rejection of the global rail at DC; specification: at least 30 dB; limit: ≥30 | ngspice              | rej_dc               |           30 dB |  17.726 dB |            ​ |          ​ |            ​ |          ​ |   Fail ❌    |
 | rej_100k: VDDctrl rejection of the global rail at 100 kHz; specification: at least 20 dB, with a clocked digital aggressor beside the block; limit: ≥20 | ngspice              | rej_100k             |           20 dB |  24.011 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
 | rej_vss_dc: VSSctrl rejection of the global rail at DC; specification: —; limit: ≥30 | ngspice              | rej_vss_dc           |           30 dB |  63.501 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
-| rej_vss_100k: VSSctrl rejection of the global rail at 100 kHz; specification: —; limit: ≥10 | ngspice              | rej_vss_100k         |           10 dB |  48.428 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| rej_vss_100k: VSSctrl rejection of the global rail at 100 kHz; specification: —; limit: ≥10 | ngspice              | rej_vss_100k         |           10 dB |  48.420 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
 | rej_min: VDDctrl rejection, minimum from 1 Hz to 10 MHz (no peaking); specification: —; limit: ≥0 | ngspice              | rej_min              |            0 dB |   2.551 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
 | rej_dc: VDDctrl rejection of the global rail at DC; specification: at least 30 dB; limit: ≥30 | ngspice              | rej_dc               |           30 dB |  15.818 dB |            ​ |          ​ |            ​ |          ​ |   Fail ❌    |
 | rej_100k: VDDctrl rejection of the global rail at 100 kHz; specification: at least 20 dB, with a clocked digital aggressor beside the block; limit: ≥20 | ngspice              | rej_100k             |           20 dB |  23.108 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
 | rej_vss_dc: VSSctrl rejection of the global rail at DC; specification: —; limit: ≥30 | ngspice              | rej_vss_dc           |           30 dB |  63.302 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
-| rej_vss_100k: VSSctrl rejection of the global rail at 100 kHz; specification: —; limit: ≥10 | ngspice              | rej_vss_100k         |           10 dB |  43.802 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
-| rej_min: VDDctrl rejection, minimum from 1 Hz to 10 MHz (no peaking); specification: —; limit: ≥0 | ngspice              | rej_min              |            0 dB |   2.138 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| rej_vss_100k: VSSctrl rejection of the global rail at 100 kHz; specification: —; limit: ≥10 | ngspice              | rej_vss_100k         |           10 dB |  43.799 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| rej_min: VDDctrl rejection, minimum from 1 Hz to 10 MHz (no peaking); specification: —; limit: ≥0 | ngspice              | rej_min              |            0 dB |   2.139 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
 | rej_dc: VDDctrl rejection of the global rail at DC; specification: at least 30 dB; limit: ≥30 | ngspice              | rej_dc               |           30 dB |  19.131 dB |            ​ |          ​ |            ​ |          ​ |   Fail ❌    |
 | rej_100k: VDDctrl rejection of the global rail at 100 kHz; specification: at least 20 dB, with a clocked digital aggressor beside the block; limit: ≥20 | ngspice              | rej_100k             |           20 dB |  24.857 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
 | rej_vss_dc: VSSctrl rejection of the global rail at DC; specification: —; limit: ≥30 | ngspice              | rej_vss_dc           |           30 dB |  63.345 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
@@ -73,34 +73,34 @@ Design described: `tubias.design` sha256 `ec17b3137186d9f5d763f3e68d297069c7bbb8
 | rej_dc: VDDctrl rejection of the global rail at DC; specification: at least 30 dB; limit: ≥30 | ngspice              | rej_dc               |           30 dB |  16.468 dB |            ​ |          ​ |            ​ |          ​ |   Fail ❌    |
 | rej_100k: VDDctrl rejection of the global rail at 100 kHz; specification: at least 20 dB, with a clocked digital aggressor beside the block; limit: ≥20 | ngspice              | rej_100k             |           20 dB |  23.284 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
 | rej_vss_dc: VSSctrl rejection of the global rail at DC; specification: —; limit: ≥30 | ngspice              | rej_vss_dc           |           30 dB |  63.281 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
-| rej_vss_100k: VSSctrl rejection of the global rail at 100 kHz; specification: —; limit: ≥10 | ngspice              | rej_vss_100k         |           10 dB |  47.629 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
-| rej_min: VDDctrl rejection, minimum from 1 Hz to 10 MHz (no peaking); specification: —; limit: ≥0 | ngspice              | rej_min              |            0 dB |   2.065 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| rej_vss_100k: VSSctrl rejection of the global rail at 100 kHz; specification: —; limit: ≥10 | ngspice              | rej_vss_100k         |           10 dB |  47.623 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| rej_min: VDDctrl rejection, minimum from 1 Hz to 10 MHz (no peaking); specification: —; limit: ≥0 | ngspice              | rej_min              |            0 dB |   2.066 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
 | rej_dc: VDDctrl rejection of the global rail at DC; specification: at least 30 dB; limit: ≥30 | ngspice              | rej_dc               |           30 dB |  17.560 dB |            ​ |          ​ |            ​ |          ​ |   Fail ❌    |
 | rej_100k: VDDctrl rejection of the global rail at 100 kHz; specification: at least 20 dB, with a clocked digital aggressor beside the block; limit: ≥20 | ngspice              | rej_100k             |           20 dB |  23.410 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
 | rej_vss_dc: VSSctrl rejection of the global rail at DC; specification: —; limit: ≥30 | ngspice              | rej_vss_dc           |           30 dB |  63.314 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
-| rej_vss_100k: VSSctrl rejection of the global rail at 100 kHz; specification: —; limit: ≥10 | ngspice              | rej_vss_100k         |           10 dB |  46.396 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| rej_vss_100k: VSSctrl rejection of the global rail at 100 kHz; specification: —; limit: ≥10 | ngspice              | rej_vss_100k         |           10 dB |  46.391 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
 | rej_min: VDDctrl rejection, minimum from 1 Hz to 10 MHz (no peaking); specification: —; limit: ≥0 | ngspice              | rej_min              |            0 dB |   2.607 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
 | aggr_ripple: global-rail ripple the clocked aggressor causes, peak to peak; specification: —; limit: info | ngspice              | aggr_ripple          |             any |   1.703 mV |          any |   1.703 mV |          any |   1.703 mV |   Pass ✅    |
 | aggr_vddc_pp: VDDctrl ripple with the aggressor, peak to peak; specification: —; limit: info | ngspice              | aggr_vddc_pp         |             any |   0.261 mV |          any |   0.261 mV |          any |   0.261 mV |   Pass ✅    |
-| rej_100k_aggr: VDDctrl rejection at 100 kHz with the clocked aggressor running: global-rail ripple against VDDctrl ripple at the 100 kHz fundamental (Fourier over two clock periods, drift removed); specification: at least 20 dB, with a clocked digital aggressor beside the block; limit: ≥20 | ngspice              | rej_100k_aggr        |           20 dB |  23.241 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
-| aggr_vssc: VSSctrl rejection at 100 kHz with the aggressor (Fourier, as above); specification: —; limit: ≥10 | ngspice              | aggr_vssc            |           10 dB |  47.234 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| rej_100k_aggr: VDDctrl rejection at 100 kHz with the clocked aggressor running: global-rail ripple against VDDctrl ripple at the 100 kHz fundamental (Fourier over two clock periods, drift removed); specification: at least 20 dB, with a clocked digital aggressor beside the block; limit: ≥20 | ngspice              | rej_100k_aggr        |           20 dB |  23.240 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| aggr_vssc: VSSctrl rejection at 100 kHz with the aggressor (Fourier, as above); specification: —; limit: ≥10 | ngspice              | aggr_vssc            |           10 dB |  47.227 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
 | aggr_ripple: global-rail ripple the clocked aggressor causes, peak to peak; specification: —; limit: info | ngspice              | aggr_ripple          |             any |   0.392 mV |          any |   0.392 mV |          any |   0.392 mV |   Pass ✅    |
 | aggr_vddc_pp: VDDctrl ripple with the aggressor, peak to peak; specification: —; limit: info | ngspice              | aggr_vddc_pp         |             any |   0.064 mV |          any |   0.064 mV |          any |   0.064 mV |   Pass ✅    |
 | rej_100k_aggr: VDDctrl rejection at 100 kHz with the clocked aggressor running: global-rail ripple against VDDctrl ripple at the 100 kHz fundamental (Fourier over two clock periods, drift removed); specification: at least 20 dB, with a clocked digital aggressor beside the block; limit: ≥20 | ngspice              | rej_100k_aggr        |           20 dB |  22.242 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
-| aggr_vssc: VSSctrl rejection at 100 kHz with the aggressor (Fourier, as above); specification: —; limit: ≥10 | ngspice              | aggr_vssc            |           10 dB |  42.641 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| aggr_vssc: VSSctrl rejection at 100 kHz with the aggressor (Fourier, as above); specification: —; limit: ≥10 | ngspice              | aggr_vssc            |           10 dB |  42.638 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
 | aggr_ripple: global-rail ripple the clocked aggressor causes, peak to peak; specification: —; limit: info | ngspice              | aggr_ripple          |             any |   1.739 mV |          any |   1.739 mV |          any |   1.739 mV |   Pass ✅    |
 | aggr_vddc_pp: VDDctrl ripple with the aggressor, peak to peak; specification: —; limit: info | ngspice              | aggr_vddc_pp         |             any |   0.262 mV |          any |   0.262 mV |          any |   0.262 mV |   Pass ✅    |
-| rej_100k_aggr: VDDctrl rejection at 100 kHz with the clocked aggressor running: global-rail ripple against VDDctrl ripple at the 100 kHz fundamental (Fourier over two clock periods, drift removed); specification: at least 20 dB, with a clocked digital aggressor beside the block; limit: ≥20 | ngspice              | rej_100k_aggr        |           20 dB |  24.094 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
-| aggr_vssc: VSSctrl rejection at 100 kHz with the aggressor (Fourier, as above); specification: —; limit: ≥10 | ngspice              | aggr_vssc            |           10 dB |  42.687 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| rej_100k_aggr: VDDctrl rejection at 100 kHz with the clocked aggressor running: global-rail ripple against VDDctrl ripple at the 100 kHz fundamental (Fourier over two clock periods, drift removed); specification: at least 20 dB, with a clocked digital aggressor beside the block; limit: ≥20 | ngspice              | rej_100k_aggr        |           20 dB |  24.093 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| aggr_vssc: VSSctrl rejection at 100 kHz with the aggressor (Fourier, as above); specification: —; limit: ≥10 | ngspice              | aggr_vssc            |           10 dB |  42.685 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
 | aggr_ripple: global-rail ripple the clocked aggressor causes, peak to peak; specification: —; limit: info | ngspice              | aggr_ripple          |             any |   0.792 mV |          any |   0.792 mV |          any |   0.792 mV |   Pass ✅    |
 | aggr_vddc_pp: VDDctrl ripple with the aggressor, peak to peak; specification: —; limit: info | ngspice              | aggr_vddc_pp         |             any |   0.127 mV |          any |   0.127 mV |          any |   0.127 mV |   Pass ✅    |
 | rej_100k_aggr: VDDctrl rejection at 100 kHz with the clocked aggressor running: global-rail ripple against VDDctrl ripple at the 100 kHz fundamental (Fourier over two clock periods, drift removed); specification: at least 20 dB, with a clocked digital aggressor beside the block; limit: ≥20 | ngspice              | rej_100k_aggr        |           20 dB |  22.339 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
-| aggr_vssc: VSSctrl rejection at 100 kHz with the aggressor (Fourier, as above); specification: —; limit: ≥10 | ngspice              | aggr_vssc            |           10 dB |  45.519 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| aggr_vssc: VSSctrl rejection at 100 kHz with the aggressor (Fourier, as above); specification: —; limit: ≥10 | ngspice              | aggr_vssc            |           10 dB |  45.514 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
 | aggr_ripple: global-rail ripple the clocked aggressor causes, peak to peak; specification: —; limit: info | ngspice              | aggr_ripple          |             any |   0.268 mV |          any |   0.268 mV |          any |   0.268 mV |   Pass ✅    |
 | aggr_vddc_pp: VDDctrl ripple with the aggressor, peak to peak; specification: —; limit: info | ngspice              | aggr_vddc_pp         |             any |   0.043 mV |          any |   0.043 mV |          any |   0.043 mV |   Pass ✅    |
 | rej_100k_aggr: VDDctrl rejection at 100 kHz with the clocked aggressor running: global-rail ripple against VDDctrl ripple at the 100 kHz fundamental (Fourier over two clock periods, drift removed); specification: at least 20 dB, with a clocked digital aggressor beside the block; limit: ≥20 | ngspice              | rej_100k_aggr        |           20 dB |  22.596 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
-| aggr_vssc: VSSctrl rejection at 100 kHz with the aggressor (Fourier, as above); specification: —; limit: ≥10 | ngspice              | aggr_vssc            |           10 dB |  44.586 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
-| startup: start-up: both rails within 5 mV of their final value; specification: —; limit: ≤10 | ngspice              | startup              |               ​ |          ​ |            ​ |          ​ |        10 ms |   0.735 ms |   Pass ✅    |
+| aggr_vssc: VSSctrl rejection at 100 kHz with the aggressor (Fourier, as above); specification: —; limit: ≥10 | ngspice              | aggr_vssc            |           10 dB |  44.581 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| startup: start-up: both rails within 5 mV of their final value; specification: —; limit: ≤10 | ngspice              | startup              |               ​ |          ​ |            ​ |          ​ |        10 ms |   0.734 ms |   Pass ✅    |
 | stuck: start-up end state minus the operating point of the op bench at the same corner (no stuck state); specification: —; limit: ±5 | ngspice              | stuck                |           -5 mV |   0.000 mV |            ​ |          ​ |         5 mV |   0.000 mV |   Pass ✅    |
 | startup: start-up: both rails within 5 mV of their final value; specification: —; limit: ≤10 | ngspice              | startup              |               ​ |          ​ |            ​ |          ​ |        10 ms |   0.961 ms |   Pass ✅    |
 | stuck: start-up end state minus the operating point of the op bench at the same corner (no stuck state); specification: —; limit: ±5 | ngspice              | stuck                |           -5 mV |   0.000 mV |            ​ |          ​ |         5 mV |   0.000 mV |   Pass ✅    |
@@ -110,14 +110,14 @@ Design described: `tubias.design` sha256 `ec17b3137186d9f5d763f3e68d297069c7bbb8
 | stuck: start-up end state minus the operating point of the op bench at the same corner (no stuck state); specification: —; limit: ±5 | ngspice              | stuck                |           -5 mV |   0.000 mV |            ​ |          ​ |         5 mV |   0.000 mV |   Pass ✅    |
 | startup: start-up: both rails within 5 mV of their final value; specification: —; limit: ≤10 | ngspice              | startup              |               ​ |          ​ |            ​ |          ​ |        10 ms |   3.466 ms |   Pass ✅    |
 | stuck: start-up end state minus the operating point of the op bench at the same corner (no stuck state); specification: —; limit: ±5 | ngspice              | stuck                |           -5 mV |   0.000 mV |            ​ |          ​ |         5 mV |   0.000 mV |   Pass ✅    |
-| startup: start-up: both rails within 5 mV of their final value; specification: —; limit: ≤10 | ngspice              | startup              |               ​ |          ​ |            ​ |          ​ |        10 ms |   6.138 ms |   Pass ✅    |
+| startup: start-up: both rails within 5 mV of their final value; specification: —; limit: ≤10 | ngspice              | startup              |               ​ |          ​ |            ​ |          ​ |        10 ms |   6.137 ms |   Pass ✅    |
 | stuck: start-up end state minus the operating point of the op bench at the same corner (no stuck state); specification: —; limit: ±5 | ngspice              | stuck                |           -5 mV |   0.001 mV |            ​ |          ​ |         5 mV |   0.001 mV |   Pass ✅    |
-| startup: start-up: both rails within 5 mV of their final value; specification: —; limit: ≤10 | ngspice              | startup              |               ​ |          ​ |            ​ |          ​ |        10 ms |   1.316 ms |   Pass ✅    |
+| startup: start-up: both rails within 5 mV of their final value; specification: —; limit: ≤10 | ngspice              | startup              |               ​ |          ​ |            ​ |          ​ |        10 ms |   0.947 ms |   Pass ✅    |
 | stuck: start-up end state minus the operating point of the op bench at the same corner (no stuck state); specification: —; limit: ±5 | ngspice              | stuck                |           -5 mV |   0.000 mV |            ​ |          ​ |         5 mV |   0.000 mV |   Pass ✅    |
 | gbw_ctl: OTA GBW, controlled (spread max/min over corners) (the max/min ratio is in tubias's check table); specification: —; limit: info | ngspice              | gbw_ctl              |             any | 72.043 kHz |          any | 72.043 kHz |          any | 72.043 kHz |   Pass ✅    |
 | gain_ctl: OTA DC gain, controlled; specification: —; limit: info | ngspice              | gain_ctl             |             any |  43.484 dB |          any |  43.484 dB |          any |  43.484 dB |   Pass ✅    |
 | pm_ota: OTA phase margin, controlled; specification: —; limit: info | ngspice              | pm_ota               |             any | 79.845 deg |          any | 79.845 deg |          any | 79.845 deg |   Pass ✅    |
-| slew_ctl: OTA slew rate, controlled, 100 mV step in unity gain; specification: —; limit: info | ngspice              | slew_ctl             |             any | 621.504 V/ms |          any | 621.504 V/ms |          any | 621.504 V/ms |   Pass ✅    |
+| slew_ctl: OTA slew rate, controlled, 100 mV step in unity gain; specification: —; limit: info | ngspice              | slew_ctl             |             any | 621.499 V/ms |          any | 621.499 V/ms |          any | 621.499 V/ms |   Pass ✅    |
 | gbw_ctl: OTA GBW, controlled (spread max/min over corners) (the max/min ratio is in tubias's check table); specification: —; limit: info | ngspice              | gbw_ctl              |             any | 93.589 kHz |          any | 93.589 kHz |          any | 93.589 kHz |   Pass ✅    |
 | gain_ctl: OTA DC gain, controlled; specification: —; limit: info | ngspice              | gain_ctl             |             any |  47.768 dB |          any |  47.768 dB |          any |  47.768 dB |   Pass ✅    |
 | pm_ota: OTA phase margin, controlled; specification: —; limit: info | ngspice              | pm_ota               |             any | 73.682 deg |          any | 73.682 deg |          any | 73.682 deg |   Pass ✅    |
@@ -141,19 +141,19 @@ Design described: `tubias.design` sha256 `ec17b3137186d9f5d763f3e68d297069c7bbb8
 | gain_fix: OTA DC gain, fixed rails; specification: —; limit: info | ngspice              | gain_fix             |             any |  34.572 dB |          any |  34.572 dB |          any |  34.572 dB |   Pass ✅    |
 | pm_ota_fix: OTA phase margin, fixed rails; specification: —; limit: info | ngspice              | pm_ota_fix           |             any | 87.638 deg |          any | 87.638 deg |          any | 87.638 deg |   Pass ✅    |
 | slew_fix: OTA slew rate, fixed rails; specification: —; limit: info | ngspice              | slew_fix             |             any | 719.321 V/ms |          any | 719.321 V/ms |          any | 719.321 V/ms |   Pass ✅    |
-| mc_reg: regulator's share of the spread of the loads' mean current (σ/µ): what moves every load together; specification: —; limit: ≤5 | ngspice              | mc_reg               |               ​ |          ​ |            ​ |          ​ |          5 % |    3.887 % |   Pass ✅    |
-| mc_mean: spread of the mean current of the N loads (σ/µ): the regulator's share and the loads' own mismatch over N; specification: —; limit: info | ngspice              | mc_mean              |             any |   12.793 % |          any |   12.793 % |          any |   12.793 % |   Pass ✅    |
-| mc_inv: one inverter's current, mismatch σ/µ (a property of the stock cell); specification: —; limit: info | ngspice              | mc_inv               |             any |   48.340 % |          any |   48.340 % |          any |   48.340 % |   Pass ✅    |
-| mc_shift: mean load current under mismatch against Iref (log-normal spread raises the mean); specification: —; limit: info | ngspice              | mc_shift             |             any |    8.401 % |          any |    8.401 % |          any |    8.401 % |   Pass ✅    |
-| mc_vos: OTA offset σ, controlled; specification: —; limit: info | ngspice              | mc_vos               |             any |  13.908 mV |          any |  13.908 mV |          any |  13.908 mV |   Pass ✅    |
-| mc_vos_unit: OTA offset σ on the regulated rails, scaled to unit cells (σ·√k for inv_k): the regulator adds no offset of its own; specification: —; limit: ≤65 | ngspice              | mc_vos_unit          |               ​ |          ​ |            ​ |          ​ |        65 mV |  48.179 mV |   Pass ✅    |
+| mc_reg: regulator's share of the spread of the loads' mean current (σ/µ): what moves every load together; specification: —; limit: ≤5 | ngspice              | mc_reg               |               ​ |          ​ |            ​ |          ​ |          5 % |    4.267 % |   Pass ✅    |
+| mc_mean: spread of the mean current of the N loads (σ/µ): the regulator's share and the loads' own mismatch over N; specification: —; limit: info | ngspice              | mc_mean              |             any |   13.323 % |          any |   13.323 % |          any |   13.323 % |   Pass ✅    |
+| mc_inv: one inverter's current, mismatch σ/µ (a property of the stock cell); specification: —; limit: info | ngspice              | mc_inv               |             any |   48.479 % |          any |   48.479 % |          any |   48.479 % |   Pass ✅    |
+| mc_shift: mean load current under mismatch against Iref (log-normal spread raises the mean); specification: —; limit: info | ngspice              | mc_shift             |             any |    9.173 % |          any |    9.173 % |          any |    9.173 % |   Pass ✅    |
+| mc_vos: OTA offset σ, controlled; specification: —; limit: info | ngspice              | mc_vos               |             any |  13.897 mV |          any |  13.897 mV |          any |  13.897 mV |   Pass ✅    |
+| mc_vos_unit: OTA offset σ on the regulated rails, scaled to unit cells (σ·√k for inv_k): the regulator adds no offset of its own; specification: —; limit: ≤65 | ngspice              | mc_vos_unit          |               ​ |          ​ |            ​ |          ​ |        65 mV |  48.142 mV |   Pass ✅    |
 | mc_vos_fix: OTA offset σ, fixed rails; specification: —; limit: info | ngspice              | mc_vos_fix           |             any |  13.946 mV |          any |  13.946 mV |          any |  13.946 mV |   Pass ✅    |
 | supply: global supply: the lowest at which the design holds the current row, both rails' headroom and both loops (the specification's 0.90 ±10% V: the lowest supply held is at most 0.81 V; the range the design runs at is held by tubias's check); specification: 0.9 V ±10%; limit: 0.90 ±10% | ngspice              | supply               |               ​ |          ​ |            ​ |          ​ |       0.81 V |    1.490 V |   Fail ❌    |
 | supply: global supply: the lowest at which the design holds the current row, both rails' headroom and both loops (the specification's 0.90 ±10% V: the lowest supply held is at most 0.81 V; the range the design runs at is held by tubias's check); specification: 0.9 V ±10%; limit: 0.90 ±10% | ngspice              | supply               |               ​ |          ​ |            ​ |          ​ |       0.81 V |    1.510 V |   Fail ❌    |
 | supply: global supply: the lowest at which the design holds the current row, both rails' headroom and both loops (the specification's 0.90 ±10% V: the lowest supply held is at most 0.81 V; the range the design runs at is held by tubias's check); specification: 0.9 V ±10%; limit: 0.90 ±10% | ngspice              | supply               |               ​ |          ​ |            ​ |          ​ |       0.81 V |    1.310 V |   Fail ❌    |
 | area: regulator-pair area; specification: no more than 0.015 mm²; limit: ≤0.015 | magic_area           | area                 |               ​ |          ​ |            ​ |          ​ |    0.015 mm² |  0.015 mm² |   Pass ✅    |
-| drc_magic: Magic DRC errors, drc(full), counted over the whole hierarchy of tubias_top_ptat (the pair, the loads, the OTA and the PTAT reference); specification: —; limit: ≤0 | magic_drc            | drc_errors           |               ​ |          ​ |            ​ |          ​ |            0 |          0 |   Pass ✅    |
-| drc_klayout: KLayout DRC errors, the kit's sky130A_mr.drc with feol, beol and offgrid on; specification: —; limit: ≤0 | klayout_drc          | drc_errors           |               ​ |          ​ |            ​ |          ​ |            0 |          0 |   Pass ✅    |
+| drc_magic: Magic DRC errors, drc(full), counted on each cell the generator emits alone (tubias_pair, tubias_ota, tubias_ptat, tubias_top) and on the whole block, tubias_top_ptat, which holds them all; specification: —; limit: ≤0 | magic_drc            | drc_errors           |               ​ |          ​ |            ​ |          ​ |            0 |          0 |   Pass ✅    |
+| drc_klayout: KLayout DRC errors, the kit's sky130A_mr.drc with feol, beol and offgrid on, on each cell the generator emits alone and on the whole block; specification: —; limit: ≤0 | klayout_drc          | drc_errors           |               ​ |          ​ |            ​ |          ​ |            0 |          0 |   Pass ✅    |
 | lvs: LVS of tubias_pair, tubias_ota, tubias_top, tubias_ptat and tubias_top_ptat against xschem's netlists: 1 when every cell matches uniquely with no property error and no shorted port; specification: —; limit: ≥1 | netgen_lvs           | lvs_errors           |               ​ |          ​ |            ​ |          ​ |            0 |          0 |   Pass ✅    |
 
 

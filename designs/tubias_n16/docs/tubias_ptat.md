@@ -1,7 +1,7 @@
 # tubias_ptat
 <!-- tubias provenance -->
-Page written by `make JOBS=6 DESIGNS=tubias_n16` at commit bbf117d; figures: made by the same command.
-Design described: `tubias.design` sha256 `ec17b3137186d9f5d763f3e68d297069c7bbb81c6779fb50709e098333e64f9e`; its views (every file of the design folder but docs/) sha256 `b0f7f9b56349767924445327062a12b67b9c675269b4bb25a54e642e530ff0aa`.
+Page written by `make JOBS=8` at commit aece57a; figures: made by the same command.
+Design described: `tubias.design` sha256 `ec17b3137186d9f5d763f3e68d297069c7bbb81c6779fb50709e098333e64f9e`; its views (every file of the design folder but docs/) sha256 `d0f84fd1c5467d6c8e8ec10490f12d131f097de6367ffbe0af1abaa01c334d7e`.
 <!-- tubias provenance -->
 
 - Description: tubias_n16: PTAT current reference for the pair's IREF pin, 8nA at 27 °C (self-biased ΔVbe cell, pnp_05v5 8 : 1, 24 fingers of res_xhigh_po_0p35 of 39.92 µm, start-up by a supply-edge kick)

@@ -1,7 +1,7 @@
 
 <!-- tubias provenance -->
-Page written by `make JOBS=6 DESIGNS=tubias_n16` at commit bbf117d; figures: made by the same command.
-Design described: `tubias.design` sha256 `ec17b3137186d9f5d763f3e68d297069c7bbb81c6779fb50709e098333e64f9e`; its views (every file of the design folder but docs/) sha256 `b0f7f9b56349767924445327062a12b67b9c675269b4bb25a54e642e530ff0aa`.
+Page written by `make JOBS=8` at commit aece57a; figures: made by the same command.
+Design described: `tubias.design` sha256 `ec17b3137186d9f5d763f3e68d297069c7bbb81c6779fb50709e098333e64f9e`; its views (every file of the design folder but docs/) sha256 `d0f84fd1c5467d6c8e8ec10490f12d131f097de6367ffbe0af1abaa01c334d7e`.
 <!-- tubias provenance -->
 # CACE Summary for tubias_ptat
 
