@@ -46,9 +46,10 @@ stage can be rerun on an edited copy (the planted faults of `tests/test_layout.t
   plates bridged (met3 bottom plates, met4 top plates and stubs), columns side by side in
   tiers; under each tier one met5 track per net runs to the bus (via4 on a met4 strap from
   the column, via4 + via3 onto the bus column). A pin's column runs down to the cell's lower
-  edge, where tubias_top continues it, and past it only where a via on it sits that low (the
-  body track of a ringed block at the bottom of the column: its met3 then encloses the via in
-  the cell alone too). Pins are met3 labels on the bus columns in the schematic's pin order; internal nets are labelled too, so extracted netlists name
+  edge, where tubias_top continues it; no column runs past the cell's edges, and the blocks
+  stand as far above the lower edge as the one that draws furthest below its outline (a p-tap
+  ring's body track and its via pads, 0.105 um), whatever block comes first: the cell as drawn
+  lies within the bounding box the area row reads, and is clean on its own. Pins are met3 labels on the bus columns in the schematic's pin order; internal nets are labelled too, so extracted netlists name
   them (`x0.xp` works in a bench).
 - **tubias_ota**: the stock inverters by reference in one row with `sky130_fd_sc_hd__tap_1`
   taps; their VPB/VNB pads are the ports, the met1 rails carry VPWR/VGND; nets with several
